@@ -1,0 +1,37 @@
+* Behavioural stand-in (not a product block): see benches/behav/README.md.
+* Controller: a fixed band code and tap instead of the RTL. cp_rst follows rst_n, then is
+* released at trel; locked rises at tlk. Band code lcode: (lcode mod 8) cells at
+* floor(lcode/8)+1, the others at floor(lcode/8); tap tsel.
+.subckt ctrl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd vss
++ params: lcode=0 tsel=0 trel=3n tlk=60n
+Bcr cp_rst vss V = v(vdd,vss)*(1 - (time > {trel})*(v(rst_n,vss) > 0.5*v(vdd,vss)))
+Blk locked vss V = v(vdd,vss)*(time > {tlk})
+Blol lol vss V = 0
+Bb0 band0 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((0) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((0) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb1 band1 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((0) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((0) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb2 band2 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((0) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((0) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb3 band3 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((1) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((1) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb4 band4 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((1) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((1) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb5 band5 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((1) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((1) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb6 band6 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((2) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((2) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb7 band7 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((2) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((2) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb8 band8 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((2) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((2) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb9 band9 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((3) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((3) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb10 band10 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((3) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((3) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb11 band11 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((3) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((3) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb12 band12 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((4) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((4) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb13 band13 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((4) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((4) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb14 band14 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((4) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((4) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb15 band15 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((5) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((5) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb16 band16 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((5) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((5) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb17 band17 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((5) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((5) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb18 band18 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((6) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((6) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb19 band19 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((6) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((6) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb20 band20 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((6) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((6) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bb21 band21 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((7) < ({lcode} - 8*floor({lcode}/8))))/1) - 2*floor((floor({lcode}/8) + ((7) < ({lcode} - 8*floor({lcode}/8))))/2))
+Bb22 band22 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((7) < ({lcode} - 8*floor({lcode}/8))))/2) - 2*floor((floor({lcode}/8) + ((7) < ({lcode} - 8*floor({lcode}/8))))/4))
+Bb23 band23 vss V = v(vdd,vss)*(floor((floor({lcode}/8) + ((7) < ({lcode} - 8*floor({lcode}/8))))/4) - 2*floor((floor({lcode}/8) + ((7) < ({lcode} - 8*floor({lcode}/8))))/8))
+Bs0 s0 vss V = v(vdd,vss)*(floor({tsel}/1) - 2*floor({tsel}/2))
+Bs1 s1 vss V = v(vdd,vss)*(floor({tsel}/2) - 2*floor({tsel}/4))
+Bs2 s2 vss V = v(vdd,vss)*(floor({tsel}/4) - 2*floor({tsel}/8))
+.ends ctrl

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Figures of the loop bench, from the waveforms that benches/loop.sp wrote in its run folder.
+
+Reads $SIGNOFF_DIR/loop.dat (ngspice wrdata, one time column, names in the first line) and
+prints, as `name = number`:
+
+  delay_periods  the line's delay from its input (the first tap p0, the input of the first
+                 cell) to its last tap p8, as a multiple of the input period. Each edge is
+                 followed through the line, p0 -> p1 -> ... -> p8 (the first rise of each tap
+                 after the rise of the one before), so a harmonic lock reads 2.
+  spe_ps         static phase error: |mean over the window of (p8 - p0 delay) - T|
+  skew_ps        residual skew: |mean over the window of (return edge fb_in - nearest
+                 clk_in edge)|, the difference folded to the nearest input edge
+  locked_flag    1 if the controller's `locked` rose, else 0 (the window is then the last
+                 64 cycles of the run, so that the figures still say where the loop sits)
+  band_code, sel the line's band code L (sum of the cells' band values) and the tap select
+                 at the end of the window
+  vctrl_v        control voltage at the end of the window
+
+The window is 64 input cycles (at least 50, as the specification asks), starting 8 cycles
+after `locked` rose. The period T is taken from the input clock's own edges. Thresholds
+are half the supply of the corner ($SIGNOFF_VDD).
+"""
+import os
+import sys
+
+import numpy as np
+
+WINDOW = 64
+SKIP = 8
+
+
+def rises(t, v, vh):
+    """Times of the rising crossings of vh, linearly interpolated."""
+    above = v > vh
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (vh - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    path = os.path.join(folder, "loop.dat")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 100:
+        sys.exit(f"loop_post: {path} holds too few rows")
+    col = {}
+    for i, name in enumerate(names):
+        key = name.lower()
+        key = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+        col[key] = data[:, i]
+    t = col["time"]
+    vh = 0.5 * vdd
+
+    clk = rises(t, col["clk_in"], vh)
+    period = float(np.median(np.diff(clk)))
+    lock_times = rises(t, col["locked"], vh)
+    locked = len(lock_times) > 0
+    start = lock_times[0] + SKIP * period if locked else t[-1] - (WINDOW + 2) * period
+
+    taps = [rises(t, col[f"xip.p{i}"], vh) for i in range(9)]
+    first = taps[0][taps[0] >= start][:WINDOW]
+    delays = []
+    for t0 in first:
+        now = t0
+        for edges in taps[1:]:
+            later = edges[edges > now]
+            if not len(later):
+                break
+            now = later[0]
+        else:
+            delays.append(now - t0)
+    if len(delays) < 50:
+        sys.exit(f"loop_post: only {len(delays)} edges went through the line in the window")
+    delays = np.array(delays)
+
+    fb = rises(t, col["fb_in"], vh)
+    fb = fb[fb >= start][:WINDOW]
+    if len(fb) < 50:
+        sys.exit(f"loop_post: only {len(fb)} return edges in the window")
+    nearest = clk[np.clip(np.searchsorted(clk, fb), 1, len(clk) - 1)]
+    before = clk[np.clip(np.searchsorted(clk, fb) - 1, 0, len(clk) - 1)]
+    diff = np.where(np.abs(fb - nearest) < np.abs(fb - before), fb - nearest, fb - before)
+
+    end = np.searchsorted(t, start + WINDOW * period) - 1
+    bits = [col[f"band{i}"][end] > vh for i in range(24)]
+    code = sum(bits[3 * k] + 2 * bits[3 * k + 1] + 4 * bits[3 * k + 2] for k in range(8))
+    sel = sum((col[f"s{i}"][end] > vh) << i for i in range(3))
+
+    print(f"period_ps = {period * 1e12:.4f}")
+    print(f"locked_flag = {int(locked)}")
+    print(f"delay_periods = {delays.mean() / period:.5f}")
+    print(f"spe_ps = {abs(delays.mean() - period) * 1e12:.4f}")
+    print(f"spe_signed_ps = {(delays.mean() - period) * 1e12:.4f}")
+    print(f"skew_ps = {abs(diff.mean()) * 1e12:.4f}")
+    print(f"skew_signed_ps = {diff.mean() * 1e12:.4f}")
+    print(f"band_code = {code}")
+    print(f"sel = {sel}")
+    print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")
+    print(f"window_edges = {len(delays)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,76 @@
+// dotap_ctrl_cosim: thin wrapper of dotap_ctrl for ngspice's d_cosim.
+//
+// d_cosim connects the top module's ports bit by bit, and vlnggen (Verilator)
+// reorders ports, so the wrapper has exactly one input vector and one output vector.
+// In the XSPICE instance line each vector is listed from its left (most significant)
+// bit down: the first node of the input list is din[18] = clk_lg (checked here).
+//
+//   din[18]    clk_lg          dout[29:6]  band[23:0]  (dout[29] = band[23])
+//   din[17]    rst_n           dout[5:3]   sel[2:0]
+//   din[16]    lag             dout[2]     cp_rst
+//   din[15]    late            dout[1]     locked
+//   din[14]    vc_hi           dout[0]     lol
+//   din[13]    vc_lo
+//   din[12]    reg_we
+//   din[11:8]  reg_addr[3:0]
+//   din[7:0]   reg_wdata[7:0]
+//
+// reg_rdata is not in dout: ngspice 45's Icarus shim (ivlng) hangs, spinning at the
+// time of the change, when an output vector wider than 32 bits drives a 1 on any of
+// its bits N-32 .. 31 (measured here with a 38-bit vector: bits 6 to 31 hang, bits 0
+// to 5 and 32 to 37 work; 30- and 32-bit vectors work on every bit). With reg_rdata
+// the vector would be 38 bits; band, sel, cp_rst, locked and lol make 30.
+//
+// Build (from the project root):
+//   iverilog -g2012 -s dotap_ctrl_cosim -o build/rtl/dotap_ctrl.vvp \
+//     rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
+// Icarus needs the timescale below; the controller has no delays of its own.
+`timescale 1ps / 1ps
+
+module dotap_ctrl_cosim #(
+    parameter int RST_CYCLES  = 4,
+    parameter int BAND_SETTLE = 4,
+    parameter int BAND_HOLD   = 4,
+    parameter int TAP_SETTLE  = 4,
+    parameter int DWELL       = 4,
+    parameter int LIMIT       = 8
+) (
+    input  logic [18:0] din,
+    output logic [29:0] dout
+);
+
+  logic [23:0] band;
+  logic [ 2:0] sel;
+  logic cp_rst, locked, lol;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] reg_rdata;  // not brought out (see above)
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  dotap_ctrl #(
+      .RST_CYCLES (RST_CYCLES),
+      .BAND_SETTLE(BAND_SETTLE),
+      .BAND_HOLD  (BAND_HOLD),
+      .TAP_SETTLE (TAP_SETTLE),
+      .DWELL      (DWELL),
+      .LIMIT      (LIMIT)
+  ) u_ctrl (
+      .clk_lg   (din[18]),
+      .rst_n    (din[17]),
+      .lag      (din[16]),
+      .late     (din[15]),
+      .vc_hi    (din[14]),
+      .vc_lo    (din[13]),
+      .band     (band),
+      .sel      (sel),
+      .cp_rst   (cp_rst),
+      .locked   (locked),
+      .lol      (lol),
+      .reg_we   (din[12]),
+      .reg_addr (din[11:8]),
+      .reg_wdata(din[7:0]),
+      .reg_rdata(reg_rdata)
+  );
+
+  assign dout = {band, sel, cp_rst, locked, lol};
+
+endmodule

@@ -1,0 +1,21 @@
+# Dotap: the project's block page
+
+The starting interface of every block is the specification's block list (blocks and
+ports). This page records each port that had to change, with its reason, and the
+conventions that the blocks share.
+
+## Conventions
+
+- Control polarity: vctrl high means more current and a shorter delay. The control
+  window runs from 0.40 * vdd (the slow end; vwin's `lo` below it) to 0.70 * vdd (the
+  fast end; `hi` above it). cp's rst parks vctrl at vdd, above the window's fast end.
+- pfd: `up` when ref's rising edge comes first (the line is too slow, D > T), `dn` when
+  fb's does. cp: `up` sources current into vctrl (faster), `dn` sinks it.
+- Band code L (0 to 56) of the line: L mod 8 cells at band floor(L/8) + 1, the others at
+  floor(L/8); cell k takes band[3k+2:3k]. L = 0 is the fastest line.
+
+## Port changes
+
+| Block | Specification's ports | Project's ports | Reason |
+|---|---|---|---|
+| pfd | ref fb up dn vdd vss | ref fb en up dn vdd vss | `en` low holds both flops in reset. The main detector leaves reset just after a rising edge of p0, so the first edge that it sees is the line's own, and it pairs the line's edge n with the input's edge n+1 (no false pairing at start-up; "The delay-locked loop's equations", harmonic and false lock). The skew detector is re-armed every logic cycle half a period after an input edge, which makes its decision flop a bang-bang detector of the return edge within +-T/2 of the input edge. |

@@ -7,8 +7,12 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 *
 * Timeline: the supply ramps up in 50 ps; rst_n is released at 1 ns; the controller holds
 * cp_rst (vctrl parked at the fast end), then band search, lock and tap search; `locked`
-* rises when the tap is chosen. The run stops at tstop, long enough for the worst start-up
-* at this frequency plus the measuring window.
+* rises when the tap is chosen. The run stops 76 input cycles after `locked` rose (the
+* bench's timer tmr, an ideal integrator of `locked`, reaching 1: the 8 skipped cycles and
+* the 64-cycle window of benches/loop_post.py, and 4 cycles of margin), or at tstop if the
+* loop never locks. tstop is 1 ns and 120 logic cycles (8 input periods each): the
+* controller's start-up takes 48 + 5n + d logic cycles for n band steps and d tap moves
+* (rtl/README.md), so tstop holds n up to 11 with d = 7 and the 76-cycle tail.
 *
 * Figures: this deck prints tlock_ns and the CPU time; benches/loop_post.py reads the
 * waveforms that it writes (loop.dat, in the run folder) and prints delay_periods, spe_ps
@@ -17,9 +21,7 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 .param tree_ps=200
 .param tper={1n/fin_ghz}
 .param tedge=18.75p
-* start-up to lock takes fewer than 200 logic cycles (8 input periods each) at either end of
-* the range; then the 64-cycle window and a margin
-.param tstop={1n + 200*8*tper}
+.param tstop={1n + 120*8*tper}
 .include cells/vcdl.sp
 .include cells/dotap.sp
 .include benches/tree.sp
@@ -32,12 +34,17 @@ Vrst rst_n 0 pwl(0 0 1n 0 1.01n {vdd})
 
 Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
+* the bench's timer: 1 V after 76 input cycles of `locked` high (ideal, not part of the IP)
+Btmr 0 tmr I = {1/(76*tper)} * u(v(locked) - 0.5*v(vdd))
+Ctmr tmr 0 1
+Rtmr tmr 0 1e12
 Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd 0 ctrl
 
 .options method=trap
 .tran 0.5p {tstop} 0 {tper/50} uic
-.save v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
+.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
 .control
+stop when v(tmr) > 1
 run
 rusage time
 let vh = 0.5*v(vdd)[length(v(vdd))-1]

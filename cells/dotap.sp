@@ -16,9 +16,14 @@
 *   vcdl     clk_in -> input buffer -> p0 -> 8 x dly_cell -> p8
 *   main PFD ref = p0, fb = p8: the loop forces p8 - p0 = one period, so the static phase
 *            error is judged from the first tap to the last, as the specification defines
-*            it. Its enable en_m is !cp_rst retimed on p0's rising edge: the detector leaves
-*            reset just after a p0 edge, so the first edge it sees is the line's (p8 of that
-*            same edge), and it pairs line edge n with input edge n+1 (no harmonic pairing).
+*            it. Its enable en_m is !cp_rst retimed on p1's rising edge: the detector leaves
+*            reset after a p0 edge and before the p8 edge of that same input edge, so the
+*            first edge it sees is the line's, and it pairs line edge n with input edge n+1
+*            (no harmonic pairing). The retiming flop (DFFLQNx1, falling-edge) is clocked
+*            from vcdl's p1b, the output of the detector-input dummy inverter on p1, and not
+*            from a tap: a flop's clock pin (about 0.5 fF) on one tap alone would slow the
+*            cell that drives it by about 30 %, and behind p1's dummy inverter it loads no
+*            tap (vcdl.sp header; port change in docs/blocks.md).
 *   cp, CF   pump into the single filter capacitor CF on vctrl (ideal, scaled by cscale)
 *   bias     vctrl -> vbn, vbp for the cells
 *   vwin     vctrl window flags for band search and drift tracking
@@ -32,16 +37,14 @@
 *            side of the input edge the return lies (within +-T/2). Decision flop
 *            D = up, CLK = dn: late = 1 when the return edge came after the input edge.
 *   Kit flops and inverters (DFFHQNx1, DFFLQNx1, INVx1) are the decision and retiming flops.
-*   Every local net carries {cnet}.
+*   Every local net carries {cnet} (p1b's is inside vcdl).
 *
 * Filter capacitor and pump current: see the derivation in cells/cp.sp and below.
 .subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
 + params: cf=200f
-Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
+Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
 * main detector and its start-up enable
-Xenm vss vdd p0 cp_rst en_m DFFHQNx1_ASAP7_75t_R
-* p8 sees the same flop clock load as p0 (the main detector compares their edges)
-Xdum8 vss vdd p8 vss en_dum DFFHQNx1_ASAP7_75t_R
+Xenm vss vdd p1b cp_rst en_m DFFLQNx1_ASAP7_75t_R
 Xpdm p0 p8 en_m up dn vdd vss pfd
 Xcp up dn cp_rst vctrl vdd vss cp
 Cf vctrl vss {cf*cscale}
@@ -61,7 +64,6 @@ Xpds clk_in fb_in en_s up_s dn_s vdd vss pfd
 Xlate vss vdd dn_s up_s late_b DFFHQNx1_ASAP7_75t_R
 Xlatei vss vdd late_b late INVx1_ASAP7_75t_R
 Cn_en_m en_m vss {cnet}
-Cn_en_dum en_dum vss {cnet}
 Cn_up up vss {cnet}
 Cn_dn dn vss {cnet}
 Cn_vctrl vctrl vss {cnet}

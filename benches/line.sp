@@ -1,0 +1,374 @@
+Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over control voltage and band
+* ---------------------------------------------------------------------------------------
+* What it prints (name = number):
+*   d_b<B>_v<P>_ps   line delay p0 -> p8, rising edges, all eight cells at band B, at
+*                    vctrl = P/100 * vdd, P = 70 65 60 55 50 45 40 (the tuning curves)
+*   min_delay_ps     band 0 at vctrl = 0.70*vdd (fast end of the window)
+*   max_delay_ps     band 7 at vctrl = 0.40*vdd (slow end)
+*   ov_b<B>_pct      overlap of bands B and B+1 inside the window, as a share of the
+*                    narrower band's span; band_overlap_pct is the least of them
+*   band250, band500 the lowest band whose window range holds 250 ps (500 ps): where a
+*                    search that walks the bands up from the fastest stops
+*   v250_frac, v500_frac   vctrl/vdd there (interpolated in the table)
+*   k250_ps_per_v, k500_ps_per_v   line gain K = dD/dv there, from two extra runs at
+*                    +-0.01*vdd (negative: the line speeds up as vctrl rises)
+*   k250_b<B>_ps_per_v, k500_b<B>_ps_per_v   K in every band that holds the point, from
+*                    the table (slope of the 0.05*vdd segment that holds it)
+*   k_ratio          k500_ps_per_v / k250_ps_per_v (the loop gain's ratio between 2 and
+*                    4 GHz at a fixed pump current and filter capacitor)
+*   d_rise_b3_v55_ps, d_fall_b3_v55_ps, rise_fall_pct   both edges at one point
+*   idd_static_ua    supply current with no edge, vctrl = 0.70*vdd (bias and leakage)
+*   line_idd_4g_ua, line_power_4g_uw   line supply (vcdl and bias) with a 4.0 GHz
+*                    clock at the 250 ps point
+*   tap<K>_4g_ps, line_4g_ps, tap_dev_4g_pct   the eight tap spacings in that run (5th
+*                    edge), their sum, and the largest |spacing - mean| / mean (no
+*                    mismatch: the systematic part of the tap spacing error)
+*   tran_points      time points of all transients (the bench's cost; "Total elapsed
+*                    time" of rusage all, at the end of the log, is its CPU time)
+* Loads (the level above, stand-ins here, on their own supply vld so that they are not
+* counted as line power): each of p0..p7 drives one mux8 tap input inverter (rvt, l=20n,
+* 2 + 2 fins; output m0..m7 with {cnet}); p0 and p8 drive one main-detector input
+* inverter each (rvt, 1-fin pmos and 2-fin nmos); p1b (vcdl's detector dummy on p1) drives
+* the clock pin of the kit flop that the level above clocks from it, 0.5 fF here; every
+* net carries {cnet}. Input clock: ideal, 10 to 90 % edge of 15 ps (a 19 ps ramp).
+* Runs: one transient per point, each sized from the previous delay (56 table points, two
+* K runs per point, one rise/fall run, one 4 GHz run). Time step: at most 1 % of the
+* expected delay, clamped to 2..8 ps in the table and 2..5 ps elsewhere (at tt, band 0 at
+* 0.70*vdd, 2 ps moved the delay by 0.2 % against 1 ps; band 7 at 0.40*vdd, 8 ps by 0.08 %:
+* /work/runs/line/steptest.sp).
+* ---------------------------------------------------------------------------------------
+.include cells/vcdl.sp
+
+.param vcf=0.70 bb0=0 bb1=0 bb2=0 pw=5n per=10n
+.options method=trap
+
+Vdd vdd 0 {vdd}
+Vld vld 0 {vdd}
+Vc vctrl 0 {vcf*vdd}
+Vb0 b0 0 {bb0*vdd}
+Vb1 b1 0 {bb1*vdd}
+Vb2 b2 0 {bb2*vdd}
+Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
+
+Xbias vctrl vbn vbp vdd 0 bias
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
++ b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
+
+* level-above stand-ins (cells/dotap.sp), on their own supply vld so that they are not
+* counted as line power:
+*   p0..p7: the mux8 tap input, an inverter (rvt, l=20n, 2 + 2 fins), output m0..m7
+*   p0, p8: the main detector's input, an inverter (rvt, 1-fin pmos, 2-fin nmos)
+*   p1b:    the kit flop that the level above clocks from p1b (clock pin about 0.5 fF)
+NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
+NMP0 m0 p0 vld vld pmos_rvt l=20n nfin=2
+NMN1 m1 p1 0 0 nmos_rvt l=20n nfin=2
+NMP1 m1 p1 vld vld pmos_rvt l=20n nfin=2
+NMN2 m2 p2 0 0 nmos_rvt l=20n nfin=2
+NMP2 m2 p2 vld vld pmos_rvt l=20n nfin=2
+NMN3 m3 p3 0 0 nmos_rvt l=20n nfin=2
+NMP3 m3 p3 vld vld pmos_rvt l=20n nfin=2
+NMN4 m4 p4 0 0 nmos_rvt l=20n nfin=2
+NMP4 m4 p4 vld vld pmos_rvt l=20n nfin=2
+NMN5 m5 p5 0 0 nmos_rvt l=20n nfin=2
+NMP5 m5 p5 vld vld pmos_rvt l=20n nfin=2
+NMN6 m6 p6 0 0 nmos_rvt l=20n nfin=2
+NMP6 m6 p6 vld vld pmos_rvt l=20n nfin=2
+NMN7 m7 p7 0 0 nmos_rvt l=20n nfin=2
+NMP7 m7 p7 vld vld pmos_rvt l=20n nfin=2
+NRP r0 p0 vld vld pmos_rvt l=20n nfin=1
+NRN r0 p0 0 0 nmos_rvt l=20n nfin=2
+NFP r8 p8 vld vld pmos_rvt l=20n nfin=1
+NFN r8 p8 0 0 nmos_rvt l=20n nfin=2
+Cp1b p1b 0 {0.5f*cscale}
+
+* wire load on every net of the bench
+Cn_in in 0 {cnet}
+Cn_vctrl vctrl 0 {cnet}
+Cn_vbn vbn 0 {cnet}
+Cn_vbp vbp 0 {cnet}
+Cn_p0 p0 0 {cnet}
+Cn_p1 p1 0 {cnet}
+Cn_p2 p2 0 {cnet}
+Cn_p3 p3 0 {cnet}
+Cn_p4 p4 0 {cnet}
+Cn_p5 p5 0 {cnet}
+Cn_p6 p6 0 {cnet}
+Cn_p7 p7 0 {cnet}
+Cn_p8 p8 0 {cnet}
+Cn_p1b p1b 0 {cnet}
+Cn_m0 m0 0 {cnet}
+Cn_m1 m1 0 {cnet}
+Cn_m2 m2 0 {cnet}
+Cn_m3 m3 0 {cnet}
+Cn_m4 m4 0 {cnet}
+Cn_m5 m5 0 {cnet}
+Cn_m6 m6 0 {cnet}
+Cn_m7 m7 0 {cnet}
+Cn_r0 r0 0 {cnet}
+Cn_r8 r8 0 {cnet}
+
+.control
+set width=250
+op
+setplot const
+let vddv = op1.v(vdd)
+let vh = vddv/2
+let iddst = -op1.i(vdd)*1e6
+echo "idd_static_ua = $&iddst"
+destroy op1
+let dtab = vector(56)*0
+let dk1 = 0
+let dk2 = 0
+let dr3 = 0
+let df3 = 0
+let iav4 = 0
+let npts = 0
+let tsp = vector(8)*0
+let est = 300e-12
+let est0 = 300e-12
+
+* ---- the table: every band, control voltage from the fast end to the slow end --------
+foreach b 0 1 2 3 4 5 6 7
+  let bit0 = $b % 2
+  let bit1 = floor($b / 2) % 2
+  let bit2 = floor($b / 4) % 2
+  alterparam bb0 = $&bit0
+  alterparam bb1 = $&bit1
+  alterparam bb2 = $&bit2
+  let vi = 6
+  foreach v 70 65 60 55 50 45 40
+    let vf = $v / 100
+    alterparam vcf = $&vf
+    let ts = const.est*1.3 + 100e-12
+    let tmx = const.est/100
+    if tmx < 2e-12
+      let tmx = 2e-12
+    end
+    if tmx > 8e-12
+      let tmx = 8e-12
+    end
+    reset
+    tran 1p $&ts 0 $&tmx
+    meas tran dr trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    let const.npts = const.npts + length(time)
+    let const.est = dr
+    let const.dtab[$b*7+const.vi] = dr
+    let dps = dr*1e12
+    echo "d_b{$b}_v{$v}_ps = $&dps"
+    destroy
+    setplot const
+    if vi = 6
+      let est0 = est
+    end
+    let vi = vi - 1
+  end
+  let est = est0*1.5
+end
+
+* ---- range and overlap -----------------------------------------------------------------
+let mind = dtab[6]*1e12
+let maxd = dtab[49]*1e12
+echo "min_delay_ps = $&mind"
+echo "max_delay_ps = $&maxd"
+let ovmin = 1e9
+let b = 0
+while b < 7
+  let lo0 = dtab[b*7]
+  let hi0 = dtab[b*7+6]
+  let lo1 = dtab[(b+1)*7]
+  let hi1 = dtab[(b+1)*7+6]
+  let spn = lo0 - hi0
+  if (lo1 - hi1) < spn
+    let spn = lo1 - hi1
+  end
+  let ov = (lo0 - hi1)/spn*100
+  set bs = "$&b"
+  echo "ov_b{$bs}_pct = $&ov"
+  if ov < ovmin
+    let ovmin = ov
+  end
+  let b = b + 1
+end
+echo "band_overlap_pct = $&ovmin"
+
+* ---- gain at the 250 ps and 500 ps points ----------------------------------------------
+let p250b = -1
+let p250v = 0.55
+let k250 = 0
+let k500 = 0
+foreach tp 250 500
+  let tgt = $tp * 1e-12
+  let bsel = -1
+  let vsel = 0.55
+  let b = 7
+  while b >= 0
+    if dtab[b*7+6] <= tgt
+      if dtab[b*7] >= tgt
+        let i = 0
+        while i < 6
+          let da = dtab[b*7+i]
+          let db = dtab[b*7+i+1]
+          if da >= tgt
+            if db <= tgt
+              let vx = 0.40 + 0.05*i + (da - tgt)/(da - db)*0.05
+              let kx = (db - da)/(0.05*vddv)*1e12
+              set bs = "$&b"
+              echo "k{$tp}_b{$bs}_ps_per_v = $&kx"
+              let bsel = b
+              let vsel = vx
+            end
+          end
+          let i = i + 1
+        end
+      end
+    end
+    let b = b - 1
+  end
+  echo "band{$tp} = $&bsel"
+  echo "v{$tp}_frac = $&vsel"
+  let kk = 0
+  if bsel >= 0
+    let bit0 = bsel % 2
+    let bit1 = floor(bsel / 2) % 2
+    let bit2 = floor(bsel / 4) % 2
+    alterparam bb0 = $&bit0
+    alterparam bb1 = $&bit1
+    alterparam bb2 = $&bit2
+    let ts = tgt*1.35 + 100e-12
+    let tmx = tgt/100
+    if tmx < 2e-12
+      let tmx = 2e-12
+    end
+    if tmx > 5e-12
+      let tmx = 5e-12
+    end
+    let vlo = vsel - 0.01
+    alterparam vcf = $&vlo
+    reset
+    tran 1p $&ts 0 $&tmx
+    meas tran dlo trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    let const.npts = const.npts + length(time)
+    let const.dk1 = dlo
+    destroy
+    setplot const
+    let vhi = vsel + 0.01
+    alterparam vcf = $&vhi
+    reset
+    tran 1p $&ts 0 $&tmx
+    meas tran dhi trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    let const.npts = const.npts + length(time)
+    let const.dk2 = dhi
+    destroy
+    setplot const
+    let kk = (dk2 - dk1)/(0.02*vddv)*1e12
+  end
+  echo "k{$tp}_ps_per_v = $&kk"
+  if $tp = 250
+    let p250b = bsel
+    let p250v = vsel
+    let k250 = kk
+  else
+    let k500 = kk
+  end
+end
+let kr = 0
+if k250 < 0
+  let kr = k500/k250
+end
+echo "k_ratio = $&kr"
+
+* ---- both edges at one point: band 3, vctrl = 0.55*vdd ---------------------------------
+alterparam bb0 = 1
+alterparam bb1 = 1
+alterparam bb2 = 0
+alterparam vcf = 0.55
+let e3 = dtab[3*7+3]
+let pwf = e3*1.3 + 100e-12
+alterparam pw = $&pwf
+let ts = pwf + e3*1.3 + 100e-12
+let tmx = e3/100
+if tmx < 2e-12
+  let tmx = 2e-12
+end
+if tmx > 5e-12
+  let tmx = 5e-12
+end
+reset
+tran 1p $&ts 0 $&tmx
+meas tran drf trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+meas tran dff trig v(p0) val=$&vh fall=1 targ v(p8) val=$&vh fall=1
+let const.npts = const.npts + length(time)
+let const.dr3 = drf
+let const.df3 = dff
+destroy
+setplot const
+let drp = dr3*1e12
+let dfp = df3*1e12
+let rfp = (df3 - dr3)/dr3*100
+echo "d_rise_b3_v55_ps = $&drp"
+echo "d_fall_b3_v55_ps = $&dfp"
+echo "rise_fall_pct = $&rfp"
+
+* ---- line supply with a 4.0 GHz clock at the 250 ps point ------------------------------
+if p250b < 0
+  let p250b = 0
+  let p250v = 0.70
+end
+let bit0 = p250b % 2
+let bit1 = floor(p250b / 2) % 2
+let bit2 = floor(p250b / 4) % 2
+alterparam bb0 = $&bit0
+alterparam bb1 = $&bit1
+alterparam bb2 = $&bit2
+alterparam vcf = $&p250v
+alterparam per = 250p
+alterparam pw = 106p
+reset
+tran 1p 1.6n 0 2p
+meas tran iav avg i(vdd) from=0.6n to=1.6n
+let const.npts = const.npts + length(time)
+let const.iav4 = iav
+meas tran tt0 when v(p0)=$&vh rise=5
+meas tran tt1 when v(p1)=$&vh rise=5
+meas tran tt2 when v(p2)=$&vh rise=5
+meas tran tt3 when v(p3)=$&vh rise=5
+meas tran tt4 when v(p4)=$&vh rise=5
+meas tran tt5 when v(p5)=$&vh rise=5
+meas tran tt6 when v(p6)=$&vh rise=5
+meas tran tt7 when v(p7)=$&vh rise=5
+meas tran tt8 when v(p8)=$&vh rise=5
+let const.tsp[0] = tt1 - tt0
+let const.tsp[1] = tt2 - tt1
+let const.tsp[2] = tt3 - tt2
+let const.tsp[3] = tt4 - tt3
+let const.tsp[4] = tt5 - tt4
+let const.tsp[5] = tt6 - tt5
+let const.tsp[6] = tt7 - tt6
+let const.tsp[7] = tt8 - tt7
+destroy
+setplot const
+let idd4 = -iav4*1e6
+let pw4 = idd4*vddv
+echo "line_idd_4g_ua = $&idd4"
+echo "line_power_4g_uw = $&pw4"
+* tap spacing at the 250 ps point, no mismatch: the largest |spacing - mean| / mean
+let tmean = mean(tsp)
+let tdev = 0
+let k = 0
+while k < 8
+  let e = abs(tsp[k] - tmean)/tmean*100
+  let sk = tsp[k]*1e12
+  set ks = "$&k"
+  echo "tap{$ks}_4g_ps = $&sk"
+  if e > tdev
+    let tdev = e
+  end
+  let k = k + 1
+end
+let tsum = tmean*8e12
+echo "line_4g_ps = $&tsum"
+echo "tap_dev_4g_pct = $&tdev"
+echo "tran_points = $&npts"
+rusage all
+.endc
+.end

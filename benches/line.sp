@@ -23,8 +23,11 @@ Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over con
 *   tap<K>_4g_ps, line_4g_ps, tap_dev_4g_pct   the eight tap spacings in that run (5th
 *                    edge), their sum, and the largest |spacing - mean| / mean (no
 *                    mismatch: the systematic part of the tap spacing error)
-*   tran_points      time points of all transients (the bench's cost; "Total elapsed
-*                    time" of rusage all, at the end of the log, is its CPU time)
+*   tran_points      time points of all transients (the bench's cost; rusage all, at
+*                    the end of the log, prints "Total elapsed time", its time on one
+*                    core: 78 to 121 s at tt over four runs of `signoff sim
+*                    signoff/dotap.toml line --corner tt` on this shared machine,
+*                    83 to 97 s at the other corners)
 * Loads (the level above, stand-ins here, on their own supply vld so that they are not
 * counted as line power): each of p0..p7 drives one mux8 tap input inverter (rvt, l=20n,
 * 2 + 2 fins; output m0..m7 with {cnet}); p0 and p8 drive one main-detector input
@@ -33,9 +36,11 @@ Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over con
 * net carries {cnet}. Input clock: ideal, 10 to 90 % edge of 15 ps (a 19 ps ramp).
 * Runs: one transient per point, each sized from the previous delay (56 table points, two
 * K runs per point, one rise/fall run, one 4 GHz run). Time step: at most 1 % of the
-* expected delay, clamped to 2..8 ps in the table and 2..5 ps elsewhere (at tt, band 0 at
-* 0.70*vdd, 2 ps moved the delay by 0.2 % against 1 ps; band 7 at 0.40*vdd, 8 ps by 0.08 %:
-* /work/runs/line/steptest.sp).
+* expected delay, clamped to 2..8 ps in the table and 2..5 ps elsewhere. The table's first
+* point (band 0 at 0.70*vdd) runs at 3 ps, 1 % of its first estimate of 300 ps. Block deck
+* benches/blocks/line_step.sp at tt (its command is in its header): band 0 at 0.70*vdd,
+* 2 ps moves the delay by 0.18 % and 3 ps by 0.51 % against 1 ps; band 7 at 0.40*vdd, 8 ps
+* by 0.08 %.
 * ---------------------------------------------------------------------------------------
 .include cells/vcdl.sp
 

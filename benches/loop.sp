@@ -35,7 +35,7 @@ Vrst rst_n 0 pwl(0 0 1n 0 1.01n {vdd})
 Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 * the bench's timer: 1 V after 76 input cycles of `locked` high (ideal, not part of the IP)
-Btmr 0 tmr I = {1/(76*tper)} * u(v(locked) - 0.5*v(vdd))
+Btmr 0 tmr I = {1/(76*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
 Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd 0 ctrl

@@ -11,8 +11,10 @@ prints, as `name = number`:
   spe_ps         static phase error: |mean over the window of (p8 - p0 delay) - T|
   skew_ps        residual skew: |mean over the window of (return edge fb_in - nearest
                  clk_in edge)|, the difference folded to the nearest input edge
-  locked_flag    1 if the controller's `locked` rose, else 0 (the window is then the last
-                 64 cycles of the run, so that the figures still say where the loop sits)
+  locked_flag    1: the controller's `locked` rose. If it never rose, the row figures are
+                 not printed: the same measures over the last 64 cycles of the run are printed
+                 as nolock_delay_periods, nolock_spe_ps, nolock_skew_ps (where the loop sits),
+                 and the script exits non-zero, so that the rows fail as not measured
   band_code, sel the line's band code L (sum of the cells' band values) and the tap select
                  at the end of the window
   vctrl_v        control voltage at the end of the window
@@ -89,17 +91,20 @@ def main():
     code = sum(bits[3 * k] + 2 * bits[3 * k + 1] + 4 * bits[3 * k + 2] for k in range(8))
     sel = sum((col[f"s{i}"][end] > vh) << i for i in range(3))
 
+    pre = "" if locked else "nolock_"
     print(f"period_ps = {period * 1e12:.4f}")
     print(f"locked_flag = {int(locked)}")
-    print(f"delay_periods = {delays.mean() / period:.5f}")
-    print(f"spe_ps = {abs(delays.mean() - period) * 1e12:.4f}")
+    print(f"{pre}delay_periods = {delays.mean() / period:.5f}")
+    print(f"{pre}spe_ps = {abs(delays.mean() - period) * 1e12:.4f}")
     print(f"spe_signed_ps = {(delays.mean() - period) * 1e12:.4f}")
-    print(f"skew_ps = {abs(diff.mean()) * 1e12:.4f}")
+    print(f"{pre}skew_ps = {abs(diff.mean()) * 1e12:.4f}")
     print(f"skew_signed_ps = {diff.mean() * 1e12:.4f}")
     print(f"band_code = {code}")
     print(f"sel = {sel}")
     print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")
     print(f"window_edges = {len(delays)}")
+    if not locked:
+        sys.exit("loop_post: the controller's locked never rose; no row figure is printed")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,9 @@
 * Topology
 *   Xin    input stage: a dly_cell from in to p0, with cell 0's band bits, so that p0 has
 *          the same edge as every other tap (a full-swing buffer would give p0 a sharper
-*          edge and cell 0 a different delay; not measured). Its delay (about one tap)
-*          lies outside p0..p8.
+*          edge and cell 0 a different delay; not measured). Its delay lies outside
+*          p0..p8: about one tap (28.4 ps at band 0, vctrl = 0.447*vdd, 4.0 GHz: p0's 5th
+*          rising edge at vdd/2 against the ideal input's, block deck line_taps at tt).
 *   X0..X7 the eight delay cells, p0 -> p8.
 *   Xdum   dummy dly_cell on p8 (cell 7's band bits, as its neighbour would have), output
 *          pdum loaded by {cnet} only: p8 sees a next cell's input like p0..p7.
@@ -35,15 +36,21 @@
 *          tap input inverter
 *   p8:    Xdum's input, mux dummy inverter NMDN/NMDP (2+2 fins, output {cnet}) | main
 *          detector fb inverter (1+2 fins)
-*   and {cnet} on every tap. Nothing else may touch a tap: measured at tt, 4 GHz point
-*   (band 0, vctrl = 0.447*vdd, tap about 31 ps), 0.1 fF more on p4 slows the cell that
-*   drives it by 2.24 ps (7.2 %), 0.5 fF by 11.2 ps (36 %) (/work/runs/line/tapload.sp).
-*   The load on p1b reaches p1 only through dd1's gate-drain capacitance: measured at tt,
-*   band 1, vctrl = 0.54*vdd, 4 GHz, p1b loaded by {cnet} alone / +0.5 fF / +1.0 fF, the
-*   spacing p0->p1 reads 33.19 / 33.13 / 33.11 ps and p1->p2 33.38 / 33.01 / 32.94 ps
-*   (/work/runs/line/p1btest.sp): 0.5 fF on p1b moves p1's neighbouring spacings by at
-*   most 0.37 ps (1.1 %). The kit flop's clock pin value (about 0.5 fF) is the level
-*   above's figure, not measured here.
+*   and {cnet} on every tap. Nothing else may touch a tap. Block deck line_taps at tt
+*   (benches/blocks/line_taps.sp, the line bench's netlist at 4.0 GHz, band 0,
+*   vctrl = 0.447*vdd, tap spacing about 31 ps; its command is in its header): 0.1 fF more
+*   on p4 slows the cell that drives it (p3 -> p4) by 2.24 ps (7.2 %), 0.5 fF by 11.20 ps
+*   (36.0 %).
+*   The load on p1b reaches p1 only through dd1's gate-drain capacitance. Block deck
+*   line_taps at tt, band 1, vctrl = 0.54*vdd, 4.0 GHz, p1b loaded by the 0.5 fF flop
+*   stand-in and {cnet}, then +0.5 fF, then +1.0 fF: the spacing p0 -> p1 reads 33.125 /
+*   33.112 / 33.092 ps and p1 -> p2 33.012 / 32.940 / 32.913 ps, so 0.5 fF more on p1b
+*   moves p1's neighbouring spacings by at most 0.07 ps (0.22 %). The kit flop's clock pin
+*   value (about 0.5 fF) is the level above's figure, not measured here.
+*   Tap spacings with no mismatch (line bench at the 250 ps point, 4.0 GHz,
+*   tap_dev_4g_pct, the largest |spacing - mean| / mean, `signoff sim signoff/dotap.toml
+*   line --corner C`): 1.40 % tt, 0.88 % ss_hot, 0.79 % ss_cold, 1.57 % ff_hot, 1.58 %
+*   ff_cold. The spacing error with mismatch over the 30 seeds is not measured.
 *
 * Devices: 10 x 14 (cells) + 2 (mux dummy inverter) + 14 (detector dummies) = 156
 * transistors.

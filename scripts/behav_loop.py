@@ -27,7 +27,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
 
 def kit_cells(names):
-    """The kit's subcircuits of the given names, from its SPICE netlist (the .sp)."""
+    """The kit's subcircuits of the given names, from its SPICE netlist (the .sp), M -> N."""
     text = (PDK / "netlist" / "asap7sc7p5t_28_R.sp").read_text(errors="replace")
     out, wanted = [], {n.lower() for n in names}
     for part in re.split(r"(?im)^(?=\.subckt\s)", text):
@@ -36,7 +36,10 @@ def kit_cells(names):
             name = head[1].lower()
             if name in wanted or any(name.startswith("pm_" + w) for w in wanted):
                 out.append(part[: part.lower().index(".ends") + 5] if ".ends" in part.lower() else part)
-    return "\n".join(out)
+    # as signoff does: OSDI devices take the N prefix, and nfin sets the width
+    text = "\n".join(out)
+    text = re.sub(r"(?m)^[Mm](\S+)", r"N\1", text)
+    return re.sub(r"(?i)\s+W=\S+", "", text)
 
 
 def corner(name):

@@ -5,8 +5,9 @@ Runs the line bench through signoff at one corner (from the project's root), rea
 `d_b<B>_v<P>_ps = x` lines of its run.log (B = 0..7, P = 40..70 in steps of 5), and draws
 docs/plots/line_tuning_<corner>.png: every band's curve, the control window (0.40 to 0.70
 of vdd) and the 250 ps and 500 ps lines (the line at one period of 4.0 and 2.0 GHz). The
-title names the run (configuration, bench, corner, commit). Exits non-zero when the run
-fails or a value is missing.
+title names the run: the signoff command with its corner, and the commit of cells/ and
+benches/ ("+changes" when they differ from it). Exits non-zero when the run fails or a
+value is missing. The line bench takes about 80 s of one core at tt.
 
     python3 scripts/plot_tuning.py [--corner tt] [--config signoff/dotap.toml] [--no-run]
 """
@@ -91,8 +92,10 @@ def main():
     out = Path(args.out) if args.out else ROOT / "docs" / "plots" / f"line_tuning_{args.corner}.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     xs = [p / 100 for p in POINTS]
-    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.6), dpi=100)
     ax.axvspan(*WINDOW, color="0.93", zorder=0, label="control window")
+    for edge in WINDOW:
+        ax.axvline(edge, color="0.5", linewidth=0.8, zorder=1)
     for band in BANDS:
         ax.plot(xs, curves[band], marker="o", markersize=3, linewidth=1.2, label=f"band {band}")
     for delay, text in ((250, "250 ps (4.0 GHz)"), (500, "500 ps (2.0 GHz)")):
@@ -100,17 +103,25 @@ def main():
         ax.text(WINDOW[0] + 0.005, delay, text, va="bottom", fontsize=7)
     ax.set_xlabel("vctrl / vdd")
     ax.set_ylabel("line delay p0 to p8 (ps)")
-    ax.set_xlim(WINDOW[0] - 0.02, WINDOW[1] + 0.02)
+    ax.set_xlim(WINDOW[0] - 0.04, WINDOW[1] + 0.04)
     ax.grid(True, linewidth=0.3)
     ax.legend(fontsize=6, ncol=3, loc="upper right")
     summary = []
-    for name, unit in (("min_delay_ps", "ps"), ("max_delay_ps", "ps"), ("band_overlap_pct", "%")):
+    for name, label, unit in (("min_delay_ps", "min", "ps"), ("max_delay_ps", "max", "ps"),
+                              ("band_overlap_pct", "overlap", "%")):
         if name in figures:
-            summary.append(f"{name.rsplit('_', 1)[0]} {figures[name]:.1f} {unit}")
-    ax.set_title(f"{config} bench {BENCH}, corner {args.corner}, {commit()}\n" + ", ".join(summary), fontsize=8)
+            summary.append(f"{label} {figures[name]:.1f} {unit}")
+    if elapsed:
+        summary.append(f"bench CPU {float(elapsed):.0f} s")
+    run = " ".join(command) + ("" if not args.no_run else " (last run)")
+    ax.set_title(f"{run}\ncorner {args.corner}, commit {commit()}\n" + ", ".join(summary), fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
-    print(f"wrote {out} from {log}" + (f" (bench CPU {elapsed} s)" if elapsed else ""))
+    plt.close(fig)
+    size = out.stat().st_size
+    print(f"wrote {out} ({size} bytes) from {log}" + (f" (bench CPU {elapsed} s)" if elapsed else ""))
+    if size >= 100_000:
+        sys.exit(f"{out} is {size} bytes: keep the plot under 100 kB")
 
 
 if __name__ == "__main__":

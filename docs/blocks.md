@@ -19,3 +19,4 @@ conventions that the blocks share.
 | Block | Specification's ports | Project's ports | Reason |
 |---|---|---|---|
 | pfd | ref fb up dn vdd vss | ref fb en up dn vdd vss | `en` low holds both flops in reset. The main detector leaves reset just after a rising edge of p0, so the first edge that it sees is the line's own, and it pairs the line's edge n with the input's edge n+1 (no false pairing at start-up; "The delay-locked loop's equations", harmonic and false lock). The skew detector is re-armed every logic cycle half a period after an input edge, which makes its decision flop a bang-bang detector of the return edge within +-T/2 of the input edge. |
+| vcdl (level above) | in p0 ... p8 vbn vbp band[23:0] vdd vss | in p0 ... p8 p1b vbn vbp band[23:0] vdd vss | `p1b` is the output of the detector-input dummy inverter on p1, brought out so that the main detector's enable flop (a kit DFFLQNx1, clock pin about 0.5 fF) is clocked from p1 without sitting on a tap: on a tap alone that pin would slow the cell that drives it by about a third (the tap-load figure of cells/vcdl.sp's header). The falling edge of p1b is p1's rising edge. |

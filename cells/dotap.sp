@@ -4,7 +4,7 @@
 * input period, and a tap multiplexer picks the phase that cancels the tile tree.
 *
 * Ports: clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0..band23 s0 s1 s2
-*        vdd vss
+*        vdd vss   params: cf (filter capacitor, before cscale)
 *   clk_in   input clock, 2.0 to 4.0 GHz
 *   fb_in    the tile tree's return edge (the tree is outside the IP)
 *   clk_out  output buffer's output, the tree's root, loaded here by 20 fF
@@ -13,7 +13,7 @@
 *   cp_rst band0..band23 s0 s1 s2   from the logic
 *
 * Topology
-*   vcdl     clk_in -> input buffer -> p0 -> 8 x dly_cell -> p8
+*   vcdl     clk_in -> input stage -> p0 -> 8 x dly_cell -> p8
 *   main PFD ref = p0, fb = p8: the loop forces p8 - p0 = one period, so the static phase
 *            error is judged from the first tap to the last, as the specification defines
 *            it. Its enable en_m is !cp_rst retimed on p1's rising edge: the detector leaves
@@ -21,32 +21,67 @@
 *            first edge it sees is the line's, and it pairs line edge n with input edge n+1
 *            (no harmonic pairing). The retiming flop (DFFLQNx1, falling-edge) is clocked
 *            from vcdl's p1b, the output of the detector-input dummy inverter on p1, and not
-*            from a tap: a flop's clock pin (about 0.5 fF) on one tap alone would slow the
-*            cell that drives it by about 30 %, and behind p1's dummy inverter it loads no
-*            tap (vcdl.sp header; port change in docs/blocks.md).
-*   cp, CF   pump into the single filter capacitor CF on vctrl (ideal, scaled by cscale)
+*            from a tap: 0.5 fF more on one tap slows the cell that drives it by 36 %
+*            (cells/vcdl.sp's header), and behind p1's dummy inverter it loads no tap (port
+*            change in docs/blocks.md).
+*   cp, CF   pump (icp = 20u) into the single filter capacitor CF on vctrl (ideal, x cscale)
 *   bias     vctrl -> vbn, vbp for the cells
 *   vwin     vctrl window flags for band search and drift tracking
 *   lag      decision flop D = up, CLK = dn of the main detector: 1 when p0's edge came
-*            first (line too slow)
+*            first (line too slow). For the lock detection of later work; the first-cut
+*            controller does not use it, and its timing is not verified (the skew
+*            detector's note below applies to it too).
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
-*   skew PFD ref = clk_in, fb = fb_in, re-armed every logic cycle: en_s is clk_lg's
-*            complement retimed on clk_in's falling edge, so the detector leaves reset
-*            half a period after an input edge; the first edge it then sees tells on which
-*            side of the input edge the return lies (within +-T/2). Decision flop
-*            D = up, CLK = dn: late = 1 when the return edge came after the input edge.
+*   skew detector (dotap_skewdec, below): clk_in's level sampled by a kit flop at the
+*            return edge fb_in delayed by four inverters; late = 1 when the input edge
+*            came before the return edge less the threshold theta. It is not a second pfd:
+*            with D = up, CLK = dn of a pfd the kit flop missed most decisions, since dn is
+*            a pulse of t_on (37 ps at tt) and the flop needs a longer clock pulse
+*            (benches/blocks/skewdet.sp with the flop on the pfd's outputs: late read 0 for
+*            every offset from -40 to +60 ps at tt; docs/failures/skew_decision_pulse.md).
+*            theta is set to half a tap at 4.0 GHz: the controller picks the first tap at
+*            which late turns 1, so the return edge lands in [theta, theta + T/8) after the
+*            input edge, which is centred on the input edge when theta = -T/16 = -15.6 ps.
+*            Measured with benches/blocks/skewdet.sp (signoff sim benches/blocks/blocks.toml
+*            skewdet --corner tt): theta = -12, -16, -18 ps for cd = 0, 0.1 and 0.2 fF per
+*            chain node; cd = 0.1 fF. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
+*            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
 *   Kit flops and inverters (DFFHQNx1, DFFLQNx1, INVx1) are the decision and retiming flops.
 *   Every local net carries {cnet} (p1b's is inside vcdl).
 *
-* Filter capacitor and pump current: see the derivation in cells/cp.sp and below.
+* Loop gain: pump current, filter capacitor and line gain
+*   The loop is first order: each input cycle the detector's time error e puts a charge
+*   I*e on CF, which moves the line's delay by K*I*e/CF (K = dD/dvctrl, the line gain).
+*   The error shrinks by the factor (1 - g) a cycle, g = I*|K|/CF, and the bandwidth is
+*   f_bw = g*f_in/(2*pi) ("The delay-locked loop's equations", bandwidth). 100 MHz at 4.0 GHz
+*   and 50 MHz at 2.0 GHz both ask for g = 2*pi*f_bw/f_in = 0.157.
+*   Measured line gain (benches/line.sp, signoff sim signoff/dotap.toml line --corner tt):
+*   at 4.0 GHz the line locks in band 0 at vctrl = 0.447*vdd with K = -877.6 ps/V; at
+*   2.0 GHz in band 3 (the band search stops in the lowest band that holds 500 ps) at
+*   0.470*vdd with K = -1765 ps/V: k_ratio = 2.01.
+*   Measured pump current (benches/blocks/cp.sp at tt, cells/cp.sp's header): icp = 20u
+*   gives Iup 20.16 uA, Idn 19.88 uA at 0.45*vdd (20.0 uA mean). The largest icp that
+*   keeps the up/down mismatch within 3 % over the window is about 20u (30u: -5.0 %).
+*   So I = 20.0 uA, and CF = I*|K|/g = 20.0 uA * 877.6 ps/V / 0.157 = 111.8 fF: cf = 112f,
+*   g = 0.157 and f_bw = 99.8 MHz at 4.0 GHz. At 2.0 GHz the same I and CF give
+*   g = 20.0 uA * 1765 ps/V / 112 fF = 0.315 and f_bw = 100 MHz, twice the 50 MHz asked:
+*   one pump current and one capacitor meet both only if |K| is the same at both lock
+*   points, and this line's K at 500 ps is 2.01 times its K at 250 ps (K grows with the
+*   delay at a given vctrl, and the band search puts both lock points near 0.45*vdd). In
+*   band 5, where 500 ps sits nearer the window's fast end, K is -1065 ps/V (ratio 1.21):
+*   a band search that settles one or two bands higher, or a pump current that follows the
+*   band, would close most of the gap (not built; the bandwidth rows are the model's).
+*   Other corners (the same line bench): K at the 250 ps point is -518.5 ps/V at ss_hot
+*   and -828.3 ps/V at ff_cold, so g (with I from cp's header) spans about 0.07 to 0.20.
+*
 .subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
-+ params: cf=200f
++ params: cf=112f
 Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
 * main detector and its start-up enable
 Xenm vss vdd p1b cp_rst en_m DFFLQNx1_ASAP7_75t_R
 Xpdm p0 p8 en_m up dn vdd vss pfd
-Xcp up dn cp_rst vctrl vdd vss cp
+Xcp up dn cp_rst vctrl vdd vss cp icp=20u
 Cf vctrl vss {cf*cscale}
 Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
@@ -58,11 +93,8 @@ Xob mo clk_out vdd vss obuf
 Cload clk_out vss {20f*cscale}
 * logic clock
 Xdiv clk_in clk_lg vdd vss div8
-* skew detector, re-armed every logic cycle
-Xens vss vdd clk_in clk_lg en_s DFFLQNx1_ASAP7_75t_R
-Xpds clk_in fb_in en_s up_s dn_s vdd vss pfd
-Xlate vss vdd dn_s up_s late_b DFFHQNx1_ASAP7_75t_R
-Xlatei vss vdd late_b late INVx1_ASAP7_75t_R
+* skew detector: clk_in sampled at the delayed return edge (dotap_skewdec, below)
+Xskd clk_in fb_in late vdd vss dotap_skewdec cd=0.1f
 Cn_en_m en_m vss {cnet}
 Cn_up up vss {cnet}
 Cn_dn dn vss {cnet}
@@ -71,10 +103,6 @@ Cn_vbn vbn vss {cnet}
 Cn_vbp vbp vss {cnet}
 Cn_lag_b lag_b vss {cnet}
 Cn_mo mo vss {cnet}
-Cn_en_s en_s vss {cnet}
-Cn_up_s up_s vss {cnet}
-Cn_dn_s dn_s vss {cnet}
-Cn_late_b late_b vss {cnet}
 Cn_p0 p0 vss {cnet}
 Cn_p1 p1 vss {cnet}
 Cn_p2 p2 vss {cnet}
@@ -85,3 +113,30 @@ Cn_p6 p6 vss {cnet}
 Cn_p7 p7 vss {cnet}
 Cn_p8 p8 vss {cnet}
 .ends dotap
+
+* dotap_skewdec: the skew detector's decision (a bang-bang sampling detector).
+*   late = clk_in's level sampled at the tree's return edge delayed by dly: 1 when the input
+*   edge came before the return edge less the decision threshold.
+*   Chain: fb_in -> four inverters (rvt, 1-fin pmos and 2-fin nmos first, as the pfd's input
+*   inverter, then 2 + 2 fins, each node with {cnet} and cd) -> CLK of a kit DFFHQNx1 whose
+*   D is clk_in; its QN through a kit inverter is late.
+.subckt dotap_skewdec clk ret late vdd vss params: cd=0
+Nd1p r1 ret vdd vdd pmos_rvt l=20n nfin=1
+Nd1n r1 ret vss vss nmos_rvt l=20n nfin=2
+Nd2p r2 r1 vdd vdd pmos_rvt l=20n nfin=2
+Nd2n r2 r1 vss vss nmos_rvt l=20n nfin=2
+Nd3p r3 r2 vdd vdd pmos_rvt l=20n nfin=2
+Nd3n r3 r2 vss vss nmos_rvt l=20n nfin=2
+Nd4p r4 r3 vdd vdd pmos_rvt l=20n nfin=2
+Nd4n r4 r3 vss vss nmos_rvt l=20n nfin=2
+Cd1 r1 vss {cd*cscale}
+Cd2 r2 vss {cd*cscale}
+Cd3 r3 vss {cd*cscale}
+Xff vss vdd r4 clk lb DFFHQNx1_ASAP7_75t_R
+Xinv vss vdd lb late INVx1_ASAP7_75t_R
+Cn_r1 r1 vss {cnet}
+Cn_r2 r2 vss {cnet}
+Cn_r3 r3 vss {cnet}
+Cn_r4 r4 vss {cnet}
+Cn_lb lb vss {cnet}
+.ends dotap_skewdec

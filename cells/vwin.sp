@@ -12,33 +12,59 @@
 *   One bias branch (pmos diode NBP, RB, nmos diode NBN) gives vbp and vbn.
 *   hi: nmos-input (slvt) differential pair on vctrl vs r70 with an nmos tail (vbn) and
 *   a pmos mirror load, then a pmos common-source stage (NH5) with an nmos current-source
-*   load (vbn): its output xh swings rail to rail (the first stage alone only reaches
-*   down to the tail node, about 0.3 V), then an inverter -> hi.
+*   load (vbn): its output xh swings rail to rail (the first stage alone would not reach
+*   the low rail: design intent, not measured), then an inverter -> hi.
 *   lo: pmos-input (slvt) pair on vctrl vs r40 with a pmos tail (vbp) and an nmos mirror,
 *   then an nmos common-source stage (NL5) with a pmos current-source load, two
-*   inverters -> lo. nmos input at the top threshold (0.49 V) and pmos input at the
-*   bottom one (0.28 V) keep both tails in saturation.
+*   inverters -> lo. nmos input at the top threshold and pmos input at the bottom one
+*   keep both tails in saturation (design intent, not measured).
 *   Hysteresis: hib (= !hi, one more inverter) through RHH (40 M) into r70 and lo through
-*   RHL (40 M) into r40 move the threshold by about 5 mV against the last crossing.
+*   RHL (40 M) into r40 move each threshold against the last crossing (measured below).
 *
 * Sizes and their reasons
-*   Divider 1.4 MOhm total (x rscale): 0.5 uA. Bias RB 400 k: about 0.3 uA per branch.
+*   Divider 1.4 MOhm total (x rscale): vdd / 1.4 MOhm = 0.5 uA at tt. Bias RB 400 k for
+*   a fraction of a uA per branch (the branch currents are not measured; the total supply
+*   current is, below).
 *   Pairs slvt l=40n nfin=2: low Vgs at sub-uA current so the tails keep headroom; l=40n
-*   for offset. Mirrors, tails and current sources rvt l=40n, 1 or 2 fins.
+*   for offset (mismatch offset not measured). Mirrors, tails and current sources rvt
+*   l=40n, 1 or 2 fins.
 *   Output inverters rvt l=20n 1/1: minimum; only the controller's bridge is loaded.
 *
-* Measured at tt, vctrl ramped 0.20 -> 0.60 -> 0.20 V at 1 mV/ns
-* (/work/runs/pfdcp/vwin_tr.sp, log vwin_tr.log; gear integration):
-*   hi rises at vctrl = 0.4909 V (70.13 % of vdd), falls at 0.4818 V (68.83 %)
+* Measured. Bench benches/blocks/vwin.sp, run from /work/main as
+*   signoff sim DEV.toml vwin --corner <corner>
+* with DEV.toml a dev config that includes signoff/dotap.limits.toml and lists
+* cells = ["pfd", "cp", "vwin"], schematic = "cells/{cell}.sp" and the bench (name
+* "vwin", deck "benches/blocks/vwin.sp"). vctrl ramped 0.30*vdd -> 0.80*vdd -> 0.30*vdd
+* at 1 mV/ns (trap, at most 5 ps a step); thresholds where an output crosses vdd/2.
+* At tt (CPU 51 s):
+*   hi rises at vctrl = 0.4908 V (70.12 % of vdd), falls at 0.4819 V (68.84 %)
 *   lo falls at vctrl = 0.2879 V (41.13 % of vdd), rises at 0.2766 V (39.51 %)
-*   hysteresis 9.1 mV (hi) and 11.3 mV (lo); mean supply current 1.67 uA (static about
-*   1.6 uA, short peaks of about 6 uA while an output switches).
-*   At 10 mV/ns with trap and a 5 ps maximum step, as in the loop bench
-*   (/work/runs/pfdcp/vwin_fast.sp, log vwin_fast.log): 0.5000/0.4698 V and
-*   0.3006/0.2654 V (the comparators' delay of about 1 ns adds to the hysteresis).
-*   Note: with trap and a very long maximum step (16 ns) the run stopped with "timestep
-*   too small" at r70; with gear, or with trap at a 5 ps step, it runs.
-*   Not measured: the other corners, mismatch offset.
+*   hysteresis 9.0 mV (hi) and 11.3 mV (lo); supply current 1.83 uA at vctrl = 0.55*vdd,
+*   1.70 uA mean over the ramp.
+*   At 10 mV/ns (trap, at most 5 ps a step, as in the loop bench): hi 0.4995 / 0.4702 V,
+*   lo 0.3004 / 0.2656 V (rising / falling vctrl): from the two ramps, the comparators'
+*   delay is roughly 1 ns (0.9 ns on hi rising), and it adds to the hysteresis.
+*   Note: with gear and a 1 ns maximum step the slow ramp stopped at tt with "timestep
+*   too small" at r70 while lo switched; with trap at a 5 ps step it runs.
+* Other corners, the same bench, one run each:
+*                      ss_hot        ss_cold       ff_hot        ff_cold
+*   vdd (V)            0.665         0.665         0.735         0.735
+*   hi rises, V        0.4652        0.4674        0.5139        0.5154
+*     % of vdd         69.95         70.28         69.92         70.12
+*   hi falls, V        0.4565        0.4563        0.5063        0.5069
+*     % of vdd         68.65         68.62         68.88         68.96
+*   lo falls, V        0.2743        0.2752        0.3014        0.3015
+*     % of vdd         41.25         41.38         41.01         41.02
+*   lo rises, V        0.2643        0.2615        0.2920        0.2906
+*     % of vdd         39.75         39.32         39.73         39.54
+*   hysteresis hi mV   8.7           11.0          7.6           8.5
+*   hysteresis lo mV   10.0          13.7          9.4           10.9
+*   supply 0.55vdd uA  1.70          1.07          3.52          2.48
+*   supply mean uA     1.58          1.00          3.26          2.31
+*   10 mV/ns hi r/f V  0.474/0.445   0.480/0.440   0.520/0.499   0.523/0.497
+*   10 mV/ns lo f/r V  0.287/0.254   0.293/0.246   0.310/0.285   0.312/0.281
+*   CPU s              68            80            66            79
+*   Not measured: mismatch offset (delvtrand), supply ripple.
 *
 * Devices: 24 transistors, 6 resistors, 2 capacitors.
 .subckt vwin vctrl hi lo vdd vss

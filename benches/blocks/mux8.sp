@@ -1,4 +1,49 @@
-Dotap mux8 bench (draft)
+Dotap mux8 bench: tap multiplexer and output buffer, delay from every tap, select stepping
+* ---------------------------------------------------------------------------------------
+* Circuit: eight ideal taps p0..p7 -> mux8 (cells/mux8.sp) -> obuf (cells/obuf.sp) -> clk_out
+* with {20f*cscale} and the tree fixture's first inverter (rvt 2 + 2 fins) on it, as at
+* the level above (cells/dotap.sp, benches/loop.sp).
+* Taps: eight ideal sources at {fin_ghz} GHz, T/8 apart (15 ps ramps), each through a
+* driver inverter (rvt 1 + 1 fins: a tap is a cell's output, not an ideal edge) onto p<k>.
+* Each p<k> carries what cells/vcdl.sp's header lists for a tap: the mux8 tap input
+* inverter (inside mux8), the next cell's input (a slvt 2 + 2 fin inverter stand-in for
+* dly_cell's stage-1 gates), one detector (dummy) input inverter (rvt 1-fin pmos, 2-fin
+* nmos), and {cnet}. The drivers and loads sit on their own supply vld.
+* Select: s2 s1 s0 change once every 8 input periods (the logic clock clk_in/8), by +1
+* through 0 1 2 3 4 5 6 7 0 (dwells 0..8) and then by -1 through 7 6 ... 0 (dwells
+* 9..16); dwell n starts at t0 + (8n + f_n) T with f_n = (0.37 n mod 1), so the changes
+* fall at 16 different phases of the taps; 10 ps ramps, all bits at once.
+* Supplies ramp in 50 ps and the run starts from zero (uic): the flops' clock is the taps.
+* What it prints (name = number):
+*   d_tap<k>_out_ps, d_tap<k>_out_fall_ps   delay from p<k> (50 %) to clk_out (50 %), rising
+*                  and falling, with sel = k held (dwell k, 5th period)
+*   d_tap<k>_mo_ps  the same to mux8's output (mo, obuf's input)
+*   d_out_min_ps, d_out_max_ps, d_out_spread_ps, d_out_fall_spread_ps   over the 8 taps
+*   edges_up, edges_up_expected   rising edges of clk_out (50 %) over the eight +1 steps,
+*                  from dwell 0 to dwell 8: 64 input periods, and the output slips one period
+*                  over a full turn of +1 steps, so 63 are expected
+*   edges_down, edges_down_expected   the same over the eight -1 steps: 65 expected
+*   high_min_ps, low_min_ps, pulse_min_ps   narrowest high and low pulse of clk_out (50 %)
+*                  over both sweeps; a clean -1 step narrows one pulse to 3T/8, so
+*                  3T/8 = 93.75 ps at 4 GHz (187.5 ps at 2 GHz) less the duty error is
+*                  expected, and a cut edge shows as a far narrower pulse
+*   period_min_ps, period_max_ps   shortest and longest period of clk_out: T -+ T/8 expected
+*   rises_clk_out_20, _80, rises_mo_20, _80, rises_expected   rising crossings of 20 % and
+*                  80 % of vdd at clk_out and at mo over both sweeps: a runt crosses one level
+*                  and not the other (128 expected)
+*   clk_out_rise_2080_ps, clk_out_fall_2080_ps   20-80 % edges of clk_out (sel = 0)
+*   d_retime_step<n>_ps   for each of the 16 steps, the 50 % crossing of the flop output
+*                  that changes (g<b> in mux8) after the falling edge of p<k+1 mod 8>, k the
+*                  old tap (the flops' clock edge, the last before it)
+*   d_retime_up_max_ps, retime_window_up_ps   the largest over the +1 steps (1..8), and 3T/8:
+*                  a +1 step must move its gates before p<k>'s next edge reaches the tree,
+*                  3T/8 after the clock edge plus the input inverter's delay (cells/mux8.sp)
+*   d_retime_down_max_ps   the largest over the -1 steps (9..16): no bound (safe at any time)
+*   tran_points, and CPU time (rusage time, twice: after the transient and at the end)
+* Command (from /work/main), with a dev config that lists cells mux8 and obuf and this deck
+* as bench mux8:  signoff sim DEV.toml mux8 --corner CORNER [--at fin_ghz=2.0]
+* Step: 1 ps at most (trap).
+* ---------------------------------------------------------------------------------------
 .param fin_ghz=4
 .param tper={1n/fin_ghz}
 .param t0=100p
@@ -9,6 +54,7 @@ Dotap mux8 bench (draft)
 .csparam tper={tper}
 .csparam t0={t0}
 .csparam fin_ghz={fin_ghz}
+.csparam vsup={vdd}
 .options method=trap
 
 Vdd vdd 0 pwl(0 0 50p {vdd})
@@ -63,9 +109,9 @@ Cmo mo 0 {cnet}
 set noaskquit
 tran 1p $&tstop 0 1p uic
 rusage time
-let vh = 0.5*v(vdd)[0]
-let vlo = 0.2*v(vdd)[0]
-let vhi = 0.8*v(vdd)[0]
+let vh = 0.5*vsup
+let vlo = 0.2*vsup
+let vhi = 0.8*vsup
 let tp = tper
 let tz = t0
 echo "fin_ghz = $&fin_ghz"
@@ -204,7 +250,7 @@ echo "period_max_ps = $&pmax"
 * and at the mux output mo (a runt crosses one level and not the other)
 foreach nd clk_out mo
   foreach lv 20 80
-    let vl = $lv*v(vdd)[0]/100
+    let vl = $lv*vsup/100
     let tcur = ta
     let cnt = 0
     let go = 1
@@ -232,6 +278,160 @@ foreach nd clk_out mo
 end
 let nexp = 128
 echo "rises_expected = $&nexp"
+* ---- retiming: for every step, the 50 % crossing of the flop output that changes (g<b>
+* inside mux8) after the clocking edge, the falling edge of p<k+1 mod 8> (k the old tap),
+* the last one before it. A +1 step must move its gates within 3T/8 of that edge (before
+* p<k>'s next edge; plus the input inverter's delay); a -1 step is safe at any time.
+let umax = 0
+let dmx = 0
+let tq = tz + 8.37*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p1)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step1_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 16.74*tp
+meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p2)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step2_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 24.11*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p3)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step3_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 32.48*tp
+meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p4)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step4_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 40.85*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p5)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step5_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 48.22*tp
+meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p6)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step6_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 56.59*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p7)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step7_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 64.96*tp
+meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p0)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step8_ps = $&drp"
+if drp > umax
+  let umax = drp
+end
+let tq = tz + 72.33*tp
+meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p1)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step9_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 80.70*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p0)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step10_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 88.07*tp
+meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p7)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step11_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 96.44*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p6)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step12_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 104.81*tp
+meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p5)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step13_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 112.18*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p4)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step14_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 120.55*tp
+meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p3)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step15_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let tq = tz + 128.92*tp
+meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
+let tq = tgx - tp
+meas tran tcx when v(p2)=$&vh fall=1 td=$&tq
+let drp = (tgx - tcx)*1e12
+echo "d_retime_step16_ps = $&drp"
+if drp > dmx
+  let dmx = drp
+end
+let rwin = 3*tp/8*1e12
+echo "d_retime_up_max_ps = $&umax"
+echo "d_retime_down_max_ps = $&dmx"
+echo "retime_window_up_ps = $&rwin"
 * ---- edge at clk_out (20-80 %), steady tap 0 in dwell 0
 let tq = tz + 3*tp
 meas tran tr20 when v(clk_out)=$&vlo rise=1 td=$&tq

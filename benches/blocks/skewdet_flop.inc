@@ -1,0 +1,4 @@
+* the skew decision of cells/dotap.sp (dotap_skewdec), on the same clk and return edge
+.include cells/dotap.sp
+.param cdv=0.1e-15
+Xdec clk ret late vdd 0 dotap_skewdec cd={cdv}

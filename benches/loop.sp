@@ -7,16 +7,23 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 *
 * Timeline: the supply ramps up in 50 ps; rst_n is released at 1 ns; the controller holds
 * cp_rst (vctrl parked at the fast end), then band search, lock and tap search; `locked`
-* rises when the tap is chosen. The run stops 76 input cycles after `locked` rose (the
-* bench's timer tmr, an ideal integrator of `locked`, reaching 1: the 8 skipped cycles and
-* the 64-cycle window of benches/loop_post.py, and 4 cycles of margin), or at tstop if the
+* rises when the tap is chosen. The run stops 58 input cycles after `locked` rose (the
+* bench's timer tmr, an ideal integrator of `locked`, reaching 1: the 4 skipped cycles and
+* the 52-cycle window of benches/loop_post.py, and 2 cycles of margin), or at tstop if the
 * loop never locks. tstop is 1 ns and 120 logic cycles (8 input periods each): the
 * controller's start-up takes 48 + 5n + d logic cycles for n band steps and d tap moves
-* (rtl/README.md), so tstop holds n up to 11 with d = 7 and the 76-cycle tail.
+* (rtl/README.md), so tstop holds n up to 11 with d = 4 and the 58-cycle tail.
+* Start: `uic`, with vctrl, vbn and vbp starting at their parked values (vdd, 0.49*vdd,
+* 0.43*vdd; the bias settles from there within the reset cycles), every other node at 0.
+* From all nodes at 0 the bias took about 2 ns to come up through its 10 fF gate
+* capacitors, the starved cells' nodes floated meanwhile, and the solver stopped
+* ("timestep too small"); gear and abstol = 0.1 nA, vntol = 10 uV, chgtol = 1e-16 C with
+* itl4 = 100 are the solver settings with which the whole loop ran through
+* (docs/failures/loop_solver_start.md).
 *
 * Figures: this deck prints tlock_ns and the CPU time; benches/loop_post.py reads the
 * waveforms that it writes (loop.dat, in the run folder) and prints delay_periods, spe_ps
-* and skew_ps over the measuring window of 64 cycles after lock (definitions in its header).
+* and skew_ps over the measuring window of 52 cycles after lock (definitions in its header).
 .param fin_ghz=4
 .param tree_ps=200
 .param tper={1n/fin_ghz}
@@ -34,8 +41,8 @@ Vrst rst_n 0 pwl(0 0 1n 0 1.01n {vdd})
 
 Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
-* the bench's timer: 1 V after 76 input cycles of `locked` high (ideal, not part of the IP)
-Btmr 0 tmr I = {1/(76*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
+* the bench's timer: 1 V after 58 input cycles of `locked` high (ideal, not part of the IP)
+Btmr 0 tmr I = {1/(58*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
 Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd 0 ctrl

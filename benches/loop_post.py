@@ -12,14 +12,14 @@ prints, as `name = number`:
   skew_ps        residual skew: |mean over the window of (return edge fb_in - nearest
                  clk_in edge)|, the difference folded to the nearest input edge
   locked_flag    1: the controller's `locked` rose. If it never rose, the row figures are
-                 not printed: the same measures over the last 64 cycles of the run are printed
+                 not printed: the same measures over the last 52 cycles of the run are printed
                  as nolock_delay_periods, nolock_spe_ps, nolock_skew_ps (where the loop sits),
                  and the script exits non-zero, so that the rows fail as not measured
   band_code, sel the line's band code L (sum of the cells' band values) and the tap select
                  at the end of the window
   vctrl_v        control voltage at the end of the window
 
-The window is 64 input cycles (at least 50, as the specification asks), starting 8 cycles
+The window is 52 input cycles (at least 50, as the specification asks), starting 4 cycles
 after `locked` rose. The period T is taken from the input clock's own edges. Thresholds
 are half the supply of the corner ($SIGNOFF_VDD).
 """
@@ -28,8 +28,8 @@ import sys
 
 import numpy as np
 
-WINDOW = 64
-SKIP = 8
+WINDOW = 52
+SKIP = 4
 
 
 def rises(t, v, vh):

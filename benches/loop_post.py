@@ -39,6 +39,23 @@ def rises(t, v, vh):
     return t[k] + (vh - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def through_line(taps, starts):
+    """Follow each rising edge of p0 in starts through p1 ... p8 (the first rise of each tap
+    after the rise of the one before); return the starts that made it and their delays."""
+    done, delays = [], []
+    for t0 in starts:
+        now = t0
+        for edges in taps[1:]:
+            later = edges[edges > now]
+            if not len(later):
+                break
+            now = later[0]
+        else:
+            done.append(t0)
+            delays.append(now - t0)
+    return done, delays
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -63,17 +80,7 @@ def main():
     start = lock_times[0] + SKIP * period if locked else t[-1] - (WINDOW + 2) * period
 
     taps = [rises(t, col[f"xip.p{i}"], vh) for i in range(9)]
-    first = taps[0][taps[0] >= start][:WINDOW]
-    delays = []
-    for t0 in first:
-        now = t0
-        for edges in taps[1:]:
-            later = edges[edges > now]
-            if not len(later):
-                break
-            now = later[0]
-        else:
-            delays.append(now - t0)
+    _, delays = through_line(taps, taps[0][taps[0] >= start][:WINDOW])
     if len(delays) < 50:
         sys.exit(f"loop_post: only {len(delays)} edges went through the line in the window")
     delays = np.array(delays)

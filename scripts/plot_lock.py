@@ -21,7 +21,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from loop_post import rises  # noqa: E402
+from loop_post import rises, through_line  # noqa: E402
 
 
 def commit():
@@ -37,19 +37,24 @@ def main():
     parser.add_argument("--fin", default="4.0")
     parser.add_argument("--tree", default="200")
     parser.add_argument("--no-run", action="store_true", help="draw from the last run of the same point")
+    parser.add_argument("--dat", help="draw from this loop.dat (e.g. a run of signoff run) instead of running")
+    parser.add_argument("--run-name", help="with --dat: the run to name in the title")
     parser.add_argument("--out", default=str(ROOT / "docs" / "plots" / "lock_4g_tt.png"))
     args = parser.parse_args()
 
     command = ["signoff", "sim", "signoff/dotap.toml", "loop", "--corner", args.corner,
                "--at", f"fin_ghz={args.fin}", "--at", f"tree_ps={args.tree}"]
-    if not args.no_run:
+    if not args.no_run and not args.dat:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(done.stdout.strip())
         if done.returncode:
             sys.exit(done.stderr.strip() or "the loop bench failed")
     runs = sorted((ROOT / "build" / "signoff" / "dotap.sim.loop" / "spec" / "loop").glob(f"{args.corner}*/loop.dat"),
                   key=os.path.getmtime)
-    if not runs:
+    if args.dat:
+        runs = [Path(args.dat)]
+        command = (args.run_name or str(args.dat)).split()
+    if not runs or not runs[-1].exists():
         sys.exit("no loop.dat: the loop bench did not write its waveforms")
     path = runs[-1]
     with open(path) as handle:
@@ -61,17 +66,8 @@ def main():
     clk = rises(t, col["clk_in"], vh)
     period = np.median(np.diff(clk))
     taps = [rises(t, col[f"xip.p{i}"], vh) for i in range(9)]
-    t0s, err = [], []
-    for start in taps[0]:
-        now = start
-        for edges in taps[1:]:
-            later = edges[edges > now]
-            if not len(later):
-                break
-            now = later[0]
-        else:
-            t0s.append(start)
-            err.append((now - start - period) * 1e12)
+    t0s, delays = through_line(taps, taps[0])
+    err = [(d - period) * 1e12 for d in delays]
     bits = [col[f"band{i}"] > vh for i in range(24)]
     code = sum(bits[3 * k] + 2 * bits[3 * k + 1] + 4 * bits[3 * k + 2] for k in range(8))
     sel = sum((col[f"s{i}"] > vh).astype(int) << i for i in range(3))

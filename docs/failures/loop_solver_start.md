@@ -14,7 +14,9 @@ capacitors: vbn was still 0.03 V at 0.9 ns, so the starved cells' inner nodes sa
 two devices that were both off. Trap's ringing at fast edges made it worse.
 
 **Fix.** The bench starts vctrl, vbn and vbp at their parked values (`.ic`), and runs gear
-with abstol = 0.1 nA, vntol = 10 uV, chgtol = 1e-16 C and itl4 = 100. Each alone was not
-enough in the runs made (gear alone stopped at 89 ps at 2.0 GHz; a slower supply ramp, a
-later clock, rshunt or minbreak did not help). The design runs with these settings ran the
-whole start-up at 4.0 GHz. The bias's own start-up from 0 V is not verified.
+with abstol = 0.1 nA, vntol = 10 uV and itl4 = 100. Each alone was not enough in the runs
+made (gear alone stopped at 89 ps at 2.0 GHz; a slower supply ramp, a later clock, rshunt
+or minbreak did not help). A first set of settings also had chgtol = 1e-16 C, a hundred
+times tighter than the default: it ran, at 1070 time steps a nanosecond at 4.0 GHz (267 an
+input cycle) against 317 with the default, and made the whole sign-off run too long; it
+was dropped. The bias's own start-up from 0 V is not verified.

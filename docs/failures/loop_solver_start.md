@@ -19,4 +19,5 @@ made (gear alone stopped at 89 ps at 2.0 GHz; a slower supply ramp, a later cloc
 or minbreak did not help). A first set of settings also had chgtol = 1e-16 C, a hundred
 times tighter than the default: it ran, at 1070 time steps a nanosecond at 4.0 GHz (267 an
 input cycle) against 317 with the default, and made the whole sign-off run too long; it
-was dropped. The bias's own start-up from 0 V is not verified.
+was dropped; with the default, 10 ps steps at 2.0 GHz stopped the solver in the first
+nanosecond at every corner, so the step is at most 5 ps at every frequency. The bias's own start-up from 0 V is not verified.

@@ -17,12 +17,13 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * 0.43*vdd; the bias settles from there within the reset cycles), every other node at 0.
 * From all nodes at 0 the bias took about 2 ns to come up through its 10 fF gate
 * capacitors, the starved cells' nodes floated meanwhile, and the solver stopped
-* ("timestep too small"); gear with abstol = 0.1 nA, vntol = 10 uV and itl4 = 100 are the
+* ("timestep too small"); gear with abstol = 0.1 nA, vntol = 10 uV, itl4 = 100 and
+* chgtol = 1e-15 C (a tenth of the default, for nets of a fraction of a femtofarad) are the
 * solver settings with which the start-up ran through (docs/failures/loop_solver_start.md).
 * Time step: at most tper/50 and at most 5 ps: at 2.0 GHz, 10 ps steps stopped the solver
-* in the first nanosecond at every corner, and 5 ps ran through at tt, ss_hot and ff_cold.
-* Cost: about 80 time steps an input cycle at 4.0 GHz (317 steps a nanosecond in the first
-* 6 ns at tt); ngspice prints its CPU time (rusage).
+* in the first nanosecond at every corner.
+* Cost: about 130 time steps an input cycle at 4.0 GHz (510 steps a nanosecond in the first
+* 6 ns at tt) and 400 a nanosecond at 2.0 GHz; ngspice prints its CPU time (rusage).
 *
 * Figures: this deck prints tlock_ns and the CPU time; benches/loop_post.py reads the
 * waveforms that it writes (loop.dat, in the run folder) and prints delay_periods, spe_ps
@@ -50,7 +51,7 @@ Ctmr tmr 0 1
 Rtmr tmr 0 1e12
 Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd 0 ctrl
 
-.options method=gear abstol=1e-10 vntol=1e-5 itl4=100
+.options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
 .ic v(xip.vctrl)={vdd} v(xip.vbn)={0.49*vdd} v(xip.vbp)={0.43*vdd}
 .tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
 .save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)

@@ -14,10 +14,13 @@ capacitors: vbn was still 0.03 V at 0.9 ns, so the starved cells' inner nodes sa
 two devices that were both off. Trap's ringing at fast edges made it worse.
 
 **Fix.** The bench starts vctrl, vbn and vbp at their parked values (`.ic`), and runs gear
-with abstol = 0.1 nA, vntol = 10 uV and itl4 = 100. Each alone was not enough in the runs
+with abstol = 0.1 nA, vntol = 10 uV, itl4 = 100 and chgtol = 1e-15 C. Each alone was not enough in the runs
 made (gear alone stopped at 89 ps at 2.0 GHz; a slower supply ramp, a later clock, rshunt
-or minbreak did not help). A first set of settings also had chgtol = 1e-16 C, a hundred
-times tighter than the default: it ran, at 1070 time steps a nanosecond at 4.0 GHz (267 an
-input cycle) against 317 with the default, and made the whole sign-off run too long; it
-was dropped; with the default, 10 ps steps at 2.0 GHz stopped the solver in the first
-nanosecond at every corner, so the step is at most 5 ps at every frequency. The bias's own start-up from 0 V is not verified.
+or minbreak did not help). The charge tolerance sets how closely the step follows the
+charge on small nets; every net here holds a fraction of a femtofarad, against the
+default's 1e-14 C. With chgtol = 1e-16 C eight whole runs (all corners at 2.0 GHz, tt at
+4.0 GHz) ran 30 minutes without a stop, at 1070 time steps a nanosecond at 4.0 GHz; with
+the default (317 steps a nanosecond) two of five 2.0 GHz runs stopped, at 0.53 ns
+(ff_hot, node sn1 of the input stage) and at 23.7 ns (ff_cold), and 10 ps steps at
+2.0 GHz stopped every corner in the first nanosecond; 1e-15 C (510 steps a nanosecond)
+ran the ff_hot case through. The step is at most 5 ps at every frequency. The bias's own start-up from 0 V is not verified.

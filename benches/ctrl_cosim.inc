@@ -13,7 +13,12 @@
 *
 * Inputs: each analog input is normalised to the supply, (v - vss) / (vdd - vss), and
 * sliced at one half by an adc_bridge whose in_low equals in_high, so that no UNKNOWN
-* state occurs (in Icarus, 0 -> x -> 1 on clk_lg would be two rising edges).
+* state occurs (in Icarus, 0 -> x -> 1 on clk_lg would be two rising edges). lag, late,
+* vc_hi and vc_lo first pass an ideal Schmitt trigger (a B source with positive feedback
+* through 1 kOhm and 2 fF: thresholds at 0.35 and 0.65 of the supply), since a decision
+* flop that resolves slowly, or a comparator output that creeps, held the bridge's input at
+* one half and its toggling stopped the solver (docs/failures/loop_solver_start.md). The
+* logic's two-flop synchronisers take the place of what the trigger hides.
 * Outputs: a dac_bridge gives 0 or 1, scaled to vss .. vdd by a B source (a stiff
 * source: no drive strength is modelled). Before its first clock edge d_cosim has
 * driven nothing: an undefined output reads 0, and cp_rst reads 1 (pump held off).
@@ -28,11 +33,19 @@
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dotap_ctrl.vvp"] delay=1e-12
 Bn_clk_lg n_clk_lg 0 V = (v(clk_lg) - v(vss)) / max(v(vdd) - v(vss), 1e-3)
 Bn_rst_n n_rst_n 0 V = (v(rst_n) - v(vss)) / max(v(vdd) - v(vss), 1e-3)
-Bn_lag n_lag 0 V = (v(lag) - v(vss)) / max(v(vdd) - v(vss), 1e-3)
-Bn_late n_late 0 V = (v(late) - v(vss)) / max(v(vdd) - v(vss), 1e-3)
-Bn_vc_hi n_vc_hi 0 V = (v(vc_hi) - v(vss)) / max(v(vdd) - v(vss), 1e-3)
-Bn_vc_lo n_vc_lo 0 V = (v(vc_lo) - v(vss)) / max(v(vdd) - v(vss), 1e-3)
-aadc_in [n_clk_lg n_rst_n n_lag n_late n_vc_hi n_vc_lo] [d_clk_lg d_rst_n d_lag d_late d_vc_hi
+Bn_lag n_lag 0 V = 0.5*(1 + tanh(((v(lag) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_lag) - 0.5)) / 0.02))
+Rh_lag n_lag h_lag 1k
+Ch_lag h_lag 0 2f
+Bn_late n_late 0 V = 0.5*(1 + tanh(((v(late) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_late) - 0.5)) / 0.02))
+Rh_late n_late h_late 1k
+Ch_late h_late 0 2f
+Bn_vc_hi n_vc_hi 0 V = 0.5*(1 + tanh(((v(vc_hi) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_vc_hi) - 0.5)) / 0.02))
+Rh_vc_hi n_vc_hi h_vc_hi 1k
+Ch_vc_hi h_vc_hi 0 2f
+Bn_vc_lo n_vc_lo 0 V = 0.5*(1 + tanh(((v(vc_lo) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_vc_lo) - 0.5)) / 0.02))
+Rh_vc_lo n_vc_lo h_vc_lo 1k
+Ch_vc_lo h_vc_lo 0 2f
+aadc_in [n_clk_lg n_rst_n h_lag h_late h_vc_hi h_vc_lo] [d_clk_lg d_rst_n d_lag d_late d_vc_hi
 + d_vc_lo] ctrl_adc
 aadc_tie [0 0 0 0 0 0 0 0 0 0 0 0 0] [d_we d_a3 d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2
 + d_w1 d_w0] ctrl_adc

@@ -27,14 +27,14 @@
 *   cp, CF   pump (icp = 20u) into the single filter capacitor CF on vctrl (ideal, x cscale)
 *   bias     vctrl -> vbn, vbp for the cells
 *   vwin     vctrl window flags for band search and drift tracking
-*   lag      decision flop D = up, CLK = dn of the main detector: 1 when p0's edge came
-*            first (line too slow). For the lock detection of later work; the first-cut
-*            controller does not use it, and its timing is not verified (the skew
-*            detector's note below applies to it too).
+*   lag      decision flop (the TSPC flop div8_ff, d = up, ck = dn) of the main detector and
+*            a kit inverter: 1 when p0's edge came first (line too slow). For the lock
+*            detection of later work; the first-cut controller does not use it, and its
+*            timing is not verified (dn is a pulse of t_on; at lock up and dn rise together).
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
-*   skew detector (dotap_skewdec, below): clk_in's level sampled by a kit flop at the
-*            return edge fb_in delayed by four inverters; late = 1 when the input edge
+*   skew detector (dotap_skewdec, below): clk_in's level sampled by a TSPC flop at the
+*            return edge fb_in delayed by two inverters; late = 1 when the input edge
 *            came before the return edge less the threshold theta. It is not a second pfd:
 *            with D = up, CLK = dn of a pfd the kit flop missed most decisions, since dn is
 *            a pulse of t_on (37 ps at tt) and the flop needs a longer clock pulse
@@ -44,10 +44,15 @@
 *            which late turns 1, so the return edge lands in [theta, theta + T/8) after the
 *            input edge, which is centred on the input edge when theta = -T/16 = -15.6 ps.
 *            Measured with benches/blocks/skewdet.sp (signoff sim benches/blocks/blocks.toml
-*            skewdet --corner tt): theta = -12, -16, -18 ps for cd = 0, 0.1 and 0.2 fF per
-*            chain node; cd = 0.1 fF. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
+*            skewdet --corner tt): theta = -14, -16, -18 ps for cd = 0, 0.1 and 0.2 fF per
+*            chain node; cd = 0.1 fF. The flop is the TSPC flop of cells/div8.sp (div8_ff),
+*            not a kit flop: a static flop that resolves a sample taken on an edge of clk_in
+*            (the return edge sweeps the whole period while the loop acquires) stopped the
+*            solver at ff_cold, 2.0 GHz, 25.26 ns (docs/failures/loop_solver_start.md); the
+*            TSPC flop has no regenerative loop. With a kit DFFHQNx1 and four inverters
+*            theta was -16 ps at cd = 0.1 fF; with the TSPC flop and four, -26 ps. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
 *            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
-*   Kit flops and inverters (DFFHQNx1, DFFLQNx1, INVx1) are the decision and retiming flops.
+*   Kit cells: DFFLQNx1 (the enable flop) and INVx1 (the decision outputs).
 *   Every local net carries {cnet} (p1b's is inside vcdl).
 *
 * Loop gain: pump current, filter capacitor and line gain
@@ -85,7 +90,7 @@ Xcp up dn cp_rst vctrl vdd vss cp icp=20u
 Cf vctrl vss {cf*cscale}
 Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
-Xlag vss vdd dn up lag_b DFFHQNx1_ASAP7_75t_R
+Xlag dn up lag_b vdd vss div8_ff
 Xlagi vss vdd lag_b lag INVx1_ASAP7_75t_R
 * tap multiplexer and output buffer
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 mo vdd vss mux8
@@ -117,26 +122,19 @@ Cn_p8 p8 vss {cnet}
 * dotap_skewdec: the skew detector's decision (a bang-bang sampling detector).
 *   late = clk_in's level sampled at the tree's return edge delayed by dly: 1 when the input
 *   edge came before the return edge less the decision threshold.
-*   Chain: fb_in -> four inverters (rvt, 1-fin pmos and 2-fin nmos first, as the pfd's input
-*   inverter, then 2 + 2 fins, each node with {cnet} and cd) -> CLK of a kit DFFHQNx1 whose
-*   D is clk_in; its QN through a kit inverter is late.
+*   Chain: fb_in -> two inverters (rvt, 1-fin pmos and 2-fin nmos first, as the pfd's input
+*   inverter, then 2 + 2 fins, each node with {cnet} and cd) -> ck of a TSPC flop (div8_ff of
+*   cells/div8.sp, q = not d) whose d is clk_in; its q through a kit inverter is late.
 .subckt dotap_skewdec clk ret late vdd vss params: cd=0
 Nd1p r1 ret vdd vdd pmos_rvt l=20n nfin=1
 Nd1n r1 ret vss vss nmos_rvt l=20n nfin=2
 Nd2p r2 r1 vdd vdd pmos_rvt l=20n nfin=2
 Nd2n r2 r1 vss vss nmos_rvt l=20n nfin=2
-Nd3p r3 r2 vdd vdd pmos_rvt l=20n nfin=2
-Nd3n r3 r2 vss vss nmos_rvt l=20n nfin=2
-Nd4p r4 r3 vdd vdd pmos_rvt l=20n nfin=2
-Nd4n r4 r3 vss vss nmos_rvt l=20n nfin=2
 Cd1 r1 vss {cd*cscale}
 Cd2 r2 vss {cd*cscale}
-Cd3 r3 vss {cd*cscale}
-Xff vss vdd r4 clk lb DFFHQNx1_ASAP7_75t_R
+Xff r2 clk lb vdd vss div8_ff
 Xinv vss vdd lb late INVx1_ASAP7_75t_R
 Cn_r1 r1 vss {cnet}
 Cn_r2 r2 vss {cnet}
-Cn_r3 r3 vss {cnet}
-Cn_r4 r4 vss {cnet}
 Cn_lb lb vss {cnet}
 .ends dotap_skewdec

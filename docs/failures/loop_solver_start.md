@@ -24,3 +24,11 @@ the default (317 steps a nanosecond) two of five 2.0 GHz runs stopped, at 0.53 n
 (ff_hot, node sn1 of the input stage) and at 23.7 ns (ff_cold), and 10 ps steps at
 2.0 GHz stopped every corner in the first nanosecond; 1e-15 C (510 steps a nanosecond)
 ran the ff_hot case through. The step is at most 5 ps at every frequency. The bias's own start-up from 0 V is not verified.
+
+**And a flop that resolved on a clock edge.** With those settings the run at ff_cold,
+2.0 GHz still stopped at 25.26 ns, every time (two runs), and an ideal Schmitt trigger on
+the controller's inputs (benches/ctrl_cosim.inc) did not change it: at that moment clk_in
+fell while the delayed return edge clocked the skew decision's kit flop, which sampled
+clk_in on its edge. The skew decision and the `lag` flop now use the TSPC flop of
+cells/div8.sp, which has no regenerative loop to resolve (cells/dotap.sp). The Schmitt
+trigger stays, for the comparator outputs that creep through the threshold.

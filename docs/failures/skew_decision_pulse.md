@@ -16,10 +16,12 @@ cells/pfd.sp's header), and up falls at the same moment. The kit flop's slave la
 not capture in so short a clock pulse; the up edge also comes only (offset) before the
 clock. A threshold away from zero would need a longer window still.
 
-**Fix.** The skew decision samples clk_in's level with the kit flop, clocked by the return
-edge fb_in through four inverters (dotap_skewdec in cells/dotap.sp): clock and data are
-then full-width clocks. The inverter chain sets the decision threshold to -16 ps at tt
+**Fix.** The skew decision samples clk_in's level with a flop clocked by the return edge
+fb_in through two inverters (dotap_skewdec in cells/dotap.sp): clock and data are then
+full-width clocks. The flop is the TSPC flop of cells/div8.sp: a kit flop there, resolving
+samples taken on clk_in's edges while the loop acquired, stopped the solver
+(docs/failures/loop_solver_start.md). The inverter chain sets the decision threshold to -16 ps at tt
 (benches/blocks/skewdet.sp), half a tap at 4.0 GHz, so that the tap that the controller
 picks puts the return edge within +-T/16 of the input edge instead of within [0, T/8).
-The second pfd is gone; the main detector's `lag` flop, which the first-cut controller
-does not use, still has the same form and is not verified.
+The second pfd is gone; the main detector's `lag` flop (the same TSPC flop on up and dn),
+which the first-cut controller does not use, is not verified.

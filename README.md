@@ -25,7 +25,7 @@ through d_cosim.
           │                                                                                       │
           │                                                                                tile tree (fixture)
           │                                                                                       │
-          ├────────────────────────► skew decision (clk_in sampled at the delayed return) ◄─ fb_in
+          ├──────────────► skew decision (clk_in sampled by a TSPC flop at the delayed return) ◄─ fb_in
           │                                   └─► late ─► logic (tap search)
           └─► div8 (TSPC) ─► clk_lg (250 to 500 MHz) ─► logic: rtl/dotap_ctrl.sv
                                                          (start-up, band search, tap search)

@@ -20,3 +20,9 @@ conventions that the blocks share.
 |---|---|---|---|
 | pfd | ref fb up dn vdd vss | ref fb en up dn vdd vss | `en` low holds both flops in reset. The main detector leaves reset just after a rising edge of p0, so the first edge that it sees is the line's own, and it pairs the line's edge n with the input's edge n+1 (no false pairing at start-up; "The delay-locked loop's equations", harmonic and false lock). The skew detector is re-armed every logic cycle half a period after an input edge, which makes its decision flop a bang-bang detector of the return edge within +-T/2 of the input edge. |
 | vcdl (level above) | in p0 ... p8 vbn vbp band[23:0] vdd vss | in p0 ... p8 p1b vbn vbp band[23:0] vdd vss | `p1b` is the output of the detector-input dummy inverter on p1, brought out so that the main detector's enable flop (a kit DFFLQNx1, clock pin about 0.5 fF) is clocked from p1 without sitting on a tap: on a tap alone that pin would slow the cell that drives it by about a third (the tap-load figure of cells/vcdl.sp's header). The falling edge of p1b is p1's rising edge. |
+
+## Departures from the specification's block list
+
+| Specification | Project | Reason |
+|---|---|---|
+| "a second identical detector comparing the tree's return edge with the input" (a pfd with a decision flop, D = up, CLK = dn) | dotap_skewdec in cells/dotap.sp: clk_in's level sampled by a TSPC flop at the return edge delayed by two inverters | The pfd's dn is a pulse of its reset time (37 ps at tt); a kit flop clocked by it read 0 for every offset from -40 to +60 ps (benches/blocks/skewdet_pfd.sp). The sampling decision has full-width clock and data, and its threshold of -16 ps (half a tap at 4.0 GHz, benches/blocks/skewdet.sp) centres the chosen tap on the input edge. docs/failures/skew_decision_pulse.md. |

@@ -1,11 +1,12 @@
 # A flop clocked from one tap skewed the line
 
 **What failed.** The first cells/dotap.sp clocked the main detector's enable flop from
-tap p0 and, to balance it, a dummy flop from p8. Measured on the line: 0.1 fF more on one
-tap slows the cell that drives it by about 6 %, and a kit DFFHQNx1 clock pin is about
-0.47 fF, so a flop on one tap makes that tap's spacing some 30 % long (the line bench's
-tap_dev figure shows the spacing spread), and two flops on p0 and p8 only balance the
-two ends, not the seven taps between.
+tap p0 and, to balance it, a dummy flop from p8. Measured on the line
+(benches/blocks/line_taps.sp at tt, 4.0 GHz point): 0.1 fF more on p4 slows the cell that
+drives it by 2.24 ps (7.2 %) and 0.5 fF by 11.2 ps (36 %). A kit flop's clock pin is about
+0.5 fF (the kit's figure, not measured here), so a flop on one tap makes that tap's spacing
+about a third long, and two flops on p0 and p8 only balance the two ends, not the seven
+taps between.
 
 **Cause.** At a 31 ps tap the cell drives under 1 fF; any pin on a tap is a large part of
 its load.

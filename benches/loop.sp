@@ -11,8 +11,8 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * bench's timer tmr, an ideal integrator of `locked`, reaching 1: the 4 skipped cycles and
 * the 52-cycle window of benches/loop_post.py, and 2 cycles of margin), or at tstop if the
 * loop never locks. tstop is 1 ns and 120 logic cycles (8 input periods each): the
-* controller's start-up takes 48 + 5n + d logic cycles for n band steps and d tap moves
-* (rtl/README.md), so tstop holds n up to 11 with d = 4 and the 58-cycle tail.
+* controller's start-up takes 38 + 5n + d logic cycles for n band steps and d tap moves
+* (rtl/README.md), so tstop holds n up to 13 with d = 4 and the 58-cycle tail.
 * Start: `uic`, with vctrl, vbn and vbp starting at their parked values (vdd, 0.49*vdd,
 * 0.43*vdd; the bias settles from there within the reset cycles), every other node at 0.
 * From all nodes at 0 the bias took about 2 ns to come up through its 10 fF gate

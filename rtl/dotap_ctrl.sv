@@ -33,10 +33,10 @@
 
 module dotap_ctrl #(
     // Timing, in cycles of clk_lg (1 to 255; a 0 acts as 1).
-    parameter int RST_CYCLES  = 4,  // cp_rst held after the reset synchroniser lets go
+    parameter int RST_CYCLES  = 2,  // cp_rst held after the reset synchroniser lets go
     parameter int BAND_SETTLE = 4,  // wait after each band step before the flags count
     parameter int BAND_HOLD   = 4,  // cycles with neither flag that end the band search
-    parameter int TAP_SETTLE  = 4,  // select step to late sample (README: why not 3)
+    parameter int TAP_SETTLE  = 3,  // select step to late sample (README: why 3)
     parameter int DWELL       = 4,  // a flag held this long steps L by one in tracking
     parameter int LIMIT       = 8   // a flag held this long at a band limit sets lol
 ) (

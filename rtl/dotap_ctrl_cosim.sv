@@ -28,10 +28,10 @@
 `timescale 1ps / 1ps
 
 module dotap_ctrl_cosim #(
-    parameter int RST_CYCLES  = 4,
+    parameter int RST_CYCLES  = 2,
     parameter int BAND_SETTLE = 4,
     parameter int BAND_HOLD   = 4,
-    parameter int TAP_SETTLE  = 4,
+    parameter int TAP_SETTLE  = 3,
     parameter int DWELL       = 4,
     parameter int LIMIT       = 8
 ) (

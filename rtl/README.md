@@ -53,7 +53,7 @@ d_cosim. `tb/tb_dotap_ctrl.sv` is a self-checking Icarus testbench.
 ## Timing
 
 Counted in clk_lg rising edges from the release of `rst_n` to `locked` (the testbench
-checks this formula exactly; the smoke deck shows 59 for n_up = 2, d = 1):
+checks this formula exactly, with its own parameters (4, 4, 4, 4); the smoke deck showed 59 for n_up = 2, d = 1 with those):
 
     N = 2 + R + S_B + H + (n_up + n_dn) * (S_B + 1) + 8 * S_T + 1 + d + 1
 
@@ -61,23 +61,28 @@ R = RST_CYCLES, S_B = BAND_SETTLE, H = BAND_HOLD, S_T = TAP_SETTLE; n_up band st
 +8, n_dn steps of -1, d = 0..4 steps from tap 7 to the chosen tap. cp_rst falls on
 edge 2 + R. The band outputs follow the code one cycle later.
 
-With the defaults (4, 4, 4, 4): N = 48 + 5 (n_up + n_dn) + d. Worst case (d = 4):
+With the defaults (R, S_B, H, S_T) = (2, 4, 4, 3): N = 38 + 5 (n_up + n_dn) + d. Worst
+case (d = 4):
 
 | Band steps n_up | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| cycles | 52 | 57 | 62 | 67 | 72 | 77 | 82 | 87 |
-| at 4 GHz (2 ns a cycle), ns | 104 | 114 | 124 | 134 | 144 | 154 | 164 | 174 |
-| at 2 GHz (4 ns a cycle), ns | 208 | 228 | 248 | 268 | 288 | 308 | 328 | 348 |
+| cycles | 42 | 47 | 52 | 57 | 62 | 67 | 72 | 77 |
+| at 4 GHz (2 ns a cycle), ns | 84 | 94 | 104 | 114 | 124 | 134 | 144 | 154 |
+| at 2 GHz (4 ns a cycle), ns | 168 | 188 | 208 | 228 | 248 | 268 | 288 | 308 |
 
 Each -1 step (a window narrower than one band) adds 5 cycles; at most 7 follow an
 up step. The analog side must settle within the waits: after a band step the flags
 are read S_B edges later and reflect vctrl S_B - 2 edges after the step; after a tap
 step `late` is sampled S_T edges later and must reflect the new tap by edge S_T - 2.
 
-TAP_SETTLE is 4, not 3: with 3, `late` would have to be valid one clk_lg edge after
-the select changes, and the detector's decision in that first cycle races the mux's
-retiming and the tree (1.5 cycles of latency in the testbench's model picks k + 1 at
-every tap with 3, and the right tap with 4). 4 costs 8 cycles per start-up.
+TAP_SETTLE is 3: `late` must reflect the new tap one clk_lg edge after the select changes.
+The skew decision of cells/dotap.sp samples clk_in at every return edge, so after a step
+the mux's retiming (one input period), the tree (at most 400 ps) and one sample take about
+five input periods, within the eight of a logic cycle. The first cut had 4, for a skew
+detector that was re-armed once a logic cycle (the testbench's model of that detector, with
+1.5 cycles of latency, picks k + 1 at every tap with 3); the testbench still runs with its
+own parameters (4, 4, 4, 4). RST_CYCLES is 2: cp_rst then holds the pump off for 4 ns at
+4 GHz, against 1.2 ns for the park to reach 99 % from 0 V (cells/cp.sp).
 
 ## Registers
 

@@ -10,7 +10,11 @@ prints, as `name = number`:
                  after the rise of the one before), so a harmonic lock reads 2.
   spe_ps         static phase error: |mean over the window of (p8 - p0 delay) - T|
   skew_ps        residual skew: |mean over the window of (return edge fb_in - nearest
-                 clk_in edge)|, the difference folded to the nearest input edge
+                 clk_in edge)|, the difference folded to the nearest input edge. Not
+                 printed when fewer than 50 return edges reach fb_in in the window (the
+                 tree fixture can swallow the clock at the slow corners; return_edges says
+                 how many came), so that the skew rows fail as not measured while the lock
+                 and phase-error figures, which do not depend on the tree, still stand
   locked_flag    1: the controller's `locked` rose. If it never rose, the row figures are
                  not printed: the same measures over the last 52 cycles of the run are printed
                  as nolock_delay_periods, nolock_spe_ps, nolock_skew_ps (where the loop sits),
@@ -87,11 +91,11 @@ def main():
 
     fb = rises(t, col["fb_in"], vh)
     fb = fb[fb >= start][:WINDOW]
-    if len(fb) < 50:
-        sys.exit(f"loop_post: only {len(fb)} return edges in the window")
-    nearest = clk[np.clip(np.searchsorted(clk, fb), 1, len(clk) - 1)]
-    before = clk[np.clip(np.searchsorted(clk, fb) - 1, 0, len(clk) - 1)]
-    diff = np.where(np.abs(fb - nearest) < np.abs(fb - before), fb - nearest, fb - before)
+    diff = None
+    if len(fb) >= 50:
+        nearest = clk[np.clip(np.searchsorted(clk, fb), 1, len(clk) - 1)]
+        before = clk[np.clip(np.searchsorted(clk, fb) - 1, 0, len(clk) - 1)]
+        diff = np.where(np.abs(fb - nearest) < np.abs(fb - before), fb - nearest, fb - before)
 
     end = np.searchsorted(t, start + WINDOW * period) - 1
     bits = [col[f"band{i}"][end] > vh for i in range(24)]
@@ -104,8 +108,11 @@ def main():
     print(f"{pre}delay_periods = {delays.mean() / period:.5f}")
     print(f"{pre}spe_ps = {abs(delays.mean() - period) * 1e12:.4f}")
     print(f"spe_signed_ps = {(delays.mean() - period) * 1e12:.4f}")
-    print(f"{pre}skew_ps = {abs(diff.mean()) * 1e12:.4f}")
-    print(f"skew_signed_ps = {diff.mean() * 1e12:.4f}")
+    if diff is not None:
+        print(f"{pre}skew_ps = {abs(diff.mean()) * 1e12:.4f}")
+        print(f"skew_signed_ps = {diff.mean() * 1e12:.4f}")
+    else:
+        print(f"return_edges = {len(fb)}")
     print(f"band_code = {code}")
     print(f"sel = {sel}")
     print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")

@@ -55,12 +55,29 @@ Line (every corner): `signoff sim signoff/dotap.toml line` at commit cb1d43c.
 Loop at the typical corner, 4.0 GHz over the four trees and 2.0 GHz (200 ps tree):
 `signoff sim signoff/dotap.toml loop --corner tt` at commit fe13eb5.
 
-LOOP_TT_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| line delay after start-up and lock at 2.0 GHz, in input periods | at least 0.95, at most 1.05 | 0.99621 | periods | tt fin_ghz=2.0 | 0.99621 | 0.99621 | met on the schematic |
+| line delay after start-up and lock at 4.0 GHz, in input periods | at least 0.95, at most 1.05 | 0.99003 | periods | tt fin_ghz=4.0 tree_ps=400 | 0.99003 | 0.99336 | met on the schematic |
+| static phase error at 2.0 GHz, no pump trim | at most 8 | 1.8961 | ps | tt fin_ghz=2.0 | 1.8961 | 1.8961 | met on the schematic |
+| static phase error at 4.0 GHz, no pump trim | at most 8 | 2.4927 | ps | tt fin_ghz=4.0 tree_ps=400 | 1.6599 | 2.4927 | met on the schematic |
+| residual skew of the tree's return edge after tap selection, 4.0 GHz | at most 30 | 26.295 | ps | tt fin_ghz=4.0 tree_ps=400 | 1.3622 | 26.295 | met on the schematic |
+| stretch: residual skew after tap selection, 4.0 GHz | at most 22 | 26.295 | ps | tt fin_ghz=4.0 tree_ps=400 | 1.3622 | 26.295 | missed on the schematic (stretch) |
+| residual skew after tap selection at 2.0 GHz, reported (a tap is 62.5 ps here) | no limit | 1.6012 | ps | tt fin_ghz=2.0 | 1.6012 | 1.6012 | measured on the schematic (stretch) |
+| line delay after start-up and lock at 2.0 GHz, typical corner | at least 0.95, at most 1.05 | 0.99621 | periods | tt fin_ghz=2.0 | 0.99621 | 0.99621 | met on the schematic |
+| line delay after start-up and lock at 4.0 GHz, typical corner | at least 0.95, at most 1.05 | 0.99003 | periods | tt fin_ghz=4.0 tree_ps=400 | 0.99003 | 0.99336 | met on the schematic |
+| static phase error at 2.0 GHz, no pump trim, typical corner | at most 8 | 1.8961 | ps | tt fin_ghz=2.0 | 1.8961 | 1.8961 | met on the schematic |
+| static phase error at 4.0 GHz, no pump trim, typical corner | at most 8 | 2.4927 | ps | tt fin_ghz=4.0 tree_ps=400 | 1.6599 | 2.4927 | met on the schematic |
+| residual skew after tap selection at 4.0 GHz over the four trees, typical corner | at most 30 | 26.295 | ps | tt fin_ghz=4.0 tree_ps=400 | 1.3622 | 26.295 | met on the schematic |
 
 Other corners, single design points of the same loop bench at fe13eb5 (`signoff sim
 signoff/dotap.toml loop --corner C --at fin_ghz=F [--at tree_ps=T]`):
 
-OTHER_POINTS
+| Corner, point | delay_periods | spe_ps | skew_ps | band code, tap |
+|---|---|---|---|---|
+| ss_hot, 4.0 GHz, tree 400 ps | 0.982 | 4.56 | no figure: the tree fixture passes no edge there (docs/failures/tree_fixture_slow_corner.md) | 0, 0 |
+| ff_cold, 4.0 GHz, tree 100 ps | 0.9935 | 1.63 | 11.4 | 8, 3 |
+| ff_hot, 2.0 GHz, tree 200 ps | not finished in the session | | | |
 
 What is not met or not built is in signoff/pending. Plots: docs/plots/lock_4g_tt.png (the
 lock transient at tt, 4.0 GHz, 200 ps tree, from the tt run above; drawn by

@@ -15,10 +15,11 @@
 * sliced at one half by an adc_bridge whose in_low equals in_high, so that no UNKNOWN
 * state occurs (in Icarus, 0 -> x -> 1 on clk_lg would be two rising edges). lag, late,
 * vc_hi and vc_lo first pass an ideal Schmitt trigger (a B source with positive feedback
-* through 1 kOhm and 2 fF: thresholds at 0.35 and 0.65 of the supply), since a decision
-* flop that resolves slowly, or a comparator output that creeps, held the bridge's input at
-* one half and its toggling stopped the solver (docs/failures/loop_solver_start.md). The
-* logic's two-flop synchronisers take the place of what the trigger hides.
+* through 1 kOhm and 2 fF, set for thresholds at 0.35 and 0.65 of the supply), a guard
+* against a slow decision or a creeping comparator output holding the bridge's input at one
+* half. It was added while a solver stop was chased and did not cure that stop (its cause
+* was a kit flop, docs/failures/loop_solver_start.md); whether it prevents any other stop is
+* not measured. The logic's two-flop synchronisers take the place of what the trigger hides.
 * Outputs: a dac_bridge gives 0 or 1, scaled to vss .. vdd by a B source (a stiff
 * source: no drive strength is modelled). Before its first clock edge d_cosim has
 * driven nothing: an undefined output reads 0, and cp_rst reads 1 (pump held off).

@@ -31,4 +31,5 @@ the controller's inputs (benches/ctrl_cosim.inc) did not change it: at that mome
 fell while the delayed return edge clocked the skew decision's kit flop, which sampled
 clk_in on its edge. The skew decision and the `lag` flop now use the TSPC flop of
 cells/div8.sp, which has no regenerative loop to resolve (cells/dotap.sp). The Schmitt
-trigger stays, for the comparator outputs that creep through the threshold.
+trigger stays as a guard for comparator outputs that creep through the threshold; that it
+prevents any stop is not measured.

@@ -5,7 +5,9 @@
 // synchroniser. The analog decisions lag, late, vc_hi and vc_lo each pass a
 // two-flop synchroniser before use.
 //
-// Sequence (see rtl/README.md for the cycle counts):
+// Sequence (see rtl/README.md, "Timing", for the cycle counts; from the release of rst_n
+// to locked: 2 + RST_CYCLES + BAND_SETTLE + BAND_HOLD + (band steps) * (BAND_SETTLE + 1)
+// + 7 + TAP_SETTLE + 1 + (0 to 4 select steps) + 1 cycles):
 //   S_RESET      cp_rst = 1 (pump off, vctrl parked at the fast end), band code L = 0,
 //                sel stepped back to 0, for RST_CYCLES cycles.
 //   S_BAND_WAIT  cp_rst = 0; wait BAND_SETTLE cycles.
@@ -14,7 +16,14 @@
 //                found.
 //                A flag that persists at a limit (vc_hi at L = 0, vc_lo at L = 56) for
 //                LIMIT cycles also ends the search, with band_lim and lol set.
-//   S_TAP_SCAN   for sel = 0..7 (stepped by +1): wait TAP_SETTLE cycles, sample late.
+//   S_TAP_SCAN   pipelined: sel steps +1 every cycle, 0 on the entry edge E0 (it has been
+//                0 since S_RESET) and j on edge E0 + j, then stays 7. late for tap j
+//                is recorded on edge E0 + j + TAP_SETTLE, TAP_SETTLE cycles after the
+//                edge where sel became j (for tap 0 the entry edge counts). The scan
+//                leaves on edge E0 + 7 + TAP_SETTLE, after tap 7 (8 * TAP_SETTLE before).
+//                As sel moves on every edge, TAP_SETTLE is an exact latency, not a
+//                margin: late captured TAP_SETTLE - 2 edges after a step must be that
+//                tap's (3 for a detector that settles within one edge).
 //   S_TAP_CHOOSE the best tap k is where late goes from 0 to 1 as sel rises (cyclic):
 //                the return edge lies 0 to T/8 after the input edge there. k and k-1
 //                are recorded; CTRL.tap_rule picks k (0) or k-1 (1). No 0 -> 1
@@ -36,7 +45,7 @@ module dotap_ctrl #(
     parameter int RST_CYCLES  = 2,  // cp_rst held after the reset synchroniser lets go
     parameter int BAND_SETTLE = 4,  // wait after each band step before the flags count
     parameter int BAND_HOLD   = 4,  // cycles with neither flag that end the band search
-    parameter int TAP_SETTLE  = 3,  // select step to late sample (README: why 3)
+    parameter int TAP_SETTLE  = 3,  // select step to late sample, exact (README: why 3)
     parameter int DWELL       = 4,  // a flag held this long steps L by one in tracking
     parameter int LIMIT       = 8   // a flag held this long at a band limit sets lol
 ) (
@@ -174,6 +183,7 @@ module dotap_ctrl #(
   logic [5:0] code;  // band code L
   logic [2:0] sel_q;
   logic [7:0] late_vec;
+  logic [2:0] rec_tap;  // tap whose late the scan records next
   logic [2:0] tap_k, tap_sel;  // k, and the tap chosen (k, k-1 or 0)
   logic tap_none, tap_multi, band_lim;
   logic cp_rst_q, locked_q, lol_q;
@@ -233,6 +243,7 @@ module dotap_ctrl #(
       code      <= 6'd0;
       sel_q     <= 3'd0;
       late_vec  <= 8'd0;
+      rec_tap   <= 3'd0;
       tap_k     <= 3'd0;
       tap_sel   <= 3'd0;
       tap_none  <= 1'b0;
@@ -259,6 +270,7 @@ module dotap_ctrl #(
           cp_rst_q <= 1'b1;
           code     <= 6'd0;
           sel_q    <= step_to(sel_q, 3'd0);
+          rec_tap  <= 3'd0;
           if (!cnt_done) cnt <= cnt - 1'b1;
           else if (sel_q == 3'd0) begin
             state    <= S_BAND_WAIT;
@@ -313,14 +325,20 @@ module dotap_ctrl #(
         end
 
         S_TAP_SCAN: begin
-          // sel is 0 on entry: S_RESET left it there, and the band search keeps it.
+          // sel is 0 on entry (edge E0): S_RESET left it there, and the band search
+          // keeps it. sel steps +1 on every edge from E0 + 1 (sel = j from E0 + j);
+          // cnt, loaded with C_TSET on E0, times the first TAP_SETTLE cycles, and from
+          // edge E0 + TAP_SETTLE on one tap is recorded a cycle (tap j on edge
+          // E0 + j + TAP_SETTLE), so every tap has TAP_SETTLE cycles from its step.
           if (force_tap) state <= S_TAP_MOVE;
-          else if (!cnt_done) cnt <= cnt - 1'b1;
           else begin
-            late_vec[sel_q] <= late_s;
-            cnt             <= C_TSET;
-            if (sel_q == 3'd7) state <= S_TAP_CHOOSE;
-            else sel_q <= sel_q + 3'd1;
+            if (sel_q != 3'd7) sel_q <= sel_q + 3'd1;
+            if (!cnt_done) cnt <= cnt - 1'b1;
+            else begin
+              late_vec[rec_tap] <= late_s;
+              rec_tap           <= rec_tap + 3'd1;
+              if (rec_tap == 3'd7) state <= S_TAP_CHOOSE;
+            end
           end
         end
 

@@ -8,19 +8,30 @@
 //     vc_hi = v > 1, vc_lo = v < 0;
 //   - the tree's return edge at tap s lies frac(PHI0 + s/8) periods after the input
 //     edge; late = 1 when that phase is in (0, ARM), ARM being the re-arming phase
-//     of the skew detector; the mux takes one cycle to follow sel.
-// Checks: start-up, band search, tap search, lock time against the cycle formula in
-// rtl/README.md, the band decode, single steps of sel and of one cell in tracking,
-// limits and lol, the register block.
+//     of the skew detector. late follows sel after LATE_LAT = 0.9 cycle (a transport
+//     delay): the slowest detector that still meets the analog requirement of
+//     rtl/README.md ("Timing": late reflects a new tap one clk_lg edge after the
+//     select changes). With 0 < LATE_LAT < one cycle, tap j's value reaches the
+//     synchroniser only on the edge after the step to j, so a scan that records tap j
+//     one cycle early or late records tap j-1 or j+1 and the late_vec check fails.
+// The controller is instantiated with its own parameter defaults; the localparams
+// below repeat them for the formulas, and the register read-back (TBSET .. TLIMIT)
+// and the cp_rst length (2 + RST_CYCLES) check that they agree.
+// Checks: start-up, band search, tap search (the late recorded at every tap, and the
+// tap chosen), lock time against the cycle formula in rtl/README.md ("Timing"), the
+// band decode, single steps of sel and of one cell in tracking, limits and lol, the
+// register block.
 //
 // Run: iverilog -g2012 -o build/rtl/tb_dotap_ctrl.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
-//      vvp build/rtl/tb_dotap_ctrl.vvp            (prints failures = N, exits 1 if N > 0)
+//      vvp -n build/rtl/tb_dotap_ctrl.vvp         (prints failures = N, exits 1 if N > 0)
 `timescale 1ps / 1ps
 
 module tb_dotap_ctrl;
 
-  localparam int R = 4, SB = 4, H = 4, ST = 4, DW = 4, LIM = 8;
+  // The defaults of dotap_ctrl (not overridden below).
+  localparam int R = 2, SB = 4, H = 4, ST = 3, DW = 4, LIM = 8;
   localparam time TCLK = 2000;  // clk_lg at 500 MHz
+  localparam time LATE_LAT = TCLK * 9 / 10;  // sel to late, below one cycle
 
   logic clk_lg = 1'b0, rst_n = 1'b0;
   logic lag = 1'b0, late = 1'b0, vc_hi = 1'b0, vc_lo = 1'b0;
@@ -31,16 +42,7 @@ module tb_dotap_ctrl;
   logic [3:0] reg_addr = 4'h0;
   logic [7:0] reg_wdata = 8'h00, reg_rdata;
 
-  dotap_ctrl #(
-      .RST_CYCLES(R),
-      .BAND_SETTLE(SB),
-      .BAND_HOLD(H),
-      .TAP_SETTLE(ST),
-      .DWELL(DW),
-      .LIMIT(LIM)
-  ) dut (
-      .*
-  );
+  dotap_ctrl dut (.*);
 
   always #(TCLK / 2) clk_lg = ~clk_lg;
 
@@ -52,7 +54,6 @@ module tb_dotap_ctrl;
   real PHI0 = 0.30;  // tree phase at tap 0, in periods
   real ARM = 0.5;  // skew detector re-arming phase
   bit  late_stuck = 1'b0, late_stuck_val = 1'b0;
-  logic [2:0] sel_d = 3'd0;
 
   function automatic real frac(input real x);
     return x - $floor(x);
@@ -73,10 +74,19 @@ module tb_dotap_ctrl;
     end
     vc_hi <= (v > 1.0);
     vc_lo <= (v < 0.0);
-    ph = frac(PHI0 + real'(sel_d) / 8.0);
-    late  <= late_stuck ? late_stuck_val : (ph > 0.0 && ph < ARM);
-    sel_d <= sel;
   end
+
+  // Skew detector: late for the tap on sel, LATE_LAT after sel (transport delay).
+  function automatic logic late_at(input int s);
+    real ph;
+    ph = frac(PHI0 + real'(s) / 8.0);
+    return (ph > 0.0 && ph < ARM);
+  endfunction
+  logic late_now;
+  always @(sel or PHI0 or late_stuck or late_stuck_val)
+    late_now = late_stuck ? late_stuck_val : late_at(int'(sel));
+  always @(late_now) late <= #(LATE_LAT) late_now;
+  initial if (!(LATE_LAT > 0 && LATE_LAT < TCLK)) $fatal(1, "LATE_LAT must lie in (0, TCLK)");
 
   // ---------------------------------------------------------------------------
   // Checks.
@@ -183,7 +193,7 @@ module tb_dotap_ctrl;
   task automatic run_case(input string name, input real x, input real w, input real phi,
                           input int l_exp, input int n_up, input int n_dn);
     int k_exp, d, expect_cycles;
-    logic [7:0] lv;
+    logic [7:0] lv, lv_exp;
     do_reset();
     X = x;
     W = w;
@@ -192,13 +202,16 @@ module tb_dotap_ctrl;
     k_exp = tap_expected();
     d = (k_exp - 7 + 8) % 8;
     if (d > 4) d = 8 - d;
-    expect_cycles = 2 + R + SB + H + (n_up + n_dn) * (SB + 1) + 8 * ST + 1 + d + 1;
+    // Pipelined tap scan: 7 + ST cycles (sel = j on entry + j, tap j recorded ST later).
+    expect_cycles = 2 + R + SB + H + (n_up + n_dn) * (SB + 1) + 7 + ST + 1 + d + 1;
+    for (int s = 0; s < 8; s++) lv_exp[s] = late_at(s);
     repeat (2) @(posedge clk_lg);
     #1;
     reg_read(4'hC, lv);
-    $display("%-22s L = %2d sel = %0d (tap %0d) lock after %0d cycles (formula %0d) late_vec = %b",
-             name, dut.code, sel, k_exp, cycles, expect_cycles, lv);
+    $display("%-22s L = %2d sel = %0d (tap %0d) lock after %0d cycles (formula %0d) late_vec = %b (model %b)",
+             name, dut.code, sel, k_exp, cycles, expect_cycles, lv, lv_exp);
     if (!locked) fail({name, ": no lock"});
+    if (lv != lv_exp) fail($sformatf("%s: late_vec = %b, the detector gives %b", name, lv, lv_exp));
     if (int'(dut.code) != l_exp) fail($sformatf("%s: L = %0d, expected %0d", name, dut.code, l_exp));
     if (int'(sel) != k_exp) fail($sformatf("%s: sel = %0d, expected %0d", name, sel, k_exp));
     // With down steps the behavioural vctrl may still be over the window's edge for a
@@ -241,8 +254,8 @@ module tb_dotap_ctrl;
     run_case("X=3 (no band step)", 3.0, 8.8, 0.30, 0, 0, 0);
     run_case("X=20.5 (2 steps)", 20.5, 8.8, 0.05, 16, 2, 0);
     run_case("X=60 (7 steps)", 60.0, 8.8, 0.61, 56, 7, 0);
-    run_case("X=60, tap 7 (d=0)", 60.0, 8.8, 0.90, 56, 7, 0);
-    run_case("X=60, tap 3 (d=4)", 60.0, 8.8, 0.49, 56, 7, 0);
+    run_case("X=60, tap 7 (d=0)", 60.0, 8.8, 0.185, 56, 7, 0);
+    run_case("X=60, tap 3 (d=4)", 60.0, 8.8, 0.685, 56, 7, 0);
     // A window narrower than 8 codes: the search goes 0 -> 8 -> 7.
     run_case("X=7.5, W=7 (8, -1)", 7.5, 7.0, 0.30, 7, 1, 1);
     // Every tap position.

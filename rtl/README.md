@@ -29,7 +29,7 @@ d_cosim. `tb/tb_dotap_ctrl.sv` is a self-checking Icarus testbench.
 | S_RESET | cp_rst = 1, L = 0, sel stepped back to 0 | RST_CYCLES cycles done and sel = 0 |
 | S_BAND_WAIT | cp_rst = 0 | BAND_SETTLE cycles done |
 | S_BAND_EVAL | | vc_lo: L += 8 (capped at 56), to S_BAND_WAIT; vc_hi: L -= 1, to S_BAND_WAIT; neither for BAND_HOLD cycles: to S_TAP_SCAN |
-| S_TAP_SCAN | sel = 0, 1, ... 7 (+1 steps) | at each tap, TAP_SETTLE cycles after the step, `late` is sampled; after tap 7 |
+| S_TAP_SCAN | sel = 0, 1, ... 7, one +1 step a cycle, then 7 | pipelined: `late` for tap j is recorded TAP_SETTLE cycles after sel became j; after tap 7 (7 + TAP_SETTLE cycles) |
 | S_TAP_CHOOSE | | one cycle |
 | S_TAP_MOVE | sel steps +-1 a cycle, the shorter way | sel = chosen tap |
 | S_LOCKED | locked = 1 | restart (register) or reset |
@@ -52,37 +52,61 @@ d_cosim. `tb/tb_dotap_ctrl.sv` is a self-checking Icarus testbench.
 
 ## Timing
 
-Counted in clk_lg rising edges from the release of `rst_n` to `locked` (the testbench
-checks this formula exactly, with its own parameters (4, 4, 4, 4); the smoke deck showed 59 for n_up = 2, d = 1 with those):
+Counted in clk_lg rising edges from the release of `rst_n` to `locked`:
 
-    N = 2 + R + S_B + H + (n_up + n_dn) * (S_B + 1) + 8 * S_T + 1 + d + 1
+    N = 2 + R + S_B + H + (n_up + n_dn) * (S_B + 1) + 7 + S_T + 1 + d + 1
 
 R = RST_CYCLES, S_B = BAND_SETTLE, H = BAND_HOLD, S_T = TAP_SETTLE; n_up band steps of
 +8, n_dn steps of -1, d = 0..4 steps from tap 7 to the chosen tap. cp_rst falls on
 edge 2 + R. The band outputs follow the code one cycle later.
 
-With the defaults (R, S_B, H, S_T) = (2, 4, 4, 3): N = 38 + 5 (n_up + n_dn) + d. Worst
-case (d = 4):
+The tap scan is pipelined. Let E0 be the edge that enters S_TAP_SCAN. sel is 0 there
+(S_RESET left it at 0 and the band search keeps it), steps +1 on every edge and is j
+from edge E0 + j (tap 0 counts as selected on E0), then stays at 7. `late` for tap j
+is recorded on edge E0 + j + S_T, so every tap, tap 0 included, has exactly S_T
+cycles from its select step to its sample. After tap 7 (edge E0 + 7 + S_T) the scan
+ends: 7 + S_T cycles, where the first cut, which held each tap S_T cycles, took 8 * S_T.
+
+With the defaults (R, S_B, H, S_T) = (2, 4, 4, 3): N = 24 + 5 (n_up + n_dn) + d (the
+first cut's scan made it 38 + 5 (n_up + n_dn) + d). Worst case (d = 4):
 
 | Band steps n_up | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| cycles | 42 | 47 | 52 | 57 | 62 | 67 | 72 | 77 |
-| at 4 GHz (2 ns a cycle), ns | 84 | 94 | 104 | 114 | 124 | 134 | 144 | 154 |
-| at 2 GHz (4 ns a cycle), ns | 168 | 188 | 208 | 228 | 248 | 268 | 288 | 308 |
+| cycles | 28 | 33 | 38 | 43 | 48 | 53 | 58 | 63 |
+| at 4 GHz (2 ns a cycle), ns | 56 | 66 | 76 | 86 | 96 | 106 | 116 | 126 |
+| at 2 GHz (4 ns a cycle), ns | 112 | 132 | 152 | 172 | 192 | 212 | 232 | 252 |
 
 Each -1 step (a window narrower than one band) adds 5 cycles; at most 7 follow an
 up step. The analog side must settle within the waits: after a band step the flags
-are read S_B edges later and reflect vctrl S_B - 2 edges after the step; after a tap
-step `late` is sampled S_T edges later and must reflect the new tap by edge S_T - 2.
+are read S_B edges later and reflect vctrl S_B - 2 edges after the step. After the
+step to tap j, `late` is sampled S_T edges later through the two synchroniser flops,
+so the value captured on edge S_T - 2 after the step must be that of tap j; since sel
+moves on to tap j + 1 one edge after the step, it must also not yet be that of a later
+tap. S_T is therefore the exact select-to-sample latency, not a margin.
 
-TAP_SETTLE is 3: `late` must reflect the new tap one clk_lg edge after the select changes.
-The skew decision of cells/dotap.sp samples clk_in at every return edge, so after a step
-the mux's retiming (one input period), the tree (at most 400 ps) and one sample take about
-five input periods, within the eight of a logic cycle. The first cut had 4, for a skew
-detector that was re-armed once a logic cycle (the testbench's model of that detector, with
-1.5 cycles of latency, picks k + 1 at every tap with 3); the testbench still runs with its
-own parameters (4, 4, 4, 4). RST_CYCLES is 2: cp_rst then holds the pump off for 4 ns at
-4 GHz, against 1.2 ns for the park to reach 99 % from 0 V (cells/cp.sp).
+TAP_SETTLE is 3: `late` must reflect the new tap one clk_lg edge after the select changes
+(the value captured on that edge is the one recorded for the tap). The skew decision of
+cells/dotap.sp samples clk_in at every return edge, so after a step the mux's retiming (one
+input period), the tree (at most 400 ps) and one sample take about five input periods,
+within the eight of a logic cycle. Changing TAP_SETTLE does not add settling margin: a
+value of 4 or more records tap j from tap j + S_T - 3 unless the detector delays `late` by
+exactly S_T - 2 edges (a detector that settles within one edge, as required, then gives
+the wrong tap). RST_CYCLES is 2: cp_rst then holds the pump off for
+4 ns at 4 GHz, against 1.2 ns for the park to reach 99 % from 0 V (cells/cp.sp).
+
+What the testbench checks (it instantiates dotap_ctrl with its defaults (2, 4, 4, 3,
+DWELL 4, LIMIT 8), repeats them in its localparams, and checks them against the
+register read-back and the cp_rst length): the lock time of every start-up case
+against N exactly (n_up = 0, 1, 2, 7; all eight taps; d = 0 to 4), and within N to
+N + H for the case with a -1 step (the behavioural vctrl can restart the hold); the
+late recorded at every tap (register LATEV) against its detector model; the tap
+chosen. Its detector makes `late` follow sel after 0.9 cycle (a transport delay), near
+the slowest that meets the requirement above: the value of tap j then reaches the
+synchroniser only on the edge after the step to j, so a scan that records tap j one
+cycle early or late (from tap j - 1 or j + 1) fails the LATEV and tap checks.
+`benches/ctrl_smoke.sp` (d_cosim with the defaults, n_up = 2, d = 1; run with ngspice -b
+as under "In ngspice (d_cosim)") gives lock_cycles = 35 = N; its scan_end_ns (61 ns) is
+now the time sel reaches 7, S_T cycles before the scan ends.
 
 ## Registers
 
@@ -130,9 +154,13 @@ From the project root:
     verilator --lint-only -Wall --top-module dotap_ctrl_cosim rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
     yosys -p "read_slang rtl/dotap_ctrl.sv; synth -top dotap_ctrl; stat"
 
-Yosys `synth` gives 635 generic cells (88 flops). Mapped on the ASAP7 RVT TT cells
-(dfflibmap and abc, no flow): 568 cells, 69.5 um2, of which 88 DFFASRHQNx1.
-Parameters can be set at build time, e.g. `-Pdotap_ctrl_cosim.TAP_SETTLE=6`.
+Yosys 0.69 `synth` gives 681 generic cells (91 flops; the first cut's scan gave 666 and
+88 with the same Yosys). Mapped on the ASAP7 RVT TT cells, no flow (`synth -top
+dotap_ctrl; dfflibmap -liberty SEQ; abc -liberty AO -liberty INVBUF -liberty OA
+-liberty SIMPLE -liberty SEQ; stat` with the asap7sc7p5t RVT TT NLDM libraries): 596
+cells, 72.0 um2, of which 91 DFFASRHQNx1 (the first cut: 588 cells, 70.9 um2).
+Parameters can be set at build time, e.g. `-Pdotap_ctrl_cosim.BAND_SETTLE=6` (see
+"Timing" before changing TAP_SETTLE).
 
 ## In ngspice (d_cosim)
 

@@ -10,9 +10,10 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * rises when the tap is chosen. The run stops 58 input cycles after `locked` rose (the
 * bench's timer tmr, an ideal integrator of `locked`, reaching 1: the 4 skipped cycles and
 * the 52-cycle window of benches/loop_post.py, and 2 cycles of margin), or at tstop if the
-* loop never locks. tstop is 1 ns and 120 logic cycles (8 input periods each): the
-* controller's start-up takes 38 + 5n + d logic cycles for n band steps and d tap moves
-* (rtl/README.md), so tstop holds n up to 13 with d = 4 and the 58-cycle tail.
+* loop never locks. tstop is 1 ns and 86 logic cycles (8 input periods each): the
+* controller's start-up takes 24 + 5n + d logic cycles for n band steps and d tap moves
+* (rtl/README.md), so tstop holds n up to 10 with d = 4 and the 58-cycle tail (7.25 logic
+* cycles); a run that never locks costs no more than that.
 * Start: `uic`, with vctrl, vbn and vbp starting at their parked values (vdd, 0.49*vdd,
 * 0.43*vdd; the bias settles from there within the reset cycles), every other node at 0.
 * From all nodes at 0 the bias took about 2 ns to come up through its 10 fF gate
@@ -32,7 +33,7 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 .param tree_ps=200
 .param tper={1n/fin_ghz}
 .param tedge=18.75p
-.param tstop={1n + 120*8*tper}
+.param tstop={1n + 86*8*tper}
 .include cells/vcdl.sp
 .include cells/dotap.sp
 .include benches/tree.sp

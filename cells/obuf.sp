@@ -3,7 +3,9 @@
 * Ports: in out vdd vss
 *   in    mux8's output (the selected tap, same sense)
 *   out   clk_out: {20f*cscale} at the level above (cells/dotap.sp) and the tree fixture's
-*         first inverter (rvt 2 + 2 fins) in the benches
+*         first inverter in the benches (slvt 6 n + 8 p fins since the fixture was rebuilt,
+*         benches/tree.sp; the figures below were measured with the earlier fixture's
+*         rvt 2 + 2 fin inverter, a lighter load, and are not re-measured)
 *
 * Topology: four inverters in a chain, so out follows in (no inversion): in -> a -> b -> c
 *   -> out.

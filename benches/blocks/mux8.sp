@@ -2,7 +2,10 @@ Dotap mux8 bench: tap multiplexer and output buffer, delay from every tap, selec
 * ---------------------------------------------------------------------------------------
 * Circuit: eight ideal taps p0..p7 -> mux8 (cells/mux8.sp) -> obuf (cells/obuf.sp) -> clk_out
 * with {20f*cscale} and the tree fixture's first inverter (rvt 2 + 2 fins) on it, as at
-* the level above (cells/dotap.sp, benches/loop.sp).
+* the level above (cells/dotap.sp, benches/loop.sp) when the figures of cells/mux8.sp and
+* cells/obuf.sp were measured. The fixture has since been rebuilt (benches/tree.sp): its
+* first inverter is now slvt 6 n + 8 p fins, a heavier load on clk_out; this bench still
+* models the earlier one and its figures are not re-measured.
 * Taps: eight ideal sources at {fin_ghz} GHz, T/8 apart (15 ps ramps), each through a
 * driver inverter (rvt 1 + 1 fins: a tap is a cell's output, not an ideal edge) onto p<k>.
 * Each p<k> carries what cells/vcdl.sp's header lists for a tap: the mux8 tap input

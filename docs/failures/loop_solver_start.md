@@ -33,3 +33,30 @@ clk_in on its edge. The skew decision and the `lag` flop now use the TSPC flop o
 cells/div8.sp, which has no regenerative loop to resolve (cells/dotap.sp). The Schmitt
 trigger stays as a guard for comparator outputs that creep through the threshold; that it
 prevents any stop is not measured.
+
+**Faster settings, tried and not taken.** The whole signoff run was over its time (about
+25 loop runs of 20 to 60 CPU minutes each), so the loop's solver settings were tried again,
+each on benches/loop.sp with only its `.options` line (and a stop time of 12 to 24 ns)
+changed, by `signoff sim` of such a copy at the corner named; the copies are not committed.
+The kept settings (gear, chgtol = 1e-15 C, trtol 1, steps of at most 5 ps) at tt, 4.0 GHz,
+12 ns: 6140 accepted and 2266 rejected time points, 30398 Newton iterations, 219 s, of
+which 187 s device evaluation (`rusage everything`). The steps are set by the edges: after
+the start, 96 % of them are under 4 ps, and the 5 ps cap binds only 1 %.
+- xtrtol = 7 (ngspice otherwise lowers trtol to 1 when XSPICE devices are present): 3533
+  points, 113 s at tt, half the cost; but it stopped ("timestep too small") at ff_cold,
+  2.0 GHz at 0.53 ns (node bd of the pfd, at the first clock edge) and at ff_cold,
+  4.0 GHz at 8.68 ns (node sn1 of the line's input stage). With gshunt = 1e-12 or 1e-10 S,
+  or gmin = 1e-10 S, it stopped at the same two points. xtrtol = 3 stopped at ff_cold,
+  2.0 GHz at 13.2 ns ("cause unrecorded").
+- chgtol at its default (1e-14 C): 3807 points, 120 s at tt; stopped at ff_cold at 0.53 ns
+  (2.0 GHz) and 5.53 ns (4.0 GHz).
+- chgtol = 3e-15 C and xtrtol = 2 each ran both ff_cold starts through (14 ns at 4.0 GHz,
+  24 ns at 2.0 GHz) with 16 % and 13 % fewer points than the kept settings at ff_cold,
+  4.0 GHz (8119 and 8640 against 9961); two short runs are too few to trust them over the
+  whole set of runs, so they were not taken.
+- A larger step cap (10 or 20 ps) gave no fewer steps at 2.0 or 4.0 GHz, and 20 ps stopped
+  at 19.1 ns at 2.0 GHz; a voltage source with corners every 2 ps over the first 2 ns (to
+  force short steps at the start only) added about 1000 steps and saved none later; KLU in
+  place of Sparse 1.3 took 2.2 times as long.
+The run time was cut instead in the controller: its tap scan is now pipelined (rtl/README.md),
+14 logic cycles shorter.

@@ -38,7 +38,7 @@ def main():
     parser.add_argument("--tree", default="200")
     parser.add_argument("--no-run", action="store_true", help="draw from the last run of the same point")
     parser.add_argument("--dat", help="draw from this loop.dat (e.g. a run of signoff run) instead of running")
-    parser.add_argument("--run-name", help="with --dat: the run to name in the title")
+    parser.add_argument("--run-name", help="with --dat: the run to name in the title, with its commit")
     parser.add_argument("--out", default=str(ROOT / "docs" / "plots" / "lock_4g_tt.png"))
     args = parser.parse_args()
 
@@ -89,8 +89,11 @@ def main():
         ax.grid(alpha=0.3)
         for tl in lock[:1]:
             ax.axvline(tl * 1e9, color="g", lw=0.8, ls="--")
+    # A run of this script names the checkout it ran in; with --dat the run was made
+    # elsewhere, and --run-name names it with its commit.
+    where = "" if args.dat else f" @ {commit()}"
     fig.suptitle(f"Dotap lock transient, {args.corner}, {args.fin} GHz, tree {args.tree} ps\n"
-                 f"run: {' '.join(command)} @ {commit()}", fontsize=8)
+                 f"run: {' '.join(command)}{where}", fontsize=8)
     fig.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.out, dpi=90)

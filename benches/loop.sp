@@ -24,7 +24,11 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * Time step: at most tper/50 and at most 5 ps: at 2.0 GHz, 10 ps steps stopped the solver
 * in the first nanosecond at every corner.
 * Cost: about 130 time steps an input cycle at 4.0 GHz (510 steps a nanosecond in the first
-* 6 ns at tt) and 400 a nanosecond at 2.0 GHz; ngspice prints its CPU time (rusage).
+* 6 ns at tt) and 400 a nanosecond at 2.0 GHz, about 5 Newton iterations a step (rejected
+* steps included) over 504 transistors; ngspice prints its CPU time (rusage). In the
+* fresh-clone signoff run at b7a4952 (eight runs at a time on 8 cores) a 4.0 GHz run took
+* 13.5 (ss_hot) to 31.9 (ff_cold) CPU minutes and a 2.0 GHz run 33.5 (ss_hot) to 62.7
+* (ff_hot); the whole signoff run took 5555 s.
 *
 * Figures: this deck prints tlock_ns and the CPU time; benches/loop_post.py reads the
 * waveforms that it writes (loop.dat, in the run folder) and prints delay_periods, spe_ps

@@ -46,9 +46,10 @@ as it stands; the limits are the locked rows of signoff/dotap.limits.toml, then 
 project's typical-corner rows; "met on the schematic" is signoff's wording. Every loop row
 is met at every corner. That run said SIGNOFF FAIL for one reason only: its pending list
 still held skew_4g (the tree fixture had been fixed and nothing failed under that row any
-more); the row is removed since. Later commits change no circuit, bench deck, bench
-script or logic: only comments, the README, the pending list, the lock plot and the two
-scripts that draw or tabulate (scripts/plot_lock.py's title, scripts/results_by_corner.py).
+more); the row is removed since. Later commits change no netlist line, bench script or
+logic: only comments (benches/loop.sp's cost note among them), the README, the pending
+list, the lock plot and the two scripts that draw or tabulate (scripts/plot_lock.py's
+title, scripts/results_by_corner.py).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -69,6 +69,8 @@ let vh = v(vdd)[0]/2
 meas tran m_cprst when v(cp_rst)=$&vh fall=1
 meas tran m_band8 when v(lcode)=4 rise=1
 meas tran m_band16 when v(lcode)=12 rise=1
+* scan_end: sel reaching 7; with the pipelined scan (rtl/README.md) the scan itself ends
+* TAP_SETTLE cycles later, when tap 7's late is recorded
 meas tran m_scan_end when v(selv)=6.5 rise=1
 meas tran m_lock when v(locked)=$&vh rise=1
 meas tran m_l_lock find v(lcode) at=150n

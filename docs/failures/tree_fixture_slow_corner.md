@@ -67,5 +67,8 @@ its first pulse (out of the settled start) would report a delay one period too l
 no edge missing in the last four periods. The figures above follow a straight trend in
 tps at every corner, with no step of one period.
 
-**Not done yet.** The loop has not been run again at the slow corners with the new
-fixture, so the skew rows there stay pending (signoff/pending) until it has.
+**In the loop.** With this fixture the whole signoff run (`.ci/run` on a fresh clone at
+b7a4952) measured the skew at every corner and tree: all 52 return edges of the window arrived in
+every run (window_edges = 52 in each post.log), and skew_4g is met everywhere, worst 23.5 ps at ss_hot, tree_ps = 100, and 2.9 ps
+(ss_hot) and 8.3 ps (ss_cold) at tree_ps = 400 (that run's spec/values.csv). The pending
+row for skew_4g was removed.

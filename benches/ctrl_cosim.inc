@@ -1,6 +1,6 @@
 * ctrl: the Dotap controller (rtl/dotap_ctrl.sv) inside ngspice, through d_cosim and Icarus.
 *
-* Ports: clk_lg rst_n lag late vc_hi vc_lo band0 .. band23 s0 s1 s2 cp_rst locked lol vdd vss
+* Ports: clk_lg rst_n lag late vc_hi vc_lo band0 .. band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 * (band[3k+2:3k] goes to delay cell k; s2 s1 s0 is sel[2:0]).
 *
 * Build the simulation first, from the project root (build/ is not in git):
@@ -22,12 +22,13 @@
 * not measured. The logic's two-flop synchronisers take the place of what the trigger hides.
 * Outputs: a dac_bridge gives 0 or 1, scaled to vss .. vdd by a B source (a stiff
 * source: no drive strength is modelled). Before its first clock edge d_cosim has
-* driven nothing: an undefined output reads 0, and cp_rst reads 1 (pump held off).
+* driven nothing: an undefined output reads 0, and cp_rst and pd_rst read 1 (pump parked,
+* detector held in reset).
 * The register block is tied off: reg_we = 0, reg_addr = 0, reg_wdata = 0; reg_rdata
 * is not brought out (rtl/dotap_ctrl_cosim.sv says why: a >32-bit vector hangs ivlng). Bridge and co-simulation delays: 1 ps; output edges 10 ps.
 .subckt ctrl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7
 + band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20
-+ band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd vss
++ band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 .model ctrl_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 .model ctrl_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10e-12 t_fall=10e-12
 .model ctrl_dac1 dac_bridge out_low=0 out_high=1 out_undef=1 t_rise=10e-12 t_fall=10e-12
@@ -50,17 +51,17 @@ aadc_in [n_clk_lg n_rst_n h_lag h_late h_vc_hi h_vc_lo] [d_clk_lg d_rst_n d_lag 
 + d_vc_lo] ctrl_adc
 aadc_tie [0 0 0 0 0 0 0 0 0 0 0 0 0] [d_we d_a3 d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2
 + d_w1 d_w0] ctrl_adc
-* din[18:0] and dout[29:0], each listed from the most significant bit.
+* din[18:0] and dout[30:0], each listed from the most significant bit.
 acosim [d_clk_lg d_rst_n d_lag d_late d_vc_hi d_vc_lo d_we d_a3 d_a2 d_a1 d_a0 d_w7 d_w6 d_w5
 + d_w4 d_w3 d_w2 d_w1 d_w0] [q_b23 q_b22 q_b21 q_b20 q_b19 q_b18 q_b17 q_b16 q_b15 q_b14 q_b13
-+ q_b12 q_b11 q_b10 q_b9 q_b8 q_b7 q_b6 q_b5 q_b4 q_b3 q_b2 q_b1 q_b0 q_s2 q_s1 q_s0 q_cp q_lk
-+ q_lol] null ctrl_vvp
++ q_b12 q_b11 q_b10 q_b9 q_b8 q_b7 q_b6 q_b5 q_b4 q_b3 q_b2 q_b1 q_b0 q_s2 q_s1 q_s0 q_cp q_pd
++ q_lk q_lol] null ctrl_vvp
 adac_out [q_b0 q_b1 q_b2 q_b3 q_b4 q_b5 q_b6 q_b7 q_b8 q_b9 q_b10 q_b11 q_b12 q_b13 q_b14 q_b15
 + q_b16 q_b17 q_b18 q_b19 q_b20 q_b21 q_b22 q_b23 q_s0 q_s1 q_s2 q_lk q_lol] [u_band0 u_band1
 + u_band2 u_band3 u_band4 u_band5 u_band6 u_band7 u_band8 u_band9 u_band10 u_band11 u_band12
 + u_band13 u_band14 u_band15 u_band16 u_band17 u_band18 u_band19 u_band20 u_band21 u_band22
 + u_band23 u_s0 u_s1 u_s2 u_locked u_lol] ctrl_dac
-adac_cp [q_cp] [u_cp_rst] ctrl_dac1
+adac_cp [q_cp q_pd] [u_cp_rst u_pd_rst] ctrl_dac1
 Bo_band0 band0 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_band0)
 Bo_band1 band1 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_band1)
 Bo_band2 band2 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_band2)
@@ -91,4 +92,5 @@ Bo_s2 s2 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_s2)
 Bo_locked locked 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_locked)
 Bo_lol lol 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_lol)
 Bo_cp_rst cp_rst 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_cp_rst)
+Bo_pd_rst pd_rst 0 V = v(vss) + (v(vdd) - v(vss)) * v(u_pd_rst)
 .ends ctrl

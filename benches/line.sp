@@ -86,7 +86,7 @@ NFP r8 p8 vld vld pmos_rvt l=20n nfin=1
 NFN r8 p8 0 0 nmos_rvt l=20n nfin=2
 Cp1b p1b 0 {0.5f*cscale}
 
-* wire load on every net of the bench
+* wire load on every net of the bench (p1b's is inside cells/vcdl.sp)
 Cn_in in 0 {cnet}
 Cn_vctrl vctrl 0 {cnet}
 Cn_vbn vbn 0 {cnet}
@@ -100,7 +100,6 @@ Cn_p5 p5 0 {cnet}
 Cn_p6 p6 0 {cnet}
 Cn_p7 p7 0 {cnet}
 Cn_p8 p8 0 {cnet}
-Cn_p1b p1b 0 {cnet}
 Cn_m0 m0 0 {cnet}
 Cn_m1 m1 0 {cnet}
 Cn_m2 m2 0 {cnet}

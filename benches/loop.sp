@@ -37,36 +37,39 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 .param tree_ps=200
 .param tper={1n/fin_ghz}
 .param tedge=18.75p
-.param tstop={1n + 86*8*tper}
+.param trel=4n
+.param tstop={trel + 40*8*tper}
 .include cells/vcdl.sp
 .include cells/dotap.sp
 .include benches/tree.sp
 .include benches/ctrl_cosim.inc
 
-Vdd vdd 0 pwl(0 0 50p {vdd})
-Vtree vddt 0 pwl(0 0 50p {vdd})
+Vdd vdd 0 {vdd}
+Vtree vddt 0 {vdd}
 Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
-Vrst rst_n 0 pwl(0 0 1n 0 1.01n {vdd})
+Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
-Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
-* the bench's timer: 1 V after 58 input cycles of `locked` high (ideal, not part of the IP)
-Btmr 0 tmr I = {1/(58*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
+* the bench's timer: 1 V after 55 input cycles of `locked` high (ideal, not part of the IP)
+Btmr 0 tmr I = {1/(55*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
-Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst locked lol vdd 0 ctrl
+Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
-.ic v(xip.vctrl)={vdd} v(xip.vbn)={0.49*vdd} v(xip.vbp)={0.43*vdd}
+.ic v(xip.vctrl)={0.72*vdd} v(xip.vbn)={0.51*vdd} v(xip.vbp)={0.40*vdd} v(tmr)=0
 .tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
-.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
+.save v(tmr) v(rst_n) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
 .control
 stop when v(tmr) > 1
 run
 rusage time
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlock when v(locked)=$&vh rise=1
-let tlock_ns = tlock*1e9
+* tlock_ns: from the release of rst_n (its rising edge at half the supply) to locked
+meas tran trst when v(rst_n)=$&vh rise=1
+let tlock_ns = (tlock - trst)*1e9
 echo "tlock_ns = $&tlock_ns"
 set wr_singlescale
 set wr_vecnames

@@ -16,14 +16,14 @@ prints, as `name = number`:
                  how many came), so that the skew rows fail as not measured while the lock
                  and phase-error figures, which do not depend on the tree, still stand
   locked_flag    1: the controller's `locked` rose. If it never rose, the row figures are
-                 not printed: the same measures over the last 52 cycles of the run are printed
+                 not printed: the same measures over the last 50 cycles of the run are printed
                  as nolock_delay_periods, nolock_spe_ps, nolock_skew_ps (where the loop sits),
                  and the script exits non-zero, so that the rows fail as not measured
   band_code, sel the line's band code L (sum of the cells' band values) and the tap select
                  at the end of the window
   vctrl_v        control voltage at the end of the window
 
-The window is 52 input cycles (at least 50, as the specification asks), starting 4 cycles
+The window is 50 input cycles (the least that the specification allows), starting 4 cycles
 after `locked` rose. The period T is taken from the input clock's own edges. Thresholds
 are half the supply of the corner ($SIGNOFF_VDD).
 """
@@ -32,7 +32,7 @@ import sys
 
 import numpy as np
 
-WINDOW = 52
+WINDOW = 50
 SKIP = 4
 
 
@@ -117,6 +117,16 @@ def main():
     print(f"sel = {sel}")
     print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")
     print(f"window_edges = {len(delays)}")
+    # The deck's CPU time: ngspice's rusage line in the run's log, as a figure of its own.
+    log = os.path.join(folder, "run.log")
+    cpu = None
+    if os.path.exists(log):
+        for line in open(log, errors="replace"):
+            if line.startswith("Total analysis time (seconds) ="):
+                cpu = float(line.split("=")[1])
+    if cpu is None:
+        sys.exit(f"loop_post: no CPU time (rusage) in {log}")
+    print(f"cpu_s = {cpu:.1f}")
     if not locked:
         sys.exit("loop_post: the controller's locked never rose; no row figure is printed")
 

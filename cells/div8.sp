@@ -3,8 +3,11 @@
 * Ports: clk out vdd vss
 *   clk   the input clock clk_in (ideal in every bench); its load here is the clock gates of
 *         two flops, 4 gates of 2 fins each per flop: 16 fins (rvt, l=20n)
-*   out   clk_lg: the controller's clock (d_cosim input, no load) and the D pin of the kit
-*         flop Xens (DFFLQNx1, clocked by clk_in's falling edge) in cells/dotap.sp
+*   out   clk_lg: the controller's clock (d_cosim input, no load) and {cnet}. The first cut
+*         also drove the D pin of a kit flop Xens (DFFLQNx1, clocked by clk_in's falling
+*         edge; the skew detector's re-arm) from it; that flop is no longer in
+*         cells/dotap.sp, and the figures below were measured with its pin as the load, one
+*         pin more than out drives now
 *
 * Topology
 *   One flop kind, div8_ff: the 9-transistor positive-edge TSPC flop (true single-phase
@@ -18,7 +21,7 @@
 *   - Retimer XR: a fourth div8_ff on clk with d = q3, then a static 2/2-fin inverter to
 *     out. Why: the draft took out from the end of the ripple chain, 100 ps (rising) after
 *     clk's rising edge at tt and 124 ps at ss_cold, 4.0 GHz: 0.7 ps before clk's falling
-*     edge, where dotap's Xens flop samples clk_lg (the draft of commit 4a20185 in the same
+*     edge, where the first cut's Xens flop sampled clk_lg (the draft of commit 4a20185 in the same
 *     bench, its d_rise_ps and fall_margin_ps = 0.7 ps). Retimed, out follows clk's
 *     rising edge by one flop and one inverter at every corner, and the ripple delay only
 *     has to fit in one input period (retime_slack_ps below).
@@ -58,7 +61,8 @@
 * Measured: benches/blocks/div8.sp, run from /work/main with a dev config that lists the
 * cell div8 (schematic = "cells/{cell}.sp") and that deck as bench div8:
 *   signoff sim DEV.toml div8 --corner CORNER --at fin_ghz=F
-* Load on out: one kit DFFLQNx1 D pin clocked by clk (as Xens in cells/dotap.sp) and cnet.
+* Load on out: one kit DFFLQNx1 D pin clocked by clk (the first cut's Xens, now gone) and
+* cnet.
 * Delays 50 % to 50 % from clk's rising edge; fall_margin = T/2 - the later out edge, i.e.
 * the time from out's edge to clk's falling edge (where Xens samples); slack = T - ripple.
 *   corner   F    period   duty     d_rise  d_fall  margin  ripple r/f  slack   idd   fmax  CPU

@@ -3,34 +3,42 @@
 * Deskewing Architecture" (D. Li), chapter 4: a delay-locked line of eight cells spans one
 * input period, and a tap multiplexer picks the phase that cancels the tile tree.
 *
-* Ports: clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0..band23 s0 s1 s2
-*        vdd vss   params: cf (filter capacitor, before cscale)
+* Ports: clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst pd_rst band0..band23 s0 s1
+*        s2 vdd vss   params: cf (filter capacitor, before cscale)
 *   clk_in   input clock, 2.0 to 4.0 GHz
 *   fb_in    the tile tree's return edge (the tree is outside the IP)
 *   clk_out  output buffer's output, the tree's root, loaded here by 20 fF
 *   clk_lg   logic clock, clk_in / 8
 *   lag late vc_hi vc_lo            to the logic: main and skew decisions, window flags
-*   cp_rst band0..band23 s0 s1 s2   from the logic
+*   cp_rst pd_rst band0..band23 s0 s1 s2   from the logic (pd_rst: the main detector's
+*            reset, apart from the pump's park, so that the detector can run while vctrl
+*            is parked: the controller's park scan reads `lag` there)
 *
 * Topology
 *   vcdl     clk_in -> input stage -> p0 -> 8 x dly_cell -> p8
 *   main PFD ref = p0, fb = p8: the loop forces p8 - p0 = one period, so the static phase
 *            error is judged from the first tap to the last, as the specification defines
-*            it. Its enable en_m is !cp_rst retimed on p1's rising edge: the detector leaves
+*            it. Its enable en_m is !pd_rst retimed on p1's rising edge: the detector leaves
 *            reset after a p0 edge and before the p8 edge of that same input edge, so the
-*            first edge it sees is the line's, and it pairs line edge n with input edge n+1
-*            (no harmonic pairing). The retiming flop (DFFLQNx1, falling-edge) is clocked
+*            first edge it sees is the line's while D < T, and it pairs line edge n with
+*            input edge n+1 (no harmonic pairing); with D > T at that moment the input's
+*            edge n+1 comes first and `up` says so. Once paired, a rising delay keeps the
+*            pairing; the controller resets the detector (pd_rst) whenever it lowers the
+*            band from a state where the line was slower than the period. The retiming flop (DFFLQNx1, falling-edge) is clocked
 *            from vcdl's p1b, the output of the detector-input dummy inverter on p1, and not
 *            from a tap: 0.5 fF more on one tap slows the cell that drives it by 36 %
 *            (cells/vcdl.sp's header), and behind p1's dummy inverter it loads no tap (port
 *            change in docs/blocks.md).
-*   cp, CF   pump (icp = 20u) into the single filter capacitor CF on vctrl (ideal, x cscale)
-*   bias     vctrl -> vbn, vbp for the cells
-*   vwin     vctrl window flags for band search and drift tracking
+*   cp, CF   pump into the single filter capacitor CF on vctrl (ideal, x cscale); the pump's
+*            reference is m = 8 times the bias's reference current (cp's port vbp), so its
+*            current follows the line's current (cells/cp.sp; the loop gain below)
+*   bias     vctrl -> vbn, vbp for the cells and the pump
+*   vwin     vctrl window flags for the band search and drift tracking
 *   lag      decision flop (the TSPC flop div8_ff, d = up, ck = dn) of the main detector and
-*            a kit inverter: 1 when p0's edge came first (line too slow). For the lock
-*            detection of later work; the first-cut controller does not use it, and its
-*            timing is not verified (dn is a pulse of t_on; at lock up and dn rise together).
+*            a kit inverter: 1 when p0's edge came first (line too slow). The controller's
+*            park scan reads it with vctrl parked and the pump off: the line then sits far
+*            from one period, so up and dn pulses are wide on one side. Near lock, where up
+*            and dn rise together, its value is not used.
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
 *   skew detector (dotap_skewdec, below): clk_in's level sampled by a TSPC flop at the
@@ -53,7 +61,8 @@
 *            theta was -16 ps at cd = 0.1 fF; with the TSPC flop and four, -26 ps. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
 *            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
 *   Kit cells: DFFLQNx1 (the enable flop) and INVx1 (the decision outputs).
-*   Every local net carries {cnet} (p1b's is inside vcdl).
+*   Every local net carries {cnet} (p1b's is inside vcdl), and so do the decision and
+*   flag outputs lag, late, vc_hi and vc_lo (the wire to the logic).
 *
 * Loop gain: pump current, filter capacitor and line gain
 *   The loop is first order: each input cycle the detector's time error e puts a charge
@@ -61,32 +70,34 @@
 *   The error shrinks by the factor (1 - g) a cycle, g = I*|K|/CF, and the bandwidth is
 *   f_bw = g*f_in/(2*pi) ("The delay-locked loop's equations", bandwidth). 100 MHz at 4.0 GHz
 *   and 50 MHz at 2.0 GHz both ask for g = 2*pi*f_bw/f_in = 0.157.
-*   Measured line gain (benches/line.sp, signoff sim signoff/dotap.toml line --corner tt):
-*   at 4.0 GHz the line locks in band 0 at vctrl = 0.447*vdd with K = -877.6 ps/V; at
-*   2.0 GHz in band 3 (the band search stops in the lowest band that holds 500 ps) at
-*   0.470*vdd with K = -1765 ps/V: k_ratio = 2.01.
-*   Measured pump current (benches/blocks/cp.sp at tt, cells/cp.sp's header): icp = 20u
-*   gives Iup 20.16 uA, Idn 19.88 uA at 0.45*vdd (20.0 uA mean). The largest icp that
-*   keeps the up/down mismatch within 3 % over the window is about 20u (30u: -5.0 %).
-*   So I = 20.0 uA, and CF = I*|K|/g = 20.0 uA * 877.6 ps/V / 0.157 = 111.8 fF: cf = 112f,
-*   g = 0.157 and f_bw = 99.8 MHz at 4.0 GHz. At 2.0 GHz the same I and CF give
-*   g = 20.0 uA * 1765 ps/V / 112 fF = 0.315 and f_bw = 100 MHz, twice the 50 MHz asked:
-*   one pump current and one capacitor meet both only if |K| is the same at both lock
-*   points, and this line's K at 500 ps is 2.01 times its K at 250 ps (K grows with the
-*   delay at a given vctrl, and the band search puts both lock points near 0.45*vdd). In
-*   band 5, where 500 ps sits nearer the window's fast end, K is -1065 ps/V (ratio 1.21):
-*   a band search that settles one or two bands higher, or a pump current that follows the
-*   band, would close most of the gap (not built; the bandwidth rows are the model's).
-*   Other corners (the same line bench): K at the 250 ps point is -518.5 ps/V at ss_hot
-*   and -828.3 ps/V at ff_cold, so g (with I from cp's header) spans about 0.07 to 0.20.
+*   The pump current is m = 8 times the bias's reference current Iref (cells/cp.sp): 24.5 uA
+*   at vctrl = 0.50*vdd at tt (cp's block bench), where the line's delay D is about
+*   D_fix + beta/Iref, so I*|K| follows (D - D_fix)*dIref/dvctrl rather than |K| alone.
+*   At 4.0 GHz the loop starts in band code 4 and locks near 0.53*vdd at tt, where the line
+*   bench's table gives |K| of about 700 ps/V (the 0.05*vdd segments around the point,
+*   interpolated between bands 0 and 1: arithmetic on the table, not a run of its own):
+*   g = 24.5 uA * 700 ps/V / 112 fF = 0.15, so cf = 112f stays.
+*   Over the corners the same start band puts the 4.0 GHz lock point at different places
+*   in the window (loop bench runs: 0.43 to 0.44*vdd at ff_cold and ff_hot, about 0.53 at
+*   tt, 0.6 at ss_cold, and at ss_hot a little above the fast end until drift tracking
+*   steps the band down to 0.68*vdd), where K differs several times over; from the line
+*   and pump tables g spans about 0.04 (ss_hot, near the fast end, where the delay hardly
+*   follows vctrl) to 0.28 (ff corners, near the slow end). The bias's gate filters (CD1,
+*   CD2 and the starving gates) add about one input period of delay to the loop, and with
+*   it the fast corners ring: at ff_cold, 4.0 GHz, vctrl comes down from the park to
+*   0.34*vdd and settles at 0.435*vdd about 12 ns after the release (loop bench, design
+*   run). At 2.0 GHz the scan puts the lock point near the middle of the window, where g is
+*   about twice its 4.0 GHz value at the same vctrl (twice the period): 100 MHz or more, not
+*   50 MHz (the bandwidth rows are the model's; signoff/pending).
 *
-.subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
+.subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
 + params: cf=112f
 Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
-* main detector and its start-up enable
-Xenm vss vdd p1b cp_rst en_m DFFLQNx1_ASAP7_75t_R
+* main detector and its enable (retimed on p1's rising edge)
+Xenm vss vdd p1b pd_rst en_m DFFLQNx1_ASAP7_75t_R
 Xpdm p0 p8 en_m up dn vdd vss pfd
-Xcp up dn cp_rst vctrl vdd vss cp icp=20u
+* pump: its current mirrors the bias's reference (m times), so the loop gain follows the line
+Xcp up dn cp_rst vctrl vbp vdd vss cp m=8
 Cf vctrl vss {cf*cscale}
 Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
@@ -117,6 +128,11 @@ Cn_p5 p5 vss {cnet}
 Cn_p6 p6 vss {cnet}
 Cn_p7 p7 vss {cnet}
 Cn_p8 p8 vss {cnet}
+* the decisions and flags to the logic (the wire to the controller)
+Cn_lag lag vss {cnet}
+Cn_late late vss {cnet}
+Cn_vc_hi vc_hi vss {cnet}
+Cn_vc_lo vc_lo vss {cnet}
 .ends dotap
 
 * dotap_skewdec: the skew detector's decision (a bang-bang sampling detector).

@@ -6,7 +6,8 @@
 *   p0..p8   taps; the loop holds p8 - p0 at one input period, so a tap is T/8
 *   p1b      the detector dummy inverter's output on p1 (dd1, inverted p1): the level above
 *            clocks one kit flop from it (clock pin about 0.5 fF), so that no flop clock
-*            sits on a tap
+*            sits on a tap. Its wire load {cnet} is here, like the other dummies' outputs
+*            (the line bench and the line block decks used to add it themselves)
 *   vbn vbp  from cells/bias.sp
 *   band     cell k takes b2 b1 b0 = band[3k+2] band[3k+1] band[3k]
 *
@@ -30,7 +31,7 @@
 * Loads each tap sees (inside vcdl, and what the level above must add, no more):
 *   p0:    X0's input | mux8 tap input inverter (2+2 fins), main detector ref inverter
 *          (1+2 fins)
-*   p1:    X1's input, dd1 inverter (1+2 fins, output p1b: port) | mux8 tap input
+*   p1:    X1's input, dd1 inverter (1+2 fins, output p1b: port, {cnet}) | mux8 tap input
 *          inverter; the level above loads p1b with one kit flop clock pin
 *   p2..p7: next cell's input, detector dummy inverter (1+2 fins, output {cnet}) | mux8
 *          tap input inverter
@@ -88,6 +89,7 @@ NDN7 dd7 p7 vss vss nmos_rvt l=20n nfin=2
 * wire load on every local net (the ports are loaded by the level above)
 Cn_pdum pdum vss {cnet}
 Cn_mdum mdum vss {cnet}
+Cn_p1b p1b vss {cnet}
 Cn_dd2 dd2 vss {cnet}
 Cn_dd3 dd3 vss {cnet}
 Cn_dd4 dd4 vss {cnet}

@@ -1,53 +1,90 @@
-// dotap_ctrl: controller logic of the Dotap DLL clock deskew buffer (first cut).
+// dotap_ctrl: controller logic of the Dotap DLL clock deskew buffer.
 //
 // Clocked by clk_lg (the input clock divided by 8: 250 to 500 MHz). Asynchronous
-// active-low reset rst_n, asserted at once and released through a two-flop reset
-// synchroniser. The analog decisions lag, late, vc_hi and vc_lo each pass a
-// two-flop synchroniser before use.
+// active-low reset rst_n. rst_n releases the analog loop at once (cp_rst and pd_rst
+// fall with rst_n, combinationally, so that the loop acquires while the logic's own
+// reset synchroniser counts its two cycles); the logic leaves reset through a two-flop
+// synchroniser. Sequence and cycle counts: rtl/README.md ("Sequence", "Timing").
 //
-// Sequence (see rtl/README.md, "Timing", for the cycle counts; from the release of rst_n
-// to locked: 2 + RST_CYCLES + BAND_SETTLE + BAND_HOLD + (band steps) * (BAND_SETTLE + 1)
-// + 7 + TAP_SETTLE + 1 + (0 to 4 select steps) + 1 cycles):
-//   S_RESET      cp_rst = 1 (pump off, vctrl parked at the fast end), band code L = 0,
-//                sel stepped back to 0, for RST_CYCLES cycles.
-//   S_BAND_WAIT  cp_rst = 0; wait BAND_SETTLE cycles.
-//   S_BAND_EVAL  vc_lo: L += 8 (all cells one band up, capped at 56), back to S_BAND_WAIT;
-//                vc_hi: L -= 1, back to S_BAND_WAIT; neither for BAND_HOLD cycles: band
-//                found.
-//                A flag that persists at a limit (vc_hi at L = 0, vc_lo at L = 56) for
-//                LIMIT cycles also ends the search, with band_lim and lol set.
-//   S_TAP_SCAN   pipelined: sel steps +1 every cycle, 0 on the entry edge E0 (it has been
-//                0 since S_RESET) and j on edge E0 + j, then stays 7. late for tap j
-//                is recorded on edge E0 + j + TAP_SETTLE, TAP_SETTLE cycles after the
-//                edge where sel became j (for tap 0 the entry edge counts). The scan
-//                leaves on edge E0 + 7 + TAP_SETTLE, after tap 7 (8 * TAP_SETTLE before).
-//                As sel moves on every edge, TAP_SETTLE is an exact latency, not a
-//                margin: late captured TAP_SETTLE - 2 edges after a step must be that
-//                tap's (3 for a detector that settles within one edge).
-//   S_TAP_CHOOSE the best tap k is where late goes from 0 to 1 as sel rises (cyclic):
-//                the return edge lies 0 to T/8 after the input edge there. k and k-1
-//                are recorded; CTRL.tap_rule picks k (0) or k-1 (1). No 0 -> 1
-//                transition: tap 0 and status tap_none.
-//   S_TAP_MOVE   sel walks to the chosen tap by +-1 steps, one step a cycle.
-//   S_LOCKED     locked = 1. Drift tracking: vc_lo (vc_hi) for DWELL cycles steps
-//                L by +1 (-1), one cell a step. A flag that persists at a limit for
-//                LIMIT cycles sets the sticky lol.
+//   reset        band code L = L_START, sel = 0. While rst_n is low the pump is parked
+//                (vctrl at the fast end of the control window, cp's rst) and the main
+//                detector is held in reset. When rst_n rises both are released: the
+//                detector arms on the line's next p1 edge, between that input edge's p0
+//                and p8 edges, so that it pairs the line's edge n with the input's edge
+//                n+1 whether the line is then faster or slower than one period.
+//                L_START = 4 holds one period of 4.0 GHz inside the control window at
+//                every corner, so that at 4.0 GHz no band search is needed.
+//   S_ACQ        the loop acquires in band L. vc_lo (the line is too fast at the slow end
+//                of the window: the period is beyond band L) in three successive samples
+//                starts the park scan (S_SCAN) the first time; after a scan a filtered
+//                vc_lo steps L up by one band (+8). vc_hi is not acted on before lock: the loop then sits at or above
+//                the fast end, locked, and drift tracking steps L down after lock. After
+//                ACQ_SETTLE edges from the release the tap search starts (S_TAP).
+//   S_SCAN       park scan: cp_rst parks vctrl and holds the pump off, the main detector
+//                stays armed, and L steps through the probe bands (PROBE_*) upward, the
+//                first for two cycles (the park's own settling), the others one a cycle.
+//                `lag` (1: the line's delay exceeds the period) comes back two cycles
+//                after each probe; the first probe with lag = 1, or none, picks
+//                the band (BAND_*): the band whose control window holds the period best,
+//                from the line's measured tables (rtl/README.md, "Park scan").
+//   S_REL        one cycle: L = the chosen band, the main detector reset (the jump down
+//                in delay could leave it paired with the wrong input edge), vctrl still
+//                parked; then the pump and the detector are released into S_ACQ, whose
+//                tap search then starts SCAN_SETTLE edges after that release (the loop
+//                settles in fewer logic cycles below 4.0 GHz, where scans happen).
+//   S_TAP        tap search for the first tap k at which `late` turns from 0 to 1 as sel
+//                rises: `late` for the current tap s0 (sel has stood still for three
+//                cycles) gives the direction, then sel walks one tap a cycle, up when
+//                late(s0) = 0 (looking for the first 1) and down when late(s0) = 1
+//                (looking for the first 0, at k - 1), at most four taps from s0, and
+//                walks to k when `late` of the tap that shows the change comes back
+//                (three edges after sel stood on it). The search assumes that late = 1
+//                on a run of 3 to 5 adjacent taps (half a period, one tap of slack each
+//                way); it then ends within 7 cycles for every tap and run. A filtered
+//                vc_lo ends the search as in S_ACQ.
+//   S_LOCKED     locked = 1 (from the edge that puts sel on the chosen tap: k, or k-1
+//                with CTRL.tap_rule). Drift tracking: a filtered vc_lo (vc_hi) held for
+//                DWELL cycles steps L by +1 (-1), one cell a step, then the flags are
+//                ignored for BLANK cycles while the loop and the flag path settle. A flag
+//                that persists at a limit (vc_hi at L = 0, vc_lo at L = 56) for LIMIT
+//                cycles sets the sticky lol.
+//   S_RESET      a restart (CTRL.restart): the park and the detector reset for
+//                RST_CYCLES cycles with L = L_START while sel steps back to 0, then the
+//                same release as after rst_n.
+//
+// Synchronisers. vc_hi, vc_lo and lag: first flop on the falling edge of clk_lg, second
+// on the rising edge (the window flags and the park scan's lag settle within half a logic
+// cycle: a band step reaches lag within two input periods). late: two rising-edge flops
+// (after a select step the mux retimes within an input period and the tree takes up to
+// about half a nanosecond, which can exceed half a logic cycle at 4 GHz). A window flag
+// counts only when two successive synchronised samples agree ("filtered").
 //
 // Band code L (0..56) to band[]: q = L / 8, r = L % 8; cells 0..r-1 take band q+1,
 // the others band q. Cell k takes band[3k+2:3k]. L = 0 is the fastest line.
 //
-// The outputs band, sel, cp_rst, locked and lol come straight from flops.
-// The timescale only serves simulators (Icarus in d_cosim); the design has no delays.
+// The outputs band, sel, locked and lol come straight from flops; cp_rst and pd_rst are
+// a flop ORed with !rst_n. The timescale only serves simulators (Icarus in d_cosim); the
+// design has no delays.
 `timescale 1ps / 1ps
 
 module dotap_ctrl #(
-    // Timing, in cycles of clk_lg (1 to 255; a 0 acts as 1).
-    parameter int RST_CYCLES  = 2,  // cp_rst held after the reset synchroniser lets go
-    parameter int BAND_SETTLE = 4,  // wait after each band step before the flags count
-    parameter int BAND_HOLD   = 4,  // cycles with neither flag that end the band search
-    parameter int TAP_SETTLE  = 3,  // select step to late sample, exact (README: why 3)
-    parameter int DWELL       = 4,  // a flag held this long steps L by one in tracking
-    parameter int LIMIT       = 8   // a flag held this long at a band limit sets lol
+    // Timing, in cycles of clk_lg.
+    parameter int L_START    = 4,  // band code at reset and restart (README: why 4)
+    parameter int ACQ_SETTLE = 5,  // edges from the release of rst_n to the tap search (>= 4)
+    parameter int SCAN_SETTLE = 4,  // edges from the release after a scan to the tap search
+    parameter int RST_CYCLES = 2,  // park on a restart, before the release (>= 1)
+    parameter int BLANK      = 4,  // flags ignored after a drift step (>= 4)
+    parameter int DWELL      = 4,  // a flag held this long steps L by one in tracking
+    parameter int LIMIT      = 8,  // a flag held this long at a band limit sets lol
+    // Park scan: probe bands (codes) in rising order, and the band (code) chosen when
+    // probe i is the first with lag = 1 (BAND_i) or when none is (BAND_NONE).
+    parameter int PROBE_0    = 24,
+    parameter int PROBE_1    = 40,
+    parameter int PROBE_2    = 56,
+    parameter int BAND_0     = 8,
+    parameter int BAND_1     = 24,
+    parameter int BAND_2     = 32,
+    parameter int BAND_NONE  = 48
 ) (
     input  logic        clk_lg,
     input  logic        rst_n,
@@ -58,6 +95,7 @@ module dotap_ctrl #(
     output logic [23:0] band,
     output logic [ 2:0] sel,
     output logic        cp_rst,
+    output logic        pd_rst,
     output logic        locked,
     output logic        lol,
     input  logic        reg_we,
@@ -67,56 +105,72 @@ module dotap_ctrl #(
 );
 
   // ---------------------------------------------------------------------------
+  // Elaboration checks: counts that the sequence relies on.
+  if (L_START < 0 || L_START > 56) begin : g_chk_lstart
+    $error("L_START must lie in 0..56");
+  end
+  if (ACQ_SETTLE < 4 || ACQ_SETTLE > 255) begin : g_chk_acq
+    $error("ACQ_SETTLE must lie in 4..255");
+  end
+  if (SCAN_SETTLE < 3 || SCAN_SETTLE > 255) begin : g_chk_scanset
+    $error("SCAN_SETTLE must lie in 3..255");
+  end
+  if (RST_CYCLES < 1 || RST_CYCLES > 255) begin : g_chk_rst
+    $error("RST_CYCLES must lie in 1..255");
+  end
+  if (BLANK < 4 || BLANK > 255) begin : g_chk_blank
+    $error("BLANK must lie in 4..255 (the flag path's latency)");
+  end
+  if (DWELL < 1 || DWELL > 255) begin : g_chk_dwell
+    $error("DWELL must lie in 1..255");
+  end
+  if (LIMIT < 1 || LIMIT > 255) begin : g_chk_limit
+    $error("LIMIT must lie in 1..255");
+  end
+  if (!(PROBE_0 < PROBE_1 && PROBE_1 < PROBE_2 && PROBE_2 <= 56)) begin : g_chk_probe
+    $error("the probe codes must rise and end at most at 56");
+  end
+  if (!(BAND_0 < PROBE_0 && BAND_1 < PROBE_1 && BAND_2 < PROBE_2 && BAND_NONE <= 56))
+  begin : g_chk_band
+    $error("each band chosen must lie below its probe (the line is then faster than T)");
+  end
+
+  // ---------------------------------------------------------------------------
   // Register map (8-bit registers; reads are combinational from reg_addr).
   localparam logic [3:0] A_CTRL = 4'h0;  // rw [0] force_band [1] force_tap [2] tap_rule
                                          //    [3] track_dis; w1 pulses: [6] clr_lol [7] restart
   localparam logic [3:0] A_FBAND = 4'h1;  // rw [5:0] forced band code (clamped to 56)
   localparam logic [3:0] A_FTAP = 4'h2;  // rw [2:0] forced tap
-  // The timing settings are parameters in this first cut; they read back here and
-  // are to become writable later.
-  localparam logic [3:0] A_TBSET = 4'h3;  // ro band settle cycles (BAND_SETTLE)
-  localparam logic [3:0] A_TBHOLD = 4'h4;  // ro band hold cycles (BAND_HOLD)
-  localparam logic [3:0] A_TTSET = 4'h5;  // ro tap settle cycles (TAP_SETTLE)
-  localparam logic [3:0] A_TDWELL = 4'h6;  // ro drift dwell cycles (DWELL)
-  localparam logic [3:0] A_TLIMIT = 4'h7;  // ro cycles at a band limit before lol (LIMIT)
-  localparam logic [3:0] A_STATUS = 4'h8;  // ro [0] locked [1] lol [2] tap_none [3] tap_multi
+  localparam logic [3:0] A_TACQ = 4'h3;  // ro ACQ_SETTLE
+  localparam logic [3:0] A_TBLANK = 4'h4;  // ro BLANK
+  localparam logic [3:0] A_LSTART = 4'h5;  // ro L_START
+  localparam logic [3:0] A_TDWELL = 4'h6;  // ro DWELL
+  localparam logic [3:0] A_TLIMIT = 4'h7;  // ro LIMIT
+  localparam logic [3:0] A_STATUS = 4'h8;  // ro [0] locked [1] lol [2] tap_none [3] scanned
                                            //    [4] band_lim [5] lag [6] vc_hi [7] vc_lo
   localparam logic [3:0] A_STATE = 4'h9;  // ro [2:0] state [6:4] sel
   localparam logic [3:0] A_BAND = 4'hA;  // ro [5:0] band code L
-  localparam logic [3:0] A_TAP = 4'hB;  // ro [2:0] tap k [6:4] tap k-1
-  localparam logic [3:0] A_LATEV = 4'hC;  // ro late sampled at each tap (bit i = tap i)
+  localparam logic [3:0] A_TAP = 4'hB;  // ro [2:0] tap k [6:4] k-1
+  localparam logic [3:0] A_LATEV = 4'hC;  // ro late seen at each tap in the last search
 
   localparam logic [5:0] L_MAX = 6'd56;
 
-  // Timing settings (cycles of clk_lg, 1 to 255; read back at A_TBSET..A_TLIMIT).
-  localparam logic [7:0] T_BSET = 8'(BAND_SETTLE);
-  localparam logic [7:0] T_BHOLD = 8'(BAND_HOLD);
-  localparam logic [7:0] T_TSET = 8'(TAP_SETTLE);
-  localparam logic [7:0] T_DWELL = 8'(DWELL);
-  localparam logic [7:0] T_LIMIT = 8'(LIMIT);
-
-  // Counter width: enough for the largest setting.
-  function automatic int max2(input int a, input int b);
-    return (a > b) ? a : b;
-  endfunction
-  localparam int TMAX = max2(max2(max2(RST_CYCLES, BAND_SETTLE), max2(BAND_HOLD, TAP_SETTLE)),
-                             max2(DWELL, LIMIT));
-  localparam int CW = (TMAX < 4) ? 2 : $clog2(TMAX + 1);
-  localparam logic [CW-1:0] C_BSET = CW'(BAND_SETTLE);
-  localparam logic [CW-1:0] C_BHOLD = CW'(BAND_HOLD);
-  localparam logic [CW-1:0] C_TSET = CW'(TAP_SETTLE);
-  localparam logic [CW-1:0] C_DWELL = CW'(DWELL);
-  localparam logic [CW-1:0] C_LIMIT = CW'(LIMIT);
-  localparam logic [CW-1:0] C_RST = CW'(RST_CYCLES);
+  localparam logic [5:0] C_LSTART = 6'(L_START);
+  localparam logic [7:0] C_ACQ = 8'(ACQ_SETTLE);
+  localparam logic [7:0] C_ACQ_RST = 8'(ACQ_SETTLE - 2);  // after rst_n: 2 sync cycles
+  localparam logic [7:0] C_SCANSET = 8'(SCAN_SETTLE);
+  localparam logic [7:0] C_RST = 8'(RST_CYCLES);
+  localparam logic [7:0] C_BLANK = 8'(BLANK);
+  localparam logic [7:0] C_DWELL = 8'(DWELL);
+  localparam logic [7:0] C_LIMIT = 8'(LIMIT);
 
   typedef enum logic [2:0] {
-    S_RESET      = 3'd0,
-    S_BAND_WAIT  = 3'd1,
-    S_BAND_EVAL  = 3'd2,
-    S_TAP_SCAN   = 3'd3,
-    S_TAP_CHOOSE = 3'd4,
-    S_TAP_MOVE   = 3'd5,
-    S_LOCKED     = 3'd6
+    S_RESET  = 3'd0,
+    S_ACQ    = 3'd1,
+    S_SCAN   = 3'd2,
+    S_REL    = 3'd3,
+    S_TAP    = 3'd4,
+    S_LOCKED = 3'd5
   } state_t;
 
   // ---------------------------------------------------------------------------
@@ -130,24 +184,43 @@ module dotap_ctrl #(
   assign rst_i_n = rst_sync[1];
 
   // ---------------------------------------------------------------------------
-  // Two-flop synchronisers for the analog decisions.
-  logic [3:0] sync1, sync2;
-  always_ff @(posedge clk_lg or negedge rst_i_n) begin
-    if (!rst_i_n) begin
-      sync1 <= 4'b0000;
-      sync2 <= 4'b0000;
+  // Synchronisers (reset by rst_n itself, so that they sample from the release on).
+  logic [2:0] sn1;  // {lag, vc_hi, vc_lo}, falling edge
+  logic [2:0] sn2;  // rising edge: the synchronised samples
+  logic [1:0] sn3;  // {vc_hi, vc_lo} one cycle older, for the filter
+  logic       sn4;  // vc_lo two cycles older, for the scan's trigger
+  always_ff @(negedge clk_lg or negedge rst_n) begin
+    if (!rst_n) sn1 <= 3'b000;
+    else sn1 <= {lag, vc_hi, vc_lo};
+  end
+  always_ff @(posedge clk_lg or negedge rst_n) begin
+    if (!rst_n) begin
+      sn2 <= 3'b000;
+      sn3 <= 2'b00;
+      sn4 <= 1'b0;
     end else begin
-      sync1 <= {lag, late, vc_hi, vc_lo};
-      sync2 <= sync1;
+      sn2 <= sn1;
+      sn3 <= sn2[1:0];
+      sn4 <= sn3[0];
     end
   end
-  logic lag_s, late_s, vc_hi_s, vc_lo_s;
-  assign {lag_s, late_s, vc_hi_s, vc_lo_s} = sync2;
-
-  // Requests from the window monitor; both flags at once is taken as neither.
-  logic want_more, want_less;
-  assign want_more = vc_lo_s & ~vc_hi_s;  // line wants more delay
-  assign want_less = vc_hi_s & ~vc_lo_s;  // line wants less delay
+  logic [1:0] sl;  // late, rising edge
+  always_ff @(posedge clk_lg or negedge rst_n) begin
+    if (!rst_n) sl <= 2'b00;
+    else sl <= {sl[0], late};
+  end
+  logic lag_s, late_s;
+  assign lag_s  = sn2[2];
+  assign late_s = sl[1];
+  // Filtered window flags: two successive synchronised samples agree.
+  logic hi_f, lo_f;
+  assign hi_f = sn2[1] & sn3[1] & ~(sn2[0] & sn3[0]);
+  assign lo_f = sn2[0] & sn3[0] & ~(sn2[1] & sn3[1]);
+  // The park scan starts on vc_lo in three successive samples (two logic cycles): below
+  // 4.0 GHz the loop holds vctrl at the slow end for good, while the approach's undershoot
+  // at the fast corners crosses it for under two cycles (rtl/README.md, "Park scan").
+  logic lo_3;
+  assign lo_3 = lo_f & sn4;
 
   // ---------------------------------------------------------------------------
   // Register block.
@@ -162,37 +235,20 @@ module dotap_ctrl #(
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
     if (!rst_i_n) begin
       {track_dis, tap_rule, force_tap, force_band} <= 4'b0000;
-      fband   <= 6'd0;
-      ftap    <= 3'd0;
+      fband <= 6'd0;
+      ftap  <= 3'd0;
     end else if (reg_we) begin
       case (reg_addr)
-        A_CTRL:   {track_dis, tap_rule, force_tap, force_band} <= reg_wdata[3:0];
-        A_FBAND:  fband <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
-        A_FTAP:   ftap <= reg_wdata[2:0];
-        default:  ;
+        A_CTRL:  {track_dis, tap_rule, force_tap, force_band} <= reg_wdata[3:0];
+        A_FBAND: fband <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
+        A_FTAP:  ftap <= reg_wdata[2:0];
+        default: ;
       endcase
     end
   end
 
   // ---------------------------------------------------------------------------
-  // Main state machine. The counters count down: a phase of n cycles loads n and
-  // ends on the cycle where the counter is 0 or 1 (so a setting of 0 acts as 1).
-  state_t     state;
-  logic [CW-1:0] cnt;  // settle / hold / dwell counter
-  logic [CW-1:0] lim_cnt;  // cycles left with a flag at a band limit
-  logic [5:0] code;  // band code L
-  logic [2:0] sel_q;
-  logic [7:0] late_vec;
-  logic [2:0] rec_tap;  // tap whose late the scan records next
-  logic [2:0] tap_k, tap_sel;  // k, and the tap chosen (k, k-1 or 0)
-  logic tap_none, tap_multi, band_lim;
-  logic cp_rst_q, locked_q, lol_q;
-  logic dwell_up;  // direction of the request that cnt is timing in S_LOCKED
-
-  logic cnt_done, lim_done;
-  assign cnt_done = (cnt[CW-1:1] == '0);
-  assign lim_done = (lim_cnt[CW-1:1] == '0);
-
+  // Helpers.
   // One +-1 step of the select toward a target, the shorter way round.
   function automatic logic [2:0] step_to(input logic [2:0] from, input logic [2:0] to);
     logic [2:0] d;
@@ -209,195 +265,14 @@ module dotap_ctrl #(
     else return from;
   endfunction
 
-  // Tap choice from the late samples: the first i (from 0) with late[i-1] = 0 and
-  // late[i] = 1, cyclically.
-  function automatic logic [2:0] first_one(input logic [7:0] v);
-    logic [2:0] f;
-    f = 3'd0;
-    for (int i = 7; i >= 0; i--) if (v[i]) f = 3'(i);
-    return f;
+  function automatic logic [5:0] band_up(input logic [5:0] l);
+    return (l > L_MAX - 6'd8) ? L_MAX : l + 6'd8;
   endfunction
 
-  logic [7:0] rise;
-  logic [2:0] rise_first;
-  logic       rise_any, rise_many;
-  assign rise       = late_vec & ~{late_vec[6:0], late_vec[7]};
-  assign rise_first = first_one(rise);
-  assign rise_any   = |rise;
-  assign rise_many  = (rise & (rise - 8'd1)) != 8'd0;
-
-  logic [2:0] tap_target;
-  assign tap_target = force_tap ? ftap : tap_sel;
-
-  // Drift tracking requests that the band can follow, and those at a limit.
-  logic can_more, can_less, at_limit;
-  assign can_more = want_more && (code != L_MAX);
-  assign can_less = want_less && (code != 6'd0);
-  assign at_limit = (want_more && code == L_MAX) || (want_less && code == 6'd0);
-
-  always_ff @(posedge clk_lg or negedge rst_i_n) begin
-    if (!rst_i_n) begin
-      state     <= S_RESET;
-      cnt       <= C_RST;
-      lim_cnt   <= C_LIMIT;
-      code      <= 6'd0;
-      sel_q     <= 3'd0;
-      late_vec  <= 8'd0;
-      rec_tap   <= 3'd0;
-      tap_k     <= 3'd0;
-      tap_sel   <= 3'd0;
-      tap_none  <= 1'b0;
-      tap_multi <= 1'b0;
-      band_lim  <= 1'b0;
-      cp_rst_q  <= 1'b1;
-      locked_q  <= 1'b0;
-      lol_q     <= 1'b0;
-      dwell_up  <= 1'b0;
-    end else if (restart) begin
-      state    <= S_RESET;
-      cnt      <= C_RST;
-      code     <= 6'd0;
-      cp_rst_q <= 1'b1;
-      locked_q <= 1'b0;
-      sel_q    <= step_to(sel_q, 3'd0);
-    end else begin
-      if (clr_lol) begin
-        lol_q    <= 1'b0;
-        band_lim <= 1'b0;
-      end
-      case (state)
-        S_RESET: begin
-          cp_rst_q <= 1'b1;
-          code     <= 6'd0;
-          sel_q    <= step_to(sel_q, 3'd0);
-          rec_tap  <= 3'd0;
-          if (!cnt_done) cnt <= cnt - 1'b1;
-          else if (sel_q == 3'd0) begin
-            state    <= S_BAND_WAIT;
-            cp_rst_q <= 1'b0;
-            cnt      <= C_BSET;
-          end
-        end
-
-        S_BAND_WAIT: begin
-          if (force_band && code != fband) begin
-            // Forced band: walk to it one cell a cycle, then settle as usual.
-            code <= code_to(code, fband);
-            cnt  <= C_BSET;
-          end else if (!cnt_done) cnt <= cnt - 1'b1;
-          else begin
-            state   <= S_BAND_EVAL;
-            cnt     <= C_BHOLD;
-            lim_cnt <= C_LIMIT;
-          end
-        end
-
-        S_BAND_EVAL: begin
-          if (force_band && code != fband) begin
-            state <= S_BAND_WAIT;
-            cnt   <= C_BSET;
-          end else if (!force_band && can_more) begin
-            code  <= (code > L_MAX - 6'd8) ? L_MAX : code + 6'd8;
-            state <= S_BAND_WAIT;
-            cnt   <= C_BSET;
-          end else if (!force_band && can_less) begin
-            code  <= code - 6'd1;
-            state <= S_BAND_WAIT;
-            cnt   <= C_BSET;
-          end else if (!force_band && at_limit) begin
-            // At a limit the band cannot follow: end the search after C_LIMIT cycles.
-            cnt <= C_BHOLD;
-            if (!lim_done) lim_cnt <= lim_cnt - 1'b1;
-            else begin
-              band_lim <= 1'b1;
-              lol_q    <= 1'b1;
-              state    <= S_TAP_SCAN;
-              cnt      <= C_TSET;
-            end
-          end else begin
-            lim_cnt <= C_LIMIT;
-            if (!cnt_done) cnt <= cnt - 1'b1;
-            else begin
-              state <= S_TAP_SCAN;
-              cnt   <= C_TSET;
-            end
-          end
-        end
-
-        S_TAP_SCAN: begin
-          // sel is 0 on entry (edge E0): S_RESET left it there, and the band search
-          // keeps it. sel steps +1 on every edge from E0 + 1 (sel = j from E0 + j);
-          // cnt, loaded with C_TSET on E0, times the first TAP_SETTLE cycles, and from
-          // edge E0 + TAP_SETTLE on one tap is recorded a cycle (tap j on edge
-          // E0 + j + TAP_SETTLE), so every tap has TAP_SETTLE cycles from its step.
-          if (force_tap) state <= S_TAP_MOVE;
-          else begin
-            if (sel_q != 3'd7) sel_q <= sel_q + 3'd1;
-            if (!cnt_done) cnt <= cnt - 1'b1;
-            else begin
-              late_vec[rec_tap] <= late_s;
-              rec_tap           <= rec_tap + 3'd1;
-              if (rec_tap == 3'd7) state <= S_TAP_CHOOSE;
-            end
-          end
-        end
-
-        S_TAP_CHOOSE: begin
-          tap_k     <= rise_first;
-          tap_none  <= ~rise_any;
-          tap_multi <= rise_many;
-          if (!rise_any) tap_sel <= 3'd0;
-          else if (tap_rule) tap_sel <= rise_first - 3'd1;
-          else tap_sel <= rise_first;
-          state <= S_TAP_MOVE;
-        end
-
-        S_TAP_MOVE: begin
-          if (sel_q == tap_target) begin
-            state    <= S_LOCKED;
-            locked_q <= 1'b1;
-            cnt      <= C_DWELL;
-            lim_cnt  <= C_LIMIT;
-          end else sel_q <= step_to(sel_q, tap_target);
-        end
-
-        S_LOCKED: begin
-          locked_q <= 1'b1;
-          sel_q    <= step_to(sel_q, tap_target);
-          if (force_band) begin
-            code    <= code_to(code, fband);
-            cnt     <= C_DWELL;
-            lim_cnt <= C_LIMIT;
-          end else if (track_dis || !(can_more || can_less || at_limit)) begin
-            cnt     <= C_DWELL;
-            lim_cnt <= C_LIMIT;
-          end else if (at_limit) begin
-            // At a limit drift tracking cannot follow: lol after C_LIMIT cycles.
-            cnt <= C_DWELL;
-            if (!lim_done) lim_cnt <= lim_cnt - 1'b1;
-            else begin
-              lol_q   <= 1'b1;
-              lim_cnt <= C_LIMIT;
-            end
-          end else begin
-            lim_cnt  <= C_LIMIT;
-            dwell_up <= can_more;
-            if (dwell_up != can_more) cnt <= C_DWELL - 1'b1;  // new direction: count afresh
-            else if (!cnt_done) cnt <= cnt - 1'b1;
-            else begin
-              cnt  <= C_DWELL;
-              code <= can_more ? code + 6'd1 : code - 6'd1;
-            end
-          end
-        end
-
-        default: state <= S_RESET;
-      endcase
-    end
-  end
-
   // ---------------------------------------------------------------------------
-  // Band decode, registered so that the band lines change once per code step.
+  // Band decode. band_q is registered from the next code in the main process, so that the
+  // band lines change on the same edge as the code, once per code step; at reset it holds
+  // L_START's decode, so that the line starts in that band.
   function automatic logic [23:0] decode(input logic [5:0] l);
     logic [2:0] q;
     logic [2:0] r;
@@ -408,15 +283,317 @@ module dotap_ctrl #(
     return b;
   endfunction
 
+  localparam logic [23:0] BAND_START = decode(C_LSTART);
   logic [23:0] band_q;
-  always_ff @(posedge clk_lg or negedge rst_i_n) begin
-    if (!rst_i_n) band_q <= 24'd0;
-    else band_q <= decode(code);
+
+  // ---------------------------------------------------------------------------
+  // Main state machine.
+  state_t        state;
+  logic   [ 7:0] cnt;  // settle / park / dwell counter (counts down to 1)
+  logic   [ 7:0] blank;  // cycles left in which the window flags are ignored
+  logic   [ 7:0] lim_cnt;  // cycles left with a flag at a band limit
+  logic   [ 5:0] code;  // band code L
+  logic   [ 2:0] sel_q;
+  logic          cp_rst_q, pd_rst_q, locked_q, lol_q;
+  logic          scanned;  // a park scan chose the band since the last (re)start
+  logic          band_lim;  // a search ended with a flag at a band limit
+  logic          dwell_up;  // direction of the request that cnt is timing in S_LOCKED
+  // park scan
+  logic   [ 1:0] probe;  // index of the probe on L now (0..2)
+  logic   [ 1:0] pr_d1;  // index of the probe set one edge ago (3: none); its lag is seen now
+  logic          scan_wait;  // the scan's first cycle: the park is still moving vctrl
+  // tap search
+  logic   [ 2:0] sel_d1, sel_d2;  // sel set one and two edges before the last
+  logic   [ 2:0] s0;  // the tap where the search started
+  logic   [ 1:0] dir;  // 0: direction not known, 1: up, 2: down
+  logic          found;  // the change has been seen: tap_k is the answer
+  logic   [ 2:0] tap_k;  // the first tap with late = 1 after a 0 (going up)
+  logic          tap_none;  // no change within four taps either way
+  logic   [ 7:0] late_vec;  // late seen at each tap in this search
+
+  logic cnt_done, lim_done, blank_done;
+  assign cnt_done   = (cnt[7:1] == 7'd0);
+  assign lim_done   = (lim_cnt[7:1] == 7'd0);
+  assign blank_done = (blank == 8'd0);
+
+  // The tap that the late sample seen now belongs to: sel set at edge n-3 is sampled
+  // (after the mux, the tree and the decision) by the first synchroniser flop at n-2 and
+  // seen by this logic at edge n.
+  logic [2:0] obs_tap;
+  assign obs_tap = sel_d2;
+
+  logic [2:0] tap_target;
+  assign tap_target = force_tap ? ftap : (tap_rule ? tap_k - 3'd1 : tap_k);
+
+  // Drift tracking requests that the band can follow, and those at a limit.
+  logic can_more, can_less, at_limit;
+  assign can_more = lo_f && (code != L_MAX);
+  assign can_less = hi_f && (code != 6'd0);
+  assign at_limit = (lo_f && code == L_MAX) || (hi_f && code == 6'd0);
+
+  // Probe codes and the band each outcome chooses.
+  function automatic logic [5:0] probe_code(input logic [1:0] i);
+    case (i)
+      2'd0: return 6'(PROBE_0);
+      2'd1: return 6'(PROBE_1);
+      default: return 6'(PROBE_2);
+    endcase
+  endfunction
+  function automatic logic [5:0] band_pick(input logic [1:0] i);
+    case (i)
+      2'd0: return 6'(BAND_0);
+      2'd1: return 6'(BAND_1);
+      2'd2: return 6'(BAND_2);
+      default: return 6'(BAND_NONE);
+    endcase
+  endfunction
+
+  // The tap search's step, from what is known after this cycle's sample.
+  //   dir_n, found_n, k_n: the state after the sample; the move follows from them.
+  logic [1:0] dir_n;
+  logic       found_n;
+  logic [2:0] k_n;
+  logic       none_n;
+  logic [2:0] dist_n;  // how far sel is from s0 in the search direction
+  always_comb begin
+    dir_n   = dir;
+    found_n = found;
+    k_n     = tap_k;
+    none_n  = tap_none;
+    if (!found) begin
+      if (dir == 2'd0) begin
+        // The sample of s0 (sel stood on s0 for three cycles before the search).
+        dir_n = late_s ? 2'd2 : 2'd1;
+      end else if (obs_tap != s0) begin
+        if (dir == 2'd1 && late_s) begin
+          found_n = 1'b1;  // first 1 going up: k is this tap
+          k_n     = obs_tap;
+        end else if (dir == 2'd2 && !late_s) begin
+          found_n = 1'b1;  // first 0 going down: k is the tap above it
+          k_n     = obs_tap + 3'd1;
+        end else if (obs_tap == s0 + 3'd4) begin
+          // Four taps seen in one direction, all like s0: the run of that value is
+          // five long (the most the search allows), so k lies one further.
+          found_n = 1'b1;
+          k_n     = (dir == 2'd1) ? s0 + 3'd5 : s0 + 3'd4;
+          none_n  = 1'b1;
+        end
+      end
+    end
+    dist_n = (dir_n == 2'd2) ? s0 - sel_q : sel_q - s0;
+  end
+  logic [2:0] pick_n, sel_next;  // the tap chosen from k_n, and sel's step toward it
+  assign pick_n   = tap_rule ? k_n - 3'd1 : k_n;
+  assign sel_next = step_to(sel_q, pick_n);
+
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin : main
+    logic [5:0] nc;  // the band code after this edge: code and band_q take it together
+    if (!rst_i_n) begin
+      // The analog loop was released with rst_n: the logic starts in acquisition.
+      state    <= S_ACQ;
+      cnt      <= C_ACQ_RST;
+      blank    <= 8'd0;
+      lim_cnt  <= C_LIMIT;
+      nc       = C_LSTART;
+      code     <= C_LSTART;
+      band_q   <= BAND_START;
+      sel_q    <= 3'd0;
+      cp_rst_q <= 1'b0;
+      pd_rst_q <= 1'b0;
+      locked_q <= 1'b0;
+      lol_q    <= 1'b0;
+      scanned  <= 1'b0;
+      band_lim <= 1'b0;
+      dwell_up <= 1'b0;
+      probe    <= 2'd0;
+      pr_d1    <= 2'd3;
+      scan_wait <= 1'b0;
+      sel_d1   <= 3'd0;
+      sel_d2   <= 3'd0;
+      s0       <= 3'd0;
+      dir      <= 2'd0;
+      found    <= 1'b0;
+      tap_k    <= 3'd0;
+      tap_none <= 1'b0;
+      late_vec <= 8'd0;
+    end else begin
+      nc = code;
+      // Pipelines that every state keeps.
+      sel_d1 <= sel_q;
+      sel_d2 <= sel_d1;
+      pr_d1  <= (state == S_SCAN && !restart && !scan_wait) ? probe : 2'd3;
+      if (blank != 8'd0) blank <= blank - 8'd1;
+      if (clr_lol) begin
+        lol_q    <= 1'b0;
+        band_lim <= 1'b0;
+      end
+
+      if (restart) begin
+        state    <= S_RESET;
+        cnt      <= C_RST;
+        nc       = C_LSTART;
+        cp_rst_q <= 1'b1;
+        pd_rst_q <= 1'b1;
+        locked_q <= 1'b0;
+        scanned  <= 1'b0;
+        sel_q    <= step_to(sel_q, 3'd0);
+      end else begin
+        case (state)
+          S_RESET: begin
+            cp_rst_q <= 1'b1;
+            pd_rst_q <= 1'b1;
+            nc       = C_LSTART;
+            sel_q    <= step_to(sel_q, 3'd0);
+            if (!cnt_done) cnt <= cnt - 8'd1;
+            else if (sel_q == 3'd0) begin
+              state    <= S_ACQ;
+              cp_rst_q <= 1'b0;
+              pd_rst_q <= 1'b0;
+              cnt      <= C_ACQ;
+            end
+          end
+
+          S_ACQ, S_TAP: begin
+            if (force_band && code != fband) begin
+              // Forced band: walk to it one cell a cycle, then settle again. While L walks
+              // down the main detector is held in reset (a fall in delay from a line slower
+              // than one period could leave it paired with the wrong input edge) and it
+              // re-arms when the walk ends.
+              nc       = code_to(code, fband);
+              pd_rst_q <= (fband < code);
+              state    <= S_ACQ;
+              cnt      <= C_ACQ;
+              blank    <= C_BLANK;
+            end else if (pd_rst_q) begin
+              pd_rst_q <= 1'b0;  // the forced walk down has ended: re-arm the detector
+            end else if (!force_band && blank_done && (scanned ? lo_f : lo_3)) begin
+              // Too fast at the slow end: the period is beyond this band.
+              if (code == L_MAX) begin
+                band_lim <= 1'b1;
+                lol_q    <= 1'b1;
+              end else if (!scanned) begin
+                state    <= S_SCAN;
+                cp_rst_q <= 1'b1;
+                nc       = probe_code(2'd0);
+                probe    <= 2'd0;
+                scan_wait <= 1'b1;
+              end else begin
+                state <= S_ACQ;
+                nc    = band_up(code);
+                cnt   <= C_SCANSET;
+                blank <= C_BLANK;
+              end
+            end else if (state == S_ACQ) begin
+              if (!cnt_done) cnt <= cnt - 8'd1;
+              else if (force_tap) state <= S_LOCKED;
+              else begin
+                state    <= S_TAP;
+                s0       <= sel_q;
+                dir      <= 2'd0;
+                found    <= 1'b0;
+                tap_none <= 1'b0;
+                late_vec <= 8'd0;
+              end
+            end else begin
+              // S_TAP: one sample a cycle; sel moves at most one tap a cycle.
+              if (!found) late_vec[obs_tap] <= late_s;
+              dir      <= dir_n;
+              found    <= found_n;
+              tap_k    <= k_n;
+              tap_none <= none_n;
+              if (force_tap) state <= S_LOCKED;
+              else if (found_n) begin
+                // Walk to the chosen tap; locked rises on the edge that puts sel there.
+                sel_q <= sel_next;
+                if (sel_next == pick_n) begin
+                  state    <= S_LOCKED;
+                  locked_q <= 1'b1;
+                  cnt      <= C_DWELL;
+                  lim_cnt  <= C_LIMIT;
+                  blank    <= 8'd0;
+                end
+              end else if (dir_n == 2'd1 && dist_n != 3'd4) sel_q <= sel_q + 3'd1;
+              else if (dir_n == 2'd2 && dist_n != 3'd4) sel_q <= sel_q - 3'd1;
+            end
+          end
+
+          S_SCAN: begin
+            // Probe i is on L from the edge that set it (edge m); the falling-edge flop
+            // samples lag at m + 1/2 and this logic sees it at m + 2, with pr_d1 = i. The
+            // first probe stands two cycles: the park moves vctrl from where the loop left
+            // it to the fast end in about a nanosecond, so its sample at entry + 1/2 would
+            // still see the old delay; it is taken at entry + 3/2.
+            if (scan_wait) scan_wait <= 1'b0;
+            else if (pr_d1 != 2'd3 && lag_s) begin
+              state    <= S_REL;
+              nc       = band_pick(pr_d1);
+              pd_rst_q <= 1'b1;
+              scanned  <= 1'b1;
+            end else if (pr_d1 == 2'd2) begin
+              state    <= S_REL;
+              nc       = band_pick(2'd3);
+              pd_rst_q <= 1'b1;
+              scanned  <= 1'b1;
+            end else if (probe < 2'd2) begin
+              probe <= probe + 2'd1;
+              nc    = probe_code(probe + 2'd1);
+            end else probe <= 2'd3;  // all probes set: wait for the last sample
+          end
+
+          S_REL: begin
+            // The detector was reset for one cycle with vctrl parked: release both.
+            state    <= S_ACQ;
+            cp_rst_q <= 1'b0;
+            pd_rst_q <= 1'b0;
+            cnt      <= C_SCANSET;
+          end
+
+          S_LOCKED: begin
+            locked_q <= 1'b1;
+            sel_q    <= step_to(sel_q, tap_target);
+            // As in S_ACQ: the detector is held in reset while a forced walk moves L down and
+            // re-arms when the walk ends, also when it ends because force_band is cleared.
+            pd_rst_q <= force_band && (fband < code);
+            if (force_band) begin
+              nc       = code_to(code, fband);
+              cnt      <= C_DWELL;
+              lim_cnt  <= C_LIMIT;
+            end else if (track_dis || !blank_done || !(can_more || can_less || at_limit)) begin
+              cnt     <= C_DWELL;
+              lim_cnt <= C_LIMIT;
+            end else if (at_limit) begin
+              // At a limit drift tracking cannot follow: lol after LIMIT cycles.
+              cnt <= C_DWELL;
+              if (!lim_done) lim_cnt <= lim_cnt - 8'd1;
+              else begin
+                lol_q   <= 1'b1;
+                lim_cnt <= C_LIMIT;
+              end
+            end else begin
+              lim_cnt  <= C_LIMIT;
+              dwell_up <= can_more;
+              if (dwell_up != can_more) cnt <= C_DWELL - 8'd1;  // new direction: afresh
+              else if (!cnt_done) cnt <= cnt - 8'd1;
+              else begin
+                cnt   <= C_DWELL;
+                blank <= C_BLANK;
+                nc    = can_more ? code + 6'd1 : code - 6'd1;
+              end
+            end
+          end
+
+          default: state <= S_RESET;
+        endcase
+      end
+      code   <= nc;
+      band_q <= decode(nc);
+    end
   end
 
   assign band   = band_q;
   assign sel    = sel_q;
-  assign cp_rst = cp_rst_q;
+  assign cp_rst = cp_rst_q | ~rst_n;
+  assign pd_rst = pd_rst_q | ~rst_n;
   assign locked = locked_q;
   assign lol    = lol_q;
 
@@ -427,13 +604,13 @@ module dotap_ctrl #(
       A_CTRL:   reg_rdata = {4'b0000, track_dis, tap_rule, force_tap, force_band};
       A_FBAND:  reg_rdata = {2'b00, fband};
       A_FTAP:   reg_rdata = {5'b00000, ftap};
-      A_TBSET:  reg_rdata = T_BSET;
-      A_TBHOLD: reg_rdata = T_BHOLD;
-      A_TTSET:  reg_rdata = T_TSET;
-      A_TDWELL: reg_rdata = T_DWELL;
-      A_TLIMIT: reg_rdata = T_LIMIT;
+      A_TACQ:   reg_rdata = C_ACQ;
+      A_TBLANK: reg_rdata = C_BLANK;
+      A_LSTART: reg_rdata = {2'b00, C_LSTART};
+      A_TDWELL: reg_rdata = C_DWELL;
+      A_TLIMIT: reg_rdata = C_LIMIT;
       A_STATUS:
-      reg_rdata = {vc_lo_s, vc_hi_s, lag_s, band_lim, tap_multi, tap_none, lol_q, locked_q};
+      reg_rdata = {sn2[0], sn2[1], lag_s, band_lim, scanned, tap_none, lol_q, locked_q};
       A_STATE:  reg_rdata = {1'b0, sel_q, 1'b0, state};
       A_BAND:   reg_rdata = {2'b00, code};
       A_TAP:    reg_rdata = {1'b0, tap_k - 3'd1, 1'b0, tap_k};

@@ -5,12 +5,12 @@
 // In the XSPICE instance line each vector is listed from its left (most significant)
 // bit down: the first node of the input list is din[18] = clk_lg (checked here).
 //
-//   din[18]    clk_lg          dout[29:6]  band[23:0]  (dout[29] = band[23])
-//   din[17]    rst_n           dout[5:3]   sel[2:0]
-//   din[16]    lag             dout[2]     cp_rst
-//   din[15]    late            dout[1]     locked
-//   din[14]    vc_hi           dout[0]     lol
-//   din[13]    vc_lo
+//   din[18]    clk_lg          dout[30:7]  band[23:0]  (dout[30] = band[23])
+//   din[17]    rst_n           dout[6:4]   sel[2:0]
+//   din[16]    lag             dout[3]     cp_rst
+//   din[15]    late            dout[2]     pd_rst
+//   din[14]    vc_hi           dout[1]     locked
+//   din[13]    vc_lo           dout[0]     lol
 //   din[12]    reg_we
 //   din[11:8]  reg_addr[3:0]
 //   din[7:0]   reg_wdata[7:0]
@@ -27,33 +27,20 @@
 // Icarus needs the timescale below; the controller has no delays of its own.
 `timescale 1ps / 1ps
 
-module dotap_ctrl_cosim #(
-    parameter int RST_CYCLES  = 2,
-    parameter int BAND_SETTLE = 4,
-    parameter int BAND_HOLD   = 4,
-    parameter int TAP_SETTLE  = 3,
-    parameter int DWELL       = 4,
-    parameter int LIMIT       = 8
-) (
+module dotap_ctrl_cosim (
     input  logic [18:0] din,
-    output logic [29:0] dout
+    output logic [30:0] dout
 );
 
   logic [23:0] band;
   logic [ 2:0] sel;
-  logic cp_rst, locked, lol;
+  logic cp_rst, pd_rst, locked, lol;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] reg_rdata;  // not brought out (see above)
   /* verilator lint_on UNUSEDSIGNAL */
 
-  dotap_ctrl #(
-      .RST_CYCLES (RST_CYCLES),
-      .BAND_SETTLE(BAND_SETTLE),
-      .BAND_HOLD  (BAND_HOLD),
-      .TAP_SETTLE (TAP_SETTLE),
-      .DWELL      (DWELL),
-      .LIMIT      (LIMIT)
-  ) u_ctrl (
+  // The controller with its own parameter defaults (the product's settings).
+  dotap_ctrl u_ctrl (
       .clk_lg   (din[18]),
       .rst_n    (din[17]),
       .lag      (din[16]),
@@ -63,6 +50,7 @@ module dotap_ctrl_cosim #(
       .band     (band),
       .sel      (sel),
       .cp_rst   (cp_rst),
+      .pd_rst   (pd_rst),
       .locked   (locked),
       .lol      (lol),
       .reg_we   (din[12]),
@@ -71,6 +59,6 @@ module dotap_ctrl_cosim #(
       .reg_rdata(reg_rdata)
   );
 
-  assign dout = {band, sel, cp_rst, locked, lol};
+  assign dout = {band, sel, cp_rst, pd_rst, locked, lol};
 
 endmodule

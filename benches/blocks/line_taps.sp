@@ -83,7 +83,6 @@ Cn_p5 p5 0 {cnet}
 Cn_p6 p6 0 {cnet}
 Cn_p7 p7 0 {cnet}
 Cn_p8 p8 0 {cnet}
-Cn_p1b p1b 0 {cnet}
 Cn_m0 m0 0 {cnet}
 Cn_m1 m1 0 {cnet}
 Cn_m2 m2 0 {cnet}

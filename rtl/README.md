@@ -1,140 +1,160 @@
-# rtl: the Dotap controller (first cut)
+# rtl: the Dotap controller
 
-`dotap_ctrl.sv` is the logic of the deskew buffer: start-up against harmonic lock,
-band search, tap search, lock, drift tracking and loss of lock, and a small register
-block. It runs on clk_lg (the input clock divided by 8: 250 to 500 MHz) with an
-asynchronous active-low reset `rst_n`. `dotap_ctrl_cosim.sv` wraps it for ngspice's
-d_cosim. `tb/tb_dotap_ctrl.sv` is a self-checking Icarus testbench.
+`dotap_ctrl.sv` is the logic of the deskew buffer: the start-up against harmonic lock,
+the band search (a park scan on the main detector's `lag`), the tap search, lock, drift
+tracking and loss of lock, and a small register block. It runs on clk_lg (the input
+clock divided by 8: 250 to 500 MHz) with an asynchronous active-low reset `rst_n`.
+`dotap_ctrl_cosim.sv` wraps it for ngspice's d_cosim. `tb/tb_dotap_ctrl.sv` is a
+self-checking Icarus testbench.
+
+The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
+from the release of `rst_n` and the tap search overlaps the end of its settling, so
+`locked` rises on the twelfth clk_lg edge after the release (22 to 24 ns); below about
+3.7 GHz a park scan picks the band first (about 80 ns at 2.0 GHz). Figures by corner:
+the README's results.
 
 ## Conventions
 
 - Band code L = 0..56 (0 = fastest line). With q = L / 8 and r = L % 8, cells
   0..r-1 take band q+1 and the others band q; cell k takes `band[3k+2:3k]`.
-  The sum of the eight cells' band codes is L.
-- `vc_hi`: vctrl at the fast end of the window (the line wants less delay);
-  `vc_lo`: at the slow end (it wants more delay).
-- `late` = 1: the tree's return edge came after the input edge.
-- `lag`, `late`, `vc_hi`, `vc_lo` each pass a two-flop synchroniser: the logic sees a
-  value two clk_lg edges after it was captured.
-- `rst_n` is asserted at once and released through a two-flop synchroniser, so all
-  of the logic, the register block included, leaves reset on the second clk_lg edge
-  after `rst_n` rises (a register write in those two cycles is lost).
-- Every output (band, sel, cp_rst, locked, lol) comes straight from a flop.
-  `reg_rdata` is combinational from `reg_addr`.
+  The sum of the eight cells' band codes is L. `band` is registered together with the
+  internal code, so it changes on the edge that changes the code.
+- `vc_hi`: vctrl above the fast end of the control window (0.70 * vdd; the line wants
+  less delay); `vc_lo`: below the slow end (0.40 * vdd; it wants more delay).
+- `lag` = 1: the main detector's reference edge (p0) came first, the line is slower
+  than one period. `late` = 1: the tree's return edge came after the input edge
+  (less the skew decision's threshold).
+- `cp_rst` parks vctrl just above the window's fast end (about 0.72 * vdd, cells/cp.sp)
+  and holds the pump off; `pd_rst` holds the main detector in reset. Both are a flop
+  ORed with !rst_n: the analog loop is released when rst_n rises, while the logic's own
+  two-flop reset synchroniser lets the logic out of reset on the second clk_lg edge
+  after that (edge numbers below count from the release: edge 1 is the first rising
+  edge after it, and the logic's first active edge is edge 3; a register write in
+  those cycles is lost).
+- Synchronisers: `vc_hi`, `vc_lo` and `lag` are sampled first on the falling edge of
+  clk_lg and again on the rising edge, so the logic acts on edge n on the sample taken
+  at n - 3/2. `late` passes two rising-edge flops: the logic acts on edge n on the
+  sample taken at n - 2, which reflects the select set at n - 3. The synchronisers are
+  reset by rst_n itself, so they sample from the release on.
+- A window flag counts ("filtered") when two successive synchronised samples agree;
+  the park scan starts on `vc_lo` in three successive samples.
+- `band`, `sel`, `locked` and `lol` come straight from flops; `reg_rdata` is
+  combinational from `reg_addr`.
 
-## States
+## Sequence
 
 | State | Outputs | Leaves when |
 |---|---|---|
-| S_RESET | cp_rst = 1, L = 0, sel stepped back to 0 | RST_CYCLES cycles done and sel = 0 |
-| S_BAND_WAIT | cp_rst = 0 | BAND_SETTLE cycles done |
-| S_BAND_EVAL | | vc_lo: L += 8 (capped at 56), to S_BAND_WAIT; vc_hi: L -= 1, to S_BAND_WAIT; neither for BAND_HOLD cycles: to S_TAP_SCAN |
-| S_TAP_SCAN | sel = 0, 1, ... 7, one +1 step a cycle, then 7 | pipelined: `late` for tap j is recorded TAP_SETTLE cycles after sel became j; after tap 7 (7 + TAP_SETTLE cycles) |
-| S_TAP_CHOOSE | | one cycle |
-| S_TAP_MOVE | sel steps +-1 a cycle, the shorter way | sel = chosen tap |
-| S_LOCKED | locked = 1 | restart (register) or reset |
+| (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
+| S_ACQ | pump and detector running in band L | vc_lo in three samples (before a scan): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed, L = PROBE_0 (two cycles), PROBE_1, PROBE_2 | the first probe with lag = 1, or none after the last: to S_REL with the band it picks |
+| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall, to S_ACQ |
+| S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): locked, to S_LOCKED; a vc_lo as in S_ACQ ends it |
+| S_LOCKED | locked = 1 | drift tracking, below; restart (register) or reset |
+| S_RESET | cp_rst = 1, pd_rst = 1, L = L_START, sel stepped back to 0 | restart only: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
 
-- Tap choice: k is the first tap (from 0) where `late` goes from 0 to 1 as sel rises,
-  cyclically (late[k-1] = 0, late[k] = 1): there the return edge lies 0 to T/8 after
-  the input edge. k and k-1 are recorded (register TAP); CTRL.tap_rule selects k (0,
-  the default) or k-1 (1). More than one 0 -> 1 transition sets status tap_multi and
-  takes the first. None: sel = 0, status tap_none, and locked is still set (the line
-  is locked; the tap is not known to be right).
-- For this to work the skew detector's decision must be 1 over part of the period
-  after the input edge and 0 over the rest (for instance re-armed half a period after
-  the input edge), so that both values occur among the eight taps.
-- Both flags at once counts as neither. A flag that the band cannot follow (vc_hi at
-  L = 0, vc_lo at L = 56) for LIMIT cycles ends the band search with status band_lim
-  and lol set.
-- Drift tracking in S_LOCKED: vc_lo (vc_hi) held for DWELL cycles steps L by +1 (-1),
-  one cell a step, then counts afresh; held for LIMIT cycles at a limit, it sets the
-  sticky lol (cleared by reset or CTRL[6]; locked stays 1).
+`vc_hi` is not acted on before lock: with L_START = 4 the loop at 4.0 GHz locks at
+every corner, at the slow corners a little above the window's fast end (ss_hot: about
+0.73 * vdd), and drift tracking steps L down by one cell after lock. A loop that locks
+there is locked (D = T); only the window margin is short until tracking steps.
+
+### Start band and harmonic lock
+
+The line starts in band code L_START = 4 (cells 0..3 in band 1, cells 4..7 in band 0),
+vctrl parked at the window's fast end. The main detector's enable is retimed on p1's
+rising edge (cells/dotap.sp), so it arms between p0 and p8 of one input edge and
+pairs the line's edge n with the input's edge n+1 whether the line is then faster or
+slower than one period; the start band's delay at the park is below one period of
+4.0 GHz at every corner (line bench figures at 0.70 * vdd, ps: tt 191.8, ss_hot 254.3,
+ss_cold 230.4, ff_hot 170.3, ff_cold 153.2 at L = 4; ss_hot is 2 % above 250 ps, so
+its loop locks just above the window) and far below two periods, so the loop cannot
+settle at 2T. Why 4: one period of 4.0 GHz (250 ps) then lies inside or at the window
+at every corner (at L = 4 the window spans about 192 to 334 ps at tt, 153 to 273 ps at
+ff_cold and 254 to 397 ps at ss_hot), so at 4.0 GHz no band search is needed; L = 3
+puts the fast corners' lock points at 0.41 to 0.43 * vdd, where the approach's
+undershoot crossed vc_lo and started a needless scan.
+
+### Park scan
+
+Below about 3.7 GHz the period lies beyond the start band's slow end and vc_lo stays
+high: the scan then compares the line's delay at the park with the period, band by
+band, with the pump off. `lag` at the park is memoryless: the detector stays armed
+while the park speeds the line up (the line then stays faster than one period) and
+while the probes slow it down, so each probe reads D_park(probe) > T. The first probe
+stands two cycles, since the park takes about a nanosecond (cells/cp.sp) to move vctrl
+from the slow end to the fast end.
+
+The probes are bands 3, 5 and 7 (codes 24, 40, 56) and the band picked for each
+outcome puts the period near the middle of its window at every corner, from the line
+bench's tables (delay at 0.70 and 0.55 * vdd by band; the middle of a band's window is
+about 1.24 times its fast end): with p the first band whose fast-end delay exceeds T,
+the band whose window centre is nearest T is about round(0.81 p - 0.97) at tt, ss_hot
+and ff_cold alike. The first probe with lag = 1 picks BAND_0 = band 1 (p = 3), BAND_1 =
+band 3 (p = 4 or 5), BAND_2 = band 4 (p = 6 or 7); none picks BAND_NONE = band 6 (p =
+8). After the pick the detector is reset for one cycle (S_REL), since the fall in delay
+could leave it paired with the wrong input edge, and the loop is released from the
+park. If the pick's window still misses the period, vc_lo steps L up by one band.
+
+### Tap search
+
+`late` is 1 on a run of about four adjacent taps (the return edge in the half period
+after the input edge, the skew decision's threshold included) and 0 on the others. The
+search starts with sel on the tap s0 where it stood (0 after a start-up) for three
+cycles, so the first sample is s0's. late(s0) = 0: sel walks up one tap a cycle looking
+for the first 1; late(s0) = 1: it walks down looking for the first 0, at k - 1. Each
+sample comes back three edges after sel stood on its tap, so sel walks ahead, at most
+four taps from s0, and walks to k when the change comes back; locked rises on the edge
+that puts sel there. Four taps seen alike in one direction mean a run of five, so k is
+then the next one. For runs of 3, 4 or 5 taps and every phase of the tree this takes 5
+to 7 edges from the entry to S_TAP (the testbench checks every case).
 
 ## Timing
 
-Counted in clk_lg rising edges from the release of `rst_n` to `locked`:
+Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
+the release):
 
-    N = 2 + R + S_B + H + (n_up + n_dn) * (S_B + 1) + 7 + S_T + 1 + d + 1
+- no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12; 22 to 24 ns at 4.0 GHz;
+- with a scan started on edge M: the scan ends on M + 3, M + 4 or M + 5 (by the probe
+  that answers), then N <= M + 5 + 1 + SCAN_SETTLE + 7 = M + 17; M is 4 to 6 at 2.0 GHz
+  (vc_lo rises a few ns after the release, and three samples of it take two cycles), so
+  N is about 20 to 23 edges, 80 to 92 ns at 2.0 GHz.
 
-R = RST_CYCLES, S_B = BAND_SETTLE, H = BAND_HOLD, S_T = TAP_SETTLE; n_up band steps of
-+8, n_dn steps of -1, d = 0..4 steps from tap 7 to the chosen tap. cp_rst falls on
-edge 2 + R. The band outputs follow the code one cycle later.
-
-The tap scan is pipelined. Let E0 be the edge that enters S_TAP_SCAN. sel is 0 there
-(S_RESET left it at 0 and the band search keeps it), steps +1 on every edge and is j
-from edge E0 + j (tap 0 counts as selected on E0), then stays at 7. `late` for tap j
-is recorded on edge E0 + j + S_T, so every tap, tap 0 included, has exactly S_T
-cycles from its select step to its sample. After tap 7 (edge E0 + 7 + S_T) the scan
-ends: 7 + S_T cycles, where the first cut, which held each tap S_T cycles, took 8 * S_T.
-
-With the defaults (R, S_B, H, S_T) = (2, 4, 4, 3): N = 24 + 5 (n_up + n_dn) + d (the
-first cut's scan made it 38 + 5 (n_up + n_dn) + d). Worst case (d = 4):
-
-| Band steps n_up | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| cycles | 28 | 33 | 38 | 43 | 48 | 53 | 58 | 63 |
-| at 4 GHz (2 ns a cycle), ns | 56 | 66 | 76 | 86 | 96 | 106 | 116 | 126 |
-| at 2 GHz (4 ns a cycle), ns | 112 | 132 | 152 | 172 | 192 | 212 | 232 | 252 |
-
-Each -1 step (a window narrower than one band) adds 5 cycles; at most 7 follow an
-up step. The analog side must settle within the waits: after a band step the flags
-are read S_B edges later and reflect vctrl S_B - 2 edges after the step. After the
-step to tap j, `late` is sampled S_T edges later through the two synchroniser flops,
-so the value captured on edge S_T - 2 after the step must be that of tap j; since sel
-moves on to tap j + 1 one edge after the step, it must also not yet be that of a later
-tap. S_T is therefore the exact select-to-sample latency, not a margin.
-
-TAP_SETTLE is 3: `late` must reflect the new tap one clk_lg edge after the select changes
-(the value captured on that edge is the one recorded for the tap). The skew decision of
-cells/dotap.sp samples clk_in at every return edge, so after a step the mux's retiming (one
-input period), the tree (at most 400 ps) and one sample take about five input periods,
-within the eight of a logic cycle. Changing TAP_SETTLE does not add settling margin: a
-value of 4 or more records tap j from tap j + S_T - 3 unless the detector delays `late` by
-exactly S_T - 2 edges (a detector that settles within one edge, as required, then gives
-the wrong tap). RST_CYCLES is 2: cp_rst then holds the pump off for
-4 ns at 4 GHz, against 1.2 ns for the park to reach 99 % from 0 V (cells/cp.sp).
-
-What the testbench checks (it instantiates dotap_ctrl with its defaults (2, 4, 4, 3,
-DWELL 4, LIMIT 8), repeats them in its localparams, and checks them against the
-register read-back and the cp_rst length): the lock time of every start-up case
-against N exactly (n_up = 0, 1, 2, 7; all eight taps; d = 0 to 4), and within N to
-N + H for the case with a -1 step (the behavioural vctrl can restart the hold); the
-late recorded at every tap (register LATEV) against its detector model; the tap
-chosen. Its detector makes `late` follow sel after 0.9 cycle (a transport delay), near
-the slowest that meets the requirement above: the value of tap j then reaches the
-synchroniser only on the edge after the step to j, so a scan that records tap j one
-cycle early or late (from tap j - 1 or j + 1) fails the LATEV and tap checks.
-`benches/ctrl_smoke.sp` (d_cosim with the defaults, n_up = 2, d = 1; run with ngspice -b
-as under "In ngspice (d_cosim)") gives lock_cycles = 35 = N; its scan_end_ns (61 ns) is
-now the time sel reaches 7, S_T cycles before the scan ends.
+ACQ_SETTLE = 5 and SCAN_SETTLE = 4 are set from the loop's measured settling: from the
+park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the
+corners that ring the most (the loop bench's vctrl), and the first tap sample is taken
+on edge ACQ_SETTLE - 1; below 4.0 GHz the loop settles in fewer logic cycles. BLANK = 4
+covers the flag path after a drift step (three edges of synchroniser and filter, and
+the loop's settling of one cell's step). RST_CYCLES = 2 holds a restart's park two
+cycles, against about a nanosecond for the park (cells/cp.sp).
 
 ## Registers
 
 | Addr | Name | Bits |
 |---|---|---|
 | 0x0 | CTRL (rw) | [0] force_band, [1] force_tap, [2] tap_rule, [3] track_dis; write 1: [6] clear lol and band_lim, [7] restart |
-| 0x1 | FBAND (rw) | [5:0] forced band code (clamped to 56); L walks to it one cell a cycle, in the band search and after lock |
-| 0x2 | FTAP (rw) | [2:0] forced tap: the scan is skipped and sel walks to it by +-1 |
-| 0x3..0x7 | TBSET, TBHOLD, TTSET, TDWELL, TLIMIT (ro) | the timing parameters (writable later) |
-| 0x8 | STATUS (ro) | [0] locked [1] lol [2] tap_none [3] tap_multi [4] band_lim [5] lag [6] vc_hi [7] vc_lo (synchronised) |
-| 0x9 | STATE (ro) | [2:0] state, [6:4] sel |
+| 0x1 | FBAND (rw) | [5:0] forced band code (clamped to 56); L walks to it one cell a cycle, in the search and after lock; while it walks down the main detector is held in reset and re-arms at the end |
+| 0x2 | FTAP (rw) | [2:0] forced tap: the search is skipped and sel walks to it by +-1 |
+| 0x3 | TACQ (ro) | ACQ_SETTLE |
+| 0x4 | TBLANK (ro) | BLANK |
+| 0x5 | LSTART (ro) | L_START |
+| 0x6 | TDWELL (ro) | DWELL |
+| 0x7 | TLIMIT (ro) | LIMIT |
+| 0x8 | STATUS (ro) | [0] locked [1] lol [2] tap_none (the change was inferred at the four-tap limit) [3] scanned [4] band_lim [5] lag [6] vc_hi [7] vc_lo (synchronised) |
+| 0x9 | STATE (ro) | [2:0] state (0 S_RESET, 1 S_ACQ, 2 S_SCAN, 3 S_REL, 4 S_TAP, 5 S_LOCKED), [6:4] sel |
 | 0xA | BAND (ro) | [5:0] L |
 | 0xB | TAP (ro) | [2:0] k, [6:4] k-1 |
-| 0xC | LATEV (ro) | late sampled at each tap (bit i = tap i) |
+| 0xC | LATEV (ro) | late seen at each tap in the last search (bit i = tap i; taps not visited read 0) |
+| 0xD..0xF | | read 0 |
 
-Releasing force_tap returns sel to the last scanned choice; a restart rescans.
+## Not there yet
 
-## First cut: what is not there yet
-
-- `lag` is only readable (STATUS[5]); lock detection does not use it.
-- No tap tracking after lock, and no re-search after a frequency step: from 4 to
-  2 GHz drift tracking walks L one cell per DWELL cycles (about 40 steps, roughly
-  0.8 us at 2 GHz), and the tap is not re-chosen. A restart (CTRL[7]) does both.
-- The half-tap rule is a register bit choosing k or k-1; it does not yet compare the
-  two.
-- The timing settings are parameters (register read-back only).
-- The band search follows the lead's rule literally: vc_lo after a -1 step gives +8
-  again, which could cycle if adjacent bands did not overlap.
+- `locked` means that the sequence finished, not that a lock detector saw the error
+  within a window; `lol` is sticky and set only at a band limit, and it can be high
+  together with locked. With force_tap set at start-up, locked rises while sel still
+  walks to the forced tap.
+- No harmonic or false-lock detector, and no re-acquisition after a frequency step
+  without a restart: a 2.0 to 4.0 GHz step leaves the line at two periods.
+- The timing counts are parameters (register read-back only); writes are not decoded.
 
 ## Building and checking
 
@@ -145,35 +165,30 @@ From the project root:
     iverilog -g2012 -s dotap_ctrl_cosim -o build/rtl/dotap_ctrl.vvp \
         rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
 
-    # testbench (prints failures = N, exits 1 on a failure)
+    # testbench (prints cases and failures = N, exits 1 on a failure)
     iverilog -g2012 -o build/rtl/tb_dotap_ctrl.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
     vvp -n build/rtl/tb_dotap_ctrl.vvp
 
     # lint and synthesis
     verilator --lint-only -Wall rtl/dotap_ctrl.sv
     verilator --lint-only -Wall --top-module dotap_ctrl_cosim rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
-    yosys -p "read_slang rtl/dotap_ctrl.sv; synth -top dotap_ctrl; stat"
+    yosys -p "read_slang rtl/dotap_ctrl.sv; synth -top dotap_ctrl; check -assert; stat"
 
-Yosys 0.69 `synth` gives 681 generic cells (91 flops; the first cut's scan gave 666 and
-88 with the same Yosys). Mapped on the ASAP7 RVT TT cells, no flow (`synth -top
-dotap_ctrl; dfflibmap -liberty SEQ; abc -liberty AO -liberty INVBUF -liberty OA
--liberty SIMPLE -liberty SEQ; stat` with the asap7sc7p5t RVT TT NLDM libraries): 596
-cells, 72.0 um2, of which 91 DFFASRHQNx1 (the first cut: 588 cells, 70.9 um2).
-Parameters can be set at build time, e.g. `-Pdotap_ctrl_cosim.BAND_SETTLE=6` (see
-"Timing" before changing TAP_SETTLE).
+The wrapper instantiates the controller with its own defaults (the product's settings);
+it has no parameters of its own, so the two cannot disagree.
 
 ## In ngspice (d_cosim)
 
 `benches/ctrl_cosim.inc` defines
 
-    .subckt ctrl clk_lg rst_n lag late vc_hi vc_lo band0 ... band23 s0 s1 s2 cp_rst locked lol vdd vss
+    .subckt ctrl clk_lg rst_n lag late vc_hi vc_lo band0 ... band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 
 with the bridges and the d_cosim instance:
 
     .model ctrl_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
     .model ctrl_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10e-12 t_fall=10e-12
     .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dotap_ctrl.vvp"] delay=1e-12
-    acosim [d_clk_lg d_rst_n ... d_w0] [q_b23 ... q_b0 q_s2 q_s1 q_s0 q_cp q_lk q_lol] null ctrl_vvp
+    acosim [d_clk_lg d_rst_n ... d_w0] [q_b23 ... q_b0 q_s2 q_s1 q_s0 q_cp q_pd q_lk q_lol] null ctrl_vvp
 
 Inputs are normalised to the supply by B sources and sliced at one half; outputs are
 scaled back to vss..vdd by B sources. The register inputs are tied to 0 inside.
@@ -186,10 +201,12 @@ Facts met here (ngspice 45, Icarus 13):
   0 -> x -> 1 as two rising edges, so in_low = in_high.
 - An output vector wider than 32 bits hangs ngspice (the main thread spins in the
   shim's step()) as soon as one of its bits N-32 .. 31 is 1; with 38 bits, bits 6 to
-  31 hang and the others work. So reg_rdata is not in the wrapper's output (30 bits).
+  31 hang and the others work. So reg_rdata is not in the wrapper's output (31 bits).
 - An output that the logic has not driven yet is UNKNOWN to the dac bridges: band,
-  sel, locked and lol then read 0, cp_rst reads 1 (its own dac model, out_undef = 1).
-  In the smoke run cp_rst is at vdd from t = 0.
+  sel, locked and lol then read 0, cp_rst and pd_rst read 1 (their own dac model,
+  out_undef = 1).
+- The flops leave their unknown state only on a reset edge or a clock edge with rst_n
+  low: a reset held low from time 0 applies on the first clk_lg edge.
 - sim_args is lowered in case and no environment variable is expanded in it:
   `$X/a.vvp` gives "$x/a.vvp: Unable to open input file." and the run goes on with
   dead outputs and exit code 0; `${X}` stops ngspice ("Cannot compute substitute").
@@ -202,9 +219,4 @@ builds nothing: build the vvp before `signoff sim` or `signoff run`. By hand, re
 `$ROOT` first, e.g.
 
     sed "s#\$ROOT#$PWD#g" benches/ctrl_cosim.inc > RUNDIR/ctrl_cosim.inc
-    sed "s#\$ROOT#$PWD#g" benches/ctrl_smoke.sp | sed "1a .param vdd=0.7 rscale=1 cscale=1" > RUNDIR/ctrl_smoke.sp
-    cd RUNDIR && ngspice -b ctrl_smoke.sp      # .spiceinit: set num_threads=1
-
-`benches/ctrl_smoke.sp` (no transistors) drives the subcircuit with a 500 MHz clk_lg
-and a behavioural loop, and prints cp_rst_fall_ns, band8_ns, band16_ns, scan_end_ns,
-lock_ns, lock_cycles, band_at_lock, sel_at_lock, band_final, sel_final, lol_final.
+    cd RUNDIR && ngspice -b DECK.sp      # .spiceinit: set num_threads=1

@@ -9,7 +9,7 @@ then swapped for transistors one at a time (`make behav`).
 
 - dly_cell: an RC whose resistance follows vbn and the band, then a slicer,
   t_cell = (tc0 + tcb*band) * (vref/vbn)^ex.
-- cp: ideal currents icp, soft-clamped at the rails; rst parks vctrl at vdd.
+- cp: ideal currents icp, soft-clamped at the rails; rst parks vctrl at 0.72 * vdd.
 - pfd: XSPICE reset flops with a 15 ps reset delay; en low holds them reset.
 - the others: slicers and selectors with small fixed delays.
 The supply level is read from the vdd port.

@@ -1,13 +1,14 @@
 # Dotap: the two commands of the README.
 #   make        the locked loop at typical, 4.0 GHz: prints its figures, draws the lock transient
 #   make test   what CI runs: the whole sign-off run, then the pending list
-# Other targets: rtl (the controller for d_cosim), plots, behav (the loop on behavioural
-# stand-ins), clean.
+# Other targets: rtl (the controller for d_cosim), tb (the controller's Icarus testbench),
+# mutants (the testbench against the deliberate test bugs of tests/mutants/), plots, behav
+# (the loop on behavioural stand-ins), clean.
 PY ?= python3
 CONFIG := signoff/dotap.toml
 RTL := rtl/dotap_ctrl.sv rtl/dotap_ctrl_cosim.sv
 
-.PHONY: all loop test setup rtl plots behav clean
+.PHONY: all loop test setup rtl tb mutants plots behav clean
 
 all: loop
 
@@ -19,6 +20,14 @@ rtl: build/rtl/dotap_ctrl.vvp
 build/rtl/dotap_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s dotap_ctrl_cosim -o $@ $(RTL)
+
+tb:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_dotap_ctrl.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
+	vvp -n build/rtl/tb_dotap_ctrl.vvp
+
+mutants:
+	bash tests/run_mutants.sh
 
 loop: setup rtl
 	$(PY) scripts/plot_lock.py --corner tt --fin 4.0 --tree 200

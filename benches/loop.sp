@@ -5,34 +5,45 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * fed from its own source Vtree at the same {vdd}, so that the IP's supply current is Vdd's
 * alone.
 *
-* Timeline: the supply ramps up in 50 ps; rst_n is released at 1 ns; the controller holds
-* cp_rst (vctrl parked at the fast end), then band search, lock and tap search; `locked`
-* rises when the tap is chosen. The run stops 58 input cycles after `locked` rose (the
-* bench's timer tmr, an ideal integrator of `locked`, reaching 1: the 4 skipped cycles and
-* the 52-cycle window of benches/loop_post.py, and 2 cycles of margin), or at tstop if the
-* loop never locks. tstop is 1 ns and 86 logic cycles (8 input periods each): the
-* controller's start-up takes 24 + 5n + d logic cycles for n band steps and d tap moves
-* (rtl/README.md), so tstop holds n up to 10 with d = 4 and the 58-cycle tail (7.25 logic
-* cycles); a run that never locks costs no more than that.
-* Start: `uic`, with vctrl, vbn and vbp starting at their parked values (vdd, 0.49*vdd,
-* 0.43*vdd; the bias settles from there within the reset cycles), every other node at 0.
-* From all nodes at 0 the bias took about 2 ns to come up through its 10 fF gate
-* capacitors, the starved cells' nodes floated meanwhile, and the solver stopped
-* ("timestep too small"); gear with abstol = 0.1 nA, vntol = 10 uV, itl4 = 100 and
-* chgtol = 1e-15 C (a tenth of the default, for nets of a fraction of a femtofarad) are the
-* solver settings with which the start-up ran through (docs/failures/loop_solver_start.md).
-* Time step: at most tper/50 and at most 5 ps: at 2.0 GHz, 10 ps steps stopped the solver
-* in the first nanosecond at every corner.
-* Cost: about 130 time steps an input cycle at 4.0 GHz (510 steps a nanosecond in the first
-* 6 ns at tt) and 400 a nanosecond at 2.0 GHz, about 5 Newton iterations a step (rejected
-* steps included) over 504 transistors; ngspice prints its CPU time (rusage). In the
-* fresh-clone signoff run at b7a4952 (eight runs at a time on 8 cores) a 4.0 GHz run took
-* 13.5 (ss_hot) to 31.9 (ff_cold) CPU minutes and a 2.0 GHz run 33.5 (ss_hot) to 62.7
-* (ff_hot); the whole signoff run took 5555 s.
+* Timeline: the supply is on from the start and the IP in reset (cp_rst parks vctrl at the
+* window's fast end, pd_rst holds the main detector in reset); rst_n is released at trel =
+* 4 ns, which releases the loop at once (rtl/README.md); the controller acquires in its start
+* band, scans the bands first below about 3.7 GHz, and searches the tap; `locked` rises when
+* sel reaches the chosen tap. The run stops 55 input cycles after `locked` rose (the bench's
+* timer tmr, an ideal integrator of `locked`, reaching 1: the 4 skipped cycles and the
+* 50-cycle window of benches/loop_post.py, and 1 cycle of margin), or at tstop if the loop
+* never locks. tstop is trel and 40 logic cycles (8 input periods each): the controller
+* locks on the twelfth logic edge after the release at 4.0 GHz and within about 23 at
+* 2.0 GHz (rtl/README.md, "Timing"), so tstop leaves room for a band step after a scan and
+* the 55-cycle tail; a run that never locks costs no more than that.
+* Why trel = 4 ns: the run starts with `uic`, every node at 0 V but vctrl, vbn and vbp (at
+* their parked values, 0.72, 0.51 and 0.40 times vdd). From that state the line's cells
+* start with their first inverter's output low, so every tap first rises together and the
+* line flushes one cell at a time through its starved pull-downs: p8 first toggles as the
+* input does 1.5 ns (ff_cold) to 3.3 ns (ss_cold) after the start (design runs at 4.0 GHz).
+* A detector armed before that met a p8 that had not made its edge and drove vctrl the wrong
+* way (docs/failures/loop_bench_early_release.md). Starting from the operating point
+* instead gave a clean start where it converged (ss_hot) but failed at tt, ss_cold and
+* ff_cold. The IP's own power-up from 0 V is a bench of its own (signoff/pending).
+* Solver settings (unchanged from the first cut): gear with abstol = 0.1 nA, vntol = 10 uV,
+* itl4 = 100 and chgtol = 1e-15 C (a tenth of the default, for nets of a fraction of a
+* femtofarad) (docs/failures/loop_solver_start.md). Time step: at most tper/50 and at most
+* 5 ps: at 2.0 GHz, 10 ps steps stopped the solver in the first nanosecond at every corner.
+* xtrtol = 7 (the XSPICE devices otherwise lower trtol to 1) halves the time points, but it
+* stopped this deck at ff_cold, 2.0 GHz, at 0.53 ns (node xin.mid of the line's input stage,
+* in the flush above), so it is not used (docs/failures/loop_solver_start.md).
+* Cost: about 170 time points an input cycle at 4.0 GHz (670 a nanosecond at tt, median step
+* 1.5 ps), 28 % of the points rejected, about 3.6 Newton iterations a point over the deck's
+* transistors; ngspice's CPU time (rusage) is printed by benches/loop_post.py as cpu_s.
+* Design runs with five to eleven simulations sharing the 8 cores took 584 (ss_hot) to 1207
+* (ff_cold) CPU seconds at 4.0 GHz and about 1940 s at 2.0 GHz (ss_cold); the bench's
+* `minutes` in signoff/dotap.toml is at least twice the longest CPU time of the last whole
+* signoff run.
 *
-* Figures: this deck prints tlock_ns and the CPU time; benches/loop_post.py reads the
-* waveforms that it writes (loop.dat, in the run folder) and prints delay_periods, spe_ps
-* and skew_ps over the measuring window of 52 cycles after lock (definitions in its header).
+* Figures: this deck prints tlock_ns (from the release of rst_n to `locked`);
+* benches/loop_post.py reads the waveforms that it writes (loop.dat, in the run folder) and
+* prints delay_periods, spe_ps and skew_ps over the measuring window of 50 cycles after lock
+* (definitions in its header), and cpu_s.
 .param fin_ghz=4
 .param tree_ps=200
 .param tper={1n/fin_ghz}

@@ -1,108 +1,378 @@
-// Self-checking testbench of dotap_ctrl (Icarus Verilog, -g2012).
+// Self-checking testbench of dotap_ctrl (Icarus Verilog 13, -g2012).
 //
-// A behavioural stand-in for the analog loop, updated once per clk_lg cycle:
-//   - the line at band code L covers the wanted code X (a real number) with its
-//     control window when L <= X <= L + W (W codes of window, W > 8 when adjacent
-//     bands overlap); the normalised control voltage v (1 = fast end, 0 = slow end)
-//     relaxes toward 1 - (X - L) / W each cycle; cp_rst parks it beyond the fast end;
-//     vc_hi = v > 1, vc_lo = v < 0;
-//   - the tree's return edge at tap s lies frac(PHI0 + s/8) periods after the input
-//     edge; late = 1 when that phase is in (0, ARM), ARM being the re-arming phase
-//     of the skew detector. late follows sel after LATE_LAT = 0.9 cycle (a transport
-//     delay): the slowest detector that still meets the analog requirement of
-//     rtl/README.md ("Timing": late reflects a new tap one clk_lg edge after the
-//     select changes). With 0 < LATE_LAT < one cycle, tap j's value reaches the
-//     synchroniser only on the edge after the step to j, so a scan that records tap j
-//     one cycle early or late records tap j-1 or j+1 and the late_vec check fails.
-// The controller is instantiated with its own parameter defaults; the localparams
-// below repeat them for the formulas, and the register read-back (TBSET .. TLIMIT)
-// and the cp_rst length (2 + RST_CYCLES) check that they agree.
-// Checks: start-up, band search, tap search (the late recorded at every tap, and the
-// tap chosen), lock time against the cycle formula in rtl/README.md ("Timing"), the
-// band decode, single steps of sel and of one cell in tracking, limits and lol, the
-// register block.
+// Run (from the project root):
+//   mkdir -p build/rtl
+//   iverilog -g2012 -o build/rtl/tb.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
+//   vvp -n build/rtl/tb.vvp        (prints cases = C and failures = N; exits 1 if N > 0)
 //
-// Run: iverilog -g2012 -o build/rtl/tb_dotap_ctrl.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
-//      vvp -n build/rtl/tb_dotap_ctrl.vvp         (prints failures = N, exits 1 if N > 0)
+// The controller is instantiated with its parameter defaults (L_START = 4, ACQ_SETTLE = 5,
+// SCAN_SETTLE = 4, probes 24, 40, 56, bands 8, 24, 32, 48). The localparams below repeat
+// them; the case "parameters" checks them against the instance, and the case "registers"
+// against the read-back at 0x3..0x7 (0x3 reads ACQ_SETTLE; SCAN_SETTLE is not read back).
+//
+// ---------------------------------------------------------------------------------------
+// Behavioural stand-in for the analog loop (updated every GRID = 23 ps, a step that
+// divides none of the clk_lg periods used, so that the analog inputs change at sub-cycle
+// phases that vary from event to event; every random figure comes from a seeded xorshift,
+// reseeded per case from the case number).
+//   - Input period T (250 to 500 ps); clk_lg = 8 T.
+//   - Line: cell k in band b_k = band[3k+2:3k] contributes 1/8 of the whole-line delay of
+//     band b_k (so D is linear in the band code L). Three measured tt tables (vctrl = vdd,
+//     window fast end 0.70 vdd, slow end 0.40 vdd), all scaled by the case's corner factor;
+//     a window factor w (1 except in one case) narrows the window: slow = fast + w (slow -
+//     fast). The park (vctrl = 0.72 vdd, just above the fast end) gives 0.99 times the
+//     fast-end delay of every band. D(v) is piecewise linear in the normalised control
+//     voltage v through the slow end (0.40), the fast end (0.70), the park (0.72) and vdd
+//     (1.0), and extrapolated below the slow end.
+//   - vctrl: cp_rst = 1 drives v to the park (time constant 300 ps) with the pump off. With
+//     the pump on and the main detector armed and correctly paired, v relaxes (time
+//     constant 4 T) toward the value where D = T, clamped between 0.35 (below the window)
+//     and vdd: a line that is faster than T even at the park locks above it (the pump can
+//     reach vdd). While pd_rst = 1, or before the detector has armed, the pump gets no
+//     pulses and v holds. A mispaired detector is not modelled further: it reads lag = 1
+//     and the pump drives v to vdd (the case has failed by then).
+//   - vc_hi = v above the fast end (set above 0.700, cleared below 0.695), vc_lo = v below
+//     the slow end (set below 0.400, cleared above 0.405), each after a comparator delay of
+//     800 to 1200 ps (per case) plus up to 100 ps (per event), in order. The park lies
+//     above the fast end: vc_hi is 1 at the park.
+//   - lag (main detector): 0 while pd_rst = 1 (within 50 ps). After pd_rst falls the
+//     detector arms on the line's next p1 edge (0.2 T to T, plus D/8, later): it pairs the
+//     line's edge n with the input's edge n + 1 when the line's edge of the previous input
+//     edge has left the line by then, D < T + D/8 (faster or a little slower than one
+//     period, as the controller's header says). While correctly paired, lag = (D > T),
+//     following each change after T to 2 T (so a band step reaches lag within two input
+//     periods).
+//     Pairing hazard: a fall of the line's delay within one band change loses the pairing
+//     when it exceeds one period minus the lead, T - (T - D) with D the delay before the
+//     change (the lead of the line's edge over the input edge that it is compared with,
+//     negative when the line lags): the line's edge would then pass the input edge before
+//     that one. One-cell steps near lock fall by a few percent of that and never lose it;
+//     the run prints the largest fall seen as a fraction of the threshold. Every loss of
+//     pairing is a failure of the "pairing" monitor, as is an arming with D >= T + D/8.
+//   - late(sel): the return edge through tap s lies frac(PHI0 + s/8) periods after the
+//     input edge; with the decision threshold THR = -T/16, late = 1 when
+//     frac(PHI0 + s/8 - THR) < RUN/8 (a run of RUN = 3, 4 or 5 taps). PHI0 takes the 16
+//     values i/16 + 1/32, so that no tap lies on a boundary. late follows sel after a
+//     transport delay of 0.3 to 0.6 clk_lg cycle (random per step).
+//
+// Reference synchroniser (the header's timing): the inputs are sampled on the falling
+// edge, again on the rising edge, and a window flag counts when two successive samples
+// agree. The testbench keeps its own copy of that chain on the model's flags; it gives,
+// for every rising edge, the filtered flags that the logic sees there.
+//
+// Expected start-up path (from the tables, with settled flags): with T > D_slow(L) (vc_lo)
+// the park scan the first time, then +8 per vc_lo; vc_hi is not acted on before lock. The
+// scan picks BAND_i for the first probe i with D_park(probe i) > T, BAND_NONE when none.
+// Probe 0 is set on the edge E that starts the park and stands two cycles (scan_wait): its
+// lag is sampled at E + 3/2, 12 T after the park started. Its lag can still see vctrl
+// rising to the park only when T lies between D_park(24) and the delay 2 T before that
+// sample (v rising from 0.35 with the park's time constant for 10 T less two grid steps);
+// there probe 0 is ambiguous and BAND_0 is accepted as well (the rest of the path then
+// follows from it). That range is now a few fs wide; with the sample at E + 1/2 (2 T after
+// the park started, the previous controller) it spans several ps, and the case "probe-0
+// boundary" (T = 335, c = 1) requires T to lie inside that old range and outside the new
+// one, where the pick must be BAND_1. After lock, with T < D(0.695) the loop
+// sits above the window (between the fast end and the park, or above the park beyond the
+// corners) and drift tracking steps L down one cell per DWELL edges of vc_hi, BLANK edges
+// apart, until the window holds T; the steps are checked against the tables' count and,
+// edge for edge, against that rule applied to the reference flags.
+//
+// ---------------------------------------------------------------------------------------
+// Lock time, counted in rising edges of clk_lg from the release of rst_n (edge 1 is the
+// first rising edge after it) to the edge after which locked is 1. From the RTL:
+//   - Synchronisers: a flag sampled at the falling edge n - 3/2 is in sn2 on edge n, the
+//     sample at n - 5/2 in sn3, the one at n - 7/2 in sn4. A filtered vc_lo (lo_f, two
+//     samples) is acted on after a park scan; before it the scan needs lo_3 = lo_f & sn4
+//     (three successive samples, n - 3/2 .. n - 7/2).
+//   - The logic leaves reset on edge 2 (edge 3 is the first that it acts on) and counts
+//     ACQ_SETTLE - 2 more edges: the tap search (S_TAP) starts on edge ACQ_SETTLE (5).
+//     After a restart the release edge r0 (S_RESET to S_ACQ, cnt = ACQ_SETTLE) gives S_TAP
+//     on r0 + ACQ_SETTLE; r0 = restart edge + max(RST_CYCLES, the taps from sel to 0).
+//   - A park scan starts on edge M, the first edge with lo_3 (M >= 4: the earliest third
+//     sample is the one at 1/2; M >= r0 + 1 after a restart). On M the park and PROBE_0
+//     are set; on M + 1 nothing advances (scan_wait, SCAN_WAIT = 1); PROBE_1 is set on
+//     M + 2 and PROBE_2 on M + 3. Probe 0's lag (sampled at M + 3/2) is acted on at M + 3,
+//     probe 1's (M + 5/2) at M + 4, probe 2's (M + 7/2), or none, at M + 5: a probe set on
+//     edge m >= M + 1 has its lag acted on at m + SCAN_SEEN (2), probe 0 at M + SCAN_WAIT +
+//     SCAN_SEEN. S_REL is therefore on M + SCAN_WAIT + SCAN_SEEN + min(i, 2) for outcome
+//     BAND_i (BAND_NONE: as BAND_2). The release (S_REL to S_ACQ) is S_REL + 1, with cnt =
+//     SCAN_SETTLE: S_TAP on S_REL + 1 + SCAN_SETTLE.
+//   - A band step up after the scan (lo_f on edge u, no sooner than S_REL + 2 and BLANK + 1
+//     edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP on u + SCAN_SETTLE.
+//   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
+//     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
+//     e + 1 .. x - 1, the edge x does not. The next search starts from that tap (the
+//     testbench steps its search reference edge for edge to find it).
+//   - The tap search from s0: the sample of s0 on entry + 1 gives the direction; sel then
+//     walks one tap a cycle (at most four from s0); late of the tap set on edge n is seen
+//     on n + 3 (two rising-edge flops; obs_tap = sel_d2); the first change, seen j taps
+//     from s0 (j <= 4; four like s0 count as a run of five), is seen on entry + 3 + j, sel
+//     moves toward the target on that edge, and locked rises on the edge that puts sel on
+//     the target: lock on entry + 3 + j + max(d - 1, 0), d = taps from sel to the target
+//     on entry + 3 + j; that is entry + 5 to entry + 7 (TAP_MIN, TAP_MAX).
+//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 7 = 12; scan:
+//   N <= M + SCAN_WAIT + SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 1 + 2 + 2 + 1 + 4
+//   + 7 = M + 17; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 11 (after a
+//   restart the same, counted from r0). With this model's vc_lo (from the park to below the
+//   window in about a cycle, then the comparator and the synchroniser) M is 6 or 7 (5 and 8
+//   with the pulses that the three-sample case injects): the scan then ends a tap search
+//   begun on edge 5, and on M = 7 that search has moved sel one tap. The
+//   testbench computes the exact expected edge from the expected path, the reference flags
+//   and the tap model, and checks N against it and against the bound.
+//
+// ---------------------------------------------------------------------------------------
+// Monitors (every rising edge after a release, every case): no X or Z on any output; sel
+// moves by at most one tap a cycle (7 <-> 0 counts as one); band is a decode of a code
+// (cells 0..r-1 band q+1, the others band q), the code of the same edge; cp_rst and
+// locked never both high; in tracking (locked before and after) each band change touches
+// one cell, and (unless forced) follows the previous one no sooner than DWELL + BLANK
+// edges; before lock L moves down only with the scan's pick, a restart or a forced walk;
+// S_SCAN has cp_rst = 1, pd_rst = 0; S_REL and S_RESET have both; pd_rst is 1 on every
+// edge on which a forced walk moves L down and is 0 outside S_REL, S_RESET and those
+// edges; the detector's pairing is never lost. Park scan (every scan in every case, from
+// the reference synchroniser on the model's flags): S_SCAN is entered only on an edge with
+// three synchronised samples of vc_lo (lo_3), and then runs edge for edge as derived
+// below: L = PROBE_0 on the entry edge E and on E + 1, PROBE_1 on E + 2, PROBE_2 on E + 3
+// and E + 4 while the scan runs; S_REL on E + 3 + i with BAND_i for the first probe i
+// whose lag sample (seen on E + 3 + i) is 1, on E + 5 with BAND_NONE when none is (a
+// restart ends the check). A +8 step comes only after a park scan, on an edge with a
+// filtered vc_lo.
+//
+// Cases (named; the count is printed with the failures):
+//   - parameters: the localparams against the instance.
+//   - start-up at T = 250, 300, 333, 400, 450, 500 ps, corners 0.75, 1.0, 1.25, and the
+//     paths that matrix does not show: BAND_0 (a narrow window), a lock between the fast
+//     end and the park and three locks above it (beyond the slow corner) with one to four
+//     tracking steps down after lock, the probe-0 boundary (scan_wait), BAND_NONE then a
+//     band step up, the slow limit (lol, band_lim), comparator glitches of one sample
+//     (ignored), and the three-sample rule (a vc_lo pulse sampled twice before lock starts
+//     no scan; one sampled three times starts it on the edge after its third sample is
+//     in, in S_ACQ and in the middle of a tap search). Each
+//     checks the path (scan or not, the band picked, the steps), L, the park bound (within
+//     the corners the loop locks at or below the park), the tap, the lock time (exact and
+//     against the bound), the registers at lock, the tracking after lock, the window
+//     holding T, and a steady hold.
+//   - every tap phase (16 PHI0) with RUN = 3, 4, 5 and CTRL.tap_rule = 0, 1 (k, or k-1);
+//     a tap search from s0 != 0 for the 16 phases.
+//   - drift after lock: slow ramps up and down (single-cell steps, DWELL + BLANK apart, in
+//     the drift's direction), a fast ramp (steps at the tracking rate), the fast limit
+//     (lol after LIMIT edges of a flag at L = 0, sticky, clr_lol); track_dis.
+//   - registers: read-back of 0x0..0xF, FBAND clamp, FTAP, read-only and reserved
+//     addresses; force_band walks (after lock, with pd_rst through a walk down; at
+//     start-up up and down; to 63 = 56 and back; cleared in the middle of a walk down after
+//     lock, edge for edge: the walk's last step on the clearing edge, pd_rst low from the
+//     next);
+//     STATUS flags in forced bands; force_tap (after lock, at start-up); tap_rule after
+//     lock; restart from S_LOCKED, from the middle of a park scan and of a tap search.
+// A check whose precondition does not occur (no drift steps, a glitch not sampled, a state
+// not reached) fails.
 `timescale 1ps / 1ps
 
-module tb_dotap_ctrl;
+module tb_dotap_ctrl #(
+    // Edges from the edge that sets a probe's code to the edge that acts on its lag: 2 in
+    // the controller's header ("lag comes back two cycles after each probe"). A controller
+    // that puts the probe on the line one edge later (for instance through one more
+    // pipeline stage) documents 3 and is checked with -Ptb_dotap_ctrl.SCAN_SEEN=3.
+    parameter int SCAN_SEEN = 2
+);
 
-  // The defaults of dotap_ctrl (not overridden below).
-  localparam int R = 2, SB = 4, H = 4, ST = 3, DW = 4, LIM = 8;
-  localparam time TCLK = 2000;  // clk_lg at 500 MHz
-  localparam time LATE_LAT = TCLK * 9 / 10;  // sel to late, below one cycle
+  // ---------------------------------------------------------------------------
+  // The defaults of dotap_ctrl (not overridden).
+  localparam int L_START = 4;
+  localparam int ACQ_SETTLE = 5;  // release of rst_n or of a restart to the tap search
+  localparam int SCAN_SETTLE = 4;  // release after a scan, or a +8 step, to the tap search
+  localparam int RST_CYCLES = 2;
+  localparam int BLANK = 4;
+  localparam int DWELL = 4;
+  localparam int LIMIT = 8;
+  localparam int PROBE_0 = 24, PROBE_1 = 40, PROBE_2 = 56;
+  localparam int BAND_0 = 8, BAND_1 = 24, BAND_2 = 32, BAND_NONE = 48;
+  localparam int L_MAX = 56;
 
+  // State codes (STATE register [2:0]).
+  localparam int ST_RESET = 0, ST_ACQ = 1, ST_SCAN = 2, ST_REL = 3, ST_TAP = 4, ST_LOCKED = 5;
+
+  // Registers.
+  localparam logic [3:0] A_CTRL = 4'h0, A_FBAND = 4'h1, A_FTAP = 4'h2, A_TACQ = 4'h3;
+  localparam logic [3:0] A_TBLANK = 4'h4, A_LSTART = 4'h5, A_TDWELL = 4'h6, A_TLIMIT = 4'h7;
+  localparam logic [3:0] A_STATUS = 4'h8, A_STATE = 4'h9, A_BAND = 4'hA, A_TAP = 4'hB;
+  localparam logic [3:0] A_LATEV = 4'hC;
+
+  // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
+  localparam int TAP_MIN = 5, TAP_MAX = 7;
+  // Extra edges that the park scan's first probe stands (scan_wait), from the RTL.
+  localparam int SCAN_WAIT = 1;
+
+  // Model constants.
+  localparam int GRID = 23;  // ps
+  localparam real V_FAST = 0.70, V_SLOW = 0.40, V_BELOW = 0.35;
+  localparam real V_PARK = 0.72;  // where cp_rst parks vctrl
+  localparam real V_TOP = 1.0;  // vdd: the highest vctrl that the pump reaches
+  localparam real PARK_F = 0.99;  // D at the park / D at the fast end, every band
+  localparam real V_HYST = 0.005;
+  localparam real TAU_PARK = 300.0;  // ps
+  localparam real TAU_LOOP = 4.0;  // input periods
+  localparam real THR = -1.0 / 16.0;  // skew decision threshold, periods
+  localparam int NBUF = 16384;  // reference flag history (edges)
+
+  // ---------------------------------------------------------------------------
+  // The device.
   logic clk_lg = 1'b0, rst_n = 1'b0;
-  logic lag = 1'b0, late = 1'b0, vc_hi = 1'b0, vc_lo = 1'b0;
+  logic lag = 1'b0, late = 1'b0, vc_hi_m = 1'b1, vc_lo_m = 1'b0;
+  logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
+  wire vc_hi = vc_hi_m | glitch_hi;
+  wire vc_lo = vc_lo_m | glitch_lo;
   logic [23:0] band;
   logic [2:0] sel;
-  logic cp_rst, locked, lol;
+  logic cp_rst, pd_rst, locked, lol;
   logic reg_we = 1'b0;
   logic [3:0] reg_addr = 4'h0;
-  logic [7:0] reg_wdata = 8'h00, reg_rdata;
+  logic [7:0] reg_wdata = 8'h00;
+  logic [7:0] reg_rdata;
 
-  dotap_ctrl dut (.*);
+  dotap_ctrl dut (
+      .clk_lg(clk_lg),
+      .rst_n(rst_n),
+      .lag(lag),
+      .late(late),
+      .vc_hi(vc_hi),
+      .vc_lo(vc_lo),
+      .band(band),
+      .sel(sel),
+      .cp_rst(cp_rst),
+      .pd_rst(pd_rst),
+      .locked(locked),
+      .lol(lol),
+      .reg_we(reg_we),
+      .reg_addr(reg_addr),
+      .reg_wdata(reg_wdata),
+      .reg_rdata(reg_rdata)
+  );
 
-  always #(TCLK / 2) clk_lg = ~clk_lg;
-
-  // ---------------------------------------------------------------------------
-  // Behavioural loop.
-  real X = 3.0;  // wanted band code
-  real W = 8.8;  // window width in codes
-  real v = 1.3;  // normalised control voltage
-  real PHI0 = 0.30;  // tree phase at tap 0, in periods
-  real ARM = 0.5;  // skew detector re-arming phase
-  bit  late_stuck = 1'b0, late_stuck_val = 1'b0;
-
-  function automatic real frac(input real x);
-    return x - $floor(x);
-  endfunction
-
-  function automatic logic [5:0] code_now();
-    return dut.code;
-  endfunction
-
-  always @(negedge clk_lg) begin
-    real vt, ph;
-    if (cp_rst) v = 1.3;
-    else begin
-      vt = 1.0 - (X - real'(code_now())) / W;
-      v  = v + 0.6 * (vt - v);
-      if (v > 1.3) v = 1.3;
-      if (v < -0.3) v = -0.3;
-    end
-    vc_hi <= (v > 1.0);
-    vc_lo <= (v < 0.0);
-  end
-
-  // Skew detector: late for the tap on sel, LATE_LAT after sel (transport delay).
-  function automatic logic late_at(input int s);
-    real ph;
-    ph = frac(PHI0 + real'(s) / 8.0);
-    return (ph > 0.0 && ph < ARM);
-  endfunction
-  logic late_now;
-  always @(sel or PHI0 or late_stuck or late_stuck_val)
-    late_now = late_stuck ? late_stuck_val : late_at(int'(sel));
-  always @(late_now) late <= #(LATE_LAT) late_now;
-  initial if (!(LATE_LAT > 0 && LATE_LAT < TCLK)) $fatal(1, "LATE_LAT must lie in (0, TCLK)");
+  int half_ps = 1000;  // half a clk_lg cycle = 4 T
+  initial forever #(half_ps) clk_lg = ~clk_lg;
 
   // ---------------------------------------------------------------------------
-  // Checks.
+  // Bookkeeping.
   int failures = 0;
-  int tset[5];
-  initial begin
-    tset[0] = SB;
-    tset[1] = H;
-    tset[2] = ST;
-    tset[3] = DW;
-    tset[4] = LIM;
-  end
+  int n_cases = 0;
+  int case_fail = 0;
+  string case_name = "init";
+  int cases_failed = 0;
+
   task automatic fail(input string what);
     failures++;
-    $display("FAIL at %0t ps: %s", $time, what);
+    case_fail++;
+    $display("FAIL [%s] at %0t ps: %s", case_name, $time, what);
   endtask
+
+  // Seeded random numbers (xorshift32).
+  int unsigned rng = 32'h2545F491;
+  function automatic real urand();
+    rng ^= rng << 13;
+    rng ^= rng >> 17;
+    rng ^= rng << 5;
+    return real'(int'(rng >> 8)) / 16777216.0;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Line model.
+  int  t_ps = 250;  // input period T
+  real corner = 1.0;  // corner factor on every delay of the line
+  real winf = 1.0;  // window factor
+  real phi0 = 1.0 / 32.0;  // return phase of tap 0, periods
+  int  run_len = 4;  // taps with late = 1
+  int  tcmp_ps = 1000;  // comparator delay (per case)
+  real k_loop = 0.0;  // per-GRID relaxation factor of the loop
+  real k_park = 0.0;  // per-GRID relaxation factor of the park
+
+  // Whole-line delay (ps) at tt with every cell in band b (measured tables): which = 0 at
+  // vctrl = vdd, 1 at the window's fast end (0.70 vdd), 2 at its slow end (0.40 vdd).
+  function automatic real tab_tt(input int which, input int b);
+    real r;
+    r = 0.0;
+    if (which == 0) begin
+      case (b)
+        0: r = 149.3;
+        1: r = 195.7;
+        2: r = 246.9;
+        3: r = 298.6;
+        4: r = 352.1;
+        5: r = 404.4;
+        6: r = 457.6;
+        default: r = 510.2;
+      endcase
+    end else if (which == 1) begin
+      case (b)
+        0: r = 165.0;
+        1: r = 218.6;
+        2: r = 276.9;
+        3: r = 335.5;
+        4: r = 396.4;
+        5: r = 455.9;
+        6: r = 516.4;
+        default: r = 576.2;
+      endcase
+    end else begin
+      case (b)
+        0: r = 282.6;
+        1: r = 385.3;
+        2: r = 493.4;
+        3: r = 601.6;
+        4: r = 713.8;
+        5: r = 823.0;
+        6: r = 934.0;
+        default: r = 1043.4;
+      endcase
+    end
+    return r;
+  endfunction
+
+  // Line delays (ps) of a band word: which = 0 at vdd, 1 at the fast end, 2 at the slow
+  // end, 3 at the park (PARK_F times the fast end).
+  function automatic real line_d(input logic [23:0] bw, input int which);
+    int  b;
+    real fb, sb, acc;
+    acc = 0.0;
+    for (int k = 0; k < 8; k++) begin
+      b = 0;
+      if ((^bw[3*k+:3]) !== 1'bx) b = int'(bw[3*k+:3]);
+      fb = tab_tt(1, b) * corner;
+      sb = tab_tt(2, b) * corner;
+      if (which == 0) acc += tab_tt(0, b) * corner / 8.0;
+      else if (which == 1) acc += fb / 8.0;
+      else if (which == 3) acc += PARK_F * fb / 8.0;
+      else acc += (fb + winf * (sb - fb)) / 8.0;
+    end
+    return acc;
+  endfunction
+
+  // D(v), piecewise linear: p at vdd, k at the park, f at the fast end, s at the slow end
+  // (extrapolated below it).
+  function automatic real d_of_v(input real vv, input real p, input real k, input real f,
+                                 input real s);
+    if (vv >= V_PARK) return k + (p - k) * (vv - V_PARK) / (V_TOP - V_PARK);
+    else if (vv >= V_FAST) return f + (k - f) * (vv - V_FAST) / (V_PARK - V_FAST);
+    else return s + (f - s) * (vv - V_SLOW) / (V_FAST - V_SLOW);
+  endfunction
+
+  // The control voltage where D = T, clamped to [V_BELOW, V_TOP].
+  function automatic real v_lock(input real tr, input real p, input real k, input real f,
+                                 input real s);
+    real x;
+    if (tr <= p) return V_TOP;
+    if (tr <= k) return V_PARK + (V_TOP - V_PARK) * (k - tr) / (k - p);
+    if (tr <= f) return V_FAST + (V_PARK - V_FAST) * (f - tr) / (f - k);
+    x = V_SLOW + (V_FAST - V_SLOW) * (s - tr) / (s - f);
+    return (x < V_BELOW) ? V_BELOW : x;
+  endfunction
+
+  // D of a band code at the control voltage vv (for the expected paths).
+  function automatic real d_at(input int l, input real vv);
+    logic [23:0] bw;
+    bw = decode_ref(l);
+    return d_of_v(vv, line_d(bw, 0), line_d(bw, 3), line_d(bw, 1), line_d(bw, 2));
+  endfunction
 
   function automatic logic [23:0] decode_ref(input int l);
     logic [23:0] b;
@@ -110,290 +380,1820 @@ module tb_dotap_ctrl;
     return b;
   endfunction
 
-  // Cells whose band code differs between two band words.
-  function automatic int cells_changed(input logic [23:0] a, input logic [23:0] b);
-    int n = 0;
-    for (int k = 0; k < 8; k++) if (a[3*k+:3] != b[3*k+:3]) n++;
+  function automatic int code_of(input logic [23:0] bw);
+    int n;
+    n = 0;
+    for (int k = 0; k < 8; k++) if ((^bw[3*k+:3]) !== 1'bx) n += int'(bw[3*k+:3]);
     return n;
   endfunction
 
-  logic [5:0] code_q = 6'd0;
-  always @(posedge clk_lg) code_q <= dut.code;
-  logic [23:0] band_prev = 24'd0;
-  logic [2:0] sel_prev = 3'd0;
-  int band_steps_locked = 0;
-  always @(posedge clk_lg) begin
-    #1;
-    if (rst_n) begin
-      if (sel != sel_prev && sel != sel_prev + 3'd1 && sel != sel_prev - 3'd1)
-        fail($sformatf("sel jumped %0d -> %0d", sel_prev, sel));
-      if (band != band_prev && locked) begin
-        band_steps_locked++;
-        if (cells_changed(band, band_prev) != 1)
-          fail($sformatf("band step in tracking changed %0d cells", cells_changed(band, band_prev)));
-      end
-      // band is registered: it decodes the code of the previous cycle.
-      if (band != decode_ref(int'(code_q)))
-        fail($sformatf("band %h does not decode L = %0d", band, code_q));
-      if (cp_rst && locked) fail("cp_rst and locked together");
+  function automatic int cells_changed(input logic [23:0] a, input logic [23:0] b);
+    int n;
+    n = 0;
+    for (int k = 0; k < 8; k++) if (a[3*k+:3] !== b[3*k+:3]) n++;
+    return n;
+  endfunction
+
+  // The window of a band word holds T: D at the fast end < T < D at the slow end.
+  function automatic bit window_holds(input logic [23:0] bw);
+    return (line_d(bw, 1) < real'(t_ps)) && (real'(t_ps) < line_d(bw, 2));
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Analog state.
+  real v = V_PARK;
+  bit hi_raw = 1'b1, lo_raw = 1'b0, lag_raw = 1'b0;
+  bit armed = 1'b0, arm_pend = 1'b0, pair_ok = 1'b0;
+  real t_arm = 0.0;
+  int l_prev = L_START;
+  real d_prev = 0.0;
+  time t_hi_last = 0, t_lo_last = 0, t_lag_last = 0;
+  int n_pair_fail = 0;
+  // Falls of delay within one band change while armed: count, and the largest as a
+  // fraction of the pairing threshold T - lead (reported; 1 would lose the pairing).
+  int n_falls = 0;
+  real max_fall_frac = 0.0;
+
+  task automatic sched_hi(input bit val);
+    time t;
+    t = $time + time'(tcmp_ps) + time'(int'(100.0 * urand()));
+    if (t <= t_hi_last) t = t_hi_last + 1;
+    t_hi_last = t;
+    vc_hi_m <= #(t - $time) val;
+  endtask
+  task automatic sched_lo(input bit val);
+    time t;
+    t = $time + time'(tcmp_ps) + time'(int'(100.0 * urand()));
+    if (t <= t_lo_last) t = t_lo_last + 1;
+    t_lo_last = t;
+    vc_lo_m <= #(t - $time) val;
+  endtask
+  task automatic sched_lag(input bit val, input real d);
+    time t;
+    t = $time + time'(int'(d)) + 1;
+    if (t <= t_lag_last) t = t_lag_last + 1;
+    t_lag_last = t;
+    lag <= #(t - $time) val;
+  endtask
+
+  // Line delays of the band word now, recomputed when the band, the corner or the window
+  // factor change.
+  logic [23:0] c_bw = 24'hxxxxxx;
+  real c_corner = -1.0, c_winf = -1.0, c_p = 0.0, c_k = 0.0, c_f = 0.0, c_s = 0.0;
+  int c_l = 0;
+
+  task automatic analog_step();
+    logic [23:0] bw;
+    real tr, p, k, f, s, d, vt, fall, thr_fall;
+    int l;
+    bit lag_new;
+    if ((^band) === 1'bx) bw = decode_ref(L_START);
+    else bw = band;
+    if (bw !== c_bw || corner != c_corner || winf != c_winf) begin
+      c_bw = bw;
+      c_corner = corner;
+      c_winf = winf;
+      c_p = line_d(bw, 0);
+      c_k = line_d(bw, 3);
+      c_f = line_d(bw, 1);
+      c_s = line_d(bw, 2);
+      c_l = code_of(bw);
     end
-    band_prev = band;
-    sel_prev  = sel;
+    tr = real'(t_ps);
+    p = c_p;
+    k = c_k;
+    f = c_f;
+    s = c_s;
+    d = d_of_v(v, p, k, f, s);
+    l = c_l;
+    // Main detector.
+    if (pd_rst !== 1'b0) begin
+      armed = 1'b0;
+      arm_pend = 1'b0;
+    end else begin
+      // A fall of delay within one band change: lost when it exceeds one period minus the
+      // lead (lead = T - D before the change: the line's edge then passes the input edge
+      // before the one that it was paired with).
+      if (armed && pair_ok && l != l_prev && d < d_prev) begin
+        fall = d_prev - d;
+        thr_fall = tr - (tr - d_prev);
+        n_falls++;
+        if (fall / thr_fall > max_fall_frac) max_fall_frac = fall / thr_fall;
+        if (fall > thr_fall) begin
+          pair_ok = 1'b0;
+          n_pair_fail++;
+          fail($sformatf(
+               "pairing: L %0d -> %0d with the detector armed: D fell %0.1f ps in one step, more than T - lead = %0.1f ps (T = %0d, D before %0.1f): the detector is mispaired",
+               l_prev, l, fall, thr_fall, t_ps, d_prev));
+        end
+      end
+      if (!armed && !arm_pend) begin
+        arm_pend = 1'b1;
+        t_arm = $realtime + (0.2 + 0.8 * urand()) * tr + d / 8.0;
+      end
+      if (arm_pend && $realtime >= t_arm) begin
+        // Armed on p1 (D/8 after an input edge): paired with the next input edge when the
+        // line's edge of the previous input edge has left the line, D < T + D/8.
+        arm_pend = 1'b0;
+        armed = 1'b1;
+        pair_ok = (d < tr + d / 8.0);
+        if (!pair_ok) begin
+          n_pair_fail++;
+          fail($sformatf("pairing: detector armed with D = %0.1f ps >= T + D/8 (T = %0d ps)", d, t_ps));
+        end
+      end
+    end
+    l_prev = l;
+    d_prev = d;
+    lag_new = armed && (!pair_ok || d > tr);
+    if (lag_new != lag_raw) begin
+      lag_raw = lag_new;
+      sched_lag(lag_new, (pd_rst !== 1'b0) ? 50.0 : (1.0 + urand()) * tr);
+    end
+    // Control voltage.
+    if (cp_rst !== 1'b0) v = v + (V_PARK - v) * k_park;
+    else if (armed) begin
+      vt = pair_ok ? v_lock(tr, p, k, f, s) : V_TOP;
+      v  = v + (vt - v) * k_loop;
+    end
+    // Window comparators.
+    if (!hi_raw && v > V_FAST) begin
+      hi_raw = 1'b1;
+      sched_hi(1'b1);
+    end else if (hi_raw && v < V_FAST - V_HYST) begin
+      hi_raw = 1'b0;
+      sched_hi(1'b0);
+    end
+    if (!lo_raw && v < V_SLOW) begin
+      lo_raw = 1'b1;
+      sched_lo(1'b1);
+    end else if (lo_raw && v > V_SLOW + V_HYST) begin
+      lo_raw = 1'b0;
+      sched_lo(1'b0);
+    end
+  endtask
+
+  initial begin
+    k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t_ps)));
+    k_park = 1.0 - $exp(-real'(GRID) / TAU_PARK);
+    forever begin
+      #(GRID);
+      analog_step();
+    end
   end
 
-  // Register access (on the falling edge, taken at the next rising edge).
-  task automatic reg_write(input logic [3:0] a, input logic [7:0] d);
+  // Skew detector.
+  function automatic bit late_at(input int s);
+    real ph;
+    ph = phi0 + real'(s) / 8.0 - THR;
+    ph = ph - $floor(ph);
+    return ph < real'(run_len) / 8.0;
+  endfunction
+
+  int late_dly;
+  always @(sel) begin
+    if ((^sel) !== 1'bx) begin
+      late_dly = int'((0.3 + 0.3 * urand()) * 8.0 * real'(t_ps));
+      late <= #(late_dly) late_at(int'(sel));
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Reference synchroniser (the header's timing) on the model's flags.
+  logic [2:0] r1, r2;
+  logic [1:0] r3;
+  logic r4;  // vc_lo one sample older than r3 (the scan's third sample)
+  always @(negedge clk_lg or negedge rst_n) begin
+    if (!rst_n) r1 <= 3'b000;
+    else r1 <= {lag, vc_hi, vc_lo};
+  end
+  always @(posedge clk_lg or negedge rst_n) begin
+    if (!rst_n) begin
+      r2 <= 3'b000;
+      r3 <= 2'b00;
+      r4 <= 1'b0;
+    end else begin
+      r2 <= r1;
+      r3 <= r2[1:0];
+      r4 <= r3[0];
+    end
+  end
+  wire ref_hi_f = r2[1] & r3[1] & ~(r2[0] & r3[0]);
+  wire ref_lo_f = r2[0] & r3[0] & ~(r2[1] & r3[1]);
+  wire ref_lo_3 = ref_lo_f & r4;  // three successive samples: what starts a park scan
+  // Filtered flags (and lo_3, and the synchronised lag) that the logic sees on rising edge
+  // n (absolute count cyc).
+  bit hi_seen[NBUF];
+  bit lo_seen[NBUF];
+  bit lo3_seen[NBUF];
+  bit lag_seen[NBUF];
+  int glitch_samples = 0;
+  always @(negedge clk_lg) begin
+    #1;
+    if (glitch_lo || glitch_hi) glitch_samples++;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Monitors.
+  int cyc = 0;  // rising edges so far
+  int base_cyc = 0;  // cyc at the release of rst_n (edge 1 = base_cyc + 1)
+  bit released = 1'b0;
+  logic [23:0] band_prev = 24'd0;
+  logic [2:0] sel_prev = 3'd0;
+  logic locked_prev = 1'b0;
+  int code_prev = L_START;
+  bit fb_prev = 1'b0;
+  int st_prev = ST_RESET;
+  // Path events (absolute edges), cleared per case.
+  int n_scan_obs, n_dn_obs, n_up_obs, pick_obs, scan_edge_obs, rel_edge_obs;
+  int tap_entry_obs, tap_s0_obs, n_tap_obs, lock_cyc, n_reset_obs;
+  // Tracking steps.
+  int n_step_up, n_step_dn, last_step_cyc, min_interval, n_at_min, exp_dir, first_step_cyc;
+  int n_band_changes;
+  int n_pdrst_bad = 0;  // edges with pd_rst = 1 outside S_REL, S_RESET and forced walks down
+  int scan_e = -1;  // entry edge of the park scan being checked (-1: none)
+  int n_scan_chk = 0;  // park scans checked edge for edge to their end (whole run)
+
+  task automatic clear_events();
+    n_scan_obs = 0;
+    n_dn_obs = 0;
+    n_up_obs = 0;
+    pick_obs = -1;
+    scan_edge_obs = -1;
+    rel_edge_obs = -1;
+    tap_entry_obs = -1;
+    tap_s0_obs = -1;
+    n_tap_obs = 0;
+    lock_cyc = -1;
+    n_reset_obs = 0;
+  endtask
+  task automatic clear_steps();
+    n_step_up = 0;
+    n_step_dn = 0;
+    last_step_cyc = -1;
+    min_interval = 1 << 30;
+    n_at_min = 0;
+    exp_dir = 0;
+    first_step_cyc = -1;
+    n_band_changes = 0;
+  endtask
+  initial begin
+    clear_events();
+    clear_steps();
+  end
+
+  always @(posedge clk_lg) begin
+    int st, dsel, n, dirn, code_now;
+    #1;
+    cyc++;
+    hi_seen[(cyc+1)%NBUF] = ref_hi_f;
+    lo_seen[(cyc+1)%NBUF] = ref_lo_f;
+    lo3_seen[(cyc+1)%NBUF] = ref_lo_3;
+    lag_seen[(cyc+1)%NBUF] = r2[2];
+    st = int'(dut.state);
+    code_now = int'(dut.code);
+    if (rst_n === 1'b1 && released) begin
+      // (a reduction XOR is x when any bit is x or z; Icarus 13's $isunknown misreads
+      // vectors wider than 32 bits and part-selects in functions)
+      if ((^band) === 1'bx || (^sel) === 1'bx || (^cp_rst) === 1'bx || (^pd_rst) === 1'bx ||
+          (^locked) === 1'bx || (^lol) === 1'bx || (^reg_rdata) === 1'bx)
+        fail($sformatf("X or Z on an output: band %h sel %b cp_rst %b pd_rst %b locked %b lol %b rdata %h",
+                       band, sel, cp_rst, pd_rst, locked, lol, reg_rdata));
+      dsel = (int'(sel) - int'(sel_prev) + 8) % 8;
+      if (dsel != 0 && dsel != 1 && dsel != 7) fail($sformatf("sel jumped %0d -> %0d", sel_prev, sel));
+      if (band !== decode_ref(code_of(band))) fail($sformatf("band %h is not the decode of any code", band));
+      else if (band !== decode_ref(code_now))
+        fail($sformatf("band %h does not decode L = %0d (the code of the same edge)", band, code_now));
+      if (cp_rst === 1'b1 && locked === 1'b1) fail("cp_rst and locked both high");
+      if (band !== band_prev) n_band_changes++;
+      if (locked_prev === 1'b1 && locked === 1'b1 && band !== band_prev) begin
+        n = cells_changed(band, band_prev);
+        if (n != 1) fail($sformatf("band step in tracking changed %0d cells (%h -> %h)", n, band_prev, band));
+        dirn = code_of(band) - code_of(band_prev);
+        if (!fb_prev) begin
+          if (first_step_cyc < 0) first_step_cyc = cyc;
+          if (dirn > 0) n_step_up++;
+          else n_step_dn++;
+          if (exp_dir != 0 && dirn != exp_dir)
+            fail($sformatf("tracking step %+0d while the drift asks for %+0d", dirn, exp_dir));
+          if (last_step_cyc >= 0) begin
+            if (cyc - last_step_cyc < DWELL + BLANK)
+              fail($sformatf("tracking step %0d edges after the previous one (< DWELL + BLANK = %0d)",
+                             cyc - last_step_cyc, DWELL + BLANK));
+            if (cyc - last_step_cyc < min_interval) begin
+              min_interval = cyc - last_step_cyc;
+              n_at_min = 0;
+            end
+            if (cyc - last_step_cyc == min_interval) n_at_min++;
+          end
+          last_step_cyc = cyc;
+        end
+      end
+      if (st == ST_SCAN && !(cp_rst === 1'b1 && pd_rst === 1'b0))
+        fail("S_SCAN without cp_rst = 1, pd_rst = 0");
+      if ((st == ST_REL || st == ST_RESET) && !(cp_rst === 1'b1 && pd_rst === 1'b1))
+        fail("S_REL / S_RESET without cp_rst = pd_rst = 1");
+      // pd_rst: high in S_REL and S_RESET, and on every edge on which a forced walk moves L
+      // down (released when the walk ends); low otherwise.
+      if (fb_prev && code_now < code_prev && st != ST_RESET && pd_rst !== 1'b1)
+        fail($sformatf("forced walk down %0d -> %0d with pd_rst = 0 (state %0d)", code_prev, code_now, st));
+      if (pd_rst === 1'b1 && st != ST_REL && st != ST_RESET && !(fb_prev && code_now < code_prev)) begin
+        // (reported on the first edge of a case; the count follows at the case's end)
+        if (n_pdrst_bad == 0)
+          fail($sformatf("pd_rst = 1 in state %0d with no forced walk down on this edge (L %0d -> %0d, force_band %b)",
+                         st, code_prev, code_now, fb_prev));
+        n_pdrst_bad++;
+      end
+      // Before lock L moves down only with the park scan's pick, a restart or a forced walk
+      // (vc_hi is not acted on before lock).
+      if (locked_prev !== 1'b1 && code_now < code_prev && !fb_prev && st != ST_RESET &&
+          !(st == ST_REL && st_prev == ST_SCAN))
+        fail($sformatf("L stepped down %0d -> %0d before lock (state %0d -> %0d)", code_prev, code_now,
+                       st_prev, st));
+      // Park scan, edge for edge (header): entered on an edge with lo_3; the probes; the
+      // pick from the first probe whose synchronised lag sample is 1.
+      if (scan_e >= 0) begin
+        int k, ie;
+        string bad;
+        k = cyc - scan_e;
+        bad = "";
+        if (st == ST_RESET) scan_e = -1;  // a restart ends the scan
+        else begin
+          // (k0 = SCAN_WAIT + SCAN_SEEN = 3: probe i's lag is acted on at entry + k0 + i)
+          ie = -1;  // the outcome due on this edge (-1: the scan goes on)
+          if (k >= SCAN_WAIT + SCAN_SEEN && k < SCAN_WAIT + SCAN_SEEN + 2 && lag_seen[cyc%NBUF])
+            ie = k - SCAN_WAIT - SCAN_SEEN;
+          if (k == SCAN_WAIT + SCAN_SEEN + 2) ie = lag_seen[cyc%NBUF] ? 2 : 3;
+          if (ie >= 0) begin
+            string why;
+            if (ie == 3) why = "no probe with lag = 1";
+            else why = $sformatf("probe %0d the first with lag = 1", ie);
+            if (st != ST_REL || code_now != band_pick(ie))
+              bad = $sformatf("state %0d L %0d, expected S_REL with L = %0d (%s)", st, code_now, band_pick(ie), why);
+          end else if (st != ST_SCAN ||
+                       code_now != probe_code((k <= SCAN_WAIT) ? 0 : (k == SCAN_WAIT + 1) ? 1 : 2))
+            bad = $sformatf("state %0d L %0d, expected S_SCAN with L = %0d", st, code_now,
+                            probe_code((k <= SCAN_WAIT) ? 0 : (k == SCAN_WAIT + 1) ? 1 : 2));
+          if (bad != "") begin
+            fail($sformatf("park scan entered on edge %0d: on entry + %0d %s", scan_e - base_cyc, k, bad));
+            scan_e = -1;
+          end else if (ie >= 0) begin
+            n_scan_chk++;
+            scan_e = -1;
+          end
+        end
+      end
+      if (st != st_prev) begin
+        if (st == ST_SCAN) begin
+          n_scan_obs++;
+          scan_edge_obs = cyc;
+          if (!lo3_seen[cyc%NBUF])
+            fail($sformatf("park scan started on edge %0d without three synchronised samples of vc_lo (lo_f %b)",
+                           cyc - base_cyc, lo_seen[cyc%NBUF]));
+          if (code_now != PROBE_0) fail($sformatf("park scan started with L = %0d, not PROBE_0", code_now));
+          scan_e = cyc;
+        end
+        if (st == ST_REL) begin
+          if (st_prev == ST_SCAN) begin
+            pick_obs = code_now;
+            rel_edge_obs = cyc;
+          end else n_dn_obs++;
+        end
+        if (st == ST_TAP) begin
+          n_tap_obs++;
+          tap_entry_obs = cyc;
+          tap_s0_obs = int'(dut.s0);
+        end
+        if (st == ST_RESET) n_reset_obs++;
+      end
+      if (st == ST_ACQ && (st_prev == ST_ACQ || st_prev == ST_TAP) && code_now > code_prev &&
+          !dut.force_band) begin
+        n_up_obs++;
+        if (n_scan_obs == 0) fail($sformatf("L stepped up %0d -> %0d before any park scan", code_prev, code_now));
+        if (!lo_seen[cyc%NBUF])
+          fail($sformatf("L stepped up %0d -> %0d on edge %0d without a filtered vc_lo", code_prev, code_now,
+                         cyc - base_cyc));
+      end
+      if (locked === 1'b1 && locked_prev !== 1'b1) lock_cyc = cyc;
+    end
+    band_prev = band;
+    sel_prev = sel;
+    locked_prev = locked;
+    code_prev = code_now;
+    fb_prev = dut.force_band;
+    st_prev = st;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Register access: set on a falling edge, taken on the next rising edge (returned).
+  // The register bits (CTRL[3:0], FBAND, FTAP) change on the edge that takes the write and act
+  // from the next edge on; the CTRL pulses (clr_lol, restart) act on that edge.
+  task automatic reg_write(input logic [3:0] a, input logic [7:0] d, output int edge_taken);
     @(negedge clk_lg);
     reg_we = 1'b1;
     reg_addr = a;
     reg_wdata = d;
-    @(negedge clk_lg);
+    edge_taken = cyc + 1;
+    @(posedge clk_lg);
+    #1;
     reg_we = 1'b0;
+    reg_wdata = 8'h00;
   endtask
-
+  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+    int e;
+    reg_write(a, d, e);
+  endtask
   task automatic reg_read(input logic [3:0] a, output logic [7:0] d);
     reg_addr = a;
     #1;
     d = reg_rdata;
   endtask
 
-  // Expected tap: the first s with frac(PHI0 + s/8) in (0, 1/8].
-  function automatic int tap_expected();
-    real ph;
-    int  found;
-    found = -1;
-    for (int s = 7; s >= 0; s--) begin
-      ph = frac(PHI0 + real'(s) / 8.0);
-      if (ph > 0.0 && ph <= 0.125 + 1e-9) found = s;
-    end
-    return found;
+  // ---------------------------------------------------------------------------
+  // References.
+  function automatic int probe_code(input int i);
+    return (i == 0) ? PROBE_0 : (i == 1) ? PROBE_1 : PROBE_2;
+  endfunction
+  function automatic int band_pick(input int i);
+    return (i == 0) ? BAND_0 : (i == 1) ? BAND_1 : (i == 2) ? BAND_2 : BAND_NONE;
   endfunction
 
-  // Cycles from the release of rst_n to locked (counted in rising edges).
-  int cycles;
-  task automatic start_and_lock(output int n, input int max_cycles);
+  // Expected path from the tables (the header's sequence with settled flags): vc_lo when
+  // T > D_slow(L) (before lock: the park scan the first time, +8 after it; at L = 56 the
+  // limit); vc_hi is not acted on before lock. Probe i reads lag = 1 when D_park > T. After
+  // lock, vc_hi (v above V_FAST - V_HYST where D = T, i.e. T < D(0.695)) steps L down one
+  // cell at a time until it clears: xp_trk steps, to xp_lend.
+  // Probe 0 is set on the edge that starts the park and sampled SCAN_WAIT + 1/2 cycles
+  // later, so its lag may see the line before the park has settled: with v still rising
+  // from V_BELOW (TAU_PARK) at the latest moment whose lag reaches the sample (2 T before
+  // it, less two grid steps), D is d_early.
+  // T between D_park and d_early makes probe 0 ambiguous (xp_amb); p0_lag = 1 gives the
+  // path with lag = 1 at probe 0.
+  int xp_l, xp_scan, xp_up, xp_trk, xp_lend;
+  bit xp_lim, xp_amb;
+  real xp_dpk0, xp_dearly0;
+  // lo_start: a vc_lo is injected at L_START (the three-sample case): the path starts with
+  // the park scan whatever the tables say.
+  real xp_dearly0_old;  // the same with the sample at entry + 1/2 (before scan_wait)
+  task automatic exp_path(input bit p0_lag, input bit lo_start = 1'b0);
+    int l;
+    bit sc;
+    real tr, ve;
+    tr = real'(t_ps);
+    l = L_START;
+    sc = 1'b0;
+    xp_scan = -1;
+    xp_up = 0;
+    xp_lim = 1'b0;
+    xp_amb = 1'b0;
+    xp_dpk0 = line_d(decode_ref(probe_code(0)), 3);
+    // Probe 0's lag is sampled 8 T (SCAN_WAIT + 1/2) after the park started; it surely
+    // reflects D of 2 T before the sample.
+    ve = V_PARK - (V_PARK - V_BELOW) *
+        $exp(-((8.0 * (real'(SCAN_WAIT) + 0.5) - 2.0) * tr - 2.0 * real'(GRID)) / TAU_PARK);
+    xp_dearly0 = d_at(probe_code(0), ve);
+    ve = V_PARK - (V_PARK - V_BELOW) * $exp(-(2.0 * tr - 2.0 * real'(GRID)) / TAU_PARK);
+    xp_dearly0_old = d_at(probe_code(0), ve);
+    for (int it = 0; it < 20; it++) begin
+      if (tr > line_d(decode_ref(l), 2) || (it == 0 && lo_start)) begin
+        if (l == L_MAX) begin
+          xp_lim = 1'b1;
+          break;
+        end else if (!sc) begin
+          xp_amb = (xp_dpk0 <= tr && tr < xp_dearly0);
+          xp_scan = 3;
+          for (int i = 0; i < 3; i++) begin
+            if (line_d(decode_ref(probe_code(i)), 3) > tr || (i == 0 && p0_lag)) begin
+              xp_scan = i;
+              break;
+            end
+          end
+          l  = band_pick(xp_scan);
+          sc = 1'b1;
+        end else begin
+          l = (l + 8 > L_MAX) ? L_MAX : l + 8;
+          xp_up++;
+        end
+      end else break;
+    end
+    xp_l = l;
+    xp_trk = 0;
+    if (!xp_lim) begin
+      while (l > 0 && tr < d_at(l, V_FAST - V_HYST)) begin
+        l--;
+        xp_trk++;
+      end
+    end
+    xp_lend = l;
+  endtask
+
+  function automatic string path_str(input int scan_i, input int n_up, input bit lim, input int n_trk);
+    string s;
+    if (scan_i < 0) s = "no scan";
+    else begin
+      if (scan_i == 3) s = "scan BAND_NONE";
+      else s = $sformatf("scan BAND_%0d", scan_i);
+      if (n_up > 0) s = {s, $sformatf(", %0d x +8", n_up)};
+    end
+    if (lim) s = {s, ", limit"};
+    if (n_trk > 0) s = {s, $sformatf("; tracking %0d x -1", n_trk)};
+    return s;
+  endfunction
+
+  // The tap that the rule picks: the first k going up with late(k-1) = 0, late(k) = 1.
+  function automatic int tap_rule_k();
+    int k, n;
+    k = -1;
     n = 0;
-    @(negedge clk_lg);
-    rst_n = 1'b1;
-    while (!locked && n < max_cycles) begin
-      @(posedge clk_lg);
-      n++;
-      #1;
+    for (int i = 0; i < 8; i++) begin
+      if (!late_at((i + 7) % 8) && late_at(i)) begin
+        if (k < 0) k = i;
+        n++;
+      end
+    end
+    return (n == 1) ? k : -1;
+  endfunction
+
+  // The tap search from s0 (see the header): duration, tap k, tap_none, late_vec.
+  int ts_cycles, ts_k;
+  bit ts_none;
+  logic [7:0] ts_lv;
+  task automatic tap_search_ref(input int s0, input bit rule);
+    int d, jj, t, sel_f, tgt, ndist;
+    bit l0;
+    ts_lv = 8'd0;
+    ts_none = 1'b0;
+    ts_k = -1;
+    l0 = late_at(s0);
+    ts_lv[s0] = l0;
+    d = l0 ? 7 : 1;
+    jj = 0;
+    for (int j = 1; j <= 4; j++) begin
+      t = (s0 + d * j) % 8;
+      ts_lv[t] = late_at(t);
+      if (late_at(t) != l0) begin
+        jj = j;
+        ts_k = l0 ? (t + 1) % 8 : t;
+        break;
+      end
+    end
+    if (jj == 0) begin
+      jj = 4;
+      ts_none = 1'b1;
+      ts_k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
+    end
+    tgt = rule ? (ts_k + 7) % 8 : ts_k;
+    sel_f = (s0 + d * ((jj + 2 < 4) ? jj + 2 : 4)) % 8;
+    ndist = (tgt - sel_f + 8) % 8;
+    if (ndist > 4) ndist = 8 - ndist;
+    // The change is seen on entry + 3 + jj; sel moves on that edge, and locked rises on the
+    // edge that puts sel on the target.
+    ts_cycles = 3 + jj + ((ndist > 1) ? ndist - 1 : 0);
+  endtask
+
+  // The tap search edge for edge (the header's rule): sel after edge e + i of a search
+  // entered on edge e from s0 (sel on s0 for three cycles before), tw_sel; tw_locked: the
+  // search locked on one of those edges. The change seen j taps from s0 is seen on e + 3 +
+  // j (the tap set on edge e + n is observed on e + n + 3), sel walks up to four taps, then
+  // one step a cycle toward the target.
+  int tw_sel;
+  bit tw_locked;
+  task automatic tap_walk_ref(input int s0, input bit rule, input int i);
+    int d, s, k, tgt, dd;
+    int hist[64];
+    bit l0, found;
+    l0 = late_at(s0);
+    d = l0 ? 7 : 1;
+    s = s0;
+    found = 1'b0;
+    tw_locked = 1'b0;
+    k = -1;
+    tgt = -1;
+    hist[0] = s0;
+    for (int n = 1; n <= i && n < 64 && !tw_locked; n++) begin
+      if (!found && n >= 4) begin
+        int o;
+        o = hist[n-3];
+        if (o != s0) begin
+          if (late_at(o) != l0) begin
+            found = 1'b1;
+            k = l0 ? (o + 1) % 8 : o;
+          end else if (o == (s0 + 4) % 8) begin
+            found = 1'b1;
+            k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
+          end
+        end
+        if (found) tgt = rule ? (k + 7) % 8 : k;
+      end
+      if (found) begin
+        dd = (tgt - s + 8) % 8;
+        if (dd != 0) s = (dd <= 4) ? (s + 1) % 8 : (s + 7) % 8;
+        if (s == tgt) tw_locked = 1'b1;
+      end else begin
+        dd = (d == 1) ? (s - s0 + 8) % 8 : (s0 - s + 8) % 8;
+        if (dd != 4) s = (s + d) % 8;
+      end
+      hist[n] = s;
+    end
+    tw_sel = s;
+  endtask
+
+  // First edge in [from, upto] at which the logic sees a filtered vc_lo (only edges up to
+  // the next one are known).
+  function automatic int first_lo(input int from, input int upto);
+    for (int n = from; n <= upto && n <= cyc + 1; n++) if (lo_seen[n%NBUF]) return n;
+    return -1;
+  endfunction
+  // The same for lo_3 (three successive samples: what starts the park scan).
+  function automatic int first_lo3(input int from, input int upto);
+    for (int n = from; n <= upto && n <= cyc + 1; n++) if (lo3_seen[n%NBUF]) return n;
+    return -1;
+  endfunction
+
+  // Expected lock edge (absolute), from the RTL's sequence (header): base b (the analog
+  // release: base_cyc after rst_n, the S_RESET -> S_ACQ edge after a restart), first edge
+  // m0 after b at which a vc_lo is acted upon (3 after rst_n, 1 after a restart). The scan
+  // starts on the first edge with lo_3, a +8 step on the first edge with lo_f that the
+  // controller takes (S_REL + 2 on, BLANK + 1 after the previous step). A search that one
+  // of them ends leaves sel where it had put it (tap_walk_ref); the last search starts from
+  // there: xl_s0, xl_tap (its entry edge), xl_lock = xl_tap + its duration. xl_bound: the
+  // RTL's bound: the last band decision (S_REL of the slowest scan outcome, or the last
+  // +8) plus the settle and the longest tap search. xl_early: the expected path locks in a
+  // search before the vc_lo that should end it (the path then cannot be followed).
+  int xl_lock, xl_scan, xl_rel, xl_bound, xl_ulast, xl_s0, xl_tap;
+  bit xl_early;
+  task automatic lock_ref(input int b, input int m0, input bit rule);
+    int e_tap, m, s, nxt, u, cur;
+    bit ok;
+    xl_lock = -1;
+    xl_scan = -1;
+    xl_rel = -1;
+    xl_bound = -1;
+    xl_ulast = -1;
+    xl_s0 = -1;
+    xl_tap = -1;
+    xl_early = 1'b0;
+    ok = 1'b1;
+    cur = 0;  // sel at the release (rst_n or a restart's S_RESET leaves it at 0)
+    e_tap = b + ACQ_SETTLE;
+    if (xp_scan < 0) xl_bound = b + ACQ_SETTLE + TAP_MAX;
+    else begin
+      m = first_lo3(b + m0, b + 400);
+      if (m < 0) ok = 1'b0;
+      else begin
+        xl_scan = m;
+        if (m > e_tap) begin
+          tap_walk_ref(cur, rule, m - 1 - e_tap);
+          if (tw_locked) xl_early = 1'b1;
+          cur = tw_sel;
+        end
+        s = m + SCAN_WAIT + SCAN_SEEN + ((xp_scan < 2) ? xp_scan : 2);
+        xl_rel = s;
+        e_tap = s + 1 + SCAN_SETTLE;
+        xl_bound = m + SCAN_WAIT + SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX;
+        nxt = s + 2;
+        for (int i = 0; i < xp_up && ok; i++) begin
+          u = first_lo(nxt, nxt + 400);
+          if (u < 0) ok = 1'b0;
+          else begin
+            if (u > e_tap) begin
+              tap_walk_ref(cur, rule, u - 1 - e_tap);
+              if (tw_locked) xl_early = 1'b1;
+              cur = tw_sel;
+            end
+            e_tap = u + SCAN_SETTLE;
+            xl_ulast = u;
+            nxt = u + BLANK + 1;
+          end
+        end
+        if (xp_up > 0 && ok) xl_bound = xl_ulast + SCAN_SETTLE + TAP_MAX;
+      end
+    end
+    if (ok) begin
+      xl_s0 = cur;
+      xl_tap = e_tap;
+      tap_search_ref(cur, rule);
+      xl_lock = e_tap + ts_cycles;
+    end else xl_bound = -1;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Lock-time table.
+  string lt_name[300];
+  string lt_path[300];
+  int lt_t[300], lt_n[300], lt_exp[300], lt_bound[300], lt_m[300], lt_s0[300];
+  real lt_c[300];
+  int n_lt = 0;
+  task automatic lt_add(input string name, input string pth, input int n, input int e, input int bnd,
+                        input int m, input int s0 = 0);
+    if (n_lt < 300) begin
+      lt_s0[n_lt] = s0;
+      lt_name[n_lt] = name;
+      lt_path[n_lt] = pth;
+      lt_t[n_lt] = t_ps;
+      lt_c[n_lt] = corner;
+      lt_n[n_lt] = n;
+      lt_exp[n_lt] = e;
+      lt_bound[n_lt] = bnd;
+      lt_m[n_lt] = m;
+      n_lt++;
     end
   endtask
 
-  task automatic do_reset();
-    @(negedge clk_lg);
+  // ---------------------------------------------------------------------------
+  // Case scaffolding.
+  int case_seed = 0;
+  task automatic case_begin(input string name);
+    n_cases++;
+    case_name = name;
+    case_fail = 0;
+    case_seed++;
+    rng = 32'h9E3779B9 * case_seed + 32'h7F4A7C15;
+    if (rng == 0) rng = 1;
+    n_pair_fail = 0;
+    n_pdrst_bad = 0;
+    clear_events();
+    clear_steps();
+  endtask
+  task automatic case_end();
+    if (n_pdrst_bad > 1)
+      $display("FAIL [%s]: pd_rst = 1 outside S_REL, S_RESET and forced walks down on %0d edges in all",
+               case_name, n_pdrst_bad);
+    if (case_fail != 0) cases_failed++;
+    $display("%s  case %0d: %s", (case_fail == 0) ? "pass" : "FAIL", n_cases, case_name);
+  endtask
+
+  // Reset with the model set for this case (rst_n asserted at a random phase).
+  task automatic setup_model(input int t, input real c, input real w, input int phi_i, input int run);
+    released = 1'b0;  // the monitors pause until this case's release
+    @(posedge clk_lg);
+    #(1 + int'(urand() * real'(2 * half_ps - 2)));
     rst_n = 1'b0;
-    repeat (3) @(negedge clk_lg);
-  endtask
-
-  // One start-up case: wanted code x, window w, tree phase phi; expected code and
-  // number of band steps (up steps of 8 and down steps of 1).
-  task automatic run_case(input string name, input real x, input real w, input real phi,
-                          input int l_exp, input int n_up, input int n_dn);
-    int k_exp, d, expect_cycles;
-    logic [7:0] lv, lv_exp;
-    do_reset();
-    X = x;
-    W = w;
-    PHI0 = phi;
-    start_and_lock(cycles, 400);
-    k_exp = tap_expected();
-    d = (k_exp - 7 + 8) % 8;
-    if (d > 4) d = 8 - d;
-    // Pipelined tap scan: 7 + ST cycles (sel = j on entry + j, tap j recorded ST later).
-    expect_cycles = 2 + R + SB + H + (n_up + n_dn) * (SB + 1) + 7 + ST + 1 + d + 1;
-    for (int s = 0; s < 8; s++) lv_exp[s] = late_at(s);
     repeat (2) @(posedge clk_lg);
+    glitch_hi = 1'b0;
+    glitch_lo = 1'b0;
+    reg_we = 1'b0;
+    t_ps = t;
+    half_ps = 4 * t;
+    corner = c;
+    winf = w;
+    phi0 = real'(phi_i) / 16.0 + 1.0 / 32.0;
+    run_len = run;
+    tcmp_ps = 800 + int'(400.0 * urand());
+    k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t)));
+    repeat (4) @(posedge clk_lg);
+    late = late_at(0);
     #1;
-    reg_read(4'hC, lv);
-    $display("%-22s L = %2d sel = %0d (tap %0d) lock after %0d cycles (formula %0d) late_vec = %b (model %b)",
-             name, dut.code, sel, k_exp, cycles, expect_cycles, lv, lv_exp);
-    if (!locked) fail({name, ": no lock"});
-    if (lv != lv_exp) fail($sformatf("%s: late_vec = %b, the detector gives %b", name, lv, lv_exp));
-    if (int'(dut.code) != l_exp) fail($sformatf("%s: L = %0d, expected %0d", name, dut.code, l_exp));
-    if (int'(sel) != k_exp) fail($sformatf("%s: sel = %0d, expected %0d", name, sel, k_exp));
-    // With down steps the behavioural vctrl may still be over the window's edge for a
-    // cycle or two of the hold, which restarts it: the formula is then a lower bound.
-    if (n_dn == 0 ? cycles != expect_cycles : (cycles < expect_cycles || cycles > expect_cycles + H))
-      fail($sformatf("%s: lock after %0d cycles, formula %0d", name, cycles, expect_cycles));
-    if (band != decode_ref(l_exp)) fail($sformatf("%s: band %h", name, band));
-    if (lol) fail({name, ": lol set"});
+    if (!(cp_rst === 1'b1 && pd_rst === 1'b1 && band === decode_ref(L_START) && sel === 3'd0 &&
+          locked === 1'b0 && lol === 1'b0))
+      fail($sformatf("reset values: cp_rst %b pd_rst %b band %h sel %0d locked %b lol %b", cp_rst,
+                     pd_rst, band, sel, locked, lol));
   endtask
 
-  // cp_rst timing after reset: high for 2 + R cycles after the release.
-  task automatic check_cp_rst();
+  task automatic release_rst();
+    @(posedge clk_lg);
+    #(1 + int'(urand() * real'(2 * half_ps - 2)));
+    rst_n = 1'b1;
+    base_cyc = cyc;
+    released = 1'b1;
+    #1;
+    if (!(cp_rst === 1'b0 && pd_rst === 1'b0)) fail("cp_rst / pd_rst do not fall with rst_n");
+  endtask
+
+  task automatic wait_edges(input int n);
+    repeat (n) @(posedge clk_lg);
+    #2;
+  endtask
+
+  task automatic wait_locked(input int maxc);
     int n;
-    do_reset();
-    X = 3.0;
-    W = 8.8;
-    if (!cp_rst) fail("cp_rst low in reset");
-    if (band != 24'd0 || sel != 3'd0) fail("band or sel not 0 in reset");
-    @(negedge clk_lg);
-    rst_n = 1'b1;
     n = 0;
-    while (cp_rst && n < 50) begin
+    while (locked !== 1'b1 && n < maxc) begin
       @(posedge clk_lg);
+      #2;
       n++;
-      #1;
     end
-    $display("cp_rst falls %0d cycles after the release (expected %0d)", n, 2 + R);
-    if (n != 2 + R) fail("cp_rst length");
   endtask
 
-  initial begin
-    int k;
-    logic [7:0] st;
-    $display("dotap_ctrl testbench");
-    repeat (3) @(negedge clk_lg);
-
-    check_cp_rst();
-
-    // Start-up over the band range (window of 8.8 codes: no down steps needed).
-    run_case("X=3 (no band step)", 3.0, 8.8, 0.30, 0, 0, 0);
-    run_case("X=20.5 (2 steps)", 20.5, 8.8, 0.05, 16, 2, 0);
-    run_case("X=60 (7 steps)", 60.0, 8.8, 0.61, 56, 7, 0);
-    run_case("X=60, tap 7 (d=0)", 60.0, 8.8, 0.185, 56, 7, 0);
-    run_case("X=60, tap 3 (d=4)", 60.0, 8.8, 0.685, 56, 7, 0);
-    // A window narrower than 8 codes: the search goes 0 -> 8 -> 7.
-    run_case("X=7.5, W=7 (8, -1)", 7.5, 7.0, 0.30, 7, 1, 1);
-    // Every tap position.
-    for (int s = 0; s < 8; s++) begin
-      run_case($sformatf("tap scan phi0=%0.3f", frac(0.06 - s / 8.0)), 12.0, 8.8,
-               frac(0.06 - s / 8.0), 8, 1, 0);
-    end
-
-    // Half-tap rule register bit: k - 1.
-    do_reset();
-    X = 3.0;
-    PHI0 = 0.30;
-    @(negedge clk_lg);
-    rst_n = 1'b1;
-    repeat (2) @(negedge clk_lg);  // the register block leaves reset 2 cycles later
-    reg_write(4'h0, 8'h04);
-    repeat (60) @(posedge clk_lg);
-    #1;
-    k = tap_expected();
-    reg_read(4'hB, st);
-    $display("tap_rule = 1: sel = %0d (k = %0d), TAP reg = %h", sel, k, st);
-    if (!locked || int'(sel) != (k + 7) % 8) fail("tap_rule = 1 did not give k - 1");
-    if (st != {1'b0, 3'((k + 7) % 8), 1'b0, 3'(k)}) fail("TAP register");
-    reg_write(4'h0, 8'h00);
-
-    // No 0 -> 1 transition: sel = 0 and tap_none.
-    do_reset();
-    late_stuck = 1'b1;
-    late_stuck_val = 1'b0;
-    start_and_lock(cycles, 400);
-    reg_read(4'h8, st);
-    $display("late stuck at 0: sel = %0d, STATUS = %b", sel, st);
-    if (sel != 3'd0 || !st[2]) fail("no-transition case");
-    late_stuck = 1'b0;
-
-    // Drift tracking: X ramps up from 3 to 14.5 after lock; L follows one cell a step.
-    do_reset();
-    X = 3.0;
-    W = 8.8;
-    PHI0 = 0.30;
-    start_and_lock(cycles, 400);
-    band_steps_locked = 0;
-    k = sel;
-    for (int i = 0; i < 400; i++) begin
-      @(negedge clk_lg);
-      if (X < 14.5) X = X + 0.05;
-    end
-    $display("drift 3 -> 14.5: L = %0d after %0d single-cell steps, sel = %0d, lol = %0d",
-             dut.code, band_steps_locked, sel, lol);
-    if (!(dut.code >= 6 && dut.code <= 14)) fail("drift: L out of the window");
-    if (band_steps_locked < 5) fail("drift: too few steps");
-    if (int'(sel) != k) fail("drift moved sel");
-    // Drift down again.
-    for (int i = 0; i < 400; i++) begin
-      @(negedge clk_lg);
-      if (X > 2.0) X = X - 0.05;
-    end
-    $display("drift 14.5 -> 2: L = %0d", dut.code);
-    if (!(dut.code <= 2)) fail("drift down: L");
-    if (lol) fail("drift: lol");
-
-    // Drift beyond the slow limit: lol (sticky), then cleared by CTRL[6].
-    for (int i = 0; i < 1200; i++) begin
-      @(negedge clk_lg);
-      if (X < 70.0) X = X + 0.2;
-    end
-    $display("drift to X = 70: L = %0d, lol = %0d", dut.code, lol);
-    if (dut.code != 56 || !lol) fail("limit: L should be 56 and lol set");
-    X = 60.0;
-    repeat (20) @(negedge clk_lg);
-    if (!lol) fail("lol is not sticky");
-    reg_write(4'h0, 8'h40);
-    #1;
-    if (lol) fail("lol not cleared by CTRL[6]");
-
-    // Band search at the slow limit: band_lim and lol.
-    run_case_limit();
-
-    // Forced tap: sel walks to it by +-1.
-    do_reset();
-    X = 3.0;
-    PHI0 = 0.30;
-    start_and_lock(cycles, 400);
-    reg_write(4'h2, 8'd5);
-    reg_write(4'h0, 8'h02);
-    repeat (8) @(posedge clk_lg);
-    #1;
-    $display("forced tap 5: sel = %0d", sel);
-    if (sel != 3'd5) fail("forced tap");
-    // Forced band: L walks one cell a cycle.
-    reg_write(4'h1, 8'd13);
-    reg_write(4'h0, 8'h03);
-    repeat (20) @(posedge clk_lg);
-    #1;
-    $display("forced band 13: L = %0d", dut.code);
-    if (dut.code != 6'd13 || band != decode_ref(13)) fail("forced band");
-    // Restart: cp_rst, L = 0, sel back to 0, then a new lock (still forced: 13 and 5).
-    reg_write(4'h0, 8'h83);
-    #1;
-    if (!cp_rst || locked) fail("restart");
-    cycles = 0;
-    while (!locked && cycles < 400) begin
+  // Checks after a lock: the expected band, the tap, the registers; then the drift
+  // tracking that a lock above the window's fast end starts (n_trk one-cell steps down, to
+  // l_end, on the edges that a reference of the header's rule gives from the filtered
+  // flags: DWELL successive edges of vc_hi, BLANK edges ignored after each step), the
+  // window holding T, and a steady hold. s0: the tap where the last search started
+  // (expected). Within the corners (c <= 1.25) the loop must lock at or below the park
+  // (T >= D_park(L)).
+  task automatic check_lock(input int l_exp, input bit scanned_exp, input bit rule, input int s0,
+                            input int n_trk, input int l_end);
+    logic [7:0] st, r;
+    int k, tgt, e_ok, run, n_ref, n_obs, code_b, w;
+    int ref_e[16];
+    int obs_e[16];
+    logic [23:0] b0;
+    logic [2:0] s_0;
+    tap_search_ref(s0, rule);
+    k = tap_rule_k();
+    if (k < 0) fail("tap model has no single 0 -> 1 change");
+    if (ts_k != k) fail($sformatf("tap model: search gives %0d, the rule %0d (run outside 3..5?)", ts_k, k));
+    tgt = rule ? (k + 7) % 8 : k;
+    if (locked !== 1'b1) fail("no lock");
+    if (int'(dut.code) != l_exp) fail($sformatf("L = %0d, expected %0d", dut.code, l_exp));
+    if (corner <= 1.25 && real'(t_ps) < line_d(band, 3))
+      fail($sformatf("locked at L = %0d with T = %0d below the park's delay %0.1f ps (within the corners)",
+                     code_of(band), t_ps, line_d(band, 3)));
+    if (n_trk == 0 && !window_holds(band))
+      fail($sformatf("the window of L = %0d does not hold T = %0d: fast %0.1f, slow %0.1f ps",
+                     code_of(band), t_ps, line_d(band, 1), line_d(band, 2)));
+    if (n_trk > 0 && window_holds(band))
+      fail($sformatf("the expected path has %0d tracking steps but the window of L = %0d holds T", n_trk,
+                     code_of(band)));
+    if (int'(sel) != tgt) fail($sformatf("sel = %0d, expected %0d (k = %0d, tap_rule %0d)", sel, tgt, k, rule));
+    if (tap_s0_obs != s0) fail($sformatf("tap search started at %0d, expected %0d", tap_s0_obs, s0));
+    reg_read(A_STATUS, st);
+    if (st[0] !== 1'b1 || st[1] !== 1'b0) fail($sformatf("STATUS locked/lol = %b/%b", st[0], st[1]));
+    if (st[2] !== ts_none) fail($sformatf("STATUS tap_none = %b, expected %b", st[2], ts_none));
+    if (st[3] !== scanned_exp) fail($sformatf("STATUS scanned = %b, expected %b", st[3], scanned_exp));
+    if (st[4] !== 1'b0) fail("STATUS band_lim set");
+    reg_read(A_STATE, r);
+    if (r !== {1'b0, sel, 1'b0, 3'(ST_LOCKED)}) fail($sformatf("STATE = %h", r));
+    reg_read(A_BAND, r);
+    if (r !== {2'b00, 6'(l_exp)}) fail($sformatf("BAND = %0d", r));
+    reg_read(A_TAP, r);
+    if (r !== {1'b0, 3'((k + 7) % 8), 1'b0, 3'(k)}) fail($sformatf("TAP = %h (k = %0d)", r, k));
+    reg_read(A_LATEV, r);
+    if (r !== ts_lv) fail($sformatf("LATEV = %b, expected %b", r, ts_lv));
+    // Tracking after lock (none expected when the window holds T at lock).
+    e_ok = lock_cyc + 1;
+    run = 0;
+    n_ref = 0;
+    n_obs = 0;
+    w = (n_trk + 1) * (DWELL + BLANK) + 24;
+    code_b = code_of(band);
+    while (cyc < lock_cyc + w) begin
       @(posedge clk_lg);
-      cycles++;
-      #1;
+      #2;
+      if (cyc >= e_ok) begin
+        if (hi_seen[cyc%NBUF] && code_b > 0 && !dut.force_band && !dut.track_dis) run++;
+        else run = 0;
+        if (lo_seen[cyc%NBUF]) fail("vc_lo seen after lock in a start-up case");
+        if (run == DWELL) begin
+          if (n_ref < 16) ref_e[n_ref] = cyc;
+          n_ref++;
+          run = 0;
+          e_ok = cyc + BLANK + 1;
+        end
+      end
+      if (code_of(band) != code_b) begin
+        if (n_obs < 16) obs_e[n_obs] = cyc;
+        n_obs++;
+        if (code_of(band) != code_b - 1)
+          fail($sformatf("tracking after lock moved L %0d -> %0d (expected one cell down)", code_b,
+                         code_of(band)));
+        code_b = code_of(band);
+      end
     end
-    $display("restart with forced band/tap: L = %0d sel = %0d after %0d cycles", dut.code, sel,
-             cycles);
-    if (dut.code != 6'd13 || sel != 3'd5) fail("restart with forced settings");
-    reg_write(4'h0, 8'h00);
-    repeat (8) @(posedge clk_lg);
+    if (n_obs != n_trk)
+      fail($sformatf("%0d tracking steps after lock, expected %0d (from the tables)", n_obs, n_trk));
+    if (n_ref != n_obs) fail($sformatf("%0d tracking steps after lock, the flag reference gives %0d", n_obs, n_ref));
+    for (int i = 0; i < n_obs && i < n_ref && i < 16; i++)
+      if (obs_e[i] != ref_e[i])
+        fail($sformatf("tracking step %0d on lock + %0d, expected lock + %0d (DWELL edges of vc_hi, BLANK after a step)",
+                       i + 1, obs_e[i] - lock_cyc, ref_e[i] - lock_cyc));
+    if (n_trk > 0) begin
+      if (int'(dut.code) != l_end) fail($sformatf("L = %0d after tracking, expected %0d", dut.code, l_end));
+      if (!window_holds(band))
+        fail($sformatf("after tracking: the window of L = %0d does not hold T = %0d: fast %0.1f, slow %0.1f ps",
+                       code_of(band), t_ps, line_d(band, 1), line_d(band, 2)));
+    end
+    // Steady hold.
+    b0  = band;
+    s_0 = sel;
+    for (int i = 0; i < 24; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (band !== b0 || sel !== s_0 || locked !== 1'b1 || lol !== 1'b0) begin
+        fail($sformatf("not steady after lock: L %0d sel %0d locked %b lol %b", code_of(band), sel,
+                       locked, lol));
+        break;
+      end
+    end
+  endtask
+
+  // Start-up case. opt: 0 plain; 1 CTRL.tap_rule = 1 written on edge 3; 2 comparator
+  // glitches (a single vc_lo sample on edge 3.5, before lock; a single vc_hi sample in
+  // S_LOCKED, after the steady hold); 3 a vc_lo pulse sampled at 1.5 and 2.5 (lo_f on edge
+  // 4, never lo_3: no scan); 4 a vc_lo pulse sampled at 1.5, 2.5 and 3.5 (lo_3 on edge 5:
+  // the scan starts there, in S_ACQ); 5 the probe-0 boundary: T must lie in the range where
+  // probe 0 sampled at entry + 1/2 was ambiguous, and outside the range at entry + 3/2; 6 a
+  // vc_lo pulse sampled at 4.5, 5.5 and 6.5 (lo_f on 7 and 8, lo_3 on 8: the scan starts on
+  // 8 and ends the tap search begun on 5, which has moved sel two taps by then).
+  task automatic startup(input string name, input int t, input real c, input real w,
+                         input int phi_i, input int run, input int opt);
+    case_begin(name);
+    startup_run(name, t, c, w, phi_i, run, opt);
+    case_end();
+  endtask
+
+  task automatic startup_run(input string name, input int t, input real c, input real w,
+                             input int phi_i, input int run, input int opt);
+    int n, bnd, e, e_g, n_alt, np, pf, n_f, n_3, e_f, e_3;
+    real v_at_lock;
+    bit rule, alt;
+    string pth;
+    rule = (opt == 1);
+    clear_events();
+    clear_steps();
+    setup_model(t, c, w, phi_i, run);
+    exp_path(1'b0, opt == 4 || opt == 6);
+    pth = path_str(xp_scan, xp_up, xp_lim, xp_trk);
+    if (opt == 5) begin
+      $display("  probe 0 (L = %0d) at T = %0d: D_park %0.3f ps; D 2 T before the sample at entry + 1/2: %0.3f ps, at entry + 3/2: %0.6f ps",
+               probe_code(0), t, xp_dpk0, xp_dearly0_old, xp_dearly0);
+      if (!(xp_dpk0 <= real'(t) && real'(t) < xp_dearly0_old) || xp_amb)
+        fail("T does not lie in the range where probe 0 sampled at entry + 1/2 was ambiguous and outside the range at entry + 3/2: the case cannot show scan_wait");
+      if (xp_scan != 1) fail($sformatf("the probe-0 boundary case expects BAND_1 from the tables, not outcome %0d", xp_scan));
+    end
+    release_rst();
+    if (opt == 1) begin
+      @(posedge clk_lg);  // edge 1
+      @(posedge clk_lg);  // edge 2
+      reg_write(A_CTRL, 8'h04, e);
+      if (e != base_cyc + 3) fail($sformatf("tap_rule write taken on edge %0d", e - base_cyc));
+    end else if (opt == 2) begin
+      repeat (3) @(posedge clk_lg);  // edge 3
+      glitch_samples = 0;
+      #(2 * half_ps / 5);
+      glitch_lo = 1'b1;
+      #(6 * half_ps / 5);
+      glitch_lo = 1'b0;
+      @(posedge clk_lg);  // edge 4
+      @(posedge clk_lg);  // edge 5
+      #2;
+      if (glitch_samples != 1) fail($sformatf("vc_lo glitch sampled %0d times, not once", glitch_samples));
+      if (lo_seen[(base_cyc+4)%NBUF] || lo_seen[(base_cyc+5)%NBUF])
+        fail("the reference filter passed a glitch: the case cannot check the filter");
+    end else if (opt == 3 || opt == 4 || opt == 6) begin
+      // A vc_lo pulse of np samples from edge pf + 1/5 to edge pf + np - 1 + 4/5: sampled at
+      // pf + 1/2 .. pf + np - 1/2; lo_f from edge pf + 3 (np - 1 edges), lo_3 on pf + 4 when
+      // np = 3.
+      np = (opt == 3) ? 2 : 3;
+      pf = (opt == 6) ? 4 : 1;
+      repeat (pf) @(posedge clk_lg);  // edge pf
+      glitch_samples = 0;
+      #(2 * half_ps / 5);
+      glitch_lo = 1'b1;
+      #((np - 1) * 2 * half_ps + 6 * half_ps / 5);
+      glitch_lo = 1'b0;
+      wait_edges(4);  // edge np + 4: every edge that the pulse can reach is known
+      if (glitch_samples != np) fail($sformatf("vc_lo pulse sampled %0d times, not %0d", glitch_samples, np));
+      n_f = 0;
+      n_3 = 0;
+      e_f = -1;
+      e_3 = -1;
+      for (int i = base_cyc + 3; i <= cyc + 1; i++) begin
+        if (lo_seen[i%NBUF]) begin
+          n_f++;
+          if (e_f < 0) e_f = i - base_cyc;
+        end
+        if (lo3_seen[i%NBUF]) begin
+          n_3++;
+          if (e_3 < 0) e_3 = i - base_cyc;
+        end
+      end
+      $display("  vc_lo pulse of %0d samples: lo_f on %0d edges (first %0d), lo_3 on %0d (first %0d)", np, n_f, e_f,
+               n_3, e_3);
+      if (opt == 3 && !(n_f == 1 && e_f == pf + 3 && n_3 == 0))
+        fail($sformatf("the reference chain does not show lo_f on edge %0d alone and no lo_3: the case cannot check the rule",
+                       pf + 3));
+      if (opt != 3 && !(n_f == 2 && e_f == pf + 3 && n_3 == 1 && e_3 == pf + 4))
+        fail($sformatf("the reference chain does not show lo_f on edges %0d, %0d and lo_3 on %0d alone: the case cannot check the rule",
+                       pf + 3, pf + 4, pf + 4));
+    end
+    if (xp_lim) begin
+      wait_edges(150);
+      begin
+        logic [7:0] st;
+        reg_read(A_STATUS, st);
+        $display("  %s: L = %0d, lol = %b, band_lim = %b, locked = %b, state %0d", name, dut.code,
+                 lol, st[4], locked, dut.state);
+        if (int'(dut.code) != L_MAX || lol !== 1'b1 || st[4] !== 1'b1)
+          fail("slow limit: expected L = 56 with lol and band_lim");
+        if (locked === 1'b1) fail("slow limit: locked");
+        if (pick_obs != band_pick(xp_scan))
+          fail($sformatf("scan picked %0d, expected %0d", pick_obs, band_pick(xp_scan)));
+        lt_add(name, pth, (locked === 1'b1) ? lock_cyc - base_cyc : -1, -1, -1,
+               (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1);
+      end
+    end else begin
+      wait_locked(200);
+      n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
+      v_at_lock = v;
+      // Probe 0 judged while the park settles: the other outcome is accepted (and the rest
+      // of the path follows from it) when T lies in the ambiguous range.
+      alt = 1'b0;
+      if (xp_amb && xp_scan != 0 && pick_obs == BAND_0) begin
+        alt = 1'b1;
+        exp_path(1'b1);
+        pth = {path_str(xp_scan, xp_up, xp_lim, xp_trk), " (probe 0 ambiguous)"};
+      end
+      lock_ref(base_cyc, 3, rule);
+      bnd = (xl_bound >= 0) ? xl_bound - base_cyc : -1;
+      $display("  %-34s T=%0d c=%0.2f w=%0.2f: %s; L = %0d sel = %0d v = %0.3f; last search from %0d; lock after %0d cycles (expected %0d, bound %0d)%s",
+               name, t, c, w, pth, dut.code, sel, v_at_lock, xl_s0, n,
+               (xl_lock >= 0) ? xl_lock - base_cyc : -1, bnd,
+               xp_amb ? $sformatf(" [probe 0 range: D_park %0.4f, d_early %0.4f]", xp_dpk0, xp_dearly0) : "");
+      lt_add(name, pth, n, (xl_lock >= 0) ? xl_lock - base_cyc : -1, bnd,
+             (xl_scan >= 0) ? xl_scan - base_cyc : -1, xl_s0);
+      if (xl_early) fail("the expected path locks in a tap search before the vc_lo that ends it");
+      // Path.
+      if ((xp_scan >= 0) != (n_scan_obs != 0) || n_scan_obs > 1)
+        fail($sformatf("%0d park scans, expected %0d", n_scan_obs, (xp_scan >= 0)));
+      if (xp_scan >= 0 && pick_obs != band_pick(xp_scan))
+        fail($sformatf("the park scan picked L = %0d, expected %0d (%s): first probe with D_park > T%s",
+                       pick_obs, band_pick(xp_scan), pth, xp_amb ? " or, probe 0 ambiguous, BAND_0" : ""));
+      if (xp_scan >= 0 && xl_rel >= 0 && rel_edge_obs != xl_rel)
+        fail($sformatf("the scan ended on edge %0d, expected %0d (scan started on %0d, expected %0d)",
+                       rel_edge_obs - base_cyc, xl_rel - base_cyc, scan_edge_obs - base_cyc,
+                       xl_scan - base_cyc));
+      if (n_dn_obs != 0) fail($sformatf("%0d entries to S_REL without a scan", n_dn_obs));
+      if (n_up_obs != xp_up) fail($sformatf("%0d band steps up, expected %0d", n_up_obs, xp_up));
+      if (xl_lock < 0) fail("no reference lock edge (the expected path has no timing reference)");
+      else if (lock_cyc != xl_lock)
+        fail($sformatf("lock after %0d cycles, expected %0d", n, xl_lock - base_cyc));
+      if (xl_tap >= 0 && tap_entry_obs != xl_tap)
+        fail($sformatf("the last tap search started on edge %0d, expected %0d", tap_entry_obs - base_cyc,
+                       xl_tap - base_cyc));
+      if (bnd < 0 || n < 0 || n > bnd) fail($sformatf("lock after %0d cycles, bound %0d", n, bnd));
+      if (tap_entry_obs >= 0 && lock_cyc >= 0 &&
+          (lock_cyc - tap_entry_obs < TAP_MIN || lock_cyc - tap_entry_obs > TAP_MAX))
+        fail($sformatf("tap search took %0d edges (TAP_MIN %0d, TAP_MAX %0d)",
+                       lock_cyc - tap_entry_obs, TAP_MIN, TAP_MAX));
+      if (opt == 3 && n_scan_obs != 0) fail("a vc_lo pulse sampled twice started a park scan");
+      if ((opt == 4 || opt == 6) && (n_scan_obs != 1 || scan_edge_obs - base_cyc != pf + 4))
+        fail($sformatf("a vc_lo pulse sampled three times: %0d scans, the last on edge %0d (expected one, on %0d)",
+                       n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1, pf + 4));
+      if (opt == 6 && xl_s0 == 0) fail("the scan did not end a search that had moved sel: the case cannot run");
+      check_lock(xp_l, xp_scan >= 0, rule, (xl_s0 >= 0) ? xl_s0 : 0, xp_trk, xp_lend);
+      if (opt == 2) begin
+        // A single vc_hi sample in S_LOCKED: no step.
+        n_alt = n_band_changes;
+        if (vc_hi_m !== 1'b0) fail("vc_hi set in S_LOCKED: the vc_hi glitch check cannot run");
+        @(posedge clk_lg);
+        e_g = cyc;
+        glitch_samples = 0;
+        #(2 * half_ps / 5);
+        glitch_hi = 1'b1;
+        #(6 * half_ps / 5);
+        glitch_hi = 1'b0;
+        wait_edges(3 * (DWELL + BLANK));
+        if (glitch_samples != 1) fail($sformatf("vc_hi glitch sampled %0d times, not once", glitch_samples));
+        for (int i = e_g; i <= cyc; i++)
+          if (hi_seen[i%NBUF]) fail("the reference filter passed the vc_hi glitch: the case cannot check it");
+        if (n_band_changes != n_alt) fail("a single vc_hi sample in S_LOCKED moved L");
+      end
+    end
+  endtask
+
+  // The three-sample rule (header): at T = 250, c = 1 (no vc_lo of its own), a vc_lo pulse
+  // sampled twice before lock (lo_f on edge 4) starts no scan and the lock follows as
+  // without it; after a new reset, a pulse sampled three times (lo_3 on edge 5) starts the
+  // scan on edge 5, whose probe 0 (D_park(24) > T) picks BAND_0, and the lock follows from
+  // there (exact edges, tap, registers); after a third reset the same pulse three edges
+  // later (lo_3 on edge 8) starts the scan in the middle of the first tap search, and the
+  // second search starts where the first had left sel.
+  task automatic three_sample_case();
+    case_begin("three-sample rule: vc_lo sampled twice starts no scan, three times starts it (T = 250)");
+    startup_run("three-sample rule: vc_lo pulse of two samples", 250, 1.0, 1.0, 5, 4, 3);
+    startup_run("three-sample rule: vc_lo pulse of three samples", 250, 1.0, 1.0, 5, 4, 4);
+    startup_run("three-sample rule: three samples in the tap search", 250, 1.0, 1.0, 5, 4, 6);
+    case_end();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Helpers for the after-lock cases.
+  task automatic ramp_corner(input real c_to, input int cycles);
+    real c0;
+    c0 = corner;
+    for (int i = 1; i <= cycles; i++) begin
+      @(posedge clk_lg);
+      corner = c0 + (c_to - c0) * real'(i) / real'(cycles);
+    end
+    #2;
+  endtask
+
+  // Start and lock without the start-up checks' table row (the case's own checks follow).
+  task automatic bring_up(input int t, input real c, input int phi_i, input int run, input int maxc);
+    setup_model(t, c, 1.0, phi_i, run);
+    exp_path(1'b0);
+    release_rst();
+    wait_locked(maxc);
+    if (locked !== 1'b1) fail("no lock at bring-up");
+    else if (int'(dut.code) != xp_l) fail($sformatf("bring-up: L = %0d, expected %0d", dut.code, xp_l));
+    else if (int'(sel) != tap_rule_k()) fail($sformatf("bring-up: sel = %0d, expected %0d", sel, tap_rule_k()));
+    wait_edges(10);
+  endtask
+
+  task automatic check_settled(input string what);
+    if (locked !== 1'b1) fail({what, ": not locked"});
+    if (lol !== 1'b0) fail({what, ": lol set"});
+    if (!window_holds(band))
+      fail($sformatf("%s: the window of L = %0d does not hold T = %0d (fast %0.1f, slow %0.1f ps)", what,
+                     code_of(band), t_ps, line_d(band, 1), line_d(band, 2)));
+  endtask
+
+  // Slow drift both ways: single-cell steps, DWELL + BLANK apart, in the drift's direction.
+  task automatic drift_slow();
+    logic [2:0] s_l;
+    int up1, dn1;
+    case_begin("drift: slow ramps, steps of one cell (T = 333, c from 1.25, L = 3)");
+    bring_up(333, 1.25, 5, 4, 200);
+    s_l = sel;
+    clear_steps();
+    n_pair_fail = 0;
+    ramp_corner(1.06, 100);
+    exp_dir = 1;
+    ramp_corner(0.85, 1000);
+    wait_edges(150);
+    up1 = n_step_up;
+    $display("  drift up: %0d steps up, %0d down, L = %0d, min interval %0d", n_step_up, n_step_dn,
+             dut.code, min_interval);
+    check_settled("after the slow drift to c = 0.85");
+    exp_dir = -1;
+    ramp_corner(1.45, 150);
+    ramp_corner(1.75, 1200);
+    wait_edges(150);
+    dn1 = n_step_dn;
+    $display("  drift down: %0d steps down, L = %0d, min interval %0d", dn1, dut.code, min_interval);
+    check_settled("after the slow drift to c = 1.75");
+    if (up1 < 3) fail($sformatf("only %0d steps up: the step checks cannot run", up1));
+    if (dn1 < 3) fail($sformatf("only %0d steps down: the step checks cannot run", dn1));
+    if (sel !== s_l) fail("drift moved sel");
+    case_end();
+  endtask
+
+  // Fast drift: the flag persists, steps come at the highest rate: DWELL + BLANK apart.
+  task automatic drift_fast();
+    case_begin("drift: fast ramp, steps at the tracking rate (T = 333, c from 1.25)");
+    bring_up(333, 1.25, 9, 4, 200);
+    clear_steps();
+    n_pair_fail = 0;
+    ramp_corner(1.06, 60);
+    exp_dir = 1;
+    ramp_corner(0.80, 25);
+    wait_edges(220);
+    $display("  fast drift: %0d steps up, L = %0d, min interval %0d (%0d at it)", n_step_up, dut.code,
+             min_interval, n_at_min);
+    if (n_step_up < 4) fail($sformatf("only %0d steps: the interval check cannot run", n_step_up));
+    if (min_interval != DWELL + BLANK || n_at_min < 3)
+      fail($sformatf("the drift did not run at the tracking rate (min interval %0d, %0d times): check cannot run",
+                     min_interval, n_at_min));
+    check_settled("after the fast drift");
+    case_end();
+  endtask
+
+  // Drift beyond the fast limit at 4 GHz: L steps to 0, lol after LIMIT cycles of a flag
+  // at the limit (not before BLANK + LIMIT edges after the last step), sticky; clr_lol.
+  task automatic drift_limit();
+    int e0, e_lol, e_exp, e_w;
+    logic [7:0] st;
+    case_begin("drift: fast limit, lol after LIMIT, sticky, clr_lol (T = 250)");
+    bring_up(250, 1.0, 3, 4, 100);
+    clear_steps();
+    exp_dir = -1;
+    ramp_corner(1.33, 60);
+    e0 = -1;
+    e_lol = -1;
+    for (int i = 0; i < 1400 && e_lol < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (corner < 1.62) corner = corner + 0.0003;
+      if (e0 < 0 && code_of(band) == 0) e0 = cyc;  // the code (and the band) reached 0 on this edge
+      if (lol === 1'b1) e_lol = cyc;
+    end
+    $display("  limit: %0d steps down, L = %0d, code 0 on edge %0d, lol on edge %0d", n_step_dn, dut.code,
+             e0, e_lol);
+    if (e0 < 0 || e_lol < 0) fail("L did not reach 0 with lol: the limit checks cannot run");
+    else begin
+      // Expected: the first edge n with the filtered vc_hi seen on edges n-LIMIT+1..n, all
+      // at least BLANK + 1 edges after the step to 0.
+      e_exp = -1;
+      for (int n = e0 + BLANK + LIMIT; n <= e_lol && e_exp < 0; n++) begin
+        bit all;
+        all = 1'b1;
+        for (int j = n - LIMIT + 1; j <= n; j++) if (!hi_seen[j%NBUF]) all = 1'b0;
+        if (all) e_exp = n;
+      end
+      if (e_lol - e0 < BLANK + LIMIT)
+        fail($sformatf("lol %0d edges after the step to L = 0 (< BLANK + LIMIT = %0d)", e_lol - e0,
+                       BLANK + LIMIT));
+      if (e_exp < 0)
+        fail($sformatf("lol on edge %0d without LIMIT = %0d edges of a filtered vc_hi at L = 0 before it",
+                       e_lol, LIMIT));
+      else if (e_exp != e_lol)
+        fail($sformatf("lol on edge %0d, expected %0d (the LIMIT-th edge of vc_hi at L = 0)", e_lol, e_exp));
+    end
+    if (n_step_dn != L_START) fail($sformatf("%0d steps down to the limit, expected %0d", n_step_dn, L_START));
+    if (locked !== 1'b1) fail("locked fell at the limit");
+    // lol is sticky once the flag has gone.
+    exp_dir = 0;
+    ramp_corner(1.20, 100);
+    wait_edges(60);
+    reg_read(A_STATUS, st);
+    if (lol !== 1'b1 || st[1] !== 1'b1) fail("lol is not sticky");
+    if (st[6] !== 1'b0) fail("vc_hi still set after the drift back: the clr_lol check cannot run");
+    reg_write(A_CTRL, 8'h40, e_w);
+    #2;
+    reg_read(A_STATUS, st);
+    if (lol !== 1'b0 || st[1] !== 1'b0) fail("clr_lol did not clear lol");
+    if (st[4] !== 1'b0) fail("band_lim set after clr_lol");
+    wait_edges(50);
+    if (lol !== 1'b0) fail("lol came back without a flag at the limit");
+    check_settled("after clr_lol");
+    case_end();
+  endtask
+
+  // track_dis: no step while set (a vc_lo present), steps resume DWELL edges after it clears.
+  task automatic track_dis_case();
+    int e_w, e_first;
+    logic [7:0] st;
+    case_begin("track_dis stops tracking; steps resume after it clears (T = 333, c from 1.25)");
+    bring_up(333, 1.25, 12, 4, 200);
+    n_pair_fail = 0;
+    wr(A_CTRL, 8'h08);
+    clear_steps();
+    ramp_corner(0.90, 100);
+    wait_edges(100);
+    reg_read(A_STATUS, st);
+    if (st[7] !== 1'b1) fail("vc_lo not set under track_dis: the check cannot run");
+    if (n_band_changes != 0) fail($sformatf("%0d band changes with track_dis = 1", n_band_changes));
+    clear_steps();
+    exp_dir = 1;
+    reg_write(A_CTRL, 8'h00, e_w);
+    wait_edges(200);
+    e_first = first_step_cyc;
+    $display("  track_dis cleared on edge %0d, first step on edge %0d (+%0d), %0d steps, L = %0d", e_w,
+             e_first, e_first - e_w, n_step_up, dut.code);
+    if (e_first < 0) fail("no step after track_dis cleared");
+    else if (e_first - e_w != DWELL)
+      fail($sformatf("first step %0d edges after track_dis cleared, expected DWELL = %0d (band on the code's edge)",
+                     e_first - e_w, DWELL));
+    check_settled("after tracking resumed");
+    case_end();
+  endtask
+
+  // force_band walks L one cell a cycle, up and down, in S_LOCKED.
+  task automatic force_band_case();
+    int e_w, l0;
+    logic [7:0] r;
+    case_begin("force_band walks L one cell a cycle to FBAND and back (T = 333, c = 1.25)");
+    bring_up(333, 1.25, 2, 4, 200);
+    n_pair_fail = 0;
+    l0 = int'(dut.code);
+    wr(A_FBAND, 8'd8);
+    reg_write(A_CTRL, 8'h01, e_w);
+    // force_band acts from e_w + 1: the code and the band step on e_w + i. A walk up keeps
+    // pd_rst low; a walk down holds it high on each step and releases it on the edge after
+    // the last.
+    if (l0 >= 8) fail($sformatf("L = %0d at lock: the walk up to 8 cannot run", l0));
+    for (int i = 1; i <= 10; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (code_of(band) != ((l0 + i < 8) ? l0 + i : 8))
+        fail($sformatf("forced walk up: L = %0d on edge %0d after the write", code_of(band), i));
+      if (pd_rst !== 1'b0) fail($sformatf("pd_rst = %b in the forced walk up (edge %0d)", pd_rst, i));
+    end
+    if (code_of(band) != 8 || locked !== 1'b1) fail($sformatf("forced L = %0d, expected 8", code_of(band)));
+    reg_write(A_FBAND, 8'd5, e_w);
+    for (int i = 1; i <= 6; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (code_of(band) != ((8 - i > 5) ? 8 - i : 5))
+        fail($sformatf("forced walk down: L = %0d on edge %0d after the write", code_of(band), i));
+      if (pd_rst !== ((i <= 3) ? 1'b1 : 1'b0))
+        fail($sformatf("pd_rst = %b on edge %0d of the forced walk 8 -> 5 (expected %b)", pd_rst, i,
+                       (i <= 3) ? 1'b1 : 1'b0));
+    end
+    reg_read(A_BAND, r);
+    if (r !== 8'd5) fail("BAND register");
+    wr(A_CTRL, 8'h00);
+    wait_edges(100);
+    check_settled("after force_band released");
+    if (int'(dut.code) != 5) fail($sformatf("L moved to %0d after the release", dut.code));
+    case_end();
+  endtask
+
+  // force_band far: FBAND = 63 clamps to 56 (the line then lags T even parked); walking
+  // back down from there must not leave the main detector mispaired.
+  task automatic force_band_far_case();
+    logic [7:0] r;
+    case_begin("force_band to 63 (clamped 56) and back to 3: the loop recovers (T = 333, c = 1.25)");
+    bring_up(333, 1.25, 2, 4, 200);
+    n_pair_fail = 0;
+    wr(A_FBAND, 8'd63);
+    reg_read(A_FBAND, r);
+    if (r !== 8'd56) fail($sformatf("FBAND = %0d after writing 63", r));
+    wr(A_CTRL, 8'h01);
+    wait_edges(70);
+    if (code_of(band) != L_MAX) fail($sformatf("forced L = %0d, expected 56", code_of(band)));
+    reg_read(A_STATUS, r);
+    if (r[7:5] !== 3'b011) fail($sformatf("STATUS[7:5] = %b at L = 56 (expected vc_lo 0, vc_hi 1, lag 1)", r[7:5]));
+    wr(A_FBAND, 8'd3);
+    wait_edges(60);
+    if (code_of(band) != 3) fail($sformatf("forced L = %0d, expected 3", code_of(band)));
+    wr(A_CTRL, 8'h00);
+    wait_edges(150);
+    $display("  after the far walk: L = %0d, lol = %b, v = %0.3f, detector paired = %b", dut.code, lol, v,
+             pair_ok);
+    check_settled("150 cycles after force_band released");
+    if (int'(dut.code) != 3) fail($sformatf("L = %0d after the release, expected 3", dut.code));
+    case_end();
+  endtask
+
+  // STATUS bits in forced states: L = 0 at T = 500 (vc_lo, no lag), L = 56 (vc_hi, lag).
+  task automatic status_case();
+    logic [7:0] r;
+    case_begin("STATUS flags in forced bands (T = 300)");
+    bring_up(300, 1.0, 6, 4, 200);
+    n_pair_fail = 0;
+    wr(A_FBAND, 8'd0);
+    wr(A_CTRL, 8'h01);
+    wait_edges(60);
+    reg_read(A_STATUS, r);
+    if (code_of(band) != 0) fail("forced L = 0 not reached");
+    if (r[7:5] !== 3'b100 || r[1:0] !== 2'b01)
+      fail($sformatf("STATUS = %b at L = 0, expected vc_lo 1 vc_hi 0 lag 0, lol 0 locked 1", r));
+    wr(A_FBAND, 8'd56);
+    wait_edges(80);
+    reg_read(A_STATUS, r);
+    if (code_of(band) != 56) fail("forced L = 56 not reached");
+    if (r[7:5] !== 3'b011 || r[1:0] !== 2'b01)
+      fail($sformatf("STATUS = %b at L = 56, expected vc_lo 0 vc_hi 1 lag 1, lol 0 locked 1", r));
+    case_end();
+  endtask
+
+  // force_tap after lock: sel walks by single steps to FTAP and back.
+  task automatic force_tap_case();
+    int e_w, k, ft;
+    case_begin("force_tap moves sel by single steps to FTAP and back (T = 250)");
+    bring_up(250, 1.0, 7, 4, 100);
+    k  = int'(sel);
+    ft = (k + 3) % 8;
+    wr(A_FTAP, 8'(ft));
+    reg_write(A_CTRL, 8'h02, e_w);
+    while (cyc < e_w + 3) @(posedge clk_lg);
+    #2;
+    if (int'(sel) != ft) fail($sformatf("sel = %0d three edges after force_tap, expected %0d", sel, ft));
+    wait_edges(10);
+    if (int'(sel) != ft || locked !== 1'b1) fail("forced tap not held");
+    wr(A_FTAP, 8'(ft ^ 4));
+    wait_edges(6);
+    if (int'(sel) != (ft ^ 4)) fail($sformatf("sel = %0d, expected %0d (4 taps away)", sel, ft ^ 4));
+    reg_write(A_CTRL, 8'h00, e_w);
+    wait_edges(6);
+    if (int'(sel) != k) fail($sformatf("sel = %0d after force_tap released, expected %0d", sel, k));
+    check_settled("after force_tap");
+    case_end();
+  endtask
+
+  // force_tap set before the search: no search, locked one edge after the settle.
+  task automatic force_tap_start_case();
+    int n;
+    case_begin("force_tap at start-up skips the tap search (T = 250)");
+    setup_model(250, 1.0, 1.0, 4, 4);
+    release_rst();
+    @(posedge clk_lg);
+    @(posedge clk_lg);
+    wr(A_FTAP, 8'd5);  // taken on edge 3
+    wr(A_CTRL, 8'h02);  // taken on edge 4
+    wait_locked(50);
+    n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
+    $display("  force_tap at start: lock after %0d cycles, sel = %0d", n, sel);
+    lt_add(case_name, "forced tap", n, ACQ_SETTLE + 1, ACQ_SETTLE + 1, -1);
+    if (n != ACQ_SETTLE + 1) fail($sformatf("lock after %0d cycles, expected ACQ_SETTLE + 1", n));
+    if (n_tap_obs != 0) fail("a tap search ran");
+    wait_edges(5);
+    if (sel !== 3'd5) fail($sformatf("sel = %0d, expected 5", sel));
+    check_settled("forced tap");
+    wr(A_CTRL, 8'h00);
+    case_end();
+  endtask
+
+  // force_band set at start-up: flags ignored, L walks to FBAND, tap search, lock there.
+  task automatic force_band_start_case();
+    case_begin("force_band at start-up: no scan, lock at FBAND (T = 333)");
+    setup_model(333, 1.0, 1.0, 8, 4);
+    release_rst();
+    @(posedge clk_lg);
+    @(posedge clk_lg);
+    wr(A_FBAND, 8'd20);
+    wr(A_CTRL, 8'h01);
+    wait_locked(100);
+    $display("  force_band at start: L = %0d, sel = %0d, scans %0d", dut.code, sel, n_scan_obs);
+    if (n_scan_obs != 0) fail("a park scan ran under force_band");
+    if (int'(dut.code) != 20) fail($sformatf("L = %0d, expected 20", dut.code));
+    if (int'(sel) != tap_rule_k()) fail("tap");
+    check_settled("forced band at start-up");
+    wr(A_CTRL, 8'h00);
+    case_end();
+  endtask
+
+  // force_band walking down at start-up (S_ACQ): pd_rst high on each step down, released on
+  // the edge after the last; the settle restarts after the release; lock at FBAND.
+  task automatic force_band_down_start_case();
+    int e_f, e_last, e_rel, n;
+    case_begin("force_band walk down at start-up holds pd_rst, then settles and locks (T = 250)");
+    setup_model(250, 1.0, 1.0, 5, 4);
+    release_rst();
+    @(posedge clk_lg);
+    @(posedge clk_lg);
+    wr(A_FBAND, 8'd1);  // taken on edge 3
+    reg_write(A_CTRL, 8'h01, e_f);  // taken on edge 4, acts from edge 5
+    e_last = -1;
+    e_rel = -1;
+    for (int i = 0; i < 12; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (cyc - e_f <= L_START - 1) begin
+        if (int'(dut.code) != L_START - (cyc - e_f) || pd_rst !== 1'b1)
+          fail($sformatf("forced walk down, edge %0d: L = %0d pd_rst = %b (expected L = %0d, pd_rst = 1)",
+                         cyc - base_cyc, dut.code, pd_rst, L_START - (cyc - e_f)));
+        e_last = cyc;
+      end else if (e_rel < 0) begin
+        e_rel = cyc;
+        if (pd_rst !== 1'b0 || int'(dut.code) != 1)
+          fail($sformatf("edge after the walk: pd_rst = %b, L = %0d (expected 0, 1)", pd_rst, dut.code));
+      end
+    end
+    wait_locked(40);
+    n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
+    tap_search_ref(0, 1'b0);
+    $display("  forced walk 4 -> 1 at start-up: last step on edge %0d, pd_rst released on %0d, S_TAP on %0d, lock on %0d (expected %0d)",
+             e_last - base_cyc, e_rel - base_cyc, tap_entry_obs - base_cyc, n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc);
+    if (e_last < 0 || tap_entry_obs != e_last + 1 + ACQ_SETTLE)
+      fail($sformatf("S_TAP on edge %0d, expected the last step + 1 + ACQ_SETTLE = %0d", tap_entry_obs - base_cyc,
+                     e_last + 1 + ACQ_SETTLE - base_cyc));
+    if (lock_cyc != e_last + 1 + ACQ_SETTLE + ts_cycles)
+      fail($sformatf("lock on edge %0d, expected %0d", n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc));
+    lt_add(case_name, "forced walk 4 -> 1", n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc,
+           e_last + 1 + ACQ_SETTLE + TAP_MAX - base_cyc, -1);
+    check_lock(1, 1'b0, 1'b0, 0, 0, 1);
+    if (!armed || !pair_ok) fail("the main detector is not armed and paired after the forced walk");
+    wr(A_CTRL, 8'h00);
+    case_end();
+  endtask
+
+  // force_band cleared in the middle of a forced walk down after lock: the walk ends there,
+  // so the main detector must be re-armed (pd_rst low) and the loop keep running.
+  task automatic force_band_mid_walk_case();
+    int e_c, l_stop;
+    logic [7:0] r;
+    case_begin("force_band cleared in the middle of a walk down after lock: pd_rst falls (T = 450)");
+    bring_up(450, 1.0, 4, 4, 200);
+    wr(A_FBAND, 8'd8);
+    wr(A_CTRL, 8'h01);  // the walk 24 -> 8 starts on the next edge
+    wait_edges(4);
+    if (pd_rst !== 1'b1 || int'(dut.state) != ST_LOCKED)
+      fail("pd_rst low in the forced walk down, or not in S_LOCKED: the case cannot run");
+    l_stop = int'(dut.code);
+    // force_band clears on e_c (the write's edge): the logic still sees it set there and
+    // takes the walk's last step (pd_rst stays 1); from e_c + 1 force_band = 0: pd_rst low
+    // (pd_rst_q <= force_band && FBAND < L) and L still.
+    reg_write(A_CTRL, 8'h00, e_c);
     #1;
-    if (sel != 3'(tap_expected())) fail("release of forced tap");
-
-    // Register read-back.
-    for (int i = 0; i < 5; i++) begin
-      reg_read(4'(3 + i), st);
-      if (st != 8'(tset[i])) fail($sformatf("timing read-back at %0d", 3 + i));
+    if (int'(dut.code) != l_stop - 1 || pd_rst !== 1'b1)
+      fail($sformatf("on the clearing edge: L = %0d pd_rst = %b (expected the last step to %0d with pd_rst = 1)",
+                     dut.code, pd_rst, l_stop - 1));
+    l_stop = int'(dut.code);
+    for (int i = 1; i <= 3; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (pd_rst !== 1'b0 || int'(dut.code) != l_stop)
+        fail($sformatf("clearing edge + %0d: pd_rst = %b L = %0d (expected pd_rst = 0, L = %0d): the detector stays in reset",
+                       i, pd_rst, dut.code, l_stop));
     end
-    reg_read(4'hA, st);
-    if (st != {2'b00, dut.code}) fail("BAND register");
+    $display("  force_band cleared on edge %0d at L = %0d: pd_rst = %b, L = %0d three edges later", e_c, l_stop,
+             pd_rst, dut.code);
+    wait_edges(150);
+    check_settled("150 edges after force_band cleared mid-walk");
+    if (!armed) fail("the main detector is not armed 150 edges after force_band cleared");
+    reg_read(A_STATE, r);
+    if (r[2:0] !== 3'(ST_LOCKED)) fail("not in S_LOCKED");
+    case_end();
+  endtask
 
+  // tap_rule after lock: sel steps to k-1 and back; TAP keeps k.
+  task automatic tap_rule_after_case();
+    int k;
+    logic [7:0] r;
+    case_begin("tap_rule after lock: sel to k-1 and back (T = 250)");
+    bring_up(250, 1.0, 11, 4, 100);
+    k = int'(sel);
+    wr(A_CTRL, 8'h04);
+    wait_edges(2);
+    if (int'(sel) != (k + 7) % 8) fail($sformatf("sel = %0d, expected k-1 = %0d", sel, (k + 7) % 8));
+    reg_read(A_TAP, r);
+    if (r[2:0] !== 3'(k)) fail("TAP register changed");
+    wr(A_CTRL, 8'h00);
+    wait_edges(2);
+    if (int'(sel) != k) fail("sel did not return to k");
+    case_end();
+  endtask
+
+  // A tap search from s0 != 0: force_band to L + 1, written on S_TAP entry + 2 (acting on
+  // + 3), sends the controller back to S_ACQ with sel two taps from 0; after ACQ_SETTLE
+  // edges the new search starts there.
+  task automatic tap_s0_case(input int phi_i);
+    int e, e_w, s0, n;
+    case_begin($sformatf("tap search from s0 != 0, PHI0 index %0d (T = 250)", phi_i));
+    setup_model(250, 1.0, 1.0, phi_i, 4);
+    release_rst();
+    @(posedge clk_lg);
+    @(posedge clk_lg);
+    wr(A_FBAND, 8'(L_START + 1));
+    e = -1;
+    for (int i = 0; i < 20 && e < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (int'(dut.state) == ST_TAP) e = cyc;
+    end
+    if (e < 0) fail("S_TAP not reached: the case cannot run");
+    else begin
+      @(posedge clk_lg);  // e + 1
+      reg_write(A_CTRL, 8'h01, e_w);
+      if (e_w != e + 2) fail($sformatf("force_band taken on S_TAP + %0d, not + 2", e_w - e));
+      s0 = int'(sel);
+      @(posedge clk_lg);  // e_w + 1: force_band acts
+      #2;
+      if (int'(dut.state) != ST_ACQ) fail("force_band did not return to S_ACQ: the case cannot run");
+      if (int'(sel) != s0) fail("sel moved on the edge that left S_TAP");
+      wait_locked(40);
+      n = (lock_cyc >= 0) ? lock_cyc - e_w - 1 : -1;
+      tap_search_ref(s0, 1'b0);
+      $display("  s0 = %0d: lock %0d edges after force_band acted (expected %0d), sel = %0d", s0, n,
+               ACQ_SETTLE + ts_cycles, sel);
+      if (s0 == 0) fail("sel at 0: the case cannot run");
+      if (tap_entry_obs != e_w + 1 + ACQ_SETTLE)
+        fail($sformatf("the second search started %0d edges after force_band acted", tap_entry_obs - e_w - 1));
+      if (n != ACQ_SETTLE + ts_cycles)
+        fail($sformatf("lock %0d edges after force_band acted, expected %0d", n, ACQ_SETTLE + ts_cycles));
+      check_lock(L_START + 1, 1'b0, 1'b0, s0, 0, L_START + 1);
+    end
+    wr(A_CTRL, 8'h00);
+    case_end();
+  endtask
+
+  // Restart (CTRL bit 7) from S_LOCKED (where = 0), the middle of a park scan (1), the
+  // middle of a tap search (2): park, L = L_START, sel back to 0 by single steps, release
+  // after max(RST_CYCLES, the taps to 0), then a new lock as after rst_n.
+  task automatic restart_case(input int where, input int t, input real c, input int phi_i);
+    int e, e_r, e_rel, sel0, ndist, st_w, bnd;
+    string nm, pth;
+    nm = (where == 0) ? "S_LOCKED" : (where == 1) ? "the middle of a park scan" : "the middle of a tap search";
+    case_begin($sformatf("restart from %s (T = %0d, c = %0.2f)", nm, t, c));
+    setup_model(t, c, 1.0, phi_i, 4);
+    exp_path(1'b0);
+    pth = path_str(xp_scan, xp_up, xp_lim, xp_trk);
+    release_rst();
+    e = -1;
+    for (int i = 0; i < 200 && e < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (where == 0 && locked === 1'b1) e = cyc;
+      if (where == 1 && int'(dut.state) == ST_SCAN) e = cyc;
+      if (where == 2 && int'(dut.state) == ST_TAP && cyc - tap_entry_obs >= 3) e = cyc;
+    end
+    if (where == 0) wait_edges(10);
+    if (e < 0) fail("the state to restart from was not reached: the case cannot run");
+    else begin
+      // The write is set on the coming falling edge and taken on the next rising edge.
+      @(negedge clk_lg);
+      st_w = int'(dut.state);
+      sel0 = int'(sel);
+      reg_we = 1'b1;
+      reg_addr = A_CTRL;
+      reg_wdata = 8'h80;
+      e_r = cyc + 1;
+      @(negedge clk_lg);
+      reg_we = 1'b0;
+      reg_wdata = 8'h00;
+      if (st_w != ((where == 0) ? ST_LOCKED : (where == 1) ? ST_SCAN : ST_TAP))
+        fail($sformatf("restart taken in state %0d: the case cannot run", st_w));
+      if (!(cp_rst === 1'b1 && pd_rst === 1'b1 && locked === 1'b0)) fail("restart: no park / detector reset");
+      clear_events();
+      ndist = (sel0 <= 4) ? sel0 : 8 - sel0;
+      e_rel = -1;
+      for (int i = 0; i < 20 && e_rel < 0; i++) begin
+        if (cp_rst === 1'b0) e_rel = cyc;
+        else begin
+          if (cyc >= e_r && band !== decode_ref(L_START)) fail("band not at L_START in the restart park");
+          @(posedge clk_lg);
+          #2;
+        end
+      end
+      $display("  restart on edge %0d (state %0d, sel %0d): release %0d edges later, sel %0d, L %0d", e_r,
+               st_w, sel0, e_rel - e_r, sel, code_of(band));
+      if (e_rel - e_r != ((ndist > RST_CYCLES) ? ndist : RST_CYCLES))
+        fail($sformatf("release %0d edges after the restart, expected max(RST_CYCLES, %0d)", e_rel - e_r,
+                       ndist));
+      if (sel !== 3'd0) fail("sel not 0 at the release");
+      if (band !== decode_ref(L_START)) fail("L not L_START at the release");
+      wait_locked(200);
+      lock_ref(e_rel, 1, 1'b0);
+      bnd = (xl_bound >= 0) ? xl_bound - e_rel : -1;
+      $display("  restart: %s; last search from %0d; lock %0d cycles after the release (expected %0d), %0d after the restart",
+               pth, xl_s0, lock_cyc - e_rel, xl_lock - e_rel, lock_cyc - e_r);
+      lt_add(case_name, {pth, " (from the restart's release)"}, (lock_cyc >= 0) ? lock_cyc - e_rel : -1,
+             (xl_lock >= 0) ? xl_lock - e_rel : -1, bnd, (xl_scan >= 0) ? xl_scan - e_rel : -1, xl_s0);
+      if (xl_early) fail("the expected path locks in a tap search before the vc_lo that ends it");
+      if (xl_tap >= 0 && tap_entry_obs != xl_tap)
+        fail($sformatf("the last tap search started %0d edges after the release, expected %0d",
+                       tap_entry_obs - e_rel, xl_tap - e_rel));
+      if (xp_scan >= 0 && pick_obs != band_pick(xp_scan))
+        fail($sformatf("the park scan picked L = %0d, expected %0d", pick_obs, band_pick(xp_scan)));
+      if (xl_lock < 0 || lock_cyc != xl_lock)
+        fail($sformatf("lock %0d edges after the release, expected %0d", lock_cyc - e_rel, xl_lock - e_rel));
+      if (bnd < 0 || lock_cyc - e_rel > bnd)
+        fail($sformatf("lock %0d edges after the release, bound %0d", lock_cyc - e_rel, bnd));
+      check_lock(xp_l, xp_scan >= 0, 1'b0, (xl_s0 >= 0) ? xl_s0 : 0, xp_trk, xp_lend);
+    end
+    case_end();
+  endtask
+
+  // Register read-back and write rules.
+  task automatic registers_case();
+    logic [7:0] r;
+    int v_in, v_exp;
+    case_begin("registers: read-back 0x0..0xF, FBAND clamp, FTAP, read-only and reserved");
+    bring_up(250, 1.0, 0, 4, 100);
+    reg_read(A_CTRL, r);
+    if (r !== 8'h00) fail($sformatf("CTRL = %h after reset", r));
+    reg_read(A_FBAND, r);
+    if (r !== 8'h00) fail($sformatf("FBAND = %h after reset", r));
+    reg_read(A_FTAP, r);
+    if (r !== 8'h00) fail($sformatf("FTAP = %h after reset", r));
+    reg_read(A_TACQ, r);
+    if (r !== 8'(ACQ_SETTLE)) fail($sformatf("TACQ = %0d, expected %0d", r, ACQ_SETTLE));
+    reg_read(A_TBLANK, r);
+    if (r !== 8'(BLANK)) fail($sformatf("TBLANK = %0d, expected %0d", r, BLANK));
+    reg_read(A_LSTART, r);
+    if (r !== 8'(L_START)) fail($sformatf("LSTART = %0d, expected %0d", r, L_START));
+    reg_read(A_TDWELL, r);
+    if (r !== 8'(DWELL)) fail($sformatf("TDWELL = %0d, expected %0d", r, DWELL));
+    reg_read(A_TLIMIT, r);
+    if (r !== 8'(LIMIT)) fail($sformatf("TLIMIT = %0d, expected %0d", r, LIMIT));
+    reg_read(A_STATUS, r);
+    if (r[4:0] !== 5'b00001) fail($sformatf("STATUS = %b after a plain lock", r));
+    reg_read(A_STATE, r);
+    if (r !== {1'b0, sel, 1'b0, 3'(ST_LOCKED)}) fail($sformatf("STATE = %h", r));
+    reg_read(A_BAND, r);
+    if (r !== 8'(L_START)) fail($sformatf("BAND = %0d", r));
+    reg_read(A_TAP, r);
+    if (r !== {1'b0, sel - 3'd1, 1'b0, sel}) fail($sformatf("TAP = %h", r));
+    for (int a = 13; a < 16; a++) begin
+      reg_read(4'(a), r);
+      if (r !== 8'h00) fail($sformatf("reserved 0x%h reads %h", a, r));
+    end
+    // CTRL bits (tap_rule and track_dis; bits 4..7 read 0).
+    wr(A_CTRL, 8'h3C);
+    reg_read(A_CTRL, r);
+    if (r !== 8'h0C) fail($sformatf("CTRL = %h after writing 3C", r));
+    wr(A_CTRL, 8'h00);
+    reg_read(A_CTRL, r);
+    if (r !== 8'h00) fail("CTRL not cleared");
+    // FBAND: [5:0], clamped to 56.
+    for (int i = 0; i < 10; i++) begin
+      v_in = (i == 0) ? 0 : (i == 1) ? 1 : (i == 2) ? 37 : (i == 3) ? 55 : (i == 4) ? 56 : (i == 5) ? 57 :
+          (i == 6) ? 63 : (i == 7) ? 255 : (i == 8) ? 8'hC5 : 8'h78;
+      v_exp = ((v_in % 64) > 56) ? 56 : (v_in % 64);
+      wr(A_FBAND, 8'(v_in));
+      reg_read(A_FBAND, r);
+      if (r !== 8'(v_exp)) fail($sformatf("FBAND = %0d after writing %0d, expected %0d", r, v_in, v_exp));
+    end
+    // FTAP: [2:0].
+    for (int i = 0; i < 9; i++) begin
+      v_in = (i < 8) ? i : 8'hFD;
+      wr(A_FTAP, 8'(v_in));
+      reg_read(A_FTAP, r);
+      if (r !== 8'(v_in % 8)) fail($sformatf("FTAP = %0d after writing %0d", r, v_in));
+    end
+    // Read-only and reserved addresses ignore writes.
+    for (int a = 3; a < 16; a++) wr(4'(a), 8'hFF);
+    reg_read(A_TACQ, r);
+    if (r !== 8'(ACQ_SETTLE)) fail("TACQ written");
+    reg_read(A_TLIMIT, r);
+    if (r !== 8'(LIMIT)) fail("TLIMIT written");
+    reg_read(4'hE, r);
+    if (r !== 8'h00) fail("reserved 0xE written");
+    reg_read(A_CTRL, r);
+    if (r !== 8'h00) fail("CTRL changed by writes elsewhere");
+    wr(A_FBAND, 8'h00);
+    wr(A_FTAP, 8'h00);
+    check_settled("after the register writes");
+    case_end();
+  endtask
+
+  task automatic parameters_case();
+    case_begin("parameters: testbench localparams = instance defaults");
+    if (dut.L_START != L_START || dut.ACQ_SETTLE != ACQ_SETTLE || dut.SCAN_SETTLE != SCAN_SETTLE ||
+        dut.RST_CYCLES != RST_CYCLES ||
+        dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT)
+      fail("timing parameters differ from the instance");
+    if (dut.PROBE_0 != PROBE_0 || dut.PROBE_1 != PROBE_1 || dut.PROBE_2 != PROBE_2 ||
+        dut.BAND_0 != BAND_0 || dut.BAND_1 != BAND_1 || dut.BAND_2 != BAND_2 ||
+        dut.BAND_NONE != BAND_NONE)
+      fail("scan parameters differ from the instance");
+    case_end();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  initial begin
+    int ts[6];
+    real cs[3];
+    string nm;
+    ts = '{250, 300, 333, 400, 450, 500};
+    cs = '{0.75, 1.0, 1.25};
+    $display("dotap_ctrl testbench");
+    repeat (3) @(posedge clk_lg);
+
+    parameters_case();
+
+    // Start-up over the input range and three corners.
+    for (int ic = 0; ic < 3; ic++) begin
+      for (int it = 0; it < 6; it++) begin
+        startup($sformatf("start-up T=%0d c=%0.2f", ts[it], cs[ic]), ts[it], cs[ic], 1.0,
+                (5 * (6 * ic + it)) % 16, 4, 0);
+      end
+    end
+    // Paths that the matrix does not show.
+    startup("start-up BAND_0 (narrow window w = 0.7)", 310, 1.0, 0.7, 3, 4, 0);
+    startup("start-up lock between fast end and park, 1 x -1 (c = 1.31)", 250, 1.31, 1.0, 9, 4, 0);
+    startup("start-up lock above the park, 2 x -1 (c = 1.36)", 250, 1.36, 1.0, 9, 4, 0);
+    startup("start-up lock above the park, 3 x -1 (c = 1.42)", 252, 1.42, 1.0, 10, 4, 0);
+    startup("start-up lock at vdd, 4 x -1 to L = 0 (c = 1.46)", 250, 1.46, 1.0, 13, 4, 0);
+    startup("start-up at the probe-0 boundary (T = 335): BAND_1 (scan_wait)", 335, 1.0, 1.0, 7, 4, 5);
+    startup("start-up BAND_NONE then +8 (c = 0.51)", 500, 0.51, 1.0, 14, 4, 0);
+    startup("start-up slow limit: lol (c = 0.45)", 500, 0.45, 1.0, 1, 4, 0);
+    startup("start-up comparator glitches ignored", 250, 1.0, 1.0, 6, 4, 2);
+    three_sample_case();
+
+    // Every tap phase, run 3..5, tap_rule 0 and 1.
+    for (int run = 3; run <= 5; run++) begin
+      for (int rule = 0; rule < 2; rule++) begin
+        for (int i = 0; i < 16; i++) begin
+          startup($sformatf("tap PHI0 index %0d run %0d tap_rule %0d", i, run, rule), 250, 1.0, 1.0, i, run,
+                  rule);
+        end
+      end
+    end
+    for (int i = 0; i < 16; i++) tap_s0_case(i);
+
+    drift_slow();
+    drift_fast();
+    drift_limit();
+    track_dis_case();
+    registers_case();
+    force_band_case();
+    force_band_start_case();
+    force_band_down_start_case();
+    force_band_mid_walk_case();
+    status_case();
+    force_band_far_case();
+    force_tap_case();
+    force_tap_start_case();
+    tap_rule_after_case();
+    restart_case(0, 450, 1.0, 8);
+    restart_case(1, 450, 1.0, 5);
+    restart_case(2, 250, 1.0, 0);
+    restart_case(2, 300, 1.0, 12);
+
+    // Lock-time table.
+    $display("");
+    $display("Lock time (rising edges of clk_lg from the release of rst_n, or of a restart, to locked;");
+    $display("M: first edge with lo_3 (three samples of vc_lo), which starts the park scan; s0: the tap where");
+    $display("the last search started; bound (header): no scan ACQ_SETTLE + TAP_MAX = 12; scan M + SCAN_WAIT +");
+    $display("SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 17; after +8 steps u_last + SCAN_SETTLE + TAP_MAX");
+    $display("= u_last + 11; forced rows: their own)");
+    $display("  %-62s %5s %5s  %-52s %3s %2s %5s %5s %5s", "case", "T/ps", "c", "path", "M", "s0", "N", "exp",
+             "bound");
+    for (int i = 0; i < n_lt; i++)
+      $display("  %-62s %5d %5.2f  %-52s %3d %2d %5d %5d %5d", lt_name[i], lt_t[i], lt_c[i], lt_path[i], lt_m[i],
+               lt_s0[i], lt_n[i], lt_exp[i], lt_bound[i]);
+    $display("");
+    $display("park scans checked edge for edge to their end: %0d", n_scan_chk);
+    if (n_scan_chk == 0) fail("no park scan was checked edge for edge: the scan monitor did not run");
+    $display("pairing: %0d falls of delay within one band change with the detector armed; the largest is %0.3f of T - lead",
+             n_falls, max_fall_frac);
+    $display("cases = %0d (failed %0d)", n_cases, cases_failed);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "dotap_ctrl testbench failed");
     $finish;
   end
 
-  task automatic run_case_limit();
-    logic [7:0] st;
-    do_reset();
-    X = 70.0;
-    W = 8.8;
-    PHI0 = 0.30;
-    start_and_lock(cycles, 400);
-    reg_read(4'h8, st);
-    $display("X=70 at start: L = %0d, locked = %0d, lol = %0d, STATUS = %b after %0d cycles",
-             dut.code, locked, lol, st, cycles);
-    if (dut.code != 56 || !lol || !st[4]) fail("band search at the limit");
-  endtask
+  // Watchdog: a hang fails.
+  initial begin
+    #(200_000_000);
+    $display("watchdog: simulation did not end");
+    $display("failures = %0d (+1 watchdog)", failures + 1);
+    $fatal(1, "dotap_ctrl testbench hung");
+  end
 
 endmodule

@@ -6,20 +6,23 @@ global PLL at 2.0 to 4.0 GHz and returns the tile's clock tree aligned to it: a
 delay-locked line of eight current-starved cells with switched-capacitor bands spans one
 input period, and a tap multiplexer picks the phase that cancels the tree's insertion
 delay (the multiplexed-delay-line deskew buffer of "High-Speed Clocking Deskewing
-Architecture", D. Li, chapters 4 and 6). This is the first cut: every analog block as
-transistors, the loop locked on transistors, a first-cut controller in SystemVerilog run
-through d_cosim.
+Architecture", D. Li, chapters 4 and 6). Every analog block is transistors; the loop runs
+on transistors with the controller's SystemVerilog in d_cosim. The start-up is built for
+a short lock: the loop is released with the reset, at 4.0 GHz it needs no band search,
+and `locked` rises about 22 ns after the release; below about 3.7 GHz a park scan picks
+the band first (rtl/README.md).
 
 ## Block diagram
 
 ```
  clk_in ──┬─► input stage ─► p0 ─►[c0]─► p1 ─► ... ─►[c7]─► p8        (vcdl: 8 x dly_cell, bands b[2:0] each)
           │                  │ ref                           │ fb
-          │                  └──────────► pfd ◄──────────────┘
-          │                               │ up/dn
+          │                  └──────────► pfd ◄──────────────┘ ◄── pd_rst (logic; retimed on p1 inside)
+          │                               │ up/dn ──► lag flop ─► lag ─► logic (park scan)
           │                               ▼
           │          cp_rst (logic) ──►  cp ──► vctrl ──┬─► bias ─► vbn/vbp ─► every cell
-          │                              ( CF to vss )  └─► vwin ─► vc_hi/vc_lo ─► logic
+          │          (park at 0.72 vdd)   ▲ (CF to vss)  └─► vwin ─► vc_hi/vc_lo ─► logic
+          │                               └── vbp: pump current = 8 x the bias's reference
           │
           │          p0 ... p7 ─► mux8 (selects s[2:0] from the logic, retimed inside) ─► obuf ─► clk_out (20 fF)
           │                                                                                       │
@@ -28,7 +31,7 @@ through d_cosim.
           ├──────────────► skew decision (clk_in sampled by a TSPC flop at the delayed return) ◄─ fb_in
           │                                   └─► late ─► logic (tap search)
           └─► div8 (TSPC) ─► clk_lg (250 to 500 MHz) ─► logic: rtl/dotap_ctrl.sv
-                                                         (start-up, band search, tap search)
+                                                         (start-up, park scan, tap search, drift tracking)
 ```
 
 Blocks, one file each: cells/dly_cell.sp, bias.sp, cp.sp, pfd.sp, mux8.sp, div8.sp,

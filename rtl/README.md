@@ -165,14 +165,34 @@ From the project root:
     iverilog -g2012 -s dotap_ctrl_cosim -o build/rtl/dotap_ctrl.vvp \
         rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
 
-    # testbench (prints cases and failures = N, exits 1 on a failure)
+    # testbench (prints cases and failures = N, exits 1 on a failure): make tb
     iverilog -g2012 -o build/rtl/tb_dotap_ctrl.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
     vvp -n build/rtl/tb_dotap_ctrl.vvp
+
+    # the testbench against the deliberate test bugs of tests/mutants/: make mutants
+    bash tests/run_mutants.sh
 
     # lint and synthesis
     verilator --lint-only -Wall rtl/dotap_ctrl.sv
     verilator --lint-only -Wall --top-module dotap_ctrl_cosim rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
     yosys -p "read_slang rtl/dotap_ctrl.sv; synth -top dotap_ctrl; check -assert; stat"
+
+What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
+window-flag, detector and tree models and the derivation of every expected edge): 159
+cases, each against the exact edge that the sequence above gives and against its bound:
+start-up at 250 to 500 ps for three corner scalings of the measured tt line tables (no scan
+at 4.0 GHz; each scan outcome; a +8 step after a scan; the slow limit), 96 tap phases with
+runs of 3, 4 and 5 taps, locks above the window and the tracking steps down that follow,
+vc_lo pulses of two and of three samples, comparator glitches, drift tracking, every
+register (reserved addresses, the FBAND clamp, forced band walks and taps, tap_rule,
+track_dis, clr_lol) and restarts from S_LOCKED, from the middle of a scan and of a tap
+search. Monitors on every edge: sel moves by at most one tap a cycle, drift steps change
+one cell, cp_rst and locked are never both high, band decodes the code, no X or Z after
+the release, the main detector is reset on every move of L down from a slower-than-T
+state, scans start only on three vc_lo samples. It takes about 50 s of one core. It is a
+design aid, not yet a sign-off bench: the logic bench row stands in signoff/pending.
+tests/mutants/ holds 22 deliberate test bugs (patches, each saying so in its first lines;
+tests/run_mutants.sh applies each to a copy): the testbench catches all 22.
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.

@@ -60,3 +60,16 @@ the start, 96 % of them are under 4 ps, and the 5 ps cap binds only 1 %.
   place of Sparse 1.3 took 2.2 times as long.
 The run time was cut instead in the controller: its tap scan is now pipelined (rtl/README.md),
 14 logic cycles shorter.
+
+**xtrtol = 7 again, with the fast start-up.** With the controller of the fast start-up (the
+loop released with rst_n, the pump parked at the window's fast end, reset released at 4 ns)
+xtrtol = 7 took 56 % of the CPU time of the kept settings over the first 12 ns at tt,
+4.0 GHz (160 against 283 s; 3914 against 8003 accepted points), xtrtol = 3 75 %, reltol =
+2e-3 83 %, trap 76 % (each on a copy of benches/loop.sp with only its `.options` line and the
+stop time changed, run by `signoff sim` at the corner named; the copies are not committed).
+But xtrtol = 7 stopped the whole deck at ff_cold, 2.0 GHz, at 0.53 ns ("trouble with node
+xip.xline.xin.mid", the line's input stage while the line flushes from its `uic` start), and,
+in an intermediate design of the same change (start band 3), at ff_cold, 4.0 GHz, at 11.8 ns; and trap with xtrtol = 7 stopped at tt, 4.0 GHz at 3.0 ns
+and at ff_cold, 2.0 GHz at 0.53 ns. The kept settings stand, and no A/B run of a new setting
+was made.
+

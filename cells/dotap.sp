@@ -78,15 +78,17 @@
 *   interpolated between bands 0 and 1: arithmetic on the table, not a run of its own):
 *   g = 24.5 uA * 700 ps/V / 112 fF = 0.15, so cf = 112f stays.
 *   Over the corners the same start band puts the 4.0 GHz lock point at different places
-*   in the window (loop bench runs: 0.43 to 0.44*vdd at ff_cold and ff_hot, about 0.53 at
-*   tt, 0.6 at ss_cold, and at ss_hot a little above the fast end until drift tracking
-*   steps the band down to 0.68*vdd), where K differs several times over; from the line
+*   in the window (the same run: 0.43*vdd at ff_cold and ff_hot, 0.51 to 0.52 at tt, 0.62
+*   at ss_cold, and at ss_hot a little above the fast end until drift tracking steps the
+*   band down, to 0.68*vdd), where K differs several times over; from the line
 *   and pump tables g spans about 0.04 (ss_hot, near the fast end, where the delay hardly
 *   follows vctrl) to 0.28 (ff corners, near the slow end). The bias's gate filters (CD1,
 *   CD2 and the starving gates) add about one input period of delay to the loop, and with
 *   it the fast corners ring: at ff_cold, 4.0 GHz, vctrl comes down from the park to
-*   0.34*vdd and settles at 0.435*vdd about 12 ns after the release (loop bench, design
-*   run). At 2.0 GHz the scan puts the lock point near the middle of the window, where g is
+*   0.32*vdd 2.6 ns after the release and settles at 0.43*vdd about 13 ns after it (the
+*   fresh-clone signoff run at 0d201c6, ff_cold, 100 ps tree); it stays under vc_lo's
+*   threshold for about 2.6 ns, which the controller's three-sample rule for starting a
+*   scan ignores (rtl/dotap_ctrl.sv). At 2.0 GHz the scan puts the lock point near the middle of the window, where g is
 *   about twice its 4.0 GHz value at the same vctrl (twice the period): 100 MHz or more, not
 *   50 MHz (the bandwidth rows are the model's; signoff/pending).
 *

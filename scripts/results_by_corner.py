@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
-"""Print the loop rows of a signoff run by corner, as a Markdown table (for the README).
+"""Print the loop rows of a signoff run by corner, as Markdown tables (for the README).
 
 Reads the run's spec/values.csv (written by signoff: row, where, value, unit, netlist) and
 prints, for each corner, the worst of each loop row over the points that the row holds
 there: lock (delay_periods, the value farthest from 1), static phase error and residual
-skew at 4.0 GHz (over the four trees), and the same at 2.0 GHz.
+skew at 4.0 GHz (over the four trees), and the same at 2.0 GHz. Then, from the loop
+bench's run folders beside it (spec/loop/<point>/: the deck's run.log and the post
+script's post.log), the lock time tlock_ns (from the release of reset) and the CPU time
+cpu_s of each run, by corner: least and greatest over the four trees at 4.0 GHz, and the
+2.0 GHz run.
 
     python3 scripts/results_by_corner.py build/signoff/dotap/spec/values.csv
 """
 import csv
+import re
 import sys
+from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 COLUMNS = [  # (row, header, worst-of rule)
@@ -43,6 +49,48 @@ def main():
             else:
                 cells.append(f"{max(got):.2f}")
         print(f"| {corner} | " + " | ".join(cells) + " |")
+    runs(Path(sys.argv[1]).parent / "loop")
+
+
+def figure(path, name):
+    """The last `name = number` of a log, or None."""
+    found = None
+    if path.exists():
+        for line in path.read_text(errors="replace").splitlines():
+            m = re.match(rf"\s*{name}\s*=\s*(\S+)", line)
+            if m:
+                try:
+                    found = float(m.group(1))
+                except ValueError:
+                    pass
+    return found
+
+
+def runs(folder):
+    got = {}
+    for run in sorted(folder.glob("*_fin_ghz_*")):
+        corner = next((c for c in sorted(CORNERS, key=len, reverse=True) if run.name.startswith(c + "_")), None)
+        fin = re.search(r"fin_ghz_([0-9.]+)", run.name)
+        if not corner or not fin:
+            continue
+        got.setdefault((corner, fin.group(1)), []).append(
+            (figure(run / "run.log", "tlock_ns"), figure(run / "post.log", "cpu_s")))
+    if not got:
+        print(f"\nno loop run folders in {folder}")
+        return
+    print()
+    print("| corner | tlock 4.0 GHz (ns) | tlock 2.0 GHz (ns) | CPU 4.0 GHz (s) | CPU 2.0 GHz (s) |")
+    print("|---|---|---|---|---|")
+
+    def span(values):
+        values = [v for v in values if v is not None]
+        if not values:
+            return "not measured"
+        return f"{min(values):.1f}" if min(values) == max(values) else f"{min(values):.1f} to {max(values):.1f}"
+    for corner in CORNERS:
+        four, two = got.get((corner, "4.0"), []), got.get((corner, "2.0"), [])
+        print(f"| {corner} | {span([a for a, _ in four])} | {span([a for a, _ in two])} | "
+              f"{span([b for _, b in four])} | {span([b for _, b in two])} |")
 
 
 if __name__ == "__main__":

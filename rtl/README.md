@@ -9,8 +9,9 @@ self-checking Icarus testbench.
 
 The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
 from the release of `rst_n` and the tap search overlaps the end of its settling, so
-`locked` rises on the twelfth clk_lg edge after the release (22 to 24 ns); below about
-3.7 GHz a park scan picks the band first (about 80 ns at 2.0 GHz). Figures by corner:
+`locked` rises on the tenth to twelfth clk_lg edge after the release (18.5 to 23.5 ns in
+the loop bench at every corner); below about 3.7 GHz a park scan picks the band first (75
+to 85 ns at 2.0 GHz). Figures by corner:
 the README's results.
 
 ## Conventions
@@ -113,11 +114,12 @@ to 7 edges from the entry to S_TAP (the testbench checks every case).
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
 the release):
 
-- no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12; 22 to 24 ns at 4.0 GHz;
+- no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12: at most 24 ns after the release
+  (edge 1 comes up to one cycle after it), 18.5 to 23.5 ns in the loop bench;
 - with a scan started on edge M: the scan ends on M + 3, M + 4 or M + 5 (by the probe
   that answers), then N <= M + 5 + 1 + SCAN_SETTLE + 7 = M + 17; M is 4 to 6 at 2.0 GHz
   (vc_lo rises a few ns after the release, and three samples of it take two cycles), so
-  N is about 20 to 23 edges, 80 to 92 ns at 2.0 GHz.
+  N is about 20 to 23 edges, 75 to 85 ns at 2.0 GHz in the loop bench (M = 6).
 
 ACQ_SETTLE = 5 and SCAN_SETTLE = 4 are set from the loop's measured settling: from the
 park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the

@@ -13,4 +13,5 @@ is small as well.
 **Fix.** The pump's rst parks vctrl just above the window's fast end, with a switched divider
 in place of the pull-up (cells/cp.sp), and vc_hi is not acted on before lock: a loop that locks
 a little above the window is locked, and drift tracking steps the band down after lock
-(rtl/dotap_ctrl.sv). With both, ss_hot at 4.0 GHz locks 21.5 ns after the release (design run).
+(rtl/dotap_ctrl.sv). With both, ss_hot at 4.0 GHz locks 20.5 to 22.5 ns after the release
+(fresh-clone signoff run at 0d201c6, the four trees).

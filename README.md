@@ -50,7 +50,7 @@ limits are the locked rows of signoff/dotap.limits.toml, then the project's typi
 rows; "met on the schematic" is signoff's wording. Every line and loop row is met at every
 corner, and the skew's stretch limit of 22 ps is met too (20.3 ps worst, ff_hot, 400 ps
 tree). Later commits change no netlist line, bench, logic or configuration: only comments
-(cells/dotap.sp's loop-gain notes), the README files, a failure note, signoff/pending, the
+(cells/dotap.sp's loop-gain notes, cells/bias.sp's header), the README files, a failure note, signoff/pending, the
 lock plot and scripts/results_by_corner.py (its table of lock and CPU times).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -2,13 +2,14 @@
 #   make        the locked loop at typical, 4.0 GHz: prints its figures, draws the lock transient
 #   make test   what CI runs: the whole sign-off run, then the pending list
 # Other targets: rtl (the controller for d_cosim), tb (the controller's Icarus testbench),
-# mutants (the testbench against the deliberate test bugs of tests/mutants/), plots, behav
-# (the loop on behavioural stand-ins), clean.
+# mutants (the testbench against the deliberate test bugs of tests/mutants/), logic (the
+# cocotb logic bench, as signoff runs it), plots, behav (the loop on behavioural
+# stand-ins), clean.
 PY ?= python3
 CONFIG := signoff/dotap.toml
 RTL := rtl/dotap_ctrl.sv rtl/dotap_ctrl_cosim.sv
 
-.PHONY: all loop test setup rtl tb mutants plots behav clean
+.PHONY: all loop test setup rtl tb mutants logic plots behav clean
 
 all: loop
 
@@ -29,6 +30,9 @@ tb:
 mutants:
 	bash tests/run_mutants.sh
 
+logic: setup
+	$(PY) tests/logic/run.py
+
 loop: setup rtl
 	$(PY) scripts/plot_lock.py --corner tt --fin 4.0 --tree 200
 
@@ -38,6 +42,7 @@ test: setup rtl
 plots: setup rtl
 	$(PY) scripts/plot_lock.py --corner tt --fin 4.0 --tree 200
 	$(PY) scripts/plot_tuning.py --corner tt
+	$(PY) scripts/plot_model.py --corner tt
 
 behav: setup rtl
 	$(PY) scripts/behav_loop.py --behav all --fixed 0,0 --ideal-tree --fin 4 --tag ideal

@@ -32,8 +32,9 @@ Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over con
 * counted as line power): each of p0..p7 drives one mux8 tap input inverter (rvt, l=20n,
 * 2 + 2 fins; output m0..m7 with {cnet}); p0 and p8 drive one main-detector input
 * inverter each (rvt, 1-fin pmos and 2-fin nmos); p1b (vcdl's detector dummy on p1) drives
-* the clock pin of the kit flop that the level above clocks from it, 0.5 fF here; every
-* net carries {cnet}. Input clock: ideal, 10 to 90 % edge of 15 ps (a 19 ps ramp).
+* the clock pin of the kit flop that the level above clocks from it, 0.5 fF here; p4b (the
+* dummy on p4) the clock pin of the harmonic detector's TSPC flop, 0.32 fF here; every net
+* carries {cnet}. Input clock: ideal, 10 to 90 % edge of 15 ps (a 19 ps ramp).
 * Runs: one transient per point, each sized from the previous delay (56 table points, two
 * K runs per point, one rise/fall run, one 4 GHz run). Time step: at most 1 % of the
 * expected delay, clamped to 2..8 ps in the table and 2..5 ps elsewhere. The table's first
@@ -56,7 +57,7 @@ Vb2 b2 0 {bb2*vdd}
 Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
 
 Xbias vctrl vbn vbp vdd 0 bias
-Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
 + b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
 
 * level-above stand-ins (cells/dotap.sp), on their own supply vld so that they are not
@@ -64,6 +65,10 @@ Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1
 *   p0..p7: the mux8 tap input, an inverter (rvt, l=20n, 2 + 2 fins), output m0..m7
 *   p0, p8: the main detector's input, an inverter (rvt, 1-fin pmos, 2-fin nmos)
 *   p1b:    the kit flop that the level above clocks from p1b (clock pin about 0.5 fF)
+*   p4b:    the clock pin of the harmonic detector's TSPC flop (div8_ff), 0.32 fF: the charge
+*           that pin draws over a full swing of ck at tt is 0.30 to 0.33 fF times vdd (d high
+*           or low, rising or falling). The flop itself here stopped a table transient under
+*           trap (docs/failures/line_bench_p4b_flop.md)
 NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
 NMP0 m0 p0 vld vld pmos_rvt l=20n nfin=2
 NMN1 m1 p1 0 0 nmos_rvt l=20n nfin=2
@@ -85,6 +90,7 @@ NRN r0 p0 0 0 nmos_rvt l=20n nfin=2
 NFP r8 p8 vld vld pmos_rvt l=20n nfin=1
 NFN r8 p8 0 0 nmos_rvt l=20n nfin=2
 Cp1b p1b 0 {0.5f*cscale}
+Cp4b p4b 0 {0.32f*cscale}
 
 * wire load on every net of the bench (p1b's is inside cells/vcdl.sp)
 Cn_in in 0 {cnet}

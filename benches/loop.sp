@@ -24,7 +24,7 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * A detector armed before that met a p8 that had not made its edge and drove vctrl the wrong
 * way (docs/failures/loop_bench_early_release.md). Starting from the operating point
 * instead gave a clean start where it converged (ss_hot) but failed at tt, ss_cold and
-* ff_cold. The IP's own power-up from 0 V is a bench of its own (signoff/pending).
+* ff_cold. The IP's own power-up from 0 V is a bench of its own (benches/powerup.sp).
 * Solver settings (unchanged from the first cut): gear with abstol = 0.1 nA, vntol = 10 uV,
 * itl4 = 100 and chgtol = 1e-15 C (a tenth of the default, for nets of a fraction of a
 * femtofarad) (docs/failures/loop_solver_start.md). Time step: at most tper/50 and at most
@@ -60,13 +60,13 @@ Vtree vddt 0 {vdd}
 Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
-Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 * the bench's timer: 1 V after 55 input cycles of `locked` high (ideal, not part of the IP)
 Btmr 0 tmr I = {1/(55*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
-Xctl clk_lg rst_n lag late vc_hi vc_lo band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
+Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
 .ic v(xip.vctrl)={0.72*vdd} v(xip.vbn)={0.51*vdd} v(xip.vbp)={0.40*vdd} v(tmr)=0

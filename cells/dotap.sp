@@ -3,13 +3,15 @@
 * Deskewing Architecture" (D. Li), chapter 4: a delay-locked line of eight cells spans one
 * input period, and a tap multiplexer picks the phase that cancels the tile tree.
 *
-* Ports: clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst pd_rst band0..band23 s0 s1
-*        s2 vdd vss   params: cf (filter capacitor, before cscale)
+* Ports: clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst
+*        band0..band23 s0 s1 s2 vdd vss   params: cf (filter capacitor, before cscale)
 *   clk_in   input clock, 2.0 to 4.0 GHz
 *   fb_in    the tile tree's return edge (the tree is outside the IP)
 *   clk_out  output buffer's output, the tree's root, loaded here by 20 fF
 *   clk_lg   logic clock, clk_in / 8
 *   lag late vc_hi vc_lo            to the logic: main and skew decisions, window flags
+*   hdet lag_w lead_w               to the logic: harmonic detector and the lock
+*            detector's window flags (dotap_hdet and dotap_lockwin, below)
 *   cp_rst pd_rst band0..band23 s0 s1 s2   from the logic (pd_rst: the main detector's
 *            reset, apart from the pump's park, so that the detector can run while vctrl
 *            is parked: the controller's park scan reads `lag` there)
@@ -39,6 +41,14 @@
 *            park scan reads it with vctrl parked and the pump off: the line then sits far
 *            from one period, so up and dn pulses are wide on one side. Near lock, where up
 *            and dn rise together, its value is not used.
+*   lockwin  the lock detector's window (dotap_lockwin, below): lag_w = up delayed by tau_w
+*            and sampled at dn's rising edge, lead_w the mirror; neither: the error between
+*            p0 and p8 is within +-tau_w. The controller's lock detector counts successive
+*            in-window samples. tau_w is set by two inverters (cw = 0.3 fF on each chain
+*            node): 17 ps at tt, 12 to 26 ps over the corners (dotap_lockwin's header).
+*   hdet     the harmonic detector (dotap_hdet, below): clk_in's level sampled at p4's
+*            falling edge (vcdl's p4b, the detector dummy's output on p4, so that no flop
+*            clock sits on a tap): 1 when the line spans one period, 0 at two.
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
 *   skew detector (dotap_skewdec, below): clk_in's level sampled by a TSPC flop at the
@@ -61,8 +71,12 @@
 *            theta was -16 ps at cd = 0.1 fF; with the TSPC flop and four, -26 ps. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
 *            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
 *   Kit cells: DFFLQNx1 (the enable flop) and INVx1 (the decision outputs).
-*   Every local net carries {cnet} (p1b's is inside vcdl), and so do the decision and
-*   flag outputs lag, late, vc_hi and vc_lo (the wire to the logic).
+*   Every local net carries {cnet} (p1b's and p4b's are inside vcdl), and so do the
+*   decision and flag outputs lag, late, vc_hi, vc_lo, hdet, lag_w and lead_w (the wire to
+*   the logic).
+*   up and dn are loaded alike: each drives one pump input, one chain input of the window,
+*   one flop d pin (lag's on up, the window's dummy flop's on dn) and two flop clocks (on
+*   dn: lag's and lag_w's; on up: lead_w's and the dummy's).
 *
 * Loop gain: pump current, filter capacitor and line gain
 *   The loop is first order: each input cycle the detector's time error e puts a charge
@@ -92,9 +106,9 @@
 *   about twice its 4.0 GHz value at the same vctrl (twice the period): 100 MHz or more, not
 *   50 MHz (the bandwidth rows are the model's; signoff/pending).
 *
-.subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
+.subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
 + params: cf=112f
-Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
+Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
 * main detector and its enable (retimed on p1's rising edge)
 Xenm vss vdd p1b pd_rst en_m DFFLQNx1_ASAP7_75t_R
 Xpdm p0 p8 en_m up dn vdd vss pfd
@@ -105,6 +119,9 @@ Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
 Xlag dn up lag_b vdd vss div8_ff
 Xlagi vss vdd lag_b lag INVx1_ASAP7_75t_R
+* lock window flags from up and dn, and the harmonic detector on p4b (subcircuits below)
+Xlw up dn lag_w lead_w vdd vss dotap_lockwin cw=0.3f
+Xhd clk_in p4b hdet vdd vss dotap_hdet
 * tap multiplexer and output buffer
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 mo vdd vss mux8
 Xob mo clk_out vdd vss obuf
@@ -135,6 +152,9 @@ Cn_lag lag vss {cnet}
 Cn_late late vss {cnet}
 Cn_vc_hi vc_hi vss {cnet}
 Cn_vc_lo vc_lo vss {cnet}
+Cn_hdet hdet vss {cnet}
+Cn_lag_w lag_w vss {cnet}
+Cn_lead_w lead_w vss {cnet}
 .ends dotap
 
 * dotap_skewdec: the skew detector's decision (a bang-bang sampling detector).
@@ -156,3 +176,127 @@ Cn_r1 r1 vss {cnet}
 Cn_r2 r2 vss {cnet}
 Cn_lb lb vss {cnet}
 .ends dotap_skewdec
+
+* dotap_lockwin: the lock detector's window, two windowed bang-bang decisions on the main
+*   detector's up and dn (the controller counts successive in-window samples).
+*   lag_w  = up's level, delayed by the window tau_w, sampled at dn's rising edge: 1 when
+*            p0's edge came more than tau_w before p8's (the line slower than one period by
+*            more than tau_w).
+*   lead_w = the mirror: dn delayed by tau_w, sampled at up's rising edge: 1 when p8's edge
+*            came more than tau_w first (the line faster by more than tau_w).
+*   Neither: the error lies inside +-tau_w. Both pulses last t_on (37 ps at tt) past the
+*   later edge, so the delayed pulse is still high at the sample for every error between
+*   tau_w and about tau_w + t_on + the pulse itself, and low below tau_w.
+* Topology, per side: x -> inverter (rvt, 1-fin pmos, 1-fin nmos: the least load on up or
+*   dn) -> w1 -> inverter (2 + 2 fins: drives the flop's d pins, 3 fins) -> w2 -> d of a
+*   TSPC flop (div8_ff of cells/div8.sp, q = !d at ck's rising edge), ck = the other pulse;
+*   its q through a kit INVx1 is the flag. Each chain node carries {cnet} and cw (the
+*   window's trim). tau_w is the two inverters' delay less the time by which the flop
+*   samples its d after its clock's mid-swing (about 3 to 8 ps, below).
+*   Balance: up and dn carry the same loads. Each drives one chain input (1 + 1 fins) and
+*   one flop clock (lag_w's on dn, lead_w's on up), and dotap's lag flop (d = up, ck = dn)
+*   is mirrored by the dummy flop Xdm (d = dn, ck = up, q loaded by {cnet} only), so that
+*   up and dn each see one flop d pin, two flop clocks and one chain input.
+* Sizes: the chain's first inverter 1 + 1 fins (the least gate on up and dn, which drive the
+*   pump), the second 2 + 2 (a sharp edge into the flop's d); the flops those of div8_ff. cw
+*   = 0.3 fF (x cscale) per chain node sets tau_w to 17 ps at tt, inside the 15 to 20 ps
+*   chosen for the window: wider than the 8 ps static phase error limit, so that a locked
+*   loop reads in window, and 7 % of T at 4.0 GHz (3.4 % at 2.0 GHz). tau_w at tt
+*   against cw (2 ps steps; tau_lag / tau_lead): cw = 0: 10 / 8, 0.1 fF: 12 / 10, 0.2 fF:
+*   16 / 12, 0.3 fF: 18 / 16, 0.4 fF: 22 / 18, 0.5 fF: 24 / 22 ps.
+* Measured: benches/blocks/lockdet.sp, part A (signoff sim benches/blocks/blocks.toml
+*   lockdet --corner C): this subcircuit with dotap's lag flop on an ideal-input pfd at
+*   4.0 GHz, the offset x = t(p8) - t(p0) swept from -40 to +40 ps in 2 ps steps. lag_w
+*   reads 1 from x = +tau_lag, lead_w from x = -tau_lead outwards; each flag is a single
+*   step and never both are 1 (win_ok = 1 at every corner). chain: up -> u2, rising.
+*     corner    tau_lag  tau_lead  tau_w  chain   lag (unwindowed) turns at
+*     tt        18       16        17     24.3    -2 ps
+*     ss_hot    28       24        26     35.5    -4
+*     ss_cold   26       22        24     33.1    -4
+*     ff_hot    14       12        13     18.9    -2
+*     ff_cold   14       10        12     17.5    -2
+*   The window follows the inverters' delay, 12 to 26 ps over the corners (the model takes
+*   it per corner, win.tau_w_ps); it is 2 to 4 ps wider on the lag side (the flop samples
+*   its d about 3 to 8 ps after its clock's mid-swing: chain - tau_lag, to the sweep's 2 ps;
+*   the two sides differ by the pfd's up/dn asymmetry). The deck (both parts) takes about
+*   380 CPU s at every corner.
+* In the loop (benches/loop.sp at tt, 4.0 GHz, tree 200 ps, the same controller RTL, design
+*   runs): without this subcircuit and dotap_hdet (hdet tied high, lag_w and lead_w low)
+*   tlock 22.5 ns, delay 1.0015 periods, static phase error +0.38 ps, skew 0.47 ps; with
+*   them 22.5 ns, 1.0072, +1.81 ps, 1.94 ps. The 1.4 ps shift of the lock point (the line
+*   longer than the period) comes with the added loads on up and dn, alike in gate fins on
+*   both; its mechanism (the pump's switch timing under slower up and dn edges is the first
+*   suspect) is not measured apart. ss_hot, the same conditions, with them: 20.5 ns,
+*   0.9987, -0.33 ps, 3.73 ps.
+* Devices: 2 x (4 + 9 + 2 kit) + 9 (dummy flop) = 39 transistors (a kit INVx1 counted as 2).
+.subckt dotap_lockwin up dn lag_w lead_w vdd vss params: cw=0
+* lag_w: up delayed, sampled by dn
+Nu1p u1 up vdd vdd pmos_rvt l=20n nfin=1
+Nu1n u1 up vss vss nmos_rvt l=20n nfin=1
+Nu2p u2 u1 vdd vdd pmos_rvt l=20n nfin=2
+Nu2n u2 u1 vss vss nmos_rvt l=20n nfin=2
+Xfg dn u2 gb vdd vss div8_ff
+Xig vss vdd gb lag_w INVx1_ASAP7_75t_R
+* lead_w: dn delayed, sampled by up
+Nd1p d1 dn vdd vdd pmos_rvt l=20n nfin=1
+Nd1n d1 dn vss vss nmos_rvt l=20n nfin=1
+Nd2p d2 d1 vdd vdd pmos_rvt l=20n nfin=2
+Nd2n d2 d1 vss vss nmos_rvt l=20n nfin=2
+Xfd up d2 db vdd vss div8_ff
+Xid vss vdd db lead_w INVx1_ASAP7_75t_R
+* load balance: the mirror of dotap's lag flop (there d = up, ck = dn; here d = dn, ck = up)
+Xdm up dn dmq vdd vss div8_ff
+Cw_u1 u1 vss {cw*cscale}
+Cw_u2 u2 vss {cw*cscale}
+Cw_d1 d1 vss {cw*cscale}
+Cw_d2 d2 vss {cw*cscale}
+Cn_u1 u1 vss {cnet}
+Cn_u2 u2 vss {cnet}
+Cn_d1 d1 vss {cnet}
+Cn_d2 d2 vss {cnet}
+Cn_gb gb vss {cnet}
+Cn_db db vss {cnet}
+Cn_dmq dmq vss {cnet}
+.ends dotap_lockwin
+
+* dotap_hdet: the harmonic detector. clk_in's level sampled at p4's falling edge (the
+*   rising edge of vcdl's p4b, the detector dummy inverter's output on p4): 1 when the line
+*   spans one period, 0 when it spans two.
+*   Sample instant after clk_in's rise: t_in + 4 cells + T/2 + t_s (t_in, the input stage,
+*   about one cell; t_s the dummy inverter and the flop's setup): at D = T about
+*   5T/8 + T/2 + t_s, phase 0.125 + t_s/T of the next input cycle (clk_in high: 1); at
+*   D = 2T about 1.75 T, phase 0.75 + t_s/T (clk_in low: 0). Valid near lock only (|D - T|
+*   within about 8 %, where the sample stays inside clk_in's high phase); the controller
+*   reads it only in window.
+*   Why p4's falling edge: it puts the sample a quarter period from both of clk_in's edges
+*   at D = 2T and inside the high phase at D = T, and p4b is an existing dummy's output,
+*   so no flop clock sits on a tap (the tap-load rule of cells/vcdl.sp).
+* Topology: a TSPC flop (div8_ff of cells/div8.sp: q = !d at ck's rising edge), d = clk_in,
+*   ck = p4b; its q through a kit INVx1 is hdet. The flop holds q by charge while p4b is
+*   low (half a period).
+* Measured: benches/blocks/lockdet.sp, part B (signoff sim benches/blocks/blocks.toml
+*   lockdet --corner C): the line (vcdl, all cells at one band, the bias at a set vctrl, the
+*   line bench's tap loads) with this detector on p4b, its setting found for a single-edge
+*   delay Dt (the lowest band that reaches Dt at 0.40*vdd, then vctrl by the secant rule),
+*   then an input clock of period T run for 12 periods and the last three samples read.
+*   D: p0 -> p8 in the clocked run (up to 7 % below the single-edge Dt at 500 ps, within 2 % at 250);
+*   phase: p4b's rising edge (vdd/2) in the input period, 0 at clk_in's rise; margin: from
+*   there to the nearer clk_in edge (the flop's own aperture not subtracted; its sampling
+*   point lies about 3 to 8 ps after its clock's mid-swing on the window flops above).
+*     corner    c1: Dt 250, 4.0 GHz, hdet = 1   c2: Dt 500, 2.0 GHz, = 1   c3: Dt 500, 4.0 GHz, = 0
+*               D      phase  margin            D      phase  margin       D      phase  margin
+*     tt        253.9  0.215  53.6              485.2  0.141  70.5         469.3  0.753  61.6
+*     ss_hot    251.4  0.201  50.4              488.4  0.146  73.0         469.6  0.751  62.2
+*     ss_cold   252.6  0.224  56.0              481.4  0.151  75.5         464.1  0.772  56.9
+*     ff_hot    250.0  0.176  44.0              498.7  0.146  73.1         481.5  0.758  60.5
+*     ff_cold   250.0  0.189  47.2              487.3  0.138  69.1         473.3  0.754  61.6
+*   (ps; all three samples of each case read as expected at every corner: hdet_ok = 1).
+*   At 4.0 GHz and one period the sample is 44 to 56 ps after clk_in's rise: by timing
+*   alone (5/8 of a line error moves the sample; the flop's aperture not subtracted) a line
+*   up to about 70 ps faster than one period still reads 1, and the fall is farther.
+* Devices: 9 + 2 (kit INVx1) = 11 transistors.
+.subckt dotap_hdet clk ck hdet vdd vss
+Xff ck clk hb vdd vss div8_ff
+Xinv vss vdd hb hdet INVx1_ASAP7_75t_R
+Cn_hb hb vss {cnet}
+.ends dotap_hdet

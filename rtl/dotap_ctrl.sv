@@ -42,19 +42,35 @@
 //                on a run of 3 to 5 adjacent taps (half a period, one tap of slack each
 //                way); it then ends within 7 cycles for every tap and run. A filtered
 //                vc_lo ends the search as in S_ACQ.
-//   S_LOCKED     locked = 1 (from the edge that puts sel on the chosen tap: k, or k-1
-//                with CTRL.tap_rule). Drift tracking: a filtered vc_lo (vc_hi) held for
-//                DWELL cycles steps L by +1 (-1), one cell a step, then the flags are
-//                ignored for BLANK cycles while the loop and the flag path settle. A flag
-//                that persists at a limit (vc_hi at L = 0, vc_lo at L = 56) for LIMIT
-//                cycles sets the sticky lol.
-//   S_RESET      a restart (CTRL.restart): the park and the detector reset for
-//                RST_CYCLES cycles with L = L_START while sel steps back to 0, then the
-//                same release as after rst_n.
+//   S_LOCKED     the tap is chosen (sel on k, or k-1 with CTRL.tap_rule). locked = 1
+//                while win_ok (below) and no lol, from the edge that puts sel on the
+//                chosen tap when win_ok is already there. Drift tracking: a filtered vc_lo
+//                (vc_hi) held for DWELL cycles steps L by +1 (-1), one cell a step, then
+//                the flags are ignored for BLANK cycles while the loop and the flag path
+//                settle. A flag that persists at a limit (vc_hi at L = 0, vc_lo at L = 56)
+//                for LIMIT cycles sets the sticky lol.
+//   S_RESET      a restart (CTRL.restart) or a loss of lock: the park and the detector
+//                reset for RST_CYCLES cycles with L = L_START (its register) while sel
+//                steps back to 0, then the same release as after rst_n.
 //
-// Synchronisers. vc_hi, vc_lo and lag: first flop on the falling edge of clk_lg, second
+// Lock detector (rtl/README.md, "Lock detector"). lag_w and lead_w (the main detector's
+// error beyond +-tau_w, either way) and hdet (1: the line spans one period, 0: two) are
+// synchronised like lag. in_win = neither window flag. win_ok rises after LOCK_CNT
+// successive in-window samples and falls after LOSS_CNT successive out-of-window ones; the
+// counts run from the release and are cleared while the park or the detector reset is on.
+// A loss: in S_LOCKED, LOSS_CNT successive out-of-window samples, or HARM_CNT successive
+// in-window samples with hdet = 0 (a harmonic lock). locked falls, the sticky loss_seen
+// (harm_seen) and the saturating loss count record it, and the controller re-acquires by
+// itself through S_RESET. RETRY acquisitions in a row (the first after rst_n or a restart
+// included) that end in a loss before locked has risen set lol (lol_retry) and stop the
+// re-acquisitions. lol is sticky and cleared only by CTRL.clr_lol, which wins over any
+// event of the same edge, a restart included; while lol is set locked is 0 and losses
+// are not acted on; nor are they while CTRL.force_band is set (the band is the user's).
+//
+// Synchronisers. vc_hi, vc_lo, lag, lag_w, lead_w and hdet: first flop on the falling edge of clk_lg, second
 // on the rising edge (the window flags and the park scan's lag settle within half a logic
-// cycle: a band step reaches lag within two input periods). late: two rising-edge flops
+// cycle: a band step reaches lag within two input periods; lag_w, lead_w and hdet are
+// flops of the input clock's domain). late: two rising-edge flops
 // (after a select step the mux retimes within an input period and the tree takes up to
 // about half a nanosecond, which can exceed half a logic cycle at 4 GHz). A window flag
 // counts only when two successive synchronised samples agree ("filtered").
@@ -69,6 +85,7 @@
 
 module dotap_ctrl #(
     // Timing, in cycles of clk_lg.
+    // Each but RST_CYCLES is also a register (its reset value; docs/registers.md).
     parameter int L_START    = 4,  // band code at reset and restart (README: why 4)
     parameter int ACQ_SETTLE = 5,  // edges from the release of rst_n to the tap search (>= 4)
     parameter int SCAN_SETTLE = 4,  // edges from the release after a scan to the tap search
@@ -76,6 +93,16 @@ module dotap_ctrl #(
     parameter int BLANK      = 4,  // flags ignored after a drift step (>= 4)
     parameter int DWELL      = 4,  // a flag held this long steps L by one in tracking
     parameter int LIMIT      = 8,  // a flag held this long at a band limit sets lol
+    // Lock detector, in synchronised samples of lag_w, lead_w and hdet (one a cycle).
+    parameter int LOCK_CNT   = 4,  // successive in-window samples: win_ok
+    parameter int LOSS_CNT   = 8,  // successive out-of-window samples: win_ok falls; a loss
+    parameter int HARM_CNT   = 4,  // successive in-window hdet = 0 samples: a loss (harmonic)
+    parameter int RETRY      = 3,  // acquisitions in a row ending in a loss without lock: lol
+    // Drift tracking that cannot follow: the FAR_STEPS-th successive drift step in one
+    // direction, with the flag that asks for it never clear since the step before, is a loss
+    // (the period moved beyond what tracking follows: re-acquire and choose the tap again),
+    // going up, or going down from above L_START.
+    parameter int FAR_STEPS  = 4,
     // Park scan: probe bands (codes) in rising order, and the band (code) chosen when
     // probe i is the first with lag = 1 (BAND_i) or when none is (BAND_NONE).
     parameter int PROBE_0    = 24,
@@ -92,6 +119,9 @@ module dotap_ctrl #(
     input  logic        late,
     input  logic        vc_hi,
     input  logic        vc_lo,
+    input  logic        hdet,
+    input  logic        lag_w,
+    input  logic        lead_w,
     output logic [23:0] band,
     output logic [ 2:0] sel,
     output logic        cp_rst,
@@ -109,23 +139,38 @@ module dotap_ctrl #(
   if (L_START < 0 || L_START > 56) begin : g_chk_lstart
     $error("L_START must lie in 0..56");
   end
-  if (ACQ_SETTLE < 4 || ACQ_SETTLE > 255) begin : g_chk_acq
-    $error("ACQ_SETTLE must lie in 4..255");
+  if (ACQ_SETTLE < 4 || ACQ_SETTLE > 15) begin : g_chk_acq
+    $error("ACQ_SETTLE must lie in 4..15 (its register field)");
   end
-  if (SCAN_SETTLE < 3 || SCAN_SETTLE > 255) begin : g_chk_scanset
-    $error("SCAN_SETTLE must lie in 3..255");
+  if (SCAN_SETTLE < 3 || SCAN_SETTLE > 15) begin : g_chk_scanset
+    $error("SCAN_SETTLE must lie in 3..15 (its register field)");
   end
   if (RST_CYCLES < 1 || RST_CYCLES > 255) begin : g_chk_rst
     $error("RST_CYCLES must lie in 1..255");
   end
-  if (BLANK < 4 || BLANK > 255) begin : g_chk_blank
-    $error("BLANK must lie in 4..255 (the flag path's latency)");
+  if (BLANK < 4 || BLANK > 15) begin : g_chk_blank
+    $error("BLANK must lie in 4..15 (the flag path's latency; its register field)");
   end
-  if (DWELL < 1 || DWELL > 255) begin : g_chk_dwell
-    $error("DWELL must lie in 1..255");
+  if (DWELL < 1 || DWELL > 15) begin : g_chk_dwell
+    $error("DWELL must lie in 1..15 (its register field)");
   end
-  if (LIMIT < 1 || LIMIT > 255) begin : g_chk_limit
-    $error("LIMIT must lie in 1..255");
+  if (LIMIT < 1 || LIMIT > 15) begin : g_chk_limit
+    $error("LIMIT must lie in 1..15 (its register field)");
+  end
+  if (LOCK_CNT < 1 || LOCK_CNT > 15) begin : g_chk_lockcnt
+    $error("LOCK_CNT must lie in 1..15 (its register field)");
+  end
+  if (LOSS_CNT < 1 || LOSS_CNT > 15) begin : g_chk_losscnt
+    $error("LOSS_CNT must lie in 1..15 (its register field)");
+  end
+  if (HARM_CNT < 1 || HARM_CNT > 15) begin : g_chk_harmcnt
+    $error("HARM_CNT must lie in 1..15 (its register field)");
+  end
+  if (RETRY < 1 || RETRY > 3) begin : g_chk_retry
+    $error("RETRY must lie in 1..3 (its register field)");
+  end
+  if (FAR_STEPS < 2 || FAR_STEPS > 15) begin : g_chk_far
+    $error("FAR_STEPS must lie in 2..15 (one step must stay free for the flag's hysteresis)");
   end
   if (!(PROBE_0 < PROBE_1 && PROBE_1 < PROBE_2 && PROBE_2 <= 56)) begin : g_chk_probe
     $error("the probe codes must rise and end at most at 56");
@@ -136,33 +181,32 @@ module dotap_ctrl #(
   end
 
   // ---------------------------------------------------------------------------
-  // Register map (8-bit registers; reads are combinational from reg_addr).
+  // Register map (8-bit registers; reads are combinational from reg_addr). Map, reset
+  // values and clamps: docs/registers.md.
   localparam logic [3:0] A_CTRL = 4'h0;  // rw [0] force_band [1] force_tap [2] tap_rule
                                          //    [3] track_dis; w1 pulses: [6] clr_lol [7] restart
   localparam logic [3:0] A_FBAND = 4'h1;  // rw [5:0] forced band code (clamped to 56)
   localparam logic [3:0] A_FTAP = 4'h2;  // rw [2:0] forced tap
-  localparam logic [3:0] A_TACQ = 4'h3;  // ro ACQ_SETTLE
-  localparam logic [3:0] A_TBLANK = 4'h4;  // ro BLANK
-  localparam logic [3:0] A_LSTART = 4'h5;  // ro L_START
-  localparam logic [3:0] A_TDWELL = 4'h6;  // ro DWELL
-  localparam logic [3:0] A_TLIMIT = 4'h7;  // ro LIMIT
+  localparam logic [3:0] A_TSET = 4'h3;  // rw [3:0] ACQ_SETTLE (>= 4) [7:4] SCAN_SETTLE (>= 3)
+  localparam logic [3:0] A_TTRK = 4'h4;  // rw [3:0] BLANK (>= 4) [7:4] DWELL (>= 1)
+  localparam logic [3:0] A_TLIM = 4'h5;  // rw [3:0] LIMIT (>= 1) [7:4] HARM_CNT (>= 1)
+  localparam logic [3:0] A_TLOCK = 4'h6;  // rw [3:0] LOCK_CNT (>= 1) [7:4] LOSS_CNT (>= 1)
+  localparam logic [3:0] A_LSTART = 4'h7;  // rw [5:0] L_START (<= 56) [7:6] RETRY (>= 1)
   localparam logic [3:0] A_STATUS = 4'h8;  // ro [0] locked [1] lol [2] tap_none [3] scanned
                                            //    [4] band_lim [5] lag [6] vc_hi [7] vc_lo
   localparam logic [3:0] A_STATE = 4'h9;  // ro [2:0] state [6:4] sel
   localparam logic [3:0] A_BAND = 4'hA;  // ro [5:0] band code L
   localparam logic [3:0] A_TAP = 4'hB;  // ro [2:0] tap k [6:4] k-1
   localparam logic [3:0] A_LATEV = 4'hC;  // ro late seen at each tap in the last search
+  localparam logic [3:0] A_LDET = 4'hD;  // [0] loss_seen [1] harm_seen (w1c); ro [2] lol_retry
+                                         //    [3] win_ok [4] hdet [5] lag_w [6] lead_w
+  localparam logic [3:0] A_LOSSN = 4'hE;  // ro losses counted (saturating at 255)
 
   localparam logic [5:0] L_MAX = 6'd56;
 
   localparam logic [5:0] C_LSTART = 6'(L_START);
-  localparam logic [7:0] C_ACQ = 8'(ACQ_SETTLE);
   localparam logic [7:0] C_ACQ_RST = 8'(ACQ_SETTLE - 2);  // after rst_n: 2 sync cycles
-  localparam logic [7:0] C_SCANSET = 8'(SCAN_SETTLE);
   localparam logic [7:0] C_RST = 8'(RST_CYCLES);
-  localparam logic [7:0] C_BLANK = 8'(BLANK);
-  localparam logic [7:0] C_DWELL = 8'(DWELL);
-  localparam logic [7:0] C_LIMIT = 8'(LIMIT);
 
   typedef enum logic [2:0] {
     S_RESET  = 3'd0,
@@ -185,17 +229,17 @@ module dotap_ctrl #(
 
   // ---------------------------------------------------------------------------
   // Synchronisers (reset by rst_n itself, so that they sample from the release on).
-  logic [2:0] sn1;  // {lag, vc_hi, vc_lo}, falling edge
-  logic [2:0] sn2;  // rising edge: the synchronised samples
+  logic [5:0] sn1;  // {lead_w, lag_w, hdet, lag, vc_hi, vc_lo}, falling edge
+  logic [5:0] sn2;  // rising edge: the synchronised samples
   logic [1:0] sn3;  // {vc_hi, vc_lo} one cycle older, for the filter
   logic       sn4;  // vc_lo two cycles older, for the scan's trigger
   always_ff @(negedge clk_lg or negedge rst_n) begin
-    if (!rst_n) sn1 <= 3'b000;
-    else sn1 <= {lag, vc_hi, vc_lo};
+    if (!rst_n) sn1 <= 6'b000000;
+    else sn1 <= {lead_w, lag_w, hdet, lag, vc_hi, vc_lo};
   end
   always_ff @(posedge clk_lg or negedge rst_n) begin
     if (!rst_n) begin
-      sn2 <= 3'b000;
+      sn2 <= 6'b000000;
       sn3 <= 2'b00;
       sn4 <= 1'b0;
     end else begin
@@ -209,9 +253,15 @@ module dotap_ctrl #(
     if (!rst_n) sl <= 2'b00;
     else sl <= {sl[0], late};
   end
-  logic lag_s, late_s;
-  assign lag_s  = sn2[2];
-  assign late_s = sl[1];
+  logic lag_s, late_s, hdet_s, lag_w_s, lead_w_s;
+  assign lag_s    = sn2[2];
+  assign late_s   = sl[1];
+  assign hdet_s   = sn2[3];
+  assign lag_w_s  = sn2[4];
+  assign lead_w_s = sn2[5];
+  logic vc_hi_s, vc_lo_s;
+  assign vc_hi_s = sn2[1];
+  assign vc_lo_s = sn2[0];
   // Filtered window flags: two successive synchronised samples agree.
   logic hi_f, lo_f;
   assign hi_f = sn2[1] & sn3[1] & ~(sn2[0] & sn3[0]);
@@ -223,29 +273,77 @@ module dotap_ctrl #(
   assign lo_3 = lo_f & sn4;
 
   // ---------------------------------------------------------------------------
-  // Register block.
+  // Register block. Writes are taken from the logic's first active edge on (edge 3 after
+  // the release of rst_n): the registers are reset by the logic's own reset.
   logic       force_band, force_tap, tap_rule, track_dis;
   logic [5:0] fband;
   logic [2:0] ftap;
-  logic       wr_ctrl, restart, clr_lol;
+  logic [3:0] t_acq, t_scan, t_blank, t_dwell, t_limit, t_harm, t_lock, t_loss;
+  logic [5:0] t_lstart;
+  logic [1:0] t_retry;
+  logic       wr_ctrl, restart, clr_lol, wr_ldet;
   assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
   assign restart = wr_ctrl && reg_wdata[7];
   assign clr_lol = wr_ctrl && reg_wdata[6];
+  assign wr_ldet = reg_we && (reg_addr == A_LDET);
+
+  // A 4-bit count written below its least value takes the least value.
+  function automatic logic [3:0] clamp_lo(input logic [3:0] v, input logic [3:0] lo);
+    return (v < lo) ? lo : v;
+  endfunction
 
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
     if (!rst_i_n) begin
       {track_dis, tap_rule, force_tap, force_band} <= 4'b0000;
-      fband <= 6'd0;
-      ftap  <= 3'd0;
+      fband    <= 6'd0;
+      ftap     <= 3'd0;
+      t_acq    <= 4'(ACQ_SETTLE);
+      t_scan   <= 4'(SCAN_SETTLE);
+      t_blank  <= 4'(BLANK);
+      t_dwell  <= 4'(DWELL);
+      t_limit  <= 4'(LIMIT);
+      t_harm   <= 4'(HARM_CNT);
+      t_lock   <= 4'(LOCK_CNT);
+      t_loss   <= 4'(LOSS_CNT);
+      t_lstart <= C_LSTART;
+      t_retry  <= 2'(RETRY);
     end else if (reg_we) begin
       case (reg_addr)
         A_CTRL:  {track_dis, tap_rule, force_tap, force_band} <= reg_wdata[3:0];
         A_FBAND: fband <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
         A_FTAP:  ftap <= reg_wdata[2:0];
+        A_TSET: begin
+          t_acq  <= clamp_lo(reg_wdata[3:0], 4'd4);
+          t_scan <= clamp_lo(reg_wdata[7:4], 4'd3);
+        end
+        A_TTRK: begin
+          t_blank <= clamp_lo(reg_wdata[3:0], 4'd4);
+          t_dwell <= clamp_lo(reg_wdata[7:4], 4'd1);
+        end
+        A_TLIM: begin
+          t_limit <= clamp_lo(reg_wdata[3:0], 4'd1);
+          t_harm  <= clamp_lo(reg_wdata[7:4], 4'd1);
+        end
+        A_TLOCK: begin
+          t_lock <= clamp_lo(reg_wdata[3:0], 4'd1);
+          t_loss <= clamp_lo(reg_wdata[7:4], 4'd1);
+        end
+        A_LSTART: begin
+          t_lstart <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
+          t_retry  <= (reg_wdata[7:6] == 2'd0) ? 2'd1 : reg_wdata[7:6];
+        end
         default: ;
       endcase
     end
   end
+
+  // The counts as the sequence uses them.
+  logic [7:0] c_acq, c_scanset, c_blank, c_dwell, c_limit;
+  assign c_acq     = {4'd0, t_acq};
+  assign c_scanset = {4'd0, t_scan};
+  assign c_blank   = {4'd0, t_blank};
+  assign c_dwell   = {4'd0, t_dwell};
+  assign c_limit   = {4'd0, t_limit};
 
   // ---------------------------------------------------------------------------
   // Helpers.
@@ -386,14 +484,114 @@ module dotap_ctrl #(
   assign pick_n   = tap_rule ? k_n - 3'd1 : k_n;
   assign sel_next = step_to(sel_q, pick_n);
 
+  // ---------------------------------------------------------------------------
+  // Lock detector. One synchronised sample of lag_w, lead_w and hdet a cycle: in_win when
+  // neither window flag is set (the phase error within +-tau_w). Counts of successive
+  // samples: in-window (icnt), out-of-window (ocnt), in-window with hdet = 0 (hcnt). win_ok
+  // rises when icnt reaches LOCK_CNT and falls when ocnt reaches LOSS_CNT. The counts run
+  // from the logic's first edge in every state; they are cleared while the park or the
+  // detector reset is on and for one edge after (the flags seen then were sampled before
+  // the release).
+  logic       in_win;
+  assign in_win = ~lag_w_s & ~lead_w_s;
+  logic [3:0] icnt, ocnt, hcnt;
+  logic [3:0] icnt_n, ocnt_n, hcnt_n;
+  logic       win_ok, win_ok_n, out_n, harm_n;
+  logic       det_rp;  // the park or the detector reset was on before the last edge
+  logic       det_clr;
+  assign det_clr = cp_rst_q | pd_rst_q | det_rp;
+
+  function automatic logic [3:0] sat_inc(input logic [3:0] v);
+    return (v == 4'hF) ? v : v + 4'd1;
+  endfunction
+
+  always_comb begin
+    if (det_clr) begin
+      icnt_n = 4'd0;
+      ocnt_n = 4'd0;
+      hcnt_n = 4'd0;
+    end else begin
+      icnt_n = in_win ? sat_inc(icnt) : 4'd0;
+      ocnt_n = in_win ? 4'd0 : sat_inc(ocnt);
+      hcnt_n = (in_win && !hdet_s) ? sat_inc(hcnt) : 4'd0;
+    end
+    out_n  = (ocnt_n >= t_loss);
+    harm_n = (hcnt_n >= t_harm);
+    if (det_clr || out_n) win_ok_n = 1'b0;
+    else if (icnt_n >= t_lock) win_ok_n = 1'b1;
+    else win_ok_n = win_ok;
+  end
+
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      icnt   <= 4'd0;
+      ocnt   <= 4'd0;
+      hcnt   <= 4'd0;
+      win_ok <= 1'b0;
+      det_rp <= 1'b0;
+    end else begin
+      icnt   <= icnt_n;
+      ocnt   <= ocnt_n;
+      hcnt   <= hcnt_n;
+      win_ok <= win_ok_n;
+      det_rp <= cp_rst_q | pd_rst_q;
+    end
+  end
+
+  // A loss: in S_LOCKED, LOSS_CNT successive out-of-window samples or HARM_CNT successive
+  // in-window samples with hdet = 0 (the line spans two periods). Acted on unless the band
+  // is forced (the user owns it) or lol is set (the controller has given up).
+  // A restart written on the same edge wins: it is then not a loss.
+  logic det_on, loss;
+  assign det_on = !force_band && !lol_q;
+  // Far drift: the drift step due on this edge (the same condition as S_LOCKED's step
+  // branch below) would be the FAR_STEPS-th in a row in one direction with the flag never
+  // clear since the last one. After a 4.0 to 2.0 GHz step, for example, the loop can hold
+  // D = T in the old band below the window's slow end: the lock window is then met, vc_lo
+  // stays set and tracking would walk a band or more with the old tap.
+  localparam logic [3:0] C_FAR = 4'(FAR_STEPS);
+  logic       far_clear;  // a filtered sample with neither flag since the last drift step
+  logic       far_up;  // direction of the last drift step
+  logic [3:0] far_cnt;  // successive drift steps in one direction with no clear sample
+  logic       step_due, far_n;
+  assign step_due = (state == S_LOCKED) && !force_band && !track_dis && blank_done &&
+                    (can_more || can_less) && !at_limit && (dwell_up == can_more) && cnt_done;
+  // Only where a re-acquisition starts nearer: up (the period is longer than this band
+  // holds), or down from above the start band (shorter). A walk down at or below L_START
+  // is the start-up's own tracking of a slow line (the lock above the window's fast end at
+  // 4.0 GHz), which a restart would only repeat.
+  assign far_n = step_due && !far_clear && (far_up == can_more) && ({1'b0, far_cnt} + 5'd1 >= {1'b0, C_FAR}) &&
+                 (can_more || code > t_lstart);
+  assign loss   = (state == S_LOCKED) && det_on && (out_n || harm_n || far_n) && !restart;
+  logic       got_lock;  // locked has risen since the acquisition began
+  logic [1:0] fails;  // acquisitions in a row that ended in a loss without lock
+  logic       lol_retry;  // lol was set by RETRY such acquisitions
+
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      far_clear <= 1'b1;
+      far_up    <= 1'b0;
+      far_cnt   <= 4'd0;
+    end else if (state != S_LOCKED || loss || restart) begin
+      far_clear <= 1'b1;
+      far_cnt   <= 4'd0;
+    end else if (step_due) begin
+      far_cnt   <= (!far_clear && far_up == can_more) ? sat_inc(far_cnt) : 4'd1;  // saturates
+      far_up    <= can_more;
+      far_clear <= 1'b0;
+    end else if (blank_done && !hi_f && !lo_f) far_clear <= 1'b1;
+  end
+
   always_ff @(posedge clk_lg or negedge rst_i_n) begin : main
     logic [5:0] nc;  // the band code after this edge: code and band_q take it together
+    state_t     ns;  // the state after this edge
+    logic       nl;  // lol after this edge
     if (!rst_i_n) begin
       // The analog loop was released with rst_n: the logic starts in acquisition.
       state    <= S_ACQ;
       cnt      <= C_ACQ_RST;
       blank    <= 8'd0;
-      lim_cnt  <= C_LIMIT;
+      lim_cnt  <= 8'(LIMIT);
       nc       = C_LSTART;
       code     <= C_LSTART;
       band_q   <= BAND_START;
@@ -402,6 +600,11 @@ module dotap_ctrl #(
       pd_rst_q <= 1'b0;
       locked_q <= 1'b0;
       lol_q    <= 1'b0;
+      ns       = S_ACQ;
+      nl       = 1'b0;
+      got_lock <= 1'b0;
+      fails    <= 2'd0;
+      lol_retry <= 1'b0;
       scanned  <= 1'b0;
       band_lim <= 1'b0;
       dwell_up <= 1'b0;
@@ -418,38 +621,55 @@ module dotap_ctrl #(
       late_vec <= 8'd0;
     end else begin
       nc = code;
+      ns = state;
+      nl = lol_q;
       // Pipelines that every state keeps.
       sel_d1 <= sel_q;
       sel_d2 <= sel_d1;
       pr_d1  <= (state == S_SCAN && !restart && !scan_wait) ? probe : 2'd3;
       if (blank != 8'd0) blank <= blank - 8'd1;
-      if (clr_lol) begin
-        lol_q    <= 1'b0;
-        band_lim <= 1'b0;
-      end
 
       if (restart) begin
-        state    <= S_RESET;
+        ns       = S_RESET;
         cnt      <= C_RST;
-        nc       = C_LSTART;
+        nc       = t_lstart;
         cp_rst_q <= 1'b1;
         pd_rst_q <= 1'b1;
-        locked_q <= 1'b0;
         scanned  <= 1'b0;
         sel_q    <= step_to(sel_q, 3'd0);
+        got_lock <= 1'b0;
+        fails    <= 2'd0;
+      end else if (loss) begin
+        // Re-acquisition through the restart sequence, with no register write; after RETRY
+        // acquisitions in a row that ended so without lock, lol instead (and no more tries
+        // until clr_lol).
+        if (!got_lock && (fails + 2'd1 >= t_retry)) begin
+          nl = 1'b1;
+          lol_retry <= 1'b1;
+        end else begin
+          ns       = S_RESET;
+          cnt      <= C_RST;
+          nc       = t_lstart;
+          cp_rst_q <= 1'b1;
+          pd_rst_q <= 1'b1;
+          scanned  <= 1'b0;
+          sel_q    <= step_to(sel_q, 3'd0);
+        end
+        fails    <= got_lock ? 2'd0 : fails + 2'd1;
+        got_lock <= 1'b0;
       end else begin
         case (state)
           S_RESET: begin
             cp_rst_q <= 1'b1;
             pd_rst_q <= 1'b1;
-            nc       = C_LSTART;
+            nc       = t_lstart;
             sel_q    <= step_to(sel_q, 3'd0);
             if (!cnt_done) cnt <= cnt - 8'd1;
             else if (sel_q == 3'd0) begin
-              state    <= S_ACQ;
+              ns       = S_ACQ;
               cp_rst_q <= 1'b0;
               pd_rst_q <= 1'b0;
-              cnt      <= C_ACQ;
+              cnt      <= c_acq;
             end
           end
 
@@ -461,33 +681,33 @@ module dotap_ctrl #(
               // re-arms when the walk ends.
               nc       = code_to(code, fband);
               pd_rst_q <= (fband < code);
-              state    <= S_ACQ;
-              cnt      <= C_ACQ;
-              blank    <= C_BLANK;
+              ns       = S_ACQ;
+              cnt      <= c_acq;
+              blank    <= c_blank;
             end else if (pd_rst_q) begin
               pd_rst_q <= 1'b0;  // the forced walk down has ended: re-arm the detector
             end else if (!force_band && blank_done && (scanned ? lo_f : lo_3)) begin
               // Too fast at the slow end: the period is beyond this band.
               if (code == L_MAX) begin
                 band_lim <= 1'b1;
-                lol_q    <= 1'b1;
+                nl       = 1'b1;
               end else if (!scanned) begin
-                state    <= S_SCAN;
+                ns       = S_SCAN;
                 cp_rst_q <= 1'b1;
                 nc       = probe_code(2'd0);
                 probe    <= 2'd0;
                 scan_wait <= 1'b1;
               end else begin
-                state <= S_ACQ;
+                ns = S_ACQ;
                 nc    = band_up(code);
-                cnt   <= C_SCANSET;
-                blank <= C_BLANK;
+                cnt   <= c_scanset;
+                blank <= c_blank;
               end
             end else if (state == S_ACQ) begin
               if (!cnt_done) cnt <= cnt - 8'd1;
-              else if (force_tap) state <= S_LOCKED;
+              else if (force_tap) ns = S_LOCKED;
               else begin
-                state    <= S_TAP;
+                ns       = S_TAP;
                 s0       <= sel_q;
                 dir      <= 2'd0;
                 found    <= 1'b0;
@@ -501,15 +721,14 @@ module dotap_ctrl #(
               found    <= found_n;
               tap_k    <= k_n;
               tap_none <= none_n;
-              if (force_tap) state <= S_LOCKED;
+              if (force_tap) ns = S_LOCKED;
               else if (found_n) begin
                 // Walk to the chosen tap; locked rises on the edge that puts sel there.
                 sel_q <= sel_next;
                 if (sel_next == pick_n) begin
-                  state    <= S_LOCKED;
-                  locked_q <= 1'b1;
-                  cnt      <= C_DWELL;
-                  lim_cnt  <= C_LIMIT;
+                  ns       = S_LOCKED;
+                  cnt      <= c_dwell;
+                  lim_cnt  <= c_limit;
                   blank    <= 8'd0;
                 end
               end else if (dir_n == 2'd1 && dist_n != 3'd4) sel_q <= sel_q + 3'd1;
@@ -525,12 +744,12 @@ module dotap_ctrl #(
             // still see the old delay; it is taken at entry + 3/2.
             if (scan_wait) scan_wait <= 1'b0;
             else if (pr_d1 != 2'd3 && lag_s) begin
-              state    <= S_REL;
+              ns       = S_REL;
               nc       = band_pick(pr_d1);
               pd_rst_q <= 1'b1;
               scanned  <= 1'b1;
             end else if (pr_d1 == 2'd2) begin
-              state    <= S_REL;
+              ns       = S_REL;
               nc       = band_pick(2'd3);
               pd_rst_q <= 1'b1;
               scanned  <= 1'b1;
@@ -542,49 +761,62 @@ module dotap_ctrl #(
 
           S_REL: begin
             // The detector was reset for one cycle with vctrl parked: release both.
-            state    <= S_ACQ;
+            ns       = S_ACQ;
             cp_rst_q <= 1'b0;
             pd_rst_q <= 1'b0;
-            cnt      <= C_SCANSET;
+            cnt      <= c_scanset;
           end
 
           S_LOCKED: begin
-            locked_q <= 1'b1;
             sel_q    <= step_to(sel_q, tap_target);
             // As in S_ACQ: the detector is held in reset while a forced walk moves L down and
             // re-arms when the walk ends, also when it ends because force_band is cleared.
             pd_rst_q <= force_band && (fband < code);
             if (force_band) begin
               nc       = code_to(code, fband);
-              cnt      <= C_DWELL;
-              lim_cnt  <= C_LIMIT;
+              cnt      <= c_dwell;
+              lim_cnt  <= c_limit;
             end else if (track_dis || !blank_done || !(can_more || can_less || at_limit)) begin
-              cnt     <= C_DWELL;
-              lim_cnt <= C_LIMIT;
+              cnt     <= c_dwell;
+              lim_cnt <= c_limit;
             end else if (at_limit) begin
               // At a limit drift tracking cannot follow: lol after LIMIT cycles.
-              cnt <= C_DWELL;
+              cnt <= c_dwell;
               if (!lim_done) lim_cnt <= lim_cnt - 8'd1;
               else begin
-                lol_q   <= 1'b1;
-                lim_cnt <= C_LIMIT;
+                nl      = 1'b1;
+                lim_cnt <= c_limit;
               end
             end else begin
-              lim_cnt  <= C_LIMIT;
+              lim_cnt  <= c_limit;
               dwell_up <= can_more;
-              if (dwell_up != can_more) cnt <= C_DWELL - 8'd1;  // new direction: afresh
+              if (dwell_up != can_more) cnt <= c_dwell - 8'd1;  // new direction: afresh
               else if (!cnt_done) cnt <= cnt - 8'd1;
               else begin
-                cnt   <= C_DWELL;
-                blank <= C_BLANK;
+                cnt   <= c_dwell;
+                blank <= c_blank;
                 nc    = can_more ? code + 6'd1 : code - 6'd1;
               end
             end
           end
 
-          default: state <= S_RESET;
+          default: ns = S_RESET;
         endcase
       end
+      // clr_lol wins over every event of the same edge, a restart included.
+      if (clr_lol) begin
+        nl = 1'b0;
+        band_lim  <= 1'b0;
+        lol_retry <= 1'b0;
+        fails     <= 2'd0;
+      end
+      state  <= ns;
+      lol_q  <= nl;
+      // locked: the tap chosen (S_LOCKED), the window held (win_ok), no harmonic seen and
+      // no lol; it rises on the edge that puts sel on the chosen tap when win_ok is already
+      // there (the usual case: the count runs from the release).
+      locked_q <= (ns == S_LOCKED) && win_ok_n && !harm_n && !nl;
+      if ((ns == S_LOCKED) && win_ok_n && !harm_n && !nl) got_lock <= 1'b1;
       code   <= nc;
       band_q <= decode(nc);
     end
@@ -598,23 +830,49 @@ module dotap_ctrl #(
   assign lol    = lol_q;
 
   // ---------------------------------------------------------------------------
+  // Events: sticky loss_seen and harm_seen (write 1 to clear; an event on the edge of the
+  // clearing write wins) and the saturating count of losses (cleared with loss_seen).
+  logic       loss_seen, harm_seen;
+  logic [7:0] lossn;
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      loss_seen <= 1'b0;
+      harm_seen <= 1'b0;
+      lossn     <= 8'd0;
+    end else begin
+      if (loss) begin
+        loss_seen <= 1'b1;
+        if (lossn != 8'hFF) lossn <= lossn + 8'd1;
+      end else if (wr_ldet && reg_wdata[0]) begin
+        loss_seen <= 1'b0;
+        lossn     <= 8'd0;
+      end
+      if (loss && harm_n) harm_seen <= 1'b1;
+      else if (wr_ldet && reg_wdata[1]) harm_seen <= 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
   // Register read.
   always_comb begin
     case (reg_addr)
       A_CTRL:   reg_rdata = {4'b0000, track_dis, tap_rule, force_tap, force_band};
       A_FBAND:  reg_rdata = {2'b00, fband};
       A_FTAP:   reg_rdata = {5'b00000, ftap};
-      A_TACQ:   reg_rdata = C_ACQ;
-      A_TBLANK: reg_rdata = C_BLANK;
-      A_LSTART: reg_rdata = {2'b00, C_LSTART};
-      A_TDWELL: reg_rdata = C_DWELL;
-      A_TLIMIT: reg_rdata = C_LIMIT;
+      A_TSET:   reg_rdata = {t_scan, t_acq};
+      A_TTRK:   reg_rdata = {t_dwell, t_blank};
+      A_TLIM:   reg_rdata = {t_harm, t_limit};
+      A_TLOCK:  reg_rdata = {t_loss, t_lock};
+      A_LSTART: reg_rdata = {t_retry, t_lstart};
       A_STATUS:
-      reg_rdata = {sn2[0], sn2[1], lag_s, band_lim, scanned, tap_none, lol_q, locked_q};
+      reg_rdata = {vc_lo_s, vc_hi_s, lag_s, band_lim, scanned, tap_none, lol_q, locked_q};
       A_STATE:  reg_rdata = {1'b0, sel_q, 1'b0, state};
       A_BAND:   reg_rdata = {2'b00, code};
       A_TAP:    reg_rdata = {1'b0, tap_k - 3'd1, 1'b0, tap_k};
       A_LATEV:  reg_rdata = late_vec;
+      A_LDET:
+      reg_rdata = {1'b0, lead_w_s, lag_w_s, hdet_s, win_ok, lol_retry, harm_seen, loss_seen};
+      A_LOSSN:  reg_rdata = lossn;
       default:  reg_rdata = 8'h00;
     endcase
   end

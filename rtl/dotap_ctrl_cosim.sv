@@ -3,14 +3,17 @@
 // d_cosim connects the top module's ports bit by bit, and vlnggen (Verilator)
 // reorders ports, so the wrapper has exactly one input vector and one output vector.
 // In the XSPICE instance line each vector is listed from its left (most significant)
-// bit down: the first node of the input list is din[18] = clk_lg (checked here).
+// bit down: the first node of the input list is din[21] = clk_lg.
 //
-//   din[18]    clk_lg          dout[30:7]  band[23:0]  (dout[30] = band[23])
-//   din[17]    rst_n           dout[6:4]   sel[2:0]
-//   din[16]    lag             dout[3]     cp_rst
-//   din[15]    late            dout[2]     pd_rst
-//   din[14]    vc_hi           dout[1]     locked
-//   din[13]    vc_lo           dout[0]     lol
+//   din[21]    clk_lg          dout[30:7]  band[23:0]  (dout[30] = band[23])
+//   din[20]    rst_n           dout[6:4]   sel[2:0]
+//   din[19]    lag             dout[3]     cp_rst
+//   din[18]    late            dout[2]     pd_rst
+//   din[17]    vc_hi           dout[1]     locked
+//   din[16]    vc_lo           dout[0]     lol
+//   din[15]    hdet
+//   din[14]    lag_w
+//   din[13]    lead_w
 //   din[12]    reg_we
 //   din[11:8]  reg_addr[3:0]
 //   din[7:0]   reg_wdata[7:0]
@@ -19,7 +22,7 @@
 // time of the change, when an output vector wider than 32 bits drives a 1 on any of
 // its bits N-32 .. 31 (measured here with a 38-bit vector: bits 6 to 31 hang, bits 0
 // to 5 and 32 to 37 work; 30- and 32-bit vectors work on every bit). With reg_rdata
-// the vector would be 38 bits; band, sel, cp_rst, locked and lol make 30.
+// the vector would be 39 bits; band, sel, cp_rst, pd_rst, locked and lol make 31.
 //
 // Build (from the project root):
 //   iverilog -g2012 -s dotap_ctrl_cosim -o build/rtl/dotap_ctrl.vvp \
@@ -28,7 +31,7 @@
 `timescale 1ps / 1ps
 
 module dotap_ctrl_cosim (
-    input  logic [18:0] din,
+    input  logic [21:0] din,
     output logic [30:0] dout
 );
 
@@ -41,12 +44,15 @@ module dotap_ctrl_cosim (
 
   // The controller with its own parameter defaults (the product's settings).
   dotap_ctrl u_ctrl (
-      .clk_lg   (din[18]),
-      .rst_n    (din[17]),
-      .lag      (din[16]),
-      .late     (din[15]),
-      .vc_hi    (din[14]),
-      .vc_lo    (din[13]),
+      .clk_lg   (din[21]),
+      .rst_n    (din[20]),
+      .lag      (din[19]),
+      .late     (din[18]),
+      .vc_hi    (din[17]),
+      .vc_lo    (din[16]),
+      .hdet     (din[15]),
+      .lag_w    (din[14]),
+      .lead_w   (din[13]),
       .band     (band),
       .sel      (sel),
       .cp_rst   (cp_rst),

@@ -6,9 +6,10 @@
 //   vvp -n build/rtl/tb.vvp        (prints cases = C and failures = N; exits 1 if N > 0)
 //
 // The controller is instantiated with its parameter defaults (L_START = 4, ACQ_SETTLE = 5,
-// SCAN_SETTLE = 4, probes 24, 40, 56, bands 8, 24, 32, 48). The localparams below repeat
-// them; the case "parameters" checks them against the instance, and the case "registers"
-// against the read-back at 0x3..0x7 (0x3 reads ACQ_SETTLE; SCAN_SETTLE is not read back).
+// SCAN_SETTLE = 4, LOCK_CNT = 4, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 4,
+// probes 24, 40, 56, bands 8, 24, 32, 48). The localparams below repeat them; the case "parameters" checks
+// them against the instance, and the case "registers" against the read-back at 0x3..0x7
+// (docs/registers.md). The testbench drives the controller by its ports only.
 //
 // ---------------------------------------------------------------------------------------
 // Behavioural stand-in for the analog loop (updated every GRID = 23 ps, a step that
@@ -49,6 +50,14 @@
 //     that one. One-cell steps near lock fall by a few percent of that and never lose it;
 //     the run prints the largest fall seen as a fraction of the threshold. Every loss of
 //     pairing is a failure of the "pairing" monitor, as is an arming with D >= T + D/8.
+//   - lag_w, lead_w, hdet (flops of the detector's pulses: they hold while the detector is
+//     reset or not yet armed): with the detector paired with the input edge m_ord periods
+//     later (1; 2 in a harmonic lock, which the model allows only in the frequency-step
+//     cases), err = D - m_ord T; lag_w = err > TAU_W (17 ps), lead_w = err < -TAU_W
+//     (mispaired: lag_w = 1), hdet = D < 1.5 T; each follows after T to 2 T. The loop then
+//     relaxes toward D = m_ord T. Injected errors: force_lw holds lag_w at 1 (out of the
+//     window), force_hd0 holds hdet at 0. A frequency step changes T (and clk_lg) at once
+//     and sets m_ord from D / T (the pairing the detector keeps).
 //   - late(sel): the return edge through tap s lies frac(PHI0 + s/8) periods after the
 //     input edge; with the decision threshold THR = -T/16, late = 1 when
 //     frac(PHI0 + s/8 - THR) < RUN/8 (a run of RUN = 3, 4 or 5 taps). PHI0 takes the 16
@@ -121,6 +130,25 @@
 //   and the tap model, and checks N against it and against the bound.
 //
 // ---------------------------------------------------------------------------------------
+// Reference lock detector (rtl/README.md, "Lock detector"; every edge after edge 3 of a
+// release, every case): the reference synchroniser's samples of lag_w, lead_w and hdet, the
+// counts of successive in-window, out-of-window and in-window hdet = 0 samples (cleared
+// when cp_rst or pd_rst was high before the edge or the edge before), win_ok with its
+// hysteresis, with the counts that the testbench has written (shadows, clamps applied):
+// locked must equal S_LOCKED and win_ok and no harmonic count and not lol on every edge;
+// every loss (S_LOCKED, force_band and lol clear, LOSS_CNT out or HARM_CNT hdet = 0 or a
+// far drift, no restart on that edge) must go to S_RESET, or, after RETRY acquisitions in
+// a row without a lock, set lol and stay in S_LOCKED; S_LOCKED -> S_RESET without a loss
+// or a restart fails. Also: locked and lol never both high, locked only in S_LOCKED.
+// Far drift (rtl/README.md, "Loss and re-acquisition"): a reference of drift tracking
+// (DWELL successive edges of one filtered flag, BLANK edges ignored after a step, from the
+// band port and the counts and CTRL bits written) gives the edge of every due step (each
+// step taken in S_LOCKED must be one, and each due step that is no loss must be taken);
+// the due step that would be the FAR_STEPS-th in one direction with no filtered sample of
+// neither flag (after the blanking) since the step before is a far loss, up, or down from
+// L above the L_START register. The reference's count has no bound (it does not peek the
+// controller's).
+//
 // Monitors (every rising edge after a release, every case): no X or Z on any output; sel
 // moves by at most one tap a cycle (7 <-> 0 counts as one); band is a decode of a code
 // (cells 0..r-1 band q+1, the others band q), the code of the same edge; cp_rst and
@@ -155,15 +183,43 @@
 //   - every tap phase (16 PHI0) with RUN = 3, 4, 5 and CTRL.tap_rule = 0, 1 (k, or k-1);
 //     a tap search from s0 != 0 for the 16 phases.
 //   - drift after lock: slow ramps up and down (single-cell steps, DWELL + BLANK apart, in
-//     the drift's direction), a fast ramp (steps at the tracking rate), the fast limit
-//     (lol after LIMIT edges of a flag at L = 0, sticky, clr_lol); track_dis.
+//     the drift's direction), a fast ramp (FAR_STEPS - 1 steps at the tracking rate, then
+//     a far loss), the fast limit (lol after LIMIT edges of a flag at L = 0, sticky,
+//     clr_lol); track_dis (steps resume, then a far loss).
+//   - far drift: a fast ramp up at 4.0 GHz (far loss on the FAR_STEPS-th step and its
+//     outcome: S_RESET, loss_seen, LOSSN, no harm_seen, no lol, the re-acquisition); a walk
+//     down from L = 8 (set by force_band) whose FAR_STEPS-th step leaves L = 5 > L_START
+//     (far loss) and one from L = 7 whose FAR_STEPS-th leaves L = 4 = L_START (no loss, the
+//     walk goes on; so do the start-up's 4 x -1 to L = 0 and the fast limit); a slow ramp
+//     up (the flag clears between steps: many steps, no loss); a restart after FAR_STEPS - 1
+//     steps clears the count (the next ramp again takes FAR_STEPS - 1 steps). Run with
+//     +far_only, the testbench runs the drift and far-drift cases alone (a quicker check).
 //   - registers: read-back of 0x0..0xF, FBAND clamp, FTAP, read-only and reserved
 //     addresses; force_band walks (after lock, with pd_rst through a walk down; at
 //     start-up up and down; to 63 = 56 and back; cleared in the middle of a walk down after
 //     lock, edge for edge: the walk's last step on the clearing edge, pd_rst low from the
 //     next);
 //     STATUS flags in forced bands; force_tap (after lock, at start-up); tap_rule after
-//     lock; restart from S_LOCKED, from the middle of a park scan and of a tap search.
+//     lock; restart in every state (S_LOCKED, the middle of a park scan and of a tap
+//     search, S_ACQ, S_REL, S_RESET); writes during the logic's reset ignored; every count
+//     field written with 0..15 and read back clamped, L_START and RETRY clamps, read-only
+//     addresses and the reserved 0xF ignoring writes.
+//   - lock detector: locked waits for LOCK_CNT in-window samples after the tap search;
+//     LOSS_CNT - 1 out-of-window samples keep it, LOSS_CNT give a loss, locked falls on its
+//     edge, re-acquisition with no write, LDET and LOSSN, write 1 to clear; harmonic (hdet =
+//     0 in the window): HARM_CNT - 1 samples nothing, HARM_CNT a loss and re-acquisition;
+//     hdet = 0 for HARM_CNT - 1 samples before the 4.0 GHz lock does not move it; frequency
+//     steps after lock 2.0 -> 4.0 GHz (a harmonic lock at 2 T: harmonic loss) and 4.0 -> 2.0
+//     GHz (a window loss), each re-acquired to the tables' band on the exact edge; lol after
+//     RETRY acquisitions without lock, none more while lol, clr_lol, RETRY = 1, clr_lol
+//     written with a restart (lol cleared, the restart runs); after a restart the counts
+//     start afresh (locked waits LOCK_CNT samples from S_LOCKED); vc_hi and vc_lo together
+//     (before and after lock) are ignored.
+// Changed on purpose with the lock detector (each case says so where it changed): lol
+// at the fast limit now drops locked; locked reads 0 in STATUS at a forced L = 56 (out of
+// the window); force_tap at start-up locks on the first edge with win_ok. With the far
+// drift loss: the fast ramp and track_dis cases end in a far loss on the FAR_STEPS-th step
+// (they expected more steps).
 // A check whose precondition does not occur (no drift steps, a glitch not sampled, a state
 // not reached) fails.
 `timescale 1ps / 1ps
@@ -185,6 +241,11 @@ module tb_dotap_ctrl #(
   localparam int BLANK = 4;
   localparam int DWELL = 4;
   localparam int LIMIT = 8;
+  localparam int LOCK_CNT = 4;
+  localparam int LOSS_CNT = 8;
+  localparam int HARM_CNT = 4;
+  localparam int RETRY = 3;
+  localparam int FAR_STEPS = 4;  // a parameter only (no register)
   localparam int PROBE_0 = 24, PROBE_1 = 40, PROBE_2 = 56;
   localparam int BAND_0 = 8, BAND_1 = 24, BAND_2 = 32, BAND_NONE = 48;
   localparam int L_MAX = 56;
@@ -193,10 +254,10 @@ module tb_dotap_ctrl #(
   localparam int ST_RESET = 0, ST_ACQ = 1, ST_SCAN = 2, ST_REL = 3, ST_TAP = 4, ST_LOCKED = 5;
 
   // Registers.
-  localparam logic [3:0] A_CTRL = 4'h0, A_FBAND = 4'h1, A_FTAP = 4'h2, A_TACQ = 4'h3;
-  localparam logic [3:0] A_TBLANK = 4'h4, A_LSTART = 4'h5, A_TDWELL = 4'h6, A_TLIMIT = 4'h7;
+  localparam logic [3:0] A_CTRL = 4'h0, A_FBAND = 4'h1, A_FTAP = 4'h2, A_TSET = 4'h3;
+  localparam logic [3:0] A_TTRK = 4'h4, A_TLIM = 4'h5, A_TLOCK = 4'h6, A_LSTART = 4'h7;
   localparam logic [3:0] A_STATUS = 4'h8, A_STATE = 4'h9, A_BAND = 4'hA, A_TAP = 4'hB;
-  localparam logic [3:0] A_LATEV = 4'hC;
+  localparam logic [3:0] A_LATEV = 4'hC, A_LDET = 4'hD, A_LOSSN = 4'hE;
 
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
   localparam int TAP_MIN = 5, TAP_MAX = 7;
@@ -214,6 +275,7 @@ module tb_dotap_ctrl #(
   localparam real TAU_LOOP = 4.0;  // input periods
   localparam real THR = -1.0 / 16.0;  // skew decision threshold, periods
   localparam int NBUF = 16384;  // reference flag history (edges)
+  localparam real TAU_W = 17.0;  // ps: the window of lag_w and lead_w
 
   // ---------------------------------------------------------------------------
   // The device.
@@ -222,6 +284,13 @@ module tb_dotap_ctrl #(
   logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
   wire vc_hi = vc_hi_m | glitch_hi;
   wire vc_lo = vc_lo_m | glitch_lo;
+  // Lock detector inputs: the model's flags, with injected errors (force_lw: lag_w held at
+  // 1, out of the window; force_hd0: hdet held at 0).
+  logic lag_w_m = 1'b0, lead_w_m = 1'b0, hdet_m = 1'b1;
+  logic force_lw = 1'b0, force_hd0 = 1'b0;
+  wire lag_w = lag_w_m | force_lw;
+  wire lead_w = lead_w_m & ~force_lw;
+  wire hdet = hdet_m & ~force_hd0;
   logic [23:0] band;
   logic [2:0] sel;
   logic cp_rst, pd_rst, locked, lol;
@@ -237,6 +306,9 @@ module tb_dotap_ctrl #(
       .late(late),
       .vc_hi(vc_hi),
       .vc_lo(vc_lo),
+      .hdet(hdet),
+      .lag_w(lag_w),
+      .lead_w(lead_w),
       .band(band),
       .sel(sel),
       .cp_rst(cp_rst),
@@ -403,6 +475,12 @@ module tb_dotap_ctrl #(
   // Analog state.
   real v = V_PARK;
   bit hi_raw = 1'b1, lo_raw = 1'b0, lag_raw = 1'b0;
+  bit lw_raw = 1'b0, ld_raw = 1'b0, hd_raw = 1'b1;
+  time t_w_last = 0, t_hd_last = 0;
+  // The detector's pairing order: 1 (the line's edge n with the input's edge n + 1), 2 (with
+  // n + 2: a harmonic lock at two periods, allowed only where allow_harm is set).
+  int m_ord = 1;
+  bit allow_harm = 1'b0;
   bit armed = 1'b0, arm_pend = 1'b0, pair_ok = 1'b0;
   real t_arm = 0.0;
   int l_prev = L_START;
@@ -436,6 +514,22 @@ module tb_dotap_ctrl #(
     lag <= #(t - $time) val;
   endtask
 
+  task automatic sched_w(input bit lw, input bit ld, input real d);
+    time t;
+    t = $time + time'(int'(d)) + 1;
+    if (t <= t_w_last) t = t_w_last + 1;
+    t_w_last = t;
+    lag_w_m <= #(t - $time) lw;
+    lead_w_m <= #(t - $time) ld;
+  endtask
+  task automatic sched_hd(input bit val, input real d);
+    time t;
+    t = $time + time'(int'(d)) + 1;
+    if (t <= t_hd_last) t = t_hd_last + 1;
+    t_hd_last = t;
+    hdet_m <= #(t - $time) val;
+  endtask
+
   // Line delays of the band word now, recomputed when the band, the corner or the window
   // factor change.
   logic [23:0] c_bw = 24'hxxxxxx;
@@ -444,9 +538,9 @@ module tb_dotap_ctrl #(
 
   task automatic analog_step();
     logic [23:0] bw;
-    real tr, p, k, f, s, d, vt, fall, thr_fall;
+    real tr, p, k, f, s, d, vt, fall, thr_fall, err;
     int l;
-    bit lag_new;
+    bit lag_new, lw_new, ld_new, hd_new;
     if ((^band) === 1'bx) bw = decode_ref(L_START);
     else bw = band;
     if (bw !== c_bw || corner != c_corner || winf != c_winf) begin
@@ -497,6 +591,11 @@ module tb_dotap_ctrl #(
         arm_pend = 1'b0;
         armed = 1'b1;
         pair_ok = (d < tr + d / 8.0);
+        m_ord = 1;
+        if (!pair_ok && allow_harm && d < 2.0 * tr + d / 8.0) begin
+          pair_ok = 1'b1;  // a harmonic start (allowed by the case)
+          m_ord = 2;
+        end
         if (!pair_ok) begin
           n_pair_fail++;
           fail($sformatf("pairing: detector armed with D = %0.1f ps >= T + D/8 (T = %0d ps)", d, t_ps));
@@ -505,15 +604,32 @@ module tb_dotap_ctrl #(
     end
     l_prev = l;
     d_prev = d;
-    lag_new = armed && (!pair_ok || d > tr);
+    lag_new = armed && (!pair_ok || d > real'(m_ord) * tr);
     if (lag_new != lag_raw) begin
       lag_raw = lag_new;
       sched_lag(lag_new, (pd_rst !== 1'b0) ? 50.0 : (1.0 + urand()) * tr);
     end
+    // Windowed flags and the harmonic detector (flops of the detector's pulses: they hold
+    // while the detector is reset). hdet = 1 while the line spans less than 1.5 periods.
+    if (armed) begin
+      err = pair_ok ? d - real'(m_ord) * tr : 1.0e9;
+      lw_new = (err > TAU_W);
+      ld_new = (err < -TAU_W);
+      hd_new = !pair_ok || (d < 1.5 * tr);
+      if (lw_new != lw_raw || ld_new != ld_raw) begin
+        lw_raw = lw_new;
+        ld_raw = ld_new;
+        sched_w(lw_new, ld_new, (1.0 + urand()) * tr);
+      end
+      if (hd_new != hd_raw) begin
+        hd_raw = hd_new;
+        sched_hd(hd_new, (1.0 + urand()) * tr);
+      end
+    end
     // Control voltage.
     if (cp_rst !== 1'b0) v = v + (V_PARK - v) * k_park;
     else if (armed) begin
-      vt = pair_ok ? v_lock(tr, p, k, f, s) : V_TOP;
+      vt = pair_ok ? v_lock(real'(m_ord) * tr, p, k, f, s) : V_TOP;
       v  = v + (vt - v) * k_loop;
     end
     // Window comparators.
@@ -560,16 +676,16 @@ module tb_dotap_ctrl #(
 
   // ---------------------------------------------------------------------------
   // Reference synchroniser (the header's timing) on the model's flags.
-  logic [2:0] r1, r2;
+  logic [5:0] r1, r2;
   logic [1:0] r3;
   logic r4;  // vc_lo one sample older than r3 (the scan's third sample)
   always @(negedge clk_lg or negedge rst_n) begin
-    if (!rst_n) r1 <= 3'b000;
-    else r1 <= {lag, vc_hi, vc_lo};
+    if (!rst_n) r1 <= 6'b000000;
+    else r1 <= {lead_w, lag_w, hdet, lag, vc_hi, vc_lo};
   end
   always @(posedge clk_lg or negedge rst_n) begin
     if (!rst_n) begin
-      r2 <= 3'b000;
+      r2 <= 6'b000000;
       r3 <= 2'b00;
       r4 <= 1'b0;
     end else begin
@@ -587,6 +703,8 @@ module tb_dotap_ctrl #(
   bit lo_seen[NBUF];
   bit lo3_seen[NBUF];
   bit lag_seen[NBUF];
+  bit win_seen[NBUF];  // in the window: neither lag_w nor lead_w
+  bit hd_seen[NBUF];  // hdet
   int glitch_samples = 0;
   always @(negedge clk_lg) begin
     #1;
@@ -606,7 +724,7 @@ module tb_dotap_ctrl #(
   int st_prev = ST_RESET;
   // Path events (absolute edges), cleared per case.
   int n_scan_obs, n_dn_obs, n_up_obs, pick_obs, scan_edge_obs, rel_edge_obs;
-  int tap_entry_obs, tap_s0_obs, n_tap_obs, lock_cyc, n_reset_obs;
+  int tap_entry_obs, tap_s0_obs, n_tap_obs, lock_cyc, n_reset_obs, lkst_obs;
   // Tracking steps.
   int n_step_up, n_step_dn, last_step_cyc, min_interval, n_at_min, exp_dir, first_step_cyc;
   int n_band_changes;
@@ -626,6 +744,7 @@ module tb_dotap_ctrl #(
     n_tap_obs = 0;
     lock_cyc = -1;
     n_reset_obs = 0;
+    lkst_obs = -1;
   endtask
   task automatic clear_steps();
     n_step_up = 0;
@@ -642,6 +761,253 @@ module tb_dotap_ctrl #(
     clear_steps();
   end
 
+  // ---------------------------------------------------------------------------
+  // The write that each rising edge takes (captured at the edge), and shadows of the timing
+  // registers (their clamps applied), for the reference lock detector and the register case.
+  logic cap_we = 1'b0;
+  logic [3:0] cap_addr = 4'h0;
+  logic [7:0] cap_data = 8'h00;
+  always @(posedge clk_lg) begin
+    cap_we = reg_we;
+    cap_addr = reg_addr;
+    cap_data = reg_wdata;
+  end
+  int sh_acq, sh_scan, sh_blank, sh_dwell, sh_limit, sh_harm, sh_lock, sh_loss, sh_lstart, sh_retry;
+  bit sh_fb, sh_td;  // CTRL.force_band, CTRL.track_dis as written
+  bit rt_unk;  // the drift reference's dwell count is not known (see far_ref)
+  function automatic int clamp_lo(input int x, input int lo);
+    return (x < lo) ? lo : x;
+  endfunction
+  task automatic shadow_reset();
+    sh_acq = ACQ_SETTLE;
+    sh_scan = SCAN_SETTLE;
+    sh_blank = BLANK;
+    sh_dwell = DWELL;
+    sh_limit = LIMIT;
+    sh_harm = HARM_CNT;
+    sh_lock = LOCK_CNT;
+    sh_loss = LOSS_CNT;
+    sh_lstart = L_START;
+    sh_retry = RETRY;
+    sh_fb = 1'b0;
+    sh_td = 1'b0;
+  endtask
+  initial shadow_reset();
+  // The logic takes writes from edge 3 after the release on (the registers are held in the
+  // logic's reset before): a write taken on this edge changes the shadows after the checks
+  // of this edge (the logic uses it from the next edge).
+  function automatic bit write_live();
+    return released && rst_n === 1'b1 && cap_we === 1'b1 && cyc - base_cyc >= 3;
+  endfunction
+  task automatic shadow_apply();
+    int d;
+    if (!write_live()) return;
+    d = int'(cap_data);
+    case (cap_addr)
+      A_CTRL: begin
+        sh_fb = cap_data[0];
+        sh_td = cap_data[3];
+      end
+      A_TSET: begin
+        sh_acq  = clamp_lo(d % 16, 4);
+        sh_scan = clamp_lo(d / 16, 3);
+      end
+      A_TTRK: begin
+        rt_unk = 1'b1;  // a count loaded before the write may run on with the old value
+        sh_blank = clamp_lo(d % 16, 4);
+        sh_dwell = clamp_lo(d / 16, 1);
+      end
+      A_TLIM: begin
+        sh_limit = clamp_lo(d % 16, 1);
+        sh_harm  = clamp_lo(d / 16, 1);
+      end
+      A_TLOCK: begin
+        sh_lock = clamp_lo(d % 16, 1);
+        sh_loss = clamp_lo(d / 16, 1);
+      end
+      A_LSTART: begin
+        sh_lstart = ((d % 64) > L_MAX) ? L_MAX : d % 64;
+        sh_retry  = clamp_lo(d / 64, 1);
+      end
+      default: ;
+    endcase
+  endtask
+
+  // Reference lock detector (rtl/README.md, "Lock detector"), edge for edge, from the
+  // reference synchroniser's samples of the model's lag_w, lead_w and hdet and the ports
+  // cp_rst and pd_rst (the counts are cleared while either was high before this edge or the
+  // edge before): expected locked on every edge, and every loss with its outcome (S_RESET,
+  // or lol after RETRY acquisitions without lock); a re-acquisition without a loss fails.
+  int rl_i = 0, rl_o = 0, rl_h = 0, rl_fails = 0;
+  bit rl_win = 1'b0, rl_got = 1'b0, cpd1 = 1'b1, cpd2 = 1'b1;
+  logic lol_prev = 1'b0;
+  int n_loss_ref = 0, n_harm_ref = 0, n_retry_lol = 0, n_locked_chk = 0;  // per case (but the last)
+  int tot_loss = 0, tot_harm = 0, tot_retry = 0;  // whole run
+  int loss_edge = -1;  // the last edge with a loss (reference)
+  // Reference drift tracking and far-drift rule (rtl/README.md, "Loss and re-acquisition"),
+  // from the band port, the state and the reference synchroniser's filtered flags, with the
+  // counts written (shadows). A drift step is due in S_LOCKED (force_band and track_dis
+  // clear, no flag ignored after a step: BLANK edges after it) on the DWELL-th successive
+  // edge of a filtered vc_lo (L < 56: up) or vc_hi (L > 0: down) in one direction. Far
+  // drift: the step due on an edge that would be the FAR_STEPS-th successive one in one
+  // direction, with no filtered sample of neither flag (after the blanking) since the step
+  // before, is a loss instead of the step, going up, or going down from L above the
+  // L_START register. Every observed step in S_LOCKED must be a due one and every due step
+  // that is no loss must be taken. Where the dwell count is not known (S_LOCKED entered
+  // from S_ACQ with force_tap, a TTRK write, DWELL = 1 with its change of direction), the
+  // observed step stands for the due one until the count restarts (no flag, or a step).
+  int rt_run = 0, rt_dir = 0, rt_blank = 0, rt_run_n = 0, rt_dir_n = 0, rt_cp = 0;
+  bit rf_clear = 1'b1, rf_up = 1'b0, rt_due = 1'b0, rt_up = 1'b0, rf_far = 1'b0;
+  bit rt_bd = 1'b1, rt_hi = 1'b0, rt_lo = 1'b0, rt_quiet = 1'b0;
+  int rf_cnt = 0;  // successive due steps in one direction with no clear sample (no bound)
+  int n_far_ref = 0, rf_max = 0, n_step_ref = 0;  // per case
+  int tot_far = 0;  // whole run
+  task automatic far_eval();
+    bit cm, cl, al;
+    rt_due = 1'b0;
+    rf_far = 1'b0;
+    rt_up = 1'b0;
+    rt_quiet = 1'b0;
+    rt_run_n = rt_run;
+    rt_dir_n = rt_dir;
+    rt_hi = hi_seen[cyc%NBUF];
+    rt_lo = lo_seen[cyc%NBUF];
+    rt_cp = code_of(band_prev);
+    rt_bd = (rt_blank == 0);
+    if (st_prev != ST_LOCKED) return;
+    cm = rt_lo && rt_cp != L_MAX;
+    cl = rt_hi && rt_cp != 0;
+    al = (rt_lo && rt_cp == L_MAX) || (rt_hi && rt_cp == 0);
+    rt_up = cm;
+    if (sh_fb || sh_td || !rt_bd || !(cm || cl) || al) begin
+      rt_run_n = 0;
+      rt_quiet = 1'b1;
+    end else begin
+      rt_dir_n = cm ? 1 : -1;
+      rt_run_n = (rt_dir_n != rt_dir) ? 1 : rt_run + 1;
+      if (sh_dwell == 1 && rt_dir_n != rt_dir) rt_unk = 1'b1;
+      rt_due = (rt_run_n >= sh_dwell);
+    end
+    if (rt_unk) rt_due = (int'(dut.state) == ST_LOCKED) && !sh_fb && code_of(band) != rt_cp;
+    rf_far = rt_due && !rf_clear && (rf_up == rt_up) && (rf_cnt + 1 >= FAR_STEPS) &&
+             (rt_up || rt_cp > sh_lstart);
+  endtask
+  task automatic far_commit(input int st, input bit loss_n, input bit rs);
+    bit obs, was_unk;
+    was_unk = rt_unk;
+    if (st_prev != ST_LOCKED || loss_n || rs) begin
+      rf_clear = 1'b1;
+      rf_cnt = 0;
+    end else if (rt_due) begin
+      rf_cnt = (!rf_clear && rf_up == rt_up) ? rf_cnt + 1 : 1;
+      rf_up = rt_up;
+      rf_clear = 1'b0;
+      if (rf_cnt > rf_max) rf_max = rf_cnt;
+    end else if (rt_bd && !rt_hi && !rt_lo) rf_clear = 1'b1;
+    if (rt_blank > 0) rt_blank--;
+    if (st_prev == ST_LOCKED && !loss_n && !rs) begin
+      rt_dir = rt_dir_n;
+      if (rt_due) begin
+        rt_blank = sh_blank;
+        rt_run = 0;
+        rt_unk = 1'b0;
+        n_step_ref++;
+      end else begin
+        rt_run = rt_run_n;
+        if (rt_quiet && rt_bd) rt_unk = 1'b0;
+      end
+      obs = (st == ST_LOCKED) && code_of(band) != rt_cp;
+      if (st == ST_LOCKED && !sh_fb && !was_unk && obs != rt_due)
+        fail($sformatf("tracking: %s on edge %0d (L %0d), the drift reference (DWELL, BLANK, flags) gives %s",
+                       obs ? "a step" : "no step", cyc - base_cyc, rt_cp, rt_due ? "a step" : "none"));
+    end
+    if (st_prev != ST_LOCKED && st == ST_LOCKED) begin
+      rt_run = 0;
+      rt_blank = 0;
+      rt_unk = (st_prev != ST_TAP);
+    end
+  endtask
+  task automatic ld_reset();
+    rf_clear = 1'b1;
+    rf_cnt = 0;
+    rt_run = 0;
+    rt_blank = 0;
+    rt_unk = 1'b0;
+    rl_i = 0;
+    rl_o = 0;
+    rl_h = 0;
+    rl_win = 1'b0;
+    rl_got = 1'b0;
+    rl_fails = 0;
+  endtask
+  task automatic lockdet_ref(input int st);
+    bit clr, inw, hd, out_n, harm_n, exp_lk, loss_n, rs, cl;
+    if (cyc - base_cyc < 3) begin
+      ld_reset();
+      return;
+    end
+    rs = write_live() && cap_addr == A_CTRL && cap_data[7];
+    cl = write_live() && cap_addr == A_CTRL && cap_data[6];
+    clr = cpd1 || cpd2;
+    inw = win_seen[cyc%NBUF];
+    hd = hd_seen[cyc%NBUF];
+    if (clr) begin
+      rl_i = 0;
+      rl_o = 0;
+      rl_h = 0;
+    end else begin
+      rl_i = inw ? ((rl_i < 15) ? rl_i + 1 : 15) : 0;
+      rl_o = inw ? 0 : ((rl_o < 15) ? rl_o + 1 : 15);
+      rl_h = (inw && !hd) ? ((rl_h < 15) ? rl_h + 1 : 15) : 0;
+    end
+    out_n = (rl_o >= sh_loss);
+    harm_n = (rl_h >= sh_harm);
+    if (clr || out_n) rl_win = 1'b0;
+    else if (rl_i >= sh_lock) rl_win = 1'b1;
+    far_eval();
+    loss_n = (st_prev == ST_LOCKED) && !sh_fb && lol_prev !== 1'b1 && (out_n || harm_n || rf_far) && !rs;
+    far_commit(st, loss_n, rs);
+    if (loss_n) begin
+      n_loss_ref++;
+      tot_loss++;
+      loss_edge = cyc;
+      if (rf_far && !out_n && !harm_n) begin
+        n_far_ref++;
+        tot_far++;
+      end
+      if (harm_n) begin
+        n_harm_ref++;
+        tot_harm++;
+      end
+      if (!rl_got && rl_fails + 1 >= sh_retry) begin
+        n_retry_lol++;
+        tot_retry++;
+        if (lol !== 1'b1 && !cl) fail($sformatf("loss on edge %0d after %0d acquisitions without lock: no lol", cyc - base_cyc, rl_fails + 1));
+        if (st != ST_LOCKED) fail($sformatf("loss with lol (RETRY): state %0d, expected S_LOCKED", st));
+      end else if (st != ST_RESET) begin
+        string why;
+        why = "out of window";
+        if (harm_n) why = "harmonic";
+        else if (!out_n) why = $sformatf("far drift, a step %s due from L = %0d", rt_up ? "up" : "down", rt_cp);
+        fail($sformatf("loss on edge %0d (%s): state %0d, expected S_RESET (re-acquisition)", cyc - base_cyc, why, st));
+      end
+      rl_fails = rl_got ? 0 : rl_fails + 1;
+      rl_got = 1'b0;
+    end else if (st_prev == ST_LOCKED && st == ST_RESET && !rs)
+      fail($sformatf("S_LOCKED -> S_RESET on edge %0d without a loss or a restart", cyc - base_cyc));
+    if (rs) begin
+      rl_fails = 0;
+      rl_got = 1'b0;
+    end
+    if (cl) rl_fails = 0;
+    exp_lk = (st == ST_LOCKED) && rl_win && !harm_n && lol !== 1'b1;
+    n_locked_chk++;
+    if (locked !== exp_lk)
+      fail($sformatf("locked = %b on edge %0d, the reference lock detector gives %b (state %0d, win %b, harm %b, lol %b)",
+                     locked, cyc - base_cyc, exp_lk, st, rl_win, harm_n, lol));
+    if (exp_lk) rl_got = 1'b1;
+  endtask
+
   always @(posedge clk_lg) begin
     int st, dsel, n, dirn, code_now;
     #1;
@@ -650,6 +1016,8 @@ module tb_dotap_ctrl #(
     lo_seen[(cyc+1)%NBUF] = ref_lo_f;
     lo3_seen[(cyc+1)%NBUF] = ref_lo_3;
     lag_seen[(cyc+1)%NBUF] = r2[2];
+    win_seen[(cyc+1)%NBUF] = !r2[4] && !r2[5];
+    hd_seen[(cyc+1)%NBUF] = r2[3];
     st = int'(dut.state);
     code_now = int'(dut.code);
     if (rst_n === 1'b1 && released) begin
@@ -765,6 +1133,7 @@ module tb_dotap_ctrl #(
           tap_s0_obs = int'(dut.s0);
         end
         if (st == ST_RESET) n_reset_obs++;
+        if (st == ST_LOCKED) lkst_obs = cyc;
       end
       if (st == ST_ACQ && (st_prev == ST_ACQ || st_prev == ST_TAP) && code_now > code_prev &&
           !dut.force_band) begin
@@ -775,7 +1144,14 @@ module tb_dotap_ctrl #(
                          cyc - base_cyc));
       end
       if (locked === 1'b1 && locked_prev !== 1'b1) lock_cyc = cyc;
-    end
+      if (locked === 1'b1 && lol === 1'b1) fail("locked and lol both high");
+      if (locked === 1'b1 && st != ST_LOCKED) fail($sformatf("locked high in state %0d", st));
+      lockdet_ref(st);
+    end else ld_reset();
+    cpd2 = cpd1;
+    cpd1 = (cp_rst === 1'b1) || (pd_rst === 1'b1);
+    lol_prev = lol;
+    shadow_apply();
     band_prev = band;
     sel_prev = sel;
     locked_prev = locked;
@@ -1112,6 +1488,12 @@ module tb_dotap_ctrl #(
     if (rng == 0) rng = 1;
     n_pair_fail = 0;
     n_pdrst_bad = 0;
+    n_loss_ref = 0;
+    n_harm_ref = 0;
+    n_retry_lol = 0;
+    n_far_ref = 0;
+    rf_max = 0;
+    n_step_ref = 0;
     clear_events();
     clear_steps();
   endtask
@@ -1132,7 +1514,11 @@ module tb_dotap_ctrl #(
     repeat (2) @(posedge clk_lg);
     glitch_hi = 1'b0;
     glitch_lo = 1'b0;
+    force_lw = 1'b0;
+    force_hd0 = 1'b0;
+    allow_harm = 1'b0;
     reg_we = 1'b0;
+    shadow_reset();
     t_ps = t;
     half_ps = 4 * t;
     corner = c;
@@ -1143,6 +1529,13 @@ module tb_dotap_ctrl #(
     k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t)));
     repeat (4) @(posedge clk_lg);
     late = late_at(0);
+    lw_raw = 1'b0;
+    ld_raw = 1'b0;
+    hd_raw = 1'b1;
+    lag_w_m = 1'b0;
+    lead_w_m = 1'b0;
+    hdet_m = 1'b1;
+    m_ord = 1;
     #1;
     if (!(cp_rst === 1'b1 && pd_rst === 1'b1 && band === decode_ref(L_START) && sel === 3'd0 &&
           locked === 1'b0 && lol === 1'b0))
@@ -1530,23 +1923,71 @@ module tb_dotap_ctrl #(
     case_end();
   endtask
 
+  // The far loss that the reference expects next (waits up to maxc edges for a loss): on
+  // the reference's edge (the reference checks S_RESET there), no harmonic, lol clear,
+  // LDET.loss_seen and LOSSN = 1 (the case's first loss), n_exp steps taken before it by
+  // the drift reference; then the re-acquisition locks in the band that the tables give for
+  // the model now and its tracking leaves the window holding T.
+  task automatic far_loss_check(input string what, input int maxc, input int n_steps0, input int n_exp,
+                                input int nl0, input int nf0);
+    int e;
+    logic [7:0] r;
+    e = -1;
+    for (int i = 0; i < maxc && n_loss_ref == nl0; i++) begin
+      @(posedge clk_lg);
+      #2;
+    end
+    if (n_loss_ref != nl0) e = loss_edge;
+    $display("  %s: loss on edge %0d (far %0d), %0d steps before it (reference), L = %0d, state %0d", what,
+             e, n_far_ref - nf0, n_step_ref - n_steps0, dut.code, dut.state);
+    if (e < 0) fail($sformatf("%s: no loss within %0d edges", what, maxc));
+    else begin
+      if (n_far_ref != nf0 + 1 || n_loss_ref != nl0 + 1) fail($sformatf("%s: the loss is not a far-drift loss", what));
+      if (n_step_ref - n_steps0 != n_exp)
+        fail($sformatf("%s: %0d drift steps before the far loss, expected %0d", what, n_step_ref - n_steps0, n_exp));
+      // (the reference checks S_RESET on the loss's edge)
+      if (lol !== 1'b0 || locked !== 1'b0) fail($sformatf("%s: lol %b locked %b after the far loss", what, lol, locked));
+      reg_read(A_LDET, r);
+      if (r[1:0] !== 2'b01) fail($sformatf("%s: LDET = %b, expected loss_seen 1, harm_seen 0", what, r));
+      reg_read(A_LOSSN, r);
+      if (r !== 8'd1) fail($sformatf("%s: LOSSN = %0d, expected 1", what, r));
+    end
+    exp_dir = 0;
+    clear_steps();
+    exp_path(1'b0);
+    wait_locked(300);
+    if (locked !== 1'b1) fail($sformatf("%s: no lock after the re-acquisition", what));
+    wait_edges(30 + xp_trk * (DWELL + BLANK));
+    if (int'(dut.code) != xp_lend)
+      fail($sformatf("%s: L = %0d after the re-acquisition, the tables give %0d", what, dut.code, xp_lend));
+    check_settled({what, ": after the re-acquisition"});
+  endtask
+
   // Fast drift: the flag persists, steps come at the highest rate: DWELL + BLANK apart.
+  // Changed on purpose with the far-drift loss: vc_lo never clears between the steps, so the
+  // FAR_STEPS-th step up (there is no guard going up) is a loss instead of the step and the
+  // controller re-acquires; the tracking rate is checked over the FAR_STEPS - 1 steps taken
+  // before it (the case expected more steps before).
   task automatic drift_fast();
-    case_begin("drift: fast ramp, steps at the tracking rate (T = 333, c from 1.25)");
+    int ns0;
+    case_begin("drift: fast ramp, FAR_STEPS - 1 steps at the tracking rate, then a far loss (T = 333, c from 1.25)");
     bring_up(333, 1.25, 9, 4, 200);
     clear_steps();
     n_pair_fail = 0;
+    ns0 = n_step_ref;
     ramp_corner(1.06, 60);
     exp_dir = 1;
     ramp_corner(0.80, 25);
-    wait_edges(220);
+    // (the loss comes after the ramp: FAR_STEPS - 1 steps take more than 25 edges)
+    if (n_loss_ref != 0) fail("a loss during the ramp");
+    for (int i = 0; i < 220 && n_loss_ref == 0; i++) wait_edges(1);
     $display("  fast drift: %0d steps up, L = %0d, min interval %0d (%0d at it)", n_step_up, dut.code,
              min_interval, n_at_min);
-    if (n_step_up < 4) fail($sformatf("only %0d steps: the interval check cannot run", n_step_up));
-    if (min_interval != DWELL + BLANK || n_at_min < 3)
-      fail($sformatf("the drift did not run at the tracking rate (min interval %0d, %0d times): check cannot run",
-                     min_interval, n_at_min));
-    check_settled("after the fast drift");
+    if (n_step_up != FAR_STEPS - 1) fail($sformatf("%0d steps before the far loss, expected FAR_STEPS - 1", n_step_up));
+    if (min_interval != DWELL + BLANK || n_at_min != FAR_STEPS - 2)
+      fail($sformatf("the drift did not run at the tracking rate (min interval %0d, %0d times)", min_interval,
+                     n_at_min));
+    far_loss_check("fast ramp up", 10, ns0, FAR_STEPS - 1, 0, 0);
     case_end();
   endtask
 
@@ -1592,7 +2033,9 @@ module tb_dotap_ctrl #(
         fail($sformatf("lol on edge %0d, expected %0d (the LIMIT-th edge of vc_hi at L = 0)", e_lol, e_exp));
     end
     if (n_step_dn != L_START) fail($sformatf("%0d steps down to the limit, expected %0d", n_step_dn, L_START));
-    if (locked !== 1'b1) fail("locked fell at the limit");
+    // Changed on purpose with the lock detector: locked is never high together with lol (it
+    // stayed high at the limit before); it falls on the edge that sets lol.
+    if (locked !== 1'b0) fail("locked high with lol at the limit");
     // lol is sticky once the flag has gone.
     exp_dir = 0;
     ramp_corner(1.20, 100);
@@ -1613,7 +2056,7 @@ module tb_dotap_ctrl #(
 
   // track_dis: no step while set (a vc_lo present), steps resume DWELL edges after it clears.
   task automatic track_dis_case();
-    int e_w, e_first;
+    int e_w, e_first, ns0;
     logic [7:0] st;
     case_begin("track_dis stops tracking; steps resume after it clears (T = 333, c from 1.25)");
     bring_up(333, 1.25, 12, 4, 200);
@@ -1627,8 +2070,12 @@ module tb_dotap_ctrl #(
     if (n_band_changes != 0) fail($sformatf("%0d band changes with track_dis = 1", n_band_changes));
     clear_steps();
     exp_dir = 1;
+    ns0 = n_step_ref;
     reg_write(A_CTRL, 8'h00, e_w);
-    wait_edges(200);
+    // Changed on purpose with the far-drift loss: vc_lo stays set through the steps that
+    // resume (the corner is beyond what FAR_STEPS - 1 cells follow), so the FAR_STEPS-th is
+    // a far loss and the controller re-acquires (the case expected more steps before).
+    for (int i = 0; i < 200 && n_loss_ref == 0; i++) wait_edges(1);
     e_first = first_step_cyc;
     $display("  track_dis cleared on edge %0d, first step on edge %0d (+%0d), %0d steps, L = %0d", e_w,
              e_first, e_first - e_w, n_step_up, dut.code);
@@ -1636,7 +2083,118 @@ module tb_dotap_ctrl #(
     else if (e_first - e_w != DWELL)
       fail($sformatf("first step %0d edges after track_dis cleared, expected DWELL = %0d (band on the code's edge)",
                      e_first - e_w, DWELL));
-    check_settled("after tracking resumed");
+    far_loss_check("steps after track_dis", 10, ns0, FAR_STEPS - 1, 0, 0);
+    case_end();
+  endtask
+
+  // Far drift up at 4.0 GHz: lock at L = 4 (c = 1.0), a ramp that brings vctrl toward the
+  // window's slow end (c -> c_pre over 60 edges), then a fast one (c -> c_to over 25 edges)
+  // that L cannot follow: vc_lo never clears between the steps: FAR_STEPS - 1 steps up, the
+  // FAR_STEPS-th a far loss, re-acquisition.
+  task automatic far_up_case(input real c_pre, input real c_to);
+    int ns0;
+    case_begin($sformatf("far drift: fast ramp up from L = 4 (T = 250, c 1.0 -> %0.2f -> %0.2f): far loss on the FAR_STEPS-th step",
+                         c_pre, c_to));
+    bring_up(250, 1.0, 4, 4, 100);
+    clear_steps();
+    ns0 = n_step_ref;
+    ramp_corner(c_pre, 60);
+    exp_dir = 1;
+    ramp_corner(c_to, 25);
+    far_loss_check("fast ramp up from L = 4", 200, ns0, FAR_STEPS - 1, 0, 0);
+    case_end();
+  endtask
+
+  // Far drift down (vc_hi never clears) from a band that force_band set above L_START: lock
+  // at L = 4 (T = 250, c = 1.0), force L to lf, slow the line to c = 1.33 (D = T at vdd
+  // within the lock window at L = 8: no window loss when the force clears; the window holds
+  // T from L = 3 down), clear force_band. From lf = 8 the FAR_STEPS-th step would leave
+  // L = 5 > L_START: a far loss after FAR_STEPS - 1 steps. From lf = 7 it leaves L = 4 =
+  // L_START: no loss, the walk goes on to L = 3 (FAR_STEPS steps in all).
+  task automatic far_down_case(input int lf);
+    int ns0, nl0;
+    if (lf - FAR_STEPS + 1 > L_START)
+      case_begin($sformatf("far drift down from L = %0d: a far loss above L_START (T = 250, c -> 1.33)", lf));
+    else case_begin($sformatf("far drift down from L = %0d: no loss at or below L_START (T = 250, c -> 1.33)", lf));
+    bring_up(250, 1.0, 7, 4, 100);
+    wr(A_FBAND, 8'(lf));
+    wr(A_CTRL, 8'h01);
+    wait_edges(lf + 10);
+    ramp_corner(1.33, 60);
+    wait_edges(40);
+    if (int'(dut.code) != lf || hi_seen[cyc%NBUF] !== 1'b1) fail($sformatf("forced L = %0d with vc_hi not reached: the case cannot run", lf));
+    clear_steps();
+    exp_dir = -1;
+    ns0 = n_step_ref;
+    nl0 = n_loss_ref;
+    wr(A_CTRL, 8'h00);
+    if (lf - FAR_STEPS + 1 > L_START) far_loss_check($sformatf("walk down from L = %0d", lf), 200, ns0, FAR_STEPS - 1, nl0, n_far_ref);
+    else begin
+      wait_edges((lf - 3 + 2) * (DWELL + BLANK) + 20);
+      $display("  walk down from L = %0d: %0d steps (reference), L = %0d, %0d losses, longest run %0d", lf,
+               n_step_ref - ns0, dut.code, n_loss_ref - nl0, rf_max);
+      if (n_loss_ref != nl0) fail("a loss in a walk down whose FAR_STEPS-th step starts at L_START");
+      if (n_step_ref - ns0 != lf - 3 || int'(dut.code) != 3)
+        fail($sformatf("%0d steps to L = %0d, expected %0d to L = 3", n_step_ref - ns0, dut.code, lf - 3));
+      if (rf_max < FAR_STEPS) fail("the walk had fewer than FAR_STEPS steps without a clear: the case shows no guard");
+      check_settled("after the walk down");
+    end
+    case_end();
+  endtask
+
+  // A flag that clears between the steps restarts the far count: a slow ramp up at 4.0 GHz
+  // (c 1.0 -> 0.55 over 3000 edges) takes more than FAR_STEPS steps up with no loss: the
+  // flag clears between the steps (the reference's far count stays below FAR_STEPS).
+  task automatic far_clear_case();
+    int ns0;
+    case_begin("far drift: a slow ramp up (the flag clears between steps) takes many steps with no loss (T = 250)");
+    bring_up(250, 1.0, 2, 4, 100);
+    clear_steps();
+    ns0 = n_step_ref;
+    exp_dir = 1;
+    ramp_corner(0.55, 3000);
+    wait_edges(150);
+    $display("  slow ramp up: %0d steps, L = %0d, %0d losses, longest far count %0d", n_step_ref - ns0, dut.code,
+             n_loss_ref, rf_max);
+    if (n_step_ref - ns0 <= FAR_STEPS) fail($sformatf("only %0d steps: the case cannot show the count restarting", n_step_ref - ns0));
+    if (n_loss_ref != 0) fail("a loss in a slow ramp whose flag clears between the steps");
+    if (rf_max >= FAR_STEPS) fail("the far count reached FAR_STEPS: the flag did not clear between the steps");
+    check_settled("after the slow ramp up");
+    case_end();
+  endtask
+
+  // A restart clears the far count: the ramp of far_up_case (c_pre, c_to) until FAR_STEPS
+  // - 1 steps up are taken, then a restart (before the next step is due); after the
+  // re-acquisition and its lock (in another band) the same two ramps, scaled to that band,
+  // take FAR_STEPS - 1 steps again before their far loss.
+  task automatic far_restart_case(input real c_pre, input real c_to);
+    int ns0, nl0;
+    real c0;
+    case_begin("far drift: a restart clears the far count (T = 250)");
+    bring_up(250, 1.0, 10, 4, 100);
+    clear_steps();
+    ns0 = n_step_ref;
+    ramp_corner(c_pre, 60);
+    for (int i = 1; i <= 200 && n_step_ref - ns0 < FAR_STEPS - 1; i++) begin
+      @(posedge clk_lg);
+      if (i <= 25) corner = c_pre + (c_to - c_pre) * real'(i) / 25.0;
+      #2;
+    end
+    if (n_step_ref - ns0 != FAR_STEPS - 1 || n_loss_ref != 0) fail("FAR_STEPS - 1 steps with no loss not reached: the case cannot run");
+    wr(A_CTRL, 8'h80);
+    wait_locked(300);
+    wait_edges(20 + 8 * (DWELL + BLANK));
+    $display("  after the restart: L = %0d, locked %b, %0d losses, c = %0.3f", dut.code, locked, n_loss_ref, corner);
+    if (locked !== 1'b1 || n_loss_ref != 0) fail("no lock after the restart, or a loss");
+    clear_steps();
+    ns0 = n_step_ref;
+    nl0 = n_loss_ref;
+    // (the same ramp relative to the corner c_e at which the slow end of this band's window
+    // reaches T: c_pre and c_to are 1.07 and 0.83 times it at L = 4)
+    c0 = real'(t_ps) * corner / line_d(band, 2);
+    ramp_corner(c0 * 1.07, 60);
+    ramp_corner(c0 * 0.83, 25);
+    far_loss_check("fast ramp up after a restart", 200, ns0, FAR_STEPS - 1, nl0, n_far_ref);
     case_end();
   endtask
 
@@ -1725,8 +2283,10 @@ module tb_dotap_ctrl #(
     wait_edges(80);
     reg_read(A_STATUS, r);
     if (code_of(band) != 56) fail("forced L = 56 not reached");
-    if (r[7:5] !== 3'b011 || r[1:0] !== 2'b01)
-      fail($sformatf("STATUS = %b at L = 56, expected vc_lo 0 vc_hi 1 lag 1, lol 0 locked 1", r));
+    // Changed on purpose with the lock detector: at L = 56 the line lags T even parked, the
+    // error is out of the window, so locked is 0 (it read 1 before: the sequence's end).
+    if (r[7:5] !== 3'b011 || r[1:0] !== 2'b00)
+      fail($sformatf("STATUS = %b at L = 56, expected vc_lo 0 vc_hi 1 lag 1, lol 0 locked 0", r));
     case_end();
   endtask
 
@@ -1754,7 +2314,10 @@ module tb_dotap_ctrl #(
     case_end();
   endtask
 
-  // force_tap set before the search: no search, locked one edge after the settle.
+  // force_tap set before the search: no search, S_LOCKED on edge ACQ_SETTLE. Changed on
+  // purpose with the lock detector: locked rose one edge after that entry before; it now
+  // rises on the first edge from the entry on with win_ok (the reference lock detector
+  // checks the edge), here within LOCK_CNT + 3 edges of the entry.
   task automatic force_tap_start_case();
     int n;
     case_begin("force_tap at start-up skips the tap search (T = 250)");
@@ -1767,8 +2330,11 @@ module tb_dotap_ctrl #(
     wait_locked(50);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
     $display("  force_tap at start: lock after %0d cycles, sel = %0d", n, sel);
-    lt_add(case_name, "forced tap", n, ACQ_SETTLE + 1, ACQ_SETTLE + 1, -1);
-    if (n != ACQ_SETTLE + 1) fail($sformatf("lock after %0d cycles, expected ACQ_SETTLE + 1", n));
+    lt_add(case_name, "forced tap", n, -1, ACQ_SETTLE + LOCK_CNT + 3, -1);
+    if (lkst_obs - base_cyc != ACQ_SETTLE)
+      fail($sformatf("S_LOCKED entered on edge %0d, expected ACQ_SETTLE", lkst_obs - base_cyc));
+    if (n < ACQ_SETTLE || n > ACQ_SETTLE + LOCK_CNT + 3)
+      fail($sformatf("lock after %0d cycles, expected ACQ_SETTLE .. ACQ_SETTLE + LOCK_CNT + 3", n));
     if (n_tap_obs != 0) fail("a tap search ran");
     wait_edges(5);
     if (sel !== 3'd5) fail($sformatf("sel = %0d, expected 5", sel));
@@ -1947,7 +2513,29 @@ module tb_dotap_ctrl #(
   task automatic restart_case(input int where, input int t, input real c, input int phi_i);
     int e, e_r, e_rel, sel0, ndist, st_w, bnd;
     string nm, pth;
-    nm = (where == 0) ? "S_LOCKED" : (where == 1) ? "the middle of a park scan" : "the middle of a tap search";
+    int st_want;
+    nm = "the middle of a tap search";
+    st_want = ST_TAP;
+    if (where == 0) begin
+      nm = "S_LOCKED";
+      st_want = ST_LOCKED;
+    end
+    if (where == 1) begin
+      nm = "the middle of a park scan";
+      st_want = ST_SCAN;
+    end
+    if (where == 3) begin
+      nm = "S_ACQ";
+      st_want = ST_ACQ;
+    end
+    if (where == 4) begin
+      nm = "S_REL";
+      st_want = ST_REL;
+    end
+    if (where == 5) begin
+      nm = "S_RESET (a restart's park)";
+      st_want = ST_RESET;
+    end
     case_begin($sformatf("restart from %s (T = %0d, c = %0.2f)", nm, t, c));
     setup_model(t, c, 1.0, phi_i, 4);
     exp_path(1'b0);
@@ -1960,6 +2548,15 @@ module tb_dotap_ctrl #(
       if (where == 0 && locked === 1'b1) e = cyc;
       if (where == 1 && int'(dut.state) == ST_SCAN) e = cyc;
       if (where == 2 && int'(dut.state) == ST_TAP && cyc - tap_entry_obs >= 3) e = cyc;
+      if (where == 3 && int'(dut.state) == ST_ACQ && cyc - base_cyc >= 3) e = cyc;
+      if (where == 4 && int'(dut.state) == ST_REL) e = cyc;
+      if (where == 5 && locked === 1'b1 && e < 0) begin
+        // A first restart; the second is written while its park runs (S_RESET).
+        wait_edges(5);
+        wr(A_CTRL, 8'h80);
+        #2;
+        if (int'(dut.state) == ST_RESET) e = cyc;
+      end
     end
     if (where == 0) wait_edges(10);
     if (e < 0) fail("the state to restart from was not reached: the case cannot run");
@@ -1975,7 +2572,7 @@ module tb_dotap_ctrl #(
       @(negedge clk_lg);
       reg_we = 1'b0;
       reg_wdata = 8'h00;
-      if (st_w != ((where == 0) ? ST_LOCKED : (where == 1) ? ST_SCAN : ST_TAP))
+      if (st_w != st_want)
         fail($sformatf("restart taken in state %0d: the case cannot run", st_w));
       if (!(cp_rst === 1'b1 && pd_rst === 1'b1 && locked === 1'b0)) fail("restart: no park / detector reset");
       clear_events();
@@ -2018,11 +2615,359 @@ module tb_dotap_ctrl #(
     case_end();
   endtask
 
-  // Register read-back and write rules.
-  task automatic registers_case();
+  // ---------------------------------------------------------------------------
+  // Lock detector cases. The reference lock detector (monitor) checks locked on every edge
+  // and every loss's outcome; these cases make each path happen and check what follows.
+
+  // Wait for the controller to enter S_RESET (a loss or a restart), at most maxc edges.
+  task automatic wait_reset(input int maxc, output int e);
+    e = -1;
+    for (int i = 0; i < maxc && e < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (int'(dut.state) == ST_RESET) e = cyc;
+    end
+  endtask
+
+  // Hold an injected flag for n cycles, from just after a rising edge (n samples).
+  task automatic hold_lw(input int n);
+    @(posedge clk_lg);
+    #3;
+    force_lw = 1'b1;
+    repeat (n) @(posedge clk_lg);
+    #3;
+    force_lw = 1'b0;
+  endtask
+  task automatic hold_hd0(input int n);
+    @(posedge clk_lg);
+    #3;
+    force_hd0 = 1'b1;
+    repeat (n) @(posedge clk_lg);
+    #3;
+    force_hd0 = 1'b0;
+  endtask
+
+  // locked rises only with win_ok: lag_w held at 1 (out of the window) from the release to
+  // the edge before the sequence's lock edge (LOSS_CNT written to 15 on edge 3, so that no
+  // loss comes first), so the tap search ends (S_LOCKED on the sequence's edge) before
+  // LOCK_CNT in-window samples are in; locked rises later, on the reference's edge, with
+  // no loss.
+  task automatic lock_rise_case();
+    int n, e_exp;
+    case_begin("lock detector: locked waits for LOCK_CNT in-window samples after the tap search (T = 250)");
+    setup_model(250, 1.0, 1.0, 2, 4);
+    exp_path(1'b0);
+    tap_search_ref(0, 1'b0);
+    e_exp = ACQ_SETTLE + ts_cycles;
+    force_lw = 1'b1;
+    release_rst();
+    while (cyc < base_cyc + 2) @(posedge clk_lg);
+    wr(A_TLOCK, 8'hF0 + 8'(LOCK_CNT));
+    while (cyc < base_cyc + e_exp - 1) @(posedge clk_lg);
+    #3;
+    force_lw = 1'b0;
+    wait_locked(60);
+    lock_ref(base_cyc, 3, 1'b0);
+    n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
+    $display("  S_LOCKED on edge %0d (the sequence's edge %0d), locked on edge %0d", lkst_obs - base_cyc,
+             xl_lock - base_cyc, n);
+    if (lkst_obs != xl_lock) fail("S_LOCKED not entered on the sequence's edge");
+    if (!(lock_cyc > lkst_obs)) fail("locked did not rise after S_LOCKED: the case shows no wait for win_ok");
+    if (lock_cyc - (base_cyc + e_exp - 1) < LOCK_CNT + 1)
+      fail($sformatf("locked %0d edges after lag_w cleared (fewer than LOCK_CNT + 1)", lock_cyc - base_cyc - e_exp + 1));
+    if (n_loss_ref != 0) fail("a loss in the case");
+    // After a restart the counts start afresh: lag_w held at 1 from the restart to the
+    // edge after S_LOCKED (fewer than the LOSS_CNT = 15 written, so win_ok is not cleared
+    // by the count): locked rises only LOCK_CNT in-window samples after that.
+    wait_edges(10);
+    clear_events();
+    @(negedge clk_lg);
+    force_lw = 1'b1;
+    wr(A_CTRL, 8'h80);
+    for (int i = 0; i < 40 && lkst_obs < 0; i++) @(posedge clk_lg);
+    #3;
+    force_lw = 1'b0;
+    wait_locked(40);
+    $display("  after a restart: S_LOCKED on edge %0d, locked on edge %0d", lkst_obs, lock_cyc);
+    if (lkst_obs < 0 || !(lock_cyc > lkst_obs + LOCK_CNT))
+      fail("after a restart locked did not wait for LOCK_CNT in-window samples from S_LOCKED on");
+    wr(A_TLOCK, 8'(16 * LOSS_CNT + LOCK_CNT));
+    wait_edges(10);
+    check_settled("after the late lock");
+    case_end();
+  endtask
+
+  // Both window flags at once (a comparator fault): neither counts, before lock (no scan)
+  // and after it (no drift step, no lol).
+  task automatic both_flags_case();
+    int nb;
+    case_begin("vc_hi and vc_lo together are ignored (T = 333, c = 1.25)");
+    bring_up(333, 1.25, 4, 4, 200);
+    wait_edges(3 * (DWELL + BLANK));
+    nb = n_band_changes;
+    @(posedge clk_lg);
+    #3;
+    glitch_hi = 1'b1;
+    glitch_lo = 1'b1;
+    wait_edges(4 * (DWELL + BLANK) + LIMIT);
+    glitch_hi = 1'b0;
+    glitch_lo = 1'b0;
+    wait_edges(3 * (DWELL + BLANK));
+    if (n_band_changes != nb) fail($sformatf("%0d band changes with both flags set", n_band_changes - nb));
+    if (lol !== 1'b0) fail("lol with both flags set");
+    check_settled("after both flags");
+    // Before lock: both flags from edge 3 to edge 9 start no park scan at T = 250.
+    setup_model(250, 1.0, 1.0, 4, 4);
+    release_rst();
+    repeat (2) @(posedge clk_lg);
+    #3;
+    glitch_hi = 1'b1;
+    glitch_lo = 1'b1;
+    repeat (7) @(posedge clk_lg);
+    #3;
+    glitch_hi = 1'b0;
+    glitch_lo = 1'b0;
+    wait_locked(60);
+    if (n_scan_obs != 0) fail("both flags before lock started a park scan");
+    if (locked !== 1'b1) fail("no lock after both flags before lock");
+    case_end();
+  endtask
+
+  // locked falls only after LOSS_CNT successive out-of-window samples (LOSS_CNT - 1 leave
+  // it high), with a loss: S_RESET, re-acquisition with no register write, a new lock;
+  // LDET.loss_seen and LOSSN record it; write 1 to clear.
+  task automatic lock_fall_case();
+    int e_l, e_fall, e0;
     logic [7:0] r;
-    int v_in, v_exp;
-    case_begin("registers: read-back 0x0..0xF, FBAND clamp, FTAP, read-only and reserved");
+    case_begin("lock detector: LOSS_CNT out-of-window samples: loss, re-acquisition, events (T = 250)");
+    bring_up(250, 1.0, 5, 4, 100);
+    e0 = n_loss_ref;
+    hold_lw(LOSS_CNT - 1);
+    wait_edges(4);
+    if (locked !== 1'b1 || n_loss_ref != e0 || n_reset_obs != 0)
+      fail("LOSS_CNT - 1 out-of-window samples: locked fell or a loss");
+    e_fall = -1;
+    @(posedge clk_lg);
+    #3;
+    force_lw = 1'b1;
+    for (int i = 0; i < 3 * LOSS_CNT && e_fall < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (locked !== 1'b1) e_fall = cyc;
+    end
+    wait_reset(3, e_l);
+    if (e_l < 0 && int'(dut.state) == ST_RESET) e_l = cyc;
+    force_lw = 1'b0;
+    $display("  locked fell on edge %0d, the loss (reference) on %0d, S_RESET seen on %0d", e_fall, loss_edge, e_l);
+    if (e_fall < 0 || e_fall != loss_edge) fail("locked did not fall on the loss's edge");
+    if (n_loss_ref != e0 + 1) fail($sformatf("%0d losses, expected 1", n_loss_ref - e0));
+    if (int'(dut.state) != ST_RESET && e_l < 0) fail("no re-acquisition after the loss");
+    wait_locked(100);
+    if (locked !== 1'b1) fail("no lock after the re-acquisition");
+    reg_read(A_LDET, r);
+    if (r[1:0] !== 2'b01) fail($sformatf("LDET = %b: loss_seen 1, harm_seen 0 expected", r));
+    reg_read(A_LOSSN, r);
+    if (r !== 8'd1) fail($sformatf("LOSSN = %0d, expected 1", r));
+    reg_read(A_STATUS, r);
+    if (r[1] !== 1'b0) fail("lol set by a loss that re-acquired");
+    wr(A_LDET, 8'h02);  // harm_seen only: loss_seen stays
+    reg_read(A_LDET, r);
+    if (r[0] !== 1'b1) fail("writing 1 to harm_seen cleared loss_seen");
+    wr(A_LDET, 8'h01);
+    reg_read(A_LDET, r);
+    if (r[1:0] !== 2'b00) fail("loss_seen not cleared by writing 1");
+    reg_read(A_LOSSN, r);
+    if (r !== 8'd0) fail("LOSSN not cleared with loss_seen");
+    wait_edges(20);
+    check_settled("after the re-acquisition");
+    case_end();
+  endtask
+
+  // Harmonic: hdet = 0 while in the window, HARM_CNT - 1 samples: nothing; HARM_CNT: a loss,
+  // re-acquisition, harm_seen.
+  task automatic harmonic_case();
+    int e_l, e0;
+    logic [7:0] r;
+    case_begin("harmonic: HARM_CNT in-window samples of hdet = 0: loss and re-acquisition (T = 250)");
+    bring_up(250, 1.0, 8, 4, 100);
+    e0 = n_loss_ref;
+    hold_hd0(HARM_CNT - 1);
+    wait_edges(4);
+    if (locked !== 1'b1 || n_loss_ref != e0) fail("HARM_CNT - 1 samples of hdet = 0: locked fell or a loss");
+    @(posedge clk_lg);
+    #3;
+    force_hd0 = 1'b1;
+    wait_reset(3 * HARM_CNT, e_l);
+    force_hd0 = 1'b0;
+    $display("  harmonic loss on edge %0d (reference %0d)", e_l, loss_edge);
+    if (e_l < 0 || e_l != loss_edge) fail("no re-acquisition on the reference's harmonic loss");
+    if (n_harm_ref != 1 || n_loss_ref != e0 + 1) fail($sformatf("%0d harmonic losses (reference), expected 1", n_harm_ref));
+    wait_locked(100);
+    reg_read(A_LDET, r);
+    if (r[1:0] !== 2'b11) fail($sformatf("LDET = %b: loss_seen and harm_seen expected", r));
+    wr(A_LDET, 8'h01);  // loss_seen only: harm_seen stays
+    reg_read(A_LDET, r);
+    if (r[1:0] !== 2'b10) fail($sformatf("LDET = %b after writing 1 to loss_seen: harm_seen 1 alone expected", r));
+    wr(A_LDET, 8'h03);
+    reg_read(A_LDET, r);
+    if (r[1:0] !== 2'b00) fail("events not cleared");
+    wait_edges(20);
+    check_settled("after the harmonic re-acquisition");
+    case_end();
+  endtask
+
+  // A wrong hdet reading at start-up (HARM_CNT - 1 samples of 0 just before the lock at
+  // 4.0 GHz) does not delay the lock.
+  task automatic hdet_start_case();
+    int e_exp;
+    case_begin("harmonic: hdet = 0 for HARM_CNT - 1 samples before the 4.0 GHz lock does not delay it");
+    setup_model(250, 1.0, 1.0, 11, 4);
+    exp_path(1'b0);
+    tap_search_ref(0, 1'b0);
+    e_exp = ACQ_SETTLE + ts_cycles;
+    release_rst();
+    while (cyc < base_cyc + e_exp - HARM_CNT) @(posedge clk_lg);
+    hold_hd0(HARM_CNT - 1);
+    wait_locked(60);
+    $display("  lock after %0d cycles (expected %0d)", lock_cyc - base_cyc, e_exp);
+    if (lock_cyc - base_cyc != e_exp) fail("the lock moved");
+    if (n_loss_ref != 0) fail("a loss");
+    check_settled("hdet glitch at start-up");
+    case_end();
+  endtask
+
+  // Frequency steps after lock: 2.0 -> 4.0 GHz leaves the line at two periods (the detector
+  // pairs edge n with n + 2: in the window, hdet = 0): a harmonic loss; 4.0 -> 2.0 GHz puts
+  // the error far out of the window: a loss. Both re-acquire with no register write and
+  // lock in the band the tables give for the new period.
+  task automatic step_case(input int t0, input int t1);
+    int e_l, e_rel;
+    real d;
+    logic [7:0] r;
+    case_begin($sformatf("frequency step after lock: T = %0d -> %0d ps, re-acquisition", t0, t1));
+    bring_up(t0, 1.0, 6, 4, 200);
+    allow_harm = 1'b1;
+    d = d_of_v(v, c_p, c_k, c_f, c_s);
+    @(posedge clk_lg);
+    #5;
+    t_ps = t1;
+    half_ps = 4 * t1;
+    k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t1)));
+    m_ord = (d > 1.5 * real'(t1)) ? 2 : 1;
+    $display("  step at D = %0.1f ps: the detector pairs edge n with n + %0d", d, m_ord);
+    wait_reset(60, e_l);
+    if (e_l < 0) fail("no re-acquisition after the step");
+    else begin
+      $display("  loss on edge %0d after the step (reference %0d), harmonic %0d", e_l, loss_edge, n_harm_ref);
+      if (e_l != loss_edge) fail("re-acquisition without the reference's loss");
+      if ((t1 < t0) != (n_harm_ref == 1)) fail("the loss's kind (harmonic or window) is not the expected one");
+      exp_path(1'b0);
+      e_rel = -1;
+      for (int i = 0; i < 20 && e_rel < 0; i++) begin
+        @(posedge clk_lg);
+        #2;
+        if (cp_rst === 1'b0) e_rel = cyc;
+      end
+      wait_locked(200);
+      if (locked !== 1'b1) fail("no lock after the re-acquisition");
+      else begin
+        lock_ref(e_rel, 1, 1'b0);
+        $display("  re-acquired: L = %0d (expected %0d), lock %0d edges after the release (expected %0d)", dut.code,
+                 xp_l, lock_cyc - e_rel, xl_lock - e_rel);
+        if (int'(dut.code) != xp_l) fail("L after the re-acquisition");
+        if (lock_cyc != xl_lock) fail("lock edge after the re-acquisition");
+      end
+      reg_read(A_LDET, r);
+      if (r[0] !== 1'b1 || r[1] !== (t1 < t0)) fail($sformatf("LDET = %b after the step", r));
+      wait_edges(30 + xp_trk * (DWELL + BLANK));
+      check_settled("after the step's re-acquisition");
+    end
+    allow_harm = 1'b0;
+    case_end();
+  endtask
+
+  // lol after RETRY acquisitions in a row that end in a loss without lock (lag_w held at 1
+  // from the release); no more re-acquisitions while lol is set; locked stays 0 once the
+  // window is back; clr_lol clears lol and lol_retry and locked rises. Then RETRY = 1 (the
+  // lock got counts: one re-acquisition, then lol), and a restart written with clr_lol:
+  // lol is cleared on that edge and the restart runs.
+  task automatic retry_lol_case();
+    int e_lol, n_rs, e_w;
+    logic [7:0] r;
+    case_begin("lol after RETRY acquisitions without lock; clr_lol; clr_lol with a restart (T = 250)");
+    setup_model(250, 1.0, 1.0, 7, 4);
+    force_lw = 1'b1;
+    release_rst();
+    e_lol = -1;
+    for (int i = 0; i < 400 && e_lol < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (lol === 1'b1) e_lol = cyc;
+    end
+    $display("  lol on edge %0d after %0d losses (reference), %0d re-acquisitions", e_lol - base_cyc, n_loss_ref,
+             n_reset_obs);
+    if (e_lol < 0) fail("no lol with lag_w held");
+    if (n_loss_ref != RETRY || n_retry_lol != 1 || n_reset_obs != RETRY - 1)
+      fail($sformatf("%0d losses and %0d re-acquisitions before lol, expected RETRY and RETRY - 1", n_loss_ref, n_reset_obs));
+    if (lock_cyc >= 0) fail("locked rose with lag_w held");
+    reg_read(A_LDET, r);
+    if (r[2] !== 1'b1 || r[0] !== 1'b1) fail($sformatf("LDET = %b: lol_retry and loss_seen expected", r));
+    reg_read(A_LOSSN, r);
+    if (r !== 8'(RETRY)) fail($sformatf("LOSSN = %0d, expected RETRY", r));
+    reg_read(A_STATUS, r);
+    if (r[4] !== 1'b0) fail("band_lim set by RETRY");
+    n_rs = n_reset_obs;
+    wait_edges(60);
+    if (n_reset_obs != n_rs || lol !== 1'b1) fail("a re-acquisition while lol is set, or lol not sticky");
+    force_lw = 1'b0;
+    wait_edges(30);
+    if (locked !== 1'b0) fail("locked with lol set");
+    reg_write(A_CTRL, 8'h40, e_w);
+    #2;
+    if (lol !== 1'b0) fail("clr_lol did not clear lol");
+    reg_read(A_LDET, r);
+    if (r[2] !== 1'b0) fail("lol_retry not cleared with lol");
+    wait_edges(LOCK_CNT + 4);
+    if (locked !== 1'b1) fail("no lock after clr_lol with the window held");
+    // RETRY = 1: a loss after the lock re-acquires (the lock got counts), the next without
+    // lock sets lol.
+    wr(A_LSTART, 8'(64 * 1 + L_START));
+    n_rs = n_reset_obs;
+    force_lw = 1'b1;
+    e_lol = -1;
+    for (int i = 0; i < 200 && e_lol < 0; i++) begin
+      @(posedge clk_lg);
+      #2;
+      if (lol === 1'b1) e_lol = cyc;
+    end
+    if (e_lol < 0 || n_reset_obs != n_rs + 1) fail($sformatf("RETRY = 1: %0d re-acquisitions before lol, expected 1", n_reset_obs - n_rs));
+    force_lw = 1'b0;
+    wr(A_LSTART, 8'(64 * RETRY + L_START));
+    wait_edges(10);
+    // clr_lol and restart in one write: lol cleared on that edge, the restart runs.
+    n_rs = n_reset_obs;
+    reg_write(A_CTRL, 8'hC0, e_w);
+    #2;
+    if (lol !== 1'b0) fail("clr_lol written with restart did not clear lol");
+    if (int'(dut.state) != ST_RESET) fail("the restart written with clr_lol did not run");
+    wait_locked(100);
+    if (locked !== 1'b1) fail("no lock after the restart");
+    wait_edges(10);
+    check_settled("after clr_lol with a restart");
+    case_end();
+  endtask
+
+  // Register read-back and write rules (docs/registers.md): reset values of 0x0..0xF,
+  // CTRL bits, the FBAND and L_START clamps, every 4-bit count field written with 0..15 and
+  // read back clamped, RETRY's clamp, read-only and reserved addresses ignoring writes, and
+  // the defaults restored (the reference lock detector follows every count written).
+  task automatic registers_case();
+    logic [7:0] r, r2;
+    int v_in, v_exp, lo, hi;
+    logic [3:0] ta;
+    int lo_min, hi_min, dflt;
+    logic [63:0] ro_before;
+    case_begin("registers: reset values 0x0..0xF, clamps of every count, read-only and reserved");
     bring_up(250, 1.0, 0, 4, 100);
     reg_read(A_CTRL, r);
     if (r !== 8'h00) fail($sformatf("CTRL = %h after reset", r));
@@ -2030,16 +2975,16 @@ module tb_dotap_ctrl #(
     if (r !== 8'h00) fail($sformatf("FBAND = %h after reset", r));
     reg_read(A_FTAP, r);
     if (r !== 8'h00) fail($sformatf("FTAP = %h after reset", r));
-    reg_read(A_TACQ, r);
-    if (r !== 8'(ACQ_SETTLE)) fail($sformatf("TACQ = %0d, expected %0d", r, ACQ_SETTLE));
-    reg_read(A_TBLANK, r);
-    if (r !== 8'(BLANK)) fail($sformatf("TBLANK = %0d, expected %0d", r, BLANK));
+    reg_read(A_TSET, r);
+    if (r !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail($sformatf("TSET = %h, expected SCAN_SETTLE, ACQ_SETTLE", r));
+    reg_read(A_TTRK, r);
+    if (r !== 8'(16 * DWELL + BLANK)) fail($sformatf("TTRK = %h, expected DWELL, BLANK", r));
+    reg_read(A_TLIM, r);
+    if (r !== 8'(16 * HARM_CNT + LIMIT)) fail($sformatf("TLIM = %h, expected HARM_CNT, LIMIT", r));
+    reg_read(A_TLOCK, r);
+    if (r !== 8'(16 * LOSS_CNT + LOCK_CNT)) fail($sformatf("TLOCK = %h, expected LOSS_CNT, LOCK_CNT", r));
     reg_read(A_LSTART, r);
-    if (r !== 8'(L_START)) fail($sformatf("LSTART = %0d, expected %0d", r, L_START));
-    reg_read(A_TDWELL, r);
-    if (r !== 8'(DWELL)) fail($sformatf("TDWELL = %0d, expected %0d", r, DWELL));
-    reg_read(A_TLIMIT, r);
-    if (r !== 8'(LIMIT)) fail($sformatf("TLIMIT = %0d, expected %0d", r, LIMIT));
+    if (r !== 8'(64 * RETRY + L_START)) fail($sformatf("LSTART = %h, expected RETRY, L_START", r));
     reg_read(A_STATUS, r);
     if (r[4:0] !== 5'b00001) fail($sformatf("STATUS = %b after a plain lock", r));
     reg_read(A_STATE, r);
@@ -2048,10 +2993,12 @@ module tb_dotap_ctrl #(
     if (r !== 8'(L_START)) fail($sformatf("BAND = %0d", r));
     reg_read(A_TAP, r);
     if (r !== {1'b0, sel - 3'd1, 1'b0, sel}) fail($sformatf("TAP = %h", r));
-    for (int a = 13; a < 16; a++) begin
-      reg_read(4'(a), r);
-      if (r !== 8'h00) fail($sformatf("reserved 0x%h reads %h", a, r));
-    end
+    reg_read(A_LDET, r);
+    if (r !== 8'b0001_1000) fail($sformatf("LDET = %b after a plain lock, expected win_ok 1, hdet 1, the rest 0", r));
+    reg_read(A_LOSSN, r);
+    if (r !== 8'h00) fail($sformatf("LOSSN = %0d after a plain lock", r));
+    reg_read(4'hF, r);
+    if (r !== 8'h00) fail($sformatf("reserved 0xF reads %h", r));
     // CTRL bits (tap_rule and track_dis; bits 4..7 read 0).
     wr(A_CTRL, 8'h3C);
     reg_read(A_CTRL, r);
@@ -2075,19 +3022,118 @@ module tb_dotap_ctrl #(
       reg_read(A_FTAP, r);
       if (r !== 8'(v_in % 8)) fail($sformatf("FTAP = %0d after writing %0d", r, v_in));
     end
-    // Read-only and reserved addresses ignore writes.
-    for (int a = 3; a < 16; a++) wr(4'(a), 8'hFF);
-    reg_read(A_TACQ, r);
-    if (r !== 8'(ACQ_SETTLE)) fail("TACQ written");
-    reg_read(A_TLIMIT, r);
-    if (r !== 8'(LIMIT)) fail("TLIMIT written");
-    reg_read(4'hE, r);
-    if (r !== 8'h00) fail("reserved 0xE written");
+    // The 4-bit count fields: low nibble i, high nibble 15 - i, for i = 0..15; each read
+    // back with its clamp (ACQ_SETTLE >= 4, SCAN_SETTLE >= 3, BLANK >= 4, DWELL, LIMIT,
+    // HARM_CNT, LOCK_CNT, LOSS_CNT >= 1). The loop holds its lock meanwhile (the reference
+    // lock detector checks locked on every edge with the counts written).
+    for (int a = 0; a < 4; a++) begin
+      ta = (a == 0) ? A_TSET : (a == 1) ? A_TTRK : (a == 2) ? A_TLIM : A_TLOCK;
+      lo_min = (a < 2) ? 4 : 1;
+      hi_min = (a == 0) ? 3 : 1;
+      dflt = (a == 0) ? 16 * SCAN_SETTLE + ACQ_SETTLE : (a == 1) ? 16 * DWELL + BLANK :
+          (a == 2) ? 16 * HARM_CNT + LIMIT : 16 * LOSS_CNT + LOCK_CNT;
+      for (int i = 0; i < 16; i++) begin
+        lo = (i < lo_min) ? lo_min : i;
+        hi = (15 - i < hi_min) ? hi_min : 15 - i;
+        wr(ta, 8'(16 * (15 - i) + i));
+        reg_read(ta, r);
+        if (r !== 8'(16 * hi + lo))
+          fail($sformatf("register 0x%h = %h after writing %h, expected %h (clamps)", ta, r, 8'(16 * (15 - i) + i),
+                         8'(16 * hi + lo)));
+      end
+      wr(ta, 8'(dflt));
+    end
+    // LSTART: L_START [5:0] clamped to 56, RETRY [7:6] clamped to >= 1.
+    for (int i = 0; i < 7; i++) begin
+      v_in = (i == 0) ? 8'h00 : (i == 1) ? 8'h3F : (i == 2) ? 8'hFF : (i == 3) ? 8'hB9 : (i == 4) ? 8'h78 :
+          (i == 5) ? 8'h38 : 8'h45;
+      v_exp = 64 * (((v_in / 64) == 0) ? 1 : v_in / 64) + (((v_in % 64) > 56) ? 56 : v_in % 64);
+      wr(A_LSTART, 8'(v_in));
+      reg_read(A_LSTART, r);
+      if (r !== 8'(v_exp)) fail($sformatf("LSTART = %h after writing %h, expected %h", r, v_in, v_exp));
+    end
+    wr(A_LSTART, 8'(64 * RETRY + L_START));
+    // Read-only addresses and the reserved one ignore writes; LDET's w1c bits with no event
+    // set change nothing.
+    for (int a = 8; a < 16; a++) begin
+      reg_read(4'(a), r);
+      ro_before[8*(a-8)+:8] = r;
+    end
+    for (int a = 8; a < 16; a++) wr(4'(a), 8'hFF);
+    for (int a = 8; a < 16; a++) begin
+      reg_read(4'(a), r);
+      if (r !== ro_before[8*(a-8)+:8])
+        fail($sformatf("read-only 0x%h changed by a write: %h -> %h", a, ro_before[8*(a-8)+:8], r));
+    end
+    reg_read(4'hF, r);
+    if (r !== 8'h00) fail("reserved 0xF written");
     reg_read(A_CTRL, r);
-    if (r !== 8'h00) fail("CTRL changed by writes elsewhere");
+    reg_read(A_TSET, r2);
+    if (r !== 8'h00 || r2 !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail("CTRL or TSET changed by writes elsewhere");
     wr(A_FBAND, 8'h00);
     wr(A_FTAP, 8'h00);
+    wait_edges(20);
     check_settled("after the register writes");
+    case_end();
+  endtask
+
+  // Writes while rst_n is low and on the two edges after its release (the logic's reset
+  // synchroniser) are ignored; the first write taken is on edge 3. The start-up then runs
+  // as without them.
+  task automatic reg_reset_case();
+    logic [7:0] r;
+    int e, n;
+    case_begin("registers: writes during the logic's reset are ignored (T = 250)");
+    setup_model(250, 1.0, 1.0, 6, 4);
+    exp_path(1'b0);
+    wr(A_CTRL, 8'h8F);
+    wr(A_FBAND, 8'd20);
+    wr(A_TSET, 8'hFF);
+    wr(A_TLOCK, 8'h11);
+    wr(A_LSTART, 8'h3F);
+    release_rst();
+    // Writes on every edge after the release up to edge 2 (alternately a restart with every
+    // CTRL bit and TLOCK = 0x11), then FTAP = 3 on edge 3.
+    e = 0;
+    while (1) begin
+      @(negedge clk_lg);
+      reg_we = 1'b1;
+      if (cyc + 1 >= base_cyc + 3) begin
+        reg_addr = A_FTAP;
+        reg_wdata = 8'd3;
+      end else begin
+        reg_addr = (e % 2 == 0) ? A_CTRL : A_TLOCK;
+        reg_wdata = (e % 2 == 0) ? 8'h8F : 8'h11;
+      end
+      @(posedge clk_lg);
+      #1;
+      reg_we = 1'b0;
+      reg_wdata = 8'h00;
+      if (cyc >= base_cyc + 3) break;
+      e++;
+    end
+    if (e < 1) fail("no write on the edges before edge 3: the case cannot run");
+    #2;
+    reg_read(A_CTRL, r);
+    if (r !== 8'h00) fail($sformatf("CTRL = %h: a write during the logic's reset was taken", r));
+    reg_read(A_FBAND, r);
+    if (r !== 8'h00) fail($sformatf("FBAND = %h: a write during reset was taken", r));
+    reg_read(A_TSET, r);
+    if (r !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail($sformatf("TSET = %h: a write during reset was taken", r));
+    reg_read(A_TLOCK, r);
+    if (r !== 8'(16 * LOSS_CNT + LOCK_CNT)) fail($sformatf("TLOCK = %h: a write on edge 2 was taken", r));
+    reg_read(A_LSTART, r);
+    if (r !== 8'(64 * RETRY + L_START)) fail($sformatf("LSTART = %h: a write during reset was taken", r));
+    reg_read(A_FTAP, r);
+    if (r !== 8'd3) fail($sformatf("FTAP = %h: the write on edge 3 was not taken", r));
+    if (n_reset_obs != 0) fail("a restart written during the logic's reset was taken");
+    wait_locked(100);
+    lock_ref(base_cyc, 3, 1'b0);
+    n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
+    $display("  lock after %0d cycles (expected %0d)", n, xl_lock - base_cyc);
+    if (lock_cyc != xl_lock) fail($sformatf("lock after %0d cycles, expected %0d", n, xl_lock - base_cyc));
+    wr(A_FTAP, 8'd0);
+    check_settled("after the writes during reset");
     case_end();
   endtask
 
@@ -2095,7 +3141,9 @@ module tb_dotap_ctrl #(
     case_begin("parameters: testbench localparams = instance defaults");
     if (dut.L_START != L_START || dut.ACQ_SETTLE != ACQ_SETTLE || dut.SCAN_SETTLE != SCAN_SETTLE ||
         dut.RST_CYCLES != RST_CYCLES ||
-        dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT)
+        dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT || dut.LOCK_CNT != LOCK_CNT ||
+        dut.LOSS_CNT != LOSS_CNT || dut.HARM_CNT != HARM_CNT || dut.RETRY != RETRY ||
+        dut.FAR_STEPS != FAR_STEPS)
       fail("timing parameters differ from the instance");
     if (dut.PROBE_0 != PROBE_0 || dut.PROBE_1 != PROBE_1 || dut.PROBE_2 != PROBE_2 ||
         dut.BAND_0 != BAND_0 || dut.BAND_1 != BAND_1 || dut.BAND_2 != BAND_2 ||
@@ -2115,6 +3163,18 @@ module tb_dotap_ctrl #(
     repeat (3) @(posedge clk_lg);
 
     parameters_case();
+    if ($test$plusargs("far_only")) begin
+      // (development: the drift and far-drift cases alone)
+      drift_fast();
+      track_dis_case();
+      far_up_case(0.80, 0.62);
+      far_down_case(8);
+      far_down_case(7);
+      far_restart_case(0.80, 0.62);
+      $display("cases = %0d (failed %0d)", n_cases, cases_failed);
+      $display("failures = %0d", failures);
+      $finish;
+    end
 
     // Start-up over the input range and three corners.
     for (int ic = 0; ic < 3; ic++) begin
@@ -2150,7 +3210,13 @@ module tb_dotap_ctrl #(
     drift_fast();
     drift_limit();
     track_dis_case();
+    far_up_case(0.80, 0.62);
+    far_down_case(8);
+    far_down_case(7);
+    far_clear_case();
+    far_restart_case(0.80, 0.62);
     registers_case();
+    reg_reset_case();
     force_band_case();
     force_band_start_case();
     force_band_down_start_case();
@@ -2164,6 +3230,19 @@ module tb_dotap_ctrl #(
     restart_case(1, 450, 1.0, 5);
     restart_case(2, 250, 1.0, 0);
     restart_case(2, 300, 1.0, 12);
+    restart_case(3, 250, 1.0, 3);
+    restart_case(4, 450, 1.0, 9);
+    restart_case(5, 250, 1.0, 10);
+
+    // Lock detector, loss and re-acquisition, harmonic, lol.
+    lock_rise_case();
+    lock_fall_case();
+    harmonic_case();
+    hdet_start_case();
+    step_case(500, 250);
+    step_case(250, 500);
+    retry_lol_case();
+    both_flags_case();
 
     // Lock-time table.
     $display("");
@@ -2182,6 +3261,10 @@ module tb_dotap_ctrl #(
     if (n_scan_chk == 0) fail("no park scan was checked edge for edge: the scan monitor did not run");
     $display("pairing: %0d falls of delay within one band change with the detector armed; the largest is %0.3f of T - lead",
              n_falls, max_fall_frac);
+    $display("reference lock detector: locked checked on %0d edges; %0d losses (%0d harmonic, %0d far drift), %0d lol by RETRY",
+             n_locked_chk, tot_loss, tot_harm, tot_far, tot_retry);
+    if (tot_far == 0) fail("the far-drift reference saw no far loss");
+    if (n_locked_chk == 0 || tot_loss == 0) fail("the reference lock detector did not run or saw no loss");
     $display("cases = %0d (failed %0d)", n_cases, cases_failed);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "dotap_ctrl testbench failed");

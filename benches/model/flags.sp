@@ -1,0 +1,36 @@
+Dotap model bench: thresholds of the lock window, the skew decision and the harmonic detector's flop
+* Filled by model/measure.py. Three circuits, each with ideal clocks (15 ps 10-90 %) whose
+* offset steps by 2 ps a cycle from -40 to +40 ps (41 cycles at 4.0 GHz, the PWL sources):
+*   main detector (cells/pfd.sp) with ref and fb offset by x = t(fb) - t(ref), driving the lock
+*     window (dotap_lockwin of cells/dotap.sp) and the lag flop, as in cells/dotap.sp: lag_w
+*     and lead_w are read 200 ps after each ref edge;
+*   the skew decision (dotap_skewdec, cd = 0.1 fF as in cells/dotap.sp), clk and ret offset by x;
+*   the harmonic detector's flop (dotap_hdet) with ck ideal and d rising x after ck (high
+*     for 150 ps): hdet reads d's level at the flop's sample instant.
+* model/measure.py reads flags.dat and finds each threshold.
+@HEADER@
+@NETLIST@
+.include @ROOT@/cells/vcdl.sp
+.include @ROOT@/cells/dotap.sp
+Vdd vdd 0 {vdd}
+Vref ref 0 @REF@
+Vfb fb 0 @FB@
+Ven en 0 pwl(0 0 500p 0 520p {vdd})
+Xpd ref fb en up dn vdd 0 pfd
+@PARTS@
+Vsc sclk 0 @REF@
+Vsr sret 0 @RET@
+Xsk sclk sret late vdd 0 dotap_skewdec cd=0.1f
+Cn_up up 0 {cnet}
+Cn_dn dn 0 {cnet}
+Cn_late late 0 {cnet}
+.options method=gear
+.tran 0.5p @TSTOP@ 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+@WRDATA@
+rusage time
+.endc
+.end

@@ -1,0 +1,144 @@
+Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl, at one temperature
+* Filled by model/measure.py (the placeholders between @ signs): the corner's header, the
+* leaf cells' netlist, the temperature of this run (set after the header, so that it
+* overrides the corner's own), the vctrl points and the bands.
+* Circuit: benches/line.sp's (vcdl with the bias, the level-above stand-ins on their own
+* supply vld), and p4b loaded by the harmonic detector's flop (dotap_hdet, d = the input).
+* Each point: one rising input edge (ideal, 19 ps 0-100 %), one transient, trap, its time step
+* at most 1/80 of the expected delay and 2 to 4 ps (at 8 ps trap stopped at vbp in some points,
+* gear at 8 ps too; band 4, 0.75 vdd, 100 C, tt: 406.40 ps at 2 ps, 406.84 at 4 ps trap, 408.29
+* at 4 ps gear); it prints
+*   line_b<B>_i<I>_d_ps   p0 -> p8 (rising, vdd/2): eight cells at band B, vctrl point I
+*   line_b<B>_i<I>_tin_ps in -> p0 (the input stage)
+* and at the end, with a falling edge (band 0, the middle point), hdet_inv_ps: p4 falling
+* to p4b rising (the harmonic detector's clock), and tran_points.
+@HEADER@
+.temp @TEMP@
+@NETLIST@
+.include @ROOT@/cells/vcdl.sp
+.include @ROOT@/cells/dotap.sp
+
+.param vcf=0.70 bb0=0 bb1=0 bb2=0 pw=5n per=10n
+.options method=trap
+
+Vdd vdd 0 {vdd}
+Vld vld 0 {vdd}
+Vc vctrl 0 {vcf*vdd}
+Vb0 b0 0 {bb0*vdd}
+Vb1 b1 0 {bb1*vdd}
+Vb2 b2 0 {bb2*vdd}
+Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
+
+Xbias vctrl vbn vbp vdd 0 bias
+@LINE@
+Xhd in p4b hdq vld 0 dotap_hdet
+NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
+NMP0 m0 p0 vld vld pmos_rvt l=20n nfin=2
+NMN1 m1 p1 0 0 nmos_rvt l=20n nfin=2
+NMP1 m1 p1 vld vld pmos_rvt l=20n nfin=2
+NMN2 m2 p2 0 0 nmos_rvt l=20n nfin=2
+NMP2 m2 p2 vld vld pmos_rvt l=20n nfin=2
+NMN3 m3 p3 0 0 nmos_rvt l=20n nfin=2
+NMP3 m3 p3 vld vld pmos_rvt l=20n nfin=2
+NMN4 m4 p4 0 0 nmos_rvt l=20n nfin=2
+NMP4 m4 p4 vld vld pmos_rvt l=20n nfin=2
+NMN5 m5 p5 0 0 nmos_rvt l=20n nfin=2
+NMP5 m5 p5 vld vld pmos_rvt l=20n nfin=2
+NMN6 m6 p6 0 0 nmos_rvt l=20n nfin=2
+NMP6 m6 p6 vld vld pmos_rvt l=20n nfin=2
+NMN7 m7 p7 0 0 nmos_rvt l=20n nfin=2
+NMP7 m7 p7 vld vld pmos_rvt l=20n nfin=2
+NRP r0 p0 vld vld pmos_rvt l=20n nfin=1
+NRN r0 p0 0 0 nmos_rvt l=20n nfin=2
+NFP r8 p8 vld vld pmos_rvt l=20n nfin=1
+NFN r8 p8 0 0 nmos_rvt l=20n nfin=2
+Cp1b p1b 0 {0.5f*cscale}
+Cn_in in 0 {cnet}
+Cn_vctrl vctrl 0 {cnet}
+Cn_vbn vbn 0 {cnet}
+Cn_vbp vbp 0 {cnet}
+Cn_p0 p0 0 {cnet}
+Cn_p1 p1 0 {cnet}
+Cn_p2 p2 0 {cnet}
+Cn_p3 p3 0 {cnet}
+Cn_p4 p4 0 {cnet}
+Cn_p5 p5 0 {cnet}
+Cn_p6 p6 0 {cnet}
+Cn_p7 p7 0 {cnet}
+Cn_p8 p8 0 {cnet}
+Cn_m0 m0 0 {cnet}
+Cn_m1 m1 0 {cnet}
+Cn_m2 m2 0 {cnet}
+Cn_m3 m3 0 {cnet}
+Cn_m4 m4 0 {cnet}
+Cn_m5 m5 0 {cnet}
+Cn_m6 m6 0 {cnet}
+Cn_m7 m7 0 {cnet}
+Cn_r0 r0 0 {cnet}
+Cn_r8 r8 0 {cnet}
+Cn_hdq hdq 0 {cnet}
+
+.control
+set width=250
+op
+setplot const
+let vddv = op1.v(vdd)
+let vh = vddv/2
+destroy op1
+let npts = 0
+let est = 300e-12
+let est0 = 300e-12
+let nfail = 0
+foreach b @BANDS@
+  let bit0 = $b % 2
+  let bit1 = floor($b / 2) % 2
+  let bit2 = floor($b / 4) % 2
+  alterparam bb0 = $&bit0
+  alterparam bb1 = $&bit1
+  alterparam bb2 = $&bit2
+  let first = 1
+  foreach i @IDX@
+@VSET@
+    let ts = const.est*1.4 + 120e-12
+    let tmx = const.est/@STEPDIV@
+    if tmx < 2e-12
+      let tmx = 2e-12
+    end
+    if tmx > 4e-12
+      let tmx = 4e-12
+    end
+    reset
+    tran 1p $&ts 0 $&tmx
+    meas tran dr trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    meas tran di trig v(in) val=$&vh rise=1 targ v(p0) val=$&vh rise=1
+    let const.npts = const.npts + length(time)
+    let const.est = dr
+    let dps = dr*1e12
+    let ips = di*1e12
+    echo "line_b{$b}_i{$i}_d_ps = $&dps"
+    echo "line_b{$b}_i{$i}_tin_ps = $&ips"
+    destroy
+    setplot const
+    if first = 1
+      let est0 = est
+      let first = 0
+    end
+  end
+  let est = est0*1.6
+end
+* p4 falling -> p4b rising, band 0, middle point
+alterparam bb0 = 0
+alterparam bb1 = 0
+alterparam bb2 = 0
+alterparam vcf = @VMID@
+alterparam pw = 300p
+reset
+tran 1p 800p 0 2p
+meas tran dh trig v(p4) val=$&vh fall=1 targ v(p4b) val=$&vh rise=1
+let const.npts = const.npts + length(time)
+let hps = dh*1e12
+echo "hdet_inv_ps = $&hps"
+echo "tran_points = $&npts"
+rusage time
+.endc
+.end

@@ -1,0 +1,88 @@
+Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to the controller's first band step
+* The whole transistor IP (cells/dotap.sp) with the controller RTL in d_cosim
+* (benches/ctrl_cosim.inc) and the tile-tree fixture (benches/tree.sp), as benches/loop.sp,
+* but from power-up: every node at 0 V (uic and no .ic: vctrl, vbn and vbp too), the
+* supply {vdd} (and the tree's own, Vtree) ramped linearly from 0 V over tramp = 2 ns. The
+* input clock runs at {fin_ghz} GHz from the start with 15 ps 10-90 % edges; its swing
+* follows the supply (an ideal unit clock times v(vdd): a clock from the same supply
+* domain). rst_n is held low through the ramp and two logic cycles more (trel = tramp +
+* 16 input periods: 10 ns at 2.0 GHz), so that the controller's flops have taken their
+* reset values from clk_lg edges before the release (before its first clock edge d_cosim
+* drives undefined outputs, band read as 0; a release before that would show a band change
+* that is the co-simulation's and not the IP's), and then released.
+*
+* What it shows: the bias (vbn) coming up with the supply under the pump's park, the line
+* flushing its start state and p8 toggling at the input's rate, the divider clocking the
+* logic, and after the release the controller acquiring and making its first band step
+* (at 2.0 GHz: the park scan's first probe, rtl/README.md "Sequence").
+* The bench's stop (ideal, not part of the IP): lc is the band code L (the sum of the
+* cells' band values) read from the band outputs; lh follows lc until trel and holds it
+* after; the timer tmr integrates while |lc - lh| > 0.5 after trel and reaches 1 V ttail =
+* 3 ns after the first band step, where the run stops. tstop = trel + 25 logic cycles (the
+* first step comes within about 10 at 2.0 GHz), so that a run with no step costs no more.
+* Solver settings and time step as benches/loop.sp (gear, abstol 0.1 nA, vntol 10 uV,
+* itl4 100, chgtol 1e-15 C; step at most tper/50 and 5 ps).
+*
+* Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns,
+* line_ns, first_step_ns, the levels and codes around them, and cpu_s (its header has the
+* definitions). The bench's `minutes` is at least twice the longest CPU time (772 s here).
+* Measured (2.0 GHz, tree 200 ps; design runs with the controller RTL that reads hdet,
+* lag_w and lead_w, and with the RTL before it behind a 22-bit wrapper: the same figures
+* at every corner). bias and line from the start of the ramp, the step from the
+* release at 10.0 ns; vbn/vdd at the release; the first step is the park scan's first probe
+* (band code 4 -> 24) at every corner, vctrl/vdd there.
+*   corner   bias_ns  line_ns  first_step_ns  vbn/vdd  vctrl/vdd  end_ns  cpu_s
+*   tt       5.31     4.76     18.02          0.491    0.21       31.0    574 to 631
+*   ss_hot   6.86     5.84     20.02          0.505    0.30       33.0    518 to 521
+*   ss_cold  6.61     5.81     22.02          0.518    0.33       35.0    554 to 620
+*   ff_hot   4.77     4.22     15.52          0.469    0.06       28.5    613 to 686
+*   ff_cold  4.51     4.19     18.02          0.475    0.04       31.0    723 to 772
+.param fin_ghz=2
+.param tree_ps=200
+.param tper={1n/fin_ghz}
+.param tedge=18.75p
+.param tramp=2n
+.param trel={tramp + 16*tper}
+.param ttail=3n
+.param tstop={trel + 25*8*tper}
+.include cells/vcdl.sp
+.include cells/dotap.sp
+.include benches/tree.sp
+.include benches/ctrl_cosim.inc
+
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vtree vddt 0 pwl(0 0 {tramp} {vdd})
+* the input clock: a unit clock times the supply
+Vck ck1 0 pulse(0 1 {tper} {tedge} {tedge} {tper/2-tedge} {tper})
+Bin clk_in 0 V = v(vdd)*v(ck1)
+Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
+
+Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
+Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
+
+* the bench's stop (ideal, not part of the IP): band code, its value held at the release,
+* and a timer that runs while the code differs from it
+Blc lc 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + v(band3) + 2*v(band4) + 4*v(band5)
++ + v(band6) + 2*v(band7) + 4*v(band8) + v(band9) + 2*v(band10) + 4*v(band11)
++ + v(band12) + 2*v(band13) + 4*v(band14) + v(band15) + 2*v(band16) + 4*v(band17)
++ + v(band18) + 2*v(band19) + 4*v(band20) + v(band21) + 2*v(band22) + 4*v(band23))
++ / max(v(vdd), 0.05)
+Blh 0 lh I = (time < {trel}) * (v(lc) - v(lh)) * 1e-3
+Clh lh 0 1p
+Btmr 0 tmr I = (time > {trel}) * 0.5*(1 + tanh((abs(v(lc) - v(lh)) - 0.5)/0.05)) / {ttail}
+Ctmr tmr 0 1
+Rtmr tmr 0 1e12
+
+.options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
+.tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
+.save v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+.control
+stop when v(tmr) > 1
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+.endc
+.end

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Figures of the power-up bench, from the waveforms that benches/powerup.sp wrote.
+
+Reads $SIGNOFF_DIR/powerup.dat (ngspice wrdata, one time column, names in the first line)
+and prints, as `name = number` (times from the start of the supply ramp unless named):
+
+  rel_ns         the release of rst_n (its rising edge at half the supply): the bench's trel
+  vbn_rel_frac   vbn / vdd at the release (the bias under the pump's park: its settled value)
+  bias_ns        the time after which vbn stays within 3 % of its value at the release, up
+                 to the release (the bias has come up with the supply and the park)
+  line_ns        p8's first regular toggling: the first rising edge of p8 (at half the
+                 supply of that instant) from which the next 8 rising edges each follow the
+                 one before by one input period +-5 %
+  line_flush_ns  the same for p0 (the input stage), for comparison
+  lg_first_ns    the first rising edge of clk_lg (the divider clocking the logic)
+  band_rel       the band code L at the release (the controller's reset value, L_START)
+  first_step_ns  the first change of the band code after the release, from the release
+  band_step      the band code just after that change
+  vctrl_step_frac  vctrl / vdd at the first step
+  cpu_s          ngspice's CPU time for the run (its rusage line in the log)
+
+It exits non-zero when a figure cannot be found (no regular p8, no band step before the
+run's end, no CPU time), after printing the figures it found, so that the rows fail as not
+measured and never pass silently.
+"""
+import os
+import sys
+
+import numpy as np
+
+RUN_EDGES = 8
+PER_TOL = 0.05
+BIAS_TOL = 0.03
+
+
+def load(path):
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    # v(name) -> name
+    names = [n[2:-1] if n.startswith("v(") and n.endswith(")") else n for n in names]
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def rises(t, v, ref):
+    """Times of the rising crossings of ref (a level or a per-sample array), interpolated."""
+    d = v - ref
+    k = np.nonzero((d[:-1] <= 0) & (d[1:] > 0))[0]
+    return t[k] - d[k] * (t[k + 1] - t[k]) / (d[k + 1] - d[k])
+
+
+def regular_start(edges, period):
+    """The first edge from which RUN_EDGES periods follow, each within PER_TOL."""
+    if len(edges) <= RUN_EDGES:
+        return None
+    per = np.diff(edges)
+    ok = np.abs(per - period) <= PER_TOL * period
+    for i in range(len(per) - RUN_EDGES + 1):
+        if ok[i:i + RUN_EDGES].all():
+            return edges[i]
+    return None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    col = load(os.path.join(folder, "powerup.dat"))
+    t = col["time"]
+    vdd = col["vdd"]
+    half = 0.5 * vdd
+    missing = []
+
+    # the input period from the clock's own edges (after the ramp)
+    ck = rises(t, col["clk_in"], half)
+    ck = ck[ck > t[np.argmax(vdd >= 0.99 * vdd[-1])]]
+    period = float(np.median(np.diff(ck)))
+
+    rel = rises(t, col["rst_n"], half)
+    if len(rel) == 0:
+        sys.exit("powerup_post: rst_n never rose")
+    trel = rel[0]
+    print(f"rel_ns = {trel * 1e9:.3f}")
+    print(f"period_ps = {period * 1e12:.3f}")
+
+    # bias: vbn within BIAS_TOL of its value at the release
+    k_rel = np.searchsorted(t, trel)
+    vbn = col["xip.vbn"]
+    vbn_rel = vbn[k_rel]
+    print(f"vbn_rel_frac = {vbn_rel / vdd[k_rel]:.4f}")
+    out = np.nonzero(np.abs(vbn[:k_rel] - vbn_rel) > BIAS_TOL * abs(vbn_rel))[0]
+    t_bias = t[out[-1] + 1] if len(out) else t[0]
+    print(f"bias_ns = {t_bias * 1e9:.3f}")
+
+    # the line: p0 and p8 toggling at the input's rate
+    for name, tap in (("line_flush_ns", "xip.p0"), ("line_ns", "xip.p8")):
+        start = regular_start(rises(t, col[tap], half), period)
+        if start is None:
+            missing.append(name)
+        else:
+            print(f"{name} = {start * 1e9:.3f}")
+
+    lg = rises(t, col["clk_lg"], half)
+    if len(lg):
+        print(f"lg_first_ns = {lg[0] * 1e9:.3f}")
+    else:
+        missing.append("lg_first_ns")
+
+    # the band code and its first change after the release
+    lc = np.rint(col["lc"]).astype(int)
+    band_rel = lc[k_rel]
+    print(f"band_rel = {band_rel}")
+    after = np.nonzero(lc[k_rel:] != band_rel)[0]
+    if len(after):
+        k = k_rel + after[0]
+        print(f"first_step_ns = {(t[k] - trel) * 1e9:.3f}")
+        k2 = min(k + 20, len(t) - 1)
+        print(f"band_step = {lc[k2]}")
+        print(f"vctrl_step_frac = {col['xip.vctrl'][k] / vdd[k]:.4f}")
+    else:
+        missing.append("first_step_ns")
+
+    log = os.path.join(folder, "run.log")
+    cpu = None
+    if os.path.exists(log):
+        for line in open(log, errors="replace"):
+            if line.startswith("Total analysis time (seconds) ="):
+                cpu = float(line.split("=")[1])
+    if cpu is None:
+        missing.append("cpu_s")
+    else:
+        print(f"cpu_s = {cpu:.1f}")
+    print(f"end_ns = {t[-1] * 1e9:.3f}")
+    if missing:
+        sys.exit("powerup_post: not found: " + ", ".join(missing))
+
+
+if __name__ == "__main__":
+    main()

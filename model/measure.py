@@ -1,0 +1,603 @@
+#!/usr/bin/env python3
+"""The edge-by-edge model's parameters, measured at one corner from the transistor blocks.
+
+Run by model/bench.py inside a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CSCALE, SIGNOFF_CORNER set), or by hand with
+the same variables set. It fills the decks of benches/model/ (their placeholders between @
+signs: the corner's header, the leaf cells' netlist, the kit cells that cells/dotap.sp
+uses, the temperature of the run), runs them with ngspice, two at a time, and writes the
+parameter file (JSON; its fields: "The model's parameter file" of the workers' interface,
+and docs/model.md, which says how each number is measured):
+
+  line   line_<T>.sp, one deck per temperature (0, 50 and 100 C for the model bench; the
+         corner's own for the agreement bench): p0 -> p8 over eight cells at one band,
+         divided by eight, and in -> p0 (the input stage), every band, at the vctrl points
+  pump   pump.sp: Iup and Idn against vctrl (dc sweeps, the pump's bias on the same vctrl),
+         the bias's vbn and vbp, and the park (rst high on CF from the slow end)
+  pfd    pfd.sp: the main detector driving the pump, vctrl held, ideal 4.0 GHz clocks at
+         zero offset and at +2 ps: the coincident width t_on and the zero-charge offset
+  flags  flags.sp: per-cycle ramps of the offset through the lock window (dotap_lockwin),
+         the skew decision (dotap_skewdec) and the harmonic detector's flop (dotap_hdet)
+  blocks blocks.sp: the bias's lag (vbn, vbp after a vctrl step, the line's gates and the
+         pump's reference on them)
+  path   path.sp: the tap -> clk_out path (mux8, obuf, 20 fF) and the divider's delay
+  vwin   vwin.sp: the window comparator's thresholds (vctrl ramped up and down)
+
+Usage: python3 model/measure.py [--scope model|agreement] [--out PATH] [--jobs 2]
+       [--note TEXT]
+Exit status non-zero when any simulation fails or a figure is missing.
+"""
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+# Line table: vctrl points as fractions of vdd (the control window 0.40 .. 0.70 and a little
+# beyond, where the park and the drift steps put the loop).
+# Six points over three temperatures for the model bench (its CPU budget), nine at the
+# corner's temperature for the agreement bench (the line gain K there sets the settling).
+VFRACS_MODEL = [0.75, 0.67, 0.59, 0.51, 0.43, 0.35]
+VFRACS_AGREE = [0.75, 0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35]
+VFRACS = VFRACS_MODEL
+LINE_TEMPS = [0, 50, 100]
+PUMP_VFRACS = [round(0.30 + 0.05 * k, 2) for k in range(12)]   # 0.30 .. 0.85
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_USED = ["INVx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|"
+                   r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters", re.M)
+
+
+class Failed(Exception):
+    """A simulation that failed or a figure that is missing."""
+
+
+def corner_env():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+            "SIGNOFF_CSCALE", "SIGNOFF_CORNER"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise Failed("not set: " + " ".join(missing))
+    return {"header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "cscale": float(os.environ["SIGNOFF_CSCALE"]), "corner": os.environ["SIGNOFF_CORNER"]}
+
+
+def kit_cells(names):
+    """The kit cells that cells/dotap.sp instantiates, with the subcircuits they use, as
+    ngspice reads them with the kit's BSIM-CMG (M devices renamed N, W dropped, layout
+    coordinates dropped)."""
+    text = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NETLIST).read_text(errors="replace")
+    out, todo, done = [], list(names), set()
+    while todo:
+        name = todo.pop(0)
+        if name.lower() in done:
+            continue
+        done.add(name.lower())
+        found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
+        if not found:
+            raise Failed(f"kit cell {name} not found in {KIT_NETLIST}")
+        body = re.sub(r"\n\+", " ", found.group(0))
+        for line in body.splitlines():
+            if re.match(r"(?i)^x\S*\s", line):
+                todo.append(re.split(r"\s+", line.strip())[-1])
+            if re.match(r"(?i)^m\w*\s", line):
+                line = "N" + line
+                line = re.sub(r"(?i)\s+w=\S+", "", line)
+                line = re.sub(r"\s+\$[XY]=\S+", "", line)
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def ports(path, name):
+    """The port list of subcircuit name in path (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not found:
+        raise Failed(f"no .subckt {name} in {path}")
+    return re.split(r"\s+params:", found.group(1))[0].split()
+
+
+def has_subckt(path, name):
+    return re.search(rf"(?im)^\.subckt\s+{name}\s", Path(path).read_text()) is not None
+
+
+def line_instance(name="Xline", band=("b0", "b1", "b2"), vss="0"):
+    """vcdl instance from its port list: taps p0..p8 and the dummies' outputs by their port
+    names, cell k's band bits all wired to the band nodes b0 b1 b2."""
+    nodes = []
+    for port in ports(ROOT / "cells" / "vcdl.sp", "vcdl"):
+        m = re.fullmatch(r"band(\d+)", port)
+        if m:
+            nodes.append(band[int(m.group(1)) % 3])
+        elif port == "vss":
+            nodes.append(vss)
+        else:
+            nodes.append(port)
+    return f"{name} " + " ".join(nodes) + " vcdl"
+
+
+def fill(template, subs):
+    text = (DECKS / template).read_text()
+    for key, value in subs.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise Failed(f"{template}: placeholders left: {sorted(set(left))}")
+    return text
+
+
+def run_deck(folder, name, text):
+    """Run one deck with ngspice (batch); return its `name = number` figures and the log."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    start = time.time()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    out = log.read_text(errors="replace")
+    bad = [m.group(0).strip() for m in ERROR.finditer(out)]
+    bad += [line.strip() for line in out.splitlines() if re.search(r"(?i)meas\w*\s.*failed!", line)]
+    if done.returncode != 0 or bad:
+        raise Failed(f"{name}: ngspice exit {done.returncode}; " + "; ".join(bad[:3]) + f" (log {log})")
+    values = {}
+    for line in out.splitlines():
+        m = re.match(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", line)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", out)}
+    return {"values": values, "log": str(log), "temps": sorted(temps), "wall_s": time.time() - start}
+
+
+def run_all(folder, decks, jobs):
+    """decks: {name: text}; at most `jobs` ngspice processes at once."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_deck, folder, name, text): name for name, text in decks.items()}
+        errors = []
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except Failed as error:
+                errors.append(str(error))
+    if errors:
+        raise Failed(" | ".join(errors))
+    return results
+
+
+def need(values, key, deck):
+    if key not in values:
+        raise Failed(f"{deck}: figure {key} missing")
+    return values[key]
+
+
+# ---------------------------------------------------------------------------------------
+# Decks
+
+
+def common(env):
+    return {"HEADER": env["header"], "NETLIST": env["netlist"] + "\n" + kit_cells(KIT_USED),
+            "ROOT": ROOT}
+
+
+def line_deck(env, temp, bands):
+    vset = "\n".join(f"    if $i = {i}\n      alterparam vcf = {v}\n    end" for i, v in enumerate(VFRACS))
+    subs = common(env) | {"TEMP": temp, "LINE": line_instance(), "BANDS": " ".join(map(str, bands)),
+                          "IDX": " ".join(str(i) for i in range(len(VFRACS))), "VSET": vset,
+                          "STEPDIV": 80, "VMID": 0.55}
+    return fill("line.sp", subs)
+
+
+def pwl_clock(times, vdd, edge=18.75e-12, width=None, period=250e-12):
+    """PWL text of rising pulses at the given times, each high for `width`."""
+    width = period / 2 - edge if width is None else width
+    pts = [(0.0, 0.0)]
+    for t in times:
+        pts += [(t, 0.0), (t + edge, vdd), (t + edge + width, vdd), (t + 2 * edge + width, 0.0)]
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts) + ")"
+
+
+FLAG_T0 = 1.0e-9          # first compared edge
+FLAG_PER = 250e-12
+FLAG_X = [x * 1e-12 for x in range(-40, 41, 2)]   # offsets, one a cycle
+
+
+def instance_params(subckt):
+    """The parameters (`name=value ...`) with which cells/dotap.sp instantiates subckt, so
+    that a block deck measures the block as the IP holds it (e.g. dotap_lockwin's cw)."""
+    for line in (ROOT / "cells" / "dotap.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and subckt in words:
+            return " ".join(words[words.index(subckt) + 1:])
+    raise Failed(f"cells/dotap.sp has no instance of {subckt}")
+
+
+def flags_deck(env):
+    vdd = env["vdd"]
+    ref = [FLAG_T0 + k * FLAG_PER for k in range(len(FLAG_X))]
+    fb = [t + x for t, x in zip(ref, FLAG_X)]
+    # the harmonic detector's flop: ck at ref, d rising at ck + x (high for 150 ps)
+    dpul = [t + x for t, x in zip(ref, FLAG_X)]
+    lockwin = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_lockwin")
+    hdet = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_hdet")
+    parts = []
+    if lockwin:
+        parts.append(f"Xlw up dn lag_w lead_w vdd 0 dotap_lockwin {instance_params('dotap_lockwin')}\n"
+                     "Xlg dn up lag_b vdd 0 div8_ff\nXlgi 0 vdd lag_b lag INVx1_ASAP7_75t_R\n"
+                     "Cn_lag_w lag_w 0 {cnet}\nCn_lead_w lead_w 0 {cnet}\nCn_lag_b lag_b 0 {cnet}\n"
+                     "Cn_lag lag 0 {cnet}")
+    else:
+        parts.append("* dotap_lockwin is not in cells/dotap.sp: the window is not measured\n"
+                     "Cup up 0 {0.5f*cscale}\nCdn dn 0 {0.5f*cscale}")
+    if hdet:
+        parts.append("Vhck hck 0 " + pwl_clock(ref, vdd) + "\n"
+                     "Vhd hd 0 " + pwl_clock(dpul, vdd, width=150e-12) + "\n"
+                     "Xhd hd hck hdq vdd 0 dotap_hdet\nCn_hdq hdq 0 {cnet}")
+    subs = common(env) | {"REF": pwl_clock(ref, vdd), "FB": pwl_clock(fb, vdd),
+                          "RET": pwl_clock(fb, vdd), "PARTS": "\n".join(parts),
+                          "TSTOP": f"{ref[-1] + 300e-12:.5e}",
+                          "WRDATA": "wrdata flags.dat v(late)" + (" v(lag_w) v(lead_w)" if lockwin else "")
+                          + (" v(hdq)" if hdet else "")}
+    return fill("flags.sp", subs), {"lockwin": lockwin, "hdet": hdet, "ref": ref}
+
+
+def pump_deck(env):
+    return fill("pump.sp", common(env) | {"V1": PUMP_VFRACS[0], "V2": PUMP_VFRACS[-1],
+                                         "NPTS": len(PUMP_VFRACS)})
+
+
+def pfd_deck(env, vfrac):
+    return fill("pfd.sp", common(env) | {"VHF": vfrac})
+
+
+def blocks_deck(env):
+    return fill("blocks.sp", common(env) | {"LINE": line_instance()})
+
+
+def vwin_deck(env):
+    """A ramp of vctrl: slow (2 mV/ns) within 25 mV of 0.40 and 0.70 vdd, fast (20 mV/ns)
+    elsewhere, up from 0.35 to 0.80 vdd and back down."""
+    vdd = env["vdd"]
+    marks = [0.35 * vdd, 0.40 * vdd - 0.025, 0.40 * vdd + 0.025, 0.70 * vdd - 0.025,
+             0.70 * vdd + 0.025, 0.80 * vdd]
+    slow = [False, True, False, True, False]
+    t, pts = 0.0, [(0.0, marks[0]), (20e-9, marks[0])]
+    t = 20e-9
+    for seq in (range(5), range(4, -1, -1)):
+        for k in seq:
+            a, b = (marks[k], marks[k + 1]) if seq.start == 0 else (marks[k + 1], marks[k])
+            t += abs(b - a) / ((2e-3 if slow[k] else 20e-3) / 1e-9)
+            pts.append((t, b))
+        t += 5e-9
+        pts.append((t, pts[-1][1]))
+    ramp = " ".join(f"{a:.6e} {b:.6f}" for a, b in pts)
+    return fill("vwin.sp", common(env) | {"VDD": vdd, "RAMP": ramp, "TSTOP": f"{t:.6e}"})
+
+
+def path_deck(env):
+    return fill("path.sp", common(env))
+
+
+# ---------------------------------------------------------------------------------------
+# Reading the figures
+
+
+def read_line(values, deck, bands):
+    cell, tin = [], []
+    for b in range(8):
+        if b not in bands:
+            cell.append(None)
+            tin.append(None)
+            continue
+        d = [need(values, f"line_b{b}_i{i}_d_ps", deck) / 8 for i in range(len(VFRACS))]
+        t = [need(values, f"line_b{b}_i{i}_tin_ps", deck) for i in range(len(VFRACS))]
+        cell.append(d[::-1])    # ascending vctrl
+        tin.append(t[::-1])
+    return cell, tin
+
+
+def wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    cols = {}
+    for i, name in enumerate(names):
+        key = name.lower()
+        key = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+        cols[key] = data[:, i]
+    return cols
+
+
+def crossings(t, v, level, rising=True):
+    above = v > level
+    k = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def sampled(t, v, times):
+    return np.interp(times, t, v)
+
+
+def threshold(xs, flags):
+    """The least x from which the 0/1 flags stay 1 (interpolated half-way between the last 0
+    and the first 1 of that run); None when the last flag is 0."""
+    flags = list(flags)
+    if not flags or not flags[-1]:
+        return None
+    k = len(flags) - 1
+    while k > 0 and flags[k - 1]:
+        k -= 1
+    if k == 0:
+        return xs[0]
+    return 0.5 * (xs[k - 1] + xs[k])
+
+
+def read_flags(folder, env, info):
+    cols = wrdata(folder / "flags.dat")
+    t, vh = cols["time"], 0.5 * env["vdd"]
+    samples = np.array(info["ref"]) + 200e-12
+    xs = np.array(FLAG_X) * 1e12
+    out = {}
+    late = sampled(t, cols["late"], samples) > vh
+    out["theta_ps"] = threshold(xs, late)
+    if info["lockwin"]:
+        lag_w = sampled(t, cols["lag_w"], samples) > vh
+        lead_w = sampled(t, cols["lead_w"], samples) > vh
+        # lag_w is 1 for offsets beyond +tau_w; lead_w for offsets beyond -tau_w (mirror)
+        lag_thr = threshold(xs, lag_w)
+        lead_thr = threshold(-xs[::-1], lead_w[::-1])
+        out["tau_w_lag_ps"], out["tau_w_lead_ps"] = lag_thr, lead_thr
+        out["lag_w_flags"] = [int(v) for v in lag_w]
+        out["lead_w_flags"] = [int(v) for v in lead_w]
+    if info["hdet"]:
+        # hdet = d's level at the flop's sample: 1 while d rose before the sample instant,
+        # so the flags are 1 for x below the instant: threshold of the reversed series
+        hd = sampled(t, cols["hdq"], samples) > vh
+        thr = threshold(-xs[::-1], hd[::-1])
+        out["hdet_aperture_ps"] = None if thr is None else -thr
+        out["hdet_flags"] = [int(v) for v in hd]
+    out["late_flags"] = [int(v) for v in late]
+    return out
+
+
+def first_order_tau(t, v, t0):
+    """t63 of a step response starting at t0: the time after t0 at which v has moved 63.2 %
+    of the way from its value at t0 to its final value."""
+    i0 = np.searchsorted(t, t0)
+    v0, vf = v[i0], v[-1]
+    target = v0 + (1 - math.exp(-1)) * (vf - v0)
+    after = t[i0:], v[i0:]
+    k = np.nonzero((after[1] - target) * np.sign(vf - v0) >= 0)[0]
+    if not len(k):
+        raise Failed("step response never reached 63 %")
+    j = k[0]
+    if j == 0:
+        return 0.0
+    ta, tb, va, vb = after[0][j - 1], after[0][j], after[1][j - 1], after[1][j]
+    return ta + (target - va) * (tb - ta) / (vb - va) - t0
+
+
+def read_blocks(folder, env, values):
+    vdd, vh = env["vdd"], 0.5 * env["vdd"]
+    out = {}
+    cols = wrdata(folder / "blocks_step.dat")
+    t = cols["time"]
+    tstep = need(values, "bias_tstep_s", "blocks")
+    out["tau_vbn_ps"] = first_order_tau(t, cols["vbn"], tstep) * 1e12
+    out["tau_vbp_ps"] = first_order_tau(t, cols["vbp"], tstep) * 1e12
+    cols = wrdata(folder / "blocks_path.dat")
+    t = cols["time"]
+    tap = crossings(t, cols["tp0"], vh)
+    outr = crossings(t, cols["clk_out"], vh)
+    pairs = [o - tap[tap < o][-1] for o in outr if np.any(tap < o)]
+    if len(pairs) < 3:
+        raise Failed("blocks: too few clk_out edges")
+    out["t_mux_obuf_ps"] = float(np.median(pairs[-3:])) * 1e12
+    clk = crossings(t, cols["dclk"], vh)
+    lg = crossings(t, cols["clk_lg"], vh)
+    dl = [g - clk[clk < g][-1] for g in lg if np.any(clk < g)]
+    if len(dl) < 2:
+        raise Failed("blocks: too few clk_lg edges")
+    out["t_div_ps"] = float(np.median(dl[1:])) * 1e12
+    return out
+
+
+def read_pump(folder, values):
+    vf = PUMP_VFRACS
+    up = [need(values, f"pump_up_i{k}_ua", "pump") for k in range(len(vf))]
+    dn = [need(values, f"pump_dn_i{k}_ua", "pump") for k in range(len(vf))]
+    vbn = [need(values, f"bias_vbn_i{k}_v", "pump") for k in range(len(vf))]
+    vbp = [need(values, f"bias_vbp_i{k}_v", "pump") for k in range(len(vf))]
+    cols = wrdata(folder / "pump_park.dat")
+    t, v = cols["time"], cols["vpk"]
+    trst = need(values, "park_trst_s", "pump")
+    return {"i_up_ua": up, "i_dn_ua": dn, "vbn": vbn, "vbp": vbp,
+            "v_park": float(v[-1]), "park_tau_ps": first_order_tau(t, v, trst) * 1e12}
+
+
+# ---------------------------------------------------------------------------------------
+
+
+def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
+    """vctrl at which the line at band code `code` (cells 0..r-1 at band q+1, the others at
+    q) spans period_ps from p0 to p8; None outside the table."""
+    q, r = divmod(code, 8)
+    hi = min(q + 1, 7)
+    d = np.array([r * a + (8 - r) * b for a, b in zip(cell[hi], cell[q])])
+    v = np.array(vctrl)
+    # delay falls as vctrl rises
+    if not (d.min() <= period_ps <= d.max()):
+        return None
+    order = np.argsort(d)
+    return float(np.interp(period_ps, d[order], v[order]))
+
+
+def measure(scope="model", out=None, jobs=2, note=""):
+    global VFRACS
+    VFRACS = VFRACS_MODEL if scope == "model" else VFRACS_AGREE
+    env = corner_env()
+    folder = env["dir"] / "measure"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    temps = LINE_TEMPS if scope == "model" else [env["temp"]]
+    bands = list(range(8))
+    decks = {}
+    for temp in temps:
+        decks[f"line_{temp:g}"] = line_deck(env, f"{temp:g}", bands)
+    flags_text, flags_info = flags_deck(env)
+    decks["flags"] = flags_text
+    decks["pump"] = pump_deck(env)
+    decks["pfd"] = pfd_deck(env, 0.55)
+    decks["blocks"] = blocks_deck(env)
+    decks["path"] = path_deck(env)
+    decks["vwin"] = vwin_deck(env)
+    # longest first, so that two cores stay busy
+    order = sorted(decks, key=lambda n: (not n.startswith("line"), n))
+    results = run_all(folder, {n: decks[n] for n in order}, jobs)
+    for name, res in results.items():
+        want = float(name.split("_")[1]) if name.startswith("line_") else env["temp"]
+        if not res["temps"] or any(abs(t - want) > 0.01 for t in res["temps"]):
+            raise Failed(f"{name}: ran at TEMP = {res['temps']}, not {want:g} C")
+
+    vctrl = [round(v * vdd, 6) for v in VFRACS[::-1]]
+    cell_t, tin_t = [], []
+    for temp in temps:
+        cell, tin = read_line(results[f"line_{temp:g}"]["values"], f"line_{temp:g}", bands)
+        cell_t.append(cell)
+        tin_t.append(tin)
+    line_temps = list(temps)
+    if len(temps) == 1:
+        # one temperature (the corner's): the table is given twice, 1 C apart, so that a
+        # table interpolated in temperature has two points; both are the same measurement
+        line_temps = [temps[0] - 0.5, temps[0] + 0.5]
+        cell_t, tin_t = cell_t * 2, tin_t * 2
+    pump = read_pump(folder, results["pump"]["values"])
+    pv = results["pfd"]["values"]
+    w_up0, w_dn0 = need(pv, "pfd_wup0_ps", "pfd"), need(pv, "pfd_wdn0_ps", "pfd")
+    q0, q2 = need(pv, "pfd_q0_fc", "pfd"), need(pv, "pfd_q2_fc", "pfd")
+    if q2 == q0:
+        raise Failed("pfd: no charge difference between the two offsets")
+    zero_charge = -q0 * 2.0 / (q2 - q0)
+    # model/core.py takes pfd.offset_ps as the detector's input imbalance (the fb edge seen
+    # offset_ps late) and the pump's mismatch from the currents: the loop then settles where
+    # I_up (t_on + x) = I_dn t_on, x = t_on (I_dn - I_up) / I_up = m, so D - T = m - offset.
+    # The offset given is the one that puts the model's lock at the measured zero-charge
+    # point at the same vctrl: offset = m - zero_charge.
+    vq = 0.55 * vdd
+    i_up_q = float(np.interp(vq, [v * vdd for v in PUMP_VFRACS], pump["i_up_ua"]))
+    i_dn_q = float(np.interp(vq, [v * vdd for v in PUMP_VFRACS], pump["i_dn_ua"]))
+    t_on = 0.5 * (w_up0 + w_dn0)
+    mism = t_on * (i_dn_q - i_up_q) / i_up_q
+    offset = mism - zero_charge
+    fl = read_flags(folder, env, flags_info)
+    bl = read_blocks(folder, env, results["blocks"]["values"])
+    vw = results["vwin"]["values"]
+    bl["v_hi"] = need(vw, "vwin_hi_rise_v", "vwin")
+    bl["v_hi_fall"] = need(vw, "vwin_hi_fall_v", "vwin")
+    bl["v_lo"] = need(vw, "vwin_lo_rise_v", "vwin")
+    bl["v_lo_fall"] = need(vw, "vwin_lo_fall_v", "vwin")
+    hdet_inv = [results[f"line_{t:g}"]["values"].get("hdet_inv_ps") for t in temps]
+    here = min(range(len(temps)), key=lambda k: abs(temps[k] - env["temp"]))
+
+    missing = [k for k in ("theta_ps",) if fl.get(k) is None]
+    if missing:
+        raise Failed(f"flags: no threshold found for {missing}")
+    params = {
+        "generated": f"generated by model/measure.py at {env['corner']}; " + (note or
+                     "regenerate with: python3 model/bench.py model (a signoff command bench)"),
+        "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
+        "line": {"temps": line_temps, "vctrl": vctrl, "cell_ps": cell_t, "t_in_ps": tin_t},
+        "bias": {"tau_ps": 0.5 * (bl["tau_vbn_ps"] + bl["tau_vbp_ps"]),
+                 "tau_vbn_ps": bl["tau_vbn_ps"], "tau_vbp_ps": bl["tau_vbp_ps"],
+                 "vctrl": [round(v * vdd, 6) for v in PUMP_VFRACS], "vbn": pump["vbn"],
+                 "vbp": pump["vbp"]},
+        "pump": {"vctrl": [round(v * vdd, 6) for v in PUMP_VFRACS], "i_up_ua": pump["i_up_ua"],
+                 "i_dn_ua": pump["i_dn_ua"]},
+        "pfd": {"t_on_ps": t_on, "offset_ps": offset, "zero_charge_ps": zero_charge,
+                "pump_mismatch_ps": mism,
+                "w_up0_ps": w_up0, "w_dn0_ps": w_dn0, "q0_fc": q0, "q2_fc": q2,
+                "vctrl_frac": 0.55},
+        "cf_ff": 112 * env["cscale"],
+        "park": {"v_park": pump["v_park"], "tau_ps": pump["park_tau_ps"]},
+        "vwin": {"v_hi": bl["v_hi"], "v_lo": bl["v_lo"], "v_hi_fall": bl["v_hi_fall"],
+                 "v_lo_fall": bl["v_lo_fall"]},
+        "win": {"tau_w_ps": None, "tau_w_lag_ps": fl.get("tau_w_lag_ps"),
+                "tau_w_lead_ps": fl.get("tau_w_lead_ps")},
+        "hdet": {"t_ps": None, "t_inv_ps": hdet_inv[here], "aperture_ps": fl.get("hdet_aperture_ps")},
+        "skew": {"theta_ps": fl["theta_ps"]},
+        "path": {"t_mux_obuf_ps": bl["t_mux_obuf_ps"]},
+        "div": {"t_ps": bl["t_div_ps"]},
+    }
+    w = params["win"]
+    if w["tau_w_lag_ps"] is not None and w["tau_w_lead_ps"] is not None:
+        w["tau_w_ps"] = 0.5 * (w["tau_w_lag_ps"] + w["tau_w_lead_ps"])
+    h = params["hdet"]
+    if h["t_inv_ps"] is not None and h["aperture_ps"] is not None:
+        h["t_ps"] = h["t_inv_ps"] + h["aperture_ps"]
+    params["source"] = {
+        "line": "benches/model/line.sp, one deck per temperature: p0 -> p8 rising at vdd/2 over "
+                "eight cells at one band / 8 (cell_ps), in -> p0 (t_in_ps), one edge a point",
+        "bias": "benches/model/blocks.sp: vctrl step 0.45 -> 0.60 vdd (5 ps edge), line static; "
+                "tau_ps = mean of the t63 of vbn and vbp; vbn, vbp from pump.sp's dc sweep",
+        "pump": "benches/model/pump.sp: dc sweeps of vctrl with up (dn) held high, its own bias "
+                "on the same vctrl, m = 8",
+        "pfd": "benches/model/pfd.sp: pfd into the pump, vctrl held at 0.55 vdd, ideal 4.0 GHz "
+               "clocks at offsets 0 and +2 ps; t_on = mean of up and dn widths at 0; zero_charge_ps = "
+               "t(fb) - t(ref) of zero net charge (linear in the two charges), the static phase "
+               "error D - T of detector and pump together; offset_ps = pump_mismatch_ps - "
+               "zero_charge_ps, the input imbalance that puts the model's lock (which takes the "
+               "pump's mismatch from the currents) at that point; pump_mismatch_ps = t_on (Idn - "
+               "Iup) / Iup at 0.55 vdd",
+        "park": "benches/model/pump.sp: rst high, vctrl on CF from 0.40 vdd; v_park at 4 ns, "
+                "tau_ps its t63",
+        "vwin": "benches/model/blocks.sp: dc sweeps of vctrl up and down (1 mV); v_hi where hi "
+                "rises (vctrl rising), v_lo where lo rises (vctrl falling)",
+        "win": "benches/model/flags.sp: pfd with ideal clocks, offset ramped 2 ps a cycle from "
+               "-40 to +40 ps; lag_w (lead_w) thresholds, half-way between the last 0 and first 1",
+        "hdet": "t_inv_ps: p4 falling -> p4b rising (line deck, band 0, 0.55 vdd); aperture_ps: the "
+                "flop's sample instant after ck rising (flags.sp, d ramped 2 ps a cycle); t_ps = sum",
+        "skew": "benches/model/flags.sp: dotap_skewdec, ret - clk ramped 2 ps a cycle; theta = the "
+                "least offset from which late reads 1",
+        "path": "benches/model/blocks.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
+                "clk_out rising at vdd/2",
+        "div": "benches/model/blocks.sp: div8, ideal 4.0 GHz clock, clk rising -> clk_lg rising",
+    }
+    params["cpu_note"] = "the decks' CPU time is in the bench's cpu_s"
+    path = Path(out) if out else env["dir"] / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    return params, path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--scope", choices=["model", "agreement"], default="model")
+    parser.add_argument("--out")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--note", default="")
+    args = parser.parse_args()
+    try:
+        _, path = measure(args.scope, args.out, args.jobs, args.note)
+    except Failed as error:
+        print(f"measure: FAILED: {error}", file=sys.stderr)
+        return 1
+    print(f"params written to {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

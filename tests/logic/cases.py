@@ -1,0 +1,102 @@
+"""The logic bench's cases (fixed seeds). `cases()` is the full list; cases with "mutant":
+True form the shorter list that each deliberate test bug runs (tests/logic/run.py).
+
+    python3 tests/logic/cases.py      writes tests/cases/logic_cases.json (the list as data)
+"""
+import json
+import random
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def cases():
+    out = []
+    rng = random.Random(5)
+
+    def add(name, kind, mutant=False, **kw):
+        kw.setdefault("seed", rng.randint(1, 10 ** 6))
+        out.append(dict(name=name, kind=kind, mutant=mutant, **kw))
+
+    # Start-up from rst_n at the nominal line and at other line speeds (scale), trees at
+    # random phases: the controller's own path (park scan, band steps, drift tracking).
+    for fin in (4.0, 3.0, 2.0):
+        for scale in (0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.45):
+            add("start_%gg_s%.2f" % (fin, scale), "start", mutant=(scale == 1.0),
+                fin=fin, scale=scale, tree_ps=round(rng.uniform(100, 400), 1),
+                temp=rng.choice([0, 25, 100]), max_lock_ns=(33 if fin == 4.0 else 100) if scale == 1.0 else 3000)
+    # Start-up in every band code 0..56 (L_START written, then a restart; the line's speed
+    # puts the period in the middle of that code's window), each tap as the target of the
+    # tree, the three frequencies in turn.
+    for code in range(57):
+        fin = (4.0, 3.0, 2.0)[code % 3]
+        add("start_code%02d" % code, "start_code", mutant=code in (0, 13, 30, 56),
+            fin=fin, code=code, tap=code % 8, temp=(0, 25, 100)[(code // 3) % 3])
+    # The period just above the parked delay of the scan's first probe (the park must have
+    # settled when that probe is read).
+    add("start_4g_scan_edge", "start", mutant=True, fin=4.0, t_over_park0=1.03, tree_ps=230.0,
+        max_lock_ns=3000)
+    add("start_3g_scan_edge", "start", fin=3.0, t_over_park0=1.03, tree_ps=180.0, max_lock_ns=3000)
+    add("start_4g_scan_margin", "start", mutant=True, fin=4.0, t_over_park0=1.10, tree_ps=310.0,
+        max_lock_ns=3000)
+    add("start_3g_scan_margin", "start", mutant=True, fin=3.0, t_over_park0=1.10, tree_ps=140.0,
+        max_lock_ns=3000)
+    # vc_lo pulses of two and three samples in the tap search (three start a scan).
+    add("vc_lo_2_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=2)
+    add("vc_lo_3_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=3)
+    # Flags forced in the settle after a park scan: one sample of vc_lo; two of vc_lo with
+    # vc_hi (neither is a filtered vc_lo).
+    add("vc_lo_1_sample_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 1})
+    add("both_flags_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 2, "VC_HI": 2})
+    # Harmonic start: released at once from a control voltage that puts the line at two
+    # periods.
+    for fin in (4.0, 3.0):
+        add("harmonic_%gg" % fin, "harmonic", mutant=(fin == 4.0), fin=fin, tree_ps=200.0)
+    # Both frequency steps, at three phases each.
+    for f0, f1 in ((4.0, 2.0), (2.0, 4.0)):
+        for ph in (0.0, 0.37, 0.71):
+            add("step_%g_to_%g_ph%.2f" % (f0, f1, ph), "step", mutant=(ph == 0.0),
+                f0=f0, f1=f1, phase=ph, tree_ps=round(rng.uniform(100, 400), 1))
+    # Drift ramps that force band steps, both ways; and one with tracking off.
+    add("drift_up_4g", "drift", mutant=True, fin=4.0, temp0=0.0, temp1=100.0, dur_us=20.0)
+    add("drift_down_4g", "drift", fin=4.0, temp0=100.0, temp1=0.0, dur_us=20.0)
+    add("drift_up_2g", "drift", fin=2.0, temp0=0.0, temp1=100.0, dur_us=20.0)
+    add("drift_track_dis", "drift", mutant=True, fin=4.0, temp0=0.0, temp1=100.0, dur_us=10.0,
+        track_dis=True)
+    # Noisy window flags (single-sample glitches), locked and during acquisition.
+    add("noise_locked_4g", "noise", mutant=True, fin=4.0, rate=0.15, phase="locked")
+    add("noise_locked_2g", "noise", fin=2.0, rate=0.15, phase="locked")
+    add("noise_acq_2g", "noise", mutant=True, fin=2.0, rate=0.05, phase="acq")
+    add("noise_acq_4g", "noise", fin=4.0, rate=0.05, phase="acq")
+    # Registers.
+    add("reg_reset_values", "reg_reset_values", mutant=True, fin=4.0)
+    add("reg_read_write", "reg_read_write", mutant=True, fin=4.0)
+    add("reg_reserved", "reg_reserved", mutant=True, fin=4.0)
+    add("reg_write_in_reset", "reg_write_in_reset", mutant=True, fin=4.0)
+    add("reg_status", "reg_status", mutant=True, fin=2.0)
+    for st, fin in (("S_ACQ", 4.0), ("S_TAP", 4.0), ("S_LOCKED", 4.0), ("S_RESET", 4.0),
+                    ("S_SCAN", 2.0), ("S_REL", 2.0)):
+        add("restart_in_%s" % st, "restart", mutant=True, fin=fin, state=st)
+    add("clr_lol", "clr_lol", mutant=True, fin=2.0)
+    add("force_band", "force_band", mutant=True, fin=4.0, code=12)
+    add("force_band_down", "force_band", mutant=True, fin=2.0, code=3)
+    add("force_band_slow", "force_band", mutant=True, fin=4.0, code=40)
+    add("force_tap", "force_tap", mutant=True, fin=4.0)
+    add("tap_rule", "tap_rule", mutant=True, fin=4.0, tree_ps=250.0)
+    add("tap_rule_2g", "tap_rule", fin=2.0, tree_ps=170.0)
+    add("loss_registers", "ldet", mutant=True)
+    add("repeated_losses", "repeated_losses", mutant=True, tree_ps=260.0)
+    add("limit_lol", "limit_lol", mutant=True, fin=4.0, over_ps=5.0)
+    add("force_band_cleared_mid_walk", "force_mid", mutant=True, fin=2.0, code=3, walk=10)
+    add("timing_lock_cnt", "lock_cnt", mutant=True, fin=4.0, lock_cnt=15)
+    add("timing_acq_settle", "timing", mutant=True, fin=4.0, reg=3, value=0x4F, shift=10)
+    add("timing_scan_settle", "timing", mutant=True, fin=2.0, reg=3, value=0xF5, shift=11)
+    return out
+
+
+if __name__ == "__main__":
+    dst = ROOT / "tests" / "cases" / "logic_cases.json"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(json.dumps({"note": "generated by tests/logic/cases.py; the logic bench's cases",
+                               "cases": cases()}, indent=1))
+    print(dst, len(cases()))

@@ -1,0 +1,53 @@
+"""The controller's register map as the logic bench checks it (docs/registers.md is the
+map; rtl/dotap_ctrl.sv's register block implements it). Addresses, reset values, the
+fields' least values (a write below takes the least) and the bits of CTRL, STATE, STATUS
+and LDET."""
+
+CTRL, FBAND, FTAP, TSET, TTRK, TLIM, TLOCK, LSTART = range(8)
+STATUS, STATE, BAND, TAP, LATEV, LDET, LOSSN, RSVD = range(8, 16)
+
+# CTRL bits
+FORCE_BAND, FORCE_TAP, TAP_RULE, TRACK_DIS = 1, 2, 4, 8
+CLR_LOL, RESTART = 0x40, 0x80
+
+# STATE[2:0]
+S_RESET, S_ACQ, S_SCAN, S_REL, S_TAP, S_LOCKED = range(6)
+STATE_NAMES = ("S_RESET", "S_ACQ", "S_SCAN", "S_REL", "S_TAP", "S_LOCKED")
+
+# LDET bits: [0] loss_seen [1] harm_seen (write 1 to clear), [2] lol_retry [3] win_ok ...
+LOSS_SEEN, HARM_SEEN = 1, 2
+
+# The park scan (the RTL's parameter defaults): probe codes in rising order, the code picked
+# when probe i is the first slower than the period, and when none is.
+PROBES = (24, 40, 56)
+PICKS = (8, 24, 32)
+PICK_NONE = 48
+
+# Reset values of the rw registers (the RTL's parameter defaults).
+RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,
+         TSET: (4 << 4) | 5,      # SCAN_SETTLE, ACQ_SETTLE
+         TTRK: (4 << 4) | 4,      # DWELL, BLANK
+         TLIM: (4 << 4) | 8,      # HARM_CNT, LIMIT
+         TLOCK: (8 << 4) | 4,     # LOSS_CNT, LOCK_CNT
+         LSTART: (3 << 6) | 4}    # RETRY, L_START
+# Bits that read back as written (the rest read 0).
+RW_MASK = {CTRL: 0x0F, FBAND: 0x3F, FTAP: 0x07, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,
+           TLOCK: 0xFF, LSTART: 0xFF}
+
+
+def written(addr, data):
+    """What a rw register reads after `data` is written (the clamps of the map)."""
+    data &= 0xFF
+    if addr == CTRL:
+        return data & 0x0F
+    if addr == FBAND:
+        return min(data & 0x3F, 56)
+    if addr == FTAP:
+        return data & 0x07
+    lo_hi = {TSET: (4, 3), TTRK: (4, 1), TLIM: (1, 1), TLOCK: (1, 1)}
+    if addr in lo_hi:
+        lo, hi = lo_hi[addr]
+        return (max(data >> 4, hi) << 4) | max(data & 15, lo)
+    if addr == LSTART:
+        return (max(data >> 6, 1) << 6) | min(data & 0x3F, 56)
+    raise ValueError(addr)

@@ -1,0 +1,864 @@
+"""The logic bench's cocotb test: the controller (by its ports only) in closed loop with the
+analog part of model/core.py, one case after another in one simulation (rst_n low at the
+start of each). Each case's result is one JSON line in $LOGIC_OUT: name, failures (the
+reasons), and its figures. The monitors of model/tb_loop.Session (sel one tap a cycle,
+band a decode and one cell a step while locked, cp_rst implies not locked, locked and lol
+never together, no X or Z after the release) run through every case; each violation is a
+failure of the case. Configuration: $LOGIC_CFG (params, cases, out, stop_on_fail).
+"""
+import json
+import os
+import random
+import time
+import traceback
+
+import cocotb
+
+from model import core
+from model.tb_loop import Session
+import regmap as R
+
+LIMIT = 15.0  # ps, |D - T| for "locked" (the model rows' limit)
+
+
+# ------------------------------------------------------------------ helpers
+def analog(params, c, **kw):
+    rng = random.Random(c["seed"])
+    fin = float(kw.pop("fin", c.get("fin", c.get("f0", 4.0))))
+    per = 1000.0 / fin
+    a = core.Analog(params, fin=fin, tree_ps=float(kw.pop("tree_ps", c.get("tree_ps", 200.0))),
+                    scale=float(kw.pop("scale", c.get("scale", 1.0))),
+                    temp=kw.pop("temp", c.get("temp")), t0=100.0 + rng.random() * per,
+                    k0=rng.randint(4, 11), **kw)
+    return a
+
+
+def cell_at(a, b, v, temp):
+    return a._cell(b, temp)(v)
+
+
+def line_at(a, word, v, temp):
+    """(t_in, cells[8]) for a band word at vctrl v (the analog part's own tables)."""
+    bands = [(word >> 3 * k) & 7 for k in range(8)]
+    cells = [cell_at(a, b, v, temp) for b in bands]
+    g = a._tin(bands[0], temp)
+    t_in = g(v) if g is not None else a._tin_const * a.scale
+    return t_in, cells
+
+
+def v_mid(p):
+    return 0.5 * (float(p["vwin"]["v_hi"]) + float(p["vwin"]["v_lo"]))
+
+
+def temp_of(p, c):
+    return float(c["temp"]) if c.get("temp") is not None else float(p.get("temp", 25.0))
+
+
+def unscaled(params, c, temp):
+    a = core.Analog(params, fin=4.0, scale=1.0, temp=temp)
+    a._check_temp(0.0)
+    return a
+
+
+def tree_for_tap(a, word, v, temp, per, tap, theta, t_path):
+    """A tree delay in [100, 100 + T) that puts the return edge through `tap` in the middle
+    of the tap rule's interval [theta, theta + T/8)."""
+    t_in, cells = line_at(a, word, v, temp)
+    off = t_in + sum(cells[:tap]) + t_path
+    tree = (theta + per / 16.0 - off) % per
+    while tree < 100.0:
+        tree += per
+    return tree
+
+
+class Case:
+    def __init__(self, dut, params, c):
+        self.dut, self.p, self.c = dut, params, c
+        self.fail = []
+        self.fig = {}
+
+    def check(self, ok, text):
+        if not ok:
+            self.fail.append(text)
+        return ok
+
+    async def session(self, a, release_ns=None, noise=None):
+        s = Session(self.dut, a, seed=self.c["seed"], noise=noise, limit_ps=LIMIT)
+        if self.c["kind"] not in ("force_band", "force_mid", "reg_read_write"):
+            s.track_gap = (R.RESET[R.TTRK] >> 4) + (R.RESET[R.TTRK] & 15)  # DWELL + BLANK
+        if self.c["kind"] not in ("reg_read_write", "timing"):
+            s.lock_cnt = R.RESET[R.TLOCK] & 15
+        await s.begin()
+        rng = random.Random(self.c["seed"] + 1)
+        t_rel = (4000.0 + rng.random() * 2000.0) if release_ns is None else release_ns * 1000.0
+        s.release(t_rel)
+        self.t_rel = t_rel
+        self.s = s
+        return s
+
+    async def run_ns(self, s, ns, until=None):
+        t_end = s.rec["t"][-1] + ns * 1000.0 if s.rec["t"] else ns * 1000.0
+        n = max(1, s.a.cycle_of(t_end) - s.m)
+        return await s.run(n, until)
+
+    async def run_to_lock(self, s, max_ns, i0=0, hold_ns=100.0):
+        """Run until the lock has held hold_ns (or max_ns); the lock's index or None."""
+        per_cycle = 8.0 * s.a.period()
+        hold = int(hold_ns * 1000.0 / per_cycle) + 1
+        r = s.rec
+
+        def held(_s):
+            n = len(r["t"])
+            if n < hold + i0:
+                return False
+            for j in range(n - hold, n):
+                if not r["locked"][j] or r["err_max"][j] > LIMIT:
+                    return False
+            return True
+
+        await self.run_ns(s, max_ns + hold_ns, until=held)
+        return s.lock_index(i0, LIMIT)
+
+    async def read(self, s, addr):
+        v = await s.read(addr)
+        if v is None:
+            self.fail.append("reg_rdata X at 0x%X" % addr)
+            return -1
+        return v
+
+    async def write(self, s, addr, data, cycles=1):
+        s.write(addr, data)
+        await s.run(cycles)
+
+    async def wait_state(self, s, state, max_cycles):
+        for _ in range(max_cycles):
+            if ((await self.read(s, R.STATE)) & 7) == state:
+                return True
+            await s.run(1)
+        return False
+
+    def skew_ok(self, s, per, rule=0):
+        """The return edge after the tap rule: in [theta, theta + the next cell's delay)
+        (k - 1: a cell earlier), with 3 ps of slack; the widest cell of the line bounds it."""
+        th = float(self.p["skew"]["theta_ps"])
+        sk = s.rec["skew"][-1]
+        a = s.a
+        word = s.out[0]
+        cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
+        lo, hi = th - 3.0, th + cmax + 3.0
+        if rule:
+            lo, hi = lo - cmax, hi - cmax
+        self.fig["skew_ps"] = round(sk, 2)
+        return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule)" % (sk, lo, hi))
+
+    def scan_checks(self, s):
+        """Each park scan's pick against the parked line's delays (the first probe slower
+        than the period picks its band; none picks BAND_NONE), within 1 % of ambiguity."""
+        r = s.rec
+        n = len(r["t"])
+        i = 0
+        a = s.a
+        vp = float(self.p["park"]["v_park"])
+        while i < n:
+            if r["cp_rst"][i] and not r["pd_rst"][i] and i > 0 and r["t"][i] > s.t_release:
+                j = i
+                while j + 1 < n and r["cp_rst"][j + 1] and not r["pd_rst"][j + 1]:
+                    j += 1
+                if r["pair"][i - 1] != 1:
+                    # entered from a detector paired with the wrong input edge (a harmonic
+                    # lock): lag then compares other edges; recorded, not checked
+                    self.fig.setdefault("scans_mispaired", 0)
+                    self.fig["scans_mispaired"] += 1
+                elif j + 2 < n and r["cp_rst"][j + 1] and r["pd_rst"][j + 1] and not r["cp_rst"][j + 2]:
+                    pick = r["code"][j + 1]
+                    per = r["per"][i]
+                    ok = set()
+                    amb = True
+                    for probe, band in zip(R.PROBES, R.PICKS):
+                        d = a.line_delay(core.band_word(probe), vp)
+                        if d > per * 1.01:
+                            ok.add(band)
+                            amb = False
+                            break
+                        if d > per * 0.99:
+                            ok.add(band)
+                    if amb:
+                        ok.add(R.PICK_NONE)
+                    self.fig.setdefault("scan_picks", []).append(pick)
+                    self.check(pick in ok, "the scan picked code %d, the parked delays give %s" % (pick, sorted(ok)))
+                i = j + 1
+            i += 1
+
+    def end_figs(self, s):
+        self.scan_checks(s)
+        r = s.rec
+        self.fig.update(code=r["code"][-1], sel=r["sel"][-1], cycles=s.m)
+        for m, t in s.viol[:5]:
+            self.fail.append("monitor %s at cycle %d" % (t, m))
+        if len(s.viol) > 5:
+            self.fail.append("monitor: %d more" % (len(s.viol) - 5))
+
+    def lock_checks(self, s, il, t_from, max_ns, what="lock"):
+        if not self.check(il is not None, "%s: no lock within %g ns (locked=%d lol=%d err=%.1f ps code=%d)" % (
+                what, max_ns, s.rec["locked"][-1], s.rec["lol"][-1], s.rec["err"][-1], s.rec["code"][-1])):
+            return False
+        t = (s.time_of(il) - t_from) / 1000.0
+        self.fig[what + "_ns"] = round(t, 2)
+        self.check(t <= max_ns, "%s after %.1f ns > %g ns" % (what, t, max_ns))
+        self.check(not any(s.rec["lol"][il:]), "lol after lock")
+        return True
+
+
+# ------------------------------------------------------------------ the cases
+async def k_start(k):
+    c, p = k.c, k.p
+    if c.get("t_over_park0"):
+        # the period just above the parked delay of the scan's first probe
+        temp = temp_of(p, c)
+        a0 = unscaled(p, c, temp)
+        d = a0.line_delay(core.band_word(R.PROBES[0]), float(p["park"]["v_park"]), temp)
+        c = dict(c, scale=(1000.0 / c["fin"]) / (c["t_over_park0"] * d))
+        k.c = c
+        k.fig["scale"] = round(c["scale"], 4)
+    a = analog(p, c)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, c["max_lock_ns"] + 200.0 if c["max_lock_ns"] < 1000 else c["max_lock_ns"])
+    if k.lock_checks(s, il, s.t_release, c["max_lock_ns"]):
+        k.skew_ok(s, a.period())
+        await tap_regs(k, s)
+    k.end_figs(s)
+
+
+async def k_start_code(k):
+    c, p = k.c, k.p
+    temp = temp_of(p, c)
+    per = 1000.0 / c["fin"]
+    word = core.band_word(c["code"])
+    a0 = unscaled(p, c, temp)
+    vm = v_mid(p)
+    scale = per / a0.line_delay(word, vm, temp)
+    a1 = core.Analog(p, fin=c["fin"], scale=scale, temp=temp)
+    a1._check_temp(0.0)
+    tree = tree_for_tap(a1, word, vm, temp, per, c["tap"], float(p["skew"]["theta_ps"]),
+                        float(p["path"]["t_mux_obuf_ps"]))
+    a = analog(p, c, scale=scale, tree_ps=tree, temp=temp)
+    k.fig.update(scale=round(scale, 4), tree_ps=round(tree, 1))
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+    s.write(R.LSTART, (3 << 6) | c["code"])
+    s.write(R.CTRL, R.RESTART | R.CLR_LOL)
+    await s.run(2)
+    i0 = len(s.rec["t"])
+    t_rs = s.rec["t"][-1]
+    il = await k.run_to_lock(s, 300.0, i0=i0)
+    if k.lock_checks(s, il, t_rs, 300.0):
+        k.skew_ok(s, per)
+        k.check(s.rec["code"][-1] == c["code"], "locked at code %d, not %d (the period is in its window)" % (
+            s.rec["code"][-1], c["code"]))
+    k.end_figs(s)
+
+
+def solve_v(a, word, target, temp, v_top):
+    """The control voltage in [0, v_top] at which the line's delay is target (bisection;
+    None when even 0 V is faster)."""
+    f = lambda v: a.line_delay(word, v, temp) - target
+    lo, hi = 0.0, v_top
+    if f(lo) < 0:
+        return None
+    for _ in range(40):
+        m = 0.5 * (lo + hi)
+        if f(m) > 0:
+            lo = m
+        else:
+            hi = m
+    return 0.5 * (lo + hi)
+
+
+async def k_harmonic(k):
+    c, p = k.c, k.p
+    temp = float(p.get("temp", 25.0))
+    per = 1000.0 / c["fin"]
+    a0 = unscaled(p, c, temp)
+    word = core.band_word(int(R.RESET[R.LSTART] & 0x3F))
+    v0 = solve_v(a0, word, 2.0 * per, temp, float(p["park"]["v_park"]))
+    scale = 1.0
+    if v0 is None:
+        v0 = 0.0
+        scale = 2.0 * per / a0.line_delay(word, 0.0, temp)
+    a = analog(p, c, scale=scale, v0=v0, temp=temp)
+    k.fig.update(v0=round(v0, 4), scale=round(scale, 3))
+    # rst_n rises 20 ps after time 0: the park has not moved vctrl yet
+    s = await k.session(a, release_ns=0.02)
+    await s.run(6)
+    k.fig["d_start_periods"] = round(s.rec["d"][2] / per, 3)
+    il = await k.run_to_lock(s, 1500.0)
+    if k.lock_checks(s, il, s.t_release, 1500.0):
+        k.check(abs(s.rec["d"][-1] / per - 1.0) < 0.05, "line at %.2f periods" % (s.rec["d"][-1] / per))
+        k.skew_ok(s, per)
+    k.end_figs(s)
+
+
+async def k_step(k):
+    c, p = k.c, k.p
+    a = analog(p, c, fin=c["f0"])
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 600.0)
+    k.check(il is not None, "no lock before the step")
+    t_step = s.rec["t"][-1] + 20000.0 + random.Random(c["seed"]).random() * 8.0 * a.period()
+    a.sched.freq_step(t_step, 1000.0 / c["f1"], c["phase"])
+    await k.run_ns(s, 5.0)
+    i0 = s.index_after(t_step)
+    il = await k.run_to_lock(s, 1000.0, i0=i0, hold_ns=150.0)
+    if k.lock_checks(s, il, t_step, 1000.0, what="lock_after_step"):
+        k.skew_ok(s, 1000.0 / c["f1"])
+    k.end_figs(s)
+
+
+async def k_drift(k):
+    """A temperature ramp with the lock point near the window's edge that the ramp drives it
+    across (reached at the ramp's middle temperature): drift tracking steps the band, one
+    cell a step, and the loop stays locked. With no such edge (the line's temperature
+    coefficient points inward at both edges) the ramp must leave the band alone. The
+    start code is set by L_START and a restart."""
+    c, p = k.c, k.p
+    per = 1000.0 / c["fin"]
+    t0, t1 = c["temp0"], c["temp1"]
+    tm = 0.5 * (t0 + t1)
+    code = 4 if c["fin"] == 4.0 else 24
+    word = core.band_word(code)
+    a0 = unscaled(p, c, t0)
+    vh, vl = float(p["vwin"]["v_hi"]), float(p["vwin"]["v_lo"])
+    # at the fast end a line slower at the end of the ramp moves vctrl up, out of the window;
+    # at the slow end a faster one moves it down
+    out_hi = a0.line_delay(word, vh, t1) > a0.line_delay(word, vh, t0)
+    out_lo = a0.line_delay(word, vl, t1) < a0.line_delay(word, vl, t0)
+    forced = out_hi or out_lo
+    v_edge = vh if out_hi else vl if out_lo else 0.5 * (vh + vl)
+    scale = per / a0.line_delay(word, v_edge, tm if forced else t0)
+    a = analog(p, c, scale=scale, temp=t0)
+    k.fig.update(scale=round(scale, 4), edge="hi" if out_hi else "lo" if out_lo else "none")
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+    s.write(R.LSTART, (3 << 6) | code)
+    s.write(R.CTRL, R.RESTART | R.CLR_LOL)
+    await s.run(2)
+    il = await k.run_to_lock(s, 1000.0, i0=len(s.rec["t"]))
+    k.check(il is not None, "no lock before the ramp")
+    if c.get("track_dis"):
+        await k.write(s, R.CTRL, R.TRACK_DIS, 2)
+    t_r0 = s.rec["t"][-1] + 10000.0
+    a.temp_ramp = (t_r0, t_r0 + c["dur_us"] * 1e6, t0, t1)
+    await k.run_ns(s, c["dur_us"] * 1000.0 + 300.0)
+    i0 = s.index_after(t_r0)
+    r = s.rec
+    steps = sum(1 for j in range(i0 + 1, len(r["t"])) if r["code"][j] != r["code"][j - 1])
+    peak = max(r["err_max"][i0:])
+    unl = sum(1 for j in range(i0, len(r["t"])) if not r["locked"][j])
+    k.fig.update(band_steps=steps, peak_err_ps=round(peak, 2), unlocked_cycles=unl)
+    if c.get("track_dis") or not forced:
+        k.check(steps == 0, "%d band steps (tracking off, or no edge to cross)" % steps)
+    else:
+        k.check(steps >= 1, "the ramp forced no band step")
+        k.check(peak <= 20.0, "peak |D - T| %.1f ps > 20 during the ramp" % peak)
+        k.check(unl == 0, "%d cycles unlocked during the ramp" % unl)
+        k.check(not any(r["lol"][i0:]), "lol during the ramp")
+    k.end_figs(s)
+
+
+async def k_noise(k):
+    c, p = k.c, k.p
+    a = analog(p, c)
+    window = {core.VC_HI: c["rate"], core.VC_LO: c["rate"], core.LAG_W: c["rate"], core.LEAD_W: c["rate"]}
+    if c["phase"] == "acq":
+        paths = []
+        for nz in (None, window):
+            a = analog(p, c)
+            s = await k.session(a, noise=nz)
+            il = await k.run_to_lock(s, 1500.0)
+            if k.lock_checks(s, il, s.t_release, 1500.0):
+                k.skew_ok(s, a.period())
+            codes = s.rec["code"][:il] if il is not None else s.rec["code"]
+            paths.append(([x for j, x in enumerate(codes) if j == 0 or x != codes[j - 1]], s.rec["sel"][-1]))
+            if nz is None:
+                k.end_figs(s)
+        k.fig["path"] = paths[1][0]
+        k.check(paths[0] == paths[1], "single-sample glitches changed the path: %s, without them %s" % (
+            paths[1], paths[0]))
+    else:
+        s = await k.session(a)
+        il = await k.run_to_lock(s, 600.0)
+        k.check(il is not None, "no lock before the noise")
+        n_loss = await k.read(s, R.LOSSN)
+        code, sel = s.rec["code"][-1], s.rec["sel"][-1]
+        i0 = len(s.rec["t"])
+        window.update({core.HDET: c["rate"], core.LAG: c["rate"]})
+        s.noise = window
+        await k.run_ns(s, 2000.0)
+        r = s.rec
+        k.check(all(r["locked"][i0:]), "locked fell under single-sample glitches")
+        k.check(all(x == code for x in r["code"][i0:]), "the band moved under single-sample glitches")
+        k.check(all(x == sel for x in r["sel"][i0:]), "sel moved under single-sample glitches")
+        k.check(not any(r["lol"][i0:]), "lol under glitches")
+        k.check((await k.read(s, R.LOSSN)) == n_loss, "a loss counted under glitches")
+    k.end_figs(s)
+
+
+async def k_reg_reset_values(k):
+    a = analog(k.p, k.c)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 4 - s.m)
+    for addr, val in R.RESET.items():
+        v = await k.read(s, addr)
+        k.check(v == val, "0x%X reads 0x%02X after reset, not 0x%02X" % (addr, v, val))
+    v = await k.read(s, R.RSVD)
+    k.check(v == 0, "reserved 0xF reads 0x%02X" % v)
+    il = await k.run_to_lock(s, 100.0)
+    k.check(il is not None, "no lock")
+    k.end_figs(s)
+
+
+async def k_reg_read_write(k):
+    a = analog(k.p, k.c)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 100.0)
+    rng = random.Random(k.c["seed"])
+    pats = [0x00, 0xFF, 0x55, 0xAA, 0x0F, 0xF0, 0x38, 0x39, 0x3F, 0x41] + [rng.randrange(256) for _ in range(6)]
+    for addr in R.RW_MASK:
+        for d in pats:
+            if addr == R.CTRL:
+                d &= 0x0F & ~(R.FORCE_BAND)  # the pulses and a forced band are other cases
+            await k.write(s, addr, d)
+            v = await k.read(s, addr)
+            k.check(v == R.written(addr, d), "0x%X: wrote 0x%02X, reads 0x%02X (expected 0x%02X)" % (
+                addr, d, v, R.written(addr, d)))
+        await k.write(s, addr, R.RESET[addr])
+    k.end_figs(s)
+
+
+async def k_reg_reserved(k):
+    a = analog(k.p, k.c)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 100.0)
+    k.check(il is not None, "no lock")
+    before = {addr: await k.read(s, addr) for addr in R.RW_MASK}
+    rng = random.Random(k.c["seed"])
+    # writes to the reserved address and to the read-only ones (LDET's w1c bits are the
+    # loss case's): nothing changes
+    for addr in (R.RSVD, R.STATUS, R.STATE, R.BAND, R.TAP, R.LATEV, R.LOSSN):
+        for d in (0xFF, 0x00, rng.randrange(256), rng.randrange(256)):
+            await k.write(s, addr, d)
+    after = {addr: await k.read(s, addr) for addr in R.RW_MASK}
+    for addr in R.RW_MASK:
+        k.check(before[addr] == after[addr], "0x%X changed 0x%02X -> 0x%02X" % (addr, before[addr], after[addr]))
+    k.check((await k.read(s, R.RSVD)) == 0, "reserved 0xF reads non-zero")
+    i0 = len(s.rec["t"])
+    await k.run_ns(s, 100.0)
+    k.check(all(s.rec["locked"][i0 - 20:]), "locked fell")
+    k.end_figs(s)
+
+
+async def k_reg_write_in_reset(k):
+    a = analog(k.p, k.c)
+    s = await k.session(a, release_ns=40.0)
+    m1 = a.cycle_of(k.t_rel)  # edge 1 after the release
+    vals = {R.FTAP: 5, R.FBAND: 9, R.TTRK: 0x26, R.TLIM: 0x2A, R.TSET: 0x57, R.TLOCK: 0x33}
+    # writes while rst_n is low
+    await s.run(2)
+    for addr, d in vals.items():
+        s.write(addr, d)
+    await s.run(len(vals))
+    k.check(s.m < m1, "the case's writes ran past the release")
+    await s.run(m1 - s.m)
+    # writes on edges 1 and 2 (the logic's reset synchroniser): lost; edge 3: taken
+    s.write(R.FTAP, 6)
+    s.write(R.FBAND, 10)
+    s.write(R.TLOCK, 0x55)
+    await s.run(4)
+    for addr in vals:
+        v = await k.read(s, addr)
+        exp = 0x55 if addr == R.TLOCK else R.RESET[addr]
+        k.check(v == exp, "0x%X reads 0x%02X after writes in reset, expected 0x%02X" % (addr, v, exp))
+    # assert rst_n again later: the registers return to their reset values
+    await k.write(s, R.FTAP, 3, 2)
+    t = s.rec["t"][-1] + 1234.0
+    s.assert_reset(t, 3000.0)
+    await k.run_ns(s, 6.0)
+    s.write(R.FTAP, 7)  # while in reset
+    await k.run_ns(s, 40.0)
+    v = await k.read(s, R.FTAP)
+    k.check(v == 0, "FTAP reads %d after a reset" % v)
+    k.end_figs(s)
+
+
+async def k_reg_status(k):
+    a = analog(k.p, k.c)
+    s = await k.session(a)
+    seen = 0
+    for _ in range(60):
+        await s.run(1)
+        if s.m < a.cycle_of(k.t_rel) + 3:
+            continue
+        st = await k.read(s, R.STATUS)
+        stt = await k.read(s, R.STATE)
+        bd = await k.read(s, R.BAND)
+        r = s.rec
+        k.check((st & 1) == r["locked"][-1] and ((st >> 1) & 1) == r["lol"][-1],
+                "STATUS 0x%02X against locked %d lol %d" % (st, r["locked"][-1], r["lol"][-1]))
+        k.check(((stt >> 4) & 7) == r["sel"][-1], "STATE.sel %d against sel %d" % ((stt >> 4) & 7, r["sel"][-1]))
+        k.check(bd == r["code"][-1], "BAND %d against the band port's code %d" % (bd, r["code"][-1]))
+        # the synchronised inputs: the samples of the last falling edge
+        f = r["flags"][-1]
+        ld = await k.read(s, R.LDET)
+        bit = lambda i: (f >> i) & 1
+        k.check(((st >> 5) & 7) == bit(core.LAG) | bit(core.VC_HI) << 1 | bit(core.VC_LO) << 2,
+                "STATUS[7:5] 0x%X against lag %d vc_hi %d vc_lo %d" % (st >> 5, bit(core.LAG), bit(core.VC_HI), bit(core.VC_LO)))
+        k.check(((ld >> 4) & 7) == bit(core.HDET) | bit(core.LAG_W) << 1 | bit(core.LEAD_W) << 2,
+                "LDET[6:4] 0x%X against hdet %d lag_w %d lead_w %d" % (ld >> 4, bit(core.HDET), bit(core.LAG_W), bit(core.LEAD_W)))
+        seen |= (st >> 5) & 7
+        if k.fail:
+            break
+    k.check(seen == 7, "lag, vc_hi and vc_lo were not each seen high (0x%X)" % seen)
+    k.check(((await k.read(s, R.STATUS)) >> 3) & 1 == 1, "STATUS.scanned 0 after a scan")
+    k.end_figs(s)
+
+
+async def k_restart(k):
+    c, p = k.c, k.p
+    target = R.STATE_NAMES.index(c["state"])
+    a = analog(p, c)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)  # the logic's first active edge
+    if target == R.S_RESET:
+        await k.run_to_lock(s, 200.0)
+        await k.write(s, R.CTRL, R.RESTART)
+    ok = await k.wait_state(s, target, 400)
+    if not k.check(ok, "never in %s" % c["state"]):
+        k.end_figs(s)
+        return
+    s.write(R.CTRL, R.RESTART)
+    await s.run(1)
+    st = (await k.read(s, R.STATE)) & 7
+    k.check(st == R.S_RESET, "state %d after a restart in %s" % (st, c["state"]))
+    k.check(s.rec["locked"][-1] == 0, "locked after a restart")
+    i0 = len(s.rec["t"])
+    t_rs = s.rec["t"][-1]
+    max_ns = 150.0 if c["fin"] == 4.0 else 400.0
+    il = await k.run_to_lock(s, max_ns, i0=i0)
+    if k.lock_checks(s, il, t_rs, max_ns, what="relock"):
+        k.skew_ok(s, a.period())
+    k.end_figs(s)
+
+
+async def k_clr_lol(k):
+    c, p = k.c, k.p
+    per = 1000.0 / c["fin"]
+    temp = float(p.get("temp", 25.0))
+    a0 = unscaled(p, c, temp)
+    scale = 0.8 * per / a0.line_delay(core.band_word(56), float(p["vwin"]["v_lo"]), temp)
+    a = analog(p, c, scale=scale)
+    s = await k.session(a)
+    await k.run_ns(s, 3000.0, until=lambda s_: s_.rec["lol"][-1] == 1)
+    r = s.rec
+    if not k.check(r["lol"][-1] == 1, "no lol with the period beyond the slowest code (code %d)" % r["code"][-1]):
+        k.end_figs(s)
+        return
+    k.fig.update(lol_ns=round((r["t"][-1] - s.t_release) / 1000.0, 1), code_at_lol=r["code"][-1])
+    await s.run(3)
+    k.check(r["lol"][-1] == 1 and r["locked"][-1] == 0, "lol not sticky, or locked with lol")
+    await k.write(s, R.CTRL, R.CLR_LOL)
+    k.check(r["lol"][-1] == 0, "lol still 1 on the edge that takes clr_lol")
+    await k.run_ns(s, 3000.0, until=lambda s_: s_.rec["lol"][-1] == 1)
+    if k.check(r["lol"][-1] == 1, "lol not set again while the period stays out of range"):
+        k.fig["lol_again_cycle"] = s.m
+        await k.write(s, R.CTRL, R.CLR_LOL | R.RESTART)
+        k.check(r["lol"][-1] == 0, "clr_lol with restart: lol still 1")
+        st = (await k.read(s, R.STATE)) & 7
+        k.check(st == R.S_RESET, "clr_lol with restart: state %d, not S_RESET" % st)
+    k.end_figs(s)
+
+
+async def k_force_band(k):
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 300.0)
+    k.check(il is not None, "no lock")
+    await k.write(s, R.FBAND, c["code"])
+    n_loss = await k.read(s, R.LOSSN)
+    s.write(R.CTRL, R.FORCE_BAND)
+    i0 = len(s.rec["t"])
+    await s.run(70)
+    r = s.rec
+    # the band is the user's: no loss is acted on while it is forced
+    k.check((await k.read(s, R.LOSSN)) == n_loss, "a loss counted while the band was forced")
+    k.check(not any(r["cp_rst"][i0:]), "a park (restart) while the band was forced")
+    codes = r["code"][i0 - 1:]
+    k.check(all(abs(x - y) <= 1 for x, y in zip(codes, codes[1:])), "the forced band walked by more than one cell a cycle")
+    k.check(codes[-1] == c["code"], "code %d, forced %d" % (codes[-1], c["code"]))
+    k.check((await k.read(s, R.BAND)) == c["code"], "BAND register against the forced code")
+    await k.write(s, R.CTRL, 0)
+    il = await k.run_to_lock(s, 1500.0, i0=len(r["t"]))
+    k.check(il is not None, "no lock after the forced band is released")
+    k.end_figs(s)
+
+
+async def k_force_tap(k):
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    await k.run_to_lock(s, 200.0)
+    sel0 = s.rec["sel"][-1]
+    tgt = (sel0 + 4) % 8
+    await k.write(s, R.FTAP, tgt)
+    s.write(R.CTRL, R.FORCE_TAP)
+    await s.run(8)
+    k.check(s.rec["sel"][-1] == tgt, "sel %d, forced %d" % (s.rec["sel"][-1], tgt))
+    k.end_figs(s)
+
+
+async def k_tap_rule(k):
+    c, p = k.c, k.p
+    sels = []
+    for rule in (0, 1):
+        a = analog(p, c)
+        s = await k.session(a)
+        await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+        if rule:
+            s.write(R.CTRL, R.TAP_RULE)
+        il = await k.run_to_lock(s, 300.0)
+        if k.lock_checks(s, il, s.t_release, 300.0):
+            k.skew_ok(s, a.period(), rule)
+        sels.append(s.rec["sel"][-1])
+        k.end_figs(s)
+    k.check(sels[1] == (sels[0] - 1) % 8, "tap_rule: sel %d, without it %d" % (sels[1], sels[0]))
+
+
+async def k_ldet(k):
+    c, p = k.c, k.p
+    a = analog(p, c, fin=2.0)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 600.0)
+    k.check(il is not None, "no lock at 2.0 GHz")
+    k.check((await k.read(s, R.LOSSN)) == 0 and ((await k.read(s, R.LDET)) & 3) == 0, "a loss before any")
+    a.sched.freq_step(s.rec["t"][-1] + 5000.0, 250.0, 0.0)
+    il = await k.run_to_lock(s, 1000.0, i0=len(s.rec["t"]))
+    k.check(il is not None, "no lock after the 2 -> 4 GHz step")
+    ld = await k.read(s, R.LDET)
+    n = await k.read(s, R.LOSSN)
+    k.fig.update(ldet=ld, lossn=n)
+    k.check(ld & (R.LOSS_SEEN | R.HARM_SEEN) and n >= 1, "LDET 0x%02X LOSSN %d after a harmonic step" % (ld, n))
+    await k.write(s, R.LDET, R.LOSS_SEEN)
+    ld = await k.read(s, R.LDET)
+    k.check((ld & 3) == R.HARM_SEEN, "LDET 0x%02X after clearing loss_seen alone" % ld)
+    await k.write(s, R.LDET, R.HARM_SEEN)
+    k.check(((await k.read(s, R.LDET)) & 3) == 0, "LDET's sticky bits not cleared by a write of 1")
+    k.check((await k.read(s, R.LOSSN)) == 0, "LOSSN not cleared with loss_seen")
+    k.end_figs(s)
+
+
+async def k_vc_lo_pulse(k):
+    """vc_lo forced high for n falling-edge samples in the tap search at 4.0 GHz: three
+    start a park scan, two do not."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 5 - s.m)
+    s.pulses[core.VC_LO] = c["n"]
+    il = await k.run_to_lock(s, 300.0)
+    r = s.rec
+    scanned = any(r["cp_rst"][j] and not r["pd_rst"][j] for j in range(len(r["t"])) if r["t"][j] > k.t_rel)
+    if c["n"] >= 3:
+        k.check(scanned, "no park scan after %d samples of vc_lo" % c["n"])
+    else:
+        k.check(not scanned, "a park scan after %d samples of vc_lo" % c["n"])
+        k.check(all(x == r["code"][0] for x in r["code"]), "the band moved after %d samples of vc_lo" % c["n"])
+    k.lock_checks(s, il, s.t_release, 300.0)
+    k.end_figs(s)
+
+
+async def k_limit_lol(k):
+    """Locked at code 0 with the line a little slower than the period even at vctrl = vdd
+    (inside the lock window): vc_hi at the limit sets lol after LIMIT cycles, not at once."""
+    c, p = k.c, k.p
+    per = 1000.0 / c["fin"]
+    temp = float(p.get("temp", 25.0))
+    a0 = unscaled(p, c, temp)
+    scale = per * (1.0 + c["over_ps"] / per) / a0.line_delay(core.band_word(0), float(p["vdd"]), temp)
+    a = analog(p, c, scale=scale)
+    k.fig["scale"] = round(scale, 4)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+    s.write(R.LSTART, (3 << 6) | 0)
+    s.write(R.CTRL, R.RESTART)
+    await s.run(2)
+    r = s.rec
+    i0 = len(r["t"])
+    await k.run_ns(s, 600.0, until=lambda s_: s_.rec["lol"][-1] == 1)
+    lk = [j for j in range(i0, len(r["t"])) if r["locked"][j]]
+    lo = [j for j in range(i0, len(r["t"])) if r["lol"][j]]
+    if k.check(lk, "never locked at code 0 (err %.1f ps)" % r["err"][-1]) and k.check(lo, "no lol at the limit"):
+        gap = lo[0] - lk[0]
+        lim = R.RESET[R.TLIM] & 15
+        k.fig.update(lock_to_lol_cycles=gap)
+        k.check(gap >= lim, "lol %d cycles after lock at the limit, LIMIT is %d" % (gap, lim))
+        k.check(r["code"][lo[0]] == 0, "lol at code %d" % r["code"][lo[0]])
+    k.end_figs(s)
+
+
+async def k_force_mid(k):
+    """force_band cleared in the middle of a walk down: the detector re-arms, the loop locks."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 600.0)
+    k.check(il is not None, "no lock")
+    await k.write(s, R.FBAND, c["code"])
+    s.write(R.CTRL, R.FORCE_BAND)
+    await s.run(c["walk"])
+    k.fig["code_at_clear"] = s.rec["code"][-1]
+    await k.write(s, R.CTRL, 0)
+    i0 = len(s.rec["t"])
+    il = await k.run_to_lock(s, 1500.0, i0=i0)
+    k.lock_checks(s, il, s.rec["t"][i0 - 1], 1500.0, what="relock")
+    k.end_figs(s)
+
+
+async def k_timing(k):
+    """A timing count written before a restart moves the relock by its change in cycles."""
+    c, p = k.c, k.p
+    got = []
+    for write in (False, True):
+        a = analog(p, c)
+        s = await k.session(a)
+        il = await k.run_to_lock(s, 600.0)
+        k.check(il is not None, "no lock")
+        if write:
+            await k.write(s, c["reg"], c["value"])
+        else:
+            await s.run(1)
+        await k.write(s, R.CTRL, R.RESTART)
+        i0 = len(s.rec["t"])
+        il = await k.run_to_lock(s, 600.0, i0=i0)
+        if k.lock_checks(s, il, s.rec["t"][i0 - 1], 600.0, what="relock"):
+            got.append(il - i0)
+        k.end_figs(s)
+    if len(got) == 2:
+        k.fig["relock_cycles"] = got
+        k.check(abs(got[1] - got[0] - c["shift"]) <= 1, "relock %d cycles later with 0x%X = 0x%02X, expected %d" % (
+            got[1] - got[0], c["reg"], c["value"], c["shift"]))
+
+
+async def tap_regs(k, s):
+    """TAP, STATUS.tap_none and LATEV after a search (no tap rule, no forced tap): k is the
+    tap sel stands on; tap_none only when the visited taps were all alike (LATEV 0, or at
+    least four taps late)."""
+    tap = await k.read(s, R.TAP)
+    st = await k.read(s, R.STATUS)
+    lv = await k.read(s, R.LATEV)
+    sel = s.rec["sel"][-1]
+    k.check((tap & 7) == sel and ((tap >> 4) & 7) == (sel - 1) % 8, "TAP 0x%02X with sel %d" % (tap, sel))
+    ones = bin(lv).count("1")
+    if (st >> 2) & 1:
+        k.check(lv == 0 or ones >= 4, "tap_none with LATEV 0x%02X (a change was seen)" % lv)
+
+
+async def k_pulse_after_scan(k):
+    """Flags forced high for n falling-edge samples in the settle after a park scan's
+    release, at 2.0 GHz: one sample of vc_lo, or vc_lo with vc_hi, is not a filtered vc_lo
+    and must not step the band by +8."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    r = s.rec
+    # the release after the scan: cp_rst falls after a cycle of pd_rst (S_REL)
+    ok = await s.run(400, until=lambda s_: len(s_.rec["t"]) > 2 and s_.rec["cp_rst"][-2] and s_.rec["pd_rst"][-2]
+                     and not s_.rec["cp_rst"][-1] and s_.rec["t"][-1] > k.t_rel + 8000)
+    if not k.check(ok, "no park scan"):
+        k.end_figs(s)
+        return
+    code = r["code"][-1]
+    await s.run(1)
+    for f, n in c["pulses"].items():
+        s.pulses[getattr(core, f)] = n
+    i0 = len(r["t"])
+    il = await k.run_to_lock(s, 600.0, i0=i0)
+    k.lock_checks(s, il, r["t"][i0 - 1], 600.0)
+    if il is not None:
+        k.check(all(x == code for x in r["code"][i0:il + 1]), "the band moved from %d (to %d) on %s" % (
+            code, max(r["code"][i0:il + 1]), c["pulses"]))
+    k.end_figs(s)
+
+
+async def k_repeated_losses(k):
+    """Frequency steps one after another, each a loss followed by a good lock: no lol (a lock
+    ends a run of failed acquisitions)."""
+    c, p = k.c, k.p
+    a = analog(p, c, fin=2.0)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 600.0)
+    k.check(il is not None, "no first lock")
+    fs = [4.0, 2.0, 4.0, 2.0, 4.0]  # three 2 -> 4 GHz steps: three harmonic losses
+    for f in fs:
+        t = s.rec["t"][-1] + 5000.0
+        a.sched.freq_step(t, 1000.0 / f, 0.21)
+        await k.run_ns(s, 6.0)
+        il = await k.run_to_lock(s, 1000.0, i0=s.index_after(t))
+        if not k.lock_checks(s, il, t, 1000.0, what="lock_at_%gg" % f):
+            break
+    n = await k.read(s, R.LOSSN)
+    k.fig["lossn"] = n
+    k.check(n >= 3, "LOSSN %d after %d steps (each 2 -> 4 GHz step is a harmonic loss)" % (n, len(fs)))
+    k.check(not any(s.rec["lol"]), "lol after losses that each ended in a good lock")
+    k.end_figs(s)
+
+
+async def k_lock_cnt(k):
+    """LOCK_CNT written large before a restart: locked rises only after that many in-window
+    samples taken since the release (the monitor), not on counts from before the restart."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 300.0)
+    k.check(il is not None, "no lock")
+    await k.write(s, R.TLOCK, (R.RESET[R.TLOCK] & 0xF0) | c["lock_cnt"])
+    s.lock_cnt = c["lock_cnt"]
+    await k.write(s, R.CTRL, R.RESTART)
+    i0 = len(s.rec["t"])
+    il = await k.run_to_lock(s, 400.0, i0=i0)
+    if k.lock_checks(s, il, s.rec["t"][i0 - 1], 400.0, what="relock"):
+        k.fig["relock_cycles"] = il - i0
+    k.end_figs(s)
+
+
+KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "step": k_step,
+         "drift": k_drift, "noise": k_noise, "reg_reset_values": k_reg_reset_values,
+         "reg_read_write": k_reg_read_write, "reg_reserved": k_reg_reserved,
+         "reg_write_in_reset": k_reg_write_in_reset, "reg_status": k_reg_status,
+         "restart": k_restart, "clr_lol": k_clr_lol, "force_band": k_force_band,
+         "force_tap": k_force_tap, "tap_rule": k_tap_rule, "ldet": k_ldet,
+         "vc_lo_pulse": k_vc_lo_pulse, "limit_lol": k_limit_lol, "force_mid": k_force_mid,
+         "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
+         "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt}
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    cfg = json.load(open(os.environ["LOGIC_CFG"]))
+    params = core.load_params(cfg["params"])
+    out = open(cfg["out"], "a")
+    for c in cfg["cases"]:
+        t0 = time.process_time()
+        k = Case(dut, params, c)
+        try:
+            await KINDS[c["kind"]](k)
+        except Exception as e:  # a crash of the bench itself: recorded, and the run stops
+            out.write(json.dumps({"name": c["name"], "error": "%s: %s" % (type(e).__name__, e),
+                                  "trace": traceback.format_exc()[-1500:]}) + "\n")
+            out.flush()
+            raise
+        rec = {"name": c["name"], "kind": c["kind"], "failures": k.fail, "fig": k.fig,
+               "cpu_s": round(time.process_time() - t0, 3)}
+        out.write(json.dumps(rec) + "\n")
+        out.flush()
+        if k.fail and cfg.get("stop_on_fail"):
+            break

@@ -1,8 +1,10 @@
 # rtl: the Dotap controller
 
 `dotap_ctrl.sv` is the logic of the deskew buffer: the start-up against harmonic lock,
-the band search (a park scan on the main detector's `lag`), the tap search, lock, drift
-tracking and loss of lock, and a small register block. It runs on clk_lg (the input
+the band search (a park scan on the main detector's `lag`), the tap search, a lock
+detector on the windowed flags `lag_w` and `lead_w`, loss of lock with re-acquisition by
+itself (a harmonic lock included, from `hdet`), drift tracking, and a register block
+(docs/registers.md). It runs on clk_lg (the input
 clock divided by 8: 250 to 500 MHz) with an asynchronous active-low reset `rst_n`.
 `dotap_ctrl_cosim.sv` wraps it for ngspice's d_cosim. `tb/tb_dotap_ctrl.sv` is a
 self-checking Icarus testbench.
@@ -32,8 +34,12 @@ the README's results.
   after that (edge numbers below count from the release: edge 1 is the first rising
   edge after it, and the logic's first active edge is edge 3; a register write in
   those cycles is lost).
-- Synchronisers: `vc_hi`, `vc_lo` and `lag` are sampled first on the falling edge of
-  clk_lg and again on the rising edge, so the logic acts on edge n on the sample taken
+- `lag_w` = 1: the line's edge came more than tau_w (about 15 to 20 ps at tt) after the
+  input edge it is compared with; `lead_w` = 1: more than tau_w before it; neither: the
+  error is inside the window (`in_win`). `hdet` = 1 when the line spans one period, 0 at
+  two (valid near lock only).
+- Synchronisers: `vc_hi`, `vc_lo`, `lag`, `lag_w`, `lead_w` and `hdet` are sampled first
+  on the falling edge of clk_lg and again on the rising edge, so the logic acts on edge n on the sample taken
   at n - 3/2. `late` passes two rising-edge flops: the logic acts on edge n on the
   sample taken at n - 2, which reflects the select set at n - 3. The synchronisers are
   reset by rst_n itself, so they sample from the release on.
@@ -50,9 +56,9 @@ the README's results.
 | S_ACQ | pump and detector running in band L | vc_lo in three samples (before a scan): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
 | S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed, L = PROBE_0 (two cycles), PROBE_1, PROBE_2 | the first probe with lag = 1, or none after the last: to S_REL with the band it picks |
 | S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall, to S_ACQ |
-| S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): locked, to S_LOCKED; a vc_lo as in S_ACQ ends it |
-| S_LOCKED | locked = 1 | drift tracking, below; restart (register) or reset |
-| S_RESET | cp_rst = 1, pd_rst = 1, L = L_START, sel stepped back to 0 | restart only: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
+| S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
+| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset |
+| S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
 
 `vc_hi` is not acted on before lock: with L_START = 4 the loop at 4.0 GHz locks at
 every corner, at the slow corners a little above the window's fast end (ss_hot: about
@@ -109,6 +115,69 @@ that puts sel there. Four taps seen alike in one direction mean a run of five, s
 then the next one. For runs of 3, 4 or 5 taps and every phase of the tree this takes 5
 to 7 edges from the entry to S_TAP (the testbench checks every case).
 
+### Lock detector
+
+`in_win` = neither `lag_w` nor `lead_w` in the synchronised sample (one a cycle). The
+counts of successive samples in the window, out of it, and in it with `hdet` = 0 run from
+the logic's first edge (edge 3 after the release of rst_n) in every state; they are
+cleared while cp_rst or pd_rst is high and for one edge after (the samples seen then
+were taken before the release). `win_ok` rises when LOCK_CNT (4) successive samples are
+in the window and falls when LOSS_CNT (8) successive samples are out of it (a
+hysteresis: shorter runs out of the window leave it). `locked` = S_LOCKED and win_ok and
+not lol and not HARM_CNT successive in-window samples with hdet = 0; it is registered
+from the next state, so at 4.0 GHz, where the counts are satisfied before the tap
+search ends, it rises on the edge that puts sel on the chosen tap, as before. Where
+win_ok is not yet there on that edge (a loop still settling, a window flag still set)
+locked rises later, on the first edge with win_ok.
+
+### Loss and re-acquisition
+
+A loss: in S_LOCKED, LOSS_CNT successive out-of-window samples (the period stepped, the
+loop lost the pairing) or HARM_CNT (4) successive in-window samples with hdet = 0 (the
+line spans two periods: a 2.0 to 4.0 GHz step leaves the 500 ps line there with no
+error). On the edge of the loss locked falls, LDET.loss_seen (and harm_seen for a
+harmonic) is set, LOSSN counts it, and the controller re-acquires by itself through
+S_RESET: the park and the detector reset with L = L_START, sel stepped to 0, the release,
+a park scan where needed and the tap search, with no register write. A re-acquisition
+that ends in S_LOCKED and gets out of the window for LOSS_CNT samples again before
+locked has risen is a failed acquisition (the first acquisition after rst_n or a
+restart counts too); RETRY (3) of them in a row set lol (LDET.lol_retry) instead of one
+more re-acquisition, and the controller stays in S_LOCKED with locked = 0. A lock that
+rose ends the run of failures.
+
+A far-drift loss: in S_LOCKED, the drift step due on an edge that would be the
+FAR_STEPS-th (4) successive drift step in one direction, with the flag that asks for it
+never clear since the step before (no filtered sample with neither vc_hi nor vc_lo after
+the blanking), is a loss instead of the step, with the same outcome as the others
+(S_RESET, loss_seen and LOSSN, RETRY and lol; not harm_seen): going up (vc_lo), or going
+down (vc_hi) from a code above the L_START register. A walk down at or below L_START is
+not one: it is the start-up's own tracking of a line too slow at the window's fast end
+(the lock above the window at 4.0 GHz beyond the slow corner, steps down from L_START),
+which a restart would only repeat. The reason: after a 4.0 to 2.0 GHz step the
+loop can hold D = T in the old band below the window's slow end, where the lock window
+is met and vc_lo stays set; tracking then walked 14 cells with the old tap (the logic
+bench). A drift that tracking follows clears its flag between steps (each step brings
+vctrl back into the window) and restarts the count; so do leaving S_LOCKED, a loss and a
+restart. track_dis and force_band hold the count (no step is due) but a clear sample
+still clears it. FAR_STEPS is a parameter only (no register field; 2..15, checked at
+elaboration).
+
+Losses are not acted on while lol is set (the controller has given up until clr_lol) or
+while CTRL.force_band is set (the band is the user's; locked still follows win_ok).
+hdet is used before the tap is chosen only through `locked`: a harmonic start, should
+one occur, never raises locked and is a loss on the first edge in S_LOCKED; a wrong hdet
+reading of fewer than HARM_CNT samples at start-up changes nothing (the testbench checks
+that the 4.0 GHz lock edge does not move).
+
+### lol
+
+lol is sticky: set when a window flag (vc_hi at L = 0, vc_lo at L = 56) persists after
+lock for LIMIT cycles, when the acquisition meets vc_lo at L = 56 (band_lim), or after
+RETRY failed acquisitions. Only CTRL.clr_lol clears it (with band_lim, lol_retry and the
+failure count); clr_lol wins over every event of the same edge, a restart written in the
+same write included (both act). While lol is set locked is 0: the two are never high
+together and never rise together.
+
 ## Timing
 
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
@@ -129,34 +198,38 @@ covers the flag path after a drift step (three edges of synchroniser and filter,
 the loop's settling of one cell's step). RST_CYCLES = 2 holds a restart's park two
 cycles, against about a nanosecond for the park (cells/cp.sp).
 
+The lock detector leaves these edges as they are where win_ok is there when sel reaches
+the chosen tap (its counts run from the release: at 4.0 GHz the loop is in the window
+from about edge 4 or 5, so LOCK_CNT = 4 samples are in by edge 8 or 9, before the tap
+search ends on edge 10 to 12); otherwise locked rises on the first edge with win_ok.
+A re-acquisition after a loss takes RST_CYCLES (or the taps from sel to 0, if more)
+plus the start-up's edges from the release: in the testbench 2.0 -> 4.0 GHz locks 12
+edges after the restart's release (14 to 16 after the loss), 4.0 -> 2.0 GHz 22 edges
+after it, with a park scan. A loss is acted on LOSS_CNT (HARM_CNT) samples after the error
+left the window (hdet fell), plus the flags' delay and the synchroniser's one and a half
+cycles: about 19 ns (11 ns for a harmonic) at 4.0 GHz, 38 ns at 2.0 GHz.
+
 ## Registers
 
-| Addr | Name | Bits |
-|---|---|---|
-| 0x0 | CTRL (rw) | [0] force_band, [1] force_tap, [2] tap_rule, [3] track_dis; write 1: [6] clear lol and band_lim, [7] restart |
-| 0x1 | FBAND (rw) | [5:0] forced band code (clamped to 56); L walks to it one cell a cycle, in the search and after lock; while it walks down the main detector is held in reset and re-arms at the end |
-| 0x2 | FTAP (rw) | [2:0] forced tap: the search is skipped and sel walks to it by +-1 |
-| 0x3 | TACQ (ro) | ACQ_SETTLE |
-| 0x4 | TBLANK (ro) | BLANK |
-| 0x5 | LSTART (ro) | L_START |
-| 0x6 | TDWELL (ro) | DWELL |
-| 0x7 | TLIMIT (ro) | LIMIT |
-| 0x8 | STATUS (ro) | [0] locked [1] lol [2] tap_none (the change was inferred at the four-tap limit) [3] scanned [4] band_lim [5] lag [6] vc_hi [7] vc_lo (synchronised) |
-| 0x9 | STATE (ro) | [2:0] state (0 S_RESET, 1 S_ACQ, 2 S_SCAN, 3 S_REL, 4 S_TAP, 5 S_LOCKED), [6:4] sel |
-| 0xA | BAND (ro) | [5:0] L |
-| 0xB | TAP (ro) | [2:0] k, [6:4] k-1 |
-| 0xC | LATEV (ro) | late seen at each tap in the last search (bit i = tap i; taps not visited read 0) |
-| 0xD..0xF | | read 0 |
+The map, with each field's address, bits, reset value, access, clamp and meaning, is
+docs/registers.md: control (restart, clr_lol, tracking off, tap rule, manual band and
+tap), the timing counts as registers whose reset values are the parameters (ACQ_SETTLE,
+SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT, RETRY, L_START; clamped
+writes; RST_CYCLES, FAR_STEPS and the probe and band codes are parameters only), status (locked, lol, flags, state, band code, tap, the last search's late
+samples), the lock detector's flags and sticky events (write 1 to clear) and the
+saturating loss count. 0xF is reserved. Writes during the logic's reset (rst_n low and
+the two edges after its release) are ignored.
 
 ## Not there yet
 
-- `locked` means that the sequence finished, not that a lock detector saw the error
-  within a window; `lol` is sticky and set only at a band limit, and it can be high
-  together with locked. With force_tap set at start-up, locked rises while sel still
-  walks to the forced tap.
-- No harmonic or false-lock detector, and no re-acquisition after a frequency step
-  without a restart: a 2.0 to 4.0 GHz step leaves the line at two periods.
-- The timing counts are parameters (register read-back only); writes are not decoded.
+- With force_tap set at start-up, locked rises (once win_ok is there) while sel may
+  still walk to the forced tap; with tap_rule written after lock, sel steps to k - 1
+  with locked high.
+- The lock detector watches the main detector's error only; a lock on a wrong tap (the
+  skew decision's `late` misread) is not detected.
+- No re-acquisition while force_band is set or lol is set; a restart clears neither
+  force_band nor lol.
+- RETRY is at most 3 and the 4-bit counts at most 15 (their register fields).
 
 ## Building and checking
 
@@ -180,21 +253,36 @@ From the project root:
     yosys -p "read_slang rtl/dotap_ctrl.sv; synth -top dotap_ctrl; check -assert; stat"
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
-window-flag, detector and tree models and the derivation of every expected edge): 159
-cases, each against the exact edge that the sequence above gives and against its bound:
-start-up at 250 to 500 ps for three corner scalings of the measured tt line tables (no scan
-at 4.0 GHz; each scan outcome; a +8 step after a scan; the slow limit), 96 tap phases with
-runs of 3, 4 and 5 taps, locks above the window and the tracking steps down that follow,
-vc_lo pulses of two and of three samples, comparator glitches, drift tracking, every
-register (reserved addresses, the FBAND clamp, forced band walks and taps, tap_rule,
-track_dis, clr_lol) and restarts from S_LOCKED, from the middle of a scan and of a tap
-search. Monitors on every edge: sel moves by at most one tap a cycle, drift steps change
-one cell, cp_rst and locked are never both high, band decodes the code, no X or Z after
-the release, the main detector is reset on every move of L down from a slower-than-T
-state, scans start only on three vc_lo samples. It takes about 50 s of one core. It is a
-design aid, not yet a sign-off bench: the logic bench row stands in signoff/pending.
-tests/mutants/ holds 22 deliberate test bugs (patches, each saying so in its first lines;
-tests/run_mutants.sh applies each to a copy): the testbench catches all 22.
+window-flag, lock-detector flag, detector and tree models and the derivation of every
+expected edge): 176 cases, each against the exact edge that the sequence above gives and
+against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
+line tables (no scan at 4.0 GHz; each scan outcome; a +8 step after a scan; the slow
+limit), 96 tap phases with runs of 3, 4 and 5 taps, locks above the window and the
+tracking steps down that follow, vc_lo pulses of two and of three samples, comparator
+glitches, both window flags at once, drift tracking, every register (reset values,
+reserved and read-only addresses, every clamp, writes during the logic's reset, forced
+band walks and taps, tap_rule, track_dis, clr_lol), restarts in every state, and the lock
+detector: locked waiting for win_ok after the tap search and after a restart, the
+hysteresis (LOSS_CNT - 1 and HARM_CNT - 1 samples change nothing), a window loss and a
+harmonic loss with re-acquisition and their events, an hdet error before the 4.0 GHz
+lock that must not move it, frequency steps 2.0 -> 4.0 GHz (a harmonic lock at 2 T) and
+4.0 -> 2.0 GHz re-acquired without a register write, lol after RETRY acquisitions without
+lock, RETRY = 1, clr_lol with a restart; far drift: the far loss on the FAR_STEPS-th step
+of a fast ramp up and of a walk down from above L_START, none for a walk down whose
+FAR_STEPS-th step starts at L_START, none in a slow ramp whose flag clears between steps,
+and the count cleared by a restart. Monitors on every edge: sel moves by at most one
+tap a cycle, drift steps change one cell, cp_rst and locked are never both high, locked
+and lol are never both high, band decodes the code, no X or Z after the release, the main
+detector is reset on every move of L down from a slower-than-T state, scans start only on
+three vc_lo samples, and a reference lock detector (the counts above, on the model's
+flags and the counts written) gives locked on every edge and the outcome of every loss,
+with a reference of drift tracking that gives the edge of every drift step and of every
+far-drift loss.
+It takes about 65 s of one core. It is a design aid, not yet a sign-off bench: the logic
+bench row stands in signoff/pending. tests/mutants/ holds 41 deliberate test bugs
+(patches, each saying so in its first lines; tests/run_mutants.sh applies each to a
+copy): the testbench catches all 41 (three of them remove the far-drift rule, its
+direction guard and the clear between steps).
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.
@@ -203,7 +291,7 @@ it has no parameters of its own, so the two cannot disagree.
 
 `benches/ctrl_cosim.inc` defines
 
-    .subckt ctrl clk_lg rst_n lag late vc_hi vc_lo band0 ... band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
+    .subckt ctrl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 ... band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 
 with the bridges and the d_cosim instance:
 

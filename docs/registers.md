@@ -1,0 +1,69 @@
+# Dotap controller registers
+
+The register block of `dotap_ctrl` (rtl/dotap_ctrl.sv): 16 addresses of 8 bits on
+`reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we`, read on `reg_rdata[7:0]`. Reads are
+combinational from `reg_addr`. A write is taken on the rising edge of `clk_lg` with
+`reg_we` = 1; a register bit takes the new value on that edge and acts from the next edge
+on; the CTRL pulses (clr_lol, restart) act on that edge. Writes are ignored while the
+logic is in reset: while `rst_n` is low and on the first two edges after its release (the
+logic's reset synchroniser); the first write taken is on edge 3. Every register returns
+to its reset value with `rst_n`. Bits not listed read 0 and ignore writes; the reserved
+address 0xF reads 0 and ignores writes; writes to read-only registers are ignored.
+
+The timing counts are registers whose reset values are the module's parameters (the
+values below are the defaults). A count written outside its range takes the nearest
+value in range ("clamp"). The counts are in cycles of `clk_lg` (one synchronised sample a
+cycle for the lock detector's counts). A new count applies from the next edge on; a
+count that is running (a settle, a dwell) finishes with the value it was loaded with.
+
+Access: rw read/write, ro read-only, w1p write 1 for a one-edge pulse (reads 0), w1c
+sticky, write 1 to clear.
+
+| Addr | Name | Bits | Reset | Access | Clamp | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] force_band | 0 | rw | | the band code walks to FBAND one cell a cycle, in the search and after lock; flags ignored; losses not acted on |
+| | | [1] force_tap | 0 | rw | | the tap search is skipped; sel walks to FTAP by +-1 |
+| | | [2] tap_rule | 0 | rw | | choose k - 1 instead of k (the first tap with late = 1) |
+| | | [3] track_dis | 0 | rw | | drift tracking off |
+| | | [6] clr_lol | 0 | w1p | | clear lol, band_lim and lol_retry (and the count of failed acquisitions); wins over every event of the same edge, a restart written with it included |
+| | | [7] restart | 0 | w1p | | the restart sequence (park, L = L_START, release, scan where needed, tap search) |
+| 0x1 | FBAND | [5:0] | 0 | rw | > 56 -> 56 | forced band code |
+| 0x2 | FTAP | [2:0] | 0 | rw | | forced tap |
+| 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search |
+| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from the release after a park scan, or a +8 step, to the tap search |
+| 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step |
+| | | [7:4] DWELL | 4 | rw | 0 -> 1 | cycles a filtered vc_hi / vc_lo is held before a drift step |
+| 0x5 | TLIM | [3:0] LIMIT | 8 | rw | 0 -> 1 | cycles a flag persists at a band limit (L = 0 or 56) after lock before lol |
+| | | [7:4] HARM_CNT | 4 | rw | 0 -> 1 | successive in-window samples with hdet = 0 that are a loss (harmonic) |
+| 0x6 | TLOCK | [3:0] LOCK_CNT | 4 | rw | 0 -> 1 | successive in-window samples that set win_ok |
+| | | [7:4] LOSS_CNT | 8 | rw | 0 -> 1 | successive out-of-window samples that clear win_ok, and in S_LOCKED are a loss |
+| 0x7 | LSTART | [5:0] L_START | 4 | rw | > 56 -> 56 | band code of a restart and a re-acquisition (after rst_n the parameter's value is used) |
+| | | [7:6] RETRY | 3 | rw | 0 -> 1 | acquisitions in a row that end in a loss before locked rose, then lol |
+| 0x8 | STATUS | [0] locked | 0 | ro | | the `locked` output |
+| | | [1] lol | 0 | ro | | the `lol` output (sticky) |
+| | | [2] tap_none | 0 | ro | | the last tap search inferred the change at its four-tap limit |
+| | | [3] scanned | 0 | ro | | a park scan chose the band since the last start |
+| | | [4] band_lim | 0 | ro | | the acquisition met vc_lo at L = 56 (lol set there); cleared by clr_lol |
+| | | [5] lag, [6] vc_hi, [7] vc_lo | 0 | ro | | synchronised inputs |
+| 0x9 | STATE | [2:0] state | 1 | ro | | 0 S_RESET, 1 S_ACQ, 2 S_SCAN, 3 S_REL, 4 S_TAP, 5 S_LOCKED |
+| | | [6:4] sel | 0 | ro | | the `sel` output |
+| 0xA | BAND | [5:0] | 4 | ro | | band code L (0 fastest .. 56) |
+| 0xB | TAP | [2:0] k, [6:4] k - 1 | 0, 7 | ro | | the tap the last search found |
+| 0xC | LATEV | [7:0] | 0 | ro | | late seen at each tap in the last search (bit i = tap i; taps not visited 0) |
+| 0xD | LDET | [0] loss_seen | 0 | w1c | | a loss happened (a loss on the edge of the clearing write wins) |
+| | | [1] harm_seen | 0 | w1c | | a loss was harmonic (hdet = 0 in the window) |
+| | | [2] lol_retry | 0 | ro | | lol was set by RETRY failed acquisitions; cleared by clr_lol |
+| | | [3] win_ok | 0 | ro | | the lock detector's window condition |
+| | | [4] hdet, [5] lag_w, [6] lead_w | 0 | ro | | synchronised inputs |
+| 0xE | LOSSN | [7:0] | 0 | ro | | losses counted, saturating at 255; cleared when LDET.loss_seen is written with 1 |
+| 0xF | | | 0 | | | reserved: reads 0, ignores writes |
+
+The parameters are checked at elaboration ($error) against these ranges (each within its
+register field): ACQ_SETTLE 4..15, SCAN_SETTLE 3..15, BLANK 4..15, DWELL 1..15, LIMIT
+1..15, LOCK_CNT 1..15, LOSS_CNT 1..15, HARM_CNT 1..15, RETRY 1..3, L_START 0..56,
+RST_CYCLES 1..255 (a parameter only), FAR_STEPS 2..15 (a parameter only: no register
+holds it; the successive drift steps with the flag never clear that make a far-drift
+loss, rtl/README.md "Loss and re-acquisition"), the probe codes rising to at most 56 and each
+band chosen below its probe.
+
+The sequence, the lock detector and the timing these counts set: rtl/README.md.

@@ -43,6 +43,17 @@ def rises(t, v, vh):
     return t[k] + (vh - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def ngspice_cpu(folder):
+    """ngspice's CPU time for the run in folder (its rusage line in run.log), or None."""
+    log = os.path.join(folder, "run.log")
+    cpu = None
+    if os.path.exists(log):
+        for line in open(log, errors="replace"):
+            if line.startswith("Total analysis time (seconds) ="):
+                cpu = float(line.split("=")[1])
+    return cpu
+
+
 def through_line(taps, starts):
     """Follow each rising edge of p0 in starts through p1 ... p8 (the first rise of each tap
     after the rise of the one before); return the starts that made it and their delays."""
@@ -118,14 +129,9 @@ def main():
     print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")
     print(f"window_edges = {len(delays)}")
     # The deck's CPU time: ngspice's rusage line in the run's log, as a figure of its own.
-    log = os.path.join(folder, "run.log")
-    cpu = None
-    if os.path.exists(log):
-        for line in open(log, errors="replace"):
-            if line.startswith("Total analysis time (seconds) ="):
-                cpu = float(line.split("=")[1])
+    cpu = ngspice_cpu(folder)
     if cpu is None:
-        sys.exit(f"loop_post: no CPU time (rusage) in {log}")
+        sys.exit(f"loop_post: no CPU time (rusage) in {os.path.join(folder, 'run.log')}")
     print(f"cpu_s = {cpu:.1f}")
     if not locked:
         sys.exit("loop_post: the controller's locked never rose; no row figure is printed")

@@ -28,6 +28,8 @@ import sys
 
 import numpy as np
 
+from loop_post import ngspice_cpu  # the same rusage line as the loop bench's (benches/)
+
 RUN_EDGES = 8
 PER_TOL = 0.05
 BIAS_TOL = 0.03
@@ -118,12 +120,7 @@ def main():
     else:
         missing.append("first_step_ns")
 
-    log = os.path.join(folder, "run.log")
-    cpu = None
-    if os.path.exists(log):
-        for line in open(log, errors="replace"):
-            if line.startswith("Total analysis time (seconds) ="):
-                cpu = float(line.split("=")[1])
+    cpu = ngspice_cpu(folder)
     if cpu is None:
         missing.append("cpu_s")
     else:

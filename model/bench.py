@@ -52,7 +52,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import measure  # noqa: E402
+import loop_post  # noqa: E402
 
 PHASES = [0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875]
 STEP_RUN_NS = 1500.0
@@ -353,17 +355,8 @@ AGREE_T_STOP = 34.0e-9
 
 
 def through_line(taps, starts):
-    done, delays = [], []
-    for t0 in starts:
-        now = t0
-        for edges in taps[1:]:
-            later = edges[edges > now]
-            if not len(later):
-                break
-            now = later[0]
-        else:
-            done.append(t0)
-            delays.append(now - t0)
+    """The loop bench's edge following (benches/loop_post.py), as arrays."""
+    done, delays = loop_post.through_line(taps, starts)
     return np.array(done), np.array(delays)
 
 

@@ -3,7 +3,7 @@ Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl
 * leaf cells' netlist, the temperature of this run (set after the header, so that it
 * overrides the corner's own), the vctrl points and the bands.
 * Circuit: benches/line.sp's (vcdl with the bias, the level-above stand-ins on their own
-* supply vld), and p4b loaded by the harmonic detector's flop (dotap_hdet, d = the input).
+* supply vld), and p4b loaded by the harmonic detector's flop's clock pin (0.32 fF, below).
 * Each point: one rising input edge (ideal, 19 ps 0-100 %), one transient, trap, its time step
 * at most 1/80 of the expected delay and 2 to 4 ps (at 8 ps trap stopped at vbp in some points,
 * gear at 8 ps too; band 4, 0.75 vdd, 100 C, tt: 406.40 ps at 2 ps, 406.84 at 4 ps trap, 408.29
@@ -31,7 +31,9 @@ Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
 
 Xbias vctrl vbn vbp vdd 0 bias
 @LINE@
-Xhd in p4b hdq vld 0 dotap_hdet
+* p4b: the clock pin of the harmonic detector's flop, 0.32 fF (its measured charge), as in
+* benches/line.sp: the flop itself stopped slow-band runs (docs/failures/line_bench_p4b_flop.md)
+Cp4b p4b 0 {0.32f*cscale}
 NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
 NMP0 m0 p0 vld vld pmos_rvt l=20n nfin=2
 NMN1 m1 p1 0 0 nmos_rvt l=20n nfin=2
@@ -76,7 +78,6 @@ Cn_m6 m6 0 {cnet}
 Cn_m7 m7 0 {cnet}
 Cn_r0 r0 0 {cnet}
 Cn_r8 r8 0 {cnet}
-Cn_hdq hdq 0 {cnet}
 
 .control
 set width=250

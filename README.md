@@ -19,6 +19,8 @@ the band first (rtl/README.md).
           │                  │ ref                           │ fb
           │                  └──────────► pfd ◄──────────────┘ ◄── pd_rst (logic; retimed on p1 inside)
           │                               │ up/dn ──► lag flop ─► lag ─► logic (park scan)
+          │                               │ up/dn ──► lock window (lag_w, lead_w: the error beyond +-tau_w) ─► logic (lock detector)
+          │   p4b (p4 inverted) ──► hdet flop (clk_in sampled: 1 at one period, 0 at two) ─► logic (harmonic guard)
           │                               ▼
           │          cp_rst (logic) ──►  cp ──► vctrl ──┬─► bias ─► vbn/vbp ─► every cell
           │          (park at 0.72 vdd)   ▲ (CF to vss)  └─► vwin ─► vc_hi/vc_lo ─► logic
@@ -31,7 +33,8 @@ the band first (rtl/README.md).
           ├──────────────► skew decision (clk_in sampled by a TSPC flop at the delayed return) ◄─ fb_in
           │                                   └─► late ─► logic (tap search)
           └─► div8 (TSPC) ─► clk_lg (250 to 500 MHz) ─► logic: rtl/dotap_ctrl.sv
-                                                         (start-up, park scan, tap search, drift tracking)
+                                                         (start-up, park scan, tap search, drift tracking,
+                                                          lock detector, loss and re-acquisition, registers)
 ```
 
 Blocks, one file each: cells/dly_cell.sp, bias.sp, cp.sp, pfd.sp, mux8.sp, div8.sp,

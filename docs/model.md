@@ -70,7 +70,15 @@ to regenerate it.
 ## Bench model (`python3 model/bench.py model`)
 
 The parameters at the corner, then model.loop for: the ramp (0 -> 100 C over 1 ms at
-4.0 GHz; ramp_err_ps, ramp_band_steps), the frequency steps 4.0 -> 2.0 and 2.0 -> 4.0 GHz at
+4.0 GHz; ramp_err_ps, ramp_band_steps), started in the band that the ramp forces to step: the
+limit asks for a ramp "that forces a band step", and from the controller's own start code
+(L_START = 4) the 4.0 GHz lock point stays inside the control window over the whole ramp at
+tt and the fast corners (0 band steps: the line's delay at the lock point follows the
+temperature little). model/bench.py's ramp_start_code() takes the code nearest L_START whose
+lock point, from the measured tables, lies inside the window at 0 C with 15 mV to spare and
+beyond it by 15 mV at 100 C; the run writes it as L_START (register LSTART) and restarts the
+controller after the release, so that the loop acquires and locks in that band before the
+ramp (the log's "ramp start band code" line names the code and its lock points). Then the frequency steps 4.0 -> 2.0 and 2.0 -> 4.0 GHz at
 input phases 0, 0.125, ..., 0.875 of the new period (lock_4to2_ns, lock_2to4_ns: the worst
 time from the step until locked is set and |D - T| <= 15 ps at every edge from then on to
 the end of the run, 1500 ns after the step; a run that never locks gives 2500), and a 40 ps
@@ -86,7 +94,8 @@ time of every process that the command ran.
 The parameters at the corner's temperature, then the corner's whole transistor deck
 (benches/model/agree.sp: cells/dotap.sp, the controller in d_cosim, the 200 ps tree,
 4.0 GHz) started near lock (vctrl held at the start code's lock point and the detector held
-in reset for 5 ns), stepped by 60 ps on clk_in at 12 ns, and run to 26 ns; and the same step
+in reset for 5 ns), stepped by 60 ps on clk_in at 20 ns, and run to 34 ns (a step at 12 ns
+met the loop still drifting at ss_hot: docs/failures/model_agree_start.md); and the same step
 in the model (phase_step, 60 ps, at 300 ns).
 
 One definition of the settling time for both (model/bench.py, settling()): x(t) is e = (p8

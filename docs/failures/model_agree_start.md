@@ -23,3 +23,10 @@ first. (benches/loop.sp's .ic has the same form, so its vbp may start the same w
 not this bench's file.) Even so vbp took about 1 ns to settle and vctrl crept up (the park
 until the controller's first output, and the pump's own start), so the bench also holds
 vctrl at its start through an ideal switch for the first 5 ns; the phase step comes at 12 ns.
+
+A third: at ss_hot the error before a step at 12 ns was still drifting (from -3.3 ps at
+6.5 ns to +1.0 ps at 12.5 ns: the start code's lock point lies near the window's fast end
+there, and the loop and the bias were still settling), so the baseline was wrong and the
+fit read a 12.6 ns decay: settle_err_pct 76 %. The step now comes at 20 ns and the run ends
+at 34 ns; at ss_hot the figure is then 9.0 % (settle_tran_ns 7.15, settle_model_ns 6.50,
+`signoff sim signoff/dotap.toml agreement --corner ss_hot`, 795 CPU s).

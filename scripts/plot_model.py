@@ -104,10 +104,11 @@ def plot_step(run, corner, label):
     for f in (tran, model):
         if not f.exists():
             sys.exit(f"{f} is missing")
-    figs = figures(d / "run.log") if (d / "run.log").exists() else {}
+    log = d / "command.log" if (d / "command.log").exists() else d / "run.log"   # the command's output
+    figs = figures(log) if log.exists() else {}
     zt, zm = np.load(tran), np.load(model)
     t_sw = None
-    for line in (d / "run.log").read_text().splitlines() if (d / "run.log").exists() else []:
+    for line in log.read_text().splitlines() if log.exists() else []:
         if "input switched at" in line:
             t_sw = float(line.split("input switched at")[1].split()[0])
     if t_sw is None:
@@ -120,13 +121,14 @@ def plot_step(run, corner, label):
     base_m = np.mean(zm["err_ps"][(tm > -40) & (tm <= 0)])
     ax.plot(tm, zm["err_ps"] - base_m, "o-", ms=3, lw=0.8, label="model (one sample a logic cycle)")
     ax.set_xlim(-3, 14)
+    ax.set_ylim(-12, 12)  # the edge that the switch itself moves lies off the scale
     ax.set_xlabel("time from the phase step (ns)")
     ax.set_ylabel("D - T less its value before (ps)")
     st, sm = figs.get("settle_tran_ns"), figs.get("settle_model_ns")
     extra = ""
     if st is not None and sm is not None:
         extra = f"; settling {st:.2f} ns (transistors), {sm:.2f} ns (model), {figs.get('settle_err_pct', 0):.1f} %"
-    ax.set_title(f"{bench.AGREE_STEP_PS:g} ps phase step on clk_in after lock, 4.0 GHz, {corner}: {label}{extra}",
+    ax.set_title(f"{bench.AGREE_STEP_PS:g} ps phase step on clk_in after lock, 4.0 GHz, {corner}: {label}\n{extra[2:]}",
                  fontsize=8)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Print the loop rows of a signoff run by corner, as Markdown tables (for the README).
+"""Print the loop, model, agreement and power-up rows of a signoff run by corner, as Markdown
+tables (for the README).
 
 Reads the run's spec/values.csv (written by signoff: row, where, value, unit, netlist) and
 prints, for each corner, the worst of each loop row over the points that the row holds
@@ -8,7 +9,8 @@ skew at 4.0 GHz (over the four trees), and the same at 2.0 GHz. Then, from the l
 bench's run folders beside it (spec/loop/<point>/: the deck's run.log and the post
 script's post.log), the lock time tlock_ns (from the release of reset) and the CPU time
 cpu_s of each run, by corner: least and greatest over the four trees at 4.0 GHz, and the
-2.0 GHz run.
+2.0 GHz run. Then the model rows (model bench), the agreement row and the power-up rows by
+corner, and the CPU time of those benches' runs (their cpu_s, from their run folders).
 
     python3 scripts/results_by_corner.py build/signoff/dotap/spec/values.csv
 """
@@ -50,6 +52,44 @@ def main():
                 cells.append(f"{max(got):.2f}")
         print(f"| {corner} | " + " | ".join(cells) + " |")
     runs(Path(sys.argv[1]).parent / "loop")
+    others(values, Path(sys.argv[1]).parent)
+
+
+OTHER = [  # (row, header, format)
+    ("temp_ramp", "ramp peak err (ps)", "{:.2f}"),
+    ("temp_ramp_band_step", "ramp band steps", "{:.0f}"),
+    ("step_down", "lock 4->2 (ns)", "{:.1f}"),
+    ("step_up", "lock 2->4 (ns)", "{:.1f}"),
+    ("bandwidth_2g", "bw 2.0 GHz (MHz)", "{:.1f}"),
+    ("bandwidth_4g", "bw 4.0 GHz (MHz)", "{:.1f}"),
+    ("model_agreement", "agreement (%)", "{:.1f}"),
+    ("powerup_bias", "power-up bias (ns)", "{:.2f}"),
+    ("powerup_line", "power-up line (ns)", "{:.2f}"),
+    ("powerup_first_step", "power-up first step (ns)", "{:.2f}"),
+]
+
+
+def others(values, spec):
+    print()
+    print("| corner | " + " | ".join(h for _, h, _ in OTHER) + " |")
+    print("|---" * (len(OTHER) + 1) + "|")
+    for corner in CORNERS:
+        cells = []
+        for row, _, fmt in OTHER:
+            got = values.get((row, corner))
+            cells.append(fmt.format(max(got)) if got else "not measured")
+        print(f"| {corner} | " + " | ".join(cells) + " |")
+    print()
+    print("| corner | CPU model (s) | CPU agreement (s) | CPU power-up (s) |")
+    print("|---|---|---|---|")
+    for corner in CORNERS:
+        cells = []
+        for bench, log in (("model", "command.log"), ("agreement", "command.log"), ("powerup", "post.log")):
+            found = [figure(d / log, "cpu_s") for d in sorted((spec / bench).glob(corner + "*"))
+                     if d.name == corner or d.name.startswith(corner + "_")]
+            found = [f for f in found if f is not None]
+            cells.append(f"{max(found):.0f}" if found else "not measured")
+        print(f"| {corner} | " + " | ".join(cells) + " |")
 
 
 def figure(path, name):

@@ -150,7 +150,7 @@ ff_hot (24.6 %, limit 20; 6.2 to 13.6 % at the other corners; docs/attempts/), t
 bench's two failing cases (signoff/pending names them), and the stretch bandwidth rows
 (51 to 66 MHz at 4.0 GHz, 34 to 53 MHz at 2.0 GHz: the bias's gate filters of about 1 ns
 set the loop's dynamics). The run took 5787 s: the 25 loop runs are 623 to 2678 CPU seconds
-each, and the model, agreement and power-up benches add 674 to 1244 each a corner.
+each, and the model, agreement and power-up benches 453 to 1244 CPU seconds a run.
 
 Plots, each drawn by a committed script and each title naming its run:
 docs/plots/lock_4g_tt.png (the lock transient at tt, 4.0 GHz, 200 ps tree, from the

@@ -22,7 +22,8 @@
 //                ACQ_SETTLE edges from the release the tap search starts (S_TAP).
 //   S_SCAN       park scan: cp_rst parks vctrl and holds the pump off, the main detector
 //                stays armed, and L steps through the probe bands (PROBE_*) upward, the
-//                first for two cycles (the park's own settling), the others one a cycle.
+//                first for SCAN_WAIT + 1 = 3 cycles (the park's and the bias's settling),
+//                the others one a cycle.
 //                `lag` (1: the line's delay exceeds the period) comes back two cycles
 //                after each probe; the first probe with lag = 1, or none, picks
 //                the band (BAND_*): the band whose control window holds the period best,
@@ -89,6 +90,7 @@ module dotap_ctrl #(
     parameter int L_START    = 4,  // band code at reset and restart (README: why 4)
     parameter int ACQ_SETTLE = 5,  // edges from the release of rst_n to the tap search (>= 4)
     parameter int SCAN_SETTLE = 4,  // edges from the release after a scan to the tap search
+    parameter int SCAN_WAIT  = 2,  // extra edges the scan's first probe stands (the park)
     parameter int RST_CYCLES = 2,  // park on a restart, before the release (>= 1)
     parameter int BLANK      = 4,  // flags ignored after a drift step (>= 4)
     parameter int DWELL      = 4,  // a flag held this long steps L by one in tracking
@@ -144,6 +146,9 @@ module dotap_ctrl #(
   end
   if (SCAN_SETTLE < 3 || SCAN_SETTLE > 15) begin : g_chk_scanset
     $error("SCAN_SETTLE must lie in 3..15 (its register field)");
+  end
+  if (SCAN_WAIT < 1 || SCAN_WAIT > 3) begin : g_chk_scanwait
+    $error("SCAN_WAIT must lie in 1..3 (the park's settling before the first probe's sample)");
   end
   if (RST_CYCLES < 1 || RST_CYCLES > 255) begin : g_chk_rst
     $error("RST_CYCLES must lie in 1..255");
@@ -399,7 +404,7 @@ module dotap_ctrl #(
   // park scan
   logic   [ 1:0] probe;  // index of the probe on L now (0..2)
   logic   [ 1:0] pr_d1;  // index of the probe set one edge ago (3: none); its lag is seen now
-  logic          scan_wait;  // the scan's first cycle: the park is still moving vctrl
+  logic   [ 1:0] scan_wait;  // the scan's first cycles: the park is still moving vctrl
   // tap search
   logic   [ 2:0] sel_d1, sel_d2;  // sel set one and two edges before the last
   logic   [ 2:0] s0;  // the tap where the search started
@@ -610,7 +615,7 @@ module dotap_ctrl #(
       dwell_up <= 1'b0;
       probe    <= 2'd0;
       pr_d1    <= 2'd3;
-      scan_wait <= 1'b0;
+      scan_wait <= 2'd0;
       sel_d1   <= 3'd0;
       sel_d2   <= 3'd0;
       s0       <= 3'd0;
@@ -626,7 +631,7 @@ module dotap_ctrl #(
       // Pipelines that every state keeps.
       sel_d1 <= sel_q;
       sel_d2 <= sel_d1;
-      pr_d1  <= (state == S_SCAN && !restart && !scan_wait) ? probe : 2'd3;
+      pr_d1  <= (state == S_SCAN && !restart && scan_wait == 2'd0) ? probe : 2'd3;
       if (blank != 8'd0) blank <= blank - 8'd1;
 
       if (restart) begin
@@ -696,7 +701,7 @@ module dotap_ctrl #(
                 cp_rst_q <= 1'b1;
                 nc       = probe_code(2'd0);
                 probe    <= 2'd0;
-                scan_wait <= 1'b1;
+                scan_wait <= 2'(SCAN_WAIT);
               end else begin
                 ns = S_ACQ;
                 nc    = band_up(code);
@@ -739,10 +744,15 @@ module dotap_ctrl #(
           S_SCAN: begin
             // Probe i is on L from the edge that set it (edge m); the falling-edge flop
             // samples lag at m + 1/2 and this logic sees it at m + 2, with pr_d1 = i. The
-            // first probe stands two cycles: the park moves vctrl from where the loop left
-            // it to the fast end in about a nanosecond, so its sample at entry + 1/2 would
-            // still see the old delay; it is taken at entry + 3/2.
-            if (scan_wait) scan_wait <= 1'b0;
+            // first probe stands SCAN_WAIT + 1 cycles: the park moves vctrl from where the
+            // loop left it to the fast end in about a nanosecond, and the bias's gates follow
+            // with a lag of about another (t63, cells/bias.sp), so that a sample at entry +
+            // 1/2 still sees the old delay. With SCAN_WAIT = 1 (the sample at entry + 3/2,
+            // 3 ns at 4.0 GHz) the logic bench's case start_4g_scan_edge (a period 3 % above
+            // probe 0's parked delay) read lag = 1 at probe 0 and chose BAND_0 (code 8) where
+            // the settled delays give BAND_1 (code 24); with
+            // SCAN_WAIT = 2 the sample is at entry + 5/2 (5 ns at 4.0 GHz, 10 ns at 2.0).
+            if (scan_wait != 2'd0) scan_wait <= scan_wait - 2'd1;
             else if (pr_d1 != 2'd3 && lag_s) begin
               ns       = S_REL;
               nc       = band_pick(pr_d1);

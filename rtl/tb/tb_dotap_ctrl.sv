@@ -72,10 +72,10 @@
 // Expected start-up path (from the tables, with settled flags): with T > D_slow(L) (vc_lo)
 // the park scan the first time, then +8 per vc_lo; vc_hi is not acted on before lock. The
 // scan picks BAND_i for the first probe i with D_park(probe i) > T, BAND_NONE when none.
-// Probe 0 is set on the edge E that starts the park and stands two cycles (scan_wait): its
-// lag is sampled at E + 3/2, 12 T after the park started. Its lag can still see vctrl
+// Probe 0 is set on the edge E that starts the park and stands SCAN_WAIT + 1 = 3 cycles
+// (scan_wait): its lag is sampled at E + 5/2, 20 T after the park started. Its lag can still see vctrl
 // rising to the park only when T lies between D_park(24) and the delay 2 T before that
-// sample (v rising from 0.35 with the park's time constant for 10 T less two grid steps);
+// sample (v rising from 0.35 with the park's time constant for 18 T less two grid steps);
 // there probe 0 is ambiguous and BAND_0 is accepted as well (the rest of the path then
 // follows from it). That range is now a few fs wide; with the sample at E + 1/2 (2 T after
 // the park started, the previous controller) it spans several ps, and the case "probe-0
@@ -99,9 +99,9 @@
 //     on r0 + ACQ_SETTLE; r0 = restart edge + max(RST_CYCLES, the taps from sel to 0).
 //   - A park scan starts on edge M, the first edge with lo_3 (M >= 4: the earliest third
 //     sample is the one at 1/2; M >= r0 + 1 after a restart). On M the park and PROBE_0
-//     are set; on M + 1 nothing advances (scan_wait, SCAN_WAIT = 1); PROBE_1 is set on
-//     M + 2 and PROBE_2 on M + 3. Probe 0's lag (sampled at M + 3/2) is acted on at M + 3,
-//     probe 1's (M + 5/2) at M + 4, probe 2's (M + 7/2), or none, at M + 5: a probe set on
+//     are set; on M + 1 and M + 2 nothing advances (scan_wait, SCAN_WAIT = 2); PROBE_1 is
+//     set on M + 3 and PROBE_2 on M + 4. Probe 0's lag (sampled at M + 5/2) is acted on at
+//     M + 4, probe 1's (M + 7/2) at M + 5, probe 2's (M + 9/2), or none, at M + 6: a probe set on
 //     edge m >= M + 1 has its lag acted on at m + SCAN_SEEN (2), probe 0 at M + SCAN_WAIT +
 //     SCAN_SEEN. S_REL is therefore on M + SCAN_WAIT + SCAN_SEEN + min(i, 2) for outcome
 //     BAND_i (BAND_NONE: as BAND_2). The release (S_REL to S_ACQ) is S_REL + 1, with cnt =
@@ -120,8 +120,8 @@
 //     the target: lock on entry + 3 + j + max(d - 1, 0), d = taps from sel to the target
 //     on entry + 3 + j; that is entry + 5 to entry + 7 (TAP_MIN, TAP_MAX).
 //   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 7 = 12; scan:
-//   N <= M + SCAN_WAIT + SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 1 + 2 + 2 + 1 + 4
-//   + 7 = M + 17; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 11 (after a
+//   N <= M + SCAN_WAIT + SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 2 + 2 + 2 + 1 + 4
+//   + 7 = M + 18; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 11 (after a
 //   restart the same, counted from r0). With this model's vc_lo (from the park to below the
 //   window in about a cycle, then the comparator and the synchroniser) M is 6 or 7 (5 and 8
 //   with the pulses that the three-sample case injects): the scan then ends a tap search
@@ -262,7 +262,7 @@ module tb_dotap_ctrl #(
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
   localparam int TAP_MIN = 5, TAP_MAX = 7;
   // Extra edges that the park scan's first probe stands (scan_wait), from the RTL.
-  localparam int SCAN_WAIT = 1;
+  localparam int SCAN_WAIT = 2;
 
   // Model constants.
   localparam int GRID = 23;  // ps
@@ -1087,7 +1087,7 @@ module tb_dotap_ctrl #(
         bad = "";
         if (st == ST_RESET) scan_e = -1;  // a restart ends the scan
         else begin
-          // (k0 = SCAN_WAIT + SCAN_SEEN = 3: probe i's lag is acted on at entry + k0 + i)
+          // (k0 = SCAN_WAIT + SCAN_SEEN = 4: probe i's lag is acted on at entry + k0 + i)
           ie = -1;  // the outcome due on this edge (-1: the scan goes on)
           if (k >= SCAN_WAIT + SCAN_SEEN && k < SCAN_WAIT + SCAN_SEEN + 2 && lag_seen[cyc%NBUF])
             ie = k - SCAN_WAIT - SCAN_SEEN;
@@ -1676,7 +1676,7 @@ module tb_dotap_ctrl #(
   // S_LOCKED, after the steady hold); 3 a vc_lo pulse sampled at 1.5 and 2.5 (lo_f on edge
   // 4, never lo_3: no scan); 4 a vc_lo pulse sampled at 1.5, 2.5 and 3.5 (lo_3 on edge 5:
   // the scan starts there, in S_ACQ); 5 the probe-0 boundary: T must lie in the range where
-  // probe 0 sampled at entry + 1/2 was ambiguous, and outside the range at entry + 3/2; 6 a
+  // probe 0 sampled at entry + 1/2 was ambiguous, and outside the range at entry + 5/2; 6 a
   // vc_lo pulse sampled at 4.5, 5.5 and 6.5 (lo_f on 7 and 8, lo_3 on 8: the scan starts on
   // 8 and ends the tap search begun on 5, which has moved sel two taps by then).
   task automatic startup(input string name, input int t, input real c, input real w,
@@ -1699,10 +1699,10 @@ module tb_dotap_ctrl #(
     exp_path(1'b0, opt == 4 || opt == 6);
     pth = path_str(xp_scan, xp_up, xp_lim, xp_trk);
     if (opt == 5) begin
-      $display("  probe 0 (L = %0d) at T = %0d: D_park %0.3f ps; D 2 T before the sample at entry + 1/2: %0.3f ps, at entry + 3/2: %0.6f ps",
+      $display("  probe 0 (L = %0d) at T = %0d: D_park %0.3f ps; D 2 T before the sample at entry + 1/2: %0.3f ps, at entry + SCAN_WAIT + 1/2: %0.6f ps",
                probe_code(0), t, xp_dpk0, xp_dearly0_old, xp_dearly0);
       if (!(xp_dpk0 <= real'(t) && real'(t) < xp_dearly0_old) || xp_amb)
-        fail("T does not lie in the range where probe 0 sampled at entry + 1/2 was ambiguous and outside the range at entry + 3/2: the case cannot show scan_wait");
+        fail("T does not lie in the range where probe 0 sampled at entry + 1/2 was ambiguous and outside the range at entry + SCAN_WAIT + 1/2: the case cannot show scan_wait");
       if (xp_scan != 1) fail($sformatf("the probe-0 boundary case expects BAND_1 from the tables, not outcome %0d", xp_scan));
     end
     release_rst();
@@ -3249,7 +3249,7 @@ module tb_dotap_ctrl #(
     $display("Lock time (rising edges of clk_lg from the release of rst_n, or of a restart, to locked;");
     $display("M: first edge with lo_3 (three samples of vc_lo), which starts the park scan; s0: the tap where");
     $display("the last search started; bound (header): no scan ACQ_SETTLE + TAP_MAX = 12; scan M + SCAN_WAIT +");
-    $display("SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 17; after +8 steps u_last + SCAN_SETTLE + TAP_MAX");
+    $display("SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 18; after +8 steps u_last + SCAN_SETTLE + TAP_MAX");
     $display("= u_last + 11; forced rows: their own)");
     $display("  %-62s %5s %5s  %-52s %3s %2s %5s %5s %5s", "case", "T/ps", "c", "path", "M", "s0", "N", "exp",
              "bound");

@@ -54,7 +54,7 @@ the README's results.
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
 | S_ACQ | pump and detector running in band L | vc_lo in three samples (before a scan): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
-| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed, L = PROBE_0 (two cycles), PROBE_1, PROBE_2 | the first probe with lag = 1, or none after the last: to S_REL with the band it picks |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed, L = PROBE_0 (SCAN_WAIT + 1 = 3 cycles), PROBE_1, PROBE_2 | the first probe with lag = 1, or none after the last: to S_REL with the band it picks |
 | S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall, to S_ACQ |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
 | S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset |
@@ -88,8 +88,11 @@ high: the scan then compares the line's delay at the park with the period, band 
 band, with the pump off. `lag` at the park is memoryless: the detector stays armed
 while the park speeds the line up (the line then stays faster than one period) and
 while the probes slow it down, so each probe reads D_park(probe) > T. The first probe
-stands two cycles, since the park takes about a nanosecond (cells/cp.sp) to move vctrl
-from the slow end to the fast end.
+stands SCAN_WAIT + 1 = 3 cycles (its lag sampled 2.5 cycles after the park started: 5 ns
+at 4.0 GHz), since the park takes about a nanosecond (cells/cp.sp) to move vctrl from the
+slow end to the fast end and the bias's gates follow it with a lag of about another: with
+the sample 1.5 cycles after the park (SCAN_WAIT = 1), a period 3 % above probe 0's parked
+delay at 4.0 GHz read lag = 1 at probe 0 (the logic bench's case start_4g_scan_edge).
 
 The probes are bands 3, 5 and 7 (codes 24, 40, 56) and the band picked for each
 outcome puts the period near the middle of its window at every corner, from the line
@@ -185,10 +188,11 @@ the release):
 
 - no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12: at most 24 ns after the release
   (edge 1 comes up to one cycle after it), 18.5 to 23.5 ns in the loop bench;
-- with a scan started on edge M: the scan ends on M + 3, M + 4 or M + 5 (by the probe
-  that answers), then N <= M + 5 + 1 + SCAN_SETTLE + 7 = M + 17; M is 4 to 6 at 2.0 GHz
-  (vc_lo rises a few ns after the release, and three samples of it take two cycles), so
-  N is about 20 to 23 edges, 75 to 85 ns at 2.0 GHz in the loop bench (M = 6).
+- with a scan started on edge M: the scan ends on M + 4, M + 5 or M + 6 (by the probe
+  that answers; SCAN_WAIT = 2), then N <= M + 6 + 1 + SCAN_SETTLE + 7 = M + 18; M is 4 to
+  6 at 2.0 GHz (vc_lo rises a few ns after the release, and three samples of it take two
+  cycles), so N is about 21 to 24 edges at 2.0 GHz (M = 6): one edge (4 ns) more than
+  with SCAN_WAIT = 1, whose loop bench runs locked 75 to 85 ns after the release.
 
 ACQ_SETTLE = 5 and SCAN_SETTLE = 4 are set from the loop's measured settling: from the
 park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the

@@ -73,3 +73,19 @@ in an intermediate design of the same change (start band 3), at ff_cold, 4.0 GHz
 and at ff_cold, 2.0 GHz at 0.53 ns. The kept settings stand, and no A/B run of a new setting
 was made.
 
+
+**xtrtol = 7 at 4.0 GHz only, A/B (issue 5, after the fresh-clone run of 0206571).** A
+copy of benches/loop.sp with xtrtol = 7 (set from the control section at 4.0 GHz only, by a
+`.csparam` of fin_ghz; the 2.0 GHz runs keep trtol 1) ran the whole bench at every corner
+at 4.0 GHz, tree 200 ps (`signoff sim signoff/dotap.toml loop --at fin_ghz=4.0 --at
+tree_ps=200`, on a clone of 3946c87 with only that change; the B side), against the same
+points of the fresh-clone run of 0206571 (the A side, the same design). The stop of the
+earlier tries did not come at 4.0 GHz (every run locked, tlock_ns within 3 ps of A), but the
+figures moved beyond the 0.2 ps that a solver change may move them: spe_ps by 0.33 (tt),
+0.28 (ss_hot), 0.93 (ss_cold), 0.04 (ff_hot), 0.07 ps (ff_cold); delay_periods by up to
+0.0037 periods (0.93 ps); skew_ps by 4.4 (tt), 3.5 (ss_hot), 11.7 (ss_cold: tap 2 chosen in
+place of 3), 3.4 (ff_hot), 3.0 ps (ff_cold). CPU: 832 against 984 s (tt), 674 / 681
+(ss_hot), 736 / 836 (ss_cold), 896 / 1130 (ff_hot), 950 / 1296 s (ff_cold), with the
+machine loaded about as much as in the A run. Not taken. With xtrtol = 7 at 2.0 GHz the
+deck stopped again at ff_cold, at 20.79 ns ("timestep too small", cause unrecorded: the
+park scan's first probe, when the park swings vctrl from about 0.03 V back to the fast end).

@@ -32,15 +32,10 @@ import sys
 
 import numpy as np
 
+from waves import rises, wrdata  # the shared waveform measures (benches/waves.py)
+
 WINDOW = 50
 SKIP = 4
-
-
-def rises(t, v, vh):
-    """Times of the rising crossings of vh, linearly interpolated."""
-    above = v > vh
-    k = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[k] + (vh - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def ngspice_cpu(folder):
@@ -75,16 +70,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = os.path.join(folder, "loop.dat")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 100:
+    col = wrdata(path)
+    if len(col["time"]) < 100:
         sys.exit(f"loop_post: {path} holds too few rows")
-    col = {}
-    for i, name in enumerate(names):
-        key = name.lower()
-        key = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
-        col[key] = data[:, i]
     t = col["time"]
     vh = 0.5 * vdd
 

@@ -29,26 +29,11 @@ import sys
 import numpy as np
 
 from loop_post import ngspice_cpu  # the same rusage line as the loop bench's (benches/)
+from waves import rises, wrdata  # the shared waveform measures (benches/waves.py)
 
 RUN_EDGES = 8
 PER_TOL = 0.05
 BIAS_TOL = 0.03
-
-
-def load(path):
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    # v(name) -> name
-    names = [n[2:-1] if n.startswith("v(") and n.endswith(")") else n for n in names]
-    return {n: data[:, i] for i, n in enumerate(names)}
-
-
-def rises(t, v, ref):
-    """Times of the rising crossings of ref (a level or a per-sample array), interpolated."""
-    d = v - ref
-    k = np.nonzero((d[:-1] <= 0) & (d[1:] > 0))[0]
-    return t[k] - d[k] * (t[k + 1] - t[k]) / (d[k + 1] - d[k])
 
 
 def regular_start(edges, period):
@@ -65,7 +50,7 @@ def regular_start(edges, period):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    col = load(os.path.join(folder, "powerup.dat"))
+    col = wrdata(os.path.join(folder, "powerup.dat"))
     t = col["time"]
     vdd = col["vdd"]
     half = 0.5 * vdd

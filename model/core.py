@@ -12,20 +12,35 @@ Equations (symbols of "The delay-locked loop's equations"):
   input edges   t_n from a schedule of segments (period T, start edge); a frequency step
                 starts a segment, a phase step shifts the rest. clk_in is high for T/2
                 after each edge.
-  line          cell k's delay c_k(n) = cell(b_k, ve, temp) * scale, b_k = band[3k+2:3k],
-                read from the per-cell tables at the edge's entry time t_n; the input stage
-                t_in (cell 0's band bits); taps p_k(n) = t_n + t_in + c_0 + ... + c_{k-1};
-                D_n = p_8(n) - p_0(n); the error e_n = D_n - T.
-  bias          ve follows vctrl with the first-order lag tau_b:
-                ve += (v - ve) * (1 - exp(-dt / tau_b)) at each input edge.
+  line          cell k's delay c_k(n) = (cell_n(b_k, u_n, temp) + cell_p(b_k, u_p, temp)) *
+                scale, b_k = band[3k+2:3k]: the cell's two stages, the first (pulled down
+                through the vbn device) read at u_n, the second (pulled up through the vbp
+                device) at u_p, cell_n = n_share * cell and cell_p = (1 - n_share) * cell from
+                the measured tables; the input stage t_in (cell 0's band bits) likewise, at
+                the edge's entry time t_n, and the cells at the middle of the edge's trip
+                through them, t_m = p_0(n) + D_(n-1) / 2 (the bias moves while the edge
+                travels; the pump's charge and the bias are brought up to t_m first; on the
+                first edge of a new band word D at the entry's bias stands for D_(n-1));
+                taps p_k(n) = t_n + t_in + c_0 + ... + c_{k-1}; D_n = p_8(n) - p_0(n); the
+                error e_n = D_n - T.
+  bias          its two poles, in vctrl's own terms (u: the vctrl at which the static bias
+                gives that gate voltage): u_p (vbp) follows vctrl through tau_p, and u_n (vbn,
+                mirrored from vbp's current) follows u_p through tau_n, exactly for a vctrl
+                constant between two of its changes (the bias is brought up to each pump
+                charge and each input edge): u_p - v -> (u_p - v) e_p,
+                u_n - v -> (u_n - v) e_n + (u_p - v) tau_p / (tau_p - tau_n) (e_p - e_n),
+                e = exp(-dt / tau), tau_p and tau_n read at u_p and u_n from their tables.
   detector      events on p0 (ref) and p8 (fb, seen offset_ps later) rising edges, paired
                 as they come: ref sets up, fb sets dn, both high -> both reset t_on later.
                 Its enable is !pd_rst retimed on p1's rising edge (arming and disarming).
-  pump          at each reset: dv = (I_up(v) * w_up - I_dn(v) * w_dn) / CF, with
+  pump          at each reset: dv = (I_up(u_p) * w_up - I_dn(u_p) * w_dn) / CF, with
                 w = the time each of up and dn was high (t_on plus the lead for the
-                earlier one), the measured currents against vctrl; off while cp_rst.
+                earlier one), the measured currents against vctrl read at u_p (the pump's
+                reference mirror is on vbp); off while cp_rst.
   park          while cp_rst: v -> v_park + (v - v_park) * exp(-dt / tau_park).
-  vwin          vc_hi = v > v_hi, vc_lo = v < v_lo (released at v_hi_fall, v_lo_fall), after t_ps.
+  vwin          vc_hi = v > v_hi, vc_lo = v < v_lo (released at v_hi_fall, v_lo_fall), each
+                change after its own measured delay (t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps,
+                t_lo_fall_ps).
   lag           at dn's rise: up's level.  lag_w: at dn's rise, up high for more than
                 tau_w.  lead_w: at up's rise, dn high for more than tau_w.
   hdet          clk_in's level at p4's falling edge + t_h (p4 falls t_in + c_0..c_3 after
@@ -36,14 +51,19 @@ Equations (symbols of "The delay-locked loop's equations"):
   divider       clk_lg rises t_div after input edge 8m + k0 and falls t_div after edge
                 8m + k0 + 4.
 
-Parameter keys beyond INTERFACE.md's format, optional: vwin.v_hi_fall and v_lo_fall (the
-thresholds of the opposite crossings; else vwin.hyst_v, default 0.010 V), vwin.t_ps (the
-comparators' delay, default 1000 ps), win.tau_w_lag_ps and tau_w_lead_ps (each flop's own
-window; else tau_w_ps), flop.t_ps (a decision flop and its inverter, default 20 ps). pfd.offset_ps: the fb edge reaches the
-detector's flops offset_ps after p8 (the detector's input imbalance; the pump's mismatch is
-in the measured currents). The tables are resampled on a 0.5 mV grid and extrapolated
-linearly below their first point and held above their last (the line's delay; Grid) or
-held at both ends (the pump's currents).
+Every parameter is required (model/measure.py measures each; docs/model.md says how): a key
+missing from the file raises KeyError with the key's name, and nothing has a default.
+Beyond INTERFACE.md's format: vwin.v_hi_fall and v_lo_fall (the thresholds of the opposite
+crossings) and the four delays above, win.tau_w_lag_ps and tau_w_lead_ps (each flop's own
+window), flop.t_ps (a decision flop and its inverter, clock to output), line.n_share and
+line.t_in_n_share (the n-starved stage's share of a cell's and the input stage's delay,
+[temp][band][vctrl] like cell_ps), bias.tau_vctrl, tau_p_ps and tau_n_ps (the bias's poles
+by vctrl). pfd.offset_ps: the fb edge reaches the detector's flops offset_ps after p8 (the
+detector's input imbalance; the pump's mismatch is in the measured currents). The tables
+are resampled on a 0.5 mV grid. The line's and the pump's tables span vctrl from 0 to vdd
+(the range that the pump's charge is clamped to), and a lookup outside a table raises
+ValueError (TableRange); the bias's poles are measured from 0.35 to 0.75 vdd and held at
+those ends beyond them (Analog.tau_held counts the bias updates that read a held end).
 """
 import bisect
 import heapq
@@ -59,6 +79,7 @@ FLAG_NAMES = ("lag", "late", "vc_hi", "vc_lo", "hdet", "lag_w", "lead_w")
 _P1, _REF, _FB, _END = range(4)
 
 _DV = 0.0005  # V, step of the uniform grid that the tables are resampled on
+_EDGE_V = 1e-6  # V, a lookup this close outside a table's end reads the end
 
 
 def load_params(path):
@@ -69,36 +90,55 @@ def load_params(path):
     return json.loads("\n".join(lines))
 
 
+class TableRange(ValueError):
+    """A table read outside the range it was measured over."""
+
+
 class Grid:
     """A table y(v) resampled on a uniform grid, for a cheap lookup per edge.
 
-    Outside the table: the end values (clamped=True), or (clamped=False, the line) linear
-    extrapolation of the first segment below the table and the last value above it (the
-    line keeps slowing as its current falls, and its delay flattens as the starving devices
-    turn fully on).
+    Outside the table: the end values (clamped=True, the bias's poles), or (clamped=False,
+    the line and the pump) TableRange: the table was not measured there. A lookup within
+    _EDGE_V of an end reads the end (the rails as the table rounds them).
     """
 
-    def __init__(self, vs, ys, clamped=False):
+    def __init__(self, vs, ys, clamped=False, name="table"):
         self.v0 = vs[0]
         n = int(round((vs[-1] - vs[0]) / _DV)) + 1
         self.inv = (n - 1) / (vs[-1] - vs[0])
         self.n = n
         self.ya = np.interp(self.v0 + np.arange(n) / self.inv, vs, ys)
-        # linear extrapolation is done at lookup from the end segments of the grid
         self.y = self.ya.tolist()
         self.clamped = clamped
+        self.name = name
+        self.v_end = vs[-1]
+        self.held = 0          # lookups outside the table that read an end (clamped only)
 
     def __call__(self, v):
         x = (v - self.v0) * self.inv
         i = int(x)
         if x < 0.0:
             if self.clamped:
+                self.held += 1
                 return self.y[0]
-            i = 0
+            if v < self.v0 - _EDGE_V:
+                raise TableRange(f"{self.name}: vctrl {v:.6f} V below the table ({self.v0:.6f} V)")
+            return self.y[0]
         elif i >= self.n - 1:
+            if v > self.v_end + _EDGE_V:
+                if not self.clamped:
+                    raise TableRange(f"{self.name}: vctrl {v:.6f} V above the table ({self.v_end:.6f} V)")
+                self.held += 1
             return self.y[-1]
         y0 = self.y[i]
         return y0 + (self.y[i + 1] - y0) * (x - i)
+
+
+def _req(d, key, where):
+    """d[key], or KeyError naming where.key: every parameter is measured, none defaults."""
+    if not isinstance(d, dict) or key not in d or d[key] is None:
+        raise KeyError(f"{where}.{key}" if where else key)
+    return d[key]
 
 
 class Schedule:
@@ -180,52 +220,67 @@ class Analog:
     def __init__(self, p, fin=4.0, tree_ps=200.0, scale=1.0, temp=None, temp_ramp=None,
                  v0=None, t0=100.0, k0=0, offset_ps=None):
         self.p = p
-        self.vdd = float(p["vdd"])
-        line = p["line"]
-        self.temps = [float(x) for x in line["temps"]]
-        vs = [float(x) for x in line["vctrl"]]
+        self.vdd = float(_req(p, "vdd", ""))
+        line = _req(p, "line", "")
+        self.temps = [float(x) for x in _req(line, "temps", "line")]
+        vs = [float(x) for x in _req(line, "vctrl", "line")]
         self.scale = float(scale)
-        self._cell_tab = line["cell_ps"]            # [temp][band][v]
-        tin = line.get("t_in_ps", 0.0)
-        self._tin_tab = tin if isinstance(tin, list) else None
-        self._tin_const = None if isinstance(tin, list) else float(tin)
+        cell = _req(line, "cell_ps", "line")        # [temp][band][v]
+        tin = _req(line, "t_in_ps", "line")
+        fn = _req(line, "n_share", "line")
+        fni = _req(line, "t_in_n_share", "line")
+        # each cell's and the input stage's delay as its two stages: the vbn-starved share
+        # (n_share of it) and the vbp-starved rest, [temp][band][v] like cell_ps
+        split = lambda tab, sh, part: [[[float(d) * (float(f) if part == "n" else 1.0 - float(f))
+                                         for d, f in zip(rd, rf)] for rd, rf in zip(bd, bf)]
+                                       for bd, bf in zip(tab, sh)]
+        self._cell_tab = cell
+        self._tabs = {"cn": split(cell, fn, "n"), "cp": split(cell, fn, "p"),
+                      "tn": split(tin, fni, "n"), "tp": split(tin, fni, "p")}
         self._vs = vs
-        pump = p["pump"]
-        self.i_up = Grid([float(x) for x in pump["vctrl"]], [float(x) for x in pump["i_up_ua"]], True)
-        self.i_dn = Grid([float(x) for x in pump["vctrl"]], [float(x) for x in pump["i_dn_ua"]], True)
-        self.t_on = float(p["pfd"]["t_on_ps"])
-        self.offset = float(p["pfd"].get("offset_ps", 0.0) if offset_ps is None else offset_ps)
-        self.cf = float(p["cf_ff"])
-        self.tau_b = float(p["bias"]["tau_ps"])
-        self.v_park = float(p["park"]["v_park"])
-        self.tau_park = float(p["park"]["tau_ps"])
-        vw = p["vwin"]
-        self.v_hi, self.v_lo = float(vw["v_hi"]), float(vw["v_lo"])
-        self.hyst = float(vw.get("hyst_v", 0.010))
-        # the thresholds of the falling crossings (hysteresis), when measured
-        self.v_hi_off = float(vw.get("v_hi_fall", self.v_hi - self.hyst))
-        self.v_lo_off = float(vw.get("v_lo_fall", self.v_lo + self.hyst))
-        self.t_vwin = float(vw.get("t_ps", 1000.0))
-        self.tau_w = float(p["win"]["tau_w_ps"])
-        self.tau_lag_w = float(p["win"].get("tau_w_lag_ps", self.tau_w))
-        self.tau_lead_w = float(p["win"].get("tau_w_lead_ps", self.tau_w))
-        self.t_h = float(p["hdet"]["t_ps"])
-        self.theta = float(p["skew"]["theta_ps"])
-        self.t_path = float(p["path"]["t_mux_obuf_ps"])
-        self.t_div = float(p["div"]["t_ps"])
-        self.t_q = float(p.get("flop", {}).get("t_ps", 20.0))  # decision flop + inverter
+        pump = _req(p, "pump", "")
+        pv = [float(x) for x in _req(pump, "vctrl", "pump")]
+        self.i_up = Grid(pv, [float(x) for x in _req(pump, "i_up_ua", "pump")], False, "pump.i_up_ua")
+        self.i_dn = Grid(pv, [float(x) for x in _req(pump, "i_dn_ua", "pump")], False, "pump.i_dn_ua")
+        pfd = _req(p, "pfd", "")
+        self.t_on = float(_req(pfd, "t_on_ps", "pfd"))
+        self.offset = float(_req(pfd, "offset_ps", "pfd") if offset_ps is None else offset_ps)
+        self.cf = float(_req(p, "cf_ff", ""))
+        bias = _req(p, "bias", "")
+        bv = [float(x) for x in _req(bias, "tau_vctrl", "bias")]
+        self.tau_p = Grid(bv, [float(x) for x in _req(bias, "tau_p_ps", "bias")], True, "bias.tau_p_ps")
+        self.tau_n = Grid(bv, [float(x) for x in _req(bias, "tau_n_ps", "bias")], True, "bias.tau_n_ps")
+        park = _req(p, "park", "")
+        self.v_park = float(_req(park, "v_park", "park"))
+        self.tau_park = float(_req(park, "tau_ps", "park"))
+        vw = _req(p, "vwin", "")
+        self.v_hi, self.v_lo = float(_req(vw, "v_hi", "vwin")), float(_req(vw, "v_lo", "vwin"))
+        # the thresholds of the opposite crossings (hysteresis)
+        self.v_hi_off = float(_req(vw, "v_hi_fall", "vwin"))
+        self.v_lo_off = float(_req(vw, "v_lo_fall", "vwin"))
+        # the comparators' delays, each output's own edge
+        self.t_hi_rise = float(_req(vw, "t_hi_rise_ps", "vwin"))
+        self.t_hi_fall = float(_req(vw, "t_hi_fall_ps", "vwin"))
+        self.t_lo_rise = float(_req(vw, "t_lo_rise_ps", "vwin"))
+        self.t_lo_fall = float(_req(vw, "t_lo_fall_ps", "vwin"))
+        win = _req(p, "win", "")
+        self.tau_lag_w = float(_req(win, "tau_w_lag_ps", "win"))
+        self.tau_lead_w = float(_req(win, "tau_w_lead_ps", "win"))
+        self.t_h = float(_req(_req(p, "hdet", ""), "t_ps", "hdet"))
+        self.theta = float(_req(_req(p, "skew", ""), "theta_ps", "skew"))
+        self.t_path = float(_req(_req(p, "path", ""), "t_mux_obuf_ps", "path"))
+        self.t_div = float(_req(_req(p, "div", ""), "t_ps", "div"))
+        self.t_q = float(_req(_req(p, "flop", ""), "t_ps", "flop"))  # decision flop + inverter
         self.tree = float(tree_ps)
 
         # temperature
         self.temp_ramp = temp_ramp
-        self.temp = float(p.get("temp", 25.0) if temp is None else temp)
+        self.temp = float(_req(p, "temp", "") if temp is None else temp)
         if temp_ramp:
             self.temp = float(temp_ramp[2])
         self._grid_temp = None
-        self._cells = {}                            # band -> Grid at _grid_temp
-        self._tins = {}
-        self._cell_base = {}
-        self._tin_base = {}
+        self._grids = {k: {} for k in self._tabs}    # part -> band -> Grid at _grid_temp
+        self._grid_base = {k: {} for k in self._tabs}
 
         # input clock and divider
         self.sched = Schedule(t0, 1000.0 / fin)
@@ -236,7 +291,8 @@ class Analog:
         v = self.v_park if v0 is None else float(v0)
         self.v = v                                  # vctrl
         self.t_v = 0.0
-        self.ve = v                                 # the bias's output (as a vctrl)
+        self.u_p = v                                # the bias's vbp and vbn, as vctrl
+        self.u_n = v
         self.t_ve = 0.0
         self.out = (0, 0, 1, 1)                     # band word, sel, cp_rst, pd_rst
         self.t_now = 0.0
@@ -291,13 +347,14 @@ class Analog:
         r0, r1 = tab[i][b], tab[i + 1][b]
         return [float(x) + (float(y) - float(x)) * a for x, y in zip(r0, r1)]
 
-    def _blend(self, tab, cache, base, b, temp):
+    def _blend(self, tab, cache, base, b, temp, name="line"):
         """The grid of band b at temp: the per-temperature grids blended linearly."""
         g = cache.get(b)
         if g is None:
             bases = base.get(b)
             if bases is None:
-                bases = [Grid(self._vs, [self.scale * float(x) for x in tab[i][b & 7]])
+                bases = [Grid(self._vs, [self.scale * float(x) for x in tab[i][b & 7]], False,
+                              f"line.{name} band {b & 7}")
                          for i in range(len(self.temps))]
                 base[b] = bases
             ts = self.temps
@@ -314,19 +371,36 @@ class Analog:
                 g = Grid.__new__(Grid)
                 g0, g1 = bases[i], bases[i + 1]
                 g.v0, g.inv, g.n, g.clamped = g0.v0, g0.inv, g0.n, g0.clamped
+                g.v_end, g.name, g.held = g0.v_end, g0.name, 0
                 g.y = (g0.ya + a * (g1.ya - g0.ya)).tolist()
             cache[b] = g
         return g
 
     def _cell(self, b, temp):
-        g = self._cells.get(b)
-        return g if g is not None else self._blend(self._cell_tab, self._cells, self._cell_base, b, temp)
+        """A cell's static delay at band b against vctrl (both stages at the same vctrl): the
+        lookup that the logic bench (tests/logic) uses to design its cases."""
+        gn, gp = self._grid("cn", b, temp), self._grid("cp", b, temp)
+        return lambda v: gn(v) + gp(v)
 
     def _tin(self, b, temp):
-        if self._tin_tab is None:
-            return None
-        g = self._tins.get(b)
-        return g if g is not None else self._blend(self._tin_tab, self._tins, self._tin_base, b, temp)
+        """The input stage's static delay at cell 0's band b against vctrl (as _cell)."""
+        gn, gp = self._grid("tn", b, temp), self._grid("tp", b, temp)
+        return lambda v: gn(v) + gp(v)
+
+    _tin_const = None  # the input stage is always a table (_tin is never None)
+
+    @property
+    def ve(self):
+        """The bias's state as one vctrl, the mean of u_n and u_p (for a caller that reads the
+        line at one voltage, as the logic bench's checks do)."""
+        return 0.5 * (self.u_n + self.u_p)
+
+    def _grid(self, part, b, temp):
+        """The grid of one stage of band b at temp: part "cn" and "cp" a cell's vbn- and
+        vbp-starved stages, "tn" and "tp" the input stage's."""
+        g = self._grids[part].get(b)
+        return g if g is not None else self._blend(self._tabs[part], self._grids[part],
+                                                   self._grid_base[part], b, temp, part)
 
     def _check_temp(self, t):
         if self.temp_ramp is None and self._grid_temp is not None:
@@ -335,8 +409,7 @@ class Analog:
         if self._grid_temp is None or abs(temp - self._grid_temp) > 0.02:
             self._grid_temp = temp
             self.temp = temp
-            self._cells = {}
-            self._tins = {}
+            self._grids = {k: {} for k in self._tabs}
 
     # ---------------------------------------------------------------- helpers
     def _emit(self, t, i, val):
@@ -351,6 +424,30 @@ class Analog:
                 self.v = self.v_park + (self.v - self.v_park) * math.exp((self.t_v - t) / self.tau_park)
             self.t_v = t
         return self.v
+
+    def _bias_to(self, t):
+        """The bias's two poles brought up to time t, vctrl constant since the last update
+        (the exact step of two cascaded first-order lags; the header's equations)."""
+        dt = t - self.t_ve
+        if dt <= 0.0:
+            return
+        self.t_ve = t
+        v = self.v
+        tp = self.tau_p(self.u_p)
+        tn = self.tau_n(self.u_n)
+        ep = math.exp(-dt / tp)
+        en = math.exp(-dt / tn)
+        xp = self.u_p - v
+        if abs(tp - tn) > 1e-6 * tp:
+            cross = xp * tp / (tp - tn) * (ep - en)
+        else:
+            cross = xp * (dt / tp) * ep
+        self.u_n = v + (self.u_n - v) * en + cross
+        self.u_p = v + xp * ep
+
+    def tau_held(self):
+        """Bias updates that read a pole's table beyond its measured levels (held at the end)."""
+        return self.tau_p.held + self.tau_n.held
 
     def _push(self, t, kind, n=0):
         self.seq += 1
@@ -367,7 +464,9 @@ class Analog:
         if self.out[2]:
             return  # pump off while parked
         v = self._v_to(t)
-        q = self.i_up(v) * w_up - self.i_dn(v) * w_dn       # uA * ps = 1e-18 C
+        self._bias_to(t)                                   # the bias up to the charge
+        up = self.u_p                                      # the pump's mirror is on vbp
+        q = self.i_up(up) * w_up - self.i_dn(up) * w_dn    # uA * ps = 1e-18 C
         v += q * 1e-3 / self.cf                            # / fF -> V
         self.v = min(max(v, 0.0), self.vdd)
 
@@ -432,6 +531,7 @@ class Analog:
             self._push(self.last_p1, _P1)   # an edge already in the line retimes it
 
     _bands = None
+    _d_key = None
 
     def _band_plan(self, band, sel):
         """For a band word: the distinct cell bands, cell 0's slot, and per slot the count of
@@ -448,12 +548,15 @@ class Analog:
         if self._bands is None or self._bands[0] != (band, sel):
             self._bands = ((band, sel), self._band_plan(band, sel))
         dist, s0, n4, n8, nsel, b0 = self._bands[1]
+        d_key = (band, sel)
         nd = len(dist)
         sched = self.sched
         en_target = not pd_rst
-        v_hi, v_lo, t_vwin = self.v_hi, self.v_lo, self.t_vwin
+        v_hi, v_lo = self.v_hi, self.v_lo
         v_hi_off, v_lo_off = self.v_hi_off, self.v_lo_off
-        tau_b, offset, t_q, t_h = self.tau_b, self.offset, self.t_q, self.t_h
+        t_hr, t_hf, t_lr, t_lf = self.t_hi_rise, self.t_hi_fall, self.t_lo_rise, self.t_lo_fall
+        offset, t_q, t_h = self.offset, self.t_q, self.t_h
+        grid = self._grid
         t_ret0 = self.t_path + self.tree
         theta = self.theta
         emit, push, level = self._emit, self._push, sched.level
@@ -470,37 +573,61 @@ class Analog:
             if self.temp_ramp is not None or self._grid_temp is None:
                 self._check_temp(tn)
             temp = self._grid_temp
-            # bias: the line follows vctrl through the first-order lag
+            # bias: the line's gates follow vctrl through the bias's two poles
             v = self._v_to(tn) if cp_rst else self.v
-            dt = tn - self.t_ve
-            if dt > 0:
-                self.ve += (v - self.ve) * (1.0 - exp(-dt / tau_b))
-                self.t_ve = tn
-            ve = self.ve
+            self._bias_to(tn)
+            un, up = self.u_n, self.u_p
             # window comparators (on vctrl itself)
             if self.hi_state:
                 if v < v_hi_off:
                     self.hi_state = 0
-                    emit(tn + t_vwin, VC_HI, 0)
+                    emit(tn + t_hf, VC_HI, 0)
             elif v > v_hi:
                 self.hi_state = 1
-                emit(tn + t_vwin, VC_HI, 1)
+                emit(tn + t_hr, VC_HI, 1)
             if self.lo_state:
                 if v > v_lo_off:
                     self.lo_state = 0
-                    emit(tn + t_vwin, VC_LO, 0)
+                    emit(tn + t_lf, VC_LO, 0)
             elif v < v_lo:
                 self.lo_state = 1
-                emit(tn + t_vwin, VC_LO, 1)
-            # the line: cell delays of the bands in use, and the tap sums
+                emit(tn + t_lr, VC_LO, 1)
+            # the input stage, at the edge's entry
+            t_in = grid("tn", b0, temp)(un) + grid("tp", b0, temp)(up)
+            p0 = tn + t_in
+            push(p0, _REF, n)
+            if en_target != self.en:
+                # the enable's retiming on p1 (cell 0 at the entry's bias)
+                push(p0 + grid("cn", b0, temp)(un) + grid("cp", b0, temp)(up), _P1)
+            # the cells, read at the middle of the edge's trip through the line: the bias
+            # moves while the edge travels, so each cell is read at the time the edge passes
+            # it, to first order the trip's middle. The trip's length is the last edge's D,
+            # or, on the first edge of a new band word, D at the entry's bias.
+            if d_key != self._d_key or self.d_last <= 0.0:
+                d_est = 0.0
+                for j in range(nd):
+                    d_est += n8[j] * (grid("cn", dist[j], temp)(un) + grid("cp", dist[j], temp)(up))
+                self._d_key = d_key
+            else:
+                d_est = self.d_last
+            tm = p0 + 0.5 * d_est
+            if self.heap and self.heap[0][0] < tm:
+                self._detector(tm)
+            if cp_rst:
+                self._v_to(tm)
+            self._bias_to(tm)
+            un, up = self.u_n, self.u_p
+            # the line: cell delays of the bands in use (each cell's vbn-starved stage at u_n,
+            # its vbp-starved stage at u_p), and the tap sums
             if nd == 1:
-                c = self._cell(dist[0], temp)(ve)
+                b = dist[0]
+                c = grid("cn", b, temp)(un) + grid("cp", b, temp)(up)
                 c0 = c
                 d4 = n4[0] * c
                 dl = n8[0] * c
                 dsel = nsel[0] * c
             else:
-                vals = [self._cell(b, temp)(ve) for b in dist]
+                vals = [grid("cn", b, temp)(un) + grid("cp", b, temp)(up) for b in dist]
                 c0 = vals[s0]
                 d4 = dl = dsel = 0.0
                 for j in range(nd):
@@ -508,13 +635,7 @@ class Analog:
                     d4 += n4[j] * x
                     dl += n8[j] * x
                     dsel += nsel[j] * x
-            g = self._tin(b0, temp)
-            t_in = g(ve) if g is not None else self._tin_const * self.scale
-            p0 = tn + t_in
-            push(p0, _REF, n)
             push(p0 + dl + offset, _FB, n)
-            if en_target != self.en:
-                push(p0 + c0, _P1)
             self.last_p1 = p0 + c0
             # figures
             err = dl - per

@@ -12,16 +12,19 @@ and docs/model.md, which says how each number is measured):
   line   line_<T>.sp, one deck per temperature (0, 50 and 100 C for the model bench; the
          corner's own for the agreement bench): p0 -> p8 over eight cells at one band,
          divided by eight, and in -> p0 (the input stage), every band, at the vctrl points
-  pump   pump.sp: Iup and Idn against vctrl (dc sweeps, the pump's bias on the same vctrl),
-         the bias's vbn and vbp, and the park (rst high on CF from the slow end)
+         (0 to vdd), and the share of a cell's delay in its vbn-starved first stage
+  pump   pump.sp: Iup and Idn against vctrl from 0 to vdd (dc sweeps, the pump's bias on the
+         same vctrl), the bias's vbn and vbp, and the park (rst high on CF from the slow end)
   pfd    pfd.sp: the main detector driving the pump, vctrl held, ideal 4.0 GHz clocks at
          zero offset and at +2 ps: the coincident width t_on and the zero-charge offset
   flags  flags.sp: per-cycle ramps of the offset through the lock window (dotap_lockwin),
-         the skew decision (dotap_skewdec) and the harmonic detector's flop (dotap_hdet)
-  blocks blocks.sp: the bias's lag (vbn, vbp after a vctrl step, the line's gates and the
-         pump's reference on them)
+         the skew decision (dotap_skewdec) and the harmonic detector's flop (dotap_hdet),
+         and the decision flop's clock-to-output delay
+  blocks blocks.sp: the bias's two poles (vbp and vbn after a small vctrl step about each
+         level, the line's gates and the pump's reference on them)
   path   path.sp: the tap -> clk_out path (mux8, obuf, 20 fF) and the divider's delay
-  vwin   vwin.sp: the window comparator's thresholds (vctrl ramped up and down)
+  vwin   vwin.sp: the window comparator's thresholds (vctrl ramped up and down) and its
+         delays (a step across each threshold)
 
 Usage: python3 model/measure.py [--scope model|agreement] [--out PATH] [--jobs 2]
        [--note TEXT]
@@ -42,15 +45,30 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-# Line table: vctrl points as fractions of vdd (the control window 0.40 .. 0.70 and a little
-# beyond, where the park and the drift steps put the loop).
-# Six points over three temperatures for the model bench (its CPU budget), nine at the
+sys.path.insert(0, str(ROOT / "benches"))
+from waves import crossings, wrdata  # noqa: E402  (the shared waveform measures)
+
+# Line table: vctrl points as fractions of vdd, from 0 to vdd: the whole range that vctrl can
+# take in the model (the pump's charge is clamped to the rails), so that the model reads the
+# line only inside its measured table (model/core.py raises outside it). Dense over the
+# control window 0.40 .. 0.70 and a little beyond (where the loop sits, and the park and the
+# drift steps put it), sparse towards the rails (acquisition and frequency steps).
+# Over three temperatures for the model bench (its CPU budget), denser in the window at the
 # corner's temperature for the agreement bench (the line gain K there sets the settling).
-VFRACS_MODEL = [0.75, 0.67, 0.59, 0.51, 0.43, 0.35]
-VFRACS_AGREE = [0.75, 0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35]
+VFRACS_MODEL = [1.0, 0.85, 0.75, 0.67, 0.59, 0.51, 0.43, 0.35, 0.25, 0.12, 0.0]
+VFRACS_AGREE = [1.0, 0.85, 0.75, 0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.25, 0.12,
+                0.0]
 VFRACS = VFRACS_MODEL
 LINE_TEMPS = [0, 50, 100]
-PUMP_VFRACS = [round(0.30 + 0.05 * k, 2) for k in range(12)]   # 0.30 .. 0.85
+PUMP_VFRACS = [round(0.05 * k, 2) for k in range(21)]   # 0.00 .. 1.00 (the dc sweep's step)
+# The bias's poles: small steps of BIAS_DV (times vdd) about each level, each run BIAS_TRUN
+# (the step at 200 ps); vbn and vbp must have settled to within BIAS_SETTLED of the step
+# over the run's last 0.5 ns.
+BIAS_LEVELS = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
+BIAS_DV = 0.02
+BIAS_TRUN = 6.2e-9
+BIAS_SETTLED = 0.02
+VWIN_OD = 0.010   # V, the comparators' overdrive each side of a threshold (delay test)
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
 KIT_USED = ["INVx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -250,10 +268,23 @@ def flags_deck(env):
                      "Xhd hd hck hdq vdd 0 dotap_hdet\nCn_hdq hdq 0 {cnet}")
     subs = common(env) | {"REF": pwl_clock(ref, vdd), "FB": pwl_clock(fb, vdd),
                           "RET": pwl_clock(fb, vdd), "PARTS": "\n".join(parts),
-                          "TSTOP": f"{ref[-1] + 300e-12:.5e}",
-                          "WRDATA": "wrdata flags.dat v(late)" + (" v(lag_w) v(lead_w)" if lockwin else "")
-                          + (" v(hdq)" if hdet else "")}
+                          "TSTOP": f"{ref[-1] + 300e-12:.5e}", "FD": flop_data(ref, vdd),
+                          "WRDATA": "wrdata flags.dat v(late) v(ref) v(fq)"
+                          + (" v(lag_w) v(lead_w)" if lockwin else "") + (" v(hdq)" if hdet else "")}
     return fill("flags.sp", subs), {"lockwin": lockwin, "hdet": hdet, "ref": ref}
+
+
+def flop_data(ref, vdd):
+    """d of the flags deck's decision flop: toggling every second cycle of ref, 125 ps before
+    the clock edge, so that the flop's output changes at every clock edge but the first."""
+    pts, level = [(0.0, 0.0)], 0.0
+    for k, t in enumerate(ref[1:], start=1):
+        new = vdd if k % 2 else 0.0
+        if new != level:
+            ta = t - 125e-12
+            pts += [(ta, level), (ta + 18.75e-12, new)]
+            level = new
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts) + ")"
 
 
 def pump_deck(env):
@@ -266,7 +297,14 @@ def pfd_deck(env, vfrac):
 
 
 def blocks_deck(env):
-    return fill("blocks.sp", common(env) | {"LINE": line_instance()})
+    runs = []
+    for k, lev in enumerate(BIAS_LEVELS):
+        runs += [f"alterparam vlev = {lev}", "reset", f"tran 1p {BIAS_TRUN:.4e} 0 5p",
+                 f"wrdata blocks_step_{k}.dat v(vbn) v(vbp)", "destroy"]
+    return fill("blocks.sp", common(env) | {
+        "LINE": line_instance(), "LEVELS": " ".join(f"{x:g}" for x in BIAS_LEVELS),
+        "DV": BIAS_DV, "TRUN": f"{BIAS_TRUN:.4e}", "RUNS": "\n".join(runs),
+        "NLEV": len(BIAS_LEVELS)})
 
 
 def vwin_deck(env):
@@ -286,7 +324,8 @@ def vwin_deck(env):
         t += 5e-9
         pts.append((t, pts[-1][1]))
     ramp = " ".join(f"{a:.6e} {b:.6f}" for a, b in pts)
-    return fill("vwin.sp", common(env) | {"VDD": vdd, "RAMP": ramp, "TSTOP": f"{t:.6e}"})
+    return fill("vwin.sp", common(env) | {"VDD": vdd, "RAMP": ramp, "TSTOP": f"{t:.6e}",
+                                         "OD": VWIN_OD})
 
 
 def path_deck(env):
@@ -298,35 +337,25 @@ def path_deck(env):
 
 
 def read_line(values, deck, bands):
-    cell, tin = [], []
+    """Per band, ascending vctrl: the cell's delay, the input stage's, and the n-starved
+    halves' shares of them (cell 3's and the input stage's)."""
+    cell, tin, fn, fni = [], [], [], []
+    n = len(VFRACS)
     for b in range(8):
         if b not in bands:
-            cell.append(None)
-            tin.append(None)
-            continue
-        d = [need(values, f"line_b{b}_i{i}_d_ps", deck) / 8 for i in range(len(VFRACS))]
-        t = [need(values, f"line_b{b}_i{i}_tin_ps", deck) for i in range(len(VFRACS))]
+            raise Failed(f"{deck}: band {b} not measured")
+        d = [need(values, f"line_b{b}_i{i}_d_ps", deck) / 8 for i in range(n)]
+        t = [need(values, f"line_b{b}_i{i}_tin_ps", deck) for i in range(n)]
+        f = [need(values, f"line_b{b}_i{i}_fn", deck) for i in range(n)]
+        fi = [need(values, f"line_b{b}_i{i}_fni", deck) for i in range(n)]
+        for x in f + fi:
+            if not 0.0 < x < 1.0:
+                raise Failed(f"{deck}: band {b}: an n-starved share of {x} (not inside 0..1)")
         cell.append(d[::-1])    # ascending vctrl
         tin.append(t[::-1])
-    return cell, tin
-
-
-def wrdata(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    cols = {}
-    for i, name in enumerate(names):
-        key = name.lower()
-        key = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
-        cols[key] = data[:, i]
-    return cols
-
-
-def crossings(t, v, level, rising=True):
-    above = v > level
-    k = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+        fn.append(f[::-1])
+        fni.append(fi[::-1])
+    return cell, tin, fn, fni
 
 
 def sampled(t, v, times):
@@ -372,6 +401,20 @@ def read_flags(folder, env, info):
         out["hdet_aperture_ps"] = None if thr is None else -thr
         out["hdet_flags"] = [int(v) for v in hd]
     out["late_flags"] = [int(v) for v in late]
+    # the decision flop and its inverter: ref rising (vdd/2) -> fq (vdd/2), every change
+    # from the second clock edge on (d toggles every second cycle, set up 125 ps before)
+    clk = crossings(t, cols["ref"], vh)
+    clk = clk[clk > info["ref"][1]]
+    for key, rising in (("flop_t_rise_ps", True), ("flop_t_fall_ps", False)):
+        outs = crossings(t, cols["fq"], vh, rising)
+        dl = [o - clk[clk < o][-1] for o in outs if np.any(clk < o)]
+        if len(dl) < 10:
+            raise Failed(f"flags: the decision flop's output changed {len(dl)} times "
+                         f"({'rising' if rising else 'falling'}), not every second cycle")
+        dl = np.array(dl) * 1e12
+        if dl.max() - dl.min() > 2.0:
+            raise Failed(f"flags: the decision flop's {key} spreads {dl.min():.2f} to {dl.max():.2f} ps")
+        out[key] = float(np.mean(dl))
     return out
 
 
@@ -392,14 +435,58 @@ def first_order_tau(t, v, t0):
     return ta + (target - va) * (tb - ta) / (vb - va) - t0
 
 
+def cascade_t63(tau1, tau2):
+    """t63 of the step response of two first-order poles in cascade."""
+    t = np.linspace(0.0, 12.0 * (tau1 + tau2), 40001)
+    if abs(tau1 - tau2) < 1e-6 * tau1:
+        y = 1.0 - (1.0 + t / tau1) * np.exp(-t / tau1)
+    else:
+        y = 1.0 - (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2)
+    return float(np.interp(1.0 - math.exp(-1.0), y, t))
+
+
+def second_pole(tau1, t63):
+    """The pole tau2 that, in cascade after tau1, puts the step response's 63 % at t63."""
+    if t63 <= tau1:
+        raise Failed(f"blocks: vbn's t63 {t63:.1f} ps is not later than vbp's {tau1:.1f} ps")
+    lo, hi = 1e-3 * tau1, 20.0 * t63
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if cascade_t63(tau1, mid) < t63:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def read_bias(folder, env, values):
+    """The bias's two poles at each level: tau_p, vbp's t63 (vbp follows vctrl through NB1
+    into the diode NB2: one pole), and tau_n, the pole of vbn after vbp (NB3 into the diode
+    NB4), from vbn's t63 with the two in cascade."""
+    tstep = need(values, "bias_tstep_s", "blocks")
+    if int(need(values, "bias_levels", "blocks")) != len(BIAS_LEVELS):
+        raise Failed("blocks: the deck ran another count of levels")
+    out = {"levels_frac": list(BIAS_LEVELS), "t63_vbp_ps": [], "t63_vbn_ps": [], "tau_p_ps": [],
+           "tau_n_ps": []}
+    for k in range(len(BIAS_LEVELS)):
+        cols = wrdata(folder / f"blocks_step_{k}.dat")
+        t = cols["time"]
+        for name in ("vbp", "vbn"):
+            v = cols[name]
+            i0 = np.searchsorted(t, tstep)
+            tail = v[t >= t[-1] - 0.5e-9]
+            if np.ptp(tail) > BIAS_SETTLED * abs(v[-1] - v[i0]):
+                raise Failed(f"blocks: level {BIAS_LEVELS[k]}: {name} has not settled by the run's end")
+            out[f"t63_{name}_ps"].append(first_order_tau(t, v, tstep) * 1e12)
+        tp, tn63 = out["t63_vbp_ps"][-1], out["t63_vbn_ps"][-1]
+        out["tau_p_ps"].append(tp)
+        out["tau_n_ps"].append(second_pole(tp, tn63))
+    return out
+
+
 def read_blocks(folder, env, values):
     vdd, vh = env["vdd"], 0.5 * env["vdd"]
     out = {}
-    cols = wrdata(folder / "blocks_step.dat")
-    t = cols["time"]
-    tstep = need(values, "bias_tstep_s", "blocks")
-    out["tau_vbn_ps"] = first_order_tau(t, cols["vbn"], tstep) * 1e12
-    out["tau_vbp_ps"] = first_order_tau(t, cols["vbp"], tstep) * 1e12
     cols = wrdata(folder / "blocks_path.dat")
     t = cols["time"]
     tap = crossings(t, cols["tp0"], vh)
@@ -475,17 +562,19 @@ def measure(scope="model", out=None, jobs=2, note=""):
             raise Failed(f"{name}: ran at TEMP = {res['temps']}, not {want:g} C")
 
     vctrl = [round(v * vdd, 6) for v in VFRACS[::-1]]
-    cell_t, tin_t = [], []
+    cell_t, tin_t, fn_t, fni_t = [], [], [], []
     for temp in temps:
-        cell, tin = read_line(results[f"line_{temp:g}"]["values"], f"line_{temp:g}", bands)
+        cell, tin, fn, fni = read_line(results[f"line_{temp:g}"]["values"], f"line_{temp:g}", bands)
         cell_t.append(cell)
         tin_t.append(tin)
+        fn_t.append(fn)
+        fni_t.append(fni)
     line_temps = list(temps)
     if len(temps) == 1:
         # one temperature (the corner's): the table is given twice, 1 C apart, so that a
         # table interpolated in temperature has two points; both are the same measurement
         line_temps = [temps[0] - 0.5, temps[0] + 0.5]
-        cell_t, tin_t = cell_t * 2, tin_t * 2
+        cell_t, tin_t, fn_t, fni_t = cell_t * 2, tin_t * 2, fn_t * 2, fni_t * 2
     pump = read_pump(folder, results["pump"]["values"])
     pv = results["pfd"]["values"]
     w_up0, w_dn0 = need(pv, "pfd_wup0_ps", "pfd"), need(pv, "pfd_wdn0_ps", "pfd")
@@ -506,24 +595,34 @@ def measure(scope="model", out=None, jobs=2, note=""):
     offset = mism - zero_charge
     fl = read_flags(folder, env, flags_info)
     bl = read_blocks(folder, env, results["blocks"]["values"])
+    bias = read_bias(folder, env, results["blocks"]["values"])
     vw = results["vwin"]["values"]
-    bl["v_hi"] = need(vw, "vwin_hi_rise_v", "vwin")
-    bl["v_hi_fall"] = need(vw, "vwin_hi_fall_v", "vwin")
-    bl["v_lo"] = need(vw, "vwin_lo_rise_v", "vwin")
-    bl["v_lo_fall"] = need(vw, "vwin_lo_fall_v", "vwin")
-    hdet_inv = [results[f"line_{t:g}"]["values"].get("hdet_inv_ps") for t in temps]
+    vwin = {"v_hi": need(vw, "vwin_hi_rise_v", "vwin"), "v_hi_fall": need(vw, "vwin_hi_fall_v", "vwin"),
+            "v_lo": need(vw, "vwin_lo_rise_v", "vwin"), "v_lo_fall": need(vw, "vwin_lo_fall_v", "vwin")}
+    for key in ("t_hi_rise_ps", "t_hi_fall_ps", "t_lo_rise_ps", "t_lo_fall_ps"):
+        vwin[key] = need(vw, f"vwin_{key}", "vwin")
+        if not vwin[key] > 0:
+            raise Failed(f"vwin: {key} = {vwin[key]}")
+    hdet_inv = [need(results[f"line_{t:g}"]["values"], "hdet_inv_ps", f"line_{t:g}") for t in temps]
     here = min(range(len(temps)), key=lambda k: abs(temps[k] - env["temp"]))
 
-    missing = [k for k in ("theta_ps",) if fl.get(k) is None]
+    if not (flags_info["lockwin"] and flags_info["hdet"]):
+        raise Failed("flags: cells/dotap.sp has no dotap_lockwin or no dotap_hdet: the lock "
+                     "window or the harmonic detector is not measured")
+    missing = [k for k in ("theta_ps", "tau_w_lag_ps", "tau_w_lead_ps", "hdet_aperture_ps")
+               if fl.get(k) is None]
     if missing:
         raise Failed(f"flags: no threshold found for {missing}")
     params = {
         "generated": f"generated by model/measure.py at {env['corner']}; " + (note or
                      "regenerate with: python3 model/bench.py model (a signoff command bench)"),
         "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
-        "line": {"temps": line_temps, "vctrl": vctrl, "cell_ps": cell_t, "t_in_ps": tin_t},
-        "bias": {"tau_ps": 0.5 * (bl["tau_vbn_ps"] + bl["tau_vbp_ps"]),
-                 "tau_vbn_ps": bl["tau_vbn_ps"], "tau_vbp_ps": bl["tau_vbp_ps"],
+        "line": {"temps": line_temps, "vctrl": vctrl, "cell_ps": cell_t, "t_in_ps": tin_t,
+                 "n_share": fn_t, "t_in_n_share": fni_t},
+        "bias": {"tau_vctrl": [round(v * vdd, 6) for v in BIAS_LEVELS],
+                 "tau_p_ps": bias["tau_p_ps"], "tau_n_ps": bias["tau_n_ps"],
+                 "t63_vbp_ps": bias["t63_vbp_ps"], "t63_vbn_ps": bias["t63_vbn_ps"],
+                 "step_frac": BIAS_DV,
                  "vctrl": [round(v * vdd, 6) for v in PUMP_VFRACS], "vbn": pump["vbn"],
                  "vbp": pump["vbp"]},
         "pump": {"vctrl": [round(v * vdd, 6) for v in PUMP_VFRACS], "i_up_ua": pump["i_up_ua"],
@@ -534,26 +633,26 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "vctrl_frac": 0.55},
         "cf_ff": 112 * env["cscale"],
         "park": {"v_park": pump["v_park"], "tau_ps": pump["park_tau_ps"]},
-        "vwin": {"v_hi": bl["v_hi"], "v_lo": bl["v_lo"], "v_hi_fall": bl["v_hi_fall"],
-                 "v_lo_fall": bl["v_lo_fall"]},
-        "win": {"tau_w_ps": None, "tau_w_lag_ps": fl.get("tau_w_lag_ps"),
-                "tau_w_lead_ps": fl.get("tau_w_lead_ps")},
-        "hdet": {"t_ps": None, "t_inv_ps": hdet_inv[here], "aperture_ps": fl.get("hdet_aperture_ps")},
+        "vwin": vwin,
+        "win": {"tau_w_ps": 0.5 * (fl["tau_w_lag_ps"] + fl["tau_w_lead_ps"]),
+                "tau_w_lag_ps": fl["tau_w_lag_ps"], "tau_w_lead_ps": fl["tau_w_lead_ps"]},
+        "hdet": {"t_ps": hdet_inv[here] + fl["hdet_aperture_ps"], "t_inv_ps": hdet_inv[here],
+                 "aperture_ps": fl["hdet_aperture_ps"]},
+        "flop": {"t_ps": 0.5 * (fl["flop_t_rise_ps"] + fl["flop_t_fall_ps"]),
+                 "t_rise_ps": fl["flop_t_rise_ps"], "t_fall_ps": fl["flop_t_fall_ps"]},
         "skew": {"theta_ps": fl["theta_ps"]},
         "path": {"t_mux_obuf_ps": bl["t_mux_obuf_ps"]},
         "div": {"t_ps": bl["t_div_ps"]},
     }
-    w = params["win"]
-    if w["tau_w_lag_ps"] is not None and w["tau_w_lead_ps"] is not None:
-        w["tau_w_ps"] = 0.5 * (w["tau_w_lag_ps"] + w["tau_w_lead_ps"])
-    h = params["hdet"]
-    if h["t_inv_ps"] is not None and h["aperture_ps"] is not None:
-        h["t_ps"] = h["t_inv_ps"] + h["aperture_ps"]
     params["source"] = {
         "line": "benches/model/line.sp, one deck per temperature: p0 -> p8 rising at vdd/2 over "
-                "eight cells at one band / 8 (cell_ps), in -> p0 (t_in_ps), one edge a point",
-        "bias": "benches/model/blocks.sp: vctrl step 0.45 -> 0.60 vdd (5 ps edge), line static; "
-                "tau_ps = mean of the t63 of vbn and vbp; vbn, vbp from pump.sp's dc sweep",
+                "eight cells at one band / 8 (cell_ps), in -> p0 (t_in_ps), one edge a point, vctrl "
+                "0 to vdd; n_share: p3 rising -> x3.mid falling over p3 -> p4 (the share of a cell's "
+                "delay in its vbn-starved first stage), t_in_n_share: in -> xin.mid over in -> p0",
+        "bias": "benches/model/blocks.sp: at each level of tau_vctrl a step of step_frac * vdd "
+                "about it (5 ps edge) from the operating point, line static; tau_p_ps = vbp's t63 "
+                "(one pole, vctrl -> vbp), tau_n_ps = the pole of vbn after vbp that puts the two "
+                "in cascade at vbn's t63; vbn, vbp from pump.sp's dc sweep",
         "pump": "benches/model/pump.sp: dc sweeps of vctrl with up (dn) held high, its own bias "
                 "on the same vctrl, m = 8",
         "pfd": "benches/model/pfd.sp: pfd into the pump, vctrl held at 0.55 vdd, ideal 4.0 GHz "
@@ -565,8 +664,13 @@ def measure(scope="model", out=None, jobs=2, note=""):
                "Iup) / Iup at 0.55 vdd",
         "park": "benches/model/pump.sp: rst high, vctrl on CF from 0.40 vdd; v_park at 4 ns, "
                 "tau_ps its t63",
-        "vwin": "benches/model/blocks.sp: dc sweeps of vctrl up and down (1 mV); v_hi where hi "
-                "rises (vctrl rising), v_lo where lo rises (vctrl falling)",
+        "vwin": "benches/model/vwin.sp: vctrl ramped up and down (2 mV/ns near each threshold); "
+                "v_hi where hi rises (vctrl rising), v_hi_fall where it falls, v_lo where lo rises "
+                "(vctrl falling), v_lo_fall where it falls; t_*_ps: each output's delay after a "
+                "5 ps step from 10 mV short of its threshold to 10 mV past it",
+        "flop": "benches/model/flags.sp: div8_ff and INVx1 clocked by an ideal 4.0 GHz clock, d "
+                "toggling every second cycle 125 ps before the edge: clock -> output at vdd/2, "
+                "rising and falling (t_ps their mean)",
         "win": "benches/model/flags.sp: pfd with ideal clocks, offset ramped 2 ps a cycle from "
                "-40 to +40 ps; lag_w (lead_w) thresholds, half-way between the last 0 and first 1",
         "hdet": "t_inv_ps: p4 falling -> p4b rising (line deck, band 0, 0.55 vdd); aperture_ps: the "

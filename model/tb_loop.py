@@ -472,6 +472,7 @@ async def scenario(dut, params, name, opt):
     res["period_ps"] = per0
     res["cycles"] = s.m
     res["edges"] = a.edges
+    res["tau_held"] = a.tau_held()   # bias updates beyond the poles' measured levels
     res["monitor_violations"] = [f"{m}: {t}" for m, t in s.viol[:20]]
     res["n_violations"] = len(s.viol)
     return s, res

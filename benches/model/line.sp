@@ -10,6 +10,12 @@ Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl
 * at 4 ps gear); it prints
 *   line_b<B>_i<I>_d_ps   p0 -> p8 (rising, vdd/2): eight cells at band B, vctrl point I
 *   line_b<B>_i<I>_tin_ps in -> p0 (the input stage)
+*   line_b<B>_i<I>_fn     the n-starved half's share of cell 3's delay: p3 rising -> x3.mid
+*                         falling (its first stage, pulled down through the vbn device),
+*                         over p3 rising -> p4 rising (the second stage's rise is pulled up
+*                         through the vbp device)
+*   line_b<B>_i<I>_fni    the same share of the input stage: in rising -> xin.mid falling,
+*                         over in -> p0
 * and at the end, with a falling edge (band 0, the middle point), hdet_inv_ps: p4 falling
 * to p4b rising (the harmonic detector's clock), and tran_points.
 @HEADER@
@@ -112,12 +118,19 @@ foreach b @BANDS@
     tran 1p $&ts 0 $&tmx
     meas tran dr trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
     meas tran di trig v(in) val=$&vh rise=1 targ v(p0) val=$&vh rise=1
+    meas tran dn3 trig v(p3) val=$&vh rise=1 targ v(xline.x3.mid) val=$&vh fall=1
+    meas tran dc3 trig v(p3) val=$&vh rise=1 targ v(p4) val=$&vh rise=1
+    meas tran dni trig v(in) val=$&vh rise=1 targ v(xline.xin.mid) val=$&vh fall=1
     let const.npts = const.npts + length(time)
     let const.est = dr
     let dps = dr*1e12
     let ips = di*1e12
     echo "line_b{$b}_i{$i}_d_ps = $&dps"
     echo "line_b{$b}_i{$i}_tin_ps = $&ips"
+    let fn = dn3/dc3
+    let fni = dni/di
+    echo "line_b{$b}_i{$i}_fn = $&fn"
+    echo "line_b{$b}_i{$i}_fni = $&fni"
     destroy
     setplot const
     if first = 1

@@ -10,17 +10,37 @@ and what the two signoff benches that use it print.
 ## The model in words
 
 - **Line.** The delay from p0 to p8 is the sum of the eight cells' delays; cell k runs at
-  band q + 1 when k < r and at band q otherwise (band code L = 8q + r). A cell's delay is
-  read from the corner's table at the effective control voltage and the temperature:
-  `cell_ps[temp][band][vctrl]`, one eighth of the measured p0 -> p8 delay with all eight
-  cells at that band. The input stage (clk_in -> p0) is the table `t_in_ps`.
-- **Bias.** The line follows vctrl through a first-order lag of time constant `bias.tau_ps`:
-  the effective control voltage moves toward vctrl by the fraction 1 - exp(-dt/tau) in a
-  time dt.
+  band q + 1 when k < r and at band q otherwise (band code L = 8q + r). A cell's delay comes
+  from the corner's table at the temperature, `cell_ps[temp][band][vctrl]`, one eighth of
+  the measured p0 -> p8 delay with all eight cells at that band, split into the cell's two
+  stages: a rising edge on p_k pulls mid down through the vbn-starved first stage and then
+  pulls p_k+1 up through the vbp-starved second stage (cells/dly_cell.sp). The first stage's
+  share `n_share[temp][band][vctrl]` is read at u_n (below), the rest at u_p: cell =
+  n_share(u_n) cell(u_n) + (1 - n_share(u_p)) cell(u_p), which is the table itself when the
+  bias has settled (u_n = u_p = vctrl). The input stage (clk_in -> p0) is the table
+  `t_in_ps`, split the same way by `t_in_n_share`, read at the edge's entry. The cells are
+  read at the middle of the edge's trip through the line, p0 + D/2 (D the last edge's, or,
+  on the first edge of a new band word, D at the entry's bias): the bias moves while an
+  edge takes a period to pass the eight cells, and each cell sees the bias of the instant
+  the edge passes it, on average the trip's middle. The pump's charges before that instant
+  (the charge of the pair that the edge's own p0 closes) come first. The tables span vctrl
+  from 0 to vdd, the whole range that vctrl can take in the model (the pump's charge is
+  clamped to the rails): a lookup outside them raises (model/core.py's TableRange); nothing
+  is extrapolated.
+- **Bias.** The bias's two gates, each as the vctrl at which the static bias gives that gate
+  voltage: u_p (vbp) follows vctrl through the pole `bias.tau_p_ps` (vctrl drives NB1, whose
+  current sets the pmos diode NB2 on vbp), and u_n (vbn) follows u_p through the pole
+  `bias.tau_n_ps` (NB3 mirrors vbp's current into the nmos diode NB4 on vbn): two
+  first-order lags in cascade, stepped exactly for vctrl constant between its changes (the
+  bias is brought up to time at every pump charge and every input edge). Both poles are
+  read at the gate's own level from tables over vctrl (`bias.tau_vctrl`), held at the
+  table's end levels (0.35 and 0.75 vdd) beyond them; the model's runs print how many bias
+  updates read a held end (tau_held in model.loop's result).
 - **Detector and pump.** The detector pairs the line's edge n (p8) with the input's edge
   n + 1 (p0); the error is e = D - T. Its pulses last t_on past the later edge, so the net
-  charge onto CF in a cycle is I_up(v) (t_on + e-part) less I_dn(v) (t_on + other part),
-  with the currents read at vctrl from the pump's tables, and the fb edge seen
+  charge onto CF in a cycle is I_up (t_on + e-part) less I_dn (t_on + other part), with the
+  currents read from the pump's tables at u_p (the pump's reference mirror NREF is on vbp,
+  cells/cp.sp), and the fb edge seen
   `pfd.offset_ps` late (the detector's input imbalance); the loop settles where the net
   charge is zero, the static phase error (`pfd.zero_charge_ps` as measured). vctrl moves by
   the charge over CF (`cf_ff`).
@@ -30,7 +50,10 @@ and what the two signoff benches that use it print.
 - **Park.** With cp_rst high, vctrl relaxes to `park.v_park` with the time constant
   `park.tau_ps`, and the pump is off.
 - **Flags.** vc_hi is 1 above `vwin.v_hi` (falls below `v_hi_fall`), vc_lo 1 below `vwin.v_lo`
-  (falls above `v_lo_fall`). lag is 1 when p0's edge came first. lag_w is 1 when e > +tau_w,
+  (falls above `v_lo_fall`), each change reaching the controller after its own measured
+  delay (`vwin.t_hi_rise_ps`, `t_hi_fall_ps`, `t_lo_rise_ps`, `t_lo_fall_ps`). The decision
+  flops' outputs (lag, lag_w, lead_w, hdet, late) change `flop.t_ps` after their sample
+  instant. lag is 1 when p0's edge came first. lag_w is 1 when e > +tau_w,
   lead_w when e < -tau_w (the lock window, `win`). hdet is clk_in's level at p4's falling edge
   plus `hdet.t_ps`. late is clk_in's level at the return edge less `skew.theta_ps`.
 - **Output path and tree.** The return edge is the chosen tap, plus `path.t_mux_obuf_ps`, plus
@@ -39,21 +62,25 @@ and what the two signoff benches that use it print.
 ## How each parameter is measured (model/measure.py, decks in benches/model/)
 
 Every number is measured at the corner of the run, through the corner's header (models,
-supply, rscale, cscale, cnet) and the leaf cells' netlist that signoff gives the command;
-cells/vcdl.sp and cells/dotap.sp are included for the levels above, and the two kit cells
+supply, rscale, cscale, cnet) and the leaf cells' netlist that signoff gives the command.
+model/core.py has no defaults: a key missing from the parameter file raises KeyError with
+its name. cells/vcdl.sp and cells/dotap.sp are included for the levels above, and the two kit cells
 that cells/dotap.sp uses (INVx1, DFFLQNx1) are taken from the kit's netlist. The decks set
 their temperature after the header (`.temp`, which overrides the header's), and the script
 checks ngspice's "Doing analysis at TEMP" line of every run against it. Nothing is cached.
 
 | Field | Deck | How |
 |---|---|---|
-| line.cell_ps, t_in_ps | line.sp, one a temperature | the line bench's circuit (vcdl, bias, the level-above stand-ins) and the harmonic detector's flop on p4b; one rising input edge a point; p0 -> p8 at vdd/2 over eight cells / 8, and in -> p0; bands 0..7; vctrl 0.35 to 0.75 vdd (six points at 0, 50, 100 C for bench model; nine at the corner's temperature for bench agreement) |
-| bias.tau_ps | blocks.sp | vctrl steps 0.45 -> 0.60 vdd in 5 ps; the bias drives the whole line (static) and the pump's reference; tau = the mean of the t63 of vbn and vbp |
+| line.cell_ps, t_in_ps | line.sp, one a temperature | the line bench's circuit (vcdl, bias, the level-above stand-ins) and the harmonic detector's flop on p4b; one rising input edge a point; p0 -> p8 at vdd/2 over eight cells / 8, and in -> p0; bands 0..7; vctrl 0 to vdd (0, 0.12, 0.25, 0.35, 0.43, 0.51, 0.59, 0.67, 0.75, 0.85, 1.0 vdd at 0, 50, 100 C for bench model; 0, 0.12, 0.25, 0.35 to 0.75 by 0.05, 0.85, 1.0 vdd at the corner's temperature for bench agreement) |
+| line.n_share, t_in_n_share | line.sp | in the same runs: p3 rising -> x3.mid falling (vdd/2) over p3 -> p4, the share of cell 3's delay in its vbn-starved first stage; in -> xin.mid over in -> p0 for the input stage |
+| bias.tau_p_ps, tau_n_ps | blocks.sp | the bias drives the whole line (static) and the pump's reference; at each level 0.35 to 0.75 vdd by 0.05 one transient from the operating point at the level less 0.01 vdd, a step of 0.02 vdd in 5 ps: the small-signal response about the level (a step from 0.45 to 0.60 vdd read t63 of 0.72 ns for vbp and 1.21 ns for vbn at ff_hot, the small step about the lock point 0.43 vdd 0.89 and 1.57 ns). tau_p = vbp's t63; tau_n = the second pole that, in cascade after tau_p, puts the response at 63 % at vbn's t63 (vbn's response starts flat, as a cascade's does); both checked settled (their last 0.5 ns within 2 % of the step) |
 | bias.vbn, vbp | pump.sp | the bias's outputs in the pump's up sweep (they set the agreement deck's start) |
-| pump.i_up_ua, i_dn_ua | pump.sp | dc sweeps of vctrl 0.30 to 0.85 vdd with up (dn) held high, the pump's own bias on the same vctrl, m = 8 |
+| pump.i_up_ua, i_dn_ua | pump.sp | dc sweeps of vctrl 0 to vdd (by 0.05 vdd) with up (dn) held high, the pump's own bias on the same vctrl, m = 8 |
 | pfd.t_on_ps, zero_charge_ps, offset_ps | pfd.sp | two detectors into two pumps, vctrl held at 0.55 vdd, ideal 4.0 GHz clocks at offsets 0 and +2 ps; t_on the mean width of up and dn at zero offset; zero_charge_ps the t(fb) - t(ref) of zero net charge, from the two charges a cycle (linear): the static phase error of detector and pump together. model/core.py reads offset_ps as the detector's input imbalance and takes the pump's mismatch from the currents, so offset_ps = m - zero_charge_ps with m = t_on (Idn - Iup) / Iup at 0.55 vdd: the model then locks at the measured point |
 | park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on CF alone from 0.40 vdd; the value at 4 ns and the t63 |
-| vwin.* | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); vctrl where hi and lo cross vdd/2 |
+| vwin.v_hi, v_hi_fall, v_lo, v_lo_fall | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); vctrl where hi and lo cross vdd/2, each crossing direction (the opposite crossings are always given) |
+| vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin.sp | a second transient: four comparators, each set 40 mV beyond one threshold, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
+| flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff, INVx1, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
 | win.tau_w_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), and their mean |
 | hdet.t_ps | line.sp, flags.sp | p4 falling -> p4b rising (band 0, 0.55 vdd), plus the flop's sample instant after its clock (d stepped 2 ps a cycle) |
 | skew.theta_ps | flags.sp | dotap_skewdec with ret - clk stepped 2 ps a cycle; the least offset from which late reads 1 |
@@ -61,8 +88,9 @@ checks ngspice's "Doing analysis at TEMP" line of every run against it. Nothing 
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |
 | cf_ff | - | 112 fF x cscale, the capacitor of cells/dotap.sp |
 
-The pump, detector, park, window, flags, path and divider are measured at the corner's own
-temperature only; in the temperature ramp only the line follows the temperature.
+The pump, bias, detector, park, window, flags, path and divider are measured at the
+corner's own temperature only; in the temperature ramp only the line follows the
+temperature.
 
 tests/cases/analog_tt.json is this file at tt, for the logic bench; its first field says how
 to regenerate it.

@@ -14,6 +14,8 @@ points of the fresh-clone run of 0206571.
 figure. CPU 674 to 950 s against 681 to 1296 s (at most 27 % less, at ff_cold; 1 % at
 ss_hot). Details: docs/failures/loop_solver_start.md ("xtrtol = 7 at 4.0 GHz only, A/B").
 
-**Where it stands.** Not taken. The sign-off run stays about 96 minutes (5787 s at 0206571);
+**Where it stands.** Not taken. The sign-off run stays over 80 minutes (5787 s at 0206571;
+6544 s at f2f154b, whose loop runs took 34248 CPU s in all, the machine about 15 % slower
+for the same runs, and whose model bench measures more);
 what is left is the loop bench's number of runs and their length, which the specification's
 rows set (five corners, four trees at 4.0 GHz, start-up from reset, 50 cycles after lock).

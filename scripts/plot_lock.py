@@ -21,7 +21,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from loop_post import rises, through_line  # noqa: E402
+from loop_post import through_line  # noqa: E402
+from waves import rises, wrdata  # noqa: E402  (the shared waveform measures)
 
 
 def commit():
@@ -57,10 +58,7 @@ def main():
     if not runs or not runs[-1].exists():
         sys.exit("no loop.dat: the loop bench did not write its waveforms")
     path = runs[-1]
-    with open(path) as handle:
-        names = [n.lower()[2:-1] if n.lower().startswith("v(") else n.lower() for n in handle.readline().split()]
-    data = np.loadtxt(path, skiprows=1)
-    col = {name: data[:, i] for i, name in enumerate(names)}
+    col = wrdata(path)
     t = col["time"]
     vh = 0.5 * col["xip.p0"].max()
     clk = rises(t, col["clk_in"], vh)

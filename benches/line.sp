@@ -380,5 +380,7 @@ echo "line_4g_ps = $&tsum"
 echo "tap_dev_4g_pct = $&tdev"
 echo "tran_points = $&npts"
 rusage all
+* the deck's CPU time (the ngspice process's rusage), printed as cpu_s
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

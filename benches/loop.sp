@@ -34,7 +34,7 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * in the flush above), so it is not used (docs/failures/loop_solver_start.md).
 * Cost: about 170 time points an input cycle at 4.0 GHz (670 a nanosecond at tt, median step
 * 1.5 ps), 28 % of the points rejected, about 3.6 Newton iterations a point over the deck's
-* transistors; ngspice's CPU time (rusage) is printed by benches/loop_post.py as cpu_s.
+* transistors; the ngspice process's CPU time (rusage) is printed by the deck's last line (benches/cpu.sh) as cpu_s.
 * Design runs with five to eleven simulations sharing the 8 cores took 584 (ss_hot) to 1207
 * (ff_cold) CPU seconds at 4.0 GHz and about 1940 s at 2.0 GHz (ss_cold); the bench's
 * `minutes` in signoff/dotap.toml is at least twice the longest CPU time of the last whole
@@ -85,5 +85,7 @@ echo "tlock_ns = $&tlock_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
+* the deck's CPU time (the ngspice process's rusage), printed as cpu_s
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

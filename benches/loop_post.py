@@ -28,6 +28,7 @@ after `locked` rose. The period T is taken from the input clock's own edges. Thr
 are half the supply of the corner ($SIGNOFF_VDD).
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -39,13 +40,15 @@ SKIP = 4
 
 
 def ngspice_cpu(folder):
-    """ngspice's CPU time for the run in folder (its rusage line in run.log), or None."""
+    """ngspice's CPU time for the run in folder, or None: the cpu_s line that the deck's
+    last command (benches/cpu.sh, the process's rusage) wrote into run.log."""
     log = os.path.join(folder, "run.log")
     cpu = None
     if os.path.exists(log):
         for line in open(log, errors="replace"):
-            if line.startswith("Total analysis time (seconds) ="):
-                cpu = float(line.split("=")[1])
+            m = re.match(r"\s*cpu_s = ([0-9.]+)\s*$", line)
+            if m:
+                cpu = float(m.group(1))
     return cpu
 
 
@@ -116,11 +119,9 @@ def main():
     print(f"sel = {sel}")
     print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")
     print(f"window_edges = {len(delays)}")
-    # The deck's CPU time: ngspice's rusage line in the run's log, as a figure of its own.
-    cpu = ngspice_cpu(folder)
-    if cpu is None:
-        sys.exit(f"loop_post: no CPU time (rusage) in {os.path.join(folder, 'run.log')}")
-    print(f"cpu_s = {cpu:.1f}")
+    # The deck's CPU time: the deck itself prints cpu_s (benches/cpu.sh); a run without it fails.
+    if ngspice_cpu(folder) is None:
+        sys.exit(f"loop_post: no CPU time (cpu_s) in {os.path.join(folder, 'run.log')}")
     if not locked:
         sys.exit("loop_post: the controller's locked never rose; no row figure is printed")
 

@@ -84,5 +84,7 @@ rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+* the deck's CPU time (the ngspice process's rusage), printed as cpu_s
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

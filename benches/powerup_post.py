@@ -105,11 +105,9 @@ def main():
     else:
         missing.append("first_step_ns")
 
-    cpu = ngspice_cpu(folder)
-    if cpu is None:
+    # cpu_s is printed by the deck itself (benches/cpu.sh); a run without it fails
+    if ngspice_cpu(folder) is None:
         missing.append("cpu_s")
-    else:
-        print(f"cpu_s = {cpu:.1f}")
     print(f"end_ns = {t[-1] * 1e9:.3f}")
     if missing:
         sys.exit("powerup_post: not found: " + ", ".join(missing))

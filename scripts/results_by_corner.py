@@ -10,7 +10,8 @@ bench's run folders beside it (spec/loop/<point>/: the deck's run.log and the po
 script's post.log), the lock time tlock_ns (from the release of reset) and the CPU time
 cpu_s of each run, by corner: least and greatest over the four trees at 4.0 GHz, and the
 2.0 GHz run. Then the model rows (model bench), the agreement row and the power-up rows by
-corner, and the CPU time of those benches' runs (their cpu_s, from their run folders).
+corner, and the CPU time of those benches' runs (their cpu_s, from their run folders); last,
+each bench's CPU seconds summed over its runs.
 
     python3 scripts/results_by_corner.py build/signoff/dotap/spec/values.csv
 """
@@ -53,6 +54,31 @@ def main():
         print(f"| {corner} | " + " | ".join(cells) + " |")
     runs(Path(sys.argv[1]).parent / "loop")
     others(values, Path(sys.argv[1]).parent)
+    cpu_by_bench(Path(sys.argv[1]).parent)
+
+
+BENCH_LOGS = [  # (bench, the log that holds each run's cpu_s: the process's rusage)
+    ("line", "run.log"), ("loop", "run.log"), ("powerup", "run.log"),
+    ("model", "command.log"), ("agreement", "command.log"), ("logic", "command.log"),
+]
+
+
+def cpu_by_bench(spec):
+    """Each bench's CPU seconds in the run: the sum of its runs' cpu_s (benches/cpu.sh for
+    decks, the children's and the script's rusage for commands), the runs counted, the
+    longest run. A run folder without a cpu_s line is counted as missing, not as zero."""
+    print()
+    print("| bench | runs | CPU s (sum) | longest run (s) | runs without cpu_s |")
+    print("|---|---|---|---|---|")
+    total = 0.0
+    for bench, log in BENCH_LOGS:
+        folders = sorted(p.parent for p in (spec / bench).glob("*/" + log))
+        got = [figure(d / log, "cpu_s") for d in folders]
+        have = [g for g in got if g is not None]
+        total += sum(have)
+        print(f"| {bench} | {len(folders)} | {sum(have):.0f} | "
+              f"{(max(have) if have else 0):.0f} | {len(got) - len(have)} |")
+    print(f"| all | | {total:.0f} | | |")
 
 
 OTHER = [  # (row, header, format)
@@ -84,7 +110,7 @@ def others(values, spec):
     print("|---|---|---|---|")
     for corner in CORNERS:
         cells = []
-        for bench, log in (("model", "command.log"), ("agreement", "command.log"), ("powerup", "post.log")):
+        for bench, log in (("model", "command.log"), ("agreement", "command.log"), ("powerup", "run.log")):
             found = [figure(d / log, "cpu_s") for d in sorted((spec / bench).glob(corner + "*"))
                      if d.name == corner or d.name.startswith(corner + "_")]
             found = [f for f in found if f is not None]
@@ -114,7 +140,7 @@ def runs(folder):
         if not corner or not fin:
             continue
         got.setdefault((corner, fin.group(1)), []).append(
-            (figure(run / "run.log", "tlock_ns"), figure(run / "post.log", "cpu_s")))
+            (figure(run / "run.log", "tlock_ns"), figure(run / "run.log", "cpu_s")))
     if not got:
         print(f"\nno loop run folders in {folder}")
         return

@@ -1,8 +1,11 @@
 Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to the controller's first band step
 * The whole transistor IP (cells/dotap.sp) with the controller RTL in d_cosim
 * (benches/ctrl_cosim.inc) and the tile-tree fixture (benches/tree.sp), as benches/loop.sp,
-* but from power-up: every node at 0 V (uic and no .ic: vctrl, vbn and vbp too), the
-* supply {vdd} (and the tree's own, Vtree) ramped linearly from 0 V over tramp = 2 ns. The
+* but from power-up: every node of the IP and the tree at 0 V (no .ic: vctrl, vbn and vbp
+* too; the run's operating point, taken with every supply of theirs at 0 V, is 0 V at each
+* of their nodes), the supply {vdd} (and the tree's own, Vtree) ramped linearly from 0 V
+* over tramp = 2 ns. A reference copy of the bias, apart from the IP, gives the bias's
+* settled value (below). The
 * input clock runs at {fin_ghz} GHz from the start with 15 ps 10-90 % edges; its swing
 * follows the supply (an ideal unit clock times v(vdd): a clock from the same supply
 * domain). rst_n is held low through the ramp and two logic cycles more (trel = tramp +
@@ -23,8 +26,8 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * Solver settings and time step as benches/loop.sp (gear, abstol 0.1 nA, vntol 10 uV,
 * itl4 100, chgtol 1e-15 C; step at most tper/50 and 5 ps).
 *
-* Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns,
-* line_ns, first_step_ns, the levels and codes around them, and cpu_s (its header has the
+* Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns
+* (against the reference's settled value), line_ns, first_step_ns, the levels and codes around them, and cpu_s (its header has the
 * definitions). The bench's `minutes` is at least twice the longest CPU time (772 s here).
 * Measured (2.0 GHz, tree 200 ps; design runs with the controller RTL that reads hdet,
 * lag_w and lead_w, and with the RTL before it behind a 22-bit wrapper: the same figures
@@ -61,6 +64,29 @@ Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
+* The bias's settled value: a reference copy of the bias (cells/bias.sp) with the parked pump
+* (cells/cp.sp, rst high, up = dn = 0: the pump's park divider and its reference device on
+* vbp, as in the IP) on a filter capacitor of its own (the IP's cf, 112 fF x cscale, and
+* the local net's cnet), on a supply of its own at {vdd} from the start. It sits at its
+* operating point from time 0: the run starts from the operating point (no uic), at which
+* the supplies Vdd and Vtree, the input clock and rst_n are at 0 V, so that every node of
+* the IP and the tree is at 0 V there, as from power-up, while the reference is at its own
+* settled point. Its mean vbn over the last input period before the release is the settled
+* value that benches/powerup_post.py judges the IP's vbn against (its header); the
+* reference's own drift is checked there too.
+* Why no line on the reference: a first version of this deck also gave the reference the
+* line (cells/vcdl.sp in the start band) clocked at 2.0 GHz from the first input edge; its
+* mean vbn over the last period before the release was 0.4928 vdd against 0.4928 vdd at its
+* operating point before the clock (0.344924 V), within 0.01 %, and the IP's mean vbn there
+* was 0.006 % from it, against a band of 3 %; it cost 791 CPU s against 556 for the deck
+* without a reference (runs pu_new_tt1 and pu_old_tt at tt; the attempt record "Sign-off time, attempt 10").
+Vddr vddr 0 {vdd}
+Vrstr rstr 0 {vdd}
+Xcpr 0 0 rstr vctrlr vbpr vddr 0 cp m=8
+Cfr vctrlr 0 {112f*cscale}
+Cnr_vctrl vctrlr 0 {cnet}
+Xbiasr vctrlr vbnr vbpr vddr 0 bias
+
 * the bench's stop (ideal, not part of the IP): band code, its value held at the release,
 * and a timer that runs while the code differs from it
 Blc lc 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + v(band3) + 2*v(band4) + 4*v(band5)
@@ -75,15 +101,15 @@ Ctmr tmr 0 1
 Rtmr tmr 0 1e12
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
-.tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
-.save v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+.tran 0.5p {tstop} 0 {min(tper/50,5p)}
+.save v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr)
 .control
 stop when v(tmr) > 1
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr)
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

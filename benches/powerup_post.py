@@ -5,9 +5,26 @@ Reads $SIGNOFF_DIR/powerup.dat (ngspice wrdata, one time column, names in the fi
 and prints, as `name = number` (times from the start of the supply ramp unless named):
 
   rel_ns         the release of rst_n (its rising edge at half the supply): the bench's trel
-  vbn_rel_frac   vbn / vdd at the release (the bias under the pump's park: its settled value)
-  bias_ns        the time after which vbn stays within 3 % of its value at the release, up
-                 to the release (the bias has come up with the supply and the park)
+  vbn_set_frac   the bias's settled value over vdd: the mean of the reference copy's vbn
+                 (vbnr, benches/powerup.sp: the bias with the parked pump on a filter
+                 capacitor of its own, at its operating point on a supply of its own from
+                 time 0) over the last input period before the release
+  ref_drift_pct  the reference's own settling: its mean vbn over that period against its
+                 mean over the period four periods earlier, in % of the settled value; above
+                 REF_TOL the reference is not settled, there is no settled value, and the
+                 post exits non-zero (the row then has no value and fails)
+  vbn_rel_frac   the IP's vbn / vdd at the release
+  bias_err_pct   the IP's mean vbn over the last input period before the release against
+                 the settled value, in %
+  bias_ns        the time after which the IP's vbn stays within 3 % of the settled value, up
+                 to and including the release (the bias has come up with the supply and the
+                 park). When vbn is outside that band at the release, the bias has not
+                 settled before it: bias_ns is then the run's end (past the release and the
+                 row's limit) and bias_settled = 0
+  bias_settled   1 when vbn is inside the band at the release, else 0
+  bias_rel_ns    the figure that this bench gave before the reference copy, for comparison
+                 only: the time after which vbn stays within 3 % of its own value at the
+                 release (at most the release time by construction)
   line_ns        p8's first regular toggling: the first rising edge of p8 (at half the
                  supply of that instant) from which the next 8 rising edges each follow the
                  one before by one input period +-5 %
@@ -34,6 +51,7 @@ from waves import rises, wrdata  # the shared waveform measures (benches/waves.p
 RUN_EDGES = 8
 PER_TOL = 0.05
 BIAS_TOL = 0.03
+REF_TOL = 0.005  # a sixth of BIAS_TOL
 
 
 def regular_start(edges, period):
@@ -46,6 +64,15 @@ def regular_start(edges, period):
         if ok[i:i + RUN_EDGES].all():
             return edges[i]
     return None
+
+
+def period_mean(t, v, t0, t1):
+    """Time-weighted mean of the samples v(t) over [t0, t1] (trapezoids on the solver's
+    own time points, the two ends interpolated)."""
+    k = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[k], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[k], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(vv, tt) / (t1 - t0))
 
 
 def main():
@@ -68,14 +95,34 @@ def main():
     print(f"rel_ns = {trel * 1e9:.3f}")
     print(f"period_ps = {period * 1e12:.3f}")
 
-    # bias: vbn within BIAS_TOL of its value at the release
+    # bias: the IP's vbn within BIAS_TOL of the settled value (the reference copy's mean
+    # over the last input period before the release)
     k_rel = np.searchsorted(t, trel)
     vbn = col["xip.vbn"]
+    vbnr = col["vbnr"]
+    vbn_set = period_mean(t, vbnr, trel - period, trel)
+    vbn_set_early = period_mean(t, vbnr, trel - 5 * period, trel - 4 * period)
+    ref_drift = abs(vbn_set - vbn_set_early) / abs(vbn_set)
+    print(f"vbn_set_frac = {vbn_set / vdd[k_rel]:.4f}")
+    print(f"ref_drift_pct = {100 * ref_drift:.3f}")
     vbn_rel = vbn[k_rel]
     print(f"vbn_rel_frac = {vbn_rel / vdd[k_rel]:.4f}")
+    vbn_mean = period_mean(t, vbn, trel - period, trel)
+    print(f"bias_err_pct = {100 * (vbn_mean - vbn_set) / vbn_set:.3f}")
+    if ref_drift > REF_TOL:
+        missing.append("vbn_set (the reference copy has not settled)")
+    else:
+        out = np.nonzero(np.abs(vbn[:k_rel + 1] - vbn_set) > BIAS_TOL * abs(vbn_set))[0]
+        settled = not (len(out) and out[-1] == k_rel)
+        if not settled:
+            t_bias = t[-1]
+        else:
+            t_bias = t[out[-1] + 1] if len(out) else t[0]
+        print(f"bias_settled = {int(settled)}")
+        print(f"bias_ns = {t_bias * 1e9:.3f}")
     out = np.nonzero(np.abs(vbn[:k_rel] - vbn_rel) > BIAS_TOL * abs(vbn_rel))[0]
-    t_bias = t[out[-1] + 1] if len(out) else t[0]
-    print(f"bias_ns = {t_bias * 1e9:.3f}")
+    t_bias_rel = t[out[-1] + 1] if len(out) else t[0]
+    print(f"bias_rel_ns = {t_bias_rel * 1e9:.3f}")
 
     # the line: p0 and p8 toggling at the input's rate
     for name, tap in (("line_flush_ns", "xip.p0"), ("line_ns", "xip.p8")):

@@ -1,0 +1,41 @@
+# signoff_time, attempt 10: the power-up bench judged against the settled bias, and the budget's probes
+
+## 1. powerup_bias against the bias's settled value (issue 12, part 4)
+
+**What was tried.** powerup_bias compared vbn with its own value at the release, so it was
+at most the release time by construction. The power-up deck (benches/powerup.sp) now holds a
+reference copy of the bias with the parked pump on a filter capacitor of its own and a
+supply of its own; the run starts from its operating point, taken with the IP's and the
+tree's supplies, the input clock and rst_n at 0 V, so that every node of the IP and the tree
+is 0 V there (as the `uic` start was) while the reference sits at its settled point. The
+post (benches/powerup_post.py) takes the settled value as the reference's mean vbn over the
+last input period before the release, checks the reference's own drift (at most 0.5 %), and
+gives bias_ns as the time after which the IP's vbn stays within 3 % of it up to and
+including the release; a vbn outside the band at the release gives the run's end and
+bias_settled = 0. The old figure is printed beside it as bias_rel_ns.
+
+A first version also gave the reference the line in the start band, clocked from the first
+input edge (run pu_new_tt1 at tt): its settled value 0.4928 vdd equalled its operating point
+before the clock (0.344924 V, 0.4928 vdd) within 0.01 %, so the line's kick-back does not
+move the settled value measurably against the 3 % band, and it cost 791 CPU s. It was
+replaced by the reference without the line.
+
+**Figures.** Runs `signoff sim signoff/dotap.toml powerup --corner C -j 1 --out
+/work/runs/budget/NAME`, CPU as cpu_s (benches/cpu.sh, the ngspice process's rusage), the
+machine shared with other runs:
+
+| run | deck | corner | cpu_s | bias_ns | bias_rel_ns | vbn_set/vdd | bias_err_pct | line_ns | first_step_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| pu_old_tt | before (HEAD 67fbd39) | tt | 555.9 | 5.307 | (the same figure) | | | 4.755 | 18.02 |
+| pu_new_tt1 | reference with the line | tt | 791 | 5.391 | 5.307 | 0.4928 | -0.006 | 4.755 | 18.02 |
+| pu_new_tt | reference without the line | tt | 498.1 | 5.391 | 5.307 | 0.4928 | -0.003 | 4.755 | 18.02 |
+
+**The slow-bias case.** tests/faults/powerup_slow_bias.patch (a deliberate test bug: CD2 of
+cells/bias.sp 10 fF -> 500 fF) applied to a copy by tests/faults/run_powerup_slow_bias.sh
+(run /work/runs/budget/fault_slow_bias at tt, 589.6 CPU s): vbn at the release 0.1036 vdd
+against the settled 0.4928 (bias_err_pct -79.7), bias_settled = 0, bias_ns = 51.025 (the
+run's end): powerup_bias missed; the old figure, bias_rel_ns, was 9.8 ns and would have met
+its 10 ns. powerup_line missed too (28.428 ns), powerup_first_step met (38.02 ns).
+
+**Where it stands.** Taken: every powerup row met at the corners run (table), the figures
+other than bias_ns equal to the old deck's at tt.

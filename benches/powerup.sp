@@ -28,18 +28,26 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 *
 * Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns
 * (against the reference's settled value), line_ns, first_step_ns, the levels and codes around them, and cpu_s (its header has the
-* definitions). The bench's `minutes` is at least twice the longest CPU time (772 s here).
-* Measured (2.0 GHz, tree 200 ps; design runs with the controller RTL that reads hdet,
-* lag_w and lead_w, and with the RTL before it behind a 22-bit wrapper: the same figures
-* at every corner). bias and line from the start of the ramp, the step from the
-* release at 10.0 ns; vbn/vdd at the release; the first step is the park scan's first probe
-* (band code 4 -> 24) at every corner, vctrl/vdd there.
-*   corner   bias_ns  line_ns  first_step_ns  vbn/vdd  vctrl/vdd  end_ns  cpu_s
-*   tt       5.31     4.76     18.02          0.491    0.21       31.0    574 to 631
-*   ss_hot   6.86     5.84     20.02          0.505    0.30       33.0    518 to 521
-*   ss_cold  6.61     5.81     22.02          0.518    0.33       35.0    554 to 620
-*   ff_hot   4.77     4.22     15.52          0.469    0.06       28.5    613 to 686
-*   ff_cold  4.51     4.19     18.02          0.475    0.04       31.0    723 to 772
+* definitions). The bench's `minutes` is at least twice the longest CPU time seen (below).
+* Measured (2.0 GHz, tree 200 ps) by the runs `signoff sim signoff/dotap.toml powerup
+* --corner C -j 1 --out /work/runs/budget/pu_new_C` of this deck (the attempt record
+* "Sign-off time, attempt 10"), the machine shared with other runs; cpu_s is the ngspice
+* process's rusage (benches/cpu.sh). bias and line from the start of the ramp, the step from
+* the release at 10.0 ns; vbn_set/vdd is the reference's settled value, bias_err the IP's
+* mean vbn over the last period before the release against it; the first step is the park
+* scan's first probe (band code 4 -> 24) at every corner, vctrl/vdd there.
+*   corner   bias_ns  line_ns  first_step_ns  vbn_set/vdd  bias_err_%  vctrl/vdd  end_ns  cpu_s
+*   tt       5.391    4.755    18.020         0.4928       -0.003      0.2096     31.0    498.1
+*   ss_hot   6.855    5.837    20.024         0.5052       -0.121      0.3026     33.0    383.1
+*   ss_cold  6.581    5.807    22.023         0.5171       -0.047      0.3319     35.0    467.2
+*   ff_hot   4.783    4.220    15.518         0.4715       -0.001      0.0602     28.5    490.7
+*   ff_cold  4.515    4.193    18.017         0.4771        0.000      0.0425     31.0    603.8
+* The deck before the reference copy, at tt: bias_ns 5.307 (against vbn's own value at the
+* release; printed here as bias_rel_ns), every other figure equal, 555.9 CPU s (run
+* pu_old_tt). With the line on the reference as well, at tt: 791 CPU s, the longest seen
+* (run pu_new_tt1). The slow-bias deliberate test bug (tests/faults/powerup_slow_bias.patch,
+* run by tests/faults/run_powerup_slow_bias.sh, run fault_slow_bias at tt): bias_ns 51.0
+* (bias_settled 0), powerup_bias missed, where the old figure gave 9.8 ns.
 .param fin_ghz=2
 .param tree_ps=200
 .param tper={1n/fin_ghz}

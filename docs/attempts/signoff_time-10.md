@@ -48,3 +48,22 @@ its 10 ns. powerup_line missed too (28.428 ns), powerup_first_step met (38.02 ns
 
 **Where it stands.** Taken: every powerup row met at the corners run (table), the figures
 other than bias_ns equal to the old deck's at tt.
+
+## 2. The budget for the benches still to come (issue 12, part 2)
+
+**What was tried.** One short measured run of each kind of deck still to come (the probes
+of benches/budget/, whose README says what each measured), in /work/runs/budget: mm_probe
+(mismatch, seeds 1 to 3 at every corner), ripple_tt, ripple_ss_hot, ripple_ss_cold,
+ripple_ff_hot, ripple_ff_cold and power_tt (the closed loop at 4.0 GHz started near lock,
+10 ns each), noise_tt (.noise at four bias points, a 5 ns transient), flow (Yosys and ORFS on
+asap7 for rtl/dotap_ctrl.sv to the end), fault_line_tt (the line bench at tt).
+
+**Figures.** CPU a unit: a mismatch read 2.72 (tt) to 3.70 s (ff_cold); the loop at 4.0 GHz
+8.91 (tt) to 15.84 (ff_hot) s a ns, 13.42 s a ns at tt without ripple; a .noise point 2.10 s;
+the flow 1559.3 s (1295.3 s of wall time); the line bench at tt 131.1 s. Scaled to the rows:
+mismatch 8664, ripple 2798, power 524, noise 675, flow 1559, two faults 1311: 15532 CPU s,
+which leaves today's benches at most 15325 CPU s on this machine for 90 minutes on 8 cores
+on the slower machine (signoff/dotap.toml, "Budget for the benches still to come").
+
+**Where it stands.** A budget, not a bench: the time to `locked` with band and tap forced
+(20 ns taken) and the mismatch servo's reads (6 taken) are estimates, stated where used.

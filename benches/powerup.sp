@@ -5,10 +5,9 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * too; the run's operating point, taken with every supply of theirs at 0 V, is 0 V at each
 * of their nodes), the supply {vdd} (and the tree's own, Vtree) ramped linearly from 0 V
 * over tramp = 2 ns. A reference copy of the bias, apart from the IP, gives the bias's
-* settled value (below). The
-* input clock runs at {fin_ghz} GHz from the start with 15 ps 10-90 % edges; its swing
-* follows the supply (an ideal unit clock times v(vdd): a clock from the same supply
-* domain). rst_n is held low through the ramp and two logic cycles more (trel = tramp +
+* settled value (below). The input clock runs at {fin_ghz} GHz from the start with 15 ps
+* 10-90 % edges; its swing follows the supply (an ideal unit clock times v(vdd): a clock
+* from the same supply domain). rst_n is held low through the ramp and two logic cycles more (trel = tramp +
 * 16 input periods: 10 ns at 2.0 GHz), so that the controller's flops have taken their
 * reset values from clk_lg edges before the release (before its first clock edge d_cosim
 * drives undefined outputs, band read as 0; a release before that would show a band change
@@ -27,8 +26,8 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * itl4 100, chgtol 1e-15 C; step at most tper/50 and 5 ps).
 *
 * Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns
-* (against the reference's settled value), line_ns, first_step_ns, the levels and codes around them, and cpu_s (its header has the
-* definitions). The bench's `minutes` is at least twice the longest CPU time seen (below).
+* (against the reference's settled value), line_ns, first_step_ns, the levels and codes
+* around them, and cpu_s (its header has the definitions). The bench's `minutes` is at least twice the longest CPU time seen (below).
 * Measured (2.0 GHz, tree 200 ps) by the runs `signoff sim signoff/dotap.toml powerup
 * --corner C -j 1 --out /work/runs/budget/pu_new_C` of this deck (the attempt record
 * "Sign-off time, attempt 10"), the machine shared with other runs; cpu_s is the ngspice
@@ -43,8 +42,8 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 *   ff_hot   4.783    4.220    15.518         0.4715       -0.001      0.0602     28.5    490.7
 *   ff_cold  4.515    4.193    18.017         0.4771        0.000      0.0425     31.0    603.8
 * The deck before the reference copy, at tt: bias_ns 5.307 (against vbn's own value at the
-* release; printed here as bias_rel_ns), every other figure equal, 555.9 CPU s (run
-* pu_old_tt). With the line on the reference as well, at tt: 791 CPU s, the longest seen
+* release; printed here as bias_rel_ns), vctrl/vdd at the step 0.2095, every other figure
+* equal, 555.9 CPU s (run pu_old_tt). With the line on the reference as well, at tt: 791 CPU s, the longest seen
 * (run pu_new_tt1). The slow-bias deliberate test bug (tests/faults/powerup_slow_bias.patch,
 * run by tests/faults/run_powerup_slow_bias.sh, run fault_slow_bias at tt): bias_ns 51.0
 * (bias_settled 0), powerup_bias missed, where the old figure gave 9.8 ns.

@@ -47,7 +47,8 @@ run's end): powerup_bias missed; the old figure, bias_rel_ns, was 9.8 ns and wou
 its 10 ns. powerup_line missed too (28.428 ns), powerup_first_step met (38.02 ns).
 
 **Where it stands.** Taken: every powerup row met at the corners run (table), the figures
-other than bias_ns equal to the old deck's at tt.
+other than bias_ns equal to the old deck's at tt but vctrl at the first step (0.2096 vdd
+against 0.2095).
 
 ## 2. The budget for the benches still to come (issue 12, part 2)
 

@@ -1,17 +1,18 @@
 Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to the controller's first band step
 * The whole transistor IP (cells/dotap.sp) with the controller RTL in d_cosim
 * (benches/ctrl_cosim.inc) and the tile-tree fixture (benches/tree.sp), as benches/loop.sp,
-* but from power-up: every node of the IP and the tree at 0 V (no .ic: vctrl, vbn and vbp
-* too; the run's operating point, taken with every supply of theirs at 0 V, is 0 V at each
-* of their nodes), the supply {vdd} (and the tree's own, Vtree) ramped linearly from 0 V
-* over tramp = 2 ns. A reference copy of the bias, apart from the IP, gives the bias's
-* settled value (below). The input clock runs at {fin_ghz} GHz from the start with 15 ps
-* 10-90 % edges; its swing follows the supply (an ideal unit clock times v(vdd): a clock
-* from the same supply domain). rst_n is held low through the ramp and two logic cycles more (trel = tramp +
-* 16 input periods: 10 ns at 2.0 GHz), so that the controller's flops have taken their
-* reset values from clk_lg edges before the release (before its first clock edge d_cosim
-* drives undefined outputs, band read as 0; a release before that would show a band change
-* that is the co-simulation's and not the IP's), and then released.
+* but from power-up: every node of the IP and the tree at 0 V (no .ic: vctrl, vbn and
+* vbp too; the run's operating point, taken with every supply of theirs at 0 V, is 0 V
+* at each of their nodes), the supply {vdd} (and the tree's own, Vtree) ramped linearly
+* from 0 V over tramp = 2 ns. A reference copy of the bias, apart from the IP, gives the
+* bias's settled value (below). The input clock runs at {fin_ghz} GHz from the start
+* with 15 ps 10-90 % edges; its swing follows the supply (an ideal unit clock times
+* v(vdd): a clock from the same supply domain). rst_n is held low through the ramp and
+* two logic cycles more (trel = tramp + 16 input periods: 10 ns at 2.0 GHz), so that the
+* controller's flops have taken their reset values from clk_lg edges before the release
+* (before its first clock edge d_cosim drives undefined outputs, band read as 0; a
+* release before that would show a band change that is the co-simulation's and not the
+* IP's), and then released.
 *
 * What it shows: the bias (vbn) coming up with the supply under the pump's park, the line
 * flushing its start state and p8 toggling at the input's rate, the divider clocking the

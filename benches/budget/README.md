@@ -31,7 +31,7 @@ the child's CPU from resource.getrusage.
 ### mismatch (row tap_spacing, issue 14 part 1)
 
 The line (cells/vcdl.sp: ten cells, the dummy and the tap loads) and the bias, written out
-one copy a cell so that each of their 164 transistors draws its own DELVTRAND from a normal
+one copy a cell so that each of their 160 transistors draws its own DELVTRAND from a normal
 law seeded with the seed, sigma = avt / sqrt(nfin 70.5 nm L); vctrl an ideal source, band
 code 4 (the code of lock at 4.0 GHz). The servo that holds the line at one period is a
 secant on vctrl in the deck's .control, four single-edge reads a seed (each a 0.6 ns

@@ -44,7 +44,9 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 *   ff_cold  4.515    4.193    18.017         0.4771        0.000      0.0425     31.0    603.8
 * The deck before the reference copy, at tt: bias_ns 5.307 (against vbn's own value at the
 * release; printed here as bias_rel_ns), vctrl/vdd at the step 0.2095, every other figure
-* equal, 555.9 CPU s (run pu_old_tt). With the line on the reference as well, at tt: 791 CPU s, the longest seen
+* equal, 555.9 and 586.0 CPU s (runs pu_old_tt, pu_old_tt_b) against 498.1 and 619.9 for
+* this deck (pu_new_tt, pu_new_tt_b): within the machine's spread; the reference adds 34
+* transistors and 11 time points to 16131. With the line on the reference as well, at tt: 791 CPU s, the longest seen
 * (run pu_new_tt1). The slow-bias deliberate test bug (tests/faults/powerup_slow_bias.patch,
 * run by tests/faults/run_powerup_slow_bias.sh, run fault_slow_bias at tt): bias_ns 51.0
 * (bias_settled 0), powerup_bias missed, where the old figure gave 9.8 ns.

@@ -98,7 +98,8 @@ not signoff's.
 
 A [[fault]] reruns its row at every corner. The shortest transistor bench is the line bench:
 `signoff sim signoff/dotap.toml line --corner tt -j 1`, 131.1 CPU s with signoff and the
-post (the deck's own cpu_s 128.7). The budget takes five times that a fault.
+post (the deck's own cpu_s 128.7); at ff_cold 131.3 CPU s (run fault_line_ff_cold). The
+budget takes five times the tt figure a fault.
 
 ## The scaled budget (CPU s; signoff/dotap.toml's block states the same)
 

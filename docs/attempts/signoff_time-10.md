@@ -28,15 +28,20 @@ machine shared with other runs:
 |---|---|---|---|---|---|---|---|---|---|
 | pu_old_tt | before (HEAD 67fbd39) | tt | 555.9 | 5.307 | (the same figure) | | | 4.755 | 18.02 |
 | pu_new_tt1 | reference with the line | tt | 791 | 5.391 | 5.307 | 0.4928 | -0.006 | 4.755 | 18.02 |
+| pu_old_tt_b | before (HEAD 67fbd39) | tt | 586.0 | 5.307 | (the same figure) | | | 4.755 | 18.02 |
+| pu_new_tt_b | reference without the line | tt | 619.9 | 5.391 | 5.307 | 0.4928 | -0.003 | 4.755 | 18.02 |
 | pu_new_tt | reference without the line | tt | 498.1 | 5.391 | 5.307 | 0.4928 | -0.003 | 4.755 | 18.02 |
 | pu_new_ss_hot | reference without the line | ss_hot | 383.1 | 6.855 | 6.852 | 0.5052 | -0.121 | 5.837 | 20.024 |
 | pu_new_ss_cold | reference without the line | ss_cold | 467.2 | 6.581 | 6.581 | 0.5171 | -0.047 | 5.807 | 22.023 |
 | pu_new_ff_hot | reference without the line | ff_hot | 490.7 | 4.783 | 4.770 | 0.4715 | -0.001 | 4.220 | 15.518 |
 | pu_new_ff_cold | reference without the line | ff_cold | 603.8 | 4.515 | 4.507 | 0.4771 | 0.000 | 4.193 | 18.017 |
 
-The old and the new deck at tt differ by less than the machine's spread from run to run
-(556 s old, 498 s new; the reference adds 34 transistors to the deck's 556 and no
-switching); the five corners of the new deck took 2443 CPU s in all. The bench's `minutes`
+A second pair at tt (runs pu_old_tt_b and pu_new_tt_b, side by side): 586.0 CPU s old,
+619.9 new, every figure as in the first pair. The two decks differ by less than the
+machine's spread from run to run (old 555.9 and 586.0, new 498.1 and 619.9): the reference
+adds 34 transistors to the deck's 556 (about 6 % more device evaluations) and 11 time points
+to 16131 (0.07 %, the rows of powerup.dat; with the line on the reference, 160 more, 1 %).
+The five corners of the new deck took 2443 CPU s in all (first runs). The bench's `minutes`
 stays 30, more than twice the longest CPU seen (791 s, the first version).
 
 **The slow-bias case.** tests/faults/powerup_slow_bias.patch (a deliberate test bug: CD2 of

@@ -1,15 +1,18 @@
 Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to the controller's first band step
 * The whole transistor IP (cells/dotap.sp) with the controller RTL in d_cosim
 * (benches/ctrl_cosim.inc) and the tile-tree fixture (benches/tree.sp), as benches/loop.sp,
-* but from power-up: every node at 0 V (uic and no .ic: vctrl, vbn and vbp too), the
-* supply {vdd} (and the tree's own, Vtree) ramped linearly from 0 V over tramp = 2 ns. The
-* input clock runs at {fin_ghz} GHz from the start with 15 ps 10-90 % edges; its swing
-* follows the supply (an ideal unit clock times v(vdd): a clock from the same supply
-* domain). rst_n is held low through the ramp and two logic cycles more (trel = tramp +
-* 16 input periods: 10 ns at 2.0 GHz), so that the controller's flops have taken their
-* reset values from clk_lg edges before the release (before its first clock edge d_cosim
-* drives undefined outputs, band read as 0; a release before that would show a band change
-* that is the co-simulation's and not the IP's), and then released.
+* but from power-up: every node of the IP and the tree at 0 V (no .ic: vctrl, vbn and
+* vbp too; the run's operating point, taken with every supply of theirs at 0 V, is 0 V
+* at each of their nodes), the supply {vdd} (and the tree's own, Vtree) ramped linearly
+* from 0 V over tramp = 2 ns. A reference copy of the bias, apart from the IP, gives the
+* bias's settled value (below). The input clock runs at {fin_ghz} GHz from the start
+* with 15 ps 10-90 % edges; its swing follows the supply (an ideal unit clock times
+* v(vdd): a clock from the same supply domain). rst_n is held low through the ramp and
+* two logic cycles more (trel = tramp + 16 input periods: 10 ns at 2.0 GHz), so that the
+* controller's flops have taken their reset values from clk_lg edges before the release
+* (before its first clock edge d_cosim drives undefined outputs, band read as 0; a
+* release before that would show a band change that is the co-simulation's and not the
+* IP's), and then released.
 *
 * What it shows: the bias (vbn) coming up with the supply under the pump's park, the line
 * flushing its start state and p8 toggling at the input's rate, the divider clocking the
@@ -23,20 +26,30 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * Solver settings and time step as benches/loop.sp (gear, abstol 0.1 nA, vntol 10 uV,
 * itl4 100, chgtol 1e-15 C; step at most tper/50 and 5 ps).
 *
-* Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns,
-* line_ns, first_step_ns, the levels and codes around them, and cpu_s (its header has the
-* definitions). The bench's `minutes` is at least twice the longest CPU time (772 s here).
-* Measured (2.0 GHz, tree 200 ps; design runs with the controller RTL that reads hdet,
-* lag_w and lead_w, and with the RTL before it behind a 22-bit wrapper: the same figures
-* at every corner). bias and line from the start of the ramp, the step from the
-* release at 10.0 ns; vbn/vdd at the release; the first step is the park scan's first probe
-* (band code 4 -> 24) at every corner, vctrl/vdd there.
-*   corner   bias_ns  line_ns  first_step_ns  vbn/vdd  vctrl/vdd  end_ns  cpu_s
-*   tt       5.31     4.76     18.02          0.491    0.21       31.0    574 to 631
-*   ss_hot   6.86     5.84     20.02          0.505    0.30       33.0    518 to 521
-*   ss_cold  6.61     5.81     22.02          0.518    0.33       35.0    554 to 620
-*   ff_hot   4.77     4.22     15.52          0.469    0.06       28.5    613 to 686
-*   ff_cold  4.51     4.19     18.02          0.475    0.04       31.0    723 to 772
+* Figures: benches/powerup_post.py reads powerup.dat (written here) and prints bias_ns
+* (against the reference's settled value), line_ns, first_step_ns, the levels and codes
+* around them, and cpu_s (its header has the definitions). The bench's `minutes` is at least twice the longest CPU time seen (below).
+* Measured (2.0 GHz, tree 200 ps) by the runs `signoff sim signoff/dotap.toml powerup
+* --corner C -j 1 --out /work/runs/budget/pu_new_C` of this deck (the attempt record
+* "Sign-off time, attempt 10"), the machine shared with other runs; cpu_s is the ngspice
+* process's rusage (benches/cpu.sh). bias and line from the start of the ramp, the step from
+* the release at 10.0 ns; vbn_set/vdd is the reference's settled value, bias_err the IP's
+* mean vbn over the last period before the release against it; the first step is the park
+* scan's first probe (band code 4 -> 24) at every corner, vctrl/vdd there.
+*   corner   bias_ns  line_ns  first_step_ns  vbn_set/vdd  bias_err_%  vctrl/vdd  end_ns  cpu_s
+*   tt       5.391    4.755    18.020         0.4928       -0.003      0.2096     31.0    498.1
+*   ss_hot   6.855    5.837    20.024         0.5052       -0.121      0.3026     33.0    383.1
+*   ss_cold  6.581    5.807    22.023         0.5171       -0.047      0.3319     35.0    467.2
+*   ff_hot   4.783    4.220    15.518         0.4715       -0.001      0.0602     28.5    490.7
+*   ff_cold  4.515    4.193    18.017         0.4771        0.000      0.0425     31.0    603.8
+* The deck before the reference copy, at tt: bias_ns 5.307 (against vbn's own value at the
+* release; printed here as bias_rel_ns), vctrl/vdd at the step 0.2095, every other figure
+* equal, 555.9 and 586.0 CPU s (runs pu_old_tt, pu_old_tt_b) against 498.1 and 619.9 for
+* this deck (pu_new_tt, pu_new_tt_b): within the machine's spread; the reference adds 34
+* transistors and 11 time points to 16131. With the line on the reference as well, at tt: 791 CPU s, the longest seen
+* (run pu_new_tt1). The slow-bias deliberate test bug (tests/faults/powerup_slow_bias.patch,
+* run by tests/faults/run_powerup_slow_bias.sh, run fault_slow_bias at tt): bias_ns 51.0
+* (bias_settled 0), powerup_bias missed, where the old figure gave 9.8 ns.
 .param fin_ghz=2
 .param tree_ps=200
 .param tper={1n/fin_ghz}
@@ -61,6 +74,29 @@ Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
+* The bias's settled value: a reference copy of the bias (cells/bias.sp) with the parked pump
+* (cells/cp.sp, rst high, up = dn = 0: the pump's park divider and its reference device on
+* vbp, as in the IP) on a filter capacitor of its own (the IP's cf, 112 fF x cscale, and
+* the local net's cnet), on a supply of its own at {vdd} from the start. It sits at its
+* operating point from time 0: the run starts from the operating point (no uic), at which
+* the supplies Vdd and Vtree, the input clock and rst_n are at 0 V, so that every node of
+* the IP and the tree is at 0 V there, as from power-up, while the reference is at its own
+* settled point. Its mean vbn over the last input period before the release is the settled
+* value that benches/powerup_post.py judges the IP's vbn against (its header); the
+* reference's own drift is checked there too.
+* Why no line on the reference: a first version of this deck also gave the reference the
+* line (cells/vcdl.sp in the start band) clocked at 2.0 GHz from the first input edge; its
+* mean vbn over the last period before the release was 0.4928 vdd against 0.4928 vdd at its
+* operating point before the clock (0.344924 V), within 0.01 %, and the IP's mean vbn there
+* was 0.006 % from it, against a band of 3 %; it cost 791 CPU s against 556 for the deck
+* without a reference (runs pu_new_tt1 and pu_old_tt at tt; the attempt record "Sign-off time, attempt 10").
+Vddr vddr 0 {vdd}
+Vrstr rstr 0 {vdd}
+Xcpr 0 0 rstr vctrlr vbpr vddr 0 cp m=8
+Cfr vctrlr 0 {112f*cscale}
+Cnr_vctrl vctrlr 0 {cnet}
+Xbiasr vctrlr vbnr vbpr vddr 0 bias
+
 * the bench's stop (ideal, not part of the IP): band code, its value held at the release,
 * and a timer that runs while the code differs from it
 Blc lc 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + v(band3) + 2*v(band4) + 4*v(band5)
@@ -75,15 +111,15 @@ Ctmr tmr 0 1
 Rtmr tmr 0 1e12
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
-.tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
-.save v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+.tran 0.5p {tstop} 0 {min(tper/50,5p)}
+.save v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr)
 .control
 stop when v(tmr) > 1
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked)
+wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr)
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

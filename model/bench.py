@@ -159,18 +159,9 @@ def settling(t_ns, e_ps, t_step_ns, base_ps, window_ns=14.0):
 def loop_gain(params, code, v, fin_ghz):
     """g = I |K| / CF at band code `code` and vctrl v, at the corner's temperature, from the
     parameter tables (I the mean of Iup and Idn; K the slope of the line's table there)."""
-    line = params["line"]
-    temps = np.array(line["temps"], float)
-    cell = np.array(line["cell_ps"], float)        # [temp][band][v]
-    w = np.clip(np.interp(params["temp"], temps, np.arange(len(temps))), 0, len(temps) - 1)
-    i0 = int(math.floor(w))
-    i1 = min(i0 + 1, len(temps) - 1)
-    tab = cell[i0] * (1 - (w - i0)) + cell[i1] * (w - i0)
-    q, r = divmod(int(code), 8)
-    d = r * tab[min(q + 1, 7)] + (8 - r) * tab[q]
-    vs = np.array(line["vctrl"], float)
-    j = int(np.clip(np.searchsorted(vs, v) - 1, 0, len(vs) - 2))
-    k = (d[j + 1] - d[j]) / (vs[j + 1] - vs[j])        # ps/V
+    # K on the model's own interpolant (model/core.py: PCHIP, the bands measured there)
+    from model import core
+    _, k = core.line_gain(params, int(code), v, params["temp"])
     pv = params["pump"]
     i = 0.5 * (np.interp(v, pv["vctrl"], pv["i_up_ua"]) + np.interp(v, pv["vctrl"], pv["i_dn_ua"]))
     g = i * abs(k) / params["cf_ff"] * 1e-3

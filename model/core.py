@@ -42,9 +42,13 @@ Equations (symbols of "The delay-locked loop's equations"):
                 change after its own measured delay (t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps,
                 t_lo_fall_ps).
   lag           at dn's rise: up's level.  lag_w: at dn's rise, up high for more than
-                tau_w.  lead_w: at up's rise, dn high for more than tau_w.
-  hdet          clk_in's level at p4's falling edge + t_h (p4 falls t_in + c_0..c_3 after
-                clk_in's falling edge): 1 when the line spans one period, 0 at two.
+                tau_w_lag + offset_ps.  lead_w: at up's rise, dn high for more than
+                tau_w_lead - offset_ps (the thresholds are measured as input offsets).
+  hdet          clk_in's level at p4's falling edge + t_inv + t_h (p4 falls t_in_f +
+                cf_0..cf_3 after clk_in's falling edge: the rising delays plus the falling
+                tables' difference from the rising ones, read at (u_n + u_p) / 2; t_inv the
+                table hdet_inv_ps at cell 3's band, p4 -> p4b; t_h the flop's aperture):
+                1 when the line spans one period, 0 at two.
   mux, tree     the return edge of input edge n: p_sel(n) + t_mux_obuf + tree_ps, sel being
                 the select in force when edge n enters (a select change takes effect from
                 the next input cycle).  late = clk_in's level at (return edge - theta).
@@ -57,19 +61,27 @@ Beyond INTERFACE.md's format: vwin.v_hi_fall and v_lo_fall (the thresholds of th
 crossings) and the four delays above, win.tau_w_lag_ps and tau_w_lead_ps (each flop's own
 window), flop.t_ps (a decision flop and its inverter, clock to output), line.n_share and
 line.t_in_n_share (the n-starved stage's share of a cell's and the input stage's delay,
-[temp][band][vctrl] like cell_ps), bias.tau_vctrl, tau_p_ps and tau_n_ps (the bias's poles
-by vctrl). pfd.offset_ps: the fb edge reaches the detector's flops offset_ps after p8 (the
-detector's input imbalance; the pump's mismatch is in the measured currents). The tables
-are resampled on a 0.5 mV grid. The line's and the pump's tables span vctrl from 0 to vdd
-(the range that the pump's charge is clamped to), and a lookup outside a table raises
-ValueError (TableRange); the bias's poles are measured from 0.35 to 0.75 vdd and held at
-those ends beyond them (Analog.tau_held counts the bias updates that read a held end).
+[temp][band][vctrl] like cell_ps), line.t_in_fall_ps and cell_fall_ps (the falling edge's
+delays, for hdet), line.bands (the bands measured at each temperature; the others' entries
+are null), bias.tau_vctrl, tau_p_ps and tau_n_ps (the bias's poles by vctrl), tree.t_ps (the
+tree fixture at the corner, the model's tree when none is given). pfd.offset_ps: the fb edge
+reaches the detector's flops offset_ps after p8 (the detector's input imbalance; the pump's
+mismatch is in the measured currents); the lock window's thresholds win.tau_w_* are offsets
+of the detector's inputs, so the window takes offset_ps back out (counted once). The tables
+are read through a monotone smooth interpolant (scipy's PCHIP) in vctrl, sampled on a
+0.5 mV grid, and linearly in temperature between the temperatures at which the band is
+measured. The line's and the pump's tables span vctrl from 0 to vdd (the range that the
+pump's charge is clamped to), and a lookup outside a table, or of a band at a temperature
+outside those it is measured at, raises ValueError (TableRange); the bias's poles are
+measured from 0.1 to 0.9 vdd and held at those ends beyond them (Analog.tau_held counts the
+bias updates that read a held end).
 """
 import bisect
 import heapq
 import json
 import math
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 # Flag indices of Analog.events (the controller's analog inputs).
 LAG, LATE, VC_HI, VC_LO, HDET, LAG_W, LEAD_W = range(7)
@@ -94,8 +106,14 @@ class TableRange(ValueError):
     """A table read outside the range it was measured over."""
 
 
+def pchip(vs, ys, at):
+    """The table y(v) read at `at` through scipy's PCHIP (monotone between monotone points,
+    its slope continuous): the interpolant of every table of the model."""
+    return PchipInterpolator(np.asarray(vs, float), np.asarray(ys, float))(np.asarray(at, float))
+
+
 class Grid:
-    """A table y(v) resampled on a uniform grid, for a cheap lookup per edge.
+    """A table y(v) resampled on a uniform grid (PCHIP, above), for a cheap lookup per edge.
 
     Outside the table: the end values (clamped=True, the bias's poles), or (clamped=False,
     the line and the pump) TableRange: the table was not measured there. A lookup within
@@ -107,7 +125,9 @@ class Grid:
         n = int(round((vs[-1] - vs[0]) / _DV)) + 1
         self.inv = (n - 1) / (vs[-1] - vs[0])
         self.n = n
-        self.ya = np.interp(self.v0 + np.arange(n) / self.inv, vs, ys)
+        if any(y is None for y in ys):
+            raise TableRange(f"{name}: not measured")
+        self.ya = pchip(vs, ys, self.v0 + np.arange(n) / self.inv)
         self.y = self.ya.tolist()
         self.clamped = clamped
         self.name = name
@@ -209,7 +229,8 @@ class Analog:
 
     p       the parameter dict (the file's format, INTERFACE.md)
     fin     input frequency (GHz) at the start
-    tree_ps the tile tree's delay (return edge after clk_out)
+    tree_ps the tile tree's delay (return edge after clk_out); None: tree.t_ps, the loop
+            bench's fixture measured at the corner
     scale   multiplier on every cell delay and the input stage (the logic bench's knob)
     temp    temperature (C); temp_ramp = (t_start_ps, t_end_ps, temp_start, temp_end)
     v0      vctrl (and the bias's output) at time 0; default the park level
@@ -217,7 +238,7 @@ class Analog:
             first rising edge)
     """
 
-    def __init__(self, p, fin=4.0, tree_ps=200.0, scale=1.0, temp=None, temp_ramp=None,
+    def __init__(self, p, fin=4.0, tree_ps=None, scale=1.0, temp=None, temp_ramp=None,
                  v0=None, t0=100.0, k0=0, offset_ps=None):
         self.p = p
         self.vdd = float(_req(p, "vdd", ""))
@@ -225,18 +246,32 @@ class Analog:
         self.temps = [float(x) for x in _req(line, "temps", "line")]
         vs = [float(x) for x in _req(line, "vctrl", "line")]
         self.scale = float(scale)
-        cell = _req(line, "cell_ps", "line")        # [temp][band][v]
+        cell = _req(line, "cell_ps", "line")        # [temp][band][v], null: not measured
         tin = _req(line, "t_in_ps", "line")
         fn = _req(line, "n_share", "line")
         fni = _req(line, "t_in_n_share", "line")
+        tinf = _req(line, "t_in_fall_ps", "line")
+        cellf = _req(line, "cell_fall_ps", "line")
+        hinv = _req(line, "hdet_inv_ps", "line")
         # each cell's and the input stage's delay as its two stages: the vbn-starved share
         # (n_share of it) and the vbp-starved rest, [temp][band][v] like cell_ps
-        split = lambda tab, sh, part: [[[float(d) * (float(f) if part == "n" else 1.0 - float(f))
-                                         for d, f in zip(rd, rf)] for rd, rf in zip(bd, bf)]
-                                       for bd, bf in zip(tab, sh)]
+        def split(tab, sh, part):
+            return [[None if rd is None else
+                     [float(d) * (float(f) if part == "n" else 1.0 - float(f)) for d, f in zip(rd, rf)]
+                     for rd, rf in zip(bd, bf)] for bd, bf in zip(tab, sh)]
+
+        def diff(a, b):
+            """a - b, [temp][band][v] (the falling edge's delay less the rising edge's)."""
+            return [[None if ra is None or rb is None else
+                     [float(x) - float(y) for x, y in zip(ra, rb)] for ra, rb in zip(ta, tb)]
+                    for ta, tb in zip(a, b)]
         self._cell_tab = cell
         self._tabs = {"cn": split(cell, fn, "n"), "cp": split(cell, fn, "p"),
-                      "tn": split(tin, fni, "n"), "tp": split(tin, fni, "p")}
+                      "tn": split(tin, fni, "n"), "tp": split(tin, fni, "p"),
+                      "tf": diff(tinf, tin), "cf": diff(cellf, cell), "hi": hinv}
+        # the temperatures at which each band is measured
+        self._band_temps = [[i for i in range(len(self.temps)) if cell[i][b] is not None]
+                            for b in range(8)]
         self._vs = vs
         pump = _req(p, "pump", "")
         pv = [float(x) for x in _req(pump, "vctrl", "pump")]
@@ -266,12 +301,19 @@ class Analog:
         win = _req(p, "win", "")
         self.tau_lag_w = float(_req(win, "tau_w_lag_ps", "win"))
         self.tau_lead_w = float(_req(win, "tau_w_lead_ps", "win"))
-        self.t_h = float(_req(_req(p, "hdet", ""), "t_ps", "hdet"))
+        # the window's thresholds are offsets of the detector's inputs (benches/model/flags.sp);
+        # the model's fb edge already carries offset_ps, so the window takes it back out
+        self.thr_lag_w = self.tau_lag_w + self.offset
+        self.thr_lead_w = self.tau_lead_w - self.offset
+        # the harmonic detector's flop samples aperture_ps after p4b's edge (line.hdet_inv_ps
+        # after p4's falling edge, read at cell 3's band)
+        self.t_h = float(_req(_req(p, "hdet", ""), "aperture_ps", "hdet"))
         self.theta = float(_req(_req(p, "skew", ""), "theta_ps", "skew"))
         self.t_path = float(_req(_req(p, "path", ""), "t_mux_obuf_ps", "path"))
         self.t_div = float(_req(_req(p, "div", ""), "t_ps", "div"))
         self.t_q = float(_req(_req(p, "flop", ""), "t_ps", "flop"))  # decision flop + inverter
-        self.tree = float(tree_ps)
+        # the tree: the delay given, or the loop bench's fixture as measured at the corner
+        self.tree = float(_req(_req(p, "tree", ""), "t_ps", "tree") if tree_ps is None else tree_ps)
 
         # temperature
         self.temp_ramp = temp_ramp
@@ -333,19 +375,28 @@ class Analog:
             return r[3]
         return r[2] + (r[3] - r[2]) * (t - r[0]) / (r[1] - r[0])
 
+    def _temp_weights(self, b, temp):
+        """[(temperature index, weight)] that read band b at temp: the temperature itself when
+        it is measured there (within 0.01 C), else the two measured temperatures around it
+        (linear); TableRange beyond them (nothing is extrapolated)."""
+        idx = self._band_temps[b & 7]
+        ts = [self.temps[i] for i in idx]
+        for i, t in zip(idx, ts):
+            if abs(t - temp) <= 0.01:
+                return [(i, 1.0)]
+        if not ts or temp < ts[0] or temp > ts[-1]:
+            raise TableRange(f"line band {b & 7}: {temp:g} C outside the temperatures it is "
+                             f"measured at ({', '.join(f'{t:g}' for t in ts)} C)")
+        k = bisect.bisect_right(ts, temp) - 1
+        a = (temp - ts[k]) / (ts[k + 1] - ts[k])
+        return [(idx[k], 1.0 - a), (idx[k + 1], a)]
+
     def _table_at(self, tab, temp, b):
-        ts = self.temps
-        if len(ts) == 1:
-            return [float(x) for x in tab[0][b]]
-        if temp <= ts[0]:
-            i = 0
-        elif temp >= ts[-1]:
-            i = len(ts) - 2
-        else:
-            i = bisect.bisect_right(ts, temp) - 1
-        a = (temp - ts[i]) / (ts[i + 1] - ts[i])
-        r0, r1 = tab[i][b], tab[i + 1][b]
-        return [float(x) + (float(y) - float(x)) * a for x, y in zip(r0, r1)]
+        out = None
+        for i, w in self._temp_weights(b, temp):
+            row = np.array(tab[i][b & 7], float) * w
+            out = row if out is None else out + row
+        return out.tolist()
 
     def _blend(self, tab, cache, base, b, temp, name="line"):
         """The grid of band b at temp: the per-temperature grids blended linearly."""
@@ -353,26 +404,21 @@ class Analog:
         if g is None:
             bases = base.get(b)
             if bases is None:
-                bases = [Grid(self._vs, [self.scale * float(x) for x in tab[i][b & 7]], False,
-                              f"line.{name} band {b & 7}")
-                         for i in range(len(self.temps))]
+                bases = {i: Grid(self._vs, [self.scale * float(x) for x in tab[i][b & 7]], False,
+                                 f"line.{name} band {b & 7}")
+                         for i in self._band_temps[b & 7]}
                 base[b] = bases
-            ts = self.temps
-            if len(ts) == 1:
-                g = bases[0]
+            wts = self._temp_weights(b, temp)
+            if len(wts) == 1:
+                g = bases[wts[0][0]]
             else:
-                if temp <= ts[0]:
-                    i = 0
-                elif temp >= ts[-1]:
-                    i = len(ts) - 2
-                else:
-                    i = bisect.bisect_right(ts, temp) - 1
-                a = (temp - ts[i]) / (ts[i + 1] - ts[i])
+                (i0, w0), (i1, w1) = wts
                 g = Grid.__new__(Grid)
-                g0, g1 = bases[i], bases[i + 1]
+                g0, g1 = bases[i0], bases[i1]
                 g.v0, g.inv, g.n, g.clamped = g0.v0, g0.inv, g0.n, g0.clamped
                 g.v_end, g.name, g.held = g0.v_end, g0.name, 0
-                g.y = (g0.ya + a * (g1.ya - g0.ya)).tolist()
+                g.ya = w0 * g0.ya + w1 * g1.ya
+                g.y = g.ya.tolist()
             cache[b] = g
         return g
 
@@ -495,7 +541,7 @@ class Analog:
                     self.up = True
                     self.t_up = t
                     self.n_up = n
-                    self._emit(t + self.t_q, LEAD_W, 1 if (self.dn and t - self.t_dn > self.tau_lead_w) else 0)
+                    self._emit(t + self.t_q, LEAD_W, 1 if (self.dn and t - self.t_dn > self.thr_lead_w) else 0)
                     if self.dn:
                         self.t_busy = t + self.t_on
                         self._push(t + self.t_on, _END)
@@ -505,7 +551,7 @@ class Analog:
                     self.t_dn = t
                     self.n_dn = n
                     self._emit(t + self.t_q, LAG, 1 if self.up else 0)
-                    self._emit(t + self.t_q, LAG_W, 1 if (self.up and t - self.t_up > self.tau_lag_w) else 0)
+                    self._emit(t + self.t_q, LAG_W, 1 if (self.up and t - self.t_up > self.thr_lag_w) else 0)
                     if self.up:
                         self.t_busy = t + self.t_on
                         self._push(t + self.t_on, _END)
@@ -540,14 +586,15 @@ class Analog:
         dist = sorted(set(bands))
         slot = {b: j for j, b in enumerate(dist)}
         cnt = lambda ks: [sum(1 for k in ks if bands[k] == b) for b in dist]
-        return (dist, slot[bands[0]], cnt(range(4)), cnt(range(8)), cnt(range(sel)), bands[0])
+        return (dist, slot[bands[0]], cnt(range(4)), cnt(range(8)), cnt(range(sel)), bands[0],
+                bands[3])
 
     def run_until(self, t_b):
         """Every input edge before t_b, and every detector event before t_b."""
         band, sel, cp_rst, pd_rst = self.out
         if self._bands is None or self._bands[0] != (band, sel):
             self._bands = ((band, sel), self._band_plan(band, sel))
-        dist, s0, n4, n8, nsel, b0 = self._bands[1]
+        dist, s0, n4, n8, nsel, b0, b3 = self._bands[1]
         d_key = (band, sel)
         nd = len(dist)
         sched = self.sched
@@ -645,8 +692,14 @@ class Analog:
                 err_max = err
             elif -err > err_max:
                 err_max = -err
-            # hdet: clk_in's level at p4's falling edge + t_h
-            ts = tn + 0.5 * per + t_in + d4 + t_h
+            # hdet: clk_in's level at p4's falling edge + t_h; the falling edge's delays are
+            # the rising ones plus the falling tables' difference, read at the bias's middle
+            vm = 0.5 * (un + up)
+            d4f = d4 + grid("tf", b0, temp)(vm)
+            for j in range(nd):
+                if n4[j]:
+                    d4f += n4[j] * grid("cf", dist[j], temp)(vm)
+            ts = tn + 0.5 * per + t_in + d4f + grid("hi", b3, temp)(vm) + t_h
             emit(ts + t_q, HDET, level(ts))
             # mux, tree, skew decision
             t_ret = p0 + dsel + t_ret0
@@ -697,3 +750,12 @@ def band_word(code):
 def band_code(word):
     """The sum of the eight cells' band codes (L for a proper decode)."""
     return sum((word >> (3 * k)) & 7 for k in range(8))
+
+
+def line_gain(p, code, v, temp=None, h=0.001):
+    """The line's delay D (ps) and gain K = dD/dvctrl (ps/V) at band code `code` and vctrl v,
+    at temp (the file's by default), on the model's own interpolant (the bench's loop gain)."""
+    a = Analog(p, temp=temp, tree_ps=0.0)
+    word = band_word(code)
+    lo, hi = max(v - h, a._vs[0]), min(v + h, a._vs[-1])
+    return a.line_delay(word, v), (a.line_delay(word, hi) - a.line_delay(word, lo)) / (hi - lo)

@@ -5,7 +5,8 @@ the analog part of model/core.py, for one scenario.
         [--trace T.npz] [--rtl DIR] [--build DIR]
 
 Scenarios and their options (times in ns unless named otherwise; defaults in brackets):
-  start       fin [4.0] GHz, tree_ps [200], scale [1], temp [the file's], v0 [park] V,
+  start       fin [4.0] GHz, tree_ps [the parameter file's tree.t_ps: the loop bench's
+              200 ps fixture as measured at the corner], scale [1], temp [the file's], v0 [park] V,
               run_ns [400] after the release
   step        f0 [4.0] -> f1 [2.0] GHz at t_ns [300], phase [0] (the first new edge comes
               min(T0, T1) + phase * T1 after the last old one), run_ns [1500] after it
@@ -115,7 +116,7 @@ def main(argv=None):
     out.write_text(json.dumps(res, indent=1))
     for k in ("tlock_ns", "lock_after_step_ns", "peak_err_after_lock_ps", "ramp_err_ps",
               "ramp_band_steps", "settle_ns", "code_end", "sel_end", "n_violations", "cycles",
-              "edges", "cpu_s", "edges_per_s"):
+              "edges", "cpu_s", "edges_per_s", "tau_held"):
         if k in res:
             print(f"{k} = {res[k]}")
     return 0

@@ -50,23 +50,43 @@ from waves import crossings, wrdata  # noqa: E402  (the shared waveform measures
 
 # Line table: vctrl points as fractions of vdd, from 0 to vdd: the whole range that vctrl can
 # take in the model (the pump's charge is clamped to the rails), so that the model reads the
-# line only inside its measured table (model/core.py raises outside it). Dense over the
-# control window 0.40 .. 0.70 and a little beyond (where the loop sits, and the park and the
-# drift steps put it), sparse towards the rails (acquisition and frequency steps).
-# Over three temperatures for the model bench (its CPU budget), denser in the window at the
-# corner's temperature for the agreement bench (the line gain K there sets the settling).
-VFRACS_MODEL = [1.0, 0.85, 0.75, 0.67, 0.59, 0.51, 0.43, 0.35, 0.25, 0.12, 0.0]
-VFRACS_AGREE = [1.0, 0.85, 0.75, 0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.25, 0.12,
-                0.0]
-VFRACS = VFRACS_MODEL
-LINE_TEMPS = [0, 50, 100]
+# line only inside its measured table (model/core.py raises outside it). One table for both
+# benches (the model that bench agreement validates is the one the rows use), read through a
+# monotone smooth interpolant (PCHIP, model/core.py): dense (0.05 vdd) over 0.20 .. 0.80 vdd,
+# the knee of the line's curve, the control window 0.40 .. 0.70 and the drift and park
+# steps beyond it; 0.1 vdd towards the rails, where the line's delay is flat (the bias's
+# offset current RB0 bounds it). In the deck's order (falling vctrl: rising delay).
+VFRACS = [1.0, 0.9, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2,
+          0.1, 0.0]
+# The temperatures and bands that each row visits: every band at the corner's temperature
+# (the frequency steps 4.0 <-> 2.0 GHz, the bandwidths at both frequencies, the agreement's
+# phase step); over the 0 -> 100 C ramp (4.0 GHz) only the bands of the codes whose 4.0 GHz
+# lock point lies in RAMP_WINDOW at the corner's temperature, with one code to spare each
+# side, and L_START's (the ramp run's start-up), at RAMP_TEMPS and the corner's temperature
+# (the line's delay is linear in temperature to within 0.5 ps of 260 ps between 0, 50 and
+# 100 C in bands 0 to 2 over the window: tests/cases/analog_tt.json of f2f154b). Scope
+# "full" (tests/cases/analog_tt.json, the logic bench's cases at any band and temperature)
+# measures every band at FULL_TEMPS.
+RAMP_TEMPS = [0.0, 100.0]
+FULL_TEMPS = [0.0, 50.0, 100.0]
+RAMP_FIN_GHZ = 4.0
+RAMP_WINDOW = (0.30, 0.80)   # fractions of vdd
+L_START = 4                  # the controller's start code (rtl/README.md)
 PUMP_VFRACS = [round(0.05 * k, 2) for k in range(21)]   # 0.00 .. 1.00 (the dc sweep's step)
 # The bias's poles: small steps of BIAS_DV (times vdd) about each level, each run BIAS_TRUN
 # (the step at 200 ps); vbn and vbp must have settled to within BIAS_SETTLED of the step
-# over the run's last 0.5 ns.
-BIAS_LEVELS = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
+# over the run's last 0.5 ns. Levels 0.1 to 0.9 vdd: the model reads the poles at u_p and
+# u_n, wherever vctrl goes in the rows (held at the ends beyond, counted: tau_held).
+BIAS_LEVELS = [0.10, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80,
+               0.90]
 BIAS_DV = 0.02
 BIAS_TRUN = 6.2e-9
+BIAS_TRUN_LOW = 12.2e-9   # below 0.3 vdd (NB1 in weak inversion: the bias's current and its
+                          # poles' speed rest on RB0's offset current)
+
+
+def bias_trun(level):
+    return BIAS_TRUN_LOW if level < 0.3 else BIAS_TRUN
 BIAS_SETTLED = 0.02
 VWIN_OD = 0.010   # V, the comparators' overdrive each side of a threshold (delay test)
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
@@ -166,36 +186,83 @@ def run_deck(folder, name, text):
     deck.write_text(text)
     start = time.time()
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+        # the process's own CPU time (its rusage), whatever else runs at the same time
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     out = log.read_text(errors="replace")
     bad = [m.group(0).strip() for m in ERROR.finditer(out)]
     bad += [line.strip() for line in out.splitlines() if re.search(r"(?i)meas\w*\s.*failed!", line)]
-    if done.returncode != 0 or bad:
-        raise Failed(f"{name}: ngspice exit {done.returncode}; " + "; ".join(bad[:3]) + f" (log {log})")
+    if proc.returncode != 0 or bad:
+        raise Failed(f"{name}: ngspice exit {proc.returncode}; " + "; ".join(bad[:3]) + f" (log {log})")
     values = {}
     for line in out.splitlines():
         m = re.match(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", line)
         if m:
             values[m.group(1)] = float(m.group(2))
     temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", out)}
-    return {"values": values, "log": str(log), "temps": sorted(temps), "wall_s": time.time() - start}
+    return {"values": values, "log": str(log), "temps": sorted(temps), "wall_s": time.time() - start,
+            "cpu_s": usage.ru_utime + usage.ru_stime}
 
 
-def run_all(folder, decks, jobs):
-    """decks: {name: text}; at most `jobs` ngspice processes at once."""
-    results = {}
+def run_all(folder, decks, jobs, follow=None):
+    """decks: {name: text}; at most `jobs` ngspice processes at once. follow: {name: f},
+    f(results so far) -> {name: text}, decks that need deck `name`'s figures, started as soon
+    as it has finished (the others keep the cores busy meanwhile)."""
+    results, errors = {}, []
+    follow = dict(follow or {})
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_deck, folder, name, text): name for name, text in decks.items()}
-        errors = []
-        for future in concurrent.futures.as_completed(futures):
-            try:
-                results[futures[future]] = future.result()
-            except Failed as error:
-                errors.append(str(error))
+        while futures:
+            done, _ = concurrent.futures.wait(futures, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                name = futures.pop(future)
+                try:
+                    results[name] = future.result()
+                except Failed as error:
+                    errors.append(str(error))
+                    continue
+                if name in follow and not errors:
+                    try:
+                        more = follow.pop(name)(results)
+                    except Failed as error:
+                        errors.append(str(error))
+                        continue
+                    for n2, text in more.items():
+                        futures[pool.submit(run_deck, folder, n2, text)] = n2
     if errors:
         raise Failed(" | ".join(errors))
     return results
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (112f -> 1.12e-13)."""
+    m = re.fullmatch(r"(?i)\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?\w*\s*", text)
+    if not m:
+        raise Failed(f"not a SPICE number: {text!r}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    return float(m.group(1)) * scale.get((m.group(2) or "").lower(), 1.0)
+
+
+def filter_cap():
+    """The filter capacitor as cells/dotap.sp holds it: Cf on vctrl, {cf*cscale}, cf the
+    subcircuit's parameter (its default: no instance of dotap in the benches sets it)."""
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / "dotap.sp").read_text())
+    head = re.search(r"(?im)^\.subckt\s+dotap\s[^\n]*", text)
+    if not head:
+        raise Failed("cells/dotap.sp: no .subckt dotap")
+    m = re.search(r"(?i)\bcf\s*=\s*(\S+)", head.group(0))
+    c = re.search(r"(?im)^Cf\s+vctrl\s+vss\s+\{cf\*cscale\}\s*$", text)
+    if not m or not c:
+        raise Failed("cells/dotap.sp: no parameter cf or no `Cf vctrl vss {cf*cscale}`")
+    for bench in list((ROOT / "benches").glob("*.sp")) + list(DECKS.glob("*.sp")):
+        for line in re.sub(r"\n\+", " ", bench.read_text()).splitlines():
+            words = line.split()
+            if words and words[0][:1] in "Xx" and "dotap" in words and re.search(r"(?i)\bcf\s*=", line):
+                raise Failed(f"{bench.name} sets dotap's cf: the model's CF is not the default")
+    return spice_number(m.group(1))
 
 
 def need(values, key, deck):
@@ -213,11 +280,15 @@ def common(env):
             "ROOT": ROOT}
 
 
+LINE_EST0 = 90e-12   # s, the expected delay of a band's first point (vdd): EST0 + ESTB * band,
+LINE_ESTB = 35e-12   # below the line's delay at vdd at every corner (145 + 50 * band ps at tt)
+
+
 def line_deck(env, temp, bands):
     vset = "\n".join(f"    if $i = {i}\n      alterparam vcf = {v}\n    end" for i, v in enumerate(VFRACS))
     subs = common(env) | {"TEMP": temp, "LINE": line_instance(), "BANDS": " ".join(map(str, bands)),
                           "IDX": " ".join(str(i) for i in range(len(VFRACS))), "VSET": vset,
-                          "STEPDIV": 80, "VMID": 0.55}
+                          "STEPDIV": 80, "EST0": f"{LINE_EST0:.4e}", "ESTB": f"{LINE_ESTB:.4e}"}
     return fill("line.sp", subs)
 
 
@@ -287,9 +358,20 @@ def flop_data(ref, vdd):
     return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts) + ")"
 
 
+CAP_I = 4e-6      # A, the current of the capacitance test (pump.sp)
+CAP_V0 = 0.50     # its start, times vdd
+
+
 def pump_deck(env):
     return fill("pump.sp", common(env) | {"V1": PUMP_VFRACS[0], "V2": PUMP_VFRACS[-1],
-                                         "NPTS": len(PUMP_VFRACS)})
+                                         "NPTS": len(PUMP_VFRACS), "CF": f"{filter_cap():.6e}"})
+
+
+def cap_deck(env):
+    # the pre-charge's current: from 0.30 to CAP_V0 vdd in 1 ns on Cf (as the netlist has it)
+    ipre = filter_cap() * env["cscale"] * (CAP_V0 - 0.30) * env["vdd"] / 1e-9
+    return fill("cap.sp", common(env) | {"CF": f"{filter_cap():.6e}", "IQ": f"{CAP_I:.3e}",
+                                        "VQ0": CAP_V0, "IPRE": f"{ipre:.4e}"})
 
 
 def pfd_deck(env, vfrac):
@@ -299,63 +381,116 @@ def pfd_deck(env, vfrac):
 def blocks_deck(env):
     runs = []
     for k, lev in enumerate(BIAS_LEVELS):
-        runs += [f"alterparam vlev = {lev}", "reset", f"tran 1p {BIAS_TRUN:.4e} 0 5p",
+        runs += [f"alterparam vlev = {lev}", "reset", f"tran 1p {bias_trun(lev):.4e} 0 5p",
                  f"wrdata blocks_step_{k}.dat v(vbn) v(vbp)", "destroy"]
     return fill("blocks.sp", common(env) | {
         "LINE": line_instance(), "LEVELS": " ".join(f"{x:g}" for x in BIAS_LEVELS),
-        "DV": BIAS_DV, "TRUN": f"{BIAS_TRUN:.4e}", "RUNS": "\n".join(runs),
+        "DV": BIAS_DV, "TRUN": f"{BIAS_TRUN:.4e} ({BIAS_TRUN_LOW:.4e} below 0.3)", "RUNS": "\n".join(runs),
         "NLEV": len(BIAS_LEVELS)})
 
 
-def vwin_deck(env):
-    """A ramp of vctrl: slow (2 mV/ns) within 25 mV of 0.40 and 0.70 vdd, fast (20 mV/ns)
-    elsewhere, up from 0.35 to 0.80 vdd and back down."""
-    vdd = env["vdd"]
+VWIN_SLOW = 2e-3 / 1e-9    # V/s, the ramp's slope within 25 mV of each nominal threshold
+VWIN_FAST = 20e-3 / 1e-9
+
+
+def vwin_ramp(vdd):
+    """The ramp of vctrl, as (time, V) points: slow (2 mV/ns) within 25 mV of 0.40 and 0.70
+    vdd, fast (20 mV/ns) elsewhere, up from 0.35 to 0.80 vdd and back down."""
     marks = [0.35 * vdd, 0.40 * vdd - 0.025, 0.40 * vdd + 0.025, 0.70 * vdd - 0.025,
              0.70 * vdd + 0.025, 0.80 * vdd]
     slow = [False, True, False, True, False]
-    t, pts = 0.0, [(0.0, marks[0]), (20e-9, marks[0])]
+    pts = [(0.0, marks[0]), (20e-9, marks[0])]
     t = 20e-9
     for seq in (range(5), range(4, -1, -1)):
         for k in seq:
             a, b = (marks[k], marks[k + 1]) if seq.start == 0 else (marks[k + 1], marks[k])
-            t += abs(b - a) / ((2e-3 if slow[k] else 20e-3) / 1e-9)
+            t += abs(b - a) / (VWIN_SLOW if slow[k] else VWIN_FAST)
             pts.append((t, b))
         t += 5e-9
         pts.append((t, pts[-1][1]))
+    return pts
+
+
+def vwin_deck(env):
+    vdd = env["vdd"]
+    pts = vwin_ramp(vdd)
     ramp = " ".join(f"{a:.6e} {b:.6f}" for a, b in pts)
-    return fill("vwin.sp", common(env) | {"VDD": vdd, "RAMP": ramp, "TSTOP": f"{t:.6e}",
-                                         "OD": VWIN_OD})
+    return fill("vwin.sp", common(env) | {"VDD": vdd, "RAMP": ramp, "TSTOP": f"{pts[-1][0]:.6e}"})
+
+
+def vwin_delay_deck(env, vw):
+    """The four delay tests about the ramp's crossings (vw: vwin.sp's figures)."""
+    od = VWIN_OD
+    hr, hf = need(vw, "vwin_hi_rise_v", "vwin"), need(vw, "vwin_hi_fall_v", "vwin")
+    lr, lf = need(vw, "vwin_lo_rise_v", "vwin"), need(vw, "vwin_lo_fall_v", "vwin")
+    lev = {"A1": hr - 0.04, "B1": hr - od, "C1": hr + od,
+           "A2": hf + 0.04, "B2": hf + od, "C2": hf - od,
+           "A3": lr + 0.04, "B3": lr + od, "C3": lr - od,
+           "A4": lf - 0.04, "B4": lf - od, "C4": lf + od}
+    alter = "\n".join(f"alterparam {k.lower()} = {v:.6f}" for k, v in lev.items())
+    return fill("vwin_delay.sp", common(env) | {"VDD": env["vdd"], "OD": od, "ALTER": alter})
+
+
+def read_vwin(env, vw, vd):
+    """The thresholds as the model uses them (vctrl when the comparator decided: the ramp's
+    value one delay before the output's crossing) and the four delays."""
+    pts = vwin_ramp(env["vdd"])
+    tt, vv = [a for a, _ in pts], [b for _, b in pts]
+    out = {}
+    for key, cross in (("v_hi", "hi_rise"), ("v_hi_fall", "hi_fall"), ("v_lo", "lo_rise"),
+                       ("v_lo_fall", "lo_fall")):
+        d = need(vd, f"vwin_t_{cross}_ps", "vwin_delay")
+        if not d > 0:
+            raise Failed(f"vwin_delay: t_{cross}_ps = {d}")
+        t_x = need(vw, f"vwin_t_{cross}_s", "vwin")
+        v_x = need(vw, f"vwin_{cross}_v", "vwin")
+        if abs(float(np.interp(t_x, tt, vv)) - v_x) > 1e-4:
+            raise Failed(f"vwin: vctrl at the {cross} crossing {v_x} V is not the ramp's there")
+        t_d = t_x - d * 1e-12
+        out[key] = float(np.interp(t_d, tt, vv))
+        out[f"{key}_cross"] = v_x
+        out[f"t_{cross}_ps"] = d
+        # the decision instant on the ramp's slow part (the delay test's overdrive is small)
+        slope = (np.interp(t_x, tt, vv) - np.interp(t_d, tt, vv)) / max(d * 1e-12, 1e-15)
+        if abs(abs(slope) - VWIN_SLOW) > 0.01 * VWIN_SLOW:
+            raise Failed(f"vwin: the {cross} crossing's delay reaches beyond the ramp's slow part")
+    return out
+
+
+TREE_TPS = 200.0   # the loop bench's tree (tps) that the model's rows take (bench.py's TREE_PS)
 
 
 def path_deck(env):
-    return fill("path.sp", common(env))
+    return fill("path.sp", common(env) | {"TPS": f"{TREE_TPS:g}"})
 
 
 # ---------------------------------------------------------------------------------------
 # Reading the figures
 
 
+LINE_KEYS = {"cell_ps": "d_ps", "t_in_ps": "tin_ps", "n_share": "fn", "t_in_n_share": "fni",
+             "t_in_fall_ps": "tinf_ps", "d4f": "d4f_ps", "d4r": "d4r_ps", "hinv": "hinv_ps"}
+
+
 def read_line(values, deck, bands):
-    """Per band, ascending vctrl: the cell's delay, the input stage's, and the n-starved
-    halves' shares of them (cell 3's and the input stage's)."""
-    cell, tin, fn, fni = [], [], [], []
+    """Per measured band, ascending vctrl: the cell's delay (p0 -> p8 / 8), the input stage's,
+    the n-starved halves' shares of them (cell 3's and the input stage's), the input stage's
+    falling delay, the cell's falling delay (p0 -> p4 falling / 4) and p4 falling -> p4b."""
     n = len(VFRACS)
-    for b in range(8):
-        if b not in bands:
-            raise Failed(f"{deck}: band {b} not measured")
-        d = [need(values, f"line_b{b}_i{i}_d_ps", deck) / 8 for i in range(n)]
-        t = [need(values, f"line_b{b}_i{i}_tin_ps", deck) for i in range(n)]
-        f = [need(values, f"line_b{b}_i{i}_fn", deck) for i in range(n)]
-        fi = [need(values, f"line_b{b}_i{i}_fni", deck) for i in range(n)]
-        for x in f + fi:
+    out = {k: {} for k in LINE_KEYS}
+    for b in bands:
+        got = {k: [need(values, f"line_b{b}_i{i}_{suffix}", deck) for i in range(n)][::-1]
+               for k, suffix in LINE_KEYS.items()}
+        for x in got["n_share"] + got["t_in_n_share"]:
             if not 0.0 < x < 1.0:
                 raise Failed(f"{deck}: band {b}: an n-starved share of {x} (not inside 0..1)")
-        cell.append(d[::-1])    # ascending vctrl
-        tin.append(t[::-1])
-        fn.append(f[::-1])
-        fni.append(fi[::-1])
-    return cell, tin, fn, fni
+        got["cell_ps"] = [d / 8 for d in got["cell_ps"]]
+        for k in LINE_KEYS:
+            out[k][b] = got[k]
+    # the cell's falling delay: p0 -> p4 falling over four cells
+    out["cell_fall_ps"] = {b: [x / 4 for x in out["d4f"][b]] for b in bands}
+    out["hdet_inv_ps"] = out["hinv"]
+    return out
 
 
 def sampled(t, v, times):
@@ -501,6 +636,14 @@ def read_blocks(folder, env, values):
     if len(dl) < 2:
         raise Failed("blocks: too few clk_lg edges")
     out["t_div_ps"] = float(np.median(dl[1:])) * 1e12
+    ret = crossings(t, cols["tret"], vh)
+    tr = [r - outr[outr < r][-1] for r in ret if np.any(outr < r)]
+    if len(tr) < 3:
+        raise Failed("path: too few tree edges")
+    tr = np.array(tr[-6:]) * 1e12
+    if np.ptp(tr) > 1.0:
+        raise Failed(f"path: the tree's delay spreads {tr.min():.2f} to {tr.max():.2f} ps")
+    out["t_tree_ps"] = float(np.median(tr))
     return out
 
 
@@ -517,65 +660,134 @@ def read_pump(folder, values):
             "v_park": float(v[-1]), "park_tau_ps": first_order_tau(t, v, trst) * 1e12}
 
 
+def read_cap(values):
+    dv_up, dv_dn = need(values, "cap_dv_up_v", "cap"), need(values, "cap_dv_dn_v", "cap")
+    if not dv_up > 0 > dv_dn:
+        raise Failed(f"cap: the capacitance test moved vq by {dv_up} and {dv_dn} V")
+    return {"cap_ff": 2 * CAP_I * 0.8e-9 / (dv_up - dv_dn) * 1e15, "cap_dv_up_v": dv_up,
+            "cap_dv_dn_v": dv_dn, "cap_v_start_v": need(values, "cap_v_start_v", "cap")}
+
+
 # ---------------------------------------------------------------------------------------
 
 
 def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
     """vctrl at which the line at band code `code` (cells 0..r-1 at band q+1, the others at
-    q) spans period_ps from p0 to p8; None outside the table."""
+    q) spans period_ps from p0 to p8, on the model's interpolant (PCHIP, model/core.py);
+    None outside the table or where a band is not measured."""
+    from scipy.interpolate import PchipInterpolator
     q, r = divmod(code, 8)
     hi = min(q + 1, 7)
-    d = np.array([r * a + (8 - r) * b for a, b in zip(cell[hi], cell[q])])
-    v = np.array(vctrl)
-    # delay falls as vctrl rises
+    if cell[q] is None or (r and cell[hi] is None):
+        return None     # a band not measured at this temperature
+    d = np.array([r * a + (8 - r) * b for a, b in zip(cell[hi] if r else cell[q], cell[q])])
+    v = np.array(vctrl, float)
     if not (d.min() <= period_ps <= d.max()):
         return None
-    order = np.argsort(d)
-    return float(np.interp(period_ps, d[order], v[order]))
+    vg = np.linspace(v[0], v[-1], int(round((v[-1] - v[0]) / 0.0005)) + 1)
+    dg = PchipInterpolator(v, d)(vg)
+    # delay falls as vctrl rises (monotone on the table's points, and PCHIP keeps it)
+    order = np.argsort(dg)
+    return float(np.interp(period_ps, dg[order], vg[order]))
+
+
+def ramp_bands(vctrl, cell, vdd, fin_ghz=RAMP_FIN_GHZ):
+    """The bands of the codes whose lock point at fin_ghz (one period) lies in RAMP_WINDOW,
+    one code to spare each side, and of L_START: those that the ramp visits."""
+    codes = set()
+    for code in range(57):
+        v = lock_vctrl(vctrl, cell, code, 1e3 / fin_ghz)
+        if v is not None and RAMP_WINDOW[0] * vdd <= v <= RAMP_WINDOW[1] * vdd:
+            codes |= {max(code - 1, 0), code, min(code + 1, 56)}
+    if not codes:
+        raise Failed(f"line: no code's {fin_ghz:g} GHz lock point lies in {RAMP_WINDOW} vdd")
+    codes.add(L_START)
+    bands = set()
+    for code in codes:
+        q, r = divmod(code, 8)
+        bands |= {q, min(q + 1, 7)} if r else {q}
+    return sorted(bands)
+
+
+def line_plan(scope, env):
+    """{temperature: bands or None}: None = bands chosen from the corner's table (ramp_bands)."""
+    here = float(env["temp"])
+    if scope == "full":
+        return {t: list(range(8)) for t in sorted(set(FULL_TEMPS) | {here})}
+    if scope == "agreement":
+        return {here: list(range(8))}   # the rows' table at the corner's temperature
+    plan = {here: list(range(8))}
+    for t in RAMP_TEMPS:
+        if abs(t - here) > 0.01:
+            plan[t] = None
+    return plan
 
 
 def measure(scope="model", out=None, jobs=2, note=""):
-    global VFRACS
-    VFRACS = VFRACS_MODEL if scope == "model" else VFRACS_AGREE
+    """Measure the model's parameters at the corner; scope "model" (bench model's rows),
+    "agreement" (bench agreement: the corner's temperature, the bands near the 4.0 GHz lock)
+    or "full" (every band at FULL_TEMPS and the corner's: tests/cases/analog_tt.json)."""
     env = corner_env()
     folder = env["dir"] / "measure"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    temps = LINE_TEMPS if scope == "model" else [env["temp"]]
-    bands = list(range(8))
-    decks = {}
-    for temp in temps:
-        decks[f"line_{temp:g}"] = line_deck(env, f"{temp:g}", bands)
+    here = float(env["temp"])
+    plan = line_plan(scope, env)
+    vctrl = [round(v * vdd, 6) for v in VFRACS[::-1]]
+    name_of = lambda t: f"line_{t:g}"
+    decks, follow = {}, {}
+    chosen = {}
+    # the corner's own table first (every band): its 4.0 GHz lock points set the bands of the
+    # other temperatures (ramp_bands)
+    first = plan[here]
+    decks[name_of(here)] = line_deck(env, f"{here:g}", first)
+    others = [t for t in plan if t != here]
+
+    def after_corner(results):
+        tab = read_line(results[name_of(here)]["values"], name_of(here), first)
+        cell = [tab["cell_ps"].get(b) for b in range(8)]
+        bands = ramp_bands(vctrl, cell, vdd)
+        chosen["bands"] = bands
+        return {name_of(t): line_deck(env, f"{t:g}", plan[t] if plan[t] is not None else bands)
+                for t in others}
+    if others:
+        follow[name_of(here)] = after_corner
+
+    def after_vwin(results):
+        return {"vwin_delay": vwin_delay_deck(env, results["vwin"]["values"])}
+    follow["vwin"] = after_vwin
     flags_text, flags_info = flags_deck(env)
+    decks["vwin"] = vwin_deck(env)
     decks["flags"] = flags_text
     decks["pump"] = pump_deck(env)
+    decks["cap"] = cap_deck(env)
     decks["pfd"] = pfd_deck(env, 0.55)
     decks["blocks"] = blocks_deck(env)
     decks["path"] = path_deck(env)
-    decks["vwin"] = vwin_deck(env)
-    # longest first, so that two cores stay busy
-    order = sorted(decks, key=lambda n: (not n.startswith("line"), n))
-    results = run_all(folder, {n: decks[n] for n in order}, jobs)
+    results = run_all(folder, decks, jobs, follow)
     for name, res in results.items():
         want = float(name.split("_")[1]) if name.startswith("line_") else env["temp"]
         if not res["temps"] or any(abs(t - want) > 0.01 for t in res["temps"]):
             raise Failed(f"{name}: ran at TEMP = {res['temps']}, not {want:g} C")
 
-    vctrl = [round(v * vdd, 6) for v in VFRACS[::-1]]
-    cell_t, tin_t, fn_t, fni_t = [], [], [], []
-    for temp in temps:
-        cell, tin, fn, fni = read_line(results[f"line_{temp:g}"]["values"], f"line_{temp:g}", bands)
-        cell_t.append(cell)
-        tin_t.append(tin)
-        fn_t.append(fn)
-        fni_t.append(fni)
-    line_temps = list(temps)
-    if len(temps) == 1:
-        # one temperature (the corner's): the table is given twice, 1 C apart, so that a
-        # table interpolated in temperature has two points; both are the same measurement
-        line_temps = [temps[0] - 0.5, temps[0] + 0.5]
-        cell_t, tin_t, fn_t, fni_t = cell_t * 2, tin_t * 2, fn_t * 2, fni_t * 2
+    # the line: every temperature, the bands measured there (None where not measured)
+    temps = sorted(plan)
+    line = {"temps": temps, "vctrl": vctrl, "bands": [], "interp": "pchip"}
+    keys = ("cell_ps", "t_in_ps", "n_share", "t_in_n_share", "t_in_fall_ps", "cell_fall_ps",
+            "hdet_inv_ps")
+    for k in keys:
+        line[k] = []
+    hinv = []
+    for t in temps:
+        bands = plan[t] if plan[t] is not None else (first if t == here else chosen["bands"])
+        tab = read_line(results[name_of(t)]["values"], name_of(t), first if t == here else bands)
+        line["bands"].append(bands)
+        for k in keys:
+            line[k].append([tab[k][b] if b in bands else None for b in range(8)])
+        if t == here:
+            hinv = [x for b in bands for x in tab["hinv"][b]]
     pump = read_pump(folder, results["pump"]["values"])
+    pump |= read_cap(results["cap"]["values"])
     pv = results["pfd"]["values"]
     w_up0, w_dn0 = need(pv, "pfd_wup0_ps", "pfd"), need(pv, "pfd_wdn0_ps", "pfd")
     q0, q2 = need(pv, "pfd_q0_fc", "pfd"), need(pv, "pfd_q2_fc", "pfd")
@@ -586,7 +798,9 @@ def measure(scope="model", out=None, jobs=2, note=""):
     # offset_ps late) and the pump's mismatch from the currents: the loop then settles where
     # I_up (t_on + x) = I_dn t_on, x = t_on (I_dn - I_up) / I_up = m, so D - T = m - offset.
     # The offset given is the one that puts the model's lock at the measured zero-charge
-    # point at the same vctrl: offset = m - zero_charge.
+    # point at the same vctrl: offset = m - zero_charge. The lock window's thresholds
+    # (win.tau_w_*) are measured on the detector's inputs, so model/core.py takes the offset
+    # back out of them (it is counted once).
     vq = 0.55 * vdd
     i_up_q = float(np.interp(vq, [v * vdd for v in PUMP_VFRACS], pump["i_up_ua"]))
     i_dn_q = float(np.interp(vq, [v * vdd for v in PUMP_VFRACS], pump["i_dn_ua"]))
@@ -594,18 +808,9 @@ def measure(scope="model", out=None, jobs=2, note=""):
     mism = t_on * (i_dn_q - i_up_q) / i_up_q
     offset = mism - zero_charge
     fl = read_flags(folder, env, flags_info)
-    bl = read_blocks(folder, env, results["blocks"]["values"])
+    bl = read_blocks(folder, env, results["path"]["values"])
     bias = read_bias(folder, env, results["blocks"]["values"])
-    vw = results["vwin"]["values"]
-    vwin = {"v_hi": need(vw, "vwin_hi_rise_v", "vwin"), "v_hi_fall": need(vw, "vwin_hi_fall_v", "vwin"),
-            "v_lo": need(vw, "vwin_lo_rise_v", "vwin"), "v_lo_fall": need(vw, "vwin_lo_fall_v", "vwin")}
-    for key in ("t_hi_rise_ps", "t_hi_fall_ps", "t_lo_rise_ps", "t_lo_fall_ps"):
-        vwin[key] = need(vw, f"vwin_{key}", "vwin")
-        if not vwin[key] > 0:
-            raise Failed(f"vwin: {key} = {vwin[key]}")
-    hdet_inv = [need(results[f"line_{t:g}"]["values"], "hdet_inv_ps", f"line_{t:g}") for t in temps]
-    here = min(range(len(temps)), key=lambda k: abs(temps[k] - env["temp"]))
-
+    vwin = read_vwin(env, results["vwin"]["values"], results["vwin_delay"]["values"])
     if not (flags_info["lockwin"] and flags_info["hdet"]):
         raise Failed("flags: cells/dotap.sp has no dotap_lockwin or no dotap_hdet: the lock "
                      "window or the harmonic detector is not measured")
@@ -613,12 +818,13 @@ def measure(scope="model", out=None, jobs=2, note=""):
                if fl.get(k) is None]
     if missing:
         raise Failed(f"flags: no threshold found for {missing}")
+    t_inv = float(np.median(hinv))
+    cf_netlist = filter_cap() * env["cscale"] * 1e15
     params = {
-        "generated": f"generated by model/measure.py at {env['corner']}; " + (note or
+        "generated": f"generated by model/measure.py (scope {scope}) at {env['corner']}; " + (note or
                      "regenerate with: python3 model/bench.py model (a signoff command bench)"),
         "corner": env["corner"], "vdd": vdd, "temp": env["temp"],
-        "line": {"temps": line_temps, "vctrl": vctrl, "cell_ps": cell_t, "t_in_ps": tin_t,
-                 "n_share": fn_t, "t_in_n_share": fni_t},
+        "line": line,
         "bias": {"tau_vctrl": [round(v * vdd, 6) for v in BIAS_LEVELS],
                  "tau_p_ps": bias["tau_p_ps"], "tau_n_ps": bias["tau_n_ps"],
                  "t63_vbp_ps": bias["t63_vbp_ps"], "t63_vbn_ps": bias["t63_vbn_ps"],
@@ -631,24 +837,36 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "pump_mismatch_ps": mism,
                 "w_up0_ps": w_up0, "w_dn0_ps": w_dn0, "q0_fc": q0, "q2_fc": q2,
                 "vctrl_frac": 0.55},
-        "cf_ff": 112 * env["cscale"],
+        "cf_ff": pump["cap_ff"],
+        "cf": {"measured_ff": pump["cap_ff"], "netlist_ff": cf_netlist,
+               "cnet_ff": float(os.environ.get("SIGNOFF_CNET", "nan")) * 1e15,
+               "v_start_v": pump["cap_v_start_v"], "dv_up_v": pump["cap_dv_up_v"],
+               "dv_dn_v": pump["cap_dv_dn_v"], "i_ua": CAP_I * 1e6},
         "park": {"v_park": pump["v_park"], "tau_ps": pump["park_tau_ps"]},
         "vwin": vwin,
         "win": {"tau_w_ps": 0.5 * (fl["tau_w_lag_ps"] + fl["tau_w_lead_ps"]),
                 "tau_w_lag_ps": fl["tau_w_lag_ps"], "tau_w_lead_ps": fl["tau_w_lead_ps"]},
-        "hdet": {"t_ps": hdet_inv[here] + fl["hdet_aperture_ps"], "t_inv_ps": hdet_inv[here],
+        "hdet": {"t_ps": t_inv + fl["hdet_aperture_ps"], "t_inv_ps": t_inv,
+                 "t_inv_min_ps": float(np.min(hinv)), "t_inv_max_ps": float(np.max(hinv)),
                  "aperture_ps": fl["hdet_aperture_ps"]},
         "flop": {"t_ps": 0.5 * (fl["flop_t_rise_ps"] + fl["flop_t_fall_ps"]),
                  "t_rise_ps": fl["flop_t_rise_ps"], "t_fall_ps": fl["flop_t_fall_ps"]},
         "skew": {"theta_ps": fl["theta_ps"]},
         "path": {"t_mux_obuf_ps": bl["t_mux_obuf_ps"]},
         "div": {"t_ps": bl["t_div_ps"]},
+        "tree": {"tps": TREE_TPS, "t_ps": bl["t_tree_ps"]},
     }
     params["source"] = {
-        "line": "benches/model/line.sp, one deck per temperature: p0 -> p8 rising at vdd/2 over "
-                "eight cells at one band / 8 (cell_ps), in -> p0 (t_in_ps), one edge a point, vctrl "
-                "0 to vdd; n_share: p3 rising -> x3.mid falling over p3 -> p4 (the share of a cell's "
-                "delay in its vbn-starved first stage), t_in_n_share: in -> xin.mid over in -> p0",
+        "line": "benches/model/line.sp, one deck per temperature (line.temps), the bands of "
+                "line.bands at each: p0 -> p8 rising at vdd/2 over eight cells at one band / 8 "
+                "(cell_ps), in -> p0 (t_in_ps), vctrl 0 to vdd (line.vctrl), one pulse a point, "
+                "its falling edge half the line's delay behind; n_share: p3 rising -> x3.mid "
+                "falling over p3 -> p4 (the share of a cell's delay in its vbn-starved first "
+                "stage), t_in_n_share: in -> xin.mid over in -> p0; t_in_fall_ps: in -> p0 "
+                "falling; cell_fall_ps: p0 -> p4 falling / 4; null: a band not measured at that "
+                "temperature (a lookup there raises); hdet_inv_ps: p4 falling -> p4b rising "
+                "(the harmonic detector's clock). Read through PCHIP in vctrl, linearly in "
+                "temperature between the temperatures at which the band is measured",
         "bias": "benches/model/blocks.sp: at each level of tau_vctrl a step of step_frac * vdd "
                 "about it (5 ps edge) from the operating point, line static; tau_p_ps = vbp's t63 "
                 "(one pole, vctrl -> vbp), tau_n_ps = the pole of vbn after vbp that puts the two "
@@ -662,26 +880,41 @@ def measure(scope="model", out=None, jobs=2, note=""):
                "zero_charge_ps, the input imbalance that puts the model's lock (which takes the "
                "pump's mismatch from the currents) at that point; pump_mismatch_ps = t_on (Idn - "
                "Iup) / Iup at 0.55 vdd",
-        "park": "benches/model/pump.sp: rst high, vctrl on CF from 0.40 vdd; v_park at 4 ns, "
-                "tau_ps its t63",
+        "cf": "benches/model/pump.sp: the capacitance on vctrl as cells/dotap.sp loads it (Cf, "
+              "its cnet, the pump's output, the bias's and the window comparator's inputs), "
+              "from vq's change under +-i_ua for 0.8 ns each way about v_start_v: cf_ff = "
+              "measured_ff; netlist_ff = cells/dotap.sp's cf x cscale (read from the netlist)",
+        "park": "benches/model/pump.sp: rst high, vctrl on Cf (cells/dotap.sp's, its cnet and the "
+                "window comparator's input) from 0.40 vdd; v_park at 4 ns, tau_ps its t63",
         "vwin": "benches/model/vwin.sp: vctrl ramped up and down (2 mV/ns near each threshold); "
-                "v_hi where hi rises (vctrl rising), v_hi_fall where it falls, v_lo where lo rises "
-                "(vctrl falling), v_lo_fall where it falls; t_*_ps: each output's delay after a "
-                "5 ps step from 10 mV short of its threshold to 10 mV past it",
+                "<v>_cross: vctrl where hi (lo) crosses vdd/2; v_hi (vctrl rising), v_hi_fall, "
+                "v_lo (vctrl falling), v_lo_fall: the ramp's vctrl one delay (t_*_ps) before "
+                "that crossing, the threshold of a comparator whose output follows it after the "
+                "delay (the model adds the delay once); t_*_ps: benches/model/vwin_delay.sp, each "
+                "output's delay after a 5 ps step from 10 mV short of the crossing's vctrl to "
+                "10 mV past it",
         "flop": "benches/model/flags.sp: div8_ff and INVx1 clocked by an ideal 4.0 GHz clock, d "
                 "toggling every second cycle 125 ps before the edge: clock -> output at vdd/2, "
                 "rising and falling (t_ps their mean)",
         "win": "benches/model/flags.sp: pfd with ideal clocks, offset ramped 2 ps a cycle from "
-               "-40 to +40 ps; lag_w (lead_w) thresholds, half-way between the last 0 and first 1",
-        "hdet": "t_inv_ps: p4 falling -> p4b rising (line deck, band 0, 0.55 vdd); aperture_ps: the "
-                "flop's sample instant after ck rising (flags.sp, d ramped 2 ps a cycle); t_ps = sum",
+               "-40 to +40 ps; lag_w (lead_w) thresholds, half-way between the last 0 and first 1, "
+               "as offsets of the detector's inputs",
+        "hdet": "aperture_ps: the flop's sample instant after ck rising (flags.sp, d ramped 2 ps "
+                "a cycle), which the model adds to p4b's edge (line.hdet_inv_ps, p4 falling -> p4b "
+                "rising, by band and vctrl); t_inv_ps: that delay's median over the line deck's "
+                "points at the corner's temperature (min, max beside it), t_ps = t_inv_ps + "
+                "aperture_ps (a summary; the model reads the table)",
         "skew": "benches/model/flags.sp: dotap_skewdec, ret - clk ramped 2 ps a cycle; theta = the "
                 "least offset from which late reads 1",
-        "path": "benches/model/blocks.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
+        "path": "benches/model/path.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
                 "clk_out rising at vdd/2",
-        "div": "benches/model/blocks.sp: div8, ideal 4.0 GHz clock, clk rising -> clk_lg rising",
+        "div": "benches/model/path.sp: div8, ideal 4.0 GHz clock, clk rising -> clk_lg rising",
+        "tree": "benches/model/path.sp: the loop bench's tree fixture (benches/tree.sp, tps) on "
+                "clk_out driven as in the loop: clk_out -> tree out rising at vdd/2 (t_ps, the "
+                "model's tree when a run names none)",
     }
-    params["cpu_note"] = "the decks' CPU time is in the bench's cpu_s"
+    params["cpu"] = {"decks_cpu_s": sum(r["cpu_s"] for r in results.values()),
+                     "deck_cpu_s": {n: round(r["cpu_s"], 2) for n, r in sorted(results.items())}}
     path = Path(out) if out else env["dir"] / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
     return params, path
@@ -689,7 +922,7 @@ def measure(scope="model", out=None, jobs=2, note=""):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--scope", choices=["model", "agreement"], default="model")
+    parser.add_argument("--scope", choices=["model", "agreement", "full"], default="model")
     parser.add_argument("--out")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--note", default="")

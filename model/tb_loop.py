@@ -380,7 +380,8 @@ def make_analog(params, opt, **kw):
     rng = random.Random(int(opt.get("seed", 1)))
     fin = float(opt.get("fin", opt.get("f0", 4.0)))
     per = 1000.0 / fin
-    return core.Analog(params, fin=fin, tree_ps=float(opt.get("tree_ps", 200.0)),
+    # tree_ps: the run's tree; none named: the loop bench's fixture at the corner (tree.t_ps)
+    return core.Analog(params, fin=fin, tree_ps=float(opt["tree_ps"]) if "tree_ps" in opt else None,
                        scale=float(opt.get("scale", 1.0)),
                        temp=None if "temp" not in opt else float(opt["temp"]),
                        v0=None if "v0" not in opt else float(opt["v0"]),

@@ -4,27 +4,38 @@ Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl
 * overrides the corner's own), the vctrl points and the bands.
 * Circuit: benches/line.sp's (vcdl with the bias, the level-above stand-ins on their own
 * supply vld), and p4b loaded by the harmonic detector's flop's clock pin (0.32 fF, below).
-* Each point: one rising input edge (ideal, 19 ps 0-100 %), one transient, trap, its time step
-* at most 1/80 of the expected delay and 2 to 4 ps (at 8 ps trap stopped at vbp in some points,
-* gear at 8 ps too; band 4, 0.75 vdd, 100 C, tt: 406.40 ps at 2 ps, 406.84 at 4 ps trap, 408.29
-* at 4 ps gear); it prints
-*   line_b<B>_i<I>_d_ps   p0 -> p8 (rising, vdd/2): eight cells at band B, vctrl point I
-*   line_b<B>_i<I>_tin_ps in -> p0 (the input stage)
-*   line_b<B>_i<I>_fn     the n-starved half's share of cell 3's delay: p3 rising -> x3.mid
-*                         falling (its first stage, pulled down through the vbn device),
-*                         over p3 rising -> p4 rising (the second stage's rise is pulled up
-*                         through the vbp device)
-*   line_b<B>_i<I>_fni    the same share of the input stage: in rising -> xin.mid falling,
-*                         over in -> p0
-* and at the end, with a falling edge (band 0, the middle point), hdet_inv_ps: p4 falling
-* to p4b rising (the harmonic detector's clock), and tran_points.
+* Each point: one input pulse (ideal, 19 ps 0-100 % edges), its falling edge half the line's
+* expected delay after its rising edge (the spacing of the two edges in the line at lock,
+* where the line spans one period and clk_in is high for half of it), one transient from the
+* operating point, trap, its time step at most 1/80 of the expected delay and 2 to 4 ps (at
+* 8 ps trap stopped at vbp in some points, gear at 8 ps too; band 4, 0.75 vdd, 100 C, tt:
+* 406.40 ps at 2 ps, 406.84 at 4 ps trap, 408.29 at 4 ps gear), stopped (ngspice `stop
+* when`) once p8 has risen past 0.8 vdd and p4b has risen again (the falling edge through
+* p4): no time after the last edge measured. The expected delay is the band's previous
+* point's (the points run from vdd down, the delay rising), and for a band's first point
+* EST0 + ESTB * band, below the fastest line at every corner: each band's points depend on
+* that band alone, so that the decks of the two benches give one table wherever they
+* measure the same band. It prints
+*   line_b<B>_i<I>_d_ps    p0 -> p8 (rising, vdd/2): eight cells at band B, vctrl point I
+*   line_b<B>_i<I>_tin_ps  in -> p0 (the input stage)
+*   line_b<B>_i<I>_fn      the n-starved half's share of cell 3's delay: p3 rising -> x3.mid
+*                          falling (its first stage, pulled down through the vbn device),
+*                          over p3 rising -> p4 rising (the second stage's rise is pulled up
+*                          through the vbp device)
+*   line_b<B>_i<I>_fni     the same share of the input stage: in rising -> xin.mid falling,
+*                          over in -> p0
+*   line_b<B>_i<I>_tinf_ps in -> p0 falling (the input stage's falling edge)
+*   line_b<B>_i<I>_d4f_ps  p0 -> p4 falling, and line_b<B>_i<I>_d4r_ps p0 -> p4 rising (the
+*                          harmonic detector's clock runs on p4's falling edge)
+*   line_b<B>_i<I>_hinv_ps p4 falling -> p4b rising (the harmonic detector's clock)
+* and at the end tran_points.
 @HEADER@
 .temp @TEMP@
 @NETLIST@
 .include @ROOT@/cells/vcdl.sp
 .include @ROOT@/cells/dotap.sp
 
-.param vcf=0.70 bb0=0 bb1=0 bb2=0 pw=5n per=10n
+.param vcf=0.70 bb0=0 bb1=0 bb2=0 pw=100p per=10n
 .options method=trap
 
 Vdd vdd 0 {vdd}
@@ -91,11 +102,10 @@ op
 setplot const
 let vddv = op1.v(vdd)
 let vh = vddv/2
+let v8 = 0.8*vddv
 destroy op1
 let npts = 0
 let est = 300e-12
-let est0 = 300e-12
-let nfail = 0
 foreach b @BANDS@
   let bit0 = $b % 2
   let bit1 = floor($b / 2) % 2
@@ -103,10 +113,10 @@ foreach b @BANDS@
   alterparam bb0 = $&bit0
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
-  let first = 1
+  let est = @EST0@ + @ESTB@ * $b
   foreach i @IDX@
 @VSET@
-    let ts = const.est*1.4 + 120e-12
+    let ts = const.est*3 + 300e-12
     let tmx = const.est/@STEPDIV@
     if tmx < 2e-12
       let tmx = 2e-12
@@ -114,44 +124,43 @@ foreach b @BANDS@
     if tmx > 4e-12
       let tmx = 4e-12
     end
+    let pwv = const.est*0.5 - 19e-12
+    alterparam pw = $&pwv
     reset
+    delete all
+    stop when v(p8) > $&v8 when v(p4b) > $&vh
     tran 1p $&ts 0 $&tmx
     meas tran dr trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
     meas tran di trig v(in) val=$&vh rise=1 targ v(p0) val=$&vh rise=1
     meas tran dn3 trig v(p3) val=$&vh rise=1 targ v(xline.x3.mid) val=$&vh fall=1
     meas tran dc3 trig v(p3) val=$&vh rise=1 targ v(p4) val=$&vh rise=1
     meas tran dni trig v(in) val=$&vh rise=1 targ v(xline.xin.mid) val=$&vh fall=1
+    meas tran dif trig v(in) val=$&vh fall=1 targ v(p0) val=$&vh fall=1
+    meas tran d4f trig v(p0) val=$&vh fall=1 targ v(p4) val=$&vh fall=1
+    meas tran d4r trig v(p0) val=$&vh rise=1 targ v(p4) val=$&vh rise=1
+    meas tran dh trig v(p4) val=$&vh fall=1 targ v(p4b) val=$&vh rise=1
     let const.npts = const.npts + length(time)
     let const.est = dr
-    let dps = dr*1e12
-    let ips = di*1e12
-    echo "line_b{$b}_i{$i}_d_ps = $&dps"
-    echo "line_b{$b}_i{$i}_tin_ps = $&ips"
-    let fn = dn3/dc3
-    let fni = dni/di
-    echo "line_b{$b}_i{$i}_fn = $&fn"
-    echo "line_b{$b}_i{$i}_fni = $&fni"
+    let a = dr*1e12
+    echo "line_b{$b}_i{$i}_d_ps = $&a"
+    let a = di*1e12
+    echo "line_b{$b}_i{$i}_tin_ps = $&a"
+    let a = dn3/dc3
+    echo "line_b{$b}_i{$i}_fn = $&a"
+    let a = dni/di
+    echo "line_b{$b}_i{$i}_fni = $&a"
+    let a = dif*1e12
+    echo "line_b{$b}_i{$i}_tinf_ps = $&a"
+    let a = d4f*1e12
+    echo "line_b{$b}_i{$i}_d4f_ps = $&a"
+    let a = d4r*1e12
+    echo "line_b{$b}_i{$i}_d4r_ps = $&a"
+    let a = dh*1e12
+    echo "line_b{$b}_i{$i}_hinv_ps = $&a"
     destroy
     setplot const
-    if first = 1
-      let est0 = est
-      let first = 0
-    end
   end
-  let est = est0*1.6
 end
-* p4 falling -> p4b rising, band 0, middle point
-alterparam bb0 = 0
-alterparam bb1 = 0
-alterparam bb2 = 0
-alterparam vcf = @VMID@
-alterparam pw = 300p
-reset
-tran 1p 800p 0 2p
-meas tran dh trig v(p4) val=$&vh fall=1 targ v(p4b) val=$&vh rise=1
-let const.npts = const.npts + length(time)
-let hps = dh*1e12
-echo "hdet_inv_ps = $&hps"
 echo "tran_points = $&npts"
 rusage time
 .endc

@@ -3,7 +3,8 @@ Dotap model bench: pump currents against vctrl, the bias's outputs, and the park
 * (held by Vct), as in cells/dotap.sp: dc sweeps of vctrl from @V1@ to @V2@ of vdd with up high
 * (Iup, sourced into vctrl) and with dn high (Idn, sunk), and vbn, vbp of the bias (the up
 * sweep). The park: a second pump and bias (Xcp2, Xb2) with rst stepping high at 100 ps and
-* vctrl on the filter capacitor alone (112 fF x cscale), from 0.40 vdd (.ic).
+* vctrl on the filter capacitor (@CF@ F x cscale, cells/dotap.sp's Cf, read from it by
+* model/measure.py) and its wire load {cnet}, from 0.40 vdd (.ic).
 @HEADER@
 @NETLIST@
 .options itl1=1000
@@ -17,7 +18,8 @@ Vct vct 0 {0.55*vdd}
 Vrs2 rst2 0 pwl(0 0 100p 0 120p {vdd})
 Xcp2 0 0 rst2 vpk vbp2 vdd 0 cp m=8
 Xb2 vpk vbn2 vbp2 vdd 0 bias
-Cf vpk 0 {112f*cscale}
+Cf vpk 0 {@CF@*cscale}
+Cn_vpk vpk 0 {cnet}
 Cn_vbn vbn 0 {cnet}
 Cn_vbp vbp 0 {cnet}
 Cn_vbn2 vbn2 0 {cnet}

@@ -26,16 +26,20 @@ and what the two signoff benches that use it print.
   (the charge of the pair that the edge's own p0 closes) come first. The tables span vctrl
   from 0 to vdd, the whole range that vctrl can take in the model (the pump's charge is
   clamped to the rails): a lookup outside them raises (model/core.py's TableRange); nothing
-  is extrapolated.
+  is extrapolated. Every table is read through a monotone smooth interpolant in vctrl
+  (scipy's PCHIP, sampled on a 0.5 mV grid), so that the line's gain K = dD/dvctrl is
+  continuous (a linear interpolant makes K jump at every table point), and linearly in
+  temperature between the temperatures at which a band is measured (`line.bands`); a band
+  read at a temperature outside those raises too.
 - **Bias.** The bias's two gates, each as the vctrl at which the static bias gives that gate
   voltage: u_p (vbp) follows vctrl through the pole `bias.tau_p_ps` (vctrl drives NB1, whose
   current sets the pmos diode NB2 on vbp), and u_n (vbn) follows u_p through the pole
   `bias.tau_n_ps` (NB3 mirrors vbp's current into the nmos diode NB4 on vbn): two
   first-order lags in cascade, stepped exactly for vctrl constant between its changes (the
   bias is brought up to time at every pump charge and every input edge). Both poles are
-  read at the gate's own level from tables over vctrl (`bias.tau_vctrl`), held at the
-  table's end levels (0.35 and 0.75 vdd) beyond them; the model's runs print how many bias
-  updates read a held end (tau_held in model.loop's result).
+  read at the gate's own level from tables over vctrl (`bias.tau_vctrl`, 0.1 to 0.9 vdd),
+  held at the table's end levels beyond them; each model run prints how many bias updates
+  read a held end (`tau_held = N` in its log, and in model.loop's result).
 - **Detector and pump.** The detector pairs the line's edge n (p8) with the input's edge
   n + 1 (p0); the error is e = D - T. Its pulses last t_on past the later edge, so the net
   charge onto CF in a cycle is I_up (t_on + e-part) less I_dn (t_on + other part), with the
@@ -43,7 +47,8 @@ and what the two signoff benches that use it print.
   cells/cp.sp), and the fb edge seen
   `pfd.offset_ps` late (the detector's input imbalance); the loop settles where the net
   charge is zero, the static phase error (`pfd.zero_charge_ps` as measured). vctrl moves by
-  the charge over CF (`cf_ff`).
+  the charge over the capacitance on vctrl (`cf_ff`, measured: the filter capacitor, its
+  wire load, and the gates and drains on vctrl).
 - **Loop gain.** In one cycle the error shrinks by the factor 1 - g, g = I |K| / CF with K the
   line's gain dD/dvctrl ("The delay-locked loop's equations", one update a cycle); the
   bandwidth is g f_in / (2 pi), equal to 1 / (2 pi tau) for the decay's time constant tau.
@@ -53,11 +58,19 @@ and what the two signoff benches that use it print.
   (falls above `v_lo_fall`), each change reaching the controller after its own measured
   delay (`vwin.t_hi_rise_ps`, `t_hi_fall_ps`, `t_lo_rise_ps`, `t_lo_fall_ps`). The decision
   flops' outputs (lag, lag_w, lead_w, hdet, late) change `flop.t_ps` after their sample
-  instant. lag is 1 when p0's edge came first. lag_w is 1 when e > +tau_w,
-  lead_w when e < -tau_w (the lock window, `win`). hdet is clk_in's level at p4's falling edge
-  plus `hdet.t_ps`. late is clk_in's level at the return edge less `skew.theta_ps`.
+  instant. lag is 1 when p0's edge came first. lag_w is 1 when e > +tau_w_lag,
+  lead_w when e < -tau_w_lead (the lock window, `win`), e the offset at the detector's
+  inputs: the thresholds are measured as such, so the window takes `pfd.offset_ps` back out
+  of the model's fb edge (the offset is counted once). The window comparators' thresholds are
+  the vctrl at which each decides, and each output follows after its own delay (measured so
+  that the delay is counted once, below). hdet is clk_in's level at p4b's edge (p4's falling edge, from the falling edge's tables
+  `t_in_fall_ps` and `cell_fall_ps`: the rising delays plus the falling tables' difference
+  from them, and then `hdet_inv_ps`, p4 -> p4b at cell 3's band) plus the flop's aperture
+  `hdet.aperture_ps`. late is clk_in's level at the return edge less `skew.theta_ps`.
 - **Output path and tree.** The return edge is the chosen tap, plus `path.t_mux_obuf_ps`, plus
-  the tree's delay. The logic clock rises `div.t_ps` after every eighth input edge.
+  the tree's delay: the run's own, or, where it names none, `tree.t_ps`, the loop bench's
+  tree fixture (tps = 200 ps) measured at the corner. The logic clock rises `div.t_ps` after
+  every eighth input edge.
 
 ## How each parameter is measured (model/measure.py, decks in benches/model/)
 
@@ -69,31 +82,47 @@ that cells/dotap.sp uses (INVx1, DFFLQNx1) are taken from the kit's netlist. The
 their temperature after the header (`.temp`, which overrides the header's), and the script
 checks ngspice's "Doing analysis at TEMP" line of every run against it. Nothing is cached.
 
+Which bands at which temperature (`line.bands`; the scopes of model/measure.py): bench
+model measures every band at the corner's temperature (the frequency steps and the
+bandwidths run there) and, at 0 and 100 C (the temperature ramp at 4.0 GHz; with the
+corner's own, three temperatures at tt), only the bands of the codes whose 4.0 GHz lock
+point lies between 0.30 and 0.80 vdd at the corner's temperature, one code to spare each
+side, and those of the start code L_START = 4. Bench agreement measures every band at the
+corner's temperature alone, with the same deck and points, so that the model it validates
+is, band for band, the rows' model at that temperature (each band's points depend on that
+band alone). tests/cases/analog_tt.json (scope full) has every band at 0, 25, 50 and 100 C
+for the logic bench's cases.
+
 | Field | Deck | How |
 |---|---|---|
-| line.cell_ps, t_in_ps | line.sp, one a temperature | the line bench's circuit (vcdl, bias, the level-above stand-ins) and the harmonic detector's flop on p4b; one rising input edge a point; p0 -> p8 at vdd/2 over eight cells / 8, and in -> p0; bands 0..7; vctrl 0 to vdd (0, 0.12, 0.25, 0.35, 0.43, 0.51, 0.59, 0.67, 0.75, 0.85, 1.0 vdd at 0, 50, 100 C for bench model; 0, 0.12, 0.25, 0.35 to 0.75 by 0.05, 0.85, 1.0 vdd at the corner's temperature for bench agreement) |
+| line.cell_ps, t_in_ps | line.sp, one a temperature | the line bench's circuit (vcdl, bias, the level-above stand-ins) and the harmonic detector's flop's load on p4b; one input pulse a point from the operating point, its falling edge half the line's expected delay after its rising edge (the two edges' spacing at lock), the run stopped once p8 has risen and p4b has risen again; p0 -> p8 rising at vdd/2 over eight cells / 8, and in -> p0; vctrl at 0, 0.1, 0.2 to 0.8 by 0.05, 0.9 and 1.0 vdd (17 points, the same for both benches; PCHIP between them) |
 | line.n_share, t_in_n_share | line.sp | in the same runs: p3 rising -> x3.mid falling (vdd/2) over p3 -> p4, the share of cell 3's delay in its vbn-starved first stage; in -> xin.mid over in -> p0 for the input stage |
-| bias.tau_p_ps, tau_n_ps | blocks.sp | the bias drives the whole line (static) and the pump's reference; at each level 0.35 to 0.75 vdd by 0.05 one transient from the operating point at the level less 0.01 vdd, a step of 0.02 vdd in 5 ps: the small-signal response about the level (a step from 0.45 to 0.60 vdd read t63 of 0.72 ns for vbp and 1.21 ns for vbn at ff_hot, the small step about the lock point 0.43 vdd 0.89 and 1.57 ns). tau_p = vbp's t63; tau_n = the second pole that, in cascade after tau_p, puts the response at 63 % at vbn's t63 (vbn's response starts flat, as a cascade's does); both checked settled (their last 0.5 ns within 2 % of the step) |
+| line.t_in_fall_ps, cell_fall_ps | line.sp | in the same runs, the pulse's falling edge: in -> p0 falling, and p0 -> p4 falling / 4 (hdet's clock is p4's falling edge) |
+| line.bands | - | the bands measured at each temperature (above); null entries for the others |
+| bias.tau_p_ps, tau_n_ps | blocks.sp | the bias drives the whole line (static) and the pump's reference; at each level 0.1, 0.2, 0.3, 0.35 to 0.75 by 0.05, 0.8 and 0.9 vdd one transient from the operating point at the level less 0.01 vdd, a step of 0.02 vdd in 5 ps (runs of 6.2 ns, 12.2 ns below 0.3 vdd): the small-signal response about the level. tau_p = vbp's t63; tau_n = the second pole that, in cascade after tau_p, puts the response at 63 % at vbn's t63 (vbn's response starts flat, as a cascade's does); both checked settled (their last 0.5 ns within 2 % of the step) |
 | bias.vbn, vbp | pump.sp | the bias's outputs in the pump's up sweep (they set the agreement deck's start) |
 | pump.i_up_ua, i_dn_ua | pump.sp | dc sweeps of vctrl 0 to vdd (by 0.05 vdd) with up (dn) held high, the pump's own bias on the same vctrl, m = 8 |
-| pfd.t_on_ps, zero_charge_ps, offset_ps | pfd.sp | two detectors into two pumps, vctrl held at 0.55 vdd, ideal 4.0 GHz clocks at offsets 0 and +2 ps; t_on the mean width of up and dn at zero offset; zero_charge_ps the t(fb) - t(ref) of zero net charge, from the two charges a cycle (linear): the static phase error of detector and pump together. model/core.py reads offset_ps as the detector's input imbalance and takes the pump's mismatch from the currents, so offset_ps = m - zero_charge_ps with m = t_on (Idn - Iup) / Iup at 0.55 vdd: the model then locks at the measured point |
-| park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on CF alone from 0.40 vdd; the value at 4 ns and the t63 |
-| vwin.v_hi, v_hi_fall, v_lo, v_lo_fall | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); vctrl where hi and lo cross vdd/2, each crossing direction (the opposite crossings are always given) |
-| vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin.sp | a second transient: four comparators, each set 40 mV beyond one threshold, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
+| cf_ff (cf.*) | pump.sp | the capacitance on vctrl as cells/dotap.sp loads it: Cf (its value read from cells/dotap.sp's parameter cf, times cscale: cf.netlist_ff), its wire load {cnet}, an idle pump's output, the bias's and the window comparator's inputs; an ideal +4 uA for 1 ns, then -4 uA for 1 ns, from 0.5 vdd: cf_ff = 2 I 0.8 ns / (dv_up - dv_dn), over the middle 0.8 ns of each (the leakage cancels) |
+| pfd.t_on_ps, zero_charge_ps, offset_ps | pfd.sp | two detectors into two pumps, vctrl held at 0.55 vdd, ideal 4.0 GHz clocks at offsets 0 and +2 ps; t_on the mean width of up and dn at zero offset; zero_charge_ps the t(fb) - t(ref) of zero net charge, from the two charges a cycle (linear): the static phase error of detector and pump together. model/core.py reads offset_ps as the detector's input imbalance and takes the pump's mismatch from the currents, so offset_ps = m - zero_charge_ps with m = t_on (Idn - Iup) / Iup at 0.55 vdd: the model then locks at the measured point; the lock window takes it back out (counted once) |
+| park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on Cf (read from cells/dotap.sp), its cnet and the window comparator's input, from 0.40 vdd; the value at 4 ns and the t63 |
+| vwin.v_hi, v_hi_fall, v_lo, v_lo_fall | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); each output's crossing of vdd/2 (`*_cross`: vctrl there), and the threshold as the ramp's vctrl one delay (below) before that crossing, the instant the comparator decided: the model adds the delay to its own crossing, so the delay is counted once |
+| vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin_delay.sp | apart from the ramp, after it: four comparators, each set 40 mV beyond one crossing's vctrl, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
 | flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff, INVx1, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
-| win.tau_w_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), and their mean |
-| hdet.t_ps | line.sp, flags.sp | p4 falling -> p4b rising (band 0, 0.55 vdd), plus the flop's sample instant after its clock (d stepped 2 ps a cycle) |
+| win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
+| line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising, the harmonic detector's clock (14.5 to 42.6 ps over the bands and points at tt, run m1 of the change: one constant would be 10 to 18 ps off at the ends) |
+| hdet.aperture_ps (t_ps) | flags.sp | the flop's sample instant after its clock (d stepped 2 ps a cycle), added to p4b's edge; t_ps = the median of hdet_inv_ps at the corner's temperature + aperture_ps, a summary (the model reads the table) |
 | skew.theta_ps | flags.sp | dotap_skewdec with ret - clk stepped 2 ps a cycle; the least offset from which late reads 1 |
 | path.t_mux_obuf_ps | path.sp | mux8 (select 0) -> obuf -> 20 fF with ideal taps; tap -> clk_out rising |
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |
-| cf_ff | - | 112 fF x cscale, the capacitor of cells/dotap.sp |
+| tree.t_ps | path.sp | the loop bench's tree fixture (benches/tree.sp, tps = 200) on that clk_out, driven as in the loop bench; clk_out -> the tree's out rising at vdd/2, the median of the last six edges: the model's tree where a run names none |
 
 The pump, bias, detector, park, window, flags, path and divider are measured at the
 corner's own temperature only; in the temperature ramp only the line follows the
 temperature.
 
-tests/cases/analog_tt.json is this file at tt, for the logic bench; its first field says how
-to regenerate it.
+tests/cases/analog_tt.json is this file at tt (scope full: every band at 0, 25, 50 and
+100 C), for the logic bench; its first field says how it was made and how to regenerate it.
+Each file's `cpu` field gives each deck's CPU time (its ngspice process's rusage).
 
 ## Bench model (`python3 model/bench.py model`)
 

@@ -158,7 +158,7 @@ def settling(t_ns, e_ps, t_step_ns, base_ps, window_ns=14.0):
 
 def loop_gain(params, code, v, fin_ghz):
     """g = I |K| / CF at band code `code` and vctrl v, at the corner's temperature, from the
-    parameter tables (I the mean of Iup and Idn; K the slope of the line's table there)."""
+    parameter tables (I the mean of Iup and Idn; K the slope of the model's interpolant there)."""
     # K on the model's own interpolant (model/core.py: PCHIP, the bands measured there)
     from model import core
     _, k = core.line_gain(params, int(code), v, params["temp"])

@@ -9,24 +9,30 @@ uses, the temperature of the run), runs them with ngspice, two at a time, and wr
 parameter file (JSON; its fields: "The model's parameter file" of the workers' interface,
 and docs/model.md, which says how each number is measured):
 
-  line   line_<T>.sp, one deck per temperature (0, 50 and 100 C for the model bench; the
-         corner's own for the agreement bench): p0 -> p8 over eight cells at one band,
-         divided by eight, and in -> p0 (the input stage), every band, at the vctrl points
-         (0 to vdd), and the share of a cell's delay in its vbn-starved first stage
+  line   line_<T>.sp, one deck per temperature (line_plan: every band at the corner's
+         temperature; at 0 and 100 C the bands near the 4.0 GHz lock for bench model; every
+         band at 0, 25, 50, 100 C for scope full): p0 -> p8 over eight cells at one band,
+         divided by eight, and in -> p0 (the input stage), at the vctrl points (0 to vdd),
+         the share of a cell's delay in its vbn-starved first stage, the falling edge's
+         delays and p4 -> p4b (the harmonic detector's clock)
   pump   pump.sp: Iup and Idn against vctrl from 0 to vdd (dc sweeps, the pump's bias on the
-         same vctrl), the bias's vbn and vbp, and the park (rst high on CF from the slow end)
+         same vctrl), the bias's vbn and vbp, and the park (rst high on Cf from the slow end)
+  cap    cap.sp: the capacitance on vctrl (Cf, cnet, the pump's, bias's and comparator's
+         devices), from a current of each sign
   pfd    pfd.sp: the main detector driving the pump, vctrl held, ideal 4.0 GHz clocks at
          zero offset and at +2 ps: the coincident width t_on and the zero-charge offset
   flags  flags.sp: per-cycle ramps of the offset through the lock window (dotap_lockwin),
          the skew decision (dotap_skewdec) and the harmonic detector's flop (dotap_hdet),
          and the decision flop's clock-to-output delay
   blocks blocks.sp: the bias's two poles (vbp and vbn after a small vctrl step about each
-         level, the line's gates and the pump's reference on them)
-  path   path.sp: the tap -> clk_out path (mux8, obuf, 20 fF) and the divider's delay
-  vwin   vwin.sp: the window comparator's thresholds (vctrl ramped up and down) and its
-         delays (a step across each threshold)
+         level from 0.1 to 0.9 vdd, the line's gates and the pump's reference on them)
+  path   path.sp: the tap -> clk_out path (mux8, obuf, 20 fF), the tree fixture on it and
+         the divider's delay
+  vwin   vwin.sp: the window comparator's crossings (vctrl ramped up and down), then
+         vwin_delay.sp: its delays (a step across each crossing); the thresholds as the
+         model counts the delay once
 
-Usage: python3 model/measure.py [--scope model|agreement] [--out PATH] [--jobs 2]
+Usage: python3 model/measure.py [--scope model|agreement|full] [--out PATH] [--jobs 2]
        [--note TEXT]
 Exit status non-zero when any simulation fails or a figure is missing.
 """

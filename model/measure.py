@@ -666,10 +666,14 @@ def read_pump(folder, values):
             "v_park": float(v[-1]), "park_tau_ps": first_order_tau(t, v, trst) * 1e12}
 
 
-def read_cap(values):
+def read_cap(values, vdd):
     dv_up, dv_dn = need(values, "cap_dv_up_v", "cap"), need(values, "cap_dv_dn_v", "cap")
     if not dv_up > 0 > dv_dn:
         raise Failed(f"cap: the capacitance test moved vq by {dv_up} and {dv_dn} V")
+    v0 = need(values, "cap_v_start_v", "cap")
+    if abs(v0 - CAP_V0 * vdd) > 0.02 * vdd:
+        # (a 1 TOhm path in place of the .ic left vq at 0.9 vdd at tt: 126.8 fF there)
+        raise Failed(f"cap: the test started at {v0:.4f} V, not {CAP_V0:g} vdd")
     return {"cap_ff": 2 * CAP_I * 0.8e-9 / (dv_up - dv_dn) * 1e15, "cap_dv_up_v": dv_up,
             "cap_dv_dn_v": dv_dn, "cap_v_start_v": need(values, "cap_v_start_v", "cap")}
 
@@ -793,7 +797,7 @@ def measure(scope="model", out=None, jobs=2, note=""):
         if t == here:
             hinv = [x for b in bands for x in tab["hinv"][b]]
     pump = read_pump(folder, results["pump"]["values"])
-    pump |= read_cap(results["cap"]["values"])
+    pump |= read_cap(results["cap"]["values"], vdd)
     pv = results["pfd"]["values"]
     w_up0, w_dn0 = need(pv, "pfd_wup0_ps", "pfd"), need(pv, "pfd_wdn0_ps", "pfd")
     q0, q2 = need(pv, "pfd_q0_fc", "pfd"), need(pv, "pfd_q2_fc", "pfd")

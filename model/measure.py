@@ -890,12 +890,12 @@ def measure(scope="model", out=None, jobs=2, note=""):
                "zero_charge_ps, the input imbalance that puts the model's lock (which takes the "
                "pump's mismatch from the currents) at that point; pump_mismatch_ps = t_on (Idn - "
                "Iup) / Iup at 0.55 vdd",
-        "cf": "benches/model/pump.sp: the capacitance on vctrl as cells/dotap.sp loads it (Cf, "
+        "cf": "benches/model/cap.sp: the capacitance on vctrl as cells/dotap.sp loads it (Cf, "
               "its cnet, the pump's output, the bias's and the window comparator's inputs), "
               "from vq's change under +-i_ua for 0.8 ns each way about v_start_v: cf_ff = "
               "measured_ff; netlist_ff = cells/dotap.sp's cf x cscale (read from the netlist)",
-        "park": "benches/model/pump.sp: rst high, vctrl on Cf (cells/dotap.sp's, its cnet and the "
-                "window comparator's input) from 0.40 vdd; v_park at 4 ns, tau_ps its t63",
+        "park": "benches/model/pump.sp: rst high, vctrl on Cf (cells/dotap.sp's) and its cnet "
+                "from 0.40 vdd; v_park at 4 ns, tau_ps its t63",
         "vwin": "benches/model/vwin.sp: vctrl ramped up and down (2 mV/ns near each threshold); "
                 "<v>_cross: vctrl where hi (lo) crosses vdd/2; v_hi (vctrl rising), v_hi_fall, "
                 "v_lo (vctrl falling), v_lo_fall: the ramp's vctrl one delay (t_*_ps) before "

@@ -102,9 +102,9 @@ for the logic bench's cases.
 | bias.tau_p_ps, tau_n_ps | blocks.sp | the bias drives the whole line (static) and the pump's reference; at each level 0.1, 0.2, 0.3, 0.35 to 0.75 by 0.05, 0.8 and 0.9 vdd one transient from the operating point at the level less 0.01 vdd, a step of 0.02 vdd in 5 ps (runs of 6.2 ns, 12.2 ns below 0.3 vdd): the small-signal response about the level. tau_p = vbp's t63; tau_n = the second pole that, in cascade after tau_p, puts the response at 63 % at vbn's t63 (vbn's response starts flat, as a cascade's does); both checked settled (their last 0.5 ns within 2 % of the step) |
 | bias.vbn, vbp | pump.sp | the bias's outputs in the pump's up sweep (they set the agreement deck's start) |
 | pump.i_up_ua, i_dn_ua | pump.sp | dc sweeps of vctrl 0 to vdd (by 0.05 vdd) with up (dn) held high, the pump's own bias on the same vctrl, m = 8 |
-| cf_ff (cf.*) | pump.sp | the capacitance on vctrl as cells/dotap.sp loads it: Cf (its value read from cells/dotap.sp's parameter cf, times cscale: cf.netlist_ff), its wire load {cnet}, an idle pump's output, the bias's and the window comparator's inputs; an ideal +4 uA for 1 ns, then -4 uA for 1 ns, from 0.5 vdd: cf_ff = 2 I 0.8 ns / (dv_up - dv_dn), over the middle 0.8 ns of each (the leakage cancels) |
+| cf_ff (cf.*) | cap.sp | the capacitance on vctrl as cells/dotap.sp loads it: Cf (its value read from cells/dotap.sp's parameter cf, times cscale: cf.netlist_ff), its wire load {cnet}, an idle pump's output, the bias's and the window comparator's inputs; the operating point at 0.30 vdd (.ic), an ideal current to 0.5 vdd, then +4 uA for 1 ns and -4 uA for 1 ns: cf_ff = 2 I 0.8 ns / (dv_up - dv_dn) over the middle 0.8 ns of each (the leakage cancels); the run fails unless the test starts within 0.02 vdd of 0.5 vdd (114.2 fF at tt and 97.6 fF at ff_cold against 112.15 and 95.35 fF of Cf and cnet: cap decks of the runs /work/runs/mmeas/t2) |
 | pfd.t_on_ps, zero_charge_ps, offset_ps | pfd.sp | two detectors into two pumps, vctrl held at 0.55 vdd, ideal 4.0 GHz clocks at offsets 0 and +2 ps; t_on the mean width of up and dn at zero offset; zero_charge_ps the t(fb) - t(ref) of zero net charge, from the two charges a cycle (linear): the static phase error of detector and pump together. model/core.py reads offset_ps as the detector's input imbalance and takes the pump's mismatch from the currents, so offset_ps = m - zero_charge_ps with m = t_on (Idn - Iup) / Iup at 0.55 vdd: the model then locks at the measured point; the lock window takes it back out (counted once) |
-| park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on Cf (read from cells/dotap.sp), its cnet and the window comparator's input, from 0.40 vdd; the value at 4 ns and the t63 |
+| park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on Cf (read from cells/dotap.sp) and its cnet, from 0.40 vdd; the value at 4 ns and the t63 |
 | vwin.v_hi, v_hi_fall, v_lo, v_lo_fall | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); each output's crossing of vdd/2 (`*_cross`: vctrl there), and the threshold as the ramp's vctrl one delay (below) before that crossing, the instant the comparator decided: the model adds the delay to its own crossing, so the delay is counted once |
 | vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin_delay.sp | apart from the ramp, after it: four comparators, each set 40 mV beyond one crossing's vctrl, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
 | flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff, INVx1, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |

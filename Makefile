@@ -1,15 +1,15 @@
 # Dotap: the two commands of the README.
 #   make        the locked loop at typical, 4.0 GHz: prints its figures, draws the lock transient
-#   make test   what CI runs: the whole sign-off run, then the pending list
-# Other targets: rtl (the controller for d_cosim), tb (the controller's Icarus testbench),
-# mutants (the testbench against the deliberate test bugs of tests/mutants/), logic (the
-# cocotb logic bench, as signoff runs it), plots, behav (the loop on behavioural
-# stand-ins), clean.
+#   make test   what CI runs: the unit tests, the whole sign-off run, then the pending list
+# Other targets: unit (the unit tests of tests/unit/, no simulator), rtl (the controller
+# for d_cosim), tb (the controller's Icarus testbench), mutants (the testbench against the
+# deliberate test bugs of tests/mutants/), logic (the cocotb logic bench, as signoff runs
+# it), plots, behav (the loop on behavioural stand-ins), clean.
 PY ?= python3
 CONFIG := signoff/dotap.toml
 RTL := rtl/dotap_ctrl.sv rtl/dotap_ctrl_cosim.sv
 
-.PHONY: all loop test setup rtl tb mutants logic plots behav clean
+.PHONY: all loop test unit setup rtl tb mutants logic plots behav clean
 
 all: loop
 
@@ -26,6 +26,9 @@ tb:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_dotap_ctrl.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
 	vvp -n build/rtl/tb_dotap_ctrl.vvp
+
+unit: setup
+	$(PY) -m unittest discover -s tests/unit -p 'test_*.py' -v
 
 mutants:
 	bash tests/run_mutants.sh

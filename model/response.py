@@ -1,0 +1,195 @@
+"""The measures of the loop's response to a phase step, edge by edge: one set of functions
+for both sides of every comparison (the transistors' edges and the model's edges), with no
+fit anywhere.
+
+The data of every measure is per input edge: e_n = D_n - T, the line's delay from its first
+tap to its last tap less the input period, for the edge n that entered the line at input
+edge n. The time reference is the first shifted edge n0 (the first input edge that the
+phase step moved): each edge is labelled u_n = t_n - t_n0, its input edge's time from the
+first shifted edge's (u = 0 for the first shifted edge). The baseline is the mean of e over
+the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= n0, over a
+window of `window_ps` from the first shifted edge.
+
+Settling time (settling_time): the label u of the last edge in the window whose |x| exceeds
+the band, the band being SETTLE_SHARE of the step's size: the time from the first shifted
+edge to the last edge outside the band. 0 when no edge leaves the band. The window must hold
+at least `min_tail_ps` of edges after that last edge, or the settling is not observed and
+the measure fails.
+
+The loop's phase transfer (transfer, bandwidth_3db): the line's delay follows the input's
+period, D_(n+1) = D_n - g (D_n - T_n) for the equations' loop ("The delay-locked loop's
+equations", one update a cycle), so the closed loop from the input's period T_n (the first
+difference of its phase) to D_n is H(z) = g z^-1 / (1 - (1 - g) z^-1): a low-pass of unit
+gain at f = 0, whose -3 dB point is g f_in / (2 pi) for g << 1. A phase step of size s is
+an impulse s in the input's period (the period that ends at the first shifted edge), so
+x_n / s, n >= n0, is the loop's impulse response, and H(f) = sum_k x_(n0+k) / s *
+exp(-j 2 pi f (k + 1) T). Its magnitude at f = 0 is 1 for any loop that returns to its
+vctrl (the pump's net charge over the response is zero, so sum x = s): h0 = sum x / s is
+printed as a check of the window and baseline. The -3 dB point is the least f in (0, f_in/2]
+with |H(f)| <= 1 / sqrt(2); the peaking is max |H| over [0, f_in/2] (1 for a loop that does
+not peak), and f_peak where it lies. For the equations' first-order loop:
+    |H|^2 = g^2 / (1 - 2 (1 - g) cos w + (1 - g)^2), w = 2 pi f T, so
+    f_3dB = f_in / (2 pi) * arccos((1 + (1 - g)^2 - 2 g^2) / (2 (1 - g))).
+
+Envelope decay (envelope_tau): the time constant of the response's upper envelope, the
+largest |x| from each edge to the end of the window, from a least-squares line through its
+logarithm between ENV_HI of the response's peak and ENV_LO of it (or the settling band, whichever
+is higher): for x_n = A (1 - g)^n it is -T / ln(1 - g) exactly, for a damped ring A r^n
+cos(w n + p) -T / ln(r) to within the envelope's steps.
+"""
+import math
+
+import numpy as np
+
+SETTLE_SHARE = 0.02      # the settling band: 2 % of the step's size
+ENV_HI = 0.8             # the envelope's decay: from 80 % of the peak ...
+ENV_LO = 0.05            # ... down to 5 % of it (or the settling band, whichever is higher)
+
+
+class ResponseError(ValueError):
+    """A response that cannot be measured (too few edges, a window too short, no -3 dB
+    point below the Nyquist frequency): the measure fails, it never returns a figure."""
+
+
+def step_response(t_ps, e_ps, t_first_ps, n_base, window_ps):
+    """The response to a phase step from per-edge data.
+
+    t_ps        each edge's input time (ps), increasing
+    e_ps        each edge's D - T (ps)
+    t_first_ps  the first shifted edge's input time: the edge whose t is nearest to it is
+                the first shifted edge (it must lie within a quarter of a period)
+    n_base      edges before the first shifted edge whose mean is the baseline
+    window_ps   the window's length from the first shifted edge (edges with u <= window_ps)
+
+    Returns a dict: u_ps (each edge's time from the first shifted edge), x_ps (e less the
+    baseline), base_ps, k0 (the first shifted edge's index in the input), period_ps (the
+    median spacing of the window's edges)."""
+    t = np.asarray(t_ps, float)
+    e = np.asarray(e_ps, float)
+    if t.ndim != 1 or t.shape != e.shape or len(t) < 3:
+        raise ResponseError("step_response: t and e must be equal 1-d series of 3 edges or more")
+    if np.any(np.diff(t) <= 0):
+        raise ResponseError("step_response: the edges' times do not increase")
+    k0 = int(np.argmin(np.abs(t - t_first_ps)))
+    per = float(np.median(np.diff(t)))
+    if abs(t[k0] - t_first_ps) > 0.25 * per:
+        raise ResponseError(f"step_response: no edge within a quarter period of the first shifted "
+                            f"edge at {t_first_ps:.3f} ps (nearest {t[k0]:.3f} ps)")
+    if k0 < n_base:
+        raise ResponseError(f"step_response: {k0} edges before the step, {n_base} wanted for the baseline")
+    base = float(np.mean(e[k0 - n_base:k0]))
+    u = t[k0:] - t[k0]
+    keep = u <= window_ps + 1e-9
+    u, x = u[keep], e[k0:][keep] - base
+    if u[-1] < window_ps - per:
+        raise ResponseError(f"step_response: the edges end {u[-1] / 1000:.3f} ns after the step, "
+                            f"the window is {window_ps / 1000:.3f} ns")
+    gaps = np.diff(u)
+    if len(gaps) and gaps.max() > 1.5 * per:
+        raise ResponseError(f"step_response: an edge is missing in the window (a gap of {gaps.max():.1f} ps)")
+    return {"u_ps": u, "x_ps": x, "base_ps": base, "k0": k0,
+            "period_ps": float(np.median(gaps)) if len(gaps) else per}
+
+
+def settling_time(u_ps, x_ps, band_ps, min_tail_ps):
+    """The label u of the last edge whose |x| exceeds band_ps (0 when none does). Raises
+    ResponseError when fewer than min_tail_ps of edges follow that edge in the window."""
+    u = np.asarray(u_ps, float)
+    x = np.asarray(x_ps, float)
+    if band_ps <= 0:
+        raise ResponseError("settling_time: the band must be positive")
+    out = np.nonzero(np.abs(x) > band_ps)[0]
+    if not len(out):
+        return 0.0
+    last = int(out[-1])
+    if u[-1] - u[last] < min_tail_ps:
+        raise ResponseError(f"settling_time: the last edge outside the band ({u[last] / 1000:.3f} ns) "
+                            f"lies within {min_tail_ps / 1000:.3f} ns of the window's end "
+                            f"({u[-1] / 1000:.3f} ns): the settling is not observed")
+    return float(u[last])
+
+
+def transfer(x_ps, step_ps, period_ps, f_hz):
+    """H(f) of the loop from the response x (one value an input edge from the first shifted
+    edge) to a phase step of step_ps (the module's header); f_hz a scalar or an array."""
+    x = np.asarray(x_ps, float) / float(step_ps)
+    k = np.arange(1, len(x) + 1)
+    f = np.atleast_1d(np.asarray(f_hz, float))
+    w = 2.0 * math.pi * f * period_ps * 1e-12
+    h = np.exp(-1j * np.outer(w, k)) @ x
+    return h if np.ndim(f_hz) else complex(h[0])
+
+
+def bandwidth_3db(x_ps, step_ps, period_ps, nfft=1 << 16):
+    """The loop's -3 dB point (Hz), the peaking (max |H| over [0, f_in/2]), f_peak (Hz) and
+    h0 = H(0) = sum x / step (the module's header). |H| is taken on the grid of a zero-padded
+    FFT of x (nfft points over f_in, at least 8 times the response's length) and the first
+    crossing of 1/sqrt(2) refined by bisection on the sum itself. Raises ResponseError when
+    |H| stays above 1/sqrt(2) up to f_in / 2."""
+    x = np.asarray(x_ps, float) / float(step_ps)
+    n = max(int(nfft), 1 << int(math.ceil(math.log2(8 * len(x)))))
+    mag = np.abs(np.fft.rfft(x, n))
+    f = np.arange(len(mag)) * (1e12 / period_ps) / n
+    lim = 1.0 / math.sqrt(2.0)
+    below = np.nonzero(mag[1:] <= lim)[0]
+    if not len(below):
+        raise ResponseError("bandwidth_3db: |H| stays above 1/sqrt(2) up to f_in / 2")
+    j = int(below[0]) + 1
+    lo, hi = f[j - 1], f[j]
+    for _ in range(50):
+        mid = 0.5 * (lo + hi)
+        if abs(transfer(x_ps, step_ps, period_ps, mid)) <= lim:
+            hi = mid
+        else:
+            lo = mid
+    ip = int(np.argmax(mag))
+    return {"f3db_hz": float(0.5 * (lo + hi)), "peaking": float(mag[ip]), "f_peak_hz": float(f[ip]),
+            "h0": float(np.sum(x))}
+
+
+def envelope_tau(u_ps, x_ps, band_ps=0.0):
+    """The decay time constant (ps) of the response's upper envelope (the module's header).
+    Raises ResponseError when fewer than 3 edges lie in the envelope's range or it does not
+    decay."""
+    u = np.asarray(u_ps, float)
+    a = np.abs(np.asarray(x_ps, float))
+    env = np.maximum.accumulate(a[::-1])[::-1]
+    peak = float(env[0])
+    if peak <= 0:
+        raise ResponseError("envelope_tau: the response is zero")
+    lo = max(ENV_LO * peak, band_ps)
+    ip = int(np.argmax(a))
+    sel = np.nonzero((np.arange(len(a)) >= ip) & (env <= ENV_HI * peak) & (env >= lo))[0]
+    if len(sel) < 3:
+        raise ResponseError("envelope_tau: fewer than 3 edges in the envelope's range")
+    slope = np.polyfit(u[sel], np.log(env[sel]), 1)[0]
+    if slope >= 0:
+        raise ResponseError("envelope_tau: the envelope does not decay")
+    return -1.0 / float(slope)
+
+
+def first_order_f3db(g, fin_hz):
+    """The closed-form -3 dB point of the equations' loop with gain g a cycle (the header)."""
+    c = (1.0 + (1.0 - g) ** 2 - 2.0 * g * g) / (2.0 * (1.0 - g))
+    if not -1.0 <= c <= 1.0:
+        raise ResponseError(f"first_order_f3db: no -3 dB point for g = {g}")
+    return fin_hz * math.acos(c) / (2.0 * math.pi)
+
+
+def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE):
+    """The settling time, peak, envelope decay, loop transfer's -3 dB point and peaking of
+    one response, as a dict (times in ns, frequencies in MHz)."""
+    band = share * abs(step_ps)
+    ts = settling_time(u_ps, x_ps, band, min_tail_ps)
+    x = np.asarray(x_ps, float)
+    k = int(np.argmax(np.abs(x)))
+    out = {"settle_ns": ts / 1000.0, "band_ps": band, "peak_ps": float(x[k]),
+           "peak_at_ns": float(u_ps[k]) / 1000.0, "edges": int(len(x))}
+    try:
+        out["tau_env_ns"] = envelope_tau(u_ps, x_ps, band) / 1000.0
+    except ResponseError:
+        out["tau_env_ns"] = None
+    bw = bandwidth_3db(x_ps, step_ps, period_ps)
+    out.update(f3db_mhz=bw["f3db_hz"] / 1e6, peaking=bw["peaking"], f_peak_mhz=bw["f_peak_hz"] / 1e6,
+               h0=bw["h0"])
+    return out

@@ -18,22 +18,33 @@ cocotb) for
   lock_2to4_ns     the step until `locked` is set and |D - T| <= 15 ps at every edge from then
                    on to the end of the run (1500 ns after the step); a run that never locks
                    prints NEVER_NS (past the row's 1000 ns)
-  bw_2g_mhz        1 / (2 pi tau) of the decay of D - T after a phase step of BW_STEP_PS after
-  bw_4g_mhz        lock (tau the fitted envelope's, as below); g_2g, g_4g, bw_g_*: the loop
-                   gain I |K| / CF at the model's lock point and g f / (2 pi)
+  bw_2g_mhz        the -3 dB point of the loop's phase transfer at 2.0 and 4.0 GHz
+  bw_4g_mhz        (model/response.py: H(f) from the per-edge response of D - T to a phase
+                   step of BW_STEP_PS after lock, over BW_WINDOW_NS from the first shifted
+                   edge); beside it peaking_*g (max |H|), f_peak_*g_mhz, h0_*g (H(0), 1 for
+                   a loop that returns to its vctrl), tau_env_*g_ns (the envelope's decay)
+                   and bw_env_*g_mhz = 1 / (2 pi tau_env) (the first-order figure of the
+                   envelope), settle_*g_ns, kick_*g_ps (the response's peak); g_2g, g_4g,
+                   bw_g_*: the loop gain I |K| / CF at the model's lock point and g f / (2 pi)
   cpu_s            CPU time of everything this command ran (ngspice and the model)
 bench agreement: the parameters at the corner's temperature only, then the corner's whole
 transistor deck (benches/model/agree.sp: cells/dotap.sp with the controller in d_cosim, the
-200 ps tree, 4.0 GHz) started near lock, a phase step of AGREE_STEP_PS on clk_in, and the
-same scenario through model.loop (phase_step); it prints
-  settle_tran_ns, settle_model_ns   the settling time of e = (p8 - p0 delay) - T after the
-                   step, one definition for both (settling() below): x, e less its mean
-                   before the step, is fitted from the first sample after the step by a
-                   damped ring A exp(-u/tau) cos(w u + phi) (or two decays, where they fit
-                   better), and the settling time is (t1 - t_step) + tau ln(A / SETTLE_TOL_PS):
-                   when the fitted envelope comes within SETTLE_TOL_PS of the final value
+200 ps tree as an ideal delay, 4.0 GHz) started near lock, a phase step of AGREE_STEP_PS on
+clk_in, and the same step through model.loop (phase_step); both sides as per-edge records
+(every input edge's D - T, labelled by its input edge), measured by one function
+(response_figures: model/response.py) with the same time reference (the first shifted
+edge), baseline (the mean of the BASE_EDGES edges before it) and window (AGREE_WINDOW_NS
+from it); it prints
+  settle_tran_ns, settle_model_ns   the settling time: the time from the first shifted edge
+                   to the last edge whose |D - T less the baseline| exceeds SETTLE_SHARE (2 %)
+                   of the step (settle_band_ps)
   settle_err_pct   100 |model - tran| / tran
-  tau_tran_ns, tau_model_ns, peak_tran_ps, peak_model_ps   the fits' parts
+  peak_*, peak_at_*, tau_env_*, f3db_*, peaking_*, f_peak_*, h0_*, base_*   both sides'
+                   responses (tran: the transistors, model: the model)
+  start_*_tran, start_*_model   the state at the step (the first shifted edge) on both sides:
+                   band code, sel, locked, vctrl, vbn, vbp; start_dvctrl_mv the model's vctrl
+                   less the transistors'; the bench fails when the band codes differ
+  tran_deck_cpu_s  the transistor deck's own CPU time (benches/cpu.sh)
   cpu_s
 """
 import concurrent.futures
@@ -54,14 +65,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model import measure  # noqa: E402
+from model import response as rsp  # noqa: E402
 import loop_post  # noqa: E402
+import waves  # noqa: E402
 
 PHASES = [0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875]
 STEP_RUN_NS = 1500.0
 NEVER_NS = STEP_RUN_NS + 1000.0
 BW_STEP_PS = 40.0
+BW_WINDOW_NS = 150.0       # the bandwidth's response: 150 ns of edges from the first shifted edge
 AGREE_STEP_PS = 60.0
-SETTLE_TOL_PS = 1.0
+AGREE_WINDOW_NS = 13.0     # the agreement's window: 13 ns of edges from the first shifted edge
+BASE_EDGES = 16            # the baseline: the mean of D - T over the 16 edges (two logic cycles) before the step
+SETTLE_TAIL_NS = 2.0       # edges that must follow the last one outside the band in the window
 FIN_AGREE = 4.0
 TREE_PS = 200.0
 # processes at once (ngspice decks, model runs): the bench's share of the cores
@@ -101,59 +117,17 @@ def build_model(folder):
     loop.build(str(ROOT / "rtl"), str(folder / "build"))
 
 
-def settling(t_ns, e_ps, t_step_ns, base_ps, window_ns=14.0):
-    """Settling of e after the step (the definition of the module's header). Returns a dict:
-    settle_ns, tau_ns (the envelope's decay), f_ring_mhz (0 when it does not ring), a_ps (the
-    envelope at t1), t1_ns (the first sample after the step)."""
-    from scipy.optimize import curve_fit
-    t, e = np.asarray(t_ns, float), np.asarray(e_ps, float)
-    keep = (t > t_step_ns) & (t <= t_step_ns + window_ns)
-    t, x = t[keep], e[keep] - base_ps
-    if len(t) < 4:
-        raise measure.Failed("settling: too few samples after the step")
-    t1 = t[0]
-    u = t - t1
-    k = int(np.argmax(np.abs(x)))
-    peak = x[k]
-    # starting guesses: decay from the tail's envelope, ring from the sign changes
-    tau0 = max(0.3, 0.4 * (u[-1] - u[k]))
-    # the ring's frequency stays below the samples' Nyquist frequency (the model's trace has
-    # one sample a logic cycle)
-    wmax = 0.95 * math.pi / float(np.median(np.diff(u)))
-    flips = np.nonzero(np.diff(np.sign(x)) != 0)[0]
-    w0 = math.pi / max(0.5, np.mean(np.diff(u[flips]))) if len(flips) >= 2 else 0.3
-    w0 = min(w0, 0.9 * wmax)
-
-    def ring(u, a, tau, w, ph):
-        return a * np.exp(-u / tau) * np.cos(w * u + ph)
-
-    def mono(u, a, tau, b, tau2):
-        return a * np.exp(-u / tau) + b * np.exp(-u / tau2)
-
-    best = None
-    for f, p0, bounds in (
-            (ring, [abs(peak) * 1.5, tau0, w0, 0.0], ([0, 0.05, 0, -math.pi], [1e3, 100, wmax, math.pi])),
-            (ring, [abs(peak) * 1.5, tau0, 0.0, 0.0], ([0, 0.05, 0, -math.pi], [1e3, 100, wmax, math.pi])),
-            (mono, [peak, tau0, -peak, tau0 / 3], ([-1e3, 0.05, -1e3, 0.02], [1e3, 100, 1e3, 100]))):
-        try:
-            p, _ = curve_fit(f, u, x, p0=p0, bounds=bounds, maxfev=20000)
-        except (RuntimeError, ValueError):
-            continue
-        res = float(np.sum((f(u, *p) - x) ** 2))
-        if best is None or res < best[0]:
-            best = (res, f, p)
-    if best is None:
-        raise measure.Failed("settling: no fit")
-    _, f, p = best
-    if f is ring:
-        amp, tau, w = p[0], p[1], p[2]
-    else:
-        # the slower of the two decays sets the settling; its envelope is the sum's size
-        amp, tau, w = abs(p[0]) + abs(p[2]), max(p[1], p[3]), 0.0
-    settle = (t1 - t_step_ns) + tau * math.log(max(amp, SETTLE_TOL_PS) / SETTLE_TOL_PS)
-    rms = math.sqrt(best[0] / len(u))
-    return {"settle_ns": settle, "tau_ns": tau, "f_ring_mhz": w / (2 * math.pi) * 1e3,
-            "a_ps": amp, "peak_ps": peak, "t1_ns": t1, "fit_rms_ps": rms}
+def response_figures(t_ps, e_ps, t_first_ps, step_ps, window_ns):
+    """The per-edge response to a phase step and its figures (model/response.py), one call for
+    either side: t_ps each edge's input time, e_ps its D - T, t_first_ps the first shifted
+    edge's input time. Raises measure.Failed when the response cannot be measured."""
+    try:
+        r = rsp.step_response(t_ps, e_ps, t_first_ps, BASE_EDGES, window_ns * 1000.0)
+        f = rsp.figures(r["u_ps"], r["x_ps"], step_ps, r["period_ps"], SETTLE_TAIL_NS * 1000.0)
+    except rsp.ResponseError as error:
+        raise measure.Failed(str(error))
+    f["base_ps"] = r["base_ps"]
+    return f, r
 
 
 def loop_gain(params, code, v, fin_ghz):
@@ -177,9 +151,13 @@ def loop_gain(params, code, v, fin_ghz):
     return g, g * fin_ghz * 1e3 / (2 * math.pi), k, i
 
 
-def trace_series(path):
+def model_edges(path):
+    """The model's per-edge record of a phase step (model/tb_loop.py's trace): each input
+    edge's time (ps) and D - T (ps)."""
     d = np.load(path)
-    return d["t_ps"] / 1000.0, d["err_ps"]
+    if "edge_t_ps" not in d.files or "edge_err_ps" not in d.files:
+        raise measure.Failed(f"{path}: no per-edge record")
+    return d["edge_t_ps"], d["edge_err_ps"]
 
 
 # ---------------------------------------------------------------------------------------
@@ -266,20 +244,29 @@ def model_figures(folder, ppath, jobs=JOBS):
         figs[key.replace("_ns", "_never_locked")] = never
     for f in (2.0, 4.0):
         r, tr = results[f"bw_{f:g}g"]
-        t, e = trace_series(tr)
-        t_step = 300.0
-        before = e[(t > t_step - 40) & (t <= t_step)]
-        base = float(np.mean(before)) if len(before) else float(e[t <= t_step][-1])
         try:
-            fit = settling(t, e, t_step, base, window_ns=40.0)
+            if "step_first_edge_ps" not in r:
+                raise measure.Failed("the model's run recorded no first shifted edge")
+            fig, _ = response_figures(*model_edges(tr), r["step_first_edge_ps"], BW_STEP_PS, BW_WINDOW_NS)
         except measure.Failed as error:
             # no figure: the bandwidth row then fails as not measured
             print(f"# bw {f:g} GHz: {error}")
             continue
-        figs[f"bw_{f:g}g_mhz"] = 1.0 / (2 * math.pi * fit["tau_ns"] * 1e-9) / 1e6
-        figs[f"tau_{f:g}g_ns"] = fit["tau_ns"]
-        figs[f"ring_{f:g}g_mhz"] = fit["f_ring_mhz"]
-        figs[f"kick_{f:g}g_ps"] = fit["peak_ps"]
+        st = r["step_state"]
+        print(f"# bw {f:g} GHz: state at the step: code {st['code']}, sel {st['sel']}, locked "
+              f"{st['locked']}, vctrl {st['vctrl']:.4f} V; the response's settling to "
+              f"{fig['band_ps']:.2f} ps {fig['settle_ns']:.3f} ns, peak {fig['peak_ps']:.3f} ps, "
+              f"h0 {fig['h0']:.4f}")
+        # the row's figure: the -3 dB point of the loop's phase transfer
+        figs[f"bw_{f:g}g_mhz"] = fig["f3db_mhz"]
+        figs[f"peaking_{f:g}g"] = fig["peaking"]
+        figs[f"f_peak_{f:g}g_mhz"] = fig["f_peak_mhz"]
+        figs[f"h0_{f:g}g"] = fig["h0"]
+        if fig["tau_env_ns"] is not None:
+            figs[f"tau_env_{f:g}g_ns"] = fig["tau_env_ns"]
+            figs[f"bw_env_{f:g}g_mhz"] = 1e3 / (2 * math.pi * fig["tau_env_ns"])
+        figs[f"settle_{f:g}g_ns"] = fig["settle_ns"]
+        figs[f"kick_{f:g}g_ps"] = fig["peak_ps"]
         g, bwg, k, i = loop_gain(json.loads(Path(ppath).read_text()), r["code_end"], r["vctrl_end"], f)
         figs[f"g_{f:g}g"] = g
         figs[f"bw_g_{f:g}g_mhz"] = bwg
@@ -328,10 +315,19 @@ def agree_deck(env, params, folder):
     t0 = per
     k_step = int(round(AGREE_T_STEP / per))
     t_sw = t0 + k_step * per + 0.5 * per + AGREE_STEP_PS * 1e-12 + 18.75e-12 + 0.5 * (0.5 * per - AGREE_STEP_PS * 1e-12 - 18.75e-12) - 2.5e-12
+    # the first shifted edge: source b's first rising edge after the switch, at its vdd/2
+    # crossing (a linear 18.75 ps rise); the state at the step is measured there
+    t_first = t0 + AGREE_STEP_PS * 1e-12 + (k_step + 1) * per + 0.5 * 18.75e-12
+    t_stop = t_first + AGREE_WINDOW_NS * 1e-9 + AGREE_T_TAIL
+    meas = [f"meas tran st_{n} find v({v}) at={t_first:.6e}" for n, v in
+            (("vctrl", "xip.vctrl"), ("vbn", "xip.vbn"), ("vbp", "xip.vbp"), ("locked", "locked"),
+             ("cp_rst", "cp_rst"), ("pd_rst", "pd_rst"))]
+    meas += [f"meas tran st_band{k} find v(band{k}) at={t_first:.6e}" for k in range(24)]
+    meas += [f"meas tran st_s{k} find v(s{k}) at={t_first:.6e}" for k in range(3)]
     mids = ["xin"] + [f"x{k}" for k in range(8)] + ["xdum"]
     # the supplies first: with uic a capacitor to vdd (CD1 on vbp) starts from the .ic values
     # of its nodes, and a supply node left out reads 0 there (vbp then started at vdd + 0.34 V)
-    ics = [f"v(vdd)={vdd}", f"v(vddt)={vdd}"]
+    ics = [f"v(vdd)={vdd}"]
     ics += [f"v(xip.vctrl)={v_lock:.6f}", f"v(xip.vbn)={vbn:.6f}", f"v(xip.vbp)={vbp:.6f}"]
     # the line's cells as they stand with the input low: mid (and its pmos starving drain,
     # its band capacitors) high, out low
@@ -341,23 +337,67 @@ def agree_deck(env, params, folder):
     subs = measure.common(env) | {
         "ROOT": ROOT, "INC": folder / "ctrl_cosim.inc", "IP": ipinst, "CTL": ctlinst,
         "TPER": f"{per:.6e}", "T0": f"{t0:.6e}", "TB": f"{t0 + AGREE_STEP_PS * 1e-12:.6e}",
-        "TSW": f"{t_sw:.6e}", "TREL": f"{AGREE_T_REL:.6e}", "TSTOP": f"{AGREE_T_STOP:.6e}",
+        "TSW": f"{t_sw:.6e}", "TREL": f"{AGREE_T_REL:.6e}", "TSTOP": f"{t_stop:.6e}",
+        "TSTATE": f"{t_first:.6e}", "STATE_MEAS": "\n".join(meas),
         "TREE": TREE_PS, "IC": " ".join(ics), "THOLD": f"{AGREE_T_HOLD:.6e}",
         "VLOCK": f"{v_lock:.6f}", "VSW": f"{0.5 * vdd:.4f}", "TMAX": f"{min(per / 50, 5e-12):.4e}"}
     text = measure.fill("agree.sp", subs)
-    return text, {"v_lock": v_lock, "vbn": vbn, "vbp": vbp, "t_sw": t_sw, "code": code}
+    return text, {"v_lock": v_lock, "vbn": vbn, "vbp": vbp, "t_sw": t_sw, "code": code,
+                  "t_first": t_first, "t_stop": t_stop}
 
 
 AGREE_T_REL = 0.01e-9
 AGREE_T_HOLD = 5.0e-9
 AGREE_T_STEP = 20.0e-9
-AGREE_T_STOP = 34.0e-9
+# the run ends this long after the window's last edge (its trip through the line, a period)
+AGREE_T_TAIL = 0.4e-9
 
 
 def through_line(taps, starts):
     """The loop bench's edge following (benches/loop_post.py), as arrays."""
     done, delays = loop_post.through_line(taps, starts)
     return np.array(done), np.array(delays)
+
+
+def tran_edges(cols, vdd, per):
+    """The transistors' per-edge record: each p0 edge followed through p1..p8 (the loop
+    bench's edge following), labelled by its clk_in edge (the last clk_in rise before it, at
+    vdd/2); returns the clk_in rises, the edges' input times (ps) and their D - T (ps)."""
+    t, vh = cols["time"], 0.5 * vdd
+    clk = waves.crossings(t, cols["clk_in"], vh)
+    taps = [waves.crossings(t, cols[f"xip.p{i}"], vh) for i in range(9)]
+    starts, d = through_line(taps, taps[0])
+    idx = np.searchsorted(clk, starts) - 1
+    ok = idx >= 0
+    starts, d, idx = starts[ok], d[ok], idx[ok]
+    t_in = starts - clk[idx]
+    if len(idx) != len(set(idx.tolist())) or np.any(t_in >= per):
+        raise measure.Failed("agreement: the line's edges do not pair one to one with clk_in's")
+    return clk, clk[idx] * 1e12, (d - per) * 1e12
+
+
+def tran_state(values, vdd, params):
+    """The transistors' state at the step from the deck's st_* measures."""
+    need = lambda k: measure.need(values, k, "agree")
+    bits = [1 if need(f"st_band{k}") > 0.5 * vdd else 0 for k in range(24)]
+    word = sum(b << k for k, b in enumerate(bits))
+    sel = sum((1 if need(f"st_s{k}") > 0.5 * vdd else 0) << k for k in range(3))
+    from model import core
+    return {"code": core.band_code(word), "band_word": word, "sel": sel,
+            "locked": int(need("st_locked") > 0.5 * vdd), "cp_rst": int(need("st_cp_rst") > 0.5 * vdd),
+            "pd_rst": int(need("st_pd_rst") > 0.5 * vdd),
+            "vctrl": need("st_vctrl"), "vbn": need("st_vbn"), "vbp": need("st_vbp")}
+
+
+def model_state(st, params):
+    """The model's state at the step (model/tb_loop.py's step_state), with its bias's gates as
+    voltages: u_n and u_p (the vctrl at which the static bias gives that gate) through the
+    bias's dc curves (bias.vbn, bias.vbp against bias.vctrl, measured in pump.sp)."""
+    b = params["bias"]
+    out = dict(st)
+    out["vbn"] = float(np.interp(st["u_n"], b["vctrl"], b["vbn"]))
+    out["vbp"] = float(np.interp(st["u_p"], b["vctrl"], b["vbp"]))
+    return out
 
 
 def bench_agreement(env):
@@ -367,47 +407,68 @@ def bench_agreement(env):
     print(f"# parameters: {ppath}")
     text, info = agree_deck(env, params, folder)
     print(f"# start near lock: code {info['code']}, vctrl {info['v_lock']:.4f} V, vbn {info['vbn']:.4f}, "
-          f"vbp {info['vbp']:.4f}; input switched at {info['t_sw'] * 1e9:.4f} ns")
+          f"vbp {info['vbp']:.4f}; input switched at {info['t_sw'] * 1e9:.4f} ns, first shifted edge "
+          f"{info['t_first'] * 1e9:.4f} ns, run to {info['t_stop'] * 1e9:.4f} ns")
     # the transistor run and the model run side by side
     build_model(folder)
-    t_step_ns = info["t_sw"] * 1e9
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         ft = pool.submit(measure.run_deck, folder, "agree", text)
         fm = pool.submit(model_run, folder, ppath, "phase_step", "phase_step",
                          {"fin": FIN_AGREE, "tree_ps": TREE_PS, "size_ps": AGREE_STEP_PS,
-                          "t_ns": 300, "run_ns": 200}, True)
+                          "t_ns": 300, "run_ns": AGREE_WINDOW_NS + 5.0}, True)
         tran = ft.result()
         mres, mtrace = fm.result()
-    cols = measure.wrdata(folder / "agree.dat")
-    t, vh = cols["time"], 0.5 * env["vdd"]
-    taps = [measure.crossings(t, cols[f"xip.p{i}"], vh) for i in range(9)]
-    starts, d = through_line(taps, taps[0])
-    if len(d) < 40:
-        raise measure.Failed(f"agreement: only {len(d)} edges through the line")
     per = 1e-9 / FIN_AGREE
-    e = (d - per) * 1e12
-    tn = (starts + d) * 1e9   # the edge's time at p8
-    before = e[(tn > t_step_ns - 3.0) & (tn < t_step_ns)]
-    if len(before) < 5:
-        raise measure.Failed("agreement: too few edges before the step")
-    base = float(np.mean(before))
-    ft = settling(tn, e, t_step_ns, base)
-    np.savez(folder / "agree_series.npz", t_ns=tn, e_ps=e)
-    tm, em = trace_series(mtrace)
-    before = em[(tm > 300 - 40) & (tm <= 300)]
-    base_m = float(np.mean(before))
-    fm = settling(tm, em, 300.0, base_m, window_ns=40.0)
-    lk = measure.crossings(t, cols["locked"], vh)
-    s_t, s_m = ft["settle_ns"], fm["settle_ns"]
-    return {"settle_tran_ns": s_t, "settle_model_ns": s_m,
-            "settle_err_pct": 100.0 * abs(s_m - s_t) / s_t,
-            "tau_tran_ns": ft["tau_ns"], "tau_model_ns": fm["tau_ns"],
-            "ring_tran_mhz": ft["f_ring_mhz"], "ring_model_mhz": fm["f_ring_mhz"],
-            "peak_tran_ps": ft["peak_ps"], "peak_model_ps": fm["peak_ps"],
-            "fit_rms_tran_ps": ft["fit_rms_ps"], "fit_rms_model_ps": fm["fit_rms_ps"],
-            "base_tran_ps": base, "base_model_ps": base_m, "step_ps": AGREE_STEP_PS,
-            "tran_locked_ns": float(lk[0] * 1e9) if len(lk) else -1.0,
-            "tran_edges": len(d)}
+    cols = waves.wrdata(folder / "agree.dat")
+    clk, t_e, e = tran_edges(cols, env["vdd"], per)
+    after = clk[clk > info["t_sw"]]
+    if not len(after) or abs(after[0] - info["t_first"]) > 1e-12:
+        raise measure.Failed(f"agreement: clk_in's first edge after the switch is not at the first "
+                             f"shifted edge ({info['t_first'] * 1e9:.4f} ns)")
+    # t_ns and e_ps as before (scripts/plot_model.py reads them), t_ns now the input edge's time
+    np.savez(folder / "agree_series.npz", t_ns=t_e / 1000.0, e_ps=e, t_ps=t_e)
+    # one measure for both sides: the per-edge response from the first shifted edge
+    ftr, rtr = response_figures(t_e, e, info["t_first"] * 1e12, AGREE_STEP_PS, AGREE_WINDOW_NS)
+    if "step_first_edge_ps" not in mres:
+        raise measure.Failed("agreement: the model's run recorded no first shifted edge")
+    tm, em = model_edges(mtrace)
+    fmo, rmo = response_figures(tm, em, mres["step_first_edge_ps"], AGREE_STEP_PS, AGREE_WINDOW_NS)
+    # the state at the step, both sides
+    st_t = tran_state(tran["values"], env["vdd"], params)
+    st_m = model_state(mres["step_state"], params)
+    for side, st in (("transistors", st_t), ("model", st_m)):
+        print(f"# state at the step, {side}: code {st['code']} (band word {st['band_word']:06x}), sel "
+              f"{st['sel']}, locked {st['locked']}, cp_rst {st['cp_rst']}, pd_rst {st['pd_rst']}, "
+              f"vctrl {st['vctrl']:.5f} V, vbn {st['vbn']:.5f} V, vbp {st['vbp']:.5f} V")
+    for side, f in (("transistors", ftr), ("model", fmo)):
+        print(f"# response, {side}: baseline {f['base_ps']:.3f} ps, settling to {f['band_ps']:.2f} ps "
+              f"{f['settle_ns']:.3f} ns, peak {f['peak_ps']:.3f} ps at {f['peak_at_ns']:.3f} ns, "
+              f"envelope decay {f['tau_env_ns']} ns, -3 dB {f['f3db_mhz']:.2f} MHz, peaking "
+              f"{f['peaking']:.4f}, h0 {f['h0']:.4f}, {f['edges']} edges")
+    if st_t["code"] != st_m["code"]:
+        raise measure.Failed(f"agreement: the two sides' band codes at the step differ (transistors "
+                             f"{st_t['code']}, model {st_m['code']}): the responses are not comparable")
+    s_t, s_m = ftr["settle_ns"], fmo["settle_ns"]
+    if s_t <= 0:
+        raise measure.Failed("agreement: the transistors' response never leaves the band")
+    lk = waves.crossings(cols["time"], cols["locked"], 0.5 * env["vdd"])
+    figs = {"settle_tran_ns": s_t, "settle_model_ns": s_m,
+            "settle_err_pct": 100.0 * abs(s_m - s_t) / s_t, "settle_band_ps": ftr["band_ps"]}
+    for key in ("peak_ps", "peak_at_ns", "tau_env_ns", "f3db_mhz", "peaking", "f_peak_mhz", "h0", "base_ps"):
+        name = key.rsplit("_", 1)
+        for side, f in (("tran", ftr), ("model", fmo)):
+            k = f"{name[0]}_{side}_{name[1]}" if len(name) == 2 and name[1] in ("ps", "ns", "mhz") else f"{key}_{side}"
+            figs[k] = f[key]
+    for key in ("code", "sel", "locked", "vctrl", "vbn", "vbp"):
+        figs[f"start_{key}_tran"] = st_t[key]
+        figs[f"start_{key}_model"] = st_m[key]
+    figs["start_dvctrl_mv"] = 1e3 * (st_m["vctrl"] - st_t["vctrl"])
+    figs["start_sel_equal"] = int(st_t["sel"] == st_m["sel"])
+    figs["tran_locked_ns"] = float(lk[0] * 1e9) if len(lk) else -1.0
+    figs["tran_edges"] = len(e)
+    figs["tran_deck_cpu_s"] = tran["values"].get("cpu_s")
+    figs["tran_stop_ns"] = info["t_stop"] * 1e9
+    return figs
 
 
 def main():

@@ -10,11 +10,14 @@ first shifted edge's (u = 0 for the first shifted edge). The baseline is the mea
 the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= n0, over a
 window of `window_ps` from the first shifted edge.
 
-Settling time (settling_time): the label u of the last edge in the window whose |x| exceeds
-the band, the band being SETTLE_SHARE of the step's size: the time from the first shifted
-edge to the last edge outside the band. 0 when no edge leaves the band. The window must hold
-at least `min_tail_ps` of edges after that last edge, or the settling is not observed and
-the measure fails.
+Settling time (settling_time): the time from the first shifted edge at which |x| comes into
+the band for good, the band being SETTLE_SHARE of the step's size: the last edge in the
+window whose |x| exceeds the band, k, and the next edge, k + 1, inside it; between the two
+the crossing is taken on the straight line through their |x|,
+    t_settle = u_k + (u_(k+1) - u_k) (|x_k| - band) / (|x_k| - |x_(k+1)|),
+so that the figure is not quantised to whole edges (a quarter of a nanosecond at 4.0 GHz,
+about 6 % of a 4 ns settling). 0 when no edge leaves the band. The window must hold at least
+`min_tail_ps` of edges after edge k, or the settling is not observed and the measure fails.
 
 The loop's phase transfer (transfer, bandwidth_3db): the line's delay follows the input's
 period, D_(n+1) = D_n - g (D_n - T_n) for the equations' loop ("The delay-locked loop's
@@ -92,8 +95,10 @@ def step_response(t_ps, e_ps, t_first_ps, n_base, window_ps):
 
 
 def settling_time(u_ps, x_ps, band_ps, min_tail_ps):
-    """The label u of the last edge whose |x| exceeds band_ps (0 when none does). Raises
-    ResponseError when fewer than min_tail_ps of edges follow that edge in the window."""
+    """The time at which |x| comes into band_ps for good (the module's header: the last edge
+    outside the band and the crossing towards the next edge; 0 when no edge is outside).
+    Raises ResponseError when fewer than min_tail_ps of edges follow that edge in the
+    window."""
     u = np.asarray(u_ps, float)
     x = np.asarray(x_ps, float)
     if band_ps <= 0:
@@ -106,7 +111,8 @@ def settling_time(u_ps, x_ps, band_ps, min_tail_ps):
         raise ResponseError(f"settling_time: the last edge outside the band ({u[last] / 1000:.3f} ns) "
                             f"lies within {min_tail_ps / 1000:.3f} ns of the window's end "
                             f"({u[-1] / 1000:.3f} ns): the settling is not observed")
-    return float(u[last])
+    a, b = abs(x[last]), abs(x[last + 1])
+    return float(u[last] + (u[last + 1] - u[last]) * (a - band_ps) / (a - b))
 
 
 def transfer(x_ps, step_ps, period_ps, f_hz):

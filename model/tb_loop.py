@@ -372,7 +372,17 @@ class Session:
                  err_max_ps=np.array(r["err_max"]), vctrl=np.array(r["v"]),
                  code=np.array(r["code"]), sel=np.array(r["sel"]), locked=np.array(r["locked"]),
                  lol=np.array(r["lol"]), skew_ps=np.array(r["skew"]),
-                 flags=np.array(r["flags"]))
+                 flags=np.array(r["flags"]), **self._edge_arrays())
+
+    def _edge_arrays(self):
+        """The per-edge record (a phase step's: every input edge's time and D - T), when
+        the analog part keeps one."""
+        import numpy as np
+        log = getattr(self.a, "edge_log", None)
+        if not log:
+            return {}
+        return {"edge_t_ps": np.array([t for t, _ in log], float),
+                "edge_err_ps": np.array([e for _, e in log], float)}
 
 
 def make_analog(params, opt, **kw):
@@ -442,7 +452,19 @@ async def scenario(dut, params, name, opt):
         after = float(opt.get("run_ns", 1500.0 if name == "step" else 500.0)) * 1000.0
         if name == "ramp":
             after = dur + float(opt.get("run_ns", 200.0)) * 1000.0
-        await s.run(a.cycle_of(t_ev + after))
+        if name == "phase_step":
+            # the state at the step: the analog part brought up to the first shifted edge's
+            # input time (between two logic edges; the controller's outputs are constant
+            # there) and read before that edge enters the line
+            t_first = a.sched.edge(a.sched.first_after(t_ev))
+            await s.run(a.cycle_of(t_first) - s.m)
+            if t_first > a.t_now:
+                a.run_until(t_first)
+            res["step_state"] = _state(s, a, t_first)
+            res["step_first_edge_ps"] = t_first
+            await s.run(a.cycle_of(t_ev + after) - s.m)
+        else:
+            await s.run(a.cycle_of(t_ev + after))
         i_ev = s.index_after(t_ev)
         fig0, _ = _summary_before(s, i_ev, s.t_release, limit)
         res["before"] = fig0
@@ -476,6 +498,18 @@ async def scenario(dut, params, name, opt):
     res["monitor_violations"] = [f"{m}: {t}" for m, t in s.viol[:20]]
     res["n_violations"] = len(s.viol)
     return s, res
+
+
+def _state(s, a, t):
+    """The loop's state at time t (the analog part's time): the band code and word, sel and
+    locked as the controller drives them, vctrl, and the bias's two gates in vctrl's terms
+    (u_p for vbp, u_n for vbn: the vctrl at which the static bias gives that gate voltage),
+    as of the bias's last update (t_bias_ps, the last pump charge or input edge before t:
+    the state is read, not stepped, so the run goes on as it would without the reading)."""
+    band, sel = s.out[0], s.out[1]
+    return {"t_ps": t, "code": core.band_code(band), "band_word": band, "sel": sel,
+            "locked": s.out[4], "lol": s.out[5], "cp_rst": s.out[2], "pd_rst": s.out[3],
+            "vctrl": a.v, "u_p": a.u_p, "u_n": a.u_n, "t_bias_ps": a.t_ve}
 
 
 def _edge_response(log, t_ev, per, tol):

@@ -2,6 +2,10 @@
 peaking and the envelope's decay on exact first- and second-order responses, each against
 its closed-form value. No simulator: plain unittest (python3 -m unittest, make unit).
 
+The settling time is the last edge k outside the band b plus the straight line's crossing
+of b towards edge k + 1: (k + (|x_k| - b) / (|x_k| - |x_(k+1)|)) T, with k itself in closed
+form for each response below.
+
 The responses are those of the sampled loop, one value an input edge from the first shifted
 edge (k = 0):
   first order   x_k = g s (1 - g)^k, the equations' loop after a phase step s
@@ -45,10 +49,23 @@ def last_above(a, r, band):
     return math.ceil(math.log(a / band) / math.log(1.0 / r)) - 1
 
 
+def crossing(k, xk, xk1, band):
+    """The settling time (in edges) from the last edge k outside the band, |x_k| = xk, and
+    the next, |x_(k+1)| = xk1: the straight line's crossing of the band between them."""
+    return k + (xk - band) / (xk - xk1)
+
+
+def first_order_settle(a, r, band):
+    """The first order's settling time (in edges): x_k = a r^k."""
+    k = last_above(a, r, band)
+    return crossing(k, a * r ** k, a * r ** (k + 1), band)
+
+
 class Settling(unittest.TestCase):
 
     def test_first_order_decay(self):
-        # (1 - g)^n decay: the last edge above 2 % of the step, k = ceil(ln(gs/b)/ln(1/(1-g))) - 1
+        # (1 - g)^n decay: the last edge above 2 % of the step, k = ceil(ln(gs/b)/ln(1/(1-g))) - 1,
+        # and the crossing of the band towards edge k + 1
         for g in (0.05, 0.1, 0.157, 0.3, 0.6):
             s = 60.0
             x = first_order(g, s, 2000)
@@ -57,7 +74,11 @@ class Settling(unittest.TestCase):
             k = last_above(g * s, 1.0 - g, band)
             self.assertGreater(g * s * (1 - g) ** k, band)
             self.assertLessEqual(g * s * (1 - g) ** (k + 1), band)
-            self.assertEqual(rsp.settling_time(u, x, band, 2000.0), k * T, msg=f"g = {g}")
+            # the crossing between edges k and k + 1: k + (a r^k - b) / (a r^k (1 - r))
+            want = k + (g * s * (1 - g) ** k - band) / (g * s * (1 - g) ** k * g)
+            self.assertAlmostEqual(first_order_settle(g * s, 1 - g, band), want, places=12)
+            self.assertAlmostEqual(rsp.settling_time(u, x, band, 2000.0), want * T, places=7,
+                                   msg=f"g = {g}")
 
     def test_first_order_sign(self):
         # a negative step: the same settling edge
@@ -65,8 +86,8 @@ class Settling(unittest.TestCase):
         x = first_order(g, s, 800)
         u = np.arange(len(x)) * T
         band = rsp.SETTLE_SHARE * abs(s)
-        k = last_above(g * abs(s), 1.0 - g, band)
-        self.assertEqual(rsp.settling_time(u, x, band, 2000.0), k * T)
+        self.assertAlmostEqual(rsp.settling_time(u, x, band, 2000.0),
+                               first_order_settle(g * abs(s), 1.0 - g, band) * T, places=7)
 
     def test_second_order_ring(self):
         # x_k = A r^k cos(pi k / 3), from its recurrence x_k = r x_(k-1) - r^2 x_(k-2):
@@ -85,8 +106,12 @@ class Settling(unittest.TestCase):
         k2 = last_above(a / 2.0, r, band)
         while k2 % 3 == 0:
             k2 -= 1
+        k = max(k1, k2)
+        # |x| at k and k + 1 from the closed form: a r^k |cos(pi k / 3)|
+        mag = lambda j: a * r ** j * (1.0 if j % 3 == 0 else 0.5)
         u = np.arange(n) * T
-        self.assertEqual(rsp.settling_time(u, x, band, 2000.0), max(k1, k2) * T)
+        self.assertAlmostEqual(rsp.settling_time(u, x, band, 2000.0),
+                               crossing(k, mag(k), mag(k + 1), band) * T, places=7)
 
     def test_second_order_loop(self):
         # the second-order loop's impulse response b0 r^k sin((k + 1) w0) / sin(w0), w0 = pi/3:
@@ -98,11 +123,13 @@ class Settling(unittest.TestCase):
         w0 = math.pi / 3
         self.assertTrue(np.allclose(x, s * b0 * r ** k * np.sin((k + 1) * w0) / math.sin(w0), atol=1e-12))
         band = rsp.SETTLE_SHARE * s
-        kk = last_above(s * b0, r, band)      # |x_k| = s b0 r^k at k != 2 mod 3
+        kk = last_above(s * b0, r, band)      # |x_k| = s b0 r^k at k != 2 mod 3, 0 at k = 2 mod 3
         while kk % 3 == 2:
             kk -= 1
+        mag = lambda j: 0.0 if j % 3 == 2 else s * b0 * r ** j
         u = k * T
-        self.assertEqual(rsp.settling_time(u, x, band, 2000.0), kk * T)
+        self.assertAlmostEqual(rsp.settling_time(u, x, band, 2000.0),
+                               crossing(kk, mag(kk), mag(kk + 1), band) * T, places=7)
 
     def test_inside_band(self):
         u = np.arange(100) * T
@@ -132,8 +159,8 @@ class StepResponse(unittest.TestCase):
         self.assertAlmostEqual(r["u_ps"][-1], 14000.0)
         self.assertTrue(np.allclose(r["x_ps"], first_order(g, s, len(r["x_ps"])), atol=1e-12))
         band = rsp.SETTLE_SHARE * s
-        self.assertEqual(rsp.settling_time(r["u_ps"], r["x_ps"], band, 2000.0),
-                         last_above(g * s, 1 - g, band) * T)
+        self.assertAlmostEqual(rsp.settling_time(r["u_ps"], r["x_ps"], band, 2000.0),
+                               first_order_settle(g * s, 1 - g, band) * T, places=7)
 
     def test_missing_edge_fails(self):
         t = np.arange(100) * T
@@ -228,7 +255,7 @@ class Figures(unittest.TestCase):
         x = first_order(g, s, 200)
         u = np.arange(200) * T
         f = rsp.figures(u, x, s, T, 2000.0)
-        self.assertEqual(f["settle_ns"], last_above(g * s, 1 - g, 0.02 * s) * T / 1000.0)
+        self.assertAlmostEqual(f["settle_ns"], first_order_settle(g * s, 1 - g, 0.02 * s) * T / 1000.0, places=9)
         self.assertAlmostEqual(f["tau_env_ns"], -T / math.log(1 - g) / 1000.0, places=9)
         self.assertAlmostEqual(f["f3db_mhz"], rsp.first_order_f3db(g, FIN) / 1e6, places=4)
         self.assertAlmostEqual(f["peak_ps"], g * s)

@@ -110,29 +110,90 @@ ramp (the log's "ramp start band code" line names the code and its lock points).
 input phases 0, 0.125, ..., 0.875 of the new period (lock_4to2_ns, lock_2to4_ns: the worst
 time from the step until locked is set and |D - T| <= 15 ps at every edge from then on to
 the end of the run, 1500 ns after the step; a run that never locks gives 2500), and a 40 ps
-phase step after lock at 2.0 and 4.0 GHz (bw_2g_mhz, bw_4g_mhz = 1 / (2 pi tau), tau the
-decay of the fitted envelope, below). Beside them it prints g_2g, g_4g and bw_g_2g_mhz,
+phase step after lock at 2.0 and 4.0 GHz for the bandwidths (below, "How a phase step's
+response is measured"). The rows bandwidth_2g and bandwidth_4g judge bw_2g_mhz and
+bw_4g_mhz: the -3 dB point of the loop's phase transfer, from the per-edge response to that
+step. Beside them the bench prints, for each frequency, peaking_2g (the transfer's largest
+magnitude, 1 for a loop that does not peak) and f_peak_2g_mhz (where it lies), h0_2g (the
+transfer at f = 0, 1 for a loop that returns to its vctrl: a check of the window and
+baseline), tau_env_2g_ns (the decay of the response's envelope) and bw_env_2g_mhz =
+1 / (2 pi tau_env), the first-order figure that the rows judged before (a loop that rings
+has its -3 dB point well away from it), settle_2g_ns and kick_2g_ps (the response's
+settling time and peak), and likewise for 4g. Beside them also g_2g, g_4g and bw_g_2g_mhz,
 bw_g_4g_mhz: g = I |K| / CF at the model's lock point after the phase step (its band code
 and vctrl; I the mean pump current there, K the slope of the line's table there) and
-g f_in / (2 pi), the bandwidth of the equations without the bias's lag. cpu_s is the CPU
-time of every process that the command ran.
+g f_in / (2 pi), the bandwidth of the equations without the bias's lag. Each run's log
+names the state at the step (band code, sel, locked, vctrl). cpu_s is the CPU time of every
+process that the command ran.
+
+## How a phase step's response is measured (model/response.py)
+
+One set of functions, with no fit, for every response that the benches compare or judge:
+the transistors' and the model's in bench agreement, the model's in the bandwidths.
+
+- **Data.** One value an input edge: e_n = D_n - T, the line's delay from p0 to p8 of the
+  edge that entered at input edge n, less the period. The transistors' edges are followed
+  through the taps of the deck's waveform (benches/loop_post.py's edge following) and
+  labelled by their clk_in edge (at vdd/2); the model's are its per-edge record (every
+  input edge's time and D - T, model/tb_loop.py's trace). Both sides have every input edge.
+- **Time reference, baseline, window.** The first shifted edge (the first input edge that
+  the step moved) is u = 0, and each edge is labelled by its input edge's time from it. The
+  baseline is the mean of e over the 16 edges (two logic cycles: the transistors' D - T
+  carries a kick from the logic clock every eighth edge) before the first shifted edge; the
+  response
+  is x = e less the baseline over a window from the first shifted edge (13 ns in bench
+  agreement, 150 ns for the bandwidths). A window with a missing edge, or whose edges end
+  before the window does, fails.
+- **Settling time.** The time from the first shifted edge at which |x| comes into a band of
+  2 % of the step for good (1.2 ps for the 60 ps step of bench agreement, 0.8 ps for the
+  40 ps step of the bandwidths): the last edge k in the window whose |x| exceeds the band,
+  and the crossing of the band on the straight line through |x| at edges k and k + 1, so
+  that the figure is not quantised to whole edges (a quarter of a nanosecond, about 6 % of
+  a 4 ns settling); 0 when no edge leaves the band. At least 2 ns of edges must follow edge
+  k in the window, or the settling is not observed and the bench fails. For the equations'
+  loop, x_n = g s (1 - g)^n, k is the largest n with g s (1 - g)^n above the band b, and
+  the settling time is (k + (x_k - b) / (g x_k)) T.
+- **The loop's phase transfer.** The line's delay follows the input's period: for the
+  equations' loop D_(n+1) = D_n - g (D_n - T_n), the closed loop from the input's period
+  (the first difference of its phase) to D, H(z) = g z^-1 / (1 - (1 - g) z^-1), a low-pass
+  of unit gain at f = 0. A phase step s is an impulse s in the input's period, so x / s is
+  the loop's impulse response and H(f) = sum_k x_k / s exp(-j 2 pi f (k + 1) T). The -3 dB
+  point is the least f up to f_in / 2 with |H(f)| <= 1 / sqrt(2) (a response whose |H| stays
+  above fails); for the equations' loop it is f_in / (2 pi) arccos((1 + (1 - g)^2 - 2 g^2) /
+  (2 (1 - g))), g f_in / (2 pi) for g << 1. The peaking is the largest |H| up to f_in / 2.
+- **Envelope decay.** The time constant of a least-squares line through the logarithm of
+  the response's upper envelope (the largest |x| from each edge to the window's end),
+  between 80 % and 5 % of the peak (or the settling band, whichever is higher): -T /
+  ln(1 - g) for the equations' loop.
+
+tests/unit/test_response.py (make unit, run by make test before the sign-off) checks each
+on exact first- and second-order responses, the (1 - g)^n decay among them, against their
+closed forms.
 
 ## Bench agreement (`python3 model/bench.py agreement`)
 
 The parameters at the corner's temperature, then the corner's whole transistor deck
-(benches/model/agree.sp: cells/dotap.sp, the controller in d_cosim, the 200 ps tree,
-4.0 GHz) started near lock (vctrl held at the start code's lock point and the detector held
-in reset for 5 ns), stepped by 60 ps on clk_in at 20 ns, and run to 34 ns (a step at 12 ns
-met the loop still drifting at ss_hot: docs/failures/model_agree_start.md); and the same step
-in the model (phase_step, 60 ps, at 300 ns).
+(benches/model/agree.sp: cells/dotap.sp, the controller in d_cosim, 4.0 GHz, the 200 ps tree
+as an ideal delay from clk_out to fb_in, which is the model's tree: the step's response does
+not pass through the tree, which only sets the tap search's late flag) started near lock
+(vctrl held at the start code's lock point and the detector held in reset for 5 ns), stepped
+by 60 ps on clk_in in the cycle after 20 ns (a step at 12 ns met the loop still drifting at
+ss_hot: docs/failures/model_agree_start.md), and run to 13.4 ns after the first shifted
+edge; and the same step in the model (phase_step, 60 ps, at 300 ns, after the model's own
+start-up from reset).
 
-One definition of the settling time for both (model/bench.py, settling()): x(t) is e = (p8
-- p0 delay) - T less its mean before the step (3 ns of edges in the transistors, 40 ns of
-logic cycles in the model: the model's trace has one sample a logic cycle), from the first
-sample after the step to 14 ns after it (40 ns in the model's coarser trace). x is fitted by
-least squares with a damped ring A exp(-u/tau) cos(w u + phi) (w below the samples' Nyquist
-frequency), or, where it fits better, the sum of two decays; the settling time is
-(t1 - t_step) + tau ln(A / 1 ps), the time at which the fitted envelope comes within 1 ps of
-the final value (t1 the first sample, A the envelope there; for two decays the slower tau
-and the sum of the amplitudes). settle_err_pct = 100 |model - tran| / tran. The fits' parts
-(tau, the ring's frequency, the peak, the fit's rms) are printed beside it.
+Both sides are measured by one function (model/bench.py's response_figures, the measures
+above) with the same time reference, baseline and window (13 ns). settle_err_pct = 100
+|settle_model_ns - settle_tran_ns| / settle_tran_ns, the row's figure. Beside it, for each
+side (tran, model): the peak and its time, the envelope's decay, the -3 dB point, peaking
+and h0 of its transfer, and the baseline.
+
+The state at the step, on both sides at the first shifted edge's input time: the band code
+(and word), sel, locked, vctrl, vbn and vbp (start_code_tran, start_code_model and so on;
+the transistors' from the deck's measures at that instant, the model's from its analog
+part brought up to that instant, its bias's gates as voltages through the bias's dc curves);
+start_dvctrl_mv is the model's vctrl less the transistors'. Both sides start from one stated
+state, the controller's start code L_START = 4 locked, each at its own lock point: the vctrl
+difference is the model's lock point against the transistors'. The bench fails when the two
+band codes differ (the line's gain differs from band to band, so the responses would not be
+comparable).

@@ -36,8 +36,10 @@ clk_in, and the same step through model.loop (phase_step); both sides as per-edg
 edge), baseline (the mean of the BASE_EDGES edges before it) and window (AGREE_WINDOW_NS
 from it); it prints
   settle_tran_ns, settle_model_ns   the settling time: the time from the first shifted edge
-                   to the last edge whose |D - T less the baseline| exceeds SETTLE_SHARE (2 %)
-                   of the step (settle_band_ps)
+                   at which |D - T less the baseline| comes into SETTLE_SHARE (5 %) of the
+                   step (settle_band_ps) after the last edge outside it; floor_*_ps the
+                   largest |D - T less the baseline| over the baseline's edges (the bench
+                   fails when the band is under twice the floor)
   settle_err_pct   100 |model - tran| / tran
   peak_*, peak_at_*, tau_env_*, f3db_*, peaking_*, f_peak_*, h0_*, base_*   both sides'
                    responses (tran: the transistors, model: the model)
@@ -123,10 +125,12 @@ def response_figures(t_ps, e_ps, t_first_ps, step_ps, window_ns):
     edge's input time. Raises measure.Failed when the response cannot be measured."""
     try:
         r = rsp.step_response(t_ps, e_ps, t_first_ps, BASE_EDGES, window_ns * 1000.0)
-        f = rsp.figures(r["u_ps"], r["x_ps"], step_ps, r["period_ps"], SETTLE_TAIL_NS * 1000.0)
+        f = rsp.figures(r["u_ps"], r["x_ps"], step_ps, r["period_ps"], SETTLE_TAIL_NS * 1000.0,
+                        floor_ps=r["floor_ps"])
     except rsp.ResponseError as error:
         raise measure.Failed(str(error))
     f["base_ps"] = r["base_ps"]
+    f["floor_ps"] = r["floor_ps"]
     return f, r
 
 
@@ -441,7 +445,7 @@ def bench_agreement(env):
               f"{st['sel']}, locked {st['locked']}, cp_rst {st['cp_rst']}, pd_rst {st['pd_rst']}, "
               f"vctrl {st['vctrl']:.5f} V, vbn {st['vbn']:.5f} V, vbp {st['vbp']:.5f} V")
     for side, f in (("transistors", ftr), ("model", fmo)):
-        print(f"# response, {side}: baseline {f['base_ps']:.3f} ps, settling to {f['band_ps']:.2f} ps "
+        print(f"# response, {side}: baseline {f['base_ps']:.3f} ps (floor {f['floor_ps']:.3f} ps), settling to {f['band_ps']:.2f} ps "
               f"{f['settle_ns']:.3f} ns, peak {f['peak_ps']:.3f} ps at {f['peak_at_ns']:.3f} ns, "
               f"envelope decay {f['tau_env_ns']} ns, -3 dB {f['f3db_mhz']:.2f} MHz, peaking "
               f"{f['peaking']:.4f}, h0 {f['h0']:.4f}, {f['edges']} edges")
@@ -454,7 +458,8 @@ def bench_agreement(env):
     lk = waves.crossings(cols["time"], cols["locked"], 0.5 * env["vdd"])
     figs = {"settle_tran_ns": s_t, "settle_model_ns": s_m,
             "settle_err_pct": 100.0 * abs(s_m - s_t) / s_t, "settle_band_ps": ftr["band_ps"]}
-    for key in ("peak_ps", "peak_at_ns", "tau_env_ns", "f3db_mhz", "peaking", "f_peak_mhz", "h0", "base_ps"):
+    for key in ("peak_ps", "peak_at_ns", "tau_env_ns", "f3db_mhz", "peaking", "f_peak_mhz", "h0", "base_ps",
+                "floor_ps"):
         name = key.rsplit("_", 1)
         for side, f in (("tran", ftr), ("model", fmo)):
             k = f"{name[0]}_{side}_{name[1]}" if len(name) == 2 and name[1] in ("ps", "ns", "mhz") else f"{key}_{side}"

@@ -11,7 +11,9 @@ the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= 
 window of `window_ps` from the first shifted edge.
 
 Settling time (settling_time): the time from the first shifted edge at which |x| comes into
-the band for good, the band being SETTLE_SHARE of the step's size: the last edge in the
+the band for good, the band being SETTLE_SHARE (5 %) of the step's size, a share that must
+be at least FLOOR_FACTOR times the response's floor (the largest |e - baseline| over the
+baseline's edges, what the loop does without a step), or the measure fails: the last edge in the
 window whose |x| exceeds the band, k, and the next edge, k + 1, inside it; between the two
 the crossing is taken on the straight line through their |x|,
     t_settle = u_k + (u_(k+1) - u_k) (|x_k| - band) / (|x_k| - |x_(k+1)|),
@@ -44,7 +46,8 @@ import math
 
 import numpy as np
 
-SETTLE_SHARE = 0.02      # the settling band: 2 % of the step's size
+SETTLE_SHARE = 0.05      # the settling band: 5 % of the step's size
+FLOOR_FACTOR = 2.0       # the band must be at least this many times the response's floor
 ENV_HI = 0.8             # the envelope's decay: from 80 % of the peak ...
 ENV_LO = 0.05            # ... down to 5 % of it (or the settling band, whichever is higher)
 
@@ -65,8 +68,9 @@ def step_response(t_ps, e_ps, t_first_ps, n_base, window_ps):
     window_ps   the window's length from the first shifted edge (edges with u <= window_ps)
 
     Returns a dict: u_ps (each edge's time from the first shifted edge), x_ps (e less the
-    baseline), base_ps, k0 (the first shifted edge's index in the input), period_ps (the
-    median spacing of the window's edges)."""
+    baseline), base_ps, floor_ps (the largest |e - baseline| over the baseline's edges: the
+    response's floor, what the loop does without a step), k0 (the first shifted edge's index
+    in the input), period_ps (the median spacing of the window's edges)."""
     t = np.asarray(t_ps, float)
     e = np.asarray(e_ps, float)
     if t.ndim != 1 or t.shape != e.shape or len(t) < 3:
@@ -82,15 +86,18 @@ def step_response(t_ps, e_ps, t_first_ps, n_base, window_ps):
         raise ResponseError(f"step_response: {k0} edges before the step, {n_base} wanted for the baseline")
     base = float(np.mean(e[k0 - n_base:k0]))
     u = t[k0:] - t[k0]
-    keep = u <= window_ps + 1e-9
+    # the window's edges: u up to window_ps, within a quarter period (the edges' times are
+    # interpolated crossings: u of the window's last edge is window_ps only to rounding)
+    keep = u <= window_ps + 0.25 * per
     u, x = u[keep], e[k0:][keep] - base
-    if u[-1] < window_ps - per:
+    if u[-1] < window_ps - 0.25 * per:
         raise ResponseError(f"step_response: the edges end {u[-1] / 1000:.3f} ns after the step, "
                             f"the window is {window_ps / 1000:.3f} ns")
     gaps = np.diff(u)
     if len(gaps) and gaps.max() > 1.5 * per:
         raise ResponseError(f"step_response: an edge is missing in the window (a gap of {gaps.max():.1f} ps)")
-    return {"u_ps": u, "x_ps": x, "base_ps": base, "k0": k0,
+    floor = float(np.max(np.abs(e[k0 - n_base:k0] - base))) if n_base else 0.0
+    return {"u_ps": u, "x_ps": x, "base_ps": base, "floor_ps": floor, "k0": k0,
             "period_ps": float(np.median(gaps)) if len(gaps) else per}
 
 
@@ -182,10 +189,15 @@ def first_order_f3db(g, fin_hz):
     return fin_hz * math.acos(c) / (2.0 * math.pi)
 
 
-def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE):
+def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, floor_ps=0.0):
     """The settling time, peak, envelope decay, loop transfer's -3 dB point and peaking of
-    one response, as a dict (times in ns, frequencies in MHz)."""
+    one response, as a dict (times in ns, frequencies in MHz). Raises ResponseError when the
+    band is less than FLOOR_FACTOR times floor_ps (the response's floor, step_response's):
+    the settling would then be the floor's, not the step's."""
     band = share * abs(step_ps)
+    if band < FLOOR_FACTOR * floor_ps:
+        raise ResponseError(f"figures: the band ({band:.3f} ps) is less than {FLOOR_FACTOR:g} times the "
+                            f"response's floor before the step ({floor_ps:.3f} ps)")
     ts = settling_time(u_ps, x_ps, band, min_tail_ps)
     x = np.asarray(x_ps, float)
     k = int(np.argmax(np.abs(x)))

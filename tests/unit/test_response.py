@@ -64,7 +64,7 @@ def first_order_settle(a, r, band):
 class Settling(unittest.TestCase):
 
     def test_first_order_decay(self):
-        # (1 - g)^n decay: the last edge above 2 % of the step, k = ceil(ln(gs/b)/ln(1/(1-g))) - 1,
+        # (1 - g)^n decay: the last edge above the band (5 % of the step), k = ceil(ln(gs/b)/ln(1/(1-g))) - 1,
         # and the crossing of the band towards edge k + 1
         for g in (0.05, 0.1, 0.157, 0.3, 0.6):
             s = 60.0
@@ -162,6 +162,27 @@ class StepResponse(unittest.TestCase):
         self.assertAlmostEqual(rsp.settling_time(r["u_ps"], r["x_ps"], band, 2000.0),
                                first_order_settle(g * s, 1 - g, band) * T, places=7)
 
+    def test_floor(self):
+        # the baseline's edges wander by +-0.8 ps: floor 0.8 ps; a band under twice that fails
+        g, s = 0.157, 60.0
+        t = np.arange(140) * T
+        e = np.concatenate([0.8 * np.cos(np.pi * np.arange(40) / 4), first_order(g, s, 100)])
+        r = rsp.step_response(t, e, 40 * T, 16, 10000.0)
+        self.assertAlmostEqual(r["floor_ps"], 0.8, places=12)    # the mean over 16 edges is 0
+        f = rsp.figures(r["u_ps"], r["x_ps"], s, T, 2000.0, floor_ps=r["floor_ps"])
+        self.assertGreater(f["settle_ns"], 0)
+        with self.assertRaises(rsp.ResponseError):
+            rsp.figures(r["u_ps"], r["x_ps"], s, T, 2000.0, share=0.02, floor_ps=r["floor_ps"])
+
+    def test_window_rounding(self):
+        # edge times a few fs off the period's multiples (interpolated crossings): the
+        # window's last edge is kept, and a window longer than the edges fails
+        t = np.arange(100) * T + 1e-5 * np.sin(np.arange(100))
+        r = rsp.step_response(t, np.zeros(100), 50 * T, 12, 40 * T)
+        self.assertEqual(len(r["u_ps"]), 41)
+        with self.assertRaises(rsp.ResponseError):
+            rsp.step_response(t, np.zeros(100), 50 * T, 12, 50 * T)
+
     def test_missing_edge_fails(self):
         t = np.arange(100) * T
         t = np.delete(t, 60)
@@ -255,7 +276,8 @@ class Figures(unittest.TestCase):
         x = first_order(g, s, 200)
         u = np.arange(200) * T
         f = rsp.figures(u, x, s, T, 2000.0)
-        self.assertAlmostEqual(f["settle_ns"], first_order_settle(g * s, 1 - g, 0.02 * s) * T / 1000.0, places=9)
+        self.assertAlmostEqual(f["settle_ns"], first_order_settle(g * s, 1 - g, rsp.SETTLE_SHARE * s) * T / 1000.0,
+                               places=9)
         self.assertAlmostEqual(f["tau_env_ns"], -T / math.log(1 - g) / 1000.0, places=9)
         self.assertAlmostEqual(f["f3db_mhz"], rsp.first_order_f3db(g, FIN) / 1e6, places=4)
         self.assertAlmostEqual(f["peak_ps"], g * s)

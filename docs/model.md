@@ -140,19 +140,24 @@ the transistors' and the model's in bench agreement, the model's in the bandwidt
   the step moved) is u = 0, and each edge is labelled by its input edge's time from it. The
   baseline is the mean of e over the 16 edges (two logic cycles: the transistors' D - T
   carries a kick from the logic clock every eighth edge) before the first shifted edge; the
-  response
-  is x = e less the baseline over a window from the first shifted edge (13 ns in bench
-  agreement, 150 ns for the bandwidths). A window with a missing edge, or whose edges end
+  response is x = e less the baseline over a window from the first shifted edge (13 ns in
+  bench agreement, 150 ns for the bandwidths). A window with a missing edge, or whose edges end
   before the window does, fails.
 - **Settling time.** The time from the first shifted edge at which |x| comes into a band of
-  2 % of the step for good (1.2 ps for the 60 ps step of bench agreement, 0.8 ps for the
-  40 ps step of the bandwidths): the last edge k in the window whose |x| exceeds the band,
+  5 % of the step for good (3 ps for the 60 ps step of bench agreement, 2 ps for the 40 ps
+  step of the bandwidths): the last edge k in the window whose |x| exceeds the band,
   and the crossing of the band on the straight line through |x| at edges k and k + 1, so
   that the figure is not quantised to whole edges (a quarter of a nanosecond, about 6 % of
   a 4 ns settling); 0 when no edge leaves the band. At least 2 ns of edges must follow edge
-  k in the window, or the settling is not observed and the bench fails. For the equations'
-  loop, x_n = g s (1 - g)^n, k is the largest n with g s (1 - g)^n above the band b, and
-  the settling time is (k + (x_k - b) / (g x_k)) T.
+  k in the window, or the settling is not observed and the bench fails. The band must be
+  at least twice the response's floor (the largest |x| over the baseline's 16 edges, what
+  the loop does without a step: 0.77 ps in the transistors at tt, the logic clock's kick
+  and a slow wander), or the bench fails: a band near the floor would time the floor, not
+  the step. The share is 5 % rather than 2 %: at 2 % (1.2 ps) the band lies on the first
+  undershoot of the responses at tt (the model's -1.22 ps, the transistors' -0.90 ps), and
+  the figure jumps by a whole lobe for a tenth of a picosecond ("model_agreement, attempt
+  4"). For the equations' loop, x_n = g s (1 - g)^n, k is the largest n with
+  g s (1 - g)^n above the band b, and the settling time is (k + (x_k - b) / (g x_k)) T.
 - **The loop's phase transfer.** The line's delay follows the input's period: for the
   equations' loop D_(n+1) = D_n - g (D_n - T_n), the closed loop from the input's period
   (the first difference of its phase) to D, H(z) = g z^-1 / (1 - (1 - g) z^-1), a low-pass

@@ -88,5 +88,30 @@ The loop rings (the bias's two poles in the loop), so its -3 dB point lies well 
 envelope's figure; g f_in / (2 pi) at the lock points, 109.0 and 90.1 MHz, is the equations'
 figure without the bias's lag.
 
-**Where it stands.** At tt met by a wide margin with the new metric (2.6 %), pending the
-other corners (below).
+**Other corners** (the whole bench on cf444ef, `--out /work/runs/mmetric/agree_C`; old metric
+on the same runs' series through 67fbd39's settling(), and attempt 3's bench figure on the
+fixture deck):
+
+| Corner | New metric: tran / model / % | Old metric, same runs | Attempt 3 (fixture deck) | cpu_s (deck's own) |
+|---|---|---|---|---|
+| tt (agree_tt, functions of cf444ef) | 3.539 / 3.448 / 2.58 % | 7.509 / 7.370 / 1.85 % | 7.95 / 7.37 / 7.3 % | 921.8 (598.5) |
+| ff_hot | 5.671 / 5.323 / 6.13 % (met) | 10.863 / 9.201 / 15.3 % | 10.69 / 9.20 / 13.9 % | 1148.1 (777.9) |
+| ss_hot | fails: band codes 4 / 3 | 3.799 / 6.652 / 75.1 % | 7.13 / 6.65 / 6.7 % | 879.6 (482.5) |
+
+ff_hot: state at the step band code 4 / 4, vctrl 0.31284 / 0.31461 V (+1.77 mV), vbn
+0.29225 / 0.29350 V, vbp 0.39953 / 0.39607 V, sel 5 / 7, locked 0 / 1 (the transistors'
+locked rises at 22.59 ns); peaks 7.71 / 8.98 ps at 2.0 / 1.5 ns, -3 dB points 198.7 / 209.2
+MHz, peaking 1.53 / 1.62, floor 0.95 ps (the band 3.2 floors).
+
+ss_hot: the bench fails, as it should: the model's own start-up ends in band code 3 (vctrl
+0.44525 V), the transistors' deck is started and stays in code 4 (0.46188 V at the step),
+so the two responses come from lines of different gains. The transistors were still
+drifting at the step (D - T rising from -1.8 ps at 8 ns to +2.5 ps at 20 ns, vctrl from
+0.4834 V at the start to 0.4606 V at 17 ns), and their response to the 60 ps step peaks at
+only 1.65 ps (the model's 2.85 ps), under the 3 ps band: at this corner a 60 ps step barely
+rises above the transistors' drift. The old metric on the same data reads 75 %, attempt 3's
+bench 6.7 % on the fixture deck, with the band codes never compared.
+
+**Where it stands.** Met at tt (2.6 %) and ff_hot (6.1 %) with the new metric; fails at
+ss_hot, where the two sides' band codes differ at the step (a start-state mismatch that the
+old bench did not see); ff_cold and ss_cold below.

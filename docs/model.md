@@ -191,14 +191,22 @@ Both sides are measured by one function (model/bench.py's response_figures, the 
 above) with the same time reference, baseline and window (13 ns). settle_err_pct = 100
 |settle_model_ns - settle_tran_ns| / settle_tran_ns, the row's figure. Beside it, for each
 side (tran, model): the peak and its time, the envelope's decay, the -3 dB point, peaking
-and h0 of its transfer, and the baseline.
+and h0 of its transfer, the baseline and the floor; tran_deck_cpu_s is the transistor
+deck's own CPU time.
 
 The state at the step, on both sides at the first shifted edge's input time: the band code
 (and word), sel, locked, vctrl, vbn and vbp (start_code_tran, start_code_model and so on;
 the transistors' from the deck's measures at that instant, the model's from its analog
 part brought up to that instant, its bias's gates as voltages through the bias's dc curves);
-start_dvctrl_mv is the model's vctrl less the transistors'. Both sides start from one stated
-state, the controller's start code L_START = 4 locked, each at its own lock point: the vctrl
-difference is the model's lock point against the transistors'. The bench fails when the two
-band codes differ (the line's gain differs from band to band, so the responses would not be
-comparable).
+start_dvctrl_mv is the model's vctrl less the transistors'. Both sides start from the
+controller's start code L_START = 4, each by its own path (the transistors near lock with
+vctrl held for 5 ns, the model from reset and the park), and each settles at its own lock
+point: the states at the step are recorded and compared, not forced, and the vctrl
+difference is the model's lock point against the transistors'. The bench fails when the
+two band codes differ (the line's gain differs from band to band, so the responses would
+not be comparable), and when either side's band is under twice its floor. Measured in the
+runs of "model_agreement, attempt 4": at tt and ff_hot band code 4 on both sides and vctrl
+3.3 and 1.8 mV apart, but locked 0 in the transistors (their lock detector sets it 2.0 ns
+after the step) against 1 in the model (stepped 300 ns after its release, its tap search
+done), and sel 4 and 5 against 6 and 7; at ss_hot the model's start-up ends in code 3 and
+the bench fails.

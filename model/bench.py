@@ -261,6 +261,9 @@ def model_figures(folder, ppath, jobs=JOBS):
               f"{st['locked']}, vctrl {st['vctrl']:.4f} V; the response's settling to "
               f"{fig['band_ps']:.2f} ps {fig['settle_ns']:.3f} ns, peak {fig['peak_ps']:.3f} ps, "
               f"h0 {fig['h0']:.4f}")
+        if fig["f3db_mhz"] is None:
+            # no figure: the bandwidth row then fails as not measured
+            print(f"# bw {f:g} GHz: {fig['transfer_error']}")
         # the row's figure: the -3 dB point of the loop's phase transfer
         figs[f"bw_{f:g}g_mhz"] = fig["f3db_mhz"]
         figs[f"peaking_{f:g}g"] = fig["peaking"]
@@ -447,8 +450,8 @@ def bench_agreement(env):
     for side, f in (("transistors", ftr), ("model", fmo)):
         print(f"# response, {side}: baseline {f['base_ps']:.3f} ps (floor {f['floor_ps']:.3f} ps), settling to {f['band_ps']:.2f} ps "
               f"{f['settle_ns']:.3f} ns, peak {f['peak_ps']:.3f} ps at {f['peak_at_ns']:.3f} ns, "
-              f"envelope decay {f['tau_env_ns']} ns, -3 dB {f['f3db_mhz']:.2f} MHz, peaking "
-              f"{f['peaking']:.4f}, h0 {f['h0']:.4f}, {f['edges']} edges")
+              f"envelope decay {f['tau_env_ns']} ns, -3 dB {f['f3db_mhz']} MHz, peaking "
+              f"{f['peaking']}, h0 {f['h0']:.4f}, {f['edges']} edges {f.get('transfer_error', '')}")
     if st_t["code"] != st_m["code"]:
         raise measure.Failed(f"agreement: the two sides' band codes at the step differ (transistors "
                              f"{st_t['code']}, model {st_m['code']}): the responses are not comparable")

@@ -140,6 +140,9 @@ def bandwidth_3db(x_ps, step_ps, period_ps, nfft=1 << 16):
     crossing of 1/sqrt(2) refined by bisection on the sum itself. Raises ResponseError when
     |H| stays above 1/sqrt(2) up to f_in / 2."""
     x = np.asarray(x_ps, float) / float(step_ps)
+    if abs(np.sum(x)) < 1.0 / math.sqrt(2.0):
+        raise ResponseError(f"bandwidth_3db: H(0) = {np.sum(x):.4f}, under 1/sqrt(2): the response does "
+                            f"not return the step within the window, so it has no -3 dB point")
     n = max(int(nfft), 1 << int(math.ceil(math.log2(8 * len(x)))))
     mag = np.abs(np.fft.rfft(x, n))
     f = np.arange(len(mag)) * (1e12 / period_ps) / n
@@ -207,7 +210,12 @@ def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, flo
         out["tau_env_ns"] = envelope_tau(u_ps, x_ps, band) / 1000.0
     except ResponseError:
         out["tau_env_ns"] = None
-    bw = bandwidth_3db(x_ps, step_ps, period_ps)
-    out.update(f3db_mhz=bw["f3db_hz"] / 1e6, peaking=bw["peaking"], f_peak_mhz=bw["f_peak_hz"] / 1e6,
-               h0=bw["h0"])
+    out["h0"] = float(np.sum(x)) / float(step_ps)
+    try:
+        bw = bandwidth_3db(x_ps, step_ps, period_ps)
+    except ResponseError as error:
+        # no transfer figures (the caller that needs them fails on the None)
+        out.update(f3db_mhz=None, peaking=None, f_peak_mhz=None, transfer_error=str(error))
+        return out
+    out.update(f3db_mhz=bw["f3db_hz"] / 1e6, peaking=bw["peaking"], f_peak_mhz=bw["f_peak_hz"] / 1e6)
     return out

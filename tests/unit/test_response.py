@@ -244,6 +244,15 @@ class Bandwidth(unittest.TestCase):
             self.assertAlmostEqual(bw["peaking"] / peak, 1.0, delta=2e-4, msg=f"r = {r}, w0 = {w0}")
             self.assertAlmostEqual(bw["h0"], 1.0, places=9)
 
+    def test_short_response_fails(self):
+        # a response cut off before it has returned the step: H(0) < 1/sqrt(2), no -3 dB point
+        x = first_order(0.05, 40.0, 20)
+        self.assertLess(np.sum(x) / 40.0, 1 / math.sqrt(2))
+        with self.assertRaises(rsp.ResponseError):
+            rsp.bandwidth_3db(x, 40.0, T)
+        f = rsp.figures(np.arange(20) * T, x, 40.0, T, 0.0)
+        self.assertIsNone(f["f3db_mhz"])
+
     def test_no_crossing_fails(self):
         # a pure delay of one edge passes every frequency: no -3 dB point
         x = np.zeros(50)

@@ -36,8 +36,9 @@ clk_in, and the same step through model.loop (phase_step); both sides as per-edg
 edge), baseline (the mean of the BASE_EDGES edges before it) and window (AGREE_WINDOW_NS
 from it); it prints
   settle_tran_ns, settle_model_ns   the settling time: the time from the first shifted edge
-                   at which |D - T less the baseline| comes into SETTLE_SHARE (5 %) of the
-                   step (settle_band_ps) after the last edge outside it; floor_*_ps the
+                   at which |D - T less the baseline| comes into SETTLE_SHARE (30 %) of the
+                   response's own peak (settle_band_*_ps) after the last edge outside it;
+                   floor_*_ps the
                    largest |D - T less the baseline| over the baseline's edges (the bench
                    fails when the band is under twice the floor)
   settle_err_pct   100 |model - tran| / tran
@@ -460,7 +461,8 @@ def bench_agreement(env):
         raise measure.Failed("agreement: the transistors' response never leaves the band")
     lk = waves.crossings(cols["time"], cols["locked"], 0.5 * env["vdd"])
     figs = {"settle_tran_ns": s_t, "settle_model_ns": s_m,
-            "settle_err_pct": 100.0 * abs(s_m - s_t) / s_t, "settle_band_ps": ftr["band_ps"]}
+            "settle_err_pct": 100.0 * abs(s_m - s_t) / s_t,
+            "settle_band_tran_ps": ftr["band_ps"], "settle_band_model_ps": fmo["band_ps"]}
     for key in ("peak_ps", "peak_at_ns", "tau_env_ns", "f3db_mhz", "peaking", "f_peak_mhz", "h0", "base_ps",
                 "floor_ps"):
         name = key.rsplit("_", 1)

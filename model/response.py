@@ -11,9 +11,13 @@ the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= 
 window of `window_ps` from the first shifted edge.
 
 Settling time (settling_time): the time from the first shifted edge at which |x| comes into
-the band for good, the band being SETTLE_SHARE (5 %) of the step's size, a share that must
-be at least FLOOR_FACTOR times the response's floor (the largest |e - baseline| over the
-baseline's edges, what the loop does without a step), or the measure fails: the last edge in the
+the band for good, the band being SETTLE_SHARE (30 %) of the response's own peak (the
+largest |x| in the window), a band that must be at least FLOOR_FACTOR times the response's
+floor (the largest |e - baseline| over the baseline's edges, what the loop does without a
+step), or the measure fails. A share of the peak, not of the step: the response's peak is
+about g s, and the loop gain g differs threefold between corners, so a band fixed to the
+step measures a deep decay where g is high and hardly any where it is low (5 % of a 60 ps
+step is 95 % of the transistors' 3.2 ps peak at ss_cold). The crossing: the last edge in the
 window whose |x| exceeds the band, k, and the next edge, k + 1, inside it; between the two
 the crossing is taken on the straight line through their |x|,
     t_settle = u_k + (u_(k+1) - u_k) (|x_k| - band) / (|x_k| - |x_(k+1)|),
@@ -46,7 +50,7 @@ import math
 
 import numpy as np
 
-SETTLE_SHARE = 0.05      # the settling band: 5 % of the step's size
+SETTLE_SHARE = 0.30      # the settling band: 30 % of the response's peak
 FLOOR_FACTOR = 2.0       # the band must be at least this many times the response's floor
 ENV_HI = 0.8             # the envelope's decay: from 80 % of the peak ...
 ENV_LO = 0.05            # ... down to 5 % of it (or the settling band, whichever is higher)
@@ -118,6 +122,8 @@ def settling_time(u_ps, x_ps, band_ps, min_tail_ps):
         raise ResponseError(f"settling_time: the last edge outside the band ({u[last] / 1000:.3f} ns) "
                             f"lies within {min_tail_ps / 1000:.3f} ns of the window's end "
                             f"({u[-1] / 1000:.3f} ns): the settling is not observed")
+    if last == len(x) - 1:
+        raise ResponseError("settling_time: the window's last edge lies outside the band: the settling is not observed")
     a, b = abs(x[last]), abs(x[last + 1])
     return float(u[last] + (u[last + 1] - u[last]) * (a - band_ps) / (a - b))
 
@@ -194,10 +200,11 @@ def first_order_f3db(g, fin_hz):
 
 def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, floor_ps=0.0):
     """The settling time, peak, envelope decay, loop transfer's -3 dB point and peaking of
-    one response, as a dict (times in ns, frequencies in MHz). Raises ResponseError when the
-    band is less than FLOOR_FACTOR times floor_ps (the response's floor, step_response's):
-    the settling would then be the floor's, not the step's."""
-    band = share * abs(step_ps)
+    one response, as a dict (times in ns, frequencies in MHz); the settling band is share
+    times the response's peak (the largest |x|). Raises ResponseError when the band is less
+    than FLOOR_FACTOR times floor_ps (the response's floor, step_response's): the settling
+    would then be the floor's, not the step's."""
+    band = share * float(np.max(np.abs(np.asarray(x_ps, float))))
     if band < FLOOR_FACTOR * floor_ps:
         raise ResponseError(f"figures: the band ({band:.3f} ps) is less than {FLOOR_FACTOR:g} times the "
                             f"response's floor before the step ({floor_ps:.3f} ps)")

@@ -27,6 +27,7 @@ from model import response as rsp  # noqa: E402
 
 T = 250.0          # ps, 4.0 GHz
 FIN = 4.0e9
+BAND = 0.02        # the settling tests' band, a share of the step (settling_time takes any band)
 
 
 def first_order(g, s, n):
@@ -64,13 +65,13 @@ def first_order_settle(a, r, band):
 class Settling(unittest.TestCase):
 
     def test_first_order_decay(self):
-        # (1 - g)^n decay: the last edge above the band (5 % of the step), k = ceil(ln(gs/b)/ln(1/(1-g))) - 1,
+        # (1 - g)^n decay: the last edge above the band (2 % of the step), k = ceil(ln(gs/b)/ln(1/(1-g))) - 1,
         # and the crossing of the band towards edge k + 1
         for g in (0.05, 0.1, 0.157, 0.3, 0.6):
             s = 60.0
             x = first_order(g, s, 2000)
             u = np.arange(len(x)) * T
-            band = rsp.SETTLE_SHARE * s
+            band = BAND * s
             k = last_above(g * s, 1.0 - g, band)
             self.assertGreater(g * s * (1 - g) ** k, band)
             self.assertLessEqual(g * s * (1 - g) ** (k + 1), band)
@@ -85,7 +86,7 @@ class Settling(unittest.TestCase):
         g, s = 0.157, -40.0
         x = first_order(g, s, 800)
         u = np.arange(len(x)) * T
-        band = rsp.SETTLE_SHARE * abs(s)
+        band = BAND * abs(s)
         self.assertAlmostEqual(rsp.settling_time(u, x, band, 2000.0),
                                first_order_settle(g * abs(s), 1.0 - g, band) * T, places=7)
 
@@ -122,7 +123,7 @@ class Settling(unittest.TestCase):
         k = np.arange(600)
         w0 = math.pi / 3
         self.assertTrue(np.allclose(x, s * b0 * r ** k * np.sin((k + 1) * w0) / math.sin(w0), atol=1e-12))
-        band = rsp.SETTLE_SHARE * s
+        band = BAND * s
         kk = last_above(s * b0, r, band)      # |x_k| = s b0 r^k at k != 2 mod 3, 0 at k = 2 mod 3
         while kk % 3 == 2:
             kk -= 1
@@ -158,7 +159,7 @@ class StepResponse(unittest.TestCase):
         self.assertEqual(r["u_ps"][0], 0.0)
         self.assertAlmostEqual(r["u_ps"][-1], 14000.0)
         self.assertTrue(np.allclose(r["x_ps"], first_order(g, s, len(r["x_ps"])), atol=1e-12))
-        band = rsp.SETTLE_SHARE * s
+        band = BAND * s
         self.assertAlmostEqual(rsp.settling_time(r["u_ps"], r["x_ps"], band, 2000.0),
                                first_order_settle(g * s, 1 - g, band) * T, places=7)
 
@@ -250,8 +251,13 @@ class Bandwidth(unittest.TestCase):
         self.assertLess(np.sum(x) / 40.0, 1 / math.sqrt(2))
         with self.assertRaises(rsp.ResponseError):
             rsp.bandwidth_3db(x, 40.0, T)
-        f = rsp.figures(np.arange(20) * T, x, 40.0, T, 0.0)
+        # and figures() gives no transfer figures for a response that settles but returns
+        # only half the step (H(0) = 0.5)
+        y = 0.5 * first_order(0.5, 40.0, 40)
+        f = rsp.figures(np.arange(40) * T, y, 40.0, T, 0.0)
+        self.assertAlmostEqual(f["h0"], 0.5, places=9)
         self.assertIsNone(f["f3db_mhz"])
+        self.assertGreater(f["settle_ns"], 0.0)
 
     def test_no_crossing_fails(self):
         # a pure delay of one edge passes every frequency: no -3 dB point
@@ -285,7 +291,9 @@ class Figures(unittest.TestCase):
         x = first_order(g, s, 200)
         u = np.arange(200) * T
         f = rsp.figures(u, x, s, T, 2000.0)
-        self.assertAlmostEqual(f["settle_ns"], first_order_settle(g * s, 1 - g, rsp.SETTLE_SHARE * s) * T / 1000.0,
+        # the band: SETTLE_SHARE of the peak, g s
+        self.assertAlmostEqual(f["band_ps"], rsp.SETTLE_SHARE * g * s, places=12)
+        self.assertAlmostEqual(f["settle_ns"], first_order_settle(g * s, 1 - g, rsp.SETTLE_SHARE * g * s) * T / 1000.0,
                                places=9)
         self.assertAlmostEqual(f["tau_env_ns"], -T / math.log(1 - g) / 1000.0, places=9)
         self.assertAlmostEqual(f["f3db_mhz"], rsp.first_order_f3db(g, FIN) / 1e6, places=4)

@@ -144,20 +144,23 @@ the transistors' and the model's in bench agreement, the model's in the bandwidt
   bench agreement, 150 ns for the bandwidths). A window with a missing edge, or whose edges end
   before the window does, fails.
 - **Settling time.** The time from the first shifted edge at which |x| comes into a band of
-  5 % of the step for good (3 ps for the 60 ps step of bench agreement, 2 ps for the 40 ps
-  step of the bandwidths): the last edge k in the window whose |x| exceeds the band,
-  and the crossing of the band on the straight line through |x| at edges k and k + 1, so
-  that the figure is not quantised to whole edges (a quarter of a nanosecond, about 6 % of
-  a 4 ns settling); 0 when no edge leaves the band. At least 2 ns of edges must follow edge
-  k in the window, or the settling is not observed and the bench fails. The band must be
-  at least twice the response's floor (the largest |x| over the baseline's 16 edges, what
-  the loop does without a step: 0.77 ps in the transistors at tt, the logic clock's kick
+  30 % of the response's own peak (the largest |x| in the window) for good: the last edge k
+  in the window whose |x| exceeds the band, and the crossing of the band on the straight
+  line through |x| at edges k and k + 1, so that the figure is not quantised to whole edges
+  (a quarter of a nanosecond, about 6 % of a 4 ns settling); 0 when no edge leaves the band.
+  At least 2 ns of edges must follow edge k in the window, or the settling is not observed
+  and the bench fails. The band must be at least twice the response's floor (the largest |x|
+  over the baseline's 16 edges, what the loop does without a step: the logic clock's kick
   and a slow wander), or the bench fails: a band near the floor would time the floor, not
-  the step. The share is 5 % rather than 2 %: at 2 % (1.2 ps) the band lies on the first
-  undershoot of the responses at tt (the model's -1.22 ps, the transistors' -0.90 ps), and
-  the figure jumps by a whole lobe for a tenth of a picosecond ("model_agreement, attempt
-  4"). For the equations' loop, x_n = g s (1 - g)^n, k is the largest n with
-  g s (1 - g)^n above the band b, and the settling time is (k + (x_k - b) / (g x_k)) T.
+  the step. The share is of the peak, not of the step: the peak is about g s, and g differs
+  threefold between corners (the transistors' peaks for the 60 ps step: 5.83 ps at tt, 7.71
+  at ff_hot, 3.16 at ss_cold), so a band fixed to the step measures a deep decay at one
+  corner and none at another (5 % of the step is 95 % of the peak at ss_cold). 30 % is the
+  least round share that clears twice the transistors' floor at every corner measured (the
+  floor is at most 13 % of the peak, at tt: 0.77 of 5.83 ps); shares of the step (2 % and
+  5 %) and of the peak (15 % to 37 %) are compared in "model_agreement, attempt 4". For the
+  equations' loop, x_n = g s (1 - g)^n, k is the largest n with (1 - g)^n above the share
+  c, and the settling time is (k + ((1 - g)^k - c) / (g (1 - g)^k)) T.
 - **The loop's phase transfer.** The line's delay follows the input's period: for the
   equations' loop D_(n+1) = D_n - g (D_n - T_n), the closed loop from the input's period
   (the first difference of its phase) to D, H(z) = g z^-1 / (1 - (1 - g) z^-1), a low-pass

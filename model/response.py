@@ -42,9 +42,9 @@ not peak), and f_peak where it lies. For the equations' first-order loop:
 
 Envelope decay (envelope_tau): the time constant of the response's upper envelope, the
 largest |x| from each edge to the end of the window, from a least-squares line through its
-logarithm between ENV_HI of the response's peak and ENV_LO of it (or the settling band, whichever
-is higher): for x_n = A (1 - g)^n it is -T / ln(1 - g) exactly, for a damped ring A r^n
-cos(w n + p) -T / ln(r) to within the envelope's steps.
+logarithm between ENV_HI of the response's peak and ENV_LO of it (or twice the response's
+floor, whichever is higher): for x_n = A (1 - g)^n it is -T / ln(1 - g) exactly, for a
+damped ring A r^n cos(w n + p) -T / ln(r) to within the envelope's steps.
 """
 import math
 
@@ -53,7 +53,7 @@ import numpy as np
 SETTLE_SHARE = 0.30      # the settling band: 30 % of the response's peak
 FLOOR_FACTOR = 2.0       # the band must be at least this many times the response's floor
 ENV_HI = 0.8             # the envelope's decay: from 80 % of the peak ...
-ENV_LO = 0.05            # ... down to 5 % of it (or the settling band, whichever is higher)
+ENV_LO = 0.05            # ... down to 5 % of it (or twice the response's floor, whichever is higher)
 
 
 class ResponseError(ValueError):
@@ -214,7 +214,7 @@ def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, flo
     out = {"settle_ns": ts / 1000.0, "band_ps": band, "peak_ps": float(x[k]),
            "peak_at_ns": float(u_ps[k]) / 1000.0, "edges": int(len(x))}
     try:
-        out["tau_env_ns"] = envelope_tau(u_ps, x_ps, band) / 1000.0
+        out["tau_env_ns"] = envelope_tau(u_ps, x_ps, FLOOR_FACTOR * floor_ps) / 1000.0
     except ResponseError:
         out["tau_env_ns"] = None
     out["h0"] = float(np.sum(x)) / float(step_ps)

@@ -171,8 +171,8 @@ the transistors' and the model's in bench agreement, the model's in the bandwidt
   (2 (1 - g))), g f_in / (2 pi) for g << 1. The peaking is the largest |H| up to f_in / 2.
 - **Envelope decay.** The time constant of a least-squares line through the logarithm of
   the response's upper envelope (the largest |x| from each edge to the window's end),
-  between 80 % and 5 % of the peak (or the settling band, whichever is higher): -T /
-  ln(1 - g) for the equations' loop.
+  between 80 % of the peak and the higher of 5 % of it and twice the response's floor:
+  -T / ln(1 - g) for the equations' loop.
 
 tests/unit/test_response.py (make unit, run by make test before the sign-off) checks each
 on exact first- and second-order responses, the (1 - g)^n decay among them, against their

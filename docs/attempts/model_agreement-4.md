@@ -13,10 +13,10 @@ is measured):
   its trace (every input edge's time and D - T); the same time reference (the first shifted
   edge), baseline (the mean of the 16 edges before it), window (13 ns) and measure
   (model/bench.py's response_figures, model/response.py);
-- one fit-free settling time: the crossing into a band of 5 % of the step (3 ps) after the
-  last edge outside it, interpolated between that edge and the next; the band must be at
-  least twice the response's floor (the largest |x| over the baseline's edges) or the bench
-  fails;
+- one fit-free settling time: the crossing into a band of 30 % of the response's own peak
+  after the last edge outside it, interpolated between that edge and the next; the band
+  must be at least twice the response's floor (the largest |x| over the baseline's edges)
+  or the bench fails;
 - the state at the step on both sides at the first shifted edge (band code, sel, locked,
   vctrl, vbn, vbp), printed; the bench fails when the band codes differ;
 - the lever of issue 12, part 1, for this bench (only what a phase step at 4.0 GHz uses): the
@@ -25,40 +25,71 @@ is measured):
   does not pass through the tree, which only sets the tap search's late flag. The run ends
   13.4 ns after the first shifted edge (was 34 ns, now 33.97 ns: the 13 ns window needs it).
 
-**Why 5 % and not 2 %.** At 2 % (1.2 ps) the same data gave settle_tran_ns 4.375 and
-settle_model_ns 6.527 at tt, 49.2 %: the band lay on the first undershoot of the
-responses (the model's -1.22 ps, the transistors' -0.90 ps), and the model's figure jumps
-by a whole lobe (2.1 ns) for 0.02 ps. The transistors' floor before the step is 0.77 ps at
-tt (the logic clock's kick every eighth edge and a slow wander), so a 1.2 ps band is only
-1.6 floors. At 2.5, 3, 4, 5 and 6 % the same run gives 4.8, 4.5, 3.7, 2.6 and 0.4 %. 5 % is
-the usual share of a settling time that clears the floor by more than three times.
+**The band.** Three definitions were measured on the same saved runs (settle_tran_ns /
+settle_model_ns / settle_err_pct, the functions of c692cd2 with the band changed):
 
-**Figures at tt, the old and the new metric side by side** (settle_tran_ns / settle_model_ns
-/ settle_err_pct; the same model on both rows: the two runs' parameter files are equal):
+| Band | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| 2 % of the step (1.2 ps) | 4.375 / 6.527 / 49.2 % | 8.424 / 6.414 / 23.9 % | 4.706 / 5.112 / 8.6 % |
+| 5 % of the step (3 ps) | 3.539 / 3.448 / 2.6 % | 5.671 / 5.323 / 6.1 % | 1.845 / 3.621 / 96.3 % |
+| 20 % of each peak | 4.393 / 4.114 / 6.3 % | 6.444 / 6.113 / 5.1 % | 5.484 / 5.445 / 0.7 % |
+| 25 % of each peak | 4.243 / 3.980 / 6.2 % | 6.258 / 5.872 / 6.2 % | 5.300 / 5.212 / 1.7 % |
+| **30 % of each peak (taken)** | 4.109 / 3.854 / 6.2 % | 6.105 / 5.590 / 8.4 % | 5.094 / 4.996 / 1.9 % |
 
-| Deck | Old metric (fit, settling()) | New metric (per edge, 5 % band) |
-|---|---|---|
-| fixture tree, to 34 ns (old run) | 7.951 / 7.370 / 7.30 % | 3.411 / 3.448 / 1.07 % |
-| ideal tree, to 33.97 ns (new run) | 7.509 / 7.370 / 1.85 % | 3.539 / 3.448 / 2.58 % |
+A band fixed to the step fails two ways: at 2 % it lies on the first undershoot of the
+responses at tt (the model's -1.22 ps, the transistors' -0.90 ps) and the figure jumps by a
+whole lobe for 0.02 ps; at 5 % it lies at 95 % of the transistors' 3.16 ps peak at ss_cold,
+where the loop gain is low, so no decay is measured at all. The responses' peaks are about
+g s, and g differs threefold between corners (the transistors' peaks 5.83 ps at tt, 7.71 at
+ff_hot, 3.16 at ss_cold). A share of each side's own peak measures the same depth of decay
+at every corner. The transistors' floor is at most 13 % of their peak (tt: 0.77 of 5.83 ps;
+ff_hot 0.95 of 7.71; ss_cold 0.37 of 3.16), so the band must be at least 26 % of the peak to
+clear twice the floor: 30 % is the least round share that does at every corner measured (20
+and 25 % fail the floor check at tt). The 5 % row was the bench of cf444ef (the runs
+agree_ff_hot, agree_ss_hot, agree_ss_cold printed it).
 
-The fixture's row in the old metric is the bench's own output on 67fbd39; the other three
-are the two runs' saved series (agree.dat and the model's trace) through the old and the new
-functions (a private script of the run folder, cross.py, calling model/bench.py's
-functions of 67fbd39 and of this change). The ideal tree moves the transistors' new figure
-by 0.13 ns (3.8 %) and their fitted one by 0.44 ns.
+**Figures, the old and the new metric side by side** (tran / model / settle_err_pct; old:
+67fbd39's fitted settling(); new: the per-edge measure of c692cd2, from the runs' saved
+series where the bench printed another version's figure):
 
-Beside it at tt (new deck): peak 5.83 ps at 2.0 ns (transistors), 6.39 ps at 1.75 ns
-(model); envelope decay 1.46 and 1.58 ns; the -3 dB point of the per-edge transfer 147.1 and
-158.4 MHz, peaking 1.26 and 1.22, h0 1.26 and 1.04 (the transistors' h0 and peaking at
-f = 0 carry their wander after the step: x returns to +0.6 to +0.9 ps after 9 ns).
+| Corner, run | New metric | Old metric, same run | Attempt 3 (fixture deck) |
+|---|---|---|---|
+| tt, old_agree_tt (fixture deck, 67fbd39) | 4.027 / 3.854 / 4.3 % | 7.951 / 7.370 / 7.30 % (the bench's) | 7.95 / 7.37 / 7.3 % |
+| tt, agree_tt (ideal tree) | 4.109 / 3.854 / 6.2 % | 7.509 / 7.370 / 1.85 % | |
+| ff_hot, agree_ff_hot | 6.105 / 5.590 / 8.4 % | 10.863 / 9.201 / 15.3 % | 10.69 / 9.20 / 13.9 % |
+| ss_cold, agree_ss_cold | 5.094 / 4.996 / 1.9 % | 6.378 / 6.589 / 3.3 % | 7.01 / 6.59 / 6.0 % |
+| ss_hot, agree_ss_hot | fails: band codes 4 / 3 | 3.799 / 6.652 / 75.1 % | 7.13 / 6.65 / 6.7 % |
 
-State at the step at tt (new deck): band code 4 on both sides (band word 000249); vctrl
-0.35877 V (transistors) and 0.36206 V (model), start_dvctrl_mv +3.29 (the model's lock point
-3.3 mV above the transistors'); vbn 0.30894 / 0.31059 V, vbp 0.34417 / 0.34098 V; sel 4 /
-6; locked 0 / 1: the transistors' lock detector sets locked at 22.59 ns, 2.0 ns after the
-step (in both decks), while the model steps 300 ns after its release, locked, its tap
-search done. D - T does not pass through sel or locked except through the mux's load on
-the selected tap; not measured here.
+Both sides' model runs on one corner use one parameter file (the old and the new tt runs'
+files are equal). The old-metric figures on the new runs and the new-metric figures on the
+old run come from a private script of the run folder (cross.py) that calls 67fbd39's and
+this change's model/bench.py functions on the saved agree.dat and model traces. The ideal
+tree moves the transistors' new figure at tt by 0.08 ns (2 %) and their fitted one by 0.44 ns.
+
+Beside it at tt (agree_tt): peaks 5.83 ps at 2.0 ns (transistors) and 6.39 ps at 1.75 ns
+(model); the -3 dB point of the per-edge transfer 147.1 and 158.4 MHz, peaking 1.26 and
+1.22, h0 1.26 and 1.04 (the transistors' h0 and peaking at f = 0 carry their wander after
+the step: x returns to +0.6 to +0.9 ps after 9 ns). ff_hot: peaks 7.71 / 8.98 ps at 2.0 /
+1.5 ns, -3 dB 198.7 / 209.2 MHz, peaking 1.53 / 1.62. ss_cold: peaks 3.16 / 4.39 ps (the
+model's 39 % larger); the transistors' response has not returned the step in the window (h0
+0.68), so it has no -3 dB point; the model's 106.7 MHz.
+
+State at the step (transistors / model): tt band code 4 / 4, vctrl 0.35877 / 0.36206 V
+(+3.29 mV), vbn 0.30894 / 0.31059 V, vbp 0.34417 / 0.34098 V, sel 4 / 6, locked 0 / 1;
+ff_hot code 4 / 4, vctrl 0.31284 / 0.31461 V (+1.77 mV), sel 5 / 7, locked 0 / 1; ss_cold
+code 4 / 4, vctrl 0.41332 / 0.41912 V (+5.80 mV), sel 4 / 5, locked 0 / 1; ss_hot code 4 / 3
+(vctrl 0.46188 / 0.44525 V). The transistors' lock detector sets locked at 22.59 ns at
+every corner, 2.0 ns after the step, while the model steps 300 ns after its release, locked,
+its tap search done. D - T does not pass through sel or locked except through the mux's load
+on the selected tap; not measured here.
+
+ss_hot: the bench fails, as it should: the model's own start-up ends in band code 3, the
+transistors' deck is started and stays in code 4, so the two responses come from lines of
+different gains. The transistors were also still drifting at the step (D - T rising from
+-1.8 ps at 8 ns to +2.5 ps at 20 ns, vctrl from 0.4834 V at the start to 0.4606 V at 17 ns),
+and their response to the 60 ps step peaks at only 1.65 ps (the model's 2.85 ps), so its
+band would lie under twice its floor (0.40 ps) as well. The old bench read 6.7 % there
+(attempt 3) without comparing the band codes.
 
 **CPU at tt.** The bench's cpu_s (rusage of its children): 1240.0 s on 67fbd39 (fixture
 tree), 921.8 s with this change (the ideal tree; the run stopped on the window error below,
@@ -88,30 +119,8 @@ The loop rings (the bias's two poles in the loop), so its -3 dB point lies well 
 envelope's figure; g f_in / (2 pi) at the lock points, 109.0 and 90.1 MHz, is the equations'
 figure without the bias's lag.
 
-**Other corners** (the whole bench on cf444ef, `--out /work/runs/mmetric/agree_C`; old metric
-on the same runs' series through 67fbd39's settling(), and attempt 3's bench figure on the
-fixture deck):
-
-| Corner | New metric: tran / model / % | Old metric, same runs | Attempt 3 (fixture deck) | cpu_s (deck's own) |
-|---|---|---|---|---|
-| tt (agree_tt, functions of cf444ef) | 3.539 / 3.448 / 2.58 % | 7.509 / 7.370 / 1.85 % | 7.95 / 7.37 / 7.3 % | 921.8 (598.5) |
-| ff_hot | 5.671 / 5.323 / 6.13 % (met) | 10.863 / 9.201 / 15.3 % | 10.69 / 9.20 / 13.9 % | 1148.1 (777.9) |
-| ss_hot | fails: band codes 4 / 3 | 3.799 / 6.652 / 75.1 % | 7.13 / 6.65 / 6.7 % | 879.6 (482.5) |
-
-ff_hot: state at the step band code 4 / 4, vctrl 0.31284 / 0.31461 V (+1.77 mV), vbn
-0.29225 / 0.29350 V, vbp 0.39953 / 0.39607 V, sel 5 / 7, locked 0 / 1 (the transistors'
-locked rises at 22.59 ns); peaks 7.71 / 8.98 ps at 2.0 / 1.5 ns, -3 dB points 198.7 / 209.2
-MHz, peaking 1.53 / 1.62, floor 0.95 ps (the band 3.2 floors).
-
-ss_hot: the bench fails, as it should: the model's own start-up ends in band code 3 (vctrl
-0.44525 V), the transistors' deck is started and stays in code 4 (0.46188 V at the step),
-so the two responses come from lines of different gains. The transistors were still
-drifting at the step (D - T rising from -1.8 ps at 8 ns to +2.5 ps at 20 ns, vctrl from
-0.4834 V at the start to 0.4606 V at 17 ns), and their response to the 60 ps step peaks at
-only 1.65 ps (the model's 2.85 ps), under the 3 ps band: at this corner a 60 ps step barely
-rises above the transistors' drift. The old metric on the same data reads 75 %, attempt 3's
-bench 6.7 % on the fixture deck, with the band codes never compared.
-
-**Where it stands.** Met at tt (2.6 %) and ff_hot (6.1 %) with the new metric; fails at
-ss_hot, where the two sides' band codes differ at the step (a start-state mismatch that the
-old bench did not see); ff_cold and ss_cold below.
+**Where it stands.** Met at tt (6.2 %), ff_hot (8.4 %) and ss_cold (1.9 %) with the new
+metric; fails at ss_hot, where the two sides' band codes differ at the step (a start-state
+mismatch that the old bench did not see; the model would have to start in the transistors'
+code, or the deck in the model's); ff_cold pending at the deadline. The rows bandwidth_2g
+and bandwidth_4g are missed at tt with the -3 dB point (169.5 and 151.6 MHz).

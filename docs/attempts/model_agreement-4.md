@@ -28,13 +28,13 @@ is measured):
 **The band.** Three definitions were measured on the same saved runs (settle_tran_ns /
 settle_model_ns / settle_err_pct, the functions of c692cd2 with the band changed):
 
-| Band | tt | ff_hot | ss_cold |
-|---|---|---|---|
-| 2 % of the step (1.2 ps) | 4.375 / 6.527 / 49.2 % | 8.424 / 6.414 / 23.9 % | 4.706 / 5.112 / 8.6 % |
-| 5 % of the step (3 ps) | 3.539 / 3.448 / 2.6 % | 5.671 / 5.323 / 6.1 % | 1.845 / 3.621 / 96.3 % |
-| 20 % of each peak | 4.393 / 4.114 / 6.3 % | 6.444 / 6.113 / 5.1 % | 5.484 / 5.445 / 0.7 % |
-| 25 % of each peak | 4.243 / 3.980 / 6.2 % | 6.258 / 5.872 / 6.2 % | 5.300 / 5.212 / 1.7 % |
-| **30 % of each peak (taken)** | 4.109 / 3.854 / 6.2 % | 6.105 / 5.590 / 8.4 % | 5.094 / 4.996 / 1.9 % |
+| Band | tt | ff_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 2 % of the step (1.2 ps) | 4.375 / 6.527 / 49.2 % | 8.424 / 6.414 / 23.9 % | 4.706 / 5.112 / 8.6 % | 6.376 / 8.043 / 26.1 % |
+| 5 % of the step (3 ps) | 3.539 / 3.448 / 2.6 % | 5.671 / 5.323 / 6.1 % | 1.845 / 3.621 / 96.3 % | 5.382 / 5.056 / 6.1 % |
+| 20 % of each peak | 4.393 / 4.114 / 6.3 % | 6.444 / 6.113 / 5.1 % | 5.484 / 5.445 / 0.7 % | 6.155 / 5.376 / 12.7 % |
+| 25 % of each peak | 4.243 / 3.980 / 6.2 % | 6.258 / 5.872 / 6.2 % | 5.300 / 5.212 / 1.7 % | 5.888 / 5.187 / 11.9 % |
+| **30 % of each peak (taken)** | 4.109 / 3.854 / 6.2 % | 6.105 / 5.590 / 8.4 % | 5.094 / 4.996 / 1.9 % | 5.646 / 4.979 / 11.8 % |
 
 A band fixed to the step fails two ways: at 2 % it lies on the first undershoot of the
 responses at tt (the model's -1.22 ps, the transistors' -0.90 ps) and the figure jumps by a
@@ -46,7 +46,7 @@ at every corner. The transistors' floor is at most 13 % of their peak (tt: 0.77 
 ff_hot 0.95 of 7.71; ss_cold 0.37 of 3.16), so the band must be at least 26 % of the peak to
 clear twice the floor: 30 % is the least round share that does at every corner measured (20
 and 25 % fail the floor check at tt). The 5 % row was the bench of cf444ef (the runs
-agree_ff_hot, agree_ss_hot, agree_ss_cold printed it).
+agree_ff_hot, agree_ss_hot, agree_ss_cold and agree_ff_cold printed it).
 
 **Figures, the old and the new metric side by side** (tran / model / settle_err_pct; old:
 67fbd39's fitted settling(); new: the per-edge measure of c692cd2, from the runs' saved
@@ -58,6 +58,7 @@ series where the bench printed another version's figure):
 | tt, agree_tt (ideal tree) | 4.109 / 3.854 / 6.2 % | 7.509 / 7.370 / 1.85 % | |
 | ff_hot, agree_ff_hot | 6.105 / 5.590 / 8.4 % | 10.863 / 9.201 / 15.3 % | 10.69 / 9.20 / 13.9 % |
 | ss_cold, agree_ss_cold | 5.094 / 4.996 / 1.9 % | 6.378 / 6.589 / 3.3 % | 7.01 / 6.59 / 6.0 % |
+| ff_cold, agree_ff_cold | 5.646 / 4.979 / 11.8 % | 9.557 / 9.020 / 5.6 % | 9.09 / 9.02 / 0.8 % |
 | ss_hot, agree_ss_hot | fails: band codes 4 / 3 | 3.799 / 6.652 / 75.1 % | 7.13 / 6.65 / 6.7 % |
 
 Both sides' model runs on one corner use one parameter file (the old and the new tt runs'
@@ -72,13 +73,16 @@ Beside it at tt (agree_tt): peaks 5.83 ps at 2.0 ns (transistors) and 6.39 ps at
 the step: x returns to +0.6 to +0.9 ps after 9 ns). ff_hot: peaks 7.71 / 8.98 ps at 2.0 /
 1.5 ns, -3 dB 198.7 / 209.2 MHz, peaking 1.53 / 1.62. ss_cold: peaks 3.16 / 4.39 ps (the
 model's 39 % larger); the transistors' response has not returned the step in the window (h0
-0.68), so it has no -3 dB point; the model's 106.7 MHz.
+0.68), so it has no -3 dB point; the model's 106.7 MHz. ff_cold: peaks 8.34 / 10.63 ps at
+1.5 / 1.25 ns (the model's 28 % larger), h0 0.55 / 1.05 (the transistors' again without a
+-3 dB point), the model's 241.5 MHz.
 
 State at the step (transistors / model): tt band code 4 / 4, vctrl 0.35877 / 0.36206 V
 (+3.29 mV), vbn 0.30894 / 0.31059 V, vbp 0.34417 / 0.34098 V, sel 4 / 6, locked 0 / 1;
 ff_hot code 4 / 4, vctrl 0.31284 / 0.31461 V (+1.77 mV), sel 5 / 7, locked 0 / 1; ss_cold
 code 4 / 4, vctrl 0.41332 / 0.41912 V (+5.80 mV), sel 4 / 5, locked 0 / 1; ss_hot code 4 / 3
-(vctrl 0.46188 / 0.44525 V). The transistors' lock detector sets locked at 22.59 ns at
+(vctrl 0.46188 / 0.44525 V); ff_cold code 4 / 4, vctrl 0.31640 / 0.31734 V (+0.94 mV), sel
+5 / 7, locked 0 / 1. The transistors' lock detector sets locked at 22.59 ns at
 every corner, 2.0 ns after the step, while the model steps 300 ns after its release, locked,
 its tap search done. D - T does not pass through sel or locked except through the mux's load
 on the selected tap; not measured here.
@@ -114,13 +118,18 @@ bench, unchanged in its simulations, took 1084.5 s on 67fbd39 and 886.0 s with t
 transfer from the per-edge response to the 40 ps step: 169.5 MHz at 2.0 GHz (peaking 1.38 at
 103 MHz) and 151.6 MHz at 4.0 GHz (peaking 1.16 at 81 MHz), both missed (37.5 to 62.5 and 75
 to 125 MHz); the envelope's decays, 3.74 and 1.17 ns, give the first-order figures 42.5 and
-135.7 MHz, and the fit of 67fbd39 gave 44.9 and 60.4 MHz (met at 2.0 GHz, missed at 4.0 GHz).
+135.7 MHz with the functions of 0549236 (the envelope down to 0.8 ps); with those of the
+final change (down to 5 % of the peak, the slower tail included) 3.42 and 3.15 ns, 46.5 and
+50.5 MHz (the same run's traces); the fit of 67fbd39 gave 44.9 and 60.4 MHz (met at 2.0 GHz,
+missed at 4.0 GHz).
 The loop rings (the bias's two poles in the loop), so its -3 dB point lies well above its
 envelope's figure; g f_in / (2 pi) at the lock points, 109.0 and 90.1 MHz, is the equations'
 figure without the bias's lag.
 
-**Where it stands.** Met at tt (6.2 %), ff_hot (8.4 %) and ss_cold (1.9 %) with the new
-metric; fails at ss_hot, where the two sides' band codes differ at the step (a start-state
-mismatch that the old bench did not see; the model would have to start in the transistors'
-code, or the deck in the model's); ff_cold pending at the deadline. The rows bandwidth_2g
-and bandwidth_4g are missed at tt with the -3 dB point (169.5 and 151.6 MHz).
+**Where it stands.** Met at tt (6.2 %), ff_hot (8.4 %), ss_cold (1.9 %) and ff_cold (11.8 %)
+with the new metric; fails at ss_hot, where the two sides' band codes differ at the step (a
+start-state mismatch that the old bench did not see; the model would have to start in the
+transistors' code, or the deck in the model's). At the fast corners the model's response
+peaks 16 to 28 % above the transistors' and decays sooner (attempt 3 saw the same in the
+first kick); at every corner the transistors are not yet locked at the step. The rows
+bandwidth_2g and bandwidth_4g are missed at tt with the -3 dB point (169.5 and 151.6 MHz).

@@ -113,6 +113,11 @@ bench, unchanged in its simulations, took 1084.5 s on 67fbd39 and 886.0 s with t
   window's last edge lay 4e-8 ps beyond it); cpu_s 921.8. Its saved series give the figures
   above with the functions of cf444ef, which keep that edge.
 - model_tt: model at tt on 0549236: bw_2g_mhz 169.47, bw_4g_mhz 151.62 (below), cpu_s 886.0.
+- agree_ff_hot, agree_ss_hot, agree_ss_cold, agree_ff_cold: agreement on cf444ef (the 5 %
+  band; the ideal tree): 6.13 %, fails (band codes), 96.26 %, 6.05 %; cpu_s 1148.1, 879.6,
+  1253.1, 1487.7 (the decks' own 777.9, 482.5, 686.7, 972.3); attempt 3's runs of the
+  fixture deck, on another day: 1277.8, 1087.1, 1189.7, 1477.1. The figures above are these
+  runs' saved series through the functions of the final change.
 
 **Bandwidth (the model bench, tt).** The rows now judge the -3 dB point of the loop's phase
 transfer from the per-edge response to the 40 ps step: 169.5 MHz at 2.0 GHz (peaking 1.38 at

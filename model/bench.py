@@ -29,7 +29,7 @@ cocotb) for
   cpu_s            CPU time of everything this command ran (ngspice and the model)
 bench agreement: the parameters at the corner's temperature only, then the corner's whole
 transistor deck (benches/model/agree.sp: cells/dotap.sp with the controller in d_cosim, the
-200 ps tree as an ideal delay, 4.0 GHz) started near lock, a phase step of AGREE_STEP_PS on
+200 ps tree, 4.0 GHz) started near lock, a phase step of AGREE_STEP_PS on
 clk_in, and the same step through model.loop (phase_step); both sides as per-edge records
 (every input edge's D - T, labelled by its input edge), measured by one function
 (response_figures: model/response.py) with the same time reference (the first shifted
@@ -335,7 +335,7 @@ def agree_deck(env, params, folder):
     mids = ["xin"] + [f"x{k}" for k in range(8)] + ["xdum"]
     # the supplies first: with uic a capacitor to vdd (CD1 on vbp) starts from the .ic values
     # of its nodes, and a supply node left out reads 0 there (vbp then started at vdd + 0.34 V)
-    ics = [f"v(vdd)={vdd}"]
+    ics = [f"v(vdd)={vdd}", f"v(vddt)={vdd}"]
     ics += [f"v(xip.vctrl)={v_lock:.6f}", f"v(xip.vbn)={vbn:.6f}", f"v(xip.vbp)={vbp:.6f}"]
     # the line's cells as they stand with the input low: mid (and its pmos starving drain,
     # its band capacitors) high, out low

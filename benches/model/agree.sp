@@ -1,13 +1,9 @@
 Dotap model bench: agreement, the whole transistor IP near lock at 4.0 GHz and a phase step on clk_in
 * Filled by model/bench.py (agreement). The IP (cells/dotap.sp) with the controller in d_cosim
 * (benches/ctrl_cosim.inc, its vvp linked into the run folder as ./ctrl.vvp: ngspice lowers the
-* case of sim_args), as benches/loop.sp, at 4.0 GHz. The tree is an ideal delay of @TREE@ ps
-* from clk_out to fb_in at vdd/2, the model's own tree (tree_ps): a lossless line (Ttree)
-* driven by a copy of clk_out (Btree, twice its voltage, through the line's matched 50 Ohm)
-* into 50 Ohm, copied onto fb_in (Bfb). A phase step's response (D - T) does not go through
-* the tree: the tree only sets the tap search's late flag, and so sel. The IP's clk_out
-* carries its own 20 fF (cells/dotap.sp); the tree fixture's input stage (benches/tree.sp,
-* 14 fins of gate) is not there.
+* case of sim_args) and the @TREE@ ps tree (benches/tree.sp), as benches/loop.sp, at 4.0 GHz.
+* (An ideal @TREE@ ps delay in the tree's place saved about 30 % of the deck's CPU but moved
+* the transistors' response to the step: model_agreement, attempt 4. Not taken.)
 * Start near lock (uic): the supplies, vctrl at the lock point of the start code L = 4 from
 *   this corner's measured line curves (plus the zero-charge offset of detector and pump), vbn and vbp at the
 *   bias's dc values there, and the line's first-stage nodes high (the line's state with its
@@ -29,9 +25,11 @@ Dotap model bench: agreement, the whole transistor IP near lock at 4.0 GHz and a
 @NETLIST@
 .include @ROOT@/cells/vcdl.sp
 .include @ROOT@/cells/dotap.sp
+.include @ROOT@/benches/tree.sp
 .include @INC@
 
 Vdd vdd 0 {vdd}
+Vtree vddt 0 {vdd}
 Va ina 0 pulse(0 {vdd} @T0@ 18.75p 18.75p {@TPER@/2-18.75p} @TPER@)
 Vb inb 0 pulse(0 {vdd} @TB@ 18.75p 18.75p {@TPER@/2-18.75p} @TPER@)
 Vsw sw 0 pwl(0 0 @TSW@ 0 {@TSW@+5p} 1)
@@ -43,11 +41,7 @@ Bpd pd_ip 0 V = max(v(pd_rst), v(hold))
 Vhs vhs 0 @VLOCK@
 Shold xip.vctrl vhs hold 0 swhold
 @IP@
-Btree tree_a 0 V = 2 * v(clk_out)
-Rtree_s tree_a tree_b 50
-Ttree tree_b 0 tree_c 0 Z0=50 TD=@TREE@p
-Rtree_l tree_c 0 50
-Bfb fb_in 0 V = v(tree_c)
+Xtree clk_out fb_in vddt 0 tree tps=@TREE@
 @CTL@
 Cn_ina ina 0 {cnet}
 Cn_inb inb 0 {cnet}

@@ -182,8 +182,8 @@ closed forms.
 
 The parameters at the corner's temperature, then the corner's whole transistor deck
 (benches/model/agree.sp: cells/dotap.sp, the controller in d_cosim, 4.0 GHz, the 200 ps tree
-as an ideal delay from clk_out to fb_in, which is the model's tree: the step's response does
-not pass through the tree, which only sets the tap search's late flag) started near lock
+fixture; an ideal 200 ps delay in its place saved about 30 % of the deck's CPU but moved the
+transistors' response, "model_agreement, attempt 4") started near lock
 (vctrl held at the start code's lock point and the detector held in reset for 5 ns), stepped
 by 60 ps on clk_in in the cycle after 20 ns (a step at 12 ns met the loop still drifting at
 ss_hot: docs/failures/model_agree_start.md), and run to 13.4 ns after the first shifted

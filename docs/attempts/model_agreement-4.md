@@ -19,11 +19,19 @@ is measured):
   or the bench fails;
 - the state at the step on both sides at the first shifted edge (band code, sel, locked,
   vctrl, vbn, vbp), printed; the bench fails when the band codes differ;
-- the lever of issue 12, part 1, for this bench (only what a phase step at 4.0 GHz uses): the
-  200 ps tree fixture (twenty inverter stages) replaced in benches/model/agree.sp by an ideal
-  200 ps delay from clk_out to fb_in, which is the model's tree (tree_ps); the step's response
-  does not pass through the tree, which only sets the tap search's late flag. The run ends
-  13.4 ns after the first shifted edge (was 34 ns, now 33.97 ns: the 13 ns window needs it).
+- the lever of issue 12, part 1, for this bench (only what a phase step at 4.0 GHz uses),
+  measured and not taken: the 200 ps tree fixture (twenty inverter stages) replaced by an
+  ideal 200 ps delay from clk_out to fb_in (a lossless line), the model's own tree. It saved
+  26 % of the bench's CPU at tt (1240.0 to 921.8 s) and 32 % of the deck's at ss_hot (710.6
+  to 482.5 s, benches/cpu.sh, runs agree_ss_hot_fixture and agree_ss_hot of one session),
+  but it moved the transistors' response: at ss_hot their peak for the 60 ps step fell from
+  2.64 to 1.65 ps and D - T drifted by 4.5 ps over the 12 ns before the step (the fixture
+  deck: 2.64 ps, floor 0.21 ps), at tt their settling time went from 4.027 to 4.109 ns. The
+  tree sets only the tap search's late flag, so the tap search's moves during the window (the
+  transistors are not yet locked at the step, and sel moves after lock) reach D - T, through
+  the mux's selects or load; not measured further. The committed deck keeps the fixture.
+  The run ends 13.4 ns after the first shifted edge (was 34 ns, now 33.97 ns: the 13 ns
+  window needs it).
 
 **The band.** Three definitions were measured on the same saved runs (settle_tran_ns /
 settle_model_ns / settle_err_pct, the functions of c692cd2 with the band changed):
@@ -87,7 +95,13 @@ every corner, 2.0 ns after the step, while the model steps 300 ns after its rele
 its tap search done. D - T does not pass through sel or locked except through the mux's load
 on the selected tap; not measured here.
 
-ss_hot: the bench fails, as it should: the model's own start-up ends in band code 3, the
+ss_hot on the fixture deck (agree_ss_hot_fixture, the committed deck): the bench fails
+likewise (band codes 4 / 3; vctrl 0.45988 / 0.44525 V, sel 3 / 5, locked 0 / 1); the
+transistors' response peaks at 2.64 ps (the model's 2.85 ps), floor 0.21 ps, baseline 2.01
+ps; with 30 % bands its settling would be measurable; the old fit on it reads 7.13 ns
+(attempt 3: 7.13). cpu_s 1250.6, the deck's own 710.6.
+
+ss_hot on the ideal-tree deck: the bench fails, as it should: the model's own start-up ends in band code 3, the
 transistors' deck is started and stays in code 4, so the two responses come from lines of
 different gains. The transistors were also still drifting at the step (D - T rising from
 -1.8 ps at 8 ns to +2.5 ps at 20 ns, vctrl from 0.4834 V at the start to 0.4606 V at 17 ns),
@@ -131,8 +145,9 @@ The loop rings (the bias's two poles in the loop), so its -3 dB point lies well 
 envelope's figure; g f_in / (2 pi) at the lock points, 109.0 and 90.1 MHz, is the equations'
 figure without the bias's lag.
 
-**Where it stands.** Met at tt (6.2 %), ff_hot (8.4 %), ss_cold (1.9 %) and ff_cold (11.8 %)
-with the new metric; fails at ss_hot, where the two sides' band codes differ at the step (a
+**Where it stands.** Met at tt (6.2 %; 4.3 % on the fixture deck), ff_hot (8.4 %), ss_cold
+(1.9 %) and ff_cold (11.8 %) with the new metric, the last three measured on the ideal-tree
+deck only (the committed deck has the fixture: to be rerun); fails at ss_hot, where the two sides' band codes differ at the step (a
 start-state mismatch that the old bench did not see; the model would have to start in the
 transistors' code, or the deck in the model's). At the fast corners the model's response
 peaks 16 to 28 % above the transistors' and decays sooner (attempt 3 saw the same in the

@@ -21,10 +21,12 @@ is measured):
   vctrl, vbn, vbp), printed; the bench fails when the band codes differ;
 - the lever of issue 12, part 1, for this bench (only what a phase step at 4.0 GHz uses),
   measured and not taken: the 200 ps tree fixture (twenty inverter stages) replaced by an
-  ideal 200 ps delay from clk_out to fb_in (a lossless line), the model's own tree. It saved
-  26 % of the bench's CPU at tt (1240.0 to 921.8 s) and 32 % of the deck's at ss_hot (710.6
-  to 482.5 s, benches/cpu.sh, runs agree_ss_hot_fixture and agree_ss_hot of one session),
-  but it moved the transistors' response: at ss_hot their peak for the 60 ps step fell from
+  ideal 200 ps delay from clk_out to fb_in (a lossless line), the model's own tree. Its
+  saving is not established: the bench's CPU at tt fell from 1240.0 to 921.8 s and the deck's
+  at ss_hot from 710.6 to 482.5 s (benches/cpu.sh, runs agree_ss_hot_fixture and
+  agree_ss_hot), but the same ideal-tree deck at tt took 598.5 s in one run (agree_tt) and
+  846.5 s in another (agree_tt_final): on this machine, shared by five helpers, one deck's CPU
+  time spread by 40 %. And it moved the transistors' response: at ss_hot their peak for the 60 ps step fell from
   2.64 to 1.65 ps and D - T drifted by 4.5 ps over the 12 ns before the step (the fixture
   deck: 2.64 ps, floor 0.21 ps), at tt their settling time went from 4.027 to 4.109 ns. The
   tree sets only the tap search's late flag, so the tap search's moves during the window (the
@@ -110,10 +112,10 @@ band would lie under twice its floor (0.40 ps) as well. The old bench read 6.7 %
 (attempt 3) without comparing the band codes.
 
 **CPU at tt.** The bench's cpu_s (rusage of its children): 1240.0 s on 67fbd39 (fixture
-tree), 921.8 s with this change (the ideal tree; the run stopped on the window error below,
-after the deck and the model had run), 318 s (26 %) less; the deck's own CPU time with the
-ideal tree 598.5 s (benches/cpu.sh; the old deck printed only ngspice's elapsed time, 836 s,
-on a machine loaded by other runs). The machine was shared by five helpers: the model
+tree), 921.8 s and 1324.4 s in two runs of the ideal-tree deck (agree_tt, agree_tt_final;
+the decks' own 598.5 and 846.5 s, benches/cpu.sh; the old deck printed only ngspice's
+elapsed time, 836 s). The committed deck (the fixture, the state measures, a stop at
+33.97 ns for 34 ns) simulates what 67fbd39's did: its CPU is 67fbd39's. The machine was shared by five helpers: the model
 bench, unchanged in its simulations, took 1084.5 s on 67fbd39 and 886.0 s with this change
 (the same figures to the last digit but the bandwidths), so CPU times here spread by about
 20 %.
@@ -127,6 +129,12 @@ bench, unchanged in its simulations, took 1084.5 s on 67fbd39 and 886.0 s with t
   window's last edge lay 4e-8 ps beyond it); cpu_s 921.8. Its saved series give the figures
   above with the functions of cf444ef, which keep that edge.
 - model_tt: model at tt on 0549236: bw_2g_mhz 169.47, bw_4g_mhz 151.62 (below), cpu_s 886.0.
+- agree_tt_final: agreement at tt on the ideal-tree deck with the final measures (6685441):
+  the bench printed 4.1094 / 3.8544 ns, settle_err_pct 6.2031 %, as computed above from
+  agree_tt's series (the same deck, the same figures); cpu_s 1324.4, the deck's own 846.5
+  (agree_tt's: 921.8 and 598.5 for the same deck).
+- agree_ss_hot_fixture: agreement at ss_hot on the fixture deck with the measures of
+  cf444ef: fails (band codes 4 / 3), cpu_s 1250.6, the deck's own 710.6.
 - agree_ff_hot, agree_ss_hot, agree_ss_cold, agree_ff_cold: agreement on cf444ef (the 5 %
   band; the ideal tree): 6.13 %, fails (band codes), 96.26 %, 6.05 %; cpu_s 1148.1, 879.6,
   1253.1, 1487.7 (the decks' own 777.9, 482.5, 686.7, 972.3); attempt 3's runs of the

@@ -26,8 +26,8 @@ is measured):
   at ss_hot from 710.6 to 482.5 s (benches/cpu.sh, runs agree_ss_hot_fixture and
   agree_ss_hot), but the same ideal-tree deck at tt took 598.5 s in one run (agree_tt) and
   846.5 s in another (agree_tt_final): on this machine, shared by five helpers, one deck's CPU
-  time spread by 40 %. And it moved the transistors' response: at ss_hot their peak for the 60 ps step fell from
-  2.64 to 1.65 ps and D - T drifted by 4.5 ps over the 12 ns before the step (the fixture
+  time spread by 40 %. And it moved the transistors' response: at ss_hot their peak for
+  the 60 ps step fell from 2.64 to 1.65 ps and D - T drifted by 4.5 ps over the 12 ns before the step (the fixture
   deck: 2.64 ps, floor 0.21 ps), at tt their settling time went from 4.027 to 4.109 ns. The
   tree sets only the tap search's late flag, so the tap search's moves during the window (the
   transistors are not yet locked at the step, and sel moves after lock) reach D - T, through

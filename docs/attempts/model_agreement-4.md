@@ -124,11 +124,12 @@ bench, unchanged in its simulations, took 1084.5 s on 67fbd39 and 886.0 s with t
 -j 1 --out /work/runs/mmetric/NAME`, each from a copy of the tree in the run folder):
 - old_agree_tt: agreement at tt on 67fbd39: settle_err_pct 7.30 %, cpu_s 1240.0.
 - old_model_tt: model at tt on 67fbd39: bw_2g_mhz 44.94, bw_4g_mhz 60.44, cpu_s 1084.5.
-- agree_tt: agreement at tt on 0549236 (12-edge baseline, 2 % band, no interpolation): the
+- agree_tt: agreement at tt on the working tree just before 0549236 (12-edge baseline, 2 %
+  band, no interpolation, the ideal tree): the
   bench failed ("the edges end 12.750 ns after the step, the window is 13.000 ns": the
   window's last edge lay 4e-8 ps beyond it); cpu_s 921.8. Its saved series give the figures
   above with the functions of cf444ef, which keep that edge.
-- model_tt: model at tt on 0549236: bw_2g_mhz 169.47, bw_4g_mhz 151.62 (below), cpu_s 886.0.
+- model_tt: model at tt on the same working tree (a copy): bw_2g_mhz 169.47, bw_4g_mhz 151.62 (below), cpu_s 886.0.
 - agree_tt_final: agreement at tt on the ideal-tree deck with the final measures (6685441):
   the bench printed 4.1094 / 3.8544 ns, settle_err_pct 6.2031 %, as computed above from
   agree_tt's series (the same deck, the same figures); cpu_s 1324.4, the deck's own 846.5
@@ -145,7 +146,7 @@ bench, unchanged in its simulations, took 1084.5 s on 67fbd39 and 886.0 s with t
 transfer from the per-edge response to the 40 ps step: 169.5 MHz at 2.0 GHz (peaking 1.38 at
 103 MHz) and 151.6 MHz at 4.0 GHz (peaking 1.16 at 81 MHz), both missed (37.5 to 62.5 and 75
 to 125 MHz); the envelope's decays, 3.74 and 1.17 ns, give the first-order figures 42.5 and
-135.7 MHz with the functions of 0549236 (the envelope down to 0.8 ps); with those of the
+135.7 MHz with the functions of that run (the envelope down to 0.8 ps); with those of the
 final change (down to 5 % of the peak, the slower tail included) 3.42 and 3.15 ns, 46.5 and
 50.5 MHz (the same run's traces); the fit of 67fbd39 gave 44.9 and 60.4 MHz (met at 2.0 GHz,
 missed at 4.0 GHz).

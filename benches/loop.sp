@@ -3,26 +3,40 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * (benches/ctrl_cosim.inc) and the tile-tree fixture (benches/tree.sp). The input clock is
 * an ideal source at {fin_ghz} GHz with 15 ps 10-90 % edges (18.75 ps 0-100 %). The tree is
 * fed from its own source Vtree at the same {vdd}, so that the IP's supply current is Vdd's
-* alone.
+* alone. The tree is the chain of benches/tree.sp with the fewest stages for tree_ps (8,
+* 12, 16 and 20 stages for 100, 200, 300 and 400 ps: its header gives each chain's fit and
+* its margin against lost pulses at ss_hot), chosen by the .if below.
 *
 * Timeline: the supply is on from the start and the IP in reset (cp_rst parks vctrl at the
 * window's fast end, pd_rst holds the main detector in reset); rst_n is released at trel =
-* 4 ns, which releases the loop at once (rtl/README.md); the controller acquires in its start
+* 8 input periods (one logic cycle: 2 ns at 4.0 GHz, 4 ns at 2.0 GHz), which releases the
+* loop at once (rtl/README.md); the controller acquires in its start
 * band, scans the bands first below about 3.7 GHz, and searches the tap; `locked` rises when
-* sel reaches the chosen tap. The run stops 55 input cycles after `locked` rose (the bench's
-* timer tmr, an ideal integrator of `locked`, reaching 1: the 4 skipped cycles and the
-* 50-cycle window of benches/loop_post.py, and 1 cycle of margin), or at tstop if the loop
-* never locks. tstop is trel and 40 logic cycles (8 input periods each): the controller
+* sel reaches the chosen tap. The run stops 55 input cycles after `locked` rose, counted
+* from the last change of `locked`, the band code or sel (the bench's timer tmr, an ideal
+* integrator of `locked` that a change discharges, reaching 1: the 4 skipped cycles and the
+* 50-cycle window of benches/loop_post.py in which the three hold still, and 1 cycle of
+* margin), or at tstop if the loop never holds still that long. Before the change detector
+* (attempt 6 of the sign-off time) the run stopped 55 cycles after lock even where drift
+* tracking stepped the band inside the window (ss_hot, 4.0 GHz, tree 200 ps: lock at
+* 22.53 ns, band 4 to 3 at 30.53 ns, run /work/runs/loop/N4_ss_hot), and the post, which
+* now asks for a still window, had none. tstop is trel and 40 logic cycles (8 input periods each): the controller
 * locks on the twelfth logic edge after the release at 4.0 GHz and within about 23 at
 * 2.0 GHz (rtl/README.md, "Timing"), so tstop leaves room for a band step after a scan and
 * the 55-cycle tail; a run that never locks costs no more than that.
-* Why trel = 4 ns: the run starts with `uic`, every node at 0 V but vctrl, vbn and vbp (at
-* their parked values, 0.72, 0.51 and 0.40 times vdd). From that state the line's cells
-* start with their first inverter's output low, so every tap first rises together and the
-* line flushes one cell at a time through its starved pull-downs: p8 first toggles as the
-* input does 1.5 ns (ff_cold) to 3.3 ns (ss_cold) after the start (design runs at 4.0 GHz).
-* A detector armed before that met a p8 that had not made its edge and drove vctrl the wrong
-* way (docs/failures/loop_bench_early_release.md). Starting from the operating point
+* Why trel = 8 input periods: the run starts with `uic`. Until attempt 5 of the sign-off
+* time (docs/attempts: "signoff_time, attempt 5") only vctrl, vbn and vbp were set (at
+* their parked values, 0.72, 0.51 and 0.40 times vdd) and every other node, vdd too, started
+* at 0 V: the line's cells then started with their first inverter's output low, every tap
+* rose together and the line flushed one cell at a time through its starved pull-downs; p8
+* first toggled as the input does 1.5 ns (ff_cold) to 3.3 ns (ss_cold) after the start, and
+* a detector armed before that drove vctrl the wrong way (docs/failures/
+* loop_bench_early_release.md), so the release waited 4 ns. Now the .ic also sets the
+* supplies (v(vdd), v(vddt)) and the line's start state as clk_in's low level gives it
+* (each cell's mid and its pull-up sources sp1, sp2 high, every tap low, the detector and
+* mux dummies' outputs high), so the line passes the first input edge and needs no flush;
+* the release waits one logic cycle, in the same phase to clk_lg as before (the old 4 ns
+* were 16 periods at 4.0 GHz and 8 at 2.0 GHz). Starting from the operating point
 * instead gave a clean start where it converged (ss_hot) but failed at tt, ss_cold and
 * ff_cold. The IP's own power-up from 0 V is a bench of its own (benches/powerup.sp).
 * Solver settings (unchanged from the first cut): gear with abstol = 0.1 nA, vntol = 10 uV,
@@ -41,14 +55,17 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * signoff run.
 *
 * Figures: this deck prints tlock_ns (from the release of rst_n to `locked`);
-* benches/loop_post.py reads the waveforms that it writes (loop.dat, in the run folder) and
-* prints delay_periods, spe_ps and skew_ps over the measuring window of 50 cycles after lock
-* (definitions in its header), and cpu_s.
+* benches/loop_post.py reads the waveforms that it writes (loop.dat, in the run folder:
+* the clocks, taps, vctrl, band and select bits, clk_out, rst_n, pd_rst, the main detector's
+* enable xip.en_m and the flags lol, lag_w, lead_w, hdet, vc_hi, vc_lo and late) and prints
+* delay_periods, spe_ps and skew_ps over the measuring window of 50 cycles after lock in
+* which locked, the band code and sel hold still, clk_out's duty cycle and least pulse
+* width, the enable's timing (definitions in its header), and cpu_s.
 .param fin_ghz=4
 .param tree_ps=200
 .param tper={1n/fin_ghz}
 .param tedge=18.75p
-.param trel=4n
+.param trel={8*tper}
 .param tstop={trel + 40*8*tper}
 .include cells/vcdl.sp
 .include cells/dotap.sp
@@ -61,17 +78,47 @@ Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
 Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+* the tree fixture: the chain of benches/tree.sp with the fewest stages for tree_ps (its header)
+.if (tree_ps <= 150)
+Xtree clk_out fb_in vddt 0 tree8 tps={tree_ps}
+.elseif (tree_ps <= 250)
+Xtree clk_out fb_in vddt 0 tree12 tps={tree_ps}
+.elseif (tree_ps <= 350)
+Xtree clk_out fb_in vddt 0 tree16 tps={tree_ps}
+.else
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
-* the bench's timer: 1 V after 55 input cycles of `locked` high (ideal, not part of the IP)
-Btmr 0 tmr I = {1/(55*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02))
+.endif
+* the bench's timer (ideal, not part of the IP): 1 V after 55 input cycles in which `locked`
+* stays high and the band code and sel hold still. vcode weighs the band bits, sel and
+* locked (each bit about vdd, so any change moves it by vdd or more); vlag follows it with a
+* 0.1 ns lag, and while they differ by more than 0.3*vdd (about 0.12 ns after a change)
+* the timer is discharged with a 1 ps time constant, so that it counts from the last change.
+Bcode vcode 0 V = v(band0) + 2*v(band1) + 4*v(band2) + v(band3) + 2*v(band4) + 4*v(band5) + v(band6) + 2*v(band7) + 4*v(band8) + v(band9) + 2*v(band10) + 4*v(band11) + v(band12) + 2*v(band13) + 4*v(band14) + v(band15) + 2*v(band16) + 4*v(band17) + v(band18) + 2*v(band19) + 4*v(band20) + v(band21) + 2*v(band22) + 4*v(band23) + 64*(v(s0) + 2*v(s1) + 4*v(s2)) + 512*v(locked)
+Rlag vcode vlag 1k
+Clag vlag 0 0.1p
+Btmr 0 tmr I = {1/(55*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02)) - 1e12*v(tmr)*0.5*(1 + tanh((abs(v(vcode) - v(vlag)) - 0.3*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
 Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
 .ic v(xip.vctrl)={0.72*vdd} v(xip.vbn)={0.51*vdd} v(xip.vbp)={0.40*vdd} v(tmr)=0
+* the supplies and the line's start state with clk_in low (every tap low; in each cell mid
+* and the pull-up sources sp1, sp2 high), so that the line passes the first input edge
+.ic v(vdd)={vdd} v(vddt)={vdd}
+.ic v(xip.xline.xin.mid)={vdd} v(xip.xline.xin.sp1)={vdd} v(xip.xline.xin.sp2)={vdd}
+.ic v(xip.xline.x0.mid)={vdd} v(xip.xline.x0.sp1)={vdd} v(xip.xline.x0.sp2)={vdd}
+.ic v(xip.xline.x1.mid)={vdd} v(xip.xline.x1.sp1)={vdd} v(xip.xline.x1.sp2)={vdd}
+.ic v(xip.xline.x2.mid)={vdd} v(xip.xline.x2.sp1)={vdd} v(xip.xline.x2.sp2)={vdd}
+.ic v(xip.xline.x3.mid)={vdd} v(xip.xline.x3.sp1)={vdd} v(xip.xline.x3.sp2)={vdd}
+.ic v(xip.xline.x4.mid)={vdd} v(xip.xline.x4.sp1)={vdd} v(xip.xline.x4.sp2)={vdd}
+.ic v(xip.xline.x5.mid)={vdd} v(xip.xline.x5.sp1)={vdd} v(xip.xline.x5.sp2)={vdd}
+.ic v(xip.xline.x6.mid)={vdd} v(xip.xline.x6.sp1)={vdd} v(xip.xline.x6.sp2)={vdd}
+.ic v(xip.xline.x7.mid)={vdd} v(xip.xline.x7.sp1)={vdd} v(xip.xline.x7.sp2)={vdd}
+.ic v(xip.xline.xdum.mid)={vdd} v(xip.xline.xdum.sp1)={vdd} v(xip.xline.xdum.sp2)={vdd}
+.ic v(xip.p1b)={vdd} v(xip.xline.dd2)={vdd} v(xip.xline.dd3)={vdd} v(xip.p4b)={vdd} v(xip.xline.dd5)={vdd} v(xip.xline.dd6)={vdd} v(xip.xline.dd7)={vdd} v(xip.xline.mdum)={vdd}
 .tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
-.save v(tmr) v(rst_n) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
+.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(pd_rst) v(xip.en_m)
 .control
 stop when v(tmr) > 1
 run
@@ -84,7 +131,7 @@ let tlock_ns = (tlock - trst)*1e9
 echo "tlock_ns = $&tlock_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23)
+wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(pd_rst) v(xip.en_m)
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

@@ -22,10 +22,25 @@ prints, as `name = number`:
   band_code, sel the line's band code L (sum of the cells' band values) and the tap select
                  at the end of the window
   vctrl_v        control voltage at the end of the window
+  window_start_ns, window_cycles   where the window starts (from the run's start) and its
+                 length in input cycles
+  clk_duty_pct, clk_min_pulse_ps   clk_out's duty cycle (its high time over the window's
+                 whole periods of clk_out, %) and its least pulse width (high or low) over
+                 the window
+  clk_run_duty_pct, clk_run_min_pulse_ps   the same over the whole run after the release
+                 of rst_n (tap steps and band steps included: a separate figure)
+  en_p0_ps, en_p8_ps   the main detector's enable (en_m, the retimed !pd_rst) at each of its
+                 rises after the release: the least time from the last rise of p0 before it
+                 to it, and from it to the next rise of p8 (the enable must come after a p0
+                 edge and before the p8 edge of that same input edge); en_rises says how
+                 many rises were measured
 
 The window is 50 input cycles (the least that the specification allows), starting 4 cycles
-after `locked` rose. The period T is taken from the input clock's own edges. Thresholds
-are half the supply of the corner ($SIGNOFF_VDD).
+after `locked` rose, in which `locked`, the band code and sel hold still. If any of them
+changes inside it, the window starts again 4 cycles after the last change (and after
+`locked` is high again); a run with no such window of 50 cycles before its end prints no
+row figure and exits non-zero with a message. The period T is taken from the input clock's
+own edges. Thresholds are half the supply of the corner ($SIGNOFF_VDD).
 """
 import os
 import re
@@ -33,7 +48,7 @@ import sys
 
 import numpy as np
 
-from waves import rises, wrdata  # the shared waveform measures (benches/waves.py)
+from waves import crossings, rises, wrdata  # the shared waveform measures (benches/waves.py)
 
 WINDOW = 50
 SKIP = 4
@@ -50,6 +65,67 @@ def ngspice_cpu(folder):
             if m:
                 cpu = float(m.group(1))
     return cpu
+
+
+def band_codes(col, vh):
+    """The line's band code L at every sample (sum of the eight cells' 3-bit band values)."""
+    bits = [col[f"band{i}"] > vh for i in range(24)]
+    return sum(bits[3 * k] * 1 + bits[3 * k + 1] * 2 + bits[3 * k + 2] * 4 for k in range(8))
+
+
+def still_window(t, state, lock_rise, period):
+    """The start of the first window of WINDOW input cycles, SKIP cycles after `locked` rose,
+    in which state (an integer a sample: locked, band code and sel together) holds still;
+    None when the run has no such window. A change restarts the window SKIP cycles after it."""
+    start = lock_rise + SKIP * period
+    changes = t[1:][np.diff(state) != 0]
+    while start + WINDOW * period <= t[-1]:
+        i0, i1 = np.searchsorted(t, [start, start + WINDOW * period])
+        seg = state[i0:i1 + 1]
+        if len(seg) and np.all(seg == seg[0]):
+            return start
+        later = changes[(changes > start) & (changes <= t[min(i1, len(t) - 1)])]
+        start = later[-1] + SKIP * period
+    return None
+
+
+def pulses(t, v, vh, t0, t1):
+    """clk_out's duty cycle (%) and least pulse width (s) over [t0, t1]: the high time over
+    the whole periods from its first rising crossing to its last, and the least high or
+    low pulse between crossings that lie wholly inside; (None, None) if fewer than two
+    rises."""
+    up = crossings(t, v, vh, rising=True)
+    dn = crossings(t, v, vh, rising=False)
+    up = up[(up >= t0) & (up <= t1)]
+    dn = dn[(dn >= t0) & (dn <= t1)]
+    if len(up) < 2:
+        return None, None
+    edges = np.sort(np.concatenate([up, dn]))
+    kind = np.isin(edges, up)
+    widths = np.diff(edges)
+    least = float(widths.min()) if len(widths) else None
+    span0, span1 = up[0], up[-1]
+    high = 0.0
+    for k in range(len(edges) - 1):
+        if kind[k] and edges[k] >= span0 and edges[k + 1] <= span1:
+            high += edges[k + 1] - edges[k]
+    return 100.0 * high / (span1 - span0), least
+
+
+def enable_margins(t, col, vh, t_rel):
+    """Least time from the last p0 rise to each rise of en_m after t_rel, and from it to the
+    next p8 rise; and the number of rises measured."""
+    en = rises(t, col["xip.en_m"], vh)
+    en = en[en > t_rel]
+    p0 = rises(t, col["xip.p0"], vh)
+    p8 = rises(t, col["xip.p8"], vh)
+    m0, m8 = [], []
+    for e in en:
+        before, after = p0[p0 < e], p8[p8 > e]
+        if len(before) and len(after):
+            m0.append(e - before[-1])
+            m8.append(after[0] - e)
+    return (min(m0) if m0 else None), (min(m8) if m8 else None), len(m0)
 
 
 def through_line(taps, starts):
@@ -83,7 +159,17 @@ def main():
     period = float(np.median(np.diff(clk)))
     lock_times = rises(t, col["locked"], vh)
     locked = len(lock_times) > 0
-    start = lock_times[0] + SKIP * period if locked else t[-1] - (WINDOW + 2) * period
+    codes = band_codes(col, vh)
+    sels = sum((col[f"s{i}"] > vh).astype(int) << i for i in range(3))
+    state = (col["locked"] > vh).astype(int) * 1000 + codes * 8 + sels
+    still = True
+    if locked:
+        start = still_window(t, state, lock_times[0], period)
+        if start is None:
+            still = False
+            start = t[-1] - (WINDOW + 2) * period
+    else:
+        start = t[-1] - (WINDOW + 2) * period
 
     taps = [rises(t, col[f"xip.p{i}"], vh) for i in range(9)]
     _, delays = through_line(taps, taps[0][taps[0] >= start][:WINDOW])
@@ -100,11 +186,15 @@ def main():
         diff = np.where(np.abs(fb - nearest) < np.abs(fb - before), fb - nearest, fb - before)
 
     end = np.searchsorted(t, start + WINDOW * period) - 1
-    bits = [col[f"band{i}"][end] > vh for i in range(24)]
-    code = sum(bits[3 * k] + 2 * bits[3 * k + 1] + 4 * bits[3 * k + 2] for k in range(8))
-    sel = sum((col[f"s{i}"][end] > vh) << i for i in range(3))
+    code = int(codes[end])
+    sel = int(sels[end])
+    t_rel = rises(t, col["rst_n"], vh)
+    t_rel = t_rel[0] if len(t_rel) else t[0]
+    duty, least = pulses(t, col["clk_out"], vh, start, start + WINDOW * period)
+    run_duty, run_least = pulses(t, col["clk_out"], vh, t_rel, t[-1])
+    en_p0, en_p8, en_n = enable_margins(t, col, vh, t_rel)
 
-    pre = "" if locked else "nolock_"
+    pre = "" if locked and still else "nolock_"
     print(f"period_ps = {period * 1e12:.4f}")
     print(f"locked_flag = {int(locked)}")
     print(f"{pre}delay_periods = {delays.mean() / period:.5f}")
@@ -119,11 +209,26 @@ def main():
     print(f"sel = {sel}")
     print(f"vctrl_v = {col['xip.vctrl'][end]:.4f}")
     print(f"window_edges = {len(delays)}")
+    print(f"window_start_ns = {start * 1e9:.4f}")
+    print(f"window_cycles = {WINDOW}")
+    for name, value, scale, fmt in (("clk_duty_pct", duty, 1.0, ".3f"),
+                                    ("clk_min_pulse_ps", least, 1e12, ".3f"),
+                                    ("clk_run_duty_pct", run_duty, 1.0, ".3f"),
+                                    ("clk_run_min_pulse_ps", run_least, 1e12, ".3f"),
+                                    ("en_p0_ps", en_p0, 1e12, ".3f"),
+                                    ("en_p8_ps", en_p8, 1e12, ".3f")):
+        if value is None:
+            sys.exit(f"loop_post: {name} could not be measured (too few edges)")
+        print(f"{name} = {value * scale:{fmt}}")
+    print(f"en_rises = {en_n}")
     # The deck's CPU time: the deck itself prints cpu_s (benches/cpu.sh); a run without it fails.
     if ngspice_cpu(folder) is None:
         sys.exit(f"loop_post: no CPU time (cpu_s) in {os.path.join(folder, 'run.log')}")
     if not locked:
         sys.exit("loop_post: the controller's locked never rose; no row figure is printed")
+    if not still:
+        sys.exit(f"loop_post: no window of {WINDOW} input cycles after lock in which locked, "
+                 "the band code and sel hold still; no row figure is printed")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@
 *            input edge n+1 (no harmonic pairing); with D > T at that moment the input's
 *            edge n+1 comes first and `up` says so. Once paired, a rising delay keeps the
 *            pairing; the controller resets the detector (pd_rst) whenever it lowers the
-*            band from a state where the line was slower than the period. The retiming flop (DFFLQNx1, falling-edge) is clocked
+*            band from a state where the line was slower than the period. The retiming flop (cells/dffn.sp, falling-edge) is clocked
 *            from vcdl's p1b, the output of the detector-input dummy inverter on p1, and not
 *            from a tap: 0.5 fF more on one tap slows the cell that drives it by 36 %
 *            (cells/vcdl.sp's header), and behind p1's dummy inverter it loads no tap (port
@@ -37,7 +37,7 @@
 *   bias     vctrl -> vbn, vbp for the cells and the pump
 *   vwin     vctrl window flags for the band search and drift tracking
 *   lag      decision flop (the TSPC flop div8_ff, d = up, ck = dn) of the main detector and
-*            a kit inverter: 1 when p0's edge came first (line too slow). The controller's
+*            an inverter (cells/inv.sp): 1 when p0's edge came first (line too slow). The controller's
 *            park scan reads it with vctrl parked and the pump off: the line then sits far
 *            from one period, so up and dn pulses are wide on one side. Near lock, where up
 *            and dn rise together, its value is not used.
@@ -70,7 +70,10 @@
 *            TSPC flop has no regenerative loop. With a kit DFFHQNx1 and four inverters
 *            theta was -16 ps at cd = 0.1 fF; with the TSPC flop and four, -26 ps. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
 *            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
-*   Kit cells: DFFLQNx1 (the enable flop) and INVx1 (the decision outputs).
+*   Hand-written leaf cells in place of the kit's extracted ones: cells/dffn.sp (the enable
+*   flop, for the kit's DFFLQNx1) and cells/inv.sp (the decision outputs, for the kit's
+*   INVx1); the kit cells' extracted netlists brought 577 of the loop deck's 1045 nodes
+*   (docs/attempts: "signoff_time, attempt 6", with the enable's timing in both).
 *   Every local net carries {cnet} (p1b's and p4b's are inside vcdl), and so do the
 *   decision and flag outputs lag, late, vc_hi, vc_lo, hdet, lag_w and lead_w (the wire to
 *   the logic).
@@ -110,7 +113,7 @@
 + params: cf=112f
 Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
 * main detector and its enable (retimed on p1's rising edge)
-Xenm vss vdd p1b pd_rst en_m DFFLQNx1_ASAP7_75t_R
+Xenm p1b pd_rst en_m vdd vss dffn
 Xpdm p0 p8 en_m up dn vdd vss pfd
 * pump: its current mirrors the bias's reference (m times), so the loop gain follows the line
 Xcp up dn cp_rst vctrl vbp vdd vss cp m=8
@@ -118,7 +121,7 @@ Cf vctrl vss {cf*cscale}
 Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
 Xlag dn up lag_b vdd vss div8_ff
-Xlagi vss vdd lag_b lag INVx1_ASAP7_75t_R
+Xlagi lag_b lag vdd vss inv
 * lock window flags from up and dn, and the harmonic detector on p4b (subcircuits below)
 Xlw up dn lag_w lead_w vdd vss dotap_lockwin cw=0.3f
 Xhd clk_in p4b hdet vdd vss dotap_hdet
@@ -162,7 +165,7 @@ Cn_lead_w lead_w vss {cnet}
 *   edge came before the return edge less the decision threshold.
 *   Chain: fb_in -> two inverters (rvt, 1-fin pmos and 2-fin nmos first, as the pfd's input
 *   inverter, then 2 + 2 fins, each node with {cnet} and cd) -> ck of a TSPC flop (div8_ff of
-*   cells/div8.sp, q = not d) whose d is clk_in; its q through a kit inverter is late.
+*   cells/div8.sp, q = not d) whose d is clk_in; its q through an inverter (cells/inv.sp) is late.
 .subckt dotap_skewdec clk ret late vdd vss params: cd=0
 Nd1p r1 ret vdd vdd pmos_rvt l=20n nfin=1
 Nd1n r1 ret vss vss nmos_rvt l=20n nfin=2
@@ -171,7 +174,7 @@ Nd2n r2 r1 vss vss nmos_rvt l=20n nfin=2
 Cd1 r1 vss {cd*cscale}
 Cd2 r2 vss {cd*cscale}
 Xff r2 clk lb vdd vss div8_ff
-Xinv vss vdd lb late INVx1_ASAP7_75t_R
+Xinv lb late vdd vss inv
 Cn_r1 r1 vss {cnet}
 Cn_r2 r2 vss {cnet}
 Cn_lb lb vss {cnet}
@@ -190,7 +193,7 @@ Cn_lb lb vss {cnet}
 * Topology, per side: x -> inverter (rvt, 1-fin pmos, 1-fin nmos: the least load on up or
 *   dn) -> w1 -> inverter (2 + 2 fins: drives the flop's d pins, 3 fins) -> w2 -> d of a
 *   TSPC flop (div8_ff of cells/div8.sp, q = !d at ck's rising edge), ck = the other pulse;
-*   its q through a kit INVx1 is the flag. Each chain node carries {cnet} and cw (the
+*   its q through an inverter (cells/inv.sp) is the flag. Each chain node carries {cnet} and cw (the
 *   window's trim). tau_w is the two inverters' delay less the time by which the flop
 *   samples its d after its clock's mid-swing (about 3 to 8 ps, below).
 *   Balance: up and dn carry the same loads. Each drives one chain input (1 + 1 fins) and
@@ -228,7 +231,7 @@ Cn_lb lb vss {cnet}
 *   both; its mechanism (the pump's switch timing under slower up and dn edges is the first
 *   suspect) is not measured apart. ss_hot, the same conditions, with them: 20.5 ns,
 *   0.9987, -0.33 ps, 3.73 ps.
-* Devices: 2 x (4 + 9 + 2 kit) + 9 (dummy flop) = 39 transistors (a kit INVx1 counted as 2).
+* Devices: 2 x (4 + 9 + 2) + 9 (dummy flop) = 39 transistors.
 .subckt dotap_lockwin up dn lag_w lead_w vdd vss params: cw=0
 * lag_w: up delayed, sampled by dn
 Nu1p u1 up vdd vdd pmos_rvt l=20n nfin=1
@@ -236,14 +239,14 @@ Nu1n u1 up vss vss nmos_rvt l=20n nfin=1
 Nu2p u2 u1 vdd vdd pmos_rvt l=20n nfin=2
 Nu2n u2 u1 vss vss nmos_rvt l=20n nfin=2
 Xfg dn u2 gb vdd vss div8_ff
-Xig vss vdd gb lag_w INVx1_ASAP7_75t_R
+Xig gb lag_w vdd vss inv
 * lead_w: dn delayed, sampled by up
 Nd1p d1 dn vdd vdd pmos_rvt l=20n nfin=1
 Nd1n d1 dn vss vss nmos_rvt l=20n nfin=1
 Nd2p d2 d1 vdd vdd pmos_rvt l=20n nfin=2
 Nd2n d2 d1 vss vss nmos_rvt l=20n nfin=2
 Xfd up d2 db vdd vss div8_ff
-Xid vss vdd db lead_w INVx1_ASAP7_75t_R
+Xid db lead_w vdd vss inv
 * load balance: the mirror of dotap's lag flop (there d = up, ck = dn; here d = dn, ck = up)
 Xdm up dn dmq vdd vss div8_ff
 Cw_u1 u1 vss {cw*cscale}
@@ -272,7 +275,7 @@ Cn_dmq dmq vss {cnet}
 *   at D = 2T and inside the high phase at D = T, and p4b is an existing dummy's output,
 *   so no flop clock sits on a tap (the tap-load rule of cells/vcdl.sp).
 * Topology: a TSPC flop (div8_ff of cells/div8.sp: q = !d at ck's rising edge), d = clk_in,
-*   ck = p4b; its q through a kit INVx1 is hdet. The flop holds q by charge while p4b is
+*   ck = p4b; its q through an inverter (cells/inv.sp) is hdet. The flop holds q by charge while p4b is
 *   low (half a period).
 * Measured: benches/blocks/lockdet.sp, part B (signoff sim benches/blocks/blocks.toml
 *   lockdet --corner C): the line (vcdl, all cells at one band, the bias at a set vctrl, the
@@ -294,9 +297,9 @@ Cn_dmq dmq vss {cnet}
 *   At 4.0 GHz and one period the sample is 44 to 56 ps after clk_in's rise: by timing
 *   alone (5/8 of a line error moves the sample; the flop's aperture not subtracted) a line
 *   up to about 70 ps faster than one period still reads 1, and the fall is farther.
-* Devices: 9 + 2 (kit INVx1) = 11 transistors.
+* Devices: 9 + 2 (cells/inv.sp) = 11 transistors.
 .subckt dotap_hdet clk ck hdet vdd vss
 Xff ck clk hb vdd vss div8_ff
-Xinv vss vdd hb hdet INVx1_ASAP7_75t_R
+Xinv hb hdet vdd vss inv
 Cn_hb hb vss {cnet}
 .ends dotap_hdet

@@ -20,3 +20,15 @@ operating point with the supply on (no `uic`): it gives a clean start where it c
 ff_cold (gmin and source stepping, also with itl1 = 1000); .ic on the cells' inner nodes
 alone did not shorten the flush. The power-up from 0 V of the IP itself is a bench of its
 own (not built yet: signoff/pending).
+
+**Later fix (the sign-off time's attempt 5).** The wait was a cost (about 9 % of a 4.0 GHz
+run). The bench's `.ic` now also sets the supplies (v(vdd) and v(vddt), which started at
+0 V) and the line's start state as clk_in's low level gives it (each dly_cell's mid and
+pull-up sources high, every tap low, the dummies' outputs high), so the line passes the
+first input edge and needs no flush, and the release waits one logic cycle (8 input
+periods: 2 ns at 4.0 GHz, 4 ns at 2.0 GHz). At tt, 4.0 GHz, tree 200 ps, every one of the
+7 input edges before the release reached p8 (with the old start, 9 edges in 15 periods),
+and vctrl rose by 7.82 mV at most in the 3 ns after the release, as with the old start
+(7.78 mV); the lock time from the release and the figures moved by at most 0.006 ps
+(runs /work/runs/loop/A4 and ABk4; docs/attempts: "signoff_time, attempt 5"; the other
+corners in attempt 6's record).

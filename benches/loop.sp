@@ -49,10 +49,12 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * Cost: about 170 time points an input cycle at 4.0 GHz (670 a nanosecond at tt, median step
 * 1.5 ps), 28 % of the points rejected, about 3.6 Newton iterations a point over the deck's
 * transistors; the ngspice process's CPU time (rusage) is printed by the deck's last line (benches/cpu.sh) as cpu_s.
-* Design runs with five to eleven simulations sharing the 8 cores took 584 (ss_hot) to 1207
-* (ff_cold) CPU seconds at 4.0 GHz and about 1940 s at 2.0 GHz (ss_cold); the bench's
-* `minutes` in signoff/dotap.toml is at least twice the longest CPU time of the last whole
-* signoff run.
+* At tt, 4.0 GHz, tree 200 ps, on one machine: 913.1 CPU s with the deck before the
+* sign-off time's attempts 4 to 6 (20-stage tree, release at 4 ns, the kit's extracted
+* cells), 619.1 s with them (runs /work/runs/loop/base4 and N4_tt); 490.8 (ss_cold) to
+* 696.6 s (ss_hot, whose band step after lock lengthens the run) at the other corners
+* (docs/attempts/signoff_time-6.md). The bench's `minutes` in signoff/dotap.toml is at
+* least twice the longest CPU time of a loop run seen.
 *
 * Figures: this deck prints tlock_ns (from the release of rst_n to `locked`);
 * benches/loop_post.py reads the waveforms that it writes (loop.dat, in the run folder:

@@ -30,13 +30,17 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * at 0 V: the line's cells then started with their first inverter's output low, every tap
 * rose together and the line flushed one cell at a time through its starved pull-downs; p8
 * first toggled as the input does 1.5 ns (ff_cold) to 3.3 ns (ss_cold) after the start, and
-* a detector armed before that drove vctrl the wrong way (docs/failures/
-* loop_bench_early_release.md), so the release waited 4 ns. Now the .ic also sets the
+* a detector armed before that drove vctrl the wrong way (the failure note "The loop bench
+* released reset before the line passed edges"), so the release waited 4 ns. Now the .ic also sets the
 * supplies (v(vdd), v(vddt)) and the line's start state as clk_in's low level gives it
 * (each cell's mid and its pull-up sources sp1, sp2 high, every tap low, the detector and
 * mux dummies' outputs high), so the line passes the first input edge and needs no flush;
 * the release waits one logic cycle, in the same phase to clk_lg as before (the old 4 ns
-* were 16 periods at 4.0 GHz and 8 at 2.0 GHz). Starting from the operating point
+* were 16 periods at 4.0 GHz and 8 at 2.0 GHz). The bias still settles from the .ic's vbn
+* and vbp for about 3 ns, so the line is a little slow at the release: p0 to p8 203 ps at
+* tt against 194 ps settled, 252 against 229 ps at ss_cold, 4.0 GHz (runs
+* /work/runs/loop/N4_tt and N4_ss_cold); the lock and its figures are as before (attempt 5).
+* Starting from the operating point
 * instead gave a clean start where it converged (ss_hot) but failed at tt, ss_cold and
 * ff_cold. The IP's own power-up from 0 V is a bench of its own (benches/powerup.sp).
 * Solver settings (unchanged from the first cut): gear with abstol = 0.1 nA, vntol = 10 uV,
@@ -53,7 +57,7 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * sign-off time's attempts 4 to 6 (20-stage tree, release at 4 ns, the kit's extracted
 * cells), 619.1 s with them (runs /work/runs/loop/base4 and N4_tt); 490.8 (ss_cold) to
 * 696.6 s (ss_hot, whose band step after lock lengthens the run) at the other corners
-* (docs/attempts/signoff_time-6.md). The bench's `minutes` in signoff/dotap.toml is at
+* (docs/attempts: "signoff_time, attempt 6"). The bench's `minutes` in signoff/dotap.toml is at
 * least twice the longest CPU time of a loop run seen.
 *
 * Figures: this deck prints tlock_ns (from the release of rst_n to `locked`);

@@ -62,7 +62,24 @@ release that reached p8 and vctrl's largest rise in the 3 ns after the release):
 | tt      | 619.1 | 22.5249  | 1.00695       | +1.7364 | +1.4521  | 4, 6      | 53.07, 117.2 / 52.45, 87.8                 | 7/7, 7.8 mV  |
 | ss_hot  | 696.6 | 20.5265  | 1.00052       | +0.1288 | +11.9989 | 3, 2      | 51.97, 119.8 / 51.86, 93.6                 | 5/7, 22.8 mV |
 | ss_cold | 490.8 | 20.5280  | 1.01124       | +2.8111 | -18.0232 | 4, 2      | 52.58, 118.4 / 52.35, 89.6                 | 5/7, 7.3 mV  |
+| ff_hot  | 824.6 | 20.5218  | 0.99983       | -0.0415 | -11.4254 | 4, 0      | 50.68, 123.2 / 51.07, 88.8                 | 7/7, 11.7 mV |
 | ff_cold | 676.9 | 19.5217  | 1.00654       | +1.6348 | +6.4514  | 4, 1      | 51.02, 122.4 / 50.88, 84.5                 | 7/7, 10.1 mV |
+
+Every loop row of these runs is met (signoff's verdicts in /work/runs/loop/N4_C.log). The
+old deck's worst figures at these corners over all four trees (the fresh-clone run of
+f2f154b, the README's table of the rows by corner): skew 14.43 (ss_hot), 17.35 (ss_cold), 21.12 (ff_hot), 19.63 ps (ff_cold);
+CPU 672.8 to 1513.6 s at 4.0 GHz on that machine. Enable timing at ff_hot: 71.9 / 107.5 ps.
+
+At 2.0 GHz, tt, tree 200 ps (the old deck's run on this machine: /work/runs/ctrl/old_l2_tt,
+another helper's run of the deck of 67fbd39, the same netlist as base4 but for fin_ghz):
+
+| run                          | cpu_s  | tlock_ns | delay_periods | spe, ps | skew (no limit), ps | band, sel | clk duty %, least pulse ps (window / run) | en_p0 / en_p8, ps |
+|------------------------------|--------|----------|---------------|---------|---------------------|-----------|-------------------------------------------|-------------------|
+| ctrl/old_l2_tt: today's deck | 1927.8 | 87.0244  | 1.00123       | +0.6151 | +19.8025            | 32, 3     | (not saved)                               | (not saved)       |
+| loop/N2_tt: the final deck   | 1754.7 | 87.0249  | 1.00120       | +0.6008 | +18.9406            | 32, 3     | 50.69, 246.4 / 50.61, 179.2               | 84.0 / 104.7      |
+
+A ratio of 0.910: at 2.0 GHz the release still waits 4 ns and the run (119 ns) is mostly
+the park scan, so only the tree and the cells save.
 
 At ss_hot and ss_cold 5 of the 7 edges before the release reached p8 by then: every edge
 passes (the first input edge reaches p8 0.67 ns later at ss_cold, all taps in order), but

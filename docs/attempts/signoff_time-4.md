@@ -45,7 +45,10 @@ machine: 9 %). Figures moved: the phase error by 0.07 ps, the skew by 0.50 ps (t
 own edge and delay differ by a fraction of a picosecond: 200.04 against 200.1 ps), the lock
 time by 0.1 ps; the same band and tap.
 
-**Where it stands.** Taken (benches/tree.sp, benches/blocks/tree.sp, benches/loop.sp). The
+**Where it stands.** Taken (benches/tree.sp, benches/blocks/tree.sp, benches/loop.sp), with
+one cost: at ss_hot the 100 ps tree is now 154.3 ps (was 142.2), and the final deck's run
+there (/work/runs/loop/T100_ss_hot) gave a skew of 26.2 ps: skew_4g (30 ps) met, the
+stretch row skew_4g_stretch (22 ps) missed (attempt 6's record). The
 saving is largest for the 100 ps tree (8 stages for 20) and nil for the 400 ps one. The
 other trees and corners in the final deck: attempt 6's record ("signoff_time, attempt 6")
 and the loop bench's runs listed there.

@@ -98,6 +98,28 @@ step (31.53 ns; the run ends at 44.42 ns instead of 36.29 ns, 696.6 CPU s instea
 of them had a change after lock, so the new timer stops them about 0.1 ns later with the
 same window.
 
+**The other trees** (the final deck, 4.0 GHz; runs /work/runs/loop/T<tree>_<corner>; every
+locked loop row and tt row of each run met, one stretch row missed (below); signoff's
+verdicts in the run's .log; the old deck's figures on
+this machine were not run at these points; its fresh-clone run of f2f154b gave at tt a
+skew of 12.25 ps at tree 100 and 1019.7 to 1215.3 CPU s, and at ss_hot 2.9 ps at tree
+400):
+
+| run | cpu_s | tlock_ns | delay_periods | spe (signed), ps | skew (signed), ps | band, sel | clk duty %, least pulse ps (window / run) | en_p0 / en_p8, ps | loop rows |
+|-----|-------|----------|---------------|------------------|-------------------|-----------|-------------------------------------------|-------------------|-----------|
+| T100_tt | 734.2 | 18.5247 | 1.00716 | 1.7892 | -12.0635 | 4, 1 | 51.459, 121.303 / 51.330, 94.988 | 86.912 / 116.707 | met |
+| T100_ss_hot | 822.3 | 22.5285 | 1.00068 | 0.1690 | -26.2174 | 3, 6 | 51.947, 119.579 / 51.864, 97.264 | 121.273 / 161.085 | skew_4g met (limit 30); the stretch row skew_4g_stretch missed (26.2 against 22) |
+| T300_ss_hot | 834.2 | 22.528 | 0.99792 | -0.5212 | -16.7064 | 3, 4 | 52.160, 119.300 / 51.985, 97.326 | 121.178 / 161.320 | met |
+| T400_ss_hot | 669.5 | 20.529 | 0.99787 | -0.5334 | 2.1069 | 3, 0 | 52.270, 119.051 / 52.027, 97.544 | 121.640 / 161.022 | met |
+At ss_hot, tree 100 ps, the residual skew is 26.2 ps: the locked row skew_4g (30 ps) holds,
+but the stretch row skew_4g_stretch (22 ps), met at every point by the old deck (worst
+21.12 ps, ff_hot, tree 400, the fresh-clone run of f2f154b), is missed there. The 8-stage
+chain for 100 ps is 154.3 ps at ss_hot where the 20-stage chain was 142.2 ps (attempt 4),
+so the return edge lands elsewhere on the tap grid; the old deck's skew at this point on
+this machine was not run. Not mended here: a longer chain for 100 ps (12 stages give
+about 150 ps at ss_hot, only 20 give 142 ps) would take back most of the tree lever at
+100 ps, and each choice needs the loop run again.
+
 **Where it stands.** Taken. At this point the loop run costs 0.678 of today's deck, not
 the 0.6 asked: the tree lever saves less at 300 ps and nothing at 400 ps, and the 2.0 GHz
 runs (a third of the bench's CPU, their length set by the park scan) keep their 4 ns wait.

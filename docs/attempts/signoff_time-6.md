@@ -112,6 +112,7 @@ skew of 12.25 ps at tree 100 and 1019.7 to 1215.3 CPU s, and at ss_hot 2.9 ps at
 | T300_tt | 854.1 | 20.5244 | 1.00521 | 1.3028 | 9.4685 | 4, 3 | 51.837, 120.295 / 51.523, 80.814 | 87.148 / 116.373 | met |
 | T300_ss_hot | 834.2 | 22.528 | 0.99792 | -0.5212 | -16.7064 | 3, 4 | 52.160, 119.300 / 51.985, 97.326 | 121.178 / 161.320 | met |
 | T400_ss_hot | 669.5 | 20.529 | 0.99787 | -0.5334 | 2.1069 | 3, 0 | 52.270, 119.051 / 52.027, 97.544 | 121.640 / 161.022 | met |
+| T400_tt | 815.9 | 20.5247 | 1.00455 | 1.1371 | 7.4317 | 4, 0 | 51.305, 121.639 / 51.761, 88.084 | 87.125 / 116.548 | met |
 At ss_hot, tree 100 ps, the residual skew is 26.2 ps: the locked row skew_4g (30 ps) holds,
 but the stretch row skew_4g_stretch (22 ps), met at every point by the old deck (worst
 21.12 ps, ff_hot, tree 400, the fresh-clone run of f2f154b), is missed there. The 8-stage

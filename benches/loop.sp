@@ -3,9 +3,10 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * (benches/ctrl_cosim.inc) and the tile-tree fixture (benches/tree.sp). The input clock is
 * an ideal source at {fin_ghz} GHz with 15 ps 10-90 % edges (18.75 ps 0-100 %). The tree is
 * fed from its own source Vtree at the same {vdd}, so that the IP's supply current is Vdd's
-* alone. The tree is the chain of benches/tree.sp with the fewest stages for tree_ps (8,
-* 12, 16 and 20 stages for 100, 200, 300 and 400 ps: its header gives each chain's fit and
-* its margin against lost pulses at ss_hot), chosen by the .if below.
+* alone. The tree is a chain of benches/tree.sp chosen by the .if below: 12 and 16 stages
+* for 200 and 300 ps (the fewest stages for tree_ps: its header gives each chain's fit and
+* its margin against lost pulses at ss_hot), and the 20-stage chain for 100 and 400 ps (at
+* 100 ps the 8-stage chain's delay at ss_hot moved the skew past the stretch row).
 *
 * Timeline: the supply is on from the start and the IP in reset (cp_rst parks vctrl at the
 * window's fast end, pd_rst holds the main detector in reset); rst_n is released at trel =
@@ -84,9 +85,11 @@ Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
 Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
-* the tree fixture: the chain of benches/tree.sp with the fewest stages for tree_ps (its header)
+* the tree fixture: a chain of benches/tree.sp by tree_ps (the header above, and tree.sp's)
 .if (tree_ps <= 150)
-Xtree clk_out fb_in vddt 0 tree8 tps={tree_ps}
+* 100 ps: the 20-stage chain, as before attempt 4 (the 8-stage tree8 moved ss_hot's skew at
+* tree 100 ps to 26.2 ps, past the 22 ps stretch row; docs/attempts: signoff_time, attempt 4)
+Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 .elseif (tree_ps <= 250)
 Xtree clk_out fb_in vddt 0 tree12 tps={tree_ps}
 .elseif (tree_ps <= 350)

@@ -96,7 +96,9 @@ def bias_trun(level):
 BIAS_SETTLED = 0.02
 VWIN_OD = 0.010   # V, the comparators' overdrive each side of a threshold (delay test)
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
-KIT_USED = ["INVx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R"]
+# cells/dotap.sp uses no kit cell since its hand-written inv and dffn (cells/inv.sp,
+# cells/dffn.sp, leaf cells in $SIGNOFF_NETLIST); the list stays for a deck that would need one
+KIT_USED = []
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
@@ -333,7 +335,7 @@ def flags_deck(env):
     parts = []
     if lockwin:
         parts.append(f"Xlw up dn lag_w lead_w vdd 0 dotap_lockwin {instance_params('dotap_lockwin')}\n"
-                     "Xlg dn up lag_b vdd 0 div8_ff\nXlgi 0 vdd lag_b lag INVx1_ASAP7_75t_R\n"
+                     "Xlg dn up lag_b vdd 0 div8_ff\nXlgi lag_b lag vdd 0 inv\n"
                      "Cn_lag_w lag_w 0 {cnet}\nCn_lead_w lead_w 0 {cnet}\nCn_lag_b lag_b 0 {cnet}\n"
                      "Cn_lag lag 0 {cnet}")
     else:
@@ -903,7 +905,7 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "delay (the model adds the delay once); t_*_ps: benches/model/vwin_delay.sp, each "
                 "output's delay after a 5 ps step from 10 mV short of the crossing's vctrl to "
                 "10 mV past it",
-        "flop": "benches/model/flags.sp: div8_ff and INVx1 clocked by an ideal 4.0 GHz clock, d "
+        "flop": "benches/model/flags.sp: div8_ff and inv clocked by an ideal 4.0 GHz clock, d "
                 "toggling every second cycle 125 ps before the edge: clock -> output at vdd/2, "
                 "rising and falling (t_ps their mean)",
         "win": "benches/model/flags.sp: pfd with ideal clocks, offset ramped 2 ps a cycle from "

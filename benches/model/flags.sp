@@ -7,7 +7,7 @@ Dotap model bench: thresholds of the lock window, the skew decision and the harm
 *   the skew decision (dotap_skewdec, cd = 0.1 fF as in cells/dotap.sp), clk and ret offset by x;
 *   the harmonic detector's flop (dotap_hdet) with ck ideal and d rising x after ck (high
 *     for 150 ps): hdet reads d's level at the flop's sample instant.
-* And a decision flop with its inverter (div8_ff and INVx1, as in dotap_skewdec, dotap_lockwin
+* And a decision flop with its inverter (div8_ff and the hand inverter cells/inv.sp, as in dotap_skewdec, dotap_lockwin
 * and dotap_hdet) clocked by ref, its d toggling every second cycle 125 ps before the clock
 * (set up well before): the clock-to-output delay of the flags' flops (fq).
 * model/measure.py reads flags.dat and finds each threshold.
@@ -29,7 +29,7 @@ Cn_dn dn 0 {cnet}
 Cn_late late 0 {cnet}
 Vfd fd 0 @FD@
 Xfq ref fd fqb vdd 0 div8_ff
-Xfqi 0 vdd fqb fq INVx1_ASAP7_75t_R
+Xfqi fqb fq vdd 0 inv
 Cn_fqb fqb 0 {cnet}
 Cn_fq fq 0 {cnet}
 .options method=gear

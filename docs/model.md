@@ -77,8 +77,9 @@ and what the two signoff benches that use it print.
 Every number is measured at the corner of the run, through the corner's header (models,
 supply, rscale, cscale, cnet) and the leaf cells' netlist that signoff gives the command.
 model/core.py has no defaults: a key missing from the parameter file raises KeyError with
-its name. cells/vcdl.sp and cells/dotap.sp are included for the levels above, and the two kit cells
-that cells/dotap.sp uses (INVx1, DFFLQNx1) are taken from the kit's netlist. The decks set
+its name. cells/vcdl.sp and cells/dotap.sp are included for the levels above, and its two hand-written
+leaf cells (cells/inv.sp, cells/dffn.sp, which stand where the kit's INVx1 and DFFLQNx1 stood)
+come with the other leaf cells in the netlist that signoff gives. The decks set
 their temperature after the header (`.temp`, which overrides the header's), and the script
 checks ngspice's "Doing analysis at TEMP" line of every run against it. Nothing is cached.
 
@@ -107,7 +108,7 @@ for the logic bench's cases.
 | park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on Cf (read from cells/dotap.sp) and its cnet, from 0.40 vdd; the value at 4 ns and the t63 |
 | vwin.v_hi, v_hi_fall, v_lo, v_lo_fall | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); each output's crossing of vdd/2 (`*_cross`: vctrl there), and the threshold as the ramp's vctrl one delay (below) before that crossing, the instant the comparator decided: the model adds the delay to its own crossing, so the delay is counted once |
 | vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin_delay.sp | apart from the ramp, after it: four comparators, each set 40 mV beyond one crossing's vctrl, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
-| flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff, INVx1, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
+| flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff and cells/inv.sp, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
 | win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
 | line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising, the harmonic detector's clock (14.5 to 42.6 ps over the bands and points at tt, run m1 of the change: one constant would be 10 to 18 ps off at the ends) |
 | hdet.aperture_ps (t_ps) | flags.sp | the flop's sample instant after its clock (d stepped 2 ps a cycle), added to p4b's edge; t_ps = the median of hdet_inv_ps at the corner's temperature + aperture_ps, a summary (the model reads the table) |

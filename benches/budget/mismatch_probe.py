@@ -33,18 +33,22 @@ BANDS_L4 = [1, 1, 1, 1, 0, 0, 0, 0]
 
 def flat_line(rng, avt):
     """The line and the bias as flat instances, each transistor with its own delvtrand."""
+    def drawn(s):
+        """A transistor line with its own delvtrand (sigma = avt / sqrt(nfin 70.5 nm L))."""
+        m = re.match(r"^(N\w+)\s.*\bl=(\d+)n\s+nfin=(\d+)", s)
+        if m:
+            length, nfin = float(m.group(2)) * 1e-9, int(m.group(3))
+            sigma = avt / math.sqrt(nfin * 70.5e-9 * length)
+            s += f" delvtrand={rng.normal(0.0, sigma):.6e}"
+        return s
+
     def stamp(text, tag):
         out = []
         for line in text.splitlines():
             s = line.strip()
             if s.startswith(".subckt") or s.startswith(".ends"):
                 s = s.replace(" dly_cell", f" dly_cell_{tag}").replace(" bias", f" bias_{tag}")
-            m = re.match(r"^(N\w+)\s.*\bl=(\d+)n\s+nfin=(\d+)", s)
-            if m:
-                length, nfin = float(m.group(2)) * 1e-9, int(m.group(3))
-                sigma = avt / math.sqrt(nfin * 70.5e-9 * length)
-                s += f" delvtrand={rng.normal(0.0, sigma):.6e}"
-            out.append(s)
+            out.append(drawn(s))
         return "\n".join(out)
 
     cells = []
@@ -59,12 +63,7 @@ def flat_line(rng, avt):
         m = re.match(r"^X(in|dum|\d)\s+(.*)dly_cell$", s)
         if m:
             s = f"X{m.group(1)} {m.group(2)}dly_cell_{m.group(1)}"
-        m = re.match(r"^(N\w+)\s.*\bl=(\d+)n\s+nfin=(\d+)", s)
-        if m:
-            length, nfin = float(m.group(2)) * 1e-9, int(m.group(3))
-            sigma = avt / math.sqrt(nfin * 70.5e-9 * length)
-            s += f" delvtrand={rng.normal(0.0, sigma):.6e}"
-        inst.append(s)
+        inst.append(drawn(s))
     return "\n".join(cells) + "\n" + "\n".join(inst) + "\n"
 
 

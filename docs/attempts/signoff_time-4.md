@@ -52,3 +52,11 @@ stretch row skew_4g_stretch (22 ps) missed (attempt 6's record). The
 saving is largest for the 100 ps tree (8 stages for 20) and nil for the 400 ps one. The
 other trees and corners in the final deck: attempt 6's record ("signoff_time, attempt 6")
 and the loop bench's runs listed there.
+
+**Taken in part.** After that run the 100 ps tree went back to the 20-stage chain
+(benches/loop.sp's `.if`: tree12 and tree16 for 200 and 300 ps, the 20-stage chain for 100
+and 400 ps), so that the stretch row sees the 100 ps tree that it saw before; tree8 stays
+in benches/tree.sp with its fit, unused by the loop bench. The lever's saving is then
+tree12's and tree16's alone (16.1 % of a run at 200 ps). The sign-off's loop runs at
+100 ps on the 20-stage chain with levers B and C are the fresh-clone run's (README).
+

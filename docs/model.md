@@ -50,8 +50,12 @@ and what the two signoff benches that use it print.
   the charge over the capacitance on vctrl (`cf_ff`, measured: the filter capacitor, its
   wire load, and the gates and drains on vctrl).
 - **Loop gain.** In one cycle the error shrinks by the factor 1 - g, g = I |K| / CF with K the
-  line's gain dD/dvctrl ("The delay-locked loop's equations", one update a cycle); the
-  bandwidth is g f_in / (2 pi), equal to 1 / (2 pi tau) for the decay's time constant tau.
+  line's gain dD/dvctrl ("The delay-locked loop's equations", one update a cycle); for that
+  first-order loop the bandwidth is g f_in / (2 pi), equal to 1 / (2 pi tau) for the decay's
+  time constant tau. The loop here is not first order (the bias's two poles lie inside its
+  bandwidth, and it rings), so the rows judge the -3 dB point of the phase transfer measured
+  from the per-edge response ("How a phase step's response is measured", below); g f_in /
+  (2 pi) and the envelope's decay are printed beside it.
 - **Park.** With cp_rst high, vctrl relaxes to `park.v_park` with the time constant
   `park.tau_ps`, and the pump is off.
 - **Flags.** vc_hi is 1 above `vwin.v_hi` (falls below `v_hi_fall`), vc_lo 1 below `vwin.v_lo`

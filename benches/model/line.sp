@@ -6,7 +6,10 @@ Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl
 * supply vld), and p4b loaded by the harmonic detector's flop's clock pin (0.32 fF, below).
 * Each point: one input pulse (ideal, 19 ps 0-100 % edges), its falling edge half the line's
 * expected delay after its rising edge (the spacing of the two edges in the line at lock,
-* where the line spans one period and clk_in is high for half of it), one transient from the
+* where the line spans one period and clk_in is high for half of it; for a band's first
+* point, whose expected delay is the low estimate below, the whole estimate: with half of it
+* the pulse, about 45 ps wide in band 0, died in the line at ss_hot and ss_cold, 100 C, and
+* p8 never rose, docs/failures/model_line_narrow_pulse.md), one transient from the
 * operating point, trap, its time step at most 1/80 of the expected delay and 2 to 4 ps (at
 * 8 ps trap stopped at vbp in some points, gear at 8 ps too; band 4, 0.75 vdd, 100 C, tt:
 * 406.40 ps at 2 ps, 406.84 at 4 ps trap, 408.29 at 4 ps gear), stopped (ngspice `stop
@@ -114,6 +117,7 @@ foreach b @BANDS@
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
   let est = @EST0@ + @ESTB@ * $b
+  let pwk = 1.0
   foreach i @IDX@
 @VSET@
     let ts = const.est*3 + 300e-12
@@ -124,7 +128,7 @@ foreach b @BANDS@
     if tmx > 4e-12
       let tmx = 4e-12
     end
-    let pwv = const.est*0.5 - 19e-12
+    let pwv = const.est*const.pwk - 19e-12
     alterparam pw = $&pwv
     reset
     delete all
@@ -141,6 +145,7 @@ foreach b @BANDS@
     meas tran dh trig v(p4) val=$&vh fall=1 targ v(p4b) val=$&vh rise=1
     let const.npts = const.npts + length(time)
     let const.est = dr
+    let const.pwk = 0.5
     let a = dr*1e12
     echo "line_b{$b}_i{$i}_d_ps = $&a"
     let a = di*1e12

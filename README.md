@@ -181,10 +181,12 @@ failed is on the pending list, signoff/pending, and is not a sign-off.
 
     make          # the locked loop at typical, 4.0 GHz, 200 ps tree: prints its figures
                   # and draws docs/plots/lock_4g_tt.png
-    make test     # what CI runs (.ci/run): the whole signoff run, then signoff/pending
+    make test     # what CI runs (.ci/run): the unit tests (make unit), then the whole
+                  # signoff run, then signoff/pending
 
 Both install the Python packages first (`make setup`) and build the controller for
-d_cosim (`make rtl`). Other targets: `make tb` (the controller's Icarus testbench, 176
+d_cosim (`make rtl`). Other targets: `make unit` (tests/unit/: the response measures of
+model/response.py against closed forms, no simulator), `make tb` (the controller's Icarus testbench, 176
 cases), `make mutants` (that testbench against the 41 deliberate test bugs of
 tests/mutants/), `make logic` (the cocotb logic bench, as signoff runs it: 128 cases, then
 the deliberate test bugs), `make plots` (the four plots; the model's two run the model and
@@ -194,13 +196,17 @@ agreement benches at tt), `make behav` (the loop on behavioural stand-ins, a des
 ## Where things are
 
 - cells/: the blocks (hand-written SPICE; each header gives topology, the reason for each
-  size, and measured figures with the run that made them).
+  size, and measured figures with the run that made them), with two hand-written leaf cells
+  of the IP's decision outputs and the detector's enable flop (cells/inv.sp, cells/dffn.sp:
+  no kit cell remains in the IP).
 - benches/line.sp, benches/loop.sp (+ loop_post.py), benches/powerup.sp (+ powerup_post.py):
   the sign-off decks; model/bench.py: the command of the benches model and agreement
   (benches/model/: its decks); tests/logic/run.py: the command of the logic bench;
   benches/tree.sp: the tile-tree fixture; benches/blocks/: design benches of the blocks
   (`signoff sim benches/blocks/blocks.toml NAME --corner C`); benches/behav/: behavioural
-  stand-ins (design aid only).
+  stand-ins (design aid only); benches/budget/: the probes that measured the CPU of the
+  benches still to come (their README; the budget in signoff/dotap.toml's comments);
+  benches/cpu.sh: the decks' CPU time (the ngspice process's rusage).
 - rtl/: the controller and its Icarus testbench (rtl/README.md: the sequence, its timing,
   the lock detector, loss and re-acquisition; docs/registers.md: the register map);
   tests/mutants/: deliberate test bugs of the controller, each a patch applied to a copy
@@ -208,12 +214,16 @@ agreement benches at tt), `make behav` (the loop on behavioural stand-ins, a des
   bench).
 - model/: the edge-by-edge model (core.py: the analog part; loop.py and tb_loop.py: the
   closed loop with the RTL through cocotb; measure.py: its parameters from the transistors;
-  bench.py: the two benches); docs/model.md: its equations and how each parameter is
+  response.py: the measures of a phase step's per-edge response, one function for both
+  sides; bench.py: the two benches); docs/model.md: its equations and how each parameter is
   measured. tests/cases/: the logic bench's case list and the nominal parameters at tt
-  (generated, each saying by what).
+  (generated, each saying by what); tests/unit/: the unit tests of model/response.py;
+  tests/faults/: a deliberate slow bias and the script that shows the power-up row fail on
+  it (not a signoff fault).
 - scripts/: plot_lock.py, plot_tuning.py and plot_model.py (the plots), results_by_corner.py
   (the README's tables by corner, from a run's spec/values.csv and its run folders),
   behav_loop.py (make behav).
 - signoff/dotap.toml: the sign-off configuration (includes the locked limits,
   signoff/dotap.limits.toml); signoff/pending: what is not met yet.
-- docs/failures/: design failures met (what failed, cause, fix); docs/plots/: plots.
+- docs/failures/: design failures met (what failed, cause, fix); docs/attempts/: each
+  attempt at a row (what was tried, the figure, the run); docs/plots/: plots.

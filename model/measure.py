@@ -87,12 +87,13 @@ BIAS_LEVELS = [0.10, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70,
                0.90]
 BIAS_DV = 0.02
 BIAS_TRUN = 6.2e-9
-BIAS_TRUN_LOW = 12.2e-9   # below 0.3 vdd (NB1 in weak inversion: the bias's current and its
-                          # poles' speed rest on RB0's offset current)
+BIAS_TRUN_LOW = 12.2e-9   # below 0.4 vdd (NB1 near or in weak inversion: the bias's current
+                          # and its poles' speed rest on RB0's offset current; at ss_hot the
+                          # level 0.3 had not settled in 6.2 ns, docs/failures/model_bias_low_level.md)
 
 
 def bias_trun(level):
-    return BIAS_TRUN_LOW if level < 0.3 else BIAS_TRUN
+    return BIAS_TRUN_LOW if level < 0.4 else BIAS_TRUN
 BIAS_SETTLED = 0.02
 VWIN_OD = 0.010   # V, the comparators' overdrive each side of a threshold (delay test)
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
@@ -393,7 +394,7 @@ def blocks_deck(env):
                  f"wrdata blocks_step_{k}.dat v(vbn) v(vbp)", "destroy"]
     return fill("blocks.sp", common(env) | {
         "LINE": line_instance(), "LEVELS": " ".join(f"{x:g}" for x in BIAS_LEVELS),
-        "DV": BIAS_DV, "TRUN": f"{BIAS_TRUN:.4e} ({BIAS_TRUN_LOW:.4e} below 0.3)", "RUNS": "\n".join(runs),
+        "DV": BIAS_DV, "TRUN": f"{BIAS_TRUN:.4e} ({BIAS_TRUN_LOW:.4e} below 0.4)", "RUNS": "\n".join(runs),
         "NLEV": len(BIAS_LEVELS)})
 
 

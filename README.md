@@ -128,8 +128,8 @@ scripts/results_by_corner.py build/signoff/dotap/spec/values.csv`:
 | corner | ramp peak err (ps) | ramp band steps | lock 4->2 (ns) | lock 2->4 (ns) | bw 2.0 GHz, -3 dB (MHz) | bw 4.0 GHz, -3 dB (MHz) | agreement (%) | power-up bias (ns) | power-up line (ns) | power-up first step (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 5.87 | 1 | 219.1 | 49.4 | 170.8 (peaking 1.40) | 160.9 (1.23) | 6.4 | 5.39 | 4.75 | 18.02 |
-| ss_hot | no value (a44f9ff); @SSHOT@ | | | | | | | 6.85 | 5.84 | 20.02 |
-| ss_cold | no value (a44f9ff); @SSCOLD@ | | | | | | 10.6 | 6.58 | 5.81 | 22.02 |
+| ss_hot | 7.85 | 2 | 219.1 | 43.3 | 92.4 (1.04) | 66.8 (0.97) | no value (band codes 4 and 3 at the step) | 6.85 | 5.84 | 20.02 |
+| ss_cold | 7.32 | 2 | 223.1 | 45.3 | 122.0 (1.14) | 103.5 (1.03) | 10.6 | 6.58 | 5.81 | 22.02 |
 | ff_hot | 4.44 | 1 | 134.6 | 69.2 | 211.2 (1.77) | 204.1 (1.56) | 11.6 | 4.78 | 4.22 | 15.52 |
 | ff_cold | 3.88 | 1 | 138.6 | 63.2 | 250.8 (2.04) | 235.6 (1.65) | 1.5 | 4.51 | 4.19 | 18.02 |
 
@@ -154,7 +154,10 @@ scripts/results_by_corner.py build/signoff/dotap/spec/values.csv`:
 The model rows by corner come from the benches' logs of the fresh-clone run of a44f9ff
 (build/signoff/dotap/spec/model/C/command.log and agreement/C/command.log), which signoff
 did not enter in spec/values.csv, since the bench gave no value at two corners; the fresh
-clone of 97f3ccc reproduced tt, ff_hot and ff_cold to the last digit. The last table is
+clone of 97f3ccc reproduced tt, ff_hot and ff_cold to the last digit; the model rows at
+ss_hot and ss_cold, and the agreement at ss_hot, are from the fresh clone of 31353fc
+(`signoff sim signoff/dotap.toml model agreement --corner ss_hot,ss_cold`), the agreement at
+ss_cold from the run of a44f9ff (its bench measures at 0 C only, where the line test ran). The last table is
 each bench's CPU seconds in that run (the sum of its runs' cpu_s: the ngspice process's
 rusage for decks, the command's own and its children's for commands): 39543 CPU s in all.
 That run shared the machine in its last 40 minutes with the two checks above, so its CPU
@@ -181,11 +184,12 @@ transistors are (docs/model.md: one 17-point PCHIP line table, the bias's poles 
 through one function, model/response.py, unit-tested), agrees with the transistors within
 1.5 to 11.6 % at tt, ss_cold, ff_hot and ff_cold (limit 20); at ss_hot the two sides start
 the step in different band codes (4 and 3) and the bench gives no figure (signoff/pending).
-The ramp's peak phase error is 3.9 to 5.9 ps (limit 20); the 4.0 to 2.0 GHz step relocks in
-135 to 219 ns and the 2.0 to 4.0 GHz step in 49 to 69 ns where measured (limit 1000;
-ff_cold, missed before, now relocks at every phase). The bandwidth rows (stretch) are the
--3 dB point of the loop's phase transfer now, 161 to 251 MHz with peaking 1.2 to 2.0:
-missed (signoff/pending, loop_bandwidth). The logic bench: 1 failing case of 128
+The ramp's peak phase error is 3.9 to 7.9 ps (limit 20) with 1 or 2 band steps; the 4.0 to
+2.0 GHz step relocks in 135 to 223 ns and the 2.0 to 4.0 GHz step in 43 to 69 ns at every
+corner (limit 1000; ff_cold, missed before, now relocks at every phase). The bandwidth rows
+(stretch) are the -3 dB point of the loop's phase transfer now: bandwidth_4g 67 to 236 MHz,
+met only at ss_cold (103.5), bandwidth_2g 92 to 251 MHz, missed at every corner, with
+peaking up to 2.0 (signoff/pending, loop_bandwidth). The logic bench: 1 failing case of 128
 (start_4g_s1.45, as before) and 39 of the 41 deliberate test bugs caught (the Icarus
 testbench, `make tb`, catches all 41).
 

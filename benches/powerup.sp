@@ -50,6 +50,12 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * (run pu_new_tt1). The slow-bias deliberate test bug (tests/faults/powerup_slow_bias.patch,
 * run by tests/faults/run_powerup_slow_bias.sh, run fault_slow_bias at tt): bias_ns 51.0
 * (bias_settled 0), powerup_bias missed, where the old figure gave 9.8 ns.
+* Cfr set from the IP's Cf in .control (in place of the literal 112 fF x cscale): measured
+* side by side with the deck before it (main at b3bf83a, the two started together) by the
+* runs /work/runs/tidy/pu_new_tt and pu_main_tt: every figure of the post equal to the last
+* digit (tt: bias_ns 5.391, line_ns 4.755, first_step_ns 18.020, vbn_set/vdd 0.4928,
+* vctrl/vdd at the step 0.2110), every IP waveform in powerup.dat equal to the bit, the
+* reference's nodes within 1 nV; cf_ip_f = cf_ref_f = 1.12e-13 F; 367.8 against 380.5 CPU s.
 .param fin_ghz=2
 .param tree_ps=200
 .param tper={1n/fin_ghz}
@@ -76,8 +82,12 @@ Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3
 
 * The bias's settled value: a reference copy of the bias (cells/bias.sp) with the parked pump
 * (cells/cp.sp, rst high, up = dn = 0: the pump's park divider and its reference device on
-* vbp, as in the IP) on a filter capacitor of its own (the IP's cf, 112 fF x cscale, and
-* the local net's cnet), on a supply of its own at {vdd} from the start. It sits at its
+* vbp, as in the IP) on a filter capacitor of its own (Cfr, the local net's cnet beside it),
+* on a supply of its own at {vdd} from the start. Cfr takes the IP's own capacitance: the
+* .control below reads the IP's Cf (cf*cscale, cf the dotap subcircuit's default in
+* cells/dotap.sp, the one place that holds it) and sets Cfr to it before the run; Cfr's value
+* on its line (1 fF) is only a place-holder. The deck prints both as cf_ip_f and cf_ref_f,
+* and benches/powerup_post.py fails the run unless they are equal. It sits at its
 * operating point from time 0: the run starts from the operating point (no uic), at which
 * the supplies Vdd and Vtree, the input clock and rst_n are at 0 V, so that every node of
 * the IP and the tree is at 0 V there, as from power-up, while the reference is at its own
@@ -93,7 +103,8 @@ Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3
 Vddr vddr 0 {vdd}
 Vrstr rstr 0 {vdd}
 Xcpr 0 0 rstr vctrlr vbpr vddr 0 cp m=8
-Cfr vctrlr 0 {112f*cscale}
+* a place-holder: set to the IP's Cf in .control before the run (above)
+Cfr vctrlr 0 1f
 Cnr_vctrl vctrlr 0 {cnet}
 Xbiasr vctrlr vbnr vbpr vddr 0 bias
 
@@ -114,6 +125,12 @@ Rtmr tmr 0 1e12
 .tran 0.5p {tstop} 0 {min(tper/50,5p)}
 .save v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr)
 .control
+* the reference's filter capacitor takes the IP's own (its Cf, cf*cscale from cells/dotap.sp)
+let cf_ip = @c.xip.cf[capacitance]
+alter cfr capacitance = $&cf_ip
+let cf_ref = @cfr[capacitance]
+echo "cf_ip_f = $&cf_ip"
+echo "cf_ref_f = $&cf_ref"
 stop when v(tmr) > 1
 run
 rusage time

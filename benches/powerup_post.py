@@ -51,7 +51,7 @@ import sys
 import numpy as np
 
 from loop_post import ngspice_cpu  # the same rusage line as the loop bench's (benches/)
-from waves import rises, wrdata  # the shared waveform measures (benches/waves.py)
+from waves import period_mean, rises, wrdata  # the shared waveform measures (benches/waves.py)
 
 RUN_EDGES = 8
 PER_TOL = 0.05
@@ -69,15 +69,6 @@ def regular_start(edges, period):
         if ok[i:i + RUN_EDGES].all():
             return edges[i]
     return None
-
-
-def period_mean(t, v, t0, t1):
-    """Time-weighted mean of the samples v(t) over [t0, t1] (trapezoids on the solver's
-    own time points, the two ends interpolated)."""
-    k = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[k], [t1]))
-    vv = np.concatenate(([np.interp(t0, t, v)], v[k], [np.interp(t1, t, v)]))
-    return float(np.trapezoid(vv, tt) / (t1 - t0))
 
 
 def main():

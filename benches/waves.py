@@ -1,6 +1,6 @@
 """Waveform measures shared by the loop bench's post (benches/loop_post.py), the power-up
 bench's post (benches/powerup_post.py) and the model's block measurements (model/measure.py):
-one copy of the ngspice wrdata reader and of the crossing measure.
+one copy of the ngspice wrdata reader, of the crossing measure and of the time-weighted mean.
 
   wrdata(path)                      the columns of an ngspice wrdata file (one time column,
                                     names in the first line, set wr_singlescale and
@@ -10,6 +10,8 @@ one copy of the ngspice wrdata reader and of the crossing measure.
                                     of one value a sample), rising or falling, linearly
                                     interpolated between the two samples around each
   rises(t, v, ref)                  crossings(t, v, ref, rising=True)
+  period_mean(t, v, t0, t1)         the time-weighted mean of v over [t0, t1]: trapezoids on
+                                    the solver's own time points, the two ends interpolated
 
 A crossing is counted where one sample lies at or below ref and the next above it (rising),
 or one above and the next at or below it (falling).
@@ -49,3 +51,12 @@ def crossings(t, v, ref, rising=True):
 def rises(t, v, ref):
     """Times of the rising crossings of ref, linearly interpolated."""
     return crossings(t, v, ref, rising=True)
+
+
+def period_mean(t, v, t0, t1):
+    """Time-weighted mean of the samples v(t) over [t0, t1] (trapezoids on the solver's
+    own time points, the two ends interpolated)."""
+    k = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[k], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[k], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(vv, tt) / (t1 - t0))

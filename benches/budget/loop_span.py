@@ -7,12 +7,11 @@ simulated time, the cost a nanosecond from 2 to 10 ns and the start (0 to 2 ns).
     python3 benches/budget/loop_span.py RUN_FOLDER CORNER RIPPLE_MVPP CELLS
 """
 import os
-import re
 import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from probe_common import ROOT, header, run_ngspice  # noqa: E402
+from probe_common import ROOT, figures, header, run_probe  # noqa: E402
 
 
 def main():
@@ -27,23 +26,12 @@ def main():
     first, rest = text.split("\n", 1)
     rest = rest.replace("CPU_SH", os.path.join(ROOT, "benches", "cpu.sh"))
     rest = rest.replace(".param ripple_mvpp=20", f".param ripple_mvpp={mvpp:g}")
-    path = os.path.join(out, "span.sp")
-    with open(path, "w") as handle:
-        handle.write(first + "\n" + header(corner) + rest)
-    rc, cpu, wall = run_ngspice(path, os.path.join(out, "span.log"))
-    spans, cpus = [], []
-    with open(os.path.join(out, "span.log")) as handle:
-        for line in handle:
-            m = re.match(r"span_ns = (\d+)", line)
-            if m:
-                spans.append(float(m.group(1)))
-            m = re.match(r"cpu_s = ([0-9.]+)", line)
-            if m:
-                cpus.append(float(m.group(1)))
-    if rc != 0 or len(cpus) != 3 or spans != [2.0, 6.0, 10.0]:
-        sys.exit(f"loop_span: run at {corner} failed (rc {rc}, spans {spans}, cpu {cpus})")
+    res = run_probe(out, "span", first + "\n" + header(corner) + rest)
+    spans = (2, 6, 10)
+    cpus = figures(res, [f"cpu_at_{s}ns_s" for s in spans], f"loop_span at {corner}")
+    cpu, wall = res["cpu_s"], res["wall_s"]
     for s, c in zip(spans, cpus):
-        print(f"cpu_at_{int(s)}ns_s = {c:.1f}")
+        print(f"cpu_at_{s}ns_s = {c:.1f}")
     print(f"start_cpu_s = {cpus[0]:.1f}")
     print(f"cpu_s_per_ns = {(cpus[2] - cpus[0]) / 8:.2f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -11,8 +11,9 @@ Budget probe "ripple" and "power": the closed loop at 4.0 GHz started near lock,
 * the register block off, and d_cosim with Icarus is 0.3 % of a loop run's CPU, a profiled
 * run at tt, 4.0 GHz). The supply of the whole deck carries a sine of ripple_mvpp peak to peak
 * at ripple_mhz (0 for the power bench). The .control prints the ngspice process's CPU
-* (benches/cpu.sh) at 2, 6 and 10 ns, so that the start and the cost a nanosecond are read
-* from one run. Run by benches/budget/loop_span.py.
+* (benches/cpu.sh) at 2, 6 and 10 ns, as cpu_at_2ns_s, cpu_at_6ns_s and cpu_at_10ns_s (one
+* name a span: the log's `name = number` figures are read by name), so that the start and
+* the cost a nanosecond are read from one run. Run by benches/budget/loop_span.py.
 .param fin_ghz=4
 .param tree_ps=200
 .param ripple_mvpp=20
@@ -39,17 +40,14 @@ Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 .control
 stop when time > 2n
 run
-echo "span_ns = 2"
-shell sh CPU_SH
+shell sh CPU_SH | sed s/^cpu_s/cpu_at_2ns_s/
 delete all
 stop when time > 6n
 resume
-echo "span_ns = 6"
-shell sh CPU_SH
+shell sh CPU_SH | sed s/^cpu_s/cpu_at_6ns_s/
 delete all
 resume
-echo "span_ns = 10"
-shell sh CPU_SH
+shell sh CPU_SH | sed s/^cpu_s/cpu_at_10ns_s/
 meas tran ivdd avg i(vdd) from=6n to=10n
 * the loop's state, to show that it ran closed: vctrl at 2, 6 and 10 ns
 meas tran vc2 find v(xip.vctrl) at=2n

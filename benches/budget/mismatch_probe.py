@@ -24,7 +24,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from probe_common import corners, header, leaf, log_values, run_ngspice  # noqa: E402
+from probe_common import corners, figures, header, leaf, run_probe  # noqa: E402
 
 READS = 4
 T_PS = 250.0
@@ -135,16 +135,13 @@ def main():
     for seed in seeds:
         folder = os.path.join(out, f"{corner}_seed{seed}")
         os.makedirs(folder, exist_ok=True)
-        path = os.path.join(folder, "mm.sp")
-        with open(path, "w") as handle:
-            handle.write(deck(corner, seed))
-        rc, cpu, wall = run_ngspice(path, os.path.join(folder, "mm.log"))
-        val = log_values(os.path.join(folder, "mm.log"), {"delay_ps", "tap_err_pct"})
-        if rc != 0 or len(val) != 2:
-            sys.exit(f"mismatch_probe: seed {seed} at {corner} failed (rc {rc}, {val})")
+        res = run_probe(folder, "mm", deck(corner, seed))
+        delay, err = figures(res, ["delay_ps", "tap_err_pct"],
+                             f"mismatch_probe: seed {seed} at {corner}")
+        cpu, wall = res["cpu_s"], res["wall_s"]
         cpus.append(cpu)
         print(f"seed = {seed}  cpu_s = {cpu:.2f}  wall_s = {wall:.1f}  delay_ps = "
-              f"{val['delay_ps']:.2f}  tap_err_pct = {val['tap_err_pct']:.2f}")
+              f"{delay:.2f}  tap_err_pct = {err:.2f}")
     mean = float(np.mean(cpus))
     print(f"corner = {corner}")
     print(f"cpu_s_per_seed = {mean:.2f}")

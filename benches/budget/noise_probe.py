@@ -14,11 +14,10 @@ part (the ngspice process's rusage at each point, benches/cpu.sh) and the cost a
     python3 benches/budget/noise_probe.py RUN_FOLDER CORNER
 """
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from probe_common import ROOT, header, leaf, run_ngspice  # noqa: E402
+from probe_common import ROOT, figures, header, leaf, run_probe  # noqa: E402
 
 POINTS = [0.3, 0.4, 0.5, 0.6]
 
@@ -28,10 +27,14 @@ def main():
     os.makedirs(out, exist_ok=True)
     cpu_sh = os.path.join(ROOT, "benches", "cpu.sh")
     bands = "bhi 0 0 bhi 0 0 bhi 0 0 bhi 0 0 " + " ".join(["0"] * 12)
+    # the CPU (benches/cpu.sh) under one name a place: cpu_start_s, cpu_point<k>_s after
+    # the k-th bias point, cpu_end_s
+    def cpu_line(name):
+        return f"shell sh {cpu_sh} | sed s/^cpu_s/cpu_{name}_s/"
     loop = "\n".join(
         f"alter vin dc = {p}*$&vsup\nnoise v(p8) vin dec 20 1meg 2g\n"
-        f"print onoise_total inoise_total\necho \"point = {p}\"\nshell sh {cpu_sh}"
-        for p in POINTS)
+        f"print onoise_total inoise_total\necho \"point = {p}\"\n{cpu_line(f'point{k}')}"
+        for k, p in enumerate(POINTS, 1))
     text = ("Budget probe noise: .noise of the line at bias points, then the ISF transient\n"
             + header(corner) + leaf("dly_cell") + leaf("bias") + leaf("vcdl") + f"""
 Vdd vdd 0 {{vdd}}
@@ -44,28 +47,19 @@ Xline LINE_IN p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp {bands} vdd 0 vcdl
 .options sparse method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .control
 let vsup = {header(corner).split('.param vdd=')[1].split()[0]}
-shell sh {cpu_sh}
+{cpu_line("start")}
 CONTROL
-shell sh {cpu_sh}
+{cpu_line("end")}
 .endc
 .end
 """)
     cpus = {}
-    for part, line_in, control in (("noise", "in", loop), ("isf", "ck", "tran 0.2p 5n 0 1p")):
-        path = os.path.join(out, part + ".sp")
-        with open(path, "w") as handle:
-            handle.write(text.replace("LINE_IN", line_in).replace("CONTROL", control))
-        rc, cpu, wall = run_ngspice(path, os.path.join(out, part + ".log"))
-        found = []
-        with open(os.path.join(out, part + ".log")) as handle:
-            for line in handle:
-                m = re.match(r"cpu_s = ([0-9.]+)", line)
-                if m:
-                    found.append(float(m.group(1)))
-        want = len(POINTS) + 2 if part == "noise" else 2
-        if rc != 0 or len(found) != want:
-            sys.exit(f"noise_probe: {part} at {corner} failed (rc {rc}, cpu {found})")
-        cpus[part] = (found, cpu, wall)
+    for part, line_in, control, points in (("noise", "in", loop, len(POINTS)),
+                                           ("isf", "ck", "tran 0.2p 5n 0 1p", 0)):
+        res = run_probe(out, part, text.replace("LINE_IN", line_in).replace("CONTROL", control))
+        names = ["cpu_start_s"] + [f"cpu_point{k}_s" for k in range(1, points + 1)] + ["cpu_end_s"]
+        found = figures(res, names, f"noise_probe: {part} at {corner}")
+        cpus[part] = (found, res["cpu_s"], res["wall_s"])
     found, cpu, wall = cpus["noise"]
     print(f"corner = {corner}")
     print(f"noise_start_cpu_s = {found[0]:.2f}")

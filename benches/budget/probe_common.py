@@ -1,15 +1,19 @@
 """Shared pieces of the budget probes (benches/budget/README.md): the corners of the
-locked limits file, the deck header that signoff writes for a corner, the kit's cells
-with signoff's M -> N rewrite, and the CPU time of a finished child process."""
+locked limits file, the deck header that signoff writes for a corner, the leaf cells, and
+the run of a probe's deck. A deck runs through model/measure.py's run_deck, the project's
+one ngspice runner: it writes the deck, runs `ngspice -b` in the deck's folder, fails on a
+non-zero exit or an error in the log, and returns the log's `name = number` figures (the
+last of each name) with the process's own CPU time (its rusage). Here it is given the
+start-up file that signoff writes in its run folders (one thread, the kit's OSDI model)."""
 import os
-import re
-import resource
-import subprocess
-import time
+import sys
 import tomllib
+from pathlib import Path
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import measure  # noqa: E402  (the one ngspice runner and `name = number` reader)
 
 
 def corners():
@@ -38,29 +42,23 @@ def leaf(name):
         return handle.read()
 
 
-def run_ngspice(deck_path, log_path):
-    """Runs `ngspice -b deck` in the deck's folder with one thread; returns (rc, cpu_s, wall_s)
-    where cpu_s is the child's user + system time (resource.getrusage of the children)."""
-    folder = os.path.dirname(deck_path)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                     f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    t0 = time.time()
-    with open(log_path, "w") as log:
-        rc = subprocess.call(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
-                             stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return rc, cpu, time.time() - t0
+def run_probe(folder, name, text):
+    """Writes the start-up file in folder, then runs the deck `text` as folder/NAME.sp with
+    measure.run_deck (log folder/NAME.log); returns its result: "values" (the log's
+    `name = number` figures), "log", "cpu_s" (the ngspice process's user + system time),
+    "wall_s". Exits with the probe's message when the run fails (measure.Failed)."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                                       f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    try:
+        return measure.run_deck(folder, name, text)
+    except measure.Failed as error:
+        sys.exit(f"{os.path.basename(sys.argv[0])}: {error}")
 
 
-def log_values(log_path, names):
-    """`name = number` lines of an ngspice log, {name: float}; missing names are absent."""
-    found = {}
-    with open(log_path) as handle:
-        for line in handle:
-            m = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if m and m.group(1) in names:
-                found[m.group(1)] = float(m.group(2))
-    return found
+def figures(result, names, probe):
+    """The figures `names` of a run_probe result, in that order; exits naming the missing."""
+    missing = [n for n in names if n not in result["values"]]
+    if missing:
+        sys.exit(f"{probe}: not in {result['log']}: {', '.join(missing)}")
+    return [result["values"][n] for n in names]

@@ -26,7 +26,16 @@ the machine). Where two figures of one kind exist, the budget takes the larger.
 
 probe_common.py holds what they share: the corners of the limits file, the deck header as
 signoff writes it for a corner, the start-up file (one thread, the kit's OSDI model), and
-the child's CPU from resource.getrusage.
+the run of a deck, which goes through the model measurement's deck runner (model/measure.py,
+run_deck): it fails on a non-zero exit or an error in the log, reads the log's `name =
+number` figures (the last of each name, so a deck prints one name a figure: the ripple,
+power and noise decks print their CPU readings as cpu_at_2ns_s, cpu_point1_s and so on),
+and gives the ngspice process's own CPU time (its rusage). Run through it at tt on
+2026-12-21 (run folders /work/runs/tidy/mm_probe, noise_tt, power_tt): mismatch seed 1,
+delay 249.34 ps and worst spacing error 24.28 %, the figures of mm_probe above, 10.30 CPU s;
+noise 1.95 CPU s a point and 24.2 CPU s for the 5 ns transient; power (ripple 0) 12.5 CPU s
+to 2 ns and 9.81 CPU s a ns, mean supply current 310 uA (6 to 10 ns) with the cells of
+main at b3bf83a, which have changed since power_tt above.
 
 ### mismatch (row tap_spacing, issue 14 part 1)
 

@@ -50,12 +50,21 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * (run pu_new_tt1). The slow-bias deliberate test bug (tests/faults/powerup_slow_bias.patch,
 * run by tests/faults/run_powerup_slow_bias.sh, run fault_slow_bias at tt): bias_ns 51.0
 * (bias_settled 0), powerup_bias missed, where the old figure gave 9.8 ns.
-* Cfr set from the IP's Cf in .control (in place of the literal 112 fF x cscale): measured
-* side by side with the deck before it (main at b3bf83a, the two started together) by the
-* runs /work/runs/tidy/pu_new_tt and pu_main_tt: every figure of the post equal to the last
-* digit (tt: bias_ns 5.391, line_ns 4.755, first_step_ns 18.020, vbn_set/vdd 0.4928,
-* vctrl/vdd at the step 0.2110), every IP waveform in powerup.dat equal to the bit, the
-* reference's nodes within 1 nV; cf_ip_f = cf_ref_f = 1.12e-13 F; 367.8 against 380.5 CPU s.
+* Cfr set from the IP's Cf in .control (in place of the literal 112 fF x cscale), both
+* written to powerup.dat and compared by the post: measured side by side with the deck before
+* it (main at b3bf83a, each pair started together) by the runs /work/runs/tidy/pu_new2_tt
+* with pu_main_tt_b and pu_new2_ss_hot with pu_main_ss_hot_b (the first form, Cfr printed to
+* the log: pu_new_tt with pu_main_tt, pu_new_ss_hot with pu_main_ss_hot). Every figure of
+* the post equal to the last digit, every IP waveform in powerup.dat equal to the bit and on
+* the same time points, the reference's nodes within 1 nV:
+*   corner   bias_ns  line_ns  first_step_ns  vbn_set/vdd  bias_err_%  vctrl/vdd  cf_ip_f = cf_ref_f  cpu_s new / main
+*   tt       5.391    4.755    18.020         0.4928       -0.003      0.2110     1.120e-13 F         418.4 / 426.0 (367.8 / 380.5)
+*   ss_hot   6.853    5.838    20.024         0.5052       -0.121      0.3030     1.288e-13 F         358.9 / 365.3 (327.4 / 328.1)
+* (cpu_s in brackets: the first form's runs.) vctrl/vdd at the step (tt 0.2096, ss_hot 0.3026
+* in the table above) and bias_ns and line_ns at ss_hot (6.855, 5.837 there) differ from the
+* table above in main's deck as well: the IP has changed since attempt 10. With the column
+* cf_ref_run set to 1 fF in a copy of pu_new2_tt's powerup.dat the post exits non-zero
+* (folder /work/runs/tidy/chk_fail).
 .param fin_ghz=2
 .param tree_ps=200
 .param tper={1n/fin_ghz}
@@ -86,8 +95,9 @@ Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3
 * on a supply of its own at {vdd} from the start. Cfr takes the IP's own capacitance: the
 * .control below reads the IP's Cf (cf*cscale, cf the dotap subcircuit's default in
 * cells/dotap.sp, the one place that holds it) and sets Cfr to it before the run; Cfr's value
-* on its line (1 fF) is only a place-holder. The deck prints both as cf_ip_f and cf_ref_f,
-* and benches/powerup_post.py fails the run unless they are equal. It sits at its
+* on its line (1 fF) is only a place-holder. After the run the deck writes both, as the run
+* used them, as the columns cf_ip_run and cf_ref_run of powerup.dat, and
+* benches/powerup_post.py fails the run unless they are there and equal. It sits at its
 * operating point from time 0: the run starts from the operating point (no uic), at which
 * the supplies Vdd and Vtree, the input clock and rst_n are at 0 V, so that every node of
 * the IP and the tree is at 0 V there, as from power-up, while the reference is at its own
@@ -128,15 +138,15 @@ Rtmr tmr 0 1e12
 * the reference's filter capacitor takes the IP's own (its Cf, cf*cscale from cells/dotap.sp)
 let cf_ip = @c.xip.cf[capacitance]
 alter cfr capacitance = $&cf_ip
-let cf_ref = @cfr[capacitance]
-echo "cf_ip_f = $&cf_ip"
-echo "cf_ref_f = $&cf_ref"
 stop when v(tmr) > 1
 run
 rusage time
+* the two filter capacitors as the run used them, a column each in powerup.dat
+let cf_ip_run = 0*v(vdd) + @c.xip.cf[capacitance]
+let cf_ref_run = 0*v(vdd) + @cfr[capacitance]
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr)
+wrdata powerup.dat v(vdd) v(clk_in) v(rst_n) v(clk_lg) v(cp_rst) v(pd_rst) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(xip.p0) v(xip.p8) v(lc) v(lh) v(tmr) v(vc_hi) v(vc_lo) v(locked) v(vbnr) v(vbpr) v(vctrlr) cf_ip_run cf_ref_run
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

@@ -36,16 +36,15 @@ and prints, as `name = number` (times from the start of the supply ramp unless n
   vctrl_step_frac  vctrl / vdd at the first step
   cpu_s          ngspice's CPU time for the run (its rusage line in the log)
   cf_ip_f, cf_ref_f  the IP's filter capacitor (its Cf, cf*cscale) and the reference's (Cfr,
-                 set to the IP's in the deck's .control), as the deck printed them in run.log;
-                 unless both are there and equal, the reference is not the IP's bias and the
-                 post exits non-zero
+                 set to the IP's in the deck's .control), as the run used them (the columns
+                 cf_ip_run and cf_ref_run of powerup.dat); unless both are there and equal,
+                 the reference is not the IP's bias and the post exits non-zero
 
 It exits non-zero when a figure cannot be found (no regular p8, no band step before the
 run's end, no CPU time), after printing the figures it found, so that the rows fail as not
 measured and never pass silently.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -91,18 +90,15 @@ def main():
     print(f"rel_ns = {trel * 1e9:.3f}")
     print(f"period_ps = {period * 1e12:.3f}")
 
-    # the reference's filter capacitor: the IP's own, as the deck set it (run.log)
-    log = os.path.join(folder, "run.log")
-    text = open(log, errors="replace").read() if os.path.exists(log) else ""
-    caps = dict(re.findall(r"(?m)^\s*(cf_ip_f|cf_ref_f) = (\S+)\s*$", text))
-    if len(caps) == 2:
-        cf_ip, cf_ref = float(caps["cf_ip_f"]), float(caps["cf_ref_f"])
-        print(f"cf_ip_f = {cf_ip:.6e}")
-        print(f"cf_ref_f = {cf_ref:.6e}")
-        if not cf_ip > 0 or abs(cf_ref - cf_ip) > 1e-9 * cf_ip:
+    # the reference's filter capacitor: the IP's own, as the run used them (powerup.dat)
+    if "cf_ip_run" in col and "cf_ref_run" in col:
+        cf_ip, cf_ref = col["cf_ip_run"], col["cf_ref_run"]
+        print(f"cf_ip_f = {cf_ip[-1]:.6e}")
+        print(f"cf_ref_f = {cf_ref[-1]:.6e}")
+        if not cf_ip[-1] > 0 or np.ptp(cf_ip) > 0 or np.abs(cf_ref - cf_ip).max() > 1e-9 * cf_ip[-1]:
             missing.append("cf_ref_f (the reference's filter capacitor is not the IP's)")
     else:
-        missing.append("cf_ip_f, cf_ref_f (not in run.log)")
+        missing.append("cf_ip_f, cf_ref_f (no columns cf_ip_run, cf_ref_run in powerup.dat)")
 
     # bias: the IP's vbn within BIAS_TOL of the settled value (the reference copy's mean
     # over the last input period before the release)

@@ -35,7 +35,10 @@ and gives the ngspice process's own CPU time (its rusage). Run through it at tt 
 delay 249.34 ps and worst spacing error 24.28 %, the figures of mm_probe above, 10.30 CPU s;
 noise 1.95 CPU s a point and 24.2 CPU s for the 5 ns transient; power (ripple 0) 12.5 CPU s
 to 2 ns and 9.81 CPU s a ns, mean supply current 310 uA (6 to 10 ns) with the cells of
-main at b3bf83a, which have changed since power_tt above.
+main at b3bf83a, which have changed since power_tt above. The power probe of main at b3bf83a
+(its own run_ngspice) and this one, started together on those cells (power_tt_main and
+power_tt_b): the same mean supply current (-3.103410e-04 A) and vctrl at 2, 6 and 10 ns
+(0.3849658, 0.4002511, 0.3490288 V), 62.6 and 63.3 CPU s.
 
 ### mismatch (row tap_spacing, issue 14 part 1)
 

@@ -10,8 +10,8 @@ own). vctrl is an ideal source; the line is held at one period of 4.0 GHz by a s
 the deck's .control (secant on vctrl, READS single-edge reads a seed: each read a
 transient of one rising input edge through the line, 0.6 ns, the eight tap crossings
 measured), at the band code 4 (cells 0 to 3 in band 1), the code at which the loop locks
-at 4.0 GHz. Prints per seed its CPU (the ngspice process's rusage, resource.getrusage of the
-child), the line's delay after the last read, and the worst adjacent spacing against T/8;
+at 4.0 GHz. Prints per seed its CPU (the ngspice process's rusage, as model/measure.py's run_deck
+takes it), the line's delay after the last read, and the worst adjacent spacing against T/8;
 then the mean CPU a seed and a read.
 
     python3 benches/budget/mismatch_probe.py RUN_FOLDER CORNER SEED [SEED ...]

@@ -38,7 +38,9 @@ to 2 ns and 9.81 CPU s a ns, mean supply current 310 uA (6 to 10 ns) with the ce
 main at b3bf83a, which have changed since power_tt above. The power probe of main at b3bf83a
 (its own run_ngspice) and this one, started together on those cells (power_tt_main and
 power_tt_b): the same mean supply current (-3.103410e-04 A) and vctrl at 2, 6 and 10 ns
-(0.3849658, 0.4002511, 0.3490288 V), 62.6 and 63.3 CPU s.
+(0.3849658, 0.4002511, 0.3490288 V), 62.6 and 63.3 CPU s. The noise probe likewise
+(noise_tt_main and noise_tt_b): the same onoise_total and inoise_total at the four points,
+1.98 and 2.02 CPU s a point, 27.9 and 28.5 CPU s for the transient.
 
 ### mismatch (row tap_spacing, issue 14 part 1)
 

@@ -54,17 +54,18 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * written to powerup.dat and compared by the post: measured side by side with the deck before
 * it (main at b3bf83a, each pair started together) by the runs /work/runs/tidy/pu_new2_tt
 * with pu_main_tt_b, pu_new2_ss_hot with pu_main_ss_hot_b and pu_new2_ss_cold with
-* pu_main_ss_cold (the first form, Cfr printed to
-* the log: pu_new_tt with pu_main_tt, pu_new_ss_hot with pu_main_ss_hot). Every figure of
+* pu_main_ss_cold (the first form, Cfr printed to the log: pu_new_tt with pu_main_tt,
+* pu_new_ss_hot with pu_main_ss_hot). Every figure of
 * the post equal to the last digit, every IP waveform in powerup.dat equal to the bit and on
 * the same time points, the reference's nodes within 1 nV:
 *   corner   bias_ns  line_ns  first_step_ns  vbn_set/vdd  bias_err_%  vctrl/vdd  cf_ip_f = cf_ref_f  cpu_s new / main
 *   tt       5.391    4.755    18.020         0.4928       -0.003      0.2110     1.120e-13 F         418.4 / 426.0 (367.8 / 380.5)
 *   ss_hot   6.853    5.838    20.024         0.5052       -0.121      0.3030     1.288e-13 F         358.9 / 365.3 (327.4 / 328.1)
 *   ss_cold  6.581    5.808    22.023         0.5171       -0.047      0.3323     1.288e-13 F         493.5 / 483.4
-* (cpu_s in brackets: the first form's runs.) vctrl/vdd at the step (tt 0.2096, ss_hot 0.3026
-* in the table above) and bias_ns and line_ns at ss_hot (6.855, 5.837 there) differ from the
-* table above in main's deck as well: the IP has changed since attempt 10. With the column
+* (cpu_s in brackets: the first form's runs.) vctrl/vdd at the step (tt 0.2096, ss_hot 0.3026,
+* ss_cold 0.3319 in the table above) and bias_ns and line_ns at ss_hot (6.855, 5.837 there)
+* and ss_cold (line_ns 5.807) differ from that table in main's deck as well: the IP has
+* changed since attempt 10. With the column
 * cf_ref_run set to 1 fF in a copy of pu_new2_tt's powerup.dat the post exits non-zero
 * (folder /work/runs/tidy/chk_fail).
 .param fin_ghz=2

@@ -67,7 +67,9 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * and ss_cold (line_ns 5.807) differ from that table in main's deck as well: the IP has
 * changed since attempt 10. With the column
 * cf_ref_run set to 1 fF in a copy of pu_new2_tt's powerup.dat the post exits non-zero
-* (folder /work/runs/tidy/chk_fail).
+* (folder /work/runs/tidy/chk_fail). The slow-bias deliberate test bug on this deck (run
+* /work/runs/tidy/fault_slow_bias, tt): bias_ns 51.026 (bias_settled 0), powerup_bias
+* missed: caught; 674.2 CPU s.
 .param fin_ghz=2
 .param tree_ps=200
 .param tper={1n/fin_ghz}

@@ -68,7 +68,7 @@ tree fixture at the corner, the model's tree when none is given). pfd.offset_ps:
 reaches the detector's flops offset_ps after p8 (the detector's input imbalance; the pump's
 mismatch is in the measured currents); the lock window's thresholds win.tau_w_* are offsets
 of the detector's inputs, so the window takes offset_ps back out (counted once). The tables
-are read through a monotone smooth interpolant (scipy's PCHIP) in vctrl, sampled on a
+are read through a monotone smooth interpolant (PCHIP, scipy's arithmetic) in vctrl, sampled on a
 0.5 mV grid, and linearly in temperature between the temperatures at which the band is
 measured. The line's and the pump's tables span vctrl from 0 to vdd (the range that the
 pump's charge is clamped to), and a lookup outside a table, or of a band at a temperature
@@ -81,7 +81,6 @@ import heapq
 import json
 import math
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 # Flag indices of Analog.events (the controller's analog inputs).
 LAG, LATE, VC_HI, VC_LO, HDET, LAG_W, LEAD_W = range(7)
@@ -106,10 +105,54 @@ class TableRange(ValueError):
     """A table read outside the range it was measured over."""
 
 
+def _pchip_edge(h0, h1, m0, m1):
+    """PCHIP's end slope: the one-sided three-point estimate, kept to the shape (scipy's
+    PchipInterpolator._edge_case)."""
+    d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    if np.sign(d) != np.sign(m0):
+        return 0.0
+    if np.sign(m0) != np.sign(m1) and abs(d) > 3.0 * abs(m0):
+        return 3.0 * m0
+    return d
+
+
 def pchip(vs, ys, at):
-    """The table y(v) read at `at` through scipy's PCHIP (monotone between monotone points,
-    its slope continuous): the interpolant of every table of the model."""
-    return PchipInterpolator(np.asarray(vs, float), np.asarray(ys, float))(np.asarray(at, float))
+    """The table y(v) read at `at` through PCHIP (monotone between monotone points, its slope
+    continuous): the interpolant of every table of the model. The arithmetic of scipy's
+    PchipInterpolator (1.17: its slopes, the cubic Hermite pieces' coefficients, the
+    interval x_i <= v < x_i+1 closed at the last point, the power series evaluated from the
+    constant term up) in numpy, so that each model run is spared scipy's import (about 1 s
+    of CPU a run). Checked against scipy's on every table of tests/cases/analog_tt.json and
+    of a tt parameter file (330 tables, each read on its 0.5 mV grid, at its points and at
+    777 more): equal to the last bit (docs/attempts, signoff_time, attempt 11)."""
+    x = np.asarray(vs, float)
+    y = np.asarray(ys, float)
+    q = np.asarray(at, float)
+    if x.ndim != 1 or len(x) < 2 or len(y) != len(x) or not np.all(np.diff(x) > 0):
+        raise ValueError("pchip: the table's points must rise, two at least, one value each")
+    hk = x[1:] - x[:-1]
+    mk = (y[1:] - y[:-1]) / hk
+    if len(x) == 2:
+        dk = np.array([mk[0], mk[0]])
+    else:
+        smk = np.sign(mk)
+        cond = (smk[1:] != smk[:-1]) | (mk[1:] == 0) | (mk[:-1] == 0)
+        w1 = 2 * hk[1:] + hk[:-1]
+        w2 = hk[1:] + 2 * hk[:-1]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            whmean = (w1 / mk[:-1] + w2 / mk[1:]) / (w1 + w2)
+        dk = np.zeros_like(y)
+        inner = dk[1:-1]
+        inner[~cond] = 1.0 / whmean[~cond]
+        dk[0] = _pchip_edge(hk[0], hk[1], mk[0], mk[1])
+        dk[-1] = _pchip_edge(hk[-1], hk[-2], mk[-1], mk[-2])
+    slope = np.diff(y) / hk
+    t = (dk[:-1] + dk[1:] - 2 * slope) / hk
+    c0, c1, c2, c3 = t / hk, (slope - dk[:-1]) / hk - t, dk[:-1], y[:-1]
+    i = np.clip(np.searchsorted(x, q, side="right") - 1, 0, len(x) - 2)
+    s = q - x[i]
+    z2 = s * s
+    return (((0.0 + c3[i]) + c2[i] * s) + c1[i] * z2) + c0[i] * (z2 * s)
 
 
 class Grid:
@@ -323,6 +366,9 @@ class Analog:
         self._grid_temp = None
         self._grids = {k: {} for k in self._tabs}    # part -> band -> Grid at _grid_temp
         self._grid_base = {k: {} for k in self._tabs}
+        self._grid_gen = 0          # counts the grids' rebuilds (a new temperature)
+        self._t_recheck = -math.inf  # before it the temperature cannot have moved 0.02 C
+        self._plan = None           # the current band word's grids (_line_grids)
 
         # input clock and divider
         self.sched = Schedule(t0, 1000.0 / fin)
@@ -451,11 +497,28 @@ class Analog:
     def _check_temp(self, t):
         if self.temp_ramp is None and self._grid_temp is not None:
             return
+        if self._grid_temp is not None and t < self._t_recheck:
+            return   # the ramp cannot have moved the temperature 0.02 C since the grids' own
         temp = self._temp_at(t)
         if self._grid_temp is None or abs(temp - self._grid_temp) > 0.02:
             self._grid_temp = temp
             self.temp = temp
             self._grids = {k: {} for k in self._tabs}
+            self._grid_gen += 1
+            self._t_recheck = self._recheck_after(t)
+
+    def _recheck_after(self, t):
+        """The time before which the ramp's temperature stays within 0.02 C of its value at
+        t (the grids' temperature, set at t): the ramp is linear from r[0] to r[1] and
+        constant outside, so it moves at most |rate| (t' - max(t, r[0])) by t'. A margin of
+        1e-6 of the span keeps the check on the safe side of rounding: up to that time the
+        per-edge check would find no change either, so skipping it leaves every figure as it
+        is."""
+        r = self.temp_ramp
+        if not r or r[1] <= r[0] or r[3] == r[2]:
+            return math.inf
+        rate = abs(r[3] - r[2]) / (r[1] - r[0])
+        return max(t, r[0]) + 0.02 / rate * (1.0 - 1e-6)
 
     # ---------------------------------------------------------------- helpers
     def _emit(self, t, i, val):
@@ -479,8 +542,24 @@ class Analog:
             return
         self.t_ve = t
         v = self.v
-        tp = self.tau_p(self.u_p)
-        tn = self.tau_n(self.u_n)
+        # the poles' grids read as Grid.__call__ reads them, inline (the same arithmetic);
+        # a reading beyond a table's ends goes through the Grid (held at the end, counted)
+        g = self.tau_p
+        x = (self.u_p - g.v0) * g.inv
+        i = int(x)
+        if x >= 0.0 and i < g.n - 1:
+            y = g.y
+            tp = y[i] + (y[i + 1] - y[i]) * (x - i)
+        else:
+            tp = g(self.u_p)
+        g = self.tau_n
+        x = (self.u_n - g.v0) * g.inv
+        i = int(x)
+        if x >= 0.0 and i < g.n - 1:
+            y = g.y
+            tn = y[i] + (y[i + 1] - y[i]) * (x - i)
+        else:
+            tn = g(self.u_n)
         ep = math.exp(-dt / tp)
         en = math.exp(-dt / tn)
         xp = self.u_p - v
@@ -589,12 +668,48 @@ class Analog:
         return (dist, slot[bands[0]], cnt(range(4)), cnt(range(8)), cnt(range(sel)), bands[0],
                 bands[3])
 
+    def _line_grids(self, band, sel, temp):
+        """The grids that each input edge reads for a band word at the grids' temperature,
+        looked up once per band word (and temperature) rather than once per edge: the input
+        stage's two (cell 0's band), each distinct band's two stages, and the harmonic
+        detector's one. hdet's grid is the sum, point by point on the common 0.5 mV grid,
+        of the falling edge's tables that p4's falling edge takes (the input stage's, t_in_f
+        less t_in, and cells 0..3's, cell_fall less cell, as many of each band as the word
+        has among cells 0..3) and p4 -> p4b at cell 3's band, all read at the bias's middle:
+        a linear interpolation of that sum is the sum of the parts' interpolations (the
+        same figure as reading each part at every edge, to the rounding of the last bit)."""
+        key = (band, sel, self._grid_gen)
+        if self._plan is not None and self._plan[0] == key:
+            return self._plan[1]
+        dist, s0, n4, n8, nsel, b0, b3 = self._band_plan(band, sel)
+        grid = self._grid
+        gn = [grid("cn", b, temp) for b in dist]
+        gp = [grid("cp", b, temp) for b in dist]
+        gtn, gtp = grid("tn", b0, temp), grid("tp", b0, temp)
+        parts = [grid("tf", b0, temp).ya]
+        parts += [n4[j] * grid("cf", dist[j], temp).ya for j in range(len(dist)) if n4[j]]
+        parts.append(grid("hi", b3, temp).ya)
+        gh = Grid.__new__(Grid)
+        g0 = gtn
+        gh.v0, gh.inv, gh.n, gh.clamped = g0.v0, g0.inv, g0.n, g0.clamped
+        gh.v_end, gh.name, gh.held = g0.v_end, f"line.hdet's falling edge (band word {band:06x})", 0
+        gh.ya = sum(parts[1:], parts[0].copy())
+        gh.y = gh.ya.tolist()
+        for g in gn + gp + [gtp, gh]:
+            if (g.v0, g.inv, g.n) != (g0.v0, g0.inv, g0.n):
+                raise ValueError("the line's grids do not share one vctrl grid")
+        plan = (gn, gp, [g.y for g in gn], [g.y for g in gp], gtn, gtp, gtn.y, gtp.y, gh,
+                g0.v0, g0.inv, g0.n - 1)
+        self._plan = (key, plan)
+        return plan
+
     def run_until(self, t_b):
         """Every input edge before t_b, and every detector event before t_b."""
         band, sel, cp_rst, pd_rst = self.out
         if self._bands is None or self._bands[0] != (band, sel):
             self._bands = ((band, sel), self._band_plan(band, sel))
         dist, s0, n4, n8, nsel, b0, b3 = self._bands[1]
+        rng = range(len(dist))
         d_key = (band, sel)
         nd = len(dist)
         sched = self.sched
@@ -620,6 +735,7 @@ class Analog:
             if self.temp_ramp is not None or self._grid_temp is None:
                 self._check_temp(tn)
             temp = self._grid_temp
+            gn, gp, yn, yp, gtn, gtp, ytn, ytp, gh, gv0, ginv, glast = self._line_grids(band, sel, temp)
             # bias: the line's gates follow vctrl through the bias's two poles
             v = self._v_to(tn) if cp_rst else self.v
             self._bias_to(tn)
@@ -640,7 +756,20 @@ class Analog:
                 self.lo_state = 1
                 emit(tn + t_lr, VC_LO, 1)
             # the input stage, at the edge's entry
-            t_in = grid("tn", b0, temp)(un) + grid("tp", b0, temp)(up)
+            # (each grid read as Grid.__call__ reads it, inline: the same arithmetic; a
+            # reading at or beyond a table's end goes through the Grid itself)
+            xn = (un - gv0) * ginv
+            xp = (up - gv0) * ginv
+            i_n = int(xn)
+            i_p = int(xp)
+            if xn >= 0.0 and xp >= 0.0 and i_n < glast and i_p < glast:
+                fn = xn - i_n
+                fp = xp - i_p
+                a = ytn[i_n]
+                c = ytp[i_p]
+                t_in = (a + (ytn[i_n + 1] - a) * fn) + (c + (ytp[i_p + 1] - c) * fp)
+            else:
+                t_in = gtn(un) + gtp(up)
             p0 = tn + t_in
             push(p0, _REF, n)
             if en_target != self.en:
@@ -666,15 +795,29 @@ class Analog:
             un, up = self.u_n, self.u_p
             # the line: cell delays of the bands in use (each cell's vbn-starved stage at u_n,
             # its vbp-starved stage at u_p), and the tap sums
+            xn = (un - gv0) * ginv
+            xp = (up - gv0) * ginv
+            i_n = int(xn)
+            i_p = int(xp)
+            if xn >= 0.0 and xp >= 0.0 and i_n < glast and i_p < glast:
+                fn = xn - i_n
+                fp = xp - i_p
+                vals = []
+                for j in rng:
+                    ya = yn[j]
+                    yb = yp[j]
+                    a = ya[i_n]
+                    c = yb[i_p]
+                    vals.append((a + (ya[i_n + 1] - a) * fn) + (c + (yb[i_p + 1] - c) * fp))
+            else:
+                vals = [gn[j](un) + gp[j](up) for j in rng]
             if nd == 1:
-                b = dist[0]
-                c = grid("cn", b, temp)(un) + grid("cp", b, temp)(up)
+                c = vals[0]
                 c0 = c
                 d4 = n4[0] * c
                 dl = n8[0] * c
                 dsel = nsel[0] * c
             else:
-                vals = [grid("cn", b, temp)(un) + grid("cp", b, temp)(up) for b in dist]
                 c0 = vals[s0]
                 d4 = dl = dsel = 0.0
                 for j in range(nd):
@@ -694,12 +837,9 @@ class Analog:
                 err_max = -err
             # hdet: clk_in's level at p4's falling edge + t_h; the falling edge's delays are
             # the rising ones plus the falling tables' difference, read at the bias's middle
+            # (one grid per band word: _line_grids)
             vm = 0.5 * (un + up)
-            d4f = d4 + grid("tf", b0, temp)(vm)
-            for j in range(nd):
-                if n4[j]:
-                    d4f += n4[j] * grid("cf", dist[j], temp)(vm)
-            ts = tn + 0.5 * per + t_in + d4f + grid("hi", b3, temp)(vm) + t_h
+            ts = tn + 0.5 * per + t_in + (d4 + gh(vm)) + t_h
             emit(ts + t_q, HDET, level(ts))
             # mux, tree, skew decision
             t_ret = p0 + dsel + t_ret0

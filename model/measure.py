@@ -60,10 +60,14 @@ from waves import crossings, wrdata  # noqa: E402  (the shared waveform measures
 # benches (the model that bench agreement validates is the one the rows use), read through a
 # monotone smooth interpolant (PCHIP, model/core.py): dense (0.05 vdd) over 0.20 .. 0.80 vdd,
 # the knee of the line's curve, the control window 0.40 .. 0.70 and the drift and park
-# steps beyond it; 0.1 vdd towards the rails, where the line's delay is flat (the bias's
-# offset current RB0 bounds it). In the deck's order (falling vctrl: rising delay).
+# steps beyond it; 0.1 vdd towards vdd, and 0.2 vdd from 0.2 vdd to 0, where the line's
+# delay is flat (the bias's offset current RB0 bounds it; PCHIP through 0 and 0.2 vdd read
+# the 0.1 vdd point of the 17-point tables within 0.45 to 1.23 % of the delay over 0 to
+# 0.2 vdd, every band and table at 0, 25, 50 and 100 C, and the slope over 0.3 to 0.85 vdd
+# not at all: docs/attempts, signoff_time, attempt 11). In the deck's order (falling vctrl:
+# rising delay).
 VFRACS = [1.0, 0.9, 0.8, 0.75, 0.7, 0.65, 0.6, 0.55, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2,
-          0.1, 0.0]
+          0.0]
 # The temperatures and bands that each row visits: every band at the corner's temperature
 # (the frequency steps 4.0 <-> 2.0 GHz, the bandwidths at both frequencies, the agreement's
 # phase step); over the 0 -> 100 C ramp (4.0 GHz) only the bands of the codes whose 4.0 GHz
@@ -78,13 +82,16 @@ FULL_TEMPS = [0.0, 50.0, 100.0]
 RAMP_FIN_GHZ = 4.0
 RAMP_WINDOW = (0.30, 0.80)   # fractions of vdd
 L_START = 4                  # the controller's start code (rtl/README.md)
+AGREE_CODES = 2              # bench agreement: the codes within 2 of L_START (agree_bands)
 PUMP_VFRACS = [round(0.05 * k, 2) for k in range(21)]   # 0.00 .. 1.00 (the dc sweep's step)
 # The bias's poles: small steps of BIAS_DV (times vdd) about each level, each run BIAS_TRUN
 # (the step at 200 ps); vbn and vbp must have settled to within BIAS_SETTLED of the step
 # over the run's last 0.5 ns. Levels 0.1 to 0.9 vdd: the model reads the poles at u_p and
-# u_n, wherever vctrl goes in the rows (held at the ends beyond, counted: tau_held).
-BIAS_LEVELS = [0.10, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80,
-               0.90]
+# u_n, wherever vctrl goes in the rows (held at the ends beyond, counted: tau_held). By
+# 0.1 vdd: the poles are smooth in the level, and PCHIP through these nine read the five
+# levels left out of the 14 before (0.35 to 0.75 by 0.1) within 0.39 % (tau_p) and 0.30 %
+# (tau_n) at tt (docs/attempts, signoff_time, attempt 11).
+BIAS_LEVELS = [0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90]
 BIAS_DV = 0.02
 BIAS_TRUN = 6.2e-9
 BIAS_TRUN_LOW = 12.2e-9   # below 0.4 vdd (NB1 near or in weak inversion: the bias's current
@@ -722,13 +729,27 @@ def ramp_bands(vctrl, cell, vdd, fin_ghz=RAMP_FIN_GHZ):
     return sorted(bands)
 
 
+def agree_bands():
+    """The bands of bench agreement's 4.0 GHz phase step: those of the codes within
+    AGREE_CODES of L_START, where both sides start, settle and step (no park scan at
+    4.0 GHz: rtl/README.md; the model's start-up ended in code 3 at ss_hot, one drift step
+    down, and the drift steps one code at a time). A code beyond them would read a band that
+    is not measured, and the model run stops there (model/core.py's TableRange): it fails,
+    it is never read from another band."""
+    bands = set()
+    for code in range(max(L_START - AGREE_CODES, 0), min(L_START + AGREE_CODES, 56) + 1):
+        q, r = divmod(code, 8)
+        bands |= {q, min(q + 1, 7)} if r else {q}
+    return sorted(bands)
+
+
 def line_plan(scope, env):
     """{temperature: bands or None}: None = bands chosen from the corner's table (ramp_bands)."""
     here = float(env["temp"])
     if scope == "full":
         return {t: list(range(8)) for t in sorted(set(FULL_TEMPS) | {here})}
     if scope == "agreement":
-        return {here: list(range(8))}   # the rows' table at the corner's temperature
+        return {here: agree_bands()}   # the rows' table at the corner's temperature, its bands
     plan = {here: list(range(8))}
     for t in RAMP_TEMPS:
         if abs(t - here) > 0.01:

@@ -368,6 +368,7 @@ class Analog:
         self._grid_base = {k: {} for k in self._tabs}
         self._grid_gen = 0          # counts the grids' rebuilds (a new temperature)
         self._t_recheck = -math.inf  # before it the temperature cannot have moved 0.02 C
+        self._recheck_ramp = None   # the ramp that _t_recheck was computed for
         self._plan = None           # the current band word's grids (_line_grids)
 
         # input clock and divider
@@ -497,7 +498,7 @@ class Analog:
     def _check_temp(self, t):
         if self.temp_ramp is None and self._grid_temp is not None:
             return
-        if self._grid_temp is not None and t < self._t_recheck:
+        if self._grid_temp is not None and self.temp_ramp is self._recheck_ramp and t < self._t_recheck:
             return   # the ramp cannot have moved the temperature 0.02 C since the grids' own
         temp = self._temp_at(t)
         if self._grid_temp is None or abs(temp - self._grid_temp) > 0.02:
@@ -505,6 +506,9 @@ class Analog:
             self.temp = temp
             self._grids = {k: {} for k in self._tabs}
             self._grid_gen += 1
+            # (a ramp set or changed after this, as tests/logic's ramp cases set theirs on a
+            # running Analog, is checked at every edge again until the grids' next rebuild)
+            self._recheck_ramp = self.temp_ramp
             self._t_recheck = self._recheck_after(t)
 
     def _recheck_after(self, t):
@@ -591,7 +595,18 @@ class Analog:
         v = self._v_to(t)
         self._bias_to(t)                                   # the bias up to the charge
         up = self.u_p                                      # the pump's mirror is on vbp
-        q = self.i_up(up) * w_up - self.i_dn(up) * w_dn    # uA * ps = 1e-18 C
+        gu, gd = self.i_up, self.i_dn
+        x = (up - gu.v0) * gu.inv
+        i = int(x)
+        if x >= 0.0 and i < gu.n - 1 and gd.v0 == gu.v0 and gd.inv == gu.inv:
+            # both grids read as Grid.__call__ reads them, inline (the same arithmetic)
+            y = gu.y
+            iu = y[i] + (y[i + 1] - y[i]) * (x - i)
+            y = gd.y
+            idn = y[i] + (y[i + 1] - y[i]) * (x - i)
+        else:
+            iu, idn = gu(up), gd(up)
+        q = iu * w_up - idn * w_dn                         # uA * ps = 1e-18 C
         v += q * 1e-3 / self.cf                            # / fF -> V
         self.v = min(max(v, 0.0), self.vdd)
 
@@ -725,17 +740,30 @@ class Analog:
         exp = math.exp
         err_max = self.err_max
         n = self.n
+        heap = self.heap
+        # the schedule's last segment (the segments do not change within run_until): its
+        # edges, period and level as Schedule.edge, period_at and level give them, inline
+        ln0, lt0, lper = sched.seg[-1]
+        lhalf = 0.5
+        floor = math.floor
+        gen = None
         while True:
-            tn = sched.edge(n)
+            if n >= ln0:
+                tn = lt0 + (n - ln0) * lper
+                per = lper
+            else:
+                tn = sched.edge(n)
+                per = sched.period_at(n)
             if tn >= t_b:
                 break
-            if self.heap and self.heap[0][0] < tn:
+            if heap and heap[0][0] < tn:
                 self._detector(tn)
-            per = sched.period_at(n)
             if self.temp_ramp is not None or self._grid_temp is None:
                 self._check_temp(tn)
-            temp = self._grid_temp
-            gn, gp, yn, yp, gtn, gtp, ytn, ytp, gh, gv0, ginv, glast = self._line_grids(band, sel, temp)
+            if self._grid_gen != gen:
+                temp = self._grid_temp
+                gn, gp, yn, yp, gtn, gtp, ytn, ytp, gh, gv0, ginv, glast = self._line_grids(band, sel, temp)
+                gen = self._grid_gen
             # bias: the line's gates follow vctrl through the bias's two poles
             v = self._v_to(tn) if cp_rst else self.v
             self._bias_to(tn)
@@ -840,11 +868,19 @@ class Analog:
             # (one grid per band word: _line_grids)
             vm = 0.5 * (un + up)
             ts = tn + 0.5 * per + t_in + (d4 + gh(vm)) + t_h
-            emit(ts + t_q, HDET, level(ts))
+            if ts >= lt0:
+                x = (ts - lt0) / lper
+                emit(ts + t_q, HDET, 1 if (x - floor(x)) < lhalf else 0)
+            else:
+                emit(ts + t_q, HDET, level(ts))
             # mux, tree, skew decision
             t_ret = p0 + dsel + t_ret0
             ts = t_ret - theta
-            emit(ts + t_q, LATE, level(ts))
+            if ts >= lt0:
+                x = (ts - lt0) / lper
+                emit(ts + t_q, LATE, 1 if (x - floor(x)) < lhalf else 0)
+            else:
+                emit(ts + t_q, LATE, level(ts))
             n += 1
             self.n = n
             self.edges += 1

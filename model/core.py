@@ -747,6 +747,7 @@ class Analog:
         lhalf = 0.5
         floor = math.floor
         gen = None
+        flag, events, heappush = self.flag, self.events, heapq.heappush
         while True:
             if n >= ln0:
                 tn = lt0 + (n - ln0) * lper
@@ -799,7 +800,8 @@ class Analog:
             else:
                 t_in = gtn(un) + gtp(up)
             p0 = tn + t_in
-            push(p0, _REF, n)
+            self.seq += 1                                  # push(p0, _REF, n), inline
+            heappush(heap, (p0, self.seq, _REF, n))
             if en_target != self.en:
                 # the enable's retiming on p1 (cell 0 at the entry's bias)
                 push(p0 + grid("cn", b0, temp)(un) + grid("cp", b0, temp)(up), _P1)
@@ -853,7 +855,8 @@ class Analog:
                     d4 += n4[j] * x
                     dl += n8[j] * x
                     dsel += nsel[j] * x
-            push(p0 + dl + offset, _FB, n)
+            self.seq += 1                                  # push(p0 + dl + offset, _FB, n)
+            heappush(heap, (p0 + dl + offset, self.seq, _FB, n))
             self.last_p1 = p0 + c0
             # figures
             err = dl - per
@@ -870,17 +873,23 @@ class Analog:
             ts = tn + 0.5 * per + t_in + (d4 + gh(vm)) + t_h
             if ts >= lt0:
                 x = (ts - lt0) / lper
-                emit(ts + t_q, HDET, 1 if (x - floor(x)) < lhalf else 0)
+                val = 1 if (x - floor(x)) < lhalf else 0
             else:
-                emit(ts + t_q, HDET, level(ts))
+                val = level(ts)
+            if flag[HDET] != val:                          # emit(ts + t_q, HDET, val), inline
+                flag[HDET] = val
+                events.append((ts + t_q, HDET, val))
             # mux, tree, skew decision
             t_ret = p0 + dsel + t_ret0
             ts = t_ret - theta
             if ts >= lt0:
                 x = (ts - lt0) / lper
-                emit(ts + t_q, LATE, 1 if (x - floor(x)) < lhalf else 0)
+                val = 1 if (x - floor(x)) < lhalf else 0
             else:
-                emit(ts + t_q, LATE, level(ts))
+                val = level(ts)
+            if flag[LATE] != val:                          # emit(ts + t_q, LATE, val), inline
+                flag[LATE] = val
+                events.append((ts + t_q, LATE, val))
             n += 1
             self.n = n
             self.edges += 1

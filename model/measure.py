@@ -88,10 +88,11 @@ PUMP_VFRACS = [round(0.05 * k, 2) for k in range(21)]   # 0.00 .. 1.00 (the dc s
 # (the step at 200 ps); vbn and vbp must have settled to within BIAS_SETTLED of the step
 # over the run's last 0.5 ns. Levels 0.1 to 0.9 vdd: the model reads the poles at u_p and
 # u_n, wherever vctrl goes in the rows (held at the ends beyond, counted: tau_held). By
-# 0.1 vdd: the poles are smooth in the level, and PCHIP through these nine read the five
-# levels left out of the 14 before (0.35 to 0.75 by 0.1) within 0.39 % (tau_p) and 0.30 %
-# (tau_n) at tt (docs/attempts, signoff_time, attempt 11).
-BIAS_LEVELS = [0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90]
+# 0.1 vdd, and 0.35 where the poles bend: PCHIP through these ten read the levels left out
+# of the 14 before (0.45 to 0.75 by 0.1) within 0.73 % at tt, ss_hot and ss_cold (nine
+# levels, without 0.35, read it 3.4 % off at ss_hot: docs/attempts, signoff_time,
+# attempt 11).
+BIAS_LEVELS = [0.10, 0.20, 0.30, 0.35, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90]
 BIAS_DV = 0.02
 BIAS_TRUN = 6.2e-9
 BIAS_TRUN_LOW = 12.2e-9   # below 0.4 vdd (NB1 near or in weak inversion: the bias's current

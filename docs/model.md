@@ -108,7 +108,7 @@ for the logic bench's cases.
 | line.n_share, t_in_n_share | line.sp | in the same runs: p3 rising -> x3.mid falling (vdd/2) over p3 -> p4, the share of cell 3's delay in its vbn-starved first stage; in -> xin.mid over in -> p0 for the input stage |
 | line.t_in_fall_ps, cell_fall_ps | line.sp | in the same runs, the pulse's falling edge: in -> p0 falling, and p0 -> p4 falling / 4 (hdet's clock is p4's falling edge) |
 | line.bands | - | the bands measured at each temperature (above); null entries for the others |
-| bias.tau_p_ps, tau_n_ps | blocks.sp | the bias drives the whole line (static) and the pump's reference; at each level 0.1 to 0.9 vdd by 0.1 (nine levels; PCHIP through them read the five levels of the former 14, 0.35 to 0.75 by 0.1, within 0.4 % at tt: "signoff_time, attempt 11") one transient from the operating point at the level less 0.01 vdd, a step of 0.02 vdd in 5 ps (runs of 6.2 ns, 12.2 ns below 0.4 vdd: at 0.1, 0.2 and 0.3): the small-signal response about the level. tau_p = vbp's t63; tau_n = the second pole that, in cascade after tau_p, puts the response at 63 % at vbn's t63 (vbn's response starts flat, as a cascade's does); both checked settled (their last 0.5 ns within 2 % of the step) |
+| bias.tau_p_ps, tau_n_ps | blocks.sp | the bias drives the whole line (static) and the pump's reference; at each level 0.1 to 0.9 vdd by 0.1 and at 0.35 vdd, where the poles bend (ten levels; PCHIP through them read the levels 0.45 to 0.75 vdd of the former 14 within 0.73 % at tt, ss_hot and ss_cold: "signoff_time, attempt 11") one transient from the operating point at the level less 0.01 vdd, a step of 0.02 vdd in 5 ps (runs of 6.2 ns, 12.2 ns below 0.4 vdd: at 0.1, 0.2, 0.3 and 0.35): the small-signal response about the level. tau_p = vbp's t63; tau_n = the second pole that, in cascade after tau_p, puts the response at 63 % at vbn's t63 (vbn's response starts flat, as a cascade's does); both checked settled (their last 0.5 ns within 2 % of the step) |
 | bias.vbn, vbp | pump.sp | the bias's outputs in the pump's up sweep (they set the agreement deck's start) |
 | pump.i_up_ua, i_dn_ua | pump.sp | dc sweeps of vctrl 0 to vdd (by 0.05 vdd) with up (dn) held high, the pump's own bias on the same vctrl, m = 8 |
 | cf_ff (cf.*) | cap.sp | the capacitance on vctrl as cells/dotap.sp loads it: Cf (its value read from cells/dotap.sp's parameter cf, times cscale: cf.netlist_ff), its wire load {cnet}, an idle pump's output, the bias's and the window comparator's inputs; the operating point at 0.30 vdd (.ic), an ideal current to 0.5 vdd, then +4 uA for 1 ns and -4 uA for 1 ns: cf_ff = 2 I 0.8 ns / (dv_up - dv_dn) over the middle 0.8 ns of each (the leakage cancels); the run fails unless the test starts within 0.02 vdd of 0.5 vdd (114.2 fF at tt and 97.6 fF at ff_cold against 112.15 and 95.35 fF of Cf and cnet: cap decks of the runs /work/runs/mmeas/t2) |

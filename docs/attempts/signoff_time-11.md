@@ -18,8 +18,10 @@ Levers taken (model/measure.py, model/core.py):
    checked only once it can have moved the 0.02 C that rebuilds the grids. PCHIP is
    computed in numpy with scipy's arithmetic (its slopes, coefficients, intervals and
    evaluation order), so that a model run no longer imports scipy.
-2. **The bias's poles at nine levels**, 0.1 to 0.9 vdd by 0.1 (before: 14, with 0.35 to 0.75
-   by 0.05). The three below 0.4 vdd keep their 12.2 ns runs.
+2. **The bias's poles at ten levels**, 0.1 to 0.9 vdd by 0.1 and 0.35 vdd (before: 14, with
+   0.35 to 0.75 by 0.05). The four below 0.4 vdd keep their 12.2 ns runs: 86 ns of
+   simulated time against 110.8. (Nine levels, without 0.35, were tried first: the ss_hot
+   and ss_cold pairs below ran them.)
 3. **The line table without its 0.1 vdd point** (16 points: 0, 0.2 to 0.8 by 0.05, 0.9 and
    1.0 vdd), at every temperature and for both benches (one table still).
 4. **Bench agreement's line at the bands of codes 2 to 6 only** (bands 0 and 1: the codes
@@ -49,16 +51,13 @@ Lever measured and not taken:
   largest difference 0.0 (/work/runs/mcpu/prof/pchip_check.py). hdet's summed grid is
   the parts' sum to the rounding of the last bit (a linear interpolation of a sum is the
   sum of the interpolations).
-- Lever 2: PCHIP through the nine levels reads the levels left out of the old runs'
-  14-level tables (base_tt, old_sshot, old_sscold) within 0.46 % (tau_p) and 0.48 % (tau_n)
-  over 0.45 to 0.75 vdd, where every bandwidth run locks (0.51 to 0.66 vdd at the three
-  corners: the runs' "state at the step" lines). At 0.35 vdd, where the poles bend, it is
-  farther off: tau_p 0.01, 0.96 and 0.36 %, tau_n 0.66, 3.4 and 2.2 % (tt, ss_hot,
-  ss_cold); the rows pass there only in the frequency steps' transients, whose figures are
-  unchanged. With 0.35 vdd kept as a tenth level (one more 12.2 ns run: 86 ns of simulated
-  time against 74) every left-out level would be read within 0.73 % (the same tables): not
-  run, left to the next attempt. The figures that the nine levels move are the bandwidths'
-  and their side figures, by at most 0.07 % (below).
+- Lever 2: PCHIP through the ten levels reads the levels left out of the old runs'
+  14-level tables (base_tt, old_sshot, old_sscold: 0.45 to 0.75 vdd by 0.1) within 0.73 %
+  (tau_n at 0.45 vdd, ss_hot; tau_p within 0.46 %), where every bandwidth run locks (0.51
+  to 0.66 vdd at the three corners: the runs' "state at the step" lines). Nine levels,
+  without 0.35 vdd, read it farther off where the poles bend (tau_n 0.66, 3.4 and 2.2 % at
+  tt, ss_hot and ss_cold), so the tenth was kept. The figures that the levels move are the
+  bandwidths' and their side figures, by at most 0.07 % (below).
 - Lever 3: on tests/cases/analog_tt.json (17 points, 0, 25, 50 and 100 C, every band and
   every line table), PCHIP without the 0.1 vdd point reads it within 0.45 to 1.23 % of the
   delay over 0 to 0.2 vdd (the largest in cell_fall_ps at 100 C and cell_ps at 0 to 50 C),
@@ -76,7 +75,11 @@ Lever measured and not taken:
 about 8 on 8 cores for most of it). At ss_hot and ss_cold the old and new benches were
 started together, one process each (two in all); at tt the first runs (base_tt, new_tt; the
 new one of 5f7adeb, whose ramp started before the numpy PCHIP and the inline reads, which
-move no figure) overlapped only in part, and the side-by-side pair is TT_PAIR.
+move no figure) overlapped only in part; the side-by-side pair at tt is old_tt3 and
+new_tt3 (5b46b60, the change as committed, ten bias levels). The ss_hot and ss_cold pairs
+ran nine bias levels (9614245: without the 0.35 vdd level, which 5b46b60 restored after
+them, and without the last inline pushes and flags of b09b7c5, which move no figure);
+new10_sshot and new10_sscold are 5b46b60 there (below).
 
 | figure | tt old (base_tt) | tt new (new_tt) | ss_hot old (old_sshot) | ss_hot new (new_sshot) | ss_cold old (old_sscold) | ss_cold new (new_sscold) |
 |---|---|---|---|---|---|---|
@@ -102,12 +105,34 @@ move no figure) overlapped only in part, and the side-by-side pair is TT_PAIR.
 | tau_held (every model run) | 0 | 0 | 0 | 0 | 0 | 0 |
 | cpu_s | 819.1 | 739.8 | 827.3 | 631.4 (0.76) | 1153.9 | 911.3 (0.79) |
 
+The pair at tt (old_tt3 of b3bf83a and new_tt3 of 5b46b60, started together, the machine
+at a load of about 8): every figure as in new_tt above (the tenth level, 0.35 vdd, moves
+no tt figure: the lock points lie in the 0.5 to 0.6 vdd piece of the PCHIP, whose slopes do
+not depend on it), and
+
+| part (tt pair) | old_tt3 | new_tt3 |
+|---|---|---|
+| cpu_s (the bench) | 1116.9 | 890.8 (0.80) |
+| line at 25 C (8 bands) | 274.9 (29546 points) | 263.9 (26882) |
+| line at 0 and 100 C (bands 0 to 2) | 72.9 + 84.9 (8078 + 7918) | 52.7 + 70.4 (7449 + 7293) |
+| blocks (14 and 10 levels) | 112.2 | 99.8 |
+| the other decks | 109.2 | 103.0 |
+| the ramp's model run | 331.9 | 253.8 |
+| the other model runs | 8.2 | 7.3 |
+| start-ups (the rest) | 122.7 | 39.9 |
+
 Every row's figure (ramp_err_ps, ramp_band_steps, lock_4to2_ns, lock_2to4_ns) and g, K and
 cf_ff are unchanged to the printed digit at the three corners; the bandwidths and their side
 figures move by at most 0.07 % (bw_4g_mhz at ss_hot, 66.82 to 66.78 MHz), which the bias's
-nine levels move (the poles read between levels by PCHIP, 0.4 % at most at the left-out
-levels, above); bandwidth_2g and bandwidth_4g keep their verdicts (run folders
-/work/runs/mcpu/NAME; `python3 /work/runs/mcpu/table.py` prints this table).
+levels move (the poles read between levels by PCHIP, above); bandwidth_2g and bandwidth_4g
+keep their verdicts (run folders /work/runs/mcpu/NAME; `python3 /work/runs/mcpu/table.py`
+prints this table).
+
+The change as committed (5b46b60, ten bias levels) at ss_hot and ss_cold (runs
+new10_sshot and new10_sscold, started together with each other, not beside an old run):
+every figure above equal to the nine-level runs' to the printed digit (the lock points,
+0.58 to 0.66 vdd there, lie in PCHIP pieces that the 0.35 vdd level does not reach);
+cpu_s 743.7 and 793.0.
 
 Where the CPU went (each deck's and each model run's own rusage, from params.json's cpu
 field and the runs' JSON):
@@ -124,21 +149,53 @@ field and the runs' JSON):
 
 The line decks' time points, which the load does not move, fall to 0.91 (the 0.1 vdd point
 was one of the dearest: the delay there is near its largest); the bias's simulated time to
-0.67 (73.8 ns against 110.8 ns). The start-ups fall by about 90 s a bench: scipy's import
+0.67 with nine levels (73.8 ns against 110.8 ns) and 0.78 with ten (86.0 ns), its CPU less
+(0.74, 0.64 and 0.89 in the three pairs): each level's operating point is a fixed cost. The start-ups fall by about 90 s a bench: scipy's import
 (about 1 s of CPU a run unloaded, more under load) in each of 19 model runs is gone.
 
 Bench agreement's measurement (model/measure.py --scope agreement at tt, the corner's
 header and cells netlist of run base_tt, started together, one ngspice at a time each;
-/work/runs/mcpu/agr/old_tt and new_tt, measure_pair.py): 511.6 CPU s old (line at 25 C
-275.4, blocks 121.8) against 247.7 new (line 51.2, blocks 87.9): 0.48. Its bands 0 and 1 are
+/work/runs/mcpu/agr/old_tt and new_tt, measure_pair.py; the new side of b09b7c5, nine bias
+levels: ten add one 12.2 ns run to its blocks deck, about 10 to 15 s): 511.6 CPU s old
+(line at 25 C 275.4, blocks 121.8) against 247.7 new (line 51.2, blocks 87.9): 0.48. Its bands 0 and 1 are
 bench model's table at 25 C to the last digit (new_tt's), and b3bf83a's at every common
 point but 0 vdd, whose pulse width follows the previous point's delay (now 0.2 vdd's): up
 to 0.020 ps of a 55 to 76 ps cell (cell_ps) and 0.060 ps (cell_fall_ps). The agreement's
 model side (the 60 ps phase step at 4.0 GHz after the model's start-up, bench model's
 options; /work/runs/mcpu/agr/model_side.py) visits codes 4 (tt, ss_cold) and 3 and 4
 (ss_hot), all inside bands 0 and 1, with tau_held 0; on the new agreement file at tt it runs
-(codes 4, settling 3.778 ns, peak 6.589 ps)AGR_OLD.
+(code 4, settling 3.7784 ns, peak 6.5888 ps, -3 dB 161.827 MHz) as on b3bf83a's agreement
+file with b3bf83a's model (code 4, 3.7783 ns, 6.5888 ps, 161.831 MHz; runs
+/work/runs/mcpu/agr/new_tt_side and old_tt_side): the model side of settle_err_pct moves by
+0.002 %.
 
 ## Where it stands
 
-STANDS_HERE
+Taken. Side by side, bench model takes 0.76 (ss_hot), 0.79 (ss_cold) and 0.80 (tt) of
+b3bf83a's CPU, short of issue 12's 0.6; bench agreement's measurement takes 0.48 of its old
+CPU (247.7 against 511.6 s at tt). The whole agreement bench was not run here (its
+transistor deck and its comparison are another change's): with its 1100 to 1500 CPU s a
+corner before, the saving of about 260 s makes it about 0.8 of that, an estimate. Every row's figure is unchanged at tt,
+ss_hot and ss_cold; the bandwidths move by at most 0.07 %; tau_held stays 0 in every run.
+
+What is left of bench model's CPU, and the levers not yet taken:
+
+- The line at the corner's temperature (every band, 16 points: 210 to 310 CPU s). The
+  bands cannot be cut: the park scan probes bands 3, 5 and 7 at 2.0 GHz and the 2.0 GHz
+  lock lies in bands 2 to 5. The time step cap (est / 80, 2 to 4 ps) sets the points: a
+  point costs its delay over the cap.
+- The ramp's model run (180 to 280 CPU s: 4 million input edges). After lever 1 the Python
+  per edge is the analog part's event order (a heap of three events an edge) and the
+  controller's cocotb loop once a logic cycle (model/tb_loop.py).
+- The blocks deck (66 to 100 s): its ten operating points each take dynamic gmin
+  stepping, most of the deck's cost: at a 20 ps step cap in place of 5 ps (time points a
+  quarter) the deck took 39.7 against 49.1 CPU s and moved the poles by at most 0.2 ps of
+  500 to 1240 (/work/runs/mcpu/exp/bias_20p, nine levels, tt): not taken here. A warm start
+  of each level's operating point from the last (no `reset`) is the next lever to measure.
+- The model runs' start-ups: about 2 CPU s a run after scipy's import left them (cocotb,
+  Icarus, Python), 19 runs a bench; one Icarus process for the 16 frequency-step runs would
+  save most of it (model/bench.py and model/loop.py: not this change's files).
+- tests/cases/analog_tt.json (the logic bench's parameters, scope full) is not regenerated:
+  it holds 17 line points and 14 bias levels measured at tt, all still valid measurements
+  read through the same interpolant; model/measure.py --scope full would now give 16 and
+  10.

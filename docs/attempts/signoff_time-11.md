@@ -150,7 +150,8 @@ field and the runs' JSON):
 The line decks' time points, which the load does not move, fall to 0.91 (the 0.1 vdd point
 was one of the dearest: the delay there is near its largest); the bias's simulated time to
 0.67 with nine levels (73.8 ns against 110.8 ns) and 0.78 with ten (86.0 ns), its CPU less
-(0.74, 0.64 and 0.89 in the three pairs): each level's operating point is a fixed cost. The start-ups fall by about 90 s a bench: scipy's import
+(0.74 and 0.64 at ss_hot and ss_cold with nine, 0.89 at tt with ten): each level's
+operating point is a fixed cost. The start-ups fall by about 90 s a bench: scipy's import
 (about 1 s of CPU a run unloaded, more under load) in each of 19 model runs is gone.
 
 Bench agreement's measurement (model/measure.py --scope agreement at tt, the corner's
@@ -175,8 +176,8 @@ Taken. Side by side, bench model takes 0.76 (ss_hot), 0.79 (ss_cold) and 0.80 (t
 b3bf83a's CPU, short of issue 12's 0.6; bench agreement's measurement takes 0.48 of its old
 CPU (247.7 against 511.6 s at tt). The whole agreement bench was not run here (its
 transistor deck and its comparison are another change's): with its 1100 to 1500 CPU s a
-corner before, the saving of about 260 s makes it about 0.8 of that, an estimate. Every row's figure is unchanged at tt,
-ss_hot and ss_cold; the bandwidths move by at most 0.07 %; tau_held stays 0 in every run.
+corner before, the saving of about 260 s makes it about 0.8 of that, an estimate. Every
+row's figure is unchanged at tt, ss_hot and ss_cold; the bandwidths move by at most 0.07 %; tau_held stays 0 in every run.
 
 What is left of bench model's CPU, and the levers not yet taken:
 

@@ -15,24 +15,24 @@
 //                L_START = 4 holds one period of 4.0 GHz inside the control window at
 //                every corner, so that at 4.0 GHz no band search is needed.
 //   S_ACQ        the loop acquires in band L. vc_lo (the line is too fast at the slow end
-//                of the window: the period is beyond band L) in three successive samples
-//                starts the park scan (S_SCAN) the first time; after a scan a filtered
-//                vc_lo steps L up by one band (+8). vc_hi is not acted on before lock: the loop then sits at or above
+//                of the window: the period is beyond band L) starts the park scan (S_SCAN)
+//                the first time: in the sample seen on the logic's first edge after rst_n,
+//                in a sample with lead_w, or in three successive samples; after a scan a
+//                filtered vc_lo steps L up by one band (+8). vc_hi is not acted on before lock: the loop then sits at or above
 //                the fast end, locked, and drift tracking steps L down after lock. After
 //                ACQ_SETTLE edges from the release the tap search starts (S_TAP).
-//   S_SCAN       park scan: cp_rst parks vctrl and holds the pump off, the main detector
-//                stays armed, and L steps through the probe bands (PROBE_*) upward, the
-//                first for SCAN_WAIT + 1 = 3 cycles (the park's and the bias's settling),
-//                the others one a cycle.
-//                `lag` (1: the line's delay exceeds the period) comes back two cycles
-//                after each probe; the first probe with lag = 1, or none, picks
-//                the band (BAND_*): the band whose control window holds the period best,
-//                from the line's measured tables (rtl/README.md, "Park scan").
-//   S_REL        one cycle: L = the chosen band, the main detector reset (the jump down
-//                in delay could leave it paired with the wrong input edge), vctrl still
-//                parked; then the pump and the detector are released into S_ACQ, whose
-//                tap search then starts SCAN_SETTLE edges after that release (the loop
-//                settles in fewer logic cycles below 4.0 GHz, where scans happen).
+//   S_SCAN       park scan, one probe: cp_rst parks vctrl and holds the pump off, the main
+//                detector stays armed. On the entry edge L is kept (the park first, so that
+//                the probe never meets the slow line of a low vctrl), on the next L = PROBE,
+//                and on the one after that the probe's `lag` (1: the line's delay at the
+//                park exceeds the period), sampled on the falling edge between, picks PROBE
+//                when it is 0; a 1 is read again a cycle later and picks BAND_FAST when it
+//                is 1 again (rtl/README.md, "Park scan").
+//   S_REL        one cycle: L = the chosen band, the main detector reset, vctrl still
+//                parked; then the pump and the detector are released into S_ACQ, whose tap
+//                search starts SCAN_SETTLE edges after the scan's entry, one edge after the
+//                release at the earliest (its first sample, of tap 0, is then taken in the
+//                band picked, and the walk's samples come after the loop has settled).
 //   S_TAP        tap search for the first tap k at which `late` turns from 0 to 1 as sel
 //                rises: `late` for the current tap s0 (sel has stood still for three
 //                cycles) gives the direction, then sel walks one tap a cycle, up when
@@ -69,7 +69,8 @@
 // are not acted on; nor are they while CTRL.force_band is set (the band is the user's).
 //
 // Synchronisers. vc_hi, vc_lo, lag, lag_w, lead_w and hdet: first flop on the falling edge of clk_lg, second
-// on the rising edge (the window flags and the park scan's lag settle within half a logic
+// on the rising edge (the park scan reads its probe's lag from the first flop, half a
+// cycle after it sampled: the probe's level is static by then) (the window flags and the park scan's lag settle within half a logic
 // cycle: a band step reaches lag within two input periods; lag_w, lead_w and hdet are
 // flops of the input clock's domain). late: two rising-edge flops
 // (after a select step the mux retimes within an input period and the tree takes up to
@@ -89,14 +90,13 @@ module dotap_ctrl #(
     // Each but RST_CYCLES is also a register (its reset value; docs/registers.md).
     parameter int L_START    = 4,  // band code at reset and restart (README: why 4)
     parameter int ACQ_SETTLE = 5,  // edges from the release of rst_n to the tap search (>= 4)
-    parameter int SCAN_SETTLE = 4,  // edges from the release after a scan to the tap search
-    parameter int SCAN_WAIT  = 2,  // extra edges the scan's first probe stands (the park)
+    parameter int SCAN_SETTLE = 4,  // edges from a scan's entry (or a +8 step) to the tap search
     parameter int RST_CYCLES = 2,  // park on a restart, before the release (>= 1)
     parameter int BLANK      = 4,  // flags ignored after a drift step (>= 4)
     parameter int DWELL      = 4,  // a flag held this long steps L by one in tracking
     parameter int LIMIT      = 8,  // a flag held this long at a band limit sets lol
     // Lock detector, in synchronised samples of lag_w, lead_w and hdet (one a cycle).
-    parameter int LOCK_CNT   = 4,  // successive in-window samples: win_ok
+    parameter int LOCK_CNT   = 3,  // successive in-window samples: win_ok
     parameter int LOSS_CNT   = 8,  // successive out-of-window samples: win_ok falls; a loss
     parameter int HARM_CNT   = 4,  // successive in-window hdet = 0 samples: a loss (harmonic)
     parameter int RETRY      = 3,  // acquisitions in a row ending in a loss without lock: lol
@@ -105,15 +105,10 @@ module dotap_ctrl #(
     // (the period moved beyond what tracking follows: re-acquire and choose the tap again),
     // going up, or going down from above L_START.
     parameter int FAR_STEPS  = 4,
-    // Park scan: probe bands (codes) in rising order, and the band (code) chosen when
-    // probe i is the first with lag = 1 (BAND_i) or when none is (BAND_NONE).
-    parameter int PROBE_0    = 24,
-    parameter int PROBE_1    = 40,
-    parameter int PROBE_2    = 56,
-    parameter int BAND_0     = 8,
-    parameter int BAND_1     = 24,
-    parameter int BAND_2     = 32,
-    parameter int BAND_NONE  = 48
+    // Park scan: the probe (code), which is also the band chosen when its parked delay is
+    // below the period (lag = 0), and the band (code) chosen when it is above (lag = 1).
+    parameter int PROBE      = 36,
+    parameter int BAND_FAST  = 12
 ) (
     input  logic        clk_lg,
     input  logic        rst_n,
@@ -147,9 +142,6 @@ module dotap_ctrl #(
   if (SCAN_SETTLE < 3 || SCAN_SETTLE > 15) begin : g_chk_scanset
     $error("SCAN_SETTLE must lie in 3..15 (its register field)");
   end
-  if (SCAN_WAIT < 1 || SCAN_WAIT > 3) begin : g_chk_scanwait
-    $error("SCAN_WAIT must lie in 1..3 (the park's settling before the first probe's sample)");
-  end
   if (RST_CYCLES < 1 || RST_CYCLES > 255) begin : g_chk_rst
     $error("RST_CYCLES must lie in 1..255");
   end
@@ -177,12 +169,8 @@ module dotap_ctrl #(
   if (FAR_STEPS < 2 || FAR_STEPS > 15) begin : g_chk_far
     $error("FAR_STEPS must lie in 2..15 (one step must stay free for the flag's hysteresis)");
   end
-  if (!(PROBE_0 < PROBE_1 && PROBE_1 < PROBE_2 && PROBE_2 <= 56)) begin : g_chk_probe
-    $error("the probe codes must rise and end at most at 56");
-  end
-  if (!(BAND_0 < PROBE_0 && BAND_1 < PROBE_1 && BAND_2 < PROBE_2 && BAND_NONE <= 56))
-  begin : g_chk_band
-    $error("each band chosen must lie below its probe (the line is then faster than T)");
+  if (!(BAND_FAST < PROBE && PROBE <= 56)) begin : g_chk_probe
+    $error("BAND_FAST must lie below PROBE (the line is then faster than T), PROBE at most 56");
   end
 
   // ---------------------------------------------------------------------------
@@ -271,11 +259,21 @@ module dotap_ctrl #(
   logic hi_f, lo_f;
   assign hi_f = sn2[1] & sn3[1] & ~(sn2[0] & sn3[0]);
   assign lo_f = sn2[0] & sn3[0] & ~(sn2[1] & sn3[1]);
-  // The park scan starts on vc_lo in three successive samples (two logic cycles): below
-  // 4.0 GHz the loop holds vctrl at the slow end for good, while the approach's undershoot
-  // at the fast corners crosses it for under two cycles (rtl/README.md, "Park scan").
-  logic lo_3;
+  // The park scan starts on vc_lo (rtl/README.md, "Park scan"): in the sample seen on the
+  // logic's first edge after the release of rst_n (taken 0.5 to 1.5 cycles after it: at
+  // 2.0 GHz vctrl crosses the slow end within about 2 ns of the release, while at 4.0 GHz
+  // the approach's undershoot at the fast corners comes 3.5 ns or more after it); in a
+  // sample that also has lead_w (the line too fast below the window's slow end); or in
+  // three successive samples (below 4.0 GHz the loop then holds vctrl at the slow end for
+  // good, while the undershoot crosses it for under two cycles).
+  logic first;  // the logic's first edge after the release of rst_n
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin
+    if (!rst_i_n) first <= 1'b1;
+    else first <= 1'b0;
+  end
+  logic lo_3, scan_go;
   assign lo_3 = lo_f & sn4;
+  assign scan_go = lo_3 | (sn2[0] & ~sn2[1] & (first | sn2[5]));
 
   // ---------------------------------------------------------------------------
   // Register block. Writes are taken from the logic's first active edge on (edge 3 after
@@ -402,9 +400,8 @@ module dotap_ctrl #(
   logic          band_lim;  // a search ended with a flag at a band limit
   logic          dwell_up;  // direction of the request that cnt is timing in S_LOCKED
   // park scan
-  logic   [ 1:0] probe;  // index of the probe on L now (0..2)
-  logic   [ 1:0] pr_d1;  // index of the probe set one edge ago (3: none); its lag is seen now
-  logic   [ 1:0] scan_wait;  // the scan's first cycles: the park is still moving vctrl
+  logic          probe_on;  // the probe is on L (from the edge after the scan's entry)
+  logic          probe_wt;  // the probe read lag = 1 once: read it again a cycle later
   // tap search
   logic   [ 2:0] sel_d1, sel_d2;  // sel set one and two edges before the last
   logic   [ 2:0] s0;  // the tap where the search started
@@ -433,23 +430,6 @@ module dotap_ctrl #(
   assign can_more = lo_f && (code != L_MAX);
   assign can_less = hi_f && (code != 6'd0);
   assign at_limit = (lo_f && code == L_MAX) || (hi_f && code == 6'd0);
-
-  // Probe codes and the band each outcome chooses.
-  function automatic logic [5:0] probe_code(input logic [1:0] i);
-    case (i)
-      2'd0: return 6'(PROBE_0);
-      2'd1: return 6'(PROBE_1);
-      default: return 6'(PROBE_2);
-    endcase
-  endfunction
-  function automatic logic [5:0] band_pick(input logic [1:0] i);
-    case (i)
-      2'd0: return 6'(BAND_0);
-      2'd1: return 6'(BAND_1);
-      2'd2: return 6'(BAND_2);
-      default: return 6'(BAND_NONE);
-    endcase
-  endfunction
 
   // The tap search's step, from what is known after this cycle's sample.
   //   dir_n, found_n, k_n: the state after the sample; the move follows from them.
@@ -613,9 +593,8 @@ module dotap_ctrl #(
       scanned  <= 1'b0;
       band_lim <= 1'b0;
       dwell_up <= 1'b0;
-      probe    <= 2'd0;
-      pr_d1    <= 2'd3;
-      scan_wait <= 2'd0;
+      probe_on <= 1'b0;
+      probe_wt <= 1'b0;
       sel_d1   <= 3'd0;
       sel_d2   <= 3'd0;
       s0       <= 3'd0;
@@ -631,7 +610,6 @@ module dotap_ctrl #(
       // Pipelines that every state keeps.
       sel_d1 <= sel_q;
       sel_d2 <= sel_d1;
-      pr_d1  <= (state == S_SCAN && !restart && scan_wait == 2'd0) ? probe : 2'd3;
       if (blank != 8'd0) blank <= blank - 8'd1;
 
       if (restart) begin
@@ -691,17 +669,17 @@ module dotap_ctrl #(
               blank    <= c_blank;
             end else if (pd_rst_q) begin
               pd_rst_q <= 1'b0;  // the forced walk down has ended: re-arm the detector
-            end else if (!force_band && blank_done && (scanned ? lo_f : lo_3)) begin
+            end else if (!force_band && blank_done && (scanned ? lo_f : scan_go)) begin
               // Too fast at the slow end: the period is beyond this band.
               if (code == L_MAX) begin
                 band_lim <= 1'b1;
                 nl       = 1'b1;
               end else if (!scanned) begin
                 ns       = S_SCAN;
-                cp_rst_q <= 1'b1;
-                nc       = probe_code(2'd0);
-                probe    <= 2'd0;
-                scan_wait <= 2'(SCAN_WAIT);
+                cp_rst_q <= 1'b1;  // the park first; L unchanged on this edge
+                probe_on <= 1'b0;
+                probe_wt <= 1'b0;
+                cnt      <= c_scanset;  // SCAN_SETTLE counts from this edge to the tap search
               end else begin
                 ns = S_ACQ;
                 nc    = band_up(code);
@@ -742,39 +720,40 @@ module dotap_ctrl #(
           end
 
           S_SCAN: begin
-            // Probe i is on L from the edge that set it (edge m); the falling-edge flop
-            // samples lag at m + 1/2 and this logic sees it at m + 2, with pr_d1 = i. The
-            // first probe stands SCAN_WAIT + 1 cycles: the park moves vctrl from where the
-            // loop left it to the fast end in about a nanosecond, and the bias's gates follow
-            // with a lag of about another (t63, cells/bias.sp), so that a sample at entry +
-            // 1/2 still sees the old delay. With SCAN_WAIT = 1 (the sample at entry + 3/2,
-            // 3 ns at 4.0 GHz) the logic bench's case start_4g_scan_edge (a period 3 % above
-            // probe 0's parked delay) read lag = 1 at probe 0 and chose BAND_0 (code 8) where
-            // the settled delays give BAND_1 (code 24); with
-            // SCAN_WAIT = 2 the sample is at entry + 5/2 (5 ns at 4.0 GHz, 10 ns at 2.0).
-            if (scan_wait != 2'd0) scan_wait <= scan_wait - 2'd1;
-            else if (pr_d1 != 2'd3 && lag_s) begin
+            // Entry edge E: the park starts with L unchanged (the loop left vctrl low, where
+            // a slower band could put the line beyond two periods and the detector on the
+            // wrong pair of edges). E + 1: L = PROBE, with vctrl parked (cp.sp: about a
+            // nanosecond) and the bias following. E + 2: the probe's lag, sampled by the
+            // first synchroniser flop on the falling edge E + 3/2 (half a cycle after L
+            // changed, 1.5 cycles after the park started), picks PROBE when it is 0: the
+            // line, if the park has not settled yet, is only slower than it will be. A 1 is
+            // read again on E + 3 (the sample at E + 5/2: the bias lags the park by about a
+            // nanosecond, and at 4.0 GHz E + 3/2 is 3 ns after the park started): 1 again
+            // picks BAND_FAST. The loop is then released after one cycle of detector reset
+            // (S_REL).
+            if (!cnt_done) cnt <= cnt - 8'd1;
+            if (!probe_on) begin
+              nc       = 6'(PROBE);
+              probe_on <= 1'b1;
+            end else if (sn1[2] && !probe_wt) probe_wt <= 1'b1;
+            else begin
               ns       = S_REL;
-              nc       = band_pick(pr_d1);
+              nc       = sn1[2] ? 6'(BAND_FAST) : 6'(PROBE);
               pd_rst_q <= 1'b1;
               scanned  <= 1'b1;
-            end else if (pr_d1 == 2'd2) begin
-              ns       = S_REL;
-              nc       = band_pick(2'd3);
-              pd_rst_q <= 1'b1;
-              scanned  <= 1'b1;
-            end else if (probe < 2'd2) begin
-              probe <= probe + 2'd1;
-              nc    = probe_code(probe + 2'd1);
-            end else probe <= 2'd3;  // all probes set: wait for the last sample
+            end
           end
 
           S_REL: begin
-            // The detector was reset for one cycle with vctrl parked: release both.
+            // The detector was reset for one cycle with vctrl parked: release both. The tap
+            // search starts SCAN_SETTLE edges after the scan's entry, and one edge after the
+            // release at the earliest: its first sample, of s0, is then taken on the release
+            // edge, in the band picked (the logic bench's harmonic_3g read tap 0 wrong with a
+            // sample from S_REL's edge).
             ns       = S_ACQ;
             cp_rst_q <= 1'b0;
             pd_rst_q <= 1'b0;
-            cnt      <= c_scanset;
+            cnt      <= cnt_done ? 8'd1 : cnt - 8'd1;
           end
 
           S_LOCKED: begin

@@ -6,8 +6,8 @@
 //   vvp -n build/rtl/tb.vvp        (prints cases = C and failures = N; exits 1 if N > 0)
 //
 // The controller is instantiated with its parameter defaults (L_START = 4, ACQ_SETTLE = 5,
-// SCAN_SETTLE = 4, LOCK_CNT = 4, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 4,
-// probes 24, 40, 56, bands 8, 24, 32, 48). The localparams below repeat them; the case "parameters" checks
+// SCAN_SETTLE = 4, LOCK_CNT = 3, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 4,
+// PROBE = 36, BAND_FAST = 12). The localparams below repeat them; the case "parameters" checks
 // them against the instance, and the case "registers" against the read-back at 0x3..0x7
 // (docs/registers.md). The testbench drives the controller by its ports only.
 //
@@ -71,16 +71,12 @@
 //
 // Expected start-up path (from the tables, with settled flags): with T > D_slow(L) (vc_lo)
 // the park scan the first time, then +8 per vc_lo; vc_hi is not acted on before lock. The
-// scan picks BAND_i for the first probe i with D_park(probe i) > T, BAND_NONE when none.
-// Probe 0 is set on the edge E that starts the park and stands SCAN_WAIT + 1 = 3 cycles
-// (scan_wait): its lag is sampled at E + 5/2, 20 T after the park started. Its lag can still see vctrl
-// rising to the park only when T lies between D_park(24) and the delay 2 T before that
-// sample (v rising from 0.35 with the park's time constant for 18 T less two grid steps);
-// there probe 0 is ambiguous and BAND_0 is accepted as well (the rest of the path then
-// follows from it). That range is now a few fs wide; with the sample at E + 1/2 (2 T after
-// the park started, the previous controller) it spans several ps, and the case "probe-0
-// boundary" (T = 335, c = 1) requires T to lie inside that old range and outside the new
-// one, where the pick must be BAND_1. After lock, with T < D(0.695) the loop
+// scan has one probe: it picks BAND_FAST when D_park(PROBE) > T, PROBE otherwise. The park
+// starts on the scan's entry edge E with L unchanged, PROBE is set on E + 1, and its lag is
+// sampled on the falling edge E + 3/2 (4 T after the band step, 12 T after the park
+// started, where the model's lag has followed both) and acted on at E + 2; a 1 is read again
+// from the sample at E + 5/2, acted on at E + 3. The case
+// "probe boundary" puts T just below and just above D_park(PROBE). After lock, with T < D(0.695) the loop
 // sits above the window (between the fast end and the park, or above the park beyond the
 // corners) and drift tracking steps L down one cell per DWELL edges of vc_hi, BLANK edges
 // apart, until the window holds T; the steps are checked against the tables' count and,
@@ -97,15 +93,14 @@
 //     ACQ_SETTLE - 2 more edges: the tap search (S_TAP) starts on edge ACQ_SETTLE (5).
 //     After a restart the release edge r0 (S_RESET to S_ACQ, cnt = ACQ_SETTLE) gives S_TAP
 //     on r0 + ACQ_SETTLE; r0 = restart edge + max(RST_CYCLES, the taps from sel to 0).
-//   - A park scan starts on edge M, the first edge with lo_3 (M >= 4: the earliest third
-//     sample is the one at 1/2; M >= r0 + 1 after a restart). On M the park and PROBE_0
-//     are set; on M + 1 and M + 2 nothing advances (scan_wait, SCAN_WAIT = 2); PROBE_1 is
-//     set on M + 3 and PROBE_2 on M + 4. Probe 0's lag (sampled at M + 5/2) is acted on at
-//     M + 4, probe 1's (M + 7/2) at M + 5, probe 2's (M + 9/2), or none, at M + 6: a probe set on
-//     edge m >= M + 1 has its lag acted on at m + SCAN_SEEN (2), probe 0 at M + SCAN_WAIT +
-//     SCAN_SEEN. S_REL is therefore on M + SCAN_WAIT + SCAN_SEEN + min(i, 2) for outcome
-//     BAND_i (BAND_NONE: as BAND_2). The release (S_REL to S_ACQ) is S_REL + 1, with cnt =
-//     SCAN_SETTLE: S_TAP on S_REL + 1 + SCAN_SETTLE.
+//   - A park scan starts on edge M, the first edge with go: vc_lo (and not vc_hi) in the
+//     sample of the logic's first edge after rst_n (edge 3, the sample at 3/2), or in a
+//     sample with lead_w, or lo_3 (M >= 3; M >= r0 + 1 after a restart). On M the park
+//     starts with L unchanged; PROBE is set on M + 1; its lag, sampled on the falling edge
+//     M + 3/2 by the first synchroniser flop, is acted on at M + 2: lag = 0 gives S_REL on
+//     M + 2 with PROBE; lag = 1 is read again from the sample at M + 5/2 on M + 3: S_REL
+//     there with BAND_FAST (1) or PROBE (0). The release (S_REL to S_ACQ) is S_REL + 1; the
+//     tap search starts on max(M + SCAN_SETTLE, S_REL + 2).
 //   - A band step up after the scan (lo_f on edge u, no sooner than S_REL + 2 and BLANK + 1
 //     edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP on u + SCAN_SETTLE.
 //   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
@@ -120,12 +115,12 @@
 //     the target: lock on entry + 3 + j + max(d - 1, 0), d = taps from sel to the target
 //     on entry + 3 + j; that is entry + 5 to entry + 7 (TAP_MIN, TAP_MAX).
 //   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 7 = 12; scan:
-//   N <= M + SCAN_WAIT + SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 2 + 2 + 2 + 1 + 4
-//   + 7 = M + 18; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 11 (after a
-//   restart the same, counted from r0). With this model's vc_lo (from the park to below the
-//   window in about a cycle, then the comparator and the synchroniser) M is 6 or 7 (5 and 8
-//   with the pulses that the three-sample case injects): the scan then ends a tap search
-//   begun on edge 5, and on M = 7 that search has moved sel one tap. The
+//   N <= max(M + SCAN_SETTLE, M + 5) + TAP_MAX = M + 12; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX =
+//   u_last + 11 (after a restart the same, counted from r0); locked also waits for win_ok
+//   (LOCK_CNT in-window samples), which the reference lock detector checks on every edge.
+//   With this model's vc_lo (from the park to below the window in about a cycle, then the
+//   comparator and the synchroniser) M is 3 to 7 (6 and 8 with the pulses that the
+//   three-sample case injects): on M = 8 the scan ends a tap search begun on edge 5. The
 //   testbench computes the exact expected edge from the expected path, the reference flags
 //   and the tap model, and checks N against it and against the bound.
 //
@@ -159,23 +154,23 @@
 // edge on which a forced walk moves L down and is 0 outside S_REL, S_RESET and those
 // edges; the detector's pairing is never lost. Park scan (every scan in every case, from
 // the reference synchroniser on the model's flags): S_SCAN is entered only on an edge with
-// three synchronised samples of vc_lo (lo_3), and then runs edge for edge as derived
-// below: L = PROBE_0 on the entry edge E and on E + 1, PROBE_1 on E + 2, PROBE_2 on E + 3
-// and E + 4 while the scan runs; S_REL on E + 3 + i with BAND_i for the first probe i
-// whose lag sample (seen on E + 3 + i) is 1, on E + 5 with BAND_NONE when none is (a
-// restart ends the check). A +8 step comes only after a park scan, on an edge with a
+// go (above), with L unchanged, and then runs edge for edge: L = PROBE on E + 1; S_REL on
+// E + 2 with PROBE when the falling-edge lag sample at E + 3/2 is 0; otherwise S_SCAN on
+// E + 2 and S_REL on E + 3 with BAND_FAST or PROBE from the sample at E + 5/2 (a restart
+// ends the check). A +8 step comes only after a park scan, on an edge with a
 // filtered vc_lo.
 //
 // Cases (named; the count is printed with the failures):
 //   - parameters: the localparams against the instance.
 //   - start-up at T = 250, 300, 333, 400, 450, 500 ps, corners 0.75, 1.0, 1.25, and the
-//     paths that matrix does not show: BAND_0 (a narrow window), a lock between the fast
-//     end and the park and three locks above it (beyond the slow corner) with one to four
-//     tracking steps down after lock, the probe-0 boundary (scan_wait), BAND_NONE then a
-//     band step up, the slow limit (lol, band_lim), comparator glitches of one sample
-//     (ignored), and the three-sample rule (a vc_lo pulse sampled twice before lock starts
-//     no scan; one sampled three times starts it on the edge after its third sample is
-//     in, in S_ACQ and in the middle of a tap search). Each
+//     paths that matrix does not show: BAND_FAST then +8 (a narrow window), a lock between
+//     the fast end and the park and three locks above it (beyond the slow corner) with one
+//     to four tracking steps down after lock, the probe boundary (T just below and above
+//     D_park(PROBE)), PROBE then band steps up, the slow limit (lol, band_lim), comparator
+//     glitches of one sample (ignored), and the three-sample rule (a vc_lo pulse sampled
+//     twice before lock, after the first edge and without lead_w, starts no scan; one
+//     sampled three times starts it on the edge after its third sample is in, in S_ACQ and
+//     in the middle of a tap search). Each
 //     checks the path (scan or not, the band picked, the steps), L, the park bound (within
 //     the corners the loop locks at or below the park), the tap, the lock time (exact and
 //     against the bound), the registers at lock, the tracking after lock, the window
@@ -224,13 +219,7 @@
 // not reached) fails.
 `timescale 1ps / 1ps
 
-module tb_dotap_ctrl #(
-    // Edges from the edge that sets a probe's code to the edge that acts on its lag: 2 in
-    // the controller's header ("lag comes back two cycles after each probe"). A controller
-    // that puts the probe on the line one edge later (for instance through one more
-    // pipeline stage) documents 3 and is checked with -Ptb_dotap_ctrl.SCAN_SEEN=3.
-    parameter int SCAN_SEEN = 2
-);
+module tb_dotap_ctrl;
 
   // ---------------------------------------------------------------------------
   // The defaults of dotap_ctrl (not overridden).
@@ -241,13 +230,16 @@ module tb_dotap_ctrl #(
   localparam int BLANK = 4;
   localparam int DWELL = 4;
   localparam int LIMIT = 8;
-  localparam int LOCK_CNT = 4;
+  localparam int LOCK_CNT = 3;
   localparam int LOSS_CNT = 8;
   localparam int HARM_CNT = 4;
   localparam int RETRY = 3;
   localparam int FAR_STEPS = 4;  // a parameter only (no register)
-  localparam int PROBE_0 = 24, PROBE_1 = 40, PROBE_2 = 56;
-  localparam int BAND_0 = 8, BAND_1 = 24, BAND_2 = 32, BAND_NONE = 48;
+  localparam int PROBE = 36, BAND_FAST = 12;
+  // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
+  // case checks that T lies within 3 % of it).
+  // D_park(36) = 0.99 (4 x 455.9 + 4 x 396.4) / 8 = 421.9 ps.
+  localparam int PB_LO = 415, PB_HI = 434;
   localparam int L_MAX = 56;
 
   // State codes (STATE register [2:0]).
@@ -261,8 +253,6 @@ module tb_dotap_ctrl #(
 
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
   localparam int TAP_MIN = 5, TAP_MAX = 7;
-  // Extra edges that the park scan's first probe stands (scan_wait), from the RTL.
-  localparam int SCAN_WAIT = 2;
 
   // Model constants.
   localparam int GRID = 23;  // ps
@@ -696,12 +686,18 @@ module tb_dotap_ctrl #(
   end
   wire ref_hi_f = r2[1] & r3[1] & ~(r2[0] & r3[0]);
   wire ref_lo_f = r2[0] & r3[0] & ~(r2[1] & r3[1]);
-  wire ref_lo_3 = ref_lo_f & r4;  // three successive samples: what starts a park scan
+  wire ref_lo_3 = ref_lo_f & r4;  // three successive samples
+  // What starts a park scan on the next rising edge (header): lo_3, or vc_lo (not vc_hi) in
+  // the sample with lead_w, or in the sample of the logic's first edge after rst_n.
+  wire ref_go_nf = ref_lo_3 | (r2[0] & ~r2[1] & r2[5]);
+  wire ref_go_f = ref_lo_3 | (r2[0] & ~r2[1]);
   // Filtered flags (and lo_3, and the synchronised lag) that the logic sees on rising edge
   // n (absolute count cyc).
   bit hi_seen[NBUF];
   bit lo_seen[NBUF];
   bit lo3_seen[NBUF];
+  bit go_seen[NBUF];  // the scan's start condition
+  bit lagraw_seen[NBUF];  // lag in the first synchroniser flop (the falling-edge sample) on edge n
   bit lag_seen[NBUF];
   bit win_seen[NBUF];  // in the window: neither lag_w nor lead_w
   bit hd_seen[NBUF];  // hdet
@@ -1015,6 +1011,8 @@ module tb_dotap_ctrl #(
     hi_seen[(cyc+1)%NBUF] = ref_hi_f;
     lo_seen[(cyc+1)%NBUF] = ref_lo_f;
     lo3_seen[(cyc+1)%NBUF] = ref_lo_3;
+    go_seen[(cyc+1)%NBUF] = (released && cyc + 1 - base_cyc == 3) ? ref_go_f : ref_go_nf;
+    lagraw_seen[cyc%NBUF] = r1[2];
     lag_seen[(cyc+1)%NBUF] = r2[2];
     win_seen[(cyc+1)%NBUF] = !r2[4] && !r2[5];
     hd_seen[(cyc+1)%NBUF] = r2[3];
@@ -1078,34 +1076,30 @@ module tb_dotap_ctrl #(
           !(st == ST_REL && st_prev == ST_SCAN))
         fail($sformatf("L stepped down %0d -> %0d before lock (state %0d -> %0d)", code_prev, code_now,
                        st_prev, st));
-      // Park scan, edge for edge (header): entered on an edge with lo_3; the probes; the
-      // pick from the first probe whose synchronised lag sample is 1.
+      // Park scan, edge for edge (header): entered on an edge with go, L unchanged; PROBE on
+      // entry + 1; S_REL on entry + 2 with the pick from the falling-edge lag sample.
       if (scan_e >= 0) begin
-        int k, ie;
+        int k, pk;
         string bad;
         k = cyc - scan_e;
         bad = "";
         if (st == ST_RESET) scan_e = -1;  // a restart ends the scan
         else begin
-          // (k0 = SCAN_WAIT + SCAN_SEEN = 4: probe i's lag is acted on at entry + k0 + i)
-          ie = -1;  // the outcome due on this edge (-1: the scan goes on)
-          if (k >= SCAN_WAIT + SCAN_SEEN && k < SCAN_WAIT + SCAN_SEEN + 2 && lag_seen[cyc%NBUF])
-            ie = k - SCAN_WAIT - SCAN_SEEN;
-          if (k == SCAN_WAIT + SCAN_SEEN + 2) ie = lag_seen[cyc%NBUF] ? 2 : 3;
-          if (ie >= 0) begin
-            string why;
-            if (ie == 3) why = "no probe with lag = 1";
-            else why = $sformatf("probe %0d the first with lag = 1", ie);
-            if (st != ST_REL || code_now != band_pick(ie))
-              bad = $sformatf("state %0d L %0d, expected S_REL with L = %0d (%s)", st, code_now, band_pick(ie), why);
-          end else if (st != ST_SCAN ||
-                       code_now != probe_code((k <= SCAN_WAIT) ? 0 : (k == SCAN_WAIT + 1) ? 1 : 2))
-            bad = $sformatf("state %0d L %0d, expected S_SCAN with L = %0d", st, code_now,
-                            probe_code((k <= SCAN_WAIT) ? 0 : (k == SCAN_WAIT + 1) ? 1 : 2));
+          pk = lagraw_seen[cyc%NBUF] ? BAND_FAST : PROBE;
+          if (k == 1 && (st != ST_SCAN || code_now != PROBE))
+            bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE", st, code_now);
+          if (k == 2 && !lagraw_seen[cyc%NBUF] && (st != ST_REL || code_now != PROBE))
+            bad = $sformatf("state %0d L %0d, expected S_REL with L = PROBE (lag sample 0)", st, code_now);
+          if (k == 2 && lagraw_seen[cyc%NBUF] && (st != ST_SCAN || code_now != PROBE))
+            bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE (lag sample 1: read again)", st,
+                            code_now);
+          if (k == 3 && (st != ST_REL || code_now != pk))
+            bad = $sformatf("state %0d L %0d, expected S_REL with L = %0d (second lag sample %b)", st, code_now,
+                            pk, lagraw_seen[cyc%NBUF]);
           if (bad != "") begin
             fail($sformatf("park scan entered on edge %0d: on entry + %0d %s", scan_e - base_cyc, k, bad));
             scan_e = -1;
-          end else if (ie >= 0) begin
+          end else if (st == ST_REL) begin
             n_scan_chk++;
             scan_e = -1;
           end
@@ -1115,10 +1109,10 @@ module tb_dotap_ctrl #(
         if (st == ST_SCAN) begin
           n_scan_obs++;
           scan_edge_obs = cyc;
-          if (!lo3_seen[cyc%NBUF])
-            fail($sformatf("park scan started on edge %0d without three synchronised samples of vc_lo (lo_f %b)",
-                           cyc - base_cyc, lo_seen[cyc%NBUF]));
-          if (code_now != PROBE_0) fail($sformatf("park scan started with L = %0d, not PROBE_0", code_now));
+          if (!go_seen[cyc%NBUF])
+            fail($sformatf("park scan started on edge %0d without its start condition (lo_f %b, lo_3 %b)",
+                           cyc - base_cyc, lo_seen[cyc%NBUF], lo3_seen[cyc%NBUF]));
+          if (code_now != code_prev) fail($sformatf("park scan started with L %0d -> %0d, not unchanged", code_prev, code_now));
           scan_e = cyc;
         end
         if (st == ST_REL) begin
@@ -1188,10 +1182,11 @@ module tb_dotap_ctrl #(
   // ---------------------------------------------------------------------------
   // References.
   function automatic int probe_code(input int i);
-    return (i == 0) ? PROBE_0 : (i == 1) ? PROBE_1 : PROBE_2;
+    return PROBE;
   endfunction
+  // The scan's outcome i: 0 PROBE (lag = 0), 1 BAND_FAST (lag = 1).
   function automatic int band_pick(input int i);
-    return (i == 0) ? BAND_0 : (i == 1) ? BAND_1 : (i == 2) ? BAND_2 : BAND_NONE;
+    return (i == 1) ? BAND_FAST : PROBE;
   endfunction
 
   // Expected path from the tables (the header's sequence with settled flags): vc_lo when
@@ -1199,12 +1194,10 @@ module tb_dotap_ctrl #(
   // limit); vc_hi is not acted on before lock. Probe i reads lag = 1 when D_park > T. After
   // lock, vc_hi (v above V_FAST - V_HYST where D = T, i.e. T < D(0.695)) steps L down one
   // cell at a time until it clears: xp_trk steps, to xp_lend.
-  // Probe 0 is set on the edge that starts the park and sampled SCAN_WAIT + 1/2 cycles
-  // later, so its lag may see the line before the park has settled: with v still rising
-  // from V_BELOW (TAU_PARK) at the latest moment whose lag reaches the sample (2 T before
-  // it, less two grid steps), D is d_early.
-  // T between D_park and d_early makes probe 0 ambiguous (xp_amb); p0_lag = 1 gives the
-  // path with lag = 1 at probe 0.
+  // The probe is set one edge after the park started and sampled half a cycle later: its
+  // lag reflects the line 2 T before the sample (less two grid steps), 10 T after the park
+  // started with v rising from V_BELOW (TAU_PARK): D is d_early there. T between D_park and
+  // d_early makes the probe ambiguous (xp_amb); p0_lag = 1 gives the path with lag = 1.
   int xp_l, xp_scan, xp_up, xp_trk, xp_lend;
   bit xp_lim, xp_amb;
   real xp_dpk0, xp_dearly0;
@@ -1223,13 +1216,11 @@ module tb_dotap_ctrl #(
     xp_lim = 1'b0;
     xp_amb = 1'b0;
     xp_dpk0 = line_d(decode_ref(probe_code(0)), 3);
-    // Probe 0's lag is sampled 8 T (SCAN_WAIT + 1/2) after the park started; it surely
-    // reflects D of 2 T before the sample.
-    ve = V_PARK - (V_PARK - V_BELOW) *
-        $exp(-((8.0 * (real'(SCAN_WAIT) + 0.5) - 2.0) * tr - 2.0 * real'(GRID)) / TAU_PARK);
+    // The probe's lag is sampled 12 T after the park started; it surely reflects D of 2 T
+    // before the sample.
+    ve = V_PARK - (V_PARK - V_BELOW) * $exp(-(10.0 * tr - 2.0 * real'(GRID)) / TAU_PARK);
     xp_dearly0 = d_at(probe_code(0), ve);
-    ve = V_PARK - (V_PARK - V_BELOW) * $exp(-(2.0 * tr - 2.0 * real'(GRID)) / TAU_PARK);
-    xp_dearly0_old = d_at(probe_code(0), ve);
+    xp_dearly0_old = xp_dearly0;
     for (int it = 0; it < 20; it++) begin
       if (tr > line_d(decode_ref(l), 2) || (it == 0 && lo_start)) begin
         if (l == L_MAX) begin
@@ -1237,13 +1228,7 @@ module tb_dotap_ctrl #(
           break;
         end else if (!sc) begin
           xp_amb = (xp_dpk0 <= tr && tr < xp_dearly0);
-          xp_scan = 3;
-          for (int i = 0; i < 3; i++) begin
-            if (line_d(decode_ref(probe_code(i)), 3) > tr || (i == 0 && p0_lag)) begin
-              xp_scan = i;
-              break;
-            end
-          end
+          xp_scan = (line_d(decode_ref(PROBE), 3) > tr || p0_lag) ? 1 : 0;
           l  = band_pick(xp_scan);
           sc = 1'b1;
         end else begin
@@ -1267,8 +1252,8 @@ module tb_dotap_ctrl #(
     string s;
     if (scan_i < 0) s = "no scan";
     else begin
-      if (scan_i == 3) s = "scan BAND_NONE";
-      else s = $sformatf("scan BAND_%0d", scan_i);
+      if (scan_i == 1) s = "scan BAND_FAST";
+      else s = "scan PROBE";
       if (n_up > 0) s = {s, $sformatf(", %0d x +8", n_up)};
     end
     if (lim) s = {s, ", limit"};
@@ -1380,9 +1365,9 @@ module tb_dotap_ctrl #(
     for (int n = from; n <= upto && n <= cyc + 1; n++) if (lo_seen[n%NBUF]) return n;
     return -1;
   endfunction
-  // The same for lo_3 (three successive samples: what starts the park scan).
+  // The same for go (what starts the park scan).
   function automatic int first_lo3(input int from, input int upto);
-    for (int n = from; n <= upto && n <= cyc + 1; n++) if (lo3_seen[n%NBUF]) return n;
+    for (int n = from; n <= upto && n <= cyc + 1; n++) if (go_seen[n%NBUF]) return n;
     return -1;
   endfunction
 
@@ -1423,10 +1408,10 @@ module tb_dotap_ctrl #(
           if (tw_locked) xl_early = 1'b1;
           cur = tw_sel;
         end
-        s = m + SCAN_WAIT + SCAN_SEEN + ((xp_scan < 2) ? xp_scan : 2);
+        s = m + ((xp_scan == 1) ? 3 : 2);
         xl_rel = s;
-        e_tap = s + 1 + SCAN_SETTLE;
-        xl_bound = m + SCAN_WAIT + SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX;
+        e_tap = (m + sh_scan > s + 2) ? m + sh_scan : s + 2;
+        xl_bound = ((m + sh_scan > m + 5) ? m + sh_scan : m + 5) + TAP_MAX;
         nxt = s + 2;
         for (int i = 0; i < xp_up && ok; i++) begin
           u = first_lo(nxt, nxt + 400);
@@ -1673,12 +1658,12 @@ module tb_dotap_ctrl #(
 
   // Start-up case. opt: 0 plain; 1 CTRL.tap_rule = 1 written on edge 3; 2 comparator
   // glitches (a single vc_lo sample on edge 3.5, before lock; a single vc_hi sample in
-  // S_LOCKED, after the steady hold); 3 a vc_lo pulse sampled at 1.5 and 2.5 (lo_f on edge
-  // 4, never lo_3: no scan); 4 a vc_lo pulse sampled at 1.5, 2.5 and 3.5 (lo_3 on edge 5:
-  // the scan starts there, in S_ACQ); 5 the probe-0 boundary: T must lie in the range where
-  // probe 0 sampled at entry + 1/2 was ambiguous, and outside the range at entry + 5/2; 6 a
-  // vc_lo pulse sampled at 4.5, 5.5 and 6.5 (lo_f on 7 and 8, lo_3 on 8: the scan starts on
-  // 8 and ends the tap search begun on 5, which has moved sel two taps by then).
+  // S_LOCKED, after the steady hold); 3 a vc_lo pulse sampled at 2.5 and 3.5 (after the
+  // first edge's sample and without lead_w: lo_f on edge 5, never go: no scan); 4 a vc_lo
+  // pulse sampled at 2.5, 3.5 and 4.5 (lo_3 on edge 6: the scan starts there, in S_ACQ); 5
+  // the probe boundary: T within 3 % of D_park(PROBE) and outside the probe's ambiguous
+  // range; 6 a vc_lo pulse sampled at 4.5, 5.5 and 6.5 (lo_f on 7 and 8, lo_3 on 8: the
+  // scan starts on 8 and ends the tap search begun on 5, which has moved sel two taps).
   task automatic startup(input string name, input int t, input real c, input real w,
                          input int phi_i, input int run, input int opt);
     case_begin(name);
@@ -1699,11 +1684,10 @@ module tb_dotap_ctrl #(
     exp_path(1'b0, opt == 4 || opt == 6);
     pth = path_str(xp_scan, xp_up, xp_lim, xp_trk);
     if (opt == 5) begin
-      $display("  probe 0 (L = %0d) at T = %0d: D_park %0.3f ps; D 2 T before the sample at entry + 1/2: %0.3f ps, at entry + SCAN_WAIT + 1/2: %0.6f ps",
-               probe_code(0), t, xp_dpk0, xp_dearly0_old, xp_dearly0);
-      if (!(xp_dpk0 <= real'(t) && real'(t) < xp_dearly0_old) || xp_amb)
-        fail("T does not lie in the range where probe 0 sampled at entry + 1/2 was ambiguous and outside the range at entry + SCAN_WAIT + 1/2: the case cannot show scan_wait");
-      if (xp_scan != 1) fail($sformatf("the probe-0 boundary case expects BAND_1 from the tables, not outcome %0d", xp_scan));
+      $display("  probe (L = %0d) at T = %0d: D_park %0.3f ps; D 2 T before the sample: %0.6f ps",
+               PROBE, t, xp_dpk0, xp_dearly0);
+      if (!(real'(t) > 0.97 * xp_dpk0 && real'(t) < 1.03 * xp_dpk0) || xp_amb)
+        fail("T does not lie within 3 % of D_park(PROBE) outside the ambiguous range: the case cannot show the boundary");
     end
     release_rst();
     if (opt == 1) begin
@@ -1729,7 +1713,7 @@ module tb_dotap_ctrl #(
       // pf + 1/2 .. pf + np - 1/2; lo_f from edge pf + 3 (np - 1 edges), lo_3 on pf + 4 when
       // np = 3.
       np = (opt == 3) ? 2 : 3;
-      pf = (opt == 6) ? 4 : 1;
+      pf = (opt == 6) ? 4 : 2;
       repeat (pf) @(posedge clk_lg);  // edge pf
       glitch_samples = 0;
       #(2 * half_ps / 5);
@@ -1747,18 +1731,18 @@ module tb_dotap_ctrl #(
           n_f++;
           if (e_f < 0) e_f = i - base_cyc;
         end
-        if (lo3_seen[i%NBUF]) begin
+        if (go_seen[i%NBUF]) begin
           n_3++;
           if (e_3 < 0) e_3 = i - base_cyc;
         end
       end
-      $display("  vc_lo pulse of %0d samples: lo_f on %0d edges (first %0d), lo_3 on %0d (first %0d)", np, n_f, e_f,
+      $display("  vc_lo pulse of %0d samples: lo_f on %0d edges (first %0d), go on %0d (first %0d)", np, n_f, e_f,
                n_3, e_3);
       if (opt == 3 && !(n_f == 1 && e_f == pf + 3 && n_3 == 0))
-        fail($sformatf("the reference chain does not show lo_f on edge %0d alone and no lo_3: the case cannot check the rule",
+        fail($sformatf("the reference chain does not show lo_f on edge %0d alone and no go: the case cannot check the rule",
                        pf + 3));
       if (opt != 3 && !(n_f == 2 && e_f == pf + 3 && n_3 == 1 && e_3 == pf + 4))
-        fail($sformatf("the reference chain does not show lo_f on edges %0d, %0d and lo_3 on %0d alone: the case cannot check the rule",
+        fail($sformatf("the reference chain does not show lo_f on edges %0d, %0d and go on %0d alone: the case cannot check the rule",
                        pf + 3, pf + 4, pf + 4));
     end
     if (xp_lim) begin
@@ -1780,10 +1764,10 @@ module tb_dotap_ctrl #(
       wait_locked(200);
       n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
       v_at_lock = v;
-      // Probe 0 judged while the park settles: the other outcome is accepted (and the rest
+      // The probe judged while the park settles: the other outcome is accepted (and the rest
       // of the path follows from it) when T lies in the ambiguous range.
       alt = 1'b0;
-      if (xp_amb && xp_scan != 0 && pick_obs == BAND_0) begin
+      if (xp_amb && xp_scan != 1 && pick_obs == BAND_FAST) begin
         alt = 1'b1;
         exp_path(1'b1);
         pth = {path_str(xp_scan, xp_up, xp_lim, xp_trk), " (probe 0 ambiguous)"};
@@ -1801,8 +1785,8 @@ module tb_dotap_ctrl #(
       if ((xp_scan >= 0) != (n_scan_obs != 0) || n_scan_obs > 1)
         fail($sformatf("%0d park scans, expected %0d", n_scan_obs, (xp_scan >= 0)));
       if (xp_scan >= 0 && pick_obs != band_pick(xp_scan))
-        fail($sformatf("the park scan picked L = %0d, expected %0d (%s): first probe with D_park > T%s",
-                       pick_obs, band_pick(xp_scan), pth, xp_amb ? " or, probe 0 ambiguous, BAND_0" : ""));
+        fail($sformatf("the park scan picked L = %0d, expected %0d (%s): BAND_FAST when D_park(PROBE) > T%s",
+                       pick_obs, band_pick(xp_scan), pth, xp_amb ? " or, the probe ambiguous, BAND_FAST" : ""));
       if (xp_scan >= 0 && xl_rel >= 0 && rel_edge_obs != xl_rel)
         fail($sformatf("the scan ended on edge %0d, expected %0d (scan started on %0d, expected %0d)",
                        rel_edge_obs - base_cyc, xl_rel - base_cyc, scan_edge_obs - base_cyc,
@@ -1846,18 +1830,21 @@ module tb_dotap_ctrl #(
     end
   endtask
 
-  // The three-sample rule (header): at T = 250, c = 1 (no vc_lo of its own), a vc_lo pulse
-  // sampled twice before lock (lo_f on edge 4) starts no scan and the lock follows as
-  // without it; after a new reset, a pulse sampled three times (lo_3 on edge 5) starts the
-  // scan on edge 5, whose probe 0 (D_park(24) > T) picks BAND_0, and the lock follows from
+  // The three-sample rule (header): at T = 252, c = 1 (no vc_lo of its own), a vc_lo pulse
+  // sampled twice before lock (lo_f on edge 5) starts no scan and the lock follows as
+  // without it; after a new reset, a pulse sampled three times (lo_3 on edge 6) starts the
+  // scan on edge 6, whose probe (D_park(36) > T) picks BAND_FAST, and the lock follows from
   // there (exact edges, tap, registers); after a third reset the same pulse three edges
   // later (lo_3 on edge 8) starts the scan in the middle of the first tap search, and the
   // second search starts where the first had left sel.
+  // T = 252, not 250 (the case before the one-probe scan): at 250 the scan's BAND_FAST (12)
+  // puts T between D(12, 0.695) and D(12, 0.70), the model's vc_hi hysteresis, where the
+  // case's own check of the expected path (tracking or not) cannot be judged.
   task automatic three_sample_case();
-    case_begin("three-sample rule: vc_lo sampled twice starts no scan, three times starts it (T = 250)");
-    startup_run("three-sample rule: vc_lo pulse of two samples", 250, 1.0, 1.0, 5, 4, 3);
-    startup_run("three-sample rule: vc_lo pulse of three samples", 250, 1.0, 1.0, 5, 4, 4);
-    startup_run("three-sample rule: three samples in the tap search", 250, 1.0, 1.0, 5, 4, 6);
+    case_begin("three-sample rule: vc_lo sampled twice starts no scan, three times starts it (T = 252)");
+    startup_run("three-sample rule: vc_lo pulse of two samples", 252, 1.0, 1.0, 5, 4, 3);
+    startup_run("three-sample rule: vc_lo pulse of three samples", 252, 1.0, 1.0, 5, 4, 4);
+    startup_run("three-sample rule: three samples in the tap search", 252, 1.0, 1.0, 5, 4, 6);
     case_end();
   endtask
 
@@ -3145,9 +3132,7 @@ module tb_dotap_ctrl #(
         dut.LOSS_CNT != LOSS_CNT || dut.HARM_CNT != HARM_CNT || dut.RETRY != RETRY ||
         dut.FAR_STEPS != FAR_STEPS)
       fail("timing parameters differ from the instance");
-    if (dut.PROBE_0 != PROBE_0 || dut.PROBE_1 != PROBE_1 || dut.PROBE_2 != PROBE_2 ||
-        dut.BAND_0 != BAND_0 || dut.BAND_1 != BAND_1 || dut.BAND_2 != BAND_2 ||
-        dut.BAND_NONE != BAND_NONE)
+    if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST)
       fail("scan parameters differ from the instance");
     case_end();
   endtask
@@ -3184,13 +3169,14 @@ module tb_dotap_ctrl #(
       end
     end
     // Paths that the matrix does not show.
-    startup("start-up BAND_0 (narrow window w = 0.7)", 310, 1.0, 0.7, 3, 4, 0);
+    startup("start-up BAND_FAST (narrow window w = 0.7)", 310, 1.0, 0.7, 3, 4, 0);
     startup("start-up lock between fast end and park, 1 x -1 (c = 1.31)", 250, 1.31, 1.0, 9, 4, 0);
     startup("start-up lock above the park, 2 x -1 (c = 1.36)", 250, 1.36, 1.0, 9, 4, 0);
     startup("start-up lock above the park, 3 x -1 (c = 1.42)", 252, 1.42, 1.0, 10, 4, 0);
     startup("start-up lock at vdd, 4 x -1 to L = 0 (c = 1.46)", 250, 1.46, 1.0, 13, 4, 0);
-    startup("start-up at the probe-0 boundary (T = 335): BAND_1 (scan_wait)", 335, 1.0, 1.0, 7, 4, 5);
-    startup("start-up BAND_NONE then +8 (c = 0.51)", 500, 0.51, 1.0, 14, 4, 0);
+    startup("start-up at the probe boundary, T below D_park(PROBE): BAND_FAST", PB_LO, 1.0, 1.0, 7, 4, 5);
+    startup("start-up at the probe boundary, T above D_park(PROBE): PROBE", PB_HI, 1.0, 1.0, 7, 4, 5);
+    startup("start-up PROBE then +8 (c = 0.51)", 500, 0.51, 1.0, 14, 4, 0);
     startup("start-up slow limit: lol (c = 0.45)", 500, 0.45, 1.0, 1, 4, 0);
     startup("start-up comparator glitches ignored", 250, 1.0, 1.0, 6, 4, 2);
     three_sample_case();
@@ -3247,9 +3233,9 @@ module tb_dotap_ctrl #(
     // Lock-time table.
     $display("");
     $display("Lock time (rising edges of clk_lg from the release of rst_n, or of a restart, to locked;");
-    $display("M: first edge with lo_3 (three samples of vc_lo), which starts the park scan; s0: the tap where");
-    $display("the last search started; bound (header): no scan ACQ_SETTLE + TAP_MAX = 12; scan M + SCAN_WAIT +");
-    $display("SCAN_SEEN + 2 + 1 + SCAN_SETTLE + TAP_MAX = M + 18; after +8 steps u_last + SCAN_SETTLE + TAP_MAX");
+    $display("M: first edge with go (the scan's start condition), which starts the park scan; s0: the tap where");
+    $display("the last search started; bound (header): no scan ACQ_SETTLE + TAP_MAX = 12; scan M + 2 + 1 +");
+    $display("TAP_MAX = M + 10; after +8 steps u_last + SCAN_SETTLE + TAP_MAX");
     $display("= u_last + 11; forced rows: their own)");
     $display("  %-62s %5s %5s  %-52s %3s %2s %5s %5s %5s", "case", "T/ps", "c", "path", "M", "s0", "N", "exp",
              "bound");

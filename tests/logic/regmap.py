@@ -17,18 +17,18 @@ STATE_NAMES = ("S_RESET", "S_ACQ", "S_SCAN", "S_REL", "S_TAP", "S_LOCKED")
 # LDET bits: [0] loss_seen [1] harm_seen (write 1 to clear), [2] lol_retry [3] win_ok ...
 LOSS_SEEN, HARM_SEEN = 1, 2
 
-# The park scan (the RTL's parameter defaults): probe codes in rising order, the code picked
-# when probe i is the first slower than the period, and when none is.
-PROBES = (24, 40, 56)
-PICKS = (8, 24, 32)
-PICK_NONE = 48
+# The park scan (the RTL's parameter defaults): its one probe (PROBE), the code picked when
+# the probe is slower than the period (BAND_FAST), and when it is not (the probe itself).
+PROBES = (36,)
+PICKS = (12,)
+PICK_NONE = 36
 
 # Reset values of the rw registers (the RTL's parameter defaults).
 RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,
          TSET: (4 << 4) | 5,      # SCAN_SETTLE, ACQ_SETTLE
          TTRK: (4 << 4) | 4,      # DWELL, BLANK
          TLIM: (4 << 4) | 8,      # HARM_CNT, LIMIT
-         TLOCK: (8 << 4) | 4,     # LOSS_CNT, LOCK_CNT
+         TLOCK: (8 << 4) | 3,     # LOSS_CNT, LOCK_CNT
          LSTART: (3 << 6) | 4}    # RETRY, L_START
 # Bits that read back as written (the rest read 0).
 RW_MASK = {CTRL: 0x0F, FBAND: 0x3F, FTAP: 0x07, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,

@@ -152,8 +152,8 @@ class Case:
         return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule)" % (sk, lo, hi))
 
     def scan_checks(self, s):
-        """Each park scan's pick against the parked line's delays (the first probe slower
-        than the period picks its band; none picks BAND_NONE), within 1 % of ambiguity."""
+        """Each park scan's pick against the parked line's delays (a probe slower than the
+        period picks its band, regmap.PICKS; none picks PICK_NONE), within 1 % of ambiguity."""
         r = s.rec
         n = len(r["t"])
         i = 0
@@ -213,7 +213,7 @@ class Case:
 async def k_start(k):
     c, p = k.c, k.p
     if c.get("t_over_park0"):
-        # the period just above the parked delay of the scan's first probe
+        # the period just above the parked delay of the scan's probe
         temp = temp_of(p, c)
         a0 = unscaled(p, c, temp)
         d = a0.line_delay(core.band_word(R.PROBES[0]), float(p["park"]["v_park"]), temp)

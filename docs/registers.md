@@ -30,12 +30,12 @@ sticky, write 1 to clear.
 | 0x1 | FBAND | [5:0] | 0 | rw | > 56 -> 56 | forced band code |
 | 0x2 | FTAP | [2:0] | 0 | rw | | forced tap |
 | 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search |
-| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from the release after a park scan, or a +8 step, to the tap search |
+| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a park scan's entry, or from a +8 step after it, to the tap search (after a scan one edge after the release at the earliest) |
 | 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step |
 | | | [7:4] DWELL | 4 | rw | 0 -> 1 | cycles a filtered vc_hi / vc_lo is held before a drift step |
 | 0x5 | TLIM | [3:0] LIMIT | 8 | rw | 0 -> 1 | cycles a flag persists at a band limit (L = 0 or 56) after lock before lol |
 | | | [7:4] HARM_CNT | 4 | rw | 0 -> 1 | successive in-window samples with hdet = 0 that are a loss (harmonic) |
-| 0x6 | TLOCK | [3:0] LOCK_CNT | 4 | rw | 0 -> 1 | successive in-window samples that set win_ok |
+| 0x6 | TLOCK | [3:0] LOCK_CNT | 3 | rw | 0 -> 1 | successive in-window samples that set win_ok |
 | | | [7:4] LOSS_CNT | 8 | rw | 0 -> 1 | successive out-of-window samples that clear win_ok, and in S_LOCKED are a loss |
 | 0x7 | LSTART | [5:0] L_START | 4 | rw | > 56 -> 56 | band code of a restart and a re-acquisition (after rst_n the parameter's value is used) |
 | | | [7:6] RETRY | 3 | rw | 0 -> 1 | acquisitions in a row that end in a loss before locked rose, then lol |
@@ -63,7 +63,7 @@ register field): ACQ_SETTLE 4..15, SCAN_SETTLE 3..15, BLANK 4..15, DWELL 1..15, 
 1..15, LOCK_CNT 1..15, LOSS_CNT 1..15, HARM_CNT 1..15, RETRY 1..3, L_START 0..56,
 RST_CYCLES 1..255 (a parameter only), FAR_STEPS 2..15 (a parameter only: no register
 holds it; the successive drift steps with the flag never clear that make a far-drift
-loss, rtl/README.md "Loss and re-acquisition"), the probe codes rising to at most 56 and each
-band chosen below its probe.
+loss, rtl/README.md "Loss and re-acquisition"), the park scan's PROBE at most 56 and
+BAND_FAST below it (parameters only).
 
 The sequence, the lock detector and the timing these counts set: rtl/README.md.

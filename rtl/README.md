@@ -12,9 +12,11 @@ self-checking Icarus testbench.
 The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
 from the release of `rst_n` and the tap search overlaps the end of its settling, so
 `locked` rises on the tenth to twelfth clk_lg edge after the release (18.5 to 23.5 ns in
-the loop bench at every corner); below about 3.7 GHz a park scan picks the band first (75
-to 85 ns at 2.0 GHz). Figures by corner:
-the README's results.
+the loop bench at every corner); below about 3.7 GHz a park scan of one probe picks the
+band first, from the first samples after the release, and the tap search starts on the
+loop's release after it (13 edges, 51.0 ns, at tt at 2.0 GHz in the loop bench, run
+/work/runs/ctrl/l2_tt_b of 9a58035, 87.0 ns before; docs/attempts/signoff_time-7.md has
+the other figures). Figures by corner: the README's results.
 
 ## Conventions
 
@@ -44,7 +46,9 @@ the README's results.
   sample taken at n - 2, which reflects the select set at n - 3. The synchronisers are
   reset by rst_n itself, so they sample from the release on.
 - A window flag counts ("filtered") when two successive synchronised samples agree;
-  the park scan starts on `vc_lo` in three successive samples.
+  the park scan starts on `vc_lo` (and not `vc_hi`) in the sample seen on the logic's
+  first edge after rst_n, in a sample with `lead_w`, or in three successive samples
+  ("Park scan").
 - `band`, `sel`, `locked` and `lol` come straight from flops; `reg_rdata` is
   combinational from `reg_addr`.
 
@@ -53,9 +57,9 @@ the README's results.
 | State | Outputs | Leaves when |
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
-| S_ACQ | pump and detector running in band L | vc_lo in three samples (before a scan): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
-| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed, L = PROBE_0 (SCAN_WAIT + 1 = 3 cycles), PROBE_1, PROBE_2 | the first probe with lag = 1, or none after the last: to S_REL with the band it picks |
-| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall, to S_ACQ |
+| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | E + 2: the probe's lag (the falling-edge sample at E + 3/2) = 0 picks PROBE, to S_REL; a 1 is read again on E + 3 (the sample at E + 5/2): BAND_FAST (1) or PROBE (0), to S_REL |
+| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall, to S_ACQ; the tap search starts SCAN_SETTLE edges after E, one edge after the release at the earliest |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
 | S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
@@ -83,27 +87,43 @@ undershoot crossed vc_lo and started a needless scan.
 
 ### Park scan
 
-Below about 3.7 GHz the period lies beyond the start band's slow end and vc_lo stays
-high: the scan then compares the line's delay at the park with the period, band by
-band, with the pump off. `lag` at the park is memoryless: the detector stays armed
-while the park speeds the line up (the line then stays faster than one period) and
-while the probes slow it down, so each probe reads D_park(probe) > T. The first probe
-stands SCAN_WAIT + 1 = 3 cycles (its lag sampled 2.5 cycles after the park started: 5 ns
-at 4.0 GHz), since the park takes about a nanosecond (cells/cp.sp) to move vctrl from the
-slow end to the fast end and the bias's gates follow it with a lag of about another: with
-the sample 1.5 cycles after the park (SCAN_WAIT = 1), a period 3 % above probe 0's parked
-delay at 4.0 GHz read lag = 1 at probe 0 (the logic bench's case start_4g_scan_edge).
+Below about 3.7 GHz the period lies beyond the start band's slow end: vc_lo rises. At
+2.0 GHz vctrl falls from the park through the window's slow end within about 2 ns of the
+release (the lead is 250 to 350 ps a cycle), and the comparator's delay (about 0.8 ns)
+adds to that; at 4.0 GHz the approach's undershoot at the fast corners crosses the slow
+end for under two cycles, 3.5 ns or more after the release (the logic bench's model at
+0.75 to 0.8 times the tt line). The scan therefore starts on vc_lo (not with vc_hi) in
+any of: the sample seen on the logic's first edge after rst_n (edge 3: the sample at 3/2,
+0.5 to 1.5 cycles after the release, at most 3 ns at 4.0 GHz); a sample that also has
+lead_w (the line too fast below the window's slow end); three successive samples (the
+loop then holds vctrl below the slow end for good). After a restart or a loss the first
+rule does not apply.
 
-The probes are bands 3, 5 and 7 (codes 24, 40, 56) and the band picked for each
-outcome puts the period near the middle of its window at every corner, from the line
-bench's tables (delay at 0.70 and 0.55 * vdd by band; the middle of a band's window is
-about 1.24 times its fast end): with p the first band whose fast-end delay exceeds T,
-the band whose window centre is nearest T is about round(0.81 p - 0.97) at tt, ss_hot
-and ff_cold alike. The first probe with lag = 1 picks BAND_0 = band 1 (p = 3), BAND_1 =
-band 3 (p = 4 or 5), BAND_2 = band 4 (p = 6 or 7); none picks BAND_NONE = band 6 (p =
-8). After the pick the detector is reset for one cycle (S_REL), since the fall in delay
-could leave it paired with the wrong input edge, and the loop is released from the
-park. If the pick's window still misses the period, vc_lo steps L up by one band.
+The scan has one probe. On its entry edge E the park starts with L unchanged: the loop
+has left vctrl low, where a slower band could put the line beyond two periods and the
+detector on the wrong pair of edges (the logic bench's model at 4.0 GHz, 0.7 times the tt
+line, with the probe set on E). On E + 1, with vctrl parked (about a nanosecond,
+cells/cp.sp) and the bias following, L = PROBE (code 36, a rise in delay: the detector
+keeps its pairing). On E + 2 the probe's `lag`, sampled by the first synchroniser flop on
+the falling edge E + 3/2 (half a cycle after L changed, 1.5 cycles after the park
+started; the level is static by then, and that flop has half a cycle to resolve), picks
+PROBE when lag = 0 (D_park(36) < T; a park not yet settled only makes the line slower).
+A 1 is read again a cycle later (the sample at E + 5/2): at 4.0 GHz E + 3/2 is 3 ns after
+the park started and the bias still lags (the logic bench's start_4g_scan_edge, a period
+3 % above D_park(36), read lag = 1 there); 1 again picks BAND_FAST (code 12). A lag = 1
+from a genuine vc_lo implies D_park(12) < T (T exceeds about D(4, 0.40 vdd), 1.4 times
+D_park(12) in the line's tables at tt), and D_park(12) lies below one period of 4.0 GHz
+at tt, so that a scan that a spurious vc_lo starts at 4.0 GHz still picks a band the loop
+can lock in (the testbench's three-sample case; code 20 failed it there). At 2.0 GHz the
+two outcomes put T at 1.2 to 1.6 times D_park of the band picked at 0.8 to 1.32 times
+the tt line (the window's slow end is about 1.85 times its fast end): PROBE at tt,
+ss_cold and the fast corners, BAND_FAST at ss_hot. Then the detector is reset for one cycle (S_REL) and the
+loop is released from the park. The tap search starts SCAN_SETTLE (4) edges after E, and
+one edge after the release at the earliest, so that its first sample (of tap 0) is taken
+on the release edge in the band picked: with the search on the release itself, the
+logic bench's harmonic_3g read tap 0 from S_REL's edge and chose a tap one off. If the
+pick's window still misses the period, a filtered vc_lo steps L up by one band (+8) and
+the tap search follows SCAN_SETTLE edges after that step.
 
 ### Tap search
 
@@ -124,7 +144,7 @@ to 7 edges from the entry to S_TAP (the testbench checks every case).
 counts of successive samples in the window, out of it, and in it with `hdet` = 0 run from
 the logic's first edge (edge 3 after the release of rst_n) in every state; they are
 cleared while cp_rst or pd_rst is high and for one edge after (the samples seen then
-were taken before the release). `win_ok` rises when LOCK_CNT (4) successive samples are
+were taken before the release). `win_ok` rises when LOCK_CNT (3) successive samples are
 in the window and falls when LOSS_CNT (8) successive samples are out of it (a
 hysteresis: shorter runs out of the window leave it). `locked` = S_LOCKED and win_ok and
 not lol and not HARM_CNT successive in-window samples with hdet = 0; it is registered
@@ -188,13 +208,16 @@ the release):
 
 - no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12: at most 24 ns after the release
   (edge 1 comes up to one cycle after it), 18.5 to 23.5 ns in the loop bench;
-- with a scan started on edge M: the scan ends on M + 4, M + 5 or M + 6 (by the probe
-  that answers; SCAN_WAIT = 2), then N <= M + 6 + 1 + SCAN_SETTLE + 7 = M + 18; M is 4 to
-  6 at 2.0 GHz (vc_lo rises a few ns after the release, and three samples of it take two
-  cycles), so N is about 21 to 24 edges at 2.0 GHz (M = 6): one edge (4 ns) more than
-  with SCAN_WAIT = 1, whose loop bench runs locked 75 to 85 ns after the release.
+- with a scan started on edge M: S_REL on M + 2 (PROBE) or M + 3 (a lag = 1 read
+  again), the release one edge later, the tap search's entry on max(M + SCAN_SETTLE,
+  S_REL + 2) = M + 4 or M + 5, then N <= M + 5 + 7 = M + 12; win_ok can come later than
+  the tap search (the lock detector's counts start again after the park: LOCK_CNT = 3
+  samples in the window, the first seen on the second edge after the release). M is 3 at
+  2.0 GHz when vc_lo is in the first edge's sample, up to 6 when the scan waits for three
+  samples, so N is about 13 to 15 edges at 2.0 GHz (13 at tt in the loop bench: 51.0 ns
+  after the release, run /work/runs/ctrl/l2_tt_b; docs/attempts/signoff_time-7.md).
 
-ACQ_SETTLE = 5 and SCAN_SETTLE = 4 are set from the loop's measured settling: from the
+ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a scan's entry, or from a +8 step) are set from the loop's measured settling: from the
 park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the
 corners that ring the most (the loop bench's vctrl), and the first tap sample is taken
 on edge ACQ_SETTLE - 1; below 4.0 GHz the loop settles in fewer logic cycles. BLANK = 4
@@ -204,12 +227,12 @@ cycles, against about a nanosecond for the park (cells/cp.sp).
 
 The lock detector leaves these edges as they are where win_ok is there when sel reaches
 the chosen tap (its counts run from the release: at 4.0 GHz the loop is in the window
-from about edge 4 or 5, so LOCK_CNT = 4 samples are in by edge 8 or 9, before the tap
+from about edge 4 or 5, so LOCK_CNT = 3 samples are in by edge 7 or 8, before the tap
 search ends on edge 10 to 12); otherwise locked rises on the first edge with win_ok.
 A re-acquisition after a loss takes RST_CYCLES (or the taps from sel to 0, if more)
 plus the start-up's edges from the release: in the testbench 2.0 -> 4.0 GHz locks 12
-edges after the restart's release (14 to 16 after the loss), 4.0 -> 2.0 GHz 22 edges
-after it, with a park scan. A loss is acted on LOSS_CNT (HARM_CNT) samples after the error
+edges after the restart's release (14 to 16 after the loss), 4.0 -> 2.0 GHz 14 edges
+after it (22 before the one-probe scan), with a park scan. A loss is acted on LOSS_CNT (HARM_CNT) samples after the error
 left the window (hdet fell), plus the flags' delay and the synchroniser's one and a half
 cycles: about 19 ns (11 ns for a harmonic) at 4.0 GHz, 38 ns at 2.0 GHz.
 
@@ -258,11 +281,12 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 176 cases, each against the exact edge that the sequence above gives and
+expected edge): 177 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
-line tables (no scan at 4.0 GHz; each scan outcome; a +8 step after a scan; the slow
-limit), 96 tap phases with runs of 3, 4 and 5 taps, locks above the window and the
-tracking steps down that follow, vc_lo pulses of two and of three samples, comparator
+line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
+after a scan; the slow limit), 96 tap phases with runs of 3, 4 and 5 taps, locks above the window and the
+tracking steps down that follow, vc_lo pulses of two and of three samples after the first
+edge's sample, comparator
 glitches, both window flags at once, drift tracking, every register (reset values,
 reserved and read-only addresses, every clamp, writes during the logic's reset, forced
 band walks and taps, tap_rule, track_dis, clr_lol), restarts in every state, and the lock
@@ -278,15 +302,18 @@ and the count cleared by a restart. Monitors on every edge: sel moves by at most
 tap a cycle, drift steps change one cell, cp_rst and locked are never both high, locked
 and lol are never both high, band decodes the code, no X or Z after the release, the main
 detector is reset on every move of L down from a slower-than-T state, scans start only on
-three vc_lo samples, and a reference lock detector (the counts above, on the model's
+their start condition and run edge for edge (the park with L unchanged, the probe, the
+pick from the falling-edge lag sample), and a reference lock detector (the counts above, on the model's
 flags and the counts written) gives locked on every edge and the outcome of every loss,
 with a reference of drift tracking that gives the edge of every drift step and of every
 far-drift loss.
 It takes about 65 s of one core. It is a design aid, not yet a sign-off bench: the logic
-bench row stands in signoff/pending. tests/mutants/ holds 41 deliberate test bugs
+bench row stands in signoff/pending. tests/mutants/ holds 45 deliberate test bugs
 (patches, each saying so in its first lines; tests/run_mutants.sh applies each to a
-copy): the testbench catches all 41 (three of them remove the far-drift rule, its
-direction guard and the clear between steps).
+copy): three of them remove the far-drift rule, its direction guard and the clear
+between steps; m42 to m44 remove the first-edge and lead_w start rules of the park scan
+and the tap search's start one edge after the release, m45 the probe's second read. The testbench
+catches 43 of the 45; not m03_probe_pipe and m42 (docs/attempts/signoff_time-7.md).
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.

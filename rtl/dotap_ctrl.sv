@@ -108,7 +108,10 @@ module dotap_ctrl #(
     // Park scan: the probe (code), which is also the band chosen when its parked delay is
     // below the period (lag = 0), and the band (code) chosen when it is above (lag = 1).
     parameter int PROBE      = 36,
-    parameter int BAND_FAST  = 12
+    parameter int BAND_FAST  = 12,
+    // The band (code) chosen when the probe reads lag = 1 after a scan entered on the
+    // logic's first edge after rst_n (one read; a long period: the slow corners at 2.0 GHz).
+    parameter int BAND_LONG  = 20
 ) (
     input  logic        clk_lg,
     input  logic        rst_n,
@@ -169,8 +172,8 @@ module dotap_ctrl #(
   if (FAR_STEPS < 2 || FAR_STEPS > 15) begin : g_chk_far
     $error("FAR_STEPS must lie in 2..15 (one step must stay free for the flag's hysteresis)");
   end
-  if (!(BAND_FAST < PROBE && PROBE <= 56)) begin : g_chk_probe
-    $error("BAND_FAST must lie below PROBE (the line is then faster than T), PROBE at most 56");
+  if (!(BAND_FAST < PROBE && BAND_LONG < PROBE && PROBE <= 56)) begin : g_chk_probe
+    $error("BAND_FAST and BAND_LONG must lie below PROBE (the line is then faster than T), PROBE at most 56");
   end
 
   // ---------------------------------------------------------------------------
@@ -402,6 +405,7 @@ module dotap_ctrl #(
   // park scan
   logic          probe_on;  // the probe is on L (from the edge after the scan's entry)
   logic          probe_wt;  // the probe read lag = 1 once: read it again a cycle later
+  logic          probe_one;  // the scan was entered on the logic's first edge: one read
   // tap search
   logic   [ 2:0] sel_d1, sel_d2;  // sel set one and two edges before the last
   logic   [ 2:0] s0;  // the tap where the search started
@@ -595,6 +599,7 @@ module dotap_ctrl #(
       dwell_up <= 1'b0;
       probe_on <= 1'b0;
       probe_wt <= 1'b0;
+      probe_one <= 1'b0;
       sel_d1   <= 3'd0;
       sel_d2   <= 3'd0;
       s0       <= 3'd0;
@@ -679,7 +684,9 @@ module dotap_ctrl #(
                 cp_rst_q <= 1'b1;  // the park first; L unchanged on this edge
                 probe_on <= 1'b0;
                 probe_wt <= 1'b0;
-                cnt      <= c_scanset;  // SCAN_SETTLE counts from this edge to the tap search
+                probe_one <= first;  // entered on the first-edge rule: the probe read once
+                // SCAN_SETTLE - 1 edges from this one to the tap search at the earliest
+                cnt      <= c_scanset - 8'd1;
               end else begin
                 ns = S_ACQ;
                 nc    = band_up(code);
@@ -735,10 +742,10 @@ module dotap_ctrl #(
             if (!probe_on) begin
               nc       = 6'(PROBE);
               probe_on <= 1'b1;
-            end else if (sn1[2] && !probe_wt) probe_wt <= 1'b1;
+            end else if (sn1[2] && !probe_wt && !probe_one) probe_wt <= 1'b1;
             else begin
               ns       = S_REL;
-              nc       = sn1[2] ? 6'(BAND_FAST) : 6'(PROBE);
+              nc       = !sn1[2] ? 6'(PROBE) : probe_one ? 6'(BAND_LONG) : 6'(BAND_FAST);
               pd_rst_q <= 1'b1;
               scanned  <= 1'b1;
             end
@@ -750,10 +757,20 @@ module dotap_ctrl #(
             // release at the earliest: its first sample, of s0, is then taken on the release
             // edge, in the band picked (the logic bench's harmonic_3g read tap 0 wrong with a
             // sample from S_REL's edge).
-            ns       = S_ACQ;
             cp_rst_q <= 1'b0;
             pd_rst_q <= 1'b0;
-            cnt      <= cnt_done ? 8'd1 : cnt - 8'd1;
+            if (cnt_done && code == 6'(PROBE) && force_tap) ns = S_LOCKED;
+            else if (cnt_done && code == 6'(PROBE)) begin
+              ns       = S_TAP;
+              s0       <= sel_q;
+              dir      <= 2'd0;
+              found    <= 1'b0;
+              tap_none <= 1'b0;
+              late_vec <= 8'd0;
+            end else begin
+              ns       = S_ACQ;
+              cnt      <= cnt_done ? 8'd1 : cnt - 8'd1;
+            end
           end
 
           S_LOCKED: begin

@@ -7,7 +7,7 @@
 //
 // The controller is instantiated with its parameter defaults (L_START = 4, ACQ_SETTLE = 5,
 // SCAN_SETTLE = 4, LOCK_CNT = 3, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 4,
-// PROBE = 36, BAND_FAST = 12). The localparams below repeat them; the case "parameters" checks
+// PROBE = 36, BAND_FAST = 12, BAND_LONG = 20). The localparams below repeat them; the case "parameters" checks
 // them against the instance, and the case "registers" against the read-back at 0x3..0x7
 // (docs/registers.md). The testbench drives the controller by its ports only.
 //
@@ -235,7 +235,7 @@ module tb_dotap_ctrl;
   localparam int HARM_CNT = 4;
   localparam int RETRY = 3;
   localparam int FAR_STEPS = 4;  // a parameter only (no register)
-  localparam int PROBE = 36, BAND_FAST = 12;
+  localparam int PROBE = 36, BAND_FAST = 12, BAND_LONG = 20;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
   // case checks that T lies within 3 % of it).
   // D_park(36) = 0.99 (4 x 455.9 + 4 x 396.4) / 8 = 421.9 ps.
@@ -1090,7 +1090,11 @@ module tb_dotap_ctrl;
             bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE", st, code_now);
           if (k == 2 && !lagraw_seen[cyc%NBUF] && (st != ST_REL || code_now != PROBE))
             bad = $sformatf("state %0d L %0d, expected S_REL with L = PROBE (lag sample 0)", st, code_now);
-          if (k == 2 && lagraw_seen[cyc%NBUF] && (st != ST_SCAN || code_now != PROBE))
+          // Entered on the logic's first edge after rst_n: a lag = 1 is read once.
+          if (k == 2 && lagraw_seen[cyc%NBUF] && scan_e - base_cyc == 3 && (st != ST_REL || code_now != BAND_LONG))
+            bad = $sformatf("state %0d L %0d, expected S_REL with L = BAND_LONG (lag sample 1, entry on the first edge: one read)",
+                            st, code_now);
+          if (k == 2 && lagraw_seen[cyc%NBUF] && scan_e - base_cyc != 3 && (st != ST_SCAN || code_now != PROBE))
             bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE (lag sample 1: read again)", st,
                             code_now);
           if (k == 3 && (st != ST_REL || code_now != pk))
@@ -1408,10 +1412,13 @@ module tb_dotap_ctrl;
           if (tw_locked) xl_early = 1'b1;
           cur = tw_sel;
         end
-        s = m + ((xp_scan == 1) ? 3 : 2);
+        // S_REL on m + 2, or m + 3 when a lag = 1 is read again (not after an entry on the
+        // logic's first edge); the release on s + 1; the tap search on max(m + SCAN_SETTLE - 1,
+        // s + 1) after a PROBE pick and max(m + SCAN_SETTLE - 1, s + 2) after BAND_FAST.
+        s = m + ((xp_scan == 1 && m - base_cyc != 3) ? 3 : 2);
         xl_rel = s;
-        e_tap = (m + sh_scan > s + 2) ? m + sh_scan : s + 2;
-        xl_bound = ((m + sh_scan > m + 5) ? m + sh_scan : m + 5) + TAP_MAX;
+        e_tap = (m + sh_scan - 1 > s + 1 + xp_scan) ? m + sh_scan - 1 : s + 1 + xp_scan;
+        xl_bound = ((m + sh_scan - 1 > m + 5) ? m + sh_scan - 1 : m + 5) + TAP_MAX;
         nxt = s + 2;
         for (int i = 0; i < xp_up && ok; i++) begin
           u = first_lo(nxt, nxt + 400);

@@ -109,8 +109,8 @@ module dotap_ctrl #(
     // below the period (lag = 0), and the band (code) chosen when it is above (lag = 1).
     parameter int PROBE      = 36,
     parameter int BAND_FAST  = 12,
-    // The band (code) chosen when the probe reads lag = 1 after a scan entered on the
-    // logic's first edge after rst_n (one read; a long period: the slow corners at 2.0 GHz).
+    // The band (code) chosen in place of BAND_FAST after a scan entered on the logic's first
+    // edge after rst_n (a long period: the slow corners at 2.0 GHz).
     parameter int BAND_LONG  = 20
 ) (
     input  logic        clk_lg,
@@ -405,7 +405,7 @@ module dotap_ctrl #(
   // park scan
   logic          probe_on;  // the probe is on L (from the edge after the scan's entry)
   logic          probe_wt;  // the probe read lag = 1 once: read it again a cycle later
-  logic          probe_one;  // the scan was entered on the logic's first edge: one read
+  logic          probe_long;  // the scan was entered on the logic's first edge: BAND_LONG
   // tap search
   logic   [ 2:0] sel_d1, sel_d2;  // sel set one and two edges before the last
   logic   [ 2:0] s0;  // the tap where the search started
@@ -599,7 +599,7 @@ module dotap_ctrl #(
       dwell_up <= 1'b0;
       probe_on <= 1'b0;
       probe_wt <= 1'b0;
-      probe_one <= 1'b0;
+      probe_long <= 1'b0;
       sel_d1   <= 3'd0;
       sel_d2   <= 3'd0;
       s0       <= 3'd0;
@@ -684,7 +684,7 @@ module dotap_ctrl #(
                 cp_rst_q <= 1'b1;  // the park first; L unchanged on this edge
                 probe_on <= 1'b0;
                 probe_wt <= 1'b0;
-                probe_one <= first;  // entered on the first-edge rule: the probe read once
+                probe_long <= first;  // entered on the first-edge rule: a long period
                 // SCAN_SETTLE - 1 edges from this one to the tap search at the earliest
                 cnt      <= c_scanset - 8'd1;
               end else begin
@@ -742,10 +742,10 @@ module dotap_ctrl #(
             if (!probe_on) begin
               nc       = 6'(PROBE);
               probe_on <= 1'b1;
-            end else if (sn1[2] && !probe_wt && !probe_one) probe_wt <= 1'b1;
+            end else if (sn1[2] && !probe_wt) probe_wt <= 1'b1;
             else begin
               ns       = S_REL;
-              nc       = !sn1[2] ? 6'(PROBE) : probe_one ? 6'(BAND_LONG) : 6'(BAND_FAST);
+              nc       = !sn1[2] ? 6'(PROBE) : probe_long ? 6'(BAND_LONG) : 6'(BAND_FAST);
               pd_rst_q <= 1'b1;
               scanned  <= 1'b1;
             end

@@ -1090,11 +1090,9 @@ module tb_dotap_ctrl;
             bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE", st, code_now);
           if (k == 2 && !lagraw_seen[cyc%NBUF] && (st != ST_REL || code_now != PROBE))
             bad = $sformatf("state %0d L %0d, expected S_REL with L = PROBE (lag sample 0)", st, code_now);
-          // Entered on the logic's first edge after rst_n: a lag = 1 is read once.
-          if (k == 2 && lagraw_seen[cyc%NBUF] && scan_e - base_cyc == 3 && (st != ST_REL || code_now != BAND_LONG))
-            bad = $sformatf("state %0d L %0d, expected S_REL with L = BAND_LONG (lag sample 1, entry on the first edge: one read)",
-                            st, code_now);
-          if (k == 2 && lagraw_seen[cyc%NBUF] && scan_e - base_cyc != 3 && (st != ST_SCAN || code_now != PROBE))
+          // Entered on the logic's first edge after rst_n: BAND_LONG in place of BAND_FAST.
+          if (scan_e - base_cyc == 3 && pk == BAND_FAST) pk = BAND_LONG;
+          if (k == 2 && lagraw_seen[cyc%NBUF] && (st != ST_SCAN || code_now != PROBE))
             bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE (lag sample 1: read again)", st,
                             code_now);
           if (k == 3 && (st != ST_REL || code_now != pk))
@@ -1188,9 +1186,12 @@ module tb_dotap_ctrl;
   function automatic int probe_code(input int i);
     return PROBE;
   endfunction
-  // The scan's outcome i: 0 PROBE (lag = 0), 1 BAND_FAST (lag = 1).
+  // The scan's outcome i: 0 PROBE (lag = 0), 1 BAND_FAST (lag = 1), or BAND_LONG for a
+  // scan entered on the logic's first edge after rst_n (exp_first: the case that puts vc_lo
+  // in that edge's sample).
+  bit exp_first = 1'b0;
   function automatic int band_pick(input int i);
-    return (i == 1) ? BAND_FAST : PROBE;
+    return (i == 1) ? (exp_first ? BAND_LONG : BAND_FAST) : PROBE;
   endfunction
 
   // Expected path from the tables (the header's sequence with settled flags): vc_lo when
@@ -1256,7 +1257,7 @@ module tb_dotap_ctrl;
     string s;
     if (scan_i < 0) s = "no scan";
     else begin
-      if (scan_i == 1) s = "scan BAND_FAST";
+      if (scan_i == 1) s = exp_first ? "scan BAND_LONG" : "scan BAND_FAST";
       else s = "scan PROBE";
       if (n_up > 0) s = {s, $sformatf(", %0d x +8", n_up)};
     end
@@ -1412,10 +1413,9 @@ module tb_dotap_ctrl;
           if (tw_locked) xl_early = 1'b1;
           cur = tw_sel;
         end
-        // S_REL on m + 2, or m + 3 when a lag = 1 is read again (not after an entry on the
-        // logic's first edge); the release on s + 1; the tap search on max(m + SCAN_SETTLE - 1,
+        // S_REL on m + 2, or m + 3 when a lag = 1 is read again; the release on s + 1; the tap search on max(m + SCAN_SETTLE - 1,
         // s + 1) after a PROBE pick and max(m + SCAN_SETTLE - 1, s + 2) after BAND_FAST.
-        s = m + ((xp_scan == 1 && m - base_cyc != 3) ? 3 : 2);
+        s = m + ((xp_scan == 1) ? 3 : 2);
         xl_rel = s;
         e_tap = (m + sh_scan - 1 > s + 1 + xp_scan) ? m + sh_scan - 1 : s + 1 + xp_scan;
         xl_bound = ((m + sh_scan - 1 > m + 5) ? m + sh_scan - 1 : m + 5) + TAP_MAX;
@@ -1495,6 +1495,7 @@ module tb_dotap_ctrl;
                case_name, n_pdrst_bad);
     if (case_fail != 0) cases_failed++;
     $display("%s  case %0d: %s", (case_fail == 0) ? "pass" : "FAIL", n_cases, case_name);
+    exp_first = 1'b0;
   endtask
 
   // Reset with the model set for this case (rst_n asserted at a random phase).
@@ -1670,7 +1671,10 @@ module tb_dotap_ctrl;
   // pulse sampled at 2.5, 3.5 and 4.5 (lo_3 on edge 6: the scan starts there, in S_ACQ); 5
   // the probe boundary: T within 3 % of D_park(PROBE) and outside the probe's ambiguous
   // range; 6 a vc_lo pulse sampled at 4.5, 5.5 and 6.5 (lo_f on 7 and 8, lo_3 on 8: the
-  // scan starts on 8 and ends the tap search begun on 5, which has moved sel two taps).
+  // scan starts on 8 and ends the tap search begun on 5, which has moved sel two taps); 7 a
+  // vc_lo pulse sampled once, at 1.5 (the sample of the logic's first edge after rst_n,
+  // without lead_w): go on edge 3, the scan starts there and picks BAND_LONG in place of
+  // BAND_FAST.
   task automatic startup(input string name, input int t, input real c, input real w,
                          input int phi_i, input int run, input int opt);
     case_begin(name);
@@ -1688,7 +1692,8 @@ module tb_dotap_ctrl;
     clear_events();
     clear_steps();
     setup_model(t, c, w, phi_i, run);
-    exp_path(1'b0, opt == 4 || opt == 6);
+    exp_first = (opt == 7);
+    exp_path(1'b0, opt == 4 || opt == 6 || opt == 7);
     pth = path_str(xp_scan, xp_up, xp_lim, xp_trk);
     if (opt == 5) begin
       $display("  probe (L = %0d) at T = %0d: D_park %0.3f ps; D 2 T before the sample: %0.6f ps",
@@ -1715,12 +1720,12 @@ module tb_dotap_ctrl;
       if (glitch_samples != 1) fail($sformatf("vc_lo glitch sampled %0d times, not once", glitch_samples));
       if (lo_seen[(base_cyc+4)%NBUF] || lo_seen[(base_cyc+5)%NBUF])
         fail("the reference filter passed a glitch: the case cannot check the filter");
-    end else if (opt == 3 || opt == 4 || opt == 6) begin
+    end else if (opt == 3 || opt == 4 || opt == 6 || opt == 7) begin
       // A vc_lo pulse of np samples from edge pf + 1/5 to edge pf + np - 1 + 4/5: sampled at
       // pf + 1/2 .. pf + np - 1/2; lo_f from edge pf + 3 (np - 1 edges), lo_3 on pf + 4 when
-      // np = 3.
-      np = (opt == 3) ? 2 : 3;
-      pf = (opt == 6) ? 4 : 2;
+      // np = 3; with np = 1 at pf = 1 (opt 7) the sample of edge 3, go there.
+      np = (opt == 3) ? 2 : (opt == 7) ? 1 : 3;
+      pf = (opt == 6) ? 4 : (opt == 7) ? 1 : 2;
       repeat (pf) @(posedge clk_lg);  // edge pf
       glitch_samples = 0;
       #(2 * half_ps / 5);
@@ -1748,7 +1753,10 @@ module tb_dotap_ctrl;
       if (opt == 3 && !(n_f == 1 && e_f == pf + 3 && n_3 == 0))
         fail($sformatf("the reference chain does not show lo_f on edge %0d alone and no go: the case cannot check the rule",
                        pf + 3));
-      if (opt != 3 && !(n_f == 2 && e_f == pf + 3 && n_3 == 1 && e_3 == pf + 4))
+      if (opt == 7 && e_3 != 3)
+        fail($sformatf("the reference chain does not show go first on edge 3 (first %0d): the case cannot check the first-edge rule",
+                       e_3));
+      if ((opt == 4 || opt == 6) && !(n_f == 2 && e_f == pf + 3 && n_3 == 1 && e_3 == pf + 4))
         fail($sformatf("the reference chain does not show lo_f on edges %0d, %0d and go on %0d alone: the case cannot check the rule",
                        pf + 3, pf + 4, pf + 4));
     end
@@ -1816,6 +1824,10 @@ module tb_dotap_ctrl;
         fail($sformatf("a vc_lo pulse sampled three times: %0d scans, the last on edge %0d (expected one, on %0d)",
                        n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1, pf + 4));
       if (opt == 6 && xl_s0 == 0) fail("the scan did not end a search that had moved sel: the case cannot run");
+      if (opt == 7 && (n_scan_obs != 1 || scan_edge_obs - base_cyc != 3))
+        fail($sformatf("vc_lo in the first edge's sample: %0d scans, the last on edge %0d (expected one, on 3)",
+                       n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1));
+
       check_lock(xp_l, xp_scan >= 0, rule, (xl_s0 >= 0) ? xl_s0 : 0, xp_trk, xp_lend);
       if (opt == 2) begin
         // A single vc_hi sample in S_LOCKED: no step.
@@ -3187,6 +3199,13 @@ module tb_dotap_ctrl;
     startup("start-up slow limit: lol (c = 0.45)", 500, 0.45, 1.0, 1, 4, 0);
     startup("start-up comparator glitches ignored", 250, 1.0, 1.0, 6, 4, 2);
     three_sample_case();
+    // The first-edge rule: T = 500 at c = 1.25 (D_park(PROBE) = 527 ps > T), vc_lo in the sample
+    // of edge 3: the scan starts there, its probe reads lag = 1 twice and picks BAND_LONG; at
+    // c = 1.0 (D_park(PROBE) = 422 ps < T) it picks PROBE.
+    startup("start-up first-edge rule: vc_lo in edge 3's sample, BAND_LONG (T = 500, c = 1.25)", 500, 1.25,
+            1.0, 11, 4, 7);
+    startup("start-up first-edge rule: vc_lo in edge 3's sample, PROBE, the tap search on the release (T = 500, c = 1.0)",
+            500, 1.0, 1.0, 11, 4, 7);
 
     // Every tap phase, run 3..5, tap_rule 0 and 1.
     for (int run = 3; run <= 5; run++) begin

@@ -18,10 +18,15 @@ STATE_NAMES = ("S_RESET", "S_ACQ", "S_SCAN", "S_REL", "S_TAP", "S_LOCKED")
 LOSS_SEEN, HARM_SEEN = 1, 2
 
 # The park scan (the RTL's parameter defaults): its one probe (PROBE), the code picked when
-# the probe is slower than the period (BAND_FAST), and when it is not (the probe itself).
+# the probe is slower than the period (BAND_FAST, or BAND_LONG below), and when it is not
+# (the probe itself).
 PROBES = (36,)
 PICKS = (12,)
 PICK_NONE = 36
+# The code picked in place of PICKS by a scan entered on the logic's first edge after the
+# release of rst_n (edge 3: a long period; BAND_LONG).
+PICKS_FIRST = (20,)
+FIRST_EDGE = 3
 
 # Reset values of the rw registers (the RTL's parameter defaults).
 RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,

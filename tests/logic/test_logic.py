@@ -153,7 +153,8 @@ class Case:
 
     def scan_checks(self, s):
         """Each park scan's pick against the parked line's delays (a probe slower than the
-        period picks its band, regmap.PICKS; none picks PICK_NONE), within 1 % of ambiguity."""
+        period picks its band, regmap.PICKS, or regmap.PICKS_FIRST for a scan entered on the
+        logic's first edge after the release; none picks PICK_NONE), within 1 % of ambiguity."""
         r = s.rec
         n = len(r["t"])
         i = 0
@@ -174,7 +175,10 @@ class Case:
                     per = r["per"][i]
                     ok = set()
                     amb = True
-                    for probe, band in zip(R.PROBES, R.PICKS):
+                    # the entry's edge after the release of rst_n (edge 1 the first rising edge)
+                    e_in = sum(1 for tj in r["t"][:i + 1] if tj > s.t_release)
+                    picks = R.PICKS_FIRST if e_in == R.FIRST_EDGE else R.PICKS
+                    for probe, band in zip(R.PROBES, picks):
                         d = a.line_delay(core.band_word(probe), vp)
                         if d > per * 1.01:
                             ok.add(band)

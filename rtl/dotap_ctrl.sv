@@ -27,12 +27,15 @@
 //                and on the one after that the probe's `lag` (1: the line's delay at the
 //                park exceeds the period), sampled on the falling edge between, picks PROBE
 //                when it is 0; a 1 is read again a cycle later and picks BAND_FAST when it
-//                is 1 again (rtl/README.md, "Park scan").
+//                is 1 again, BAND_LONG in its place when the scan was entered on the
+//                logic's first edge after rst_n (rtl/README.md, "Park scan").
 //   S_REL        one cycle: L = the chosen band, the main detector reset, vctrl still
-//                parked; then the pump and the detector are released into S_ACQ, whose tap
-//                search starts SCAN_SETTLE edges after the scan's entry, one edge after the
-//                release at the earliest (its first sample, of tap 0, is then taken in the
-//                band picked, and the walk's samples come after the loop has settled).
+//                parked; then the pump and the detector are released. After a PROBE pick
+//                the tap search starts on the release itself (the band has been PROBE since
+//                the edge after the entry), SCAN_SETTLE - 1 edges after the scan's entry at
+//                the earliest; after BAND_FAST or BAND_LONG, S_ACQ first and the tap search
+//                one edge after the release at the earliest (its first sample, of tap 0, is
+//                then taken in the band picked).
 //   S_TAP        tap search for the first tap k at which `late` turns from 0 to 1 as sel
 //                rises: `late` for the current tap s0 (sel has stood still for three
 //                cycles) gives the direction, then sel walks one tap a cycle, up when
@@ -736,8 +739,8 @@ module dotap_ctrl #(
             // line, if the park has not settled yet, is only slower than it will be. A 1 is
             // read again on E + 3 (the sample at E + 5/2: the bias lags the park by about a
             // nanosecond, and at 4.0 GHz E + 3/2 is 3 ns after the park started): 1 again
-            // picks BAND_FAST. The loop is then released after one cycle of detector reset
-            // (S_REL).
+            // picks BAND_FAST, or BAND_LONG after an entry on the logic's first edge. The
+            // loop is then released after one cycle of detector reset (S_REL).
             if (!cnt_done) cnt <= cnt - 8'd1;
             if (!probe_on) begin
               nc       = 6'(PROBE);
@@ -753,10 +756,12 @@ module dotap_ctrl #(
 
           S_REL: begin
             // The detector was reset for one cycle with vctrl parked: release both. The tap
-            // search starts SCAN_SETTLE edges after the scan's entry, and one edge after the
-            // release at the earliest: its first sample, of s0, is then taken on the release
-            // edge, in the band picked (the logic bench's harmonic_3g read tap 0 wrong with a
-            // sample from S_REL's edge).
+            // search starts SCAN_SETTLE - 1 edges after the scan's entry at the earliest:
+            // after a PROBE pick on this edge (the band has been PROBE since E + 1, so the
+            // search's first sample, from the edge before, is of that band); after BAND_FAST
+            // or BAND_LONG one edge later, so that its first sample, of s0, is taken on the
+            // release edge in the band picked (the logic bench's harmonic_3g read tap 0
+            // wrong with a sample from S_REL's edge).
             cp_rst_q <= 1'b0;
             pd_rst_q <= 1'b0;
             if (cnt_done && code == 6'(PROBE) && force_tap) ns = S_LOCKED;

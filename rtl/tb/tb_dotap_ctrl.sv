@@ -262,6 +262,7 @@ module tb_dotap_ctrl;
   localparam real PARK_F = 0.99;  // D at the park / D at the fast end, every band
   localparam real V_HYST = 0.005;
   localparam real TAU_PARK = 300.0;  // ps
+  localparam real PARK_SLOW = 2500.0;  // ps, the case "park settling" only
   localparam real TAU_LOOP = 4.0;  // input periods
   localparam real THR = -1.0 / 16.0;  // skew decision threshold, periods
   localparam int NBUF = 16384;  // reference flag history (edges)
@@ -347,6 +348,7 @@ module tb_dotap_ctrl;
   int  tcmp_ps = 1000;  // comparator delay (per case)
   real k_loop = 0.0;  // per-GRID relaxation factor of the loop
   real k_park = 0.0;  // per-GRID relaxation factor of the park
+  real tau_park = TAU_PARK;  // the park's time constant (ps): TAU_PARK but in the case "park settling"
 
   // Whole-line delay (ps) at tt with every cell in band b (measured tables): which = 0 at
   // vctrl = vdd, 1 at the window's fast end (0.70 vdd), 2 at its slow end (0.40 vdd).
@@ -1223,7 +1225,7 @@ module tb_dotap_ctrl;
     xp_dpk0 = line_d(decode_ref(probe_code(0)), 3);
     // The probe's lag is sampled 12 T after the park started; it surely reflects D of 2 T
     // before the sample.
-    ve = V_PARK - (V_PARK - V_BELOW) * $exp(-(10.0 * tr - 2.0 * real'(GRID)) / TAU_PARK);
+    ve = V_PARK - (V_PARK - V_BELOW) * $exp(-(10.0 * tr - 2.0 * real'(GRID)) / tau_park);
     xp_dearly0 = d_at(probe_code(0), ve);
     xp_dearly0_old = xp_dearly0;
     for (int it = 0; it < 20; it++) begin
@@ -1413,9 +1415,10 @@ module tb_dotap_ctrl;
           if (tw_locked) xl_early = 1'b1;
           cur = tw_sel;
         end
-        // S_REL on m + 2, or m + 3 when a lag = 1 is read again; the release on s + 1; the tap search on max(m + SCAN_SETTLE - 1,
+        // S_REL on m + 2, or m + 3 when a lag = 1 (the sample at m + 3/2) is read again; the
+        // release on s + 1; the tap search on max(m + SCAN_SETTLE - 1,
         // s + 1) after a PROBE pick and max(m + SCAN_SETTLE - 1, s + 2) after BAND_FAST.
-        s = m + ((xp_scan == 1) ? 3 : 2);
+        s = m + (lagraw_seen[(m + 2) % NBUF] ? 3 : 2);  // the first lag sample (at m + 3/2)
         xl_rel = s;
         e_tap = (m + sh_scan - 1 > s + 1 + xp_scan) ? m + sh_scan - 1 : s + 1 + xp_scan;
         xl_bound = ((m + sh_scan - 1 > m + 5) ? m + sh_scan - 1 : m + 5) + TAP_MAX;
@@ -1496,6 +1499,8 @@ module tb_dotap_ctrl;
     if (case_fail != 0) cases_failed++;
     $display("%s  case %0d: %s", (case_fail == 0) ? "pass" : "FAIL", n_cases, case_name);
     exp_first = 1'b0;
+    tau_park = TAU_PARK;
+    k_park = 1.0 - $exp(-real'(GRID) / tau_park);
   endtask
 
   // Reset with the model set for this case (rst_n asserted at a random phase).
@@ -1520,6 +1525,7 @@ module tb_dotap_ctrl;
     run_len = run;
     tcmp_ps = 800 + int'(400.0 * urand());
     k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t)));
+    k_park = 1.0 - $exp(-real'(GRID) / tau_park);
     repeat (4) @(posedge clk_lg);
     late = late_at(0);
     lw_raw = 1'b0;
@@ -1674,7 +1680,9 @@ module tb_dotap_ctrl;
   // scan starts on 8 and ends the tap search begun on 5, which has moved sel two taps); 7 a
   // vc_lo pulse sampled once, at 1.5 (the sample of the logic's first edge after rst_n,
   // without lead_w): go on edge 3, the scan starts there and picks BAND_LONG in place of
-  // BAND_FAST.
+  // BAND_FAST; 8 a slow park (time constant PARK_SLOW in place of TAU_PARK) with T between
+  // D_park(PROBE) and D(PROBE) at the probe's first sample: the first sample reads lag = 1,
+  // the second 0, and the scan picks PROBE on entry + 3.
   task automatic startup(input string name, input int t, input real c, input real w,
                          input int phi_i, input int run, input int opt);
     case_begin(name);
@@ -1691,6 +1699,7 @@ module tb_dotap_ctrl;
     rule = (opt == 1);
     clear_events();
     clear_steps();
+    tau_park = (opt == 8) ? PARK_SLOW : TAU_PARK;
     setup_model(t, c, w, phi_i, run);
     exp_first = (opt == 7);
     exp_path(1'b0, opt == 4 || opt == 6 || opt == 7);
@@ -1824,6 +1833,11 @@ module tb_dotap_ctrl;
         fail($sformatf("a vc_lo pulse sampled three times: %0d scans, the last on edge %0d (expected one, on %0d)",
                        n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1, pf + 4));
       if (opt == 6 && xl_s0 == 0) fail("the scan did not end a search that had moved sel: the case cannot run");
+      if (opt == 8 && !(n_scan_obs == 1 && lagraw_seen[(scan_edge_obs + 2) % NBUF] &&
+                        !lagraw_seen[(scan_edge_obs + 3) % NBUF]))
+        fail($sformatf("park settling: %0d scans, lag samples %b then %b (expected one scan, 1 then 0): the case cannot show the second read",
+                       n_scan_obs, lagraw_seen[(scan_edge_obs + 2) % NBUF], lagraw_seen[(scan_edge_obs + 3) % NBUF]));
+      if (opt == 8 && pick_obs != PROBE) fail($sformatf("park settling: the scan picked %0d, expected PROBE", pick_obs));
       if (opt == 7 && (n_scan_obs != 1 || scan_edge_obs - base_cyc != 3))
         fail($sformatf("vc_lo in the first edge's sample: %0d scans, the last on edge %0d (expected one, on 3)",
                        n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1));
@@ -3206,6 +3220,11 @@ module tb_dotap_ctrl;
             1.0, 11, 4, 7);
     startup("start-up first-edge rule: vc_lo in edge 3's sample, PROBE, the tap search on the release (T = 500, c = 1.0)",
             500, 1.0, 1.0, 11, 4, 7);
+    // T = 440 (c = 1: D_park(PROBE) = 422 ps) with the park's time constant PARK_SLOW: the probe's
+    // first sample (12 T after the park started) sees the line at about 470 ps, the second
+    // (20 T) at the park: lag 1 then 0, PROBE picked on entry + 3.
+    startup("start-up park settling: T within the park's settling of D_park(PROBE), lag 1 then 0, PROBE (T = 440)", 440,
+            1.0, 1.0, 5, 4, 8);
 
     // Every tap phase, run 3..5, tap_rule 0 and 1.
     for (int run = 3; run <= 5; run++) begin

@@ -30,7 +30,7 @@ sticky, write 1 to clear.
 | 0x1 | FBAND | [5:0] | 0 | rw | > 56 -> 56 | forced band code |
 | 0x2 | FTAP | [2:0] | 0 | rw | | forced tap |
 | 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search |
-| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a park scan's entry, or from a +8 step after it, to the tap search (after a scan one edge after the release at the earliest) |
+| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a +8 step after a park scan to the tap search; from a scan's entry the tap search waits SCAN_SETTLE - 1 edges, and starts on the release at the earliest after a PROBE pick, one edge after it after a BAND_FAST or BAND_LONG pick |
 | 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step |
 | | | [7:4] DWELL | 4 | rw | 0 -> 1 | cycles a filtered vc_hi / vc_lo is held before a drift step |
 | 0x5 | TLIM | [3:0] LIMIT | 8 | rw | 0 -> 1 | cycles a flag persists at a band limit (L = 0 or 56) after lock before lol |
@@ -64,6 +64,6 @@ register field): ACQ_SETTLE 4..15, SCAN_SETTLE 3..15, BLANK 4..15, DWELL 1..15, 
 RST_CYCLES 1..255 (a parameter only), FAR_STEPS 2..15 (a parameter only: no register
 holds it; the successive drift steps with the flag never clear that make a far-drift
 loss, rtl/README.md "Loss and re-acquisition"), the park scan's PROBE at most 56 and
-BAND_FAST below it (parameters only).
+BAND_FAST and BAND_LONG below it (parameters only).
 
 The sequence, the lock detector and the timing these counts set: rtl/README.md.

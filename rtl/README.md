@@ -58,8 +58,8 @@ the other figures). Figures by corner: the README's results.
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
 | S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
-| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | E + 2: the probe's lag (the falling-edge sample at E + 3/2) = 0 picks PROBE, to S_REL; a 1 is read again on E + 3 (the sample at E + 5/2): BAND_FAST (1) or PROBE (0), to S_REL |
-| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall, to S_ACQ; the tap search starts SCAN_SETTLE edges after E, one edge after the release at the earliest |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | E + 2: the probe's lag (the falling-edge sample at E + 3/2) = 0 picks PROBE, to S_REL; a 1 is read again on E + 3 (the sample at E + 5/2): BAND_FAST (1; BAND_LONG when E was the logic's first edge after rst_n) or PROBE (0), to S_REL |
+| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; after a PROBE pick to S_TAP on this edge (the release) when SCAN_SETTLE - 1 edges from E have passed, else to S_ACQ, whose tap search starts SCAN_SETTLE - 1 edges after E and, after a BAND_FAST or BAND_LONG pick, one edge after the release at the earliest |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
 | S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
@@ -110,20 +110,34 @@ started; the level is static by then, and that flop has half a cycle to resolve)
 PROBE when lag = 0 (D_park(36) < T; a park not yet settled only makes the line slower).
 A 1 is read again a cycle later (the sample at E + 5/2): at 4.0 GHz E + 3/2 is 3 ns after
 the park started and the bias still lags (the logic bench's start_4g_scan_edge, a period
-3 % above D_park(36), read lag = 1 there); 1 again picks BAND_FAST (code 12). A lag = 1
+3 % above D_park(36), read lag = 1 there); 1 again picks BAND_FAST (code 12), or
+BAND_LONG (code 20) when the scan was entered on the logic's first edge after rst_n (see
+below). A lag = 1
 from a genuine vc_lo implies D_park(12) < T (T exceeds about D(4, 0.40 vdd), 1.4 times
 D_park(12) in the line's tables at tt), and D_park(12) lies below one period of 4.0 GHz
 at tt, so that a scan that a spurious vc_lo starts at 4.0 GHz still picks a band the loop
-can lock in (the testbench's three-sample case; code 20 failed it there). At 2.0 GHz the
-two outcomes put T at 1.2 to 1.6 times D_park of the band picked at 0.8 to 1.32 times
-the tt line (the window's slow end is about 1.85 times its fast end): PROBE at tt,
-ss_cold and the fast corners, BAND_FAST at ss_hot. Then the detector is reset for one cycle (S_REL) and the
-loop is released from the park. The tap search starts SCAN_SETTLE (4) edges after E, and
-one edge after the release at the earliest, so that its first sample (of tap 0) is taken
-on the release edge in the band picked: with the search on the release itself, the
-logic bench's harmonic_3g read tap 0 from S_REL's edge and chose a tap one off. If the
-pick's window still misses the period, a filtered vc_lo steps L up by one band (+8) and
-the tap search follows SCAN_SETTLE edges after that step.
+can lock in (the testbench's three-sample case, entered on edge 6; code 20 failed it
+there). At 2.0 GHz the line bench's tables put D_park(36) at 422 ps at tt (PROBE), 558 ps
+at ss_cold and 603 ps at ss_hot (BAND_FAST's path): there code 12 holds 500 ps at 0.45
+vdd (ss_cold) and 0.42 vdd (ss_hot), next to the window's slow end (0.40 vdd; at ss_hot a
++8 step followed, docs/attempts/signoff_time-7.md), and code 20 at 0.54 and 0.55 vdd, the
+middle of the window (runs /work/runs/ctrl2/line_ss_cold, line_ss_hot). A scan entered on
+the logic's first edge after rst_n picks BAND_LONG = 20 in place of BAND_FAST: that
+entry needs vctrl below the window's slow end within about 1.5 cycles of the release, a
+long period (2.0 GHz), while the three-sample entry also serves a spurious vc_lo at 4.0
+GHz, where code 20 is slower than the period even at vdd (tt tables). The probe is read
+twice on lag = 1 after a first-edge entry too: read once there, the logic bench's
+start_4g_s0.55 (a scan entered on edge 3 at 4.0 GHz, 0.55 times the tt line) picked 20
+where the parked delays give 36. Then the detector is reset for one cycle (S_REL) and the
+loop is released from the park. After a PROBE pick the tap search starts on the release
+edge itself (SCAN_SETTLE - 1 = 3 edges after E at the earliest): the band has been PROBE
+since E + 1, so its first sample (of tap 0, taken on the edge before the release) is of
+the band the loop runs in. After a BAND_FAST or BAND_LONG pick it starts one edge after
+the release, so that its first sample is taken in the band picked: with the search on
+the release itself, the logic bench's harmonic_3g read tap 0 from S_REL's edge and chose
+a tap one off (docs/attempts/signoff_time-7.md). If the pick's window still misses the
+period, a filtered vc_lo steps L up by one band (+8) and the tap search follows
+SCAN_SETTLE edges after that step.
 
 ### Tap search
 
@@ -209,15 +223,17 @@ the release):
 - no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12: at most 24 ns after the release
   (edge 1 comes up to one cycle after it), 18.5 to 23.5 ns in the loop bench;
 - with a scan started on edge M: S_REL on M + 2 (PROBE) or M + 3 (a lag = 1 read
-  again), the release one edge later, the tap search's entry on max(M + SCAN_SETTLE,
-  S_REL + 2) = M + 4 or M + 5, then N <= M + 5 + 7 = M + 12; win_ok can come later than
+  again), the release one edge later, the tap search's entry on max(M + SCAN_SETTLE - 1,
+  S_REL + 1) after a PROBE pick and max(M + SCAN_SETTLE - 1, S_REL + 2) after BAND_FAST
+  or BAND_LONG: M + 3 (PROBE) or M + 5, then N <= M + 5 + 7 = M + 12; win_ok can come later than
   the tap search (the lock detector's counts start again after the park: LOCK_CNT = 3
   samples in the window, the first seen on the second edge after the release). M is 3 at
   2.0 GHz when vc_lo is in the first edge's sample, up to 6 when the scan waits for three
   samples, so N is about 13 to 15 edges at 2.0 GHz (13 at tt in the loop bench: 51.0 ns
   after the release, run /work/runs/ctrl/l2_tt_b; docs/attempts/signoff_time-7.md).
 
-ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a scan's entry, or from a +8 step) are set from the loop's measured settling: from the
+ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +8 step; from a scan's entry the tap search
+waits SCAN_SETTLE - 1 edges) are set from the loop's measured settling: from the
 park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the
 corners that ring the most (the loop bench's vctrl), and the first tap sample is taken
 on edge ACQ_SETTLE - 1; below 4.0 GHz the loop settles in fewer logic cycles. BLANK = 4

@@ -279,8 +279,9 @@ module tb_dotap_ctrl;
   // 1, out of the window; force_hd0: hdet held at 0).
   logic lag_w_m = 1'b0, lead_w_m = 1'b0, hdet_m = 1'b1;
   logic force_lw = 1'b0, force_hd0 = 1'b0;
+  logic force_ld0 = 1'b0;  // lead_w held at 0 (the first-edge case, through edge 3's sample)
   wire lag_w = lag_w_m | force_lw;
-  wire lead_w = lead_w_m & ~force_lw;
+  wire lead_w = lead_w_m & ~force_lw & ~force_ld0;
   wire hdet = hdet_m & ~force_hd0;
   logic [23:0] band;
   logic [2:0] sel;
@@ -1514,6 +1515,7 @@ module tb_dotap_ctrl;
     glitch_lo = 1'b0;
     force_lw = 1'b0;
     force_hd0 = 1'b0;
+    force_ld0 = 1'b0;
     allow_harm = 1'b0;
     reg_we = 1'b0;
     shadow_reset();
@@ -1679,8 +1681,8 @@ module tb_dotap_ctrl;
   // range; 6 a vc_lo pulse sampled at 4.5, 5.5 and 6.5 (lo_f on 7 and 8, lo_3 on 8: the
   // scan starts on 8 and ends the tap search begun on 5, which has moved sel two taps); 7 a
   // vc_lo pulse sampled once, at 1.5 (the sample of the logic's first edge after rst_n,
-  // without lead_w): go on edge 3, the scan starts there and picks BAND_LONG in place of
-  // BAND_FAST; 8 a slow park (time constant PARK_SLOW in place of TAU_PARK) with T between
+  // with lead_w held at 0 until after that sample): go on edge 3, the scan starts there and
+  // picks BAND_LONG in place of BAND_FAST; 8 a slow park (time constant PARK_SLOW in place of TAU_PARK) with T between
   // D_park(PROBE) and D(PROBE) at the probe's first sample: the first sample reads lag = 1,
   // the second 0, and the scan picks PROBE on entry + 3.
   task automatic startup(input string name, input int t, input real c, input real w,
@@ -1710,6 +1712,9 @@ module tb_dotap_ctrl;
       if (!(real'(t) > 0.97 * xp_dpk0 && real'(t) < 1.03 * xp_dpk0) || xp_amb)
         fail("T does not lie within 3 % of D_park(PROBE) outside the ambiguous range: the case cannot show the boundary");
     end
+    // opt 7: lead_w held at 0 through the sample of edge 3 (taken at 1.5), so that only the
+    // first-edge rule can start the scan on edge 3.
+    if (opt == 7) force_ld0 = 1'b1;
     release_rst();
     if (opt == 1) begin
       @(posedge clk_lg);  // edge 1
@@ -1741,6 +1746,7 @@ module tb_dotap_ctrl;
       glitch_lo = 1'b1;
       #((np - 1) * 2 * half_ps + 6 * half_ps / 5);
       glitch_lo = 1'b0;
+      force_ld0 = 1'b0;
       wait_edges(4);  // edge np + 4: every edge that the pulse can reach is known
       if (glitch_samples != np) fail($sformatf("vc_lo pulse sampled %0d times, not %0d", glitch_samples, np));
       n_f = 0;

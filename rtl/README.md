@@ -229,8 +229,12 @@ the release):
   the tap search (the lock detector's counts start again after the park: LOCK_CNT = 3
   samples in the window, the first seen on the second edge after the release). M is 3 at
   2.0 GHz when vc_lo is in the first edge's sample, up to 6 when the scan waits for three
-  samples, so N is about 13 to 15 edges at 2.0 GHz (13 at tt in the loop bench: 51.0 ns
-  after the release, run /work/runs/ctrl/l2_tt_b; docs/attempts/signoff_time-7.md).
+  samples. In the loop bench at 2.0 GHz, tree 200 ps (controller 86cbbc0, runs
+  /work/runs/ctrl2/l2_C; docs/attempts/acquisition_2g-2.md): M = 3 and PROBE at tt (lock
+  on edge 12, 47.0 ns after the release), ff_cold (48.0 ns) and ff_hot (53.0 ns: win_ok
+  waits for the loop's ringing after the park); M = 3 and BAND_LONG at ss_hot (51.0 ns);
+  M = 6 (three samples: vc_lo came 1.8 ns after edge 3's sample) and BAND_FAST at ss_cold
+  (65.0 ns).
 
 ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +8 step; from a scan's entry the tap search
 waits SCAN_SETTLE - 1 edges) are set from the loop's measured settling: from the
@@ -297,12 +301,13 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 177 cases, each against the exact edge that the sequence above gives and
+expected edge): 180 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
 line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
 after a scan; the slow limit), 96 tap phases with runs of 3, 4 and 5 taps, locks above the window and the
 tracking steps down that follow, vc_lo pulses of two and of three samples after the first
-edge's sample, comparator
+edge's sample, vc_lo in the first edge's sample (BAND_LONG; PROBE with the tap search on
+the release), a probe read while the park settles (lag 1, then 0: PROBE), comparator
 glitches, both window flags at once, drift tracking, every register (reset values,
 reserved and read-only addresses, every clamp, writes during the logic's reset, forced
 band walks and taps, tap_rule, track_dis, clr_lol), restarts in every state, and the lock
@@ -324,12 +329,18 @@ flags and the counts written) gives locked on every edge and the outcome of ever
 with a reference of drift tracking that gives the edge of every drift step and of every
 far-drift loss.
 It takes about 65 s of one core. It is a design aid, not yet a sign-off bench: the logic
-bench row stands in signoff/pending. tests/mutants/ holds 45 deliberate test bugs
+bench row stands in signoff/pending. tests/mutants/ holds 48 deliberate test bugs
 (patches, each saying so in its first lines; tests/run_mutants.sh applies each to a
 copy): three of them remove the far-drift rule, its direction guard and the clear
-between steps; m42 to m44 remove the first-edge and lead_w start rules of the park scan
-and the tap search's start one edge after the release, m45 the probe's second read. The testbench
-catches 43 of the 45; not m03_probe_pipe and m42 (docs/attempts/signoff_time-7.md).
+between steps; m42 and m43 remove the first-edge and lead_w start rules of the park scan,
+m44 starts the tap search on the release whatever the pick, m45 drops the probe's second
+read, m46 BAND_LONG, m47 the tap search on the release after a PROBE pick, m48 the
+SCAN_SETTLE - 1 count from the scan's entry. The testbench catches all 48: `bash
+tests/run_mutants.sh 1` on the testbench of 350fd73 caught 47 of 48 (log
+/work/runs/ctrl2/mutants1.log; not m42, whose first-edge case had lead_w in the same
+sample); with lead_w held at 0 through that sample (the testbench as committed after it)
+m42, m43 and m03 were run again and caught (11, 56 and 2 failures;
+docs/attempts/acquisition_2g-2.md).
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.

@@ -99,8 +99,10 @@
 //     starts with L unchanged; PROBE is set on M + 1; its lag, sampled on the falling edge
 //     M + 3/2 by the first synchroniser flop, is acted on at M + 2: lag = 0 gives S_REL on
 //     M + 2 with PROBE; lag = 1 is read again from the sample at M + 5/2 on M + 3: S_REL
-//     there with BAND_FAST (1) or PROBE (0). The release (S_REL to S_ACQ) is S_REL + 1; the
-//     tap search starts on max(M + SCAN_SETTLE, S_REL + 2).
+//     there with BAND_FAST (1; BAND_LONG when M is edge 3, the logic's first after rst_n)
+//     or PROBE (0). The release is S_REL + 1; the tap search starts on max(M + SCAN_SETTLE
+//     - 1, S_REL + 1) after a PROBE pick (on the release) and on max(M + SCAN_SETTLE - 1,
+//     S_REL + 2) after BAND_FAST or BAND_LONG.
 //   - A band step up after the scan (lo_f on edge u, no sooner than S_REL + 2 and BLANK + 1
 //     edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP on u + SCAN_SETTLE.
 //   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
@@ -115,7 +117,7 @@
 //     the target: lock on entry + 3 + j + max(d - 1, 0), d = taps from sel to the target
 //     on entry + 3 + j; that is entry + 5 to entry + 7 (TAP_MIN, TAP_MAX).
 //   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 7 = 12; scan:
-//   N <= max(M + SCAN_SETTLE, M + 5) + TAP_MAX = M + 12; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX =
+//   N <= max(M + SCAN_SETTLE - 1, M + 5) + TAP_MAX = M + 12; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX =
 //   u_last + 11 (after a restart the same, counted from r0); locked also waits for win_ok
 //   (LOCK_CNT in-window samples), which the reference lock detector checks on every edge.
 //   With this model's vc_lo (from the park to below the window in about a cycle, then the

@@ -87,7 +87,12 @@ README.md's tables (main, the fresh-clone run of a44f9ff on the slower machine).
 
 The "before" figures are README.md's (main; at 4.0 GHz the range over the four trees, this
 run at tree 200 ps only), measured on another machine and load: they are not a side-by-side
-comparison. Side by side (below): pending.
+comparison. Side by side at tt, 2.0 GHz, tree 200 ps (started together, 5 s apart, on the
+same loaded machine; main's controller built from b3bf83a's rtl/ into the same deck): main
+(run /work/runs/ctrl2/sbs_old_tt) 87.025 ns, 1643.6 CPU s, band 32, sel 3, skew 18.94 ps,
+spe 0.601 ps (README.md's tt figures to the last digit); this controller (sbs_new_tt)
+47.024 ns, 1113.2 CPU s, every figure equal to l2_tt's: 0.68 of main's CPU. l2_tt's 914.1
+CPU s against sbs_new_tt's 1113.2 for one and the same run is the machine's load.
 
 Every loop row is met in these runs (lock_2g 0.95 to 1.05 periods, phase_error_2g at most
 8 ps; 4.0 GHz: lock_4g, phase_error_4g, skew_4g at most 30 ps); skew_2g has no limit (a

@@ -137,7 +137,14 @@ bits, sel and locked):
   start-up of the frequency cases locks. Its 2.0 GHz start-ups (the model, their own
   release phases and temperatures): 48.6 ns at scale 0.70, 45.6 at 0.85, 50.6 at 1.00,
   56.9 at 1.15 (PROBE), 54.8 at 1.30 and 59.6 at 1.45 (BAND_LONG), 104.3 at 0.55 (PROBE,
-  then two +8 steps); attempt 7 had 48.6, 49.6, 54.6, 60.9, 54.8, 59.6, 100.3. Its mutant part: pending.
+  then two +8 steps); attempt 7 had 48.6, 49.6, 54.6, 60.9, 54.8, 59.6, 100.3. The whole bench
+  with its mutant part (`python3 tests/logic/run.py --jobs 2`, log
+  /work/runs/ctrl2/logic4.log, 1604.0 CPU s): the same 128 cases and 1 failure; 39 of 48
+  deliberate test bugs caught (main: 39 of 41). Not caught there: m40 and m41 (as on
+  main), m22_scan_settle_ignored (since attempt 7 its patch changes the +8 step's count,
+  which no logic case times: timing_scan_settle has no +8 step), and the seven timing
+  and start-rule bugs m42 to m44 and m46 to m48, which change a lock by an edge or a band
+  pick without a failing figure in the closed-loop model; the testbench catches all nine.
 - Verilator `--lint-only -Wall` (dotap_ctrl; dotap_ctrl_cosim with it): clean. Yosys
   (`read_slang; synth -top dotap_ctrl; check -assert; stat`): 0 problems, 1620 cells
   (1585 in attempt 7), no latch.

@@ -309,20 +309,23 @@ def agree_deck(env, params, folder):
     # the IP's pd_rst is the controller's, ORed with the bench's hold (below)
     ipinst = "Xip " + " ".join("0" if p == "vss" else ("pd_ip" if p == "pd_rst" else p) for p in ip) + " dotap"
     ctlinst = "Xctl " + " ".join("0" if p == "vss" else p for p in ctl) + " ctrl"
-    # phase step: the input switches from source a to source b (b later by the step) while
-    # both are low, in the cycle after t_step
+    # phase step: the input switches from source a to source b (b later by the step) at the
+    # first falling edge of b after the trigger arms (the rule of the step: HOLD_CYCLES held
+    # samples at clk_lg's falling edges; the deck's trigger, below); the run stops TDONE after
+    # the switch (the window and its tail from the first shifted edge), capped at t_cap
     t0 = per
-    k_step = int(round(AGREE_T_STEP / per))
-    t_sw = t0 + k_step * per + 0.5 * per + AGREE_STEP_PS * 1e-12 + 18.75e-12 + 0.5 * (0.5 * per - AGREE_STEP_PS * 1e-12 - 18.75e-12) - 2.5e-12
-    # the first shifted edge: source b's first rising edge after the switch, at its vdd/2
-    # crossing (a linear 18.75 ps rise); the state at the step is measured there
-    t_first = t0 + AGREE_STEP_PS * 1e-12 + (k_step + 1) * per + 0.5 * 18.75e-12
-    t_stop = t_first + AGREE_WINDOW_NS * 1e-9 + AGREE_T_TAIL
-    meas = [f"meas tran st_{n} find v({v}) at={t_first:.6e}" for n, v in
-            (("vctrl", "xip.vctrl"), ("vbn", "xip.vbn"), ("vbp", "xip.vbp"), ("locked", "locked"),
-             ("cp_rst", "cp_rst"), ("pd_rst", "pd_rst"))]
-    meas += [f"meas tran st_band{k} find v(band{k}) at={t_first:.6e}" for k in range(24)]
-    meas += [f"meas tran st_s{k} find v(s{k}) at={t_first:.6e}" for k in range(3)]
+    t_done = AGREE_WINDOW_NS * 1e-9 + AGREE_T_TAIL + 0.2e-9
+    t_cap = AGREE_T_ARM_MAX + t_done + per
+    vh = 0.5 * vdd
+    meas = [f"meas tran st_tarm when v(armed)=0.5 rise=1",
+            f"meas tran st_tsw when v(sw)=0.5 rise=1",
+            # the first shifted edge: clk_in's first rise after the switch, at vdd/2
+            f"meas tran st_tfirst when v(clk_in)={vh:.6g} rise=1 from=$&st_tsw"]
+    meas += [f"meas tran st_{n} find v({v}) at=$&st_tfirst" for n, v in
+             (("vctrl", "xip.vctrl"), ("vbn", "xip.vbn"), ("vbp", "xip.vbp"), ("locked", "locked"),
+              ("cp_rst", "cp_rst"), ("pd_rst", "pd_rst"))]
+    meas += [f"meas tran st_band{k} find v(band{k}) at=$&st_tfirst" for k in range(24)]
+    meas += [f"meas tran st_s{k} find v(s{k}) at=$&st_tfirst" for k in range(3)]
     mids = ["xin"] + [f"x{k}" for k in range(8)] + ["xdum"]
     # the supplies first: with uic a capacitor to vdd (CD1 on vbp) starts from the .ic values
     # of its nodes, and a supply node left out reads 0 there (vbp then started at vdd + 0.34 V)
@@ -336,18 +339,55 @@ def agree_deck(env, params, folder):
     subs = measure.common(env) | {
         "ROOT": ROOT, "INC": folder / "ctrl_cosim.inc", "IP": ipinst, "CTL": ctlinst,
         "TPER": f"{per:.6e}", "T0": f"{t0:.6e}", "TB": f"{t0 + AGREE_STEP_PS * 1e-12:.6e}",
-        "TSW": f"{t_sw:.6e}", "TREL": f"{AGREE_T_REL:.6e}", "TSTOP": f"{t_stop:.6e}",
-        "TSTATE": f"{t_first:.6e}", "STATE_MEAS": "\n".join(meas),
+        "TREL": f"{AGREE_T_REL:.6e}", "TSTOP": f"{t_cap:.6e}",
+        "STATE_MEAS": "\n".join(meas), "HOLD": HOLD_CYCLES, "TDONE": f"{t_done:.6e}",
+        "TRIGGER": trigger_netlist(HOLD_CYCLES), "BWORD": " + ".join(f"{1 << k}*u(v(band{k})-{vh:.4f})" for k in range(24)),
         "TREE": TREE_PS, "IC": " ".join(ics), "THOLD": f"{AGREE_T_HOLD:.6e}",
         "VLOCK": f"{v_lock:.6f}", "VSW": f"{0.5 * vdd:.4f}", "TMAX": f"{min(per / 50, 5e-12):.4e}"}
     text = measure.fill("agree.sp", subs)
-    return text, {"v_lock": v_lock, "vbn": vbn, "vbp": vbp, "t_sw": t_sw, "code": code,
-                  "t_first": t_first, "t_stop": t_stop}
+    return text, {"v_lock": v_lock, "vbn": vbn, "vbp": vbp, "code": code, "t_cap": t_cap,
+                  "t_done": t_done}
+
+
+def trigger_netlist(hold):
+    """The deck's step trigger in XSPICE digital (benches/model/agree.sp's models tr_*): at
+    each falling edge of clk_lg, a sample is held when locked is 1 and the band word and sel
+    equal the previous sample's (a flop a bit keeps the previous sample); `armed` is the AND
+    of the last `hold` held samples (a shift register clocked at the same edges); sw latches
+    at the first falling edge of source b from then on; done is sw delayed by TDONE."""
+    bits = [f"band{k}" for k in range(24)] + [f"s{k}" for k in range(3)]
+    lines = ["atr_adc [clk_lg inb locked " + " ".join(bits) + "] [tr_clk tr_inb tr_lk "
+             + " ".join(f"tr_{b}" for b in bits) + "] tr_adc",
+             "atr_clkn tr_clk tr_clkn tr_inv", "atr_inbn tr_inb tr_inbn tr_inv"]
+    for b in bits:
+        lines.append(f"atr_p_{b} tr_{b} tr_clkn null null tr_p_{b} null tr_ff")
+        lines.append(f"atr_x_{b} [tr_{b} tr_p_{b}] tr_c_{b} tr_xor")
+    lines.append("atr_chg [" + " ".join(f"tr_c_{b}" for b in bits) + "] tr_chg tr_or")
+    lines.append("atr_same tr_chg tr_same tr_inv")
+    lines.append("atr_ok [tr_lk tr_same] tr_ok tr_and")
+    prev = "tr_ok"
+    for k in range(1, hold + 1):
+        lines.append(f"atr_h{k} {prev} tr_clkn null null tr_h{k} null tr_ff")
+        prev = f"tr_h{k}"
+    lines.append("atr_arm [" + " ".join(f"tr_h{k}" for k in range(1, hold + 1)) + "] tr_arm tr_and")
+    lines.append("atr_swd [tr_arm tr_swq] tr_swd tr_or")
+    lines.append("atr_sw tr_swd tr_inbn null null tr_swq null tr_swff")
+    lines.append("atr_done tr_swq tr_doneq tr_done")
+    lines.append("atr_dac [tr_swq tr_doneq tr_arm] [sw done armed] tr_dac")
+    return "\n".join(lines)
 
 
 AGREE_T_REL = 0.01e-9
 AGREE_T_HOLD = 5.0e-9
-AGREE_T_STEP = 20.0e-9
+# the rule of the step: HOLD_CYCLES held samples in a row (locked 1, band word and sel
+# unchanged from the previous sample) at clk_lg's falling edges arm the step, taken on the
+# input edge after the next falling edge of the shifted source. BLANK + DWELL = 8 is the
+# least spacing of two drift steps (rtl/dotap_ctrl.sv): a state held 8 cycles has outlasted it
+HOLD_CYCLES = 8
+# the transistor deck's cap on the arming: a run not armed by then fails (its measures fail)
+AGREE_T_ARM_MAX = 90.0e-9
+# the model's: the first shifted edge by then, from the model's start
+MODEL_T_ARM_MAX_NS = 400.0
 # the run ends this long after the window's last edge (its trip through the line, a period)
 AGREE_T_TAIL = 0.4e-9
 
@@ -399,6 +439,35 @@ def model_state(st, params):
     return out
 
 
+def check_rule(cols, vdd, t_arm, hold):
+    """The rule of the step, checked on the transistors' own record (agree.dat): at clk_lg's
+    falling edges (vdd/2), the sample of locked, the band word (bword) and sel (bsel); the
+    deck's `armed` must rise at the first falling edge with `hold` held samples in a row (a
+    held sample: locked 1, band word and sel equal to the previous sample's). Returns the
+    index of the arming edge, the edge times and the samples; raises measure.Failed."""
+    t, vh = cols["time"], 0.5 * vdd
+    fall = waves.crossings(t, cols["clk_lg"], vh, rising=False)
+    samp = lambda k: np.interp(fall, t, cols[k])
+    lk = samp("locked") > vh
+    word = np.round(samp("bword") * 1e6).astype(int)
+    sel = np.round(samp("bsel")).astype(int)
+    held = np.zeros(len(fall), bool)
+    held[1:] = lk[1:] & (word[1:] == word[:-1]) & (sel[1:] == sel[:-1])
+    run, first = 0, None
+    for i, h in enumerate(held):
+        run = run + 1 if h else 0
+        if run >= hold:
+            first = i
+            break
+    if first is None:
+        raise measure.Failed(f"agreement: the transistors' record has no {hold} held samples in a row")
+    # armed follows the arming edge by its flops' and bridge's few ps
+    if not 0.0 <= t_arm - fall[first] <= 20e-12:
+        raise measure.Failed(f"agreement: the deck's trigger armed at {t_arm * 1e9:.4f} ns, the rule "
+                             f"on its record at clk_lg's falling edge at {fall[first] * 1e9:.4f} ns")
+    return first, fall, word, sel, lk
+
+
 def bench_agreement(env):
     folder = env["dir"] / "agreement"
     folder.mkdir(parents=True, exist_ok=True)
@@ -406,40 +475,61 @@ def bench_agreement(env):
     print(f"# parameters: {ppath}")
     text, info = agree_deck(env, params, folder)
     print(f"# start near lock: code {info['code']}, vctrl {info['v_lock']:.4f} V, vbn {info['vbn']:.4f}, "
-          f"vbp {info['vbp']:.4f}; input switched at {info['t_sw'] * 1e9:.4f} ns, first shifted edge "
-          f"{info['t_first'] * 1e9:.4f} ns, run to {info['t_stop'] * 1e9:.4f} ns")
+          f"vbp {info['vbp']:.4f}; the step by the rule ({HOLD_CYCLES} held logic cycles), run to "
+          f"{info['t_done'] * 1e9:.4f} ns after the switch, capped at {info['t_cap'] * 1e9:.4f} ns")
     # the transistor run and the model run side by side
     build_model(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         ft = pool.submit(measure.run_deck, folder, "agree", text)
         fm = pool.submit(model_run, folder, ppath, "phase_step", "phase_step",
                          {"fin": FIN_AGREE, "tree_ps": TREE_PS, "size_ps": AGREE_STEP_PS,
-                          "t_ns": 300, "run_ns": AGREE_WINDOW_NS + 5.0}, True)
+                          "hold_cycles": HOLD_CYCLES, "t_max_ns": MODEL_T_ARM_MAX_NS,
+                          "run_ns": AGREE_WINDOW_NS + 5.0}, True)
         tran = ft.result()
         mres, mtrace = fm.result()
     per = 1e-9 / FIN_AGREE
+    vals = tran["values"]
+    t_arm, t_sw, t_first = (measure.need(vals, k, "agree") for k in ("st_tarm", "st_tsw", "st_tfirst"))
     cols = waves.wrdata(folder / "agree.dat")
+    if cols["time"][-1] < t_first + AGREE_WINDOW_NS * 1e-9 + 0.5 * AGREE_T_TAIL:
+        raise measure.Failed(f"agreement: the deck stopped at {cols['time'][-1] * 1e9:.4f} ns, before the "
+                             f"window's end ({(t_first + AGREE_WINDOW_NS * 1e-9) * 1e9:.4f} ns)")
+    i_arm, fall, word, sel, lk = check_rule(cols, env["vdd"], t_arm, HOLD_CYCLES)
     clk, t_e, e = tran_edges(cols, env["vdd"], per)
-    after = clk[clk > info["t_sw"]]
-    if not len(after) or abs(after[0] - info["t_first"]) > 1e-12:
+    after = clk[clk > t_sw]
+    if not len(after) or abs(after[0] - t_first) > 1e-12:
         raise measure.Failed(f"agreement: clk_in's first edge after the switch is not at the first "
-                             f"shifted edge ({info['t_first'] * 1e9:.4f} ns)")
+                             f"shifted edge ({t_first * 1e9:.4f} ns)")
+    before = clk[clk < t_sw]
+    if not len(before) or not (0.8 * AGREE_STEP_PS * 1e-12 < t_first - before[-1] - per < 1.2 * AGREE_STEP_PS * 1e-12):
+        raise measure.Failed("agreement: the first shifted edge does not come one period and the step "
+                             "after the last unshifted one")
+    # scripts/plot_model.py reads this line's "input switched at"
+    print(f"# transistors: armed at {t_arm * 1e9:.4f} ns (clk_lg falling edge {i_arm}), input switched at "
+          f"{t_sw * 1e9:.4f} ns, first shifted edge {t_first * 1e9:.4f} ns, run to "
+          f"{cols['time'][-1] * 1e9:.4f} ns")
     # t_ns and e_ps as before (scripts/plot_model.py reads them), t_ns now the input edge's time
     np.savez(folder / "agree_series.npz", t_ns=t_e / 1000.0, e_ps=e, t_ps=t_e)
-    # one measure for both sides: the per-edge response from the first shifted edge
-    ftr, rtr = response_figures(t_e, e, info["t_first"] * 1e12, AGREE_STEP_PS, AGREE_WINDOW_NS)
-    if "step_first_edge_ps" not in mres:
-        raise measure.Failed("agreement: the model's run recorded no first shifted edge")
+    if "step_first_edge_ps" not in mres or "step_arm_ps" not in mres:
+        raise measure.Failed("agreement: the model's run recorded no step (the rule never held)")
+    print(f"# model: armed at {mres['step_arm_ps'] / 1e3:.4f} ns (logic cycle {mres['step_arm_cycle']}, "
+          f"{mres['step_arm_after_release_ns']:.3f} ns after its release), first shifted edge "
+          f"{mres['step_first_edge_ps'] / 1e3:.4f} ns")
+    # one measure for both sides: the per-edge response from the first shifted edge; the
+    # band of the row's figure from one shared reference, the transistors' peak (below)
     tm, em = model_edges(mtrace)
-    fmo, rmo = response_figures(tm, em, mres["step_first_edge_ps"], AGREE_STEP_PS, AGREE_WINDOW_NS)
+    ftr, rtr = response_figures(t_e, e, t_first * 1e12, AGREE_STEP_PS, AGREE_WINDOW_NS)
+    fmo_own, rmo = response_figures(tm, em, mres["step_first_edge_ps"], AGREE_STEP_PS, AGREE_WINDOW_NS)
+    ref = abs(ftr["peak_ps"])
+    fmo, _ = response_figures(tm, em, mres["step_first_edge_ps"], AGREE_STEP_PS, AGREE_WINDOW_NS, ref_peak_ps=ref)
     # the state at the step, both sides
-    st_t = tran_state(tran["values"], env["vdd"], params)
+    st_t = tran_state(vals, env["vdd"], params)
     st_m = model_state(mres["step_state"], params)
     for side, st in (("transistors", st_t), ("model", st_m)):
         print(f"# state at the step, {side}: code {st['code']} (band word {st['band_word']:06x}), sel "
               f"{st['sel']}, locked {st['locked']}, cp_rst {st['cp_rst']}, pd_rst {st['pd_rst']}, "
               f"vctrl {st['vctrl']:.5f} V, vbn {st['vbn']:.5f} V, vbp {st['vbp']:.5f} V")
-    for side, f in (("transistors", ftr), ("model", fmo)):
+    for side, f in (("transistors", ftr), ("model, own peak", fmo_own), ("model, the transistors' peak", fmo)):
         print(f"# response, {side}: baseline {f['base_ps']:.3f} ps (floor {f['floor_ps']:.3f} ps), settling to {f['band_ps']:.2f} ps "
               f"{f['settle_ns']:.3f} ns, peak {f['peak_ps']:.3f} ps at {f['peak_at_ns']:.3f} ns, "
               f"envelope decay {f['tau_env_ns']} ns, -3 dB {f['f3db_mhz']} MHz, peaking "
@@ -447,13 +537,16 @@ def bench_agreement(env):
     if st_t["code"] != st_m["code"]:
         raise measure.Failed(f"agreement: the two sides' band codes at the step differ (transistors "
                              f"{st_t['code']}, model {st_m['code']}): the responses are not comparable")
-    s_t, s_m = ftr["settle_ns"], fmo["settle_ns"]
+    s_t, s_m, s_mo = ftr["settle_ns"], fmo["settle_ns"], fmo_own["settle_ns"]
     if s_t <= 0:
         raise measure.Failed("agreement: the transistors' response never leaves the band")
-    lk = waves.crossings(cols["time"], cols["locked"], 0.5 * env["vdd"])
+    lk_t = waves.crossings(cols["time"], cols["locked"], 0.5 * env["vdd"])
     figs = {"settle_tran_ns": s_t, "settle_model_ns": s_m,
             "settle_err_pct": 100.0 * abs(s_m - s_t) / s_t,
-            "settle_band_tran_ps": ftr["band_ps"], "settle_band_model_ps": fmo["band_ps"]}
+            "settle_band_ps": ftr["band_ps"],
+            # beside it: each side's band from its own peak (the definition before)
+            "settle_model_own_ns": s_mo, "settle_band_model_own_ps": fmo_own["band_ps"],
+            "settle_err_own_pct": 100.0 * abs(s_mo - s_t) / s_t}
     for key in ("peak_ps", "peak_at_ns", "tau_env_ns", "f3db_mhz", "peaking", "f_peak_mhz", "h0", "base_ps",
                 "floor_ps"):
         name = key.rsplit("_", 1)
@@ -465,10 +558,18 @@ def bench_agreement(env):
         figs[f"start_{key}_model"] = st_m[key]
     figs["start_dvctrl_mv"] = 1e3 * (st_m["vctrl"] - st_t["vctrl"])
     figs["start_sel_equal"] = int(st_t["sel"] == st_m["sel"])
-    figs["tran_locked_ns"] = float(lk[0] * 1e9) if len(lk) else -1.0
+    figs["tran_locked_ns"] = float(lk_t[0] * 1e9) if len(lk_t) else -1.0
+    figs["tran_arm_ns"] = t_arm * 1e9
+    figs["tran_first_edge_ns"] = t_first * 1e9
+    figs["model_arm_after_release_ns"] = mres["step_arm_after_release_ns"]
+    figs["model_first_edge_ns"] = mres["step_first_edge_ps"] / 1e3
+    # the first shifted edge from the arming edge, on both sides (the same rule: equal to
+    # within the two sides' divider delays)
+    figs["tran_first_after_arm_ps"] = (t_first - fall[i_arm]) * 1e12
+    figs["model_first_after_arm_ps"] = mres["step_first_edge_ps"] - mres["step_arm_ps"]
     figs["tran_edges"] = len(e)
-    figs["tran_deck_cpu_s"] = tran["values"].get("cpu_s")
-    figs["tran_stop_ns"] = info["t_stop"] * 1e9
+    figs["tran_deck_cpu_s"] = vals.get("cpu_s")
+    figs["tran_stop_ns"] = float(cols["time"][-1] * 1e9)
     return figs
 
 

@@ -12,7 +12,13 @@ Scenarios and their options (times in ns unless named otherwise; defaults in bra
               min(T0, T1) + phase * T1 after the last old one), run_ns [1500] after it
   ramp        fin [4.0], temp0 [0] -> temp1 [100] C from t_ns [300] over dur_us [1000],
               run_ns [200] after it
-  phase_step  fin [4.0], size_ps [20] at t_ns [300], run_ns [500], settle_tol_ps [2]
+  phase_step  fin [4.0], size_ps [20] at t_ns [300], run_ns [500], settle_tol_ps [2];
+              or, with hold_cycles N, by the rule of the step (bench agreement's): armed at
+              the first falling edge of clk_lg with N held samples in a row (locked 1, band
+              code and sel as at the sample before), taken at the input edge after the next
+              falling edge of the shifted input, the first shifted edge by t_max_ns [400]
+              from the start or the run fails; step_arm_ps, step_arm_cycle and
+              step_arm_after_release_ns in the result
 Common: seed [1] (the input's phase, the divider's phase, the release's phase, the
 metastable resolutions), t_rel_ns [4] (+ up to 2 ns at random: rst_n's release),
 limit_ps [15] (|D - T| for "locked"), meta_ps [3].

@@ -11,8 +11,10 @@ the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= 
 window of `window_ps` from the first shifted edge.
 
 Settling time (settling_time): the time from the first shifted edge at which |x| comes into
-the band for good, the band being SETTLE_SHARE (30 %) of the response's own peak (the
-largest |x| in the window), a band that must be at least FLOOR_FACTOR times the response's
+the band for good, the band being SETTLE_SHARE (30 %) of a reference peak: the response's
+own peak (the largest |x| in the window), or, for the two sides of a comparison, one shared
+reference (bench agreement: the transistors' peak, the same band in ps on both sides), a
+band that must be at least FLOOR_FACTOR times the response's
 floor (the largest |e - baseline| over the baseline's edges, what the loop does without a
 step), or the measure fails. A share of the peak, not of the step: the response's peak is
 about g s, and the loop gain g differs threefold between corners, so a band fixed to the
@@ -198,13 +200,19 @@ def first_order_f3db(g, fin_hz):
     return fin_hz * math.acos(c) / (2.0 * math.pi)
 
 
-def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, floor_ps=0.0):
+def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, floor_ps=0.0,
+            ref_peak_ps=None):
     """The settling time, peak, envelope decay, loop transfer's -3 dB point and peaking of
     one response, as a dict (times in ns, frequencies in MHz); the settling band is share
-    times the response's peak (the largest |x|). Raises ResponseError when the band is less
-    than FLOOR_FACTOR times floor_ps (the response's floor, step_response's): the settling
-    would then be the floor's, not the step's."""
-    band = share * float(np.max(np.abs(np.asarray(x_ps, float))))
+    times the reference peak: ref_peak_ps where given (one shared reference for the two sides
+    of a comparison, bench agreement's), else the response's own peak (the largest |x|).
+    Raises ResponseError when the band is less than FLOOR_FACTOR times floor_ps (the
+    response's floor, step_response's): the settling would then be the floor's, not the
+    step's."""
+    own = float(np.max(np.abs(np.asarray(x_ps, float))))
+    if ref_peak_ps is not None and not ref_peak_ps > 0:
+        raise ResponseError(f"figures: the reference peak must be positive ({ref_peak_ps})")
+    band = share * (own if ref_peak_ps is None else float(ref_peak_ps))
     if band < FLOOR_FACTOR * floor_ps:
         raise ResponseError(f"figures: the band ({band:.3f} ps) is less than {FLOOR_FACTOR:g} times the "
                             f"response's floor before the step ({floor_ps:.3f} ps)")

@@ -436,8 +436,33 @@ async def scenario(dut, params, name, opt):
         if name == "step":
             a.sched.freq_step(t_ev, 1000.0 / float(opt.get("f1", 2.0)), float(opt.get("phase", 0.0)))
         elif name == "phase_step":
-            a.sched.phase_step(t_ev, float(opt.get("size_ps", 20.0)))
+            size = float(opt.get("size_ps", 20.0))
             a.edge_log = []
+            if "hold_cycles" in opt:
+                # the rule of the step (bench agreement's, the same as its transistor deck's
+                # trigger): the step is armed at the first falling edge of clk_lg with
+                # hold_cycles held samples in a row, and taken at the input edge after the
+                # next falling edge of the shifted source
+                arm = await _arm(s, a, int(opt["hold_cycles"]), float(opt.get("t_max_ns", 400.0)) * 1000.0)
+                if arm is None:
+                    raise RuntimeError(f"phase_step: the rule of the step never held within "
+                                       f"{opt.get('t_max_ns', 400.0)} ns")
+                i_arm, t_arm = arm
+                per_a = a.sched.period_at(a.n)
+                # source b (later by the step) crosses vdd/2 falling half a period and the
+                # step after source a's rising crossing at input edge j; the first such fall
+                # after the arming edge switches the input, and edge j + 1 is the first
+                # shifted edge
+                j = a.sched.first_after(t_arm - size - 0.5 * per_a)
+                if a.sched.edge(j) < a.t_now or j < a.n:
+                    raise RuntimeError("phase_step: the step's edge has already entered the line")
+                t_ev = a.sched.edge(j + 1)
+                a.sched.phase_step(t_ev, size)
+                res["step_arm_ps"] = t_arm
+                res["step_arm_cycle"] = i_arm
+                res["step_arm_after_release_ns"] = (t_arm - s.t_release) / 1000.0
+            else:
+                a.sched.phase_step(t_ev, size)
         else:
             dur = float(opt.get("dur_us", 1000.0)) * 1e6
             a.temp_ramp = (t_ev, t_ev + dur, float(opt.get("temp0", 0.0)), float(opt.get("temp1", 100.0)))
@@ -499,6 +524,26 @@ async def scenario(dut, params, name, opt):
     res["monitor_violations"] = [f"{m}: {t}" for m, t in s.viol[:20]]
     res["n_violations"] = len(s.viol)
     return s, res
+
+
+async def _arm(s, a, hold, t_max):
+    """Run logic cycles until the rule of the step holds: `hold` held samples in a row, a
+    sample being the controller's outputs after a rising edge of clk_lg (as they stand at the
+    next falling edge, where the transistor deck's trigger samples them) and held when locked
+    is 1 and the band code and sel equal the previous sample's. Returns (the cycle, the time
+    of its falling edge), or None when the rule has not held by t_max (ps)."""
+    r = s.rec
+    run = 0
+    while True:
+        await s.cycle()
+        i = len(r["t"]) - 1
+        held = (i >= 1 and r["locked"][i] and r["code"][i] == r["code"][i - 1]
+                and r["sel"][i] == r["sel"][i - 1])
+        run = run + 1 if held else 0
+        if run >= hold:
+            return i, a.clk_edges(i)[1]
+        if r["t"][i] > t_max:
+            return None
 
 
 def _state(s, a, t):

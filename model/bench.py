@@ -451,14 +451,7 @@ def check_rule(cols, vdd, t_arm, hold):
     lk = samp("locked") > vh
     word = np.round(samp("bword") * 1e6).astype(int)
     sel = np.round(samp("bsel")).astype(int)
-    held = np.zeros(len(fall), bool)
-    held[1:] = lk[1:] & (word[1:] == word[:-1]) & (sel[1:] == sel[:-1])
-    run, first = 0, None
-    for i, h in enumerate(held):
-        run = run + 1 if h else 0
-        if run >= hold:
-            first = i
-            break
+    first = rsp.first_held(lk, word, sel, hold)
     if first is None:
         raise measure.Failed(f"agreement: the transistors' record has no {hold} held samples in a row")
     # armed follows the arming edge by its flops' and bridge's few ps

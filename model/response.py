@@ -58,6 +58,21 @@ ENV_HI = 0.8             # the envelope's decay: from 80 % of the peak ...
 ENV_LO = 0.05            # ... down to 5 % of it (or twice the response's floor, whichever is higher)
 
 
+def first_held(locked, word, sel, hold):
+    """The rule of the step, one function for both sides of bench agreement (the transistor
+    deck's record and the model's per-cycle record): given the samples of locked, the band
+    word (or code) and sel, one a logic cycle, a sample i >= 1 is held when locked[i] is 1 and
+    word[i] == word[i - 1] and sel[i] == sel[i - 1]; returns the first index at which `hold`
+    held samples stand in a row, or None."""
+    run = 0
+    for i in range(len(locked)):
+        held = i >= 1 and bool(locked[i]) and word[i] == word[i - 1] and sel[i] == sel[i - 1]
+        run = run + 1 if held else 0
+        if run >= hold:
+            return i
+    return None
+
+
 class ResponseError(ValueError):
     """A response that cannot be measured (too few edges, a window too short, no -3 dB
     point below the Nyquist frequency): the measure fails, it never returns a figure."""

@@ -27,6 +27,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import core
+from model import response
 
 OUTS = ("band", "sel", "cp_rst", "pd_rst", "locked", "lol")
 
@@ -533,14 +534,12 @@ async def _arm(s, a, hold, t_max):
     is 1 and the band code and sel equal the previous sample's. Returns (the cycle, the time
     of its falling edge), or None when the rule has not held by t_max (ps)."""
     r = s.rec
-    run = 0
     while True:
         await s.cycle()
         i = len(r["t"]) - 1
-        held = (i >= 1 and r["locked"][i] and r["code"][i] == r["code"][i - 1]
-                and r["sel"][i] == r["sel"][i - 1])
-        run = run + 1 if held else 0
-        if run >= hold:
+        # the same function as the transistors' check (model/response.py), on the record so far
+        if i >= hold and response.first_held(r["locked"][-hold - 1:], r["code"][-hold - 1:],
+                                             r["sel"][-hold - 1:], hold) == hold:
             return i, a.clk_edges(i)[1]
         if r["t"][i] > t_max:
             return None

@@ -299,6 +299,63 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(f["f3db_mhz"], rsp.first_order_f3db(g, FIN) / 1e6, places=4)
         self.assertAlmostEqual(f["peak_ps"], g * s)
 
+    def test_shared_reference(self):
+        # bench agreement's band: SETTLE_SHARE of one reference peak for both sides (the
+        # transistors'), not of each response's own: for a first-order response of gain g2
+        # measured against the peak g1 s of another, the band is SETTLE_SHARE g1 s and the
+        # settling time that of the (1 - g2)^n decay to that band
+        s = 60.0
+        g1, g2 = 0.157, 0.2
+        ref = g1 * s
+        x = first_order(g2, s, 200)
+        u = np.arange(200) * T
+        f = rsp.figures(u, x, s, T, 2000.0, ref_peak_ps=ref)
+        band = rsp.SETTLE_SHARE * ref
+        self.assertAlmostEqual(f["band_ps"], band, places=12)
+        self.assertAlmostEqual(f["settle_ns"], first_order_settle(g2 * s, 1 - g2, band) * T / 1000.0, places=9)
+        # with its own peak it differs (a larger band: it settles sooner)
+        own = rsp.figures(u, x, s, T, 2000.0)
+        self.assertLess(own["settle_ns"], f["settle_ns"])
+        # the reference itself gives the own-peak figure
+        same = rsp.figures(u, x, s, T, 2000.0, ref_peak_ps=g2 * s)
+        self.assertAlmostEqual(same["settle_ns"], own["settle_ns"], places=12)
+        # the floor check applies to the shared band too, and a reference must be positive
+        with self.assertRaises(rsp.ResponseError):
+            rsp.figures(u, x, s, T, 2000.0, floor_ps=band, ref_peak_ps=ref)
+        with self.assertRaises(rsp.ResponseError):
+            rsp.figures(u, x, s, T, 2000.0, ref_peak_ps=0.0)
+
+
+
+class RuleOfTheStep(unittest.TestCase):
+    """first_held: the rule of bench agreement's step, for both sides."""
+
+    def test_held_run(self):
+        lk = [0, 0, 1, 1, 1, 1, 1, 1]
+        w = [4, 4, 4, 4, 4, 4, 4, 4]
+        s = [0, 0, 0, 0, 0, 0, 0, 0]
+        # held from index 2 (locked, same as index 1): three in a row at index 4
+        self.assertEqual(rsp.first_held(lk, w, s, 3), 4)
+        self.assertIsNone(rsp.first_held(lk, w, s, 7))
+
+    def test_change_restarts(self):
+        lk = [1] * 10
+        w = [4, 4, 4, 3, 3, 3, 3, 3, 3, 3]
+        s = [5, 5, 5, 5, 5, 6, 6, 6, 6, 6]
+        # the band word changes at 3 and sel at 5: sample 5 is not held, 6..9 are
+        self.assertEqual(rsp.first_held(lk, w, s, 4), 9)
+        self.assertIsNone(rsp.first_held(lk, w, s, 5))
+        # the first sample is never held (it has no previous sample)
+        self.assertEqual(rsp.first_held([1, 1], [0, 0], [0, 0], 1), 1)
+        self.assertIsNone(rsp.first_held([1], [0], [0], 1))
+
+    def test_unlocked_restarts(self):
+        lk = [1, 1, 1, 0, 1, 1, 1]
+        w = [0] * 7
+        s = [0] * 7
+        self.assertEqual(rsp.first_held(lk, w, s, 2), 2)
+        self.assertEqual(rsp.first_held(lk, w, s, 3), 6)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -120,14 +120,16 @@ def build_model(folder):
     loop.build(str(ROOT / "rtl"), str(folder / "build"))
 
 
-def response_figures(t_ps, e_ps, t_first_ps, step_ps, window_ns):
+def response_figures(t_ps, e_ps, t_first_ps, step_ps, window_ns, ref_peak_ps=None):
     """The per-edge response to a phase step and its figures (model/response.py), one call for
     either side: t_ps each edge's input time, e_ps its D - T, t_first_ps the first shifted
-    edge's input time. Raises measure.Failed when the response cannot be measured."""
+    edge's input time; the settling band from ref_peak_ps where given (a shared reference),
+    else from the response's own peak. Raises measure.Failed when the response cannot be
+    measured."""
     try:
         r = rsp.step_response(t_ps, e_ps, t_first_ps, BASE_EDGES, window_ns * 1000.0)
         f = rsp.figures(r["u_ps"], r["x_ps"], step_ps, r["period_ps"], SETTLE_TAIL_NS * 1000.0,
-                        floor_ps=r["floor_ps"])
+                        floor_ps=r["floor_ps"], ref_peak_ps=ref_peak_ps)
     except rsp.ResponseError as error:
         raise measure.Failed(str(error))
     f["base_ps"] = r["base_ps"]
@@ -480,8 +482,14 @@ def bench_agreement(env):
                           "run_ns": AGREE_WINDOW_NS + 5.0}, True)
         tran = ft.result()
         mres, mtrace = fm.result()
+    return agreement_figures(folder, env["vdd"], params, tran["values"], mres, mtrace)
+
+
+def agreement_figures(folder, vdd, params, vals, mres, mtrace):
+    """Bench agreement's figures from its two runs: the transistor deck's measures (vals) and
+    record (folder/agree.dat), the model's result (mres) and trace (mtrace)."""
+    env = {"vdd": vdd}
     per = 1e-9 / FIN_AGREE
-    vals = tran["values"]
     t_arm, t_sw, t_first = (measure.need(vals, k, "agree") for k in ("st_tarm", "st_tsw", "st_tfirst"))
     cols = waves.wrdata(folder / "agree.dat")
     if cols["time"][-1] < t_first + AGREE_WINDOW_NS * 1e-9 + 0.5 * AGREE_T_TAIL:

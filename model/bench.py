@@ -29,24 +29,32 @@ cocotb) for
   cpu_s            CPU time of everything this command ran (ngspice and the model)
 bench agreement: the parameters at the corner's temperature only, then the corner's whole
 transistor deck (benches/model/agree.sp: cells/dotap.sp with the controller in d_cosim, the
-200 ps tree, 4.0 GHz) started near lock, a phase step of AGREE_STEP_PS on
-clk_in, and the same step through model.loop (phase_step); both sides as per-edge records
-(every input edge's D - T, labelled by its input edge), measured by one function
-(response_figures: model/response.py) with the same time reference (the first shifted
-edge), baseline (the mean of the BASE_EDGES edges before it) and window (AGREE_WINDOW_NS
-from it); it prints
+200 ps tree, 4.0 GHz) started near lock, and model.loop (phase_step) from reset; each side
+takes a phase step of AGREE_STEP_PS on clk_in by one rule, the rule of the step: at each
+falling edge of clk_lg a sample of locked, the band word and sel, held when locked is 1 and
+the band word and sel equal the previous sample's; armed at the first edge with HOLD_CYCLES
+held samples in a row (model/response.py's first_held, on each side's record; in the deck a
+trigger in XSPICE digital, checked against the deck's own record), taken at the next falling
+edge of the shifted source (the switch while both sources are low); the deck stops by count
+after the window. Both sides as per-edge records (every input edge's D - T, labelled by its
+input edge), measured by one function (response_figures: model/response.py) with the same
+time reference (the first shifted edge), baseline (the mean of the BASE_EDGES edges before
+it), window (AGREE_WINDOW_NS from it) and settling band; it prints
   settle_tran_ns, settle_model_ns   the settling time: the time from the first shifted edge
                    at which |D - T less the baseline| comes into SETTLE_SHARE (30 %) of the
-                   response's own peak (settle_band_*_ps) after the last edge outside it;
-                   floor_*_ps the
-                   largest |D - T less the baseline| over the baseline's edges (the bench
-                   fails when the band is under twice the floor)
-  settle_err_pct   100 |model - tran| / tran
+                   transistors' peak (settle_band_ps, one band for both sides) after the last
+                   edge outside it; floor_*_ps the largest |D - T less the baseline| over the
+                   baseline's edges (the bench fails when the band is under twice either floor)
+  settle_err_pct   100 |model - tran| / tran, the row's figure
+  settle_model_own_ns, settle_err_own_pct   the same with the model's band from its own peak
+                   (settle_band_model_own_ps), the definition before, printed beside it
   peak_*, peak_at_*, tau_env_*, f3db_*, peaking_*, f_peak_*, h0_*, base_*   both sides'
                    responses (tran: the transistors, model: the model)
   start_*_tran, start_*_model   the state at the step (the first shifted edge) on both sides:
                    band code, sel, locked, vctrl, vbn, vbp; start_dvctrl_mv the model's vctrl
                    less the transistors'; the bench fails when the band codes differ
+  tran_arm_ns, tran_first_edge_ns, model_arm_after_release_ns, model_first_edge_ns,
+  tran_first_after_arm_ps, model_first_after_arm_ps   where each side armed and stepped
   tran_deck_cpu_s  the transistor deck's own CPU time (benches/cpu.sh)
   cpu_s
 """

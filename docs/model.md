@@ -178,7 +178,10 @@ the transistors' and the model's in bench agreement, the model's in the bandwidt
   bench agreement, 150 ns for the bandwidths). A window with a missing edge, or whose edges end
   before the window does, fails.
 - **Settling time.** The time from the first shifted edge at which |x| comes into a band of
-  30 % of the response's own peak (the largest |x| in the window) for good: the last edge k
+  30 % of a reference peak for good: the response's own peak (the largest |x| in the window)
+  for the model bench's figures, and in bench agreement one reference for both sides, the
+  transistors' peak (below, "Bench agreement": both sides then settle to the same error in
+  ps); the last edge k
   in the window whose |x| exceeds the band, and the crossing of the band on the straight
   line through |x| at edges k and k + 1, so that the figure is not quantised to whole edges
   (a quarter of a nanosecond, about 6 % of a 4 ns settling); 0 when no edge leaves the band.
@@ -217,33 +220,58 @@ closed forms.
 The parameters at the corner's temperature, then the corner's whole transistor deck
 (benches/model/agree.sp: cells/dotap.sp, the controller in d_cosim, 4.0 GHz, the 200 ps tree
 fixture; an ideal 200 ps delay in its place saved about 30 % of the deck's CPU but moved the
-transistors' response, "model_agreement, attempt 4") started near lock
-(vctrl held at the start code's lock point and the detector held in reset for 5 ns), stepped
-by 60 ps on clk_in in the cycle after 20 ns (a step at 12 ns met the loop still drifting at
-ss_hot: docs/failures/model_agree_start.md), and run to 13.4 ns after the first shifted
-edge; and the same step in the model (phase_step, 60 ps, at 300 ns, after the model's own
-start-up from reset).
+transistors' response, "model_agreement, attempt 4") started near lock (vctrl held at the
+start code's lock point and the detector held in reset for 5 ns, docs/failures/model_agree_start.md),
+and the model (phase_step) from reset and the park; each side takes the 60 ps phase step by
+one rule, and the responses are measured from the first shifted edge on.
+
+**The rule of the step** (the same on both sides; model/response.py's first_held decides it
+on each side's record). At each falling edge of clk_lg (half a logic cycle after the
+controller's outputs change) locked, the band word and sel are sampled; a sample is held
+when locked is 1 and the band word and sel equal the previous sample's. The step is armed at
+the first falling edge with 8 held samples in a row (HOLD_CYCLES; 8 = BLANK + DWELL, the
+least spacing of two drift steps in rtl/dotap_ctrl.sv, so a state held that long has outlasted
+a drift step already due), and taken at the first falling edge of the shifted source after
+that: the input switches from source a to source b (b later by the step) while both are low,
+and b's next rise is the first shifted edge. In the transistor deck a trigger in XSPICE digital
+(a bench fixture: flops on the 27 output bits, their XOR with the previous sample, an 8-flop
+shift register and an AND) arms `armed`, latches `sw` at b's falling edge and stops the run
+13.6 ns after `sw` (`stop when`: the 13 ns window and its tail, a stop by count); the .tran's
+stop time is only a cap (90 ns of arming), and a run that never arms fails on its measures.
+model/bench.py checks the rule again on the deck's own record (locked, the band word and sel
+at every falling edge of clk_lg in agree.dat): the trigger must arm at the edge that
+first_held names, within 20 ps. The model (model/tb_loop.py, phase_step with hold_cycles)
+applies first_held to its per-cycle record after each logic cycle and shifts its schedule
+from the input edge after the next fall of the shifted source (its first shifted edge within
+400 ns of its start, or the run fails). Both print the arming edge and the first shifted
+edge (tran_arm_ns, tran_first_edge_ns, model_arm_after_release_ns, model_first_edge_ns), and
+the first shifted edge's distance from the arming edge (tran_first_after_arm_ps,
+model_first_after_arm_ps: equal but for the two dividers' delays).
 
 Both sides are measured by one function (model/bench.py's response_figures, the measures
-above) with the same time reference, baseline and window (13 ns). settle_err_pct = 100
-|settle_model_ns - settle_tran_ns| / settle_tran_ns, the row's figure. Beside it, for each
-side (tran, model): the peak and its time, the envelope's decay, the -3 dB point, peaking
-and h0 of its transfer, the baseline and the floor; tran_deck_cpu_s is the transistor
-deck's own CPU time.
+above) with the same time reference, baseline and window (13 ns), each side's edges read
+from its own record (the transistors' through the taps of agree.dat, the model's from its
+per-edge trace). **The settling band is one for both sides**: 30 % of the transistors' peak
+(settle_band_ps), so that both settling times are to the same error in ps. settle_err_pct =
+100 |settle_model_ns - settle_tran_ns| / settle_tran_ns, the row's figure. Beside it the
+definition used before, each side's band 30 % of its own peak (settle_model_own_ns,
+settle_band_model_own_ps, settle_err_own_pct: the transistors' figure is the same under
+both). With bands of their own peaks, a model whose kick is too large gets a wider band and
+so an earlier settling, which offsets the faster decay that comes with the larger kick
+("model_agreement, attempt 3": the model's peak 16 to 28 % above the transistors' at the fast
+corners); with one band the row sees both. Each side's band must be at least twice its own
+floor. Beside these, for each side (tran, model): the peak and its time, the envelope's decay,
+the -3 dB point, peaking and h0 of its transfer, the baseline and the floor;
+tran_deck_cpu_s is the transistor deck's own CPU time (benches/cpu.sh, the rusage of its
+ngspice process), tran_stop_ns where it stopped.
 
 The state at the step, on both sides at the first shifted edge's input time: the band code
 (and word), sel, locked, vctrl, vbn and vbp (start_code_tran, start_code_model and so on;
 the transistors' from the deck's measures at that instant, the model's from its analog
 part brought up to that instant, its bias's gates as voltages through the bias's dc curves);
-start_dvctrl_mv is the model's vctrl less the transistors'. Both sides start from the
-controller's start code L_START = 4, each by its own path (the transistors near lock with
-vctrl held for 5 ns, the model from reset and the park), and each settles at its own lock
-point: the states at the step are recorded and compared, not forced, and the vctrl
-difference is the model's lock point against the transistors'. The bench fails when the
-two band codes differ (the line's gain differs from band to band, so the responses would
-not be comparable), and when either side's band is under twice its floor. Measured in the
-runs of "model_agreement, attempt 4": at tt and ff_hot band code 4 on both sides and vctrl
-3.3 and 1.8 mV apart, but locked 0 in the transistors (their lock detector sets it 2.0 ns
-after the step) against 1 in the model (stepped 300 ns after its release, its tap search
-done), and sel 4 and 5 against 6 and 7; at ss_hot the model's start-up ends in code 3 and
-the bench fails.
+start_dvctrl_mv is the model's vctrl less the transistors', start_sel_equal whether the two
+taps agree. The rule makes the two moments of the same kind (both locked, band and tap
+still for 8 cycles); the states themselves are recorded and compared, not forced. The bench
+fails when the two band codes differ (lines of different gain would be compared), and when
+either side's band is under twice its floor. Measured in the runs of "model_agreement,
+attempt 5": @STATES@

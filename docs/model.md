@@ -274,4 +274,9 @@ taps agree. The rule makes the two moments of the same kind (both locked, band a
 still for 8 cycles); the states themselves are recorded and compared, not forced. The bench
 fails when the two band codes differ (lines of different gain would be compared), and when
 either side's band is under twice its floor. Measured in the runs of "model_agreement,
-attempt 5": @STATES@
+attempt 5": the same band code on both sides at every corner (3 at ss_hot, where both
+sides make the drift step 4 -> 3 about 8 ns after lock, before the step; 4 elsewhere), both
+locked, vctrl -4.4 to +6.6 mV apart, sel equal at tt only; settle_err_pct 12.2 % at ss_hot,
+0.5 to 1.4 % at tt, ss_cold, ff_hot and ff_cold (own-peak bands: 1.2 to 9.2 %). The deck runs
+50 to 59 ns (armed 36.5 to 45.5 ns after its start; it stopped at 34 ns with the fixed step),
+1.5 to 1.75 times the fixed step's CPU.

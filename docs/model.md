@@ -279,4 +279,5 @@ sides make the drift step 4 -> 3 about 8 ns after lock, before the step; 4 elsew
 locked, vctrl -4.4 to +6.6 mV apart, sel equal at tt only; settle_err_pct 12.2 % at ss_hot,
 0.5 to 1.4 % at tt, ss_cold, ff_hot and ff_cold (own-peak bands: 1.2 to 9.2 %). The deck runs
 50 to 59 ns (armed 36.5 to 45.5 ns after its start; it stopped at 34 ns with the fixed step),
-1.5 to 1.75 times the fixed step's CPU.
+1.48 to 1.74 times the simulated time; its CPU, the old and new decks started together at
+ss_hot, 475.6 and 827.9 s (1.74 times).

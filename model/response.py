@@ -11,8 +11,10 @@ the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= 
 window of `window_ps` from the first shifted edge.
 
 Settling time (settling_time): the time from the first shifted edge at which |x| comes into
-the band for good, the band being SETTLE_SHARE (30 %) of the response's own peak (the
-largest |x| in the window), a band that must be at least FLOOR_FACTOR times the response's
+the band for good, the band being SETTLE_SHARE (30 %) of a reference peak: the response's
+own peak (the largest |x| in the window), or, for the two sides of a comparison, one shared
+reference (bench agreement: the transistors' peak, the same band in ps on both sides), a
+band that must be at least FLOOR_FACTOR times the response's
 floor (the largest |e - baseline| over the baseline's edges, what the loop does without a
 step), or the measure fails. A share of the peak, not of the step: the response's peak is
 about g s, and the loop gain g differs threefold between corners, so a band fixed to the
@@ -54,6 +56,21 @@ SETTLE_SHARE = 0.30      # the settling band: 30 % of the response's peak
 FLOOR_FACTOR = 2.0       # the band must be at least this many times the response's floor
 ENV_HI = 0.8             # the envelope's decay: from 80 % of the peak ...
 ENV_LO = 0.05            # ... down to 5 % of it (or twice the response's floor, whichever is higher)
+
+
+def first_held(locked, word, sel, hold):
+    """The rule of the step, one function for both sides of bench agreement (the transistor
+    deck's record and the model's per-cycle record): given the samples of locked, the band
+    word (or code) and sel, one a logic cycle, a sample i >= 1 is held when locked[i] is 1 and
+    word[i] == word[i - 1] and sel[i] == sel[i - 1]; returns the first index at which `hold`
+    held samples stand in a row, or None."""
+    run = 0
+    for i in range(len(locked)):
+        held = i >= 1 and bool(locked[i]) and word[i] == word[i - 1] and sel[i] == sel[i - 1]
+        run = run + 1 if held else 0
+        if run >= hold:
+            return i
+    return None
 
 
 class ResponseError(ValueError):
@@ -198,13 +215,19 @@ def first_order_f3db(g, fin_hz):
     return fin_hz * math.acos(c) / (2.0 * math.pi)
 
 
-def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, floor_ps=0.0):
+def figures(u_ps, x_ps, step_ps, period_ps, min_tail_ps, share=SETTLE_SHARE, floor_ps=0.0,
+            ref_peak_ps=None):
     """The settling time, peak, envelope decay, loop transfer's -3 dB point and peaking of
     one response, as a dict (times in ns, frequencies in MHz); the settling band is share
-    times the response's peak (the largest |x|). Raises ResponseError when the band is less
-    than FLOOR_FACTOR times floor_ps (the response's floor, step_response's): the settling
-    would then be the floor's, not the step's."""
-    band = share * float(np.max(np.abs(np.asarray(x_ps, float))))
+    times the reference peak: ref_peak_ps where given (one shared reference for the two sides
+    of a comparison, bench agreement's), else the response's own peak (the largest |x|).
+    Raises ResponseError when the band is less than FLOOR_FACTOR times floor_ps (the
+    response's floor, step_response's): the settling would then be the floor's, not the
+    step's."""
+    own = float(np.max(np.abs(np.asarray(x_ps, float))))
+    if ref_peak_ps is not None and not ref_peak_ps > 0:
+        raise ResponseError(f"figures: the reference peak must be positive ({ref_peak_ps})")
+    band = share * (own if ref_peak_ps is None else float(ref_peak_ps))
     if band < FLOOR_FACTOR * floor_ps:
         raise ResponseError(f"figures: the band ({band:.3f} ps) is less than {FLOOR_FACTOR:g} times the "
                             f"response's floor before the step ({floor_ps:.3f} ps)")

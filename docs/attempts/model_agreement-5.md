@@ -53,7 +53,8 @@ Met at every corner measured (the limit 20 %). The ss_hot figures come from the 
 new_ss_hot's saved records (agree.log's measures, agree.dat, phase_step.json and .npz)
 through this change's model/bench.py agreement_figures (/work/runs/agree/post.py): that run's
 bench stopped after both simulations on a keyword that response_figures did not yet take
-(fixed in 8ca7dd4); @SSHOT2@
+(fixed in 8ca7dd4); the run new2_ss_hot of 8ca7dd4 printed the same figures to the last digit
+(settle_err_pct 12.2073 %, own peak 9.21338 %).
 
 **The state at the step** (transistors / model):
 
@@ -96,7 +97,9 @@ the rusage of its ngspice process) 475.6 s on b3bf83a (run old_ss_hot, the deck 
 attempt 4, stepped at 20 ns, stopped at 34 ns) against 827.9 s with the rule (run new_ss_hot,
 armed at 45.5 ns, stopped at 59.3 ns): 1.74 times, as its simulated time (1.74 times). The
 bench's cpu_s (rusage of all its children): 853.9 s old (old_ss_hot: it stopped on the band
-codes, 4 and 3, after both runs); @CPUNEW@ The other corners' decks with the rule: tt 1239.0 s
+codes, 4 and 3, after both runs). A second pair started together (old2_ss_hot, new2_ss_hot of
+8ca7dd4): the deck 568.2 s old against 1033.3 s new (1.82 times), the bench 1027.4 s against
+1521.4 s (1.48 times); the two pairs' old decks spread by 1.19 times with the machine's load. The other corners' decks with the rule: tt 1239.0 s
 (stopped at 53.3 ns; the bench 1595.3 s), ss_cold 1075.0 s (51.3 ns; 1457.1 s), ff_hot 1287.9 s (51.3 ns; 1778.7 s), ff_cold 1370.0 s (50.3 ns;
 1865.7 s) (runs
 new_tt, new_ss_cold, new_ff_hot, new_ff_cold, two at a time). The cost is the rule's: the

@@ -127,7 +127,6 @@ the model's response peaks 10 to 20 % above the transistors' (ss_hot 2.98 agains
 ff_cold 10.30 against 8.55), as in attempts 3 and 4; at ss_cold the transistors' envelope
 decays faster (1.43 against 2.31 ns) while both settle within 0.5 %; and at ss_hot the
 transistors' response does not return the step within the 13 ns window (h0 0.69, no -3 dB
-point; the model's h0 0.94), so its settling there is the early decay's. The row's figure at
-ss_hot rests on the run new_ss_hot's records through this change's functions, and on
-new2_ss_hot where that run finished (above). signoff/pending's model_agreement line (not
+point; the model's h0 0.94), so its settling there is the early decay's. At ss_hot the bench
+printed its figure itself in new2_ss_hot (12.21 %, as from new_ss_hot's records). signoff/pending's model_agreement line (not
 this change's file) still gives the ss_hot miss.

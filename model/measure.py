@@ -82,6 +82,14 @@ FULL_TEMPS = [0.0, 50.0, 100.0]
 RAMP_FIN_GHZ = 4.0
 RAMP_WINDOW = (0.30, 0.80)   # fractions of vdd
 L_START = 4                  # the controller's start code (rtl/README.md)
+# The park scan's codes, read from the controller's parameters (rtl/dotap_ctrl.sv): the
+# ramp run's start-up at 4.0 GHz can enter a scan (a vc_lo in the sample of the logic's first
+# edge after rst_n: rtl/README.md, "Park scan"), and then visits these codes and one +8 step
+# after each, before the register write that sets the ramp's start code (model/tb_loop.py).
+# The model at ff_hot, 0 C, did so at 12.4 ns in the fresh-clone run of e7b8275 and stopped
+# on band 4, not measured at 0 C (docs/failures/model_ramp_startup_scan.md).
+SCAN_PARAMS = ("PROBE", "BAND_FAST", "BAND_LONG")
+SCAN_STEP = 8
 AGREE_CODES = 2              # bench agreement: the codes within 2 of L_START (agree_bands)
 PUMP_VFRACS = [round(0.05 * k, 2) for k in range(21)]   # 0.00 .. 1.00 (the dc sweep's step)
 # The bias's poles: small steps of BIAS_DV (times vdd) about each level, each run BIAS_TRUN
@@ -714,7 +722,9 @@ def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
 
 def ramp_bands(vctrl, cell, vdd, fin_ghz=RAMP_FIN_GHZ):
     """The bands of the codes whose lock point at fin_ghz (one period) lies in RAMP_WINDOW,
-    one code to spare each side, and of L_START: those that the ramp visits."""
+    one code to spare each side, of L_START, and of the park scan's codes with one +8 step
+    after each (the start-up before the ramp's register write may scan): those that the ramp
+    run visits."""
     codes = set()
     for code in range(57):
         v = lock_vctrl(vctrl, cell, code, 1e3 / fin_ghz)
@@ -723,11 +733,26 @@ def ramp_bands(vctrl, cell, vdd, fin_ghz=RAMP_FIN_GHZ):
     if not codes:
         raise Failed(f"line: no code's {fin_ghz:g} GHz lock point lies in {RAMP_WINDOW} vdd")
     codes.add(L_START)
+    for code in scan_codes():
+        codes |= {code, min(code + SCAN_STEP, 56)}
     bands = set()
     for code in codes:
         q, r = divmod(code, 8)
         bands |= {q, min(q + 1, 7)} if r else {q}
     return sorted(bands)
+
+
+def scan_codes(path=None):
+    """The park scan's codes (SCAN_PARAMS) as rtl/dotap_ctrl.sv's parameters declare them;
+    fails when one is not found."""
+    text = Path(path or Path(__file__).resolve().parent.parent / "rtl" / "dotap_ctrl.sv").read_text()
+    codes = []
+    for name in SCAN_PARAMS:
+        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not m:
+            raise Failed(f"rtl/dotap_ctrl.sv declares no parameter {name}")
+        codes.append(int(m.group(1)))
+    return codes
 
 
 def agree_bands():

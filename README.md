@@ -224,8 +224,8 @@ failed is on the pending list, signoff/pending, and is not a sign-off.
 
 Both install the Python packages first (`make setup`) and build the controller for
 d_cosim (`make rtl`). Other targets: `make unit` (tests/unit/: the response measures of
-model/response.py against closed forms, no simulator), `make tb` (the controller's Icarus testbench, 176
-cases), `make mutants` (that testbench against the 41 deliberate test bugs of
+model/response.py against closed forms, no simulator), `make tb` (the controller's Icarus testbench, 180
+cases), `make mutants` (that testbench against the 48 deliberate test bugs of
 tests/mutants/), `make logic` (the cocotb logic bench, as signoff runs it: 128 cases, then
 the deliberate test bugs), `make plots` (the four plots; the model's two run the model and
 agreement benches at tt), `make behav` (the loop on behavioural stand-ins, a design aid),

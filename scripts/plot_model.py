@@ -16,8 +16,10 @@ build/plots/model_C`, about 25 CPU minutes).
   0 -> 100 C over 1 ms at 4.0 GHz; phase error D - T (the worst input edge of each logic
   cycle) and the band code against time. The model run takes about 4 CPU minutes.
 - docs/plots/phase_step_CORNER.png: the agreement bench's transistor series (its
-  agree_series.npz: D - T edge by edge) and its model trace (phase_step.npz) around the step,
-  each against the time from its step, with the settling times that the bench printed.
+  agree_series.npz: D - T edge by edge) and its model's per-edge record (phase_step.npz,
+  edge_t_ps and edge_err_ps), each through the bench's one response function (its baseline)
+  against the time from its own first shifted edge, with the settling times that the bench
+  printed.
 
 Each plot's title names the run it was drawn from.
 """
@@ -97,6 +99,19 @@ def plot_ramp(run, corner, label):
     print("wrote", dst, "|", why)
 
 
+def first_edges(log):
+    """The first shifted edge's time (ps) on each side, from the agreement bench's log lines
+    '# transistors: ... first shifted edge X ns' and '# model: ... first shifted edge X ns'."""
+    out = {}
+    for line in log.read_text().splitlines():
+        for side in ("transistors", "model"):
+            if line.startswith(f"# {side}: armed") and "first shifted edge" in line:
+                out[side] = 1e3 * float(line.split("first shifted edge")[1].split()[0])
+    if set(out) != {"transistors", "model"}:
+        sys.exit(f"{log}: the first shifted edge of both sides is not given")
+    return out
+
+
 def plot_step(run, corner, label):
     d = bench_dir(run, "agreement", corner)
     a = d / "agreement"
@@ -105,30 +120,29 @@ def plot_step(run, corner, label):
         if not f.exists():
             sys.exit(f"{f} is missing")
     log = d / "command.log" if (d / "command.log").exists() else d / "run.log"   # the command's output
-    figs = figures(log) if log.exists() else {}
-    zt, zm = np.load(tran), np.load(model)
-    t_sw = None
-    for line in log.read_text().splitlines() if log.exists() else []:
-        if "input switched at" in line:
-            t_sw = float(line.split("input switched at")[1].split()[0])
-    if t_sw is None:
-        sys.exit("the agreement log does not give the step's time ('input switched at')")
+    if not log.exists():
+        sys.exit(f"{log} is missing")
+    figs = figures(log)
+    first = first_edges(log)
+    zt = np.load(tran)
+    tm, em = bench.model_edges(model)
     fig, ax = plt.subplots(figsize=(7.0, 3.4))
-    tt = zt["t_ns"] - t_sw
-    base_t = np.mean(zt["e_ps"][(tt > -3) & (tt < 0)])
-    ax.plot(tt, zt["e_ps"] - base_t, ".-", ms=2, lw=0.6, label="transistors (every input edge)")
-    tm = zm["t_ps"] / 1e3 - 300.0
-    base_m = np.mean(zm["err_ps"][(tm > -40) & (tm <= 0)])
-    ax.plot(tm, zm["err_ps"] - base_m, "o-", ms=3, lw=0.8, label="model (one sample a logic cycle)")
+    # both sides through one function: the bench's per-edge response (model/response.py,
+    # the baseline of the edges before the first shifted edge), against the time from it
+    for name, t_ps, e_ps, style in (("transistors", zt["t_ps"], zt["e_ps"], ".-"),
+                                    ("model", tm, em, "o-")):
+        f, _ = bench.response_figures(t_ps, e_ps, first[name], bench.AGREE_STEP_PS, bench.AGREE_WINDOW_NS)
+        x = (np.asarray(t_ps) - first[name]) / 1e3
+        ax.plot(x, np.asarray(e_ps) - f["base_ps"], style, ms=2.5, lw=0.7, label=f"{name} (every input edge)")
     ax.set_xlim(-3, 14)
-    ax.set_ylim(-12, 12)  # the edge that the switch itself moves lies off the scale
-    ax.set_xlabel("time from the phase step (ns)")
-    ax.set_ylabel("D - T less its value before (ps)")
+    ax.set_ylim(-12, 12)  # the first shifted edges themselves lie off the scale
+    ax.set_xlabel("time from the first shifted edge (ns)")
+    ax.set_ylabel("D - T less its baseline (ps)")
     st, sm = figs.get("settle_tran_ns"), figs.get("settle_model_ns")
     extra = ""
     if st is not None and sm is not None:
-        extra = f"; settling {st:.2f} ns (transistors), {sm:.2f} ns (model), {figs.get('settle_err_pct', 0):.1f} %"
-    ax.set_title(f"{bench.AGREE_STEP_PS:g} ps phase step on clk_in after lock, 4.0 GHz, {corner}: {label}\n{extra[2:]}",
+        extra = f"settling {st:.2f} ns (transistors), {sm:.2f} ns (model), {figs.get('settle_err_pct', 0):.1f} %"
+    ax.set_title(f"{bench.AGREE_STEP_PS:g} ps phase step on clk_in after lock, 4.0 GHz, {corner}: {label}\n{extra}",
                  fontsize=8)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -178,8 +178,9 @@ docs/plots/lock_4g_tt.png (the lock transient at tt, 4.0 GHz, 200 ps tree, from 
 fresh-clone run of a44f9ff; scripts/plot_lock.py --dat on that run's loop.dat; reset is
 released at 2 ns), docs/plots/ramp_4g_tt.png and docs/plots/phase_step_tt.png (the model's
 0 to 100 C ramp, and a 60 ps phase step in the transistors and in the model, both at tt,
-drawn by scripts/plot_model.py from the fresh-clone run of f2f154b, before the model's
-measurement was mended: not redrawn in this change) and docs/plots/line_tuning_tt.png (the
+drawn by scripts/plot_model.py from the fresh-clone run of 7e95ae2: the ramp is the model
+run again on that run's tt parameters, the step both sides' per-edge records through the
+bench's one response function) and docs/plots/line_tuning_tt.png (the
 line's delay against vctrl for each band at tt, from `signoff sim signoff/dotap.toml line
 --corner tt` at 718a0cf; drawn by scripts/plot_tuning.py, which runs it).
 

@@ -20,8 +20,10 @@ runs the model's start scenario at f0 to read that time. A number is the model's
 The model's run: model.loop's build and run (the real controller through cocotb) with this
 file as the cocotb test module: imported by cocotb with DOTAP_STEP_EDGE_LOG=1, it wraps
 model/tb_loop.py's make_analog so that the analog part keeps its per-edge record (the
-edge_log that model/tb_loop.py keeps only for a phase step) and re-exports tb_loop's test;
-nothing in model/ changes.
+edge_log that model/tb_loop.py keeps only for a phase step) and its trace writer, so that
+the detector's pairing of each cycle (tb_loop's record "pair": input edges between the
+paired edges) is written beside the trace as TRACE.pair.npy, and re-exports tb_loop's
+test; nothing in model/ changes.
 
 Both sides go through benches/blocks/step_post.py's series() and step_figures() (one
 function, the same kind of per-edge and per-cycle data: its docstring). Printed: each side's
@@ -53,6 +55,16 @@ if os.environ.get("DOTAP_STEP_EDGE_LOG") == "1":
         return a
 
     _tb.make_analog = _with_edge_log
+    _save = _tb.Session.save_trace
+
+    def _save_with_pair(self, path):
+        # the detector's pairing of each cycle (input edges between the paired edges: 1 is
+        # the line's edge n against the input's n + 1), beside the trace
+        _save(self, path)
+        import numpy as np
+        np.save(str(path) + ".pair.npy", np.array(self.rec["pair"], int))
+
+    _tb.Session.save_trace = _save_with_pair
     loop = _tb.loop  # noqa: F401  (the test that cocotb discovers here)
 
 

@@ -125,9 +125,13 @@ step differs, so the eighth out-of-window sample comes one cycle later.
   the model's loop in code 36 against the transistors (bench agreement covers codes 2 to 6
   at 4.0 GHz; the bandwidth rows' model runs show peaking up to 2.0 at ff_cold), and this
   run is the first comparison there: the model's loop in the 2.0 GHz bands rings where the
-  transistors' does not. Which of its parts makes the difference (the bias's poles read at
-  small signal against a swing of 0.2 V, K at code 36, the pump's charge with the pairing
-  two periods apart) is not measured here.
+  transistors' does not. The model's detector pairs each line edge with the input edge two
+  periods later throughout the ring (its pairing record, written by scripts/plot_step.py
+  beside the trace, is 2 in every cycle from 1.76 to 25.76 ns and 1 from 27.76 ns, after
+  the release), so the ring is the loop's own about the harmonic, not a change of pairing.
+  Which of the model's parts makes the difference (the bias's poles read at small signal
+  against a swing of 0.2 V, K at code 36, the pump's charge with the pairing two periods
+  apart) is not measured here.
 - **So `locked` falls by different rules.** On transistors the quiet harmonic gives four
   in-window samples with hdet = 0 (the cycles at 7.76 to 13.76 ns: hdet reads two periods
   correctly at 2T) and the harmonic rule fires; in the model the ring puts lag_w and lead_w

@@ -132,6 +132,25 @@ step differs, so the eighth out-of-window sample comes one cycle later.
   Which of the model's parts makes the difference (the bias's poles read at small signal
   against a swing of 0.2 V, K at code 36, the pump's charge with the pairing two periods
   apart) is not measured here.
+- **A diagnostic on the model's parameters (not a change of the model).** The same model
+  step on copies of the parameter file with one part scaled (run /work/runs/step/diag:
+  the pump's i_up_ua and i_dn_ua, or the bias's tau_p_ps and tau_n_ps, times a factor;
+  figures by step_post.py's step_figures):
+
+  | copy | D / T1 0 to 10 ns | D / T1 10 to 20 ns | `locked` falls |
+  |---|---|---|---|
+  | as measured | 1.622 to 2.526 | 0.628 to 2.537 | 17.76 ns |
+  | pump x 0.7 (g 0.41) | 1.703 to 2.263 | 1.927 to 2.093 | 25.76 ns |
+  | pump x 0.5 (g 0.29) | 1.766 to 2.136 | 1.992 to 2.035 | 19.76 ns |
+  | bias poles x 0.5 | 1.545 to 2.526 | 1.815 to 2.183 | 31.76 ns |
+  | bias poles x 0.25 | 1.486 to 2.471 | 1.981 to 2.044 | 21.76 ns |
+  | transistors | 1.650 to 2.305 | 0.597 to 2.031 (1.96 to 2.06 before the loss) | 15.76 ns |
+
+  With 0.7 of the pump's current the model's first overshoot (2.26 periods) is the
+  transistors' (2.30) and its ring decays (within 1.93 to 2.03 periods from 13.76 ns on),
+  still slower than the transistors' 4.5 ns; faster poles alone damp the ring but keep the
+  overshoot. So the model's loop in code 36 acts as if its gain were too high and its lag
+  too long there; where in the model that comes from is the open question above.
 - **So `locked` falls by different rules.** On transistors the quiet harmonic gives four
   in-window samples with hdet = 0 (the cycles at 7.76 to 13.76 ns: hdet reads two periods
   correctly at 2T) and the harmonic rule fires; in the model the ring puts lag_w and lead_w

@@ -147,8 +147,8 @@ step differs, so the eighth out-of-window sample comes one cycle later.
   | transistors | 1.650 to 2.305 | 0.597 to 2.031 (1.96 to 2.06 before the loss) | 15.76 ns |
 
   With 0.7 of the pump's current the model's first overshoot (2.26 periods) is the
-  transistors' (2.30) and its ring decays (1.97 to 2.06 periods from 13.76 ns to its loss, edge by edge),
-  still slower than the transistors' 4.5 ns; faster poles alone damp the ring but keep the
+  transistors' (2.30) and its ring decays (1.97 to 2.06 periods edge by edge from 13.76
+  ns to its loss), still slower than the transistors' 4.5 ns; faster poles alone damp the ring but keep the
   overshoot. So the model's loop in code 36 acts as if its gain were too high and its lag
   too long there; where in the model that comes from is the open question above.
 - **So `locked` falls by different rules.** On transistors the quiet harmonic gives four

@@ -14,8 +14,11 @@ Dotap frequency-step deck: the whole IP locked at f0_ghz from reset, then the in
 *     min(T0, T1) + phase T1 after the last old one). clk_in is ca until t_sw and cb after
 *     it (an ideal B source weighing the two by vsw, which moves from 0 to 1 in 10 ps at
 *     t_sw); t_sw lies half-way between the end of the last old falling edge
-*     (t_last + T0/2 + tedge) and t_new, where both sources are at 0 V, so the switch makes
-*     no edge of its own. The last old pulse is a whole T0/2 high; the low time before the
+*     (t_last + T0/2 + tedge) and the earlier of t_new and ca's next rising edge
+*     (t_last + T0), where both sources are at 0 V, so the switch makes no edge of its own.
+*     (The first step-down run, /work/runs/step/down1, took t_sw half-way to t_new alone:
+*     at 4.0 -> 2.0 GHz that lies after ca's next rising edge, the switch cut a 62.5 ps
+*     pulse, and the post's input check failed the run.) The last old pulse is a whole T0/2 high; the low time before the
 *     first new edge is t_new - t_last - T0/2. A phase whose first new edge would start
 *     before the last old falling edge ends is not run (for a step up, phase T1 must exceed
 *     tedge: phase 0 is not run): the post script measures clk_in's edges and fails on a
@@ -47,7 +50,7 @@ Dotap frequency-step deck: the whole IP locked at f0_ghz from reset, then the in
 .param tlast={nstep*tper0}
 .param tnew={tlast + min(tper0,tper1) + phase*tper1}
 .param tfall_end={tlast + tper0/2 + tedge}
-.param tsw={0.5*(tfall_end + tnew)}
+.param tsw={0.5*(tfall_end + min(tlast + tper0, tnew))}
 .param tstop={tnew + run_ns*1n}
 .include cells/vcdl.sp
 .include cells/dotap.sp

@@ -17,7 +17,12 @@ settle to one period (|D - T| within 15 ps for good from 29.25 ns on transistors
 33.0 ns in the model); `locked` has not risen again on either side by 40 ns (the model's own
 lock_after_step_ns for this step is 73.3 ns in the fresh-clone run of 7e95ae2). The
 wandering state of the failure note "After a 2.0 to 4.0 GHz step, `locked` stayed high
-while the line wandered" does not occur on either side at this phase.
+while the line wandered" does not occur on either side at this phase. In the step down
+(4.0 to 2.0 GHz, same deck) both sides run vctrl to the rail in code 4 and step to code 5;
+they part on the line's slowest delay, about 15 ps (3 %) longer on transistors than in the
+model's tables, so the transistors' error comes inside the window in code 5 and `locked`
+stays high, while the model's stays outside and it restarts at 35 ns (section "The step
+down").
 
 ## What was run
 
@@ -160,11 +165,53 @@ step differs, so the eighth out-of-window sample comes one cycle later.
   the row (lock_2to4_ns 73.3 ns at phase 0.5, fresh-clone run of 7e95ae2) rests on a loss
   that comes one cycle late against the transistors' and by the other rule.
 
+## The step down, 4.0 to 2.0 GHz, at ff_cold
+
+- **Run**: the same deck with `--at f0_ghz=4.0 --at f1_ghz=2.0 --at nstep=103`
+  (`signoff sim benches/blocks/step.toml step --corner ff_cold -j 1 ... --out
+  /work/runs/step/down2`; post in the run's post.log): `locked` at 4.0 GHz rose at
+  21.53 ns (19.52 ns after the release, code 4, sel 1), the last old edge at 25.76 ns, the
+  first new edge 500 ps later (phase 0.5: 250 + 0.5 x 500 ps), 40 ns after it; 1334.4 CPU s.
+  The model side: scripts/plot_step.py, run /work/runs/step/cmp_down2 (log
+  /work/runs/step/cmp_down2.log; its plot step_down_ff_cold.png there, not committed); the
+  model's step 4.23 ns after its own lock (23.40 ns), first new edge at 28.13 ns.
+- **The first step-down run was not valid** (/work/runs/step/down1, 1540.4 CPU s): the
+  deck then switched the input half-way to the first new edge, which at 4.0 -> 2.0 GHz lies
+  after the old clock's next rising edge, so clk_in carried a 62.5 ps pulse at the step; the
+  post's input check failed the run. The deck now switches before the old clock's next
+  rising edge as well (down2: least pulse 125.0 ps).
+
+| | transistors | model |
+|---|---|---|
+| before: D / T0, vctrl, code, sel | 1.0069, 0.3168 V, 4, 1 | 1.0054, 0.3120 V, 4, 1 |
+| 0 to 10 ns: D / T1 least, greatest; vctrl least | 0.537, 0.951; 0.044 V | 0.513, 0.920; 0.027 V |
+| 10 to 20 ns: D / T1 (code 4 at the slow end); vctrl | 0.951 (D - T1 = -24.4 ps); 0.032 to 0.036 V | 0.920 (-39.9 ps); 0.017 to 0.018 V |
+| drift step 4 -> 5 | 23.01 ns | 27.01 ns |
+| D - T1 in code 5 | -9.4 ps (inside the 15 ps) | -23.5 ps (outside) |
+| `locked` | 1 to 40 ns (out of the window, lead_w, from 3.01 to 27.01 ns: 7 samples) | falls at 35.01 ns (8 out-of-window samples, 3.01 to 31.01 ns), back to code 4 and the park |
+| at 40 ns: D / T1, vctrl, code, locked | 0.981, 0.046 V, 5, 1 (vc_lo set) | 0.298 (parked), 0.533 V, 4, 0 |
+
+**Where they part.** Both run vctrl to the bottom rail within about 7 ns and sit at the
+slowest delay of code 4, below one period of 2.0 GHz, with lead_w and vc_lo set; both step
+the band up one code by drift tracking. They part on the line's slowest delay: 475.6 ps on
+transistors against 460 ps in the model's tables (code 4 at vctrl 0 to 0.05 V: model/core.py's
+line_delay on this parameter file gives 460.3 ps at 0 V and 459.1 ps at 0.045 V), and in
+code 5 490.6 ps against 476.5 ps, about 15 ps (3 %) each. On transistors code 5 brings the
+error inside the window (-9.4 ps) on the seventh out-of-window sample, so the out-of-window
+run stops at 7 and `locked` stays high (the error is within the model rows' 15 ps from
+22.5 ns on, but vctrl sits at the rail with vc_lo set, so the loop has no range left in
+code 5); in the model code 5 still leaves -23.5 ps, the eighth sample completes the run and
+the loop restarts (its own figure for the row at phase 0.5 is 98.90 ns, fresh-clone run of
+7e95ae2). The model's vctrl also settles lower (0.018 against 0.032 V; not examined) and its first drift step comes one cycle later, since its vc_lo is first seen
+one cycle later (7.01 against 3.01 ns). Both sides hold `locked` high with |D - T| beyond the
+15 ps of the rows, 24 to 62 ps, for 22.5 ns on transistors and 35 ns in the model (LOSS_CNT
+= 8 samples is 32 ns at 2.0 GHz): part 1 of the issue (loss by share) is about this.
+
 ## What is left
 
-- The step down (4.0 to 2.0 GHz) at ff_cold with the same deck and script (below, if
-  recorded); the other phases (phase 0 needs a short pulse on clk_in; 0.125 and 0.25 were
-  the phases of the failure note) and the other corners are not run.
+- The other phases (phase 0 needs a short pulse on clk_in; 0.125 and 0.25 were
+  the phases of the failure note) and the other corners are not run; neither run goes on
+  to the next lock (the step down's transistors would need the drift steps above code 5).
 - For the model (not changed here; model/ is not this record's): a comparison of the loop
   in the 2.0 GHz bands (code 36) against the transistors, for example bench agreement's
   phase step at 2.0 GHz in the lock band, would say whether the ring is the model's or the

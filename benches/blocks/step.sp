@@ -30,8 +30,9 @@ Dotap frequency-step deck: the whole IP locked at f0_ghz from reset, then the in
 * Defaults: the step up, 2.0 -> 4.0 GHz at phase 0.5 after old edge nstep = 120 (t_last =
 * 60 ns; at ff_cold loop.sp locks at 2.0 GHz, tree 200 ps, 48.02 ns after the release,
 * 52.03 ns from the start: run /work/runs/ctrl2/l2_ff_cold), 40 ns after the step.
-* Step down: --at f0_ghz=4.0 --at f1_ghz=2.0 --at nstep=... (see docs/attempts: "step_up,
-* attempt 1" for the runs).
+* Step down: --at f0_ghz=4.0 --at f1_ghz=2.0 --at nstep=103 (t_last = 25.75 ns; loop.sp locks
+* at 4.0 GHz at ff_cold at 21.53 ns from the start). The runs: docs/attempts, "step_up,
+* attempt 1".
 * Run (benches/blocks/step.toml, from the project's root, after `make rtl`):
 *   signoff sim benches/blocks/step.toml step --corner ff_cold -j 1 --out /work/runs/step/NAME
 * Figures: this deck prints tlock_ns (rst_n's release to `locked`) and cpu_s (benches/cpu.sh,

@@ -204,7 +204,8 @@ code 5); in the model code 5 still leaves -23.5 ps, the eighth sample completes 
 the loop restarts (its own figure for the row at phase 0.5 is 98.90 ns, fresh-clone run of
 7e95ae2). The model's vctrl also settles lower (0.018 against 0.032 V; not examined) and its first drift step comes one cycle later, since its vc_lo is first seen
 one cycle later (7.01 against 3.01 ns). Both sides hold `locked` high with |D - T| beyond the
-15 ps of the rows, 24 to 62 ps, for 22.5 ns on transistors and 35 ns in the model (LOSS_CNT
+15 ps of the rows (231 ps at the first new edges, then 24.4 ps in code 4 on transistors;
+244 and 39.9 ps in the model) for 22.5 ns on transistors and 35 ns in the model (LOSS_CNT
 = 8 samples is 32 ns at 2.0 GHz): part 1 of the issue (loss by share) is about this.
 
 ## What is left

@@ -36,7 +36,9 @@ down").
   and the low before the first new edge 125 ps (the post measured clk_in's least pulse at
   125.0 ps). Phase 0.5 was taken because it needs no short pulse on clk_in (phase 0 would
   start the new edge on the old falling edge). The run stops by count at the first new edge
-  + 40 ns (100.38 ns).
+  + 40 ns (100.38 ns). Run up1 ran on the deck of commit 58096b4, before the switch
+  instant was mended for the step down (below); for this step up both place the switch at
+  the same instant (half-way between the end of the old falling edge and the first new edge).
 - **Configuration** benches/blocks/step.toml (signoff/dotap.toml's library: inv and dffn
   are not in benches/blocks/blocks.toml's), with the post benches/blocks/step_post.py:
   `signoff sim benches/blocks/step.toml step --corner ff_cold -j 1 --out /work/runs/step/up1`.

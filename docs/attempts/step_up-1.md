@@ -42,7 +42,8 @@ down").
 - **Configuration** benches/blocks/step.toml (signoff/dotap.toml's library: inv and dffn
   are not in benches/blocks/blocks.toml's), with the post benches/blocks/step_post.py:
   `signoff sim benches/blocks/step.toml step --corner ff_cold -j 1 --out /work/runs/step/up1`.
-  The post ran by hand on that folder (the run started before the post was in the
+  The post ran outside signoff on that folder (`SIGNOFF_VDD=0.735 python3
+  benches/blocks/step_post.py FOLDER`; the run started before the post was in the
   configuration): /work/runs/step/up1_post.log.
 - **Model** python3 scripts/plot_step.py (model.loop's build and run, the real controller
   through cocotb, scenario step, f0 = 2.0, f1 = 4.0, phase 0.5, on the parameters that

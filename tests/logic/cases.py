@@ -1,13 +1,20 @@
 """The logic bench's cases (fixed seeds). `cases()` is the full list; cases with "mutant":
-True form the shorter list that each deliberate test bug runs (tests/logic/run.py).
+True form the shorter list that each deliberate test bug runs (tests/logic/run.py). A
+case's "params" names its parameter set (tt, tests/cases/analog_tt.json, when absent;
+ff_cold: tests/cases/analog_ff_cold.json).
 
     python3 tests/logic/cases.py      writes tests/cases/logic_cases.json (the list as data)
 """
 import json
 import random
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.measure import scan_codes  # noqa: E402  (the one reader of the RTL's scan codes)
+
+R_PROBE = scan_codes(ROOT / "rtl" / "dotap_ctrl.sv")[0]
 
 
 def cases():
@@ -63,7 +70,8 @@ def cases():
     add("drift_up_2g", "drift", fin=2.0, temp0=0.0, temp1=100.0, dur_us=20.0)
     add("drift_track_dis", "drift", mutant=True, fin=4.0, temp0=0.0, temp1=100.0, dur_us=10.0,
         track_dis=True)
-    # Noisy window flags (single-sample glitches), locked and during acquisition.
+    # Noisy window flags (single-sample glitches), locked and during acquisition; in lock the
+    # loss rules' reference over the samples seen says whether locked must fall or hold.
     add("noise_locked_4g", "noise", mutant=True, fin=4.0, rate=0.15, phase="locked")
     add("noise_locked_2g", "noise", fin=2.0, rate=0.15, phase="locked")
     add("noise_acq_2g", "noise", mutant=True, fin=2.0, rate=0.05, phase="acq")
@@ -91,6 +99,66 @@ def cases():
     add("timing_lock_cnt", "lock_cnt", mutant=True, fin=4.0, lock_cnt=15)
     add("timing_acq_settle", "timing", mutant=True, fin=4.0, reg=3, value=0x4F, shift=10)
     add("timing_scan_settle", "timing", mutant=True, fin=2.0, reg=3, value=0xF5, shift=11)
+
+    # Issue 13, part 7. Loss by share: locked at 4.0 GHz, then the window flags of n
+    # falling-edge samples forced to a repeated pattern ("o" out of the window, "h" in it
+    # with hdet = 0, "g" good), with the registers of regs written first: locked falls on
+    # the sample that the specification's rules make a loss, or holds (shares above and
+    # below 1/(SHARE_WT+1); the review's pattern of seven out of the window and three in it
+    # with hdet = 0).
+    LS, TL, TM = str(15), str(6), str(5)  # LSHARE, TLOCK, TLIM (JSON keys)
+    for name, pat, n, regs, mut in (
+            ("share_review_7out_3harm", "o" * 7 + "h" * 3, 200, {}, True),
+            ("share_7out_1good", "o" * 7 + "g", 200, {}, False),
+            ("share_1in3_out", "ogg", 300, {}, True),
+            ("share_1in4_out_holds", "oggg", 300, {}, True),
+            ("share_1in5_harm_holds", "hgggg", 300, {}, False),
+            ("share_6out_15good", "o" * 6 + "g" * 15, 300, {}, False),
+            ("share_6out_25good_holds", "o" * 6 + "g" * 25, 300, {}, False),
+            ("share_2in7_mixed", "ohggggg", 400, {}, False),
+            ("share_wt1_b8_2in3", "oog", 100, {LS: 0x21}, False),
+            ("share_wt1_b8_1in2_holds", "og", 200, {LS: 0x21}, False),
+            ("share_wt15_b60_1in14", "o" + "g" * 13, 500, {LS: 0xFF}, False),
+            ("share_clamp0_b4", "o", 30, {LS: 0x00}, True),
+            ("share_first_loss_cnt15", "o", 40, {TL: 0xF3}, False),
+            # loss and harmonic latency at LOSS_CNT's and HARM_CNT's least and greatest
+            # values (the bucket made slow: SHARE_WT 1, B 60)
+            ("loss_latency_cnt1", "o", 40, {TL: 0x13, LS: 0xF1}, True),
+            ("loss_latency_cnt15", "o", 60, {TL: 0xF3, LS: 0xF1}, False),
+            ("harm_latency_cnt1", "h", 40, {TM: 0x18, LS: 0xF1}, True),
+            ("harm_latency_cnt15", "h", 60, {TM: 0xF8, LS: 0xF1}, False)):
+        add(name, "share", mutant=mut, fin=4.0, pattern=pat, n=n, regs=regs)
+    # lol after RETRY failed acquisitions (every sample out of the window), its stickiness
+    # once the samples are clean, and clr_lol.
+    for retry in (1, 3):
+        add("retry_lol_%d" % retry, "retry_lol", mutant=(retry == 3), fin=4.0, retry=retry)
+    # Drift ramps that step the band up (the lock point at the window's slow end, the line
+    # faster at the end of the ramp).
+    add("drift_lo_up_4g", "drift", fin=4.0, temp0=0.0, temp1=100.0, dur_us=20.0, edge="lo")
+    add("drift_lo_up_2g", "drift", fin=2.0, temp0=0.0, temp1=100.0, dur_us=10.0, edge="lo", cross=0.8)
+    # Far drift (the comparator's flags forced): up, down from above L_START, down at
+    # L_START (no loss: the walk ends at code 0 with lol), and tracking steps with clear
+    # samples between them (no loss).
+    add("far_up", "far", mutant=True, fin=4.0, code=4, dir="up")
+    add("far_down_above_lstart", "far", mutant=True, fin=4.0, code=12, dir="down")
+    add("far_down_at_lstart", "far", mutant=True, fin=4.0, code=4, dir="down")
+    add("far_clear_tracking", "far", mutant=True, fin=4.0, code=4, dir="up", clear=6)
+    # Single-sample glitches on lag during a park scan and on late during a tap search: the
+    # pick must not change.
+    add("glitch_lag_scan_2g", "glitch", fin=2.0, flag="lag")
+    add("glitch_lag_scan_2g_slow", "glitch", mutant=True, fin=2.0, flag="lag", scale=1.3)
+    add("glitch_late_tap_4g", "glitch", mutant=True, fin=4.0, flag="late", code=4, tap=3)
+    add("glitch_late_tap_2g", "glitch", fin=2.0, flag="late", code=R_PROBE, tap=6)
+    # Noisy flags in lock at a rate whose share of bad samples stays well below
+    # 1/(SHARE_WT+1) (at 0.15 the glitches make a third of the samples bad, a loss by share)
+    add("noise_locked_4g_r0.05", "noise", mutant=True, fin=4.0, rate=0.05, phase="locked")
+    add("noise_locked_2g_r0.05", "noise", fin=2.0, rate=0.05, phase="locked")
+    # A CTRL write with clr_lol or restart leaves CTRL[3:0].
+    add("ctrl_keep_low_bits", "ctrl_keep", mutant=True, fin=4.0)
+    # The start-up and step cases on the second parameter set (ff_cold), with the same
+    # seeds and trees.
+    for c in [c for c in out if c["kind"] in ("start", "step")]:
+        out.append(dict(c, name=c["name"] + "_ff_cold", mutant=False, params="ff_cold"))
     return out
 
 

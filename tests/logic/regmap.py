@@ -1,10 +1,14 @@
 """The controller's register map as the logic bench checks it (docs/registers.md is the
 map; rtl/dotap_ctrl.sv's register block implements it). Addresses, reset values, the
 fields' least values (a write below takes the least) and the bits of CTRL, STATE, STATUS
-and LDET."""
+and LDET. The park scan's codes are read from rtl/dotap_ctrl.sv's parameters by one reader
+(model/measure.py's scan_codes), never restated here."""
+from pathlib import Path
+
+from model.measure import scan_codes
 
 CTRL, FBAND, FTAP, TSET, TTRK, TLIM, TLOCK, LSTART = range(8)
-STATUS, STATE, BAND, TAP, LATEV, LDET, LOSSN, RSVD = range(8, 16)
+STATUS, STATE, BAND, TAP, LATEV, LDET, LOSSN, LSHARE = range(8, 16)
 
 # CTRL bits
 FORCE_BAND, FORCE_TAP, TAP_RULE, TRACK_DIS = 1, 2, 4, 8
@@ -15,17 +19,19 @@ S_RESET, S_ACQ, S_SCAN, S_REL, S_TAP, S_LOCKED = range(6)
 STATE_NAMES = ("S_RESET", "S_ACQ", "S_SCAN", "S_REL", "S_TAP", "S_LOCKED")
 
 # LDET bits: [0] loss_seen [1] harm_seen (write 1 to clear), [2] lol_retry [3] win_ok ...
-LOSS_SEEN, HARM_SEEN = 1, 2
+# [7] share_seen (write 1 to clear: a loss by the share of bad samples)
+LOSS_SEEN, HARM_SEEN, LOL_RETRY, SHARE_SEEN = 1, 2, 4, 0x80
 
-# The park scan (the RTL's parameter defaults): its one probe (PROBE), the code picked when
-# the probe is slower than the period (BAND_FAST, or BAND_LONG below), and when it is not
-# (the probe itself).
-PROBES = (36,)
-PICKS = (12,)
-PICK_NONE = 36
+# The park scan (the RTL's parameter defaults, read from rtl/dotap_ctrl.sv): its one probe
+# (PROBE), the code picked when the probe is slower than the period (BAND_FAST, or
+# BAND_LONG below), and when it is not (the probe itself).
+_PROBE, _BAND_FAST, _BAND_LONG = scan_codes(Path(__file__).resolve().parents[2] / "rtl" / "dotap_ctrl.sv")
+PROBES = (_PROBE,)
+PICKS = (_BAND_FAST,)
+PICK_NONE = _PROBE
 # The code picked in place of PICKS by a scan entered on the logic's first edge after the
 # release of rst_n (edge 3: a long period; BAND_LONG).
-PICKS_FIRST = (20,)
+PICKS_FIRST = (_BAND_LONG,)
 FIRST_EDGE = 3
 
 # Reset values of the rw registers (the RTL's parameter defaults).
@@ -34,22 +40,29 @@ RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,
          TTRK: (4 << 4) | 4,      # DWELL, BLANK
          TLIM: (4 << 4) | 8,      # HARM_CNT, LIMIT
          TLOCK: (8 << 4) | 3,     # LOSS_CNT, LOCK_CNT
-         LSTART: (3 << 6) | 4}    # RETRY, L_START
+         LSTART: (3 << 6) | 4,    # RETRY, L_START
+         LSHARE: (8 << 4) | 3}    # SHARE_DEPTH, SHARE_WT
 # Bits that read back as written (the rest read 0).
 RW_MASK = {CTRL: 0x0F, FBAND: 0x3F, FTAP: 0x07, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,
-           TLOCK: 0xFF, LSTART: 0xFF}
+           TLOCK: 0xFF, LSTART: 0xFF, LSHARE: 0xFF}
 
 
-def written(addr, data):
-    """What a rw register reads after `data` is written (the clamps of the map)."""
+def share(data):
+    """(SHARE_WT, bucket depth B = 4 * SHARE_DEPTH) from LSHARE's value, clamped."""
+    return max(data & 15, 1), 4 * max(data >> 4, 1)
+
+
+def written(addr, data, old=0):
+    """What a rw register reads after `data` is written (the clamps of the map); `old`:
+    CTRL's value before (a write with clr_lol or restart leaves CTRL[3:0] as they were)."""
     data &= 0xFF
     if addr == CTRL:
-        return data & 0x0F
+        return (old & 0x0F) if data & (CLR_LOL | RESTART) else data & 0x0F
     if addr == FBAND:
         return min(data & 0x3F, 56)
     if addr == FTAP:
         return data & 0x07
-    lo_hi = {TSET: (4, 3), TTRK: (4, 1), TLIM: (1, 1), TLOCK: (1, 1)}
+    lo_hi = {TSET: (4, 3), TTRK: (4, 1), TLIM: (1, 1), TLOCK: (1, 1), LSHARE: (1, 1)}
     if addr in lo_hi:
         lo, hi = lo_hi[addr]
         return (max(data >> 4, hi) << 4) | max(data & 15, lo)

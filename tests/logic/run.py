@@ -5,17 +5,22 @@ tests/cases/analog_tt.json), the analog inputs at their own, asynchronous times 
 seeds). Cases: tests/cases/logic_cases.json (written by tests/logic/cases.py); checks and
 monitors: tests/logic/test_logic.py; the register map it checks: tests/logic/regmap.py.
 
-    python3 tests/logic/run.py [--params P.json] [--jobs 2] [--no-mutants] [--only NAME,...]
-                               [--work DIR]
+    python3 tests/logic/run.py [--params P.json] [--params-ff-cold P.json] [--jobs 2]
+                               [--no-mutants] [--mutants NAME,...] [--only NAME,...] [--work DIR]
 
 Prints `cases = N`, `failures = N` (failing cases, each named on a `FAIL` line), the code
 and tap coverage of the start-up cases, then, for each deliberate test bug of
 tests/mutants/*.patch (applied to a copy of rtl/ in a temporary folder, never to the
 product), whether its shorter case list (the cases marked mutant in tests/logic/cases.py
 that pass on the product; the run stops at the first failing case) catches it: `mutants = N`, `mutants_caught = N`
-and the names of those not caught, and the CPU time. Exit status 1 when the bench cannot
-run: cocotb or Icarus missing, a build error, a simulation that crashes or leaves cases
-without a result, a patch that does not apply; 0 otherwise (failing cases are figures).
+and the names of those not caught, `mutant_errors = N` (a patch that does not apply, an
+RTL that does not build or a simulation that crashes: an error of the bench, printed, never
+a catch), and the CPU time. Parameter sets: tt (--params) for every case, ff_cold
+(--params-ff-cold, written by scripts/gen_analog_params.sh) for the cases that name it
+(the start-up and step cases' second set). Exit status 1 when the bench cannot run:
+cocotb or Icarus missing, a parameter file missing, a build error, a simulation that
+crashes or leaves cases without a result, a deliberate test bug in error; 0 otherwise
+(failing cases are figures).
 """
 import argparse
 import json
@@ -60,8 +65,8 @@ def shard(bdir, params, cases, out, stop, tag):
     from cocotb_tools.runner import get_runner
     tdir = Path(tempfile.mkdtemp(prefix="shard_%s_" % tag, dir=bdir))
     cfg = tdir / "cfg.json"
-    cfg.write_text(json.dumps({"params": str(params), "cases": cases, "out": str(out),
-                               "stop_on_fail": stop}))
+    cfg.write_text(json.dumps({"params": {k: str(v) for k, v in params.items()}, "cases": cases,
+                               "out": str(out), "stop_on_fail": stop}))
     out.unlink(missing_ok=True)
     env = {"LOGIC_CFG": str(cfg), "COCOTB_LOG_LEVEL": "WARNING",
            "PYTHONPATH": os.pathsep.join([str(ROOT), str(HERE)])}
@@ -90,7 +95,8 @@ def shard(bdir, params, cases, out, stop, tag):
 
 def split(cases, n):
     """Shards of about equal weight (the long kinds spread)."""
-    weight = {"drift": 12, "step": 3, "noise": 3, "harmonic": 2, "clr_lol": 3}
+    weight = {"drift": 12, "step": 3, "noise": 3, "harmonic": 2, "clr_lol": 3, "share": 2, "retry_lol": 3,
+              "far": 2, "glitch": 4}
     order = sorted(cases, key=lambda c: -weight.get(c["kind"], 1))
     parts, load = [[] for _ in range(n)], [0] * n
     for c in order:
@@ -120,7 +126,10 @@ def run_cases(rtl_dir, work, params, cases, jobs, stop, tag):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--params", default=str(ROOT / "tests" / "cases" / "analog_tt.json"))
+    ap.add_argument("--params", default=str(ROOT / "tests" / "cases" / "analog_tt.json"),
+                    help="the tt parameter set (cases with no \"params\")")
+    ap.add_argument("--params-ff-cold", default=str(ROOT / "tests" / "cases" / "analog_ff_cold.json"),
+                    help="the ff_cold parameter set (the start-up and step cases' second set)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--no-mutants", action="store_true")
     ap.add_argument("--mutants", help="comma list of mutant names (default: every patch)")
@@ -136,9 +145,10 @@ def main():
         die("cocotb missing (%s)" % e)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         die("Icarus (iverilog, vvp) missing")
-    params = Path(args.params)
-    if not params.exists():
-        die("no parameter file %s" % params)
+    params = {"tt": Path(args.params).resolve(), "ff_cold": Path(args.params_ff_cold).resolve()}
+    for pth in params.values():
+        if not pth.exists():
+            die("no parameter file %s" % pth)
     from cases import cases as all_cases
     listed = ROOT / "tests" / "cases" / "logic_cases.json"
     if not listed.exists():
@@ -151,7 +161,8 @@ def main():
         cases = [c for c in cases if c["name"] in names]
     work = Path(args.work) if args.work else Path(tempfile.mkdtemp(prefix="logic_bench_"))
     work.mkdir(parents=True, exist_ok=True)
-    print("params", params)
+    for name, pth in params.items():
+        print("params", name, pth)
     print("work", work)
 
     recs, err = run_cases(ROOT / "rtl", work, params, cases, args.jobs, False, "product")
@@ -210,11 +221,14 @@ def main():
                 return name, "does not apply: " + (pr.stdout + pr.stderr)[-300:], None
             mrecs, merr = run_cases(d / "rtl", d, params, mcases, 1, True, "m")
             if mrecs is None:
-                # a build error of the mutant counts as caught (the product builds)
-                return name, None, "build error"
-            fails = [r["name"] for r in mrecs if r.get("failures") or "error" in r]
-            if merr and not fails:
-                return name, None, "crash"
+                # a deliberate test bug that does not build is an error of the bench, not a
+                # catch (the bug must be a working design with a fault)
+                return name, "does not build: " + (merr or "")[-300:], None
+            crashed = [r["name"] for r in mrecs if "error" in r]
+            fails = [r["name"] for r in mrecs if r.get("failures")]
+            if crashed or (merr and not fails):
+                # a crash of the bench is never a catch: the bench could not judge the bug
+                return name, "the simulation crashed: " + (merr or crashed[0])[-300:], None
             return name, None, (fails[0] if fails else "")
 
         with ThreadPoolExecutor(max(1, args.jobs)) as ex:
@@ -231,8 +245,10 @@ def main():
         print("mutants = %d" % len(patches))
         print("mutants_caught = %d" % len(caught))
         print("mutants not caught: %s" % (", ".join(not_caught) or "none"))
+        print("mutant_errors = %d" % len(errors))
         if errors:
-            print("mutants that do not apply: %s" % ", ".join(errors))
+            print("FAIL mutants that do not apply, do not build or crash (errors of the bench, not catches): %s"
+                  % ", ".join(errors))
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     ru_s = resource.getrusage(resource.RUSAGE_SELF)
     print("cpu_s = %.1f" % (ru.ru_utime + ru.ru_stime + ru_s.ru_utime + ru_s.ru_stime))

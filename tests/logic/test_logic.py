@@ -3,24 +3,41 @@ analog part of model/core.py, one case after another in one simulation (rst_n lo
 start of each). Each case's result is one JSON line in $LOGIC_OUT: name, failures (the
 reasons), and its figures. The monitors of model/tb_loop.Session (sel one tap a cycle,
 band a decode and one cell a step while locked, cp_rst implies not locked, locked and lol
-never together, no X or Z after the release) run through every case; each violation is a
-failure of the case. Configuration: $LOGIC_CFG (params, cases, out, stop_on_fail).
+never together, no X or Z after the release) and those of BenchSession below run through
+every case; each violation is a failure of the case, with its cycle and time.
+Configuration: $LOGIC_CFG (params: {name: file}, cases, out, stop_on_fail); a case's
+"params" names its parameter set ("tt" by default).
+
+BenchSession's monitors (issue 13, part 7), from the release on:
+  window   `locked` implies |D - T| within the lock window: the model's error at the
+           detector (every input edge's D - T, against win.tau_w_lag_ps and tau_w_lead_ps,
+           the window as the flags see it) may lie beyond the window, with `locked` high,
+           for at most the stated count: ceil(B / SHARE_WT) samples (LSHARE; B = 4 *
+           SHARE_DEPTH: every sample is then bad) plus the synchronisers' latency
+           (LATENCY cycles) and BLANK for each band step in between; while CTRL.force_band
+           is set (losses not acted on) LOSS_CNT or HARM_CNT in its place, the larger.
+  state    `locked` implies STATE = S_LOCKED (read through the STATE register each cycle),
+           and sel still while `locked` stays high (a drift step may move the band, not
+           sel), unless CTRL.force_tap or tap_rule asks for another tap.
+  lol      `lol` falls only on the edge that takes a CTRL write with clr_lol, or with rst_n.
 """
 import json
+import math
 import os
 import random
 import time
 import traceback
 
 import cocotb
+from cocotb.triggers import Timer
 
 from model import core
 from model.tb_loop import Session
 import regmap as R
 
 LIMIT = 15.0  # ps, |D - T| for "locked" (the model rows' limit)
-
-
+LATENCY = 3   # cycles: a flag's sample (falling edge), the synchroniser's second flop, locked's flop
+WIN_SLACK = 0.5  # ps beyond the window's thresholds before an edge counts as out of it
 # ------------------------------------------------------------------ helpers
 def analog(params, c, **kw):
     rng = random.Random(c["seed"])
@@ -71,6 +88,164 @@ def tree_for_tap(a, word, v, temp, per, tap, theta, t_path):
     return tree
 
 
+def _ceil_div(a, b):
+    return -(-a // b)
+
+
+class BenchSession(Session):
+    """Session with the bench's own monitors (the module's docstring), flags forced at given
+    edges (force_neg: the falling edge of cycle m, where the window flags, lag and hdet are
+    sampled; force_pos: the rising edge of cycle m, where late is sampled; each {m: {flag:
+    value}}, value -1 for the inverse of the analog part's level) and the state of every
+    cycle (rec["state"], from the STATE register)."""
+
+    def __init__(self, dut, analog, **kw):
+        super().__init__(dut, analog, **kw)
+        self.force_neg = {}
+        self.force_pos = {}
+        self.rec["state"] = []
+        analog.edge_log = []
+        self.lag_thr = analog.tau_lag_w + WIN_SLACK
+        self.lead_thr = analog.tau_lead_w + WIN_SLACK
+        self.regs_reset()
+        self.out_run = 0          # cycles in a row locked with every edge beyond the window
+        self.out_allow = 0
+        self.out_from = None
+        self.tap_free_until = -1  # sel may move while locked up to this cycle (a tap write)
+        self.m_logic = None       # the logic's first active edge after the last release
+
+    def regs_reset(self):
+        """The registers that the monitors follow, at their reset values."""
+        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
+
+    def _note_write(self, m, addr, data):
+        """A write taken on edge m."""
+        if self.m_logic is None or m < self.m_logic or not self.rst:
+            return  # writes in the logic's reset are ignored
+        if addr == R.CTRL:
+            old = self.reg[R.CTRL]
+            self.reg[R.CTRL] = R.written(R.CTRL, data, old)
+            if (old ^ self.reg[R.CTRL]) & (R.FORCE_TAP | R.TAP_RULE):
+                self.tap_free_until = m + 8
+        elif addr == R.FTAP:
+            self.tap_free_until = m + 8
+        elif addr in self.reg:
+            self.reg[addr] = R.written(addr, data)
+
+    def lock_bound(self):
+        """Cycles that `locked` may stay high with the error beyond the window."""
+        if self.reg[R.CTRL] & R.FORCE_BAND:
+            n = max(self.reg[R.TLOCK] >> 4, self.reg[R.TLIM] >> 4)
+        else:
+            wt, depth = R.share(self.reg[R.LSHARE])
+            n = _ceil_div(depth, wt)
+        return n + LATENCY
+
+    async def _half(self, te, late_edge, noise=True):
+        """Session._half with the forced edges of force_neg and force_pos."""
+        last = self._pop_before(te)
+        glitch = []
+        for i, p in (self.noise.items() if noise else ()):
+            if (i == core.LATE) == late_edge and i not in self.prev_glitch[late_edge] and self.nrng.random() < p:
+                glitch.append(i)
+        force = {}
+        if noise and not late_edge:
+            for i in list(self.pulses):
+                force[i] = 1
+                self.pulses[i] -= 1
+                if self.pulses[i] <= 0:
+                    del self.pulses[i]
+        if noise:
+            extra = (self.force_pos if late_edge else self.force_neg).pop(self.m, None)
+            for i, v in (extra or {}).items():
+                force[i] = (self.true[i] ^ 1) if v < 0 else v
+            self.prev_glitch[late_edge] = set(glitch)
+        t_at = None
+        if last is not None:
+            t_at = max(math.floor(last) + 1, self.now)
+        if self.glitched:
+            t_at = max(t_at or 0, self.now + self.rng.randint(20, 200))
+        if glitch or force:
+            tg = te - self.nrng.randint(20, 200)
+            t_at = max(t_at or 0, tg, self.now)
+        if t_at is not None:
+            t_at = min(t_at, te - 1)
+            await self._drive(t_at, glitch, force)
+        self.glitched = bool(glitch or force)
+        return bool(glitch)
+
+    async def state_now(self):
+        """STATE[2:0] after the last edge (None for X)."""
+        d = self.dut
+        try:
+            parked = int(d.reg_addr.value) == R.STATE
+        except ValueError:
+            parked = False
+        if not parked:
+            d.reg_addr.value = R.STATE
+            await Timer(1, unit="ps")
+            self.now += 1
+        try:
+            return int(d.reg_rdata.value) & 7
+        except ValueError:
+            return None
+
+    async def cycle(self):
+        nq = len(self.write_q)
+        head = self.write_q[0] if nq else None
+        nr = len(self.rst_changes)
+        prev = self.out
+        await super().cycle()
+        m = self.m - 1  # the edge just taken (its record's index)
+        rst_ev = len(self.rst_changes) < nr or not self.rst
+        if rst_ev:
+            self.regs_reset()
+            self.m_logic = None
+            if self.rst:
+                self.m_logic = self.a.cycle_of(self.rec["t"][-1]) + 2
+        if self.m_logic is None and self.rst and self.t_release is not None:
+            self.m_logic = self.a.cycle_of(self.t_release) + 2
+        taken = head if len(self.write_q) < nq else None
+        if taken is not None:
+            self._note_write(m, *taken)
+        st = await self.state_now()
+        self.rec["state"].append(st)
+        log = self.a.edge_log
+        beyond = bool(log) and all(e > self.lag_thr or -e > self.lead_thr for _, e in log)
+        log.clear()
+        if not self.released:
+            return
+        band, sel, _, _, locked, lol = self.out
+        t_ns = self.rec["t"][-1] / 1000.0
+        # window: locked with every edge beyond the lock window, for at most lock_bound()
+        if locked and beyond:
+            if self.out_run == 0:
+                self.out_allow = self.lock_bound()
+                self.out_from = (m, t_ns)
+            elif prev is not None and band != prev[0]:
+                self.out_allow += self.reg[R.TTRK] & 15
+            self.out_run += 1
+            if self.out_run == self.out_allow + 1:
+                self.viol.append((m, "window: locked with |D - T| beyond the lock window (-%.1f, +%.1f ps) for %d "
+                                     "cycles from cycle %d (%.1f ns), at most %d" % (
+                                         self.a.tau_lead_w, self.a.tau_lag_w, self.out_run, self.out_from[0],
+                                         self.out_from[1], self.out_allow)))
+        else:
+            self.out_run = 0
+        # state: locked implies S_LOCKED, and a still sel
+        if locked and st != R.S_LOCKED:
+            self.viol.append((m, "state: locked in state %s at %.1f ns" % (
+                R.STATE_NAMES[st] if st is not None and st < 6 else st, t_ns)))
+        if (locked and prev is not None and prev[4] and sel != prev[1] and m > self.tap_free_until
+                and not self.reg[R.CTRL] & R.FORCE_TAP):
+            self.viol.append((m, "state: sel moved %d -> %d while locked at %.1f ns" % (prev[1], sel, t_ns)))
+        # lol: falls only on clr_lol or reset
+        if prev is not None and prev[5] and not lol:
+            clr = taken is not None and taken[0] == R.CTRL and taken[1] & R.CLR_LOL
+            if not (clr or rst_ev):
+                self.viol.append((m, "lol: fell at %.1f ns with neither clr_lol nor reset" % t_ns))
+
+
 class Case:
     def __init__(self, dut, params, c):
         self.dut, self.p, self.c = dut, params, c
@@ -83,7 +258,7 @@ class Case:
         return ok
 
     async def session(self, a, release_ns=None, noise=None):
-        s = Session(self.dut, a, seed=self.c["seed"], noise=noise, limit_ps=LIMIT)
+        s = BenchSession(self.dut, a, seed=self.c["seed"], noise=noise, limit_ps=LIMIT)
         if self.c["kind"] not in ("force_band", "force_mid", "reg_read_write"):
             s.track_gap = (R.RESET[R.TTRK] >> 4) + (R.RESET[R.TTRK] & 15)  # DWELL + BLANK
         if self.c["kind"] not in ("reg_read_write", "timing"):
@@ -327,7 +502,9 @@ async def k_drift(k):
     c, p = k.c, k.p
     per = 1000.0 / c["fin"]
     t0, t1 = c["temp0"], c["temp1"]
-    tm = 0.5 * (t0 + t1)
+    # the lock point reaches the window's edge at the ramp's middle temperature (or at the
+    # share of the ramp given by "cross")
+    tm = t0 + c.get("cross", 0.5) * (t1 - t0)
     code = 4 if c["fin"] == 4.0 else 24
     word = core.band_word(code)
     a0 = unscaled(p, c, t0)
@@ -336,6 +513,10 @@ async def k_drift(k):
     # at the slow end a faster one moves it down
     out_hi = a0.line_delay(word, vh, t1) > a0.line_delay(word, vh, t0)
     out_lo = a0.line_delay(word, vl, t1) < a0.line_delay(word, vl, t0)
+    if c.get("edge") == "lo":
+        # the slow end's edge (a ramp that steps the band up), whatever the fast end does
+        out_hi = False
+        k.check(out_lo, "the line at the window's slow end is not faster at %g C than at %g C: no edge to cross" % (t1, t0))
     forced = out_hi or out_lo
     v_edge = vh if out_hi else vl if out_lo else 0.5 * (vh + vl)
     scale = per / a0.line_delay(word, v_edge, tm if forced else t0)
@@ -363,6 +544,9 @@ async def k_drift(k):
         k.check(steps == 0, "%d band steps (tracking off, or no edge to cross)" % steps)
     else:
         k.check(steps >= 1, "the ramp forced no band step")
+        if c.get("edge") == "lo":
+            k.check(r["code"][-1] > code, "the ramp at the slow end left code %d from %d (steps up expected)" % (
+                r["code"][-1], code))
         k.check(peak <= 20.0, "peak |D - T| %.1f ps > 20 during the ramp" % peak)
         k.check(unl == 0, "%d cycles unlocked during the ramp" % unl)
         k.check(not any(r["lol"][i0:]), "lol during the ramp")
@@ -397,14 +581,71 @@ async def k_noise(k):
         i0 = len(s.rec["t"])
         window.update({core.HDET: c["rate"], core.LAG: c["rate"]})
         s.noise = window
-        await k.run_ns(s, 2000.0)
         r = s.rec
-        k.check(all(r["locked"][i0:]), "locked fell under single-sample glitches")
-        k.check(all(x == code for x in r["code"][i0:]), "the band moved under single-sample glitches")
-        k.check(all(x == sel for x in r["sel"][i0:]), "sel moved under single-sample glitches")
-        k.check(not any(r["lol"][i0:]), "lol under glitches")
-        k.check((await k.read(s, R.LOSSN)) == n_loss, "a loss counted under glitches")
+        # the specification's loss rules over the samples that the glitches make: a loss
+        # when they say so (a share of bad samples above 1/(SHARE_WT+1) is one), else the
+        # lock holds with band and sel
+        wt, depth = R.share(s.reg[R.LSHARE])
+        due = [None]
+
+        def stop(s_):
+            j, rules, peak = loss_ref_rec(s_, i0, wt, depth, s_.reg[R.TLOCK] >> 4, s_.reg[R.TLIM] >> 4)
+            due[0] = (j, rules, peak)
+            return j is not None and len(s_.rec["t"]) > j + LATENCY
+        await k.run_ns(s, 2000.0, until=stop)
+        j, rules, peak = loss_ref_rec(s, i0, wt, depth, s.reg[R.TLOCK] >> 4, s.reg[R.TLIM] >> 4)
+        bad = sum(1 for x in r["flags"][i0:] if sample_bad(x))
+        k.fig.update(bad_share=round(bad / max(1, len(r["flags"]) - i0), 3), peak_b=peak,
+                     loss_due=None if j is None else j - i0)
+        if j is not None:
+            fell = first_index(r, i0, lambda q: not r["locked"][q])
+            k.fig["fell"] = None if fell is None else fell - i0
+            k.check(fell is not None and j + 1 <= fell <= j + LATENCY,
+                    "%s; the loss (%s, a bad share of %.3f) is due on the sample of cycle %d of the glitches" % (
+                        "locked still high %d cycles into the glitches" % (len(r["t"]) - i0) if fell is None else
+                        "locked fell at cycle %d of the glitches" % (fell - i0), "+".join(rules),
+                        k.fig["bad_share"], j - i0))
+        else:
+            k.check(all(r["locked"][i0:]), "locked fell under single-sample glitches (the rules' bucket peaked at "
+                    "%d of %d)" % (peak, depth))
+            k.check(all(x == code for x in r["code"][i0:]), "the band moved under single-sample glitches")
+            k.check(all(x == sel for x in r["sel"][i0:]), "sel moved under single-sample glitches")
+            k.check(not any(r["lol"][i0:]), "lol under glitches")
+            k.check((await k.read(s, R.LOSSN)) == n_loss, "a loss counted under glitches")
     k.end_figs(s)
+
+
+def sample_bad(f):
+    """A falling-edge sample of the flags (Session's rec["flags"]) that the loss rules count
+    bad: out of the window, or in it with hdet = 0."""
+    out = (f >> core.LAG_W) & 1 or (f >> core.LEAD_W) & 1
+    return bool(out or not (f >> core.HDET) & 1)
+
+
+def loss_ref_rec(s, i0, wt, depth, loss_cnt, harm_cnt):
+    """The specification's loss rules over a session's record from cycle i0 on: the sample
+    taken on the falling edge of cycle j counts on edge j + 1 when the state after edge j is
+    S_LOCKED (b = 0 on entering it); returns (j of the sample that is a loss or None, the
+    rules that fire, the bucket's peak)."""
+    r = s.rec
+    b = oc = hc = peak = 0
+    for j in range(i0, len(r["t"])):
+        if r["state"][j] != R.S_LOCKED:
+            b = oc = hc = 0
+            continue
+        if j > 0 and r["state"][j - 1] != R.S_LOCKED:
+            b = 0
+        f = r["flags"][j]
+        out = (f >> core.LAG_W) & 1 or (f >> core.LEAD_W) & 1
+        harm = not out and not (f >> core.HDET) & 1
+        b = min(b + wt, depth) if (out or harm) else max(b - 1, 0)
+        oc = oc + 1 if out else 0
+        hc = hc + 1 if harm else 0
+        peak = max(peak, b)
+        rules = tuple(n for n, hit in (("share", b >= depth), ("run", oc >= loss_cnt), ("harm", hc >= harm_cnt)) if hit)
+        if rules:
+            return j, rules, peak
+    return None, (), peak
 
 
 async def k_reg_reset_values(k):
@@ -414,8 +655,6 @@ async def k_reg_reset_values(k):
     for addr, val in R.RESET.items():
         v = await k.read(s, addr)
         k.check(v == val, "0x%X reads 0x%02X after reset, not 0x%02X" % (addr, v, val))
-    v = await k.read(s, R.RSVD)
-    k.check(v == 0, "reserved 0xF reads 0x%02X" % v)
     il = await k.run_to_lock(s, 100.0)
     k.check(il is not None, "no lock")
     k.end_figs(s)
@@ -446,15 +685,14 @@ async def k_reg_reserved(k):
     k.check(il is not None, "no lock")
     before = {addr: await k.read(s, addr) for addr in R.RW_MASK}
     rng = random.Random(k.c["seed"])
-    # writes to the reserved address and to the read-only ones (LDET's w1c bits are the
-    # loss case's): nothing changes
-    for addr in (R.RSVD, R.STATUS, R.STATE, R.BAND, R.TAP, R.LATEV, R.LOSSN):
+    # writes to the read-only addresses (LDET's w1c bits are the loss cases'; 0xF is LSHARE,
+    # no address is reserved): nothing changes
+    for addr in (R.STATUS, R.STATE, R.BAND, R.TAP, R.LATEV, R.LOSSN):
         for d in (0xFF, 0x00, rng.randrange(256), rng.randrange(256)):
             await k.write(s, addr, d)
     after = {addr: await k.read(s, addr) for addr in R.RW_MASK}
     for addr in R.RW_MASK:
         k.check(before[addr] == after[addr], "0x%X changed 0x%02X -> 0x%02X" % (addr, before[addr], after[addr]))
-    k.check((await k.read(s, R.RSVD)) == 0, "reserved 0xF reads non-zero")
     i0 = len(s.rec["t"])
     await k.run_ns(s, 100.0)
     k.check(all(s.rec["locked"][i0 - 20:]), "locked fell")
@@ -834,6 +1072,324 @@ async def k_lock_cnt(k):
     k.end_figs(s)
 
 
+# ------------------------------------------------------------------ issue 13's cases
+# The window flags forced on a falling-edge sample: out of the window (lag_w), in it with
+# hdet = 0 (a harmonic's reading), good (in the window, hdet = 1).
+SAMPLE = {"o": {core.LAG_W: 1, core.LEAD_W: 0},
+          "h": {core.LAG_W: 0, core.LEAD_W: 0, core.HDET: 0},
+          "g": {core.LAG_W: 0, core.LEAD_W: 0, core.HDET: 1}}
+
+
+def loss_ref(kinds, wt, depth, loss_cnt, harm_cnt):
+    """The specification's loss rules in S_LOCKED over a run of samples ("o", "h", "g"),
+    from b = 0 and empty runs: the share bucket (a bad sample adds SHARE_WT, saturating at
+    B; a good one takes 1, floor 0; b reaching B is a loss), LOSS_CNT successive samples out
+    of the window, HARM_CNT successive in-window samples with hdet = 0. Returns (index of
+    the sample that is the loss, the rules that fire on it) or (None, ())."""
+    b = oc = hc = 0
+    for j, x in enumerate(kinds):
+        b = min(b + wt, depth) if x in "oh" else max(b - 1, 0)
+        oc = oc + 1 if x == "o" else 0
+        hc = hc + 1 if x == "h" else 0
+        rules = tuple(n for n, hit in (("share", b >= depth), ("run", oc >= loss_cnt), ("harm", hc >= harm_cnt)) if hit)
+        if rules:
+            return j, rules
+    return None, ()
+
+
+async def lock_first(k, c, max_ns=300.0, **kw):
+    a = analog(k.p, c, **kw)
+    s = await k.session(a)
+    il = await k.run_to_lock(s, max_ns)
+    k.check(il is not None, "no lock before the case's part")
+    return a, s, il is not None
+
+
+async def k_share(k):
+    """Locked at 4.0 GHz, then the window flags of n successive falling-edge samples forced
+    to a repeated pattern of bad and good samples (the registers of c["regs"] written
+    first): `locked` falls on the sample that the specification's rules make a loss (within
+    the synchronisers' latency) or holds through the pattern; loss_seen, LOSSN and
+    share_seen follow."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return
+    for addr, val in c.get("regs", {}).items():
+        await k.write(s, int(addr), val, 2)
+    tlock = s.reg[R.TLOCK]
+    wt, depth = R.share(s.reg[R.LSHARE])
+    n = c["n"]
+    pat = c["pattern"]
+    kinds = [pat[j % len(pat)] for j in range(n)]
+    j_loss, rules = loss_ref(kinds, wt, depth, tlock >> 4, s.reg[R.TLIM] >> 4)
+    k.fig.update(expect=j_loss if j_loss is None else j_loss + 1, rules="+".join(rules) or "none")
+    n_loss = await k.read(s, R.LOSSN)
+    ld0 = await k.read(s, R.LDET)
+    k.check(not ld0 & (R.LOSS_SEEN | R.SHARE_SEEN), "LDET 0x%02X before the pattern" % ld0)
+    m0 = s.m + 1
+    await s.run(1)
+    for j, x in enumerate(kinds):
+        s.force_neg[m0 + j] = SAMPLE[x]
+    r = s.rec
+    fell = None
+    for _ in range(n + 2 * LATENCY):
+        await s.run(1)
+        if not r["locked"][-1]:
+            fell = len(r["t"]) - 1
+            s.force_neg.clear()   # the pattern ends with the loss (the re-acquisition is clean)
+            break
+    if j_loss is None:
+        k.check(fell is None, "locked fell on sample %s of %d (pattern %s, SHARE_WT %d, B %d): the share %.3f is at "
+                "most 1/(SHARE_WT+1) and no run rule fires" % (
+                    None if fell is None else fell - m0 + 1, n, pat, wt, depth,
+                    sum(x in "oh" for x in kinds) / n))
+        k.check((await k.read(s, R.LOSSN)) == n_loss, "a loss counted under the pattern")
+    else:
+        lo, hi = m0 + j_loss, m0 + j_loss + LATENCY - 1
+        if k.check(fell is not None, "locked still high %d samples after the loss due on sample %d (pattern %s, "
+                   "SHARE_WT %d, B %d, LOSS_CNT %d)" % (n + 2 * LATENCY, j_loss + 1, pat, wt, depth, tlock >> 4)):
+            k.fig["fell_sample"] = fell - m0 + 1
+            k.check(lo <= fell <= hi, "locked fell on sample %d, the loss is due on sample %d (%s; pattern %s, "
+                    "SHARE_WT %d, B %d, LOSS_CNT %d, HARM_CNT %d; latency up to %d)" % (
+                        fell - m0 + 1, j_loss + 1, "+".join(rules), pat, wt, depth, tlock >> 4,
+                        s.reg[R.TLIM] >> 4, LATENCY - 1))
+            await s.run(2)
+            ld = await k.read(s, R.LDET)
+            k.fig["ldet"] = ld
+            k.check(ld & R.LOSS_SEEN and (await k.read(s, R.LOSSN)) == n_loss + 1,
+                    "LDET 0x%02X, LOSSN: the loss not recorded once" % ld)
+            want_share = "share" in rules
+            if want_share and not set(rules) & {"run", "harm"}:
+                k.check(ld & R.SHARE_SEEN, "LDET 0x%02X: share_seen not set by a loss by share" % ld)
+            elif not want_share:
+                k.check(not ld & R.SHARE_SEEN, "LDET 0x%02X: share_seen set by a loss of a run rule" % ld)
+            k.check(bool(ld & R.HARM_SEEN) == (rules == ("harm",)), "LDET 0x%02X: harm_seen against the rules %s" % (
+                ld, "+".join(rules)))
+            if ld & R.SHARE_SEEN:
+                await k.write(s, R.LDET, R.SHARE_SEEN)
+                ld2 = await k.read(s, R.LDET)
+                k.check(not ld2 & R.SHARE_SEEN and ld2 & R.LOSS_SEEN, "LDET 0x%02X after writing 1 to share_seen" % ld2)
+            i0 = len(r["t"])
+            il = await k.run_to_lock(s, 600.0, i0=i0)
+            k.lock_checks(s, il, r["t"][i0 - 1], 600.0, what="relock")
+    k.end_figs(s)
+
+
+async def k_retry_lol(k):
+    """Locked at 4.0 GHz with RETRY written, then every sample out of the window: the loss
+    re-acquires, and RETRY acquisitions in a row that end in a loss before locked rose set
+    lol (LDET.lol_retry), with no more re-acquisitions; lol holds once the samples are
+    clean again (sticky), and clr_lol clears it and locked comes back."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return
+    retry = c["retry"]
+    await k.write(s, R.LSTART, (retry << 6) | (R.RESET[R.LSTART] & 0x3F), 2)
+    r = s.rec
+    m0 = s.m + 1
+    for j in range(4000):
+        s.force_neg[m0 + j] = SAMPLE["o"]
+    await s.run(1)
+    await k.run_ns(s, 3000.0, until=lambda s_: s_.rec["lol"][-1] == 1)
+    i0 = m0
+    resets = sum(1 for j in range(i0, len(r["t"])) if r["cp_rst"][j] and r["pd_rst"][j] and not r["cp_rst"][j - 1])
+    k.fig.update(reacquisitions=resets, lol_ns=round((r["t"][-1] - r["t"][i0]) / 1000.0, 1))
+    if k.check(r["lol"][-1] == 1, "no lol within 3000 ns of every sample out of the window (RETRY %d, %d "
+               "re-acquisitions)" % (retry, resets)):
+        k.check(resets == retry, "lol after %d re-acquisitions, RETRY is %d (the first loss's re-acquisition, "
+                "then RETRY - 1 more, each ending in a loss before lock)" % (resets, retry))
+        ld = await k.read(s, R.LDET)
+        k.check(ld & R.LOL_RETRY, "LDET 0x%02X: lol_retry not set" % ld)
+        s.force_neg.clear()
+        i1 = len(r["t"])
+        await k.run_ns(s, 400.0)
+        k.check(all(r["lol"][i1:]) and not any(r["locked"][i1:]), "lol not sticky once the samples are clean, or locked")
+        k.check(not any(r["cp_rst"][i1:]), "a re-acquisition while lol is set")
+        await k.write(s, R.CTRL, R.CLR_LOL)
+        k.check(r["lol"][-1] == 0, "lol still 1 on the edge that takes clr_lol")
+        ld = await k.read(s, R.LDET)
+        k.check(not ld & R.LOL_RETRY, "LDET 0x%02X: lol_retry not cleared by clr_lol" % ld)
+        i2 = len(r["t"])
+        await k.run_ns(s, 200.0, until=lambda s_: s_.rec["locked"][-1] == 1)
+        k.check(r["locked"][-1] == 1, "locked not back within 200 ns of clr_lol (the loop is locked)")
+    k.end_figs(s)
+
+
+async def k_far(k):
+    """Far drift, the window comparator's flags forced: from lock at code `code` (L_START
+    and a restart), a flag that asks for steps in one direction and never clears: the
+    FAR_STEPS-th step is a loss (loss_seen, not harm_seen; the steps before it taken one
+    cell each), going up, or down from above L_START; going down at or below L_START no loss
+    (the walk goes to code 0 and lol follows at the limit). With clear samples between the
+    steps (c["clear"]) the walk is tracking: no loss."""
+    c, p = k.c, k.p
+    per = 1000.0 / c["fin"]
+    temp = temp_of(p, c)
+    code = c["code"]
+    word = core.band_word(code)
+    a0 = unscaled(p, c, temp)
+    scale = per / a0.line_delay(word, v_mid(p), temp)
+    a = analog(p, c, scale=scale, temp=temp)
+    k.fig["scale"] = round(scale, 4)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+    s.write(R.LSTART, (3 << 6) | code)
+    s.write(R.CTRL, R.RESTART | R.CLR_LOL)
+    await s.run(2)
+    il = await k.run_to_lock(s, 600.0, i0=len(s.rec["t"]))
+    if not k.check(il is not None and s.rec["code"][-1] == code, "no lock at code %d (code %d)" % (code, s.rec["code"][-1])):
+        k.end_figs(s)
+        return
+    # L_START back to its reset value: the far rule going down looks at the register
+    await k.write(s, R.LSTART, R.RESET[R.LSTART], 2)
+    up = c["dir"] == "up"
+    ask = {core.VC_LO: 1, core.VC_HI: 0} if up else {core.VC_HI: 1, core.VC_LO: 0}
+    clear = {core.VC_LO: 0, core.VC_HI: 0}
+    n_loss = await k.read(s, R.LOSSN)
+    r = s.rec
+    m0 = s.m + 1
+    for j in range(3000):
+        s.force_neg[m0 + j] = ask
+    await s.run(1)
+    i0 = len(r["t"]) - 1
+    steps = 0
+    far_steps = 4
+    blank = R.RESET[R.TTRK] & 15
+    for _ in range(1500):
+        await s.run(1)
+        if r["cp_rst"][-1]:
+            break  # a loss (the re-acquisition's park)
+        if r["code"][-1] != r["code"][-2]:
+            steps += 1
+            if c.get("clear"):
+                # two clear samples after the blanking, then the flag again
+                m = s.m
+                for j in range(blank + 2):
+                    s.force_neg[m + j] = clear
+            if c.get("clear") and steps >= c["clear"]:
+                break
+        if r["lol"][-1]:
+            break
+    s.force_neg.clear()
+    ld = await k.read(s, R.LDET)
+    nl = await k.read(s, R.LOSSN)
+    lost = r["cp_rst"][-1] == 1
+    k.fig.update(steps=steps, code_end=r["code"][-1], lossn=nl - n_loss, ldet=ld)
+    if c.get("clear"):
+        k.check(not lost and nl == n_loss, "a loss after %d tracking steps with clear samples between them" % steps)
+        k.check(steps == c["clear"], "%d steps, %d asked" % (steps, c["clear"]))
+        k.check(all(r["locked"][i0:]), "locked fell during the tracking steps")
+    elif up or code > (R.RESET[R.LSTART] & 0x3F):
+        if k.check(lost, "no loss in %d steps %s with the flag never clear (FAR_STEPS %d)" % (
+                steps, c["dir"], far_steps)):
+            k.check(steps == far_steps - 1, "the far-drift loss after %d steps, FAR_STEPS is %d (the %d-th step is "
+                    "the loss)" % (steps, far_steps, far_steps))
+            k.check(ld & R.LOSS_SEEN and not ld & R.HARM_SEEN and nl == n_loss + 1,
+                    "LDET 0x%02X LOSSN +%d after a far-drift loss" % (ld, nl - n_loss))
+    else:
+        k.check(not lost and nl == n_loss, "a loss walking down from code %d, at or below L_START" % code)
+        k.check(r["code"][-1] == 0 and r["lol"][-1] == 1, "the walk down ended at code %d lol %d (code 0 and lol "
+                "at the limit)" % (r["code"][-1], r["lol"][-1]))
+    k.end_figs(s)
+
+
+def first_index(r, i0, pred):
+    for j in range(i0, len(r["t"])):
+        if pred(j):
+            return j
+    return None
+
+
+async def k_glitch(k):
+    """A single-sample glitch on lag during a park scan (flag "lag": each falling-edge
+    sample from the probe's first read on, one a run) or on late during a tap search (flag
+    "late": each rising-edge sample that the search reads) must not change the pick: the
+    band that the scan picks, or the tap, against a run with no glitch (the same seeds)."""
+    c, p = k.c, k.p
+    kw = {}
+    if c.get("scale"):
+        kw["scale"] = c["scale"]
+    if c.get("tap") is not None:
+        # the return edge through the target tap in the middle of the tap rule's interval
+        temp = temp_of(p, c)
+        per = 1000.0 / c["fin"]
+        a0 = unscaled(p, c, temp)
+        word = core.band_word(c["code"])
+        v = solve_v(a0, word, per, temp, float(p["vdd"]))
+        if v is None:
+            k.check(False, "the period is beyond code %d" % c["code"])
+            return
+        kw["tree_ps"] = round(tree_for_tap(a0, word, v, temp, per, c["tap"], float(p["skew"]["theta_ps"]),
+                                           float(p["path"]["t_mux_obuf_ps"])), 1)
+        k.fig["tree_ps"] = kw["tree_ps"]
+
+    async def one(forces):
+        a = analog(p, c, **kw)
+        s = await k.session(a)
+        s.force_neg.update(forces.get("neg", {}))
+        s.force_pos.update(forces.get("pos", {}))
+        il = await k.run_to_lock(s, 600.0)
+        r = s.rec
+        scan = first_index(r, 0, lambda j: r["cp_rst"][j] and not r["pd_rst"][j] and r["t"][j] > s.t_release)
+        rel = None if scan is None else first_index(r, scan, lambda j: r["pd_rst"][j])
+        tap = first_index(r, 0, lambda j: r["state"][j] == R.S_TAP)
+        return s, il, scan, (r["code"][rel] if rel is not None else None), tap, r["sel"][-1]
+
+    s, il, scan, pick, tap, sel = await one({})
+    ok = k.lock_checks(s, il, s.t_release, 600.0)
+    k.end_figs(s)
+    k.fig.update(pick=pick, sel_ref=sel)
+    if not ok:
+        return
+    runs = []
+    if c["flag"] == "lag":
+        if not k.check(scan is not None, "no park scan in the run without glitches"):
+            return
+        # the entry edge E = scan; the probe's samples from the falling edge E + 3/2 (cycle E + 2)
+        for off in range(2, 5):
+            runs.append(("E+%d/2" % (2 * off - 1), {"neg": {scan + off: {core.LAG: -1}}}))
+    else:
+        if not k.check(tap is not None, "no tap search in the run without glitches"):
+            return
+        lock = first_index(s.rec, tap, lambda j: s.rec["locked"][j])
+        for m in range(tap - 1, (lock if lock is not None else tap + 6)):
+            runs.append(("edge %+d" % (m - tap), {"pos": {m: {core.LATE: -1}}}))
+    bad = []
+    for name, forces in runs:
+        s2, il2, _, pick2, _, sel2 = await one(forces)
+        k.lock_checks(s2, il2, s2.t_release, 600.0, what="lock_glitch")
+        k.end_figs(s2)
+        if c["flag"] == "lag" and pick2 != pick:
+            bad.append("lag glitch at %s picked code %s, without it %s" % (name, pick2, pick))
+        if c["flag"] == "late" and sel2 != sel:
+            bad.append("late glitch at the search's %s chose tap %d, without it %d" % (name, sel2, sel))
+    k.fig["glitch_runs"] = len(runs)
+    for b in bad:
+        k.check(False, b)
+
+
+async def k_ctrl_keep(k):
+    """A CTRL write with clr_lol or restart leaves CTRL[3:0] as they were (whatever the
+    write's own low bits)."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    keep = R.TAP_RULE | R.TRACK_DIS
+    await k.write(s, R.CTRL, keep, 2)
+    for d in (R.RESTART, R.CLR_LOL, R.CLR_LOL | R.RESTART | R.FORCE_TAP, R.RESTART | 0x0F, R.CLR_LOL):
+        await k.write(s, R.CTRL, d, 2)
+        v = await k.read(s, R.CTRL)
+        k.check(v == keep, "CTRL reads 0x%02X after a write of 0x%02X over 0x%02X (CTRL[3:0] kept)" % (v, d, keep))
+    await k.write(s, R.CTRL, 0, 2)
+    i0 = len(s.rec["t"])
+    il = await k.run_to_lock(s, 300.0, i0=i0)
+    k.lock_checks(s, il, s.rec["t"][i0 - 1], 300.0, what="relock")
+    k.end_figs(s)
+
+
 KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "step": k_step,
          "drift": k_drift, "noise": k_noise, "reg_reset_values": k_reg_reset_values,
          "reg_read_write": k_reg_read_write, "reg_reserved": k_reg_reserved,
@@ -842,17 +1398,18 @@ KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "
          "force_tap": k_force_tap, "tap_rule": k_tap_rule, "ldet": k_ldet,
          "vc_lo_pulse": k_vc_lo_pulse, "limit_lol": k_limit_lol, "force_mid": k_force_mid,
          "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
-         "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt}
+         "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt, "share": k_share,
+         "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep}
 
 
 @cocotb.test()
 async def logic_bench(dut):
     cfg = json.load(open(os.environ["LOGIC_CFG"]))
-    params = core.load_params(cfg["params"])
+    sets = {name: core.load_params(path) for name, path in cfg["params"].items()}
     out = open(cfg["out"], "a")
     for c in cfg["cases"]:
         t0 = time.process_time()
-        k = Case(dut, params, c)
+        k = Case(dut, sets[c.get("params", "tt")], c)
         try:
             await KINDS[c["kind"]](k)
         except Exception as e:  # a crash of the bench itself: recorded, and the run stops

@@ -155,6 +155,9 @@ def cases():
     add("noise_locked_2g_r0.05", "noise", fin=2.0, rate=0.05, phase="locked")
     # A CTRL write with clr_lol or restart leaves CTRL[3:0].
     add("ctrl_keep_low_bits", "ctrl_keep", mutant=True, fin=4.0)
+    # LSHARE (0xF): its reset value, read-back and clamps (the other registers' cases above).
+    add("reg_lshare_reset", "reg_reset_values", mutant=True, fin=4.0, addrs=[15])
+    add("reg_lshare_read_write", "reg_read_write", mutant=True, fin=4.0, addrs=[15])
     # The start-up and step cases on the second parameter set (ff_cold), with the same
     # seeds and trees.
     for c in [c for c in out if c["kind"] in ("start", "step")]:

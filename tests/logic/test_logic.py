@@ -648,11 +648,17 @@ def loss_ref_rec(s, i0, wt, depth, loss_cnt, harm_cnt):
     return None, (), peak
 
 
+def reg_addrs(c, regs):
+    """The case's registers (c["addrs"]), or every one of regs but LSHARE (its own cases)."""
+    return c["addrs"] if "addrs" in c else [addr for addr in regs if addr != R.LSHARE]
+
+
 async def k_reg_reset_values(k):
     a = analog(k.p, k.c)
     s = await k.session(a)
     await s.run(a.cycle_of(k.t_rel) + 4 - s.m)
-    for addr, val in R.RESET.items():
+    for addr in reg_addrs(k.c, R.RESET):
+        val = R.RESET[addr]
         v = await k.read(s, addr)
         k.check(v == val, "0x%X reads 0x%02X after reset, not 0x%02X" % (addr, v, val))
     il = await k.run_to_lock(s, 100.0)
@@ -666,7 +672,7 @@ async def k_reg_read_write(k):
     il = await k.run_to_lock(s, 100.0)
     rng = random.Random(k.c["seed"])
     pats = [0x00, 0xFF, 0x55, 0xAA, 0x0F, 0xF0, 0x38, 0x39, 0x3F, 0x41] + [rng.randrange(256) for _ in range(6)]
-    for addr in R.RW_MASK:
+    for addr in reg_addrs(k.c, R.RW_MASK):
         for d in pats:
             if addr == R.CTRL:
                 d &= 0x0F & ~(R.FORCE_BAND)  # the pulses and a forced band are other cases

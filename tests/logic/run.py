@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The logic bench: cocotb on Icarus drives the controller (rtl/dotap_ctrl.sv) by its ports
 only, in closed loop with the analog part of model/core.py (parameters from
-tests/cases/analog_tt.json), the analog inputs at their own, asynchronous times (fixed
-seeds). Cases: tests/cases/logic_cases.json (written by tests/logic/cases.py); checks and
+tests/cases/analog_tt.json, and tests/cases/analog_ff_cold.json for the start-up and step
+cases' second set), the analog inputs at their own, asynchronous times (fixed seeds). Cases: tests/cases/logic_cases.json (written by tests/logic/cases.py); checks and
 monitors: tests/logic/test_logic.py; the register map it checks: tests/logic/regmap.py.
 
     python3 tests/logic/run.py [--params P.json] [--params-ff-cold P.json] [--jobs 2]

@@ -19,7 +19,7 @@ stay in.
      another tap);
    - lol: `lol` falls only on the edge that takes a CTRL write with clr_lol, or with rst_n.
    Each breach fails its case with its cycle and time.
-2. Cases (tests/logic/cases.py; 190 cases and the coverage check, 128 before):
+2. Cases (tests/logic/cases.py; 192 cases and the coverage check, 127 and the check before):
    - loss by share: locked at 4.0 GHz, then n falling-edge samples of the window flags
      forced to a repeated pattern (out of the window; in it with hdet = 0; good): the
      review's pattern (seven out, three in with hdet = 0), 7 out and 1 good, 1 in 3, 6 out
@@ -52,7 +52,9 @@ stay in.
      whether locked must fall or hold (at a glitch rate of 0.15 a flag a third or more of the
      samples are bad, a loss by share); two cases at a rate of 0.05, where it holds;
    - CTRL[3:0] kept by writes with clr_lol or restart (ctrl_keep_low_bits);
-   - the registers: LSHARE's reset value, read-back and clamps (0xF is no longer reserved).
+   - the registers: LSHARE's reset value, read-back and clamps in cases of their own
+     (reg_lshare_reset, reg_lshare_read_write; 0xF is no longer reserved), so that the other
+     registers' cases still pass, and catch, on a controller without it.
 3. A second parameter set, tests/cases/analog_ff_cold.json, written by model/measure.py
    (scope full) inside the ff_cold command bench environment by scripts/gen_analog_params.sh
    (the header and cells netlist of `signoff sim signoff/dotap.toml model --corner ff_cold`);
@@ -63,6 +65,71 @@ stay in.
 5. tests/logic/regmap.py and cases.py read the scan's codes from rtl/dotap_ctrl.sv's
    parameters through model/measure.py's scan_codes (no literals).
 
-**Figures.** FIGURES
+**Figures.** Measured on main's controller (3a81730, which has no loss by share, no LSHARE, one
+sample a decision and CTRL[3:0] cleared by a restart), tt and ff_cold parameter sets:
 
-**Where it stands.** STANDS
+- Side by side, started together, each `--jobs 1` (two cores in all): the bench of main
+  (a copy of 3a81730's tree) 128 cases, logic.failures = 1 (start_4g_s1.45), 39 of 48
+  deliberate test bugs caught, cpu_s = 1565.8, wall_s = 1805.0 (run
+  /work/runs/lbench/sbs_old); this bench at 4bf195a 191 cases, logic.failures = 22, 38 of
+  48 caught, mutant_errors = 0, cpu_s = 1729.7, wall_s = 1987.2 (run
+  /work/runs/lbench/sbs_new): 163.9 CPU s more (10.5 %), within the toml's 60 minutes
+  (twice 1729.7 s is 58 minutes). The product's cases alone (the sum of the cases' own
+  process times): 105.9 s against 68.7 s, of which the 63 new cases 36.1 s (the two
+  ramps that step up 22.4 s, the 31 ff_cold cases 4.2 s); the rest is the deliberate test
+  bugs' runs. The three bugs no longer caught there (m14_fband_no_clamp,
+  m32_acq_settle_clamp_removed, m33_retry_clamp_removed) were caught by reg_read_write,
+  which failed on main's controller for LSHARE and so left the bugs' case list; LSHARE has
+  its own cases since (1847e8f), and reg_read_write passes on main's
+  controller again (run /work/runs/lbench/t1, out6.log). m40_far_guard_removed and
+  m41_far_clear_ignored, not caught before, are caught now (far_down_at_lstart,
+  far_clear_tracking).
+- The ff_cold parameter set: scripts/gen_analog_params.sh ff_cold, run
+  /work/runs/lbench/params_ff_cold (its measurement 996.5 CPU s; the lock window there is
+  -9 to +11 ps, tau_w_lead_ps and tau_w_lag_ps, against -15 to +17 ps at tt).
+- `python3 tests/logic/run.py --jobs 2` at 1847e8f (run /work/runs/lbench/final_j2, alone):
+  193 cases (192 and the coverage check), logic.failures = 22, 41 of 48 deliberate test
+  bugs caught (not caught: m22, m42, m43, m44, m46, m47, m48), mutant_errors = 0, cpu_s =
+  1566.8, wall_s = 881.5 (the CPU of a run alone is not comparable with the side-by-side
+  pair: the machine's load moves it by up to 1.6 times).
+
+Failing cases on main's controller (run /work/runs/lbench/sbs_new), by cause:
+
+- need the controller of issue 13 (loss by share, LSHARE, share_seen, two agreeing samples,
+  CTRL[3:0] kept): reg_reset_values and reg_read_write (LSHARE; since then
+  reg_lshare_reset and reg_lshare_read_write), the nine share cases whose pattern is a
+  loss by share (share_review_7out_3harm: locked still high 206 samples after the loss
+  due on sample 11; share_clamp0_b4 and share_first_loss_cnt15 fell by LOSS_CNT on sample
+  9 and 16 where the share is due on 4 and 11), noise_locked_4g and noise_locked_2g (a
+  glitch rate of 0.15 a flag makes 40.4 and 35.5 % of the samples bad: a loss by share due
+  on the 48th and 72nd sample; main's controller holds), glitch_lag_scan_2g_slow (a
+  glitch at E + 3/2 or E + 5/2 picks code 36 for 20), glitch_late_tap_4g and
+  glitch_late_tap_2g (four of seven and four of eight single glitches of late move the
+  tap), ctrl_keep_low_bits;
+- step_2_to_4_ph0.00_ff_cold: the window monitor: after the 2.0 to 4.0 GHz step at ff_cold
+  the line wanders between 441 and 574 ps (1.8 to 2.3 periods) with lag_w, lead_w and
+  in-window samples with hdet = 0 in turn, so that no run rule fires, and locked stays
+  high for 15 cycles and more (at most 14: ceil(32 / 3) and 3 of latency) from 184.4 ns:
+  the review's finding at ff_cold, which loss by share ends;
+- start_2g_s0.55_ff_cold and start_2g_s0.70_ff_cold (lol at code 56, no lock): the case's
+  line 0.55 and 0.70 times the ff_cold table at 100 C; band 56 at the window's slow end
+  is 397.4 and 505.7 ps there, below and 1 % above the 500 ps period, a line faster than
+  any corner's (the scales were chosen about tt's line); lol with locked = 0 is the right
+  outcome, and the cases ask for a lock;
+- start_2g_s1.15_ff_cold: the skew after the tap search, 60.9 ps, lies beyond the tap
+  rule's interval (theta -13 ps plus the widest cell, 67.1 ps, plus 3 ps: at most 57.1 ps):
+  the tap is one too late at 2.0 GHz on the ff_cold set (the tap chosen once, below 4.0
+  GHz with the fixed threshold: issue 13, part 3); not traced further here;
+- start_4g_s1.45 as before (attempt 1).
+
+**Where it stands.** The bench is written to the interface of the controller that issue 13 builds
+(its other branch): with that controller the cases of the first kind should pass and
+step_2_to_4_ph0.00_ff_cold with them; the coordinator merges both and reruns. New
+deliberate test bugs for the new rules belong in tests/mutants (not this attempt's files):
+a bad sample adding 1 in place of SHARE_WT, B = SHARE_DEPTH in place of 4 * SHARE_DEPTH, a
+good sample not taking 1, in-window hdet = 0 samples not counted bad, the bucket counting
+while blanked or not cleared on entering S_LOCKED, share_seen not set or not cleared by a
+write of 1, LSHARE's clamps removed, the scan's and the tap search's second sample
+ignored, a restart clearing CTRL[3:0]: the share, glitch, register and ctrl_keep cases
+are aimed at them. The ff_cold start-ups at 0.55 and 0.70 and the 2.0 GHz skew at 1.15
+remain failing cases.

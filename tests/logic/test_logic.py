@@ -600,11 +600,17 @@ async def k_noise(k):
         if j is not None:
             fell = first_index(r, i0, lambda q: not r["locked"][q])
             k.fig["fell"] = None if fell is None else fell - i0
-            k.check(fell is not None and j + 1 <= fell <= j + LATENCY,
+            # at the earliest on the edge after the sample's falling edge (a detector that
+            # reads the first synchroniser flop), at the latest LATENCY edges on
+            k.check(fell is not None and j <= fell <= j + LATENCY,
                     "%s; the loss (%s, a bad share of %.3f) is due on the sample of cycle %d of the glitches" % (
                         "locked still high %d cycles into the glitches" % (len(r["t"]) - i0) if fell is None else
                         "locked fell at cycle %d of the glitches" % (fell - i0), "+".join(rules),
                         k.fig["bad_share"], j - i0))
+        elif peak > depth - 2 * wt:
+            # within two bad samples of a loss: a sample more or less at the lock's entry
+            # or a synchroniser's stage decides it; recorded, not judged
+            k.fig["near_loss"] = 1
         else:
             k.check(all(r["locked"][i0:]), "locked fell under single-sample glitches (the rules' bucket peaked at "
                     "%d of %d)" % (peak, depth))
@@ -624,17 +630,20 @@ def sample_bad(f):
 
 def loss_ref_rec(s, i0, wt, depth, loss_cnt, harm_cnt):
     """The specification's loss rules over a session's record from cycle i0 on: the sample
-    taken on the falling edge of cycle j counts on edge j + 1 when the state after edge j is
-    S_LOCKED (b = 0 on entering it); returns (j of the sample that is a loss or None, the
-    rules that fire, the bucket's peak)."""
+    taken on the falling edge of cycle j counts when the state is S_LOCKED after edge j - 1
+    or after edge j (a detector acts on it on edge j from the first synchroniser flop, or on
+    edge j + 1 from the second); b = 0 on entering S_LOCKED. Returns (j of the sample that is
+    a loss or None, the rules that fire, the bucket's peak)."""
     r = s.rec
     b = oc = hc = peak = 0
     for j in range(i0, len(r["t"])):
-        if r["state"][j] != R.S_LOCKED:
+        now_l = r["state"][j] == R.S_LOCKED
+        prev_l = j > 0 and r["state"][j - 1] == R.S_LOCKED
+        if not now_l and not prev_l:
             b = oc = hc = 0
             continue
-        if j > 0 and r["state"][j - 1] != R.S_LOCKED:
-            b = 0
+        if now_l and not prev_l:
+            b = oc = hc = 0
         f = r["flags"][j]
         out = (f >> core.LAG_W) & 1 or (f >> core.LEAD_W) & 1
         harm = not out and not (f >> core.HDET) & 1

@@ -122,6 +122,22 @@ Failing cases on main's controller (run /work/runs/lbench/sbs_new), by cause:
   GHz with the fixed threshold: issue 13, part 3); not traced further here;
 - start_4g_s1.45 as before (attempt 1).
 
+**A first look at the controller with loss by share.** The bench at b52abce on a copy of
+the working tree of branch w-ctrl3's rtl/ (uncommitted, as it stood at 08:50 UTC on
+2026-12-21; runs /work/runs/lbench/x_ctrl3, out4.log and out5.log, `--no-mutants`): the 17
+share and latency cases, retry_lol_1 and _3, the four far-drift cases, ctrl_keep_low_bits,
+reg_lshare_reset, reg_lshare_read_write and the other register cases pass, and the loss
+rules' reference of the noise cases agrees with that controller's bucket (noise_locked_4g:
+due on sample 48, locked fell on 48). That controller reads the lock detector's samples
+from the first synchroniser flop (the falling edge's, half a cycle old): a loss acts one
+edge earlier than on main's (loss_latency_cnt1: the fall on the first sample's edge, on
+the second on main's), which the cases allow. What failed there: the Session monitor
+"release after a scan without a detector reset" in most cases with a park scan,
+glitch_lag_scan_2g_slow (picks 20 where the scan checks expect 12 for its entry edge: the
+first-edge rule of regmap.FIRST_EDGE may need that controller's own edge), and
+glitch_late_tap_4g (a glitch at the search's edges +3 and +4 still moves the tap). The
+whole bench (192 cases and the deliberate test bugs) was not run there.
+
 **Where it stands.** The bench is written to the interface of the controller that issue 13 builds
 (its other branch): with that controller the cases of the first kind should pass and
 step_2_to_4_ph0.00_ff_cold with them; the coordinator merges both and reruns. New

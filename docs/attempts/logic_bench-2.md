@@ -123,8 +123,8 @@ Failing cases on main's controller (run /work/runs/lbench/sbs_new), by cause:
 - start_4g_s1.45 as before (attempt 1).
 
 **A first look at the controller with loss by share.** The bench at b52abce on a copy of
-the working tree of branch w-ctrl3's rtl/ (uncommitted, as it stood at 08:50 UTC on
-2026-12-21; runs /work/runs/lbench/x_ctrl3, out4.log and out5.log, `--no-mutants`): the 17
+the working tree of branch w-ctrl3's rtl/ (uncommitted, as it stood at 08:53 UTC on
+2026-12-21, rtl/dotap_ctrl.sv md5 860b78c4; runs /work/runs/lbench/x_ctrl3, out4.log and out5.log, `--no-mutants`): the 17
 share and latency cases, retry_lol_1 and _3, the four far-drift cases, ctrl_keep_low_bits,
 reg_lshare_reset, reg_lshare_read_write and the other register cases pass, and the loss
 rules' reference of the noise cases agrees with that controller's bucket (noise_locked_4g:

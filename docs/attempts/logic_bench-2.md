@@ -91,7 +91,9 @@ sample a decision and CTRL[3:0] cleared by a restart), tt and ff_cold parameter 
   193 cases (192 and the coverage check), logic.failures = 22, 41 of 48 deliberate test
   bugs caught (not caught: m22, m42, m43, m44, m46, m47, m48), mutant_errors = 0, cpu_s =
   1566.8, wall_s = 881.5 (the CPU of a run alone is not comparable with the side-by-side
-  pair: the machine's load moves it by up to 1.6 times).
+  pair: the machine's load moves it by up to 1.6 times); at aa09d46 (the noise cases'
+  reference as it stands), `--jobs 2 --no-mutants`: the same 22 failing cases, cpu_s =
+  97.3 (run /work/runs/lbench/head_nomut).
 
 Failing cases on main's controller (run /work/runs/lbench/sbs_new), by cause:
 

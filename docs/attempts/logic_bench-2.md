@@ -95,6 +95,15 @@ sample a decision and CTRL[3:0] cleared by a restart), tt and ff_cold parameter 
   reference as it stands), `--jobs 2 --no-mutants`: the same 22 failing cases, cpu_s =
   97.3 (run /work/runs/lbench/head_nomut).
 
+- A slow corner, as a check outside the bench: the 31 start-up and step cases at tt's
+  names on an ss_hot parameter set written the same way (scripts/gen_analog_params.sh
+  ss_hot, run /work/runs/lbench/params_ss_hot, 928.4 CPU s; the file is kept in that run
+  folder, not in tests/cases): 2 failing, start_4g_s1.30 and start_4g_s1.45 (lol at code
+  0, no lock: a line 1.30 and 1.45 times the slowest corner's table at 4.0 GHz, the class
+  of start_4g_s1.45 at tt), no monitor breach; the lock window there is -23 to +25 ps,
+  wider than the model rows' +-15 ps (issue 13's finding) (run
+  /work/runs/lbench/ss_hot_startstep, 6.6 CPU s).
+
 Failing cases on main's controller (run /work/runs/lbench/sbs_new), by cause:
 
 - need the controller of issue 13 (loss by share, LSHARE, share_seen, two agreeing samples,

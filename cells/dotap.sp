@@ -303,3 +303,83 @@ Xff ck clk hb vdd vss div8_ff
 Xinv hb hdet vdd vss inv
 Cn_hb hb vss {cnet}
 .ends dotap_hdet
+
+* dotap_hdet_pat: the harmonic detector for every multiple (issue 13, part 2; the level
+*   above still instantiates dotap_hdet until the integration, which gives vcdl the ports
+*   d2 d3 d6 d7 and rb below). hdet = 1 when the line spans one period, 0 at every other
+*   delay that the line reaches (2T, 3T, 4T and the fractions between).
+* Principle: at p8's rising edge, tap k (p_k) holds clk_in's level from (8 - k) D / 8 earlier,
+*   phase frac((8 - k) r / 8) of the input period (r = D / T; 0 at clk_in's rise, high
+*   in (0, 0.5)); the input stage does not enter, since p8 and p_k share it. The detector
+*   samples the taps' detector dummies (vcdl's dd2, dd3, dd6, dd7 = inverted p2, p3, p6, p7)
+*   delta after p8's rising edge and ANDs the pattern "p2 low, p3 low, p6 high, p7 high".
+*   With a common offset delta the pattern holds for r in ((4 - 8 delta/T) / 5,
+*   min((8 - 8 delta/T) / 6, 2 - 4 delta/T)) (tap 3 sets the low end, taps 2 and 6 the high
+*   end) and for no r from that end up to 8 (tap 6 reads low from r = 2 to 4, tap 7 from
+*   4 to 8, and below 2 tap 2 or tap 3 breaks the pattern); 0.8 to 1.33 at delta = 0.
+* Why these four taps and delta > 0: at r = 4 every tap's edges fall on clk_in's edges
+*   (a cell is T/2), so whatever taps are sampled at p8's edge itself sit on an edge; an
+*   offset delta after p8's edge moves the samples off them: p2 and p6 then read high
+*   just after clk_in's rise, p7 low just after its fall, and p2 high and p7 low break the
+*   pattern by delta. Of every set of two to six of the taps p1..p8 sampled at any tap's
+*   edge with a common delta from -60 to +60 ps (an enumeration of the ideal phases, equal
+*   cells, a scratch script, not a committed deck), the sets {2, 3, 6, 7} at p8's edge with
+*   delta = +22 ps and {1, 2, 5, 6} with -22 ps give the widest least margin over the bench's
+*   cases (r = 0.9, 1, 1.1, 1.5, 2, 2.5, 3, 3.5, 4, 4.4 at 4.0 GHz; 0.9 to 2.2 at 2.0 GHz):
+*   21.7 ps, set by r = 1.1 and r = 4 at 4.0 GHz; the positive delta is the one that
+*   inverters give. The logic below puts taps 2 and 3 one gate later than 6 and 7, an
+*   offset 10 ps smaller for them; the same enumeration gives 26 ps least margin with
+*   delta = 26 ps on taps 6, 7 and 16 ps on 2, 3, and at least 16 ps for delta (taps 6
+*   and 7) from 16 to 38 ps.
+* Topology (all rvt, l = 20n):
+*   rb = vcdl's mux dummy output on p8 (mdum, inverted p8) -> three inverters c1, c2, ck
+*   (odd: ck rises at p8's rise), the offset delta; ct on c1 and c2 trims it.
+*   g = NAND2(d2, d3)              0 when p2 and p3 are both low
+*   pre = NOR3(g, d6, d7)          1 when g = 0 and p6, p7 are both high: the pattern
+*   a TSPC flop (div8_ff of cells/div8.sp, q = !d at ck's rising edge), d = pre, q = qb,
+*   and an inverter (cells/inv.sp) from qb: hdet = pre at the sample. The flop holds qb by
+*   charge while ck is low (half a period).
+* Sizes and their reasons:
+*   the chain's first two inverters 1 + 1 fins (the least load on mdum, which p8 drives
+*   through the mux dummy; their delay is the offset), the third 2 + 2 (it drives the
+*   flop's four 2-fin clock gates); ct (x cscale) trims delta.
+*   NAND2: nmos 2 + 2 fins in series, pmos 1 + 1 in parallel; NOR3: pmos 2 + 2 + 2 fins in
+*   series (g's nearest the output: it arrives last), nmos 1 + 1 + 1 in parallel. Each of
+*   d2, d3, d6, d7 drives one 1-fin and one 2-fin gate (3 fins, equal), so the four
+*   dummies, and through their gate-drain capacitance the four taps, see equal loads.
+* Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors.
+.subckt dotap_hdet_pat d2 d3 d6 d7 rb hdet vdd vss params: ct=0
+* the offset: p8's rise (rb falling) -> ck rising
+Nc1p c1 rb vdd vdd pmos_rvt l=20n nfin=1
+Nc1n c1 rb vss vss nmos_rvt l=20n nfin=1
+Nc2p c2 c1 vdd vdd pmos_rvt l=20n nfin=1
+Nc2n c2 c1 vss vss nmos_rvt l=20n nfin=1
+Nc3p ck c2 vdd vdd pmos_rvt l=20n nfin=2
+Nc3n ck c2 vss vss nmos_rvt l=20n nfin=2
+* g = NAND2(d2, d3)
+Nga g d2 vdd vdd pmos_rvt l=20n nfin=1
+Ngb g d3 vdd vdd pmos_rvt l=20n nfin=1
+Ngc g d2 gx vss nmos_rvt l=20n nfin=2
+Ngd gx d3 vss vss nmos_rvt l=20n nfin=2
+* pre = NOR3(g, d6, d7)
+Npa pa d7 vdd vdd pmos_rvt l=20n nfin=2
+Npb pb d6 pa vdd pmos_rvt l=20n nfin=2
+Npc pre g pb vdd pmos_rvt l=20n nfin=2
+Npd pre g vss vss nmos_rvt l=20n nfin=1
+Npe pre d6 vss vss nmos_rvt l=20n nfin=1
+Npf pre d7 vss vss nmos_rvt l=20n nfin=1
+* the sample and the output
+Xff ck pre qb vdd vss div8_ff
+Xinv qb hdet vdd vss inv
+Ct_c1 c1 vss {ct*cscale}
+Ct_c2 c2 vss {ct*cscale}
+Cn_c1 c1 vss {cnet}
+Cn_c2 c2 vss {cnet}
+Cn_ck ck vss {cnet}
+Cn_g g vss {cnet}
+Cn_gx gx vss {cnet}
+Cn_pa pa vss {cnet}
+Cn_pb pb vss {cnet}
+Cn_pre pre vss {cnet}
+Cn_qb qb vss {cnet}
+.ends dotap_hdet_pat

@@ -307,7 +307,8 @@ Cn_hb hb vss {cnet}
 * dotap_hdet_pat: the harmonic detector for every multiple (issue 13, part 2; the level
 *   above still instantiates dotap_hdet until the integration, which gives vcdl the ports
 *   d2 d3 d6 d7 and rb below). hdet = 1 when the line spans one period, 0 at every other
-*   delay that the line reaches (2T, 3T, 4T and the fractions between).
+*   delay that the line holds with a clock (2T and the fractions between; at 3T and 4T the
+*   clocked line does not pass the clock, below).
 * Principle: at p8's rising edge, tap k (p_k) holds clk_in's level from (8 - k) D / 8 earlier,
 *   phase frac((8 - k) r / 8) of the input period (r = D / T; 0 at clk_in's rise, high
 *   in (0, 0.5)); the input stage does not enter, since p8 and p_k share it. The detector
@@ -317,20 +318,21 @@ Cn_hb hb vss {cnet}
 *   min((8 - 8 delta/T) / 6, 2 - 4 delta/T)) (tap 3 sets the low end, taps 2 and 6 the high
 *   end) and for no r from that end up to 8 (tap 6 reads low from r = 2 to 4, tap 7 from
 *   4 to 8, and below 2 tap 2 or tap 3 breaks the pattern); 0.8 to 1.33 at delta = 0.
-* Why these four taps and delta > 0: at r = 4 every tap's edges fall on clk_in's edges
-*   (a cell is T/2), so whatever taps are sampled at p8's edge itself sit on an edge; an
-*   offset delta after p8's edge moves the samples off them: p2 and p6 then read high
-*   just after clk_in's rise, p7 low just after its fall, and p2 high and p7 low break the
-*   pattern by delta. Of every set of two to six of the taps p1..p8 sampled at any tap's
-*   edge with a common delta from -60 to +60 ps (an enumeration of the ideal phases, equal
-*   cells, a scratch script, not a committed deck), the sets {2, 3, 6, 7} at p8's edge with
-*   delta = +22 ps and {1, 2, 5, 6} with -22 ps give the widest least margin over the bench's
-*   cases (r = 0.9, 1, 1.1, 1.5, 2, 2.5, 3, 3.5, 4, 4.4 at 4.0 GHz; 0.9 to 2.2 at 2.0 GHz):
-*   21.7 ps, set by r = 1.1 and r = 4 at 4.0 GHz; the positive delta is the one that
-*   inverters give. The logic below puts taps 2 and 3 one gate later than 6 and 7, an
-*   offset 10 ps smaller for them; the same enumeration gives 26 ps least margin with
-*   delta = 26 ps on taps 6, 7 and 16 ps on 2, 3, and at least 16 ps for delta (taps 6
-*   and 7) from 16 to 38 ps.
+* Why these four taps: of every set of two to six of the taps p1..p8 read at any tap's edge
+*   with a common delta from -60 to +60 ps (an enumeration of the ideal phases, equal cells,
+*   a scratch script, not a committed deck), {2, 3, 6, 7} at p8's edge with delta of about
+*   +14 to +26 ps gives the widest least margin over the bench's cases (r = 0.9 to 1.1 read
+*   1, 1.5 up to 4.4 at 4.0 GHz and up to 2.9 at 2.0 GHz read 0): about 20 to 26 ps, at
+*   least 16 ps over a +-10 ps spread of delta; at r = 4 every tap's edges fall on clk_in's
+*   edges (a cell is T/2) and only delta keeps p2 high and p7 low there. The positive delta
+*   is the one that inverters give. Tap 7 adds the rejection from r = 4 to 8 (2 devices).
+* The offset over the corners: ck follows p8's rise by the mux dummy and three inverters
+*   (dck below: 30 ps at tt with ct = 0, 48.6 with ct = 0.5 fF; 70.1 ps at ss_hot with
+*   0.5 fF), the data by a dummy and one or two gates. With ct = 0 (run b1_tt) the 4.0 GHz
+*   margins at r = 0.9 / 1.1 were 12.3 / 39.9 ps at tt (the sample early); with 0.5 fF (runs
+*   b2_tt, b2_ss_hot) 30.2 / 21.2 at tt and 46.1 (setup) / 6.7 ps (hold) at ss_hot: the
+*   chain slows 1.44 times from tt to ss_hot and the data path about 1.17 times (the setup
+*   and hold margins' shift). ct = 0.25 fF balances the two corners (table below).
 * Topology (all rvt, l = 20n):
 *   rb = vcdl's mux dummy output on p8 (mdum, inverted p8) -> three inverters c1, c2, ck
 *   (odd: ck rises at p8's rise), the offset delta; ct on c1 and c2 trims it.
@@ -338,16 +340,39 @@ Cn_hb hb vss {cnet}
 *   pre = NOR3(g, d6, d7)          1 when g = 0 and p6, p7 are both high: the pattern
 *   a TSPC flop (div8_ff of cells/div8.sp, q = !d at ck's rising edge), d = pre, q = qb,
 *   and an inverter (cells/inv.sp) from qb: hdet = pre at the sample. The flop holds qb by
-*   charge while ck is low (half a period).
+*   charge while ck is low (half a period). The static gates before the flop (in place of
+*   a flop per tap) cost 10 devices for four taps; their glitches between samples do not
+*   reach hdet.
 * Sizes and their reasons:
 *   the chain's first two inverters 1 + 1 fins (the least load on mdum, which p8 drives
 *   through the mux dummy; their delay is the offset), the third 2 + 2 (it drives the
-*   flop's four 2-fin clock gates); ct (x cscale) trims delta.
+*   flop's four 2-fin clock gates); ct (x cscale) trims delta: 0.25 fF at the level above.
 *   NAND2: nmos 2 + 2 fins in series, pmos 1 + 1 in parallel; NOR3: pmos 2 + 2 + 2 fins in
 *   series (g's nearest the output: it arrives last), nmos 1 + 1 + 1 in parallel. Each of
 *   d2, d3, d6, d7 drives one 1-fin and one 2-fin gate (3 fins, equal), so the four
 *   dummies, and through their gate-drain capacitance the four taps, see equal loads.
-* Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors.
+* Measured: benches/blocks/hdet.sp (signoff sim benches/blocks/blocks.toml hdet --corner C,
+*   runs /work/runs/hdet/b4_C, ct = 0.25 fF): the line held at D = r T, three samples read
+*   at each case. Per case: hdet / margin (ps; from the sample clock's rise to the nearest
+*   change of the flop's d, the flop's aperture not subtracted; T/2 when d does not change
+*   within half a period). nc: the clocked line passes the clock at no setting near r T;
+*   -: beyond the line's single-edge reach. In the r = 2.5 column a case that fell back to
+*   the last setting that passed the clock is read at the r that it held (rm, in the line
+*   below each corner), and judged by it.
+*     corner   GHz  r: 0.9   1.0      1.1      1.5      2.0      2.5      3.0      3.5      4.0      4.4
+*     tt       4.0  1/21.3   1/35.6   1/30.4   0/47.9   0/125.0  0/125.0* nc       nc       nc       nc
+*              2.0  1/35.3   1/67.2   1/74.8   0/77.3   0/250.0  0/250.0  -        -        -        -
+*              least 21.3 ps; accept at least 0.77 to 1.26 (4.0 GHz), 0.78 to 1.29 (2.0); * held: 4.0 GHz r = 2.31; 770.8 CPU s
+*     ss_hot   4.0  1/31.0   1/37.0   1/22.1   0/58.6   0/125.0  0/125.0* nc       nc       nc       nc
+*              2.0  1/43.7   1/75.8   1/66.6   0/85.4   0/250.0  0/250.0* nc       -        -        -
+*              least 22.1 ps; accept at least 0.71 to 1.20 (4.0 GHz), 0.76 to 1.26 (2.0); * held: 4.0 GHz r = 2.20, 2.0 GHz r = 2.47; 790.6 CPU s
+*     (ss_cold, ff_hot, ff_cold: runs pending)
+*   At tt and ss_hot every case read reads right (hdet_ok = 1). The clocked line holds at
+*   most 2.2 to 2.5 periods there: a starved cell slower than about T/3.5 to T/3.2 swallows
+*   the half-period pulse (the taps from the line's middle on stop toggling), so 3T and 4T,
+*   which the single-edge tables reach at 4.0 GHz, do not occur with a clock.
+* Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the
+*   first cut, dotap_hdet above: 11).
 .subckt dotap_hdet_pat d2 d3 d6 d7 rb hdet vdd vss params: ct=0
 * the offset: p8's rise (rb falling) -> ck rising
 Nc1p c1 rb vdd vdd pmos_rvt l=20n nfin=1

@@ -18,12 +18,17 @@ Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on
 * most five clocked runs: the single-edge slope, then the secant on the clocked runs; vctrl
 * down to 0.20*vdd there, since the clocked delay lies below the single-edge one). The last
 * three samples are read.
-* A case needs the line to pass the clock: at 4.0 GHz a cell of about T/2 (r near 4) or
-* slower does not pass a half-period pulse, and the taps stop toggling. The clocked run checks
-* that every tap p0..p8 swings below 0.2*vdd and above 0.8*vdd over its last two periods;
-* when one does not, the case prints clk_<F>_r<R> = 0 (and its setting) and has no other
-* figure: the line does not hold D = r T with a clock there, and no in-window sample (the
-* only one that the controller reads hdet on) can occur.
+* A case needs the line to pass the clock: a starved cell slower than about a third of the
+* period swallows the half-period pulses (at tt, 4.0 GHz, the clocked line's delay rose from
+* 2.18 T to 2.31 T as vctrl fell and then the taps from p3 on stopped toggling: run b2_tt of
+* the design, case r = 2.5). Each clocked run checks that every tap p0..p8 swings below
+* 0.2*vdd and above 0.8*vdd over its last two periods. When one does not, the case falls
+* back to the last setting that passed the clock (if any) and is read there, judged by the r
+* that it holds (rm below); each case of higher r at that frequency then takes a single
+* clocked run at its single-edge setting (read when it passes the clock, with no vctrl
+* correction). When no run passed, the case prints clk_<F>_r<R> = 0 and its setting only:
+* the line holds no D near r T with a clock, and no in-window sample (the only one that the
+* controller reads hdet on) can occur there.
 * Per case (<F> = 4g or 2g, <R> = 100 r):
 *   reach_<F>_r<R>     1 when the line reaches D by single edges (else nothing more is
 *                      printed for the case)
@@ -31,8 +36,10 @@ Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on
 *   hd_<F>_r<R>        hdet after the last sample; ok_<F>_r<R> 1 when all three read the
 *                      expected value
 *   rm_<F>_r<R>        the clocked run's D / T (the r that the samples saw); held_<F>_r<R>
-*                      1 when it is within 1 % of r (a case not held is printed and counted
-*                      in n_not_held, not in hdet_ok)
+*                      1 when it is within 1 % of r; fallback_<F>_r<R> 1 when read at the
+*                      last setting that passed the clock. Every case read is judged by
+*                      its rm (expected 1 when rm < 1.2) and counted in hdet_ok; one not
+*                      held is also counted in n_not_held
 *   band_<F>_r<R>, vc_<F>_r<R>_frac   the setting
 *   su_<F>_r<R>_ps     from the last change of the flop's d (pre, vdd/2) to ck's rising
 *                      edge (vdd/2) of the last sample; ho_<F>_r<R>_ps from ck to d's next
@@ -43,10 +50,10 @@ Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on
 *                      not subtracted
 *   dck_<F>_r<R>_ps    p8's rise (vdd/2) to ck's rise: the clock chain's delay
 * Summary:
-*   hdet_ok            1 when every case held reads right (all three samples)
-*   n_cases, n_unreached, n_no_clock, n_not_held   cases held and read; cases beyond the
-*                      line's reach; cases where the line does not pass the clock; cases
-*                      whose clocked D missed r by more than 1 %
+*   hdet_ok            1 when every case read reads right (all three samples)
+*   n_cases, n_unreached, n_no_clock, n_not_held   cases read; cases beyond the line's
+*                      single-edge reach; cases where the line passed the clock at no
+*                      setting tried; cases read whose clocked D missed r by more than 1 %
 *   min_margin_ps      the least margin over the cases run
 *   acc_lo_<F>, acc_hi_<F>  the accept interval in r that the r = 1 case's margins imply
 *                      (equal cells, linear in r): taps 3 and 7 set the low end, at rates
@@ -73,7 +80,7 @@ Vin in 0 pulse(0 {vdd} {tin} {tedge} {tedge} {pw} {per})
 Xbias vctrl vbn vbp vdd 0 bias
 Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
 + b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
-Xhd xline.dd2 xline.dd3 xline.dd6 xline.dd7 xline.mdum hdet vdd 0 dotap_hdet_pat ct=0.5f
+Xhd xline.dd2 xline.dd3 xline.dd6 xline.dd7 xline.mdum hdet vdd 0 dotap_hdet_pat ct=0.25f
 * level-above loads of the taps (as benches/line.sp): mux8 tap inputs on p0..p7, detector
 * inputs on p0 and p8, the enable flop's clock pin on p1b
 NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
@@ -169,6 +176,7 @@ let nnoc = 0
 let nnoh = 0
 let minmg = 1
 let acclo = vector(2)
+let flim = vector(2)*0
 let acchi = vector(2)
 * vdd/2 from an operating point
 op
@@ -344,7 +352,12 @@ while c lt nc
   let ic = 0
   let vp = vsel
   let dp = 0
-  while ic lt 5
+  let vok = -1
+  let fb = 0
+  let fx = fi/2 - 1
+  let lim = flim[fx]
+  let dn = 0
+  while dn eq 0
     alterparam vcf = $&vsel
     reset
     tran 1p $&tsc 0 $&tmc
@@ -362,36 +375,50 @@ while c lt nc
       let dcl = 0
       let tlx = tend
       let t8x = tend
-      break
-    end
-    meas tran tlx when v(xhd.ck)=$&vh rise=LAST to=$&tend
-    meas tran t8x when v(p8)=$&vh rise=LAST to=$&tlx
-    let tf0 = t8x - dt - 0.5*tq
-    meas tran t0x when v(p0)=$&vh rise=1 from=$&tf0
-    let dcl = t8x - t0x
-    if (abs(dcl - dt) lt 0.005*dt) or (ic eq 4)
-      break
-    end
-    let const.dx = dcl
-    destroy
-    setplot const
-    * the next vctrl: the single-edge slope after the first clocked run, then the secant
-    * on the clocked runs
-    if ic eq 0
-      let vn = vsel + (dt - dx)*slope
+      if (vok lt 0) or (fb eq 1) or (lim eq 1)
+        let dn = 1
+      else
+        * the line stopped passing the clock: back to the last setting that passed it, read
+        * there; the cases of higher r at this frequency then take one clocked run each
+        destroy
+        setplot const
+        let fb = 1
+        let vsel = vok
+        let flim[fx] = 1
+        let ic = ic + 1
+      end
     else
-      let vn = vsel + (dt - dx)*(vsel - vp)/(dx - dp)
+      let const.vok = vsel
+      meas tran tlx when v(xhd.ck)=$&vh rise=LAST to=$&tend
+      meas tran t8x when v(p8)=$&vh rise=LAST to=$&tlx
+      let tf0 = t8x - dt - 0.5*tq
+      meas tran t0x when v(p0)=$&vh rise=1 from=$&tf0
+      let dcl = t8x - t0x
+      if (abs(dcl - dt) lt 0.005*dt) or (ic ge 4) or (fb eq 1) or (lim eq 1)
+        let dn = 1
+      else
+        let const.dx = dcl
+        destroy
+        setplot const
+        * the next vctrl: the single-edge slope after the first clocked run, then the
+        * secant on the clocked runs
+        if ic eq 0
+          let vn = vsel + (dt - dx)*slope
+        else
+          let vn = vsel + (dt - dx)*(vsel - vp)/(dx - dp)
+        end
+        let vp = vsel
+        let dp = dx
+        let vsel = vn
+        if vsel gt 0.95
+          let vsel = 0.95
+        end
+        if vsel lt 0.20
+          let vsel = 0.20
+        end
+        let ic = ic + 1
+      end
     end
-    let vp = vsel
-    let dp = dx
-    let vsel = vn
-    if vsel gt 0.95
-      let vsel = 0.95
-    end
-    if vsel lt 0.20
-      let vsel = 0.20
-    end
-    let ic = ic + 1
   end
   let const.okc = swok
   if swok eq 0
@@ -407,6 +434,9 @@ while c lt nc
   end
   echo "clk_{$&fi}g_r{$&ri} = 1"
   * ---- the readout of the last clocked run (its plot is current) ----
+  * the expected value: that of the r which the clocked line holds (rm, not the target)
+  let xpm = (dcl/tq) lt 1.2
+  let const.xp = xpm
   let ok1 = 1
   let j = 2
   while j ge 0
@@ -415,7 +445,7 @@ while c lt nc
     let trd = tsj + 0.45*tq
     meas tran hj find v(hdet) at=$&trd
     let hvj = hj gt vh
-    if hvj ne xp
+    if hvj ne xpm
       let ok1 = 0
     end
     let j = j - 1
@@ -461,13 +491,12 @@ while c lt nc
   let dck = (tl - t8)*1e12
   let rm = dx/tq
   let held = abs(rm - rr) le 0.01*rr
-  if held
-    let allok = allok*okc
-    let ncase = ncase + 1
-    if mg lt minmg
-      let minmg = mg
-    end
-  else
+  let allok = allok*okc
+  let ncase = ncase + 1
+  if mg lt minmg
+    let minmg = mg
+  end
+  if held eq 0
     let nnoh = nnoh + 1
   end
   if ri eq 100
@@ -478,6 +507,7 @@ while c lt nc
   echo "ok_{$&fi}g_r{$&ri} = $&okc"
   echo "rm_{$&fi}g_r{$&ri} = $&rm"
   echo "held_{$&fi}g_r{$&ri} = $&held"
+  echo "fallback_{$&fi}g_r{$&ri} = $&fb"
   echo "band_{$&fi}g_r{$&ri} = $&bsel"
   echo "vc_{$&fi}g_r{$&ri}_frac = $&vsel"
   echo "su_{$&fi}g_r{$&ri}_ps = $&sup"

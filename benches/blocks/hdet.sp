@@ -10,7 +10,9 @@ Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on
 * (T = 250 ps) and at 2.0 GHz (T = 500 ps); expected hdet = 1 for r <= 1.1, 0 above.
 * A case runs when the line reaches D: D at most the single-edge delay of band 7 at
 * vctrl = 0.30*vdd (the lowest vctrl of the search; the window's slow end is 0.40*vdd)
-* and at least that of band 0 at 0.95*vdd. Setting: the lowest band whose single-edge
+* and at least that of band 0 at 0.70*vdd (the highest vctrl of the search, the window's fast
+* end: the operating point failed at ss_cold at 0.75, 0.80 and 0.95*vdd, band 0, scratch
+* runs /work/runs/hdet/probe_op*). Setting: the lowest band whose single-edge
 * delay at 0.40*vdd reaches D (band 7 below 0.40*vdd beyond it), then vctrl by the secant
 * rule on single rising edges until |D_edge - D| < 0.5 % D; then a clock of period T runs
 * until the line is full plus 6 periods, and vctrl is corrected by the secant's slope until
@@ -22,7 +24,8 @@ Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on
 * period swallows the half-period pulses (at tt, 4.0 GHz, the clocked line's delay rose from
 * 2.18 T to 2.31 T as vctrl fell and then the taps from p3 on stopped toggling: run b2_tt of
 * the design, case r = 2.5). Each clocked run checks that every tap p0..p8 swings below
-* 0.2*vdd and above 0.8*vdd over its last two periods. When one does not, the case falls
+* 0.2*vdd and above 0.8*vdd over its last two periods and that p8's last two rises are one
+* period apart (within 10 %). When one does not, the case falls
 * back to the last setting that passed the clock (if any) and is read there, judged by the r
 * that it holds (rm below); each case of higher r at that frequency then takes a single
 * clocked run at its single-edge setting (read when it passes the clock, with no vctrl
@@ -50,7 +53,17 @@ Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on
 *                      not subtracted
 *   dck_<F>_r<R>_ps    p8's rise (vdd/2) to ck's rise: the clock chain's delay
 * Summary:
-*   hdet_ok            1 when every case read reads right (all three samples)
+*   hdet_ok            1 when every case read reads right (all three samples), at least one
+*                      case is read, and no clocked run or reach run stopped short
+*   run_failed_<F>_r<R>   1 when a clocked run of the case stopped before its end (or the
+*                      secant's first points are missing): the case fails (hdet_ok = 0)
+*   reach_failed       1 when a reach run stopped short (hdet_ok = 0)
+*   n_failed_search_runs   single-edge runs of the search that stopped short (ngspice's
+*                      "timestep too small", "trouble with node vbp": three at tt in a
+*                      design run whose search went up to 0.95*vdd): the secant retries
+*                      half-way to its last good point; counted, not a failure, since the
+*                      clocked run alone is judged
+*   n_failed_clocked_runs  the cases failed so
 *   n_cases, n_unreached, n_no_clock, n_not_held   cases read; cases beyond the line's
 *                      single-edge reach; cases where the line passed the clock at no
 *                      setting tried; cases read whose clocked D missed r by more than 1 %
@@ -154,11 +167,10 @@ while i lt 10
   let tv[i+10] = 500e-12
   let i = i + 1
 end
-* single-edge delays by band at 0.30, 0.40, 0.70 and 0.95 times vdd, measured when first needed
+* single-edge delays by band at 0.30, 0.40 and 0.70 times vdd, measured when first needed
 let d30 = vector(8)*0 - 1
 let d40 = vector(8)*0 - 1
 let d70 = vector(8)*0 - 1
-let d95 = vector(8)*0 - 1
 let vh = 0
 let dx = 0
 let okc = 0
@@ -173,6 +185,9 @@ let allok = 1
 let ncase = 0
 let nunr = 0
 let nnoc = 0
+let nfs = 0
+let nfc = 0
+let tstopv = 1
 let nnoh = 0
 let minmg = 1
 let acclo = vector(2)
@@ -183,7 +198,7 @@ op
 let const.vh = v(vdd)/2
 destroy
 setplot const
-* ---- the reach: band 7 at 0.30*vdd and band 0 at 0.95*vdd (single edges) ----
+* ---- the reach: band 7 at 0.30*vdd and band 0 at 0.70*vdd (single edges) ----
 let b = 7
 let vx = 0.30
 let k = 0
@@ -199,22 +214,30 @@ while k lt 2
   alterparam per = 10n
   alterparam tin = 20p
   reset
+  let tstopv = 2.4e-9
   tran 1p 2.4n 0 4p
-  meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+  let dxx = -1
+  if time[length(time)-1] gt 0.999*tstopv
+    meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+  end
   let const.dx = dxx
   destroy
   setplot const
   if k eq 0
     let d30[7] = dx
   else
-    let d95[0] = dx
+    let d70[0] = dx
   end
   let b = 0
-  let vx = 0.95
+  let vx = 0.70
   let k = k + 1
 end
 let dmaxr = d30[7]*1e12
-let dminr = d95[0]*1e12
+let dminr = d70[0]*1e12
+if (d30[7] lt 0) or (d70[0] lt 0)
+  echo "reach_failed = 1"
+  let allok = 0
+end
 echo "reach_max_ps = $&dmaxr"
 echo "reach_min_ps = $&dminr"
 let c = 0
@@ -228,7 +251,7 @@ while c lt nc
   else
     let fi = 2
   end
-  if (dt gt d30[7]) or (dt lt d95[0])
+  if (dt gt d30[7]) or (dt lt d70[0])
     echo "reach_{$&fi}g_r{$&ri} = 0"
     let nunr = nunr + 1
     let c = c + 1
@@ -259,12 +282,19 @@ while c lt nc
       alterparam bb2 = $&bit2
       alterparam vcf = 0.40
       reset
-      tran 1p 2.4n 0 4p
-      meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+      let tstopv = 2.4e-9
+  tran 1p 2.4n 0 4p
+      let dxx = -1
+      if time[length(time)-1] gt 0.999*tstopv
+        meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+      end
       let const.dx = dxx
       destroy
       setplot const
       let d40[b] = dx
+      if dx lt 0
+        let nfs = nfs + 1
+      end
     end
     if d40[b] ge dt
       let bsel = b
@@ -292,14 +322,25 @@ while c lt nc
       alterparam bb2 = $&bit2
       alterparam vcf = 0.70
       reset
-      tran 1p 2.4n 0 4p
-      meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+      let tstopv = 2.4e-9
+  tran 1p 2.4n 0 4p
+      let dxx = -1
+      if time[length(time)-1] gt 0.999*tstopv
+        meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+      end
       let const.dx = dxx
       destroy
       setplot const
       let d70[bsel] = dx
     end
     let db = d70[bsel]
+  end
+  if (da lt 0) or (db lt 0)
+    echo "run_failed_{$&fi}g_r{$&ri} = 1"
+    let nfc = nfc + 1
+    let allok = 0
+    let c = c + 1
+    continue
   end
   let bit0 = bsel % 2
   let bit1 = floor(bsel / 2) % 2
@@ -309,28 +350,44 @@ while c lt nc
   alterparam bb2 = $&bit2
   let it = 0
   let vsel = vb
+  let vov = -1
   while it lt 10
-    let vn = vb + (dt - db)*(vb - va)/(db - da)
-    if vn gt 0.95
-      let vn = 0.95
+    if vov ge 0
+      let vn = vov
+      let vov = -1
+    else
+      let vn = vb + (dt - db)*(vb - va)/(db - da)
+    end
+    if vn gt 0.70
+      let vn = 0.70
     end
     if vn lt 0.30
       let vn = 0.30
     end
     alterparam vcf = $&vn
     reset
+    let tstopv = ts
     tran 1p $&ts 0 $&tmx
-    meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    let dxx = -1
+    if time[length(time)-1] gt 0.999*tstopv
+      meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    end
     let const.dx = dxx
     destroy
     setplot const
-    let va = vb
-    let da = db
-    let vb = vn
-    let db = dx
-    let vsel = vn
-    if abs(dx - dt) lt 0.005*dt
-      break
+    if dx lt 0
+      * the transient stopped short: count it, and try half-way to the last good point
+      let nfs = nfs + 1
+      let vov = (vn + vb)/2
+    else
+      let va = vb
+      let da = db
+      let vb = vn
+      let db = dx
+      let vsel = vn
+      if abs(dx - dt) lt 0.005*dt
+        break
+      end
     end
     let it = it + 1
   end
@@ -360,17 +417,39 @@ while c lt nc
   while dn eq 0
     alterparam vcf = $&vsel
     reset
+    let tstopv = tsc
     tran 1p $&tsc 0 $&tmc
-    * the line passes the clock: every tap swings rail to rail over the last two periods
+    let crash = time[length(time)-1] lt 0.999*tstopv
+    * the line passes the clock: every tap swings rail to rail over the last two periods,
+    * and p8's last two rises are one period apart (within 10 %)
     let tsw = tend - 2*tq
     let swok = 1
-    foreach nd p0 p1 p2 p3 p4 p5 p6 p7 p8
-      meas tran smx max v($nd) from=$&tsw to=$&tend
-      meas tran smn min v($nd) from=$&tsw to=$&tend
-      if (smx lt 1.6*vh) or (smn gt 0.4*vh)
-        let swok = 0
+    if crash eq 0
+      foreach nd p0 p1 p2 p3 p4 p5 p6 p7 p8
+        meas tran smx max v($nd) from=$&tsw to=$&tend
+        meas tran smn min v($nd) from=$&tsw to=$&tend
+        if (smx lt 1.6*vh) or (smn gt 0.4*vh)
+          let swok = 0
+        end
       end
+      if swok eq 1
+        meas tran pr1 when v(p8)=$&vh rise=LAST to=$&tend
+        let tpr = pr1 - 0.5*tq
+        meas tran pr0 when v(p8)=$&vh rise=LAST to=$&tpr
+        if abs(pr1 - pr0 - tq) gt 0.1*tq
+          let swok = 0
+        end
+      end
+    else
+      let swok = 0
+      let dcl = 0
+      let tlx = tend
+      let t8x = tend
+      let dn = 1
     end
+    if crash eq 1
+      let dn = 1
+    else
     if swok eq 0
       let dcl = 0
       let tlx = tend
@@ -410,8 +489,8 @@ while c lt nc
         let vp = vsel
         let dp = dx
         let vsel = vn
-        if vsel gt 0.95
-          let vsel = 0.95
+        if vsel gt 0.70
+          let vsel = 0.70
         end
         if vsel lt 0.20
           let vsel = 0.20
@@ -419,6 +498,17 @@ while c lt nc
         let ic = ic + 1
       end
     end
+    end
+  end
+  let const.crash = crash
+  if crash eq 1
+    destroy
+    setplot const
+    echo "run_failed_{$&fi}g_r{$&ri} = 1"
+    let nfc = nfc + 1
+    let allok = 0
+    let c = c + 1
+    continue
   end
   let const.okc = swok
   if swok eq 0
@@ -529,7 +619,12 @@ echo "n_cases = $&ncase"
 echo "n_unreached = $&nunr"
 echo "n_no_clock = $&nnoc"
 echo "n_not_held = $&nnoh"
+echo "n_failed_search_runs = $&nfs"
+echo "n_failed_clocked_runs = $&nfc"
 echo "min_margin_ps = $&mmp"
+if ncase lt 1
+  let allok = 0
+end
 echo "hdet_ok = $&allok"
 rusage all
 shell sh $ROOT/benches/cpu.sh

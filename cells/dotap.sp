@@ -351,6 +351,11 @@ Cn_hb hb vss {cnet}
 *   series (g's nearest the output: it arrives last), nmos 1 + 1 + 1 in parallel. Each of
 *   d2, d3, d6, d7 drives one 1-fin and one 2-fin gate (3 fins, equal), so the four
 *   dummies, and through their gate-drain capacitance the four taps, see equal loads.
+*   Resistors: 1 GOhm (x rscale) from each stack's inner node (gx, pa, pb) to vss, as
+*   div8_ff has on its dynamic nodes: without them the bench's operating point failed at
+*   ss_cold with vctrl at 0.70 * vdd, bands 1 and 2 ("trouble with node vbp"; run b6_ss_cold
+*   of the design), and with them it converges there (scratch run probe_op3). They draw at
+*   most 0.8 nA.
 * Measured: benches/blocks/hdet.sp (signoff sim benches/blocks/blocks.toml hdet --corner C,
 *   runs /work/runs/hdet/b4_C, ct = 0.25 fF): the line held at D = r T, three samples read
 *   at each case. Per case: hdet / margin (ps; from the sample clock's rise to the nearest
@@ -407,4 +412,8 @@ Cn_pa pa vss {cnet}
 Cn_pb pb vss {cnet}
 Cn_pre pre vss {cnet}
 Cn_qb qb vss {cnet}
+* DC paths for the stacks' inner nodes (as div8_ff's): the operating point
+Rgx gx vss {1e9*rscale}
+Rpa pa vss {1e9*rscale}
+Rpb pb vss {1e9*rscale}
 .ends dotap_hdet_pat

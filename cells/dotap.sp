@@ -357,8 +357,11 @@ Cn_hb hb vss {cnet}
 *   of the design), and with them it converges there (scratch run probe_op3). They draw at
 *   most 0.8 nA.
 * Measured: benches/blocks/hdet.sp (signoff sim benches/blocks/blocks.toml hdet --corner C,
-*   runs /work/runs/hdet/b4_C, ct = 0.25 fF): the line held at D = r T, three samples read
-*   at each case. Per case: hdet / margin (ps; from the sample clock's rise to the nearest
+*   runs /work/runs/hdet/b7_C, ct = 0.25 fF; ss_hot's is b4_ss_hot, the bench before its
+*   run checks and 0.70 * vdd clamp and the cell before its three resistors: at tt that
+*   version, b4_tt, gave every figure of b7_tt to the last digit, and b4_ss_hot had no
+*   search run stop short and no vctrl above 0.66 * vdd): the line held at D = r T, three
+*   samples read at each case. Per case: hdet / margin (ps; from the sample clock's rise to the nearest
 *   change of the flop's d, the flop's aperture not subtracted; T/2 when d does not change
 *   within half a period). nc: the clocked line passes the clock at no setting near r T;
 *   -: beyond the line's single-edge reach. In the r = 2.5 column a case that fell back to
@@ -366,14 +369,20 @@ Cn_hb hb vss {cnet}
 *   below each corner), and judged by it.
 *     corner   GHz  r: 0.9   1.0      1.1      1.5      2.0      2.5      3.0      3.5      4.0      4.4
 *     tt       4.0  1/21.3   1/35.6   1/30.4   0/47.9   0/125.0  0/125.0* nc       nc       nc       nc
-*              2.0  1/35.3   1/67.2   1/74.8   0/77.3   0/250.0  0/250.0  -        -        -        -
-*              least 21.3 ps; accept at least 0.77 to 1.26 (4.0 GHz), 0.78 to 1.29 (2.0); * held: 4.0 GHz r = 2.31; 770.8 CPU s
+*     (b7)     2.0  1/35.3   1/67.2   1/74.8   0/77.3   0/250.0  0/250.0  -        -        -        -
+*              least 21.3 ps; accept at least 0.77 to 1.26 (4.0 GHz), 0.78 to 1.29 (2.0); * held: 4.0 GHz r = 2.31; 634.9 CPU s
 *     ss_hot   4.0  1/31.0   1/37.0   1/22.1   0/58.6   0/125.0  0/125.0* nc       nc       nc       nc
-*              2.0  1/43.7   1/75.8   1/66.6   0/85.4   0/250.0  0/250.0* nc       -        -        -
+*     (b4)     2.0  1/43.7   1/75.8   1/66.6   0/85.4   0/250.0  0/250.0* nc       -        -        -
 *              least 22.1 ps; accept at least 0.71 to 1.20 (4.0 GHz), 0.76 to 1.26 (2.0); * held: 4.0 GHz r = 2.20, 2.0 GHz r = 2.47; 790.6 CPU s
-*     (ss_cold, ff_hot, ff_cold: runs pending)
-*   At tt and ss_hot every case read reads right (hdet_ok = 1). The clocked line holds at
-*   most 2.2 to 2.5 periods there: a starved cell slower than about T/3.5 to T/3.2 swallows
+*     ss_cold  4.0  1/27.6   1/40.5   1/24.5   0/55.0   0/125.0  0/125.0* nc       nc       nc       nc
+*     (b7)     2.0  1/39.3   1/71.6   1/67.5   0/84.5   0/250.0  0/250.0* nc       nc       -        -
+*              least 24.5 ps; accept at least 0.73 to 1.22 (4.0 GHz), 0.77 to 1.27 (2.0); * held: 4.0 GHz r = 2.10, 2.0 GHz r = 2.36; 679.7 CPU s
+*     ff_hot   4.0  1/17.9   1/34.2   1/34.1   0/42.6   0/125.0  0/125.0* nc       nc       -        -
+*     (b7)     2.0  1/34.8   1/65.0   1/77.1   0/73.9   -        -        -        -        -        -
+*              least 17.9 ps; accept at least 0.78 to 1.27 (4.0 GHz), 0.79 to 1.30 (2.0); * held: 4.0 GHz r = 2.49; 502.0 CPU s
+*     (ff_cold: run pending)
+*   At tt, ss_hot, ss_cold and ff_hot every case read reads right (hdet_ok = 1). The clocked
+*   line holds at most 2.1 to 2.5 periods: a starved cell slower than about T/3.5 to T/3.2 swallows
 *   the half-period pulse (the taps from the line's middle on stop toggling), so 3T and 4T,
 *   which the single-edge tables reach at 4.0 GHz, do not occur with a clock.
 * Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the

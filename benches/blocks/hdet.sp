@@ -171,6 +171,9 @@ end
 let d30 = vector(8)*0 - 1
 let d40 = vector(8)*0 - 1
 let d70 = vector(8)*0 - 1
+let u30 = vector(8)*0 + 0.30
+let u40 = vector(8)*0 + 0.40
+let u70 = vector(8)*0 + 0.70
 let vh = 0
 let dx = 0
 let okc = 0
@@ -209,24 +212,44 @@ while k lt 2
   alterparam bb0 = $&bit0
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
-  alterparam vcf = $&vx
   alterparam pw = 5n
   alterparam per = 10n
   alterparam tin = 20p
-  reset
-  let tstopv = 2.4e-9
-  tran 1p 2.4n 0 4p
-  let dxx = -1
-  if time[length(time)-1] gt 0.999*tstopv
-    meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+  * up to three tries: 4 ps and 2 ps steps, then vctrl moved by 0.01*vdd inwards (a run
+  * that stops short, "trouble with node vbp", did so at ff_cold, band 1, 0.70*vdd)
+  let ptry = 0
+  let dx = -1
+  let vpr = vx
+  while (ptry lt 3) and (dx lt 0)
+    if ptry eq 2
+      let vpr = vpr + (0.5 - vx)*0.05
+    end
+    alterparam vcf = $&vpr
+    reset
+    let tstopv = 2.4e-9
+    if ptry eq 0
+      tran 1p 2.4n 0 4p
+    else
+      tran 1p 2.4n 0 2p
+    end
+    let dxx = -1
+    if time[length(time)-1] gt 0.999*tstopv
+      meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    end
+    let const.dx = dxx
+    destroy
+    setplot const
+    if dx lt 0
+      let nfs = nfs + 1
+    end
+    let ptry = ptry + 1
   end
-  let const.dx = dxx
-  destroy
-  setplot const
   if k eq 0
     let d30[7] = dx
+    let u30[7] = vpr
   else
     let d70[0] = dx
+    let u70[0] = vpr
   end
   let b = 0
   let vx = 0.70
@@ -280,21 +303,37 @@ while c lt nc
       alterparam bb0 = $&bit0
       alterparam bb1 = $&bit1
       alterparam bb2 = $&bit2
-      alterparam vcf = 0.40
-      reset
-      let tstopv = 2.4e-9
-  tran 1p 2.4n 0 4p
-      let dxx = -1
-      if time[length(time)-1] gt 0.999*tstopv
-        meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+      * up to three tries: 4 ps and 2 ps steps, then vctrl moved by 0.01*vdd inwards (a run
+      * that stops short, "trouble with node vbp", did so at ff_cold, band 1, 0.70*vdd)
+      let ptry = 0
+      let dx = -1
+      let vpr = 0.40
+      while (ptry lt 3) and (dx lt 0)
+        if ptry eq 2
+          let vpr = vpr + 0.01
+        end
+        alterparam vcf = $&vpr
+        reset
+        let tstopv = 2.4e-9
+        if ptry eq 0
+          tran 1p 2.4n 0 4p
+        else
+          tran 1p 2.4n 0 2p
+        end
+        let dxx = -1
+        if time[length(time)-1] gt 0.999*tstopv
+          meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+        end
+        let const.dx = dxx
+        destroy
+        setplot const
+        if dx lt 0
+          let nfs = nfs + 1
+        end
+        let ptry = ptry + 1
       end
-      let const.dx = dxx
-      destroy
-      setplot const
       let d40[b] = dx
-      if dx lt 0
-        let nfs = nfs + 1
-      end
+      let u40[b] = vpr
     end
     if d40[b] ge dt
       let bsel = b
@@ -305,14 +344,13 @@ while c lt nc
   * the secant's two first points
   if bsel lt 0
     let bsel = 7
-    let va = 0.40
+    let va = u40[7]
     let da = d40[7]
-    let vb = 0.30
+    let vb = u30[7]
     let db = d30[7]
   else
-    let va = 0.40
+    let va = u40[bsel]
     let da = d40[bsel]
-    let vb = 0.70
     if d70[bsel] lt 0
       let bit0 = bsel % 2
       let bit1 = floor(bsel / 2) % 2
@@ -320,20 +358,40 @@ while c lt nc
       alterparam bb0 = $&bit0
       alterparam bb1 = $&bit1
       alterparam bb2 = $&bit2
-      alterparam vcf = 0.70
-      reset
-      let tstopv = 2.4e-9
-  tran 1p 2.4n 0 4p
-      let dxx = -1
-      if time[length(time)-1] gt 0.999*tstopv
-        meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+      * up to three tries: 4 ps and 2 ps steps, then vctrl moved by 0.01*vdd inwards (a run
+      * that stops short, "trouble with node vbp", did so at ff_cold, band 1, 0.70*vdd)
+      let ptry = 0
+      let dx = -1
+      let vpr = 0.70
+      while (ptry lt 3) and (dx lt 0)
+        if ptry eq 2
+          let vpr = vpr + -0.01
+        end
+        alterparam vcf = $&vpr
+        reset
+        let tstopv = 2.4e-9
+        if ptry eq 0
+          tran 1p 2.4n 0 4p
+        else
+          tran 1p 2.4n 0 2p
+        end
+        let dxx = -1
+        if time[length(time)-1] gt 0.999*tstopv
+          meas tran dxx trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+        end
+        let const.dx = dxx
+        destroy
+        setplot const
+        if dx lt 0
+          let nfs = nfs + 1
+        end
+        let ptry = ptry + 1
       end
-      let const.dx = dxx
-      destroy
-      setplot const
       let d70[bsel] = dx
+      let u70[bsel] = vpr
     end
     let db = d70[bsel]
+    let vb = u70[bsel]
   end
   if (da lt 0) or (db lt 0)
     echo "run_failed_{$&fi}g_r{$&ri} = 1"

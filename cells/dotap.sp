@@ -357,7 +357,8 @@ Cn_hb hb vss {cnet}
 *   of the design), and with them it converges there (scratch run probe_op3). They draw at
 *   most 0.8 nA.
 * Measured: benches/blocks/hdet.sp (signoff sim benches/blocks/blocks.toml hdet --corner C,
-*   runs /work/runs/hdet/b7_C, ct = 0.25 fF; ss_hot's is b4_ss_hot, the bench before its
+*   runs /work/runs/hdet/b7_C, ct = 0.25 fF; ff_cold's is b8_ff_cold, the bench with its
+*   probes' retries (b7_ff_cold stopped in a probe); ss_hot's is b4_ss_hot, the bench before its
 *   run checks and 0.70 * vdd clamp and the cell before its three resistors: at tt that
 *   version, b4_tt, gave every figure of b7_tt to the last digit, and b4_ss_hot had no
 *   search run stop short and no vctrl above 0.66 * vdd): the line held at D = r T, three
@@ -380,9 +381,12 @@ Cn_hb hb vss {cnet}
 *     ff_hot   4.0  1/17.9   1/34.2   1/34.1   0/42.6   0/125.0  0/125.0* nc       nc       -        -
 *     (b7)     2.0  1/34.8   1/65.0   1/77.1   0/73.9   -        -        -        -        -        -
 *              least 17.9 ps; accept at least 0.78 to 1.27 (4.0 GHz), 0.79 to 1.30 (2.0); * held: 4.0 GHz r = 2.49; 502.0 CPU s
-*     (ff_cold: run pending)
-*   At tt, ss_hot, ss_cold and ff_hot every case read reads right (hdet_ok = 1). The clocked
-*   line holds at most 2.1 to 2.5 periods: a starved cell slower than about T/3.5 to T/3.2 swallows
+*     ff_cold  4.0  1/15.5   1/31.8   1/35.1   0/40.1   0/125.0  0/125.0* nc       nc       nc       -
+*     (b8)     2.0  1/32.1   1/63.4   1/76.8   0/71.4   0/250.0  -        -        -        -        -
+*              least 15.5 ps; accept at least 0.80 to 1.29 (4.0 GHz), 0.80 to 1.31 (2.0); * held: 4.0 GHz r = 2.34; 708.2 CPU s
+*   At every corner and both frequencies every case read reads right (hdet_ok = 1); the
+*   least margin is 15.5 ps (ff_cold, 4.0 GHz, r = 0.9). The clocked line holds at most
+*   2.1 to 2.5 periods: a starved cell slower than about T/3.5 to T/3.2 swallows
 *   the half-period pulse (the taps from the line's middle on stop toggling), so 3T and 4T,
 *   which the single-edge tables reach at 4.0 GHz, do not occur with a clock.
 * Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the

@@ -125,7 +125,7 @@ Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3
 .ic v(xip.xline.x6.mid)={vdd} v(xip.xline.x6.sp1)={vdd} v(xip.xline.x6.sp2)={vdd}
 .ic v(xip.xline.x7.mid)={vdd} v(xip.xline.x7.sp1)={vdd} v(xip.xline.x7.sp2)={vdd}
 .ic v(xip.xline.xdum.mid)={vdd} v(xip.xline.xdum.sp1)={vdd} v(xip.xline.xdum.sp2)={vdd}
-.ic v(xip.p1b)={vdd} v(xip.xline.dd2)={vdd} v(xip.xline.dd3)={vdd} v(xip.p4b)={vdd} v(xip.xline.dd5)={vdd} v(xip.xline.dd6)={vdd} v(xip.xline.dd7)={vdd} v(xip.xline.mdum)={vdd}
+.ic v(xip.p1b)={vdd} v(xip.dd2)={vdd} v(xip.dd3)={vdd} v(xip.p4b)={vdd} v(xip.xline.dd5)={vdd} v(xip.dd6)={vdd} v(xip.dd7)={vdd} v(xip.mdum)={vdd}
 .tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
 .save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(pd_rst) v(xip.en_m)
 .control

@@ -46,9 +46,12 @@
 *            p0 and p8 is within +-tau_w. The controller's lock detector counts successive
 *            in-window samples. tau_w is set by two inverters (cw = 0.3 fF on each chain
 *            node): 17 ps at tt, 12 to 26 ps over the corners (dotap_lockwin's header).
-*   hdet     the harmonic detector (dotap_hdet, below): clk_in's level sampled at p4's
-*            falling edge (vcdl's p4b, the detector dummy's output on p4, so that no flop
-*            clock sits on a tap): 1 when the line spans one period, 0 at two.
+*   hdet     the harmonic detector (dotap_hdet, below): the taps' detector dummies dd2,
+*            dd3, dd6, dd7 read at p8's rise (vcdl's mdum, the mux dummy's output on p8)
+*            plus an offset, and the pattern "p2, p3 low, p6, p7 high" ANDed: 1 when the line
+*            spans one period, 0 at every other delay that the clocked line holds (no flop
+*            input or clock on a tap: the tap-load rule of cells/vcdl.sp). The first cut
+*            sampled clk_in at p4's fall and read 1 at D = 3T.
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
 *   skew detector (dotap_skewdec, below): clk_in's level sampled by a TSPC flop at the
@@ -74,7 +77,8 @@
 *   flop, for the kit's DFFLQNx1) and cells/inv.sp (the decision outputs, for the kit's
 *   INVx1); the kit cells' extracted netlists brought 577 of the loop deck's 1045 nodes
 *   (docs/attempts: "signoff_time, attempt 6", with the enable's timing in both).
-*   Every local net carries {cnet} (p1b's and p4b's are inside vcdl), and so do the
+*   Every local net carries {cnet} (p1b's, p4b's, dd2's, dd3's, dd6's, dd7's and mdum's
+*   are inside vcdl), and so do the
 *   decision and flag outputs lag, late, vc_hi, vc_lo, hdet, lag_w and lead_w (the wire to
 *   the logic).
 *   up and dn are loaded alike: each drives one pump input, one chain input of the window,
@@ -111,7 +115,7 @@
 *
 .subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
 + params: cf=112f
-Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
+Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
 * main detector and its enable (retimed on p1's rising edge)
 Xenm p1b pd_rst en_m vdd vss dffn
 Xpdm p0 p8 en_m up dn vdd vss pfd
@@ -122,9 +126,10 @@ Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
 Xlag dn up lag_b vdd vss div8_ff
 Xlagi lag_b lag vdd vss inv
-* lock window flags from up and dn, and the harmonic detector on p4b (subcircuits below)
+* lock window flags from up and dn, and the harmonic detector on the taps' dummies
+* (subcircuits below)
 Xlw up dn lag_w lead_w vdd vss dotap_lockwin cw=0.3f
-Xhd clk_in p4b hdet vdd vss dotap_hdet
+Xhd dd2 dd3 dd6 dd7 mdum hdet vdd vss dotap_hdet ct=0.25f
 * tap multiplexer and output buffer
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 mo vdd vss mux8
 Xob mo clk_out vdd vss obuf
@@ -262,51 +267,10 @@ Cn_db db vss {cnet}
 Cn_dmq dmq vss {cnet}
 .ends dotap_lockwin
 
-* dotap_hdet: the harmonic detector. clk_in's level sampled at p4's falling edge (the
-*   rising edge of vcdl's p4b, the detector dummy inverter's output on p4): 1 when the line
-*   spans one period, 0 when it spans two.
-*   Sample instant after clk_in's rise: t_in + 4 cells + T/2 + t_s (t_in, the input stage,
-*   about one cell; t_s the dummy inverter and the flop's setup): at D = T about
-*   5T/8 + T/2 + t_s, phase 0.125 + t_s/T of the next input cycle (clk_in high: 1); at
-*   D = 2T about 1.75 T, phase 0.75 + t_s/T (clk_in low: 0). Valid near lock only (|D - T|
-*   within about 8 %, where the sample stays inside clk_in's high phase); the controller
-*   reads it only in window.
-*   Why p4's falling edge: it puts the sample a quarter period from both of clk_in's edges
-*   at D = 2T and inside the high phase at D = T, and p4b is an existing dummy's output,
-*   so no flop clock sits on a tap (the tap-load rule of cells/vcdl.sp).
-* Topology: a TSPC flop (div8_ff of cells/div8.sp: q = !d at ck's rising edge), d = clk_in,
-*   ck = p4b; its q through an inverter (cells/inv.sp) is hdet. The flop holds q by charge while p4b is
-*   low (half a period).
-* Measured: benches/blocks/lockdet.sp, part B (signoff sim benches/blocks/blocks.toml
-*   lockdet --corner C): the line (vcdl, all cells at one band, the bias at a set vctrl, the
-*   line bench's tap loads) with this detector on p4b, its setting found for a single-edge
-*   delay Dt (the lowest band that reaches Dt at 0.40*vdd, then vctrl by the secant rule),
-*   then an input clock of period T run for 12 periods and the last three samples read.
-*   D: p0 -> p8 in the clocked run (up to 7 % below the single-edge Dt at 500 ps, within 2 % at 250);
-*   phase: p4b's rising edge (vdd/2) in the input period, 0 at clk_in's rise; margin: from
-*   there to the nearer clk_in edge (the flop's own aperture not subtracted; its sampling
-*   point lies about 3 to 8 ps after its clock's mid-swing on the window flops above).
-*     corner    c1: Dt 250, 4.0 GHz, hdet = 1   c2: Dt 500, 2.0 GHz, = 1   c3: Dt 500, 4.0 GHz, = 0
-*               D      phase  margin            D      phase  margin       D      phase  margin
-*     tt        253.9  0.215  53.6              485.2  0.141  70.5         469.3  0.753  61.6
-*     ss_hot    251.4  0.201  50.4              488.4  0.146  73.0         469.6  0.751  62.2
-*     ss_cold   252.6  0.224  56.0              481.4  0.151  75.5         464.1  0.772  56.9
-*     ff_hot    250.0  0.176  44.0              498.7  0.146  73.1         481.5  0.758  60.5
-*     ff_cold   250.0  0.189  47.2              487.3  0.138  69.1         473.3  0.754  61.6
-*   (ps; all three samples of each case read as expected at every corner: hdet_ok = 1).
-*   At 4.0 GHz and one period the sample is 44 to 56 ps after clk_in's rise: by timing
-*   alone (5/8 of a line error moves the sample; the flop's aperture not subtracted) a line
-*   up to about 70 ps faster than one period still reads 1, and the fall is farther.
-* Devices: 9 + 2 (cells/inv.sp) = 11 transistors.
-.subckt dotap_hdet clk ck hdet vdd vss
-Xff ck clk hb vdd vss div8_ff
-Xinv hb hdet vdd vss inv
-Cn_hb hb vss {cnet}
-.ends dotap_hdet
-
-* dotap_hdet_pat: the harmonic detector for every multiple (issue 13, part 2; the level
-*   above still instantiates dotap_hdet until the integration, which gives vcdl the ports
-*   d2 d3 d6 d7 and rb below). hdet = 1 when the line spans one period, 0 at every other
+* dotap_hdet: the harmonic detector for every multiple (issue 13, part 2; its first cut,
+*   clk_in sampled by one TSPC flop at p4's falling edge, 11 transistors, read 1 at D = 3T:
+*   docs/failures/hdet_three_periods.md, by title "The harmonic detector read one period at
+*   three"). hdet = 1 when the line spans one period, 0 at every other
 *   delay that the line holds with a clock (2T and the fractions between; at 3T and 4T the
 *   clocked line does not pass the clock, below).
 * Principle: at p8's rising edge, tap k (p_k) holds clk_in's level from (8 - k) D / 8 earlier,
@@ -390,8 +354,8 @@ Cn_hb hb vss {cnet}
 *   the half-period pulse (the taps from the line's middle on stop toggling), so 3T and 4T,
 *   which the single-edge tables reach at 4.0 GHz, do not occur with a clock.
 * Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the
-*   first cut, dotap_hdet above: 11).
-.subckt dotap_hdet_pat d2 d3 d6 d7 rb hdet vdd vss params: ct=0
+*   first cut: 11).
+.subckt dotap_hdet d2 d3 d6 d7 rb hdet vdd vss params: ct=0
 * the offset: p8's rise (rb falling) -> ck rising
 Nc1p c1 rb vdd vdd pmos_rvt l=20n nfin=1
 Nc1n c1 rb vss vss nmos_rvt l=20n nfin=1
@@ -429,4 +393,4 @@ Cn_qb qb vss {cnet}
 Rgx gx vss {1e9*rscale}
 Rpa pa vss {1e9*rscale}
 Rpb pb vss {1e9*rscale}
-.ends dotap_hdet_pat
+.ends dotap_hdet

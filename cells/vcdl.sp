@@ -1,16 +1,22 @@
 * vcdl: the Dotap delay line (a level above the leaf cells; .include'd by benches and by
 * cells/dotap.sp, never a signoff cell).
 *
-* Ports: in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp band0 ... band23 vdd vss
+* Ports: in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp band0 ... band23
+*        vdd vss
 *   in       clk_in
 *   p0..p8   taps; the loop holds p8 - p0 at one input period, so a tap is T/8
 *   p1b      the detector dummy inverter's output on p1 (dd1, inverted p1): the level above
 *            clocks one kit flop from it (clock pin about 0.5 fF), so that no flop clock
 *            sits on a tap. Its wire load {cnet} is here, like the other dummies' outputs
 *            (the line bench and the line block decks used to add it themselves)
-*   p4b      the same on p4 (dd4, inverted p4): its rising edge is p4's falling edge, the
-*            harmonic detector's sample clock at the level above (one TSPC flop clock,
-*            dotap_hdet of cells/dotap.sp); {cnet} here as on p1b
+*   p4b      the same on p4 (dd4, inverted p4); {cnet} here as on p1b. The level above
+*            leaves it unloaded since the harmonic detector reads dd2, dd3, dd6, dd7 (its
+*            first cut sampled clk_in on p4b's rising edge)
+*   dd2 dd3 dd6 dd7   the detector dummies' outputs on p2, p3, p6, p7 (inverted taps): the
+*            harmonic detector's inputs at the level above (dotap_hdet of cells/dotap.sp:
+*            one 1-fin and one 2-fin gate on each, alike); {cnet} here
+*   mdum     the mux dummy inverter's output on p8 (inverted p8): the harmonic detector's
+*            reference (one 1 + 1-fin inverter at the level above); {cnet} here
 *   vbn vbp  from cells/bias.sp
 *   band     cell k takes b2 b1 b0 = band[3k+2] band[3k+1] band[3k]
 *
@@ -67,7 +73,7 @@
 *
 * Devices: 10 x 14 (cells) + 2 (mux dummy inverter) + 14 (detector dummies) = 156
 * transistors.
-.subckt vcdl in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp band0 band1 band2 band3 band4 band5
+.subckt vcdl in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp band0 band1 band2 band3 band4 band5
 + band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18
 + band19 band20 band21 band22 band23 vdd vss
 Xin  in p0 vbn vbp band0 band1 band2 vdd vss dly_cell

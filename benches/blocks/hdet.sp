@@ -1,11 +1,9 @@
-Dotap design bench: the harmonic detector for every multiple (dotap_hdet_pat) on the line
+Dotap design bench: the harmonic detector for every multiple (dotap_hdet) on the line
 * The line (cells/vcdl.sp, all cells at one band, the bias of cells/bias.sp at a set vctrl,
-* the level-above tap loads of benches/line.sp) with dotap_hdet_pat on vcdl's detector
-* dummies dd2, dd3, dd6, dd7 and its mux dummy mdum (inverted p8). vcdl does not export
-* them yet (the integration gives it the ports); this bench reaches them by their
-* flattened names (xline.dd2 ...), which ngspice joins to the subcircuit's nets. p1b
-* carries the enable flop's clock stand-in (0.5 fF); p4b nothing (the old detector's flop
-* goes at the integration).
+* the level-above tap loads of benches/line.sp) with dotap_hdet on vcdl's detector
+* dummies dd2, dd3, dd6, dd7 and its mux dummy mdum (inverted p8), vcdl's ports, with ct
+* as cells/dotap.sp instantiates it. p1b carries the enable flop's clock stand-in (0.5 fF);
+* p4b nothing (as in cells/dotap.sp).
 * Cases: the line held at D = r T, r = 0.9, 1, 1.1, 1.5, 2, 2.5, 3, 3.5, 4, 4.4, at 4.0 GHz
 * (T = 250 ps) and at 2.0 GHz (T = 500 ps); expected hdet = 1 for r <= 1.1, 0 above.
 * A case runs when the line reaches D: D at most the single-edge delay of band 7 at
@@ -91,9 +89,9 @@ Vb1 b1 0 {bb1*vdd}
 Vb2 b2 0 {bb2*vdd}
 Vin in 0 pulse(0 {vdd} {tin} {tedge} {tedge} {pw} {per})
 Xbias vctrl vbn vbp vdd 0 bias
-Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
 + b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
-Xhd xline.dd2 xline.dd3 xline.dd6 xline.dd7 xline.mdum hdet vdd 0 dotap_hdet_pat ct=0.25f
+Xhd dd2 dd3 dd6 dd7 mdum hdet vdd 0 dotap_hdet ct=0.25f
 * level-above loads of the taps (as benches/line.sp): mux8 tap inputs on p0..p7, detector
 * inputs on p0 and p8, the enable flop's clock pin on p1b
 NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2

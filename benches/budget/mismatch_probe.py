@@ -81,7 +81,7 @@ Vbhi bhi 0 {{vdd}}
 Vc vctrl 0 {{0.55*vdd}}
 Xbias vctrl vbn vbp vdd 0 bias_r
 Vin in 0 pulse(0 {{vdd}} 50p 18.75p 18.75p 1n 2n)
-Xline in {taps} p1b p4b vbn vbp {" ".join(bands)} vdd 0 vcdl
+Xline in {taps} p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp {" ".join(bands)} vdd 0 vcdl
 .options method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .control
 let vh = 0.5*{c['vdd']}

@@ -43,7 +43,7 @@ Vc vctrl 0 {{0.55*vdd}}
 Xbias vctrl vbn vbp vdd 0 bias
 Vin in 0 dc 0 ac 1
 Vck ck 0 pulse(0 {{vdd}} 250p 18.75p 18.75p 106.25p 250p)
-Xline LINE_IN p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp {bands} vdd 0 vcdl
+Xline LINE_IN p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp {bands} vdd 0 vcdl
 .options sparse method=gear abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .control
 let vsup = {header(corner).split('.param vdd=')[1].split()[0]}

@@ -44,11 +44,11 @@ Equations (symbols of "The delay-locked loop's equations"):
   lag           at dn's rise: up's level.  lag_w: at dn's rise, up high for more than
                 tau_w_lag + offset_ps.  lead_w: at up's rise, dn high for more than
                 tau_w_lead - offset_ps (the thresholds are measured as input offsets).
-  hdet          clk_in's level at p4's falling edge + t_inv + t_h (p4 falls t_in_f +
-                cf_0..cf_3 after clk_in's falling edge: the rising delays plus the falling
-                tables' difference from the rising ones, read at (u_n + u_p) / 2; t_inv the
-                table hdet_inv_ps at cell 3's band, p4 -> p4b; t_h the flop's aperture):
-                1 when the line spans one period, 0 at two.
+  hdet          the pattern of taps 2, 3 low and 6, 7 high, read at p8's rise (dotap_hdet of
+                cells/dotap.sp): tap k's level at p8 + h_k is clk_in's level at
+                t_n + D - d_k + h_k (d_k = cells 0..k-1, h_k = hdet.tap<k>_ps, the sample
+                instant after p8's rise as tap k's edge sees it); 1 when all four hold (the
+                line spans one period), 0 otherwise; it changes t_ck + t_q after p8.
   mux, tree     the return edge of input edge n: p_sel(n) + t_mux_obuf + tree_ps, sel being
                 the select in force when edge n enters (a select change takes effect from
                 the next input cycle).  late = clk_in's level at (return edge - theta).
@@ -295,7 +295,6 @@ class Analog:
         fni = _req(line, "t_in_n_share", "line")
         tinf = _req(line, "t_in_fall_ps", "line")
         cellf = _req(line, "cell_fall_ps", "line")
-        hinv = _req(line, "hdet_inv_ps", "line")
         # each cell's and the input stage's delay as its two stages: the vbn-starved share
         # (n_share of it) and the vbp-starved rest, [temp][band][v] like cell_ps
         def split(tab, sh, part):
@@ -311,7 +310,7 @@ class Analog:
         self._cell_tab = cell
         self._tabs = {"cn": split(cell, fn, "n"), "cp": split(cell, fn, "p"),
                       "tn": split(tin, fni, "n"), "tp": split(tin, fni, "p"),
-                      "tf": diff(tinf, tin), "cf": diff(cellf, cell), "hi": hinv}
+                      "tf": diff(tinf, tin), "cf": diff(cellf, cell)}
         # the temperatures at which each band is measured
         self._band_temps = [[i for i in range(len(self.temps)) if cell[i][b] is not None]
                             for b in range(8)]
@@ -348,9 +347,11 @@ class Analog:
         # the model's fb edge already carries offset_ps, so the window takes it back out
         self.thr_lag_w = self.tau_lag_w + self.offset
         self.thr_lead_w = self.tau_lead_w - self.offset
-        # the harmonic detector's flop samples aperture_ps after p4b's edge (line.hdet_inv_ps
-        # after p4's falling edge, read at cell 3's band)
-        self.t_h = float(_req(_req(p, "hdet", ""), "aperture_ps", "hdet"))
+        # the harmonic detector: each tap's sample instant after p8's rise, as that tap's
+        # edge sees it (benches/model/flags.sp), and its clock's delay after p8 (t_ck_ps)
+        hd = _req(p, "hdet", "")
+        self.h_taps = tuple(float(_req(hd, f"tap{k}_ps", "hdet")) for k in (2, 3, 6, 7))
+        self.h_ck = float(_req(hd, "t_ck_ps", "hdet"))
         self.theta = float(_req(_req(p, "skew", ""), "theta_ps", "skew"))
         self.t_path = float(_req(_req(p, "path", ""), "t_mux_obuf_ps", "path"))
         self.t_div = float(_req(_req(p, "div", ""), "t_ps", "div"))
@@ -675,45 +676,32 @@ class Analog:
 
     def _band_plan(self, band, sel):
         """For a band word: the distinct cell bands, cell 0's slot, and per slot the count of
-        cells among cells 0..3, 0..7 and 0..sel-1 (the line's sums as a few products)."""
+        cells among cells 0..1, 0..2, 0..5, 0..6 (the harmonic detector's taps 2, 3, 6, 7),
+        0..7 and 0..sel-1 (the line's sums as a few products)."""
         bands = [(band >> (3 * k)) & 7 for k in range(8)]
         dist = sorted(set(bands))
         slot = {b: j for j, b in enumerate(dist)}
         cnt = lambda ks: [sum(1 for k in ks if bands[k] == b) for b in dist]
-        return (dist, slot[bands[0]], cnt(range(4)), cnt(range(8)), cnt(range(sel)), bands[0],
-                bands[3])
+        nh = tuple(cnt(range(k)) for k in (2, 3, 6, 7))
+        return (dist, slot[bands[0]], nh, cnt(range(8)), cnt(range(sel)), bands[0])
 
     def _line_grids(self, band, sel, temp):
         """The grids that each input edge reads for a band word at the grids' temperature,
         looked up once per band word (and temperature) rather than once per edge: the input
-        stage's two (cell 0's band), each distinct band's two stages, and the harmonic
-        detector's one. hdet's grid is the sum, point by point on the common 0.5 mV grid,
-        of the falling edge's tables that p4's falling edge takes (the input stage's, t_in_f
-        less t_in, and cells 0..3's, cell_fall less cell, as many of each band as the word
-        has among cells 0..3) and p4 -> p4b at cell 3's band, all read at the bias's middle:
-        a linear interpolation of that sum is the sum of the parts' interpolations (the
-        same figure as reading each part at every edge, to the rounding of the last bit)."""
+        stage's two (cell 0's band) and each distinct band's two stages."""
         key = (band, sel, self._grid_gen)
         if self._plan is not None and self._plan[0] == key:
             return self._plan[1]
-        dist, s0, n4, n8, nsel, b0, b3 = self._band_plan(band, sel)
+        dist, s0, nh, n8, nsel, b0 = self._band_plan(band, sel)
         grid = self._grid
         gn = [grid("cn", b, temp) for b in dist]
         gp = [grid("cp", b, temp) for b in dist]
         gtn, gtp = grid("tn", b0, temp), grid("tp", b0, temp)
-        parts = [grid("tf", b0, temp).ya]
-        parts += [n4[j] * grid("cf", dist[j], temp).ya for j in range(len(dist)) if n4[j]]
-        parts.append(grid("hi", b3, temp).ya)
-        gh = Grid.__new__(Grid)
         g0 = gtn
-        gh.v0, gh.inv, gh.n, gh.clamped = g0.v0, g0.inv, g0.n, g0.clamped
-        gh.v_end, gh.name, gh.held = g0.v_end, f"line.hdet's falling edge (band word {band:06x})", 0
-        gh.ya = sum(parts[1:], parts[0].copy())
-        gh.y = gh.ya.tolist()
-        for g in gn + gp + [gtp, gh]:
+        for g in gn + gp + [gtp]:
             if (g.v0, g.inv, g.n) != (g0.v0, g0.inv, g0.n):
                 raise ValueError("the line's grids do not share one vctrl grid")
-        plan = (gn, gp, [g.y for g in gn], [g.y for g in gp], gtn, gtp, gtn.y, gtp.y, gh,
+        plan = (gn, gp, [g.y for g in gn], [g.y for g in gp], gtn, gtp, gtn.y, gtp.y,
                 g0.v0, g0.inv, g0.n - 1)
         self._plan = (key, plan)
         return plan
@@ -723,7 +711,8 @@ class Analog:
         band, sel, cp_rst, pd_rst = self.out
         if self._bands is None or self._bands[0] != (band, sel):
             self._bands = ((band, sel), self._band_plan(band, sel))
-        dist, s0, n4, n8, nsel, b0, b3 = self._bands[1]
+        dist, s0, nh, n8, nsel, b0 = self._bands[1]
+        nh2, nh3, nh6, nh7 = nh
         rng = range(len(dist))
         d_key = (band, sel)
         nd = len(dist)
@@ -732,7 +721,9 @@ class Analog:
         v_hi, v_lo = self.v_hi, self.v_lo
         v_hi_off, v_lo_off = self.v_hi_off, self.v_lo_off
         t_hr, t_hf, t_lr, t_lf = self.t_hi_rise, self.t_hi_fall, self.t_lo_rise, self.t_lo_fall
-        offset, t_q, t_h = self.offset, self.t_q, self.t_h
+        offset, t_q = self.offset, self.t_q
+        h2, h3, h6, h7 = self.h_taps
+        t_hq = self.h_ck + t_q
         grid = self._grid
         t_ret0 = self.t_path + self.tree
         theta = self.theta
@@ -763,7 +754,7 @@ class Analog:
                 self._check_temp(tn)
             if self._grid_gen != gen:
                 temp = self._grid_temp
-                gn, gp, yn, yp, gtn, gtp, ytn, ytp, gh, gv0, ginv, glast = self._line_grids(band, sel, temp)
+                gn, gp, yn, yp, gtn, gtp, ytn, ytp, gv0, ginv, glast = self._line_grids(band, sel, temp)
                 gen = self._grid_gen
             # bias: the line's gates follow vctrl through the bias's two poles
             v = self._v_to(tn) if cp_rst else self.v
@@ -844,15 +835,21 @@ class Analog:
             if nd == 1:
                 c = vals[0]
                 c0 = c
-                d4 = n4[0] * c
+                d2 = nh2[0] * c
+                d3 = nh3[0] * c
+                d6 = nh6[0] * c
+                d7 = nh7[0] * c
                 dl = n8[0] * c
                 dsel = nsel[0] * c
             else:
                 c0 = vals[s0]
-                d4 = dl = dsel = 0.0
+                d2 = d3 = d6 = d7 = dl = dsel = 0.0
                 for j in range(nd):
                     x = vals[j]
-                    d4 += n4[j] * x
+                    d2 += nh2[j] * x
+                    d3 += nh3[j] * x
+                    d6 += nh6[j] * x
+                    d7 += nh7[j] * x
                     dl += n8[j] * x
                     dsel += nsel[j] * x
             self.seq += 1                                  # push(p0 + dl + offset, _FB, n)
@@ -866,19 +863,23 @@ class Analog:
                 err_max = err
             elif -err > err_max:
                 err_max = -err
-            # hdet: clk_in's level at p4's falling edge + t_h; the falling edge's delays are
-            # the rising ones plus the falling tables' difference, read at the bias's middle
-            # (one grid per band word: _line_grids)
-            vm = 0.5 * (un + up)
-            ts = tn + 0.5 * per + t_in + (d4 + gh(vm)) + t_h
-            if ts >= lt0:
-                x = (ts - lt0) / lper
-                val = 1 if (x - floor(x)) < lhalf else 0
-            else:
-                val = level(ts)
-            if flag[HDET] != val:                          # emit(ts + t_q, HDET, val), inline
+            # hdet: taps 2, 3 low and 6, 7 high at p8's rise (p0 + dl) + h_k as each tap's
+            # edge sees it; tap k's level at time x is clk_in's at x - t_in - d_k, so at
+            # tn + dl - d_k + h_k (the rising edges' delays, the edge's own cell reading)
+            val = 1
+            for dk, hk, want in ((d2, h2, 0), (d3, h3, 0), (d6, h6, 1), (d7, h7, 1)):
+                ts = tn + dl - dk + hk
+                if ts >= lt0:
+                    x = (ts - lt0) / lper
+                    lv = 1 if (x - floor(x)) < lhalf else 0
+                else:
+                    lv = level(ts)
+                if lv != want:
+                    val = 0
+                    break
+            if flag[HDET] != val:                          # emit(p8 + t_ck + t_q, HDET, val)
                 flag[HDET] = val
-                events.append((ts + t_q, HDET, val))
+                events.append((p0 + dl + t_hq, HDET, val))
             # mux, tree, skew decision
             t_ret = p0 + dsel + t_ret0
             ts = t_ret - theta

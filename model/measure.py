@@ -22,7 +22,7 @@ and docs/model.md, which says how each number is measured):
   pfd    pfd.sp: the main detector driving the pump, vctrl held, ideal 4.0 GHz clocks at
          zero offset and at +2 ps: the coincident width t_on and the zero-charge offset
   flags  flags.sp: per-cycle ramps of the offset through the lock window (dotap_lockwin),
-         the skew decision (dotap_skewdec) and the harmonic detector's flop (dotap_hdet),
+         the skew decision (dotap_skewdec) and the harmonic detector (dotap_hdet, per tap),
          and the decision flop's clock-to-output delay
   blocks blocks.sp: the bias's two poles (vbp and vbn after a small vctrl step about each
          level from 0.1 to 0.9 vdd, the line's gates and the pump's reference on them)
@@ -329,6 +329,11 @@ def pwl_clock(times, vdd, edge=18.75e-12, width=None, period=250e-12):
 FLAG_T0 = 1.0e-9          # first compared edge
 FLAG_PER = 250e-12
 FLAG_X = [x * 1e-12 for x in range(-40, 41, 2)]   # offsets, one a cycle
+# the harmonic detector's taps: each swept tap's edge after p8's rise, one a cycle (the
+# sample lies some 10 to 40 ps after p8 over the corners: benches/blocks/hdet.sp)
+HDET_X = [x * 1e-12 for x in range(-20, 61, 2)]
+# per swept tap: (tap, its edge rising?, hdet = 1 for offsets above the sample instant?)
+HDET_TAPS = ((2, True, True), (3, False, False), (6, False, True), (7, True, False))
 
 
 def instance_params(subckt):
@@ -341,12 +346,46 @@ def instance_params(subckt):
     raise Failed(f"cells/dotap.sp has no instance of {subckt}")
 
 
+def pwl_low(times, vdd, edge=18.75e-12, width=150e-12):
+    """PWL text of falling pulses at the given times (high otherwise), each low for `width`."""
+    pts = [(0.0, vdd)]
+    for t in times:
+        pts += [(t, vdd), (t + edge, 0.0), (t + edge + width, 0.0), (t + 2 * edge + width, vdd)]
+    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts) + ")"
+
+
+def hdet_parts(ref, vdd):
+    """The harmonic detector (dotap_hdet, its instance's parameters) once per swept tap: p8
+    an ideal clock at ref through the mux dummy's inverter (2 + 2 fins, as vcdl's mdum), each
+    of taps 2, 3, 6, 7 through a detector dummy (1 + 2 fins, as vcdl's dd2 ...). The swept
+    tap's edge comes x (HDET_X) after p8's, a pulse of 150 ps; the other three sit at the
+    pattern's levels (2 and 3 low, 6 and 7 high). hdet reads whether the swept tap's edge
+    came before the sample."""
+    lines = ["Vhp8 hp8 0 " + pwl_clock(ref, vdd), "Vhlo hlo 0 0", "Vhhi hhi 0 {vdd}",
+             "Cn_hp8 hp8 0 {cnet}"]
+    params = instance_params("dotap_hdet")
+    for tap, rising, _ in HDET_TAPS:
+        s = f"s{tap}"
+        times = [t + x for t, x in zip(ref, HDET_X)]
+        wave = pwl_clock(times, vdd, width=150e-12) if rising else pwl_low(times, vdd)
+        lines.append(f"Vh{s} h{s}t{tap} 0 {wave}")
+        taps = {k: (f"h{s}t{k}" if k == tap else ("hlo" if k in (2, 3) else "hhi"))
+                for k in (2, 3, 6, 7)}
+        lines.append(f"NHM{s}p h{s}rb hp8 vdd vdd pmos_rvt l=20n nfin=2\n"
+                     f"NHM{s}n h{s}rb hp8 0 0 nmos_rvt l=20n nfin=2\nCn_h{s}rb h{s}rb 0 {{cnet}}")
+        for k in (2, 3, 6, 7):
+            lines.append(f"NHD{s}{k}p h{s}d{k} {taps[k]} vdd vdd pmos_rvt l=20n nfin=1\n"
+                         f"NHD{s}{k}n h{s}d{k} {taps[k]} 0 0 nmos_rvt l=20n nfin=2\n"
+                         f"Cn_h{s}d{k} h{s}d{k} 0 {{cnet}}")
+        lines.append(f"Xh{s} h{s}d2 h{s}d3 h{s}d6 h{s}d7 h{s}rb h{s}q vdd 0 dotap_hdet {params}\n"
+                     f"Cn_h{s}q h{s}q 0 {{cnet}}")
+    return "\n".join(lines), " v(hp8) v(xhs2.ck) " + " ".join(f"v(hs{k}q)" for k, _, _ in HDET_TAPS)
+
+
 def flags_deck(env):
     vdd = env["vdd"]
     ref = [FLAG_T0 + k * FLAG_PER for k in range(len(FLAG_X))]
     fb = [t + x for t, x in zip(ref, FLAG_X)]
-    # the harmonic detector's flop: ck at ref, d rising at ck + x (high for 150 ps)
-    dpul = [t + x for t, x in zip(ref, FLAG_X)]
     lockwin = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_lockwin")
     hdet = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_hdet")
     parts = []
@@ -358,15 +397,15 @@ def flags_deck(env):
     else:
         parts.append("* dotap_lockwin is not in cells/dotap.sp: the window is not measured\n"
                      "Cup up 0 {0.5f*cscale}\nCdn dn 0 {0.5f*cscale}")
+    hcols = ""
     if hdet:
-        parts.append("Vhck hck 0 " + pwl_clock(ref, vdd) + "\n"
-                     "Vhd hd 0 " + pwl_clock(dpul, vdd, width=150e-12) + "\n"
-                     "Xhd hd hck hdq vdd 0 dotap_hdet\nCn_hdq hdq 0 {cnet}")
+        text, hcols = hdet_parts(ref, vdd)
+        parts.append(text)
     subs = common(env) | {"REF": pwl_clock(ref, vdd), "FB": pwl_clock(fb, vdd),
                           "RET": pwl_clock(fb, vdd), "PARTS": "\n".join(parts),
                           "TSTOP": f"{ref[-1] + 300e-12:.5e}", "FD": flop_data(ref, vdd),
                           "WRDATA": "wrdata flags.dat v(late) v(ref) v(fq)"
-                          + (" v(lag_w) v(lead_w)" if lockwin else "") + (" v(hdq)" if hdet else "")}
+                          + (" v(lag_w) v(lead_w)" if lockwin else "") + hcols}
     return fill("flags.sp", subs), {"lockwin": lockwin, "hdet": hdet, "ref": ref}
 
 
@@ -554,12 +593,25 @@ def read_flags(folder, env, info):
         out["lag_w_flags"] = [int(v) for v in lag_w]
         out["lead_w_flags"] = [int(v) for v in lead_w]
     if info["hdet"]:
-        # hdet = d's level at the flop's sample: 1 while d rose before the sample instant,
-        # so the flags are 1 for x below the instant: threshold of the reversed series
-        hd = sampled(t, cols["hdq"], samples) > vh
-        thr = threshold(-xs[::-1], hd[::-1])
-        out["hdet_aperture_ps"] = None if thr is None else -thr
-        out["hdet_flags"] = [int(v) for v in hd]
+        # each swept tap: the offset of its edge after p8's at which hdet changes, the sample
+        # instant as that tap sees it (1 above it for taps 2 and 6, below it for 3 and 7)
+        hx = np.array(HDET_X) * 1e12
+        for tap, _, above in HDET_TAPS:
+            hd = sampled(t, cols[f"hs{tap}q"], samples) > vh
+            if above:
+                thr = threshold(hx, hd)
+            else:
+                thr = threshold(-hx[::-1], hd[::-1])
+                thr = None if thr is None else -thr
+            out[f"hdet_tap{tap}_ps"] = thr
+            out[f"hdet_tap{tap}_flags"] = [int(v) for v in hd]
+        # the detector's clock: p8 rising -> ck rising (vdd/2), mean over the cycles
+        p8 = crossings(t, cols["hp8"], vh)
+        ck = crossings(t, cols["xhs2.ck"], vh)
+        dk = [c - p8[p8 < c][-1] for c in ck if np.any(p8 < c)]
+        if len(dk) < 10:
+            raise Failed(f"flags: the harmonic detector's clock rose {len(dk)} times")
+        out["hdet_t_ck_ps"] = float(np.mean(dk)) * 1e12
     out["late_flags"] = [int(v) for v in late]
     # the decision flop and its inverter: ref rising (vdd/2) -> fq (vdd/2), every change
     # from the second clock edge on (d toggles every second cycle, set up 125 ps before)
@@ -837,15 +889,12 @@ def measure(scope="model", out=None, jobs=2, note=""):
             "hdet_inv_ps")
     for k in keys:
         line[k] = []
-    hinv = []
     for t in temps:
         bands = plan[t] if plan[t] is not None else (first if t == here else chosen["bands"])
         tab = read_line(results[name_of(t)]["values"], name_of(t), first if t == here else bands)
         line["bands"].append(bands)
         for k in keys:
             line[k].append([tab[k][b] if b in bands else None for b in range(8)])
-        if t == here:
-            hinv = [x for b in bands for x in tab["hinv"][b]]
     pump = read_pump(folder, results["pump"]["values"])
     pump |= read_cap(results["cap"]["values"], vdd)
     pv = results["pfd"]["values"]
@@ -874,11 +923,10 @@ def measure(scope="model", out=None, jobs=2, note=""):
     if not (flags_info["lockwin"] and flags_info["hdet"]):
         raise Failed("flags: cells/dotap.sp has no dotap_lockwin or no dotap_hdet: the lock "
                      "window or the harmonic detector is not measured")
-    missing = [k for k in ("theta_ps", "tau_w_lag_ps", "tau_w_lead_ps", "hdet_aperture_ps")
-               if fl.get(k) is None]
+    missing = [k for k in ("theta_ps", "tau_w_lag_ps", "tau_w_lead_ps", "hdet_tap2_ps",
+                           "hdet_tap3_ps", "hdet_tap6_ps", "hdet_tap7_ps") if fl.get(k) is None]
     if missing:
         raise Failed(f"flags: no threshold found for {missing}")
-    t_inv = float(np.median(hinv))
     cf_netlist = filter_cap() * env["cscale"] * 1e15
     params = {
         "generated": f"generated by model/measure.py (scope {scope}) at {env['corner']}; " + (note or
@@ -906,9 +954,9 @@ def measure(scope="model", out=None, jobs=2, note=""):
         "vwin": vwin,
         "win": {"tau_w_ps": 0.5 * (fl["tau_w_lag_ps"] + fl["tau_w_lead_ps"]),
                 "tau_w_lag_ps": fl["tau_w_lag_ps"], "tau_w_lead_ps": fl["tau_w_lead_ps"]},
-        "hdet": {"t_ps": t_inv + fl["hdet_aperture_ps"], "t_inv_ps": t_inv,
-                 "t_inv_min_ps": float(np.min(hinv)), "t_inv_max_ps": float(np.max(hinv)),
-                 "aperture_ps": fl["hdet_aperture_ps"]},
+        "hdet": {"tap2_ps": fl["hdet_tap2_ps"], "tap3_ps": fl["hdet_tap3_ps"],
+                 "tap6_ps": fl["hdet_tap6_ps"], "tap7_ps": fl["hdet_tap7_ps"],
+                 "t_ck_ps": fl["hdet_t_ck_ps"]},
         "flop": {"t_ps": 0.5 * (fl["flop_t_rise_ps"] + fl["flop_t_fall_ps"]),
                  "t_rise_ps": fl["flop_t_rise_ps"], "t_fall_ps": fl["flop_t_fall_ps"]},
         "skew": {"theta_ps": fl["theta_ps"]},
@@ -959,11 +1007,12 @@ def measure(scope="model", out=None, jobs=2, note=""):
         "win": "benches/model/flags.sp: pfd with ideal clocks, offset ramped 2 ps a cycle from "
                "-40 to +40 ps; lag_w (lead_w) thresholds, half-way between the last 0 and first 1, "
                "as offsets of the detector's inputs",
-        "hdet": "aperture_ps: the flop's sample instant after ck rising (flags.sp, d ramped 2 ps "
-                "a cycle), which the model adds to p4b's edge (line.hdet_inv_ps, p4 falling -> p4b "
-                "rising, by band and vctrl); t_inv_ps: that delay's median over the line deck's "
-                "points at the corner's temperature (min, max beside it), t_ps = t_inv_ps + "
-                "aperture_ps (a summary; the model reads the table)",
+        "hdet": "benches/model/flags.sp: dotap_hdet on stand-ins of vcdl's dummies (p8 through a "
+                "2 + 2-fin inverter, taps 2, 3, 6, 7 through 1 + 2-fin ones) from ideal edges; "
+                "per tap the offset of its edge after p8's rise at which hdet changes (the tap's "
+                "edge swept 2 ps a cycle from -20 to +60 ps, the other taps at the pattern's "
+                "levels): tap<k>_ps, the sample instant as tap k's edge sees it; t_ck_ps: p8 "
+                "rising -> the detector's clock rising (vdd/2)",
         "skew": "benches/model/flags.sp: dotap_skewdec, ret - clk ramped 2 ps a cycle; theta = the "
                 "least offset from which late reads 1",
         "path": "benches/model/path.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "

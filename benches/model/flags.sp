@@ -1,12 +1,15 @@
-Dotap model bench: thresholds of the lock window, the skew decision and the harmonic detector's flop
+Dotap model bench: thresholds of the lock window, the skew decision and the harmonic detector
 * Filled by model/measure.py. Three circuits, each with ideal clocks (15 ps 10-90 %) whose
 * offset steps by 2 ps a cycle from -40 to +40 ps (41 cycles at 4.0 GHz, the PWL sources):
 *   main detector (cells/pfd.sp) with ref and fb offset by x = t(fb) - t(ref), driving the lock
 *     window (dotap_lockwin of cells/dotap.sp) and the lag flop, as in cells/dotap.sp: lag_w
 *     and lead_w are read 200 ps after each ref edge;
 *   the skew decision (dotap_skewdec, cd = 0.1 fF as in cells/dotap.sp), clk and ret offset by x;
-*   the harmonic detector's flop (dotap_hdet) with ck ideal and d rising x after ck (high
-*     for 150 ps): hdet reads d's level at the flop's sample instant.
+*   the harmonic detector (dotap_hdet) four times, on stand-ins of vcdl's dummies (p8
+*     through a 2 + 2-fin inverter as mdum, taps 2, 3, 6, 7 through 1 + 2-fin inverters as
+*     dd2 ...), p8 an ideal clock at ref; in each, one tap's edge comes x after p8's (x from
+*     -20 to +60 ps, 2 ps a cycle; a pulse of 150 ps), the others at the pattern's levels:
+*     hdet reads whether that tap's edge came before the detector's sample.
 * And a decision flop with its inverter (div8_ff and the hand inverter cells/inv.sp, as in dotap_skewdec, dotap_lockwin
 * and dotap_hdet) clocked by ref, its d toggling every second cycle 125 ps before the clock
 * (set up well before): the clock-to-output delay of the flags' flops (fq).

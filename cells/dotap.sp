@@ -46,9 +46,12 @@
 *            p0 and p8 is within +-tau_w. The controller's lock detector counts successive
 *            in-window samples. tau_w is set by two inverters (cw = 0.3 fF on each chain
 *            node): 17 ps at tt, 12 to 26 ps over the corners (dotap_lockwin's header).
-*   hdet     the harmonic detector (dotap_hdet, below): clk_in's level sampled at p4's
-*            falling edge (vcdl's p4b, the detector dummy's output on p4, so that no flop
-*            clock sits on a tap): 1 when the line spans one period, 0 at two.
+*   hdet     the harmonic detector (dotap_hdet, below): the taps' detector dummies dd2,
+*            dd3, dd6, dd7 read at p8's rise (vcdl's mdum, the mux dummy's output on p8)
+*            plus an offset, and the pattern "p2, p3 low, p6, p7 high" ANDed: 1 when the line
+*            spans one period, 0 at every other delay that the clocked line holds (no flop
+*            input or clock on a tap: the tap-load rule of cells/vcdl.sp). The first cut
+*            sampled clk_in at p4's fall and read 1 at D = 3T.
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
 *   skew detector (dotap_skewdec, below): clk_in's level sampled by a TSPC flop at the
@@ -74,7 +77,8 @@
 *   flop, for the kit's DFFLQNx1) and cells/inv.sp (the decision outputs, for the kit's
 *   INVx1); the kit cells' extracted netlists brought 577 of the loop deck's 1045 nodes
 *   (docs/attempts: "signoff_time, attempt 6", with the enable's timing in both).
-*   Every local net carries {cnet} (p1b's and p4b's are inside vcdl), and so do the
+*   Every local net carries {cnet} (p1b's, p4b's, dd2's, dd3's, dd6's, dd7's and mdum's
+*   are inside vcdl), and so do the
 *   decision and flag outputs lag, late, vc_hi, vc_lo, hdet, lag_w and lead_w (the wire to
 *   the logic).
 *   up and dn are loaded alike: each drives one pump input, one chain input of the window,
@@ -111,7 +115,7 @@
 *
 .subckt dotap clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd vss
 + params: cf=112f
-Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
+Xline clk_in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 vdd vss vcdl
 * main detector and its enable (retimed on p1's rising edge)
 Xenm p1b pd_rst en_m vdd vss dffn
 Xpdm p0 p8 en_m up dn vdd vss pfd
@@ -122,9 +126,10 @@ Xbias vctrl vbn vbp vdd vss bias
 Xwin vctrl vc_hi vc_lo vdd vss vwin
 Xlag dn up lag_b vdd vss div8_ff
 Xlagi lag_b lag vdd vss inv
-* lock window flags from up and dn, and the harmonic detector on p4b (subcircuits below)
+* lock window flags from up and dn, and the harmonic detector on the taps' dummies
+* (subcircuits below)
 Xlw up dn lag_w lead_w vdd vss dotap_lockwin cw=0.3f
-Xhd clk_in p4b hdet vdd vss dotap_hdet
+Xhd dd2 dd3 dd6 dd7 mdum hdet vdd vss dotap_hdet ct=0.25f
 * tap multiplexer and output buffer
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 mo vdd vss mux8
 Xob mo clk_out vdd vss obuf
@@ -262,44 +267,130 @@ Cn_db db vss {cnet}
 Cn_dmq dmq vss {cnet}
 .ends dotap_lockwin
 
-* dotap_hdet: the harmonic detector. clk_in's level sampled at p4's falling edge (the
-*   rising edge of vcdl's p4b, the detector dummy inverter's output on p4): 1 when the line
-*   spans one period, 0 when it spans two.
-*   Sample instant after clk_in's rise: t_in + 4 cells + T/2 + t_s (t_in, the input stage,
-*   about one cell; t_s the dummy inverter and the flop's setup): at D = T about
-*   5T/8 + T/2 + t_s, phase 0.125 + t_s/T of the next input cycle (clk_in high: 1); at
-*   D = 2T about 1.75 T, phase 0.75 + t_s/T (clk_in low: 0). Valid near lock only (|D - T|
-*   within about 8 %, where the sample stays inside clk_in's high phase); the controller
-*   reads it only in window.
-*   Why p4's falling edge: it puts the sample a quarter period from both of clk_in's edges
-*   at D = 2T and inside the high phase at D = T, and p4b is an existing dummy's output,
-*   so no flop clock sits on a tap (the tap-load rule of cells/vcdl.sp).
-* Topology: a TSPC flop (div8_ff of cells/div8.sp: q = !d at ck's rising edge), d = clk_in,
-*   ck = p4b; its q through an inverter (cells/inv.sp) is hdet. The flop holds q by charge while p4b is
-*   low (half a period).
-* Measured: benches/blocks/lockdet.sp, part B (signoff sim benches/blocks/blocks.toml
-*   lockdet --corner C): the line (vcdl, all cells at one band, the bias at a set vctrl, the
-*   line bench's tap loads) with this detector on p4b, its setting found for a single-edge
-*   delay Dt (the lowest band that reaches Dt at 0.40*vdd, then vctrl by the secant rule),
-*   then an input clock of period T run for 12 periods and the last three samples read.
-*   D: p0 -> p8 in the clocked run (up to 7 % below the single-edge Dt at 500 ps, within 2 % at 250);
-*   phase: p4b's rising edge (vdd/2) in the input period, 0 at clk_in's rise; margin: from
-*   there to the nearer clk_in edge (the flop's own aperture not subtracted; its sampling
-*   point lies about 3 to 8 ps after its clock's mid-swing on the window flops above).
-*     corner    c1: Dt 250, 4.0 GHz, hdet = 1   c2: Dt 500, 2.0 GHz, = 1   c3: Dt 500, 4.0 GHz, = 0
-*               D      phase  margin            D      phase  margin       D      phase  margin
-*     tt        253.9  0.215  53.6              485.2  0.141  70.5         469.3  0.753  61.6
-*     ss_hot    251.4  0.201  50.4              488.4  0.146  73.0         469.6  0.751  62.2
-*     ss_cold   252.6  0.224  56.0              481.4  0.151  75.5         464.1  0.772  56.9
-*     ff_hot    250.0  0.176  44.0              498.7  0.146  73.1         481.5  0.758  60.5
-*     ff_cold   250.0  0.189  47.2              487.3  0.138  69.1         473.3  0.754  61.6
-*   (ps; all three samples of each case read as expected at every corner: hdet_ok = 1).
-*   At 4.0 GHz and one period the sample is 44 to 56 ps after clk_in's rise: by timing
-*   alone (5/8 of a line error moves the sample; the flop's aperture not subtracted) a line
-*   up to about 70 ps faster than one period still reads 1, and the fall is farther.
-* Devices: 9 + 2 (cells/inv.sp) = 11 transistors.
-.subckt dotap_hdet clk ck hdet vdd vss
-Xff ck clk hb vdd vss div8_ff
-Xinv hb hdet vdd vss inv
-Cn_hb hb vss {cnet}
+* dotap_hdet: the harmonic detector for every multiple (issue 13, part 2; its first cut,
+*   clk_in sampled by one TSPC flop at p4's falling edge, 11 transistors, read 1 at D = 3T:
+*   docs/failures/hdet_three_periods.md, by title "The harmonic detector read one period at
+*   three"). hdet = 1 when the line spans one period, 0 at every other
+*   delay that the line holds with a clock (2T and the fractions between; at 3T and 4T the
+*   clocked line does not pass the clock, below).
+* Principle: at p8's rising edge, tap k (p_k) holds clk_in's level from (8 - k) D / 8 earlier,
+*   phase frac((8 - k) r / 8) of the input period (r = D / T; 0 at clk_in's rise, high
+*   in (0, 0.5)); the input stage does not enter, since p8 and p_k share it. The detector
+*   samples the taps' detector dummies (vcdl's dd2, dd3, dd6, dd7 = inverted p2, p3, p6, p7)
+*   delta after p8's rising edge and ANDs the pattern "p2 low, p3 low, p6 high, p7 high".
+*   With a common offset delta the pattern holds for r in ((4 - 8 delta/T) / 5,
+*   min((8 - 8 delta/T) / 6, 2 - 4 delta/T)) (tap 3 sets the low end, taps 2 and 6 the high
+*   end) and for no r from that end up to 8 (tap 6 reads low from r = 2 to 4, tap 7 from
+*   4 to 8, and below 2 tap 2 or tap 3 breaks the pattern); 0.8 to 1.33 at delta = 0.
+* Why these four taps: of every set of two to six of the taps p1..p8 read at any tap's edge
+*   with a common delta from -60 to +60 ps (an enumeration of the ideal phases, equal cells,
+*   a scratch script, not a committed deck), {2, 3, 6, 7} at p8's edge with delta of about
+*   +14 to +26 ps gives the widest least margin over the bench's cases (r = 0.9 to 1.1 read
+*   1, 1.5 up to 4.4 at 4.0 GHz and up to 2.9 at 2.0 GHz read 0): about 20 to 26 ps, at
+*   least 16 ps over a +-10 ps spread of delta; at r = 4 every tap's edges fall on clk_in's
+*   edges (a cell is T/2) and only delta keeps p2 high and p7 low there. The positive delta
+*   is the one that inverters give. Tap 7 adds the rejection from r = 4 to 8 (2 devices).
+* The offset over the corners: ck follows p8's rise by the mux dummy and three inverters
+*   (dck below: 30 ps at tt with ct = 0, 48.6 with ct = 0.5 fF; 70.1 ps at ss_hot with
+*   0.5 fF), the data by a dummy and one or two gates. With ct = 0 (run b1_tt) the 4.0 GHz
+*   margins at r = 0.9 / 1.1 were 12.3 / 39.9 ps at tt (the sample early); with 0.5 fF (runs
+*   b2_tt, b2_ss_hot) 30.2 / 21.2 at tt and 46.1 (setup) / 6.7 ps (hold) at ss_hot: the
+*   chain slows 1.44 times from tt to ss_hot and the data path about 1.17 times (the setup
+*   and hold margins' shift). ct = 0.25 fF balances the two corners (table below).
+* Topology (all rvt, l = 20n):
+*   rb = vcdl's mux dummy output on p8 (mdum, inverted p8) -> three inverters c1, c2, ck
+*   (odd: ck rises at p8's rise), the offset delta; ct on c1 and c2 trims it.
+*   g = NAND2(d2, d3)              0 when p2 and p3 are both low
+*   pre = NOR3(g, d6, d7)          1 when g = 0 and p6, p7 are both high: the pattern
+*   a TSPC flop (div8_ff of cells/div8.sp, q = !d at ck's rising edge), d = pre, q = qb,
+*   and an inverter (cells/inv.sp) from qb: hdet = pre at the sample. The flop holds qb by
+*   charge while ck is low (half a period). The static gates before the flop (in place of
+*   a flop per tap) cost 10 devices for four taps; their glitches between samples do not
+*   reach hdet.
+* Sizes and their reasons:
+*   the chain's first two inverters 1 + 1 fins (the least load on mdum, which p8 drives
+*   through the mux dummy; their delay is the offset), the third 2 + 2 (it drives the
+*   flop's four 2-fin clock gates); ct (x cscale) trims delta: 0.25 fF at the level above.
+*   NAND2: nmos 2 + 2 fins in series, pmos 1 + 1 in parallel; NOR3: pmos 2 + 2 + 2 fins in
+*   series (g's nearest the output: it arrives last), nmos 1 + 1 + 1 in parallel. Each of
+*   d2, d3, d6, d7 drives one 1-fin and one 2-fin gate (3 fins, equal), so the four
+*   dummies, and through their gate-drain capacitance the four taps, see equal loads.
+*   Resistors: 1 GOhm (x rscale) from each stack's inner node (gx, pa, pb) to vss, as
+*   div8_ff has on its dynamic nodes: without them the bench's operating point failed at
+*   ss_cold with vctrl at 0.70 * vdd, bands 1 and 2 ("trouble with node vbp"; run b6_ss_cold
+*   of the design), and with them it converges there (scratch run probe_op3). They draw at
+*   most 0.8 nA.
+* Measured: benches/blocks/hdet.sp (signoff sim benches/blocks/blocks.toml hdet --corner C,
+*   runs /work/runs/hdet/b7_C, ct = 0.25 fF; ff_cold's is b8_ff_cold, the bench with its
+*   probes' retries (b7_ff_cold stopped in a probe); ss_hot's is b4_ss_hot, the bench before its
+*   run checks and 0.70 * vdd clamp and the cell before its three resistors: at tt that
+*   version, b4_tt, gave every figure of b7_tt to the last digit, and b4_ss_hot had no
+*   search run stop short and no vctrl above 0.66 * vdd): the line held at D = r T, three
+*   samples read at each case. Per case: hdet / margin (ps; from the sample clock's rise to the nearest
+*   change of the flop's d, the flop's aperture not subtracted; T/2 when d does not change
+*   within half a period). nc: the clocked line passes the clock at no setting near r T;
+*   -: beyond the line's single-edge reach. In the r = 2.5 column a case that fell back to
+*   the last setting that passed the clock is read at the r that it held (rm, in the line
+*   below each corner), and judged by it.
+*     corner   GHz  r: 0.9   1.0      1.1      1.5      2.0      2.5      3.0      3.5      4.0      4.4
+*     tt       4.0  1/21.3   1/35.6   1/30.4   0/47.9   0/125.0  0/125.0* nc       nc       nc       nc
+*     (b7)     2.0  1/35.3   1/67.2   1/74.8   0/77.3   0/250.0  0/250.0  -        -        -        -
+*              least 21.3 ps; accept at least 0.77 to 1.26 (4.0 GHz), 0.78 to 1.29 (2.0); * held: 4.0 GHz r = 2.31; 634.9 CPU s
+*     ss_hot   4.0  1/31.0   1/37.0   1/22.1   0/58.6   0/125.0  0/125.0* nc       nc       nc       nc
+*     (b4)     2.0  1/43.7   1/75.8   1/66.6   0/85.4   0/250.0  0/250.0* nc       -        -        -
+*              least 22.1 ps; accept at least 0.71 to 1.20 (4.0 GHz), 0.76 to 1.26 (2.0); * held: 4.0 GHz r = 2.20, 2.0 GHz r = 2.47; 790.6 CPU s
+*     ss_cold  4.0  1/27.6   1/40.5   1/24.5   0/55.0   0/125.0  0/125.0* nc       nc       nc       nc
+*     (b7)     2.0  1/39.3   1/71.6   1/67.5   0/84.5   0/250.0  0/250.0* nc       nc       -        -
+*              least 24.5 ps; accept at least 0.73 to 1.22 (4.0 GHz), 0.77 to 1.27 (2.0); * held: 4.0 GHz r = 2.10, 2.0 GHz r = 2.36; 679.7 CPU s
+*     ff_hot   4.0  1/17.9   1/34.2   1/34.1   0/42.6   0/125.0  0/125.0* nc       nc       -        -
+*     (b7)     2.0  1/34.8   1/65.0   1/77.1   0/73.9   -        -        -        -        -        -
+*              least 17.9 ps; accept at least 0.78 to 1.27 (4.0 GHz), 0.79 to 1.30 (2.0); * held: 4.0 GHz r = 2.49; 502.0 CPU s
+*     ff_cold  4.0  1/15.5   1/31.8   1/35.1   0/40.1   0/125.0  0/125.0* nc       nc       nc       -
+*     (b8)     2.0  1/32.1   1/63.4   1/76.8   0/71.4   0/250.0  -        -        -        -        -
+*              least 15.5 ps; accept at least 0.80 to 1.29 (4.0 GHz), 0.80 to 1.31 (2.0); * held: 4.0 GHz r = 2.34; 708.2 CPU s
+*   At every corner and both frequencies every case read reads right (hdet_ok = 1); the
+*   least margin is 15.5 ps (ff_cold, 4.0 GHz, r = 0.9). The clocked line holds at most
+*   2.1 to 2.5 periods: a starved cell slower than about T/3.5 to T/3.2 swallows
+*   the half-period pulse (the taps from the line's middle on stop toggling), so 3T and 4T,
+*   which the single-edge tables reach at 4.0 GHz, do not occur with a clock.
+* Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the
+*   first cut: 11).
+.subckt dotap_hdet d2 d3 d6 d7 rb hdet vdd vss params: ct=0
+* the offset: p8's rise (rb falling) -> ck rising
+Nc1p c1 rb vdd vdd pmos_rvt l=20n nfin=1
+Nc1n c1 rb vss vss nmos_rvt l=20n nfin=1
+Nc2p c2 c1 vdd vdd pmos_rvt l=20n nfin=1
+Nc2n c2 c1 vss vss nmos_rvt l=20n nfin=1
+Nc3p ck c2 vdd vdd pmos_rvt l=20n nfin=2
+Nc3n ck c2 vss vss nmos_rvt l=20n nfin=2
+* g = NAND2(d2, d3)
+Nga g d2 vdd vdd pmos_rvt l=20n nfin=1
+Ngb g d3 vdd vdd pmos_rvt l=20n nfin=1
+Ngc g d2 gx vss nmos_rvt l=20n nfin=2
+Ngd gx d3 vss vss nmos_rvt l=20n nfin=2
+* pre = NOR3(g, d6, d7)
+Npa pa d7 vdd vdd pmos_rvt l=20n nfin=2
+Npb pb d6 pa vdd pmos_rvt l=20n nfin=2
+Npc pre g pb vdd pmos_rvt l=20n nfin=2
+Npd pre g vss vss nmos_rvt l=20n nfin=1
+Npe pre d6 vss vss nmos_rvt l=20n nfin=1
+Npf pre d7 vss vss nmos_rvt l=20n nfin=1
+* the sample and the output
+Xff ck pre qb vdd vss div8_ff
+Xinv qb hdet vdd vss inv
+Ct_c1 c1 vss {ct*cscale}
+Ct_c2 c2 vss {ct*cscale}
+Cn_c1 c1 vss {cnet}
+Cn_c2 c2 vss {cnet}
+Cn_ck ck vss {cnet}
+Cn_g g vss {cnet}
+Cn_gx gx vss {cnet}
+Cn_pa pa vss {cnet}
+Cn_pb pb vss {cnet}
+Cn_pre pre vss {cnet}
+Cn_qb qb vss {cnet}
+* DC paths for the stacks' inner nodes (as div8_ff's): the operating point
+Rgx gx vss {1e9*rscale}
+Rpa pa vss {1e9*rscale}
+Rpb pb vss {1e9*rscale}
 .ends dotap_hdet

@@ -44,8 +44,9 @@
 *   lockwin  the lock detector's window (dotap_lockwin, below): lag_w = up delayed by tau_w
 *            and sampled at dn's rising edge, lead_w the mirror; neither: the error between
 *            p0 and p8 is within +-tau_w. The controller's lock detector counts successive
-*            in-window samples. tau_w is set by two inverters (cw = 0.3 fF on each chain
-*            node): 17 ps at tt, 12 to 26 ps over the corners (dotap_lockwin's header).
+*            in-window samples. tau_w is set by four slvt inverters less the rvt flop's
+*            sampling point: 11 ps at tt, 9 to 14 ps on both sides over the corners, inside
+*            the model rows' +-15 ps (dotap_lockwin's header).
 *   hdet     the harmonic detector (dotap_hdet, below): clk_in's level sampled at p4's
 *            falling edge (vcdl's p4b, the detector dummy's output on p4, so that no flop
 *            clock sits on a tap): 1 when the line spans one period, 0 at two.
@@ -123,7 +124,7 @@ Xwin vctrl vc_hi vc_lo vdd vss vwin
 Xlag dn up lag_b vdd vss div8_ff
 Xlagi lag_b lag vdd vss inv
 * lock window flags from up and dn, and the harmonic detector on p4b (subcircuits below)
-Xlw up dn lag_w lead_w vdd vss dotap_lockwin cw=0.3f
+Xlw up dn lag_w lead_w vdd vss dotap_lockwin cw=0
 Xhd clk_in p4b hdet vdd vss dotap_hdet
 * tap multiplexer and output buffer
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 mo vdd vss mux8
@@ -190,40 +191,65 @@ Cn_lb lb vss {cnet}
 *   Neither: the error lies inside +-tau_w. Both pulses last t_on (37 ps at tt) past the
 *   later edge, so the delayed pulse is still high at the sample for every error between
 *   tau_w and about tau_w + t_on + the pulse itself, and low below tau_w.
-* Topology, per side: x -> inverter (rvt, 1-fin pmos, 1-fin nmos: the least load on up or
-*   dn) -> w1 -> inverter (2 + 2 fins: drives the flop's d pins, 3 fins) -> w2 -> d of a
-*   TSPC flop (div8_ff of cells/div8.sp, q = !d at ck's rising edge), ck = the other pulse;
-*   its q through an inverter (cells/inv.sp) is the flag. Each chain node carries {cnet} and cw (the
-*   window's trim). tau_w is the two inverters' delay less the time by which the flop
-*   samples its d after its clock's mid-swing (about 3 to 8 ps, below).
+* The window asked (issue 13, part 5): at most 15 ps on both sides at every corner, the
+*   +-15 ps in which the model rows count a loop locked, so that `locked` implies it; and
+*   wide enough that a loop within the static phase error limit (8 ps; 2.81 ps at most
+*   measured, README's results) reads in window. Kept: tau_w from 9 to 14 ps on both
+*   sides over the corners (table below), that is at least 1 ps above the limit and 6 ps
+*   above the largest measured error, and at least 1 ps below 15 ps. The 1 ps margins
+*   are the sweep's step (each threshold is known to 1 ps); the spread of the window over
+*   the corners (a factor of about 1.45 from ff_cold to ss_hot) leaves no more room
+*   between 8 and 15 ps. The locked error's cycle-to-cycle wander is not measured here.
+* Topology, per side: x -> four slvt inverters (1 + 1, 2 + 2, 1 + 1, 2 + 2 fins) -> d of a
+*   TSPC flop (div8_ff of cells/div8.sp, rvt, q = !d at ck's rising edge), ck = the other
+*   pulse; its q through an inverter (cells/inv.sp) is the flag. tau_w is the chain's delay
+*   less the time by which the flop samples its d after its clock's mid-swing.
+*   Why slvt and four stages: the window is a difference of two delays, the chain's and
+*   the flop's sampling point, and the rvt flop's part grows at the slow corners about as
+*   much as an slvt chain's, so the difference spreads less over the corners than either.
+*   The first cut (two rvt inverters, cw = 0.3 fF x cscale on each node: 12 to 26 ps)
+*   spread by 2.2 times, since both its inverters and its capacitors (cscale 0.85 to 1.15)
+*   follow the corner. Scratch decks of the same part A with the variants side by side
+*   (/work/runs/skd/scr: wv1_*, wv2_* in 2 ps steps, wv3_* in 1 ps), tau_lag / tau_lead
+*   at ff_cold and ss_hot:
+*     two rvt inverters, no cap                    8 / 6      14 / 10
+*     two slvt inverters, no cap                   4 / 2       4 / 2
+*     two lvt inverters                            6 / 4       8 / 6
+*     two slvt inverters, 0.3 fF a node            8 / 6      14 / 12
+*     four slvt inverters (this chain)             9 / 7      13 / 11   (1 ps steps)
+*     four lvt inverters                          12 / 10     18 / 16
+*     four slvt inverters, 0.1 fF a node          12 / 10     20 / 18
+*   Trims: a 1 + 1 slvt inverter's gate (its output with {cnet} only) on u3, and one on
+*   each of d1 and d3 (the lead side read 2 ps narrower than the lag side without its
+*   extra one); gates, not capacitors, so that cscale does not widen the spread. cw (x
+*   cscale, on u1 and d1) is kept as a trim at 0.
 *   Balance: up and dn carry the same loads. Each drives one chain input (1 + 1 fins) and
 *   one flop clock (lag_w's on dn, lead_w's on up), and dotap's lag flop (d = up, ck = dn)
 *   is mirrored by the dummy flop Xdm (d = dn, ck = up, q loaded by {cnet} only), so that
-*   up and dn each see one flop d pin, two flop clocks and one chain input.
-* Sizes: the chain's first inverter 1 + 1 fins (the least gate on up and dn, which drive the
-*   pump), the second 2 + 2 (a sharp edge into the flop's d); the flops those of div8_ff. cw
-*   = 0.3 fF (x cscale) per chain node sets tau_w to 17 ps at tt, inside the 15 to 20 ps
-*   chosen for the window: wider than the 8 ps static phase error limit, so that a locked
-*   loop reads in window, and 7 % of T at 4.0 GHz (3.4 % at 2.0 GHz). tau_w at tt
-*   against cw (2 ps steps; tau_lag / tau_lead): cw = 0: 10 / 8, 0.1 fF: 12 / 10, 0.2 fF:
-*   16 / 12, 0.3 fF: 18 / 16, 0.4 fF: 22 / 18, 0.5 fF: 24 / 22 ps.
+*   up and dn each see one flop d pin, two flop clocks and one chain input (now slvt in
+*   place of rvt, the same fins). Every node carries {cnet}.
 * Measured: benches/blocks/lockdet.sp, part A (signoff sim benches/blocks/blocks.toml
-*   lockdet --corner C): this subcircuit with dotap's lag flop on an ideal-input pfd at
-*   4.0 GHz, the offset x = t(p8) - t(p0) swept from -40 to +40 ps in 2 ps steps. lag_w
-*   reads 1 from x = +tau_lag, lead_w from x = -tau_lead outwards; each flag is a single
-*   step and never both are 1 (win_ok = 1 at every corner). chain: up -> u2, rising.
-*     corner    tau_lag  tau_lead  tau_w  chain   lag (unwindowed) turns at
-*     tt        18       16        17     24.3    -2 ps
-*     ss_hot    28       24        26     35.5    -4
-*     ss_cold   26       22        24     33.1    -4
-*     ff_hot    14       12        13     18.9    -2
-*     ff_cold   14       10        12     17.5    -2
-*   The window follows the inverters' delay, 12 to 26 ps over the corners (the model takes
-*   it per corner, win.tau_w_ps); it is 2 to 4 ps wider on the lag side (the flop samples
-*   its d about 3 to 8 ps after its clock's mid-swing: chain - tau_lag, to the sweep's 2 ps;
-*   the two sides differ by the pfd's up/dn asymmetry). The deck (both parts) takes about
-*   380 CPU s at every corner.
-* In the loop (benches/loop.sp at tt, 4.0 GHz, tree 200 ps, the same controller RTL, design
+*   lockdet --corner C --out /work/runs/skd/lw_C): this subcircuit with dotap's lag flop
+*   on an ideal-input pfd at 4.0 GHz, the offset x = t(p8) - t(p0) swept from -28 to +31 ps
+*   in 1 ps steps. lag_w reads 1 from x = +tau_lag, lead_w from x = -tau_lead outwards
+*   (each threshold lies in [tau - 1, tau) ps); each flag is a single step and never both
+*   are 1 (win_ok). chain: up -> u4, rising, at x = 0.
+*     corner    tau_lag  tau_lead  tau_w  chain   lag (unwindowed) turns at   win_ok
+*     tt        11       11        11     18.9    -3                          1
+*     ss_hot    14       14        14     24.7    -5                          1
+*     ss_cold   12       12        12     22.3    -4                          1
+*     ff_hot    11       11        11     17.2    -3                          1
+*     ff_cold   10       10        10     15.5    -3                          1
+*   The first cut read (2 ps steps) 18 / 16 tt, 28 / 24 ss_hot, 26 / 22 ss_cold, 14 / 12
+*   ff_hot, 14 / 10 ff_cold. Part B (hdet) reads hdet_ok = 1 at every corner in the same
+*   runs. The deck (both parts) took 381.0 (ss_hot) and 423.5 CPU s (ff_cold, cpu_s); the
+*   runs at tt, ss_cold and ff_hot printed only their elapsed time (507, 498, 518 s: the
+*   deck printed no cpu_s before these runs). The model takes the window per corner from
+*   benches/model/flags.sp (win.tau_w_lag_ps, tau_w_lead_ps), which instances this
+*   subcircuit with dotap's parameters.
+* In the loop: the figures below are the first cut's (its 12 to 26 ps window); the loop
+*   bench has not been rerun with this window.
+*   (benches/loop.sp at tt, 4.0 GHz, tree 200 ps, the same controller RTL, design
 *   runs): without this subcircuit and dotap_hdet (hdet tied high, lag_w and lead_w low)
 *   tlock 22.5 ns, delay 1.0015 periods, static phase error +0.38 ps, skew 0.47 ps; with
 *   them 22.5 ns, 1.0072, +1.81 ps, 1.94 ps. The 1.4 ps shift of the lock point (the line
@@ -231,32 +257,54 @@ Cn_lb lb vss {cnet}
 *   both; its mechanism (the pump's switch timing under slower up and dn edges is the first
 *   suspect) is not measured apart. ss_hot, the same conditions, with them: 20.5 ns,
 *   0.9987, -0.33 ps, 3.73 ps.
-* Devices: 2 x (4 + 9 + 2) + 9 (dummy flop) = 39 transistors.
+* Devices: 2 x (8 + 9 + 2) + 2 (lag side trim) + 4 (lead side trims) + 9 (dummy flop)
+*   = 53 transistors (the first cut: 39).
 .subckt dotap_lockwin up dn lag_w lead_w vdd vss params: cw=0
-* lag_w: up delayed, sampled by dn
-Nu1p u1 up vdd vdd pmos_rvt l=20n nfin=1
-Nu1n u1 up vss vss nmos_rvt l=20n nfin=1
-Nu2p u2 u1 vdd vdd pmos_rvt l=20n nfin=2
-Nu2n u2 u1 vss vss nmos_rvt l=20n nfin=2
-Xfg dn u2 gb vdd vss div8_ff
+* lag_w: up through four slvt inverters, sampled by dn
+Nu1p u1 up vdd vdd pmos_slvt l=20n nfin=1
+Nu1n u1 up vss vss nmos_slvt l=20n nfin=1
+Nu2p u2 u1 vdd vdd pmos_slvt l=20n nfin=2
+Nu2n u2 u1 vss vss nmos_slvt l=20n nfin=2
+Nu3p u3 u2 vdd vdd pmos_slvt l=20n nfin=1
+Nu3n u3 u2 vss vss nmos_slvt l=20n nfin=1
+Nu4p u4 u3 vdd vdd pmos_slvt l=20n nfin=2
+Nu4n u4 u3 vss vss nmos_slvt l=20n nfin=2
+* trim: a 1 + 1 slvt gate on u3
+Nuap ua u3 vdd vdd pmos_slvt l=20n nfin=1
+Nuan ua u3 vss vss nmos_slvt l=20n nfin=1
+Xfg dn u4 gb vdd vss div8_ff
 Xig gb lag_w vdd vss inv
-* lead_w: dn delayed, sampled by up
-Nd1p d1 dn vdd vdd pmos_rvt l=20n nfin=1
-Nd1n d1 dn vss vss nmos_rvt l=20n nfin=1
-Nd2p d2 d1 vdd vdd pmos_rvt l=20n nfin=2
-Nd2n d2 d1 vss vss nmos_rvt l=20n nfin=2
-Xfd up d2 db vdd vss div8_ff
+* lead_w: dn through four slvt inverters, sampled by up
+Nd1p d1 dn vdd vdd pmos_slvt l=20n nfin=1
+Nd1n d1 dn vss vss nmos_slvt l=20n nfin=1
+Nd2p d2 d1 vdd vdd pmos_slvt l=20n nfin=2
+Nd2n d2 d1 vss vss nmos_slvt l=20n nfin=2
+Nd3p d3 d2 vdd vdd pmos_slvt l=20n nfin=1
+Nd3n d3 d2 vss vss nmos_slvt l=20n nfin=1
+Nd4p d4 d3 vdd vdd pmos_slvt l=20n nfin=2
+Nd4n d4 d3 vss vss nmos_slvt l=20n nfin=2
+* trim: a 1 + 1 slvt gate on d1 and one on d3
+Ndap da d1 vdd vdd pmos_slvt l=20n nfin=1
+Ndan da d1 vss vss nmos_slvt l=20n nfin=1
+Ndbp dc d3 vdd vdd pmos_slvt l=20n nfin=1
+Ndbn dc d3 vss vss nmos_slvt l=20n nfin=1
+Xfd up d4 db vdd vss div8_ff
 Xid db lead_w vdd vss inv
 * load balance: the mirror of dotap's lag flop (there d = up, ck = dn; here d = dn, ck = up)
 Xdm up dn dmq vdd vss div8_ff
 Cw_u1 u1 vss {cw*cscale}
-Cw_u2 u2 vss {cw*cscale}
 Cw_d1 d1 vss {cw*cscale}
-Cw_d2 d2 vss {cw*cscale}
 Cn_u1 u1 vss {cnet}
 Cn_u2 u2 vss {cnet}
+Cn_u3 u3 vss {cnet}
+Cn_u4 u4 vss {cnet}
+Cn_ua ua vss {cnet}
 Cn_d1 d1 vss {cnet}
 Cn_d2 d2 vss {cnet}
+Cn_d3 d3 vss {cnet}
+Cn_d4 d4 vss {cnet}
+Cn_da da vss {cnet}
+Cn_dc dc vss {cnet}
 Cn_gb gb vss {cnet}
 Cn_db db vss {cnet}
 Cn_dmq dmq vss {cnet}

@@ -9,19 +9,21 @@ Dotap design bench: the lock detector's window (pfd + dotap_lockwin) and the har
 * cells/dotap.sp on its outputs: the lag flop (div8_ff, d = up, ck = dn, and its kit
 * inverter) and dotap_lockwin (lag_w, lead_w), each of up and dn also loaded by a 2 + 2-fin
 * inverter (the pump's input stand-in) and {cnet}. ref is an ideal 4.0 GHz clock, fb an
-* ideal clock of period T + 2 ps, so that the offset x = t(fb) - t(ref) of comparison n
-* is -44 + 2n ps: one transient sweeps x from -44 to +40 ps in 2 ps steps (43
+* ideal clock of period T + 1 ps, so that the offset x = t(fb) - t(ref) of comparison n
+* is -30 + n ps: one transient sweeps x from -30 to +31 ps in 1 ps steps (62
 * comparisons, the first two a warm-up), each decision read 0.6 T after its ref edge.
 * Edges 15 ps 10-90 % (18.75 ps 0-100 %). Integration: gear (trap stopped the line bench
 * with this flop on p4b, docs/failures/line_bench_p4b_flop.md).
 *   lagw_x<N>, leadw_x<N>, lag_x<N>  (N = x + 100) the three flags at offset x
 *   tau_lag_ps    the least x from which lag_w reads 1 to the end of the sweep: lag_w is 1
-*                 when ref (p0) came more than tau_lag_ps first
+*                 when ref (p0) came at least tau_lag_ps first (and 0 at tau_lag_ps - 1,
+*                 so the threshold lies in [tau_lag_ps - 1, tau_lag_ps))
 *   tau_lead_ps   minus the largest x up to which lead_w reads 1 from the start: lead_w is
-*                 1 when fb (p8) came more than tau_lead_ps first
+*                 1 when fb (p8) came at least tau_lead_ps first (threshold in
+*                 [tau_lead_ps - 1, tau_lead_ps) likewise)
 *   tau_w_ps      their mean; win_asym_ps = tau_lag_ps - tau_lead_ps
 *   lag_x0_ps     the least x from which lag (unwindowed) reads 1
-*   chain_ps      up -> u2 (the window chain's two inverters, rising, vdd/2) at x = 0;
+*   chain_ps      up -> u4 (the window chain's four inverters, rising, vdd/2) at x = 0;
 *                 tau_lag_ps - chain_ps is the flop's own part (setup) of the window
 *   win_ok        1 when both flags read 0 inside (-tau_lead, tau_lag), each flag is a
 *                 single step in the sweep, and never both 1
@@ -46,7 +48,7 @@ Dotap design bench: the lock detector's window (pfd + dotap_lockwin) and the har
 *                   (vdd/2); the flop's own setup is not subtracted (chain_ps and
 *                   tau_lag_ps above give its size on the window flops)
 *   hdet_ok         1 when c1, c2 and c3 all read as expected
-* cpu_s: the run's CPU time (rusage), printed at the end.
+* cpu_s: the run's CPU time (the ngspice process's rusage, benches/cpu.sh), printed at the end.
 * Run: signoff sim benches/blocks/blocks.toml lockdet --corner C. A design bench.
 .include cells/vcdl.sp
 .include cells/dotap.sp
@@ -62,12 +64,12 @@ Vld vld 0 {vdd*pb}
 
 * ---- part A: pfd and the window flops ---------------------------------------------------
 Vr ref 0 pulse(0 {vdd*pa} {ta0} {tedge} {tedge} {tper/2-tedge} {tper})
-Vf fb 0 pulse(0 {vdd*pa} {ta0-44p} {tedge} {tedge} {(tper+2p)/2-tedge} {tper+2p})
+Vf fb 0 pulse(0 {vdd*pa} {ta0-30p} {tedge} {tedge} {tper/2-tedge} {tper+1p})
 Ven en 0 pwl(0 0 {ten} 0 {ten+20p} {vdd*pa})
 Xpd ref fb en up dn vdda 0 pfd
 Xlag dn up lag_b vdda 0 div8_ff
 Xlagi 0 vdda lag_b lag INVx1_ASAP7_75t_R
-Xlw up dn lag_w lead_w vdda 0 dotap_lockwin cw=0.3f
+Xlw up dn lag_w lead_w vdda 0 dotap_lockwin cw=0
 * pump input stand-ins on up and dn
 NPUN pu up 0 0 nmos_rvt l=20n nfin=2
 NPUP pu up vdda vdda pmos_rvt l=20n nfin=2
@@ -147,12 +149,12 @@ Cn_hdet hdet 0 {cnet}
 .control
 set width=250
 let tp = 250e-12
-let ncmp = 43
+let ncmp = 62
 * every figure that outlives a transient's plot is made here, in the const plot, first
 let vh = 0
-let lw = vector(43)*0
-let ld = vector(43)*0
-let lg = vector(43)*0
+let lw = vector(62)*0
+let ld = vector(62)*0
+let lg = vector(62)*0
 let chain = 0
 let d40 = 0
 let db = 0
@@ -162,12 +164,12 @@ let hv = 0
 let ph = 0
 let mgp = 0
 let drp = 0
-* ================= part A: one sweep of x from -44 to +40 ps in 2 ps steps ===============
+* ================= part A: one sweep of x from -30 to +31 ps in 1 ps steps ===============
 * part B unpowered
 alterparam pb = 0
 alterparam pa = 1
 reset
-let tsa = 0.5e-9 + ncmp*tp
+let tsa = 0.5e-9 + ncmp*(tp + 1e-12)
 tran 0.5p $&tsa 0 1p uic
 let vh = v(vdda)[length(time)-1]/2
 let const.vh = vh
@@ -182,17 +184,17 @@ while n lt ncmp
   let const.lg[n] = a3 gt vh
   let n = n + 1
 end
-* the chain's delay at the comparison at x = 0 (n = 22)
-let t42 = 0.5e-9 + 22*tp - 10e-12
+* the chain's delay at the comparison at x = 0 (n = 30)
+let t42 = 0.5e-9 + 30*tp - 10e-12
 meas tran tup when v(up)=$&vh rise=1 from=$&t42
-meas tran tu2 when v(xlw.u2)=$&vh rise=1 from=$&t42
+meas tran tu2 when v(xlw.u4)=$&vh rise=1 from=$&t42
 let chain = (tu2 - tup)*1e12
 let const.chain = chain
 destroy
 setplot const
 let n = 2
-while n lt 43
-  let xi = 2*n - 44 + 100
+while n lt 62
+  let xi = n - 30 + 100
   let v1 = lw[n]
   let v2 = ld[n]
   let v3 = lg[n]
@@ -202,11 +204,11 @@ while n lt 43
   let n = n + 1
 end
 * thresholds: lag_w from the end backwards, lead_w from the start forwards
-let n = 42
+let n = 61
 let tlag = 999
 while n ge 2
   if lw[n] gt 0.5
-    let tlag = 2*n - 44
+    let tlag = n - 30
   else
     break
   end
@@ -214,19 +216,19 @@ while n ge 2
 end
 let n = 2
 let tlead = 999
-while n lt 43
+while n lt 62
   if ld[n] gt 0.5
-    let tlead = -(2*n - 44)
+    let tlead = -(n - 30)
   else
     break
   end
   let n = n + 1
 end
-let n = 42
+let n = 61
 let tlg0 = 999
 while n ge 2
   if lg[n] gt 0.5
-    let tlg0 = 2*n - 44
+    let tlg0 = n - 30
   else
     break
   end
@@ -236,7 +238,7 @@ end
 let nstep = 0
 let nboth = 0
 let n = 3
-while n lt 43
+while n lt 62
   if lw[n] ne lw[n-1]
     let nstep = nstep + 1
   end
@@ -418,6 +420,6 @@ while c lt 3
 end
 echo "hdet_ok = $&allok"
 rusage time
-rusage all
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -71,6 +71,10 @@
 *            TSPC flop has no regenerative loop. With a kit DFFHQNx1 and four inverters
 *            theta was -16 ps at cd = 0.1 fF; with the TSPC flop and four, -26 ps. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
 *            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
+*            (Those cd figures are from the bench's first version, up to 3a81730;
+*            benches/blocks/skewdet.sp now measures this decision at cd = 0.1 fF at 2.0, 3.0
+*            and 4.0 GHz beside dotap_skewhc, below: the decision whose threshold follows
+*            -T/16 on the line's own bias, not yet instanced here.)
 *   Hand-written leaf cells in place of the kit's extracted ones: cells/dffn.sp (the enable
 *   flop, for the kit's DFFLQNx1) and cells/inv.sp (the decision outputs, for the kit's
 *   INVx1); the kit cells' extracted netlists brought 577 of the loop deck's 1045 nodes
@@ -180,6 +184,149 @@ Cn_r1 r1 vss {cnet}
 Cn_r2 r2 vss {cnet}
 Cn_lb lb vss {cnet}
 .ends dotap_skewdec
+
+* dotap_skewhc: the skew decision with a threshold that follows -T/16 (issue 13, part 3: the
+*   nearer tap at every input frequency). Not yet instanced by dotap (Xskd still takes
+*   dotap_skewdec); benches/blocks/skewdet.sp measures both side by side.
+*   late = clk_in's level sampled at the return edge delayed by half a cell of the line on
+*   the line's own bias: 1 when the input edge came more than about T/16 before the return
+*   edge. The controller's tap search takes the first tap at which late turns 0 -> 1, so the
+*   return edge lands in [theta, theta + T/8) after the input edge: within +-T/16 of it
+*   when theta = -T/16, at 2.0, 3.0 and 4.0 GHz alike (the fixed threshold of dotap_skewdec,
+*   about -16 ps, is half a tap only at 4.0 GHz).
+* Ports: clk ret late vbn vbp a0 a1 a2 c0 c1 c2 vdd vss
+*   clk      clk_in;  ret  fb_in, the tree's return edge;  late  to the logic
+*   vbn vbp  the line's starving gate voltages (cells/bias.sp), as every dly_cell takes them
+*   a0..a2   cell 1's band bits (dotap's band3..band5);  c0..c2  cell 5's (band15..band17)
+* Topology (the delay that sets theta is the ret side's less the clk side's)
+*   ret side: r1 (rvt 1p/2n, as the pfd's input inverter: fb_in's load as before) -> H ->
+*     i2 (slvt 4 + 4) -> i3 (rvt 2 + 2) -> ck of a TSPC flop (div8_ff of cells/div8.sp).
+*   H, the half cell: one starved stage of cells/dly_cell.sp (its starving devices on vbn
+*     and vbp, its inverter, its band bank) at twice the width: starving devices 12 fins
+*     (l = 80n), inverter 4 + 4 fins, and two full band banks on its output h, one switched
+*     by cell 1's bits and one by cell 5's, h's next gate (i2) at twice a cell's (4 + 4 slvt)
+*     and 2 x {cnet} on h. Twice the current into twice the load: its delay is the mean of
+*     one stage of cell 1 and one of cell 5, that is half of the mean of the two cells'
+*     delays. Why cells 1 and 5: with the controller's convention (L = 8q + r: cells
+*     0..r-1 in band q+1, the others in band q) the mean of cells 1 and 5 is exactly the
+*     line's mean cell at r = 4, the split of every code the controller picks (L_START = 4,
+*     BAND_FAST 12, BAND_LONG 20, PROBE 36), and within an eighth of a band of it at
+*     r = 3 and 5 (one drift step away); no single cell comes nearer than half a band at r = 4.
+*     At lock the mean cell is T/8, so H is T/16 at every frequency and corner, to the
+*     stage's own imbalance (rise against fall, the input edge's slope).
+*   clk side: k1 (as r1) -> k2 (as i2) -> k3 (slvt 2 + 2) -> k4 (slvt 2 + 2) -> d of the
+*     flop: k1 and k2 cancel r1 and i2; k3 and k4 stand for i3 and the flop's own sampling
+*     point (its d is taken some ps after its clock's mid-swing). Four inversions on each
+*     side: d = clk_in delayed, ck rises with fb_in; q = !d; late = !q through an inverter
+*     (cells/inv.sp).
+*   Sizes: k3 and k4 slvt 2 + 2 set the constant part: with k3 rvt and k4 rvt 1 + 1 theta
+*     read -11.5 ps at tt, 4.0 GHz (4.1, 4.3 and 4.8 ps short of -T/16 at 4.0, 3.0 and
+*     2.0 GHz: a constant, so the half cell itself follows T), with k4 slvt 2 + 2 -13.5,
+*     with k3 and k4 slvt -14.5 ps (scratch decks, /work/runs/skd/scr/skd1_tt, skdv_tt and
+*     skdw_tt; in the last two four variants shared the bias, and the chosen one alone
+*     reads -15.5 ps at tt, table below).
+*   Every node carries {cnet} (h two).
+* Measured: benches/blocks/skewdet.sp (signoff sim benches/blocks/blocks.toml skewdet
+*   --corner C --out /work/runs/skd/sk_C): the line set to one period at band code L and
+*   vctrl (the bench's header has the rule), the decision on its bias and bands, ideal clk
+*   and ret with 15 ps edges, the offset x = t(ret) - t(clk) swept in 1 ps steps; theta:
+*   half-way between the last x read 0 and the first read 1 (so known to +-0.5 ps); err =
+*   theta + T/16. Beside it on the same clocks the loop deck's dotap_skewdec (cd = 0.1 fF):
+*   theta_old, err_old. steps: late's 0/1 changes over the sweep (1: a single step).
+*     corner    F    L   vctrl   -T/16    theta   err    theta_old  err_old   (ps; vctrl / vdd)
+*     tt        4.0  4   0.520   -15.62   -15.5   +0.12  -16.5       -0.88    steps 1
+*     tt        3.0  4   0.401   -20.83   -20.5   +0.33  -16.5       +4.33    steps 1
+*     tt        2.0  20  0.433   -31.25   -31.5   -0.25  -16.5      +14.75    steps 1
+*               cpu_s 462.5
+*     ss_hot    4.0  4   0.732   -15.62   -17.5   -1.88  -22.5       -6.88    steps 1
+*     ss_hot    3.0  4   0.487   -20.83   -21.5   -0.67  -22.5       -1.67    steps 1
+*     ss_hot    2.0  12  0.431   -31.25   -31.5   -0.25  -22.5       +8.75    steps 1
+*               cpu_s 405.3
+*     ss_cold   4.0  4   0.636   -15.62   -17.5   -1.88  -20.5       -4.88    steps 1
+*     ss_cold   3.0  4   0.485   -20.83   -22.5   -1.67  -20.5       +0.33    steps 1
+*     ss_cold   2.0  12  0.445   -31.25   -33.5   -2.25  -20.5      +10.75    steps 1
+*               cpu_s 434.1
+*     ff_hot    4.0  4   0.429   -15.62   -14.5   +1.12  -14.5       +1.12    steps 1
+*     ff_hot    3.0  12  0.405   -20.83   -19.5   +1.33  -14.5       +6.33    steps 1
+*     ff_hot    2.0  36  0.438   -31.25   -29.5   +1.75  -14.5      +16.75    steps 1
+*               cpu_s 420.4
+*     ff_cold   4.0  4   0.434   -15.62   -15.5   +0.12  -13.5       +2.12    steps 1
+*     ff_cold   3.0  12  0.418   -20.83   -20.5   +0.33  -13.5       +7.33    steps 1
+*     ff_cold   2.0  28  0.403   -31.25   -30.5   +0.75  -13.5      +17.75    steps 1
+*               cpu_s 430.0
+*   The stated error: |err| <= 2.25 ps as read (the sweep's +-0.5 ps on top) at 2.0, 3.0
+*   and 4.0 GHz at every corner (the old decision: -6.88 to +17.75 ps; its theta itself
+*   moves from -13.5 ps at ff_cold to -22.5 ps at ss_hot). So the tap search would leave
+*   the return edge within +-(T/16 + 2.25 ps) of the input edge (2.0 GHz: 33.5 ps, where
+*   the old decision allows up to 62.5 - 13.5 = 49.0 ps), plus what the bench leaves out: the tap
+*   spacing's departure from T/8 (tap_dev_4g_pct 0.8 to 1.6 %, cells/vcdl.sp's header) and
+*   the mux path's, the return edge's own slope (ideal 15 ps edges here), mismatch (not
+*   drawn), codes with r other than 4 (the two banks stand for the line's mean cell to
+*   within an eighth of a band at r = 3 and 5; not run), and the line's switching on vbn
+*   and vbp (the line is held still during the sweep).
+* Devices: 2 + 4 + 6 + 2 + 2 (ret side) + 8 (clk side) + 9 (flop) + 2 = 35 transistors
+*   (dotap_skewdec: 15).
+.subckt dotap_skewhc clk ret late vbn vbp a0 a1 a2 c0 c1 c2 vdd vss
+* ret side
+Nr1p r1 ret vdd vdd pmos_rvt l=20n nfin=1
+Nr1n r1 ret vss vss nmos_rvt l=20n nfin=2
+* H: one starved stage of dly_cell at twice its width, with cell 1's and cell 5's banks
+NHSN hsn vbn vss vss nmos_slvt l=80n nfin=12
+NHN  h r1 hsn vss nmos_slvt l=20n nfin=4
+NHP  h r1 hsp vdd pmos_slvt l=20n nfin=4
+NHSP hsp vbp vdd vdd pmos_slvt l=80n nfin=12
+NA0 h a0 ca0 vss nmos_slvt l=20n nfin=1
+NA1 h a1 ca1 vss nmos_slvt l=20n nfin=2
+NA2 h a2 ca2 vss nmos_slvt l=20n nfin=4
+CA0 ca0 vss {0.05f*cscale}
+CA1 ca1 vss {0.25f*cscale}
+CA2 ca2 vss {0.65f*cscale}
+RA0 ca0 vss {1e9*rscale}
+RA1 ca1 vss {1e9*rscale}
+RA2 ca2 vss {1e9*rscale}
+NC0 h c0 cc0 vss nmos_slvt l=20n nfin=1
+NC1 h c1 cc1 vss nmos_slvt l=20n nfin=2
+NC2 h c2 cc2 vss nmos_slvt l=20n nfin=4
+CC0 cc0 vss {0.05f*cscale}
+CC1 cc1 vss {0.25f*cscale}
+CC2 cc2 vss {0.65f*cscale}
+RC0 cc0 vss {1e9*rscale}
+RC1 cc1 vss {1e9*rscale}
+RC2 cc2 vss {1e9*rscale}
+Ni2p i2 h vdd vdd pmos_slvt l=20n nfin=4
+Ni2n i2 h vss vss nmos_slvt l=20n nfin=4
+Ni3p r3 i2 vdd vdd pmos_rvt l=20n nfin=2
+Ni3n r3 i2 vss vss nmos_rvt l=20n nfin=2
+* clk side
+Nk1p k1 clk vdd vdd pmos_rvt l=20n nfin=1
+Nk1n k1 clk vss vss nmos_rvt l=20n nfin=2
+Nk2p k2 k1 vdd vdd pmos_slvt l=20n nfin=4
+Nk2n k2 k1 vss vss nmos_slvt l=20n nfin=4
+Nk3p k3 k2 vdd vdd pmos_slvt l=20n nfin=2
+Nk3n k3 k2 vss vss nmos_slvt l=20n nfin=2
+Nk4p k4 k3 vdd vdd pmos_slvt l=20n nfin=2
+Nk4n k4 k3 vss vss nmos_slvt l=20n nfin=2
+Xff r3 k4 lb vdd vss div8_ff
+Xinv lb late vdd vss inv
+Cn_r1 r1 vss {cnet}
+Cn_hsn hsn vss {cnet}
+Cn_hsp hsp vss {cnet}
+Cn_h h vss {cnet}
+Cn_h2 h vss {cnet}
+Cn_ca0 ca0 vss {cnet}
+Cn_ca1 ca1 vss {cnet}
+Cn_ca2 ca2 vss {cnet}
+Cn_cc0 cc0 vss {cnet}
+Cn_cc1 cc1 vss {cnet}
+Cn_cc2 cc2 vss {cnet}
+Cn_i2 i2 vss {cnet}
+Cn_r3 r3 vss {cnet}
+Cn_k1 k1 vss {cnet}
+Cn_k2 k2 vss {cnet}
+Cn_k3 k3 vss {cnet}
+Cn_k4 k4 vss {cnet}
+Cn_lb lb vss {cnet}
+.ends dotap_skewhc
 
 * dotap_lockwin: the lock detector's window, two windowed bang-bang decisions on the main
 *   detector's up and dn (the controller counts successive in-window samples).

@@ -1,60 +1,309 @@
-Dotap design bench: the skew detector's decision threshold (pfd, decision flop, as in cells/dotap.sp)
-* The skew decision of cells/dotap.sp on its own (benches/blocks/skewdet_flop.inc: the
-* subcircuit dotap_skewdec with cd = cdv, clk's level sampled at the delayed return edge).
-* A pfd (ref = clk, fb = ret, en re-armed half a period before the compared edges) loads the
-* two clocks as in the first cut, whose decision skewdet_pfd.sp keeps. clk and ret are ideal
-* 4.0 GHz clocks with 15 ps 10-90 % edges; ret leads or lags clk by x.
-* For x from -40 to +60 ps in 2 ps steps it prints late_x<N> (N = x + 100; 1 when the return edge was
-* judged after the input edge) and theta_ps: the least x for which late reads 1, the
-* detector's threshold (0 for a perfect detector; the controller's tap choice puts the
-* return edge between theta and theta + one tap after the input edge; 999: late never
-* stayed 1 up to the end of the sweep).
-* Run: signoff sim benches/blocks/blocks.toml skewdet --corner tt. A design bench.
-.param x=0 tper=250p tedge=18.75p
-Vdd vdd 0 pwl(0 0 50p {vdd})
-Vr clk 0 pulse(0 {vdd} {1n} {tedge} {tedge} {tper/2-tedge} {tper})
-Vf ret 0 pulse(0 {vdd} {1n+x} {tedge} {tedge} {tper/2-tedge} {tper})
-* en: low until half a period before the 3rd compared edge pair, then high (the IP's en_s)
-Ven en 0 pwl(0 0 {1n+2*tper-tper/2} 0 {1n+2*tper-tper/2+20p} {vdd})
-Xpd clk ret en up dn vdd 0 pfd
-Cnlb late_b 0 {cnet}
-.include benches/blocks/skewdet_flop.inc
-Cn_up up 0 {cnet}
-Cn_dn dn 0 {cnet}
-Cn_lb late_b 0 {cnet}
-Cn_lt late 0 {cnet}
+Dotap design bench: the skew decision's threshold against -T/16 at 2.0, 3.0 and 4.0 GHz, on the line's own bias
+* The half-cell decision (dotap_skewhc of cells/dotap.sp) and, beside it on the same clocks,
+* the fixed-threshold decision of the loop deck (dotap_skewdec, cd = 0.1 fF), at the three
+* input frequencies F = 4.0, 3.0 and 2.0 GHz (T = 1/F).
+* For each F the deck first sets the line (cells/vcdl.sp with the bias of cells/bias.sp and
+* the level-above loads of benches/line.sp, as benches/blocks/lockdet.sp part B) to one
+* period: the band code L (the controller's convention of rtl/README.md: with q = L / 8 and
+* r = L % 8, cells 0..r-1 in band q+1, the others in band q) and then vctrl by the secant
+* rule until the single-edge delay p0 -> p8 is within 0.2 ps of T. L: at 4.0 GHz the start
+* band L_START = 4; at 3.0 and 2.0 GHz the lowest of the codes 8q + 4 (r = 4, the split of
+* every code that the controller's scan picks: 4, 12, 20, 36) whose delay at 0.40*vdd (the
+* window's slow end) reaches T. The half cell takes cells 1 and 5's band bits (band3..5,
+* band15..17), vbn and vbp.
+* Then, with the line's input held low and vctrl, vbn, vbp and the bands held, clk (period
+* T) and ret (period T + 1 ps) run together: comparison n has the return edge
+* x_n = x0 + n ps after the input edge (x0 = round(-T/16) - 26 ps, 53 comparisons, the first
+* two a warm-up), each decision read 0.6 T after its return edge. Edges 15 ps 10-90 %.
+* Printed for each F (K = 40, 30, 20 for 4.0, 3.0, 2.0 GHz):
+*   L_f<K>, vc_f<K>_frac   the band code and vctrl / vdd that hold one period
+*   d_f<K>_ps              the line's single-edge delay there
+*   theta_f<K>_ps          the half-cell decision's threshold: half-way between the last x
+*                          at which late reads 0 and the first x from which it reads 1 to the
+*                          end of the sweep (999: never)
+*   theta_old_f<K>_ps      the same for dotap_skewdec
+*   t16_f<K>_ps            -T/16
+*   err_f<K>_ps            theta_f<K>_ps - (-T/16); err_old_f<K>_ps the same for the old
+*   steps_f<K>             the number of 0/1 changes of the half-cell's late in the sweep
+*                          (1: a single step)
+* cpu_s: the run's CPU time (rusage), printed at the end.
+* Run: signoff sim benches/blocks/blocks.toml skewdet --corner C. A design bench.
+.include cells/vcdl.sp
+.include cells/dotap.sp
+.include cells/div8.sp
+.param tper=250p tedge=18.75p x0=-42p pck=0
+.param vcf=0.55 pw=5n per=10n tin=20p pin=1
+.param k0=0 k1=0 k2=0 k3=0 k4=0 k5=0 k6=0 k7=0 k8=0 k9=0 k10=0 k11=0
+.param k12=0 k13=0 k14=0 k15=0 k16=0 k17=0 k18=0 k19=0 k20=0 k21=0 k22=0 k23=0
+Vdd vdd 0 {vdd}
+Vld vld 0 {vdd}
+Vc vctrl 0 {vcf*vdd}
+Vk0 b0 0 {k0*vdd}
+Vk1 b1 0 {k1*vdd}
+Vk2 b2 0 {k2*vdd}
+Vk3 b3 0 {k3*vdd}
+Vk4 b4 0 {k4*vdd}
+Vk5 b5 0 {k5*vdd}
+Vk6 b6 0 {k6*vdd}
+Vk7 b7 0 {k7*vdd}
+Vk8 b8 0 {k8*vdd}
+Vk9 b9 0 {k9*vdd}
+Vk10 b10 0 {k10*vdd}
+Vk11 b11 0 {k11*vdd}
+Vk12 b12 0 {k12*vdd}
+Vk13 b13 0 {k13*vdd}
+Vk14 b14 0 {k14*vdd}
+Vk15 b15 0 {k15*vdd}
+Vk16 b16 0 {k16*vdd}
+Vk17 b17 0 {k17*vdd}
+Vk18 b18 0 {k18*vdd}
+Vk19 b19 0 {k19*vdd}
+Vk20 b20 0 {k20*vdd}
+Vk21 b21 0 {k21*vdd}
+Vk22 b22 0 {k22*vdd}
+Vk23 b23 0 {k23*vdd}
+Vin in 0 pulse(0 {vdd*pin} {tin} {tedge} {tedge} {pw} {per})
+Xbias vctrl vbn vbp vdd 0 bias
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b vbn vbp b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
++ b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 vdd 0 vcdl
+* level-above loads of the taps (as benches/line.sp)
+NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
+NMP0 m0 p0 vld vld pmos_rvt l=20n nfin=2
+NMN1 m1 p1 0 0 nmos_rvt l=20n nfin=2
+NMP1 m1 p1 vld vld pmos_rvt l=20n nfin=2
+NMN2 m2 p2 0 0 nmos_rvt l=20n nfin=2
+NMP2 m2 p2 vld vld pmos_rvt l=20n nfin=2
+NMN3 m3 p3 0 0 nmos_rvt l=20n nfin=2
+NMP3 m3 p3 vld vld pmos_rvt l=20n nfin=2
+NMN4 m4 p4 0 0 nmos_rvt l=20n nfin=2
+NMP4 m4 p4 vld vld pmos_rvt l=20n nfin=2
+NMN5 m5 p5 0 0 nmos_rvt l=20n nfin=2
+NMP5 m5 p5 vld vld pmos_rvt l=20n nfin=2
+NMN6 m6 p6 0 0 nmos_rvt l=20n nfin=2
+NMP6 m6 p6 vld vld pmos_rvt l=20n nfin=2
+NMN7 m7 p7 0 0 nmos_rvt l=20n nfin=2
+NMP7 m7 p7 vld vld pmos_rvt l=20n nfin=2
+NRP r0 p0 vld vld pmos_rvt l=20n nfin=1
+NRN r0 p0 0 0 nmos_rvt l=20n nfin=2
+NFP r8 p8 vld vld pmos_rvt l=20n nfin=1
+NFN r8 p8 0 0 nmos_rvt l=20n nfin=2
+Cp1b p1b 0 {0.5f*cscale}
+Xhd in p4b hdq vdd 0 dotap_hdet
+* the two decisions on the same clocks
+Vck clk 0 pulse(0 {vdd*pck} {1n} {tedge} {tedge} {tper/2-tedge} {tper})
+Vrt ret 0 pulse(0 {vdd*pck} {1n+x0} {tedge} {tedge} {tper/2-tedge} {tper+1p})
+Xnew clk ret late vbn vbp b3 b4 b5 b15 b16 b17 vdd 0 dotap_skewhc
+Xold clk ret late_o vdd 0 dotap_skewdec cd=0.1f
+Cn_in in 0 {cnet}
+Cn_vctrl vctrl 0 {cnet}
+Cn_vbn vbn 0 {cnet}
+Cn_vbp vbp 0 {cnet}
+Cn_p0 p0 0 {cnet}
+Cn_p1 p1 0 {cnet}
+Cn_p2 p2 0 {cnet}
+Cn_p3 p3 0 {cnet}
+Cn_p4 p4 0 {cnet}
+Cn_p5 p5 0 {cnet}
+Cn_p6 p6 0 {cnet}
+Cn_p7 p7 0 {cnet}
+Cn_p8 p8 0 {cnet}
+Cn_m0 m0 0 {cnet}
+Cn_m1 m1 0 {cnet}
+Cn_m2 m2 0 {cnet}
+Cn_m3 m3 0 {cnet}
+Cn_m4 m4 0 {cnet}
+Cn_m5 m5 0 {cnet}
+Cn_m6 m6 0 {cnet}
+Cn_m7 m7 0 {cnet}
+Cn_r0 r0 0 {cnet}
+Cn_r8 r8 0 {cnet}
+Cn_hdq hdq 0 {cnet}
 Cn_clk clk 0 {cnet}
 Cn_ret ret 0 {cnet}
-Cn_en en 0 {cnet}
+Cn_late late 0 {cnet}
+Cn_late_o late_o 0 {cnet}
 .options method=gear
 .control
-let thr = 999
-let found = 0
-let xv = -40
-while xv <= 60
-  let xs = xv*1e-12
-  alterparam x = $&xs
-  reset
-  tran 0.5p 2.6n 0 2p uic
-  let vh = 0.5*v(vdd)[length(v(vdd))-1]
-  let lv = 0
-  if v(late)[length(time)-1] > vh
-    let lv = 1
-  end
-  let xi = xv + 100
-  echo "late_x{$&xi} = $&lv"
-  if lv > 0
-    if found = 0
-      let thr = xv
-      let found = 1
+set width=250
+let vh = 0
+let dl = 0
+let nsw = 53
+let lvn = vector(53)*0
+let lvo = vector(53)*0
+let fv = vector(3)
+let fv[0] = 4.0
+let fv[1] = 3.0
+let fv[2] = 2.0
+let fi = 0
+while fi lt 3
+  let fg = fv[fi]
+  let tq = 1e-9/fg
+  let kf = fg*10
+  * ---- the line's setting: band code L, then vctrl ----
+  alterparam pck = 0
+  alterparam pin = 1
+  alterparam pw = 5n
+  alterparam per = 10n
+  alterparam tin = 20p
+  let ts = 3*tq + 300e-12
+  let lsel = 4
+  let q = 0
+  while q lt 7
+    let lsel = 8*q + 4
+    if fi eq 0
+      let lsel = 4
     end
-  else
-    let found = 0
+    * the band bits of code lsel: cell k in band q + (k < 4)
+    let k = 0
+    while k lt 8
+      let bk = q + (k lt 4)
+      if fi eq 0
+        let bk = (k lt 4)
+      end
+      let ix = 3*k
+      let bit = bk % 2
+      alterparam k{$&ix} = $&bit
+      let ix = 3*k + 1
+      let bit = floor(bk / 2) % 2
+      alterparam k{$&ix} = $&bit
+      let ix = 3*k + 2
+      let bit = floor(bk / 4) % 2
+      alterparam k{$&ix} = $&bit
+      let k = k + 1
+    end
+    if fi eq 0
+      break
+    end
+    alterparam vcf = 0.40
+    reset
+    tran 1p $&ts 0 2p
+    let vh = v(vdd)[length(time)-1]/2
+    let const.vh = vh
+    meas tran d40 trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    let const.dl = d40
+    destroy
+    setplot const
+    if dl ge tq
+      break
+    end
+    let q = q + 1
+  end
+  * secant on vctrl from 0.40 and 0.70 times vdd
+  let va = 0.40
+  alterparam vcf = 0.40
+  reset
+  tran 1p $&ts 0 2p
+  let vh = v(vdd)[length(time)-1]/2
+  let const.vh = vh
+  meas tran da1 trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+  let const.dl = da1
+  destroy
+  setplot const
+  let da = dl
+  let vb = 0.70
+  alterparam vcf = 0.70
+  reset
+  tran 1p $&ts 0 2p
+  meas tran db1 trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+  let const.dl = db1
+  destroy
+  setplot const
+  let db = dl
+  let it = 0
+  let vsel = vb
+  let dsel = db
+  while it lt 10
+    let vn = vb + (tq - db)*(vb - va)/(db - da)
+    if vn gt 0.95
+      let vn = 0.95
+    end
+    if vn lt 0.25
+      let vn = 0.25
+    end
+    alterparam vcf = $&vn
+    reset
+    tran 1p $&ts 0 2p
+    meas tran dn1 trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+    let const.dl = dn1
+    destroy
+    setplot const
+    let va = vb
+    let da = db
+    let vb = vn
+    let db = dl
+    let vsel = vn
+    let dsel = dl
+    if abs(dl - tq) lt 0.2e-12
+      break
+    end
+    let it = it + 1
+  end
+  * ---- the sweep: line input held low, clk and ret running ----
+  let x0v = (floor(-tq*1e12/16 + 0.5) - 26)*1e-12
+  alterparam vcf = $&vsel
+  alterparam pin = 0
+  alterparam pck = 1
+  alterparam tper = $&tq
+  alterparam x0 = $&x0v
+  reset
+  let tsw = 1e-9 + nsw*(tq + 1e-12) + 0.7*tq
+  tran 1p $&tsw 0 2p
+  let n = 0
+  while n lt nsw
+    let tr = 1e-9 + x0v + n*(tq + 1e-12) + 0.6*tq
+    meas tran a1 find v(late) at=$&tr
+    meas tran a2 find v(late_o) at=$&tr
+    let const.lvn[n] = a1 gt vh
+    let const.lvo[n] = a2 gt vh
+    let n = n + 1
   end
   destroy
-  let xv = xv + 2
+  setplot const
+  * thresholds: from the end backwards
+  let x0p = x0v*1e12
+  let thn = 999
+  let n = nsw - 1
+  while n ge 2
+    if lvn[n] gt 0.5
+      let thn = x0p + n - 0.5
+    else
+      break
+    end
+    let n = n - 1
+  end
+  let tho = 999
+  let n = nsw - 1
+  while n ge 2
+    if lvo[n] gt 0.5
+      let tho = x0p + n - 0.5
+    else
+      break
+    end
+    let n = n - 1
+  end
+  let nst = 0
+  let n = 3
+  while n lt nsw
+    if lvn[n] ne lvn[n-1]
+      let nst = nst + 1
+    end
+    let n = n + 1
+  end
+  let t16 = -tq*1e12/16
+  let er = thn - t16
+  let ero = tho - t16
+  let dps = dsel*1e12
+  echo "L_f{$&kf} = $&lsel"
+  echo "vc_f{$&kf}_frac = $&vsel"
+  echo "d_f{$&kf}_ps = $&dps"
+  echo "theta_f{$&kf}_ps = $&thn"
+  echo "theta_old_f{$&kf}_ps = $&tho"
+  echo "t16_f{$&kf}_ps = $&t16"
+  echo "err_f{$&kf}_ps = $&er"
+  echo "err_old_f{$&kf}_ps = $&ero"
+  echo "steps_f{$&kf} = $&nst"
+  let fi = fi + 1
 end
-echo "theta_ps = $&thr"
-rusage time
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -394,9 +394,12 @@ Cn_lb lb vss {cnet}
 *   deck printed no cpu_s before these runs). The model takes the window per corner from
 *   benches/model/flags.sp (win.tau_w_lag_ps, tau_w_lead_ps), which instances this
 *   subcircuit with dotap's parameters.
-* In the loop: the figures below are the first cut's (its 12 to 26 ps window); the loop
-*   bench has not been rerun with this window.
-*   (benches/loop.sp at tt, 4.0 GHz, tree 200 ps, the same controller RTL, design
+* In the loop with this window (signoff sim signoff/dotap.toml loop --corner tt --at
+*   fin_ghz=4.0 --at tree_ps=200, run /work/runs/skd/loopw_tt, the controller RTL of
+*   3a81730): locked_flag 1, tlock 22.52 ns, delay 1.0075 periods, static phase error
+*   +1.88 ps, skew 1.56 ps, every row met, 748.4 CPU s (the README's tt 4.0 GHz runs:
+*   635.6 to 747.9 s over the four trees, another run on another load). The first cut's
+*   figures (its 12 to 26 ps window; benches/loop.sp at tt, 4.0 GHz, tree 200 ps, design
 *   runs): without this subcircuit and dotap_hdet (hdet tied high, lag_w and lead_w low)
 *   tlock 22.5 ns, delay 1.0015 periods, static phase error +0.38 ps, skew 0.47 ps; with
 *   them 22.5 ns, 1.0072, +1.81 ps, 1.94 ps. The 1.4 ps shift of the lock point (the line

@@ -21,4 +21,5 @@ same bench in 1 ps steps (runs /work/runs/skd/lw_C at every corner; the table is
 dotap_lockwin's header): 9 to 14 ps on both sides at every corner (thresholds in
 [tau - 1, tau)), at least 1 ps above the 8 ps limit and 1 ps below 15 ps. The variants
 tried (scratch decks /work/runs/skd/scr/wv1_* to wv3_*, ff_cold and ss_hot) are listed in
-the header. The loop bench has not been rerun with the narrower window.
+the header. The loop at 4.0 GHz, tree 200 ps, tt with this window (run
+/work/runs/skd/loopw_tt): locked in 22.52 ns, static phase error 1.88 ps, every row met.

@@ -264,6 +264,19 @@ Cn_lb lb vss {cnet}
 *   drawn), codes with r other than 4 (the two banks stand for the line's mean cell to
 *   within an eighth of a band at r = 3 and 5; not run), and the line's switching on vbn
 *   and vbp (the line is held still during the sweep).
+* In the loop (a design run, not the committed deck): dotap's Xskd on this subcircuit
+*   (Xskd clk_in fb_in late vbn vbp band3 band4 band5 band15 band16 band17 vdd vss
+*   dotap_skewhc; no port or [library] change), signoff sim signoff/dotap.toml loop
+*   --corner tt --at fin_ghz=2.0 --at tree_ps=200 (run /work/runs/skd/loopi_tt_2g, the
+*   controller RTL of 3a81730, this lock window): locked_flag 1, tlock 47.02 ns, band
+*   code 36, delay 1.0038 periods, static phase error 1.92 ps, skew 27.54 ps (the return
+*   edge 27.54 ps before the input edge, inside T/16 + 2.25 ps = 33.5 ps), every row met,
+*   1099.5 CPU s. The README's tt 2.0 GHz run with dotap_skewdec: skew 35.76 ps, tlock
+*   47.0 ns, 1011.0 CPU s (another run on another load, not side by side). Left for the
+*   integration: the model's late (model/core.py) with the threshold formed as here, half
+*   the mean of cells 1 and 5 at the line's bias and bands plus a measured constant, and
+*   model/measure.py's theta as that constant (benches/model/flags.sp with this decision
+*   on a set bias); the loop at 4.0 GHz at tt and ss_hot.
 * Devices: 2 + 4 + 6 + 2 + 2 (ret side) + 8 (clk side) + 9 (flop) + 2 = 35 transistors
 *   (dotap_skewdec: 15).
 .subckt dotap_skewhc clk ret late vbn vbp a0 a1 a2 c0 c1 c2 vdd vss

@@ -270,8 +270,9 @@ Cn_lb lb vss {cnet}
 *   --corner tt --at fin_ghz=2.0 --at tree_ps=200 (run /work/runs/skd/loopi_tt_2g, the
 *   controller RTL of 3a81730, this lock window): locked_flag 1, tlock 47.02 ns, band
 *   code 36, delay 1.0038 periods, static phase error 1.92 ps, skew 27.54 ps (the return
-*   edge 27.54 ps before the input edge, inside T/16 + 2.25 ps = 33.5 ps), every row met,
-*   1099.5 CPU s. The README's tt 2.0 GHz run with dotap_skewdec: skew 35.76 ps, tlock
+*   edge 27.54 ps before the input edge, inside T/16 + 2.25 ps = 33.5 ps), 1099.5 CPU s;
+*   the rows the one-point run prints are met but skew_4g_stretch (22 ps), a 4.0 GHz row
+*   that the run reads at this 2.0 GHz point. The README's tt 2.0 GHz run with dotap_skewdec: skew 35.76 ps, tlock
 *   47.0 ns, 1011.0 CPU s (another run on another load, not side by side). Left for the
 *   integration: the model's late (model/core.py) with the threshold formed as here, half
 *   the mean of cells 1 and 5 at the line's bias and bands plus a measured constant, and

@@ -412,7 +412,10 @@ Cn_lb lb vss {cnet}
 *   fin_ghz=4.0 --at tree_ps=200, run /work/runs/skd/loopw_tt, the controller RTL of
 *   3a81730): locked_flag 1, tlock 22.52 ns, delay 1.0075 periods, static phase error
 *   +1.88 ps, skew 1.56 ps, every row met, 748.4 CPU s (the README's tt 4.0 GHz runs:
-*   635.6 to 747.9 s over the four trees, another run on another load). The first cut's
+*   635.6 to 747.9 s over the four trees, another run on another load). ss_hot, the same
+*   point (run /work/runs/skd/loopw_ss_hot): locked_flag 1, tlock 20.53 ns, band code 3
+*   after drift tracking, delay 1.0008 periods, static phase error +0.21 ps, skew 12.03 ps,
+*   every row met, 533.3 CPU s (README: 591.1 to 754.4 s). The first cut's
 *   figures (its 12 to 26 ps window; benches/loop.sp at tt, 4.0 GHz, tree 200 ps, design
 *   runs): without this subcircuit and dotap_hdet (hdet tied high, lag_w and lead_w low)
 *   tlock 22.5 ns, delay 1.0015 periods, static phase error +0.38 ps, skew 0.47 ps; with

@@ -22,4 +22,5 @@ dotap_lockwin's header): 9 to 14 ps on both sides at every corner (thresholds in
 [tau - 1, tau)), at least 1 ps above the 8 ps limit and 1 ps below 15 ps. The variants
 tried (scratch decks /work/runs/skd/scr/wv1_* to wv3_*, ff_cold and ss_hot) are listed in
 the header. The loop at 4.0 GHz, tree 200 ps, tt with this window (run
-/work/runs/skd/loopw_tt): locked in 22.52 ns, static phase error 1.88 ps, every row met.
+/work/runs/skd/loopw_tt): locked in 22.52 ns, static phase error 1.88 ps, every row met;
+at ss_hot (/work/runs/skd/loopw_ss_hot): 20.53 ns, 0.21 ps, every row met.

@@ -16,69 +16,82 @@
 //                every corner, so that at 4.0 GHz no band search is needed.
 //   S_ACQ        the loop acquires in band L. vc_lo (the line is too fast at the slow end
 //                of the window: the period is beyond band L) starts the park scan (S_SCAN)
-//                the first time: in the sample seen on the logic's first edge after rst_n,
-//                in a sample with lead_w, or in three successive samples; after a scan a
-//                filtered vc_lo steps L up by one band (+8). vc_hi is not acted on before lock: the loop then sits at or above
-//                the fast end, locked, and drift tracking steps L down after lock. After
-//                ACQ_SETTLE edges from the release the tap search starts (S_TAP).
+//                the first time: on the logic's first edge after rst_n when one of the
+//                first two real samples after the release (the first falling-edge and the
+//                first rising-edge sample, both within one cycle of it) had vc_lo (the
+//                early rule), or in three successive falling-edge samples (two cycles, the
+//                newest half a cycle old); neither can start a scan at 4.0 GHz, where the
+//                fast corners' undershoot gives vc_lo 1.47 cycles after the release at the
+//                earliest and for at most 1.4 cycles. After a scan a filtered vc_lo steps L
+//                up by one band (+8). vc_hi is not acted on before lock: the loop then sits
+//                at or above the fast end, locked, and drift tracking steps L down after
+//                lock. After ACQ_SETTLE edges from the release the tap search starts
+//                (S_TAP).
 //   S_SCAN       park scan, one probe: cp_rst parks vctrl and holds the pump off, the main
 //                detector stays armed. On the entry edge L is kept (the park first, so that
-//                the probe never meets the slow line of a low vctrl), on the next L = PROBE,
-//                and on the one after that the probe's `lag` (1: the line's delay at the
-//                park exceeds the period), sampled on the falling edge between, picks PROBE
-//                when it is 0; a 1 is read again a cycle later and picks BAND_FAST when it
-//                is 1 again, BAND_LONG in its place when the scan was entered on the
-//                logic's first edge after rst_n (rtl/README.md, "Park scan").
-//   S_REL        one cycle: L = the chosen band, the main detector reset, vctrl still
-//                parked; then the pump and the detector are released. After a PROBE pick
-//                the tap search starts on the release itself (the band has been PROBE since
-//                the edge after the entry), SCAN_SETTLE - 1 edges after the scan's entry at
-//                the earliest; after BAND_FAST or BAND_LONG, S_ACQ first and the tap search
-//                one edge after the release at the earliest (its first sample, of tap 0, is
-//                then taken in the band picked).
+//                the probe never meets the slow line of a low vctrl), on the next L = PROBE;
+//                from the edge after that, one read a cycle of the probe's `lag` (1: the
+//                line's delay at the park exceeds the period) from the falling-edge sample
+//                before it, and the pick on the first read that agrees with the one before
+//                (entry + 3 at the earliest): PROBE on two reads of 0, released on that
+//                edge; BAND_FAST on two reads of 1, BAND_LONG in its place when vc_lo came
+//                within 1.5 cycles of the release of rst_n (the first acquisition only); with
+//                no two agreeing in PROBE_READS reads, BAND_FAST (rtl/README.md, "Park scan").
+//   S_REL        after a band pick: L = the band picked, the main detector reset and vctrl
+//                parked for one cycle; on the next edge both are released and the tap
+//                search starts when SCAN_SETTLE - 1 edges from the scan's
+//                entry have passed (its first sample, of s0, is taken on that edge, a cycle
+//                after the band changed), else S_ACQ counts the rest.
 //   S_TAP        tap search for the first tap k at which `late` turns from 0 to 1 as sel
-//                rises: `late` for the current tap s0 (sel has stood still for three
-//                cycles) gives the direction, then sel walks one tap a cycle, up when
-//                late(s0) = 0 (looking for the first 1) and down when late(s0) = 1
-//                (looking for the first 0, at k - 1), at most four taps from s0, and
-//                walks to k when `late` of the tap that shows the change comes back
-//                (three edges after sel stood on it). The search assumes that late = 1
-//                on a run of 3 to 5 adjacent taps (half a period, one tap of slack each
-//                way); it then ends within 7 cycles for every tap and run. A filtered
-//                vc_lo ends the search as in S_ACQ.
+//                rises: `late` for the current tap s0 (sel has stood still for two cycles)
+//                gives the direction, then sel walks one tap a cycle, up when late(s0) = 0
+//                (looking for the first 1) and down when late(s0) = 1 (looking for the
+//                first 0, at k - 1), at most four taps from s0, and walks to k when `late`
+//                of the tap that shows the change comes back (two edges after sel stood on
+//                it). The search assumes that late = 1 on a run of 3 to 5 adjacent taps
+//                (half a period, one tap of slack each way); it then ends within 3 to 6
+//                cycles for every tap and run. A filtered vc_lo ends the search as in
+//                S_ACQ. (Each decision on two agreeing samples, issue 13 part 4, was tried
+//                and not taken: the record "acquisition_2g, attempt 3".)
 //   S_LOCKED     the tap is chosen (sel on k, or k-1 with CTRL.tap_rule). locked = 1
 //                while win_ok (below) and no lol, from the edge that puts sel on the
-//                chosen tap when win_ok is already there. Drift tracking: a filtered vc_lo
-//                (vc_hi) held for DWELL cycles steps L by +1 (-1), one cell a step, then
-//                the flags are ignored for BLANK cycles while the loop and the flag path
-//                settle. A flag that persists at a limit (vc_hi at L = 0, vc_lo at L = 56)
-//                for LIMIT cycles sets the sticky lol.
+//                chosen tap when win_ok is already there. Until locked has risen, a vc_lo
+//                that asks for the scan or a +8 (as in S_ACQ) continues the acquisition.
+//                Drift tracking: a filtered vc_lo (vc_hi) held for DWELL cycles steps L by
+//                +1 (-1), one cell a step, then the flags are ignored for BLANK cycles while
+//                the loop and the flag path settle. A flag that persists at a limit (vc_hi
+//                at L = 0, vc_lo at L = 56) for LIMIT cycles sets the sticky lol.
 //   S_RESET      a restart (CTRL.restart) or a loss of lock: the park and the detector
 //                reset for RST_CYCLES cycles with L = L_START (its register) while sel
 //                steps back to 0, then the same release as after rst_n.
 //
 // Lock detector (rtl/README.md, "Lock detector"). lag_w and lead_w (the main detector's
 // error beyond +-tau_w, either way) and hdet (1: the line spans one period, 0: two) are
-// synchronised like lag. in_win = neither window flag. win_ok rises after LOCK_CNT
-// successive in-window samples and falls after LOSS_CNT successive out-of-window ones; the
-// counts run from the release and are cleared while the park or the detector reset is on.
-// A loss: in S_LOCKED, LOSS_CNT successive out-of-window samples, or HARM_CNT successive
-// in-window samples with hdet = 0 (a harmonic lock). locked falls, the sticky loss_seen
-// (harm_seen) and the saturating loss count record it, and the controller re-acquires by
-// itself through S_RESET. RETRY acquisitions in a row (the first after rst_n or a restart
-// included) that end in a loss before locked has risen set lol (lol_retry) and stop the
-// re-acquisitions. lol is sticky and cleared only by CTRL.clr_lol, which wins over any
-// event of the same edge, a restart included; while lol is set locked is 0 and losses
-// are not acted on; nor are they while CTRL.force_band is set (the band is the user's).
+// taken from the falling-edge synchroniser flop (the sample half a cycle before the edge).
+// in_win = neither window flag. win_ok rises after LOCK_CNT successive in-window samples
+// and falls after LOSS_CNT successive out-of-window ones; the counts run from the release
+// and are cleared while the park or the detector reset is on and one edge after. A loss:
+// in S_LOCKED, LOSS_CNT successive out-of-window samples, HARM_CNT successive in-window
+// samples with hdet = 0 (a harmonic lock), or the share bucket full (loss by share: a bad
+// sample adds SHARE_WT, a good one takes 1, full at 4 * SHARE_DEPTH). locked falls, the
+// sticky loss_seen (harm_seen, share_seen) and the saturating loss count record it, and
+// the controller re-acquires by itself through S_RESET. RETRY acquisitions in a row (the
+// first after rst_n or a restart included) that end in a loss before locked has risen set
+// lol (lol_retry) and stop the re-acquisitions. lol is sticky and cleared only by
+// CTRL.clr_lol, which wins over any event of the same edge, a restart included; while lol
+// is set locked is 0 and losses are not acted on; nor are they while CTRL.force_band is
+// set (the band is the user's).
 //
-// Synchronisers. vc_hi, vc_lo, lag, lag_w, lead_w and hdet: first flop on the falling edge of clk_lg, second
-// on the rising edge (the park scan reads its probe's lag from the first flop, half a
-// cycle after it sampled: the probe's level is static by then) (the window flags and the park scan's lag settle within half a logic
-// cycle: a band step reaches lag within two input periods; lag_w, lead_w and hdet are
-// flops of the input clock's domain). late: two rising-edge flops
-// (after a select step the mux retimes within an input period and the tree takes up to
-// about half a nanosecond, which can exceed half a logic cycle at 4 GHz). A window flag
-// counts only when two successive synchronised samples agree ("filtered").
+// Synchronisers. vc_hi, vc_lo, lag, lag_w, lead_w and hdet: first flop on the falling edge
+// of clk_lg, second on the rising edge. The park scan's lag reads, the three-sample rule
+// and the lock detector use the first flop (half a cycle to resolve: the levels are static
+// by then; lag_w, lead_w and hdet are flops of the input clock's domain); the filtered
+// flags of tracking and the +8 step use two successive second-flop samples. vc_hi and
+// vc_lo are also taken once each on the first falling and the first two rising edges
+// (and the second falling one) after the release of rst_n, for the early rule and
+// BAND_LONG. late: one rising-edge flop (a full cycle to resolve; after a select step the
+// mux retimes within an input period and the tree takes up to about half a nanosecond,
+// which can exceed half a logic cycle at 4 GHz, not a whole one).
 //
 // Band code L (0..56) to band[]: q = L / 8, r = L % 8; cells 0..r-1 take band q+1,
 // the others band q. Cell k takes band[3k+2:3k]. L = 0 is the fastest line.
@@ -103,6 +116,11 @@ module dotap_ctrl #(
     parameter int LOSS_CNT   = 8,  // successive out-of-window samples: win_ok falls; a loss
     parameter int HARM_CNT   = 4,  // successive in-window hdet = 0 samples: a loss (harmonic)
     parameter int RETRY      = 3,  // acquisitions in a row ending in a loss without lock: lol
+    // Loss by share (rtl/README.md, "Loss by share"): in S_LOCKED a bucket counts up by
+    // SHARE_WT on each bad sample (out of the window, or in it with hdet = 0) and down by 1 on
+    // each good one, within 0 .. 4 * SHARE_DEPTH; when it reaches 4 * SHARE_DEPTH it is a loss.
+    parameter int SHARE_WT    = 3,
+    parameter int SHARE_DEPTH = 8,
     // Drift tracking that cannot follow: the FAR_STEPS-th successive drift step in one
     // direction, with the flag that asks for it never clear since the step before, is a loss
     // (the period moved beyond what tracking follows: re-acquire and choose the tap again),
@@ -114,7 +132,10 @@ module dotap_ctrl #(
     parameter int BAND_FAST  = 12,
     // The band (code) chosen in place of BAND_FAST after a scan entered on the logic's first
     // edge after rst_n (a long period: the slow corners at 2.0 GHz).
-    parameter int BAND_LONG  = 20
+    parameter int BAND_LONG  = 20,
+    // Reads of the probe's lag at most (one a cycle from the scan's entry + 2): the pick
+    // needs two successive reads that agree; with none by the last, BAND_FAST.
+    parameter int PROBE_READS = 4
 ) (
     input  logic        clk_lg,
     input  logic        rst_n,
@@ -172,11 +193,21 @@ module dotap_ctrl #(
   if (RETRY < 1 || RETRY > 3) begin : g_chk_retry
     $error("RETRY must lie in 1..3 (its register field)");
   end
+  if (SHARE_WT < 1 || SHARE_WT > 15) begin : g_chk_swt
+    $error("SHARE_WT must lie in 1..15 (its register field)");
+  end
+  if (SHARE_DEPTH < 1 || SHARE_DEPTH > 15) begin : g_chk_sdep
+    $error("SHARE_DEPTH must lie in 1..15 (its register field)");
+  end
   if (FAR_STEPS < 2 || FAR_STEPS > 15) begin : g_chk_far
     $error("FAR_STEPS must lie in 2..15 (one step must stay free for the flag's hysteresis)");
   end
-  if (!(BAND_FAST < PROBE && BAND_LONG < PROBE && PROBE <= 56)) begin : g_chk_probe
-    $error("BAND_FAST and BAND_LONG must lie below PROBE (the line is then faster than T), PROBE at most 56");
+  if (PROBE_READS < 2 || PROBE_READS > 7) begin : g_chk_preads
+    $error("PROBE_READS must lie in 2..7 (two agreeing reads; its 3-bit count)");
+  end
+  if (!(0 <= BAND_FAST && BAND_FAST <= BAND_LONG && BAND_LONG < PROBE && PROBE <= 56 && L_START < PROBE))
+  begin : g_chk_probe
+    $error("the park scan's codes must be ordered 0 <= BAND_FAST <= BAND_LONG < PROBE <= 56, PROBE above L_START (a rise in delay)");
   end
 
   // ---------------------------------------------------------------------------
@@ -198,8 +229,10 @@ module dotap_ctrl #(
   localparam logic [3:0] A_TAP = 4'hB;  // ro [2:0] tap k [6:4] k-1
   localparam logic [3:0] A_LATEV = 4'hC;  // ro late seen at each tap in the last search
   localparam logic [3:0] A_LDET = 4'hD;  // [0] loss_seen [1] harm_seen (w1c); ro [2] lol_retry
-                                         //    [3] win_ok [4] hdet [5] lag_w [6] lead_w
+                                         //    [3] win_ok [4] hdet [5] lag_w [6] lead_w;
+                                         //    [7] share_seen (w1c)
   localparam logic [3:0] A_LOSSN = 4'hE;  // ro losses counted (saturating at 255)
+  localparam logic [3:0] A_LSHARE = 4'hF;  // rw [3:0] SHARE_WT (>= 1) [7:4] SHARE_DEPTH (>= 1)
 
   localparam logic [5:0] L_MAX = 6'd56;
 
@@ -231,7 +264,6 @@ module dotap_ctrl #(
   logic [5:0] sn1;  // {lead_w, lag_w, hdet, lag, vc_hi, vc_lo}, falling edge
   logic [5:0] sn2;  // rising edge: the synchronised samples
   logic [1:0] sn3;  // {vc_hi, vc_lo} one cycle older, for the filter
-  logic       sn4;  // vc_lo two cycles older, for the scan's trigger
   always_ff @(negedge clk_lg or negedge rst_n) begin
     if (!rst_n) sn1 <= 6'b000000;
     else sn1 <= {lead_w, lag_w, hdet, lag, vc_hi, vc_lo};
@@ -240,21 +272,19 @@ module dotap_ctrl #(
     if (!rst_n) begin
       sn2 <= 6'b000000;
       sn3 <= 2'b00;
-      sn4 <= 1'b0;
     end else begin
       sn2 <= sn1;
       sn3 <= sn2[1:0];
-      sn4 <= sn3[0];
     end
   end
-  logic [1:0] sl;  // late, rising edge
+  logic sl;  // late, one rising-edge flop (a full cycle to resolve)
   always_ff @(posedge clk_lg or negedge rst_n) begin
-    if (!rst_n) sl <= 2'b00;
-    else sl <= {sl[0], late};
+    if (!rst_n) sl <= 1'b0;
+    else sl <= late;
   end
   logic lag_s, late_s, hdet_s, lag_w_s, lead_w_s;
   assign lag_s    = sn2[2];
-  assign late_s   = sl[1];
+  assign late_s   = sl;
   assign hdet_s   = sn2[3];
   assign lag_w_s  = sn2[4];
   assign lead_w_s = sn2[5];
@@ -265,21 +295,66 @@ module dotap_ctrl #(
   logic hi_f, lo_f;
   assign hi_f = sn2[1] & sn3[1] & ~(sn2[0] & sn3[0]);
   assign lo_f = sn2[0] & sn3[0] & ~(sn2[1] & sn3[1]);
-  // The park scan starts on vc_lo (rtl/README.md, "Park scan"): in the sample seen on the
-  // logic's first edge after the release of rst_n (taken 0.5 to 1.5 cycles after it: at
-  // 2.0 GHz vctrl crosses the slow end within about 2 ns of the release, while at 4.0 GHz
-  // the approach's undershoot at the fast corners comes 3.5 ns or more after it); in a
-  // sample that also has lead_w (the line too fast below the window's slow end); or in
-  // three successive samples (below 4.0 GHz the loop then holds vctrl at the slow end for
-  // good, while the undershoot crosses it for under two cycles).
+  // The park scan starts on vc_lo (rtl/README.md, "Park scan"), by a rule that no vc_lo of
+  // a 4.0 GHz start-up meets (the loop bench: the fast corners' undershoot has vc_lo from
+  // 2.94 ns, 1.47 cycles, after the release, for at most 2.75 ns, 1.4 cycles; tt and the
+  // slow corners have none): on the logic's first edge after rst_n, vc_lo in one of the
+  // first two real samples (within one cycle of the release; at 2.0 GHz vctrl crosses the
+  // slow end 0.33 to 0.62 cycle after it at tt and the fast corners); or in three
+  // successive falling-edge samples (two cycles: below 4.0 GHz the loop then holds vctrl
+  // below the slow end for good).
   logic first;  // the logic's first edge after the release of rst_n
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
     if (!rst_i_n) first <= 1'b1;
     else first <= 1'b0;
   end
+  // The first real samples after the release of rst_n, on both edges of clk_lg: {vc_hi, vc_lo}
+  // at the first and second falling edge (es_f0, es_f1) and at the first and second rising
+  // edge (es_r0, es_r1) after it; ea: the first falling-edge sample came before the first
+  // rising-edge one. The first two samples (es_f0 and es_r0) lie within one cycle of the
+  // release; the third (es_f1 when ea, es_r1 otherwise) within one and a half.
+  logic [1:0] es_f0, es_f1, es_r0, es_r1;
+  logic [1:0] es_nf, es_nr;  // samples taken so far on each edge (saturating at 2)
+  logic       ea;
+  always_ff @(negedge clk_lg or negedge rst_n) begin
+    if (!rst_n) begin
+      es_f0 <= 2'b00;
+      es_f1 <= 2'b00;
+      es_nf <= 2'd0;
+    end else begin
+      if (es_nf == 2'd0) es_f0 <= {vc_hi, vc_lo};
+      if (es_nf == 2'd1) es_f1 <= {vc_hi, vc_lo};
+      if (es_nf != 2'd2) es_nf <= es_nf + 2'd1;
+    end
+  end
+  always_ff @(posedge clk_lg or negedge rst_n) begin
+    if (!rst_n) begin
+      es_r0 <= 2'b00;
+      es_r1 <= 2'b00;
+      es_nr <= 2'd0;
+      ea    <= 1'b0;
+    end else begin
+      if (es_nr == 2'd0) begin
+        es_r0 <= {vc_hi, vc_lo};
+        ea    <= (es_nf != 2'd0);
+      end
+      if (es_nr == 2'd1) es_r1 <= {vc_hi, vc_lo};
+      if (es_nr != 2'd2) es_nr <= es_nr + 2'd1;
+    end
+  end
+  // vc_lo (and not vc_hi) within one cycle of the release (early: at 2.0 GHz vctrl crosses
+  // the window's slow end within about 0.4 to 0.7 cycle of the release at tt and the fast
+  // corners, while at 4.0 GHz the undershoot's vc_lo comes 1.47 cycles or more after it), and
+  // within one and a half (long: the band choice of a scan, BAND_LONG).
+  logic early_lo, long_lo;
+  assign early_lo = (es_f0[0] & ~es_f0[1]) | (es_r0[0] & ~es_r0[1]);
+  assign long_lo  = early_lo | (ea ? (es_f1[0] & ~es_f1[1]) : (es_r1[0] & ~es_r1[1]));
+  // Three successive falling-edge samples (sn1, sn2, sn3: the newest half a cycle old) with
+  // vc_lo and not vc_hi: they span two cycles, longer than the undershoot at 4.0 GHz (at most
+  // 1.4 cycles at the fast corners).
   logic lo_3, scan_go;
-  assign lo_3 = lo_f & sn4;
-  assign scan_go = lo_3 | (sn2[0] & ~sn2[1] & (first | sn2[5]));
+  assign lo_3 = sn1[0] & ~sn1[1] & sn2[0] & ~sn2[1] & sn3[0] & ~sn3[1];
+  assign scan_go = lo_3 | (first & early_lo);
 
   // ---------------------------------------------------------------------------
   // Register block. Writes are taken from the logic's first active edge on (edge 3 after
@@ -290,6 +365,7 @@ module dotap_ctrl #(
   logic [3:0] t_acq, t_scan, t_blank, t_dwell, t_limit, t_harm, t_lock, t_loss;
   logic [5:0] t_lstart;
   logic [1:0] t_retry;
+  logic [3:0] t_swt, t_sdep;
   logic       wr_ctrl, restart, clr_lol, wr_ldet;
   assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
   assign restart = wr_ctrl && reg_wdata[7];
@@ -316,9 +392,12 @@ module dotap_ctrl #(
       t_loss   <= 4'(LOSS_CNT);
       t_lstart <= C_LSTART;
       t_retry  <= 2'(RETRY);
+      t_swt    <= 4'(SHARE_WT);
+      t_sdep   <= 4'(SHARE_DEPTH);
     end else if (reg_we) begin
       case (reg_addr)
-        A_CTRL:  {track_dis, tap_rule, force_tap, force_band} <= reg_wdata[3:0];
+        // A write with a pulse bit (clr_lol, restart) leaves the mode bits as they were.
+        A_CTRL: if (reg_wdata[7:6] == 2'b00) {track_dis, tap_rule, force_tap, force_band} <= reg_wdata[3:0];
         A_FBAND: fband <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
         A_FTAP:  ftap <= reg_wdata[2:0];
         A_TSET: begin
@@ -340,6 +419,10 @@ module dotap_ctrl #(
         A_LSTART: begin
           t_lstart <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
           t_retry  <= (reg_wdata[7:6] == 2'd0) ? 2'd1 : reg_wdata[7:6];
+        end
+        A_LSHARE: begin
+          t_swt  <= clamp_lo(reg_wdata[3:0], 4'd1);
+          t_sdep <= clamp_lo(reg_wdata[7:4], 4'd1);
         end
         default: ;
       endcase
@@ -407,10 +490,12 @@ module dotap_ctrl #(
   logic          dwell_up;  // direction of the request that cnt is timing in S_LOCKED
   // park scan
   logic          probe_on;  // the probe is on L (from the edge after the scan's entry)
-  logic          probe_wt;  // the probe read lag = 1 once: read it again a cycle later
-  logic          probe_long;  // the scan was entered on the logic's first edge: BAND_LONG
+  logic   [ 2:0] probe_n;  // reads of the probe's lag so far
+  logic          probe_last;  // the last read
+  logic          probe_long;  // vc_lo came within 1.5 cycles of the release: BAND_LONG
+  logic          acq1;  // the first acquisition after rst_n (no restart or loss since)
   // tap search
-  logic   [ 2:0] sel_d1, sel_d2;  // sel set one and two edges before the last
+  logic   [ 2:0] sel_d1;  // sel set one edge before the last
   logic   [ 2:0] s0;  // the tap where the search started
   logic   [ 1:0] dir;  // 0: direction not known, 1: up, 2: down
   logic          found;  // the change has been seen: tap_k is the answer
@@ -423,11 +508,11 @@ module dotap_ctrl #(
   assign lim_done   = (lim_cnt[7:1] == 7'd0);
   assign blank_done = (blank == 8'd0);
 
-  // The tap that the late sample seen now belongs to: sel set at edge n-3 is sampled
-  // (after the mux, the tree and the decision) by the first synchroniser flop at n-2 and
-  // seen by this logic at edge n.
+  // The tap that the late sample seen now belongs to: sel set at edge n-2 is sampled
+  // (after the mux, the tree and the decision) by the synchroniser flop at n-1 and seen by
+  // this logic at edge n.
   logic [2:0] obs_tap;
-  assign obs_tap = sel_d2;
+  assign obs_tap = sel_d1;
 
   logic [2:0] tap_target;
   assign tap_target = force_tap ? ftap : (tap_rule ? tap_k - 3'd1 : tap_k);
@@ -452,7 +537,7 @@ module dotap_ctrl #(
     none_n  = tap_none;
     if (!found) begin
       if (dir == 2'd0) begin
-        // The sample of s0 (sel stood on s0 for three cycles before the search).
+        // The sample of s0 (sel stood on s0 before the search).
         dir_n = late_s ? 2'd2 : 2'd1;
       end else if (obs_tap != s0) begin
         if (dir == 2'd1 && late_s) begin
@@ -484,8 +569,9 @@ module dotap_ctrl #(
   // from the logic's first edge in every state; they are cleared while the park or the
   // detector reset is on and for one edge after (the flags seen then were sampled before
   // the release).
-  logic       in_win;
-  assign in_win = ~lag_w_s & ~lead_w_s;
+  logic       in_win, hd_d;
+  assign in_win = ~sn1[4] & ~sn1[5];  // the falling-edge samples, half a cycle old
+  assign hd_d   = sn1[3];
   logic [3:0] icnt, ocnt, hcnt;
   logic [3:0] icnt_n, ocnt_n, hcnt_n;
   logic       win_ok, win_ok_n, out_n, harm_n;
@@ -505,13 +591,36 @@ module dotap_ctrl #(
     end else begin
       icnt_n = in_win ? sat_inc(icnt) : 4'd0;
       ocnt_n = in_win ? 4'd0 : sat_inc(ocnt);
-      hcnt_n = (in_win && !hdet_s) ? sat_inc(hcnt) : 4'd0;
+      hcnt_n = (in_win && !hd_d) ? sat_inc(hcnt) : 4'd0;
     end
     out_n  = (ocnt_n >= t_loss);
     harm_n = (hcnt_n >= t_harm);
     if (det_clr || out_n) win_ok_n = 1'b0;
     else if (icnt_n >= t_lock) win_ok_n = 1'b1;
     else win_ok_n = win_ok;
+  end
+
+  // Loss by share: a bucket b in 0 .. B = 4 * SHARE_DEPTH, in S_LOCKED only (0 on entering
+  // it), on each sample that the lock detector uses and is not cleared or blanked (the
+  // window flags ignored after a band step): a bad sample (out of the window, or in it with
+  // hdet = 0) adds SHARE_WT (saturating at B), a good one takes 1 (floor 0). b reaching B is
+  // a loss (share_n): a bad share above 1 / (SHARE_WT + 1) gets there, whatever the mix, and
+  // with every sample bad within ceil(B / SHARE_WT) samples.
+  logic [5:0] bkt, bkt_n, c_bfull;
+  logic       share_n, bkt_on, bad_s;
+  assign c_bfull = {t_sdep, 2'b00};
+  assign bad_s   = !(in_win && hd_d);
+  assign bkt_on  = (state == S_LOCKED) && !det_clr && blank_done;
+  always_comb begin
+    if (state != S_LOCKED) bkt_n = 6'd0;
+    else if (!bkt_on) bkt_n = bkt;
+    else if (bad_s) bkt_n = ({1'b0, bkt} + {3'b000, t_swt} >= {1'b0, c_bfull}) ? c_bfull : bkt + {2'b00, t_swt};
+    else bkt_n = (bkt == 6'd0) ? 6'd0 : bkt - 6'd1;
+    share_n = bkt_on && (bkt_n >= c_bfull);
+  end
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin
+    if (!rst_i_n) bkt <= 6'd0;
+    else bkt <= bkt_n;
   end
 
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
@@ -546,7 +655,13 @@ module dotap_ctrl #(
   logic       far_up;  // direction of the last drift step
   logic [3:0] far_cnt;  // successive drift steps in one direction with no clear sample
   logic       step_due, far_n;
-  assign step_due = (state == S_LOCKED) && !force_band && !track_dis && blank_done &&
+  // In S_LOCKED before locked has risen, a vc_lo that asks for a scan or a +8 (as in S_ACQ;
+  // not at L = 56, where the limit rule acts) continues the acquisition instead of a step.
+  logic acq_lo;
+  logic got_lock;  // locked has risen since the acquisition began
+  assign acq_lo = (state == S_LOCKED) && !got_lock && !force_band && blank_done &&
+                  (scanned ? lo_f : scan_go) && (code != L_MAX);
+  assign step_due = (state == S_LOCKED) && !acq_lo && !force_band && !track_dis && blank_done &&
                     (can_more || can_less) && !at_limit && (dwell_up == can_more) && cnt_done;
   // Only where a re-acquisition starts nearer: up (the period is longer than this band
   // holds), or down from above the start band (shorter). A walk down at or below L_START
@@ -554,8 +669,7 @@ module dotap_ctrl #(
   // 4.0 GHz), which a restart would only repeat.
   assign far_n = step_due && !far_clear && (far_up == can_more) && ({1'b0, far_cnt} + 5'd1 >= {1'b0, C_FAR}) &&
                  (can_more || code > t_lstart);
-  assign loss   = (state == S_LOCKED) && det_on && (out_n || harm_n || far_n) && !restart;
-  logic       got_lock;  // locked has risen since the acquisition began
+  assign loss   = (state == S_LOCKED) && det_on && (out_n || harm_n || far_n || share_n) && !restart;
   logic [1:0] fails;  // acquisitions in a row that ended in a loss without lock
   logic       lol_retry;  // lol was set by RETRY such acquisitions
 
@@ -601,10 +715,11 @@ module dotap_ctrl #(
       band_lim <= 1'b0;
       dwell_up <= 1'b0;
       probe_on <= 1'b0;
-      probe_wt <= 1'b0;
+      probe_n  <= 3'd0;
+      probe_last <= 1'b0;
       probe_long <= 1'b0;
+      acq1     <= 1'b1;
       sel_d1   <= 3'd0;
-      sel_d2   <= 3'd0;
       s0       <= 3'd0;
       dir      <= 2'd0;
       found    <= 1'b0;
@@ -617,11 +732,11 @@ module dotap_ctrl #(
       nl = lol_q;
       // Pipelines that every state keeps.
       sel_d1 <= sel_q;
-      sel_d2 <= sel_d1;
       if (blank != 8'd0) blank <= blank - 8'd1;
 
       if (restart) begin
         ns       = S_RESET;
+        acq1     <= 1'b0;
         cnt      <= C_RST;
         nc       = t_lstart;
         cp_rst_q <= 1'b1;
@@ -634,11 +749,12 @@ module dotap_ctrl #(
         // Re-acquisition through the restart sequence, with no register write; after RETRY
         // acquisitions in a row that ended so without lock, lol instead (and no more tries
         // until clr_lol).
-        if (!got_lock && (fails + 2'd1 >= t_retry)) begin
+        if (!got_lock && ({1'b0, fails} + 3'd1 >= {1'b0, t_retry})) begin
           nl = 1'b1;
           lol_retry <= 1'b1;
         end else begin
           ns       = S_RESET;
+          acq1     <= 1'b0;
           cnt      <= C_RST;
           nc       = t_lstart;
           cp_rst_q <= 1'b1;
@@ -646,7 +762,7 @@ module dotap_ctrl #(
           scanned  <= 1'b0;
           sel_q    <= step_to(sel_q, 3'd0);
         end
-        fails    <= got_lock ? 2'd0 : fails + 2'd1;
+        fails    <= got_lock ? 2'd0 : (fails == 2'd3) ? fails : fails + 2'd1;
         got_lock <= 1'b0;
       end else begin
         case (state)
@@ -686,8 +802,8 @@ module dotap_ctrl #(
                 ns       = S_SCAN;
                 cp_rst_q <= 1'b1;  // the park first; L unchanged on this edge
                 probe_on <= 1'b0;
-                probe_wt <= 1'b0;
-                probe_long <= first;  // entered on the first-edge rule: a long period
+                probe_n  <= 3'd0;
+                probe_long <= acq1 & long_lo;  // vc_lo early after rst_n: a long period
                 // SCAN_SETTLE - 1 edges from this one to the tap search at the earliest
                 cnt      <= c_scanset - 8'd1;
               end else begin
@@ -698,8 +814,13 @@ module dotap_ctrl #(
               end
             end else if (state == S_ACQ) begin
               if (!cnt_done) cnt <= cnt - 8'd1;
-              else if (force_tap) ns = S_LOCKED;
-              else begin
+              else if (force_tap) begin
+                // The forced tap: S_LOCKED with its counts loaded, as from the tap search.
+                ns      = S_LOCKED;
+                cnt     <= c_dwell;
+                lim_cnt <= c_limit;
+                blank   <= 8'd0;
+              end else begin
                 ns       = S_TAP;
                 s0       <= sel_q;
                 dir      <= 2'd0;
@@ -714,8 +835,12 @@ module dotap_ctrl #(
               found    <= found_n;
               tap_k    <= k_n;
               tap_none <= none_n;
-              if (force_tap) ns = S_LOCKED;
-              else if (found_n) begin
+              if (force_tap) begin
+                ns      = S_LOCKED;
+                cnt     <= c_dwell;
+                lim_cnt <= c_limit;
+                blank   <= 8'd0;
+              end else if (found_n) begin
                 // Walk to the chosen tap; locked rises on the edge that puts sel there.
                 sel_q <= sel_next;
                 if (sel_next == pick_n) begin
@@ -733,39 +858,65 @@ module dotap_ctrl #(
             // Entry edge E: the park starts with L unchanged (the loop left vctrl low, where
             // a slower band could put the line beyond two periods and the detector on the
             // wrong pair of edges). E + 1: L = PROBE, with vctrl parked (cp.sp: about a
-            // nanosecond) and the bias following. E + 2: the probe's lag, sampled by the
-            // first synchroniser flop on the falling edge E + 3/2 (half a cycle after L
-            // changed, 1.5 cycles after the park started), picks PROBE when it is 0: the
-            // line, if the park has not settled yet, is only slower than it will be. A 1 is
-            // read again on E + 3 (the sample at E + 5/2: the bias lags the park by about a
-            // nanosecond, and at 4.0 GHz E + 3/2 is 3 ns after the park started): 1 again
-            // picks BAND_FAST, or BAND_LONG after an entry on the logic's first edge. The
-            // loop is then released after one cycle of detector reset (S_REL).
+            // nanosecond) and the bias following. From E + 2 on, one read a cycle of the
+            // probe's lag, sampled by the first synchroniser flop on the falling edge before
+            // (the first at E + 3/2, half a cycle after L changed); the pick waits for two
+            // successive reads that agree (E + 3 at the earliest): 0 picks PROBE, and the
+            // loop is released on that edge (the detector kept its pairing: the probe is a
+            // rise in delay and the line at the park is faster than T); 1 picks BAND_FAST, or
+            // BAND_LONG when vc_lo came within one and a half cycles of the release of rst_n
+            // (long_lo, the first acquisition only), and the loop is released after one cycle
+            // of detector reset (S_REL). PROBE_READS reads without two agreeing pick
+            // BAND_FAST (the band that holds any period a scan can meet).
             if (!cnt_done) cnt <= cnt - 8'd1;
             if (!probe_on) begin
               nc       = 6'(PROBE);
               probe_on <= 1'b1;
-            end else if (sn1[2] && !probe_wt) probe_wt <= 1'b1;
-            else begin
-              ns       = S_REL;
-              nc       = !sn1[2] ? 6'(PROBE) : probe_long ? 6'(BAND_LONG) : 6'(BAND_FAST);
-              pd_rst_q <= 1'b1;
-              scanned  <= 1'b1;
+            end else if (probe_n == 3'd0 || (sn1[2] != probe_last && probe_n != 3'(PROBE_READS - 1))) begin
+              probe_last <= sn1[2];
+              probe_n    <= probe_n + 3'd1;
+            end else begin
+              scanned <= 1'b1;
+              if (sn1[2] == probe_last && !sn1[2]) begin
+                // PROBE: released on this edge.
+                cp_rst_q <= 1'b0;
+                if (cnt_done && force_tap) begin
+                  ns      = S_LOCKED;
+                  cnt     <= c_dwell;
+                  lim_cnt <= c_limit;
+                  blank   <= 8'd0;
+                end else if (cnt_done) begin
+                  ns       = S_TAP;
+                  s0       <= sel_q;
+                  dir      <= 2'd0;
+                  found    <= 1'b0;
+                  tap_none <= 1'b0;
+                  late_vec <= 8'd0;
+                end else begin
+                  ns  = S_ACQ;
+                  cnt <= cnt - 8'd1;
+                end
+              end else begin
+                ns       = S_REL;
+                nc       = (sn1[2] == probe_last && probe_long) ? 6'(BAND_LONG) : 6'(BAND_FAST);
+                pd_rst_q <= 1'b1;
+              end
             end
           end
 
           S_REL: begin
-            // The detector was reset for one cycle with vctrl parked: release both. The tap
-            // search starts SCAN_SETTLE - 1 edges after the scan's entry at the earliest:
-            // after a PROBE pick on this edge (the band has been PROBE since E + 1, so the
-            // search's first sample, from the edge before, is of that band); after BAND_FAST
-            // or BAND_LONG one edge later, so that its first sample, of s0, is taken on the
-            // release edge in the band picked (the logic bench's harmonic_3g read tap 0
-            // wrong with a sample from S_REL's edge).
+            // The detector was reset for one cycle with vctrl parked and the band picked
+            // (BAND_FAST or BAND_LONG): release both. The tap search starts on this edge when
+            // SCAN_SETTLE - 1 edges from the scan's entry have passed: its first sample, of
+            // s0, is taken on this edge, a cycle after the band changed.
             cp_rst_q <= 1'b0;
             pd_rst_q <= 1'b0;
-            if (cnt_done && code == 6'(PROBE) && force_tap) ns = S_LOCKED;
-            else if (cnt_done && code == 6'(PROBE)) begin
+            if (cnt_done && force_tap) begin
+              ns      = S_LOCKED;
+              cnt     <= c_dwell;
+              lim_cnt <= c_limit;
+              blank   <= 8'd0;
+            end else if (cnt_done) begin
               ns       = S_TAP;
               s0       <= sel_q;
               dir      <= 2'd0;
@@ -773,8 +924,8 @@ module dotap_ctrl #(
               tap_none <= 1'b0;
               late_vec <= 8'd0;
             end else begin
-              ns       = S_ACQ;
-              cnt      <= cnt_done ? 8'd1 : cnt - 8'd1;
+              ns  = S_ACQ;
+              cnt <= cnt - 8'd1;
             end
           end
 
@@ -783,7 +934,26 @@ module dotap_ctrl #(
             // As in S_ACQ: the detector is held in reset while a forced walk moves L down and
             // re-arms when the walk ends, also when it ends because force_band is cleared.
             pd_rst_q <= force_band && (fband < code);
-            if (force_band) begin
+            if (acq_lo) begin
+              // The tap search ended before locked rose and vc_lo says that the period is
+              // beyond this band: the acquisition goes on as in S_ACQ (the park scan the
+              // first time, then +8), since the search can end before the vc_lo of a band
+              // too fast comes (a PROBE pick's release).
+              pd_rst_q <= 1'b0;
+              if (!scanned) begin
+                ns       = S_SCAN;
+                cp_rst_q <= 1'b1;
+                probe_on <= 1'b0;
+                probe_n  <= 3'd0;
+                probe_long <= acq1 & long_lo;
+                cnt      <= c_scanset - 8'd1;
+              end else begin
+                ns = S_ACQ;
+                nc    = band_up(code);
+                cnt   <= c_scanset;
+                blank <= c_blank;
+              end
+            end else if (force_band) begin
               nc       = code_to(code, fband);
               cnt      <= c_dwell;
               lim_cnt  <= c_limit;
@@ -843,12 +1013,13 @@ module dotap_ctrl #(
   // ---------------------------------------------------------------------------
   // Events: sticky loss_seen and harm_seen (write 1 to clear; an event on the edge of the
   // clearing write wins) and the saturating count of losses (cleared with loss_seen).
-  logic       loss_seen, harm_seen;
+  logic       loss_seen, harm_seen, share_seen;
   logic [7:0] lossn;
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
     if (!rst_i_n) begin
       loss_seen <= 1'b0;
       harm_seen <= 1'b0;
+      share_seen <= 1'b0;
       lossn     <= 8'd0;
     end else begin
       if (loss) begin
@@ -860,6 +1031,8 @@ module dotap_ctrl #(
       end
       if (loss && harm_n) harm_seen <= 1'b1;
       else if (wr_ldet && reg_wdata[1]) harm_seen <= 1'b0;
+      if (loss && share_n) share_seen <= 1'b1;
+      else if (wr_ldet && reg_wdata[7]) share_seen <= 1'b0;
     end
   end
 
@@ -882,8 +1055,9 @@ module dotap_ctrl #(
       A_TAP:    reg_rdata = {1'b0, tap_k - 3'd1, 1'b0, tap_k};
       A_LATEV:  reg_rdata = late_vec;
       A_LDET:
-      reg_rdata = {1'b0, lead_w_s, lag_w_s, hdet_s, win_ok, lol_retry, harm_seen, loss_seen};
+      reg_rdata = {share_seen, lead_w_s, lag_w_s, hdet_s, win_ok, lol_retry, harm_seen, loss_seen};
       A_LOSSN:  reg_rdata = lossn;
+      A_LSHARE: reg_rdata = {t_sdep, t_swt};
       default:  reg_rdata = 8'h00;
     endcase
   end

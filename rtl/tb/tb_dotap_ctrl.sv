@@ -59,76 +59,79 @@
 //     window), force_hd0 holds hdet at 0. A frequency step changes T (and clk_lg) at once
 //     and sets m_ord from D / T (the pairing the detector keeps).
 //   - late(sel): the return edge through tap s lies frac(PHI0 + s/8) periods after the
-//     input edge; with the decision threshold THR = -T/16, late = 1 when
-//     frac(PHI0 + s/8 - THR) < RUN/8 (a run of RUN = 3, 4 or 5 taps). PHI0 takes the 16
+//     input edge; with the decision threshold THR_PS = -16 ps (the skew decision of
+//     cells/dotap.sp, dotap_skewdec: a fixed time at every frequency, -T/16 only at 4.0 GHz),
+//     late = 1 when frac(PHI0 + s/8 - THR_PS / T) < RUN/8 (a run of RUN = 3, 4 or 5 taps). PHI0 takes the 16
 //     values i/16 + 1/32, so that no tap lies on a boundary. late follows sel after a
 //     transport delay of 0.3 to 0.6 clk_lg cycle (random per step).
 //
 // Reference synchroniser (the header's timing): the inputs are sampled on the falling
 // edge, again on the rising edge, and a window flag counts when two successive samples
-// agree. The testbench keeps its own copy of that chain on the model's flags; it gives,
-// for every rising edge, the filtered flags that the logic sees there.
+// agree. The testbench keeps its own copy of that chain on the model's flags (and of the
+// first real samples of vc_hi and vc_lo on both edges after the release of rst_n); it
+// gives, for every rising edge, the samples and filtered flags that the logic sees there.
 //
 // Expected start-up path (from the tables, with settled flags): with T > D_slow(L) (vc_lo)
 // the park scan the first time, then +8 per vc_lo; vc_hi is not acted on before lock. The
-// scan has one probe: it picks BAND_FAST when D_park(PROBE) > T, PROBE otherwise. The park
-// starts on the scan's entry edge E with L unchanged, PROBE is set on E + 1, and its lag is
-// sampled on the falling edge E + 3/2 (4 T after the band step, 12 T after the park
-// started, where the model's lag has followed both) and acted on at E + 2; a 1 is read again
-// from the sample at E + 5/2, acted on at E + 3. The case
-// "probe boundary" puts T just below and just above D_park(PROBE). After lock, with T < D(0.695) the loop
-// sits above the window (between the fast end and the park, or above the park beyond the
-// corners) and drift tracking steps L down one cell per DWELL edges of vc_hi, BLANK edges
-// apart, until the window holds T; the steps are checked against the tables' count and,
-// edge for edge, against that rule applied to the reference flags.
+// scan has one probe: it picks a band (BAND_FAST, or BAND_LONG when the reference chain
+// shows vc_lo within 1.5 cycles of the release) when D_park(PROBE) > T, PROBE otherwise.
+// The park starts on the scan's entry edge E with L unchanged, PROBE is set on E + 1, its
+// lag is read on E + 2, E + 3, ... from the falling-edge samples at E + 3/2, E + 5/2, ...
+// (the first 4 T after the band step, 12 T after the park started, where the model's lag
+// has followed both), and the pick comes on the first read that agrees with the one before.
+// The case "probe boundary" puts T just below and just above D_park(PROBE). After lock,
+// with T < D(0.695) the loop sits above the window (between the fast end and the park, or
+// above the park beyond the corners) and drift tracking steps L down one cell per DWELL
+// edges of vc_hi, BLANK edges apart, until the window holds T; the steps are checked
+// against the tables' count and, edge for edge, against that rule applied to the
+// reference flags.
 //
 // ---------------------------------------------------------------------------------------
 // Lock time, counted in rising edges of clk_lg from the release of rst_n (edge 1 is the
 // first rising edge after it) to the edge after which locked is 1. From the RTL:
-//   - Synchronisers: a flag sampled at the falling edge n - 3/2 is in sn2 on edge n, the
-//     sample at n - 5/2 in sn3, the one at n - 7/2 in sn4. A filtered vc_lo (lo_f, two
-//     samples) is acted on after a park scan; before it the scan needs lo_3 = lo_f & sn4
-//     (three successive samples, n - 3/2 .. n - 7/2).
+//   - Synchronisers: a flag sampled at the falling edge n - 1/2 is in the first flop on
+//     edge n, the sample at n - 3/2 in sn2, the one at n - 5/2 in sn3. A filtered vc_lo
+//     (lo_f, sn2 and sn3) is acted on after a park scan; before it the scan needs lo_3
+//     (three successive falling-edge samples, n - 1/2 .. n - 5/2) or, on edge 3, the early
+//     rule (vc_lo in the first real falling-edge or rising-edge sample after the release).
 //   - The logic leaves reset on edge 2 (edge 3 is the first that it acts on) and counts
 //     ACQ_SETTLE - 2 more edges: the tap search (S_TAP) starts on edge ACQ_SETTLE (5).
 //     After a restart the release edge r0 (S_RESET to S_ACQ, cnt = ACQ_SETTLE) gives S_TAP
 //     on r0 + ACQ_SETTLE; r0 = restart edge + max(RST_CYCLES, the taps from sel to 0).
-//   - A park scan starts on edge M, the first edge with go: vc_lo (and not vc_hi) in the
-//     sample of the logic's first edge after rst_n (edge 3, the sample at 3/2), or in a
-//     sample with lead_w, or lo_3 (M >= 3; M >= r0 + 1 after a restart). On M the park
-//     starts with L unchanged; PROBE is set on M + 1; its lag, sampled on the falling edge
-//     M + 3/2 by the first synchroniser flop, is acted on at M + 2: lag = 0 gives S_REL on
-//     M + 2 with PROBE; lag = 1 is read again from the sample at M + 5/2 on M + 3: S_REL
-//     there with BAND_FAST (1; BAND_LONG when M is edge 3, the logic's first after rst_n)
-//     or PROBE (0). The release is S_REL + 1; the tap search starts on max(M + SCAN_SETTLE
-//     - 1, S_REL + 1) after a PROBE pick (on the release) and on max(M + SCAN_SETTLE - 1,
-//     S_REL + 2) after BAND_FAST or BAND_LONG.
-//   - A band step up after the scan (lo_f on edge u, no sooner than S_REL + 2 and BLANK + 1
-//     edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP on u + SCAN_SETTLE.
+//   - A park scan starts on edge M, the first edge with go (M >= 3; M >= r0 + 1 after a
+//     restart). On M the park starts with L unchanged; PROBE is set on M + 1; the pick on
+//     s, the first read from M + 3 on that agrees with the one before (or M + 1 +
+//     PROBE_READS: BAND_FAST). After PROBE the release is on s and the tap search starts on
+//     max(M + SCAN_SETTLE - 1, s); after a band pick S_REL is on s (the release on s + 1)
+//     and the tap search starts on max(M + SCAN_SETTLE - 1, s + 1).
+//   - A band step up after the scan (lo_f on edge u, no sooner than s + 1 (PROBE) or s + 2
+//     (a band) and BLANK + 1 edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP
+//     on u + SCAN_SETTLE. The step can come in S_LOCKED before locked has risen (the
+//     search can end before the vc_lo).
 //   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
 //     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
 //     e + 1 .. x - 1, the edge x does not. The next search starts from that tap (the
 //     testbench steps its search reference edge for edge to find it).
 //   - The tap search from s0: the sample of s0 on entry + 1 gives the direction; sel then
 //     walks one tap a cycle (at most four from s0); late of the tap set on edge n is seen
-//     on n + 3 (two rising-edge flops; obs_tap = sel_d2); the first change, seen j taps
-//     from s0 (j <= 4; four like s0 count as a run of five), is seen on entry + 3 + j, sel
+//     on n + 2 (one rising-edge flop; obs_tap = sel_d1); the first change, seen j taps
+//     from s0 (j <= 4; four like s0 count as a run of five), is seen on entry + 2 + j, sel
 //     moves toward the target on that edge, and locked rises on the edge that puts sel on
-//     the target: lock on entry + 3 + j + max(d - 1, 0), d = taps from sel to the target
-//     on entry + 3 + j; that is entry + 5 to entry + 7 (TAP_MIN, TAP_MAX).
-//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 7 = 12; scan:
-//   N <= max(M + SCAN_SETTLE - 1, M + 5) + TAP_MAX = M + 12; with +8 steps, N <= u_last + SCAN_SETTLE + TAP_MAX =
-//   u_last + 11 (after a restart the same, counted from r0); locked also waits for win_ok
-//   (LOCK_CNT in-window samples), which the reference lock detector checks on every edge.
-//   With this model's vc_lo (from the park to below the window in about a cycle, then the
-//   comparator and the synchroniser) M is 3 to 7 (6 and 8 with the pulses that the
-//   three-sample case injects): on M = 8 the scan ends a tap search begun on edge 5. The
-//   testbench computes the exact expected edge from the expected path, the reference flags
-//   and the tap model, and checks N against it and against the bound.
+//     the target: lock on entry + 2 + j + max(d - 1, 0), d = taps from sel to the target
+//     on entry + 2 + j; that is entry + 3 to entry + 6 (TAP_MIN, TAP_MAX).
+//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 6 = 11; scan:
+//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 12; with +8 steps,
+//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 10 (after a restart the same, counted
+//   from r0); locked also waits for win_ok (LOCK_CNT in-window samples), which the
+//   reference lock detector gives on every edge. The testbench computes the exact
+//   expected edge from the expected path, the reference flags, the tap model and the
+//   reference lock detector's win_ok, and checks N against it and against the bound.
 //
 // ---------------------------------------------------------------------------------------
 // Reference lock detector (rtl/README.md, "Lock detector"; every edge after edge 3 of a
-// release, every case): the reference synchroniser's samples of lag_w, lead_w and hdet, the
+// release, every case): the reference synchroniser's first-flop samples of lag_w, lead_w
+// and hdet, the share bucket ("Loss by share": SHARE_WT up on a bad sample, 1 down on a
+// good one, full at 4 SHARE_DEPTH; in S_LOCKED, not blanked), the
 // counts of successive in-window, out-of-window and in-window hdet = 0 samples (cleared
 // when cp_rst or pd_rst was high before the edge or the edge before), win_ok with its
 // hysteresis, with the counts that the testbench has written (shadows, clamps applied):
@@ -156,11 +159,15 @@
 // edge on which a forced walk moves L down and is 0 outside S_REL, S_RESET and those
 // edges; the detector's pairing is never lost. Park scan (every scan in every case, from
 // the reference synchroniser on the model's flags): S_SCAN is entered only on an edge with
-// go (above), with L unchanged, and then runs edge for edge: L = PROBE on E + 1; S_REL on
-// E + 2 with PROBE when the falling-edge lag sample at E + 3/2 is 0; otherwise S_SCAN on
-// E + 2 and S_REL on E + 3 with BAND_FAST or PROBE from the sample at E + 5/2 (a restart
-// ends the check). A +8 step comes only after a park scan, on an edge with a
-// filtered vc_lo.
+// go (above), with L unchanged, and then runs edge for edge: L = PROBE on E + 1; S_SCAN
+// with PROBE until the first read (E + 3 on) that agrees with the one before; then the
+// release with PROBE (cp_rst and pd_rst 0: S_TAP, S_ACQ or S_LOCKED) on two reads of 0,
+// S_REL with BAND_FAST or BAND_LONG on two of 1, S_REL with BAND_FAST on the last read
+// without two agreeing (a restart ends the check). A +8 step comes only after a park scan,
+// on an edge with a filtered vc_lo. From the definition of Locked (the flag means an error
+// within the limit): in S_LOCKED, with every sample bad (a window flag set or hdet = 0,
+// read from the flags themselves, not through the controller's rule) for
+// ceil(4 SHARE_DEPTH / SHARE_WT) successive samples, locked is low.
 //
 // Cases (named; the count is printed with the failures):
 //   - parameters: the localparams against the instance.
@@ -212,6 +219,16 @@
 //     written with a restart (lol cleared, the restart runs); after a restart the counts
 //     start afresh (locked waits LOCK_CNT samples from S_LOCKED); vc_hi and vc_lo together
 //     (before and after lock) are ignored.
+// Appended with acquisition_2g attempt 3 and issue 13 (at the end of the run, so that the
+// cases before keep their seeds): vc_lo from 1.1 cycles after the release (no early scan,
+// three samples, BAND_LONG); a lag glitch on the probe's first read, at a PROBE and at a
+// band period (the third read decides); loss by share: the review's pattern
+// (seven out of the window, three in it with hdet = 0, 2000 cycles: locked falls on the
+// 11th sample), shares 1/3, 2/7 and 3/10 (a loss), 1/4, 1/5 and 1/8 in runs of two (none),
+// with loss_seen, share_seen (w1c alone) and LOSSN; force_tap at start-up into a lock that
+// tracking follows (the first step DWELL edges after S_LOCKED); a CTRL write with restart
+// or clr_lol keeps the mode bits. The tap model's threshold is -16 ps at every period (it
+// was -T/16); the register case reads and clamps LSHARE at 0xF (no reserved address).
 // Changed on purpose with the lock detector (each case says so where it changed): lol
 // at the fast limit now drops locked; locked reads 0 in STATUS at a forced L = 56 (out of
 // the window); force_tap at start-up locks on the first edge with win_ok. With the far
@@ -238,6 +255,9 @@ module tb_dotap_ctrl;
   localparam int RETRY = 3;
   localparam int FAR_STEPS = 4;  // a parameter only (no register)
   localparam int PROBE = 36, BAND_FAST = 12, BAND_LONG = 20;
+  localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
+  localparam int SHARE_WT = 3, SHARE_DEPTH = 8;  // loss by share: weight of a bad sample, depth / 4
+  localparam logic [3:0] A_LSHARE = 4'hF;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
   // case checks that T lies within 3 % of it).
   // D_park(36) = 0.99 (4 x 455.9 + 4 x 396.4) / 8 = 421.9 ps.
@@ -254,7 +274,7 @@ module tb_dotap_ctrl;
   localparam logic [3:0] A_LATEV = 4'hC, A_LDET = 4'hD, A_LOSSN = 4'hE;
 
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
-  localparam int TAP_MIN = 5, TAP_MAX = 7;
+  localparam int TAP_MIN = 3, TAP_MAX = 6;
 
   // Model constants.
   localparam int GRID = 23;  // ps
@@ -266,7 +286,7 @@ module tb_dotap_ctrl;
   localparam real TAU_PARK = 300.0;  // ps
   localparam real PARK_SLOW = 2500.0;  // ps, the case "park settling" only
   localparam real TAU_LOOP = 4.0;  // input periods
-  localparam real THR = -1.0 / 16.0;  // skew decision threshold, periods
+  localparam real THR_PS = -16.0;  // skew decision threshold, ps (dotap_skewdec's theta)
   localparam int NBUF = 16384;  // reference flag history (edges)
   localparam real TAU_W = 17.0;  // ps: the window of lag_w and lead_w
 
@@ -274,6 +294,9 @@ module tb_dotap_ctrl;
   // The device.
   logic clk_lg = 1'b0, rst_n = 1'b0;
   logic lag = 1'b0, late = 1'b0, vc_hi_m = 1'b1, vc_lo_m = 1'b0;
+  logic lag_x = 1'b0, late_x = 1'b0;  // injected glitches of lag (the scan) and late (the tap search)
+  wire lag_in = lag ^ lag_x;
+  wire late_in = late ^ late_x;
   logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
   wire vc_hi = vc_hi_m | glitch_hi;
   wire vc_lo = vc_lo_m | glitch_lo;
@@ -296,8 +319,8 @@ module tb_dotap_ctrl;
   dotap_ctrl dut (
       .clk_lg(clk_lg),
       .rst_n(rst_n),
-      .lag(lag),
-      .late(late),
+      .lag(lag_in),
+      .late(late_in),
       .vc_hi(vc_hi),
       .vc_lo(vc_lo),
       .hdet(hdet),
@@ -326,10 +349,17 @@ module tb_dotap_ctrl;
   string case_name = "init";
   int cases_failed = 0;
 
+  // +first_fail (tests/run_mutants.sh): stop at the first failure (a mutant is caught when
+  // failures > 0; the run prints the count so far and ends).
+  bit first_fail = $test$plusargs("first_fail");
   task automatic fail(input string what);
     failures++;
     case_fail++;
     $display("FAIL [%s] at %0t ps: %s", case_name, $time, what);
+    if (first_fail) begin
+      $display("failures = %0d (stopped at the first failure: +first_fail)", failures);
+      $finish;
+    end
   endtask
 
   // Seeded random numbers (xorshift32).
@@ -656,7 +686,7 @@ module tb_dotap_ctrl;
   // Skew detector.
   function automatic bit late_at(input int s);
     real ph;
-    ph = phi0 + real'(s) / 8.0 - THR;
+    ph = phi0 + real'(s) / 8.0 - THR_PS / real'(t_ps);
     ph = ph - $floor(ph);
     return ph < real'(run_len) / 8.0;
   endfunction
@@ -673,35 +703,76 @@ module tb_dotap_ctrl;
   // Reference synchroniser (the header's timing) on the model's flags.
   logic [5:0] r1, r2;
   logic [1:0] r3;
-  logic r4;  // vc_lo one sample older than r3 (the scan's third sample)
+  logic [1:0] r4;  // {vc_hi, vc_lo} one sample older than r3
   always @(negedge clk_lg or negedge rst_n) begin
     if (!rst_n) r1 <= 6'b000000;
-    else r1 <= {lead_w, lag_w, hdet, lag, vc_hi, vc_lo};
+    else r1 <= {lead_w, lag_w, hdet, lag_in, vc_hi, vc_lo};
   end
   always @(posedge clk_lg or negedge rst_n) begin
     if (!rst_n) begin
       r2 <= 6'b000000;
       r3 <= 2'b00;
-      r4 <= 1'b0;
+      r4 <= 2'b00;
     end else begin
       r2 <= r1;
       r3 <= r2[1:0];
-      r4 <= r3[0];
+      r4 <= r3;
     end
   end
   wire ref_hi_f = r2[1] & r3[1] & ~(r2[0] & r3[0]);
   wire ref_lo_f = r2[0] & r3[0] & ~(r2[1] & r3[1]);
-  wire ref_lo_3 = ref_lo_f & r4;  // three successive samples
-  // What starts a park scan on the next rising edge (header): lo_3, or vc_lo (not vc_hi) in
-  // the sample with lead_w, or in the sample of the logic's first edge after rst_n.
-  wire ref_go_nf = ref_lo_3 | (r2[0] & ~r2[1] & r2[5]);
-  wire ref_go_f = ref_lo_3 | (r2[0] & ~r2[1]);
+  // The first samples after the release of rst_n on both edges (header): the first real
+  // falling-edge and rising-edge samples (within one cycle of the release) and the third
+  // real sample of the half-cycle stream (within one and a half).
+  logic [1:0] e_f0 = 2'b00, e_f1 = 2'b00, e_r0 = 2'b00, e_r1 = 2'b00;
+  int e_nf = 0, e_nr = 0;
+  bit e_a = 1'b0;
+  always @(negedge clk_lg or negedge rst_n) begin
+    if (!rst_n) begin
+      e_nf <= 0;
+      e_f0 <= 2'b00;
+      e_f1 <= 2'b00;
+    end else begin
+      if (e_nf == 0) e_f0 <= {vc_hi, vc_lo};
+      if (e_nf == 1) e_f1 <= {vc_hi, vc_lo};
+      if (e_nf < 2) e_nf <= e_nf + 1;
+    end
+  end
+  always @(posedge clk_lg or negedge rst_n) begin
+    if (!rst_n) begin
+      e_nr <= 0;
+      e_r0 <= 2'b00;
+      e_r1 <= 2'b00;
+      e_a  <= 1'b0;
+    end else begin
+      if (e_nr == 0) begin
+        e_r0 <= {vc_hi, vc_lo};
+        e_a  <= (e_nf != 0);
+      end
+      if (e_nr == 1) e_r1 <= {vc_hi, vc_lo};
+      if (e_nr < 2) e_nr <= e_nr + 1;
+    end
+  end
+  wire ref_early = (e_f0 == 2'b01) || (e_r0 == 2'b01);
+  wire ref_long = ref_early || (e_a ? (e_f1 == 2'b01) : (e_r1 == 2'b01));
+  // Three successive falling-edge samples with vc_lo and not vc_hi, the newest in the first
+  // flop (r1): lo_3 on the edge after the third is taken.
+  // (read just after a rising edge, where r2 and r3 have taken the samples at n - 1/2 and
+  // n - 3/2 and r4 that at n - 5/2)
+  wire ref_lo_3 = (r1[1:0] == 2'b01) && (r3 == 2'b01) && (r4 == 2'b01);
+  // What starts a park scan on this rising edge (header): lo_3, or, on the logic's first
+  // edge after rst_n, vc_lo (not vc_hi) in one of the first two real samples.
+  wire ref_go_nf = ref_lo_3;
+  wire ref_go_f = ref_lo_3 | ref_early;
   // Filtered flags (and lo_3, and the synchronised lag) that the logic sees on rising edge
   // n (absolute count cyc).
   bit hi_seen[NBUF];
   bit lo_seen[NBUF];
   bit lo3_seen[NBUF];
   bit go_seen[NBUF];  // the scan's start condition
+  bit long_seen[NBUF];
+  bit win_hist[NBUF];  // the reference lock detector's window condition (win_ok, no harmonic) on edge n  // vc_lo within 1.5 cycles of the release of rst_n, first acquisition
+  bit rl_acq1 = 1'b1;  // no restart or loss since the release of rst_n
   bit lagraw_seen[NBUF];  // lag in the first synchroniser flop (the falling-edge sample) on edge n
   bit lag_seen[NBUF];
   bit win_seen[NBUF];  // in the window: neither lag_w nor lead_w
@@ -711,6 +782,25 @@ module tb_dotap_ctrl;
     #1;
     if (glitch_lo || glitch_hi) glitch_samples++;
   end
+
+  // The park scan's pick (header): for a scan entered on edge e, on edge e + k: -1 while
+  // no two successive reads agree (reads from e + 2 on, one an edge), else the band picked
+  // on that edge: PROBE on two reads of 0, BAND_FAST (BAND_LONG when lng) on two of 1, and
+  // BAND_FAST on the last read (e + 1 + PROBE_READS) without two agreeing.
+  function automatic int scan_pick_ref(input int e, input int k, input bit lng);
+    bit a, b;
+    if (k < 3) return -1;
+    a = lagraw_seen[(e + k - 1) % NBUF];
+    b = lagraw_seen[(e + k) % NBUF];
+    if (a == b) return b ? (lng ? BAND_LONG : BAND_FAST) : PROBE;
+    if (k >= 1 + PROBE_READS) return BAND_FAST;
+    return -1;
+  endfunction
+  // The pick edge of a scan entered on e: the first k (3 .. 1 + PROBE_READS) with a pick.
+  function automatic int scan_pick_edge(input int e);
+    for (int k = 3; k <= 1 + PROBE_READS; k++) if (scan_pick_ref(e, k, 1'b0) >= 0) return e + k;
+    return -1;
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Monitors.
@@ -774,6 +864,7 @@ module tb_dotap_ctrl;
     cap_data = reg_wdata;
   end
   int sh_acq, sh_scan, sh_blank, sh_dwell, sh_limit, sh_harm, sh_lock, sh_loss, sh_lstart, sh_retry;
+  int sh_swt, sh_sdep;
   bit sh_fb, sh_td;  // CTRL.force_band, CTRL.track_dis as written
   bit rt_unk;  // the drift reference's dwell count is not known (see far_ref)
   function automatic int clamp_lo(input int x, input int lo);
@@ -790,6 +881,8 @@ module tb_dotap_ctrl;
     sh_loss = LOSS_CNT;
     sh_lstart = L_START;
     sh_retry = RETRY;
+    sh_swt = SHARE_WT;
+    sh_sdep = SHARE_DEPTH;
     sh_fb = 1'b0;
     sh_td = 1'b0;
   endtask
@@ -806,8 +899,15 @@ module tb_dotap_ctrl;
     d = int'(cap_data);
     case (cap_addr)
       A_CTRL: begin
-        sh_fb = cap_data[0];
-        sh_td = cap_data[3];
+        // (a write with a pulse bit leaves the mode bits as they were)
+        if (cap_data[7:6] == 2'b00) begin
+          sh_fb = cap_data[0];
+          sh_td = cap_data[3];
+        end
+      end
+      A_LSHARE: begin
+        sh_swt  = clamp_lo(d % 16, 1);
+        sh_sdep = clamp_lo(d / 16, 1);
       end
       A_TSET: begin
         sh_acq  = clamp_lo(d % 16, 4);
@@ -925,10 +1025,18 @@ module tb_dotap_ctrl;
     if (st_prev != ST_LOCKED && st == ST_LOCKED) begin
       rt_run = 0;
       rt_blank = 0;
-      rt_unk = (st_prev != ST_TAP);
+      // (every entry to S_LOCKED loads the dwell count, the forced tap's too: header)
+      rt_unk = 1'b0;
     end
   endtask
+  int rl_b = 0;  // the reference bucket (loss by share)
+  int sb_run = 0, sb_max = 0;  // successive bad samples in S_LOCKED (the monitor from the definition)
+  bit share_pat_on = 1'b0;
+  int n_share_ref = 0, tot_share = 0;
+  bit bd_prev = 1'b1;  // the controller's blank count was 0 before the last edge
   task automatic ld_reset();
+    rl_b = 0;
+    win_hist[cyc%NBUF] = 1'b0;
     rf_clear = 1'b1;
     rf_cnt = 0;
     rt_run = 0;
@@ -942,7 +1050,7 @@ module tb_dotap_ctrl;
     rl_fails = 0;
   endtask
   task automatic lockdet_ref(input int st);
-    bit clr, inw, hd, out_n, harm_n, exp_lk, loss_n, rs, cl;
+    bit clr, inw, hd, out_n, harm_n, exp_lk, loss_n, rs, cl, share_n;
     if (cyc - base_cyc < 3) begin
       ld_reset();
       return;
@@ -963,10 +1071,20 @@ module tb_dotap_ctrl;
     end
     out_n = (rl_o >= sh_loss);
     harm_n = (rl_h >= sh_harm);
+    // Loss by share (header): the bucket in S_LOCKED, on the samples not cleared or blanked.
+    begin
+      bit bk_on, bad;
+      bk_on = (st_prev == ST_LOCKED) && !clr && bd_prev;
+      bad = !(inw && hd);
+      if (st_prev != ST_LOCKED) rl_b = 0;
+      else if (bk_on) rl_b = bad ? ((rl_b + sh_swt > 4 * sh_sdep) ? 4 * sh_sdep : rl_b + sh_swt) :
+                                   ((rl_b > 0) ? rl_b - 1 : 0);
+      share_n = bk_on && (rl_b >= 4 * sh_sdep);
+    end
     if (clr || out_n) rl_win = 1'b0;
     else if (rl_i >= sh_lock) rl_win = 1'b1;
     far_eval();
-    loss_n = (st_prev == ST_LOCKED) && !sh_fb && lol_prev !== 1'b1 && (out_n || harm_n || rf_far) && !rs;
+    loss_n = (st_prev == ST_LOCKED) && !sh_fb && lol_prev !== 1'b1 && (out_n || harm_n || rf_far || share_n) && !rs;
     far_commit(st, loss_n, rs);
     if (loss_n) begin
       n_loss_ref++;
@@ -979,6 +1097,10 @@ module tb_dotap_ctrl;
       if (harm_n) begin
         n_harm_ref++;
         tot_harm++;
+      end
+      if (share_n) begin
+        n_share_ref++;
+        tot_share++;
       end
       if (!rl_got && rl_fails + 1 >= sh_retry) begin
         n_retry_lol++;
@@ -1002,6 +1124,7 @@ module tb_dotap_ctrl;
     end
     if (cl) rl_fails = 0;
     exp_lk = (st == ST_LOCKED) && rl_win && !harm_n && lol !== 1'b1;
+    win_hist[cyc%NBUF] = rl_win && !harm_n;
     n_locked_chk++;
     if (locked !== exp_lk)
       fail($sformatf("locked = %b on edge %0d, the reference lock detector gives %b (state %0d, win %b, harm %b, lol %b)",
@@ -1015,12 +1138,14 @@ module tb_dotap_ctrl;
     cyc++;
     hi_seen[(cyc+1)%NBUF] = ref_hi_f;
     lo_seen[(cyc+1)%NBUF] = ref_lo_f;
-    lo3_seen[(cyc+1)%NBUF] = ref_lo_3;
-    go_seen[(cyc+1)%NBUF] = (released && cyc + 1 - base_cyc == 3) ? ref_go_f : ref_go_nf;
+    lo3_seen[cyc%NBUF] = ref_lo_3;
+    go_seen[cyc%NBUF] = (released && cyc - base_cyc == 3) ? ref_go_f : ref_go_nf;
+    long_seen[cyc%NBUF] = ref_long && rl_acq1;
     lagraw_seen[cyc%NBUF] = r1[2];
     lag_seen[(cyc+1)%NBUF] = r2[2];
-    win_seen[(cyc+1)%NBUF] = !r2[4] && !r2[5];
-    hd_seen[(cyc+1)%NBUF] = r2[3];
+    // The lock detector's samples: the first (falling-edge) flop, half a cycle old.
+    win_seen[cyc%NBUF] = !r1[4] && !r1[5];
+    hd_seen[cyc%NBUF] = r1[3];
     st = int'(dut.state);
     code_now = int'(dut.code);
     if (rst_n === 1'b1 && released) begin
@@ -1084,33 +1209,40 @@ module tb_dotap_ctrl;
       // Park scan, edge for edge (header): entered on an edge with go, L unchanged; PROBE on
       // entry + 1; S_REL on entry + 2 with the pick from the falling-edge lag sample.
       if (scan_e >= 0) begin
-        int k, pk;
+        int k, pk, r;
         string bad;
         k = cyc - scan_e;
         bad = "";
         if (st == ST_RESET) scan_e = -1;  // a restart ends the scan
         else begin
-          pk = lagraw_seen[cyc%NBUF] ? BAND_FAST : PROBE;
+          // The reads: the falling-edge lag sample on entry + 2, + 3, ...; the pick on the
+          // first read (from entry + 3) that agrees with the one before, or BAND_FAST on the
+          // last read (entry + 1 + PROBE_READS) without that.
+          r = scan_pick_ref(scan_e, k, long_seen[scan_e%NBUF]);
           if (k == 1 && (st != ST_SCAN || code_now != PROBE))
             bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE", st, code_now);
-          if (k == 2 && !lagraw_seen[cyc%NBUF] && (st != ST_REL || code_now != PROBE))
-            bad = $sformatf("state %0d L %0d, expected S_REL with L = PROBE (lag sample 0)", st, code_now);
-          // Entered on the logic's first edge after rst_n: BAND_LONG in place of BAND_FAST.
-          if (scan_e - base_cyc == 3 && pk == BAND_FAST) pk = BAND_LONG;
-          if (k == 2 && lagraw_seen[cyc%NBUF] && (st != ST_SCAN || code_now != PROBE))
-            bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE (lag sample 1: read again)", st,
-                            code_now);
-          if (k == 3 && (st != ST_REL || code_now != pk))
-            bad = $sformatf("state %0d L %0d, expected S_REL with L = %0d (second lag sample %b)", st, code_now,
-                            pk, lagraw_seen[cyc%NBUF]);
+          else if (k >= 2 && r < 0 && (st != ST_SCAN || code_now != PROBE))
+            bad = $sformatf("state %0d L %0d, expected S_SCAN with L = PROBE (reads %b %b: no two agree yet)", st,
+                            code_now, lagraw_seen[(cyc-1)%NBUF], lagraw_seen[cyc%NBUF]);
+          else if (k >= 2 && r == PROBE && !((st == ST_TAP || st == ST_ACQ || st == ST_LOCKED) && code_now == PROBE &&
+                                             cp_rst === 1'b0 && pd_rst === 1'b0))
+            bad = $sformatf("state %0d L %0d cp_rst %b, expected the release with L = PROBE (two reads of 0)", st,
+                            code_now, cp_rst);
+          else if (k >= 2 && r >= 0 && r != PROBE && (st != ST_REL || code_now != r))
+            bad = $sformatf("state %0d L %0d, expected S_REL with L = %0d (reads %b %b)", st, code_now, r,
+                            lagraw_seen[(cyc-1)%NBUF], lagraw_seen[cyc%NBUF]);
           if (bad != "") begin
             fail($sformatf("park scan entered on edge %0d: on entry + %0d %s", scan_e - base_cyc, k, bad));
             scan_e = -1;
-          end else if (st == ST_REL) begin
+          end else if (k >= 2 && r >= 0) begin
             n_scan_chk++;
             scan_e = -1;
           end
         end
+      end
+      if (st_prev == ST_SCAN && st != ST_SCAN && st != ST_RESET) begin
+        pick_obs = code_now;
+        rel_edge_obs = cyc;
       end
       if (st != st_prev) begin
         if (st == ST_SCAN) begin
@@ -1122,21 +1254,19 @@ module tb_dotap_ctrl;
           if (code_now != code_prev) fail($sformatf("park scan started with L %0d -> %0d, not unchanged", code_prev, code_now));
           scan_e = cyc;
         end
-        if (st == ST_REL) begin
-          if (st_prev == ST_SCAN) begin
-            pick_obs = code_now;
-            rel_edge_obs = cyc;
-          end else n_dn_obs++;
-        end
+        if (st == ST_REL && st_prev != ST_SCAN) n_dn_obs++;
         if (st == ST_TAP) begin
           n_tap_obs++;
           tap_entry_obs = cyc;
           tap_s0_obs = int'(dut.s0);
         end
-        if (st == ST_RESET) n_reset_obs++;
+        if (st == ST_RESET) begin
+          n_reset_obs++;
+          rl_acq1 = 1'b0;
+        end
         if (st == ST_LOCKED) lkst_obs = cyc;
       end
-      if (st == ST_ACQ && (st_prev == ST_ACQ || st_prev == ST_TAP) && code_now > code_prev &&
+      if (st == ST_ACQ && (st_prev == ST_ACQ || st_prev == ST_TAP || st_prev == ST_LOCKED) && code_now > code_prev &&
           !dut.force_band) begin
         n_up_obs++;
         if (n_scan_obs == 0) fail($sformatf("L stepped up %0d -> %0d before any park scan", code_prev, code_now));
@@ -1147,10 +1277,26 @@ module tb_dotap_ctrl;
       if (locked === 1'b1 && locked_prev !== 1'b1) lock_cyc = cyc;
       if (locked === 1'b1 && lol === 1'b1) fail("locked and lol both high");
       if (locked === 1'b1 && st != ST_LOCKED) fail($sformatf("locked high in state %0d", st));
+      // From the definition of Locked (the flag set means the error is within the limit): in
+      // S_LOCKED, with every sample bad (a window flag set, or hdet = 0) for
+      // ceil(4 SHARE_DEPTH / SHARE_WT) successive samples (not blanked after a band step, no
+      // park or detector reset), locked is low on the edge that acts on the last of them
+      // (docs/registers.md, LSHARE).
+      begin
+        bit bad_now;
+        bad_now = (lag_w === 1'b1) || (lead_w === 1'b1) || (hdet === 1'b0);
+        if (st_prev != ST_LOCKED || !bd_prev || cpd1 || cpd2) sb_run = 0;
+        else sb_run = bad_now ? sb_run + 1 : 0;
+        if (sb_run > sb_max) sb_max = sb_run;
+        if (locked === 1'b1 && sb_run >= (4 * sh_sdep + sh_swt - 1) / sh_swt)
+          fail($sformatf("locked high on edge %0d after %0d successive bad samples in S_LOCKED (bound ceil(%0d / %0d))",
+                         cyc - base_cyc, sb_run, 4 * sh_sdep, sh_swt));
+      end
       lockdet_ref(st);
     end else ld_reset();
     cpd2 = cpd1;
     cpd1 = (cp_rst === 1'b1) || (pd_rst === 1'b1);
+    bd_prev = (dut.blank == 8'd0);
     lol_prev = lol;
     shadow_apply();
     band_prev = band;
@@ -1314,12 +1460,12 @@ module tb_dotap_ctrl;
       ts_k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
     end
     tgt = rule ? (ts_k + 7) % 8 : ts_k;
-    sel_f = (s0 + d * ((jj + 2 < 4) ? jj + 2 : 4)) % 8;
+    sel_f = (s0 + d * ((jj + 1 < 4) ? jj + 1 : 4)) % 8;
     ndist = (tgt - sel_f + 8) % 8;
     if (ndist > 4) ndist = 8 - ndist;
-    // The change is seen on entry + 3 + jj; sel moves on that edge, and locked rises on the
+    // The change is seen on entry + 2 + jj; sel moves on that edge, and locked rises on the
     // edge that puts sel on the target.
-    ts_cycles = 3 + jj + ((ndist > 1) ? ndist - 1 : 0);
+    ts_cycles = 2 + jj + ((ndist > 1) ? ndist - 1 : 0);
   endtask
 
   // The tap search edge for edge (the header's rule): sel after edge e + i of a search
@@ -1342,9 +1488,9 @@ module tb_dotap_ctrl;
     tgt = -1;
     hist[0] = s0;
     for (int n = 1; n <= i && n < 64 && !tw_locked; n++) begin
-      if (!found && n >= 4) begin
+      if (!found && n >= 2) begin
         int o;
-        o = hist[n-3];
+        o = hist[n-2];
         if (o != s0) begin
           if (late_at(o) != l0) begin
             found = 1'b1;
@@ -1377,7 +1523,7 @@ module tb_dotap_ctrl;
   endfunction
   // The same for go (what starts the park scan).
   function automatic int first_lo3(input int from, input int upto);
-    for (int n = from; n <= upto && n <= cyc + 1; n++) if (go_seen[n%NBUF]) return n;
+    for (int n = from; n <= upto && n <= cyc; n++) if (go_seen[n%NBUF]) return n;
     return -1;
   endfunction
 
@@ -1391,10 +1537,10 @@ module tb_dotap_ctrl;
   // RTL's bound: the last band decision (S_REL of the slowest scan outcome, or the last
   // +8) plus the settle and the longest tap search. xl_early: the expected path locks in a
   // search before the vc_lo that should end it (the path then cannot be followed).
-  int xl_lock, xl_scan, xl_rel, xl_bound, xl_ulast, xl_s0, xl_tap;
+  int xl_lock, xl_scan, xl_rel, xl_bound, xl_ulast, xl_s0, xl_tap, xl_sl;
   bit xl_early;
   task automatic lock_ref(input int b, input int m0, input bit rule);
-    int e_tap, m, s, nxt, u, cur;
+    int e_tap, m, s, nxt, u, cur, pb;
     bit ok;
     xl_lock = -1;
     xl_scan = -1;
@@ -1418,14 +1564,17 @@ module tb_dotap_ctrl;
           if (tw_locked) xl_early = 1'b1;
           cur = tw_sel;
         end
-        // S_REL on m + 2, or m + 3 when a lag = 1 (the sample at m + 3/2) is read again; the
-        // release on s + 1; the tap search on max(m + SCAN_SETTLE - 1,
-        // s + 1) after a PROBE pick and max(m + SCAN_SETTLE - 1, s + 2) after BAND_FAST.
-        s = m + (lagraw_seen[(m + 2) % NBUF] ? 3 : 2);  // the first lag sample (at m + 3/2)
+        // The pick on s (the first of two agreeing lag reads, m + 3 at the earliest): after
+        // PROBE the release on s and the tap search on max(m + SCAN_SETTLE - 1, s); after
+        // BAND_FAST or BAND_LONG S_REL on s, the release on s + 1 and the tap search on
+        // max(m + SCAN_SETTLE - 1, s + 1).
+        s = scan_pick_edge(m);
+        if (s < 0) ok = 1'b0;
+        pb = (s >= 0 && scan_pick_ref(m, s - m, 1'b0) != PROBE) ? 1 : 0;  // a band pick: S_REL first
         xl_rel = s;
-        e_tap = (m + sh_scan - 1 > s + 1 + xp_scan) ? m + sh_scan - 1 : s + 1 + xp_scan;
-        xl_bound = ((m + sh_scan - 1 > m + 5) ? m + sh_scan - 1 : m + 5) + TAP_MAX;
-        nxt = s + 2;
+        e_tap = (m + sh_scan - 1 > s + pb) ? m + sh_scan - 1 : s + pb;
+        xl_bound = ((m + sh_scan - 1 > m + 2 + PROBE_READS) ? m + sh_scan - 1 : m + 2 + PROBE_READS) + TAP_MAX;
+        nxt = s + 1 + pb;
         for (int i = 0; i < xp_up && ok; i++) begin
           u = first_lo(nxt, nxt + 400);
           if (u < 0) ok = 1'b0;
@@ -1448,6 +1597,9 @@ module tb_dotap_ctrl;
       xl_tap = e_tap;
       tap_search_ref(cur, rule);
       xl_lock = e_tap + ts_cycles;
+      xl_sl = xl_lock;  // S_LOCKED (the tap search's end)
+      // locked also waits for the window (the reference lock detector's win_ok)
+      while (xl_lock <= cyc && !win_hist[xl_lock%NBUF]) xl_lock++;
     end else xl_bound = -1;
   endtask
 
@@ -1518,6 +1670,9 @@ module tb_dotap_ctrl;
     force_lw = 1'b0;
     force_hd0 = 1'b0;
     force_ld0 = 1'b0;
+    lag_x = 1'b0;
+    late_x = 1'b0;
+    share_pat_on = 1'b0;
     allow_harm = 1'b0;
     reg_we = 1'b0;
     shadow_reset();
@@ -1552,6 +1707,7 @@ module tb_dotap_ctrl;
     rst_n = 1'b1;
     base_cyc = cyc;
     released = 1'b1;
+    rl_acq1 = 1'b1;
     #1;
     if (!(cp_rst === 1'b0 && pd_rst === 1'b0)) fail("cp_rst / pd_rst do not fall with rst_n");
   endtask
@@ -1742,12 +1898,23 @@ module tb_dotap_ctrl;
       // np = 3; with np = 1 at pf = 1 (opt 7) the sample of edge 3, go there.
       np = (opt == 3) ? 2 : (opt == 7) ? 1 : 3;
       pf = (opt == 6) ? 4 : (opt == 7) ? 1 : 2;
-      repeat (pf) @(posedge clk_lg);  // edge pf
-      glitch_samples = 0;
-      #(2 * half_ps / 5);
-      glitch_lo = 1'b1;
-      #((np - 1) * 2 * half_ps + 6 * half_ps / 5);
-      glitch_lo = 1'b0;
+      if (opt == 7) begin
+        // From the release to 1/5 cycle after the first falling edge after it: the first
+        // real falling-edge sample (and the rising one of edge 1 when it comes before),
+        // both within one cycle of the release (the early rule).
+        glitch_samples = 0;
+        glitch_lo = 1'b1;
+        @(negedge clk_lg);
+        #(2 * half_ps / 5);
+        glitch_lo = 1'b0;
+      end else begin
+        repeat (pf) @(posedge clk_lg);  // edge pf
+        glitch_samples = 0;
+        #(2 * half_ps / 5);
+        glitch_lo = 1'b1;
+        #((np - 1) * 2 * half_ps + 6 * half_ps / 5);
+        glitch_lo = 1'b0;
+      end
       force_ld0 = 1'b0;
       wait_edges(4);  // edge np + 4: every edge that the pulse can reach is known
       if (glitch_samples != np) fail($sformatf("vc_lo pulse sampled %0d times, not %0d", glitch_samples, np));
@@ -1773,9 +1940,33 @@ module tb_dotap_ctrl;
       if (opt == 7 && e_3 != 3)
         fail($sformatf("the reference chain does not show go first on edge 3 (first %0d): the case cannot check the first-edge rule",
                        e_3));
-      if ((opt == 4 || opt == 6) && !(n_f == 2 && e_f == pf + 3 && n_3 == 1 && e_3 == pf + 4))
+      if ((opt == 4 || opt == 6) && !(n_f == 2 && e_f == pf + 3 && n_3 == 1 && e_3 == pf + 3))
         fail($sformatf("the reference chain does not show lo_f on edges %0d, %0d and go on %0d alone: the case cannot check the rule",
-                       pf + 3, pf + 4, pf + 4));
+                       pf + 3, pf + 4, pf + 3));
+    end
+    if (opt == 9) begin
+      // vc_lo from 1.1 cycles after the release on (the third real sample of the half-cycle
+      // stream at the earliest, never the first two): no scan on edge 3 (not the early
+      // rule), the three-sample rule later, and BAND_LONG (vc_lo within 1.5 cycles).
+      #(2 * half_ps + 2 * half_ps / 10 - 1);
+      glitch_lo = 1'b1;
+      wait_edges(6);
+      glitch_lo = 1'b0;
+    end
+    if (opt == 10 || opt == 11) begin
+      // A glitch of lag on the probe's first read (the falling-edge sample at entry + 3/2):
+      // the two reads disagree, the third decides (the pick on entry + 4).
+      for (int i = 0; i < 40; i++) begin
+        @(posedge clk_lg);
+        #2;
+        if (int'(dut.state) == ST_SCAN) break;
+      end
+      @(posedge clk_lg);  // entry + 1
+      #(4 * half_ps / 5);
+      lag_x = 1'b1;
+      @(negedge clk_lg);
+      #(half_ps / 5);
+      lag_x = 1'b0;
     end
     if (xp_lim) begin
       wait_edges(150);
@@ -1796,6 +1987,15 @@ module tb_dotap_ctrl;
       wait_locked(200);
       n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
       v_at_lock = v;
+      // BAND_LONG in place of BAND_FAST when the reference chain shows vc_lo within 1.5
+      // cycles of the release at the first edge with go (header).
+      begin
+        int mg;
+        mg = first_lo3(base_cyc + 3, base_cyc + 400);
+        exp_first = (mg >= 0) && long_seen[mg%NBUF];
+        exp_path(1'b0, opt == 4 || opt == 6 || opt == 7);
+        pth = path_str(xp_scan, xp_up, xp_lim, xp_trk);
+      end
       // The probe judged while the park settles: the other outcome is accepted (and the rest
       // of the path follows from it) when T lies in the ambiguous range.
       alt = 1'b0;
@@ -1812,7 +2012,8 @@ module tb_dotap_ctrl;
                xp_amb ? $sformatf(" [probe 0 range: D_park %0.4f, d_early %0.4f]", xp_dpk0, xp_dearly0) : "");
       lt_add(name, pth, n, (xl_lock >= 0) ? xl_lock - base_cyc : -1, bnd,
              (xl_scan >= 0) ? xl_scan - base_cyc : -1, xl_s0);
-      if (xl_early) fail("the expected path locks in a tap search before the vc_lo that ends it");
+      // (xl_early: the search ended in S_LOCKED before the vc_lo; the acquisition goes on
+      // from there while locked has not risen, header)
       // Path.
       if ((xp_scan >= 0) != (n_scan_obs != 0) || n_scan_obs > 1)
         fail($sformatf("%0d park scans, expected %0d", n_scan_obs, (xp_scan >= 0)));
@@ -1837,15 +2038,25 @@ module tb_dotap_ctrl;
         fail($sformatf("tap search took %0d edges (TAP_MIN %0d, TAP_MAX %0d)",
                        lock_cyc - tap_entry_obs, TAP_MIN, TAP_MAX));
       if (opt == 3 && n_scan_obs != 0) fail("a vc_lo pulse sampled twice started a park scan");
-      if ((opt == 4 || opt == 6) && (n_scan_obs != 1 || scan_edge_obs - base_cyc != pf + 4))
+      if ((opt == 4 || opt == 6) && (n_scan_obs != 1 || scan_edge_obs - base_cyc != pf + 3))
         fail($sformatf("a vc_lo pulse sampled three times: %0d scans, the last on edge %0d (expected one, on %0d)",
-                       n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1, pf + 4));
+                       n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1, pf + 3));
       if (opt == 6 && xl_s0 == 0) fail("the scan did not end a search that had moved sel: the case cannot run");
       if (opt == 8 && !(n_scan_obs == 1 && lagraw_seen[(scan_edge_obs + 2) % NBUF] &&
                         !lagraw_seen[(scan_edge_obs + 3) % NBUF]))
         fail($sformatf("park settling: %0d scans, lag samples %b then %b (expected one scan, 1 then 0): the case cannot show the second read",
                        n_scan_obs, lagraw_seen[(scan_edge_obs + 2) % NBUF], lagraw_seen[(scan_edge_obs + 3) % NBUF]));
       if (opt == 8 && pick_obs != PROBE) fail($sformatf("park settling: the scan picked %0d, expected PROBE", pick_obs));
+      if (opt == 9 && (n_scan_obs != 1 || scan_edge_obs - base_cyc == 3 || pick_obs != BAND_LONG))
+        fail($sformatf("vc_lo from 1.1 cycles after the release: %0d scans, on edge %0d, pick %0d (expected one, not on 3, BAND_LONG)",
+                       n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1, pick_obs));
+      if ((opt == 10 || opt == 11) && !(n_scan_obs == 1 && lagraw_seen[(scan_edge_obs + 2) % NBUF] !=
+                                        lagraw_seen[(scan_edge_obs + 3) % NBUF] && rel_edge_obs == scan_edge_obs + 4))
+        fail($sformatf("lag glitch on the first read: %0d scans, reads %b %b, pick on entry + %0d (expected reads that disagree and the pick on entry + 4)",
+                       n_scan_obs, lagraw_seen[(scan_edge_obs + 2) % NBUF], lagraw_seen[(scan_edge_obs + 3) % NBUF],
+                       rel_edge_obs - scan_edge_obs));
+      if (opt == 10 && pick_obs != PROBE) fail($sformatf("lag glitch: the scan picked %0d, expected PROBE", pick_obs));
+      if (opt == 11 && pick_obs == PROBE) fail("lag glitch: the scan picked PROBE, expected a band pick");
       if (opt == 7 && (n_scan_obs != 1 || scan_edge_obs - base_cyc != 3))
         fail($sformatf("vc_lo in the first edge's sample: %0d scans, the last on edge %0d (expected one, on 3)",
                        n_scan_obs, (scan_edge_obs >= 0) ? scan_edge_obs - base_cyc : -1));
@@ -1886,6 +2097,112 @@ module tb_dotap_ctrl;
     startup_run("three-sample rule: vc_lo pulse of two samples", 252, 1.0, 1.0, 5, 4, 3);
     startup_run("three-sample rule: vc_lo pulse of three samples", 252, 1.0, 1.0, 5, 4, 4);
     startup_run("three-sample rule: three samples in the tap search", 252, 1.0, 1.0, 5, 4, 6);
+    case_end();
+  endtask
+
+  // Loss by share (docs/registers.md, LSHARE). After a lock at T = 250, c = 1, the samples
+  // follow a pattern (0 good, 1 out of the window: lag_w held at 1, 2 in the window with
+  // hdet = 0) set on each rising edge for the falling-edge sample after it, for n cycles:
+  //   - expect_loss: locked falls within bound samples of the pattern's start (the loss and
+  //     its events: loss_seen, share_seen, LOSSN); the re-acquisitions that follow while the
+  //     pattern lasts are held by the monitor of the definition (no more than
+  //     ceil(4 SHARE_DEPTH / SHARE_WT) bad samples with locked high) and the reference;
+  //   - else: no loss, locked high throughout.
+  task automatic share_case(input string name, input string pat, input int n, input bit expect_loss,
+                            input int bound);
+    int e0, e_fall, len;
+    logic [7:0] r;
+    case_begin($sformatf("loss by share: %s", name));
+    bring_up(250, 1.0, 3, 4, 100);
+    len = pat.len();
+    e0 = cyc + 1;
+    e_fall = -1;
+    sb_max = 0;
+    for (int i = 0; i < n; i++) begin
+      @(posedge clk_lg);
+      #3;
+      force_lw = (pat[i%len] == "1");
+      force_hd0 = (pat[i%len] == "2");
+      if (locked !== 1'b1 && e_fall < 0) e_fall = cyc;
+    end
+    force_lw = 1'b0;
+    force_hd0 = 1'b0;
+    $display("  %s: pattern %s for %0d cycles: locked fell %0d edges after its start (bound %0d); longest run of bad samples in S_LOCKED %0d",
+             name, pat, n, (e_fall >= 0) ? e_fall - e0 : -1, bound, sb_max);
+    if (expect_loss) begin
+      if (e_fall < 0) fail("locked did not fall");
+      else if (e_fall - e0 > bound) fail($sformatf("locked fell on the %0d-th sample, bound %0d", e_fall - e0, bound));
+      reg_read(A_LDET, r);
+      if (r[0] !== 1'b1 || r[7] !== 1'b1) fail($sformatf("LDET = %b: loss_seen and share_seen expected", r));
+      wr(A_LDET, 8'h80);
+      reg_read(A_LDET, r);
+      if (r[7] !== 1'b0 || r[0] !== 1'b1) fail($sformatf("LDET = %b after writing 1 to bit 7: share_seen alone cleared", r));
+      reg_read(A_LOSSN, r);
+      if (r == 8'd0) fail("LOSSN did not count the loss");
+    end else begin
+      if (e_fall >= 0) fail($sformatf("locked fell %0d edges after the pattern's start (a share below the fraction)", e_fall - e0));
+    end
+    // clear lol (the failed re-acquisitions) and let the loop lock again
+    wr(A_CTRL, 8'h40);
+    wr(A_CTRL, 8'h80);
+    wait_locked(200);
+    check_settled("after the share pattern");
+    case_end();
+  endtask
+
+  // force_tap at start-up into a lock that tracking must follow (T = 250, c = 1.31: the lock
+  // between the window's fast end and the park, one step down): S_LOCKED is entered from
+  // S_ACQ with the dwell count loaded, so the first step comes DWELL edges of vc_hi after the
+  // entry at the earliest (the drift reference checks its edge).
+  task automatic force_tap_track_case();
+    int e_step;
+    case_begin("force_tap at start-up: S_LOCKED loads the dwell count, the first step after DWELL (T = 250, c = 1.31)");
+    setup_model(250, 1.31, 1.0, 9, 4);
+    clear_steps();
+    release_rst();
+    @(posedge clk_lg);
+    @(posedge clk_lg);
+    wr(A_FTAP, 8'(tap_rule_k()));  // taken on edge 3
+    wr(A_CTRL, 8'h02);  // taken on edge 4
+    wait_locked(60);
+    wait_edges(3 * (DWELL + BLANK));
+    e_step = first_step_cyc;
+    $display("  force_tap at start: S_LOCKED on edge %0d, first tracking step on edge %0d (%0d steps)",
+             lkst_obs - base_cyc, (e_step >= 0) ? e_step - base_cyc : -1, n_step_dn + n_step_up);
+    if (lkst_obs - base_cyc != ACQ_SETTLE) fail($sformatf("S_LOCKED entered on edge %0d, expected ACQ_SETTLE", lkst_obs - base_cyc));
+    if (n_step_dn + n_step_up == 0 && e_step < 0) begin
+      // the step may come before locked rises (tracking runs in S_LOCKED): count band changes
+      if (int'(dut.code) == L_START) fail("no tracking step: the case cannot show the dwell");
+    end
+    if (int'(dut.code) != L_START - 1) fail($sformatf("L = %0d after tracking, expected %0d", dut.code, L_START - 1));
+    if (n_step_ref == 0) fail("the drift reference saw no step: the case cannot show the dwell");
+    wr(A_CTRL, 8'h00);
+    case_end();
+  endtask
+
+  // A CTRL write with a pulse bit (restart, clr_lol) leaves force_band, force_tap, tap_rule
+  // and track_dis as they were (docs/registers.md, CTRL).
+  task automatic ctrl_pulse_case();
+    logic [7:0] r;
+    case_begin("registers: a CTRL write with restart or clr_lol keeps the mode bits (T = 250)");
+    bring_up(250, 1.0, 0, 4, 100);
+    wr(A_CTRL, 8'h0C);  // tap_rule, track_dis
+    reg_read(A_CTRL, r);
+    if (r !== 8'h0C) fail($sformatf("CTRL = %h after writing 0C", r));
+    wr(A_CTRL, 8'h80);  // restart
+    reg_read(A_CTRL, r);
+    if (r !== 8'h0C) fail($sformatf("CTRL = %h after a restart written alone, expected 0C (mode bits kept)", r));
+    wr(A_CTRL, 8'h40);  // clr_lol
+    reg_read(A_CTRL, r);
+    if (r !== 8'h0C) fail($sformatf("CTRL = %h after clr_lol written alone, expected 0C", r));
+    wr(A_CTRL, 8'hC3);  // both pulses with other mode bits: the bits are not taken
+    reg_read(A_CTRL, r);
+    if (r !== 8'h0C) fail($sformatf("CTRL = %h after writing C3, expected 0C", r));
+    wr(A_CTRL, 8'h00);
+    reg_read(A_CTRL, r);
+    if (r !== 8'h00) fail("CTRL not cleared by a write without pulse bits");
+    wait_locked(200);
+    check_settled("after the CTRL writes");
     case_end();
   endtask
 
@@ -2628,7 +2945,6 @@ module tb_dotap_ctrl;
                pth, xl_s0, lock_cyc - e_rel, xl_lock - e_rel, lock_cyc - e_r);
       lt_add(case_name, {pth, " (from the restart's release)"}, (lock_cyc >= 0) ? lock_cyc - e_rel : -1,
              (xl_lock >= 0) ? xl_lock - e_rel : -1, bnd, (xl_scan >= 0) ? xl_scan - e_rel : -1, xl_s0);
-      if (xl_early) fail("the expected path locks in a tap search before the vc_lo that ends it");
       if (xl_tap >= 0 && tap_entry_obs != xl_tap)
         fail($sformatf("the last tap search started %0d edges after the release, expected %0d",
                        tap_entry_obs - e_rel, xl_tap - e_rel));
@@ -2698,8 +3014,8 @@ module tb_dotap_ctrl;
     lock_ref(base_cyc, 3, 1'b0);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
     $display("  S_LOCKED on edge %0d (the sequence's edge %0d), locked on edge %0d", lkst_obs - base_cyc,
-             xl_lock - base_cyc, n);
-    if (lkst_obs != xl_lock) fail("S_LOCKED not entered on the sequence's edge");
+             xl_sl - base_cyc, n);
+    if (lkst_obs != xl_sl) fail("S_LOCKED not entered on the sequence's edge");
     if (!(lock_cyc > lkst_obs)) fail("locked did not rise after S_LOCKED: the case shows no wait for win_ok");
     if (lock_cyc - (base_cyc + e_exp - 1) < LOCK_CNT + 1)
       fail($sformatf("locked %0d edges after lag_w cleared (fewer than LOCK_CNT + 1)", lock_cyc - base_cyc - e_exp + 1));
@@ -3025,8 +3341,8 @@ module tb_dotap_ctrl;
     if (r !== 8'b0001_1000) fail($sformatf("LDET = %b after a plain lock, expected win_ok 1, hdet 1, the rest 0", r));
     reg_read(A_LOSSN, r);
     if (r !== 8'h00) fail($sformatf("LOSSN = %0d after a plain lock", r));
-    reg_read(4'hF, r);
-    if (r !== 8'h00) fail($sformatf("reserved 0xF reads %h", r));
+    reg_read(A_LSHARE, r);
+    if (r !== 8'(16 * SHARE_DEPTH + SHARE_WT)) fail($sformatf("LSHARE = %h, expected SHARE_DEPTH, SHARE_WT", r));
     // CTRL bits (tap_rule and track_dis; bits 4..7 read 0).
     wr(A_CTRL, 8'h3C);
     reg_read(A_CTRL, r);
@@ -3054,12 +3370,12 @@ module tb_dotap_ctrl;
     // back with its clamp (ACQ_SETTLE >= 4, SCAN_SETTLE >= 3, BLANK >= 4, DWELL, LIMIT,
     // HARM_CNT, LOCK_CNT, LOSS_CNT >= 1). The loop holds its lock meanwhile (the reference
     // lock detector checks locked on every edge with the counts written).
-    for (int a = 0; a < 4; a++) begin
-      ta = (a == 0) ? A_TSET : (a == 1) ? A_TTRK : (a == 2) ? A_TLIM : A_TLOCK;
+    for (int a = 0; a < 5; a++) begin
+      ta = (a == 0) ? A_TSET : (a == 1) ? A_TTRK : (a == 2) ? A_TLIM : (a == 3) ? A_TLOCK : A_LSHARE;
       lo_min = (a < 2) ? 4 : 1;
       hi_min = (a == 0) ? 3 : 1;
       dflt = (a == 0) ? 16 * SCAN_SETTLE + ACQ_SETTLE : (a == 1) ? 16 * DWELL + BLANK :
-          (a == 2) ? 16 * HARM_CNT + LIMIT : 16 * LOSS_CNT + LOCK_CNT;
+          (a == 2) ? 16 * HARM_CNT + LIMIT : (a == 3) ? 16 * LOSS_CNT + LOCK_CNT : 16 * SHARE_DEPTH + SHARE_WT;
       for (int i = 0; i < 16; i++) begin
         lo = (i < lo_min) ? lo_min : i;
         hi = (15 - i < hi_min) ? hi_min : 15 - i;
@@ -3083,18 +3399,18 @@ module tb_dotap_ctrl;
     wr(A_LSTART, 8'(64 * RETRY + L_START));
     // Read-only addresses and the reserved one ignore writes; LDET's w1c bits with no event
     // set change nothing.
-    for (int a = 8; a < 16; a++) begin
+    for (int a = 8; a < 15; a++) begin
       reg_read(4'(a), r);
       ro_before[8*(a-8)+:8] = r;
     end
-    for (int a = 8; a < 16; a++) wr(4'(a), 8'hFF);
-    for (int a = 8; a < 16; a++) begin
+    for (int a = 8; a < 15; a++) wr(4'(a), 8'hFF);
+    for (int a = 8; a < 15; a++) begin
       reg_read(4'(a), r);
       if (r !== ro_before[8*(a-8)+:8])
         fail($sformatf("read-only 0x%h changed by a write: %h -> %h", a, ro_before[8*(a-8)+:8], r));
     end
-    reg_read(4'hF, r);
-    if (r !== 8'h00) fail("reserved 0xF written");
+    reg_read(A_LSHARE, r);
+    if (r !== 8'(16 * SHARE_DEPTH + SHARE_WT)) fail("LSHARE changed by writes elsewhere");
     reg_read(A_CTRL, r);
     reg_read(A_TSET, r2);
     if (r !== 8'h00 || r2 !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail("CTRL or TSET changed by writes elsewhere");
@@ -3270,7 +3586,7 @@ module tb_dotap_ctrl;
     restart_case(2, 250, 1.0, 0);
     restart_case(2, 300, 1.0, 12);
     restart_case(3, 250, 1.0, 3);
-    restart_case(4, 450, 1.0, 9);
+    restart_case(4, 400, 1.0, 9);  // a BAND_FAST pick (S_REL follows only a band pick)
     restart_case(5, 250, 1.0, 10);
 
     // Lock detector, loss and re-acquisition, harmonic, lol.
@@ -3282,6 +3598,27 @@ module tb_dotap_ctrl;
     step_case(250, 500);
     retry_lol_case();
     both_flags_case();
+    // Acquisition attempt 3 (appended, so that the cases before keep their seeds).
+    startup("start-up vc_lo from 1.1 cycles after the release: no early scan, three samples, BAND_LONG (T = 500, c = 1.25)",
+            500, 1.25, 1.0, 5, 4, 9);
+    startup("start-up lag glitch on the probe's first read: reads disagree, PROBE from the third (T = 450, c = 1.0)",
+            450, 1.0, 1.0, 5, 4, 10);
+    startup("start-up lag glitch on the probe's first read: reads disagree, a band from the third (T = 500, c = 1.25)",
+            500, 1.25, 1.0, 5, 4, 11);
+    // Loss by share (appended): the review's pattern, every sample bad (seven out of the
+    // window, three in it with hdet = 0) for 2000 cycles; shares above 1 / (SHARE_WT + 1) =
+    // 1/4 (1/3, 2/7, 3/10 of mixed kinds) and at or below it (1/4, 1/5, 1/8).
+    share_case("the review's pattern (7 out, 3 in with hdet = 0)", "1111111222", 2000, 1'b1,
+               (4 * SHARE_DEPTH + SHARE_WT - 1) / SHARE_WT);
+    share_case("share 1/3 (out)", "100", 600, 1'b1, 200);
+    share_case("share 2/7 (out, hdet = 0)", "1002000", 600, 1'b1, 400);
+    share_case("share 3/10 (hdet = 0)", "2002002000", 800, 1'b1, 500);
+    share_case("share 1/4 (at the fraction)", "1000", 2000, 1'b0, 0);
+    share_case("share 1/5 (below)", "20000", 2000, 1'b0, 0);
+    share_case("share 1/8 (below, in runs of two)", "1100000000000000", 2000, 1'b0, 0);
+    // The smaller findings (appended).
+    force_tap_track_case();
+    ctrl_pulse_case();
 
     // Lock-time table.
     $display("");

@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+# The controller's elaboration checks: dotap_ctrl elaborated with its defaults must build,
+# and with each parameter set below (out of range or unordered) must fail to build.
+# Prints one line a set and "elaboration checks: failures = N"; exits 1 on a failure.
+#   bash rtl/tb/elab_checks.sh        (from the project root)
+set -uo pipefail
+cd "$(dirname "$0")/../.."
+out=$(mktemp -d)
+trap 'rm -rf "$out"' EXIT
+fails=0
+build() {  # build NAME PARAMS...: 0 when it elaborates
+  local name=$1; shift
+  local args=()
+  for p in "$@"; do args+=("-Pdotap_ctrl.$p"); done
+  iverilog -g2012 -s dotap_ctrl "${args[@]}" -o "$out/$name.vvp" rtl/dotap_ctrl.sv > "$out/$name.log" 2>&1
+}
+if build defaults; then echo "defaults: builds"; else echo "defaults: FAIL (does not build)"; cat "$out/defaults.log"; fails=$((fails + 1)); fi
+while read -r name params; do
+  [ -z "$name" ] && continue
+  # shellcheck disable=SC2086
+  if build "$name" $params; then
+    echo "$name ($params): FAIL (builds; the check should reject it)"; fails=$((fails + 1))
+  elif grep -q "error" "$out/$name.log"; then
+    echo "$name ($params): rejected"
+  else
+    echo "$name ($params): FAIL (no error message)"; fails=$((fails + 1))
+  fi
+done <<'SETS'
+band_fast_negative BAND_FAST=-1
+band_long_negative BAND_FAST=-2 BAND_LONG=-1
+bands_unordered BAND_FAST=24
+band_long_above_probe BAND_LONG=40
+probe_above_56 PROBE=60
+probe_negative PROBE=-3
+probe_not_above_lstart PROBE=4 BAND_FAST=0 BAND_LONG=2
+probe_reads_one PROBE_READS=1
+probe_reads_eight PROBE_READS=8
+share_wt_zero SHARE_WT=0
+share_wt_sixteen SHARE_WT=16
+share_depth_zero SHARE_DEPTH=0
+share_depth_sixteen SHARE_DEPTH=16
+retry_zero RETRY=0
+SETS
+echo "elaboration checks: failures = $fails"
+[ "$fails" -eq 0 ]

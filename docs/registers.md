@@ -2,13 +2,16 @@
 
 The register block of `dotap_ctrl` (rtl/dotap_ctrl.sv): 16 addresses of 8 bits on
 `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we`, read on `reg_rdata[7:0]`. Reads are
-combinational from `reg_addr`. A write is taken on the rising edge of `clk_lg` with
-`reg_we` = 1; a register bit takes the new value on that edge and acts from the next edge
+combinational from `reg_addr`. The host drives `reg_we`, `reg_addr` and `reg_wdata` in the
+`clk_lg` domain: `clk_lg` is the input clock divided by 8 (250 to 500 MHz), so its period
+moves with the input (it doubles when the input steps from 4.0 to 2.0 GHz, and stops with
+the input); a host on another clock must synchronise to it. A write is taken on the rising
+edge of `clk_lg` with `reg_we` = 1; a register bit takes the new value on that edge and acts from the next edge
 on; the CTRL pulses (clr_lol, restart) act on that edge. Writes are ignored while the
 logic is in reset: while `rst_n` is low and on the first two edges after its release (the
 logic's reset synchroniser); the first write taken is on edge 3. Every register returns
-to its reset value with `rst_n`. Bits not listed read 0 and ignore writes; the reserved
-address 0xF reads 0 and ignores writes; writes to read-only registers are ignored.
+to its reset value with `rst_n`. Bits not listed read 0 and ignore writes; writes to
+read-only registers are ignored.
 
 The timing counts are registers whose reset values are the module's parameters (the
 values below are the defaults). A count written outside its range takes the nearest
@@ -21,7 +24,7 @@ sticky, write 1 to clear.
 
 | Addr | Name | Bits | Reset | Access | Clamp | Meaning |
 |---|---|---|---|---|---|---|
-| 0x0 | CTRL | [0] force_band | 0 | rw | | the band code walks to FBAND one cell a cycle, in the search and after lock; flags ignored; losses not acted on |
+| 0x0 | CTRL | [0] force_band | 0 | rw | | the band code walks to FBAND one cell a cycle, in the search and after lock; flags ignored; losses not acted on. A CTRL write with a pulse bit ([6] or [7] set) leaves [3:0] as they were: write the mode bits and the pulses in separate writes |
 | | | [1] force_tap | 0 | rw | | the tap search is skipped; sel walks to FTAP by +-1 |
 | | | [2] tap_rule | 0 | rw | | choose k - 1 instead of k (the first tap with late = 1) |
 | | | [3] track_dis | 0 | rw | | drift tracking off |
@@ -30,7 +33,7 @@ sticky, write 1 to clear.
 | 0x1 | FBAND | [5:0] | 0 | rw | > 56 -> 56 | forced band code |
 | 0x2 | FTAP | [2:0] | 0 | rw | | forced tap |
 | 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search |
-| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a +8 step after a park scan to the tap search; from a scan's entry the tap search waits SCAN_SETTLE - 1 edges, and starts on the release at the earliest after a PROBE pick, one edge after it after a BAND_FAST or BAND_LONG pick |
+| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a +8 step after a park scan to the tap search; from a scan's entry the tap search waits SCAN_SETTLE - 1 edges, and starts on the pick's edge at the earliest after a PROBE pick (the release), on the edge after it (the end of S_REL) after a BAND_FAST or BAND_LONG pick |
 | 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step |
 | | | [7:4] DWELL | 4 | rw | 0 -> 1 | cycles a filtered vc_hi / vc_lo is held before a drift step |
 | 0x5 | TLIM | [3:0] LIMIT | 8 | rw | 0 -> 1 | cycles a flag persists at a band limit (L = 0 or 56) after lock before lol |
@@ -52,18 +55,40 @@ sticky, write 1 to clear.
 | 0xC | LATEV | [7:0] | 0 | ro | | late seen at each tap in the last search (bit i = tap i; taps not visited 0) |
 | 0xD | LDET | [0] loss_seen | 0 | w1c | | a loss happened (a loss on the edge of the clearing write wins) |
 | | | [1] harm_seen | 0 | w1c | | a loss was harmonic (hdet = 0 in the window) |
+| | | [7] share_seen | 0 | w1c | | a loss was by share (the share bucket full; LSHARE) |
 | | | [2] lol_retry | 0 | ro | | lol was set by RETRY failed acquisitions; cleared by clr_lol |
 | | | [3] win_ok | 0 | ro | | the lock detector's window condition |
 | | | [4] hdet, [5] lag_w, [6] lead_w | 0 | ro | | synchronised inputs |
 | 0xE | LOSSN | [7:0] | 0 | ro | | losses counted, saturating at 255; cleared when LDET.loss_seen is written with 1 |
-| 0xF | | | 0 | | | reserved: reads 0, ignores writes |
+| 0xF | LSHARE | [3:0] SHARE_WT | 3 | rw | 0 -> 1 | the weight of a bad sample in the share bucket |
+| | | [7:4] SHARE_DEPTH | 8 | rw | 0 -> 1 | the bucket's depth B = 4 * SHARE_DEPTH samples |
+
+Loss by share (LSHARE). In S_LOCKED a bucket b (0 .. B, B = 4 * SHARE_DEPTH) runs on each
+sample that the lock detector uses (one a cycle, the falling-edge synchroniser's; not
+counted while the window flags are blanked after a band step, or while the park or the
+detector reset is on and one edge after): a bad sample (lag_w or lead_w set: out of the
+window; or in the window with hdet = 0) adds SHARE_WT (saturating at B), a good one takes 1
+(floor 0); b = 0 on entering S_LOCKED. When b reaches B it is a loss, as the run rules'
+(LOSS_CNT, HARM_CNT, far drift): locked falls on that edge, loss_seen and share_seen are set,
+LOSSN counts it, the controller re-acquires (S_RESET), and it counts toward RETRY. A bad
+share above 1 / (SHARE_WT + 1) (1/4 with the reset values), held long enough, fills the
+bucket whatever the mix; at or below it the bucket fills only when the bad samples come
+close together (a run of them adds SHARE_WT each). With every sample bad, locked falls on the
+ceil(B / SHARE_WT)-th bad sample (11 with the reset values): since a sample is taken once a
+cycle and acted on half a cycle later, and the window flags follow the error within two
+input periods, locked falls within ceil(B / SHARE_WT) + 1 cycles of clk_lg after the error
+left the window (24 ns at 4.0 GHz, 48 ns at 2.0 GHz with the reset values), or sooner by
+the run rules (LOSS_CNT successive out-of-window samples, HARM_CNT in-window ones with
+hdet = 0). The run rules stay as the fast path.
 
 The parameters are checked at elaboration ($error) against these ranges (each within its
 register field): ACQ_SETTLE 4..15, SCAN_SETTLE 3..15, BLANK 4..15, DWELL 1..15, LIMIT
 1..15, LOCK_CNT 1..15, LOSS_CNT 1..15, HARM_CNT 1..15, RETRY 1..3, L_START 0..56,
 RST_CYCLES 1..255 (a parameter only), FAR_STEPS 2..15 (a parameter only: no register
 holds it; the successive drift steps with the flag never clear that make a far-drift
-loss, rtl/README.md "Loss and re-acquisition"), the park scan's PROBE at most 56 and
-BAND_FAST and BAND_LONG below it (parameters only).
+loss, rtl/README.md "Loss and re-acquisition"), SHARE_WT 1..15, SHARE_DEPTH 1..15, the park
+scan's codes ordered 0 <= BAND_FAST <= BAND_LONG < PROBE <= 56 with PROBE above L_START (a
+rise in delay from the start band), PROBE_READS 2..7 (parameters only; rtl/tb/elab_checks.sh
+builds the controller with out-of-range and unordered sets and expects each to fail).
 
 The sequence, the lock detector and the timing these counts set: rtl/README.md.

@@ -11,12 +11,12 @@ self-checking Icarus testbench.
 
 The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
 from the release of `rst_n` and the tap search overlaps the end of its settling, so
-`locked` rises on the tenth to twelfth clk_lg edge after the release (18.5 to 23.5 ns in
-the loop bench at every corner); below about 3.7 GHz a park scan of one probe picks the
-band first, from the first samples after the release, and the tap search starts on the
-loop's release after it (13 edges, 51.0 ns, at tt at 2.0 GHz in the loop bench, run
-/work/runs/ctrl/l2_tt_b of 9a58035, 87.0 ns before; docs/attempts/signoff_time-7.md has
-the other figures). Figures by corner: the README's results.
+`locked` rises on the eighth to eleventh clk_lg edge after the release; below about 3.7 GHz
+a park scan of one probe picks the band first, from the first samples after the release,
+and the tap search starts on the loop's release after it. At 2.0 GHz, tree 200 ps, the
+loop bench locked in 49.0 ns at ss_cold, 51.0 ns at ss_hot and 49.0 ns at ff_hot with this
+acquisition (65.0, 51.0 and 53.0 with main's): the record "acquisition_2g, attempt 3"
+(docs/attempts) has every run and figure. Figures by corner: the README's results.
 
 ## Conventions
 
@@ -41,14 +41,18 @@ the other figures). Figures by corner: the README's results.
   error is inside the window (`in_win`). `hdet` = 1 when the line spans one period, 0 at
   two (valid near lock only).
 - Synchronisers: `vc_hi`, `vc_lo`, `lag`, `lag_w`, `lead_w` and `hdet` are sampled first
-  on the falling edge of clk_lg and again on the rising edge, so the logic acts on edge n on the sample taken
-  at n - 3/2. `late` passes two rising-edge flops: the logic acts on edge n on the
-  sample taken at n - 2, which reflects the select set at n - 3. The synchronisers are
-  reset by rst_n itself, so they sample from the release on.
+  on the falling edge of clk_lg and again on the rising edge. The park scan's lag reads,
+  the scan's three-sample rule and the lock detector act on edge n on the first flop's
+  sample, taken at n - 1/2; drift tracking and the +8 step on the second flop's, taken
+  at n - 3/2. `late` passes one rising-edge flop: the logic acts on edge n on the sample
+  taken at n - 1, which reflects the select set at n - 2. `vc_hi` and `vc_lo` are also
+  kept as taken on the first falling and the first and second rising edges (and the
+  second falling one) after the release of rst_n. The synchronisers are reset by rst_n
+  itself, so they sample from the release on.
 - A window flag counts ("filtered") when two successive synchronised samples agree;
-  the park scan starts on `vc_lo` (and not `vc_hi`) in the sample seen on the logic's
-  first edge after rst_n, in a sample with `lead_w`, or in three successive samples
-  ("Park scan").
+  the park scan starts on `vc_lo` (and not `vc_hi`) in one of the first two real samples
+  after the release of rst_n (on the logic's first edge), or in three successive
+  falling-edge samples ("Park scan").
 - `band`, `sel`, `locked` and `lol` come straight from flops; `reg_rdata` is
   combinational from `reg_addr`.
 
@@ -58,10 +62,10 @@ the other figures). Figures by corner: the README's results.
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
 | S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
-| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | E + 2: the probe's lag (the falling-edge sample at E + 3/2) = 0 picks PROBE, to S_REL; a 1 is read again on E + 3 (the sample at E + 5/2): BAND_FAST (1; BAND_LONG when E was the logic's first edge after rst_n) or PROBE (0), to S_REL |
-| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; after a PROBE pick to S_TAP on this edge (the release) when SCAN_SETTLE - 1 edges from E have passed, else to S_ACQ, whose tap search starts SCAN_SETTLE - 1 edges after E and, after a BAND_FAST or BAND_LONG pick, one edge after the release at the earliest |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_TAP when SCAN_SETTLE - 1 edges from E have passed, else S_ACQ; two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
+| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_TAP when SCAN_SETTLE - 1 edges from E have passed (its first sample, taken on this edge, a cycle after the band change), else S_ACQ |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
-| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset |
+| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
 
 `vc_hi` is not acted on before lock: with L_START = 4 the loop at 4.0 GHz locks at
@@ -88,73 +92,97 @@ undershoot crossed vc_lo and started a needless scan.
 ### Park scan
 
 Below about 3.7 GHz the period lies beyond the start band's slow end: vc_lo rises. At
-2.0 GHz vctrl falls from the park through the window's slow end within about 2 ns of the
-release (the lead is 250 to 350 ps a cycle), and the comparator's delay (about 0.8 ns)
-adds to that; at 4.0 GHz the approach's undershoot at the fast corners crosses the slow
-end for under two cycles, 3.5 ns or more after the release (the logic bench's model at
-0.75 to 0.8 times the tt line). The scan therefore starts on vc_lo (not with vc_hi) in
-any of: the sample seen on the logic's first edge after rst_n (edge 3: the sample at 3/2,
-0.5 to 1.5 cycles after the release, at most 3 ns at 4.0 GHz); a sample that also has
-lead_w (the line too fast below the window's slow end); three successive samples (the
-loop then holds vctrl below the slow end for good). After a restart or a loss the first
-rule does not apply.
+2.0 GHz vctrl falls from the park through the window's slow end within about 2.5 ns of the
+release (the lead is 250 to 350 ps a cycle), and the comparator's delay (about 0.8 ns at
+tt, more at the slow corners) adds to that: vc_lo came 1.3 ns (0.33 cycle of clk_lg) after
+the release at ff_hot, 2.5 ns (0.62) at tt, 4.2 ns (1.05) at ss_hot and 4.8 ns (1.2) at
+ss_cold (the loop bench, runs /work/runs/ctrl2/l2_C). At 4.0 GHz the approach's
+undershoot at the fast corners gives vc_lo from 2.94 ns (ff_cold) and 3.08 ns (ff_hot)
+after the release, 1.47 cycles or more, for 2.1 and 2.75 ns (at most 1.4 cycles); tt and
+the slow corners have none (runs /work/runs/loop/N4_C). The start rule is built so that
+no 4.0 GHz start-up meets it, whatever the divider's phase:
+
+- the early rule, on the logic's first edge after rst_n (edge 3): vc_lo (and not vc_hi) in
+  one of the first two real samples after the release, the first falling-edge and the
+  first rising-edge sample (both taken within one cycle of the release, at most 2 ns at
+  4.0 GHz: 0.94 ns before the earliest undershoot);
+- the three-sample rule: vc_lo (and not vc_hi) in three successive falling-edge samples,
+  the newest half a cycle old (they span two cycles, 4 ns at 4.0 GHz, against the
+  undershoot's 2.75 ns at most; below 4.0 GHz the loop holds vctrl below the slow end for
+  good once the period is beyond the band).
+
+The rules of attempt 2 that could start a scan at 4.0 GHz are gone: vc_lo in the sample of
+edge 3 (taken 0.5 to 1.5 cycles after the release, so up to 3 ns at 4.0 GHz, past the
+undershoot's start) and vc_lo with lead_w in one sample (at ff_hot the undershoot has both
+from 3.08 to 3.34 ns). No rule on the logic's own clock tells ss_cold at 2.0 GHz (vc_lo at
+1.2 cycles, lead_w to 1.66) from the fast corners at 4.0 GHz (vc_lo at 1.47, lead_w to
+1.42 and 1.67) in the first two cycles: everything there scales with the period. ss_hot
+and ss_cold therefore start their scan by the three-sample rule, on edge 4 or 5.
+
+BAND_LONG: vc_lo in one of the first three real samples (within 1.5 cycles of the release)
+marks a long period; a scan of the first acquisition then picks BAND_LONG (code 20) in
+place of BAND_FAST (code 12) on two reads of 1. At 2.0 GHz the line bench's tables put
+D_park(36) at 422 ps at tt (PROBE), 558 ps at ss_cold and 603 ps at ss_hot (a band pick):
+code 12 holds 500 ps at 0.45 vdd (ss_cold) and 0.42 vdd (ss_hot), next to the window's
+slow end (0.40 vdd), code 20 at 0.54 and 0.55 vdd, the middle of the window (runs
+/work/runs/ctrl2/line_ss_cold, line_ss_hot). Code 20 cannot be BAND_FAST itself: at 4.0
+GHz it is slower than the period even at vdd (tt tables, 272.8 ps), so a scan that a
+spurious vc_lo starts there (the testbench's three-sample case at T = 252 ps) picks 12.
 
 The scan has one probe. On its entry edge E the park starts with L unchanged: the loop
 has left vctrl low, where a slower band could put the line beyond two periods and the
 detector on the wrong pair of edges (the logic bench's model at 4.0 GHz, 0.7 times the tt
 line, with the probe set on E). On E + 1, with vctrl parked (about a nanosecond,
 cells/cp.sp) and the bias following, L = PROBE (code 36, a rise in delay: the detector
-keeps its pairing). On E + 2 the probe's `lag`, sampled by the first synchroniser flop on
-the falling edge E + 3/2 (half a cycle after L changed, 1.5 cycles after the park
-started; the level is static by then, and that flop has half a cycle to resolve), picks
-PROBE when lag = 0 (D_park(36) < T; a park not yet settled only makes the line slower).
-A 1 is read again a cycle later (the sample at E + 5/2): at 4.0 GHz E + 3/2 is 3 ns after
-the park started and the bias still lags (the logic bench's start_4g_scan_edge, a period
-3 % above D_park(36), read lag = 1 there); 1 again picks BAND_FAST (code 12), or
-BAND_LONG (code 20) when the scan was entered on the logic's first edge after rst_n (see
-below). A lag = 1
-from a genuine vc_lo implies D_park(12) < T (T exceeds about D(4, 0.40 vdd), 1.4 times
-D_park(12) in the line's tables at tt), and D_park(12) lies below one period of 4.0 GHz
-at tt, so that a scan that a spurious vc_lo starts at 4.0 GHz still picks a band the loop
-can lock in (the testbench's three-sample case, entered on edge 6; code 20 failed it
-there). At 2.0 GHz the line bench's tables put D_park(36) at 422 ps at tt (PROBE), 558 ps
-at ss_cold and 603 ps at ss_hot (BAND_FAST's path): there code 12 holds 500 ps at 0.45
-vdd (ss_cold) and 0.42 vdd (ss_hot), next to the window's slow end (0.40 vdd; at ss_hot a
-+8 step followed, docs/attempts/signoff_time-7.md), and code 20 at 0.54 and 0.55 vdd, the
-middle of the window (runs /work/runs/ctrl2/line_ss_cold, line_ss_hot). A scan entered on
-the logic's first edge after rst_n picks BAND_LONG = 20 in place of BAND_FAST: that
-entry needs vctrl below the window's slow end within about 1.5 cycles of the release, a
-long period (2.0 GHz), while the three-sample entry also serves a spurious vc_lo at 4.0
-GHz, where code 20 is slower than the period even at vdd (tt tables). The probe is read
-twice on lag = 1 after a first-edge entry too: read once there, the logic bench's
-start_4g_s0.55 (a scan entered on edge 3 at 4.0 GHz, 0.55 times the tt line) picked 20
-where the parked delays give 36. Then the detector is reset for one cycle (S_REL) and the
-loop is released from the park. After a PROBE pick the tap search starts on the release
-edge itself (SCAN_SETTLE - 1 = 3 edges after E at the earliest): the band has been PROBE
-since E + 1, so its first sample (of tap 0, taken on the edge before the release) is of
-the band the loop runs in. After a BAND_FAST or BAND_LONG pick it starts one edge after
-the release, so that its first sample is taken in the band picked: with the search on
-the release itself, the logic bench's harmonic_3g read tap 0 from S_REL's edge and chose
-a tap one off (docs/attempts/signoff_time-7.md). If the pick's window still misses the
-period, a filtered vc_lo steps L up by one band (+8) and the tap search follows
-SCAN_SETTLE edges after that step.
+keeps its pairing). From E + 2 on, one read a cycle of the probe's `lag`, each the first
+synchroniser flop's sample taken half a cycle before (the first at E + 3/2, half a cycle
+after L changed); the pick comes on the first read that agrees with the one before (E + 3
+at the earliest, from the samples at E + 3/2 and E + 5/2): a glitch on one read costs a
+cycle, never a wrong band. Two reads of 0 pick PROBE (D_park(36) < T; a park not yet
+settled only makes the line slower), and the loop is released on that edge with no
+detector reset (the detector has run paired through the park, the band a rise in delay
+from L_START). Two reads of 1 pick BAND_FAST or BAND_LONG: the band changes on that edge,
+the detector is reset with vctrl still parked for one cycle (S_REL), and both are released
+on the next edge (a half-cycle S_REL was tried and dropped: the record "acquisition_2g,
+attempt 3"). With no two agreeing reads in PROBE_READS (4), BAND_FAST (a lag =
+1 from a genuine vc_lo implies D_park(12) < T; D_park(12) lies below one period of 4.0 GHz
+at tt, so the loop can lock there at any period a scan meets).
+
+The tap search starts on the pick's edge after a PROBE pick (the band has been PROBE since
+E + 1, and sel has stood on s0, so its first samples are of the band the loop runs in),
+and on the edge after the pick (the end of S_REL) after a band pick, whose first sample is
+then taken a cycle after the band changed; in either case SCAN_SETTLE - 1 edges after E at
+the earliest. If the pick's window still misses the period, a filtered vc_lo steps L up
+by one band (+8) and the tap search follows SCAN_SETTLE edges after that step; the search
+can end (S_LOCKED) before that vc_lo comes (a PROBE pick releases the loop from the park
+with the search), so until locked has risen a vc_lo in S_LOCKED continues the acquisition
+as in S_ACQ (the scan, or +8).
 
 ### Tap search
 
 `late` is 1 on a run of about four adjacent taps (the return edge in the half period
-after the input edge, the skew decision's threshold included) and 0 on the others. The
-search starts with sel on the tap s0 where it stood (0 after a start-up) for three
-cycles, so the first sample is s0's. late(s0) = 0: sel walks up one tap a cycle looking
-for the first 1; late(s0) = 1: it walks down looking for the first 0, at k - 1. Each
-sample comes back three edges after sel stood on its tap, so sel walks ahead, at most
-four taps from s0, and walks to k when the change comes back; locked rises on the edge
-that puts sel there. Four taps seen alike in one direction mean a run of five, so k is
-then the next one. For runs of 3, 4 or 5 taps and every phase of the tree this takes 5
-to 7 edges from the entry to S_TAP (the testbench checks every case).
+after the input edge, the skew decision's threshold included: about -16 ps at every
+frequency, dotap_skewdec of cells/dotap.sp) and 0 on the others. The search starts with
+sel on the tap s0 where it stood (0 after a start-up) for two cycles, so the first sample
+is s0's. late(s0) = 0: sel walks up one tap a cycle looking for the first 1; late(s0) = 1:
+it walks down looking for the first 0, at k - 1. Each sample comes back two edges after
+sel stood on its tap (one synchroniser flop), so sel walks ahead, at most four taps from
+s0, and walks to k when the change comes back; locked rises on the edge that puts sel
+there. Four taps seen alike in one direction mean a run of five, so k is then the next
+one. For runs of 3, 4 or 5 taps and every phase of the tree this takes 3 to 6 edges from
+the entry to S_TAP (5 to 7 with the two flops before; the testbench checks every case).
+
+Each decision on two agreeing samples (issue 13, part 4: the direction on s0's two samples,
+the change on the next tap's) was built and tried in acquisition_2g attempt 3 and not
+taken: the loop still settles from the park while the search runs, late for a tap near
+the threshold then changes between two samples, and the search started again: 57.0 ns at
+ff_hot at 2.0 GHz, 4 ns over main (the record "acquisition_2g, attempt 3"). The scan's lag
+reads are on two agreeing samples.
 
 ### Lock detector
 
-`in_win` = neither `lag_w` nor `lead_w` in the synchronised sample (one a cycle). The
+`in_win` = neither `lag_w` nor `lead_w` in the sample of the first (falling-edge)
+synchroniser flop, taken half a cycle before the edge (one a cycle). The
 counts of successive samples in the window, out of it, and in it with `hdet` = 0 run from
 the logic's first edge (edge 3 after the release of rst_n) in every state; they are
 cleared while cp_rst or pd_rst is high and for one edge after (the samples seen then
@@ -167,12 +195,31 @@ search ends, it rises on the edge that puts sel on the chosen tap, as before. Wh
 win_ok is not yet there on that edge (a loop still settling, a window flag still set)
 locked rises later, on the first edge with win_ok.
 
+### Loss by share
+
+The run rules (LOSS_CNT successive out-of-window samples, HARM_CNT successive in-window
+ones with hdet = 0) break each other's runs: a directed run of 2000 cycles in which every
+sample was bad (seven out of the window, then three in it with hdet = 0) kept locked high
+before this rule. A bucket b in 0 .. B (B = 4 * SHARE_DEPTH, 32 with the reset values) runs
+in S_LOCKED on each sample that the lock detector uses (not while the window flags are
+blanked after a band step, nor while its counts are cleared): a bad sample (out of the
+window, or in it with hdet = 0) adds SHARE_WT (3), a good one takes 1; b = 0 on entering
+S_LOCKED. b reaching B is a loss (the same as the run rules': locked falls on that edge,
+LDET.loss_seen and LDET.share_seen, LOSSN, the re-acquisition, RETRY's count). A bad share
+above 1 / (SHARE_WT + 1) = 1/4, held long enough, fills the bucket whatever the mix; one at
+or below it fills it only when the bad samples come close together. With every sample bad, locked falls on the ceil(B / SHARE_WT)-th bad sample (11), so
+within ceil(B / SHARE_WT) + 1 = 12 cycles of clk_lg after the error left the window (a
+sample a cycle, acted on half a cycle after it is taken, the window flags within two input
+periods of the error): 24 ns at 4.0 GHz, 48 ns at 2.0 GHz. The run rules stay as the fast
+path (8 cycles for a run out of the window, 4 for a harmonic). SHARE_WT and SHARE_DEPTH
+are register LSHARE (docs/registers.md), clamped to 1..15.
+
 ### Loss and re-acquisition
 
 A loss: in S_LOCKED, LOSS_CNT successive out-of-window samples (the period stepped, the
-loop lost the pairing) or HARM_CNT (4) successive in-window samples with hdet = 0 (the
+loop lost the pairing), HARM_CNT (4) successive in-window samples with hdet = 0 (the
 line spans two periods: a 2.0 to 4.0 GHz step leaves the 500 ps line there with no
-error). On the edge of the loss locked falls, LDET.loss_seen (and harm_seen for a
+error), or the share bucket full ("Loss by share"). On the edge of the loss locked falls, LDET.loss_seen (and harm_seen for a
 harmonic) is set, LOSSN counts it, and the controller re-acquires by itself through
 S_RESET: the park and the detector reset with L = L_START, sel stepped to 0, the release,
 a park scan where needed and the tap search, with no register write. A re-acquisition
@@ -220,52 +267,55 @@ together and never rise together.
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
 the release):
 
-- no scan (4.0 GHz): N = ACQ_SETTLE + (5 to 7) <= 12: at most 24 ns after the release
-  (edge 1 comes up to one cycle after it), 18.5 to 23.5 ns in the loop bench;
-- with a scan started on edge M: S_REL on M + 2 (PROBE) or M + 3 (a lag = 1 read
-  again), the release one edge later, the tap search's entry on max(M + SCAN_SETTLE - 1,
-  S_REL + 1) after a PROBE pick and max(M + SCAN_SETTLE - 1, S_REL + 2) after BAND_FAST
-  or BAND_LONG: M + 3 (PROBE) or M + 5, then N <= M + 5 + 7 = M + 12; win_ok can come later than
-  the tap search (the lock detector's counts start again after the park: LOCK_CNT = 3
-  samples in the window, the first seen on the second edge after the release). M is 3 at
-  2.0 GHz when vc_lo is in the first edge's sample, up to 6 when the scan waits for three
-  samples. In the loop bench at 2.0 GHz, tree 200 ps (controller 86cbbc0, runs
-  /work/runs/ctrl2/l2_C; docs/attempts/acquisition_2g-2.md): M = 3 and PROBE at tt (lock
-  on edge 12, 47.0 ns after the release), ff_cold (48.0 ns) and ff_hot (53.0 ns: win_ok
-  waits for the loop's ringing after the park); M = 3 and BAND_LONG at ss_hot (51.0 ns);
-  M = 6 (three samples: vc_lo came 1.8 ns after edge 3's sample) and BAND_FAST at ss_cold
-  (65.0 ns).
+- no scan (4.0 GHz): N = ACQ_SETTLE + (3 to 6) <= 11: at most 22 ns after the release
+  (edge 1 comes up to one cycle after it);
+- with a scan started on edge M: the pick on M + 3 (two agreeing reads; up to M + 1 +
+  PROBE_READS = M + 5 after disagreeing ones), the tap search's entry on max(M +
+  SCAN_SETTLE - 1, pick) after a PROBE pick and max(M + SCAN_SETTLE - 1, pick + 1) after a
+  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 6 = M + 12 (M + 10 without a
+  disagreeing read); win_ok can come later than the tap search (the lock detector's
+  counts start again after the park: LOCK_CNT = 3 samples in the window, the first seen
+  on the second edge after the release). M is 3 at 2.0 GHz at tt and the fast corners
+  (the early rule), 4 or 5 at the slow corners (three samples). Figures by corner:
+  docs/attempts/acquisition_2g-3.md.
 
 ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +8 step; from a scan's entry the tap search
 waits SCAN_SETTLE - 1 edges) are set from the loop's measured settling: from the
 park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the
 corners that ring the most (the loop bench's vctrl), and the first tap sample is taken
-on edge ACQ_SETTLE - 1; below 4.0 GHz the loop settles in fewer logic cycles. BLANK = 4
+on edge ACQ_SETTLE; below 4.0 GHz the loop settles in fewer logic cycles. BLANK = 4
 covers the flag path after a drift step (three edges of synchroniser and filter, and
 the loop's settling of one cell's step). RST_CYCLES = 2 holds a restart's park two
 cycles, against about a nanosecond for the park (cells/cp.sp).
 
 The lock detector leaves these edges as they are where win_ok is there when sel reaches
 the chosen tap (its counts run from the release: at 4.0 GHz the loop is in the window
-from about edge 4 or 5, so LOCK_CNT = 3 samples are in by edge 7 or 8, before the tap
-search ends on edge 10 to 12); otherwise locked rises on the first edge with win_ok.
+from about edge 4 or 5, so LOCK_CNT = 3 samples are in by edge 6 or 7, before the tap
+search ends on edge 9 to 12); otherwise locked rises on the first edge with win_ok.
 A re-acquisition after a loss takes RST_CYCLES (or the taps from sel to 0, if more)
 plus the start-up's edges from the release: in the testbench 2.0 -> 4.0 GHz locks 12
 edges after the restart's release (14 to 16 after the loss), 4.0 -> 2.0 GHz 14 edges
 after it (22 before the one-probe scan), with a park scan. A loss is acted on LOSS_CNT (HARM_CNT) samples after the error
-left the window (hdet fell), plus the flags' delay and the synchroniser's one and a half
-cycles: about 19 ns (11 ns for a harmonic) at 4.0 GHz, 38 ns at 2.0 GHz.
+left the window (hdet fell), plus the flags' delay and the synchroniser's half cycle: about
+17 ns (9 ns for a harmonic) at 4.0 GHz, 34 ns at 2.0 GHz; by share within ceil(B /
+SHARE_WT) + 1 = 12 cycles ("Loss by share").
 
 ## Registers
 
 The map, with each field's address, bits, reset value, access, clamp and meaning, is
 docs/registers.md: control (restart, clr_lol, tracking off, tap rule, manual band and
 tap), the timing counts as registers whose reset values are the parameters (ACQ_SETTLE,
-SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT, RETRY, L_START; clamped
-writes; RST_CYCLES, FAR_STEPS and the probe and band codes are parameters only), status (locked, lol, flags, state, band code, tap, the last search's late
-samples), the lock detector's flags and sticky events (write 1 to clear) and the
-saturating loss count. 0xF is reserved. Writes during the logic's reset (rst_n low and
-the two edges after its release) are ignored.
+SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT, RETRY, L_START, SHARE_WT,
+SHARE_DEPTH; clamped writes; RST_CYCLES, FAR_STEPS, PROBE_READS and the probe and band codes
+are parameters only), status (locked, lol, flags, state, band code, tap, the last search's
+late samples), the lock detector's flags and sticky events (write 1 to clear: loss_seen,
+harm_seen, share_seen) and the saturating loss count. Writes during the logic's reset
+(rst_n low and the two edges after its release) are ignored. The host's reg_* are taken
+on clk_lg, the input divided by 8, whose period moves with the input. A CTRL write with a
+pulse bit (clr_lol, restart) leaves force_band, force_tap, tap_rule and track_dis as they
+were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and limit counts and
+clears the blanking. The count of failed acquisitions saturates at 3 and is compared in
+three bits (RETRY = 3 cannot wrap).
 
 ## Not there yet
 
@@ -273,7 +323,15 @@ the two edges after its release) are ignored.
   still walk to the forced tap; with tap_rule written after lock, sel steps to k - 1
   with locked high.
 - The lock detector watches the main detector's error only; a lock on a wrong tap (the
-  skew decision's `late` misread) is not detected.
+  skew decision's `late` misread: the tap search decides on single samples) is not
+  detected.
+- The tap search takes the first tap at which late turns 0 -> 1 with the skew decision's
+  fixed threshold (about -16 ps): below 4.0 GHz the chosen tap can leave the return edge
+  up to T/8 - 16 ps late (issue 13, part 3; the testbench's tap model now uses the -16 ps
+  threshold at every frequency).
+- Within S_LOCKED before locked has risen, the share bucket and the run rules count the
+  samples of a loop that still rings after the park: a ringing loop whose bad share stays
+  above 1/4 for about 11 samples after the tap search ends is a (failed) acquisition.
 - No re-acquisition while force_band is set or lol is set; a restart clears neither
   force_band nor lol.
 - RETRY is at most 3 and the 4-bit counts at most 15 (their register fields).
@@ -301,46 +359,62 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 180 cases, each against the exact edge that the sequence above gives and
+expected edge): 192 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
 line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
-after a scan; the slow limit), 96 tap phases with runs of 3, 4 and 5 taps, locks above the window and the
-tracking steps down that follow, vc_lo pulses of two and of three samples after the first
-edge's sample, vc_lo in the first edge's sample (BAND_LONG; PROBE with the tap search on
-the release), a probe read while the park settles (lag 1, then 0: PROBE), comparator
-glitches, both window flags at once, drift tracking, every register (reset values,
-reserved and read-only addresses, every clamp, writes during the logic's reset, forced
-band walks and taps, tap_rule, track_dis, clr_lol), restarts in every state, and the lock
-detector: locked waiting for win_ok after the tap search and after a restart, the
-hysteresis (LOSS_CNT - 1 and HARM_CNT - 1 samples change nothing), a window loss and a
-harmonic loss with re-acquisition and their events, an hdet error before the 4.0 GHz
-lock that must not move it, frequency steps 2.0 -> 4.0 GHz (a harmonic lock at 2 T) and
-4.0 -> 2.0 GHz re-acquired without a register write, lol after RETRY acquisitions without
-lock, RETRY = 1, clr_lol with a restart; far drift: the far loss on the FAR_STEPS-th step
-of a fast ramp up and of a walk down from above L_START, none for a walk down whose
-FAR_STEPS-th step starts at L_START, none in a slow ramp whose flag clears between steps,
-and the count cleared by a restart. Monitors on every edge: sel moves by at most one
-tap a cycle, drift steps change one cell, cp_rst and locked are never both high, locked
-and lol are never both high, band decodes the code, no X or Z after the release, the main
-detector is reset on every move of L down from a slower-than-T state, scans start only on
-their start condition and run edge for edge (the park with L unchanged, the probe, the
-pick from the falling-edge lag sample), and a reference lock detector (the counts above, on the model's
-flags and the counts written) gives locked on every edge and the outcome of every loss,
-with a reference of drift tracking that gives the edge of every drift step and of every
-far-drift loss.
-It takes about 65 s of one core. It is a design aid, not yet a sign-off bench: the logic
-bench row stands in signoff/pending. tests/mutants/ holds 48 deliberate test bugs
-(patches, each saying so in its first lines; tests/run_mutants.sh applies each to a
-copy): three of them remove the far-drift rule, its direction guard and the clear
-between steps; m42 and m43 remove the first-edge and lead_w start rules of the park scan,
-m44 starts the tap search on the release whatever the pick, m45 drops the probe's second
-read, m46 BAND_LONG, m47 the tap search on the release after a PROBE pick, m48 the
-SCAN_SETTLE - 1 count from the scan's entry. The testbench catches all 48: `bash
-tests/run_mutants.sh 1` on the testbench of 350fd73 caught 47 of 48 (log
-/work/runs/ctrl2/mutants1.log; not m42, whose first-edge case had lead_w in the same
-sample); with lead_w held at 0 through that sample (the testbench as committed after it)
-m42, m43 and m03 were run again and caught (11, 56 and 2 failures;
-docs/attempts/acquisition_2g-2.md).
+after a scan, in S_LOCKED before locked rose; the slow limit), 96 tap phases with runs of
+3, 4 and 5 taps (the tap model's threshold -16 ps at every period, dotap_skewdec's), locks
+above the window and the tracking steps down that follow, vc_lo pulses of two and of three
+samples after the first samples, vc_lo in the first real sample (the early rule:
+BAND_LONG; PROBE with the tap search on the pick), vc_lo from 1.1 cycles after the release
+(no early scan, three samples, BAND_LONG), a probe read while the park settles (lag 1,
+then 0: PROBE on the third read), lag glitches on the probe's first read at a PROBE and at
+a band period, comparator glitches, both window flags at once, drift tracking, every
+register (reset values, read-only addresses, every clamp, LSHARE, writes during the
+logic's reset, forced band walks and taps, tap_rule, track_dis, clr_lol, a CTRL write with
+a pulse bit keeping the mode bits), force_tap at start-up into tracking (the first step
+DWELL edges after S_LOCKED), restarts in every state, and the lock detector: locked waiting
+for win_ok after the tap search and after a restart, the hysteresis (LOSS_CNT - 1 and
+HARM_CNT - 1 samples change nothing), a window loss and a harmonic loss with
+re-acquisition and their events, an hdet error before the 4.0 GHz lock that must not move
+it, frequency steps 2.0 -> 4.0 GHz (a harmonic lock at 2 T) and 4.0 -> 2.0 GHz re-acquired
+without a register write, lol after RETRY acquisitions without lock, RETRY = 1, clr_lol
+with a restart; loss by share: the review's pattern (seven out of the window, three in it
+with hdet = 0, for 2000 cycles: locked falls on the 11th sample), shares 1/3, 2/7 and 3/10
+(a loss, LDET.share_seen, LOSSN) and 1/4, 1/5 and 1/8 in runs of two (none); far drift: the
+far loss on the FAR_STEPS-th step of a fast ramp up and of a walk down from above L_START,
+none for a walk down whose FAR_STEPS-th step starts at L_START, none in a slow ramp whose
+flag clears between steps, and the count cleared by a restart. Monitors on every edge: sel
+moves by at most one tap a cycle, drift steps change one cell, cp_rst and locked are never
+both high, locked and lol are never both high, band decodes the code, no X or Z after the
+release, the main detector is reset on every move of L down from a slower-than-T state,
+scans start only on their start condition and run edge for edge (the park with L
+unchanged, the probe, the pick from two agreeing falling-edge lag samples), a reference
+lock detector (the counts above and the share bucket, on the model's flags and the counts
+written) gives locked on every edge and the outcome of every loss, with a reference of
+drift tracking that gives the edge of every drift step and of every far-drift loss; and,
+from the definition of Locked rather than the controller's rule, locked low once every
+sample has been bad (a window flag set or hdet = 0, read from the flags) for
+ceil(4 SHARE_DEPTH / SHARE_WT) successive samples in S_LOCKED. It takes about 110 s of one
+core. It is a design aid, not yet a sign-off bench: the logic bench row stands in
+signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
+unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
+PROBE_READS, RETRY) and expects each to fail. tests/mutants/ holds 60 deliberate
+test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
+to a copy and runs the testbench with +first_fail, which stops at the first failure; a
+patch that does not apply or does not build, or a run with no result, is an error of the
+script, not a catch). On the committed controller (run from the copy
+/work/runs/ctrl3/snap4, log /work/runs/ctrl3/mutants4.log) 58 of 60 were caught; m42 (the
+early rule removed) was not: in the testbench's early-rule cases the model's own vc_lo
+makes the three-sample rule start the same scan on edge 3, so a case with vc_lo in the
+first sample alone is still to be written; m44 did not build there (it named the tap
+search's confirmation flags, which are not in the product) and was regenerated, and caught
+on its own run (/work/runs/ctrl3/mq/m44_tap_search_on_pick/tb.log). m43 now puts back the
+lead_w rule that attempt 3 removed; m49 to m62 (m51 and m52, the tap search's two
+agreeing samples, went with that rule) remove or weaken the new rules: the early rule's
+one-cycle reach, the scan's two agreeing reads, the loss by share (the rule, its weight,
+hdet, its clearing, LSHARE's clamp, share_seen), the force_tap loads, the CTRL pulse rule,
+the lock detector's first-flop samples, the acquisition in S_LOCKED before lock.
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.

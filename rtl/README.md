@@ -14,8 +14,9 @@ from the release of `rst_n` and the tap search overlaps the end of its settling,
 `locked` rises on the eighth to eleventh clk_lg edge after the release; below about 3.7 GHz
 a park scan of one probe picks the band first, from the first samples after the release,
 and the tap search starts on the loop's release after it. At 2.0 GHz, tree 200 ps, the
-loop bench locked in 49.0 ns at ss_cold, 51.0 ns at ss_hot and 49.0 ns at ff_hot with this
-acquisition (65.0, 51.0 and 53.0 with main's): the record "acquisition_2g, attempt 3"
+loop bench locked in 43.0 ns at tt, 49.0 ns at ss_cold, 51.0 ns at ss_hot and 49.0 ns at
+ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0 GHz in
+20.5 ns at tt and 16.5 ns at ss_hot (22.5 and 20.5): the record "acquisition_2g, attempt 3"
 (docs/attempts) has every run and figure. Figures by corner: the README's results.
 
 ## Conventions

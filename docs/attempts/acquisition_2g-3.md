@@ -14,8 +14,9 @@ the scan's two agreeing lag reads, `late` and the lock detector one synchroniser
 sooner, the acquisition going on in S_LOCKED until locked rises; with the loss by share and
 the smaller findings of issue 13) locks at 2.0 GHz, tree 200 ps, in 49.0 ns at ss_cold (main
 65.0), 51.0 ns at ss_hot (main 51.0) and 49.0 ns at ff_hot (main 53.0), runs a3_2g_C of
-its acquisition logic, and at 4.0 GHz in 20.5 ns at tt (main 22.5; run v_4g_tt, every
-4.0 GHz row met, the same tap); tt at 2.0 GHz and ss_hot at 4.0 GHz were still running at this commit (runs v_2g_tt, v_4g_ss_hot), ff_cold at both frequencies was not run. No corner run is slower than main's; ss_hot stays at
+its acquisition logic, 43.0 ns at tt (main 47.0, run v_2g_tt), and at 4.0 GHz in 20.5 ns at tt
+(main 22.5) and 16.5 ns at ss_hot (main 20.5), every 4.0 GHz row met on the same taps (runs
+v_4g_tt, v_4g_ss_hot); ff_cold was not run at either frequency. No corner run is slower than main's; ss_hot stays at
 51.0 ns, 1 ns over the goal. The start rule cannot start a scan at 4.0 GHz (margins below).
 Issue 13's part 4 for `late` (the tap search's decisions on two agreeing samples) was built,
 run and not taken: 57.0 ns at ff_hot (run f_2g_ff_hot), 4 ns over main. Its half-cycle
@@ -104,7 +105,9 @@ there (skew_2g has no limit).
 | f_2g_ff_hot | f | ff_hot, 2.0 | 57.022 | 1523.3 | 1.0001 | 0.062 | 37.07 | 36 | 4 |
 | r2_2g_ss_cold | r2 | ss_cold, 2.0 | 49.028 | 929.9 | 1.0054 | 2.695 | 14.18 | 20 | 1 |
 | r2_2g_ss_hot | r2 | ss_hot, 2.0 | 51.028 | 903.0 | 1.0009 | 0.436 | 39.59 | 20 | 1 |
+| v_2g_tt | v | tt, 2.0 | 43.024 (47.024) | 807.8 (914.1) | 1.0028 | 1.400 | 35.77 | 36 | 3 |
 | v_4g_tt | v | tt, 4.0 | 20.525 (22.525) | 614.5 (777.7) | 1.0069 | 1.724 | 1.44 | 4 | 6 |
+| v_4g_ss_hot | v | ss_hot, 4.0 | 16.526 (20.526) | 515.1 (729.9) | 1.0005 | 0.126 | 12.00 | 3 | 2 |
 
 Main's figures are attempt 2's runs (/work/runs/ctrl2/l2_C; at 4.0 GHz l4_tt 22.525 ns,
 777.7 CPU s, and l4_ss_hot 20.526 ns, 729.9 CPU s). CPU is not compared side by side: the
@@ -178,9 +181,9 @@ lasts 2.12 ns (ff_cold) and 2.75 ns (ff_hot); tt, ss_hot and ss_cold have no vc_
 - Reached at ss_cold (49.0 ns, 16 ns faster) and ff_hot (49.0 ns, 4 ns faster); ss_hot
   stays at 51.0 ns: the frequency-safe start rule starts its scan on edge 4, one edge after
   attempt 2's first-edge rule, and the faster search and lock detector give that edge back
-  but no more, since win_ok waits for the ringing after the park's release. Not run: tt and
-  ff_cold at 2.0 GHz (the PROBE path, as ff_hot: expected one to two edges sooner than
-  main, not measured), ss_hot and ff_cold at 4.0 GHz.
+  but no more, since win_ok waits for the ringing after the park's release. tt reached
+  (43.0 ns). Not run: ff_cold at 2.0 and 4.0 GHz (the PROBE path at 2.0 GHz, as ff_hot and
+  tt), the 4.0 GHz trees other than 200 ps.
 - What would take ss_hot under 50 ns: a sign of the period that the logic can read in the
   first cycle (hdet has no margin at the fast corners at 4.0 GHz near the park), a faster
   vc_lo comparator at the slow corners, or less ringing after the park's release.

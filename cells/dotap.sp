@@ -353,6 +353,17 @@ Cn_dmq dmq vss {cnet}
 *   2.1 to 2.5 periods: a starved cell slower than about T/3.5 to T/3.2 swallows
 *   the half-period pulse (the taps from the line's middle on stop toggling), so 3T and 4T,
 *   which the single-edge tables reach at 4.0 GHz, do not occur with a clock.
+* In the loop (signoff sim signoff/dotap.toml loop --corner C --at fin_ghz=F --at
+*   tree_ps=200, runs /work/runs/hdet/loop_C_Fg; against the README's tables of the
+*   fresh-clone run of 7e95ae2, the first cut in place; those list 4.0 GHz over the four
+*   trees):
+*     corner  GHz  rows     tlock (ns)  periods  spe (ps)  skew (ps)  CPU (s)   README tlock, CPU
+*     tt      4.0  all met  22.52       1.0079   1.98      1.90       716.1     18.5 to 22.5, 635.6 to 747.9
+*     ss_hot  4.0  all met  20.53       1.0011   0.27      12.17      611.1     20.5 to 22.5, 591.1 to 754.4
+*     tt      2.0  all met  47.02       1.0032   1.58      35.70      939.4     47.0, 1011.0
+*   (every loop row met: the 4.0 GHz skew rows that a single-point run at 2.0 GHz also prints,
+*   skew_4g and its stretch, do not apply there; skew_2g has no limit, README 35.76 ps at tt.)
+*     ss_hot  2.0  (run pending at this commit)
 * Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the
 *   first cut: 11).
 .subckt dotap_hdet d2 d3 d6 d7 rb hdet vdd vss params: ct=0

@@ -361,9 +361,9 @@ Cn_dmq dmq vss {cnet}
 *     tt      4.0  all met  22.52       1.0079   1.98      1.90       716.1     18.5 to 22.5, 635.6 to 747.9
 *     ss_hot  4.0  all met  20.53       1.0011   0.27      12.17      611.1     20.5 to 22.5, 591.1 to 754.4
 *     tt      2.0  all met  47.02       1.0032   1.58      35.70      939.4     47.0, 1011.0
+*     ss_hot  2.0  all met  51.03       1.0013   0.63      39.76      732.0     51.0, 813.4
 *   (every loop row met: the 4.0 GHz skew rows that a single-point run at 2.0 GHz also prints,
-*   skew_4g and its stretch, do not apply there; skew_2g has no limit, README 35.76 ps at tt.)
-*     ss_hot  2.0  (run pending at this commit)
+*   skew_4g and its stretch, do not apply there; skew_2g has no limit, README 35.76 ps at tt, 39.58 at ss_hot.)
 * Devices: 6 (chain) + 4 (NAND2) + 6 (NOR3) + 9 (flop) + 2 (inverter) = 27 transistors (the
 *   first cut: 11).
 .subckt dotap_hdet d2 d3 d6 d7 rb hdet vdd vss params: ct=0

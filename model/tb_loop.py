@@ -73,6 +73,7 @@ class Session:
         self.track_gap = None                    # least cycles between drift steps (a monitor)
         self.lock_cnt = None                     # LOCK_CNT for the lock-detector monitor
         self.last_step = None
+        self.park_lowered = False                # the band fell during a park with the detector running
         self.released = False
         # per-cycle record
         self.rec = {k: [] for k in ("t", "err", "err_max", "d", "v", "code", "sel",
@@ -242,10 +243,19 @@ class Session:
                 rs = list(zip(r["cp_rst"], r["pd_rst"]))[-n:]
                 if len(rs) < n or any(f & win for f in fl) or any(c or d for c, d in rs):
                     self.viol.append((m, "locked rose without %d in-window samples after the release" % n))
-            if prev[2] and not prev[3] and not cp_rst and self.rst:
-                # the release after a park scan (cp_rst with the detector running) must pass
-                # through the detector's reset (S_REL)
-                self.viol.append((m, "release after a scan without a detector reset"))
+            # the detector's pairing (cells/dotap.sp, main PFD): a band lowered while the
+            # detector runs parked (cp_rst with pd_rst low) may leave it on the wrong pair
+            # of edges, so the release after such a band change must pass through the
+            # detector's reset (S_REL); a park whose band only rose in delay (a PROBE pick,
+            # rtl/README.md "Park scan") keeps the pairing and may release without it
+            if pd_rst:
+                self.park_lowered = False
+            elif cp_rst and core.band_code(band) < core.band_code(prev[0]):
+                self.park_lowered = True
+            if prev[2] and not prev[3] and not cp_rst and self.rst and self.park_lowered:
+                self.viol.append((m, "release after a band lowered in the park without a detector reset"))
+            if not cp_rst:
+                self.park_lowered = False
         code = core.band_code(band)
         if code > 56 or core.band_word(code) != band:
             self.viol.append((m, "band_decode %06x" % band))

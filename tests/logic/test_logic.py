@@ -345,22 +345,30 @@ class Case:
                     # lock): lag then compares other edges; recorded, not checked
                     self.fig.setdefault("scans_mispaired", 0)
                     self.fig["scans_mispaired"] += 1
-                elif j + 2 < n and r["cp_rst"][j + 1] and r["pd_rst"][j + 1] and not r["cp_rst"][j + 2]:
+                elif j + 1 < n and ((j + 2 < n and r["cp_rst"][j + 1] and r["pd_rst"][j + 1]
+                                     and not r["cp_rst"][j + 2]) or not r["cp_rst"][j + 1]):
+                    # released through S_REL (a band pick, the detector reset) or straight from
+                    # the park (a PROBE pick, rtl/README.md "Park scan"): the band at the release
                     pick = r["code"][j + 1]
                     per = r["per"][i]
                     ok = set()
                     amb = True
                     # the entry's edge after the release of rst_n (edge 1 the first rising edge)
                     e_in = sum(1 for tj in r["t"][:i + 1] if tj > s.t_release)
-                    picks = R.PICKS_FIRST if e_in == R.FIRST_EDGE else R.PICKS
-                    for probe, band in zip(R.PROBES, picks):
+                    # BAND_LONG follows vc_lo in the first three real samples after the release
+                    # (rtl/README.md, "Park scan"), which this check does not resolve: a scan
+                    # entered on edges FIRST_EDGE to FIRST_EDGE + 2 may pick either band
+                    # (signoff/pending, logic_bench)
+                    early = e_in <= R.FIRST_EDGE + 2
+                    for probe, band, band_first in zip(R.PROBES, R.PICKS, R.PICKS_FIRST):
                         d = a.line_delay(core.band_word(probe), vp)
+                        cand = {band, band_first} if early else {band}
                         if d > per * 1.01:
-                            ok.add(band)
+                            ok |= cand
                             amb = False
                             break
                         if d > per * 0.99:
-                            ok.add(band)
+                            ok |= cand
                     if amb:
                         ok.add(R.PICK_NONE)
                     self.fig.setdefault("scan_picks", []).append(pick)

@@ -11,9 +11,10 @@ on transistors with the controller's SystemVerilog in d_cosim. The start-up is b
 a short lock: the loop is released with the reset, at 4.0 GHz it needs no band search,
 and `locked` rises about 22 ns after the release; below about 3.7 GHz a park scan picks
 the band first (rtl/README.md). `locked` means lock: the main detector's error within a
-window of about +-12 to +-26 ps (the corner's) for four logic cycles, with the tap chosen.
+window of +-9 to +-14 ps (the corner's) for three logic cycles, with the tap chosen.
 A loss of lock (the error out of the window, a harmonic lock seen by the harmonic
-detector, or drift tracking that cannot follow) makes the controller re-acquire by itself,
+detector, a share of bad samples above 1/(SHARE_WT + 1), or drift tracking that cannot
+follow) makes the controller re-acquire by itself,
 so that a 4.0 to 2.0 or 2.0 to 4.0 GHz step is followed without a register write; `lol` is
 the sticky flag of a lock that the controller could not regain. The register map:
 docs/registers.md. An edge-by-edge model (model/, docs/model.md) with the real controller
@@ -30,7 +31,7 @@ every corner.
           │                  └──────────► pfd ◄──────────────┘ ◄── pd_rst (logic; retimed on p1 inside)
           │                               │ up/dn ──► lag flop ─► lag ─► logic (park scan)
           │                               │ up/dn ──► lock window (lag_w, lead_w: the error beyond +-tau_w) ─► logic (lock detector)
-          │   p4b (p4 inverted) ──► hdet flop (clk_in sampled: 1 at one period, 0 at two) ─► logic (harmonic guard)
+          │   dd2 dd3 dd6 dd7 (tap dummies) at p8's rise ──► hdet (pattern: 1 at one period only) ─► logic (harmonic guard)
           │                               ▼
           │          cp_rst (logic) ──►  cp ──► vctrl ──┬─► bias ─► vbn/vbp ─► every cell
           │          (park at 0.72 vdd)   ▲ (CF to vss)  └─► vwin ─► vc_hi/vc_lo ─► logic
@@ -201,9 +202,9 @@ failed is on the pending list, signoff/pending, and is not a sign-off.
 
 Both install the Python packages first (`make setup`) and build the controller for
 d_cosim (`make rtl`). Other targets: `make unit` (tests/unit/: the response measures of
-model/response.py against closed forms, no simulator), `make tb` (the controller's Icarus testbench, 180
-cases), `make mutants` (that testbench against the 48 deliberate test bugs of
-tests/mutants/), `make logic` (the cocotb logic bench, as signoff runs it: 128 cases, then
+model/response.py against closed forms, no simulator), `make tb` (the controller's Icarus testbench, 192
+cases), `make mutants` (that testbench against the 60 deliberate test bugs of
+tests/mutants/), `make logic` (the cocotb logic bench, as signoff runs it: 193 cases, then
 the deliberate test bugs), `make plots` (the four plots; the model's two run the model and
 agreement benches at tt), `make behav` (the loop on behavioural stand-ins, a design aid),
 `make clean`.

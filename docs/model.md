@@ -67,10 +67,7 @@ and what the two signoff benches that use it print.
   inputs: the thresholds are measured as such, so the window takes `pfd.offset_ps` back out
   of the model's fb edge (the offset is counted once). The window comparators' thresholds are
   the vctrl at which each decides, and each output follows after its own delay (measured so
-  that the delay is counted once, below). hdet is clk_in's level at p4b's edge (p4's falling edge, from the falling edge's tables
-  `t_in_fall_ps` and `cell_fall_ps`: the rising delays plus the falling tables' difference
-  from them, and then `hdet_inv_ps`, p4 -> p4b at cell 3's band) plus the flop's aperture
-  `hdet.aperture_ps`. late is clk_in's level at the return edge less `skew.theta_ps`.
+  that the delay is counted once, below). hdet (the pattern detector, dotap_hdet of cells/dotap.sp) is 1 when taps 2 and 3 read low and taps 6 and 7 high at p8's rise plus each tap's own measured offset (`hdet.tap2_ps`, `tap3_ps`, `tap6_ps`, `tap7_ps`: the sample instant of each tap's dummy against p8's edge), and changes `hdet.t_ck_ps` + `flop.t_ps` after p8's rise, as the circuit forms it. late is clk_in's level at the return edge less `skew.theta_ps`.
 - **Output path and tree.** The return edge is the chosen tap, plus `path.t_mux_obuf_ps`, plus
   the tree's delay: the run's own, or, where it names none, `tree.t_ps`, the loop bench's
   tree fixture (tps = 200 ps) measured at the corner. The logic clock rises `div.t_ps` after
@@ -118,8 +115,8 @@ for the logic bench's cases.
 | vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin_delay.sp | apart from the ramp, after it: four comparators, each set 40 mV beyond one crossing's vctrl, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
 | flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff and cells/inv.sp, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
 | win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
-| line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising, the harmonic detector's clock (14.5 to 42.6 ps over the bands and points at tt, run m1 of the change: one constant would be 10 to 18 ps off at the ends) |
-| hdet.aperture_ps (t_ps) | flags.sp | the flop's sample instant after its clock (d stepped 2 ps a cycle), added to p4b's edge; t_ps = the median of hdet_inv_ps at the corner's temperature + aperture_ps, a summary (the model reads the table) |
+| line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising (measured and kept in the file; the pattern detector does not use p4b, so the model no longer reads it) |
+| hdet.tap2_ps, tap3_ps, tap6_ps, tap7_ps, t_ck_ps | flags.sp | dotap_hdet with stand-ins of vcdl's detector dummies on ideal edges: each tap's edge swept -20 to +60 ps against p8's, the least offset from which the tap reads as the pattern's level (a single step each); t_ck_ps: p8's rise to the detector's output change |
 | skew.theta_ps | flags.sp | dotap_skewdec with ret - clk stepped 2 ps a cycle; the least offset from which late reads 1 |
 | path.t_mux_obuf_ps | path.sp | mux8 (select 0) -> obuf -> 20 fF with ideal taps; tap -> clk_out rising |
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |

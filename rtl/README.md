@@ -37,7 +37,7 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
   after that (edge numbers below count from the release: edge 1 is the first rising
   edge after it, and the logic's first active edge is edge 3; a register write in
   those cycles is lost).
-- `lag_w` = 1: the line's edge came more than tau_w (about 15 to 20 ps at tt) after the
+- `lag_w` = 1: the line's edge came more than tau_w (11 ps at tt, 9 to 14 ps over the corners: cells/dotap.sp, dotap_lockwin) after the
   input edge it is compared with; `lead_w` = 1: more than tau_w before it; neither: the
   error is inside the window (`in_win`). `hdet` = 1 when the line spans one period, 0 at
   two (valid near lock only).

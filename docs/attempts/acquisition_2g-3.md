@@ -193,3 +193,20 @@ lasts 2.12 ns (ff_cold) and 2.75 ns (ff_hot); tt, ss_hot and ss_cold have no vc_
   lock (which the controller could do without delaying locked), are the next candidates.
 - signoff/pending's acquisition_2g entry and the README's tables (not this branch's files)
   would take the figures above.
+
+## On the merged tree (this controller with the pattern harmonic detector and the 9 to 14 ps lock window)
+
+Design runs of the merged tree (commit 12d6153's circuits and controller; `signoff sim
+signoff/dotap.toml loop --corner C --at fin_ghz=F --at tree_ps=T -j 1`, three at once, runs
+/work/runs/coord/il_C_F_T; CPU the ngspice process's rusage):
+
+| run | corner, GHz, tree | tlock_ns | cpu_s | delay_periods | spe_ps | skew_ps |
+|---|---|---|---|---|---|---|
+| il_ss_cold_2.0_200 | ss_cold, 2.0, 200 | 57.028 | 1137.6 | 1.00573 | 2.863 | 14.30 (skew_2g, no limit) |
+| il_ff_cold_2.0_200 | ff_cold, 2.0, 200 | 44.022 | 1378.9 | 1.00277 | 1.384 | 25.09 (skew_2g, no limit) |
+| il_ff_hot_4.0_400 | ff_hot, 4.0, 400 | 20.522 | 903 | 1.00058 | 0.144 | 21.52 (stretch 22 held) |
+
+At ss_cold the merged tree locks 8 ns later than this controller on the old circuits (49.0
+ns, run a3_2g_ss_cold): the lock window there is 12 ps in place of 24, so the lock
+detector's in-window samples come later while the loop settles. The fresh-clone run's
+figures at every corner are in signoff/pending (acquisition_2g) and README.md.

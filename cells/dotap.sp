@@ -55,29 +55,35 @@
 *            sampled clk_in at p4's fall and read 1 at D = 3T.
 *   mux8     taps p0..p7 -> obuf -> clk_out (+ 20 fF)
 *   div8     clk_in -> clk_lg
-*   skew detector (dotap_skewdec, below): clk_in's level sampled by a TSPC flop at the
-*            return edge fb_in delayed by two inverters; late = 1 when the input edge
-*            came before the return edge less the threshold theta. It is not a second pfd:
-*            with D = up, CLK = dn of a pfd the kit flop missed most decisions, since dn is
-*            a pulse of t_on (37 ps at tt) and the flop needs a longer clock pulse
-*            (benches/blocks/skewdet.sp with the flop on the pfd's outputs: late read 0 for
-*            every offset from -40 to +60 ps at tt; docs/failures/skew_decision_pulse.md).
-*            theta is set to half a tap at 4.0 GHz: the controller picks the first tap at
-*            which late turns 1, so the return edge lands in [theta, theta + T/8) after the
-*            input edge, which is centred on the input edge when theta = -T/16 = -15.6 ps.
-*            Measured with benches/blocks/skewdet.sp (signoff sim benches/blocks/blocks.toml
-*            skewdet --corner tt): theta = -14, -16, -18 ps for cd = 0, 0.1 and 0.2 fF per
-*            chain node; cd = 0.1 fF. The flop is the TSPC flop of cells/div8.sp (div8_ff),
-*            not a kit flop: a static flop that resolves a sample taken on an edge of clk_in
-*            (the return edge sweeps the whole period while the loop acquires) stopped the
-*            solver at ff_cold, 2.0 GHz, 25.26 ns (docs/failures/loop_solver_start.md); the
-*            TSPC flop has no regenerative loop. With a kit DFFHQNx1 and four inverters
-*            theta was -16 ps at cd = 0.1 fF; with the TSPC flop and four, -26 ps. At 2.0 GHz (a tap of 62.5 ps) the same theta leaves the
-*            return edge in [-16, +46.5) ps (skew_2g is reported, with no limit).
-*            (Those cd figures are from the bench's first version, up to 3a81730;
-*            benches/blocks/skewdet.sp now measures this decision at cd = 0.1 fF at 2.0, 3.0
-*            and 4.0 GHz beside dotap_skewhc, below: the decision whose threshold follows
-*            -T/16 on the line's own bias, not yet instanced here.)
+*   skew decision (dotap_skewhc, below; issue 13, part 3, "the nearer tap at every input
+*            frequency"): clk_in's level sampled by a TSPC flop (div8_ff) at the return
+*            edge fb_in delayed by half a cell of the line on the line's own bias (vbn, vbp)
+*            and bands (cell 1's band3..5 and cell 5's band15..17); late = 1 when the input
+*            edge came more than theta_lo = -(c_lo + H) before the return edge (H: the half
+*            cell, T/16 at lock). The controller picks the first tap at which late turns
+*            0 -> 1, so the return edge lands in [theta_lo, theta_lo + T/8) after the input
+*            edge: within +-(T/16 + 2.25 ps) of it at 2.0, 3.0 and 4.0 GHz at every corner
+*            (benches/blocks/skewdet.sp; dotap_skewhc's header has the table). 35
+*            transistors.
+*            The decision it replaced, dotap_skewdec (clk_in sampled at fb_in delayed by two
+*            rvt inverters with cd = 0.1 fF a node, 15 transistors), had a fixed threshold of
+*            about -16 ps, half a tap only at 4.0 GHz: at 2.0 GHz the chosen tap left the
+*            return edge up to 46.5 ps late (the README's skew_2g, 14.3 to 39.7 ps over the
+*            corners in the fresh-clone run of 4d401d4), and its theta moved from -13.5 ps
+*            (ff_cold) to -22.5 ps (ss_hot) (benches/blocks/skewdet.sp up to e6704bd, runs
+*            /work/runs/skd/sk_C; docs/failures/skew_threshold_fixed.md). It left the IP
+*            with issue 13 and is no longer in this file; its design history: the first
+*            cut's cd = 0, 0.1 and 0.2 fF gave theta = -14, -16 and -18 ps at tt; a kit
+*            DFFHQNx1 in place of the TSPC flop read -16 ps at cd = 0.1 fF, and the TSPC
+*            flop with four inverters -26 ps.
+*            Neither decision is a second pfd: with D = up, CLK = dn of a pfd the kit flop
+*            missed most decisions, since dn is a pulse of t_on (37 ps at tt) and the flop
+*            needs a longer clock pulse (benches/blocks/skewdet_pfd.sp: late read 0 for every
+*            offset from -40 to +60 ps at tt; docs/failures/skew_decision_pulse.md). The flop
+*            is the TSPC flop of cells/div8.sp, not a kit flop: a static flop that resolves a
+*            sample taken on an edge of clk_in (the return edge sweeps the whole period while
+*            the loop acquires) stopped the solver at ff_cold, 2.0 GHz, 25.26 ns
+*            (docs/failures/loop_solver_start.md); the TSPC flop has no regenerative loop.
 *   Hand-written leaf cells in place of the kit's extracted ones: cells/dffn.sp (the enable
 *   flop, for the kit's DFFLQNx1) and cells/inv.sp (the decision outputs, for the kit's
 *   INVx1); the kit cells' extracted netlists brought 577 of the loop deck's 1045 nodes
@@ -141,8 +147,9 @@ Xob mo clk_out vdd vss obuf
 Cload clk_out vss {20f*cscale}
 * logic clock
 Xdiv clk_in clk_lg vdd vss div8
-* skew detector: clk_in sampled at the delayed return edge (dotap_skewdec, below)
-Xskd clk_in fb_in late vdd vss dotap_skewdec cd=0.1f
+* skew decision: clk_in sampled at the return edge delayed by a half cell on the line's own
+* bias and cell 1's and cell 5's bands (dotap_skewhc, below)
+Xskd clk_in fb_in late vbn vbp band3 band4 band5 band15 band16 band17 vdd vss dotap_skewhc
 Cn_en_m en_m vss {cnet}
 Cn_up up vss {cnet}
 Cn_dn dn vss {cnet}
@@ -170,29 +177,9 @@ Cn_lag_w lag_w vss {cnet}
 Cn_lead_w lead_w vss {cnet}
 .ends dotap
 
-* dotap_skewdec: the skew detector's decision (a bang-bang sampling detector).
-*   late = clk_in's level sampled at the tree's return edge delayed by dly: 1 when the input
-*   edge came before the return edge less the decision threshold.
-*   Chain: fb_in -> two inverters (rvt, 1-fin pmos and 2-fin nmos first, as the pfd's input
-*   inverter, then 2 + 2 fins, each node with {cnet} and cd) -> ck of a TSPC flop (div8_ff of
-*   cells/div8.sp, q = not d) whose d is clk_in; its q through an inverter (cells/inv.sp) is late.
-.subckt dotap_skewdec clk ret late vdd vss params: cd=0
-Nd1p r1 ret vdd vdd pmos_rvt l=20n nfin=1
-Nd1n r1 ret vss vss nmos_rvt l=20n nfin=2
-Nd2p r2 r1 vdd vdd pmos_rvt l=20n nfin=2
-Nd2n r2 r1 vss vss nmos_rvt l=20n nfin=2
-Cd1 r1 vss {cd*cscale}
-Cd2 r2 vss {cd*cscale}
-Xff r2 clk lb vdd vss div8_ff
-Xinv lb late vdd vss inv
-Cn_r1 r1 vss {cnet}
-Cn_r2 r2 vss {cnet}
-Cn_lb lb vss {cnet}
-.ends dotap_skewdec
-
 * dotap_skewhc: the skew decision with a threshold that follows -T/16 (issue 13, part 3: the
-*   nearer tap at every input frequency). Not yet instanced by dotap (Xskd still takes
-*   dotap_skewdec); benches/blocks/skewdet.sp measures both side by side.
+*   nearer tap at every input frequency), dotap's Xskd. benches/blocks/skewdet.sp measures
+*   it (beside dotap_skewdec up to e6704bd, the table below; now beside dotap_skewov).
 *   late = clk_in's level sampled at the return edge delayed by half a cell of the line on
 *   the line's own bias: 1 when the input edge came more than about T/16 before the return
 *   edge. The controller's tap search takes the first tap at which late turns 0 -> 1, so the
@@ -269,20 +256,35 @@ Cn_lb lb vss {cnet}
 *   drawn), codes with r other than 4 (the two banks stand for the line's mean cell to
 *   within an eighth of a band at r = 3 and 5; not run), and the line's switching on vbn
 *   and vbp (the line is held still during the sweep).
-* In the loop (a design run, not the committed deck): dotap's Xskd on this subcircuit
-*   (Xskd clk_in fb_in late vbn vbp band3 band4 band5 band15 band16 band17 vdd vss
-*   dotap_skewhc; no port or [library] change), signoff sim signoff/dotap.toml loop
-*   --corner tt --at fin_ghz=2.0 --at tree_ps=200 (run /work/runs/skd/loopi_tt_2g, the
-*   controller RTL of 3a81730, this lock window): locked_flag 1, tlock 47.02 ns, band
-*   code 36, delay 1.0038 periods, static phase error 1.92 ps, skew 27.54 ps (the return
-*   edge 27.54 ps before the input edge, inside T/16 + 2.25 ps = 33.5 ps), 1099.5 CPU s;
-*   the rows the one-point run prints are met but skew_4g_stretch (22 ps), a 4.0 GHz row
-*   that the run reads at this 2.0 GHz point. The README's tt 2.0 GHz run with dotap_skewdec: skew 35.76 ps, tlock
-*   47.0 ns, 1011.0 CPU s (another run on another load, not side by side). Left for the
-*   integration: the model's late (model/core.py) with the threshold formed as here, half
-*   the mean of cells 1 and 5 at the line's bias and bands plus a measured constant, and
-*   model/measure.py's theta as that constant (benches/model/flags.sp with this decision
-*   on a set bias); the loop at 4.0 GHz at tt and ss_hot.
+* In the loop. A design run before it was instanced (dotap's Xskd on this subcircuit,
+*   signoff sim signoff/dotap.toml loop --corner tt --at fin_ghz=2.0 --at tree_ps=200, run
+*   /work/runs/skd/loopi_tt_2g, the controller RTL of 3a81730): locked_flag 1, tlock
+*   47.02 ns, band code 36, delay 1.0038 periods, static phase error 1.92 ps, skew 27.54 ps,
+*   1099.5 CPU s (the README's tt 2.0 GHz run of that time, with dotap_skewdec: 35.76 ps).
+*   Instanced (Xskd, issue 13), the controller of e6704bd as it stands (no tap tracking),
+*   at the two worst skew points of the README's table (the fresh-clone run of 4d401d4,
+*   with dotap_skewdec), signoff sim signoff/dotap.toml loop --corner C --at fin_ghz=F
+*   --at tree_ps=P:
+*     corner  GHz  tree  tlock (ns)  periods  spe (ps)  skew (ps)  CPU (s)  run /work/runs/A/..
+*     ff_hot  4.0  400   20.52       1.0007   0.18      21.69      541.6    near_ff_hot_4g400
+*       README: skew 21.52 (this point), lock 16.5 to 20.5 ns, 1.0025, 0.64 ps, 688.1 to
+*       867.1 CPU s (ff_hot over the four trees)
+*     ss_hot  2.0  200   55.03       1.0015   0.74      39.52      659.0    near_ss_hot_2g
+*       README: skew 39.70, lock 51.0 ns, 1.0014, 0.72 ps, 943.5 CPU s
+*   Every row that each run prints is met (skew_4g 30 and its stretch 22 ps at ff_hot; the
+*   2.0 GHz run's skew_2g has no limit). The skew stands where it stood, for two reasons
+*   outside this decision, read from the runs' waveforms: at ff_hot, 4.0 GHz, the decision
+*   read tap 3 at x = -18.7 ps as 0 (below theta_lo, -14.5 ps at ff_hot) and tap 4 at
+*   +20.5 ps as 1, so the search took tap 4 as it should; the step between the two taps at
+*   the return edge is 39.2 ps, 1.25 T/8 (cells 0..3 run in band 1 at L = 4: 34.6 to
+*   35.8 ps each, cells 4..7 in band 0: 26.9 to 27.8 ps; the rest is the mux path's
+*   and the settling of vctrl). At ss_hot, 2.0 GHz, the search ran while vctrl still slewed
+*   after the band step to L = 20 (0.478 to 0.337 V over 37 to 43 ns): late turned 1 on
+*   tap 0 at x = -32.2 ps (theta_lo -31.5 ps here), tap 1 was taken at x = +28.1 ps, and
+*   the line's settling moved it to +39.5 ps, where tap 0 (about -23 ps) would now be the
+*   nearer. Tap tracking in lock (issue 13, part 3; dotap_skewov, below) steps only when
+*   the return edge leaves [theta_lo, theta_hi) = [-T/16, +3T/32): +39.5 ps at 2.0 GHz and
+*   +21.7 ps at 4.0 GHz both lie inside it.
 * Devices: 2 + 4 + 6 + 2 + 2 (ret side) + 8 (clk side) + 9 (flop) + 2 = 35 transistors
 *   (dotap_skewdec: 15).
 .subckt dotap_skewhc clk ret late vbn vbp a0 a1 a2 c0 c1 c2 vdd vss

@@ -141,6 +141,7 @@ module dotap_ctrl #(
     input  logic        rst_n,
     input  logic        lag,
     input  logic        late,
+    input  logic        over,
     input  logic        vc_hi,
     input  logic        vc_lo,
     input  logic        hdet,
@@ -277,14 +278,23 @@ module dotap_ctrl #(
       sn3 <= sn2[1:0];
     end
   end
-  logic sl;  // late, one rising-edge flop (a full cycle to resolve)
+  // late and over (the skew decisions at theta_lo = -T/16 and theta_hi = +3T/32), each one
+  // rising-edge flop (a full cycle to resolve): the sample seen on edge n was taken at n - 1
+  // and belongs to the tap set at n - 2.
+  logic sl, so;
   always_ff @(posedge clk_lg or negedge rst_n) begin
-    if (!rst_n) sl <= 1'b0;
-    else sl <= late;
+    if (!rst_n) begin
+      sl <= 1'b0;
+      so <= 1'b0;
+    end else begin
+      sl <= late;
+      so <= over;
+    end
   end
-  logic lag_s, late_s, hdet_s, lag_w_s, lead_w_s;
+  logic lag_s, late_s, over_s, hdet_s, lag_w_s, lead_w_s;
   assign lag_s    = sn2[2];
   assign late_s   = sl;
+  assign over_s   = so;
   assign hdet_s   = sn2[3];
   assign lag_w_s  = sn2[4];
   assign lead_w_s = sn2[5];

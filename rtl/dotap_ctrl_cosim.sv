@@ -3,20 +3,24 @@
 // d_cosim connects the top module's ports bit by bit, and vlnggen (Verilator)
 // reorders ports, so the wrapper has exactly one input vector and one output vector.
 // In the XSPICE instance line each vector is listed from its left (most significant)
-// bit down: the first node of the input list is din[21] = clk_lg.
+// bit down: the first node of the input list is din[22] = clk_lg.
 //
-//   din[21]    clk_lg          dout[30:7]  band[23:0]  (dout[30] = band[23])
-//   din[20]    rst_n           dout[6:4]   sel[2:0]
-//   din[19]    lag             dout[3]     cp_rst
-//   din[18]    late            dout[2]     pd_rst
-//   din[17]    vc_hi           dout[1]     locked
-//   din[16]    vc_lo           dout[0]     lol
+//   din[22]    clk_lg          dout[30:7]  band[23:0]  (dout[30] = band[23])
+//   din[21]    rst_n           dout[6:4]   sel[2:0]
+//   din[20]    lag             dout[3]     cp_rst
+//   din[19]    late            dout[2]     pd_rst
+//   din[18]    over            dout[1]     locked
+//   din[17]    vc_hi           dout[0]     lol
+//   din[16]    vc_lo
 //   din[15]    hdet
 //   din[14]    lag_w
 //   din[13]    lead_w
 //   din[12]    reg_we
 //   din[11:8]  reg_addr[3:0]
 //   din[7:0]   reg_wdata[7:0]
+//
+// over (the skew decision at +3T/32, for the tap followed in lock) came in at din[18] with
+// issue 13; everything at and below din[17] kept its place, and dout is unchanged.
 //
 // reg_rdata is not in dout: ngspice 45's Icarus shim (ivlng) hangs, spinning at the
 // time of the change, when an output vector wider than 32 bits drives a 1 on any of
@@ -31,7 +35,7 @@
 `timescale 1ps / 1ps
 
 module dotap_ctrl_cosim (
-    input  logic [21:0] din,
+    input  logic [22:0] din,
     output logic [30:0] dout
 );
 
@@ -44,10 +48,11 @@ module dotap_ctrl_cosim (
 
   // The controller with its own parameter defaults (the product's settings).
   dotap_ctrl u_ctrl (
-      .clk_lg   (din[21]),
-      .rst_n    (din[20]),
-      .lag      (din[19]),
-      .late     (din[18]),
+      .clk_lg   (din[22]),
+      .rst_n    (din[21]),
+      .lag      (din[20]),
+      .late     (din[19]),
+      .over     (din[18]),
       .vc_hi    (din[17]),
       .vc_lo    (din[16]),
       .hdet     (din[15]),

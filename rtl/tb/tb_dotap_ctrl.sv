@@ -297,6 +297,7 @@ module tb_dotap_ctrl;
   logic lag_x = 1'b0, late_x = 1'b0;  // injected glitches of lag (the scan) and late (the tap search)
   wire lag_in = lag ^ lag_x;
   wire late_in = late ^ late_x;
+  logic over = 1'b0;  // the second skew decision (x > +3T/32), for the tap followed in lock
   logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
   wire vc_hi = vc_hi_m | glitch_hi;
   wire vc_lo = vc_lo_m | glitch_lo;
@@ -321,6 +322,7 @@ module tb_dotap_ctrl;
       .rst_n(rst_n),
       .lag(lag_in),
       .late(late_in),
+      .over(over),
       .vc_hi(vc_hi),
       .vc_lo(vc_lo),
       .hdet(hdet),

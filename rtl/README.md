@@ -424,7 +424,7 @@ it has no parameters of its own, so the two cannot disagree.
 
 `benches/ctrl_cosim.inc` defines
 
-    .subckt ctrl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 ... band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
+    .subckt ctrl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 ... band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 
 with the bridges and the d_cosim instance:
 

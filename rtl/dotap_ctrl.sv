@@ -135,7 +135,11 @@ module dotap_ctrl #(
     parameter int BAND_LONG  = 20,
     // Reads of the probe's lag at most (one a cycle from the scan's entry + 2): the pick
     // needs two successive reads that agree; with none by the last, BAND_FAST.
-    parameter int PROBE_READS = 4
+    parameter int PROBE_READS = 4,
+    // Tap tracking in lock (rtl/README.md, "Tap tracking"): TRK_CNT successive samples with
+    // late = 0 (the return edge earlier than -T/16) step sel by +1, TRK_CNT with over = 1
+    // (later than +3T/32) by -1. Also a register (FTAP[7:4]), at least 2.
+    parameter int TRK_CNT    = 4
 ) (
     input  logic        clk_lg,
     input  logic        rst_n,
@@ -203,6 +207,9 @@ module dotap_ctrl #(
   if (FAR_STEPS < 2 || FAR_STEPS > 15) begin : g_chk_far
     $error("FAR_STEPS must lie in 2..15 (one step must stay free for the flag's hysteresis)");
   end
+  if (TRK_CNT < 2 || TRK_CNT > 15) begin : g_chk_trk
+    $error("TRK_CNT must lie in 2..15 (no tap step on one sample; its register field)");
+  end
   if (PROBE_READS < 2 || PROBE_READS > 7) begin : g_chk_preads
     $error("PROBE_READS must lie in 2..7 (two agreeing reads; its 3-bit count)");
   end
@@ -215,9 +222,10 @@ module dotap_ctrl #(
   // Register map (8-bit registers; reads are combinational from reg_addr). Map, reset
   // values and clamps: docs/registers.md.
   localparam logic [3:0] A_CTRL = 4'h0;  // rw [0] force_band [1] force_tap [2] tap_rule
-                                         //    [3] track_dis; w1 pulses: [6] clr_lol [7] restart
+                                         //    [3] track_dis [4] ttrk_dis;
+                                         //    w1 pulses: [6] clr_lol [7] restart
   localparam logic [3:0] A_FBAND = 4'h1;  // rw [5:0] forced band code (clamped to 56)
-  localparam logic [3:0] A_FTAP = 4'h2;  // rw [2:0] forced tap
+  localparam logic [3:0] A_FTAP = 4'h2;  // rw [2:0] forced tap [7:4] TRK_CNT (>= 2)
   localparam logic [3:0] A_TSET = 4'h3;  // rw [3:0] ACQ_SETTLE (>= 4) [7:4] SCAN_SETTLE (>= 3)
   localparam logic [3:0] A_TTRK = 4'h4;  // rw [3:0] BLANK (>= 4) [7:4] DWELL (>= 1)
   localparam logic [3:0] A_TLIM = 4'h5;  // rw [3:0] LIMIT (>= 1) [7:4] HARM_CNT (>= 1)
@@ -369,13 +377,13 @@ module dotap_ctrl #(
   // ---------------------------------------------------------------------------
   // Register block. Writes are taken from the logic's first active edge on (edge 3 after
   // the release of rst_n): the registers are reset by the logic's own reset.
-  logic       force_band, force_tap, tap_rule, track_dis;
+  logic       force_band, force_tap, tap_rule, track_dis, ttrk_dis;
   logic [5:0] fband;
   logic [2:0] ftap;
   logic [3:0] t_acq, t_scan, t_blank, t_dwell, t_limit, t_harm, t_lock, t_loss;
   logic [5:0] t_lstart;
   logic [1:0] t_retry;
-  logic [3:0] t_swt, t_sdep;
+  logic [3:0] t_swt, t_sdep, t_trk;
   logic       wr_ctrl, restart, clr_lol, wr_ldet;
   assign wr_ctrl = reg_we && (reg_addr == A_CTRL);
   assign restart = wr_ctrl && reg_wdata[7];
@@ -389,7 +397,7 @@ module dotap_ctrl #(
 
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
     if (!rst_i_n) begin
-      {track_dis, tap_rule, force_tap, force_band} <= 4'b0000;
+      {ttrk_dis, track_dis, tap_rule, force_tap, force_band} <= 5'b00000;
       fband    <= 6'd0;
       ftap     <= 3'd0;
       t_acq    <= 4'(ACQ_SETTLE);
@@ -404,12 +412,16 @@ module dotap_ctrl #(
       t_retry  <= 2'(RETRY);
       t_swt    <= 4'(SHARE_WT);
       t_sdep   <= 4'(SHARE_DEPTH);
+      t_trk    <= 4'(TRK_CNT);
     end else if (reg_we) begin
       case (reg_addr)
         // A write with a pulse bit (clr_lol, restart) leaves the mode bits as they were.
-        A_CTRL: if (reg_wdata[7:6] == 2'b00) {track_dis, tap_rule, force_tap, force_band} <= reg_wdata[3:0];
+        A_CTRL: if (reg_wdata[7:6] == 2'b00) {ttrk_dis, track_dis, tap_rule, force_tap, force_band} <= reg_wdata[4:0];
         A_FBAND: fband <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
-        A_FTAP:  ftap <= reg_wdata[2:0];
+        A_FTAP: begin
+          ftap  <= reg_wdata[2:0];
+          t_trk <= clamp_lo(reg_wdata[7:4], 4'd2);
+        end
         A_TSET: begin
           t_acq  <= clamp_lo(reg_wdata[3:0], 4'd4);
           t_scan <= clamp_lo(reg_wdata[7:4], 4'd3);
@@ -698,6 +710,56 @@ module dotap_ctrl #(
     end else if (blank_done && !hi_f && !lo_f) far_clear <= 1'b1;
   end
 
+  // ---------------------------------------------------------------------------
+  // Tap tracking in lock (rtl/README.md, "Tap tracking"). The tree's delay moves with the
+  // tile's supply and temperature while the input stays: with locked high, the controller
+  // keeps reading late (x > theta_lo = -T/16) and over (x > theta_hi = +3T/32) of the tap
+  // it stands on, x = t(fb_in) - t(clk_in). late = 0 (x < -T/16, the return edge early) on
+  // TRK_CNT successive samples steps sel by +1 (mod 8), over = 1 (x > +3T/32) on TRK_CNT
+  // successive samples by -1; the window [-T/16, +3T/32) is 1.25 taps wide, so a step of one
+  // tap lands inside it and no step undoes the last (the hysteresis). A sample with late = 0
+  // and over = 1 together (not a physical reading) clears both counts. The samples count
+  // only while sel and the band code have stood still: a move of either (a tap step, a
+  // band step, the forced walks) and the entry to S_LOCKED start the counts again after
+  // BLANK cycles (the samples seen on the BLANK edges after the move are ignored: the
+  // first one counted belongs to the new tap). Off while CTRL.ttrk_dis, CTRL.force_tap (sel
+  // is the user's) or CTRL.tap_rule (sel on k - 1, whose window the two decisions do not
+  // see) is set, while locked is low (the loop not locked, or lol) and while sel walks to
+  // its target. A step moves the chosen tap (TAP reads it) and sel with it; locked stays.
+  logic [5:0] code_d1;  // the band code one edge before
+  logic [3:0] tblank;  // edges left in which late and over are ignored after a move
+  logic [3:0] ecnt, ocnt_t;  // successive samples early (late = 0) and beyond (over = 1)
+  logic [3:0] ecnt_n, ocnt_t_n;
+  logic       trk_on, trk_mv, trk_up, trk_dn;
+  assign trk_mv = (sel_q != sel_d1) || (code != code_d1) || (state != S_LOCKED);
+  assign trk_on = (state == S_LOCKED) && locked_q && !ttrk_dis && !force_tap && !tap_rule &&
+                  !trk_mv && (tblank == 4'd0) && (sel_q == tap_target);
+  always_comb begin
+    if (!trk_on || (!late_s && over_s)) begin
+      ecnt_n   = 4'd0;
+      ocnt_t_n = 4'd0;
+    end else begin
+      ecnt_n   = !late_s ? sat_inc(ecnt) : 4'd0;
+      ocnt_t_n = over_s ? sat_inc(ocnt_t) : 4'd0;
+    end
+    trk_up = (ecnt_n >= t_trk);
+    trk_dn = (ocnt_t_n >= t_trk);
+  end
+  always_ff @(posedge clk_lg or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      code_d1 <= C_LSTART;
+      tblank  <= 4'd0;
+      ecnt    <= 4'd0;
+      ocnt_t  <= 4'd0;
+    end else begin
+      code_d1 <= code;
+      if (trk_mv) tblank <= t_blank - 4'd1;
+      else if (tblank != 4'd0) tblank <= tblank - 4'd1;
+      ecnt   <= (trk_up || trk_dn) ? 4'd0 : ecnt_n;
+      ocnt_t <= (trk_up || trk_dn) ? 4'd0 : ocnt_t_n;
+    end
+  end
+
   always_ff @(posedge clk_lg or negedge rst_i_n) begin : main
     logic [5:0] nc;  // the band code after this edge: code and band_q take it together
     state_t     ns;  // the state after this edge
@@ -941,6 +1003,14 @@ module dotap_ctrl #(
 
           S_LOCKED: begin
             sel_q    <= step_to(sel_q, tap_target);
+            // Tap tracking: one tap toward the return edge's window (the wrap 7 <-> 0 included).
+            if (trk_up) begin
+              sel_q <= sel_q + 3'd1;
+              tap_k <= tap_k + 3'd1;
+            end else if (trk_dn) begin
+              sel_q <= sel_q - 3'd1;
+              tap_k <= tap_k - 3'd1;
+            end
             // As in S_ACQ: the detector is held in reset while a forced walk moves L down and
             // re-arms when the walk ends, also when it ends because force_band is cleared.
             pd_rst_q <= force_band && (fband < code);
@@ -1050,9 +1120,9 @@ module dotap_ctrl #(
   // Register read.
   always_comb begin
     case (reg_addr)
-      A_CTRL:   reg_rdata = {4'b0000, track_dis, tap_rule, force_tap, force_band};
+      A_CTRL:   reg_rdata = {3'b000, ttrk_dis, track_dis, tap_rule, force_tap, force_band};
       A_FBAND:  reg_rdata = {2'b00, fband};
-      A_FTAP:   reg_rdata = {5'b00000, ftap};
+      A_FTAP:   reg_rdata = {t_trk, 1'b0, ftap};
       A_TSET:   reg_rdata = {t_scan, t_acq};
       A_TTRK:   reg_rdata = {t_dwell, t_blank};
       A_TLIM:   reg_rdata = {t_harm, t_limit};

@@ -257,6 +257,8 @@ module tb_dotap_ctrl;
   localparam int PROBE = 36, BAND_FAST = 12, BAND_LONG = 20;
   localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
   localparam int SHARE_WT = 3, SHARE_DEPTH = 8;  // loss by share: weight of a bad sample, depth / 4
+  localparam int TRK_CNT = 4;  // tap tracking: successive samples of one kind that step sel (FTAP[7:4])
+  localparam logic [7:0] FTAP_HI = 8'(16 * TRK_CNT);  // FTAP's TRK_CNT field at its reset value
   localparam logic [3:0] A_LSHARE = 4'hF;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
   // case checks that T lies within 3 % of it).
@@ -286,7 +288,9 @@ module tb_dotap_ctrl;
   localparam real TAU_PARK = 300.0;  // ps
   localparam real PARK_SLOW = 2500.0;  // ps, the case "park settling" only
   localparam real TAU_LOOP = 4.0;  // input periods
-  localparam real THR_PS = -16.0;  // skew decision threshold, ps (dotap_skewdec's theta)
+  // The skew decisions (the specification's nearer tap; issue 13 part 3): late = 1 when the
+  // return edge lies later than theta_lo = -T/16, over = 1 when later than theta_hi = +3T/32.
+  localparam real TH_LO = -1.0 / 16.0, TH_HI = 3.0 / 32.0;  // periods
   localparam int NBUF = 16384;  // reference flag history (edges)
   localparam real TAU_W = 17.0;  // ps: the window of lag_w and lead_w
 
@@ -298,6 +302,8 @@ module tb_dotap_ctrl;
   wire lag_in = lag ^ lag_x;
   wire late_in = late ^ late_x;
   logic over = 1'b0;  // the second skew decision (x > +3T/32), for the tap followed in lock
+  logic over_x = 1'b0;  // injected glitches of over
+  wire over_in = over ^ over_x;
   logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
   wire vc_hi = vc_hi_m | glitch_hi;
   wire vc_lo = vc_lo_m | glitch_lo;
@@ -322,7 +328,7 @@ module tb_dotap_ctrl;
       .rst_n(rst_n),
       .lag(lag_in),
       .late(late_in),
-      .over(over),
+      .over(over_in),
       .vc_hi(vc_hi),
       .vc_lo(vc_lo),
       .hdet(hdet),
@@ -685,21 +691,43 @@ module tb_dotap_ctrl;
     end
   end
 
-  // Skew detector.
+  // Skew detector. x(s): the return edge through tap s, frac(PHI0 + s/8) periods after the
+  // input edge, folded to [-1/2, 1/2). late = 1 on a run of RUN taps that starts at the first
+  // tap later than -T/16 (RUN = 4 for even taps; 3 and 5 stand for uneven ones); over = 1 on
+  // the half period from +3T/32 on.
+  function automatic real x_at(input int s);
+    real ph;
+    ph = phi0 + real'(s) / 8.0;
+    return ph - $floor(ph + 0.5);
+  endfunction
   function automatic bit late_at(input int s);
     real ph;
-    ph = phi0 + real'(s) / 8.0 - THR_PS / real'(t_ps);
+    ph = phi0 + real'(s) / 8.0 - TH_LO;
     ph = ph - $floor(ph);
     return ph < real'(run_len) / 8.0;
   endfunction
+  function automatic bit over_at(input int s);
+    real ph;
+    ph = phi0 + real'(s) / 8.0 - TH_HI;
+    ph = ph - $floor(ph);
+    return ph < 0.5;
+  endfunction
 
+  // late and over follow sel, and the tree's phase (phi0, moved by set_phi), after a
+  // transport delay of 0.3 to 0.6 clk_lg cycle.
   int late_dly;
-  always @(sel) begin
+  int phi_n = 0;  // counts the changes of phi0
+  always @(sel or phi_n) begin
     if ((^sel) !== 1'bx) begin
       late_dly = int'((0.3 + 0.3 * urand()) * 8.0 * real'(t_ps));
       late <= #(late_dly) late_at(int'(sel));
+      over <= #(late_dly) over_at(int'(sel));
     end
   end
+  task automatic set_phi(input real p);
+    phi0 = p - $floor(p);
+    phi_n++;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Reference synchroniser (the header's timing) on the model's flags.
@@ -1419,18 +1447,27 @@ module tb_dotap_ctrl;
     return s;
   endfunction
 
-  // The tap that the rule picks: the first k going up with late(k-1) = 0, late(k) = 1.
-  function automatic int tap_rule_k();
-    int k, n;
+  // The nearer tap, from the specification's definition (Residual skew: the return edge
+  // folded to the nearest input edge): the tap whose return edge lies nearest the input
+  // edge, |x(s)| least; -1 when two tie (the model's phases never do).
+  function automatic real rabs(input real v);
+    return (v < 0.0) ? -v : v;
+  endfunction
+  function automatic int near_tap();
+    int k;
+    real b;
+    bit tie;
     k = -1;
-    n = 0;
+    b = 1.0;
+    tie = 1'b0;
     for (int i = 0; i < 8; i++) begin
-      if (!late_at((i + 7) % 8) && late_at(i)) begin
-        if (k < 0) k = i;
-        n++;
-      end
+      if (rabs(x_at(i)) < b - 1.0e-9) begin
+        k = i;
+        b = rabs(x_at(i));
+        tie = 1'b0;
+      end else if (rabs(rabs(x_at(i)) - b) <= 1.0e-9) tie = 1'b1;
     end
-    return (n == 1) ? k : -1;
+    return tie ? -1 : k;
   endfunction
 
   // The tap search from s0 (see the header): duration, tap k, tap_none, late_vec.
@@ -1674,6 +1711,7 @@ module tb_dotap_ctrl;
     force_ld0 = 1'b0;
     lag_x = 1'b0;
     late_x = 1'b0;
+    over_x = 1'b0;
     share_pat_on = 1'b0;
     allow_harm = 1'b0;
     reg_we = 1'b0;
@@ -1682,13 +1720,14 @@ module tb_dotap_ctrl;
     half_ps = 4 * t;
     corner = c;
     winf = w;
-    phi0 = real'(phi_i) / 16.0 + 1.0 / 32.0;
+    set_phi(real'(phi_i) / 16.0 + 1.0 / 32.0);
     run_len = run;
     tcmp_ps = 800 + int'(400.0 * urand());
     k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t)));
     k_park = 1.0 - $exp(-real'(GRID) / tau_park);
     repeat (4) @(posedge clk_lg);
     late = late_at(0);
+    over = over_at(0);
     lw_raw = 1'b0;
     ld_raw = 1'b0;
     hd_raw = 1'b1;
@@ -1745,7 +1784,7 @@ module tb_dotap_ctrl;
     logic [23:0] b0;
     logic [2:0] s_0;
     tap_search_ref(s0, rule);
-    k = tap_rule_k();
+    k = near_tap();
     if (k < 0) fail("tap model has no single 0 -> 1 change");
     if (ts_k != k) fail($sformatf("tap model: search gives %0d, the rule %0d (run outside 3..5?)", ts_k, k));
     tgt = rule ? (k + 7) % 8 : k;
@@ -2164,7 +2203,7 @@ module tb_dotap_ctrl;
     release_rst();
     @(posedge clk_lg);
     @(posedge clk_lg);
-    wr(A_FTAP, 8'(tap_rule_k()));  // taken on edge 3
+    wr(A_FTAP, FTAP_HI | 8'(near_tap()));  // taken on edge 3
     wr(A_CTRL, 8'h02);  // taken on edge 4
     wait_locked(60);
     wait_edges(3 * (DWELL + BLANK));
@@ -2228,7 +2267,7 @@ module tb_dotap_ctrl;
     wait_locked(maxc);
     if (locked !== 1'b1) fail("no lock at bring-up");
     else if (int'(dut.code) != xp_l) fail($sformatf("bring-up: L = %0d, expected %0d", dut.code, xp_l));
-    else if (int'(sel) != tap_rule_k()) fail($sformatf("bring-up: sel = %0d, expected %0d", sel, tap_rule_k()));
+    else if (int'(sel) != near_tap()) fail($sformatf("bring-up: sel = %0d, expected %0d", sel, near_tap()));
     wait_edges(10);
   endtask
 
@@ -2644,14 +2683,14 @@ module tb_dotap_ctrl;
     bring_up(250, 1.0, 7, 4, 100);
     k  = int'(sel);
     ft = (k + 3) % 8;
-    wr(A_FTAP, 8'(ft));
+    wr(A_FTAP, FTAP_HI | 8'(ft));
     reg_write(A_CTRL, 8'h02, e_w);
     while (cyc < e_w + 3) @(posedge clk_lg);
     #2;
     if (int'(sel) != ft) fail($sformatf("sel = %0d three edges after force_tap, expected %0d", sel, ft));
     wait_edges(10);
     if (int'(sel) != ft || locked !== 1'b1) fail("forced tap not held");
-    wr(A_FTAP, 8'(ft ^ 4));
+    wr(A_FTAP, FTAP_HI | 8'(ft ^ 4));
     wait_edges(6);
     if (int'(sel) != (ft ^ 4)) fail($sformatf("sel = %0d, expected %0d (4 taps away)", sel, ft ^ 4));
     reg_write(A_CTRL, 8'h00, e_w);
@@ -2672,7 +2711,7 @@ module tb_dotap_ctrl;
     release_rst();
     @(posedge clk_lg);
     @(posedge clk_lg);
-    wr(A_FTAP, 8'd5);  // taken on edge 3
+    wr(A_FTAP, FTAP_HI | 8'd5);  // taken on edge 3
     wr(A_CTRL, 8'h02);  // taken on edge 4
     wait_locked(50);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
@@ -2703,7 +2742,7 @@ module tb_dotap_ctrl;
     $display("  force_band at start: L = %0d, sel = %0d, scans %0d", dut.code, sel, n_scan_obs);
     if (n_scan_obs != 0) fail("a park scan ran under force_band");
     if (int'(dut.code) != 20) fail($sformatf("L = %0d, expected 20", dut.code));
-    if (int'(sel) != tap_rule_k()) fail("tap");
+    if (int'(sel) != near_tap()) fail("tap");
     check_settled("forced band at start-up");
     wr(A_CTRL, 8'h00);
     case_end();
@@ -3320,7 +3359,7 @@ module tb_dotap_ctrl;
     reg_read(A_FBAND, r);
     if (r !== 8'h00) fail($sformatf("FBAND = %h after reset", r));
     reg_read(A_FTAP, r);
-    if (r !== 8'h00) fail($sformatf("FTAP = %h after reset", r));
+    if (r !== FTAP_HI) fail($sformatf("FTAP = %h after reset (expected TRK_CNT %0d, tap 0)", r, TRK_CNT));
     reg_read(A_TSET, r);
     if (r !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail($sformatf("TSET = %h, expected SCAN_SETTLE, ACQ_SETTLE", r));
     reg_read(A_TTRK, r);
@@ -3345,10 +3384,10 @@ module tb_dotap_ctrl;
     if (r !== 8'h00) fail($sformatf("LOSSN = %0d after a plain lock", r));
     reg_read(A_LSHARE, r);
     if (r !== 8'(16 * SHARE_DEPTH + SHARE_WT)) fail($sformatf("LSHARE = %h, expected SHARE_DEPTH, SHARE_WT", r));
-    // CTRL bits (tap_rule and track_dis; bits 4..7 read 0).
+    // CTRL bits (tap_rule, track_dis and ttrk_dis; bit 5 and the pulses read 0).
     wr(A_CTRL, 8'h3C);
     reg_read(A_CTRL, r);
-    if (r !== 8'h0C) fail($sformatf("CTRL = %h after writing 3C", r));
+    if (r !== 8'h1C) fail($sformatf("CTRL = %h after writing 3C", r));
     wr(A_CTRL, 8'h00);
     reg_read(A_CTRL, r);
     if (r !== 8'h00) fail("CTRL not cleared");
@@ -3361,13 +3400,16 @@ module tb_dotap_ctrl;
       reg_read(A_FBAND, r);
       if (r !== 8'(v_exp)) fail($sformatf("FBAND = %0d after writing %0d, expected %0d", r, v_in, v_exp));
     end
-    // FTAP: [2:0].
-    for (int i = 0; i < 9; i++) begin
-      v_in = (i < 8) ? i : 8'hFD;
+    // FTAP: [2:0] the forced tap, [7:4] TRK_CNT clamped to >= 2, [3] reads 0.
+    for (int i = 0; i < 20; i++) begin
+      v_in = (i < 8) ? 16 * TRK_CNT + i : (i < 16) ? 16 * (i - 8) + 8 + (i % 8) : (i == 16) ? 8'hFD :
+          (i == 17) ? 8'h0F : (i == 18) ? 8'h1A : 8'h23;
+      v_exp = 16 * ((v_in / 16 < 2) ? 2 : v_in / 16) + v_in % 8;
       wr(A_FTAP, 8'(v_in));
       reg_read(A_FTAP, r);
-      if (r !== 8'(v_in % 8)) fail($sformatf("FTAP = %0d after writing %0d", r, v_in));
+      if (r !== 8'(v_exp)) fail($sformatf("FTAP = %h after writing %h, expected %h", r, v_in, v_exp));
     end
+    wr(A_FTAP, FTAP_HI);
     // The 4-bit count fields: low nibble i, high nibble 15 - i, for i = 0..15; each read
     // back with its clamp (ACQ_SETTLE >= 4, SCAN_SETTLE >= 3, BLANK >= 4, DWELL, LIMIT,
     // HARM_CNT, LOCK_CNT, LOSS_CNT >= 1). The loop holds its lock meanwhile (the reference
@@ -3417,7 +3459,7 @@ module tb_dotap_ctrl;
     reg_read(A_TSET, r2);
     if (r !== 8'h00 || r2 !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail("CTRL or TSET changed by writes elsewhere");
     wr(A_FBAND, 8'h00);
-    wr(A_FTAP, 8'h00);
+    wr(A_FTAP, FTAP_HI);
     wait_edges(20);
     check_settled("after the register writes");
     case_end();
@@ -3446,7 +3488,7 @@ module tb_dotap_ctrl;
       reg_we = 1'b1;
       if (cyc + 1 >= base_cyc + 3) begin
         reg_addr = A_FTAP;
-        reg_wdata = 8'd3;
+        reg_wdata = FTAP_HI | 8'd3;
       end else begin
         reg_addr = (e % 2 == 0) ? A_CTRL : A_TLOCK;
         reg_wdata = (e % 2 == 0) ? 8'h8F : 8'h11;
@@ -3471,14 +3513,14 @@ module tb_dotap_ctrl;
     reg_read(A_LSTART, r);
     if (r !== 8'(64 * RETRY + L_START)) fail($sformatf("LSTART = %h: a write during reset was taken", r));
     reg_read(A_FTAP, r);
-    if (r !== 8'd3) fail($sformatf("FTAP = %h: the write on edge 3 was not taken", r));
+    if (r !== (FTAP_HI | 8'd3)) fail($sformatf("FTAP = %h: the write on edge 3 was not taken", r));
     if (n_reset_obs != 0) fail("a restart written during the logic's reset was taken");
     wait_locked(100);
     lock_ref(base_cyc, 3, 1'b0);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
     $display("  lock after %0d cycles (expected %0d)", n, xl_lock - base_cyc);
     if (lock_cyc != xl_lock) fail($sformatf("lock after %0d cycles, expected %0d", n, xl_lock - base_cyc));
-    wr(A_FTAP, 8'd0);
+    wr(A_FTAP, FTAP_HI);
     check_settled("after the writes during reset");
     case_end();
   endtask
@@ -3489,7 +3531,7 @@ module tb_dotap_ctrl;
         dut.RST_CYCLES != RST_CYCLES ||
         dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT || dut.LOCK_CNT != LOCK_CNT ||
         dut.LOSS_CNT != LOSS_CNT || dut.HARM_CNT != HARM_CNT || dut.RETRY != RETRY ||
-        dut.FAR_STEPS != FAR_STEPS)
+        dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT)
       fail("timing parameters differ from the instance");
     if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST)
       fail("scan parameters differ from the instance");

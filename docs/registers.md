@@ -24,17 +24,19 @@ sticky, write 1 to clear.
 
 | Addr | Name | Bits | Reset | Access | Clamp | Meaning |
 |---|---|---|---|---|---|---|
-| 0x0 | CTRL | [0] force_band | 0 | rw | | the band code walks to FBAND one cell a cycle, in the search and after lock; flags ignored; losses not acted on. A CTRL write with a pulse bit ([6] or [7] set) leaves [3:0] as they were: write the mode bits and the pulses in separate writes |
-| | | [1] force_tap | 0 | rw | | the tap search is skipped; sel walks to FTAP by +-1 |
-| | | [2] tap_rule | 0 | rw | | choose k - 1 instead of k (the first tap with late = 1) |
-| | | [3] track_dis | 0 | rw | | drift tracking off |
+| 0x0 | CTRL | [0] force_band | 0 | rw | | the band code walks to FBAND one cell a cycle, in the search and after lock; flags ignored; losses not acted on. A CTRL write with a pulse bit ([6] or [7] set) leaves [4:0] as they were: write the mode bits and the pulses in separate writes |
+| | | [1] force_tap | 0 | rw | | the tap search is skipped; sel walks to FTAP by +-1; no tap tracking |
+| | | [2] tap_rule | 0 | rw | | choose k - 1 instead of k (the first tap with late = 1); no tap tracking |
+| | | [3] track_dis | 0 | rw | | drift tracking (the band) off |
+| | | [4] ttrk_dis | 0 | rw | | tap tracking in lock off (rtl/README.md, "Tap tracking") |
 | | | [6] clr_lol | 0 | w1p | | clear lol, band_lim and lol_retry (and the count of failed acquisitions); wins over every event of the same edge, a restart written with it included |
 | | | [7] restart | 0 | w1p | | the restart sequence (park, L = L_START, release, scan where needed, tap search) |
 | 0x1 | FBAND | [5:0] | 0 | rw | > 56 -> 56 | forced band code |
-| 0x2 | FTAP | [2:0] | 0 | rw | | forced tap |
+| 0x2 | FTAP | [2:0] FTAP | 0 | rw | | forced tap |
+| | | [7:4] TRK_CNT | 4 | rw | < 2 -> 2 | tap tracking: successive samples with late = 0 that step sel by +1, or with over = 1 that step it by -1 |
 | 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search |
 | | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a +8 step after a park scan to the tap search; from a scan's entry the tap search waits SCAN_SETTLE - 1 edges, and starts on the pick's edge at the earliest after a PROBE pick (the release), on the edge after it (the end of S_REL) after a BAND_FAST or BAND_LONG pick |
-| 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step |
+| 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step; cycles late and over are ignored by tap tracking after a move of sel or of the band code (and after the entry to S_LOCKED) |
 | | | [7:4] DWELL | 4 | rw | 0 -> 1 | cycles a filtered vc_hi / vc_lo is held before a drift step |
 | 0x5 | TLIM | [3:0] LIMIT | 8 | rw | 0 -> 1 | cycles a flag persists at a band limit (L = 0 or 56) after lock before lol |
 | | | [7:4] HARM_CNT | 4 | rw | 0 -> 1 | successive in-window samples with hdet = 0 that are a loss (harmonic) |
@@ -51,7 +53,7 @@ sticky, write 1 to clear.
 | 0x9 | STATE | [2:0] state | 1 | ro | | 0 S_RESET, 1 S_ACQ, 2 S_SCAN, 3 S_REL, 4 S_TAP, 5 S_LOCKED |
 | | | [6:4] sel | 0 | ro | | the `sel` output |
 | 0xA | BAND | [5:0] | 4 | ro | | band code L (0 fastest .. 56) |
-| 0xB | TAP | [2:0] k, [6:4] k - 1 | 0, 7 | ro | | the tap the last search found |
+| 0xB | TAP | [2:0] k, [6:4] k - 1 | 0, 7 | ro | | the tap the last search found, moved by each tap tracking step since |
 | 0xC | LATEV | [7:0] | 0 | ro | | late seen at each tap in the last search (bit i = tap i; taps not visited 0) |
 | 0xD | LDET | [0] loss_seen | 0 | w1c | | a loss happened (a loss on the edge of the clearing write wins) |
 | | | [1] harm_seen | 0 | w1c | | a loss was harmonic (hdet = 0 in the window) |
@@ -84,11 +86,19 @@ hdet = 0). The run rules stay as the fast path.
 The parameters are checked at elaboration ($error) against these ranges (each within its
 register field): ACQ_SETTLE 4..15, SCAN_SETTLE 3..15, BLANK 4..15, DWELL 1..15, LIMIT
 1..15, LOCK_CNT 1..15, LOSS_CNT 1..15, HARM_CNT 1..15, RETRY 1..3, L_START 0..56,
-RST_CYCLES 1..255 (a parameter only), FAR_STEPS 2..15 (a parameter only: no register
+RST_CYCLES 1..255 (a parameter only), TRK_CNT 2..15, FAR_STEPS 2..15 (a parameter only: no register
 holds it; the successive drift steps with the flag never clear that make a far-drift
 loss, rtl/README.md "Loss and re-acquisition"), SHARE_WT 1..15, SHARE_DEPTH 1..15, the park
 scan's codes ordered 0 <= BAND_FAST <= BAND_LONG < PROBE <= 56 with PROBE above L_START (a
 rise in delay from the start band), PROBE_READS 2..7 (parameters only; rtl/tb/elab_checks.sh
 builds the controller with out-of-range and unordered sets and expects each to fail).
+
+Tap tracking (CTRL.ttrk_dis, FTAP.TRK_CNT, BLANK). In S_LOCKED with locked high, and
+force_tap, tap_rule and ttrk_dis clear, TRK_CNT successive samples with late = 0 step sel
+(and the chosen tap, TAP) by +1 mod 8, TRK_CNT successive samples with over = 1 by -1; a
+sample in the window, or with late = 0 and over = 1 together, clears both counts; after any
+move of sel or of the band code, and on the entry to S_LOCKED, the samples seen on the
+next BLANK edges are ignored. locked does not fall on a tracking step. A TRK_CNT or BLANK
+written while a count runs applies from the next edge.
 
 The sequence, the lock detector and the timing these counts set: rtl/README.md.

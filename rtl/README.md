@@ -28,8 +28,10 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
 - `vc_hi`: vctrl above the fast end of the control window (0.70 * vdd; the line wants
   less delay); `vc_lo`: below the slow end (0.40 * vdd; it wants more delay).
 - `lag` = 1: the main detector's reference edge (p0) came first, the line is slower
-  than one period. `late` = 1: the tree's return edge came after the input edge
-  (less the skew decision's threshold).
+  than one period. With x = t(fb_in) - t(clk_in), the tree's return edge against the input
+  edge: `late` = 1 when x > theta_lo = -T/16 (dotap_skewhc of cells/dotap.sp), `over` = 1
+  when x > theta_hi = +3T/32 (its mirror). Between them lies the tracking window
+  [-T/16, +3T/32), 1.25 taps wide.
 - `cp_rst` parks vctrl just above the window's fast end (about 0.72 * vdd, cells/cp.sp)
   and holds the pump off; `pd_rst` holds the main detector in reset. Both are a flop
   ORed with !rst_n: the analog loop is released when rst_n rises, while the logic's own
@@ -46,7 +48,8 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
   the scan's three-sample rule and the lock detector act on edge n on the first flop's
   sample, taken at n - 1/2; drift tracking and the +8 step on the second flop's, taken
   at n - 3/2. `late` passes one rising-edge flop: the logic acts on edge n on the sample
-  taken at n - 1, which reflects the select set at n - 2. `vc_hi` and `vc_lo` are also
+  taken at n - 1, which reflects the select set at n - 2; `over` passes the same kind of
+  flop, with the same timing. `vc_hi` and `vc_lo` are also
   kept as taken on the first falling and the first and second rising edges (and the
   second falling one) after the release of rst_n. The synchronisers are reset by rst_n
   itself, so they sample from the release on.
@@ -66,7 +69,7 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
 | S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_TAP when SCAN_SETTLE - 1 edges from E have passed, else S_ACQ; two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
 | S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_TAP when SCAN_SETTLE - 1 edges from E have passed (its first sample, taken on this edge, a cycle after the band change), else S_ACQ |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
-| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
+| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking and tap tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
 
 `vc_hi` is not acted on before lock: with L_START = 4 the loop at 4.0 GHz locks at
@@ -179,6 +182,59 @@ taken: the loop still settles from the park while the search runs, late for a ta
 the threshold then changes between two samples, and the search started again: 57.0 ns at
 ff_hot at 2.0 GHz, 4 ns over main (the record "acquisition_2g, attempt 3"). The scan's lag
 reads are on two agreeing samples.
+
+### Tap tracking
+
+The tile's tree changes its delay with the tile's supply and temperature while the input
+stays, so the tap chosen once drifts out of its half tap. In S_LOCKED with locked high the
+controller keeps reading `late` and `over` of the tap that sel stands on (one sample of each
+a cycle, through their synchroniser flops):
+
+- late = 0 (x < -T/16: the return edge early) on TRK_CNT (4) successive samples steps sel by
+  +1 (mod 8: 7 -> 0), a later tap;
+- over = 1 (x > +3T/32: the return edge late) on TRK_CNT successive samples steps sel by -1
+  (0 -> 7), an earlier tap;
+- a sample in the window (late = 1, over = 0) clears both counts, and so does a sample with
+  late = 0 and over = 1 together (not a physical reading near the window: a glitch or a
+  decision still settling);
+- after a step the counts start again only after BLANK (4) cycles: the samples seen on the
+  BLANK edges after the step are ignored, so the first one counted is of the new tap (the
+  sample seen on edge n belongs to the select set on n - 2). With the reset values a
+  tracking step follows the previous one no sooner than BLANK + TRK_CNT = 8 edges (16 ns
+  at 4.0 GHz, about 2 ps of tree drift a nanosecond at 31 ps a tap; the tree row's ramp is
+  0.06 ps/ns).
+
+The window is 1.25 taps wide, wider than the largest adjacent tap spacing at today's lock
+codes (about +15 % of T/8): a step from just outside one edge of the window lands inside
+it (x + T/8 < +3T/32 after a +1 from x just below -T/16; x - T/8 > -T/16 after a -1 from x
+just above +3T/32), so no step undoes the last one: the hysteresis is the window's T/32 on
+each side of the nearer tap's half tap.
+
+Where the interface leaves the rule open, the controller decides so, for these reasons:
+
+- **Only while locked is high** (not in S_LOCKED before locked has risen, nor with lol set):
+  the taps lie at their nominal phases only with D = T; while the loop still settles after
+  the tap search the readings move with the line, not the tree, and a step then would
+  chase the loop's ringing.
+- **The counts start again after any move**: a move of sel (a tap step, the walk to a
+  forced or rule tap) or of the band code (a drift step moves every tap by a cell's share,
+  a forced band walk), and the entry to S_LOCKED, load the same blanking; the counts also
+  clear when tracking is off. One rule for every move keeps a step's evidence all of one
+  tap and one band.
+- **Off with CTRL.tap_rule**: sel then stands on k - 1, whose own window the two decisions
+  do not see (they would call it early and step it back to k at once); the user's rule
+  holds. **Off with CTRL.force_tap** (the interface): sel is the user's.
+- **CTRL.ttrk_dis** (bit 4) switches tap tracking off; CTRL.track_dis (bit 3) stays the
+  band's drift tracking only. The two are independent: the tree and the line drift for
+  different reasons.
+- **TRK_CNT is a register**, FTAP[7:4] (next to the forced tap, whose field leaves [7:3]
+  free), clamped to 2..15: no tap step on one sample (issue 13 part 4: decisions on
+  filtered samples). Its reset value is the parameter TRK_CNT (4).
+- **The step moves the chosen tap**: TAP (0xB) reads the tap that sel now follows (k, and
+  k - 1), so a restart of tracking after force_tap or tap_rule is cleared comes back to it.
+  LATEV keeps the last search's samples.
+- **locked does not fall on a tracking step**: a tap step leaves the main loop as it is
+  (sel only picks the output tap), so the lock detector and its counts run on.
 
 ### Lock detector
 

@@ -520,6 +520,10 @@ module dotap_ctrl #(
   logic   [ 2:0] sel_d1;  // sel set one edge before the last
   logic   [ 2:0] s0;  // the tap where the search started
   logic   [ 1:0] dir;  // 0: direction not known, 1: up, 2: down
+  logic   [ 2:0] cur;  // the tap being decided (on two successive samples of it that agree)
+  logic          hv;  // a sample of cur has been seen (pv)
+  logic          pv;  // the last sample of cur
+  logic          dis;  // two samples of cur disagreed: sel goes back to cur and stands
   logic          found;  // the change has been seen: tap_k is the answer
   logic   [ 2:0] tap_k;  // the first tap with late = 1 after a 0 (going up)
   logic          tap_none;  // no change within four taps either way
@@ -545,39 +549,67 @@ module dotap_ctrl #(
   assign can_less = hi_f && (code != 6'd0);
   assign at_limit = (lo_f && code == L_MAX) || (hi_f && code == 6'd0);
 
-  // The tap search's step, from what is known after this cycle's sample.
+  // The tap search's step, from what is known after this cycle's sample (issue 13 part 4:
+  // each tap's late decided on two successive samples of that tap that agree). cur is the
+  // tap being decided; a sample of another tap (sel has moved on, or is coming back) is not
+  // used. On cur's first sample sel moves on to the next tap when the sample is like the
+  // run being walked (late(s0) going away from s0; before the direction is known, in the
+  // first sample's direction), so that the next tap's samples follow at once: two edges a
+  // tap. A first sample unlike the run (the change) holds sel on cur for its second one.
+  // Two samples that disagree (a glitch, or the loop still moving) send sel back to cur,
+  // which is decided by the next sample that agrees with the one before. The direction
+  // from s0's two samples; the change k from the first tap decided unlike the run, whose
+  // neighbour toward s0 was decided like it (every tap from s0 on is decided in turn).
   //   dir_n, found_n, k_n: the state after the sample; the move follows from them.
   logic [1:0] dir_n;
   logic       found_n;
   logic [2:0] k_n;
   logic       none_n;
-  logic [2:0] dist_n;  // how far sel is from s0 in the search direction
+  logic       conf;  // cur is decided on this edge (two successive samples agree)
+  logic [2:0] cur_n, walk_n;  // the tap being decided after this edge; sel's goal
+  logic       hv_n, pv_n, dis_n;
+  logic       like;  // the value of the run being walked (late(s0))
   always_comb begin
     dir_n   = dir;
     found_n = found;
     k_n     = tap_k;
     none_n  = tap_none;
-    if (!found) begin
-      if (dir == 2'd0) begin
-        // The sample of s0 (sel stood on s0 before the search).
-        dir_n = late_s ? 2'd2 : 2'd1;
-      end else if (obs_tap != s0) begin
-        if (dir == 2'd1 && late_s) begin
-          found_n = 1'b1;  // first 1 going up: k is this tap
-          k_n     = obs_tap;
-        end else if (dir == 2'd2 && !late_s) begin
-          found_n = 1'b1;  // first 0 going down: k is the tap above it
-          k_n     = obs_tap + 3'd1;
-        end else if (obs_tap == s0 + 3'd4) begin
-          // Four taps seen in one direction, all like s0: the run of that value is
-          // five long (the most the search allows), so k lies one further.
+    cur_n   = cur;
+    hv_n    = hv;
+    pv_n    = pv;
+    dis_n   = dis;
+    conf    = 1'b0;
+    like    = (dir == 2'd2);
+    if (!found && obs_tap == cur) begin
+      if (hv && late_s == pv) begin
+        conf = 1'b1;
+        hv_n = 1'b0;
+        dis_n = 1'b0;
+        if (dir == 2'd0) begin
+          // s0 decided: the direction. late(s0) = 0: up for the first 1; 1: down for the first 0.
+          dir_n = late_s ? 2'd2 : 2'd1;
+          cur_n = late_s ? cur - 3'd1 : cur + 3'd1;
+        end else if (late_s != like) begin
+          found_n = 1'b1;  // the change, decided: k is cur going up, the tap above it going down
+          k_n     = (dir == 2'd1) ? cur : cur + 3'd1;
+        end else if (cur == ((dir == 2'd1) ? s0 + 3'd4 : s0 - 3'd4)) begin
+          // Four taps decided in one direction, all like s0: the run of that value is five
+          // long (the most the search allows), so k lies one further.
           found_n = 1'b1;
           k_n     = (dir == 2'd1) ? s0 + 3'd5 : s0 + 3'd4;
           none_n  = 1'b1;
-        end
+        end else cur_n = (dir == 2'd1) ? cur + 3'd1 : cur - 3'd1;
+      end else begin
+        if (hv) dis_n = 1'b1;  // disagrees with the sample before: decide on the next one
+        hv_n = 1'b1;
+        pv_n = late_s;
       end
     end
-    dist_n = (dir_n == 2'd2) ? s0 - sel_q : sel_q - s0;
+    // Where sel goes (one tap at most a cycle; step_to below).
+    if (dis_n || !hv_n) walk_n = cur_n;
+    else if (dir_n == 2'd0) walk_n = pv_n ? cur_n - 3'd1 : cur_n + 3'd1;
+    else if (pv_n == (dir_n == 2'd2)) walk_n = (dir_n == 2'd1) ? cur_n + 3'd1 : cur_n - 3'd1;
+    else walk_n = cur_n;
   end
   logic [2:0] pick_n, sel_next;  // the tap chosen from k_n, and sel's step toward it
   assign pick_n   = tap_rule ? k_n - 3'd1 : k_n;
@@ -793,6 +825,10 @@ module dotap_ctrl #(
       acq1     <= 1'b1;
       sel_d1   <= 3'd0;
       s0       <= 3'd0;
+      cur      <= 3'd0;
+      hv       <= 1'b0;
+      pv       <= 1'b0;
+      dis      <= 1'b0;
       dir      <= 2'd0;
       found    <= 1'b0;
       tap_k    <= 3'd0;
@@ -895,6 +931,9 @@ module dotap_ctrl #(
               end else begin
                 ns       = S_TAP;
                 s0       <= sel_q;
+                cur      <= sel_q;
+                hv       <= 1'b0;
+                dis      <= 1'b0;
                 dir      <= 2'd0;
                 found    <= 1'b0;
                 tap_none <= 1'b0;
@@ -902,7 +941,11 @@ module dotap_ctrl #(
               end
             end else begin
               // S_TAP: one sample a cycle; sel moves at most one tap a cycle.
-              if (!found) late_vec[obs_tap] <= late_s;
+              if (conf) late_vec[cur] <= late_s;
+              cur      <= cur_n;
+              hv       <= hv_n;
+              pv       <= pv_n;
+              dis      <= dis_n;
               dir      <= dir_n;
               found    <= found_n;
               tap_k    <= k_n;
@@ -921,8 +964,7 @@ module dotap_ctrl #(
                   lim_cnt  <= c_limit;
                   blank    <= 8'd0;
                 end
-              end else if (dir_n == 2'd1 && dist_n != 3'd4) sel_q <= sel_q + 3'd1;
-              else if (dir_n == 2'd2 && dist_n != 3'd4) sel_q <= sel_q - 3'd1;
+              end else sel_q <= step_to(sel_q, walk_n);
             end
           end
 
@@ -960,6 +1002,9 @@ module dotap_ctrl #(
                 end else if (cnt_done) begin
                   ns       = S_TAP;
                   s0       <= sel_q;
+                  cur      <= sel_q;
+                  hv       <= 1'b0;
+                  dis      <= 1'b0;
                   dir      <= 2'd0;
                   found    <= 1'b0;
                   tap_none <= 1'b0;
@@ -991,6 +1036,9 @@ module dotap_ctrl #(
             end else if (cnt_done) begin
               ns       = S_TAP;
               s0       <= sel_q;
+              cur      <= sel_q;
+              hv       <= 1'b0;
+              dis      <= 1'b0;
               dir      <= 2'd0;
               found    <= 1'b0;
               tap_none <= 1'b0;

@@ -276,7 +276,7 @@ module tb_dotap_ctrl;
   localparam logic [3:0] A_LATEV = 4'hC, A_LDET = 4'hD, A_LOSSN = 4'hE;
 
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
-  localparam int TAP_MIN = 3, TAP_MAX = 6;
+  localparam int TAP_MIN = 4, TAP_MAX = 11;
 
   // Model constants.
   localparam int GRID = 23;  // ps
@@ -1470,88 +1470,103 @@ module tb_dotap_ctrl;
     return tie ? -1 : k;
   endfunction
 
-  // The tap search from s0 (see the header): duration, tap k, tap_none, late_vec.
+  // The tap search from s0, edge for edge (the header's rule: each tap decided on two
+  // successive samples of it that agree), on the tap model's late with no glitch: sel after
+  // each edge e + n of a search entered on edge e (sel on s0 for two cycles before), the
+  // edge offset on which it locks (sel on the target), k, tap_none and late_vec. The sample
+  // seen on edge e + n is of the tap set on e + n - 2.
+  int tsim_sel[64];
+  int tsim_lock, tsim_k;
+  bit tsim_none;
+  logic [7:0] tsim_lv;
+  function automatic int step_ref(input int from, input int to);
+    int d;
+    d = (to - from + 8) % 8;
+    return (d == 0) ? from : (d <= 4) ? (from + 1) % 8 : (from + 7) % 8;
+  endfunction
+  task automatic tap_sim(input int s0, input bit rule, input int nmax, input int glitch_n);
+    int cur, dir, s, obs, cur_n, walk, tgt;
+    bit hv, pv, dis, found, v, like;
+    tsim_lv = 8'd0;
+    tsim_none = 1'b0;
+    tsim_k = -1;
+    tsim_lock = -1;
+    cur = s0;
+    dir = 0;
+    hv = 1'b0;
+    pv = 1'b0;
+    dis = 1'b0;
+    found = 1'b0;
+    s = s0;
+    tsim_sel[0] = s0;
+    for (int n = 1; n <= nmax && n < 64; n++) begin
+      obs = (n >= 2) ? tsim_sel[n-2] : s0;
+      v = late_at(obs) ^ (n == glitch_n);
+      like = (dir == 2);
+      cur_n = cur;
+      if (!found && obs == cur) begin
+        if (hv && v == pv) begin
+          tsim_lv[cur] = v;
+          hv = 1'b0;
+          dis = 1'b0;
+          if (dir == 0) begin
+            dir = v ? 2 : 1;
+            cur_n = v ? (cur + 7) % 8 : (cur + 1) % 8;
+          end else if (v != like) begin
+            found = 1'b1;
+            tsim_k = (dir == 1) ? cur : (cur + 1) % 8;
+          end else if (cur == ((dir == 1) ? (s0 + 4) % 8 : (s0 + 4) % 8)) begin
+            found = 1'b1;
+            tsim_none = 1'b1;
+            tsim_k = (dir == 1) ? (s0 + 5) % 8 : (s0 + 4) % 8;
+          end else cur_n = (dir == 1) ? (cur + 1) % 8 : (cur + 7) % 8;
+        end else begin
+          if (hv) dis = 1'b1;
+          hv = 1'b1;
+          pv = v;
+        end
+      end
+      cur = cur_n;
+      if (found) begin
+        tgt = rule ? (tsim_k + 7) % 8 : tsim_k;
+        s = step_ref(s, tgt);
+        tsim_sel[n] = s;
+        if (s == tgt) begin
+          tsim_lock = n;
+          break;
+        end
+      end else begin
+        if (dis || !hv) walk = cur;
+        else if (dir == 0) walk = pv ? (cur + 7) % 8 : (cur + 1) % 8;
+        else if (pv == (dir == 2)) walk = (dir == 1) ? (cur + 1) % 8 : (cur + 7) % 8;
+        else walk = cur;
+        s = step_ref(s, walk);
+        tsim_sel[n] = s;
+      end
+    end
+  endtask
+
+  // The tap search from s0: duration (edges from the entry to the lock), tap k, tap_none,
+  // late_vec (the taps decided).
   int ts_cycles, ts_k;
   bit ts_none;
   logic [7:0] ts_lv;
   task automatic tap_search_ref(input int s0, input bit rule);
-    int d, jj, t, sel_f, tgt, ndist;
-    bit l0;
-    ts_lv = 8'd0;
-    ts_none = 1'b0;
-    ts_k = -1;
-    l0 = late_at(s0);
-    ts_lv[s0] = l0;
-    d = l0 ? 7 : 1;
-    jj = 0;
-    for (int j = 1; j <= 4; j++) begin
-      t = (s0 + d * j) % 8;
-      ts_lv[t] = late_at(t);
-      if (late_at(t) != l0) begin
-        jj = j;
-        ts_k = l0 ? (t + 1) % 8 : t;
-        break;
-      end
-    end
-    if (jj == 0) begin
-      jj = 4;
-      ts_none = 1'b1;
-      ts_k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
-    end
-    tgt = rule ? (ts_k + 7) % 8 : ts_k;
-    sel_f = (s0 + d * ((jj + 1 < 4) ? jj + 1 : 4)) % 8;
-    ndist = (tgt - sel_f + 8) % 8;
-    if (ndist > 4) ndist = 8 - ndist;
-    // The change is seen on entry + 2 + jj; sel moves on that edge, and locked rises on the
-    // edge that puts sel on the target.
-    ts_cycles = 2 + jj + ((ndist > 1) ? ndist - 1 : 0);
+    tap_sim(s0, rule, 63, -1);
+    ts_cycles = tsim_lock;
+    ts_k = tsim_k;
+    ts_none = tsim_none;
+    ts_lv = tsim_lv;
   endtask
 
-  // The tap search edge for edge (the header's rule): sel after edge e + i of a search
-  // entered on edge e from s0 (sel on s0 for three cycles before), tw_sel; tw_locked: the
-  // search locked on one of those edges. The change seen j taps from s0 is seen on e + 3 +
-  // j (the tap set on edge e + n is observed on e + n + 3), sel walks up to four taps, then
-  // one step a cycle toward the target.
+  // sel after edge e + i of a search entered on edge e from s0, tw_sel; tw_locked: the
+  // search locked on one of those edges.
   int tw_sel;
   bit tw_locked;
   task automatic tap_walk_ref(input int s0, input bit rule, input int i);
-    int d, s, k, tgt, dd;
-    int hist[64];
-    bit l0, found;
-    l0 = late_at(s0);
-    d = l0 ? 7 : 1;
-    s = s0;
-    found = 1'b0;
-    tw_locked = 1'b0;
-    k = -1;
-    tgt = -1;
-    hist[0] = s0;
-    for (int n = 1; n <= i && n < 64 && !tw_locked; n++) begin
-      if (!found && n >= 2) begin
-        int o;
-        o = hist[n-2];
-        if (o != s0) begin
-          if (late_at(o) != l0) begin
-            found = 1'b1;
-            k = l0 ? (o + 1) % 8 : o;
-          end else if (o == (s0 + 4) % 8) begin
-            found = 1'b1;
-            k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
-          end
-        end
-        if (found) tgt = rule ? (k + 7) % 8 : k;
-      end
-      if (found) begin
-        dd = (tgt - s + 8) % 8;
-        if (dd != 0) s = (dd <= 4) ? (s + 1) % 8 : (s + 7) % 8;
-        if (s == tgt) tw_locked = 1'b1;
-      end else begin
-        dd = (d == 1) ? (s - s0 + 8) % 8 : (s0 - s + 8) % 8;
-        if (dd != 4) s = (s + d) % 8;
-      end
-      hist[n] = s;
-    end
-    tw_sel = s;
+    tap_sim(s0, rule, 63, -1);
+    tw_locked = (tsim_lock >= 0 && tsim_lock <= i);
+    tw_sel = tsim_sel[(tsim_lock >= 0 && tsim_lock < i) ? tsim_lock : i];
   endtask
 
   // First edge in [from, upto] at which the logic sees a filtered vc_lo (only edges up to

@@ -58,12 +58,17 @@
 //     relaxes toward D = m_ord T. Injected errors: force_lw holds lag_w at 1 (out of the
 //     window), force_hd0 holds hdet at 0. A frequency step changes T (and clk_lg) at once
 //     and sets m_ord from D / T (the pairing the detector keeps).
-//   - late(sel): the return edge through tap s lies frac(PHI0 + s/8) periods after the
-//     input edge; with the decision threshold THR_PS = -16 ps (the skew decision of
-//     cells/dotap.sp, dotap_skewdec: a fixed time at every frequency, -T/16 only at 4.0 GHz),
-//     late = 1 when frac(PHI0 + s/8 - THR_PS / T) < RUN/8 (a run of RUN = 3, 4 or 5 taps). PHI0 takes the 16
-//     values i/16 + 1/32, so that no tap lies on a boundary. late follows sel after a
-//     transport delay of 0.3 to 0.6 clk_lg cycle (random per step).
+//   - late(sel), over(sel): the return edge through tap s lies x(s) = frac(PHI0 + s/8)
+//     periods after the input edge (folded to [-1/2, 1/2)); with the decisions of issue 13
+//     (dotap_skewhc and its mirror, cells/dotap.sp) at theta_lo = -T/16 and theta_hi =
+//     +3T/32: late = 1 when frac(PHI0 + s/8 + 1/16) < RUN/8 (a run of RUN = 3, 4 or 5 taps
+//     from the first tap later than -T/16; 4 for even taps), over = 1 when frac(PHI0 + s/8
+//     - 3/32) < 1/2. PHI0 takes the 16 values i/16 + 1/32, so that no tap lies on a
+//     boundary; the tracking cases move it (the tree's drift) and force the two decisions.
+//     late and over follow sel and PHI0 after a transport delay of 0.3 to 0.6 clk_lg cycle
+//     (random per step). The tap reference is the specification's nearer tap (Residual
+//     skew: the tap whose return edge lies nearest the input edge, |x(s)| least), not the
+//     controller's rule.
 //
 // Reference synchroniser (the header's timing): the inputs are sampled on the falling
 // edge, again on the rising edge, and a window flag counts when two successive samples
@@ -112,16 +117,17 @@
 //     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
 //     e + 1 .. x - 1, the edge x does not. The next search starts from that tap (the
 //     testbench steps its search reference edge for edge to find it).
-//   - The tap search from s0: the sample of s0 on entry + 1 gives the direction; sel then
-//     walks one tap a cycle (at most four from s0); late of the tap set on edge n is seen
-//     on n + 2 (one rising-edge flop; obs_tap = sel_d1); the first change, seen j taps
-//     from s0 (j <= 4; four like s0 count as a run of five), is seen on entry + 2 + j, sel
-//     moves toward the target on that edge, and locked rises on the edge that puts sel on
-//     the target: lock on entry + 2 + j + max(d - 1, 0), d = taps from sel to the target
-//     on entry + 2 + j; that is entry + 3 to entry + 6 (TAP_MIN, TAP_MAX).
-//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 6 = 11; scan:
-//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 12; with +8 steps,
-//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 10 (after a restart the same, counted
+//   - The tap search from s0 (rtl/README.md, "Tap search"): late of the tap set on edge n
+//     is seen on n + 2 (one rising-edge flop; obs_tap = sel_d1); each tap is decided on two
+//     successive samples of it that agree: s0's two samples (entry + 1, entry + 2) give the
+//     direction, sel moves on after a first sample like the run (two edges a tap), holds on
+//     a first sample of the change, goes back on a disagreement; locked rises on the edge
+//     that puts sel on the target. tap_sim replays the rule edge for edge on the model's
+//     late: with no glitch, entry + 4 to entry + 10, one more with tap_rule (TAP_MIN,
+//     TAP_MAX = 11).
+//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 11 = 16; scan:
+//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 17; with +8 steps,
+//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 15 (after a restart the same, counted
 //   from r0); locked also waits for win_ok (LOCK_CNT in-window samples), which the
 //   reference lock detector gives on every edge. The testbench computes the exact
 //   expected edge from the expected path, the reference flags, the tap model and the
@@ -234,6 +240,18 @@
 // the window); force_tap at start-up locks on the first edge with win_ok. With the far
 // drift loss: the fast ramp and track_dis cases end in a far loss on the FAR_STEPS-th step
 // (they expected more steps).
+// Appended with issue 13 parts 3 and 4: tap tracking with forced decisions (TRK_CNT - 1
+// samples of either kind: no step; TRK_CNT early: +1 on the edge that sees the last, TAP
+// following; over held: -1 steps BLANK + TRK_CNT edges apart through the wrap 0 -> 7; late
+// = 0 held: +1 through 7 -> 0; late = 0 with over = 1: no step, and it breaks both runs; a
+// window sample breaks a run; ttrk_dis: none, then the first step TRK_CNT edges after the
+// write that clears it; force_tap and tap_rule: none; TRK_CNT = 2: one sample none, two a
+// step), locked high and S_LOCKED through every step; the model's tree drifting later by
+// 1.36 taps, earlier by 2.88 and back (steps of one direction per leg, the return edge in
+// the window after each, back on the first tap), the hysteresis (x just inside either edge
+// of the window: no step; just outside: one step, none back); a late glitch on each sample
+// that the tap search reads, one start-up each, for seven phases and runs of 3, 4 and 5:
+// the nearer tap every time.
 // A check whose precondition does not occur (no drift steps, a glitch not sampled, a state
 // not reached) fails.
 `timescale 1ps / 1ps
@@ -300,10 +318,13 @@ module tb_dotap_ctrl;
   logic lag = 1'b0, late = 1'b0, vc_hi_m = 1'b1, vc_lo_m = 1'b0;
   logic lag_x = 1'b0, late_x = 1'b0;  // injected glitches of lag (the scan) and late (the tap search)
   wire lag_in = lag ^ lag_x;
-  wire late_in = late ^ late_x;
   logic over = 1'b0;  // the second skew decision (x > +3T/32), for the tap followed in lock
   logic over_x = 1'b0;  // injected glitches of over
-  wire over_in = over ^ over_x;
+  // Forced decisions (the tap tracking cases): late_fe / over_fe replace the model's reading
+  // with late_fv / over_fv.
+  logic late_fe = 1'b0, late_fv = 1'b0, over_fe = 1'b0, over_fv = 1'b0;
+  wire late_in = late_fe ? late_fv : (late ^ late_x);
+  wire over_in = over_fe ? over_fv : (over ^ over_x);
   logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
   wire vc_hi = vc_hi_m | glitch_hi;
   wire vc_lo = vc_lo_m | glitch_lo;
@@ -1727,6 +1748,8 @@ module tb_dotap_ctrl;
     lag_x = 1'b0;
     late_x = 1'b0;
     over_x = 1'b0;
+    late_fe = 1'b0;
+    over_fe = 1'b0;
     share_pat_on = 1'b0;
     allow_harm = 1'b0;
     reg_we = 1'b0;
@@ -3540,6 +3563,314 @@ module tb_dotap_ctrl;
     case_end();
   endtask
 
+  // ---------------------------------------------------------------------------
+  // Tap tracking in lock (rtl/README.md, "Tap tracking"; issue 13 part 3). A monitor records
+  // every move of sel (its edge and direction) and whether locked fell or the state left
+  // S_LOCKED while it runs.
+  bit trk_mon = 1'b0, trk_fell = 1'b0;
+  int trk_n = 0;
+  int trk_e[64];
+  int trk_d[64];  // +1 or -1
+  logic [2:0] trk_prev = 3'd0;
+  always @(posedge clk_lg) begin
+    #3;
+    if (trk_mon) begin
+      if (sel !== trk_prev) begin
+        if (trk_n < 64) begin
+          trk_e[trk_n] = cyc;
+          trk_d[trk_n] = (((int'(sel) - int'(trk_prev) + 8) % 8) == 1) ? 1 : (((int'(sel) - int'(trk_prev) + 8) % 8) == 7) ? -1 : 0;
+        end
+        trk_n++;
+      end
+      if (locked !== 1'b1 || int'(dut.state) != ST_LOCKED) trk_fell = 1'b1;
+    end
+    trk_prev = sel;
+  end
+  task automatic trk_start();
+    trk_n = 0;
+    trk_fell = 1'b0;
+    trk_prev = sel;
+    trk_mon = 1'b1;
+  endtask
+  // Forced decisions: from the next falling edge on, every rising-edge sample of late and
+  // over reads (l, o) until changed.
+  task automatic fset(input bit l, input bit o);
+    @(negedge clk_lg);
+    late_fe = 1'b1;
+    late_fv = l;
+    over_fe = 1'b1;
+    over_fv = o;
+  endtask
+  // n samples of (l, o), then the window's reading (late 1, over 0) held; c_first: the edge
+  // that takes the first of them (the logic sees sample i, i = 1..n, on c_first + i).
+  task automatic fsamp(input bit l, input bit o, input int n, output int c_first);
+    for (int i = 0; i < n; i++) begin
+      @(negedge clk_lg);
+      late_fe = 1'b1;
+      late_fv = l;
+      over_fe = 1'b1;
+      over_fv = o;
+      @(posedge clk_lg);
+      #2;
+      if (i == 0) c_first = cyc;
+    end
+    @(negedge clk_lg);
+    late_fv = 1'b1;
+    over_fv = 1'b0;
+  endtask
+  task automatic fclear();
+    @(negedge clk_lg);
+    late_fe = 1'b0;
+    over_fe = 1'b0;
+  endtask
+  // The checks of a tracking run: n steps expected (all in direction d when d != 0).
+  task automatic trk_check(input string what, input int n, input int d);
+    if (trk_n != n) fail($sformatf("%s: %0d moves of sel, expected %0d", what, trk_n, n));
+    for (int i = 0; i < trk_n && i < 64; i++) begin
+      if (trk_d[i] == 0) fail($sformatf("%s: sel moved by more than one tap on edge %0d", what, trk_e[i] - base_cyc));
+      else if (d != 0 && trk_d[i] != d)
+        fail($sformatf("%s: a step of %0d on edge %0d, expected %0d", what, trk_d[i], trk_e[i] - base_cyc, d));
+    end
+    if (trk_fell) fail($sformatf("%s: locked fell or the state left S_LOCKED", what));
+  endtask
+  // The window of the tap that sel stands on (the model's x, -T/16 <= x < +3T/32).
+  function automatic bit in_trk_win();
+    return x_at(int'(sel)) >= TH_LO && x_at(int'(sel)) < TH_HI;
+  endfunction
+
+  // Forced samples: counts, wraps, BLANK, the both-decisions sample, TRK_CNT's register,
+  // ttrk_dis, force_tap, tap_rule.
+  task automatic tap_track_forced_case();
+    int c1, e_w, s_0;
+    logic [7:0] r;
+    case_begin("tap tracking, forced decisions: TRK_CNT, +1 and -1 with the wraps, BLANK, late 0 with over 1, ttrk_dis, force_tap, tap_rule, TRK_CNT = 2 (T = 250)");
+    bring_up(250, 1.0, 0, 4, 100);
+    if (sel !== 3'd0) fail($sformatf("precondition: the nearer tap is %0d, not 0", sel));
+    fset(1'b1, 1'b0);  // the window's reading
+    wait_edges(BLANK + 2);
+    trk_start();
+    // TRK_CNT - 1 early samples, then TRK_CNT - 1 late ones: no step.
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    wait_edges(8);
+    fsamp(1'b1, 1'b1, TRK_CNT - 1, c1);
+    wait_edges(8);
+    trk_check("TRK_CNT - 1 samples", 0, 0);
+    // TRK_CNT early samples: +1 on the edge that sees the last.
+    trk_start();
+    fsamp(1'b0, 1'b0, TRK_CNT, c1);
+    wait_edges(BLANK + 6);
+    trk_check("TRK_CNT early samples", 1, 1);
+    if (trk_n >= 1 && trk_e[0] != c1 + TRK_CNT)
+      fail($sformatf("the +1 step on edge %0d, expected %0d", trk_e[0] - base_cyc, c1 + TRK_CNT - base_cyc));
+    if (sel !== 3'd1) fail($sformatf("sel = %0d after the +1 step from 0", sel));
+    reg_read(A_TAP, r);
+    if (r !== {1'b0, 3'd0, 1'b0, 3'd1}) fail($sformatf("TAP = %h after the step to 1 (k follows the step)", r));
+    // over held: -1 steps, BLANK + TRK_CNT edges apart, through the wrap 0 -> 7.
+    trk_start();
+    fsamp(1'b1, 1'b1, 2 * (BLANK + TRK_CNT) + TRK_CNT, c1);
+    wait_edges(BLANK + 6);
+    trk_check("over held", 3, -1);
+    if (trk_n >= 1 && trk_e[0] != c1 + TRK_CNT)
+      fail($sformatf("the first -1 step on edge %0d, expected %0d", trk_e[0] - base_cyc, c1 + TRK_CNT - base_cyc));
+    for (int i = 1; i < trk_n && i < 3; i++)
+      if (trk_e[i] != trk_e[i-1] + BLANK + TRK_CNT)
+        fail($sformatf("step %0d on edge %0d, expected BLANK + TRK_CNT = %0d edges after the one before (%0d)", i,
+                       trk_e[i] - base_cyc, BLANK + TRK_CNT, trk_e[i-1] - base_cyc));
+    if (sel !== 3'd6) fail($sformatf("sel = %0d after three -1 steps from 1 (1, 0, 7, 6)", sel));
+    // late = 0 held: +1 steps through the wrap 7 -> 0.
+    trk_start();
+    fsamp(1'b0, 1'b0, 2 * (BLANK + TRK_CNT) + TRK_CNT, c1);
+    wait_edges(BLANK + 6);
+    trk_check("late = 0 held", 3, 1);
+    for (int i = 1; i < trk_n && i < 3; i++)
+      if (trk_e[i] != trk_e[i-1] + BLANK + TRK_CNT)
+        fail($sformatf("step %0d on edge %0d, expected %0d edges after the one before", i, trk_e[i] - base_cyc,
+                       BLANK + TRK_CNT));
+    if (sel !== 3'd1) fail($sformatf("sel = %0d after three +1 steps from 6 (7, 0, 1)", sel));
+    // late = 0 with over = 1 (not a physical reading): no step, and it clears both counts.
+    trk_start();
+    fsamp(1'b0, 1'b1, 3 * TRK_CNT, c1);
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    fsamp(1'b0, 1'b1, 1, c1);
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    fsamp(1'b0, 1'b1, 1, c1);
+    fsamp(1'b1, 1'b1, TRK_CNT - 1, c1);
+    fsamp(1'b0, 1'b1, 1, c1);
+    fsamp(1'b1, 1'b1, TRK_CNT - 1, c1);
+    wait_edges(8);
+    trk_check("late = 0 with over = 1", 0, 0);
+    // A window sample breaks a run too.
+    trk_start();
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    fsamp(1'b1, 1'b0, 1, c1);
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    wait_edges(8);
+    trk_check("a window sample between two runs of TRK_CNT - 1", 0, 0);
+    // ttrk_dis: no step while set; the first step TRK_CNT edges after the write clears it.
+    wr(A_CTRL, 8'h10);
+    trk_start();
+    fset(1'b0, 1'b0);
+    wait_edges(4 * TRK_CNT + BLANK);
+    trk_check("ttrk_dis set", 0, 0);
+    reg_write(A_CTRL, 8'h00, e_w);
+    wait_edges(TRK_CNT + 4);
+    fset(1'b1, 1'b0);
+    trk_check("ttrk_dis cleared", 1, 1);
+    if (trk_n >= 1 && trk_e[0] != e_w + TRK_CNT)
+      fail($sformatf("the step after ttrk_dis cleared on edge %0d, expected %0d (the write's + TRK_CNT)",
+                     trk_e[0] - base_cyc, e_w + TRK_CNT - base_cyc));
+    wait_edges(BLANK + 4);
+    // force_tap on the tap where sel stands: no tracking.
+    s_0 = int'(sel);
+    wr(A_FTAP, FTAP_HI | 8'(s_0));
+    wr(A_CTRL, 8'h02);
+    trk_start();
+    fset(1'b0, 1'b0);
+    wait_edges(4 * TRK_CNT + BLANK);
+    fset(1'b1, 1'b1);
+    wait_edges(4 * TRK_CNT + BLANK);
+    fset(1'b1, 1'b0);
+    trk_check("force_tap", 0, 0);
+    wr(A_CTRL, 8'h00);
+    wait_edges(BLANK + 4);
+    // tap_rule: sel on k - 1, no tracking; cleared, sel back on k.
+    trk_start();
+    wr(A_CTRL, 8'h04);
+    fset(1'b0, 1'b0);
+    wait_edges(4 * TRK_CNT + BLANK);
+    fset(1'b1, 1'b0);
+    wr(A_CTRL, 8'h00);
+    wait_edges(BLANK + 4);
+    trk_check("tap_rule", 2, 0);
+    if (int'(sel) != s_0) fail($sformatf("sel = %0d after tap_rule cleared, expected %0d", sel, s_0));
+    // TRK_CNT = 2 (the clamp's least): two early samples step, one does not.
+    wr(A_FTAP, 8'h10);
+    reg_read(A_FTAP, r);
+    if (r[7:4] !== 4'd2) fail($sformatf("FTAP = %h after writing 10: TRK_CNT clamps to 2", r));
+    trk_start();
+    fsamp(1'b0, 1'b0, 1, c1);
+    wait_edges(6);
+    trk_check("one sample with TRK_CNT = 2", 0, 0);
+    trk_start();
+    fsamp(1'b0, 1'b0, 2, c1);
+    wait_edges(BLANK + 4);
+    trk_check("two samples with TRK_CNT = 2", 1, 1);
+    if (trk_n >= 1 && trk_e[0] != c1 + 2) fail($sformatf("the step with TRK_CNT = 2 on edge %0d, expected %0d",
+                                                        trk_e[0] - base_cyc, c1 + 2 - base_cyc));
+    wr(A_FTAP, FTAP_HI);
+    trk_mon = 1'b0;
+    fclear();
+    case_end();
+  endtask
+
+  // The model's tree drifting: later by 1.5 taps, earlier by 3, back by 1.5 (slowly, a
+  // fraction of the tracking rate), through the wraps; and the hysteresis at the window's
+  // edges (just inside: no step; just outside: one step, none back).
+  task automatic tap_track_drift_case();
+    real p0, p;
+    int s_a, n_leg;
+    case_begin("tap tracking, the tree drifting later (1.36 taps), earlier (2.88) and back, the wraps, the hysteresis (T = 250)");
+    bring_up(250, 1.0, 0, 4, 100);
+    p0 = phi0;
+    if (sel !== 3'd0) fail($sformatf("precondition: the nearer tap is %0d, not 0", sel));
+    // later by 0.17 of a period (1.36 taps) over 300 edges: -1 steps only (0 -> 7 -> 6 ...)
+    trk_start();
+    for (int i = 1; i <= 300; i++) begin
+      set_phi(p0 + 0.17 * real'(i) / 300.0);
+      @(posedge clk_lg);
+    end
+    wait_edges(3 * (BLANK + TRK_CNT));
+    n_leg = trk_n;
+    $display("  later by 1.36 taps: %0d steps, sel %0d", trk_n, sel);
+    trk_check("the tree later by 1.36 taps", n_leg, -1);
+    if (n_leg < 1) fail("the tree later by 1.36 taps: no step");
+    if (!in_trk_win()) fail($sformatf("after the tree later: x(sel) = %0.4f T outside the window", x_at(int'(sel))));
+    // earlier by 0.36 of a period (2.88 taps) over 600 edges: +1 steps only
+    p0 = phi0;
+    trk_start();
+    for (int i = 1; i <= 600; i++) begin
+      set_phi(p0 - 0.36 * real'(i) / 600.0);
+      @(posedge clk_lg);
+    end
+    wait_edges(3 * (BLANK + TRK_CNT));
+    n_leg = trk_n;
+    $display("  earlier by 2.88 taps: %0d steps, sel %0d", trk_n, sel);
+    trk_check("the tree earlier by 2.88 taps", n_leg, 1);
+    if (n_leg < 2) fail("the tree earlier by 2.88 taps: fewer than two steps");
+    if (!in_trk_win()) fail($sformatf("after the tree earlier: x(sel) = %0.4f T outside the window", x_at(int'(sel))));
+    // back by 0.19 of a period, to where it started
+    p0 = phi0;
+    trk_start();
+    for (int i = 1; i <= 300; i++) begin
+      set_phi(p0 + 0.19 * real'(i) / 300.0);
+      @(posedge clk_lg);
+    end
+    wait_edges(3 * (BLANK + TRK_CNT));
+    trk_check("the tree back", trk_n, -1);
+    if (!in_trk_win()) fail($sformatf("after the tree back: x(sel) = %0.4f T outside the window", x_at(int'(sel))));
+    if (sel !== 3'd0) fail($sformatf("the tree back where it was: sel = %0d, expected 0", sel));
+    // Hysteresis: x(sel) just inside either edge of the window: no step for 100 edges.
+    s_a = int'(sel);
+    trk_start();
+    set_phi(TH_LO + 0.004 - real'(s_a) / 8.0);
+    wait_edges(100);
+    set_phi(TH_HI - 0.004 - real'(s_a) / 8.0);
+    wait_edges(100);
+    trk_check("x just inside the window's edges", 0, 0);
+    // Just below -T/16: one +1 step, onto a tap just below +T/16 (inside), none back.
+    trk_start();
+    set_phi(TH_LO - 0.004 - real'(s_a) / 8.0);
+    wait_edges(150);
+    trk_check("x just below -T/16", 1, 1);
+    if (!in_trk_win()) fail("after the step from below -T/16: outside the window");
+    // Just above +3T/32 (of the new tap): one -1 step, none back.
+    trk_start();
+    set_phi(TH_HI + 0.004 - real'(s_a + 1) / 8.0);
+    wait_edges(150);
+    trk_check("x just above +3T/32", 1, -1);
+    if (!in_trk_win()) fail("after the step from above +3T/32: outside the window");
+    trk_mon = 1'b0;
+    case_end();
+  endtask
+
+  // A glitch of one sample on late during the tap search (issue 13 part 4) never moves the
+  // chosen tap: for each phase given, one start-up per sample that the search reads, that
+  // sample flipped; the tap is the nearer one (the specification's) in every run.
+  task automatic tap_glitch_case(input int phi_i, input int run);
+    int e_tap, nmax, n_bad, g_at;
+    case_begin($sformatf("tap search: one late glitch on each sample it reads (T = 250, PHI0 index %0d, RUN %0d)", phi_i, run));
+    setup_model(250, 1.0, 1.0, phi_i, run);
+    tap_search_ref(0, 1'b0);
+    nmax = ts_cycles;
+    n_bad = 0;
+    for (int g = -1; g < nmax + 2; g++) begin
+      if (g > -1) setup_model(250, 1.0, 1.0, phi_i, run);
+      exp_path(1'b0);
+      release_rst();
+      e_tap = base_cyc + ACQ_SETTLE;  // no scan at T = 250: S_TAP on edge ACQ_SETTLE
+      g_at = e_tap + g;  // the edge that takes the flipped sample (seen on g_at + 1)
+      while (cyc < g_at - 1) begin
+        @(posedge clk_lg);
+        #2;
+      end
+      @(negedge clk_lg);
+      late_x = 1'b1;
+      @(negedge clk_lg);
+      late_x = 1'b0;
+      wait_locked(60);
+      wait_edges(2);
+      if (tap_entry_obs != e_tap) fail($sformatf("precondition: S_TAP on edge %0d, expected %0d", tap_entry_obs - base_cyc, ACQ_SETTLE));
+      if (locked !== 1'b1) fail($sformatf("glitch on the sample of entry %+0d: no lock", g));
+      else if (int'(sel) != near_tap()) begin
+        n_bad++;
+        fail($sformatf("glitch on the sample of entry %+0d: tap %0d, the nearer tap %0d", g, sel, near_tap()));
+      end
+    end
+    $display("  %0d glitch runs, %0d with another tap (search without a glitch: %0d edges, tap %0d)", nmax + 3, n_bad,
+             nmax, near_tap());
+    case_end();
+  endtask
+
   task automatic parameters_case();
     case_begin("parameters: testbench localparams = instance defaults");
     if (dut.L_START != L_START || dut.ACQ_SETTLE != ACQ_SETTLE || dut.SCAN_SETTLE != SCAN_SETTLE ||
@@ -3678,6 +4009,12 @@ module tb_dotap_ctrl;
     // The smaller findings (appended).
     force_tap_track_case();
     ctrl_pulse_case();
+    // Issue 13 parts 3 and 4 (appended): tap tracking in lock, the tap search's glitches.
+    tap_track_forced_case();
+    tap_track_drift_case();
+    for (int i = 0; i < 16; i += 3) tap_glitch_case(i, 4);
+    tap_glitch_case(5, 3);
+    tap_glitch_case(8, 5);
 
     // Lock-time table.
     $display("");

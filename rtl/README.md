@@ -165,23 +165,54 @@ as in S_ACQ (the scan, or +8).
 ### Tap search
 
 `late` is 1 on a run of about four adjacent taps (the return edge in the half period
-after the input edge, the skew decision's threshold included: about -16 ps at every
-frequency, dotap_skewdec of cells/dotap.sp) and 0 on the others. The search starts with
-sel on the tap s0 where it stood (0 after a start-up) for two cycles, so the first sample
-is s0's. late(s0) = 0: sel walks up one tap a cycle looking for the first 1; late(s0) = 1:
-it walks down looking for the first 0, at k - 1. Each sample comes back two edges after
-sel stood on its tap (one synchroniser flop), so sel walks ahead, at most four taps from
-s0, and walks to k when the change comes back; locked rises on the edge that puts sel
-there. Four taps seen alike in one direction mean a run of five, so k is then the next
-one. For runs of 3, 4 or 5 taps and every phase of the tree this takes 3 to 6 edges from
-the entry to S_TAP (5 to 7 with the two flops before; the testbench checks every case).
+from theta_lo = -T/16 on: dotap_skewhc of cells/dotap.sp, a threshold that follows the
+period) and 0 on the others, so the first tap k at which late turns 0 -> 1 as sel rises is
+the nearer tap (its return edge within -T/16 .. +T/16 of the input edge, for even taps).
+The search starts with sel on the tap s0 where it stood (0 after a start-up) for two
+cycles. Every tap's late is decided on two successive samples of that tap that agree
+(issue 13, part 4): a glitch of one sample never moves the chosen tap.
 
-Each decision on two agreeing samples (issue 13, part 4: the direction on s0's two samples,
-the change on the next tap's) was built and tried in acquisition_2g attempt 3 and not
-taken: the loop still settles from the park while the search runs, late for a tap near
-the threshold then changes between two samples, and the search started again: 57.0 ns at
-ff_hot at 2.0 GHz, 4 ns over main (the record "acquisition_2g, attempt 3"). The scan's lag
-reads are on two agreeing samples.
+- s0 is decided first (its two samples come while sel still stands on it and just after
+  it moved on): late(s0) = 0, sel walks up looking for the first 1 (k); late(s0) = 1, it
+  walks down looking for the first 0 (k - 1).
+- Each sample comes back two edges after sel stood on its tap (one synchroniser flop). On
+  the first sample of the tap being decided, sel moves on to the next tap when the sample is
+  like the run being walked (before the direction is known: in that sample's direction), so
+  that the second sample of this tap and the first of the next follow on successive edges:
+  two edges a tap. A first sample of the change holds sel on its tap for the second one.
+- k is the first tap decided unlike s0 going up (going down, the tap above the first one
+  decided 0); every tap between s0 and it has been decided like s0, and the tap next to it
+  toward s0 among them. Four taps decided alike in one direction mean a run of five, so k
+  is then the next one (tap_none). locked rises on the edge that puts sel on k (k - 1 with
+  tap_rule), as before.
+- Two samples of one tap that disagree (a glitch, or the loop still moving while the
+  search runs) send sel back to that tap, which is then decided by the first sample that
+  agrees with the one before it (as the scan's lag reads): a disagreement costs edges,
+  never a wrong tap, and never starts the search again.
+
+With no glitch this takes 4 to 10 edges from the entry to S_TAP (one more with tap_rule)
+for runs of 3, 4 or 5 taps, every phase of the tree and every s0; today's single-sample
+search took 3 to 6. From s0 = 0 (a start-up) over the testbench's 16 tree phases the
+added lock time is 0 to 4 edges of clk_lg, 2.1 on average: 0 for k = 0, 1 for k = 1 and 7,
+2 for k = 2 and 6, 3 for k = 3, 4 for k = 4 and 5 (going up, d edges for k = s0 + d; going
+down, i - 1 for k = s0 - i + 1), 2 ns an edge at 4.0 GHz and 4 ns at 2.0 GHz (run
+/work/runs/C/cost, cost.py: both rules replayed on the testbench's tap model; no single
+glitch on any sample of those searches moves the tap). At 2.0 GHz much of it is hidden
+where locked waits for win_ok after the search (the loop's ringing after the park:
+1 to 3 edges in the runs of the record "acquisition_2g, attempt 3"); at 4.0 GHz, where
+win_ok is there before the search ends, it adds in full. No transistor run of it was made
+here.
+
+Two cheaper-looking versions were weighed and not taken. The one tried in acquisition_2g
+attempt 3 (the direction on s0's two samples, the change confirmed by the next tap's
+sample, a disagreement starting the search again) cost 4 ns at ff_hot at 2.0 GHz when the
+loop's settling changed late(s0) between its samples (57.0 ns against 53.0, the record
+"acquisition_2g, attempt 3"), and it does not stop every glitch: a single glitch at the
+tap before k (a false 1) or at k (a false 0) still moves the tap by one, since the
+neighbour's sample agrees with the wrong reading. A full-speed walk that re-reads only
+the two taps of the change (k - 1 and k) costs a fixed 3 edges going up (2 going down),
+more than the rule above for the nearer half of the taps and one edge less only for
+k = 4 and 5.
 
 ### Tap tracking
 
@@ -324,13 +355,14 @@ together and never rise together.
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
 the release):
 
-- no scan (4.0 GHz): N = ACQ_SETTLE + (3 to 6) <= 11: at most 22 ns after the release
-  (edge 1 comes up to one cycle after it);
+- no scan (4.0 GHz): N = ACQ_SETTLE + (4 to 10) <= 15 (16 with tap_rule): at most 32 ns
+  after the release (edge 1 comes up to one cycle after it); the search on single samples
+  gave N <= 11;
 - with a scan started on edge M: the pick on M + 3 (two agreeing reads; up to M + 1 +
   PROBE_READS = M + 5 after disagreeing ones), the tap search's entry on max(M +
   SCAN_SETTLE - 1, pick) after a PROBE pick and max(M + SCAN_SETTLE - 1, pick + 1) after a
-  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 6 = M + 12 (M + 10 without a
-  disagreeing read); win_ok can come later than the tap search (the lock detector's
+  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 11 = M + 17 (M + 14 without a
+  disagreeing read and tap_rule; M + 12 with the single-sample search); win_ok can come later than the tap search (the lock detector's
   counts start again after the park: LOCK_CNT = 3 samples in the window, the first seen
   on the second edge after the release). M is 3 at 2.0 GHz at tt and the fast corners
   (the early rule), 4 or 5 at the slow corners (three samples). Figures by corner:
@@ -348,7 +380,7 @@ cycles, against about a nanosecond for the park (cells/cp.sp).
 The lock detector leaves these edges as they are where win_ok is there when sel reaches
 the chosen tap (its counts run from the release: at 4.0 GHz the loop is in the window
 from about edge 4 or 5, so LOCK_CNT = 3 samples are in by edge 6 or 7, before the tap
-search ends on edge 9 to 12); otherwise locked rises on the first edge with win_ok.
+search ends on edge 9 to 15); otherwise locked rises on the first edge with win_ok.
 A re-acquisition after a loss takes RST_CYCLES (or the taps from sel to 0, if more)
 plus the start-up's edges from the release: in the testbench 2.0 -> 4.0 GHz locks 12
 edges after the restart's release (14 to 16 after the loss), 4.0 -> 2.0 GHz 14 edges
@@ -379,13 +411,14 @@ three bits (RETRY = 3 cannot wrap).
 - With force_tap set at start-up, locked rises (once win_ok is there) while sel may
   still walk to the forced tap; with tap_rule written after lock, sel steps to k - 1
   with locked high.
-- The lock detector watches the main detector's error only; a lock on a wrong tap (the
-  skew decision's `late` misread: the tap search decides on single samples) is not
-  detected.
-- The tap search takes the first tap at which late turns 0 -> 1 with the skew decision's
-  fixed threshold (about -16 ps): below 4.0 GHz the chosen tap can leave the return edge
-  up to T/8 - 16 ps late (issue 13, part 3; the testbench's tap model now uses the -16 ps
-  threshold at every frequency).
+- The lock detector watches the main detector's error only; a tap out of its window is
+  corrected by tap tracking (once locked is high), not flagged.
+- The nearer tap rests on the skew decision's threshold following -T/16 (dotap_skewhc,
+  cells/dotap.sp) and on even taps: with an adjacent spacing off T/8 the first tap with
+  late = 1 can lie up to the spacing's excess beyond +T/16 (inside the tracking window,
+  which is 1.25 taps wide).
+- Tap tracking counts successive samples only: a glitch every TRK_CNT samples or so on a
+  tap just outside its window delays the step (it never makes one).
 - Within S_LOCKED before locked has risen, the share bucket and the run rules count the
   samples of a loop that still rings after the park: a ringing loop whose bad share stays
   above 1/4 for about 11 samples after the tap search ends is a (failed) acquisition.

@@ -392,17 +392,17 @@ SHARE_WT) + 1 = 12 cycles ("Loss by share").
 ## Registers
 
 The map, with each field's address, bits, reset value, access, clamp and meaning, is
-docs/registers.md: control (restart, clr_lol, tracking off, tap rule, manual band and
-tap), the timing counts as registers whose reset values are the parameters (ACQ_SETTLE,
-SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT, RETRY, L_START, SHARE_WT,
-SHARE_DEPTH; clamped writes; RST_CYCLES, FAR_STEPS, PROBE_READS and the probe and band codes
+docs/registers.md: control (restart, clr_lol, drift tracking off, tap tracking off, tap
+rule, manual band and tap), the timing counts as registers whose reset values are the
+parameters (ACQ_SETTLE, SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT,
+RETRY, L_START, SHARE_WT, SHARE_DEPTH, TRK_CNT in FTAP[7:4]; clamped writes; RST_CYCLES, FAR_STEPS, PROBE_READS and the probe and band codes
 are parameters only), status (locked, lol, flags, state, band code, tap, the last search's
 late samples), the lock detector's flags and sticky events (write 1 to clear: loss_seen,
 harm_seen, share_seen) and the saturating loss count. Writes during the logic's reset
 (rst_n low and the two edges after its release) are ignored. The host's reg_* are taken
 on clk_lg, the input divided by 8, whose period moves with the input. A CTRL write with a
-pulse bit (clr_lol, restart) leaves force_band, force_tap, tap_rule and track_dis as they
-were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and limit counts and
+pulse bit (clr_lol, restart) leaves force_band, force_tap, tap_rule, track_dis and ttrk_dis
+as they were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and limit counts and
 clears the blanking. The count of failed acquisitions saturates at 3 and is compared in
 three bits (RETRY = 3 cannot wrap).
 
@@ -449,11 +449,13 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 192 cases, each against the exact edge that the sequence above gives and
+expected edge): 202 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
 line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
 after a scan, in S_LOCKED before locked rose; the slow limit), 96 tap phases with runs of
-3, 4 and 5 taps (the tap model's threshold -16 ps at every period, dotap_skewdec's), locks
+3, 4 and 5 taps (the tap model's decisions at -T/16 and +3T/32; the expected tap is the
+specification's nearer tap, the one whose return edge lies nearest the input edge, not the
+controller's rule; the search's edges from a replay of its rule), locks
 above the window and the tracking steps down that follow, vc_lo pulses of two and of three
 samples after the first samples, vc_lo in the first real sample (the early rule:
 BAND_LONG; PROBE with the tap search on the pick), vc_lo from 1.1 cycles after the release
@@ -485,8 +487,19 @@ written) gives locked on every edge and the outcome of every loss, with a refere
 drift tracking that gives the edge of every drift step and of every far-drift loss; and,
 from the definition of Locked rather than the controller's rule, locked low once every
 sample has been bad (a window flag set or hdet = 0, read from the flags) for
-ceil(4 SHARE_DEPTH / SHARE_WT) successive samples in S_LOCKED. It takes about 110 s of one
-core. It is a design aid, not yet a sign-off bench: the logic bench row stands in
+ceil(4 SHARE_DEPTH / SHARE_WT) successive samples in S_LOCKED. Issue 13's tap tracking and
+the search's filter (appended cases): forced decisions (TRK_CNT - 1 samples of either kind:
+no step; TRK_CNT early samples: +1 on the edge that sees the last, TAP following; over held:
+-1 steps BLANK + TRK_CNT edges apart through 0 -> 7; late = 0 held: +1 through 7 -> 0; late
+= 0 with over = 1: no step, and it breaks both runs; a window sample breaks a run;
+ttrk_dis, force_tap and tap_rule: no step; the first step TRK_CNT edges after the write
+that clears ttrk_dis; TRK_CNT = 2), locked high and S_LOCKED through every step; the
+model's tree drifting later by 1.36 taps, earlier by 2.88 and back (one direction of step
+a leg, the return edge in the window after each, back on the first tap), the hysteresis
+(x just inside either edge of the window: no step; just outside: one step and none back);
+one late glitch on each sample that the tap search reads, one start-up each, for seven
+tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s of one core
+(run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
 PROBE_READS, RETRY) and expects each to fail. tests/mutants/ holds 60 deliberate

@@ -58,12 +58,17 @@
 //     relaxes toward D = m_ord T. Injected errors: force_lw holds lag_w at 1 (out of the
 //     window), force_hd0 holds hdet at 0. A frequency step changes T (and clk_lg) at once
 //     and sets m_ord from D / T (the pairing the detector keeps).
-//   - late(sel): the return edge through tap s lies frac(PHI0 + s/8) periods after the
-//     input edge; with the decision threshold THR_PS = -16 ps (the skew decision of
-//     cells/dotap.sp, dotap_skewdec: a fixed time at every frequency, -T/16 only at 4.0 GHz),
-//     late = 1 when frac(PHI0 + s/8 - THR_PS / T) < RUN/8 (a run of RUN = 3, 4 or 5 taps). PHI0 takes the 16
-//     values i/16 + 1/32, so that no tap lies on a boundary. late follows sel after a
-//     transport delay of 0.3 to 0.6 clk_lg cycle (random per step).
+//   - late(sel), over(sel): the return edge through tap s lies x(s) = frac(PHI0 + s/8)
+//     periods after the input edge (folded to [-1/2, 1/2)); with the decisions of issue 13
+//     (dotap_skewhc and its mirror, cells/dotap.sp) at theta_lo = -T/16 and theta_hi =
+//     +3T/32: late = 1 when frac(PHI0 + s/8 + 1/16) < RUN/8 (a run of RUN = 3, 4 or 5 taps
+//     from the first tap later than -T/16; 4 for even taps), over = 1 when frac(PHI0 + s/8
+//     - 3/32) < 1/2. PHI0 takes the 16 values i/16 + 1/32, so that no tap lies on a
+//     boundary; the tracking cases move it (the tree's drift) and force the two decisions.
+//     late and over follow sel and PHI0 after a transport delay of 0.3 to 0.6 clk_lg cycle
+//     (random per step). The tap reference is the specification's nearer tap (Residual
+//     skew: the tap whose return edge lies nearest the input edge, |x(s)| least), not the
+//     controller's rule.
 //
 // Reference synchroniser (the header's timing): the inputs are sampled on the falling
 // edge, again on the rising edge, and a window flag counts when two successive samples
@@ -112,16 +117,17 @@
 //     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
 //     e + 1 .. x - 1, the edge x does not. The next search starts from that tap (the
 //     testbench steps its search reference edge for edge to find it).
-//   - The tap search from s0: the sample of s0 on entry + 1 gives the direction; sel then
-//     walks one tap a cycle (at most four from s0); late of the tap set on edge n is seen
-//     on n + 2 (one rising-edge flop; obs_tap = sel_d1); the first change, seen j taps
-//     from s0 (j <= 4; four like s0 count as a run of five), is seen on entry + 2 + j, sel
-//     moves toward the target on that edge, and locked rises on the edge that puts sel on
-//     the target: lock on entry + 2 + j + max(d - 1, 0), d = taps from sel to the target
-//     on entry + 2 + j; that is entry + 3 to entry + 6 (TAP_MIN, TAP_MAX).
-//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 6 = 11; scan:
-//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 12; with +8 steps,
-//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 10 (after a restart the same, counted
+//   - The tap search from s0 (rtl/README.md, "Tap search"): late of the tap set on edge n
+//     is seen on n + 2 (one rising-edge flop; obs_tap = sel_d1); each tap is decided on two
+//     successive samples of it that agree: s0's two samples (entry + 1, entry + 2) give the
+//     direction, sel moves on after a first sample like the run (two edges a tap), holds on
+//     a first sample of the change, goes back on a disagreement; locked rises on the edge
+//     that puts sel on the target. tap_sim replays the rule edge for edge on the model's
+//     late: with no glitch, entry + 4 to entry + 10, one more with tap_rule (TAP_MIN,
+//     TAP_MAX = 11).
+//   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 11 = 16; scan:
+//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 17; with +8 steps,
+//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 15 (after a restart the same, counted
 //   from r0); locked also waits for win_ok (LOCK_CNT in-window samples), which the
 //   reference lock detector gives on every edge. The testbench computes the exact
 //   expected edge from the expected path, the reference flags, the tap model and the
@@ -234,6 +240,18 @@
 // the window); force_tap at start-up locks on the first edge with win_ok. With the far
 // drift loss: the fast ramp and track_dis cases end in a far loss on the FAR_STEPS-th step
 // (they expected more steps).
+// Appended with issue 13 parts 3 and 4: tap tracking with forced decisions (TRK_CNT - 1
+// samples of either kind: no step; TRK_CNT early: +1 on the edge that sees the last, TAP
+// following; over held: -1 steps BLANK + TRK_CNT edges apart through the wrap 0 -> 7; late
+// = 0 held: +1 through 7 -> 0; late = 0 with over = 1: no step, and it breaks both runs; a
+// window sample breaks a run; ttrk_dis: none, then the first step TRK_CNT edges after the
+// write that clears it; force_tap and tap_rule: none; TRK_CNT = 2: one sample none, two a
+// step), locked high and S_LOCKED through every step; the model's tree drifting later by
+// 1.36 taps, earlier by 2.88 and back (steps of one direction per leg, the return edge in
+// the window after each, back on the first tap), the hysteresis (x just inside either edge
+// of the window: no step; just outside: one step, none back); a late glitch on each sample
+// that the tap search reads, one start-up each, for seven phases and runs of 3, 4 and 5:
+// the nearer tap every time.
 // A check whose precondition does not occur (no drift steps, a glitch not sampled, a state
 // not reached) fails.
 `timescale 1ps / 1ps
@@ -257,6 +275,8 @@ module tb_dotap_ctrl;
   localparam int PROBE = 36, BAND_FAST = 12, BAND_LONG = 20;
   localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
   localparam int SHARE_WT = 3, SHARE_DEPTH = 8;  // loss by share: weight of a bad sample, depth / 4
+  localparam int TRK_CNT = 4;  // tap tracking: successive samples of one kind that step sel (FTAP[7:4])
+  localparam logic [7:0] FTAP_HI = 8'(16 * TRK_CNT);  // FTAP's TRK_CNT field at its reset value
   localparam logic [3:0] A_LSHARE = 4'hF;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
   // case checks that T lies within 3 % of it).
@@ -274,7 +294,7 @@ module tb_dotap_ctrl;
   localparam logic [3:0] A_LATEV = 4'hC, A_LDET = 4'hD, A_LOSSN = 4'hE;
 
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
-  localparam int TAP_MIN = 3, TAP_MAX = 6;
+  localparam int TAP_MIN = 4, TAP_MAX = 11;
 
   // Model constants.
   localparam int GRID = 23;  // ps
@@ -286,7 +306,9 @@ module tb_dotap_ctrl;
   localparam real TAU_PARK = 300.0;  // ps
   localparam real PARK_SLOW = 2500.0;  // ps, the case "park settling" only
   localparam real TAU_LOOP = 4.0;  // input periods
-  localparam real THR_PS = -16.0;  // skew decision threshold, ps (dotap_skewdec's theta)
+  // The skew decisions (the specification's nearer tap; issue 13 part 3): late = 1 when the
+  // return edge lies later than theta_lo = -T/16, over = 1 when later than theta_hi = +3T/32.
+  localparam real TH_LO = -1.0 / 16.0, TH_HI = 3.0 / 32.0;  // periods
   localparam int NBUF = 16384;  // reference flag history (edges)
   localparam real TAU_W = 17.0;  // ps: the window of lag_w and lead_w
 
@@ -296,7 +318,13 @@ module tb_dotap_ctrl;
   logic lag = 1'b0, late = 1'b0, vc_hi_m = 1'b1, vc_lo_m = 1'b0;
   logic lag_x = 1'b0, late_x = 1'b0;  // injected glitches of lag (the scan) and late (the tap search)
   wire lag_in = lag ^ lag_x;
-  wire late_in = late ^ late_x;
+  logic over = 1'b0;  // the second skew decision (x > +3T/32), for the tap followed in lock
+  logic over_x = 1'b0;  // injected glitches of over
+  // Forced decisions (the tap tracking cases): late_fe / over_fe replace the model's reading
+  // with late_fv / over_fv.
+  logic late_fe = 1'b0, late_fv = 1'b0, over_fe = 1'b0, over_fv = 1'b0;
+  wire late_in = late_fe ? late_fv : (late ^ late_x);
+  wire over_in = over_fe ? over_fv : (over ^ over_x);
   logic glitch_hi = 1'b0, glitch_lo = 1'b0;  // injected comparator glitches
   wire vc_hi = vc_hi_m | glitch_hi;
   wire vc_lo = vc_lo_m | glitch_lo;
@@ -321,6 +349,7 @@ module tb_dotap_ctrl;
       .rst_n(rst_n),
       .lag(lag_in),
       .late(late_in),
+      .over(over_in),
       .vc_hi(vc_hi),
       .vc_lo(vc_lo),
       .hdet(hdet),
@@ -683,21 +712,43 @@ module tb_dotap_ctrl;
     end
   end
 
-  // Skew detector.
+  // Skew detector. x(s): the return edge through tap s, frac(PHI0 + s/8) periods after the
+  // input edge, folded to [-1/2, 1/2). late = 1 on a run of RUN taps that starts at the first
+  // tap later than -T/16 (RUN = 4 for even taps; 3 and 5 stand for uneven ones); over = 1 on
+  // the half period from +3T/32 on.
+  function automatic real x_at(input int s);
+    real ph;
+    ph = phi0 + real'(s) / 8.0;
+    return ph - $floor(ph + 0.5);
+  endfunction
   function automatic bit late_at(input int s);
     real ph;
-    ph = phi0 + real'(s) / 8.0 - THR_PS / real'(t_ps);
+    ph = phi0 + real'(s) / 8.0 - TH_LO;
     ph = ph - $floor(ph);
     return ph < real'(run_len) / 8.0;
   endfunction
+  function automatic bit over_at(input int s);
+    real ph;
+    ph = phi0 + real'(s) / 8.0 - TH_HI;
+    ph = ph - $floor(ph);
+    return ph < 0.5;
+  endfunction
 
+  // late and over follow sel, and the tree's phase (phi0, moved by set_phi), after a
+  // transport delay of 0.3 to 0.6 clk_lg cycle.
   int late_dly;
-  always @(sel) begin
+  int phi_n = 0;  // counts the changes of phi0
+  always @(sel or phi_n) begin
     if ((^sel) !== 1'bx) begin
       late_dly = int'((0.3 + 0.3 * urand()) * 8.0 * real'(t_ps));
       late <= #(late_dly) late_at(int'(sel));
+      over <= #(late_dly) over_at(int'(sel));
     end
   end
+  task automatic set_phi(input real p);
+    phi0 = p - $floor(p);
+    phi_n++;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Reference synchroniser (the header's timing) on the model's flags.
@@ -1417,102 +1468,126 @@ module tb_dotap_ctrl;
     return s;
   endfunction
 
-  // The tap that the rule picks: the first k going up with late(k-1) = 0, late(k) = 1.
-  function automatic int tap_rule_k();
-    int k, n;
+  // The nearer tap, from the specification's definition (Residual skew: the return edge
+  // folded to the nearest input edge): the tap whose return edge lies nearest the input
+  // edge, |x(s)| least; -1 when two tie (the model's phases never do).
+  function automatic real rabs(input real v);
+    return (v < 0.0) ? -v : v;
+  endfunction
+  function automatic int near_tap();
+    int k;
+    real b;
+    bit tie;
     k = -1;
-    n = 0;
+    b = 1.0;
+    tie = 1'b0;
     for (int i = 0; i < 8; i++) begin
-      if (!late_at((i + 7) % 8) && late_at(i)) begin
-        if (k < 0) k = i;
-        n++;
-      end
+      if (rabs(x_at(i)) < b - 1.0e-9) begin
+        k = i;
+        b = rabs(x_at(i));
+        tie = 1'b0;
+      end else if (rabs(rabs(x_at(i)) - b) <= 1.0e-9) tie = 1'b1;
     end
-    return (n == 1) ? k : -1;
+    return tie ? -1 : k;
   endfunction
 
-  // The tap search from s0 (see the header): duration, tap k, tap_none, late_vec.
+  // The tap search from s0, edge for edge (the header's rule: each tap decided on two
+  // successive samples of it that agree), on the tap model's late with no glitch: sel after
+  // each edge e + n of a search entered on edge e (sel on s0 for two cycles before), the
+  // edge offset on which it locks (sel on the target), k, tap_none and late_vec. The sample
+  // seen on edge e + n is of the tap set on e + n - 2.
+  int tsim_sel[64];
+  int tsim_lock, tsim_k;
+  bit tsim_none;
+  logic [7:0] tsim_lv;
+  function automatic int step_ref(input int from, input int to);
+    int d;
+    d = (to - from + 8) % 8;
+    return (d == 0) ? from : (d <= 4) ? (from + 1) % 8 : (from + 7) % 8;
+  endfunction
+  task automatic tap_sim(input int s0, input bit rule, input int nmax, input int glitch_n);
+    int cur, dir, s, obs, cur_n, walk, tgt;
+    bit hv, pv, dis, found, v, like;
+    tsim_lv = 8'd0;
+    tsim_none = 1'b0;
+    tsim_k = -1;
+    tsim_lock = -1;
+    cur = s0;
+    dir = 0;
+    hv = 1'b0;
+    pv = 1'b0;
+    dis = 1'b0;
+    found = 1'b0;
+    s = s0;
+    tsim_sel[0] = s0;
+    for (int n = 1; n <= nmax && n < 64; n++) begin
+      obs = (n >= 2) ? tsim_sel[n-2] : s0;
+      v = late_at(obs) ^ (n == glitch_n);
+      like = (dir == 2);
+      cur_n = cur;
+      if (!found && obs == cur) begin
+        if (hv && v == pv) begin
+          tsim_lv[cur] = v;
+          hv = 1'b0;
+          dis = 1'b0;
+          if (dir == 0) begin
+            dir = v ? 2 : 1;
+            cur_n = v ? (cur + 7) % 8 : (cur + 1) % 8;
+          end else if (v != like) begin
+            found = 1'b1;
+            tsim_k = (dir == 1) ? cur : (cur + 1) % 8;
+          end else if (cur == ((dir == 1) ? (s0 + 4) % 8 : (s0 + 4) % 8)) begin
+            found = 1'b1;
+            tsim_none = 1'b1;
+            tsim_k = (dir == 1) ? (s0 + 5) % 8 : (s0 + 4) % 8;
+          end else cur_n = (dir == 1) ? (cur + 1) % 8 : (cur + 7) % 8;
+        end else begin
+          if (hv) dis = 1'b1;
+          hv = 1'b1;
+          pv = v;
+        end
+      end
+      cur = cur_n;
+      if (found) begin
+        tgt = rule ? (tsim_k + 7) % 8 : tsim_k;
+        s = step_ref(s, tgt);
+        tsim_sel[n] = s;
+        if (s == tgt) begin
+          tsim_lock = n;
+          break;
+        end
+      end else begin
+        if (dis || !hv) walk = cur;
+        else if (dir == 0) walk = pv ? (cur + 7) % 8 : (cur + 1) % 8;
+        else if (pv == (dir == 2)) walk = (dir == 1) ? (cur + 1) % 8 : (cur + 7) % 8;
+        else walk = cur;
+        s = step_ref(s, walk);
+        tsim_sel[n] = s;
+      end
+    end
+  endtask
+
+  // The tap search from s0: duration (edges from the entry to the lock), tap k, tap_none,
+  // late_vec (the taps decided).
   int ts_cycles, ts_k;
   bit ts_none;
   logic [7:0] ts_lv;
   task automatic tap_search_ref(input int s0, input bit rule);
-    int d, jj, t, sel_f, tgt, ndist;
-    bit l0;
-    ts_lv = 8'd0;
-    ts_none = 1'b0;
-    ts_k = -1;
-    l0 = late_at(s0);
-    ts_lv[s0] = l0;
-    d = l0 ? 7 : 1;
-    jj = 0;
-    for (int j = 1; j <= 4; j++) begin
-      t = (s0 + d * j) % 8;
-      ts_lv[t] = late_at(t);
-      if (late_at(t) != l0) begin
-        jj = j;
-        ts_k = l0 ? (t + 1) % 8 : t;
-        break;
-      end
-    end
-    if (jj == 0) begin
-      jj = 4;
-      ts_none = 1'b1;
-      ts_k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
-    end
-    tgt = rule ? (ts_k + 7) % 8 : ts_k;
-    sel_f = (s0 + d * ((jj + 1 < 4) ? jj + 1 : 4)) % 8;
-    ndist = (tgt - sel_f + 8) % 8;
-    if (ndist > 4) ndist = 8 - ndist;
-    // The change is seen on entry + 2 + jj; sel moves on that edge, and locked rises on the
-    // edge that puts sel on the target.
-    ts_cycles = 2 + jj + ((ndist > 1) ? ndist - 1 : 0);
+    tap_sim(s0, rule, 63, -1);
+    ts_cycles = tsim_lock;
+    ts_k = tsim_k;
+    ts_none = tsim_none;
+    ts_lv = tsim_lv;
   endtask
 
-  // The tap search edge for edge (the header's rule): sel after edge e + i of a search
-  // entered on edge e from s0 (sel on s0 for three cycles before), tw_sel; tw_locked: the
-  // search locked on one of those edges. The change seen j taps from s0 is seen on e + 3 +
-  // j (the tap set on edge e + n is observed on e + n + 3), sel walks up to four taps, then
-  // one step a cycle toward the target.
+  // sel after edge e + i of a search entered on edge e from s0, tw_sel; tw_locked: the
+  // search locked on one of those edges.
   int tw_sel;
   bit tw_locked;
   task automatic tap_walk_ref(input int s0, input bit rule, input int i);
-    int d, s, k, tgt, dd;
-    int hist[64];
-    bit l0, found;
-    l0 = late_at(s0);
-    d = l0 ? 7 : 1;
-    s = s0;
-    found = 1'b0;
-    tw_locked = 1'b0;
-    k = -1;
-    tgt = -1;
-    hist[0] = s0;
-    for (int n = 1; n <= i && n < 64 && !tw_locked; n++) begin
-      if (!found && n >= 2) begin
-        int o;
-        o = hist[n-2];
-        if (o != s0) begin
-          if (late_at(o) != l0) begin
-            found = 1'b1;
-            k = l0 ? (o + 1) % 8 : o;
-          end else if (o == (s0 + 4) % 8) begin
-            found = 1'b1;
-            k = l0 ? (s0 + 4) % 8 : (s0 + 5) % 8;
-          end
-        end
-        if (found) tgt = rule ? (k + 7) % 8 : k;
-      end
-      if (found) begin
-        dd = (tgt - s + 8) % 8;
-        if (dd != 0) s = (dd <= 4) ? (s + 1) % 8 : (s + 7) % 8;
-        if (s == tgt) tw_locked = 1'b1;
-      end else begin
-        dd = (d == 1) ? (s - s0 + 8) % 8 : (s0 - s + 8) % 8;
-        if (dd != 4) s = (s + d) % 8;
-      end
-      hist[n] = s;
-    end
-    tw_sel = s;
+    tap_sim(s0, rule, 63, -1);
+    tw_locked = (tsim_lock >= 0 && tsim_lock <= i);
+    tw_sel = tsim_sel[(tsim_lock >= 0 && tsim_lock < i) ? tsim_lock : i];
   endtask
 
   // First edge in [from, upto] at which the logic sees a filtered vc_lo (only edges up to
@@ -1672,6 +1747,9 @@ module tb_dotap_ctrl;
     force_ld0 = 1'b0;
     lag_x = 1'b0;
     late_x = 1'b0;
+    over_x = 1'b0;
+    late_fe = 1'b0;
+    over_fe = 1'b0;
     share_pat_on = 1'b0;
     allow_harm = 1'b0;
     reg_we = 1'b0;
@@ -1680,13 +1758,14 @@ module tb_dotap_ctrl;
     half_ps = 4 * t;
     corner = c;
     winf = w;
-    phi0 = real'(phi_i) / 16.0 + 1.0 / 32.0;
+    set_phi(real'(phi_i) / 16.0 + 1.0 / 32.0);
     run_len = run;
     tcmp_ps = 800 + int'(400.0 * urand());
     k_loop = 1.0 - $exp(-real'(GRID) / (TAU_LOOP * real'(t)));
     k_park = 1.0 - $exp(-real'(GRID) / tau_park);
     repeat (4) @(posedge clk_lg);
     late = late_at(0);
+    over = over_at(0);
     lw_raw = 1'b0;
     ld_raw = 1'b0;
     hd_raw = 1'b1;
@@ -1743,7 +1822,7 @@ module tb_dotap_ctrl;
     logic [23:0] b0;
     logic [2:0] s_0;
     tap_search_ref(s0, rule);
-    k = tap_rule_k();
+    k = near_tap();
     if (k < 0) fail("tap model has no single 0 -> 1 change");
     if (ts_k != k) fail($sformatf("tap model: search gives %0d, the rule %0d (run outside 3..5?)", ts_k, k));
     tgt = rule ? (k + 7) % 8 : k;
@@ -2162,7 +2241,7 @@ module tb_dotap_ctrl;
     release_rst();
     @(posedge clk_lg);
     @(posedge clk_lg);
-    wr(A_FTAP, 8'(tap_rule_k()));  // taken on edge 3
+    wr(A_FTAP, FTAP_HI | 8'(near_tap()));  // taken on edge 3
     wr(A_CTRL, 8'h02);  // taken on edge 4
     wait_locked(60);
     wait_edges(3 * (DWELL + BLANK));
@@ -2226,7 +2305,7 @@ module tb_dotap_ctrl;
     wait_locked(maxc);
     if (locked !== 1'b1) fail("no lock at bring-up");
     else if (int'(dut.code) != xp_l) fail($sformatf("bring-up: L = %0d, expected %0d", dut.code, xp_l));
-    else if (int'(sel) != tap_rule_k()) fail($sformatf("bring-up: sel = %0d, expected %0d", sel, tap_rule_k()));
+    else if (int'(sel) != near_tap()) fail($sformatf("bring-up: sel = %0d, expected %0d", sel, near_tap()));
     wait_edges(10);
   endtask
 
@@ -2642,14 +2721,14 @@ module tb_dotap_ctrl;
     bring_up(250, 1.0, 7, 4, 100);
     k  = int'(sel);
     ft = (k + 3) % 8;
-    wr(A_FTAP, 8'(ft));
+    wr(A_FTAP, FTAP_HI | 8'(ft));
     reg_write(A_CTRL, 8'h02, e_w);
     while (cyc < e_w + 3) @(posedge clk_lg);
     #2;
     if (int'(sel) != ft) fail($sformatf("sel = %0d three edges after force_tap, expected %0d", sel, ft));
     wait_edges(10);
     if (int'(sel) != ft || locked !== 1'b1) fail("forced tap not held");
-    wr(A_FTAP, 8'(ft ^ 4));
+    wr(A_FTAP, FTAP_HI | 8'(ft ^ 4));
     wait_edges(6);
     if (int'(sel) != (ft ^ 4)) fail($sformatf("sel = %0d, expected %0d (4 taps away)", sel, ft ^ 4));
     reg_write(A_CTRL, 8'h00, e_w);
@@ -2670,7 +2749,7 @@ module tb_dotap_ctrl;
     release_rst();
     @(posedge clk_lg);
     @(posedge clk_lg);
-    wr(A_FTAP, 8'd5);  // taken on edge 3
+    wr(A_FTAP, FTAP_HI | 8'd5);  // taken on edge 3
     wr(A_CTRL, 8'h02);  // taken on edge 4
     wait_locked(50);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
@@ -2701,7 +2780,7 @@ module tb_dotap_ctrl;
     $display("  force_band at start: L = %0d, sel = %0d, scans %0d", dut.code, sel, n_scan_obs);
     if (n_scan_obs != 0) fail("a park scan ran under force_band");
     if (int'(dut.code) != 20) fail($sformatf("L = %0d, expected 20", dut.code));
-    if (int'(sel) != tap_rule_k()) fail("tap");
+    if (int'(sel) != near_tap()) fail("tap");
     check_settled("forced band at start-up");
     wr(A_CTRL, 8'h00);
     case_end();
@@ -3318,7 +3397,7 @@ module tb_dotap_ctrl;
     reg_read(A_FBAND, r);
     if (r !== 8'h00) fail($sformatf("FBAND = %h after reset", r));
     reg_read(A_FTAP, r);
-    if (r !== 8'h00) fail($sformatf("FTAP = %h after reset", r));
+    if (r !== FTAP_HI) fail($sformatf("FTAP = %h after reset (expected TRK_CNT %0d, tap 0)", r, TRK_CNT));
     reg_read(A_TSET, r);
     if (r !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail($sformatf("TSET = %h, expected SCAN_SETTLE, ACQ_SETTLE", r));
     reg_read(A_TTRK, r);
@@ -3343,10 +3422,10 @@ module tb_dotap_ctrl;
     if (r !== 8'h00) fail($sformatf("LOSSN = %0d after a plain lock", r));
     reg_read(A_LSHARE, r);
     if (r !== 8'(16 * SHARE_DEPTH + SHARE_WT)) fail($sformatf("LSHARE = %h, expected SHARE_DEPTH, SHARE_WT", r));
-    // CTRL bits (tap_rule and track_dis; bits 4..7 read 0).
+    // CTRL bits (tap_rule, track_dis and ttrk_dis; bit 5 and the pulses read 0).
     wr(A_CTRL, 8'h3C);
     reg_read(A_CTRL, r);
-    if (r !== 8'h0C) fail($sformatf("CTRL = %h after writing 3C", r));
+    if (r !== 8'h1C) fail($sformatf("CTRL = %h after writing 3C", r));
     wr(A_CTRL, 8'h00);
     reg_read(A_CTRL, r);
     if (r !== 8'h00) fail("CTRL not cleared");
@@ -3359,13 +3438,16 @@ module tb_dotap_ctrl;
       reg_read(A_FBAND, r);
       if (r !== 8'(v_exp)) fail($sformatf("FBAND = %0d after writing %0d, expected %0d", r, v_in, v_exp));
     end
-    // FTAP: [2:0].
-    for (int i = 0; i < 9; i++) begin
-      v_in = (i < 8) ? i : 8'hFD;
+    // FTAP: [2:0] the forced tap, [7:4] TRK_CNT clamped to >= 2, [3] reads 0.
+    for (int i = 0; i < 20; i++) begin
+      v_in = (i < 8) ? 16 * TRK_CNT + i : (i < 16) ? 16 * (i - 8) + 8 + (i % 8) : (i == 16) ? 8'hFD :
+          (i == 17) ? 8'h0F : (i == 18) ? 8'h1A : 8'h23;
+      v_exp = 16 * ((v_in / 16 < 2) ? 2 : v_in / 16) + v_in % 8;
       wr(A_FTAP, 8'(v_in));
       reg_read(A_FTAP, r);
-      if (r !== 8'(v_in % 8)) fail($sformatf("FTAP = %0d after writing %0d", r, v_in));
+      if (r !== 8'(v_exp)) fail($sformatf("FTAP = %h after writing %h, expected %h", r, v_in, v_exp));
     end
+    wr(A_FTAP, FTAP_HI);
     // The 4-bit count fields: low nibble i, high nibble 15 - i, for i = 0..15; each read
     // back with its clamp (ACQ_SETTLE >= 4, SCAN_SETTLE >= 3, BLANK >= 4, DWELL, LIMIT,
     // HARM_CNT, LOCK_CNT, LOSS_CNT >= 1). The loop holds its lock meanwhile (the reference
@@ -3415,7 +3497,7 @@ module tb_dotap_ctrl;
     reg_read(A_TSET, r2);
     if (r !== 8'h00 || r2 !== 8'(16 * SCAN_SETTLE + ACQ_SETTLE)) fail("CTRL or TSET changed by writes elsewhere");
     wr(A_FBAND, 8'h00);
-    wr(A_FTAP, 8'h00);
+    wr(A_FTAP, FTAP_HI);
     wait_edges(20);
     check_settled("after the register writes");
     case_end();
@@ -3444,7 +3526,7 @@ module tb_dotap_ctrl;
       reg_we = 1'b1;
       if (cyc + 1 >= base_cyc + 3) begin
         reg_addr = A_FTAP;
-        reg_wdata = 8'd3;
+        reg_wdata = FTAP_HI | 8'd3;
       end else begin
         reg_addr = (e % 2 == 0) ? A_CTRL : A_TLOCK;
         reg_wdata = (e % 2 == 0) ? 8'h8F : 8'h11;
@@ -3469,15 +3551,323 @@ module tb_dotap_ctrl;
     reg_read(A_LSTART, r);
     if (r !== 8'(64 * RETRY + L_START)) fail($sformatf("LSTART = %h: a write during reset was taken", r));
     reg_read(A_FTAP, r);
-    if (r !== 8'd3) fail($sformatf("FTAP = %h: the write on edge 3 was not taken", r));
+    if (r !== (FTAP_HI | 8'd3)) fail($sformatf("FTAP = %h: the write on edge 3 was not taken", r));
     if (n_reset_obs != 0) fail("a restart written during the logic's reset was taken");
     wait_locked(100);
     lock_ref(base_cyc, 3, 1'b0);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
     $display("  lock after %0d cycles (expected %0d)", n, xl_lock - base_cyc);
     if (lock_cyc != xl_lock) fail($sformatf("lock after %0d cycles, expected %0d", n, xl_lock - base_cyc));
-    wr(A_FTAP, 8'd0);
+    wr(A_FTAP, FTAP_HI);
     check_settled("after the writes during reset");
+    case_end();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Tap tracking in lock (rtl/README.md, "Tap tracking"; issue 13 part 3). A monitor records
+  // every move of sel (its edge and direction) and whether locked fell or the state left
+  // S_LOCKED while it runs.
+  bit trk_mon = 1'b0, trk_fell = 1'b0;
+  int trk_n = 0;
+  int trk_e[64];
+  int trk_d[64];  // +1 or -1
+  logic [2:0] trk_prev = 3'd0;
+  always @(posedge clk_lg) begin
+    #3;
+    if (trk_mon) begin
+      if (sel !== trk_prev) begin
+        if (trk_n < 64) begin
+          trk_e[trk_n] = cyc;
+          trk_d[trk_n] = (((int'(sel) - int'(trk_prev) + 8) % 8) == 1) ? 1 : (((int'(sel) - int'(trk_prev) + 8) % 8) == 7) ? -1 : 0;
+        end
+        trk_n++;
+      end
+      if (locked !== 1'b1 || int'(dut.state) != ST_LOCKED) trk_fell = 1'b1;
+    end
+    trk_prev = sel;
+  end
+  task automatic trk_start();
+    trk_n = 0;
+    trk_fell = 1'b0;
+    trk_prev = sel;
+    trk_mon = 1'b1;
+  endtask
+  // Forced decisions: from the next falling edge on, every rising-edge sample of late and
+  // over reads (l, o) until changed.
+  task automatic fset(input bit l, input bit o);
+    @(negedge clk_lg);
+    late_fe = 1'b1;
+    late_fv = l;
+    over_fe = 1'b1;
+    over_fv = o;
+  endtask
+  // n samples of (l, o), then the window's reading (late 1, over 0) held; c_first: the edge
+  // that takes the first of them (the logic sees sample i, i = 1..n, on c_first + i).
+  task automatic fsamp(input bit l, input bit o, input int n, output int c_first);
+    for (int i = 0; i < n; i++) begin
+      @(negedge clk_lg);
+      late_fe = 1'b1;
+      late_fv = l;
+      over_fe = 1'b1;
+      over_fv = o;
+      @(posedge clk_lg);
+      #2;
+      if (i == 0) c_first = cyc;
+    end
+    @(negedge clk_lg);
+    late_fv = 1'b1;
+    over_fv = 1'b0;
+  endtask
+  task automatic fclear();
+    @(negedge clk_lg);
+    late_fe = 1'b0;
+    over_fe = 1'b0;
+  endtask
+  // The checks of a tracking run: n steps expected (all in direction d when d != 0).
+  task automatic trk_check(input string what, input int n, input int d);
+    if (trk_n != n) fail($sformatf("%s: %0d moves of sel, expected %0d", what, trk_n, n));
+    for (int i = 0; i < trk_n && i < 64; i++) begin
+      if (trk_d[i] == 0) fail($sformatf("%s: sel moved by more than one tap on edge %0d", what, trk_e[i] - base_cyc));
+      else if (d != 0 && trk_d[i] != d)
+        fail($sformatf("%s: a step of %0d on edge %0d, expected %0d", what, trk_d[i], trk_e[i] - base_cyc, d));
+    end
+    if (trk_fell) fail($sformatf("%s: locked fell or the state left S_LOCKED", what));
+  endtask
+  // The window of the tap that sel stands on (the model's x, -T/16 <= x < +3T/32).
+  function automatic bit in_trk_win();
+    return x_at(int'(sel)) >= TH_LO && x_at(int'(sel)) < TH_HI;
+  endfunction
+
+  // Forced samples: counts, wraps, BLANK, the both-decisions sample, TRK_CNT's register,
+  // ttrk_dis, force_tap, tap_rule.
+  task automatic tap_track_forced_case();
+    int c1, e_w, s_0;
+    logic [7:0] r;
+    case_begin("tap tracking, forced decisions: TRK_CNT, +1 and -1 with the wraps, BLANK, late 0 with over 1, ttrk_dis, force_tap, tap_rule, TRK_CNT = 2 (T = 250)");
+    bring_up(250, 1.0, 0, 4, 100);
+    if (sel !== 3'd0) fail($sformatf("precondition: the nearer tap is %0d, not 0", sel));
+    fset(1'b1, 1'b0);  // the window's reading
+    wait_edges(BLANK + 2);
+    trk_start();
+    // TRK_CNT - 1 early samples, then TRK_CNT - 1 late ones: no step.
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    wait_edges(8);
+    fsamp(1'b1, 1'b1, TRK_CNT - 1, c1);
+    wait_edges(8);
+    trk_check("TRK_CNT - 1 samples", 0, 0);
+    // TRK_CNT early samples: +1 on the edge that sees the last.
+    trk_start();
+    fsamp(1'b0, 1'b0, TRK_CNT, c1);
+    wait_edges(BLANK + 6);
+    trk_check("TRK_CNT early samples", 1, 1);
+    if (trk_n >= 1 && trk_e[0] != c1 + TRK_CNT)
+      fail($sformatf("the +1 step on edge %0d, expected %0d", trk_e[0] - base_cyc, c1 + TRK_CNT - base_cyc));
+    if (sel !== 3'd1) fail($sformatf("sel = %0d after the +1 step from 0", sel));
+    reg_read(A_TAP, r);
+    if (r !== {1'b0, 3'd0, 1'b0, 3'd1}) fail($sformatf("TAP = %h after the step to 1 (k follows the step)", r));
+    // over held: -1 steps, BLANK + TRK_CNT edges apart, through the wrap 0 -> 7.
+    trk_start();
+    fsamp(1'b1, 1'b1, 2 * (BLANK + TRK_CNT) + TRK_CNT, c1);
+    wait_edges(BLANK + 6);
+    trk_check("over held", 3, -1);
+    if (trk_n >= 1 && trk_e[0] != c1 + TRK_CNT)
+      fail($sformatf("the first -1 step on edge %0d, expected %0d", trk_e[0] - base_cyc, c1 + TRK_CNT - base_cyc));
+    for (int i = 1; i < trk_n && i < 3; i++)
+      if (trk_e[i] != trk_e[i-1] + BLANK + TRK_CNT)
+        fail($sformatf("step %0d on edge %0d, expected BLANK + TRK_CNT = %0d edges after the one before (%0d)", i,
+                       trk_e[i] - base_cyc, BLANK + TRK_CNT, trk_e[i-1] - base_cyc));
+    if (sel !== 3'd6) fail($sformatf("sel = %0d after three -1 steps from 1 (1, 0, 7, 6)", sel));
+    // late = 0 held: +1 steps through the wrap 7 -> 0.
+    trk_start();
+    fsamp(1'b0, 1'b0, 2 * (BLANK + TRK_CNT) + TRK_CNT, c1);
+    wait_edges(BLANK + 6);
+    trk_check("late = 0 held", 3, 1);
+    for (int i = 1; i < trk_n && i < 3; i++)
+      if (trk_e[i] != trk_e[i-1] + BLANK + TRK_CNT)
+        fail($sformatf("step %0d on edge %0d, expected %0d edges after the one before", i, trk_e[i] - base_cyc,
+                       BLANK + TRK_CNT));
+    if (sel !== 3'd1) fail($sformatf("sel = %0d after three +1 steps from 6 (7, 0, 1)", sel));
+    // late = 0 with over = 1 (not a physical reading): no step, and it clears both counts.
+    trk_start();
+    fsamp(1'b0, 1'b1, 3 * TRK_CNT, c1);
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    fsamp(1'b0, 1'b1, 1, c1);
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    fsamp(1'b0, 1'b1, 1, c1);
+    fsamp(1'b1, 1'b1, TRK_CNT - 1, c1);
+    fsamp(1'b0, 1'b1, 1, c1);
+    fsamp(1'b1, 1'b1, TRK_CNT - 1, c1);
+    wait_edges(8);
+    trk_check("late = 0 with over = 1", 0, 0);
+    // A window sample breaks a run too.
+    trk_start();
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    fsamp(1'b1, 1'b0, 1, c1);
+    fsamp(1'b0, 1'b0, TRK_CNT - 1, c1);
+    wait_edges(8);
+    trk_check("a window sample between two runs of TRK_CNT - 1", 0, 0);
+    // ttrk_dis: no step while set; the first step TRK_CNT edges after the write clears it.
+    wr(A_CTRL, 8'h10);
+    trk_start();
+    fset(1'b0, 1'b0);
+    wait_edges(4 * TRK_CNT + BLANK);
+    trk_check("ttrk_dis set", 0, 0);
+    reg_write(A_CTRL, 8'h00, e_w);
+    wait_edges(TRK_CNT + 4);
+    fset(1'b1, 1'b0);
+    trk_check("ttrk_dis cleared", 1, 1);
+    if (trk_n >= 1 && trk_e[0] != e_w + TRK_CNT)
+      fail($sformatf("the step after ttrk_dis cleared on edge %0d, expected %0d (the write's + TRK_CNT)",
+                     trk_e[0] - base_cyc, e_w + TRK_CNT - base_cyc));
+    wait_edges(BLANK + 4);
+    // force_tap on the tap where sel stands: no tracking.
+    s_0 = int'(sel);
+    wr(A_FTAP, FTAP_HI | 8'(s_0));
+    wr(A_CTRL, 8'h02);
+    trk_start();
+    fset(1'b0, 1'b0);
+    wait_edges(4 * TRK_CNT + BLANK);
+    fset(1'b1, 1'b1);
+    wait_edges(4 * TRK_CNT + BLANK);
+    fset(1'b1, 1'b0);
+    trk_check("force_tap", 0, 0);
+    wr(A_CTRL, 8'h00);
+    wait_edges(BLANK + 4);
+    // tap_rule: sel on k - 1, no tracking; cleared, sel back on k.
+    trk_start();
+    wr(A_CTRL, 8'h04);
+    fset(1'b0, 1'b0);
+    wait_edges(4 * TRK_CNT + BLANK);
+    fset(1'b1, 1'b0);
+    wr(A_CTRL, 8'h00);
+    wait_edges(BLANK + 4);
+    trk_check("tap_rule", 2, 0);
+    if (int'(sel) != s_0) fail($sformatf("sel = %0d after tap_rule cleared, expected %0d", sel, s_0));
+    // TRK_CNT = 2 (the clamp's least): two early samples step, one does not.
+    wr(A_FTAP, 8'h10);
+    reg_read(A_FTAP, r);
+    if (r[7:4] !== 4'd2) fail($sformatf("FTAP = %h after writing 10: TRK_CNT clamps to 2", r));
+    trk_start();
+    fsamp(1'b0, 1'b0, 1, c1);
+    wait_edges(6);
+    trk_check("one sample with TRK_CNT = 2", 0, 0);
+    trk_start();
+    fsamp(1'b0, 1'b0, 2, c1);
+    wait_edges(BLANK + 4);
+    trk_check("two samples with TRK_CNT = 2", 1, 1);
+    if (trk_n >= 1 && trk_e[0] != c1 + 2) fail($sformatf("the step with TRK_CNT = 2 on edge %0d, expected %0d",
+                                                        trk_e[0] - base_cyc, c1 + 2 - base_cyc));
+    wr(A_FTAP, FTAP_HI);
+    trk_mon = 1'b0;
+    fclear();
+    case_end();
+  endtask
+
+  // The model's tree drifting: later by 1.5 taps, earlier by 3, back by 1.5 (slowly, a
+  // fraction of the tracking rate), through the wraps; and the hysteresis at the window's
+  // edges (just inside: no step; just outside: one step, none back).
+  task automatic tap_track_drift_case();
+    real p0, p;
+    int s_a, n_leg;
+    case_begin("tap tracking, the tree drifting later (1.36 taps), earlier (2.88) and back, the wraps, the hysteresis (T = 250)");
+    bring_up(250, 1.0, 0, 4, 100);
+    p0 = phi0;
+    if (sel !== 3'd0) fail($sformatf("precondition: the nearer tap is %0d, not 0", sel));
+    // later by 0.17 of a period (1.36 taps) over 300 edges: -1 steps only (0 -> 7 -> 6 ...)
+    trk_start();
+    for (int i = 1; i <= 300; i++) begin
+      set_phi(p0 + 0.17 * real'(i) / 300.0);
+      @(posedge clk_lg);
+    end
+    wait_edges(3 * (BLANK + TRK_CNT));
+    n_leg = trk_n;
+    $display("  later by 1.36 taps: %0d steps, sel %0d", trk_n, sel);
+    trk_check("the tree later by 1.36 taps", n_leg, -1);
+    if (n_leg < 1) fail("the tree later by 1.36 taps: no step");
+    if (!in_trk_win()) fail($sformatf("after the tree later: x(sel) = %0.4f T outside the window", x_at(int'(sel))));
+    // earlier by 0.36 of a period (2.88 taps) over 600 edges: +1 steps only
+    p0 = phi0;
+    trk_start();
+    for (int i = 1; i <= 600; i++) begin
+      set_phi(p0 - 0.36 * real'(i) / 600.0);
+      @(posedge clk_lg);
+    end
+    wait_edges(3 * (BLANK + TRK_CNT));
+    n_leg = trk_n;
+    $display("  earlier by 2.88 taps: %0d steps, sel %0d", trk_n, sel);
+    trk_check("the tree earlier by 2.88 taps", n_leg, 1);
+    if (n_leg < 2) fail("the tree earlier by 2.88 taps: fewer than two steps");
+    if (!in_trk_win()) fail($sformatf("after the tree earlier: x(sel) = %0.4f T outside the window", x_at(int'(sel))));
+    // back by 0.19 of a period, to where it started
+    p0 = phi0;
+    trk_start();
+    for (int i = 1; i <= 300; i++) begin
+      set_phi(p0 + 0.19 * real'(i) / 300.0);
+      @(posedge clk_lg);
+    end
+    wait_edges(3 * (BLANK + TRK_CNT));
+    trk_check("the tree back", trk_n, -1);
+    if (!in_trk_win()) fail($sformatf("after the tree back: x(sel) = %0.4f T outside the window", x_at(int'(sel))));
+    if (sel !== 3'd0) fail($sformatf("the tree back where it was: sel = %0d, expected 0", sel));
+    // Hysteresis: x(sel) just inside either edge of the window: no step for 100 edges.
+    s_a = int'(sel);
+    trk_start();
+    set_phi(TH_LO + 0.004 - real'(s_a) / 8.0);
+    wait_edges(100);
+    set_phi(TH_HI - 0.004 - real'(s_a) / 8.0);
+    wait_edges(100);
+    trk_check("x just inside the window's edges", 0, 0);
+    // Just below -T/16: one +1 step, onto a tap just below +T/16 (inside), none back.
+    trk_start();
+    set_phi(TH_LO - 0.004 - real'(s_a) / 8.0);
+    wait_edges(150);
+    trk_check("x just below -T/16", 1, 1);
+    if (!in_trk_win()) fail("after the step from below -T/16: outside the window");
+    // Just above +3T/32 (of the new tap): one -1 step, none back.
+    trk_start();
+    set_phi(TH_HI + 0.004 - real'(s_a + 1) / 8.0);
+    wait_edges(150);
+    trk_check("x just above +3T/32", 1, -1);
+    if (!in_trk_win()) fail("after the step from above +3T/32: outside the window");
+    trk_mon = 1'b0;
+    case_end();
+  endtask
+
+  // A glitch of one sample on late during the tap search (issue 13 part 4) never moves the
+  // chosen tap: for each phase given, one start-up per sample that the search reads, that
+  // sample flipped; the tap is the nearer one (the specification's) in every run.
+  task automatic tap_glitch_case(input int phi_i, input int run);
+    int e_tap, nmax, n_bad, g_at;
+    case_begin($sformatf("tap search: one late glitch on each sample it reads (T = 250, PHI0 index %0d, RUN %0d)", phi_i, run));
+    setup_model(250, 1.0, 1.0, phi_i, run);
+    tap_search_ref(0, 1'b0);
+    nmax = ts_cycles;
+    n_bad = 0;
+    for (int g = -1; g < nmax + 2; g++) begin
+      if (g > -1) setup_model(250, 1.0, 1.0, phi_i, run);
+      exp_path(1'b0);
+      release_rst();
+      e_tap = base_cyc + ACQ_SETTLE;  // no scan at T = 250: S_TAP on edge ACQ_SETTLE
+      g_at = e_tap + g;  // the edge that takes the flipped sample (seen on g_at + 1)
+      while (cyc < g_at - 1) begin
+        @(posedge clk_lg);
+        #2;
+      end
+      @(negedge clk_lg);
+      late_x = 1'b1;
+      @(negedge clk_lg);
+      late_x = 1'b0;
+      wait_locked(60);
+      wait_edges(2);
+      if (tap_entry_obs != e_tap) fail($sformatf("precondition: S_TAP on edge %0d, expected %0d", tap_entry_obs - base_cyc, ACQ_SETTLE));
+      if (locked !== 1'b1) fail($sformatf("glitch on the sample of entry %+0d: no lock", g));
+      else if (int'(sel) != near_tap()) begin
+        n_bad++;
+        fail($sformatf("glitch on the sample of entry %+0d: tap %0d, the nearer tap %0d", g, sel, near_tap()));
+      end
+    end
+    $display("  %0d glitch runs, %0d with another tap (search without a glitch: %0d edges, tap %0d)", nmax + 3, n_bad,
+             nmax, near_tap());
     case_end();
   endtask
 
@@ -3487,7 +3877,7 @@ module tb_dotap_ctrl;
         dut.RST_CYCLES != RST_CYCLES ||
         dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT || dut.LOCK_CNT != LOCK_CNT ||
         dut.LOSS_CNT != LOSS_CNT || dut.HARM_CNT != HARM_CNT || dut.RETRY != RETRY ||
-        dut.FAR_STEPS != FAR_STEPS)
+        dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT)
       fail("timing parameters differ from the instance");
     if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST)
       fail("scan parameters differ from the instance");
@@ -3619,6 +4009,12 @@ module tb_dotap_ctrl;
     // The smaller findings (appended).
     force_tap_track_case();
     ctrl_pulse_case();
+    // Issue 13 parts 3 and 4 (appended): tap tracking in lock, the tap search's glitches.
+    tap_track_forced_case();
+    tap_track_drift_case();
+    for (int i = 0; i < 16; i += 3) tap_glitch_case(i, 4);
+    tap_glitch_case(5, 3);
+    tap_glitch_case(8, 5);
 
     // Lock-time table.
     $display("");

@@ -18,6 +18,9 @@ cell 1's and cell 5's band banks, so that it is half the line's mean cell at r =
 the fixed parts (inverters, the flop's sampling point) are matched by a chain on the
 input side. At lock a cell is T/8, so theta follows -T/16 at every frequency: measured
 at 2.0, 3.0 and 4.0 GHz at every corner (runs /work/runs/skd/sk_C, the table in the
-subcircuit's header). Not yet instanced in dotap (the loop deck still takes
-dotap_skewdec): the integration, the model's threshold (which now depends on the period
-and the line's state) and the loop runs are left.
+subcircuit's header). Instanced in dotap as Xskd with issue 13 (dotap_skewdec left the
+IP); the loop design runs at the two worst skew points of the README's table (ff_hot,
+4.0 GHz, tree 400 ps: 21.69 ps; ss_hot, 2.0 GHz: 39.52 ps; runs /work/runs/A/near_*)
+stand where they stood, for causes outside the decision (the tap step at the return edge,
+1.25 T/8 at ff_hot; the search during vctrl's slew at ss_hot, 2.0 GHz): dotap_skewhc's
+header.

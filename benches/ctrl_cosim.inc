@@ -1,7 +1,9 @@
 * ctrl: the Dotap controller (rtl/dotap_ctrl.sv) inside ngspice, through d_cosim and Icarus.
 *
-* Ports: clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 .. band23 s0 s1 s2 cp_rst
-* pd_rst locked lol vdd vss
+* Ports: clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 .. band23 s0 s1 s2
+* cp_rst pd_rst locked lol vdd vss
+* (`over`, the skew decision at +3T/32 for the tap followed in lock, came in right after `late`
+* with issue 13.)
 * (band[3k+2:3k] goes to delay cell k; s2 s1 s0 is sel[2:0]).
 *
 * Build the simulation first, from the project root (build/ is not in git):
@@ -15,7 +17,7 @@
 * Inputs: each analog input is normalised to the supply, (v - vss) / (vdd - vss), and
 * sliced at one half by an adc_bridge whose in_low equals in_high, so that no UNKNOWN
 * state occurs (in Icarus, 0 -> x -> 1 on clk_lg would be two rising edges). lag, late,
-* vc_hi, vc_lo, hdet, lag_w and lead_w first pass an ideal Schmitt trigger (a B source with
+* over, vc_hi, vc_lo, hdet, lag_w and lead_w first pass an ideal Schmitt trigger (a B source with
 * positive feedback through 1 kOhm and 2 fF, set for thresholds at 0.35 and 0.65 of the
 * supply), a guard
 * against a slow decision or a creeping comparator output holding the bridge's input at one
@@ -28,7 +30,7 @@
 * detector held in reset).
 * The register block is tied off: reg_we = 0, reg_addr = 0, reg_wdata = 0; reg_rdata
 * is not brought out (rtl/dotap_ctrl_cosim.sv says why: a >32-bit vector hangs ivlng). Bridge and co-simulation delays: 1 ps; output edges 10 ps.
-.subckt ctrl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4
+.subckt ctrl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4
 + band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20
 + band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 .model ctrl_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
@@ -43,6 +45,9 @@ Ch_lag h_lag 0 2f
 Bn_late n_late 0 V = 0.5*(1 + tanh(((v(late) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_late) - 0.5)) / 0.02))
 Rh_late n_late h_late 1k
 Ch_late h_late 0 2f
+Bn_over n_over 0 V = 0.5*(1 + tanh(((v(over) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_over) - 0.5)) / 0.02))
+Rh_over n_over h_over 1k
+Ch_over h_over 0 2f
 Bn_vc_hi n_vc_hi 0 V = 0.5*(1 + tanh(((v(vc_hi) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_vc_hi) - 0.5)) / 0.02))
 Rh_vc_hi n_vc_hi h_vc_hi 1k
 Ch_vc_hi h_vc_hi 0 2f
@@ -58,14 +63,15 @@ Ch_lag_w h_lag_w 0 2f
 Bn_lead_w n_lead_w 0 V = 0.5*(1 + tanh(((v(lead_w) - v(vss)) / max(v(vdd) - v(vss), 1e-3) - 0.5 + 0.3*(v(h_lead_w) - 0.5)) / 0.02))
 Rh_lead_w n_lead_w h_lead_w 1k
 Ch_lead_w h_lead_w 0 2f
-aadc_in [n_clk_lg n_rst_n h_lag h_late h_vc_hi h_vc_lo h_hdet h_lag_w h_lead_w] [d_clk_lg
-+ d_rst_n d_lag d_late d_vc_hi d_vc_lo d_hdet d_lag_w d_lead_w] ctrl_adc
+aadc_in [n_clk_lg n_rst_n h_lag h_late h_over h_vc_hi h_vc_lo h_hdet h_lag_w h_lead_w]
++ [d_clk_lg d_rst_n d_lag d_late d_over d_vc_hi d_vc_lo d_hdet d_lag_w d_lead_w] ctrl_adc
 aadc_tie [0 0 0 0 0 0 0 0 0 0 0 0 0] [d_we d_a3 d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2
 + d_w1 d_w0] ctrl_adc
-* din[21:0] and dout[30:0], each listed from the most significant bit: din[21] clk_lg,
-* din[20] rst_n, din[19] lag, din[18] late, din[17] vc_hi, din[16] vc_lo, din[15] hdet,
-* din[14] lag_w, din[13] lead_w, din[12] reg_we, din[11:8] reg_addr, din[7:0] reg_wdata.
-acosim [d_clk_lg d_rst_n d_lag d_late d_vc_hi d_vc_lo d_hdet d_lag_w d_lead_w d_we d_a3 d_a2
+* din[22:0] and dout[30:0], each listed from the most significant bit: din[22] clk_lg,
+* din[21] rst_n, din[20] lag, din[19] late, din[18] over, din[17] vc_hi, din[16] vc_lo,
+* din[15] hdet, din[14] lag_w, din[13] lead_w, din[12] reg_we, din[11:8] reg_addr,
+* din[7:0] reg_wdata (rtl/dotap_ctrl_cosim.sv; dout unchanged by `over`).
+acosim [d_clk_lg d_rst_n d_lag d_late d_over d_vc_hi d_vc_lo d_hdet d_lag_w d_lead_w d_we d_a3 d_a2
 + d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] [q_b23 q_b22 q_b21 q_b20 q_b19 q_b18 q_b17 q_b16 q_b15 q_b14 q_b13
 + q_b12 q_b11 q_b10 q_b9 q_b8 q_b7 q_b6 q_b5 q_b4 q_b3 q_b2 q_b1 q_b0 q_s2 q_s1 q_s0 q_cp q_pd
 + q_lk q_lol] null ctrl_vvp

@@ -64,10 +64,12 @@ Dotap loop bench: the whole IP from reset through start-up, band search, lock an
 * Figures: this deck prints tlock_ns (from the release of rst_n to `locked`);
 * benches/loop_post.py reads the waveforms that it writes (loop.dat, in the run folder:
 * the clocks, taps, vctrl, band and select bits, clk_out, rst_n, pd_rst, the main detector's
-* enable xip.en_m and the flags lol, lag_w, lead_w, hdet, vc_hi, vc_lo and late) and prints
-* delay_periods, spe_ps and skew_ps over the measuring window of 50 cycles after lock in
-* which locked, the band code and sel hold still, clk_out's duty cycle and least pulse
-* width, the enable's timing (definitions in its header), and cpu_s.
+* enable xip.en_m and the flags lol, lag_w, lead_w, hdet, vc_hi, vc_lo, late and over) and
+* prints delay_periods, spe_ps and skew_ps over the measuring window of 50 cycles after lock
+* in which locked, the band code and sel hold still, the skew decisions late and over as read
+* in that window (their shares of 1s at clk_lg's rising edges: where the return edge sits
+* against the thresholds -T/16 and +3T/32), clk_out's duty cycle and least pulse width, the
+* enable's timing (definitions in its header), and cpu_s.
 .param fin_ghz=4
 .param tree_ps=200
 .param tper={1n/fin_ghz}
@@ -84,7 +86,7 @@ Vtree vddt 0 {vdd}
 Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
-Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
 * the tree fixture: a chain of benches/tree.sp by tree_ps (the header above, and tree.sp's)
 .if (tree_ps <= 150)
 * 100 ps: the 20-stage chain, as before attempt 4 (the 8-stage tree8 moved ss_hot's skew at
@@ -108,7 +110,7 @@ Clag vlag 0 0.1p
 Btmr 0 tmr I = {1/(55*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02)) - 1e12*v(tmr)*0.5*(1 + tanh((abs(v(vcode) - v(vlag)) - 0.3*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
-Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
+Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
 .ic v(xip.vctrl)={0.72*vdd} v(xip.vbn)={0.51*vdd} v(xip.vbp)={0.40*vdd} v(tmr)=0
@@ -127,7 +129,7 @@ Xctl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3
 .ic v(xip.xline.xdum.mid)={vdd} v(xip.xline.xdum.sp1)={vdd} v(xip.xline.xdum.sp2)={vdd}
 .ic v(xip.p1b)={vdd} v(xip.dd2)={vdd} v(xip.dd3)={vdd} v(xip.p4b)={vdd} v(xip.xline.dd5)={vdd} v(xip.dd6)={vdd} v(xip.dd7)={vdd} v(xip.mdum)={vdd}
 .tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
-.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(pd_rst) v(xip.en_m)
+.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(xip.en_m)
 .control
 stop when v(tmr) > 1
 run
@@ -140,7 +142,7 @@ let tlock_ns = (tlock - trst)*1e9
 echo "tlock_ns = $&tlock_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(pd_rst) v(xip.en_m)
+wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(xip.en_m)
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

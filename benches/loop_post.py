@@ -29,6 +29,13 @@ prints, as `name = number`:
                  the window
   clk_run_duty_pct, clk_run_min_pulse_ps   the same over the whole run after the release
                  of rst_n (tap steps and band steps included: a separate figure)
+  late_share, over_share   the skew decisions as read in the window: the share of 1s of
+                 late (dotap_skewhc, 1 when the return edge comes later than theta_lo = -T/16
+                 after the input edge) and of over (dotap_skewov, 1 when it comes later than
+                 theta_hi = +3T/32), each read half an input period after every rising edge
+                 of clk_in in the window (the decisions' flops have settled by then). late
+                 1 and over 0 on every sample: the return edge sits inside the tracking
+                 window [theta_lo, theta_hi); a share between 0 and 1: it sits on a threshold
   en_p0_ps, en_p8_ps   the main detector's enable (en_m, the retimed !pd_rst) at each of its
                  rises after the release: the least time from the last rise of p0 before it
                  to it, and from it to the next rise of p8 (the enable must come after a p0
@@ -112,6 +119,15 @@ def pulses(t, v, vh, t0, t1):
     return 100.0 * high / (span1 - span0), least
 
 
+def shares(t, col, names, clk, vh, t0, t1, period):
+    """The share of 1s of each decision in names, read half a period after every rise of
+    clk_in in [t0, t1)."""
+    at = clk[(clk >= t0) & (clk < t1)] + 0.5 * period
+    at = at[at <= t[-1]]
+    return {name: (float(np.mean(np.interp(at, t, col[name]) > vh)) if len(at) else None)
+            for name in names}, len(at)
+
+
 def enable_margins(t, col, vh, t_rel):
     """Least time from the last p0 rise to each rise of en_m after t_rel, and from it to the
     next p8 rise; and the number of rises measured."""
@@ -193,6 +209,8 @@ def main():
     duty, least = pulses(t, col["clk_out"], vh, start, start + WINDOW * period)
     run_duty, run_least = pulses(t, col["clk_out"], vh, t_rel, t[-1])
     en_p0, en_p8, en_n = enable_margins(t, col, vh, t_rel)
+    flags, n_read = shares(t, col, ("late", "over"), clk, vh, start, start + WINDOW * period,
+                           period)
 
     pre = "" if locked and still else "nolock_"
     print(f"period_ps = {period * 1e12:.4f}")
@@ -211,6 +229,11 @@ def main():
     print(f"window_edges = {len(delays)}")
     print(f"window_start_ns = {start * 1e9:.4f}")
     print(f"window_cycles = {WINDOW}")
+    for name in ("late", "over"):
+        if flags[name] is None:
+            sys.exit(f"loop_post: {name} could not be read in the window (no clk_in edge)")
+        print(f"{name}_share = {flags[name]:.3f}")
+    print(f"flag_reads = {n_read}")
     for name, value, scale, fmt in (("clk_duty_pct", duty, 1.0, ".3f"),
                                     ("clk_min_pulse_ps", least, 1e12, ".3f"),
                                     ("clk_run_duty_pct", run_duty, 1.0, ".3f"),

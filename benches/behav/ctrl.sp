@@ -2,8 +2,8 @@
 * Controller: a fixed band code and tap instead of the RTL. cp_rst and pd_rst follow rst_n,
 * then are released at trel; locked rises at tlk. Band code lcode: (lcode mod 8) cells at
 * floor(lcode/8)+1, the others at floor(lcode/8); tap tsel. hdet, lag_w and lead_w are read by
-* nothing (the fixed controller has no lock detector).
-.subckt ctrl clk_lg rst_n lag late vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
+* nothing, and neither is over (the fixed controller has no lock detector and no tap tracking).
+.subckt ctrl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 + params: lcode=0 tsel=0 trel=3n tlk=60n
 Bcr cp_rst vss V = v(vdd,vss)*(1 - (time > {trel})*(v(rst_n,vss) > 0.5*v(vdd,vss)))
 Bpr pd_rst vss V = v(cp_rst,vss)

@@ -30,7 +30,7 @@ Vtree vddt 0 sin({vdd} {ripple_mvpp*0.5e-3} {ripple_mhz*1e6})
 Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vhi bhi 0 {vdd}
 
-Xip clk_in fb_in clk_out clk_lg lag late vc_hi vc_lo hdet lag_w lead_w 0 0 bhi 0 0 bhi 0 0 bhi 0 0 bhi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w 0 0 bhi 0 0 bhi 0 0 bhi 0 0 bhi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15

@@ -23,6 +23,9 @@ still.
 constant, measured variant by variant on the same scratch deck (the table in
 dotap_skewov's header): starving devices 19 fins, inverter 7 + 7, an off pair of 5 fins
 that keeps the drains on the stage's output at six cells', two inversions on the return
-side, the last clk-side gate rvt 1 + 1. At tt this read within +0.06 to +1.63 ps of 3T/32
-on the scratch deck; benches/blocks/skewdet.sp measures it at every corner (the table in
-dotap_skewhc's header).
+side, the last clk-side gate rvt 2 + 2. On benches/blocks/skewdet.sp (the line and its
+loads on the bias) that read -0.94, -0.75 and +2.63 ps against 3T/32 at tt (run
+/work/runs/A/sk2_tt): the 2.0 GHz point, where cells 1 and 5 sit in bands 3 and 2, was high
+because the banks' share of the stage's load grows there; with the banks' capacitors at two
+and a half cells' (switches as three banks) it read -0.94, -0.75 and +0.63 ps (run
+/work/runs/A/sk3_tt). Every corner: the table in dotap_skewhc's header.

@@ -42,17 +42,19 @@
 //                search starts when SCAN_SETTLE - 1 edges from the scan's
 //                entry have passed (its first sample, of s0, is taken on that edge, a cycle
 //                after the band changed), else S_ACQ counts the rest.
-//   S_TAP        tap search for the first tap k at which `late` turns from 0 to 1 as sel
-//                rises: `late` for the current tap s0 (sel has stood still for two cycles)
-//                gives the direction, then sel walks one tap a cycle, up when late(s0) = 0
-//                (looking for the first 1) and down when late(s0) = 1 (looking for the
-//                first 0, at k - 1), at most four taps from s0, and walks to k when `late`
-//                of the tap that shows the change comes back (two edges after sel stood on
-//                it). The search assumes that late = 1 on a run of 3 to 5 adjacent taps
-//                (half a period, one tap of slack each way); it then ends within 3 to 6
-//                cycles for every tap and run. A filtered vc_lo ends the search as in
-//                S_ACQ. (Each decision on two agreeing samples, issue 13 part 4, was tried
-//                and not taken: the record "acquisition_2g, attempt 3".)
+//   S_TAP        tap search for the first tap k at which `late` (x > -T/16) turns from 0
+//                to 1 as sel rises: the nearer tap. Every tap's late is decided on two
+//                successive samples of that tap that agree (issue 13 part 4), so that a
+//                glitch of one sample never moves the chosen tap: late(s0) (sel has stood
+//                still for two cycles) gives the direction, up when 0 (looking for the
+//                first 1) and down when 1 (looking for the first 0, at k - 1); sel moves on
+//                after a first sample like the run (two edges a tap), holds on a first
+//                sample of the change, and goes back to a tap whose two samples disagreed.
+//                The search assumes that late = 1 on a run of 3 to 5 adjacent taps (half a
+//                period, one tap of slack each way), at most four taps from s0; it then
+//                ends within 4 to 10 cycles for every tap and run (0 to 4 more than the
+//                single-sample search from s0 = 0: rtl/README.md, "Tap search"). A
+//                filtered vc_lo ends the search as in S_ACQ.
 //   S_LOCKED     the tap is chosen (sel on k, or k-1 with CTRL.tap_rule). locked = 1
 //                while win_ok (below) and no lol, from the edge that puts sel on the
 //                chosen tap when win_ok is already there. Until locked has risen, a vc_lo
@@ -60,7 +62,10 @@
 //                Drift tracking: a filtered vc_lo (vc_hi) held for DWELL cycles steps L by
 //                +1 (-1), one cell a step, then the flags are ignored for BLANK cycles while
 //                the loop and the flag path settle. A flag that persists at a limit (vc_hi
-//                at L = 0, vc_lo at L = 56) for LIMIT cycles sets the sticky lol.
+//                at L = 0, vc_lo at L = 56) for LIMIT cycles sets the sticky lol. Tap
+//                tracking (locked high): TRK_CNT successive late = 0 step sel by +1, TRK_CNT
+//                successive over = 1 (x > +3T/32) by -1, mod 8; BLANK cycles after any move
+//                (below, "Tap tracking in lock").
 //   S_RESET      a restart (CTRL.restart) or a loss of lock: the park and the detector
 //                reset for RST_CYCLES cycles with L = L_START (its register) while sel
 //                steps back to 0, then the same release as after rst_n.
@@ -89,9 +94,9 @@
 // flags of tracking and the +8 step use two successive second-flop samples. vc_hi and
 // vc_lo are also taken once each on the first falling and the first two rising edges
 // (and the second falling one) after the release of rst_n, for the early rule and
-// BAND_LONG. late: one rising-edge flop (a full cycle to resolve; after a select step the
-// mux retimes within an input period and the tree takes up to about half a nanosecond,
-// which can exceed half a logic cycle at 4 GHz, not a whole one).
+// BAND_LONG. late and over: one rising-edge flop each (a full cycle to resolve; after a
+// select step the mux retimes within an input period and the tree takes up to about half a
+// nanosecond, which can exceed half a logic cycle at 4 GHz, not a whole one).
 //
 // Band code L (0..56) to band[]: q = L / 8, r = L % 8; cells 0..r-1 take band q+1,
 // the others band q. Cell k takes band[3k+2:3k]. L = 0 is the fastest line.

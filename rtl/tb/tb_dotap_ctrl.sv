@@ -3871,6 +3871,53 @@ module tb_dotap_ctrl;
     case_end();
   endtask
 
+  // The acquisition goes on in S_LOCKED before locked has risen (rtl/README.md, "Park
+  // scan"): a PROBE pick (T = 450), LOCK_CNT = 15 written on edge 3 so that locked waits
+  // after the tap search, then a vc_lo of three samples in S_LOCKED with locked low: a +8
+  // step (PROBE + 8) and S_ACQ, not a drift step. (With the search on two agreeing samples
+  // the start-up cases' +8 vc_lo comes before the search ends, so none reaches this path.)
+  task automatic acq_in_locked_case();
+    int n, e_l;
+    case_begin("acquisition in S_LOCKED before locked rose: a vc_lo after a PROBE pick steps +8 (T = 450, LOCK_CNT = 15)");
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    release_rst();
+    while (cyc < base_cyc + 2) begin
+      @(posedge clk_lg);
+      #2;
+    end
+    wr(A_TLOCK, 8'(16 * LOSS_CNT + 15));  // taken on edge 3
+    n = 0;
+    while (int'(dut.state) != ST_LOCKED && n < 80) begin
+      @(posedge clk_lg);
+      #2;
+      n++;
+    end
+    e_l = cyc;
+    if (int'(dut.state) != ST_LOCKED) fail("precondition: S_LOCKED not reached");
+    if (locked !== 1'b0) fail("precondition: locked already high in S_LOCKED (LOCK_CNT = 15)");
+    if (int'(dut.code) != PROBE || dut.scanned !== 1'b1) fail($sformatf("precondition: L = %0d after the scan, expected PROBE", dut.code));
+    wait_edges(1);
+    @(posedge clk_lg);
+    glitch_lo = 1'b1;
+    repeat (3) @(posedge clk_lg);
+    glitch_lo = 1'b0;
+    n = 0;
+    while (int'(dut.code) == PROBE && n < 8) begin
+      @(posedge clk_lg);
+      #2;
+      if (locked === 1'b1) fail("locked rose before the +8");
+      n++;
+    end
+    $display("  S_LOCKED on edge %0d with locked low; L = %0d, state %0d, %0d edges after the vc_lo", e_l - base_cyc,
+             dut.code, dut.state, n);
+    if (int'(dut.code) != PROBE + 8) fail($sformatf("L = %0d after the vc_lo in S_LOCKED before lock, expected PROBE + 8 = %0d",
+                                                  dut.code, PROBE + 8));
+    else if (int'(dut.state) != ST_ACQ) fail($sformatf("state %0d after the +8, expected S_ACQ", dut.state));
+    wr(A_TLOCK, 8'(16 * LOSS_CNT + LOCK_CNT));
+    case_end();
+  endtask
+
   task automatic parameters_case();
     case_begin("parameters: testbench localparams = instance defaults");
     if (dut.L_START != L_START || dut.ACQ_SETTLE != ACQ_SETTLE || dut.SCAN_SETTLE != SCAN_SETTLE ||
@@ -4015,6 +4062,7 @@ module tb_dotap_ctrl;
     for (int i = 0; i < 16; i += 3) tap_glitch_case(i, 4);
     tap_glitch_case(5, 3);
     tap_glitch_case(8, 5);
+    acq_in_locked_case();
 
     // Lock-time table.
     $display("");

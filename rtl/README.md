@@ -266,6 +266,8 @@ Where the interface leaves the rule open, the controller decides so, for these r
   LATEV keeps the last search's samples.
 - **locked does not fall on a tracking step**: a tap step leaves the main loop as it is
   (sel only picks the output tap), so the lock detector and its counts run on.
+- **CTRL.force_band leaves it on**: the band is then the user's, the tree still drifts;
+  each step of the forced walk blanks the counts like a drift step.
 
 ### Lock detector
 
@@ -417,6 +419,10 @@ three bits (RETRY = 3 cannot wrap).
   cells/dotap.sp) and on even taps: with an adjacent spacing off T/8 the first tap with
   late = 1 can lie up to the spacing's excess beyond +T/16 (inside the tracking window,
   which is 1.25 taps wide).
+- Tap tracking follows a drift, not a jump: a return edge that lands between +7T/16 and
+  +19T/32 (folded), about half a period off, reads late = 0 with over = 1, which clears
+  the counts, so no step is made there (the rule of the interface: not a physical reading
+  near the window); a restart's tap search recovers it.
 - Tap tracking counts successive samples only: a glitch every TRK_CNT samples or so on a
   tap just outside its window delays the step (it never makes one).
 - Within S_LOCKED before locked has risen, the share bucket and the run rules count the

@@ -40,6 +40,8 @@ share_wt_sixteen SHARE_WT=16
 share_depth_zero SHARE_DEPTH=0
 share_depth_sixteen SHARE_DEPTH=16
 retry_zero RETRY=0
+trk_cnt_one TRK_CNT=1
+trk_cnt_sixteen TRK_CNT=16
 SETS
 echo "elaboration checks: failures = $fails"
 [ "$fails" -eq 0 ]

@@ -54,7 +54,7 @@ sticky, write 1 to clear.
 | | | [6:4] sel | 0 | ro | | the `sel` output |
 | 0xA | BAND | [5:0] | 4 | ro | | band code L (0 fastest .. 56) |
 | 0xB | TAP | [2:0] k, [6:4] k - 1 | 0, 7 | ro | | the tap the last search found, moved by each tap tracking step since |
-| 0xC | LATEV | [7:0] | 0 | ro | | late seen at each tap in the last search (bit i = tap i; taps not visited 0) |
+| 0xC | LATEV | [7:0] | 0 | ro | | late decided at each tap in the last search, on two agreeing samples (bit i = tap i; taps not decided 0) |
 | 0xD | LDET | [0] loss_seen | 0 | w1c | | a loss happened (a loss on the edge of the clearing write wins) |
 | | | [1] harm_seen | 0 | w1c | | a loss was harmonic (hdet = 0 in the window) |
 | | | [7] share_seen | 0 | w1c | | a loss was by share (the share bucket full; LSHARE) |

@@ -11,13 +11,16 @@ self-checking Icarus testbench.
 
 The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
 from the release of `rst_n` and the tap search overlaps the end of its settling, so
-`locked` rises on the eighth to eleventh clk_lg edge after the release; below about 3.7 GHz
+`locked` rises on the ninth to fifteenth clk_lg edge after the release (the eighth to
+eleventh with the tap search on single samples); below about 3.7 GHz
 a park scan of one probe picks the band first, from the first samples after the release,
 and the tap search starts on the loop's release after it. At 2.0 GHz, tree 200 ps, the
 loop bench locked in 43.0 ns at tt, 49.0 ns at ss_cold, 51.0 ns at ss_hot and 49.0 ns at
 ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0 GHz in
 20.5 ns at tt and 16.5 ns at ss_hot (22.5 and 20.5): the record "acquisition_2g, attempt 3"
-(docs/attempts) has every run and figure. Figures by corner: the README's results.
+(docs/attempts) has every run and figure; those runs are of the controller before the tap
+search on two agreeing samples, which adds 0 to 4 edges to the search ("Tap search"; no
+transistor run of it yet). Figures by corner: the README's results.
 
 ## Conventions
 
@@ -508,7 +511,7 @@ tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s o
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY) and expects each to fail. tests/mutants/ holds 60 deliberate
+PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 60 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the

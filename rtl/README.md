@@ -511,22 +511,28 @@ tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s o
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 60 deliberate
+PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 70 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
-script, not a catch). On the committed controller (run from the copy
-/work/runs/ctrl3/snap4, log /work/runs/ctrl3/mutants4.log) 58 of 60 were caught; m42 (the
-early rule removed) was not: in the testbench's early-rule cases the model's own vc_lo
-makes the three-sample rule start the same scan on edge 3, so a case with vc_lo in the
-first sample alone is still to be written; m44 did not build there (it named the tap
-search's confirmation flags, which are not in the product) and was regenerated, and caught
-on its own run (/work/runs/ctrl3/mq/m44_tap_search_on_pick/tb.log). m43 now puts back the
-lead_w rule that attempt 3 removed; m49 to m62 (m51 and m52, the tap search's two
-agreeing samples, went with that rule) remove or weaken the new rules: the early rule's
-one-cycle reach, the scan's two agreeing reads, the loss by share (the rule, its weight,
-hdet, its clearing, LSHARE's clamp, share_seen), the force_tap loads, the CTRL pulse rule,
-the lock detector's first-flop samples, the acquisition in S_LOCKED before lock.
+script, not a catch). On the committed controller all 70 were caught (run
+/work/runs/C/mutants2, 1751 CPU s of the script and its children, 15 min on two cores).
+m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
+step, ttrk_dis, force_tap, the late = 0 with over = 1 sample, a window sample breaking a
+run, the search deciding on one sample or on the second sample whatever it says, and
+over's synchroniser (two flops); m01, m10, m14, m34, m47 and m58 were rewritten on the new
+code with the same bugs. m71 (the second sample decides) is caught only by the glitch
+cases (run without +first_fail: the eight glitch cases fail and nothing else, run
+/work/runs/C/mq/m71_tap_second_sample_decides). m62 (the acquisition in S_LOCKED before
+lock removed) was let through by the first run of this set (/work/runs/C/mutants1, 69 of
+70): with the longer search the start-up cases' +8 vc_lo comes while the search still runs,
+so a case now reaches that path directly (a PROBE pick with LOCK_CNT = 15 and a vc_lo in
+S_LOCKED before locked rose). Earlier: m43 puts back the lead_w rule that attempt 3
+removed; m49 to m62 (m51 and m52, the tap search's confirmation of attempt 3, went with
+that rule) remove or weaken the rules of acquisition_2g attempt 3 and issue 13 part 1: the
+early rule's one-cycle reach, the scan's two agreeing reads, the loss by share (the rule,
+its weight, hdet, its clearing, LSHARE's clamp, share_seen), the force_tap loads, the CTRL
+pulse rule, the lock detector's first-flop samples, the acquisition in S_LOCKED before lock.
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.

@@ -11,13 +11,16 @@ self-checking Icarus testbench.
 
 The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
 from the release of `rst_n` and the tap search overlaps the end of its settling, so
-`locked` rises on the eighth to eleventh clk_lg edge after the release; below about 3.7 GHz
+`locked` rises on the ninth to fifteenth clk_lg edge after the release (the eighth to
+eleventh with the tap search on single samples); below about 3.7 GHz
 a park scan of one probe picks the band first, from the first samples after the release,
 and the tap search starts on the loop's release after it. At 2.0 GHz, tree 200 ps, the
 loop bench locked in 43.0 ns at tt, 49.0 ns at ss_cold, 51.0 ns at ss_hot and 49.0 ns at
 ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0 GHz in
 20.5 ns at tt and 16.5 ns at ss_hot (22.5 and 20.5): the record "acquisition_2g, attempt 3"
-(docs/attempts) has every run and figure. Figures by corner: the README's results.
+(docs/attempts) has every run and figure; those runs are of the controller before the tap
+search on two agreeing samples, which adds 0 to 4 edges to the search ("Tap search"; no
+transistor run of it yet). Figures by corner: the README's results.
 
 ## Conventions
 
@@ -266,6 +269,8 @@ Where the interface leaves the rule open, the controller decides so, for these r
   LATEV keeps the last search's samples.
 - **locked does not fall on a tracking step**: a tap step leaves the main loop as it is
   (sel only picks the output tap), so the lock detector and its counts run on.
+- **CTRL.force_band leaves it on**: the band is then the user's, the tree still drifts;
+  each step of the forced walk blanks the counts like a drift step.
 
 ### Lock detector
 
@@ -417,6 +422,10 @@ three bits (RETRY = 3 cannot wrap).
   cells/dotap.sp) and on even taps: with an adjacent spacing off T/8 the first tap with
   late = 1 can lie up to the spacing's excess beyond +T/16 (inside the tracking window,
   which is 1.25 taps wide).
+- Tap tracking follows a drift, not a jump: a return edge that lands between +7T/16 and
+  +19T/32 (folded), about half a period off, reads late = 0 with over = 1, which clears
+  the counts, so no step is made there (the rule of the interface: not a physical reading
+  near the window); a restart's tap search recovers it.
 - Tap tracking counts successive samples only: a glitch every TRK_CNT samples or so on a
   tap just outside its window delays the step (it never makes one).
 - Within S_LOCKED before locked has risen, the share bucket and the run rules count the
@@ -502,22 +511,28 @@ tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s o
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY) and expects each to fail. tests/mutants/ holds 60 deliberate
+PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 70 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
-script, not a catch). On the committed controller (run from the copy
-/work/runs/ctrl3/snap4, log /work/runs/ctrl3/mutants4.log) 58 of 60 were caught; m42 (the
-early rule removed) was not: in the testbench's early-rule cases the model's own vc_lo
-makes the three-sample rule start the same scan on edge 3, so a case with vc_lo in the
-first sample alone is still to be written; m44 did not build there (it named the tap
-search's confirmation flags, which are not in the product) and was regenerated, and caught
-on its own run (/work/runs/ctrl3/mq/m44_tap_search_on_pick/tb.log). m43 now puts back the
-lead_w rule that attempt 3 removed; m49 to m62 (m51 and m52, the tap search's two
-agreeing samples, went with that rule) remove or weaken the new rules: the early rule's
-one-cycle reach, the scan's two agreeing reads, the loss by share (the rule, its weight,
-hdet, its clearing, LSHARE's clamp, share_seen), the force_tap loads, the CTRL pulse rule,
-the lock detector's first-flop samples, the acquisition in S_LOCKED before lock.
+script, not a catch). On the committed controller all 70 were caught (run
+/work/runs/C/mutants2, 1751 CPU s of the script and its children, 15 min on two cores).
+m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
+step, ttrk_dis, force_tap, the late = 0 with over = 1 sample, a window sample breaking a
+run, the search deciding on one sample or on the second sample whatever it says, and
+over's synchroniser (two flops); m01, m10, m14, m34, m47 and m58 were rewritten on the new
+code with the same bugs. m71 (the second sample decides) is caught only by the glitch
+cases (run without +first_fail: the eight glitch cases fail and nothing else, run
+/work/runs/C/mq/m71_tap_second_sample_decides). m62 (the acquisition in S_LOCKED before
+lock removed) was let through by the first run of this set (/work/runs/C/mutants1, 69 of
+70): with the longer search the start-up cases' +8 vc_lo comes while the search still runs,
+so a case now reaches that path directly (a PROBE pick with LOCK_CNT = 15 and a vc_lo in
+S_LOCKED before locked rose). Earlier: m43 puts back the lead_w rule that attempt 3
+removed; m49 to m62 (m51 and m52, the tap search's confirmation of attempt 3, went with
+that rule) remove or weaken the rules of acquisition_2g attempt 3 and issue 13 part 1: the
+early rule's one-cycle reach, the scan's two agreeing reads, the loss by share (the rule,
+its weight, hdet, its clearing, LSHARE's clamp, share_seen), the force_tap loads, the CTRL
+pulse rule, the lock detector's first-flop samples, the acquisition in S_LOCKED before lock.
 
 The wrapper instantiates the controller with its own defaults (the product's settings);
 it has no parameters of its own, so the two cannot disagree.

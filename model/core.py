@@ -49,9 +49,19 @@ Equations (symbols of "The delay-locked loop's equations"):
                 t_n + D - d_k + h_k (d_k = cells 0..k-1, h_k = hdet.tap<k>_ps, the sample
                 instant after p8's rise as tap k's edge sees it); 1 when all four hold (the
                 line spans one period), 0 otherwise; it changes t_ck + t_q after p8.
-  mux, tree     the return edge of input edge n: p_sel(n) + t_mux_obuf + tree_ps, sel being
-                the select in force when edge n enters (a select change takes effect from
-                the next input cycle).  late = clk_in's level at (return edge - theta).
+  mux, tree     the return edge of input edge n: t_out + tree(t_out), t_out = p_sel(n) +
+                t_mux_obuf the edge's clk_out, sel being the select in force when edge n
+                enters (a select change takes effect from the next input cycle); tree(t) =
+                tree_ps + the sum of the tree's ramps (Analog.add_tree_ramp: each from t0
+                over a span by a size, linear, held after its span), read at t_out.
+  skew flags    late = 1 when x = t(return) - t(clk_in) > theta_lo, over = 1 when x >
+                theta_hi, each clk_in's level at (return edge - theta), with
+                theta_lo = -(c_lo + H) and theta_hi = +(c_hi + 1.5 H) (dotap_skewhc and
+                dotap_skewov of cells/dotap.sp): H the half cell on the line's own bias and
+                bands, half of the mean of cells 1 and 5's delays as this edge reads them
+                (each cell's two stages at u_n and u_p), c_lo and c_hi the decisions'
+                constants (skew.c_lo_ps, c_hi_ps, measured at the corner); each changes
+                t_q after its sample instant.
   divider       clk_lg rises t_div after input edge 8m + k0 and falls t_div after edge
                 8m + k0 + 4.
 
@@ -82,9 +92,14 @@ import json
 import math
 import numpy as np
 
-# Flag indices of Analog.events (the controller's analog inputs).
-LAG, LATE, VC_HI, VC_LO, HDET, LAG_W, LEAD_W = range(7)
-FLAG_NAMES = ("lag", "late", "vc_hi", "vc_lo", "hdet", "lag_w", "lead_w")
+# Flag indices of Analog.events (the controller's analog inputs), in the order of the
+# controller's ports (over right after late, cells/dotap.sp and rtl/dotap_ctrl.sv).
+LAG, LATE, OVER, VC_HI, VC_LO, HDET, LAG_W, LEAD_W = range(8)
+FLAG_NAMES = ("lag", "late", "over", "vc_hi", "vc_lo", "hdet", "lag_w", "lead_w")
+N_FLAGS = len(FLAG_NAMES)
+# the flags whose synchroniser is one rising-edge flop of clk_lg (the others' first flop is
+# on its falling edge): the two skew decisions
+RISING_FLAGS = (LATE, OVER)
 
 # Detector event kinds (heap entries (time, seq, kind)).
 _P1, _REF, _FB, _END = range(4)
@@ -279,10 +294,11 @@ class Analog:
     v0      vctrl (and the bias's output) at time 0; default the park level
     t0      time of the first input edge; k0 the divider's phase (input edge of clk_lg's
             first rising edge)
+    tree_ramps  (t0_ps, span_ps, size_ps) ramps of the tree's delay (add_tree_ramp)
     """
 
     def __init__(self, p, fin=4.0, tree_ps=None, scale=1.0, temp=None, temp_ramp=None,
-                 v0=None, t0=100.0, k0=0, offset_ps=None):
+                 v0=None, t0=100.0, k0=0, offset_ps=None, tree_ramps=()):
         self.p = p
         self.vdd = float(_req(p, "vdd", ""))
         line = _req(p, "line", "")
@@ -352,12 +368,18 @@ class Analog:
         hd = _req(p, "hdet", "")
         self.h_taps = tuple(float(_req(hd, f"tap{k}_ps", "hdet")) for k in (2, 3, 6, 7))
         self.h_ck = float(_req(hd, "t_ck_ps", "hdet"))
-        self.theta = float(_req(_req(p, "skew", ""), "theta_ps", "skew"))
+        # the skew decisions' constants: theta_lo = -(c_lo + H), theta_hi = +(c_hi + 1.5 H)
+        sk = _req(p, "skew", "")
+        self.c_lo = float(_req(sk, "c_lo_ps", "skew"))
+        self.c_hi = float(_req(sk, "c_hi_ps", "skew"))
         self.t_path = float(_req(_req(p, "path", ""), "t_mux_obuf_ps", "path"))
         self.t_div = float(_req(_req(p, "div", ""), "t_ps", "div"))
         self.t_q = float(_req(_req(p, "flop", ""), "t_ps", "flop"))  # decision flop + inverter
         # the tree: the delay given, or the loop bench's fixture as measured at the corner
         self.tree = float(_req(_req(p, "tree", ""), "t_ps", "tree") if tree_ps is None else tree_ps)
+        self.tree_ramps = []                        # (t0, t1, size): the tree's ramps
+        for r in tree_ramps:
+            self.add_tree_ramp(*r)
 
         # temperature
         self.temp_ramp = temp_ramp
@@ -397,7 +419,7 @@ class Analog:
         self.pair = 1                                # input edges between the paired edges
         self.last_p1 = -1e30
         # flags
-        self.flag = [0] * 7
+        self.flag = [0] * N_FLAGS
         self.events = []
         self.hi_state = 1 if v > self.v_hi else 0
         self.lo_state = 1 if v < self.v_lo else 0
@@ -408,6 +430,10 @@ class Analog:
         self.err_max = 0.0
         self.d_last = 0.0
         self.t_ret_last = 0.0
+        self.skew_max = 0.0                         # largest |skew| since take_stats (track_skew)
+        self.last_skew_max = 0.0                    # skew_max as take_stats last read it
+        self.h_last = 0.0                           # the half cell H of the last edge
+        self.tap_log = None                         # a list: (t_n, taps p_0..p_8, sel) of every edge
         self.edges = 0
         self.t_pulse = 0.0
         self.edge_log = None                        # a list: (t_n, D_n - T) of every edge
@@ -575,6 +601,43 @@ class Analog:
         self.u_n = v + (self.u_n - v) * en + cross
         self.u_p = v + xp * ep
 
+    # ---------------------------------------------------------------- the tree
+    def add_tree_ramp(self, t0_ps, span_ps, size_ps):
+        """A ramp of the tree's delay: from t0_ps (the analog part's time) over span_ps by
+        size_ps (linear; held at +size_ps after it). Ramps add up, so any number of segments
+        make a profile (e.g. +60 ps over 1 us, then -60 ps over the next 1 us: two ramps). A
+        ramp changes the return edges that reach the tree from t0_ps on; the edges already
+        through the tree are not moved. span_ps 0 is a step."""
+        t0, span, size = float(t0_ps), float(span_ps), float(size_ps)
+        if span < 0:
+            raise ValueError("add_tree_ramp: a negative span")
+        self.tree_ramps.append((t0, t0 + span, size))
+
+    def tree_at(self, t):
+        """The tree's delay (ps) for an edge that reaches the tree at time t (clk_out's edge):
+        tree_ps plus every ramp's part by then."""
+        d = self.tree
+        for t0, t1, size in self.tree_ramps:
+            if t >= t1:
+                d += size
+            elif t > t0:
+                d += size * (t - t0) / (t1 - t0)
+        return d
+
+    def skew_thresholds(self, band, un=None, up=None, temp=None):
+        """(theta_lo, theta_hi, H) in ps for a band word at the bias's gates u_n and u_p (in
+        vctrl's terms; default the bias's present state), as run_until forms them: H = half
+        of the mean of cells 1 and 5's delays (each cell's stages at u_n and u_p),
+        theta_lo = -(c_lo + H), theta_hi = c_hi + 1.5 H. late = 1 for x > theta_lo, over = 1
+        for x > theta_hi, x = t(return edge) - t(clk_in edge)."""
+        temp = self.temp if temp is None else temp
+        un = self.u_n if un is None else un
+        up = self.u_p if up is None else up
+        cell = lambda k: (self._grid("cn", (band >> 3 * k) & 7, temp)(un)
+                          + self._grid("cp", (band >> 3 * k) & 7, temp)(up))
+        h = 0.25 * (cell(1) + cell(5))
+        return -(self.c_lo + h), self.c_hi + 1.5 * h, h
+
     def tau_held(self):
         """Bias updates that read a pole's table beyond its measured levels (held at the end)."""
         return self.tau_p.held + self.tau_n.held
@@ -683,7 +746,9 @@ class Analog:
         slot = {b: j for j, b in enumerate(dist)}
         cnt = lambda ks: [sum(1 for k in ks if bands[k] == b) for b in dist]
         nh = tuple(cnt(range(k)) for k in (2, 3, 6, 7))
-        return (dist, slot[bands[0]], nh, cnt(range(8)), cnt(range(sel)), bands[0])
+        # the half cell H of the skew decisions: a quarter of cells 1 and 5 (counts by slot)
+        nhc = cnt((1, 5))
+        return (dist, slot[bands[0]], nh, cnt(range(8)), cnt(range(sel)), bands[0], nhc)
 
     def _line_grids(self, band, sel, temp):
         """The grids that each input edge reads for a band word at the grids' temperature,
@@ -692,7 +757,7 @@ class Analog:
         key = (band, sel, self._grid_gen)
         if self._plan is not None and self._plan[0] == key:
             return self._plan[1]
-        dist, s0, nh, n8, nsel, b0 = self._band_plan(band, sel)
+        dist, s0, nh, n8, nsel, b0, _ = self._band_plan(band, sel)
         grid = self._grid
         gn = [grid("cn", b, temp) for b in dist]
         gp = [grid("cp", b, temp) for b in dist]
@@ -711,7 +776,7 @@ class Analog:
         band, sel, cp_rst, pd_rst = self.out
         if self._bands is None or self._bands[0] != (band, sel):
             self._bands = ((band, sel), self._band_plan(band, sel))
-        dist, s0, nh, n8, nsel, b0 = self._bands[1]
+        dist, s0, nh, n8, nsel, b0, nhc = self._bands[1]
         nh2, nh3, nh6, nh7 = nh
         rng = range(len(dist))
         d_key = (band, sel)
@@ -725,8 +790,12 @@ class Analog:
         h2, h3, h6, h7 = self.h_taps
         t_hq = self.h_ck + t_q
         grid = self._grid
-        t_ret0 = self.t_path + self.tree
-        theta = self.theta
+        t_path, tree = self.t_path, self.tree
+        ramps = self.tree_ramps
+        c_lo, c_hi = self.c_lo, self.c_hi
+        taps = self.tap_log
+        bits = [(band >> 3 * k) & 7 for k in range(8)]
+        slot_of = [dist.index(b) for b in bits]
         emit, push, level = self._emit, self._push, sched.level
         exp = math.exp
         err_max = self.err_max
@@ -841,9 +910,10 @@ class Analog:
                 d7 = nh7[0] * c
                 dl = n8[0] * c
                 dsel = nsel[0] * c
+                hc = nhc[0] * c
             else:
                 c0 = vals[s0]
-                d2 = d3 = d6 = d7 = dl = dsel = 0.0
+                d2 = d3 = d6 = d7 = dl = dsel = hc = 0.0
                 for j in range(nd):
                     x = vals[j]
                     d2 += nh2[j] * x
@@ -852,6 +922,7 @@ class Analog:
                     d7 += nh7[j] * x
                     dl += n8[j] * x
                     dsel += nsel[j] * x
+                    hc += nhc[j] * x
             self.seq += 1                                  # push(p0 + dl + offset, _FB, n)
             heappush(heap, (p0 + dl + offset, self.seq, _FB, n))
             self.last_p1 = p0 + c0
@@ -880,23 +951,53 @@ class Analog:
             if flag[HDET] != val:                          # emit(p8 + t_ck + t_q, HDET, val)
                 flag[HDET] = val
                 events.append((p0 + dl + t_hq, HDET, val))
-            # mux, tree, skew decision
-            t_ret = p0 + dsel + t_ret0
-            ts = t_ret - theta
-            if ts >= lt0:
-                x = (ts - lt0) / lper
-                val = 1 if (x - floor(x)) < lhalf else 0
+            # mux, tree (its delay as the edge reaches it), the two skew decisions: late
+            # samples clk_in at t_ret - theta_lo, over at t_ret - theta_hi, theta_lo =
+            # -(c_lo + H), theta_hi = c_hi + 1.5 H, H = (cell 1 + cell 5) / 4 as read here
+            t_out = p0 + dsel + t_path
+            if ramps:
+                t_ret = t_out + self.tree_at(t_out)
             else:
-                val = level(ts)
-            if flag[LATE] != val:                          # emit(ts + t_q, LATE, val), inline
-                flag[LATE] = val
-                events.append((ts + t_q, LATE, val))
+                t_ret = t_out + tree
+            h = 0.25 * hc
+            for fi, ts in ((LATE, t_ret + c_lo + h), (OVER, t_ret - c_hi - 1.5 * h)):
+                if ts >= lt0:
+                    x = (ts - lt0) / lper
+                    val = 1 if (x - floor(x)) < lhalf else 0
+                else:
+                    val = level(ts)
+                if flag[fi] != val:                        # emit(ts + t_q, fi, val), inline
+                    flag[fi] = val
+                    events.append((ts + t_q, fi, val))
+            # the return edge's skew, folded to the nearest input edge
+            xs = (t_ret - tn) / per
+            sk = abs(xs - round(xs)) * per
+            if sk > self.skew_max:
+                self.skew_max = sk
+            if taps is not None:
+                if nd == 1:
+                    cells = [vals[0]] * 8
+                else:
+                    cells = [vals[slot_of[k]] for k in range(8)]
+                tp = [p0]
+                for ck in cells:
+                    tp.append(tp[-1] + ck)
+                # the taps' falling edges' excess delay (the input stage's and cells
+                # 0..k-1's falling less rising delays), read at the bias's mean
+                ve = 0.5 * (un + up)
+                f = grid("tf", b0, temp)(ve)
+                fall = [f]
+                for k in range(7):
+                    f += grid("cf", bits[k], temp)(ve)
+                    fall.append(f)
+                taps.append((tn, per, tp, sel, fall))
             n += 1
             self.n = n
             self.edges += 1
             self.err_last = err
             self.d_last = dl
             self.t_ret_last = t_ret - tn
+            self.h_last = h
         self.err_max = err_max
         if self.heap and self.heap[0][0] < t_b:
             self._detector(t_b)
@@ -904,11 +1005,14 @@ class Analog:
         self.t_now = t_b
 
     def take_stats(self):
-        """(last D - T, largest |D - T|, last D, last skew) since the previous call."""
+        """(last D - T, largest |D - T|, last D, last skew) since the previous call; the
+        largest |skew| since then is skew_max (read it before this call clears it)."""
         per = self.period()
         x = self.t_ret_last / per
         r = (self.err_last, self.err_max, self.d_last, (x - round(x)) * per)
         self.err_max = 0.0
+        self.last_skew_max = self.skew_max
+        self.skew_max = 0.0
         return r
 
     def period(self):

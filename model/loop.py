@@ -19,6 +19,10 @@ Scenarios and their options (times in ns unless named otherwise; defaults in bra
               falling edge of the shifted input, the first shifted edge by t_max_ns [400]
               from the start or the run fails; step_arm_ps, step_arm_cycle and
               step_arm_after_release_ns in the result
+  track       fin [4.0]: from the first `locked` the tree's delay ramps by +size_ps [60] over
+              span_ns [1000], then by -size_ps over the next span_ns, run_ns [100] after;
+              track_skew_ps (the largest |skew|, folded to the nearest input edge, from
+              skip_ns [100] after the first `locked`), track_steps, track_min_pulse_ps
 Common: seed [1] (the input's phase, the divider's phase, the release's phase, the
 metastable resolutions), t_rel_ns [4] (+ up to 2 ns at random: rst_n's release),
 limit_ps [15] (|D - T| for "locked"), meta_ps [3].
@@ -89,7 +93,7 @@ def run(test_module, cfg, build_dir, log_file, top="dotap_ctrl"):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--params", required=True)
-    ap.add_argument("--scenario", required=True, choices=["start", "step", "ramp", "phase_step"])
+    ap.add_argument("--scenario", required=True, choices=["start", "step", "ramp", "phase_step", "track"])
     ap.add_argument("--opt", action="append", default=[], help="k=v")
     ap.add_argument("--out", required=True)
     ap.add_argument("--trace")
@@ -122,7 +126,8 @@ def main(argv=None):
     out.write_text(json.dumps(res, indent=1))
     for k in ("tlock_ns", "lock_after_step_ns", "peak_err_after_lock_ps", "ramp_err_ps",
               "ramp_band_steps", "settle_ns", "code_end", "sel_end", "n_violations", "cycles",
-              "edges", "cpu_s", "edges_per_s", "tau_held"):
+              "edges", "cpu_s", "edges_per_s", "tau_held", "track_skew_ps", "track_steps",
+              "track_min_pulse_ps", "first_locked_ns", "unlocked_cycles"):
         if k in res:
             print(f"{k} = {res[k]}")
     return 0

@@ -54,8 +54,8 @@ class Session:
         self.h_flag = [getattr(dut, n) if hasattr(dut, n) else None for n in names]
         self.has = [h is not None for h in self.h_flag]
         self.h_out = [getattr(dut, n) for n in OUTS]
-        self.true = [0] * 7                      # the analog part's values (after its events)
-        self.cur = [0] * 7                       # the values on the controller's inputs
+        self.true = [0] * core.N_FLAGS           # the analog part's values (after its events)
+        self.cur = [0] * core.N_FLAGS            # the values on the controller's inputs
         self.heap = []
         self.seq = 0
         self.m = 0                               # next rising edge of clk_lg
@@ -77,7 +77,8 @@ class Session:
         self.released = False
         # per-cycle record
         self.rec = {k: [] for k in ("t", "err", "err_max", "d", "v", "code", "sel",
-                                    "locked", "lol", "cp_rst", "pd_rst", "skew", "per", "flags", "pair")}
+                                    "locked", "lol", "cp_rst", "pd_rst", "skew", "skew_max", "per", "flags",
+                                    "pair")}
         self.viol = []
         self.n_awaits = 0
         self.neg_flags = 0
@@ -159,7 +160,7 @@ class Session:
             want[i] ^= 1
         for i, v in (force or {}).items():
             want[i] = v
-        diff = [i for i in range(7) if want[i] != self.cur[i] and self.has[i]]
+        diff = [i for i in range(core.N_FLAGS) if want[i] != self.cur[i] and self.has[i]]
         if not diff:
             return
         t_at = int(t_at)
@@ -172,13 +173,14 @@ class Session:
             self.cur[i] = want[i]
 
     async def _half(self, te, late_edge, noise=True):
-        """Flags up to the clk_lg edge te. late_edge: te samples `late` (rising edges); the
-        others are glitched at the falling edge (their synchronisers' first flop)."""
+        """Flags up to the clk_lg edge te. late_edge: te samples `late` and `over` (rising
+        edges, core.RISING_FLAGS); the others are glitched at the falling edge (their
+        synchronisers' first flop)."""
         last = self._pop_before(te)
         glitch = []
         for i, p in (self.noise.items() if noise else ()):
             # single-sample glitches: never on two edges in a row
-            if (i == core.LATE) == late_edge and i not in self.prev_glitch[late_edge] and self.nrng.random() < p:
+            if (i in core.RISING_FLAGS) == late_edge and i not in self.prev_glitch[late_edge] and self.nrng.random() < p:
                 glitch.append(i)
         force = {}
         if noise and not late_edge:
@@ -325,6 +327,7 @@ class Session:
         r["locked"].append(self.out[4])
         r["lol"].append(self.out[5])
         r["skew"].append(skew)
+        r["skew_max"].append(a.last_skew_max)
         r["per"].append(a.period())
         r["flags"].append(self.neg_flags)
         r["pair"].append(a.pair)
@@ -442,6 +445,8 @@ async def scenario(dut, params, name, opt):
         await s.run(a.cycle_of(t_rel + ns * 1000.0))
         fig, il = _summary(s, 0, s.t_release, limit)
         res.update(fig)
+    elif name == "track":
+        res.update(await _track(s, a, opt, t_rel, limit))
     elif name in ("step", "phase_step", "ramp"):
         t_ev = float(opt.get("t_ns", 300.0)) * 1000.0
         if name == "step":
@@ -535,6 +540,117 @@ async def scenario(dut, params, name, opt):
     res["monitor_violations"] = [f"{m}: {t}" for m, t in s.viol[:20]]
     res["n_violations"] = len(s.viol)
     return s, res
+
+
+async def _track(s, a, opt, t_rel, limit):
+    """The tap followed in lock (the model row track_*): from the release, logic cycles until
+    `locked` first reads 1 (by t_lock_max_ns [400] after the release, or the run fails); from
+    that cycle's edge the tree's delay ramps by +size_ps [60] over span_ns [1000], then by
+    -size_ps over the next span_ns; the run goes on run_ns [100] after the ramps. Figures:
+    track_skew_ps   the largest |skew| of the return edge (folded to the nearest input edge)
+                    over every edge from skip_ns [100] after the first `locked` to the end
+    track_steps     tap steps (sel changes) after the first `locked`, track_up / track_down
+                    (+1 / -1), and unlocked_cycles after it
+    track_min_pulse_ps  the least high or low pulse of the model's clk_out after the first
+                    `locked` (track_pulses: the mux output from the taps' edges and the
+                    select's changes, below)"""
+    t_max = t_rel + float(opt.get("t_lock_max_ns", 400.0)) * 1000.0
+    size = float(opt.get("size_ps", 60.0))
+    span = float(opt.get("span_ns", 1000.0)) * 1000.0
+    r = s.rec
+    a.tap_log = []
+    while True:
+        await s.cycle()
+        if r["locked"][-1]:
+            break
+        if r["t"][-1] > t_max:
+            raise RuntimeError("track: `locked` never rose within %g ns of the release"
+                               % float(opt.get("t_lock_max_ns", 400.0)))
+    i_lock = len(r["t"]) - 1
+    t_lock = r["t"][i_lock]
+    a.add_tree_ramp(t_lock, span, size)
+    a.add_tree_ramp(t_lock + span, span, -size)
+    t_end = t_lock + 2.0 * span + float(opt.get("run_ns", 100.0)) * 1000.0
+    await s.run(a.cycle_of(t_end) - s.m)
+    t_skip = t_lock + float(opt.get("skip_ns", 100.0)) * 1000.0
+    # cycle i holds the edges between the rising edges i - 1 and i
+    i_skip = next(i for i in range(1, len(r["t"])) if r["t"][i - 1] >= t_skip)
+    steps = [(r["sel"][j] - r["sel"][j - 1]) % 8 for j in range(i_lock + 1, len(r["t"]))]
+    out = {"track_skew_ps": max(r["skew_max"][i_skip:]),
+           "track_steps": sum(1 for d in steps if d),
+           "track_up": sum(1 for d in steps if d == 1),
+           "track_down": sum(1 for d in steps if d == 7),
+           "track_other": sum(1 for d in steps if d not in (0, 1, 7)),
+           "first_locked_ns": (t_lock - s.t_release) / 1000.0,
+           "unlocked_cycles": sum(1 for j in range(i_lock, len(r["t"])) if not r["locked"][j]),
+           "track_tree_ps": [a.tree, a.tree + size],
+           "sel_at_lock": r["sel"][i_lock], "sel_end": r["sel"][-1]}
+    pulses = track_pulses(a, r, t_lock)
+    out.update(pulses)
+    return out
+
+
+def track_pulses(a, r, t_from):
+    """The least high and low pulses of the model's clk_out from t_from on. clk_out is the mux
+    output: the level of the selected tap, the select changing when the controller's outputs
+    change (its record: sel after each rising edge of clk_lg, in force from that edge), so a
+    select change moves the output at once where the two taps' levels differ at that instant
+    (a shortened pulse, or a runt). Tap k rises at p_k of each input edge (the analog part's
+    tap log) and falls half a period later plus the falling edge's excess delay through the
+    input stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays,
+    read at the edge's bias). The output path (mux8, obuf) adds t_mux_obuf_ps to both edges
+    (its falling delay is not measured apart), so the widths are the mux's."""
+    import bisect
+    log = a.tap_log
+    if not log:
+        raise RuntimeError("track: no tap log")
+    # each tap's transitions (time, level), time-ordered
+    edges = [[] for _ in range(8)]
+    for tn, per, tp, sel, fall in log:
+        for k in range(8):
+            edges[k].append((tp[k], 1))
+            edges[k].append((tp[k] + 0.5 * per + fall[k], 0))
+    for e in edges:
+        e.sort()
+    times = [[t for t, _ in e] for e in edges]
+
+    def level(k, t):
+        i = bisect.bisect_right(times[k], t) - 1
+        return edges[k][i][1] if i >= 0 else 0
+
+    # the select's segments
+    segs = []
+    for j in range(len(r["t"])):
+        if not segs or r["sel"][j] != segs[-1][1]:
+            segs.append((r["t"][j], r["sel"][j]))
+    out = []   # the output's transitions (time, level)
+    t_lo, t_hi = log[0][2][0], log[-1][2][0]
+    for j, (ta, k) in enumerate(segs):
+        tb = segs[j + 1][0] if j + 1 < len(segs) else math.inf
+        if j > 0:
+            old = segs[j - 1][1]
+            if level(old, ta) != level(k, ta):
+                out.append((ta, level(k, ta)))
+        i0 = bisect.bisect_left(times[k], max(ta, t_lo))
+        i1 = bisect.bisect_left(times[k], min(tb, t_hi))
+        out.extend(edges[k][i0:i1])
+    # drop repeats of a level (an edge of the new tap at the switch instant)
+    tr = []
+    for t, v in out:
+        if not tr or v != tr[-1][1]:
+            tr.append((t, v))
+    hi, lo, n_sw = math.inf, math.inf, 0
+    for (t0, v0), (t1, _) in zip(tr, tr[1:]):
+        if t0 < t_from:
+            continue
+        w = t1 - t0
+        if v0:
+            hi = min(hi, w)
+        else:
+            lo = min(lo, w)
+    switched = sum(1 for j in range(1, len(segs)) if segs[j][0] >= t_from)
+    return {"track_min_pulse_ps": min(hi, lo), "track_min_high_ps": hi, "track_min_low_ps": lo,
+            "track_sel_changes": switched, "track_out_edges": len(tr)}
 
 
 async def _arm(s, a, hold, t_max):

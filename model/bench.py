@@ -26,6 +26,14 @@ cocotb) for
                    and bw_env_*g_mhz = 1 / (2 pi tau_env) (the first-order figure of the
                    envelope), settle_*g_ns, kick_*g_ps (the response's peak); g_2g, g_4g,
                    bw_g_*: the loop gain I |K| / CF at the model's lock point and g f / (2 pi)
+  track_skew_ps    the tap followed in lock (model.loop track): 4.0 GHz from the release; from
+  track_steps      the first `locked` the tree's delay ramps by +TRACK_SIZE_PS over
+  track_min_pulse_ps  TRACK_SPAN_NS, then by -TRACK_SIZE_PS over the next TRACK_SPAN_NS: the
+                   largest |skew| of the return edge (folded to the nearest input edge) from
+                   TRACK_SKIP_NS after the first `locked` to the end, the tap steps (sel
+                   changes) after the first `locked`, and the least high or low pulse of the
+                   model's clk_out after it; beside them track_up, track_down,
+                   track_unlocked_cycles, track_first_locked_ns, track_cpu_s
   cpu_s            CPU time of everything this command ran (ngspice and the model)
 bench agreement: the parameters at the corner's temperature only, then the corner's whole
 transistor deck (benches/model/agree.sp: cells/dotap.sp with the controller in d_cosim, the
@@ -91,6 +99,13 @@ BASE_EDGES = 16            # the baseline: the mean of D - T over the 16 edges (
 SETTLE_TAIL_NS = 2.0       # edges that must follow the last one outside the band in the window
 FIN_AGREE = 4.0
 TREE_PS = 200.0
+# the tracking row: the tree's delay ramped by +TRACK_SIZE_PS over TRACK_SPAN_NS from the
+# first `locked` at 4.0 GHz, then back over the next TRACK_SPAN_NS; the skew from
+# TRACK_SKIP_NS after the first `locked` (issue 13, part 3)
+TRACK_SIZE_PS = 60.0
+TRACK_SPAN_NS = 1000.0
+TRACK_SKIP_NS = 100.0
+TRACK_RUN_NS = 100.0
 # processes at once (ngspice decks, model runs): the bench's share of the cores
 JOBS = int(os.environ.get("DOTAP_JOBS", "2"))
 
@@ -212,7 +227,9 @@ def model_figures(folder, ppath, jobs=JOBS):
     params = json.loads(Path(ppath).read_text())
     l_ramp, why = ramp_start_code(params)
     print(f"# ramp start band code {l_ramp}: {why}")
-    runs = {"ramp": ("ramp", {"fin": 4.0, "l_start": l_ramp}, False)}
+    runs = {"ramp": ("ramp", {"fin": 4.0, "l_start": l_ramp}, False),
+            "track": ("track", {"fin": 4.0, "size_ps": TRACK_SIZE_PS, "span_ns": TRACK_SPAN_NS,
+                                "skip_ns": TRACK_SKIP_NS, "run_ns": TRACK_RUN_NS}, False)}
     for ph in PHASES:
         runs[f"step_4to2_p{ph:g}"] = ("step", {"f0": 4.0, "f1": 2.0, "phase": ph, "run_ns": STEP_RUN_NS}, False)
         runs[f"step_2to4_p{ph:g}"] = ("step", {"f0": 2.0, "f1": 4.0, "phase": ph, "run_ns": STEP_RUN_NS}, False)
@@ -235,6 +252,16 @@ def model_figures(folder, ppath, jobs=JOBS):
     figs["ramp_err_ps"] = ramp["ramp_err_ps"]
     figs["ramp_band_steps"] = ramp["ramp_band_steps"]
     figs["ramp_code_end"] = ramp.get("code_end")
+    tr = results["track"][0]
+    print(f"# track: first locked {tr['first_locked_ns']:.3f} ns after the release, sel {tr['sel_at_lock']} "
+          f"there, {tr['sel_end']} at the end; steps +1 {tr['track_up']}, -1 {tr['track_down']}, other "
+          f"{tr['track_other']}; least high pulse {tr['track_min_high_ps']:.2f} ps, low "
+          f"{tr['track_min_low_ps']:.2f} ps; {tr['n_violations']} monitor violations")
+    for k in ("track_skew_ps", "track_steps", "track_min_pulse_ps", "track_up", "track_down"):
+        figs[k] = tr[k]
+    figs["track_unlocked_cycles"] = tr["unlocked_cycles"]
+    figs["track_first_locked_ns"] = tr["first_locked_ns"]
+    figs["track_cpu_s"] = tr["cpu_s"]
     for key, tag in (("lock_4to2_ns", "4to2"), ("lock_2to4_ns", "2to4")):
         worst, never = 0.0, 0
         for ph in PHASES:

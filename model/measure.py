@@ -21,9 +21,11 @@ and docs/model.md, which says how each number is measured):
          devices), from a current of each sign
   pfd    pfd.sp: the main detector driving the pump, vctrl held, ideal 4.0 GHz clocks at
          zero offset and at +2 ps: the coincident width t_on and the zero-charge offset
-  flags  flags.sp: per-cycle ramps of the offset through the lock window (dotap_lockwin),
-         the skew decision (dotap_skewdec) and the harmonic detector (dotap_hdet, per tap),
-         and the decision flop's clock-to-output delay
+  flags  flags.sp: per-cycle ramps of the offset through the lock window (dotap_lockwin)
+         and the harmonic detector (dotap_hdet, per tap), and the decision flop's
+         clock-to-output delay
+  skew   flags.sp again (after the corner's line table): the skew decisions dotap_skewhc
+         (late) and dotap_skewov (over) on a set bias, their thresholds and constants
   blocks blocks.sp: the bias's two poles (vbp and vbn after a small vctrl step about each
          level from 0.1 to 0.9 vdd, the line's gates and the pump's reference on them)
   path   path.sp: the tap -> clk_out path (mux8, obuf, 20 fF), the tree fixture on it and
@@ -52,6 +54,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from waves import crossings, wrdata  # noqa: E402  (the shared waveform measures)
 
 # Line table: vctrl points as fractions of vdd, from 0 to vdd: the whole range that vctrl can
@@ -388,7 +391,11 @@ def flags_deck(env):
     fb = [t + x for t, x in zip(ref, FLAG_X)]
     lockwin = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_lockwin")
     hdet = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_hdet")
-    parts = []
+    parts = [f"Vref ref 0 {pwl_clock(ref, vdd)}", f"Vfb fb 0 {pwl_clock(fb, vdd)}",
+             "Ven en 0 pwl(0 0 500p 0 520p {vdd})", "Xpd ref fb en up dn vdd 0 pfd",
+             "Cn_up up 0 {cnet}", "Cn_dn dn 0 {cnet}",
+             f"Vfd fd 0 {flop_data(ref, vdd)}", "Xfq ref fd fqb vdd 0 div8_ff",
+             "Xfqi fqb fq vdd 0 inv", "Cn_fqb fqb 0 {cnet}", "Cn_fq fq 0 {cnet}"]
     if lockwin:
         parts.append(f"Xlw up dn lag_w lead_w vdd 0 dotap_lockwin {instance_params('dotap_lockwin')}\n"
                      "Xlg dn up lag_b vdd 0 div8_ff\nXlgi lag_b lag vdd 0 inv\n"
@@ -401,12 +408,114 @@ def flags_deck(env):
     if hdet:
         text, hcols = hdet_parts(ref, vdd)
         parts.append(text)
-    subs = common(env) | {"REF": pwl_clock(ref, vdd), "FB": pwl_clock(fb, vdd),
-                          "RET": pwl_clock(fb, vdd), "PARTS": "\n".join(parts),
-                          "TSTOP": f"{ref[-1] + 300e-12:.5e}", "FD": flop_data(ref, vdd),
-                          "WRDATA": "wrdata flags.dat v(late) v(ref) v(fq)"
+    subs = common(env) | {"TITLE": "thresholds of the lock window and the harmonic detector, "
+                          "the decision flop's delay", "PARTS": "\n".join(parts),
+                          "TSTOP": f"{ref[-1] + 300e-12:.5e}",
+                          "WRDATA": "wrdata flags.dat v(ref) v(fq)"
                           + (" v(lag_w) v(lead_w)" if lockwin else "") + hcols}
     return fill("flags.sp", subs), {"lockwin": lockwin, "hdet": hdet, "ref": ref}
+
+
+# The skew decisions (deck "skew" of benches/model/flags.sp): dotap_skewhc (late, 1 for
+# x > theta_lo = -(c_lo + H)) and dotap_skewov (over, 1 for x > theta_hi = c_hi + 1.5 H),
+# x = t(ret) - t(clk), on a set bias: cells/bias.sp on vctrl at SKEW_CODE's SKEW_FIN_GHZ lock
+# point (the corner's line table), the band bits of SKEW_CODE's cells 1 and 5. Each
+# decision's offset steps SKEW_STEP a cycle over SKEW_N cycles from its own start, about
+# -T/16 and +3T/32 at 4.0 GHz (at the lock point H = T/16 on the model's tables), with
+# 30 ps to spare each side: theta is read to +-0.5 ps.
+SKEW_DECISIONS = (("late", "dotap_skewhc", -46e-12), ("over", "dotap_skewov", -6e-12))
+SKEW_STEP = 1e-12
+SKEW_N = 61
+SKEW_CODE = L_START
+SKEW_FIN_GHZ = 4.0
+
+
+def skew_instance(name, subckt, clk, ret, out, bits_a, bits_c):
+    """An instance of a skew decision from its port list in cells/dotap.sp: clk, ret, its
+    output (late or over), vbn, vbp, a0..a2 (cell 1's band bits), c0..c2 (cell 5's), vdd,
+    vss; a port of another name fails."""
+    nodes = []
+    for port in ports(ROOT / "cells" / "dotap.sp", subckt):
+        m = re.fullmatch(r"([ac])([012])", port)
+        if port == "clk":
+            nodes.append(clk)
+        elif port == "ret":
+            nodes.append(ret)
+        elif port in ("late", "over"):
+            nodes.append(out)
+        elif port in ("vbn", "vbp", "vdd"):
+            nodes.append(port)
+        elif port == "vss":
+            nodes.append("0")
+        elif m:
+            nodes.append((bits_a if m.group(1) == "a" else bits_c)[int(m.group(2))])
+        else:
+            raise Failed(f"cells/dotap.sp: {subckt} has a port {port} that the skew deck does not know")
+    return f"{name} " + " ".join(nodes) + f" {subckt}"
+
+
+def skew_deck(env, vset):
+    """Deck "skew": the two skew decisions on the bias at vset (V)."""
+    from model.core import band_word
+    vdd = env["vdd"]
+    word = band_word(SKEW_CODE)
+    b1, b5 = (word >> 3) & 7, (word >> 15) & 7
+    lvl = lambda b, k: "vhi" if (b >> k) & 1 else "0"
+    bits_a = [lvl(b1, k) for k in range(3)]
+    bits_c = [lvl(b5, k) for k in range(3)]
+    ref = [FLAG_T0 + k * FLAG_PER for k in range(SKEW_N)]
+    parts = [f"Vset vset 0 {vset:.6f}", "Xbias vset vbn vbp vdd 0 bias",
+             "Cn_vbn vbn 0 {cnet}", "Cn_vbp vbp 0 {cnet}", "Vhi vhi 0 {vdd}",
+             f"Vsc sclk 0 {pwl_clock(ref, vdd)}", "Cn_sclk sclk 0 {cnet}"]
+    found = {}
+    for out, subckt, x0 in SKEW_DECISIONS:
+        if not has_subckt(ROOT / "cells" / "dotap.sp", subckt):
+            raise Failed(f"cells/dotap.sp has no {subckt}: {out} is not measured")
+        ret = [t + x0 + k * SKEW_STEP for k, t in enumerate(ref)]
+        parts += [f"Vr{out} r{out} 0 {pwl_clock(ret, vdd)}", f"Cn_r{out} r{out} 0 {{cnet}}",
+                  skew_instance(f"Xs{out}", subckt, "sclk", f"r{out}", out, bits_a, bits_c),
+                  f"Cn_{out} {out} 0 {{cnet}}"]
+        found[out] = [x0 + k * SKEW_STEP for k in range(SKEW_N)]
+    subs = common(env) | {"TITLE": "the skew decisions late and over on a set bias",
+                          "PARTS": "\n".join(parts), "TSTOP": f"{ref[-1] + 300e-12:.5e}",
+                          "WRDATA": "wrdata skew.dat v(sclk) v(vbn) v(vbp) "
+                          + " ".join(f"v({o})" for o, _, _ in SKEW_DECISIONS)}
+    return fill("flags.sp", subs), {"ref": ref, "x": found, "vset": vset, "code": SKEW_CODE,
+                                    "bands_1_5": (b1, b5)}
+
+
+def read_skew(folder, env, info, cell_tab, vctrl):
+    """The skew decisions' thresholds and constants: theta (the least offset from which the
+    output reads 1, half-way between the last 0 and the first 1, a single step), H at the
+    deck's bias from the line's table as the model reads it (model/core.py's Grid: PCHIP on
+    the 0.5 mV grid, both stages at vset), c_lo = -theta_lo - H, c_hi = theta_hi - 1.5 H."""
+    from model.core import Grid
+    cols = wrdata(folder / "skew.dat")
+    t, vh = cols["time"], 0.5 * env["vdd"]
+    samples = np.array(info["ref"]) + 200e-12
+    b1, b5 = info["bands_1_5"]
+    cell = lambda b: Grid(vctrl, cell_tab[b], False, f"line.cell_ps band {b}")(info["vset"])
+    h = 0.25 * (cell(b1) + cell(b5))
+    out = {"h_ps": h, "vctrl": info["vset"], "code": info["code"], "fin_ghz": SKEW_FIN_GHZ,
+           "x_step_ps": SKEW_STEP * 1e12}
+    for name, _, _ in SKEW_DECISIONS:
+        flags = sampled(t, cols[name], samples) > vh
+        xs = np.array(info["x"][name]) * 1e12
+        steps = int(np.sum(flags[1:] != flags[:-1]))
+        thr = threshold(xs, flags)
+        if thr is None or steps != 1 or flags[0]:
+            raise Failed(f"skew: {name} does not step once from 0 to 1 over {xs[0]:g} to "
+                         f"{xs[-1]:g} ps ({steps} changes)")
+        out[f"theta_{'lo' if name == 'late' else 'hi'}_ps"] = float(thr)
+        out[f"{name}_flags"] = [int(v) for v in flags]
+        out[f"{name}_x0_ps"] = float(xs[0])
+    out["c_lo_ps"] = -out["theta_lo_ps"] - h
+    out["c_hi_ps"] = out["theta_hi_ps"] - 1.5 * h
+    vb = sampled(t, cols["vbn"], samples)
+    vp = sampled(t, cols["vbp"], samples)
+    out["vbn_v"], out["vbp_v"] = float(np.mean(vb)), float(np.mean(vp))
+    out["vbn_spread_mv"], out["vbp_spread_mv"] = float(np.ptp(vb)) * 1e3, float(np.ptp(vp)) * 1e3
+    return out
 
 
 def flop_data(ref, vdd):
@@ -581,8 +690,6 @@ def read_flags(folder, env, info):
     samples = np.array(info["ref"]) + 200e-12
     xs = np.array(FLAG_X) * 1e12
     out = {}
-    late = sampled(t, cols["late"], samples) > vh
-    out["theta_ps"] = threshold(xs, late)
     if info["lockwin"]:
         lag_w = sampled(t, cols["lag_w"], samples) > vh
         lead_w = sampled(t, cols["lead_w"], samples) > vh
@@ -612,7 +719,6 @@ def read_flags(folder, env, info):
         if len(dk) < 10:
             raise Failed(f"flags: the harmonic detector's clock rose {len(dk)} times")
         out["hdet_t_ck_ps"] = float(np.mean(dk)) * 1e12
-    out["late_flags"] = [int(v) for v in late]
     # the decision flop and its inverter: ref rising (vdd/2) -> fq (vdd/2), every change
     # from the second clock edge on (d toggles every second cycle, set up 125 ps before)
     clk = crossings(t, cols["ref"], vh)
@@ -858,12 +964,22 @@ def measure(scope="model", out=None, jobs=2, note=""):
     def after_corner(results):
         tab = read_line(results[name_of(here)]["values"], name_of(here), first)
         cell = [tab["cell_ps"].get(b) for b in range(8)]
-        bands = ramp_bands(vctrl, cell, vdd)
-        chosen["bands"] = bands
-        return {name_of(t): line_deck(env, f"{t:g}", plan[t] if plan[t] is not None else bands)
-                for t in others}
-    if others:
-        follow[name_of(here)] = after_corner
+        more = {}
+        if others:
+            bands = ramp_bands(vctrl, cell, vdd)
+            chosen["bands"] = bands
+            more = {name_of(t): line_deck(env, f"{t:g}", plan[t] if plan[t] is not None else bands)
+                    for t in others}
+        # the skew decisions on the bias at SKEW_CODE's lock point (one period of
+        # SKEW_FIN_GHZ) on the corner's own table
+        vset = lock_vctrl(vctrl, cell, SKEW_CODE, 1e3 / SKEW_FIN_GHZ)
+        if vset is None:
+            raise Failed(f"line: code {SKEW_CODE} spans no {SKEW_FIN_GHZ:g} GHz period in the table")
+        chosen["cell"] = cell
+        text, chosen["skew"] = skew_deck(env, vset)
+        more["skew"] = text
+        return more
+    follow[name_of(here)] = after_corner
 
     def after_vwin(results):
         return {"vwin_delay": vwin_delay_deck(env, results["vwin"]["values"])}
@@ -917,13 +1033,14 @@ def measure(scope="model", out=None, jobs=2, note=""):
     mism = t_on * (i_dn_q - i_up_q) / i_up_q
     offset = mism - zero_charge
     fl = read_flags(folder, env, flags_info)
+    sk = read_skew(folder, env, chosen["skew"], chosen["cell"], vctrl)
     bl = read_blocks(folder, env, results["path"]["values"])
     bias = read_bias(folder, env, results["blocks"]["values"])
     vwin = read_vwin(env, results["vwin"]["values"], results["vwin_delay"]["values"])
     if not (flags_info["lockwin"] and flags_info["hdet"]):
         raise Failed("flags: cells/dotap.sp has no dotap_lockwin or no dotap_hdet: the lock "
                      "window or the harmonic detector is not measured")
-    missing = [k for k in ("theta_ps", "tau_w_lag_ps", "tau_w_lead_ps", "hdet_tap2_ps",
+    missing = [k for k in ("tau_w_lag_ps", "tau_w_lead_ps", "hdet_tap2_ps",
                            "hdet_tap3_ps", "hdet_tap6_ps", "hdet_tap7_ps") if fl.get(k) is None]
     if missing:
         raise Failed(f"flags: no threshold found for {missing}")
@@ -959,7 +1076,7 @@ def measure(scope="model", out=None, jobs=2, note=""):
                  "t_ck_ps": fl["hdet_t_ck_ps"]},
         "flop": {"t_ps": 0.5 * (fl["flop_t_rise_ps"] + fl["flop_t_fall_ps"]),
                  "t_rise_ps": fl["flop_t_rise_ps"], "t_fall_ps": fl["flop_t_fall_ps"]},
-        "skew": {"theta_ps": fl["theta_ps"]},
+        "skew": sk,
         "path": {"t_mux_obuf_ps": bl["t_mux_obuf_ps"]},
         "div": {"t_ps": bl["t_div_ps"]},
         "tree": {"tps": TREE_TPS, "t_ps": bl["t_tree_ps"]},
@@ -1013,8 +1130,15 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "edge swept 2 ps a cycle from -20 to +60 ps, the other taps at the pattern's "
                 "levels): tap<k>_ps, the sample instant as tap k's edge sees it; t_ck_ps: p8 "
                 "rising -> the detector's clock rising (vdd/2)",
-        "skew": "benches/model/flags.sp: dotap_skewdec, ret - clk ramped 2 ps a cycle; theta = the "
-                "least offset from which late reads 1",
+        "skew": "benches/model/flags.sp, deck skew: dotap_skewhc (late) and dotap_skewov (over) "
+                "of cells/dotap.sp on cells/bias.sp at vctrl (the 4.0 GHz lock point of band "
+                "code `code` on the corner's line table), the band bits of that code's cells 1 "
+                "and 5, ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped x_step_ps a "
+                "cycle; theta_lo_ps, theta_hi_ps = the least x from which late (over) reads 1 "
+                "(half-way between the last 0 and the first 1); h_ps = a quarter of cells 1 "
+                "and 5's delays at vctrl on the line's table (the model's reading); c_lo_ps = "
+                "-theta_lo_ps - h_ps, c_hi_ps = theta_hi_ps - 1.5 h_ps: the model forms "
+                "theta_lo = -(c_lo + H), theta_hi = c_hi + 1.5 H with H at each edge's bias",
         "path": "benches/model/path.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
                 "clk_out rising at vdd/2",
         "div": "benches/model/path.sp: div8, ideal 4.0 GHz clock, clk rising -> clk_lg rising",

@@ -67,11 +67,34 @@ and what the two signoff benches that use it print.
   inputs: the thresholds are measured as such, so the window takes `pfd.offset_ps` back out
   of the model's fb edge (the offset is counted once). The window comparators' thresholds are
   the vctrl at which each decides, and each output follows after its own delay (measured so
-  that the delay is counted once, below). hdet (the pattern detector, dotap_hdet of cells/dotap.sp) is 1 when taps 2 and 3 read low and taps 6 and 7 high at p8's rise plus each tap's own measured offset (`hdet.tap2_ps`, `tap3_ps`, `tap6_ps`, `tap7_ps`: the sample instant of each tap's dummy against p8's edge), and changes `hdet.t_ck_ps` + `flop.t_ps` after p8's rise, as the circuit forms it. late is clk_in's level at the return edge less `skew.theta_ps`.
+  that the delay is counted once, below). hdet (the pattern detector, dotap_hdet of cells/dotap.sp) is 1 when taps 2 and 3 read low and taps 6 and 7 high at p8's rise plus each tap's own measured offset (`hdet.tap2_ps`, `tap3_ps`, `tap6_ps`, `tap7_ps`: the sample instant of each tap's dummy against p8's edge), and changes `hdet.t_ck_ps` + `flop.t_ps` after p8's rise, as the circuit forms it. The two skew decisions, late (dotap_skewhc) and over
+  (dotap_skewov), are formed as the circuit forms them: late = 1 when x = t(return edge) -
+  t(clk_in edge) > theta_lo, over = 1 when x > theta_hi, each clk_in's level at the return edge
+  less its threshold, with theta_lo = -(c_lo + H) and theta_hi = +(c_hi + 1.5 H). H is one
+  stage of the half cell on the line's own bias and bands: a quarter of the sum of cells 1
+  and 5's delays as the edge reads them (each cell's two stages at u_n and u_p, the band bits
+  of the word in force), half of their mean; at lock at r = 4 that is T/16, so theta_lo
+  follows -T/16 and theta_hi +3T/32 at every input frequency. c_lo and c_hi are the
+  decisions' constants (`skew.c_lo_ps`, `c_hi_ps`), measured at the corner (below). Both
+  change `flop.t_ps` after their sample instant and reach the controller through one
+  rising-edge flop of clk_lg (core.RISING_FLAGS); over is the flag right after late
+  (core.FLAG_NAMES, the controller's port order).
 - **Output path and tree.** The return edge is the chosen tap, plus `path.t_mux_obuf_ps`, plus
   the tree's delay: the run's own, or, where it names none, `tree.t_ps`, the loop bench's
-  tree fixture (tps = 200 ps) measured at the corner. The logic clock rises `div.t_ps` after
-  every eighth input edge.
+  tree fixture (tps = 200 ps) measured at the corner, plus the tree's ramps (below), read at
+  the instant the edge leaves clk_out. The logic clock rises `div.t_ps` after every eighth
+  input edge.
+- **The tree's delay as a function of time.** `Analog.add_tree_ramp(t0_ps, span_ps,
+  size_ps)` adds a ramp: from t0_ps (the analog part's time, ps) over span_ps by size_ps,
+  linear, held at +size_ps after it (span 0: a step); ramps add up, so any number of
+  segments make a profile (+60 ps over 1 us then -60 ps over the next 1 us is two ramps, the
+  second from t0 + 1 us). `Analog(..., tree_ramps=[(t0, span, size), ...])` does the same at
+  construction, `Analog.tree_at(t)` returns the tree's delay for an edge that reaches the tree
+  at t, and `Analog.tree_ramps` lists them as (t0, t0 + span, size). A ramp added while a run
+  goes on moves the return edges that reach the tree from then on. `Analog.skew_thresholds(
+  band_word, un=None, up=None, temp=None)` returns (theta_lo, theta_hi, H) as the run forms
+  them at a bias (default the bias's present state), for a case that places the return edge
+  against the decisions.
 
 ## How each parameter is measured (model/measure.py, decks in benches/model/)
 
@@ -113,11 +136,11 @@ for the logic bench's cases.
 | park.v_park, tau_ps | pump.sp | rst high at 100 ps, vctrl on Cf (read from cells/dotap.sp) and its cnet, from 0.40 vdd; the value at 4 ns and the t63 |
 | vwin.v_hi, v_hi_fall, v_lo, v_lo_fall | vwin.sp | vctrl ramped up and down (2 mV/ns near each threshold); each output's crossing of vdd/2 (`*_cross`: vctrl there), and the threshold as the ramp's vctrl one delay (below) before that crossing, the instant the comparator decided: the model adds the delay to its own crossing, so the delay is counted once |
 | vwin.t_hi_rise_ps, t_hi_fall_ps, t_lo_rise_ps, t_lo_fall_ps | vwin_delay.sp | apart from the ramp, after it: four comparators, each set 40 mV beyond one crossing's vctrl, brought to 10 mV short of it and stepped (5 ps) to 10 mV past it; the delay from the step's middle to the output's vdd/2 crossing |
-| flop.t_ps | flags.sp | the decision flop and its inverter (div8_ff and cells/inv.sp, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
+| flop.t_ps | flags.sp (deck flags) | the decision flop and its inverter (div8_ff and cells/inv.sp, as in the flags' blocks) clocked by the ideal 4.0 GHz ref, d toggling every second cycle 125 ps before the edge; clock -> output at vdd/2, the mean of rising and falling (t_rise_ps, t_fall_ps) |
 | win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
 | line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising (measured and kept in the file; the pattern detector does not use p4b, so the model no longer reads it) |
 | hdet.tap2_ps, tap3_ps, tap6_ps, tap7_ps, t_ck_ps | flags.sp | dotap_hdet with stand-ins of vcdl's detector dummies on ideal edges: each tap's edge swept -20 to +60 ps against p8's, the least offset from which the tap reads as the pattern's level (a single step each); t_ck_ps: p8's rise to the detector's output change |
-| skew.theta_ps | flags.sp | dotap_skewdec with ret - clk stepped 2 ps a cycle; the least offset from which late reads 1 |
+| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp, on a set bias: cells/bias.sp on vctrl fixed at band code 4's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), the band bits of code 4's cells 1 and 5, {cnet} on vbn and vbp; ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 61 cycles (late from -46 ps, over from -6 ps); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h |
 | path.t_mux_obuf_ps | path.sp | mux8 (select 0) -> obuf -> 20 fF with ideal taps; tap -> clk_out rising |
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |
 | tree.t_ps | path.sp | the loop bench's tree fixture (benches/tree.sp, tps = 200) on that clk_out, driven as in the loop bench; clk_out -> the tree's out rising at vdd/2, the median of the last six edges: the model's tree where a run names none |
@@ -160,6 +183,25 @@ and vctrl; I the mean pump current there, K the slope of the line's table there)
 g f_in / (2 pi), the bandwidth of the equations without the bias's lag. Each run's log
 names the state at the step (band code, sel, locked, vctrl). cpu_s is the CPU time of every
 process that the command ran.
+
+**The tracking row** (model.loop's scenario track, issue 13 part 3, the tap followed in lock):
+4.0 GHz from the release (from reset and the park, as the other rows' runs; the loop locks in
+about 20 ns, so the run's 2.1 us are nearly all in lock); at the first logic edge at which
+`locked` reads 1 the tree's delay starts a ramp of +60 ps over 1 us, then -60 ps over the
+next 1 us (two ramps of add_tree_ramp), and the run goes on 100 ns after them. The bench
+prints track_skew_ps (the largest |skew| of the return edge over every input edge from 100 ns
+after the first `locked` to the end, the skew folded to the nearest input edge: t(return) -
+t(its input edge) less the nearest whole number of periods), track_steps (sel changes after
+the first `locked`: the tracking's tap steps, as track_up for +1 and track_down for -1),
+track_min_pulse_ps (the least high or low pulse of the model's clk_out after the first
+`locked`), track_unlocked_cycles, track_first_locked_ns and track_cpu_s. The model's clk_out
+for the pulses is the mux output: the selected tap's level, the select changing when the
+controller's outputs change (after each rising edge of clk_lg), so a step moves the output at
+once where the two taps' levels differ then (a shortened pulse, or a runt); tap k rises at
+its p_k and falls half a period later plus the falling edge's excess delay through the input
+stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays, read at
+the edge's bias); the output path adds the same t_mux_obuf_ps to both edges (its falling
+delay is not measured apart), so the widths are the mux's.
 
 ## How a phase step's response is measured (model/response.py)
 

@@ -28,8 +28,10 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
 - `vc_hi`: vctrl above the fast end of the control window (0.70 * vdd; the line wants
   less delay); `vc_lo`: below the slow end (0.40 * vdd; it wants more delay).
 - `lag` = 1: the main detector's reference edge (p0) came first, the line is slower
-  than one period. `late` = 1: the tree's return edge came after the input edge
-  (less the skew decision's threshold).
+  than one period. With x = t(fb_in) - t(clk_in), the tree's return edge against the input
+  edge: `late` = 1 when x > theta_lo = -T/16 (dotap_skewhc of cells/dotap.sp), `over` = 1
+  when x > theta_hi = +3T/32 (its mirror). Between them lies the tracking window
+  [-T/16, +3T/32), 1.25 taps wide.
 - `cp_rst` parks vctrl just above the window's fast end (about 0.72 * vdd, cells/cp.sp)
   and holds the pump off; `pd_rst` holds the main detector in reset. Both are a flop
   ORed with !rst_n: the analog loop is released when rst_n rises, while the logic's own
@@ -46,7 +48,8 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
   the scan's three-sample rule and the lock detector act on edge n on the first flop's
   sample, taken at n - 1/2; drift tracking and the +8 step on the second flop's, taken
   at n - 3/2. `late` passes one rising-edge flop: the logic acts on edge n on the sample
-  taken at n - 1, which reflects the select set at n - 2. `vc_hi` and `vc_lo` are also
+  taken at n - 1, which reflects the select set at n - 2; `over` passes the same kind of
+  flop, with the same timing. `vc_hi` and `vc_lo` are also
   kept as taken on the first falling and the first and second rising edges (and the
   second falling one) after the release of rst_n. The synchronisers are reset by rst_n
   itself, so they sample from the release on.
@@ -66,7 +69,7 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
 | S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_TAP when SCAN_SETTLE - 1 edges from E have passed, else S_ACQ; two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
 | S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_TAP when SCAN_SETTLE - 1 edges from E have passed (its first sample, taken on this edge, a cycle after the band change), else S_ACQ |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
-| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
+| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking and tap tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
 
 `vc_hi` is not acted on before lock: with L_START = 4 the loop at 4.0 GHz locks at
@@ -162,23 +165,107 @@ as in S_ACQ (the scan, or +8).
 ### Tap search
 
 `late` is 1 on a run of about four adjacent taps (the return edge in the half period
-after the input edge, the skew decision's threshold included: about -16 ps at every
-frequency, dotap_skewdec of cells/dotap.sp) and 0 on the others. The search starts with
-sel on the tap s0 where it stood (0 after a start-up) for two cycles, so the first sample
-is s0's. late(s0) = 0: sel walks up one tap a cycle looking for the first 1; late(s0) = 1:
-it walks down looking for the first 0, at k - 1. Each sample comes back two edges after
-sel stood on its tap (one synchroniser flop), so sel walks ahead, at most four taps from
-s0, and walks to k when the change comes back; locked rises on the edge that puts sel
-there. Four taps seen alike in one direction mean a run of five, so k is then the next
-one. For runs of 3, 4 or 5 taps and every phase of the tree this takes 3 to 6 edges from
-the entry to S_TAP (5 to 7 with the two flops before; the testbench checks every case).
+from theta_lo = -T/16 on: dotap_skewhc of cells/dotap.sp, a threshold that follows the
+period) and 0 on the others, so the first tap k at which late turns 0 -> 1 as sel rises is
+the nearer tap (its return edge within -T/16 .. +T/16 of the input edge, for even taps).
+The search starts with sel on the tap s0 where it stood (0 after a start-up) for two
+cycles. Every tap's late is decided on two successive samples of that tap that agree
+(issue 13, part 4): a glitch of one sample never moves the chosen tap.
 
-Each decision on two agreeing samples (issue 13, part 4: the direction on s0's two samples,
-the change on the next tap's) was built and tried in acquisition_2g attempt 3 and not
-taken: the loop still settles from the park while the search runs, late for a tap near
-the threshold then changes between two samples, and the search started again: 57.0 ns at
-ff_hot at 2.0 GHz, 4 ns over main (the record "acquisition_2g, attempt 3"). The scan's lag
-reads are on two agreeing samples.
+- s0 is decided first (its two samples come while sel still stands on it and just after
+  it moved on): late(s0) = 0, sel walks up looking for the first 1 (k); late(s0) = 1, it
+  walks down looking for the first 0 (k - 1).
+- Each sample comes back two edges after sel stood on its tap (one synchroniser flop). On
+  the first sample of the tap being decided, sel moves on to the next tap when the sample is
+  like the run being walked (before the direction is known: in that sample's direction), so
+  that the second sample of this tap and the first of the next follow on successive edges:
+  two edges a tap. A first sample of the change holds sel on its tap for the second one.
+- k is the first tap decided unlike s0 going up (going down, the tap above the first one
+  decided 0); every tap between s0 and it has been decided like s0, and the tap next to it
+  toward s0 among them. Four taps decided alike in one direction mean a run of five, so k
+  is then the next one (tap_none). locked rises on the edge that puts sel on k (k - 1 with
+  tap_rule), as before.
+- Two samples of one tap that disagree (a glitch, or the loop still moving while the
+  search runs) send sel back to that tap, which is then decided by the first sample that
+  agrees with the one before it (as the scan's lag reads): a disagreement costs edges,
+  never a wrong tap, and never starts the search again.
+
+With no glitch this takes 4 to 10 edges from the entry to S_TAP (one more with tap_rule)
+for runs of 3, 4 or 5 taps, every phase of the tree and every s0; today's single-sample
+search took 3 to 6. From s0 = 0 (a start-up) over the testbench's 16 tree phases the
+added lock time is 0 to 4 edges of clk_lg, 2.1 on average: 0 for k = 0, 1 for k = 1 and 7,
+2 for k = 2 and 6, 3 for k = 3, 4 for k = 4 and 5 (going up, d edges for k = s0 + d; going
+down, i - 1 for k = s0 - i + 1), 2 ns an edge at 4.0 GHz and 4 ns at 2.0 GHz (run
+/work/runs/C/cost, cost.py: both rules replayed on the testbench's tap model; no single
+glitch on any sample of those searches moves the tap). At 2.0 GHz much of it is hidden
+where locked waits for win_ok after the search (the loop's ringing after the park:
+1 to 3 edges in the runs of the record "acquisition_2g, attempt 3"); at 4.0 GHz, where
+win_ok is there before the search ends, it adds in full. No transistor run of it was made
+here.
+
+Two cheaper-looking versions were weighed and not taken. The one tried in acquisition_2g
+attempt 3 (the direction on s0's two samples, the change confirmed by the next tap's
+sample, a disagreement starting the search again) cost 4 ns at ff_hot at 2.0 GHz when the
+loop's settling changed late(s0) between its samples (57.0 ns against 53.0, the record
+"acquisition_2g, attempt 3"), and it does not stop every glitch: a single glitch at the
+tap before k (a false 1) or at k (a false 0) still moves the tap by one, since the
+neighbour's sample agrees with the wrong reading. A full-speed walk that re-reads only
+the two taps of the change (k - 1 and k) costs a fixed 3 edges going up (2 going down),
+more than the rule above for the nearer half of the taps and one edge less only for
+k = 4 and 5.
+
+### Tap tracking
+
+The tile's tree changes its delay with the tile's supply and temperature while the input
+stays, so the tap chosen once drifts out of its half tap. In S_LOCKED with locked high the
+controller keeps reading `late` and `over` of the tap that sel stands on (one sample of each
+a cycle, through their synchroniser flops):
+
+- late = 0 (x < -T/16: the return edge early) on TRK_CNT (4) successive samples steps sel by
+  +1 (mod 8: 7 -> 0), a later tap;
+- over = 1 (x > +3T/32: the return edge late) on TRK_CNT successive samples steps sel by -1
+  (0 -> 7), an earlier tap;
+- a sample in the window (late = 1, over = 0) clears both counts, and so does a sample with
+  late = 0 and over = 1 together (not a physical reading near the window: a glitch or a
+  decision still settling);
+- after a step the counts start again only after BLANK (4) cycles: the samples seen on the
+  BLANK edges after the step are ignored, so the first one counted is of the new tap (the
+  sample seen on edge n belongs to the select set on n - 2). With the reset values a
+  tracking step follows the previous one no sooner than BLANK + TRK_CNT = 8 edges (16 ns
+  at 4.0 GHz, about 2 ps of tree drift a nanosecond at 31 ps a tap; the tree row's ramp is
+  0.06 ps/ns).
+
+The window is 1.25 taps wide, wider than the largest adjacent tap spacing at today's lock
+codes (about +15 % of T/8): a step from just outside one edge of the window lands inside
+it (x + T/8 < +3T/32 after a +1 from x just below -T/16; x - T/8 > -T/16 after a -1 from x
+just above +3T/32), so no step undoes the last one: the hysteresis is the window's T/32 on
+each side of the nearer tap's half tap.
+
+Where the interface leaves the rule open, the controller decides so, for these reasons:
+
+- **Only while locked is high** (not in S_LOCKED before locked has risen, nor with lol set):
+  the taps lie at their nominal phases only with D = T; while the loop still settles after
+  the tap search the readings move with the line, not the tree, and a step then would
+  chase the loop's ringing.
+- **The counts start again after any move**: a move of sel (a tap step, the walk to a
+  forced or rule tap) or of the band code (a drift step moves every tap by a cell's share,
+  a forced band walk), and the entry to S_LOCKED, load the same blanking; the counts also
+  clear when tracking is off. One rule for every move keeps a step's evidence all of one
+  tap and one band.
+- **Off with CTRL.tap_rule**: sel then stands on k - 1, whose own window the two decisions
+  do not see (they would call it early and step it back to k at once); the user's rule
+  holds. **Off with CTRL.force_tap** (the interface): sel is the user's.
+- **CTRL.ttrk_dis** (bit 4) switches tap tracking off; CTRL.track_dis (bit 3) stays the
+  band's drift tracking only. The two are independent: the tree and the line drift for
+  different reasons.
+- **TRK_CNT is a register**, FTAP[7:4] (next to the forced tap, whose field leaves [7:3]
+  free), clamped to 2..15: no tap step on one sample (issue 13 part 4: decisions on
+  filtered samples). Its reset value is the parameter TRK_CNT (4).
+- **The step moves the chosen tap**: TAP (0xB) reads the tap that sel now follows (k, and
+  k - 1), so a restart of tracking after force_tap or tap_rule is cleared comes back to it.
+  LATEV keeps the last search's samples.
+- **locked does not fall on a tracking step**: a tap step leaves the main loop as it is
+  (sel only picks the output tap), so the lock detector and its counts run on.
 
 ### Lock detector
 
@@ -268,13 +355,14 @@ together and never rise together.
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
 the release):
 
-- no scan (4.0 GHz): N = ACQ_SETTLE + (3 to 6) <= 11: at most 22 ns after the release
-  (edge 1 comes up to one cycle after it);
+- no scan (4.0 GHz): N = ACQ_SETTLE + (4 to 10) <= 15 (16 with tap_rule): at most 32 ns
+  after the release (edge 1 comes up to one cycle after it); the search on single samples
+  gave N <= 11;
 - with a scan started on edge M: the pick on M + 3 (two agreeing reads; up to M + 1 +
   PROBE_READS = M + 5 after disagreeing ones), the tap search's entry on max(M +
   SCAN_SETTLE - 1, pick) after a PROBE pick and max(M + SCAN_SETTLE - 1, pick + 1) after a
-  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 6 = M + 12 (M + 10 without a
-  disagreeing read); win_ok can come later than the tap search (the lock detector's
+  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 11 = M + 17 (M + 14 without a
+  disagreeing read and tap_rule; M + 12 with the single-sample search); win_ok can come later than the tap search (the lock detector's
   counts start again after the park: LOCK_CNT = 3 samples in the window, the first seen
   on the second edge after the release). M is 3 at 2.0 GHz at tt and the fast corners
   (the early rule), 4 or 5 at the slow corners (three samples). Figures by corner:
@@ -292,7 +380,7 @@ cycles, against about a nanosecond for the park (cells/cp.sp).
 The lock detector leaves these edges as they are where win_ok is there when sel reaches
 the chosen tap (its counts run from the release: at 4.0 GHz the loop is in the window
 from about edge 4 or 5, so LOCK_CNT = 3 samples are in by edge 6 or 7, before the tap
-search ends on edge 9 to 12); otherwise locked rises on the first edge with win_ok.
+search ends on edge 9 to 15); otherwise locked rises on the first edge with win_ok.
 A re-acquisition after a loss takes RST_CYCLES (or the taps from sel to 0, if more)
 plus the start-up's edges from the release: in the testbench 2.0 -> 4.0 GHz locks 12
 edges after the restart's release (14 to 16 after the loss), 4.0 -> 2.0 GHz 14 edges
@@ -304,17 +392,17 @@ SHARE_WT) + 1 = 12 cycles ("Loss by share").
 ## Registers
 
 The map, with each field's address, bits, reset value, access, clamp and meaning, is
-docs/registers.md: control (restart, clr_lol, tracking off, tap rule, manual band and
-tap), the timing counts as registers whose reset values are the parameters (ACQ_SETTLE,
-SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT, RETRY, L_START, SHARE_WT,
-SHARE_DEPTH; clamped writes; RST_CYCLES, FAR_STEPS, PROBE_READS and the probe and band codes
+docs/registers.md: control (restart, clr_lol, drift tracking off, tap tracking off, tap
+rule, manual band and tap), the timing counts as registers whose reset values are the
+parameters (ACQ_SETTLE, SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT,
+RETRY, L_START, SHARE_WT, SHARE_DEPTH, TRK_CNT in FTAP[7:4]; clamped writes; RST_CYCLES, FAR_STEPS, PROBE_READS and the probe and band codes
 are parameters only), status (locked, lol, flags, state, band code, tap, the last search's
 late samples), the lock detector's flags and sticky events (write 1 to clear: loss_seen,
 harm_seen, share_seen) and the saturating loss count. Writes during the logic's reset
 (rst_n low and the two edges after its release) are ignored. The host's reg_* are taken
 on clk_lg, the input divided by 8, whose period moves with the input. A CTRL write with a
-pulse bit (clr_lol, restart) leaves force_band, force_tap, tap_rule and track_dis as they
-were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and limit counts and
+pulse bit (clr_lol, restart) leaves force_band, force_tap, tap_rule, track_dis and ttrk_dis
+as they were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and limit counts and
 clears the blanking. The count of failed acquisitions saturates at 3 and is compared in
 three bits (RETRY = 3 cannot wrap).
 
@@ -323,13 +411,14 @@ three bits (RETRY = 3 cannot wrap).
 - With force_tap set at start-up, locked rises (once win_ok is there) while sel may
   still walk to the forced tap; with tap_rule written after lock, sel steps to k - 1
   with locked high.
-- The lock detector watches the main detector's error only; a lock on a wrong tap (the
-  skew decision's `late` misread: the tap search decides on single samples) is not
-  detected.
-- The tap search takes the first tap at which late turns 0 -> 1 with the skew decision's
-  fixed threshold (about -16 ps): below 4.0 GHz the chosen tap can leave the return edge
-  up to T/8 - 16 ps late (issue 13, part 3; the testbench's tap model now uses the -16 ps
-  threshold at every frequency).
+- The lock detector watches the main detector's error only; a tap out of its window is
+  corrected by tap tracking (once locked is high), not flagged.
+- The nearer tap rests on the skew decision's threshold following -T/16 (dotap_skewhc,
+  cells/dotap.sp) and on even taps: with an adjacent spacing off T/8 the first tap with
+  late = 1 can lie up to the spacing's excess beyond +T/16 (inside the tracking window,
+  which is 1.25 taps wide).
+- Tap tracking counts successive samples only: a glitch every TRK_CNT samples or so on a
+  tap just outside its window delays the step (it never makes one).
 - Within S_LOCKED before locked has risen, the share bucket and the run rules count the
   samples of a loop that still rings after the park: a ringing loop whose bad share stays
   above 1/4 for about 11 samples after the tap search ends is a (failed) acquisition.
@@ -360,11 +449,13 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 192 cases, each against the exact edge that the sequence above gives and
+expected edge): 202 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
 line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
 after a scan, in S_LOCKED before locked rose; the slow limit), 96 tap phases with runs of
-3, 4 and 5 taps (the tap model's threshold -16 ps at every period, dotap_skewdec's), locks
+3, 4 and 5 taps (the tap model's decisions at -T/16 and +3T/32; the expected tap is the
+specification's nearer tap, the one whose return edge lies nearest the input edge, not the
+controller's rule; the search's edges from a replay of its rule), locks
 above the window and the tracking steps down that follow, vc_lo pulses of two and of three
 samples after the first samples, vc_lo in the first real sample (the early rule:
 BAND_LONG; PROBE with the tap search on the pick), vc_lo from 1.1 cycles after the release
@@ -396,8 +487,19 @@ written) gives locked on every edge and the outcome of every loss, with a refere
 drift tracking that gives the edge of every drift step and of every far-drift loss; and,
 from the definition of Locked rather than the controller's rule, locked low once every
 sample has been bad (a window flag set or hdet = 0, read from the flags) for
-ceil(4 SHARE_DEPTH / SHARE_WT) successive samples in S_LOCKED. It takes about 110 s of one
-core. It is a design aid, not yet a sign-off bench: the logic bench row stands in
+ceil(4 SHARE_DEPTH / SHARE_WT) successive samples in S_LOCKED. Issue 13's tap tracking and
+the search's filter (appended cases): forced decisions (TRK_CNT - 1 samples of either kind:
+no step; TRK_CNT early samples: +1 on the edge that sees the last, TAP following; over held:
+-1 steps BLANK + TRK_CNT edges apart through 0 -> 7; late = 0 held: +1 through 7 -> 0; late
+= 0 with over = 1: no step, and it breaks both runs; a window sample breaks a run;
+ttrk_dis, force_tap and tap_rule: no step; the first step TRK_CNT edges after the write
+that clears ttrk_dis; TRK_CNT = 2), locked high and S_LOCKED through every step; the
+model's tree drifting later by 1.36 taps, earlier by 2.88 and back (one direction of step
+a leg, the return edge in the window after each, back on the first tap), the hysteresis
+(x just inside either edge of the window: no step; just outside: one step and none back);
+one late glitch on each sample that the tap search reads, one start-up each, for seven
+tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s of one core
+(run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
 PROBE_READS, RETRY) and expects each to fail. tests/mutants/ holds 60 deliberate

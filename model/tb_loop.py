@@ -3,7 +3,7 @@ the analog part of model/core.py, one logic cycle at a time.
 
 Each cycle (from clk_lg's rising edge m-1 to edge m): the analog part runs its input edges
 with the controller's outputs as read after edge m-1 (and after any change of rst_n inside
-the cycle); its flag changes (lag, late, vc_hi, vc_lo, hdet, lag_w, lead_w) are applied to
+the cycle); its flag changes (lag, late, over, vc_hi, vc_lo, hdet, lag_w, lead_w) are applied to
 the controller at their own times, each half cycle's changes together at the time of the
 latest of them (the flops sample only at clk_lg's edges, so the values at the edges are
 exact); a change that falls within meta_ps before an edge of clk_lg is resolved at random

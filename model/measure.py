@@ -420,14 +420,20 @@ def flags_deck(env):
 # x > theta_lo = -(c_lo + H)) and dotap_skewov (over, 1 for x > theta_hi = c_hi + 1.5 H),
 # x = t(ret) - t(clk), on a set bias: cells/bias.sp on vctrl at SKEW_CODE's SKEW_FIN_GHZ lock
 # point (the corner's line table), the band bits of SKEW_CODE's cells 1 and 5. Each
-# decision's offset steps SKEW_STEP a cycle over SKEW_N cycles from its own start, about
-# -T/16 and +3T/32 at 4.0 GHz (at the lock point H = T/16 on the model's tables), with
-# 30 ps to spare each side: theta is read to +-0.5 ps.
-SKEW_DECISIONS = (("late", "dotap_skewhc", -46e-12), ("over", "dotap_skewov", -6e-12))
+# decision's offset steps SKEW_STEP a cycle over SKEW_N cycles from SKEW_SPARE before its
+# nominal threshold (SKEW_DECISIONS: the threshold as a share of the period, -T/16 and
+# +3T/32, where H = T/16 at the lock point on the model's tables), so 15 ps to spare each
+# side: theta is read to +-0.5 ps. The constants come from (SKEW_CODE, SKEW_FIN_GHZ); the
+# same deck at SKEW_CHECKS (band code, GHz: the 2.0 GHz lock of code 20, a code that the
+# park scan picks) checks them where its bands are measured at the corner's temperature:
+# err_lo_ps, err_hi_ps = the measured threshold less the model's -(c_lo + H), c_hi + 1.5 H.
+SKEW_DECISIONS = (("late", "dotap_skewhc", -1.0 / 16), ("over", "dotap_skewov", 3.0 / 32))
 SKEW_STEP = 1e-12
-SKEW_N = 61
+SKEW_N = 31
+SKEW_SPARE = 15e-12
 SKEW_CODE = L_START
 SKEW_FIN_GHZ = 4.0
+SKEW_CHECKS = ((20, 2.0),)
 
 
 def skew_instance(name, subckt, clk, ret, out, bits_a, bits_c):
@@ -454,11 +460,13 @@ def skew_instance(name, subckt, clk, ret, out, bits_a, bits_c):
     return f"{name} " + " ".join(nodes) + f" {subckt}"
 
 
-def skew_deck(env, vset):
-    """Deck "skew": the two skew decisions on the bias at vset (V)."""
+def skew_deck(env, vset, code=SKEW_CODE, fin_ghz=SKEW_FIN_GHZ, name="skew"):
+    """Deck "skew": the two skew decisions on the bias at vset (V), band code `code`'s cells 1
+    and 5, the offsets about the thresholds at fin_ghz."""
     from model.core import band_word
     vdd = env["vdd"]
-    word = band_word(SKEW_CODE)
+    per = 1e-9 / fin_ghz
+    word = band_word(code)
     b1, b5 = (word >> 3) & 7, (word >> 15) & 7
     lvl = lambda b, k: "vhi" if (b >> k) & 1 else "0"
     bits_a = [lvl(b1, k) for k in range(3)]
@@ -466,9 +474,14 @@ def skew_deck(env, vset):
     ref = [FLAG_T0 + k * FLAG_PER for k in range(SKEW_N)]
     parts = [f"Vset vset 0 {vset:.6f}", "Xbias vset vbn vbp vdd 0 bias",
              "Cn_vbn vbn 0 {cnet}", "Cn_vbp vbp 0 {cnet}", "Vhi vhi 0 {vdd}",
+             # the bias's load as in the IP: the whole line's starving gates (input low) and
+             # the pump's reference mirror, as benches/model/blocks.sp
+             "Vin in 0 0", "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", line_instance(),
+             "Xcp 0 0 0 vset vbp vdd 0 cp m=8",
              f"Vsc sclk 0 {pwl_clock(ref, vdd)}", "Cn_sclk sclk 0 {cnet}"]
     found = {}
-    for out, subckt, x0 in SKEW_DECISIONS:
+    for out, subckt, share in SKEW_DECISIONS:
+        x0 = round((share * per - SKEW_SPARE) * 1e12) * 1e-12
         if not has_subckt(ROOT / "cells" / "dotap.sp", subckt):
             raise Failed(f"cells/dotap.sp has no {subckt}: {out} is not measured")
         ret = [t + x0 + k * SKEW_STEP for k, t in enumerate(ref)]
@@ -478,10 +491,10 @@ def skew_deck(env, vset):
         found[out] = [x0 + k * SKEW_STEP for k in range(SKEW_N)]
     subs = common(env) | {"TITLE": "the skew decisions late and over on a set bias",
                           "PARTS": "\n".join(parts), "TSTOP": f"{ref[-1] + 300e-12:.5e}",
-                          "WRDATA": "wrdata skew.dat v(sclk) v(vbn) v(vbp) "
+                          "WRDATA": f"wrdata {name}.dat v(sclk) v(vbn) v(vbp) "
                           + " ".join(f"v({o})" for o, _, _ in SKEW_DECISIONS)}
-    return fill("flags.sp", subs), {"ref": ref, "x": found, "vset": vset, "code": SKEW_CODE,
-                                    "bands_1_5": (b1, b5)}
+    return fill("flags.sp", subs), {"ref": ref, "x": found, "vset": vset, "code": code,
+                                    "fin_ghz": fin_ghz, "bands_1_5": (b1, b5), "name": name}
 
 
 def read_skew(folder, env, info, cell_tab, vctrl):
@@ -490,13 +503,13 @@ def read_skew(folder, env, info, cell_tab, vctrl):
     deck's bias from the line's table as the model reads it (model/core.py's Grid: PCHIP on
     the 0.5 mV grid, both stages at vset), c_lo = -theta_lo - H, c_hi = theta_hi - 1.5 H."""
     from model.core import Grid
-    cols = wrdata(folder / "skew.dat")
+    cols = wrdata(folder / f"{info['name']}.dat")
     t, vh = cols["time"], 0.5 * env["vdd"]
     samples = np.array(info["ref"]) + 200e-12
     b1, b5 = info["bands_1_5"]
     cell = lambda b: Grid(vctrl, cell_tab[b], False, f"line.cell_ps band {b}")(info["vset"])
     h = 0.25 * (cell(b1) + cell(b5))
-    out = {"h_ps": h, "vctrl": info["vset"], "code": info["code"], "fin_ghz": SKEW_FIN_GHZ,
+    out = {"h_ps": h, "vctrl": info["vset"], "code": info["code"], "fin_ghz": info["fin_ghz"],
            "x_step_ps": SKEW_STEP * 1e12}
     for name, _, _ in SKEW_DECISIONS:
         flags = sampled(t, cols[name], samples) > vh
@@ -978,6 +991,15 @@ def measure(scope="model", out=None, jobs=2, note=""):
         chosen["cell"] = cell
         text, chosen["skew"] = skew_deck(env, vset)
         more["skew"] = text
+        chosen["checks"] = []
+        for code, fin in SKEW_CHECKS:
+            q, r = divmod(code, 8)
+            v = lock_vctrl(vctrl, cell, code, 1e3 / fin) if q in first and (not r or min(q + 1, 7) in first) else None
+            if v is not None:
+                name = f"skew_c{code}"
+                text, info = skew_deck(env, v, code, fin, name)
+                more[name] = text
+                chosen["checks"].append(info)
         return more
     follow[name_of(here)] = after_corner
 
@@ -1034,6 +1056,14 @@ def measure(scope="model", out=None, jobs=2, note=""):
     offset = mism - zero_charge
     fl = read_flags(folder, env, flags_info)
     sk = read_skew(folder, env, chosen["skew"], chosen["cell"], vctrl)
+    sk["checks"] = []
+    for info in chosen["checks"]:
+        ck = read_skew(folder, env, info, chosen["cell"], vctrl)
+        h = ck["h_ps"]
+        sk["checks"].append({k: ck[k] for k in ("code", "fin_ghz", "vctrl", "h_ps", "theta_lo_ps",
+                                                 "theta_hi_ps", "c_lo_ps", "c_hi_ps")}
+                            | {"err_lo_ps": ck["theta_lo_ps"] + (sk["c_lo_ps"] + h),
+                               "err_hi_ps": ck["theta_hi_ps"] - (sk["c_hi_ps"] + 1.5 * h)})
     bl = read_blocks(folder, env, results["path"]["values"])
     bias = read_bias(folder, env, results["blocks"]["values"])
     vwin = read_vwin(env, results["vwin"]["values"], results["vwin_delay"]["values"])
@@ -1138,7 +1168,10 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "(half-way between the last 0 and the first 1); h_ps = a quarter of cells 1 "
                 "and 5's delays at vctrl on the line's table (the model's reading); c_lo_ps = "
                 "-theta_lo_ps - h_ps, c_hi_ps = theta_hi_ps - 1.5 h_ps: the model forms "
-                "theta_lo = -(c_lo + H), theta_hi = c_hi + 1.5 H with H at each edge's bias",
+                "theta_lo = -(c_lo + H), theta_hi = c_hi + 1.5 H with H at each edge's bias; checks: "
+                "the same deck at another code's lock point (code 20 at 2.0 GHz, where its "
+                "bands are measured at the corner's temperature), err_lo_ps and err_hi_ps the "
+                "measured thresholds less the model's there",
         "path": "benches/model/path.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
                 "clk_out rising at vdd/2",
         "div": "benches/model/path.sp: div8, ideal 4.0 GHz clock, clk rising -> clk_lg rising",

@@ -140,7 +140,7 @@ for the logic bench's cases.
 | win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
 | line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising (measured and kept in the file; the pattern detector does not use p4b, so the model no longer reads it) |
 | hdet.tap2_ps, tap3_ps, tap6_ps, tap7_ps, t_ck_ps | flags.sp | dotap_hdet with stand-ins of vcdl's detector dummies on ideal edges: each tap's edge swept -20 to +60 ps against p8's, the least offset from which the tap reads as the pattern's level (a single step each); t_ck_ps: p8's rise to the detector's output change |
-| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp, on a set bias: cells/bias.sp on vctrl fixed at band code 4's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), the band bits of code 4's cells 1 and 5, {cnet} on vbn and vbp; ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 61 cycles (late from -46 ps, over from -6 ps); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h |
+| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp, on a set bias: cells/bias.sp on vctrl fixed at band code 4's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), loaded as in the IP (the whole line's starving gates with its input low, the pump's reference mirror, {cnet} on vbn and vbp: without the line the decisions' switching kicked vbn by 7 to 13 mV and moved the 2.0 GHz threshold by 2 ps at tt, scratch runs /work/runs/B/skew_t2 against skew_t4), the band bits of code 4's cells 1 and 5; ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 31 cycles from 15 ps before the nominal -T/16 (late) and +3T/32 (over); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h. `skew.checks`: the same deck at band code 20's 2.0 GHz lock point (where its bands are measured at the corner's temperature: benches model and the full scope), err_lo_ps and err_hi_ps the measured thresholds less the model's -(c_lo + H) and c_hi + 1.5 H there |
 | path.t_mux_obuf_ps | path.sp | mux8 (select 0) -> obuf -> 20 fF with ideal taps; tap -> clk_out rising |
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |
 | tree.t_ps | path.sp | the loop bench's tree fixture (benches/tree.sp, tps = 200) on that clk_out, driven as in the loop bench; clk_out -> the tree's out rising at vdd/2, the median of the last six edges: the model's tree where a run names none |

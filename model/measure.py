@@ -391,11 +391,15 @@ def flags_deck(env):
     fb = [t + x for t, x in zip(ref, FLAG_X)]
     lockwin = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_lockwin")
     hdet = has_subckt(ROOT / "cells" / "dotap.sp", "dotap_hdet")
+    # in the order of the deck before the skew decisions left it (the detector, the window
+    # and harmonic parts, then the flop): the order of the same deck without dotap_skewdec
+    # with the flop's lines first failed its operating point at ff_cold ("Timestep too small"
+    # on xpd.refb; docs/failures/model_flags_op_order.md)
     parts = [f"Vref ref 0 {pwl_clock(ref, vdd)}", f"Vfb fb 0 {pwl_clock(fb, vdd)}",
-             "Ven en 0 pwl(0 0 500p 0 520p {vdd})", "Xpd ref fb en up dn vdd 0 pfd",
-             "Cn_up up 0 {cnet}", "Cn_dn dn 0 {cnet}",
-             f"Vfd fd 0 {flop_data(ref, vdd)}", "Xfq ref fd fqb vdd 0 div8_ff",
-             "Xfqi fqb fq vdd 0 inv", "Cn_fqb fqb 0 {cnet}", "Cn_fq fq 0 {cnet}"]
+             "Ven en 0 pwl(0 0 500p 0 520p {vdd})", "Xpd ref fb en up dn vdd 0 pfd"]
+    tail = ["Cn_up up 0 {cnet}", "Cn_dn dn 0 {cnet}",
+            f"Vfd fd 0 {flop_data(ref, vdd)}", "Xfq ref fd fqb vdd 0 div8_ff",
+            "Xfqi fqb fq vdd 0 inv", "Cn_fqb fqb 0 {cnet}", "Cn_fq fq 0 {cnet}"]
     if lockwin:
         parts.append(f"Xlw up dn lag_w lead_w vdd 0 dotap_lockwin {instance_params('dotap_lockwin')}\n"
                      "Xlg dn up lag_b vdd 0 div8_ff\nXlgi lag_b lag vdd 0 inv\n"
@@ -409,7 +413,7 @@ def flags_deck(env):
         text, hcols = hdet_parts(ref, vdd)
         parts.append(text)
     subs = common(env) | {"TITLE": "thresholds of the lock window and the harmonic detector, "
-                          "the decision flop's delay", "PARTS": "\n".join(parts),
+                          "the decision flop's delay", "PARTS": "\n".join(parts + tail),
                           "TSTOP": f"{ref[-1] + 300e-12:.5e}",
                           "WRDATA": "wrdata flags.dat v(ref) v(fq)"
                           + (" v(lag_w) v(lead_w)" if lockwin else "") + hcols}

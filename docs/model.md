@@ -202,6 +202,18 @@ its p_k and falls half a period later plus the falling edge's excess delay throu
 stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays, read at
 the edge's bias); the output path adds the same t_mux_obuf_ps to both edges (its falling
 delay is not measured apart), so the widths are the mux's.
+Measured at tt (bench model, run /work/runs/B/gen_tt/bench, the controller of w-C's
+fa27f52 with the tap tracking and the tap search on two agreeing samples): skew.c_lo_ps 0.88
+and c_hi_ps 0.06 (theta_lo -16.5 ps and theta_hi +23.5 ps at band code 4's 4.0 GHz lock, H
+15.62 ps); at code 20's 2.0 GHz lock (H 31.25 ps) the model's thresholds lie -0.38 ps (late)
+and +0.56 ps (over) from the measured -32.5 and +47.5 ps; track_skew_ps 24.17, track_steps 4
+(two -1 as the tree's delay rises, two +1 as it falls back), track_min_pulse_ps 93.47 (a high
+pulse; the least pulse without a step, 121.3 ps, is the line's and mux's duty), the first
+`locked` 25.1 ns after the release, no unlocked cycle after it, 0.50 CPU s of the model run.
+The other rows there: ramp_err_ps 5.87, ramp_band_steps 1, bw_2g_mhz 169.1, bw_4g_mhz 160.9
+as in the README's tt figures; lock_4to2_ns 191.1 and lock_2to4_ns 53.3 (the README's 179.1
+and 49.3 with the controller before: the tap search on two agreeing samples takes its
+edges); cpu_s 839.9.
 
 ## How a phase step's response is measured (model/response.py)
 

@@ -203,7 +203,7 @@ stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delay
 the edge's bias); the output path adds the same t_mux_obuf_ps to both edges (its falling
 delay is not measured apart), so the widths are the mux's.
 Measured at tt (bench model, run /work/runs/B/gen_tt/bench, the controller of w-C's
-fa27f52 with the tap tracking and the tap search on two agreeing samples): skew.c_lo_ps 0.88
+48a3087 with the tap tracking and the tap search on two agreeing samples): skew.c_lo_ps 0.88
 and c_hi_ps 0.06 (theta_lo -16.5 ps and theta_hi +23.5 ps at band code 4's 4.0 GHz lock, H
 15.62 ps); at code 20's 2.0 GHz lock (H 31.25 ps) the model's thresholds lie -0.38 ps (late)
 and +0.56 ps (over) from the measured -32.5 and +47.5 ps; track_skew_ps 24.17, track_steps 4

@@ -257,6 +257,11 @@ def model_figures(folder, ppath, jobs=JOBS):
           f"there, {tr['sel_end']} at the end; steps +1 {tr['track_up']}, -1 {tr['track_down']}, other "
           f"{tr['track_other']}; least high pulse {tr['track_min_high_ps']:.2f} ps, low "
           f"{tr['track_min_low_ps']:.2f} ps; {tr['n_violations']} monitor violations")
+    st = tr.get("track_min_pulse_step")
+    if st:
+        print(f"# track: the least pulse ({'high' if tr['track_min_pulse_level'] else 'low'}) starts at "
+              f"{tr['track_min_pulse_at_ps'] / 1e3:.3f} ns; the nearest select change, {st['sel_from']} -> "
+              f"{st['sel_to']}, {st['dt_ps']:.2f} ps after its start")
     for k in ("track_skew_ps", "track_steps", "track_min_pulse_ps", "track_up", "track_down"):
         figs[k] = tr[k]
     figs["track_unlocked_cycles"] = tr["unlocked_cycles"]

@@ -639,7 +639,7 @@ def track_pulses(a, r, t_from):
     for t, v in out:
         if not tr or v != tr[-1][1]:
             tr.append((t, v))
-    hi, lo, n_sw = math.inf, math.inf, 0
+    hi, lo, at = math.inf, math.inf, None
     for (t0, v0), (t1, _) in zip(tr, tr[1:]):
         if t0 < t_from:
             continue
@@ -648,9 +648,24 @@ def track_pulses(a, r, t_from):
             hi = min(hi, w)
         else:
             lo = min(lo, w)
+        if at is None or w < at[1]:
+            at = (t0, w, v0)
+    # the select change nearest the least pulse (its time against the pulse's start)
+    near = None
+    if at is not None:
+        for j in range(1, len(segs)):
+            d = segs[j][0] - at[0]
+            if near is None or abs(d) < abs(near[0]):
+                near = (d, segs[j - 1][1], segs[j][1])
     switched = sum(1 for j in range(1, len(segs)) if segs[j][0] >= t_from)
-    return {"track_min_pulse_ps": min(hi, lo), "track_min_high_ps": hi, "track_min_low_ps": lo,
-            "track_sel_changes": switched, "track_out_edges": len(tr)}
+    out = {"track_min_pulse_ps": min(hi, lo), "track_min_high_ps": hi, "track_min_low_ps": lo,
+           "track_sel_changes": switched, "track_out_edges": len(tr)}
+    if at is not None:
+        out["track_min_pulse_at_ps"] = at[0]
+        out["track_min_pulse_level"] = at[2]
+    if near is not None:
+        out["track_min_pulse_step"] = {"dt_ps": near[0], "sel_from": near[1], "sel_to": near[2]}
+    return out
 
 
 async def _arm(s, a, hold, t_max):

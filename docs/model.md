@@ -214,6 +214,18 @@ The other rows there: ramp_err_ps 5.87, ramp_band_steps 1, bw_2g_mhz 169.1, bw_4
 as in the README's tt figures; lock_4to2_ns 191.1 and lock_2to4_ns 53.3 (the README's 179.1
 and 49.3 with the controller before: the tap search on two agreeing samples takes its
 edges); cpu_s 839.9.
+At ff_cold (run /work/runs/B/gen_ff_cold/bench, the same controller): c_lo_ps -0.12, c_hi_ps
+-0.94 (theta_lo -15.5, theta_hi +22.5 ps at code 4's 4.0 GHz lock; at code 20's 2.0 GHz lock
+the model's thresholds lie -0.38 and +1.56 ps from the measured -31.5 and +47.5 ps);
+track_skew_ps 23.20, track_steps 4 (two -1, two +1), first `locked` 17.1 ns after the
+release; track_min_pulse_ps 2.78: a runt high pulse, at the step 7 -> 0 (+1) as the tree's
+delay falls back, the select changing 2.78 ps after tap 7 rose, while tap 0 was low (the
+select changes at clk_lg's rise, t_div after an input edge, asynchronously to the taps: the
+model takes no clock-to-output delay of the logic and no decode delay of mux8, so where
+within a tap's edge the change falls is the model's, the hazard is the circuit's). The other
+rows there: ramp_err_ps 3.88, ramp_band_steps 1, bw_2g_mhz 242.2, bw_4g_mhz 235.6 as in the
+README's ff_cold figures; lock_4to2_ns 122.6 and lock_2to4_ns 49.2 (README 98.6 and 47.2);
+cpu_s 638.5.
 
 ## How a phase step's response is measured (model/response.py)
 

@@ -7,8 +7,13 @@ tap to its last tap less the input period, for the edge n that entered the line 
 edge n. The time reference is the first shifted edge n0 (the first input edge that the
 phase step moved): each edge is labelled u_n = t_n - t_n0, its input edge's time from the
 first shifted edge's (u = 0 for the first shifted edge). The baseline is the mean of e over
-the `n_base` edges before n0, and the response is x_n = e_n - baseline for n >= n0, over a
-window of `window_ps` from the first shifted edge.
+the `n_base` edges before n0 - 1, and the response is x_n = e_n - baseline for n >= n0, over
+a window of `window_ps` from the first shifted edge. Edge n0 - 1 is neither: it is in the
+line while the input moves (its last tap's edge comes with the first shifted input edge, and
+the detector compares the two), so whatever the step does on the input side during its
+flight lands on it; on transistors the skew decisions' half cells, which share the line's
+bias, move their charge kicks with clk_in's and fb_in's edges (docs/failures/
+agree_floor_edge_in_flight.md).
 
 Settling time (settling_time): the time from the first shifted edge at which |x| comes into
 the band for good, the band being SETTLE_SHARE (30 %) of a reference peak: the response's
@@ -103,9 +108,12 @@ def step_response(t_ps, e_ps, t_first_ps, n_base, window_ps):
     if abs(t[k0] - t_first_ps) > 0.25 * per:
         raise ResponseError(f"step_response: no edge within a quarter period of the first shifted "
                             f"edge at {t_first_ps:.3f} ps (nearest {t[k0]:.3f} ps)")
-    if k0 < n_base:
-        raise ResponseError(f"step_response: {k0} edges before the step, {n_base} wanted for the baseline")
-    base = float(np.mean(e[k0 - n_base:k0]))
+    # the baseline's edges: n_base edges before n0 - 1, the edge in flight at the step
+    b0, b1 = k0 - 1 - n_base, k0 - 1
+    if n_base and b0 < 0:
+        raise ResponseError(f"step_response: {k0} edges before the step, {n_base} wanted for the "
+                            f"baseline before the edge in flight")
+    base = float(np.mean(e[b0:b1])) if n_base else float(e[k0 - 1]) if k0 else 0.0
     u = t[k0:] - t[k0]
     # the window's edges: u up to window_ps, within a quarter period (the edges' times are
     # interpolated crossings: u of the window's last edge is window_ps only to rounding)
@@ -117,7 +125,7 @@ def step_response(t_ps, e_ps, t_first_ps, n_base, window_ps):
     gaps = np.diff(u)
     if len(gaps) and gaps.max() > 1.5 * per:
         raise ResponseError(f"step_response: an edge is missing in the window (a gap of {gaps.max():.1f} ps)")
-    floor = float(np.max(np.abs(e[k0 - n_base:k0] - base))) if n_base else 0.0
+    floor = float(np.max(np.abs(e[b0:b1] - base))) if n_base else 0.0
     return {"u_ps": u, "x_ps": x, "base_ps": base, "floor_ps": floor, "k0": k0,
             "period_ps": float(np.median(gaps)) if len(gaps) else per}
 

@@ -175,6 +175,19 @@ class StepResponse(unittest.TestCase):
         with self.assertRaises(rsp.ResponseError):
             rsp.figures(r["u_ps"], r["x_ps"], s, T, 2000.0, share=0.02, floor_ps=r["floor_ps"])
 
+    def test_edge_in_flight(self):
+        # the edge before the first shifted one is in the line while the input moves: a
+        # deviation on it enters neither the baseline nor the floor
+        g, s, c = 0.157, 60.0, 2.0
+        n_pre = 40
+        t = np.arange(n_pre + 100) * T
+        e = np.concatenate([np.full(n_pre, c), c + first_order(g, s, 100)])
+        e[n_pre - 1] += 1.0
+        r = rsp.step_response(t, e, n_pre * T, 12, 10000.0)
+        self.assertAlmostEqual(r["base_ps"], c, places=12)
+        self.assertEqual(r["floor_ps"], 0.0)
+        self.assertTrue(np.allclose(r["x_ps"], first_order(g, s, len(r["x_ps"])), atol=1e-12))
+
     def test_window_rounding(self):
         # edge times a few fs off the period's multiples (interpolated crossings): the
         # window's last edge is kept, and a window longer than the edges fails

@@ -51,8 +51,9 @@ def cases():
     # vc_lo pulses of two and three samples in the tap search (three start a scan).
     add("vc_lo_2_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=2)
     add("vc_lo_3_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=3)
-    # Flags forced in the settle after a park scan: one sample of vc_lo; two of vc_lo with
-    # vc_hi (neither is a filtered vc_lo).
+    # Flags forced in the settle after a park scan (its release from the park after a PROBE
+    # pick, or from S_REL): one sample of vc_lo; two of vc_lo with vc_hi (neither is a
+    # filtered vc_lo; each case's control run, two of vc_lo alone, steps +8).
     add("vc_lo_1_sample_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 1})
     add("both_flags_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 2, "VC_HI": 2})
     # Harmonic start: released at once from a control voltage that puts the line at two
@@ -82,9 +83,11 @@ def cases():
     add("reg_reserved", "reg_reserved", mutant=True, fin=4.0)
     add("reg_write_in_reset", "reg_write_in_reset", mutant=True, fin=4.0)
     add("reg_status", "reg_status", mutant=True, fin=2.0)
-    for st, fin in (("S_ACQ", 4.0), ("S_TAP", 4.0), ("S_LOCKED", 4.0), ("S_RESET", 4.0),
-                    ("S_SCAN", 2.0), ("S_REL", 2.0)):
-        add("restart_in_%s" % st, "restart", mutant=True, fin=fin, state=st)
+    # (S_REL follows a band pick only: the probe slower than the period, a line 1.3 times the
+    # tt tables at 2.0 GHz; at 1.0 the scan picks PROBE and releases from the park)
+    for st, fin, scale in (("S_ACQ", 4.0, 1.0), ("S_TAP", 4.0, 1.0), ("S_LOCKED", 4.0, 1.0), ("S_RESET", 4.0, 1.0),
+                           ("S_SCAN", 2.0, 1.0), ("S_REL", 2.0, 1.3)):
+        add("restart_in_%s" % st, "restart", mutant=True, fin=fin, state=st, **({"scale": scale} if scale != 1.0 else {}))
     add("clr_lol", "clr_lol", mutant=True, fin=2.0)
     add("force_band", "force_band", mutant=True, fin=4.0, code=12)
     add("force_band_down", "force_band", mutant=True, fin=2.0, code=3)

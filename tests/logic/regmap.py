@@ -23,16 +23,10 @@ STATE_NAMES = ("S_RESET", "S_ACQ", "S_SCAN", "S_REL", "S_TAP", "S_LOCKED")
 LOSS_SEEN, HARM_SEEN, LOL_RETRY, SHARE_SEEN = 1, 2, 4, 0x80
 
 # The park scan (the RTL's parameter defaults, read from rtl/dotap_ctrl.sv): its one probe
-# (PROBE), the code picked when the probe is slower than the period (BAND_FAST, or
-# BAND_LONG below), and when it is not (the probe itself).
-_PROBE, _BAND_FAST, _BAND_LONG = scan_codes(Path(__file__).resolve().parents[2] / "rtl" / "dotap_ctrl.sv")
-PROBES = (_PROBE,)
-PICKS = (_BAND_FAST,)
-PICK_NONE = _PROBE
-# The code picked in place of PICKS by a scan entered on the logic's first edge after the
-# release of rst_n (edge 3: a long period; BAND_LONG).
-PICKS_FIRST = (_BAND_LONG,)
-FIRST_EDGE = 3
+# (PROBE), the code picked when the probe is slower than the period (BAND_FAST, or BAND_LONG
+# after vc_lo in one of the first three samples after the release of rst_n, first
+# acquisition), and when it is not (the probe itself).
+PROBE, BAND_FAST, BAND_LONG = scan_codes(Path(__file__).resolve().parents[2] / "rtl" / "dotap_ctrl.sv")
 
 # Reset values of the rw registers (the RTL's parameter defaults).
 RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,

@@ -104,6 +104,9 @@ class BenchSession(Session):
         self.force_neg = {}
         self.force_pos = {}
         self.rec["state"] = []
+        self.rec["flags_pos"] = []  # the flags as the rising edge of each cycle samples them
+        self.rec["t_neg"] = []      # the time of each cycle's falling edge (the analog part's)
+        self.releases = []          # the times at which rst_n rose
         analog.edge_log = []
         self.lag_thr = analog.tau_lag_w + WIN_SLACK
         self.lead_thr = analog.tau_lead_w + WIN_SLACK
@@ -194,9 +197,14 @@ class BenchSession(Session):
         nq = len(self.write_q)
         head = self.write_q[0] if nq else None
         nr = len(self.rst_changes)
+        pending = list(self.rst_changes)
+        t_neg = self.a.clk_edges(self.m - 1)[1]
         prev = self.out
         await super().cycle()
         m = self.m - 1  # the edge just taken (its record's index)
+        self.releases += [t - self.base for t, v in pending[:nr - len(self.rst_changes)] if v]
+        self.rec["flags_pos"].append(sum(v << i for i, v in enumerate(self.cur)))
+        self.rec["t_neg"].append(t_neg)
         rst_ev = len(self.rst_changes) < nr or not self.rst
         if rst_ev:
             self.regs_reset()
@@ -327,9 +335,14 @@ class Case:
         return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule)" % (sk, lo, hi))
 
     def scan_checks(self, s):
-        """Each park scan's pick against the parked line's delays (a probe slower than the
-        period picks its band, regmap.PICKS, or regmap.PICKS_FIRST for a scan entered on the
-        logic's first edge after the release; none picks PICK_NONE), within 1 % of ambiguity."""
+        """Each park scan's pick against the parked line's delays, within 1 % of ambiguity: a
+        probe slower than the period (two reads of lag = 1) picks BAND_LONG when the scan is
+        of the first acquisition after the release of rst_n (no restart or loss since) and
+        vc_lo (and not vc_hi) was in one of the first three real samples after that release
+        (rtl/README.md, "Park scan": the first falling-edge and rising-edge samples and the
+        next one; `long_first3`), else BAND_FAST; a probe faster than the period picks PROBE.
+        At the ambiguity's edge any of these and BAND_FAST (PROBE_READS reads without two
+        agreeing) may come."""
         r = s.rec
         n = len(r["t"])
         i = 0
@@ -351,30 +364,53 @@ class Case:
                     # the park (a PROBE pick, rtl/README.md "Park scan"): the band at the release
                     pick = r["code"][j + 1]
                     per = r["per"][i]
-                    ok = set()
-                    amb = True
-                    # the entry's edge after the release of rst_n (edge 1 the first rising edge)
-                    e_in = sum(1 for tj in r["t"][:i + 1] if tj > s.t_release)
-                    # BAND_LONG follows vc_lo in the first three real samples after the release
-                    # (rtl/README.md, "Park scan"), which this check does not resolve: a scan
-                    # entered on edges FIRST_EDGE to FIRST_EDGE + 2 may pick either band
-                    # (signoff/pending, logic_bench)
-                    early = e_in <= R.FIRST_EDGE + 2
-                    for probe, band, band_first in zip(R.PROBES, R.PICKS, R.PICKS_FIRST):
-                        d = a.line_delay(core.band_word(probe), vp)
-                        cand = {band, band_first} if early else {band}
-                        if d > per * 1.01:
-                            ok |= cand
-                            amb = False
-                            break
-                        if d > per * 0.99:
-                            ok |= cand
-                    if amb:
-                        ok.add(R.PICK_NONE)
+                    long_p = self.first_acquisition(s, i) and self.long_first3(s, i)
+                    band = R.BAND_LONG if long_p else R.BAND_FAST
+                    d = a.line_delay(core.band_word(R.PROBE), vp)
+                    if d > per * 1.01:
+                        ok = {band}
+                    elif d > per * 0.99:
+                        ok = {band, R.BAND_FAST, R.PROBE}
+                    else:
+                        ok = {R.PROBE}
                     self.fig.setdefault("scan_picks", []).append(pick)
-                    self.check(pick in ok, "the scan picked code %d, the parked delays give %s" % (pick, sorted(ok)))
+                    self.fig.setdefault("scan_long", []).append(int(long_p))
+                    self.check(pick in ok, "the scan entered on cycle %d picked code %d, the parked delays give %s "
+                               "(D_park(%d) %.1f ps, T %.1f ps; %s)" % (
+                                   i, pick, sorted(ok), R.PROBE, d, per,
+                                   "vc_lo in the first three samples of the first acquisition: BAND_LONG"
+                                   if long_p else "no vc_lo in the first three samples, or not the first "
+                                   "acquisition: BAND_FAST"))
                 i = j + 1
             i += 1
+
+    @staticmethod
+    def release_before(s, i):
+        """The last release of rst_n before cycle i's rising edge (the analog part's time)."""
+        t = s.rec["t"][i]
+        rel = [tr for tr in s.releases if tr < t]
+        return rel[-1] if rel else None
+
+    def first_acquisition(self, s, i):
+        """No restart or loss (state S_RESET) between the last release of rst_n and edge i."""
+        r = s.rec
+        t_r = self.release_before(s, i)
+        return all(r["state"][q] != R.S_RESET for q in range(i) if r["t"][q] > t_r)
+
+    def long_first3(self, s, i):
+        """vc_lo and not vc_hi in one of the first three samples (falling or rising edges of
+        clk_lg, in time order) after the last release of rst_n before edge i."""
+        r = s.rec
+        t_r = self.release_before(s, i)
+        samples = []
+        for q in range(i):
+            if r["t_neg"][q] > t_r:
+                samples.append((r["t_neg"][q], r["flags"][q]))
+            if r["t"][q] > t_r:
+                samples.append((r["t"][q], r["flags_pos"][q]))
+        samples.sort()
+        lo = lambda f: (f >> core.VC_LO) & 1 and not (f >> core.VC_HI) & 1
+        return any(lo(f) for _, f in samples[:3])
 
     def end_figs(self, s):
         self.scan_checks(s)
@@ -403,7 +439,7 @@ async def k_start(k):
         # the period just above the parked delay of the scan's probe
         temp = temp_of(p, c)
         a0 = unscaled(p, c, temp)
-        d = a0.line_delay(core.band_word(R.PROBES[0]), float(p["park"]["v_park"]), temp)
+        d = a0.line_delay(core.band_word(R.PROBE), float(p["park"]["v_park"]), temp)
         c = dict(c, scale=(1000.0 / c["fin"]) / (c["t_over_park0"] * d))
         k.c = c
         k.fig["scale"] = round(c["scale"], 4)
@@ -1027,30 +1063,69 @@ async def tap_regs(k, s):
         k.check(lv == 0 or ones >= 4, "tap_none with LATEV 0x%02X (a change was seen)" % lv)
 
 
+def settling(r, q):
+    """After edge q the controller still acts on a filtered vc_lo as in the acquisition (the +8
+    step after a scan): S_ACQ or S_TAP, or S_LOCKED before locked has risen."""
+    return r["state"][q] in (R.S_ACQ, R.S_TAP) or (r["state"][q] == R.S_LOCKED and not r["locked"][q])
+
+
 async def k_pulse_after_scan(k):
     """Flags forced high for n falling-edge samples in the settle after a park scan's
     release, at 2.0 GHz: one sample of vc_lo, or vc_lo with vc_hi, is not a filtered vc_lo
-    and must not step the band by +8."""
+    and must not step the band by +8. The release after the scan is either path of attempt
+    3's scan (straight from the park after a PROBE pick, or after a cycle of S_REL after a
+    band pick); the forced samples are acted on (the filter's edge, two edges after the
+    second sample) while the controller still acquires (`settling`). A second run with the
+    same seeds and two samples of vc_lo alone at the same edges, a filtered vc_lo, must step
+    the band by +8 there: the scenario is reached."""
     c, p = k.c, k.p
-    a = analog(p, c)
-    s = await k.session(a)
-    r = s.rec
-    # the release after the scan: cp_rst falls after a cycle of pd_rst (S_REL)
-    ok = await s.run(400, until=lambda s_: len(s_.rec["t"]) > 2 and s_.rec["cp_rst"][-2] and s_.rec["pd_rst"][-2]
-                     and not s_.rec["cp_rst"][-1] and s_.rec["t"][-1] > k.t_rel + 8000)
-    if not k.check(ok, "no park scan"):
+
+    async def one(pulses):
+        a = analog(p, c)
+        s = await k.session(a)
+        r = s.rec
+
+        def released(s_):
+            # cp_rst falls on the last edge, after a scan (cp_rst with pd_rst low) since the release
+            if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= k.t_rel:
+                return False
+            return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > k.t_rel)
+        ok = await s.run(400, until=released)
+        if not k.check(ok, "no park scan and release after it"):
+            return s, None, None
+        code = r["code"][-1]
+        k.fig.setdefault("release_path", "S_REL" if r["pd_rst"][-2] else "park")
+        await s.run(1)
+        for f, n in pulses.items():
+            s.pulses[getattr(core, f)] = n
+        i_p = len(r["t"])  # the cycle whose falling edge takes the first forced sample
+        await s.run(4)
+        # samples of cycles i_p and i_p + 1 meet in the filter on edge i_p + 2 (the state after
+        # edge i_p + 1 acts on them)
+        k.check(settling(r, i_p + 1), "the forced samples came after the acquisition (state %s, locked %d, three "
+                "edges after the release): not the settle after the scan" % (
+                    R.STATE_NAMES[r["state"][i_p + 1]], r["locked"][i_p + 1]))
+        return s, code, i_p
+
+    # the control: two samples of vc_lo alone step the band by +8 on the filter's edge
+    s, code, i_p = await one({"VC_LO": 2})
+    if code is not None:
+        r = s.rec
+        k.fig["control_code"] = r["code"][i_p + 2]
+        k.check(r["code"][i_p + 2] == code + 8, "the control (two samples of vc_lo alone) left code %d -> %d on "
+                "the filter's edge, not +8: the forced samples are not where a filtered vc_lo acts" % (
+                    code, r["code"][i_p + 2]))
+    k.end_figs(s)
+    s, code, i_p = await one(c["pulses"])
+    if code is None:
         k.end_figs(s)
         return
-    code = r["code"][-1]
-    await s.run(1)
-    for f, n in c["pulses"].items():
-        s.pulses[getattr(core, f)] = n
-    i0 = len(r["t"])
-    il = await k.run_to_lock(s, 600.0, i0=i0)
-    k.lock_checks(s, il, r["t"][i0 - 1], 600.0)
+    r = s.rec
+    il = await k.run_to_lock(s, 600.0, i0=i_p)
+    k.lock_checks(s, il, r["t"][i_p - 1], 600.0)
     if il is not None:
-        k.check(all(x == code for x in r["code"][i0:il + 1]), "the band moved from %d (to %d) on %s" % (
-            code, max(r["code"][i0:il + 1]), c["pulses"]))
+        k.check(all(x == code for x in r["code"][i_p:il + 1]), "the band moved from %d (to %d) on %s" % (
+            code, max(r["code"][i_p:il + 1]), c["pulses"]))
     k.end_figs(s)
 
 

@@ -156,11 +156,51 @@ def cases():
     # 1/(SHARE_WT+1) (at 0.15 the glitches make a third of the samples bad, a loss by share)
     add("noise_locked_4g_r0.05", "noise", mutant=True, fin=4.0, rate=0.05, phase="locked")
     add("noise_locked_2g_r0.05", "noise", fin=2.0, rate=0.05, phase="locked")
-    # A CTRL write with clr_lol or restart leaves CTRL[3:0].
+    # A CTRL write with clr_lol or restart leaves CTRL[4:0].
     add("ctrl_keep_low_bits", "ctrl_keep", mutant=True, fin=4.0)
     # LSHARE (0xF): its reset value, read-back and clamps (the other registers' cases above).
     add("reg_lshare_reset", "reg_reset_values", mutant=True, fin=4.0, addrs=[15])
     add("reg_lshare_read_write", "reg_read_write", mutant=True, fin=4.0, addrs=[15])
+    # Tap tracking in lock (issue 13, part 3): the tree's delay ramped later and earlier by
+    # more than a tap (31.25 ps at 4.0 GHz, 62.5 ps at 2.0 GHz), the model row's profile
+    # (+60 ps over 1 us and back), and the same ramps with tap tracking off (CTRL.ttrk_dis) or
+    # the tap forced: no step.
+    for name, fin, ramps, mode, mut in (
+            ("track_later_4g", 4.0, [(2.0, 80.0)], None, True),
+            ("track_earlier_4g", 4.0, [(2.0, -80.0)], None, True),
+            ("track_later_2g", 2.0, [(3.0, 150.0)], None, False),
+            ("track_earlier_2g", 2.0, [(3.0, -150.0)], None, True),
+            ("track_there_and_back_4g", 4.0, [(1.0, 60.0), (1.0, -60.0)], None, False),
+            ("track_off_4g", 4.0, [(2.0, 80.0)], "ttrk_dis", True),
+            ("track_force_tap_4g", 4.0, [(2.0, -80.0)], "force_tap", True)):
+        add(name, "track", mutant=mut, fin=fin, ramps=[[sp * 1000.0, sz] for sp, sz in ramps],
+            mode=mode)
+    # Tap tracking's rule on forced samples of late and over in lock ("e" early: late = 0;
+    # "o" over = 1; "b" both; "w" in the window): one glitch, TRK_CNT - 1 and TRK_CNT
+    # samples, runs broken by a sample in the window or by both flags, TRK_CNT written (6, and
+    # the clamp to 2 from 1 and from 0), runs past a step (the blanking).
+    FT, TT = str(2), str(4)  # FTAP, TTRK (JSON keys)
+    for name, pat, regs, fin, mut in (
+            ("trk_glitch_over_4g", "o", {}, 4.0, True),
+            ("trk_glitch_late_4g", "e", {}, 4.0, True),
+            ("trk_over_3_4g", "ooo", {}, 4.0, True),
+            ("trk_over_4_4g", "oooo", {}, 4.0, True),
+            ("trk_late_3_4g", "eee", {}, 4.0, True),
+            ("trk_late_4_4g", "eeee", {}, 4.0, True),
+            ("trk_late_4_2g", "eeee", {}, 2.0, False),
+            ("trk_both_clears_4g", "ooobooo", {}, 4.0, True),
+            ("trk_window_clears_4g", "eeeweee", {}, 4.0, True),
+            ("trk_mixed_4g", "eeoeeoo", {}, 4.0, False),
+            ("trk_cnt6_5_4g", "ooooo", {FT: 0x60}, 4.0, True),
+            ("trk_cnt6_6_4g", "oooooo", {FT: 0x60}, 4.0, True),
+            ("trk_cnt_clamp1_4g", "ee", {FT: 0x10}, 4.0, True),
+            ("trk_cnt_clamp0_4g", "oo", {FT: 0x00}, 4.0, False),
+            # runs longer than TRK_CNT: BLANK samples ignored after each step (BLANK 4, and 6)
+            ("trk_blank_11_4g", "o" * 11, {}, 4.0, True),
+            ("trk_blank_12_4g", "o" * 12, {}, 4.0, True),
+            ("trk_blank6_14_4g", "e" * 14, {TT: 0x46}, 4.0, True),
+            ("trk_blank6_13_4g", "e" * 13, {TT: 0x46}, 4.0, False)):
+        add(name, "trk_pattern", mutant=mut, fin=fin, pattern=pat, regs=regs)
     # The start-up and step cases on the second parameter set (ff_cold), with the same
     # seeds and trees.
     for c in [c for c in out if c["kind"] in ("start", "step")]:

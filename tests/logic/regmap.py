@@ -10,9 +10,13 @@ from model.measure import scan_codes
 CTRL, FBAND, FTAP, TSET, TTRK, TLIM, TLOCK, LSTART = range(8)
 STATUS, STATE, BAND, TAP, LATEV, LDET, LOSSN, LSHARE = range(8, 16)
 
-# CTRL bits
-FORCE_BAND, FORCE_TAP, TAP_RULE, TRACK_DIS = 1, 2, 4, 8
+# CTRL bits (TRACK_DIS: the band's drift tracking off; TTRK_DIS: tap tracking in lock off)
+FORCE_BAND, FORCE_TAP, TAP_RULE, TRACK_DIS, TTRK_DIS = 1, 2, 4, 8, 0x10
 CLR_LOL, RESTART = 0x40, 0x80
+MODE_BITS = 0x1F  # CTRL[4:0], kept by a write with a pulse bit
+
+# FTAP: [2:0] the forced tap, [7:4] TRK_CNT (tap tracking's successive samples, at least 2)
+TRK_CNT_LEAST = 2
 
 # STATE[2:0]
 S_RESET, S_ACQ, S_SCAN, S_REL, S_TAP, S_LOCKED = range(6)
@@ -29,7 +33,7 @@ LOSS_SEEN, HARM_SEEN, LOL_RETRY, SHARE_SEEN = 1, 2, 4, 0x80
 PROBE, BAND_FAST, BAND_LONG = scan_codes(Path(__file__).resolve().parents[2] / "rtl" / "dotap_ctrl.sv")
 
 # Reset values of the rw registers (the RTL's parameter defaults).
-RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,
+RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 4 << 4,  # TRK_CNT, forced tap
          TSET: (4 << 4) | 5,      # SCAN_SETTLE, ACQ_SETTLE
          TTRK: (4 << 4) | 4,      # DWELL, BLANK
          TLIM: (4 << 4) | 8,      # HARM_CNT, LIMIT
@@ -37,7 +41,7 @@ RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 0x00,
          LSTART: (3 << 6) | 4,    # RETRY, L_START
          LSHARE: (8 << 4) | 3}    # SHARE_DEPTH, SHARE_WT
 # Bits that read back as written (the rest read 0).
-RW_MASK = {CTRL: 0x0F, FBAND: 0x3F, FTAP: 0x07, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,
+RW_MASK = {CTRL: MODE_BITS, FBAND: 0x3F, FTAP: 0xF7, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,
            TLOCK: 0xFF, LSTART: 0xFF, LSHARE: 0xFF}
 
 
@@ -48,14 +52,14 @@ def share(data):
 
 def written(addr, data, old=0):
     """What a rw register reads after `data` is written (the clamps of the map); `old`:
-    CTRL's value before (a write with clr_lol or restart leaves CTRL[3:0] as they were)."""
+    CTRL's value before (a write with clr_lol or restart leaves CTRL[4:0] as they were)."""
     data &= 0xFF
     if addr == CTRL:
-        return (old & 0x0F) if data & (CLR_LOL | RESTART) else data & 0x0F
+        return (old & MODE_BITS) if data & (CLR_LOL | RESTART) else data & MODE_BITS
     if addr == FBAND:
         return min(data & 0x3F, 56)
     if addr == FTAP:
-        return data & 0x07
+        return (max(data >> 4, TRK_CNT_LEAST) << 4) | (data & 0x07)
     lo_hi = {TSET: (4, 3), TTRK: (4, 1), TLIM: (1, 1), TLOCK: (1, 1), LSHARE: (1, 1)}
     if addr in lo_hi:
         lo, hi = lo_hi[addr]
@@ -63,3 +67,8 @@ def written(addr, data, old=0):
     if addr == LSTART:
         return (max(data >> 6, 1) << 6) | min(data & 0x3F, 56)
     raise ValueError(addr)
+
+
+def trk_cnt(ftap):
+    """TRK_CNT from FTAP's value (as read back)."""
+    return ftap >> 4

@@ -88,6 +88,16 @@ def tree_for_tap(a, word, v, temp, per, tap, theta, t_path):
     return tree
 
 
+def chosen_tap(r):
+    """The tap that the search chose: sel on the edge where locked first rose (locked rises on
+    the edge that puts sel on the chosen tap, or later; tap tracking steps only after it), or
+    the last sel when locked never rose."""
+    for j, x in enumerate(r["locked"]):
+        if x:
+            return r["sel"][j]
+    return r["sel"][-1]
+
+
 def _ceil_div(a, b):
     return -(-a // b)
 
@@ -116,10 +126,12 @@ class BenchSession(Session):
         self.out_from = None
         self.tap_free_until = -1  # sel may move while locked up to this cycle (a tap write)
         self.m_logic = None       # the logic's first active edge after the last release
+        self.last_move = None     # the last edge that moved sel or the band, or entered S_LOCKED
+        self.trk_steps = []       # tap tracking steps: (edge, +1 or -1)
 
     def regs_reset(self):
         """The registers that the monitors follow, at their reset values."""
-        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
+        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.FTAP, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
 
     def _note_write(self, m, addr, data):
         """A write taken on edge m."""
@@ -130,10 +142,51 @@ class BenchSession(Session):
             self.reg[R.CTRL] = R.written(R.CTRL, data, old)
             if (old ^ self.reg[R.CTRL]) & (R.FORCE_TAP | R.TAP_RULE):
                 self.tap_free_until = m + 8
-        elif addr == R.FTAP:
-            self.tap_free_until = m + 8
         elif addr in self.reg:
+            if addr == R.FTAP:
+                self.tap_free_until = m + 8
             self.reg[addr] = R.written(addr, data)
+
+    def track_monitor(self, m, prev, t_ns):
+        """Tap tracking (docs/registers.md, "Tap tracking"): with locked high before edge m, a
+        move of sel on edge m (not the walk after a tap write, nor with force_tap) is a
+        tracking step: one tap (mod 8), with ttrk_dis, force_tap and tap_rule clear; at least
+        TRK_CNT + BLANK edges after the last move of sel or of the band (TRK_CNT + BLANK - 1
+        after the entry to S_LOCKED); on TRK_CNT successive samples of late and over that ask
+        for it (late = 0 and over = 0 for +1, over = 1 and late = 1 for -1: the samples of the
+        rising edges m - TRK_CNT .. m - 1, which the logic sees on the next edge each); and
+        locked stays high on that edge."""
+        r = self.rec
+        band, sel, _, _, locked, _ = self.out
+        trk, blank = R.trk_cnt(self.reg[R.FTAP]), self.reg[R.TTRK] & 15
+        ctrl = self.reg[R.CTRL]
+        stepped = sel != prev[1]
+        st = r["state"]
+        # (a loss or a restart steps sel back to 0 from the edge that leaves S_LOCKED: not tracking)
+        if prev[4] and stepped and m > self.tap_free_until and not ctrl & R.FORCE_TAP and st[-1] != R.S_RESET:
+            d = 1 if (sel - prev[1]) % 8 == 1 else -1 if (sel - prev[1]) % 8 == 7 else 0
+            self.trk_steps.append((m, d))
+            what = "tracking: sel %d -> %d at %.1f ns" % (prev[1], sel, t_ns)
+            if ctrl & (R.TTRK_DIS | R.TAP_RULE):
+                self.viol.append((m, "%s with CTRL 0x%02X (ttrk_dis or tap_rule: no tracking)" % (what, ctrl)))
+            if d == 0:
+                self.viol.append((m, "%s: not one tap" % what))
+            if not locked:
+                self.viol.append((m, "%s: locked fell on the step" % what))
+            if self.last_move is not None and m - self.last_move < trk + blank:
+                self.viol.append((m, "%s: %d edges after the last move of sel or the band (at least TRK_CNT %d + "
+                                     "BLANK %d)" % (what, m - self.last_move, trk, blank)))
+            bits = lambda f: ((f >> core.LATE) & 1, (f >> core.OVER) & 1)
+            want = (0, 0) if d == 1 else (1, 1)
+            seen = [bits(f) for f in r["flags_pos"][max(0, m - trk):m]]
+            if d and (len(seen) < trk or any(x != want for x in seen)):
+                self.viol.append((m, "%s: the last %d samples of (late, over) %s do not ask for %+d (each %s)" % (
+                    what, trk, seen, d, want)))
+        # the moves that restart the counts: sel or the band moved, or the entry to S_LOCKED
+        if stepped or band != prev[0]:
+            self.last_move = m
+        elif len(st) > 1 and st[-1] == R.S_LOCKED and st[-2] != R.S_LOCKED:
+            self.last_move = m - 1
 
     def lock_bound(self):
         """Cycles that `locked` may stay high with the error beyond the window."""
@@ -240,13 +293,13 @@ class BenchSession(Session):
                                          self.out_from[1], self.out_allow)))
         else:
             self.out_run = 0
-        # state: locked implies S_LOCKED, and a still sel
+        # state: locked implies S_LOCKED
         if locked and st != R.S_LOCKED:
             self.viol.append((m, "state: locked in state %s at %.1f ns" % (
                 R.STATE_NAMES[st] if st is not None and st < 6 else st, t_ns)))
-        if (locked and prev is not None and prev[4] and sel != prev[1] and m > self.tap_free_until
-                and not self.reg[R.CTRL] & R.FORCE_TAP):
-            self.viol.append((m, "state: sel moved %d -> %d while locked at %.1f ns" % (prev[1], sel, t_ns)))
+        # tracking: in lock sel moves only by tap tracking steps
+        if prev is not None:
+            self.track_monitor(m, prev, t_ns)
         # lol: falls only on clr_lol or reset
         if prev is not None and prev[5] and not lol:
             clr = taken is not None and taken[0] == R.CTRL and taken[1] & R.CLR_LOL
@@ -321,18 +374,22 @@ class Case:
         return False
 
     def skew_ok(self, s, per, rule=0):
-        """The return edge after the tap rule: in [theta, theta + the next cell's delay)
-        (k - 1: a cell earlier), with 3 ps of slack; the widest cell of the line bounds it."""
-        th = float(self.p["skew"]["theta_ps"])
+        """The return edge after the tap rule: in [theta_lo, theta_lo + the next cell's delay)
+        (k - 1 with tap_rule: a cell earlier, and no tap tracking), with 3 ps of slack, the
+        widest cell of the line bounding it; with tap tracking on, the tracking window
+        [theta_lo, theta_hi) is held too. theta_lo and theta_hi: the model's skew decisions
+        (late, over) at the line's present band and bias."""
         sk = s.rec["skew"][-1]
         a = s.a
         word = s.out[0]
+        th_lo, th_hi, _ = a.skew_thresholds(word)
         cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
-        lo, hi = th - 3.0, th + cmax + 3.0
+        lo, hi = th_lo - 3.0, max(th_lo + cmax, th_hi) + 3.0
         if rule:
-            lo, hi = lo - cmax, hi - cmax
-        self.fig["skew_ps"] = round(sk, 2)
-        return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule)" % (sk, lo, hi))
+            lo, hi = th_lo - cmax - 3.0, th_lo + 3.0
+        self.fig.update(skew_ps=round(sk, 2), theta_lo_ps=round(th_lo, 2), theta_hi_ps=round(th_hi, 2))
+        return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule%s)" % (
+            sk, lo, hi, "" if rule else ", or the tracking window"))
 
     def scan_checks(self, s):
         """Each park scan's pick against the parked line's delays, within 1 % of ambiguity: a
@@ -462,7 +519,7 @@ async def k_start_code(k):
     scale = per / a0.line_delay(word, vm, temp)
     a1 = core.Analog(p, fin=c["fin"], scale=scale, temp=temp)
     a1._check_temp(0.0)
-    tree = tree_for_tap(a1, word, vm, temp, per, c["tap"], float(p["skew"]["theta_ps"]),
+    tree = tree_for_tap(a1, word, vm, temp, per, c["tap"], a1.skew_thresholds(word, vm, vm, temp)[0],
                         float(p["path"]["t_mux_obuf_ps"]))
     a = analog(p, c, scale=scale, tree_ps=tree, temp=temp)
     k.fig.update(scale=round(scale, 4), tree_ps=round(tree, 1))
@@ -728,7 +785,7 @@ async def k_reg_read_write(k):
     for addr in reg_addrs(k.c, R.RW_MASK):
         for d in pats:
             if addr == R.CTRL:
-                d &= 0x0F & ~(R.FORCE_BAND)  # the pulses and a forced band are other cases
+                d &= R.MODE_BITS & ~(R.FORCE_BAND)  # the pulses and a forced band are other cases
             await k.write(s, addr, d)
             v = await k.read(s, addr)
             k.check(v == R.written(addr, d), "0x%X: wrote 0x%02X, reads 0x%02X (expected 0x%02X)" % (
@@ -787,7 +844,7 @@ async def k_reg_write_in_reset(k):
     s.write(R.FTAP, 7)  # while in reset
     await k.run_ns(s, 40.0)
     v = await k.read(s, R.FTAP)
-    k.check(v == 0, "FTAP reads %d after a reset" % v)
+    k.check(v == R.RESET[R.FTAP], "FTAP reads 0x%02X after a reset, not 0x%02X" % (v, R.RESET[R.FTAP]))
     k.end_figs(s)
 
 
@@ -910,7 +967,7 @@ async def k_force_tap(k):
     await k.run_to_lock(s, 200.0)
     sel0 = s.rec["sel"][-1]
     tgt = (sel0 + 4) % 8
-    await k.write(s, R.FTAP, tgt)
+    await k.write(s, R.FTAP, (R.RESET[R.FTAP] & 0xF0) | tgt)
     s.write(R.CTRL, R.FORCE_TAP)
     await s.run(8)
     k.check(s.rec["sel"][-1] == tgt, "sel %d, forced %d" % (s.rec["sel"][-1], tgt))
@@ -929,7 +986,7 @@ async def k_tap_rule(k):
         il = await k.run_to_lock(s, 300.0)
         if k.lock_checks(s, il, s.t_release, 300.0):
             k.skew_ok(s, a.period(), rule)
-        sels.append(s.rec["sel"][-1])
+        sels.append(chosen_tap(s.rec))
         k.end_figs(s)
     k.check(sels[1] == (sels[0] - 1) % 8, "tap_rule: sel %d, without it %d" % (sels[1], sels[0]))
 
@@ -1421,7 +1478,7 @@ async def k_glitch(k):
         if v is None:
             k.check(False, "the period is beyond code %d" % c["code"])
             return
-        kw["tree_ps"] = round(tree_for_tap(a0, word, v, temp, per, c["tap"], float(p["skew"]["theta_ps"]),
+        kw["tree_ps"] = round(tree_for_tap(a0, word, v, temp, per, c["tap"], a0.skew_thresholds(word, v, v, temp)[0],
                                            float(p["path"]["t_mux_obuf_ps"])), 1)
         k.fig["tree_ps"] = kw["tree_ps"]
 
@@ -1435,7 +1492,7 @@ async def k_glitch(k):
         scan = first_index(r, 0, lambda j: r["cp_rst"][j] and not r["pd_rst"][j] and r["t"][j] > s.t_release)
         rel = None if scan is None else first_index(r, scan, lambda j: r["pd_rst"][j])
         tap = first_index(r, 0, lambda j: r["state"][j] == R.S_TAP)
-        return s, il, scan, (r["code"][rel] if rel is not None else None), tap, r["sel"][-1]
+        return s, il, scan, (r["code"][rel] if rel is not None else None), tap, chosen_tap(r)
 
     s, il, scan, pick, tap, sel = await one({})
     ok = k.lock_checks(s, il, s.t_release, 600.0)
@@ -1471,20 +1528,199 @@ async def k_glitch(k):
 
 
 async def k_ctrl_keep(k):
-    """A CTRL write with clr_lol or restart leaves CTRL[3:0] as they were (whatever the
+    """A CTRL write with clr_lol or restart leaves CTRL[4:0] as they were (whatever the
     write's own low bits)."""
     c = k.c
     a, s, ok = await lock_first(k, c)
-    keep = R.TAP_RULE | R.TRACK_DIS
+    keep = R.TAP_RULE | R.TRACK_DIS | R.TTRK_DIS
     await k.write(s, R.CTRL, keep, 2)
-    for d in (R.RESTART, R.CLR_LOL, R.CLR_LOL | R.RESTART | R.FORCE_TAP, R.RESTART | 0x0F, R.CLR_LOL):
+    for d in (R.RESTART, R.CLR_LOL, R.CLR_LOL | R.RESTART | R.FORCE_TAP, R.RESTART | R.MODE_BITS, R.CLR_LOL):
         await k.write(s, R.CTRL, d, 2)
         v = await k.read(s, R.CTRL)
-        k.check(v == keep, "CTRL reads 0x%02X after a write of 0x%02X over 0x%02X (CTRL[3:0] kept)" % (v, d, keep))
+        k.check(v == keep, "CTRL reads 0x%02X after a write of 0x%02X over 0x%02X (CTRL[4:0] kept)" % (v, d, keep))
     await k.write(s, R.CTRL, 0, 2)
     i0 = len(s.rec["t"])
     il = await k.run_to_lock(s, 300.0, i0=i0)
     k.lock_checks(s, il, s.rec["t"][i0 - 1], 300.0, what="relock")
+    k.end_figs(s)
+
+
+# ------------------------------------------------------------------ tap tracking
+def track_window(a, word, per):
+    """The tracking window's ends as the bench judges them: [-T/16, +3T/32) widened to the
+    model's decisions (theta_lo, theta_hi of late and over at the band and the bias now, the
+    decisions' error against their nominal thresholds); and (theta_lo, theta_hi)."""
+    th_lo, th_hi, _ = a.skew_thresholds(word)
+    return min(-per / 16.0, th_lo), max(3.0 * per / 32.0, th_hi), th_lo, th_hi
+
+
+async def k_track(k):
+    """The tree's delay ramped in lock (the model's tree ramps: c["ramps"], each (span_ns,
+    size_ps), one after another from 2 ns after the lock has held 100 ns): tap tracking steps
+    sel, one tap a step, each in the direction that the return edge asks (a later tree, x
+    above theta_hi: -1; an earlier one, x below theta_lo: +1), and the return edge stays in
+    the tracking window (widened by the drift over the tracking's latency, TRK_CNT + BLANK + 4
+    cycles) on every cycle of the ramps and after each step; locked stays high, no band step,
+    no lol. With c["mode"] "ttrk_dis" (CTRL.ttrk_dis) or "force_tap" (force_tap on the tap
+    sel stands on) written before the ramps: no step at all."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    per = a.period()
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 600.0)
+    if not k.check(il is not None, "no lock before the tree's ramp"):
+        k.end_figs(s)
+        return
+    mode = c.get("mode")
+    r = s.rec
+    if mode == "ttrk_dis":
+        await k.write(s, R.CTRL, R.TTRK_DIS, 2)
+    elif mode == "force_tap":
+        await k.write(s, R.FTAP, (s.reg[R.FTAP] & 0xF0) | r["sel"][-1], 1)
+        await k.write(s, R.CTRL, R.FORCE_TAP, 2)
+    i0 = len(r["t"])
+    sel0 = r["sel"][-1]
+    segs = []
+    t = r["t"][-1] + 2000.0
+    for span_ns, size in c["ramps"]:
+        a.add_tree_ramp(t, span_ns * 1000.0, size)
+        segs.append((t, t + span_ns * 1000.0, size))
+        t += span_ns * 1000.0
+    await k.run_ns(s, (t - r["t"][-1]) / 1000.0 + c.get("after_ns", 300.0))
+    word = s.out[0]
+    w_lo, w_hi, th_lo, th_hi = track_window(a, word, per)
+    trk, blank = R.trk_cnt(s.reg[R.FTAP]), s.reg[R.TTRK] & 15
+    rate = max(abs(sz) / (t1 - t0) if t1 > t0 else 0.0 for t0, t1, sz in segs)
+    lat = (trk + blank + 4) * 8.0 * per   # ps: the samples, the blanking, the flops
+    slack = rate * lat + 1.0
+    steps = [(m, d) for m, d in s.trk_steps if m >= i0]
+    n = len(r["t"])
+    sk = r["skew"][i0:]
+    k.fig.update(steps_up=sum(1 for _, d in steps if d == 1), steps_down=sum(1 for _, d in steps if d == -1),
+                 skew_min_ps=round(min(sk), 2), skew_max_ps=round(max(sk), 2), theta_lo_ps=round(th_lo, 2),
+                 theta_hi_ps=round(th_hi, 2), theta_lo_err_ps=round(th_lo + per / 16.0, 2),
+                 theta_hi_err_ps=round(th_hi - 3.0 * per / 32.0, 2), window_slack_ps=round(slack, 2),
+                 sel_start=sel0, sel_end=r["sel"][-1])
+    unl = sum(1 for j in range(i0, n) if not r["locked"][j])
+    k.check(unl == 0, "%d cycles unlocked during the tree's ramps" % unl)
+    k.check(not any(r["lol"][i0:]), "lol during the tree's ramps")
+    k.check(all(x == r["code"][i0] for x in r["code"][i0:]), "the band moved during the tree's ramps")
+    if mode:
+        moved = [j for j in range(i0 + 1, n) if r["sel"][j] != r["sel"][j - 1]]
+        k.check(not moved, "sel moved %d times with %s (first on cycle %s)" % (
+            len(moved), mode, moved[0] - i0 if moved else None))
+        k.end_figs(s)
+        return
+    # each step in the direction that the ramp in force (or just ended) asks, none with the tree still
+    for m, d in steps:
+        tm = r["t"][m]
+        asks = {(-1 if sz > 0 else 1) for t0, t1, sz in segs if t0 <= tm <= t1 + lat and sz}
+        if not k.check(d in asks, "a step of %+d on cycle %d (%.1f ns): the tree's ramp asks for %s" % (
+                d, m - i0, (tm - segs[0][0]) / 1000.0, sorted(asks) or "none")):
+            continue
+        # the return edge the samples saw: beyond the threshold on the side the step answers
+        before = r["skew"][m - trk:m]
+        far = [x for x in before if (x > th_lo + slack if d == 1 else x < th_hi - slack)]
+        k.check(not far, "the step of %+d on cycle %d followed return edges at %s ps (theta_lo %.1f, theta_hi "
+                "%.1f)" % (d, m - i0, [round(x, 1) for x in before], th_lo, th_hi))
+        if m + 2 < n:
+            x = r["skew"][m + 2]
+            k.check(w_lo - slack <= x <= w_hi + slack, "after the step of %+d on cycle %d the return edge at %.1f "
+                    "ps, outside the tracking window [%.1f, %.1f] +- %.1f" % (d, m - i0, x, w_lo, w_hi, slack))
+    # the ramps need at least this many steps each to keep the window
+    cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
+    for t0, t1, sz in segs:
+        need = max(0, math.ceil((abs(sz) - (th_hi - th_lo)) / cmax))
+        got = sum(1 for m, d in steps if t0 <= r["t"][m] <= t1 + lat and d == (-1 if sz > 0 else 1))
+        k.check(got >= need, "%d steps of %+d during the ramp of %+.0f ps (at least %d)" % (
+            got, -1 if sz > 0 else 1, sz, need))
+    out = [(j, x) for j, x in enumerate(sk) if not w_lo - slack <= x <= w_hi + slack]
+    k.fig["cycles_out_of_window"] = len(out)
+    k.check(not out, "the return edge left the tracking window [%.1f, %.1f] +- %.1f ps on %d cycles (first %.1f ps "
+            "on cycle %s)" % (w_lo, w_hi, slack, len(out), out[0][1] if out else 0.0, out[0][0] if out else None))
+    k.end_figs(s)
+
+
+SKEW_SAMPLE = {"e": {core.LATE: 0, core.OVER: 0},   # early: x < theta_lo
+               "o": {core.LATE: 1, core.OVER: 1},   # over: x > theta_hi
+               "b": {core.LATE: 0, core.OVER: 1},   # both (not a physical reading)
+               "w": {core.LATE: 1, core.OVER: 0}}   # in the window
+
+
+def track_ref(kinds, trk, blank):
+    """Tap tracking's rule (issue 13's interface, item 4; docs/registers.md, "Tap tracking")
+    over successive samples of late and over ("e", "o", "b", "w"), from clear counts:
+    TRK_CNT successive late = 0 step +1, TRK_CNT successive over = 1 step -1, a sample with
+    both clears both counts; after a step the counts start again from 0 only after BLANK
+    samples (those seen on the BLANK edges after the step are ignored). Returns the steps,
+    each (index of the sample that completes it, +1 or -1)."""
+    early = over = 0
+    skip = 0
+    steps = []
+    for j, x in enumerate(kinds):
+        if skip:
+            skip -= 1
+            continue
+        f = SKEW_SAMPLE[x]
+        if not f[core.LATE] and f[core.OVER]:
+            early = over = 0
+        else:
+            early = early + 1 if not f[core.LATE] else 0
+            over = over + 1 if f[core.OVER] else 0
+        if early >= trk or over >= trk:
+            steps.append((j, 1 if early >= trk else -1))
+            early = over = 0
+            skip = blank
+    return steps
+
+
+async def k_trk_pattern(k):
+    """Locked (the registers of c["regs"] written, then the return edge in the window with sel
+    still for BLANK + 2 edges), then the samples of late and over on successive rising edges
+    forced to c["pattern"]: sel steps exactly on the edges that tap tracking's rule gives
+    (track_ref: the edge after the sample that completes TRK_CNT successive early (+1) or
+    over (-1) samples, BLANK samples ignored after each step), and on no other edge up to the
+    edge after the pattern's last sample (and TRK_CNT edges more when the pattern asks for no
+    step: the return edge is back in the window). So a glitch of one sample, fewer than
+    TRK_CNT, a run broken by a sample in the window or by both flags, move nothing."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return
+    for addr, val in c.get("regs", {}).items():
+        await k.write(s, int(addr), val, 2)
+    r = s.rec
+    trk, blank = R.trk_cnt(s.reg[R.FTAP]), s.reg[R.TTRK] & 15
+    # quiet: the return edge in the window on the last TRK_CNT + 1 samples, no move for BLANK + 2 edges
+    w = (1, 0)
+    bits = lambda f: ((f >> core.LATE) & 1, (f >> core.OVER) & 1)
+    for _ in range(200):
+        await s.run(1)
+        m = len(r["t"]) - 1
+        quiet = all(bits(f) == w for f in r["flags_pos"][-(trk + 1):])
+        if quiet and (s.last_move is None or m - s.last_move > blank + 2) and m > s.tap_free_until:
+            break
+    else:
+        k.check(False, "the return edge never held the window with sel still for %d edges in 200 cycles" % (trk + 1))
+        k.end_figs(s)
+        return
+    pat = c["pattern"]
+    want = track_ref(pat, trk, blank)
+    m0 = s.m + 1  # the rising edge that takes the pattern's first sample
+    for j, x in enumerate(pat):
+        s.force_pos[m0 + j] = SKEW_SAMPLE[x]
+    i0 = len(r["t"])
+    span = len(pat) + (0 if want else trk)
+    await s.run(m0 + span + 1 - s.m)
+    got = [(j - m0 - 1, 1 if (r["sel"][j] - r["sel"][j - 1]) % 8 == 1 else -1)
+           for j in range(i0, m0 + span + 1) if r["sel"][j] != r["sel"][j - 1]]
+    k.fig.update(trk_cnt=trk, blank=blank, steps_due=[(j + 1, d) for j, d in want],
+                 steps=[(j + 1, d) for j, d in got])
+    k.check(got == want, "sel stepped after samples %s of the pattern %s, the rule gives %s (TRK_CNT %d, BLANK %d; "
+            "(sample, step))" % ([(j + 1, d) for j, d in got], pat, [(j + 1, d) for j, d in want], trk, blank))
+    for j, _ in got:
+        k.check(r["locked"][m0 + j + 1] == 1, "locked fell on the tracking step after sample %d" % (j + 1))
     k.end_figs(s)
 
 
@@ -1497,7 +1733,8 @@ KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "
          "vc_lo_pulse": k_vc_lo_pulse, "limit_lol": k_limit_lol, "force_mid": k_force_mid,
          "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
          "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt, "share": k_share,
-         "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep}
+         "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep,
+         "track": k_track, "trk_pattern": k_trk_pattern}
 
 
 @cocotb.test()

@@ -96,7 +96,7 @@ def shard(bdir, params, cases, out, stop, tag):
 def split(cases, n):
     """Shards of about equal weight (the long kinds spread)."""
     weight = {"drift": 12, "step": 3, "noise": 3, "harmonic": 2, "clr_lol": 3, "share": 2, "retry_lol": 3,
-              "far": 2, "glitch": 4}
+              "far": 2, "glitch": 4, "track": 6}
     order = sorted(cases, key=lambda c: -weight.get(c["kind"], 1))
     parts, load = [[] for _ in range(n)], [0] * n
     for c in order:

@@ -16,9 +16,16 @@ BenchSession's monitors (issue 13, part 7), from the release on:
            SHARE_DEPTH: every sample is then bad) plus the synchronisers' latency
            (LATENCY cycles) and BLANK for each band step in between; while CTRL.force_band
            is set (losses not acted on) LOSS_CNT or HARM_CNT in its place, the larger.
-  state    `locked` implies STATE = S_LOCKED (read through the STATE register each cycle),
-           and sel still while `locked` stays high (a drift step may move the band, not
-           sel), unless CTRL.force_tap or tap_rule asks for another tap.
+  state    `locked` implies STATE = S_LOCKED (read through the STATE register each cycle).
+  tracking while `locked` stays high sel moves only by tap tracking steps (unless a tap
+           write, FTAP or CTRL's force_tap and tap_rule, asks for another tap): one tap a
+           step (mod 8), none with CTRL.ttrk_dis or tap_rule set, at least TRK_CNT + BLANK
+           edges after the last move of sel or the band (the entry to S_LOCKED counts as a
+           move on the edge before), each on TRK_CNT successive samples of late and over
+           that ask for it (late = over = 0 for +1, late = over = 1 for -1), and `locked`
+           high on the step's edge (BenchSession.track_monitor). In the cases with neither a
+           ramp of the tree nor forced samples of late and over, no tracking step undoes the
+           one before with the band unmoved in between (the window's hysteresis).
   lol      `lol` falls only on the edge that takes a CTRL write with clr_lol, or with rst_n.
 """
 import json
@@ -473,6 +480,17 @@ class Case:
         self.scan_checks(s)
         r = s.rec
         self.fig.update(code=r["code"][-1], sel=r["sel"][-1], cycles=s.m)
+        if s.trk_steps:
+            self.fig["trk_steps"] = self.fig.get("trk_steps", 0) + len(s.trk_steps)
+        if self.c["kind"] not in ("track", "trk_pattern"):
+            # no ramp of the tree, no forced late or over: no step undoes the one before, unless
+            # the band moved in between (a band step moves every tap by a share of a cell)
+            code = r["code"]
+            back = [(m0, m1) for (m0, d0), (m1, d1) in zip(s.trk_steps, s.trk_steps[1:])
+                    if d0 == -d1 and all(code[j] == code[m0] for j in range(m0, m1))]
+            if back:
+                self.fail.append("tracking: the step on cycle %d undid the one on cycle %d (%d such pairs; the "
+                                 "window's hysteresis)" % (back[0][1], back[0][0], len(back)))
         for m, t in s.viol[:5]:
             self.fail.append("monitor %s at cycle %d" % (t, m))
         if len(s.viol) > 5:

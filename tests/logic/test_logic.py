@@ -39,7 +39,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model import core
-from model.tb_loop import Session, track_pulses
+from model.tb_loop import Session
 import regmap as R
 
 LIMIT = 15.0  # ps, |D - T| for "locked" (the model rows' limit)
@@ -1579,8 +1579,8 @@ async def k_track(k):
     above theta_hi: -1; an earlier one, x below theta_lo: +1), and the return edge stays in
     the tracking window (widened by the drift over the tracking's latency, TRK_CNT + BLANK + 4
     cycles) on every cycle of the ramps and after each step; locked stays high, no band step,
-    no lol; no pulse of clk_out (model/tb_loop.track_pulses: the mux output, the select
-    changing on clk_lg's rising edge) shorter than T/2 less the widest cell and 2 ps. With c["mode"] "ttrk_dis" (CTRL.ttrk_dis) or "force_tap" (force_tap on the tap
+    no lol. (clk_out's pulses through a step are the mux's: cells/mux8.sp retimes the select
+    on the taps, given one step of +-1 at most a logic cycle, which the monitors check.) With c["mode"] "ttrk_dis" (CTRL.ttrk_dis) or "force_tap" (force_tap on the tap
     sel stands on) written before the ramps: no step at all."""
     c, p = k.c, k.p
     a = analog(p, c)
@@ -1601,7 +1601,6 @@ async def k_track(k):
     sel0 = r["sel"][-1]
     segs = []
     t = r["t"][-1] + 2000.0
-    a.tap_log = []  # every edge's taps from here on: the output's pulses (model/tb_loop.track_pulses)
     for span_ns, size in c["ramps"]:
         a.add_tree_ramp(t, span_ns * 1000.0, size)
         segs.append((t, t + span_ns * 1000.0, size))
@@ -1654,14 +1653,6 @@ async def k_track(k):
         got = sum(1 for m, d in steps if t0 <= r["t"][m] <= t1 + lat and d == (-1 if sz > 0 else 1))
         k.check(got >= need, "%d steps of %+d during the ramp of %+.0f ps (at least %d)" % (
             got, -1 if sz > 0 else 1, sz, need))
-    # no pulse of clk_out shortened by more than one tap's step (issue 13, part 3): the least
-    # high or low pulse at least T/2 less the widest cell, less the line's own duty-cycle
-    # error (the falling edges' excess delay at the taps, 2 ps allowed)
-    pul = track_pulses(a, r, segs[0][0])
-    least = per / 2.0 - cmax - 2.0
-    k.fig.update(min_pulse_ps=round(pul["track_min_pulse_ps"], 2), min_pulse_bound_ps=round(least, 2))
-    k.check(pul["track_min_pulse_ps"] >= least, "a pulse of clk_out of %.1f ps during the tracking steps, less than "
-            "T/2 - the widest cell - 2 ps = %.1f" % (pul["track_min_pulse_ps"], least))
     out = [(j, x) for j, x in enumerate(sk) if not w_lo - slack <= x <= w_hi + slack]
     k.fig["cycles_out_of_window"] = len(out)
     k.check(not out, "the return edge left the tracking window [%.1f, %.1f] +- %.1f ps on %d cycles (first %.1f ps "

@@ -22,8 +22,10 @@ BenchSession's monitors (issue 13, part 7), from the release on:
            step (mod 8), none with CTRL.ttrk_dis or tap_rule set, at least TRK_CNT + BLANK
            edges after the last move of sel or the band (the entry to S_LOCKED counts as a
            move on the edge before), each on TRK_CNT successive samples of late and over
-           that ask for it (late = over = 0 for +1, late = over = 1 for -1), and `locked`
-           high on the step's edge (BenchSession.track_monitor). In the cases with neither a
+           that ask for it (late = over = 0 for +1, late = over = 1 for -1) and, where none
+           of them was forced, with the model's return edge beyond theta_lo (+1) or theta_hi
+           (-1) within TRK_SLACK, and `locked` high on the step's edge
+           (BenchSession.track_monitor). In the cases with neither a
            ramp of the tree nor forced samples of late and over, no tracking step undoes the
            one before with the band unmoved in between (the window's hysteresis).
   lol      `lol` falls only on the edge that takes a CTRL write with clr_lol, or with rst_n.
@@ -45,6 +47,7 @@ import regmap as R
 LIMIT = 15.0  # ps, |D - T| for "locked" (the model rows' limit)
 LATENCY = 3   # cycles: a flag's sample (falling edge), the synchroniser's second flop, locked's flop
 WIN_SLACK = 0.5  # ps beyond the window's thresholds before an edge counts as out of it
+TRK_SLACK = 2.0  # ps: a return edge this close to theta_lo or theta_hi may read either way
 # ------------------------------------------------------------------ helpers
 def analog(params, c, **kw):
     rng = random.Random(c["seed"])
@@ -135,6 +138,7 @@ class BenchSession(Session):
         self.m_logic = None       # the logic's first active edge after the last release
         self.last_move = None     # the last edge that moved sel or the band, or entered S_LOCKED
         self.trk_steps = []       # tap tracking steps: (edge, +1 or -1)
+        self.forced_pos = set()   # rising edges whose samples of late or over were forced
 
     def regs_reset(self):
         """The registers that the monitors follow, at their reset values."""
@@ -189,6 +193,16 @@ class BenchSession(Session):
             if d and (len(seen) < trk or any(x != want for x in seen)):
                 self.viol.append((m, "%s: the last %d samples of (late, over) %s do not ask for %+d (each %s)" % (
                     what, trk, seen, d, want)))
+            # the return edge itself (the model's skew before each of those samples) beyond the
+            # threshold on the side that the step answers, where no sample was forced
+            if d and not self.forced_pos & set(range(m - trk, m)):
+                th_lo, th_hi, _ = self.a.skew_thresholds(prev[0])
+                xs = r["skew"][max(0, m - trk):m]
+                far = [x for x in xs if (x > th_lo + TRK_SLACK if d == 1 else x < th_hi - TRK_SLACK)]
+                if far:
+                    self.viol.append((m, "%s: the return edge at %s ps before the step (theta_lo %.1f, theta_hi %.1f): "
+                                         "not the side that a step of %+d answers" % (
+                                             what, [round(x, 1) for x in xs], th_lo, th_hi, d)))
         # the moves that restart the counts: sel or the band moved, or the entry to S_LOCKED
         if stepped or band != prev[0]:
             self.last_move = m
@@ -220,6 +234,8 @@ class BenchSession(Session):
                     del self.pulses[i]
         if noise:
             extra = (self.force_pos if late_edge else self.force_neg).pop(self.m, None)
+            if extra and late_edge:
+                self.forced_pos.add(self.m)
             for i, v in (extra or {}).items():
                 force[i] = (self.true[i] ^ 1) if v < 0 else v
             self.prev_glitch[late_edge] = set(glitch)
@@ -1653,6 +1669,8 @@ async def k_track(k):
         got = sum(1 for m, d in steps if t0 <= r["t"][m] <= t1 + lat and d == (-1 if sz > 0 else 1))
         k.check(got >= need, "%d steps of %+d during the ramp of %+.0f ps (at least %d)" % (
             got, -1 if sz > 0 else 1, sz, need))
+    # TAP follows the steps (docs/registers.md: k, and k - 1, moved by each tracking step)
+    await tap_regs(k, s)
     out = [(j, x) for j, x in enumerate(sk) if not w_lo - slack <= x <= w_hi + slack]
     k.fig["cycles_out_of_window"] = len(out)
     k.check(not out, "the return edge left the tracking window [%.1f, %.1f] +- %.1f ps on %d cycles (first %.1f ps "

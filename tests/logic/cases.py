@@ -201,6 +201,12 @@ def cases():
             ("trk_blank6_14_4g", "e" * 14, {TT: 0x46}, 4.0, True),
             ("trk_blank6_13_4g", "e" * 13, {TT: 0x46}, 4.0, False)):
         add(name, "trk_pattern", mutant=mut, fin=fin, pattern=pat, regs=regs)
+    # The early rule's reach: vc_lo forced on the first sample after the release (a scan on
+    # edge 3) or on the third alone (none), and vc_lo with lead_w in one later sample (none),
+    # at 4.0 GHz.
+    add("early_rule_first_sample", "early_sample", mutant=True, fin=4.0, sample=1)
+    add("early_rule_third_sample", "early_sample", mutant=True, fin=4.0, sample=3)
+    add("vc_lo_lead_w_one_sample", "early_sample", mutant=True, fin=4.0, neg_sample=3, flags={"LEAD_W": 1})
     # The start-up and step cases on the second parameter set (ff_cold), with the same
     # seeds and trees.
     for c in [c for c in out if c["kind"] in ("start", "step")]:

@@ -1579,6 +1579,51 @@ async def k_ctrl_keep(k):
     k.end_figs(s)
 
 
+async def k_early_sample(k):
+    """vc_lo (and not vc_hi) forced on one of the first three samples after the release of
+    rst_n at 4.0 GHz (where the loop's own vc_lo never comes): on the first sample (the
+    first falling-edge or rising-edge one, whichever comes first) the early rule starts a
+    park scan on the logic's first edge (edge 3 after the release; rtl/README.md "Park
+    scan"), and the scan check judges its pick (BAND_LONG: vc_lo in the first three samples
+    of the first acquisition); on the third sample alone no rule starts a scan (the early
+    rule reads the first two, the three-sample rule needs three falling-edge samples in a
+    row), and the loop locks at 4.0 GHz as with no vc_lo; nor on one falling-edge sample of
+    vc_lo with lead_w (c["neg_sample"], c["flags"]: the rule that attempt 3 removed). The loop
+    locks in each case (after the first, by a loss and a re-acquisition if need be)."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    t_r = k.t_rel
+    samples = []
+    for m in range(a.cycle_of(t_r) - 1, a.cycle_of(t_r) + 4):
+        if m >= 1 and a.clk_edges(m - 1)[1] > t_r:
+            samples.append((a.clk_edges(m - 1)[1], "neg", m))
+        if m >= 0 and a.clk_edges(m)[0] > t_r:
+            samples.append((a.clk_edges(m)[0], "pos", m))
+    samples.sort()
+    if c.get("neg_sample"):
+        # the n-th falling-edge sample, vc_lo with the flags of c["flags"]
+        _, edge, m = [x for x in samples if x[1] == "neg"][c["neg_sample"] - 1]
+    else:
+        _, edge, m = samples[c["sample"] - 1]
+    force = {core.VC_LO: 1, core.VC_HI: 0}
+    force.update({getattr(core, f): v for f, v in c.get("flags", {}).items()})
+    (s.force_neg if edge == "neg" else s.force_pos)[m] = force
+    k.fig["forced"] = "%s edge of cycle %d" % ("falling" if edge == "neg" else "rising", m)
+    il = await k.run_to_lock(s, 3000.0 if c.get("sample") == 1 else 100.0)
+    r = s.rec
+    scan = first_index(r, 0, lambda j: r["cp_rst"][j] and not r["pd_rst"][j] and r["t"][j] > t_r)
+    e_scan = None if scan is None else sum(1 for q in range(scan + 1) if r["t"][q] > t_r)
+    k.fig["scan_edge"] = e_scan
+    if c.get("sample") == 1:
+        k.check(e_scan == 3, "vc_lo in the first sample after the release: the scan entered on edge %s, not 3 (the "
+                "early rule)" % e_scan)
+    else:
+        k.check(scan is None, "vc_lo in one sample (%s) started a scan on edge %s" % (k.fig["forced"], e_scan))
+    k.lock_checks(s, il, t_r, 3000.0 if c.get("sample") == 1 else 100.0)
+    k.end_figs(s)
+
+
 # ------------------------------------------------------------------ tap tracking
 def track_window(a, word, per):
     """The tracking window's ends as the bench judges them: [-T/16, +3T/32) widened to the
@@ -1771,7 +1816,7 @@ KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "
          "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
          "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt, "share": k_share,
          "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep,
-         "track": k_track, "trk_pattern": k_trk_pattern}
+         "track": k_track, "trk_pattern": k_trk_pattern, "early_sample": k_early_sample}
 
 
 @cocotb.test()

@@ -207,6 +207,8 @@ def cases():
     add("early_rule_first_sample", "early_sample", mutant=True, fin=4.0, sample=1)
     add("early_rule_third_sample", "early_sample", mutant=True, fin=4.0, sample=3)
     add("vc_lo_lead_w_one_sample", "early_sample", mutant=True, fin=4.0, neg_sample=3, flags={"LEAD_W": 1})
+    # vc_lo in S_LOCKED before locked has risen (locked held off by lag_w): +8 after a scan.
+    add("vc_lo_locked_pending_2g", "acq_lo", mutant=True, fin=2.0)
     # The start-up and step cases on the second parameter set (ff_cold), with the same
     # seeds and trees.
     for c in [c for c in out if c["kind"] in ("start", "step")]:

@@ -1220,6 +1220,54 @@ async def k_pulse_after_scan(k):
     k.end_figs(s)
 
 
+async def k_acq_lo(k):
+    """After a park scan's release at 2.0 GHz, lag_w forced on two falling-edge samples of
+    every three so that locked cannot rise (win_ok needs LOCK_CNT samples in a row in the
+    window) and no loss comes yet, and, once the tap
+    search has ended (S_LOCKED, locked low), two samples of vc_lo alone: the acquisition goes
+    on (rtl/README.md, "Park scan": until locked has risen a filtered vc_lo in S_LOCKED steps
+    the band by +8 after a scan), on the filter's edge; then the loop locks."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    r = s.rec
+
+    def released(s_):
+        if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= k.t_rel:
+            return False
+        return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > k.t_rel)
+    if not k.check(await s.run(400, until=released), "no park scan and release after it"):
+        k.end_figs(s)
+        return
+    code = r["code"][-1]
+    m0 = s.m
+    # two samples out of the window and one in, repeated: never LOCK_CNT (3) in a row in the
+    # window (win_ok low), never LOSS_CNT (8) out of it in a row, and the share bucket (+3 a
+    # bad sample, -1 a good one) full only some 19 samples into S_LOCKED
+    for j in range(40):
+        s.force_neg[m0 + j] = {core.LAG_W: 0 if j % 3 == 2 else 1, core.LEAD_W: 0}
+    ok = await s.run(30, until=lambda s_: s_.rec["state"][-1] == R.S_LOCKED)
+    if not k.check(ok and not r["locked"][-1], "no S_LOCKED with locked low after the release (state %s, locked %d)"
+                   % (R.STATE_NAMES[r["state"][-1]], r["locked"][-1])):
+        k.end_figs(s)
+        return
+    i_p = s.m
+    for j in (i_p, i_p + 1):
+        s.force_neg[j] = {**s.force_neg[j], core.VC_LO: 1, core.VC_HI: 0}
+    await s.run(3)
+    k.check(r["state"][i_p + 1] == R.S_LOCKED and not r["locked"][i_p + 1],
+            "the filter's edge not in S_LOCKED with locked low (state %s, locked %d)" % (
+                R.STATE_NAMES[r["state"][i_p + 1]], r["locked"][i_p + 1]))
+    k.fig.update(code_before=code, code_after=r["code"][i_p + 2])
+    k.check(r["code"][i_p + 2] == code + 8, "two samples of vc_lo in S_LOCKED before locked rose left code %d -> "
+            "%d on the filter's edge, not +8" % (code, r["code"][i_p + 2]))
+    for j in list(s.force_neg):
+        del s.force_neg[j]
+    il = await k.run_to_lock(s, 1000.0, i0=len(r["t"]))
+    k.lock_checks(s, il, r["t"][i_p], 1000.0, what="relock")
+    k.end_figs(s)
+
+
 async def k_repeated_losses(k):
     """Frequency steps one after another, each a loss followed by a good lock: no lol (a lock
     ends a run of failed acquisitions)."""
@@ -1340,10 +1388,14 @@ async def k_share(k):
         if k.check(fell is not None, "locked still high %d samples after the loss due on sample %d (pattern %s, "
                    "SHARE_WT %d, B %d, LOSS_CNT %d)" % (n + 2 * LATENCY, j_loss + 1, pat, wt, depth, tlock >> 4)):
             k.fig["fell_sample"] = fell - m0 + 1
-            k.check(lo <= fell <= hi, "locked fell on sample %d, the loss is due on sample %d (%s; pattern %s, "
-                    "SHARE_WT %d, B %d, LOSS_CNT %d, HARM_CNT %d; latency up to %d)" % (
-                        fell - m0 + 1, j_loss + 1, "+".join(rules), pat, wt, depth, tlock >> 4,
-                        s.reg[R.TLIM] >> 4, LATENCY - 1))
+            if k.check(lo <= fell <= hi, "locked fell on sample %d, the loss is due on sample %d (%s; pattern %s, "
+                       "SHARE_WT %d, B %d, LOSS_CNT %d, HARM_CNT %d; latency up to %d)" % (
+                           fell - m0 + 1, j_loss + 1, "+".join(rules), pat, wt, depth, tlock >> 4,
+                           s.reg[R.TLIM] >> 4, LATENCY - 1)):
+                # the controller's stated timing (rtl/README.md, "Conventions": the lock detector
+                # acts on edge n on the first synchroniser flop's sample, taken at n - 1/2)
+                k.check(fell == lo, "locked fell %d edges after the edge that follows the sample of the loss (the "
+                        "lock detector acts on the first flop's sample, half a cycle old)" % (fell - lo))
             await s.run(2)
             ld = await k.read(s, R.LDET)
             k.fig["ldet"] = ld
@@ -1816,7 +1868,7 @@ KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "
          "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
          "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt, "share": k_share,
          "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep,
-         "track": k_track, "trk_pattern": k_trk_pattern, "early_sample": k_early_sample}
+         "track": k_track, "trk_pattern": k_trk_pattern, "early_sample": k_early_sample, "acq_lo": k_acq_lo}
 
 
 @cocotb.test()

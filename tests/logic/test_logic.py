@@ -124,6 +124,8 @@ class BenchSession(Session):
         self.force_neg = {}
         self.force_pos = {}
         self.rec["state"] = []
+        self.rec["tset"] = []       # TSET and CTRL as the monitors follow them, after each edge
+        self.rec["ctrl"] = []
         self.rec["flags_pos"] = []  # the flags as the rising edge of each cycle samples them
         self.rec["t_neg"] = []      # the time of each cycle's falling edge (the analog part's)
         self.releases = []          # the times at which rst_n rose
@@ -142,7 +144,7 @@ class BenchSession(Session):
 
     def regs_reset(self):
         """The registers that the monitors follow, at their reset values."""
-        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.FTAP, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
+        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.FTAP, R.TSET, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
 
     def _note_write(self, m, addr, data):
         """A write taken on edge m."""
@@ -294,6 +296,8 @@ class BenchSession(Session):
             self._note_write(m, *taken)
         st = await self.state_now()
         self.rec["state"].append(st)
+        self.rec["tset"].append(self.reg[R.TSET])
+        self.rec["ctrl"].append(self.reg[R.CTRL])
         log = self.a.edge_log
         beyond = bool(log) and all(e > self.lag_thr or -e > self.lead_thr for _, e in log)
         log.clear()
@@ -492,8 +496,48 @@ class Case:
         lo = lambda f: (f >> core.VC_LO) & 1 and not (f >> core.VC_HI) & 1
         return any(lo(f) for _, f in samples[:3])
 
+    def settle_checks(self, s):
+        """The tap search's entry edge after a park scan and after a +8 step (rtl/README.md,
+        "Timing"; docs/registers.md, TSET): after a scan entered on edge E and picked on edge
+        P, S_TAP from edge max(E + SCAN_SETTLE - 1, P) after a PROBE pick (released on P),
+        max(E + SCAN_SETTLE - 1, P + 1) after a band pick (S_REL on P); after a +8 step on
+        edge q, from edge q + SCAN_SETTLE. Judged where nothing else moves the band, resets
+        or forces the tap before that edge."""
+        r = s.rec
+        n = len(r["t"])
+        st, code = r["state"], r["code"]
+        due = []  # (edge of the event, the edge S_TAP is due, what)
+        for i in range(1, n):
+            if r["t"][i] <= s.t_release or st[i - 1] is None or st[i] is None:
+                continue
+            ss = r["tset"][i] >> 4
+            if st[i] == R.S_SCAN and st[i - 1] != R.S_SCAN:
+                e = i
+                pk = first_index(r, e, lambda q: st[q] != R.S_SCAN)
+                if pk is None:
+                    continue
+                if st[pk] == R.S_REL:
+                    due.append((pk, max(e + ss - 1, pk + 1), "the scan entered on edge %d, a band pick on %d" % (e, pk)))
+                elif not r["cp_rst"][pk] and st[pk] in (R.S_TAP, R.S_ACQ):
+                    due.append((pk, max(e + ss - 1, pk), "the scan entered on edge %d, PROBE picked on %d" % (e, pk)))
+            elif (code[i] == code[i - 1] + 8 and st[i] == R.S_ACQ and not r["cp_rst"][i]
+                  and st[i - 1] in (R.S_ACQ, R.S_TAP, R.S_LOCKED)):
+                due.append((i, i + ss, "a +8 step on edge %d" % i))
+        for ev, x, what in due:
+            if x >= n:
+                continue
+            quiet = all(code[q] == code[ev] and st[q] != R.S_RESET and not r["ctrl"][q] & R.FORCE_TAP
+                        for q in range(ev, x + 1)) and not any(r["cp_rst"][q] for q in range(ev + 1, x + 1))
+            if not quiet:
+                continue
+            got = first_index(r, ev, lambda q: st[q] == R.S_TAP)
+            self.fig.setdefault("tap_entries", []).append(None if got is None else got - ev)
+            self.check(got == x, "%s: the tap search entered on edge %s, due on edge %d (SCAN_SETTLE %d)" % (
+                what, got, x, r["tset"][ev] >> 4))
+
     def end_figs(self, s):
         self.scan_checks(s)
+        self.settle_checks(s)
         r = s.rec
         self.fig.update(code=r["code"][-1], sel=r["sel"][-1], cycles=s.m)
         if s.trk_steps:

@@ -207,6 +207,10 @@ def cases():
     add("early_rule_first_sample", "early_sample", mutant=True, fin=4.0, sample=1)
     add("early_rule_third_sample", "early_sample", mutant=True, fin=4.0, sample=3)
     add("vc_lo_lead_w_one_sample", "early_sample", mutant=True, fin=4.0, neg_sample=3, flags={"LEAD_W": 1})
+    # The share bucket from 0 in the re-acquisition's S_LOCKED; force_tap at start-up: the
+    # drift counts loaded on its entry to S_LOCKED.
+    add("share_cleared_after_loss", "share_clear", mutant=True, fin=4.0, n_bad=3)
+    add("force_tap_start_dwell", "force_tap_start", mutant=True, fin=4.0, tap=5)
     # vc_lo in S_LOCKED before locked has risen (locked held off by lag_w): +8 after a scan.
     add("vc_lo_locked_pending_2g", "acq_lo", mutant=True, fin=2.0)
     # The start-up and step cases on the second parameter set (ff_cold), with the same

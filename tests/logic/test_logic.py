@@ -1462,6 +1462,84 @@ async def k_share(k):
     k.end_figs(s)
 
 
+async def k_share_clear(k):
+    """The share bucket starts from 0 in each S_LOCKED (rtl/README.md, "Loss by share": b = 0
+    on entering S_LOCKED): locked at 4.0 GHz, every sample out of the window until the loss
+    (the run rule; the bucket then holds LOSS_CNT * SHARE_WT), then, from the first sample
+    of the re-acquisition's S_LOCKED, n_bad samples out of the window and good ones after:
+    the specification's rules from b = 0 (loss_ref) give no loss, so none may come."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return
+    r = s.rec
+    m0 = s.m + 1
+    for j in range(40):
+        s.force_neg[m0 + j] = SAMPLE["o"]
+    fell = await s.run(60, until=lambda s_: s_.rec["state"][-1] == R.S_RESET)
+    s.force_neg.clear()
+    if not k.check(fell, "no loss with every sample out of the window"):
+        k.end_figs(s)
+        return
+    n_loss = await k.read(s, R.LOSSN)
+    if not k.check(await s.run(200, until=lambda s_: s_.rec["state"][-1] == R.S_LOCKED),
+                   "no S_LOCKED after the re-acquisition"):
+        k.end_figs(s)
+        return
+    q = s.m  # the first falling-edge sample in S_LOCKED
+    kinds = "o" * c["n_bad"] + "g" * 20
+    for j, x in enumerate(kinds):
+        s.force_neg[q + j] = SAMPLE[x]
+    wt, depth = R.share(s.reg[R.LSHARE])
+    j_loss, rules = loss_ref(kinds, wt, depth, s.reg[R.TLOCK] >> 4, s.reg[R.TLIM] >> 4)
+    k.fig.update(expect=None if j_loss is None else j_loss + 1)
+    i0 = len(r["t"])
+    await s.run(len(kinds) + LATENCY)
+    k.check(all(x != R.S_RESET for x in r["state"][i0:]), "a loss %d samples into the new S_LOCKED (%d bad from its "
+            "first sample, SHARE_WT %d, B %d: from b = 0 no rule fires)" % (
+                first_index(r, i0, lambda j: r["state"][j] == R.S_RESET) - i0 + 1
+                if any(x == R.S_RESET for x in r["state"][i0:]) else 0, c["n_bad"], wt, depth))
+    k.check((await k.read(s, R.LOSSN)) == n_loss, "LOSSN moved in the new S_LOCKED")
+    k.end_figs(s)
+
+
+async def k_force_tap_start(k):
+    """force_tap written on the logic's first edge: the start-up enters S_LOCKED on the forced
+    tap with the drift counts loaded (rtl/README.md, "Registers": every entry to S_LOCKED, the
+    forced tap's too, loads the dwell and limit counts and clears the blanking); with vc_hi
+    forced on every falling-edge sample from the write on (filtered on the entry's edge), the
+    first drift step comes no sooner than DWELL edges after the entry."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+    # CTRL first: taken on the logic's first edge, in S_ACQ (FTAP after it: sel walks there)
+    s.write(R.CTRL, R.FORCE_TAP)
+    s.write(R.FTAP, (R.RESET[R.FTAP] & 0xF0) | c["tap"])
+    # vc_hi from now on (not acted on before S_LOCKED): filtered already on the entry's edge
+    for j in range(80):
+        s.force_neg[s.m + j] = {core.VC_HI: 1, core.VC_LO: 0}
+    r = s.rec
+    ok = await s.run(100, until=lambda s_: s_.rec["state"][-1] == R.S_LOCKED)
+    if not k.check(ok, "no S_LOCKED with force_tap"):
+        k.end_figs(s)
+        return
+    e = len(r["t"]) - 1
+    code = r["code"][e]
+    k.check(r["state"][e - 1] == R.S_ACQ, "S_LOCKED entered from %s, not from S_ACQ (the forced tap's entry)" % (
+        R.STATE_NAMES[r["state"][e - 1]]))
+    await s.run(40)
+    step = first_index(r, e + 1, lambda j: r["code"][j] != code)
+    dwell = s.reg[R.TTRK] >> 4
+    k.fig.update(entry=e, first_step=None if step is None else step - e, dwell=dwell)
+    k.check(step is not None, "no drift step with vc_hi on every sample")
+    if step is not None:
+        k.check(step - e >= dwell, "the first drift step %d edges after the force_tap entry to S_LOCKED, DWELL %d "
+                "asks for at least %d" % (step - e, dwell, dwell))
+    k.end_figs(s)
+
+
 async def k_retry_lol(k):
     """Locked at 4.0 GHz with RETRY written, then every sample out of the window: the loss
     re-acquires, and RETRY acquisitions in a row that end in a loss before locked rose set
@@ -1912,7 +1990,8 @@ KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "
          "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
          "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt, "share": k_share,
          "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep,
-         "track": k_track, "trk_pattern": k_trk_pattern, "early_sample": k_early_sample, "acq_lo": k_acq_lo}
+         "track": k_track, "trk_pattern": k_trk_pattern, "early_sample": k_early_sample, "acq_lo": k_acq_lo,
+         "share_clear": k_share_clear, "force_tap_start": k_force_tap_start}
 
 
 @cocotb.test()

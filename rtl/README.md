@@ -11,13 +11,16 @@ self-checking Icarus testbench.
 
 The sequence is built for a short lock: at 4.0 GHz the loop acquires in its start band
 from the release of `rst_n` and the tap search overlaps the end of its settling, so
-`locked` rises on the eighth to eleventh clk_lg edge after the release; below about 3.7 GHz
+`locked` rises on the ninth to fifteenth clk_lg edge after the release (the eighth to
+eleventh with the tap search on single samples); below about 3.7 GHz
 a park scan of one probe picks the band first, from the first samples after the release,
 and the tap search starts on the loop's release after it. At 2.0 GHz, tree 200 ps, the
 loop bench locked in 43.0 ns at tt, 49.0 ns at ss_cold, 51.0 ns at ss_hot and 49.0 ns at
 ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0 GHz in
 20.5 ns at tt and 16.5 ns at ss_hot (22.5 and 20.5): the record "acquisition_2g, attempt 3"
-(docs/attempts) has every run and figure. Figures by corner: the README's results.
+(docs/attempts) has every run and figure; those runs are of the controller before the tap
+search on two agreeing samples, which adds 0 to 4 edges to the search ("Tap search"; no
+transistor run of it yet). Figures by corner: the README's results.
 
 ## Conventions
 
@@ -266,6 +269,8 @@ Where the interface leaves the rule open, the controller decides so, for these r
   LATEV keeps the last search's samples.
 - **locked does not fall on a tracking step**: a tap step leaves the main loop as it is
   (sel only picks the output tap), so the lock detector and its counts run on.
+- **CTRL.force_band leaves it on**: the band is then the user's, the tree still drifts;
+  each step of the forced walk blanks the counts like a drift step.
 
 ### Lock detector
 
@@ -417,6 +422,10 @@ three bits (RETRY = 3 cannot wrap).
   cells/dotap.sp) and on even taps: with an adjacent spacing off T/8 the first tap with
   late = 1 can lie up to the spacing's excess beyond +T/16 (inside the tracking window,
   which is 1.25 taps wide).
+- Tap tracking follows a drift, not a jump: a return edge that lands between +7T/16 and
+  +19T/32 (folded), about half a period off, reads late = 0 with over = 1, which clears
+  the counts, so no step is made there (the rule of the interface: not a physical reading
+  near the window); a restart's tap search recovers it.
 - Tap tracking counts successive samples only: a glitch every TRK_CNT samples or so on a
   tap just outside its window delays the step (it never makes one).
 - Within S_LOCKED before locked has risen, the share bucket and the run rules count the
@@ -502,7 +511,7 @@ tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s o
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY) and expects each to fail. tests/mutants/ holds 60 deliberate
+PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 60 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the

@@ -140,7 +140,7 @@ for the logic bench's cases.
 | win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
 | line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising (measured and kept in the file; the pattern detector does not use p4b, so the model no longer reads it) |
 | hdet.tap2_ps, tap3_ps, tap6_ps, tap7_ps, t_ck_ps | flags.sp | dotap_hdet with stand-ins of vcdl's detector dummies on ideal edges: each tap's edge swept -20 to +60 ps against p8's, the least offset from which the tap reads as the pattern's level (a single step each); t_ck_ps: p8's rise to the detector's output change |
-| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp, on a set bias: cells/bias.sp on vctrl fixed at band code 4's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), the band bits of code 4's cells 1 and 5, {cnet} on vbn and vbp; ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 61 cycles (late from -46 ps, over from -6 ps); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h |
+| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp, on a set bias: cells/bias.sp on vctrl fixed at band code 4's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), loaded as in the IP (the whole line's starving gates with its input low, the pump's reference mirror, {cnet} on vbn and vbp: without the line the decisions' switching kicked vbn by 7 to 13 mV and moved the 2.0 GHz threshold by 2 ps at tt, scratch runs /work/runs/B/skew_t2 against skew_t4), the band bits of code 4's cells 1 and 5; ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 31 cycles from 15 ps before the nominal -T/16 (late) and +3T/32 (over); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h. `skew.checks`: the same deck at band code 20's 2.0 GHz lock point (where its bands are measured at the corner's temperature: benches model and the full scope), err_lo_ps and err_hi_ps the measured thresholds less the model's -(c_lo + H) and c_hi + 1.5 H there |
 | path.t_mux_obuf_ps | path.sp | mux8 (select 0) -> obuf -> 20 fF with ideal taps; tap -> clk_out rising |
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |
 | tree.t_ps | path.sp | the loop bench's tree fixture (benches/tree.sp, tps = 200) on that clk_out, driven as in the loop bench; clk_out -> the tree's out rising at vdd/2, the median of the last six edges: the model's tree where a run names none |
@@ -202,6 +202,30 @@ its p_k and falls half a period later plus the falling edge's excess delay throu
 stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays, read at
 the edge's bias); the output path adds the same t_mux_obuf_ps to both edges (its falling
 delay is not measured apart), so the widths are the mux's.
+Measured at tt (bench model, run /work/runs/B/gen_tt/bench, the controller of w-C's
+48a3087 with the tap tracking and the tap search on two agreeing samples): skew.c_lo_ps 0.88
+and c_hi_ps 0.06 (theta_lo -16.5 ps and theta_hi +23.5 ps at band code 4's 4.0 GHz lock, H
+15.62 ps); at code 20's 2.0 GHz lock (H 31.25 ps) the model's thresholds lie -0.38 ps (late)
+and +0.56 ps (over) from the measured -32.5 and +47.5 ps; track_skew_ps 24.17, track_steps 4
+(two -1 as the tree's delay rises, two +1 as it falls back), track_min_pulse_ps 93.47 (a high
+pulse; the least pulse without a step, 121.3 ps, is the line's and mux's duty), the first
+`locked` 25.1 ns after the release, no unlocked cycle after it, 0.50 CPU s of the model run.
+The other rows there: ramp_err_ps 5.87, ramp_band_steps 1, bw_2g_mhz 169.1, bw_4g_mhz 160.9
+as in the README's tt figures; lock_4to2_ns 191.1 and lock_2to4_ns 53.3 (the README's 179.1
+and 49.3 with the controller before: the tap search on two agreeing samples takes its
+edges); cpu_s 839.9.
+At ff_cold (run /work/runs/B/gen_ff_cold/bench, the same controller): c_lo_ps -0.12, c_hi_ps
+-0.94 (theta_lo -15.5, theta_hi +22.5 ps at code 4's 4.0 GHz lock; at code 20's 2.0 GHz lock
+the model's thresholds lie -0.38 and +1.56 ps from the measured -31.5 and +47.5 ps);
+track_skew_ps 23.20, track_steps 4 (two -1, two +1), first `locked` 17.1 ns after the
+release; track_min_pulse_ps 2.78: a runt high pulse, at the step 7 -> 0 (+1) as the tree's
+delay falls back, the select changing 2.78 ps after tap 7 rose, while tap 0 was low (the
+select changes at clk_lg's rise, t_div after an input edge, asynchronously to the taps: the
+model takes no clock-to-output delay of the logic and no decode delay of mux8, so where
+within a tap's edge the change falls is the model's, the hazard is the circuit's). The other
+rows there: ramp_err_ps 3.88, ramp_band_steps 1, bw_2g_mhz 242.2, bw_4g_mhz 235.6 as in the
+README's ff_cold figures; lock_4to2_ns 122.6 and lock_2to4_ns 49.2 (README 98.6 and 47.2);
+cpu_s 638.5.
 
 ## How a phase step's response is measured (model/response.py)
 

@@ -51,8 +51,9 @@ def cases():
     # vc_lo pulses of two and three samples in the tap search (three start a scan).
     add("vc_lo_2_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=2)
     add("vc_lo_3_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=3)
-    # Flags forced in the settle after a park scan: one sample of vc_lo; two of vc_lo with
-    # vc_hi (neither is a filtered vc_lo).
+    # Flags forced in the settle after a park scan (its release from the park after a PROBE
+    # pick, or from S_REL): one sample of vc_lo; two of vc_lo with vc_hi (neither is a
+    # filtered vc_lo; each case's control run, two of vc_lo alone, steps +8).
     add("vc_lo_1_sample_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 1})
     add("both_flags_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 2, "VC_HI": 2})
     # Harmonic start: released at once from a control voltage that puts the line at two
@@ -82,9 +83,11 @@ def cases():
     add("reg_reserved", "reg_reserved", mutant=True, fin=4.0)
     add("reg_write_in_reset", "reg_write_in_reset", mutant=True, fin=4.0)
     add("reg_status", "reg_status", mutant=True, fin=2.0)
-    for st, fin in (("S_ACQ", 4.0), ("S_TAP", 4.0), ("S_LOCKED", 4.0), ("S_RESET", 4.0),
-                    ("S_SCAN", 2.0), ("S_REL", 2.0)):
-        add("restart_in_%s" % st, "restart", mutant=True, fin=fin, state=st)
+    # (S_REL follows a band pick only: the probe slower than the period, a line 1.3 times the
+    # tt tables at 2.0 GHz; at 1.0 the scan picks PROBE and releases from the park)
+    for st, fin, scale in (("S_ACQ", 4.0, 1.0), ("S_TAP", 4.0, 1.0), ("S_LOCKED", 4.0, 1.0), ("S_RESET", 4.0, 1.0),
+                           ("S_SCAN", 2.0, 1.0), ("S_REL", 2.0, 1.3)):
+        add("restart_in_%s" % st, "restart", mutant=True, fin=fin, state=st, **({"scale": scale} if scale != 1.0 else {}))
     add("clr_lol", "clr_lol", mutant=True, fin=2.0)
     add("force_band", "force_band", mutant=True, fin=4.0, code=12)
     add("force_band_down", "force_band", mutant=True, fin=2.0, code=3)
@@ -153,11 +156,63 @@ def cases():
     # 1/(SHARE_WT+1) (at 0.15 the glitches make a third of the samples bad, a loss by share)
     add("noise_locked_4g_r0.05", "noise", mutant=True, fin=4.0, rate=0.05, phase="locked")
     add("noise_locked_2g_r0.05", "noise", fin=2.0, rate=0.05, phase="locked")
-    # A CTRL write with clr_lol or restart leaves CTRL[3:0].
+    # A CTRL write with clr_lol or restart leaves CTRL[4:0].
     add("ctrl_keep_low_bits", "ctrl_keep", mutant=True, fin=4.0)
     # LSHARE (0xF): its reset value, read-back and clamps (the other registers' cases above).
     add("reg_lshare_reset", "reg_reset_values", mutant=True, fin=4.0, addrs=[15])
     add("reg_lshare_read_write", "reg_read_write", mutant=True, fin=4.0, addrs=[15])
+    # Tap tracking in lock (issue 13, part 3): the tree's delay ramped later and earlier by
+    # more than a tap (31.25 ps at 4.0 GHz, 62.5 ps at 2.0 GHz), the model row's profile
+    # (+60 ps over 1 us and back), and the same ramps with tap tracking off (CTRL.ttrk_dis) or
+    # the tap forced: no step.
+    for name, fin, ramps, mode, mut in (
+            ("track_later_4g", 4.0, [(2.0, 80.0)], None, True),
+            ("track_earlier_4g", 4.0, [(2.0, -80.0)], None, True),
+            ("track_later_2g", 2.0, [(3.0, 150.0)], None, False),
+            ("track_earlier_2g", 2.0, [(3.0, -150.0)], None, True),
+            ("track_there_and_back_4g", 4.0, [(1.0, 60.0), (1.0, -60.0)], None, False),
+            ("track_off_4g", 4.0, [(2.0, 80.0)], "ttrk_dis", True),
+            ("track_force_tap_4g", 4.0, [(2.0, -80.0)], "force_tap", True)):
+        add(name, "track", mutant=mut, fin=fin, ramps=[[sp * 1000.0, sz] for sp, sz in ramps],
+            mode=mode)
+    # Tap tracking's rule on forced samples of late and over in lock ("e" early: late = 0;
+    # "o" over = 1; "b" both; "w" in the window): one glitch, TRK_CNT - 1 and TRK_CNT
+    # samples, runs broken by a sample in the window or by both flags, TRK_CNT written (6, and
+    # the clamp to 2 from 1 and from 0), runs past a step (the blanking).
+    FT, TT = str(2), str(4)  # FTAP, TTRK (JSON keys)
+    for name, pat, regs, fin, mut in (
+            ("trk_glitch_over_4g", "o", {}, 4.0, True),
+            ("trk_glitch_late_4g", "e", {}, 4.0, True),
+            ("trk_over_3_4g", "ooo", {}, 4.0, True),
+            ("trk_over_4_4g", "oooo", {}, 4.0, True),
+            ("trk_late_3_4g", "eee", {}, 4.0, True),
+            ("trk_late_4_4g", "eeee", {}, 4.0, True),
+            ("trk_late_4_2g", "eeee", {}, 2.0, False),
+            ("trk_both_clears_4g", "ooobooo", {}, 4.0, True),
+            ("trk_window_clears_4g", "eeeweee", {}, 4.0, True),
+            ("trk_mixed_4g", "eeoeeoo", {}, 4.0, False),
+            ("trk_cnt6_5_4g", "ooooo", {FT: 0x60}, 4.0, True),
+            ("trk_cnt6_6_4g", "oooooo", {FT: 0x60}, 4.0, True),
+            ("trk_cnt_clamp1_4g", "ee", {FT: 0x10}, 4.0, True),
+            ("trk_cnt_clamp0_4g", "oo", {FT: 0x00}, 4.0, False),
+            # runs longer than TRK_CNT: BLANK samples ignored after each step (BLANK 4, and 6)
+            ("trk_blank_11_4g", "o" * 11, {}, 4.0, True),
+            ("trk_blank_12_4g", "o" * 12, {}, 4.0, True),
+            ("trk_blank6_14_4g", "e" * 14, {TT: 0x46}, 4.0, True),
+            ("trk_blank6_13_4g", "e" * 13, {TT: 0x46}, 4.0, False)):
+        add(name, "trk_pattern", mutant=mut, fin=fin, pattern=pat, regs=regs)
+    # The early rule's reach: vc_lo forced on the first sample after the release (a scan on
+    # edge 3) or on the third alone (none), and vc_lo with lead_w in one later sample (none),
+    # at 4.0 GHz.
+    add("early_rule_first_sample", "early_sample", mutant=True, fin=4.0, sample=1)
+    add("early_rule_third_sample", "early_sample", mutant=True, fin=4.0, sample=3)
+    add("vc_lo_lead_w_one_sample", "early_sample", mutant=True, fin=4.0, neg_sample=3, flags={"LEAD_W": 1})
+    # The share bucket from 0 in the re-acquisition's S_LOCKED; force_tap at start-up: the
+    # drift counts loaded on its entry to S_LOCKED.
+    add("share_cleared_after_loss", "share_clear", mutant=True, fin=4.0, n_bad=3)
+    add("force_tap_start_dwell", "force_tap_start", mutant=True, fin=4.0, tap=5)
+    # vc_lo in S_LOCKED before locked has risen (locked held off by lag_w): +8 after a scan.
+    add("vc_lo_locked_pending_2g", "acq_lo", mutant=True, fin=2.0)
     # The start-up and step cases on the second parameter set (ff_cold), with the same
     # seeds and trees.
     for c in [c for c in out if c["kind"] in ("start", "step")]:

@@ -16,9 +16,18 @@ BenchSession's monitors (issue 13, part 7), from the release on:
            SHARE_DEPTH: every sample is then bad) plus the synchronisers' latency
            (LATENCY cycles) and BLANK for each band step in between; while CTRL.force_band
            is set (losses not acted on) LOSS_CNT or HARM_CNT in its place, the larger.
-  state    `locked` implies STATE = S_LOCKED (read through the STATE register each cycle),
-           and sel still while `locked` stays high (a drift step may move the band, not
-           sel), unless CTRL.force_tap or tap_rule asks for another tap.
+  state    `locked` implies STATE = S_LOCKED (read through the STATE register each cycle).
+  tracking while `locked` stays high sel moves only by tap tracking steps (unless a tap
+           write, FTAP or CTRL's force_tap and tap_rule, asks for another tap): one tap a
+           step (mod 8), none with CTRL.ttrk_dis or tap_rule set, at least TRK_CNT + BLANK
+           edges after the last move of sel or the band (the entry to S_LOCKED counts as a
+           move on the edge before), each on TRK_CNT successive samples of late and over
+           that ask for it (late = over = 0 for +1, late = over = 1 for -1) and, where none
+           of them was forced, with the model's return edge beyond theta_lo (+1) or theta_hi
+           (-1) within TRK_SLACK, and `locked` high on the step's edge
+           (BenchSession.track_monitor). In the cases with neither a
+           ramp of the tree nor forced samples of late and over, no tracking step undoes the
+           one before with the band unmoved in between (the window's hysteresis).
   lol      `lol` falls only on the edge that takes a CTRL write with clr_lol, or with rst_n.
 """
 import json
@@ -38,6 +47,7 @@ import regmap as R
 LIMIT = 15.0  # ps, |D - T| for "locked" (the model rows' limit)
 LATENCY = 3   # cycles: a flag's sample (falling edge), the synchroniser's second flop, locked's flop
 WIN_SLACK = 0.5  # ps beyond the window's thresholds before an edge counts as out of it
+TRK_SLACK = 2.0  # ps: a return edge this close to theta_lo or theta_hi may read either way
 # ------------------------------------------------------------------ helpers
 def analog(params, c, **kw):
     rng = random.Random(c["seed"])
@@ -88,6 +98,16 @@ def tree_for_tap(a, word, v, temp, per, tap, theta, t_path):
     return tree
 
 
+def chosen_tap(r):
+    """The tap that the search chose: sel on the edge where locked first rose (locked rises on
+    the edge that puts sel on the chosen tap, or later; tap tracking steps only after it), or
+    the last sel when locked never rose."""
+    for j, x in enumerate(r["locked"]):
+        if x:
+            return r["sel"][j]
+    return r["sel"][-1]
+
+
 def _ceil_div(a, b):
     return -(-a // b)
 
@@ -104,6 +124,11 @@ class BenchSession(Session):
         self.force_neg = {}
         self.force_pos = {}
         self.rec["state"] = []
+        self.rec["tset"] = []       # TSET and CTRL as the monitors follow them, after each edge
+        self.rec["ctrl"] = []
+        self.rec["flags_pos"] = []  # the flags as the rising edge of each cycle samples them
+        self.rec["t_neg"] = []      # the time of each cycle's falling edge (the analog part's)
+        self.releases = []          # the times at which rst_n rose
         analog.edge_log = []
         self.lag_thr = analog.tau_lag_w + WIN_SLACK
         self.lead_thr = analog.tau_lead_w + WIN_SLACK
@@ -113,10 +138,13 @@ class BenchSession(Session):
         self.out_from = None
         self.tap_free_until = -1  # sel may move while locked up to this cycle (a tap write)
         self.m_logic = None       # the logic's first active edge after the last release
+        self.last_move = None     # the last edge that moved sel or the band, or entered S_LOCKED
+        self.trk_steps = []       # tap tracking steps: (edge, +1 or -1)
+        self.forced_pos = set()   # rising edges whose samples of late or over were forced
 
     def regs_reset(self):
         """The registers that the monitors follow, at their reset values."""
-        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
+        self.reg = {a: R.RESET[a] for a in (R.CTRL, R.FTAP, R.TSET, R.TTRK, R.TLIM, R.TLOCK, R.LSHARE)}
 
     def _note_write(self, m, addr, data):
         """A write taken on edge m."""
@@ -127,10 +155,61 @@ class BenchSession(Session):
             self.reg[R.CTRL] = R.written(R.CTRL, data, old)
             if (old ^ self.reg[R.CTRL]) & (R.FORCE_TAP | R.TAP_RULE):
                 self.tap_free_until = m + 8
-        elif addr == R.FTAP:
-            self.tap_free_until = m + 8
         elif addr in self.reg:
+            if addr == R.FTAP:
+                self.tap_free_until = m + 8
             self.reg[addr] = R.written(addr, data)
+
+    def track_monitor(self, m, prev, t_ns):
+        """Tap tracking (docs/registers.md, "Tap tracking"): with locked high before edge m, a
+        move of sel on edge m (not the walk after a tap write, nor with force_tap) is a
+        tracking step: one tap (mod 8), with ttrk_dis, force_tap and tap_rule clear; at least
+        TRK_CNT + BLANK edges after the last move of sel or of the band (TRK_CNT + BLANK - 1
+        after the entry to S_LOCKED); on TRK_CNT successive samples of late and over that ask
+        for it (late = 0 and over = 0 for +1, over = 1 and late = 1 for -1: the samples of the
+        rising edges m - TRK_CNT .. m - 1, which the logic sees on the next edge each); and
+        locked stays high on that edge."""
+        r = self.rec
+        band, sel, _, _, locked, _ = self.out
+        trk, blank = R.trk_cnt(self.reg[R.FTAP]), self.reg[R.TTRK] & 15
+        ctrl = self.reg[R.CTRL]
+        stepped = sel != prev[1]
+        st = r["state"]
+        # (a loss or a restart steps sel back to 0 from the edge that leaves S_LOCKED: not tracking)
+        if prev[4] and stepped and m > self.tap_free_until and not ctrl & R.FORCE_TAP and st[-1] != R.S_RESET:
+            d = 1 if (sel - prev[1]) % 8 == 1 else -1 if (sel - prev[1]) % 8 == 7 else 0
+            self.trk_steps.append((m, d))
+            what = "tracking: sel %d -> %d at %.1f ns" % (prev[1], sel, t_ns)
+            if ctrl & (R.TTRK_DIS | R.TAP_RULE):
+                self.viol.append((m, "%s with CTRL 0x%02X (ttrk_dis or tap_rule: no tracking)" % (what, ctrl)))
+            if d == 0:
+                self.viol.append((m, "%s: not one tap" % what))
+            if not locked:
+                self.viol.append((m, "%s: locked fell on the step" % what))
+            if self.last_move is not None and m - self.last_move < trk + blank:
+                self.viol.append((m, "%s: %d edges after the last move of sel or the band (at least TRK_CNT %d + "
+                                     "BLANK %d)" % (what, m - self.last_move, trk, blank)))
+            bits = lambda f: ((f >> core.LATE) & 1, (f >> core.OVER) & 1)
+            want = (0, 0) if d == 1 else (1, 1)
+            seen = [bits(f) for f in r["flags_pos"][max(0, m - trk):m]]
+            if d and (len(seen) < trk or any(x != want for x in seen)):
+                self.viol.append((m, "%s: the last %d samples of (late, over) %s do not ask for %+d (each %s)" % (
+                    what, trk, seen, d, want)))
+            # the return edge itself (the model's skew before each of those samples) beyond the
+            # threshold on the side that the step answers, where no sample was forced
+            if d and not self.forced_pos & set(range(m - trk, m)):
+                th_lo, th_hi, _ = self.a.skew_thresholds(prev[0])
+                xs = r["skew"][max(0, m - trk):m]
+                far = [x for x in xs if (x > th_lo + TRK_SLACK if d == 1 else x < th_hi - TRK_SLACK)]
+                if far:
+                    self.viol.append((m, "%s: the return edge at %s ps before the step (theta_lo %.1f, theta_hi %.1f): "
+                                         "not the side that a step of %+d answers" % (
+                                             what, [round(x, 1) for x in xs], th_lo, th_hi, d)))
+        # the moves that restart the counts: sel or the band moved, or the entry to S_LOCKED
+        if stepped or band != prev[0]:
+            self.last_move = m
+        elif len(st) > 1 and st[-1] == R.S_LOCKED and st[-2] != R.S_LOCKED:
+            self.last_move = m - 1
 
     def lock_bound(self):
         """Cycles that `locked` may stay high with the error beyond the window."""
@@ -157,6 +236,8 @@ class BenchSession(Session):
                     del self.pulses[i]
         if noise:
             extra = (self.force_pos if late_edge else self.force_neg).pop(self.m, None)
+            if extra and late_edge:
+                self.forced_pos.add(self.m)
             for i, v in (extra or {}).items():
                 force[i] = (self.true[i] ^ 1) if v < 0 else v
             self.prev_glitch[late_edge] = set(glitch)
@@ -194,9 +275,14 @@ class BenchSession(Session):
         nq = len(self.write_q)
         head = self.write_q[0] if nq else None
         nr = len(self.rst_changes)
+        pending = list(self.rst_changes)
+        t_neg = self.a.clk_edges(self.m - 1)[1]
         prev = self.out
         await super().cycle()
         m = self.m - 1  # the edge just taken (its record's index)
+        self.releases += [t - self.base for t, v in pending[:nr - len(self.rst_changes)] if v]
+        self.rec["flags_pos"].append(sum(v << i for i, v in enumerate(self.cur)))
+        self.rec["t_neg"].append(t_neg)
         rst_ev = len(self.rst_changes) < nr or not self.rst
         if rst_ev:
             self.regs_reset()
@@ -210,6 +296,8 @@ class BenchSession(Session):
             self._note_write(m, *taken)
         st = await self.state_now()
         self.rec["state"].append(st)
+        self.rec["tset"].append(self.reg[R.TSET])
+        self.rec["ctrl"].append(self.reg[R.CTRL])
         log = self.a.edge_log
         beyond = bool(log) and all(e > self.lag_thr or -e > self.lead_thr for _, e in log)
         log.clear()
@@ -232,13 +320,13 @@ class BenchSession(Session):
                                          self.out_from[1], self.out_allow)))
         else:
             self.out_run = 0
-        # state: locked implies S_LOCKED, and a still sel
+        # state: locked implies S_LOCKED
         if locked and st != R.S_LOCKED:
             self.viol.append((m, "state: locked in state %s at %.1f ns" % (
                 R.STATE_NAMES[st] if st is not None and st < 6 else st, t_ns)))
-        if (locked and prev is not None and prev[4] and sel != prev[1] and m > self.tap_free_until
-                and not self.reg[R.CTRL] & R.FORCE_TAP):
-            self.viol.append((m, "state: sel moved %d -> %d while locked at %.1f ns" % (prev[1], sel, t_ns)))
+        # tracking: in lock sel moves only by tap tracking steps
+        if prev is not None:
+            self.track_monitor(m, prev, t_ns)
         # lol: falls only on clr_lol or reset
         if prev is not None and prev[5] and not lol:
             clr = taken is not None and taken[0] == R.CTRL and taken[1] & R.CLR_LOL
@@ -313,23 +401,32 @@ class Case:
         return False
 
     def skew_ok(self, s, per, rule=0):
-        """The return edge after the tap rule: in [theta, theta + the next cell's delay)
-        (k - 1: a cell earlier), with 3 ps of slack; the widest cell of the line bounds it."""
-        th = float(self.p["skew"]["theta_ps"])
+        """The return edge after the tap rule: in [theta_lo, theta_lo + the next cell's delay)
+        (k - 1 with tap_rule: a cell earlier, and no tap tracking), with 3 ps of slack, the
+        widest cell of the line bounding it; with tap tracking on, the tracking window
+        [theta_lo, theta_hi) is held too. theta_lo and theta_hi: the model's skew decisions
+        (late, over) at the line's present band and bias."""
         sk = s.rec["skew"][-1]
         a = s.a
         word = s.out[0]
+        th_lo, th_hi, _ = a.skew_thresholds(word)
         cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
-        lo, hi = th - 3.0, th + cmax + 3.0
+        lo, hi = th_lo - 3.0, max(th_lo + cmax, th_hi) + 3.0
         if rule:
-            lo, hi = lo - cmax, hi - cmax
-        self.fig["skew_ps"] = round(sk, 2)
-        return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule)" % (sk, lo, hi))
+            lo, hi = th_lo - cmax - 3.0, th_lo + 3.0
+        self.fig.update(skew_ps=round(sk, 2), theta_lo_ps=round(th_lo, 2), theta_hi_ps=round(th_hi, 2))
+        return self.check(lo <= sk <= hi, "skew %.1f ps outside [%.1f, %.1f] (the tap rule%s)" % (
+            sk, lo, hi, "" if rule else ", or the tracking window"))
 
     def scan_checks(self, s):
-        """Each park scan's pick against the parked line's delays (a probe slower than the
-        period picks its band, regmap.PICKS, or regmap.PICKS_FIRST for a scan entered on the
-        logic's first edge after the release; none picks PICK_NONE), within 1 % of ambiguity."""
+        """Each park scan's pick against the parked line's delays, within 1 % of ambiguity: a
+        probe slower than the period (two reads of lag = 1) picks BAND_LONG when the scan is
+        of the first acquisition after the release of rst_n (no restart or loss since) and
+        vc_lo (and not vc_hi) was in one of the first three real samples after that release
+        (rtl/README.md, "Park scan": the first falling-edge and rising-edge samples and the
+        next one; `long_first3`), else BAND_FAST; a probe faster than the period picks PROBE.
+        At the ambiguity's edge any of these and BAND_FAST (PROBE_READS reads without two
+        agreeing) may come."""
         r = s.rec
         n = len(r["t"])
         i = 0
@@ -351,35 +448,109 @@ class Case:
                     # the park (a PROBE pick, rtl/README.md "Park scan"): the band at the release
                     pick = r["code"][j + 1]
                     per = r["per"][i]
-                    ok = set()
-                    amb = True
-                    # the entry's edge after the release of rst_n (edge 1 the first rising edge)
-                    e_in = sum(1 for tj in r["t"][:i + 1] if tj > s.t_release)
-                    # BAND_LONG follows vc_lo in the first three real samples after the release
-                    # (rtl/README.md, "Park scan"), which this check does not resolve: a scan
-                    # entered on edges FIRST_EDGE to FIRST_EDGE + 2 may pick either band
-                    # (signoff/pending, logic_bench)
-                    early = e_in <= R.FIRST_EDGE + 2
-                    for probe, band, band_first in zip(R.PROBES, R.PICKS, R.PICKS_FIRST):
-                        d = a.line_delay(core.band_word(probe), vp)
-                        cand = {band, band_first} if early else {band}
-                        if d > per * 1.01:
-                            ok |= cand
-                            amb = False
-                            break
-                        if d > per * 0.99:
-                            ok |= cand
-                    if amb:
-                        ok.add(R.PICK_NONE)
+                    long_p = self.first_acquisition(s, i) and self.long_first3(s, i)
+                    band = R.BAND_LONG if long_p else R.BAND_FAST
+                    d = a.line_delay(core.band_word(R.PROBE), vp)
+                    if d > per * 1.01:
+                        ok = {band}
+                    elif d > per * 0.99:
+                        ok = {band, R.BAND_FAST, R.PROBE}
+                    else:
+                        ok = {R.PROBE}
                     self.fig.setdefault("scan_picks", []).append(pick)
-                    self.check(pick in ok, "the scan picked code %d, the parked delays give %s" % (pick, sorted(ok)))
+                    self.fig.setdefault("scan_long", []).append(int(long_p))
+                    self.check(pick in ok, "the scan entered on cycle %d picked code %d, the parked delays give %s "
+                               "(D_park(%d) %.1f ps, T %.1f ps; %s)" % (
+                                   i, pick, sorted(ok), R.PROBE, d, per,
+                                   "vc_lo in the first three samples of the first acquisition: BAND_LONG"
+                                   if long_p else "no vc_lo in the first three samples, or not the first "
+                                   "acquisition: BAND_FAST"))
                 i = j + 1
             i += 1
 
+    @staticmethod
+    def release_before(s, i):
+        """The last release of rst_n before cycle i's rising edge (the analog part's time)."""
+        t = s.rec["t"][i]
+        rel = [tr for tr in s.releases if tr < t]
+        return rel[-1] if rel else None
+
+    def first_acquisition(self, s, i):
+        """No restart or loss (state S_RESET) between the last release of rst_n and edge i."""
+        r = s.rec
+        t_r = self.release_before(s, i)
+        return all(r["state"][q] != R.S_RESET for q in range(i) if r["t"][q] > t_r)
+
+    def long_first3(self, s, i):
+        """vc_lo and not vc_hi in one of the first three samples (falling or rising edges of
+        clk_lg, in time order) after the last release of rst_n before edge i."""
+        r = s.rec
+        t_r = self.release_before(s, i)
+        samples = []
+        for q in range(i):
+            if r["t_neg"][q] > t_r:
+                samples.append((r["t_neg"][q], r["flags"][q]))
+            if r["t"][q] > t_r:
+                samples.append((r["t"][q], r["flags_pos"][q]))
+        samples.sort()
+        lo = lambda f: (f >> core.VC_LO) & 1 and not (f >> core.VC_HI) & 1
+        return any(lo(f) for _, f in samples[:3])
+
+    def settle_checks(self, s):
+        """The tap search's entry edge after a park scan and after a +8 step (rtl/README.md,
+        "Timing"; docs/registers.md, TSET): after a scan entered on edge E and picked on edge
+        P, S_TAP from edge max(E + SCAN_SETTLE - 1, P) after a PROBE pick (released on P),
+        max(E + SCAN_SETTLE - 1, P + 1) after a band pick (S_REL on P); after a +8 step on
+        edge q, from edge q + SCAN_SETTLE. Judged where nothing else moves the band, resets
+        or forces the tap before that edge."""
+        r = s.rec
+        n = len(r["t"])
+        st, code = r["state"], r["code"]
+        due = []  # (edge of the event, the edge S_TAP is due, what)
+        for i in range(1, n):
+            if r["t"][i] <= s.t_release or st[i - 1] is None or st[i] is None:
+                continue
+            ss = r["tset"][i] >> 4
+            if st[i] == R.S_SCAN and st[i - 1] != R.S_SCAN:
+                e = i
+                pk = first_index(r, e, lambda q: st[q] != R.S_SCAN)
+                if pk is None:
+                    continue
+                if st[pk] == R.S_REL:
+                    due.append((pk, max(e + ss - 1, pk + 1), "the scan entered on edge %d, a band pick on %d" % (e, pk)))
+                elif not r["cp_rst"][pk] and st[pk] in (R.S_TAP, R.S_ACQ):
+                    due.append((pk, max(e + ss - 1, pk), "the scan entered on edge %d, PROBE picked on %d" % (e, pk)))
+            elif (code[i] == code[i - 1] + 8 and st[i] == R.S_ACQ and not r["cp_rst"][i]
+                  and st[i - 1] in (R.S_ACQ, R.S_TAP, R.S_LOCKED)):
+                due.append((i, i + ss, "a +8 step on edge %d" % i))
+        for ev, x, what in due:
+            if x >= n:
+                continue
+            quiet = all(code[q] == code[ev] and st[q] != R.S_RESET and not r["ctrl"][q] & R.FORCE_TAP
+                        for q in range(ev, x + 1)) and not any(r["cp_rst"][q] for q in range(ev + 1, x + 1))
+            if not quiet:
+                continue
+            got = first_index(r, ev, lambda q: st[q] == R.S_TAP)
+            self.fig.setdefault("tap_entries", []).append(None if got is None else got - ev)
+            self.check(got == x, "%s: the tap search entered on edge %s, due on edge %d (SCAN_SETTLE %d)" % (
+                what, got, x, r["tset"][ev] >> 4))
+
     def end_figs(self, s):
         self.scan_checks(s)
+        self.settle_checks(s)
         r = s.rec
         self.fig.update(code=r["code"][-1], sel=r["sel"][-1], cycles=s.m)
+        if s.trk_steps:
+            self.fig["trk_steps"] = self.fig.get("trk_steps", 0) + len(s.trk_steps)
+        if self.c["kind"] not in ("track", "trk_pattern"):
+            # no ramp of the tree, no forced late or over: no step undoes the one before, unless
+            # the band moved in between (a band step moves every tap by a share of a cell)
+            code = r["code"]
+            back = [(m0, m1) for (m0, d0), (m1, d1) in zip(s.trk_steps, s.trk_steps[1:])
+                    if d0 == -d1 and all(code[j] == code[m0] for j in range(m0, m1))]
+            if back:
+                self.fail.append("tracking: the step on cycle %d undid the one on cycle %d (%d such pairs; the "
+                                 "window's hysteresis)" % (back[0][1], back[0][0], len(back)))
         for m, t in s.viol[:5]:
             self.fail.append("monitor %s at cycle %d" % (t, m))
         if len(s.viol) > 5:
@@ -403,7 +574,7 @@ async def k_start(k):
         # the period just above the parked delay of the scan's probe
         temp = temp_of(p, c)
         a0 = unscaled(p, c, temp)
-        d = a0.line_delay(core.band_word(R.PROBES[0]), float(p["park"]["v_park"]), temp)
+        d = a0.line_delay(core.band_word(R.PROBE), float(p["park"]["v_park"]), temp)
         c = dict(c, scale=(1000.0 / c["fin"]) / (c["t_over_park0"] * d))
         k.c = c
         k.fig["scale"] = round(c["scale"], 4)
@@ -426,7 +597,7 @@ async def k_start_code(k):
     scale = per / a0.line_delay(word, vm, temp)
     a1 = core.Analog(p, fin=c["fin"], scale=scale, temp=temp)
     a1._check_temp(0.0)
-    tree = tree_for_tap(a1, word, vm, temp, per, c["tap"], float(p["skew"]["theta_ps"]),
+    tree = tree_for_tap(a1, word, vm, temp, per, c["tap"], a1.skew_thresholds(word, vm, vm, temp)[0],
                         float(p["path"]["t_mux_obuf_ps"]))
     a = analog(p, c, scale=scale, tree_ps=tree, temp=temp)
     k.fig.update(scale=round(scale, 4), tree_ps=round(tree, 1))
@@ -692,7 +863,7 @@ async def k_reg_read_write(k):
     for addr in reg_addrs(k.c, R.RW_MASK):
         for d in pats:
             if addr == R.CTRL:
-                d &= 0x0F & ~(R.FORCE_BAND)  # the pulses and a forced band are other cases
+                d &= R.MODE_BITS & ~(R.FORCE_BAND)  # the pulses and a forced band are other cases
             await k.write(s, addr, d)
             v = await k.read(s, addr)
             k.check(v == R.written(addr, d), "0x%X: wrote 0x%02X, reads 0x%02X (expected 0x%02X)" % (
@@ -751,7 +922,7 @@ async def k_reg_write_in_reset(k):
     s.write(R.FTAP, 7)  # while in reset
     await k.run_ns(s, 40.0)
     v = await k.read(s, R.FTAP)
-    k.check(v == 0, "FTAP reads %d after a reset" % v)
+    k.check(v == R.RESET[R.FTAP], "FTAP reads 0x%02X after a reset, not 0x%02X" % (v, R.RESET[R.FTAP]))
     k.end_figs(s)
 
 
@@ -874,7 +1045,7 @@ async def k_force_tap(k):
     await k.run_to_lock(s, 200.0)
     sel0 = s.rec["sel"][-1]
     tgt = (sel0 + 4) % 8
-    await k.write(s, R.FTAP, tgt)
+    await k.write(s, R.FTAP, (R.RESET[R.FTAP] & 0xF0) | tgt)
     s.write(R.CTRL, R.FORCE_TAP)
     await s.run(8)
     k.check(s.rec["sel"][-1] == tgt, "sel %d, forced %d" % (s.rec["sel"][-1], tgt))
@@ -893,7 +1064,7 @@ async def k_tap_rule(k):
         il = await k.run_to_lock(s, 300.0)
         if k.lock_checks(s, il, s.t_release, 300.0):
             k.skew_ok(s, a.period(), rule)
-        sels.append(s.rec["sel"][-1])
+        sels.append(chosen_tap(s.rec))
         k.end_figs(s)
     k.check(sels[1] == (sels[0] - 1) % 8, "tap_rule: sel %d, without it %d" % (sels[1], sels[0]))
 
@@ -1027,30 +1198,117 @@ async def tap_regs(k, s):
         k.check(lv == 0 or ones >= 4, "tap_none with LATEV 0x%02X (a change was seen)" % lv)
 
 
+def settling(r, q):
+    """After edge q the controller still acts on a filtered vc_lo as in the acquisition (the +8
+    step after a scan): S_ACQ or S_TAP, or S_LOCKED before locked has risen."""
+    return r["state"][q] in (R.S_ACQ, R.S_TAP) or (r["state"][q] == R.S_LOCKED and not r["locked"][q])
+
+
 async def k_pulse_after_scan(k):
     """Flags forced high for n falling-edge samples in the settle after a park scan's
     release, at 2.0 GHz: one sample of vc_lo, or vc_lo with vc_hi, is not a filtered vc_lo
-    and must not step the band by +8."""
+    and must not step the band by +8. The release after the scan is either path of attempt
+    3's scan (straight from the park after a PROBE pick, or after a cycle of S_REL after a
+    band pick); the forced samples are acted on (the filter's edge, two edges after the
+    second sample) while the controller still acquires (`settling`). A second run with the
+    same seeds and two samples of vc_lo alone at the same edges, a filtered vc_lo, must step
+    the band by +8 there: the scenario is reached."""
+    c, p = k.c, k.p
+
+    async def one(pulses):
+        a = analog(p, c)
+        s = await k.session(a)
+        r = s.rec
+
+        def released(s_):
+            # cp_rst falls on the last edge, after a scan (cp_rst with pd_rst low) since the release
+            if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= k.t_rel:
+                return False
+            return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > k.t_rel)
+        ok = await s.run(400, until=released)
+        if not k.check(ok, "no park scan and release after it"):
+            return s, None, None
+        code = r["code"][-1]
+        k.fig.setdefault("release_path", "S_REL" if r["pd_rst"][-2] else "park")
+        await s.run(1)
+        for f, n in pulses.items():
+            s.pulses[getattr(core, f)] = n
+        i_p = len(r["t"])  # the cycle whose falling edge takes the first forced sample
+        await s.run(4)
+        # samples of cycles i_p and i_p + 1 meet in the filter on edge i_p + 2 (the state after
+        # edge i_p + 1 acts on them)
+        k.check(settling(r, i_p + 1), "the forced samples came after the acquisition (state %s, locked %d, three "
+                "edges after the release): not the settle after the scan" % (
+                    R.STATE_NAMES[r["state"][i_p + 1]], r["locked"][i_p + 1]))
+        return s, code, i_p
+
+    # the control: two samples of vc_lo alone step the band by +8 on the filter's edge
+    s, code, i_p = await one({"VC_LO": 2})
+    if code is not None:
+        r = s.rec
+        k.fig["control_code"] = r["code"][i_p + 2]
+        k.check(r["code"][i_p + 2] == code + 8, "the control (two samples of vc_lo alone) left code %d -> %d on "
+                "the filter's edge, not +8: the forced samples are not where a filtered vc_lo acts" % (
+                    code, r["code"][i_p + 2]))
+    k.end_figs(s)
+    s, code, i_p = await one(c["pulses"])
+    if code is None:
+        k.end_figs(s)
+        return
+    r = s.rec
+    il = await k.run_to_lock(s, 600.0, i0=i_p)
+    k.lock_checks(s, il, r["t"][i_p - 1], 600.0)
+    if il is not None:
+        k.check(all(x == code for x in r["code"][i_p:il + 1]), "the band moved from %d (to %d) on %s" % (
+            code, max(r["code"][i_p:il + 1]), c["pulses"]))
+    k.end_figs(s)
+
+
+async def k_acq_lo(k):
+    """After a park scan's release at 2.0 GHz, lag_w forced on two falling-edge samples of
+    every three so that locked cannot rise (win_ok needs LOCK_CNT samples in a row in the
+    window) and no loss comes yet, and, once the tap
+    search has ended (S_LOCKED, locked low), two samples of vc_lo alone: the acquisition goes
+    on (rtl/README.md, "Park scan": until locked has risen a filtered vc_lo in S_LOCKED steps
+    the band by +8 after a scan), on the filter's edge; then the loop locks."""
     c, p = k.c, k.p
     a = analog(p, c)
     s = await k.session(a)
     r = s.rec
-    # the release after the scan: cp_rst falls after a cycle of pd_rst (S_REL)
-    ok = await s.run(400, until=lambda s_: len(s_.rec["t"]) > 2 and s_.rec["cp_rst"][-2] and s_.rec["pd_rst"][-2]
-                     and not s_.rec["cp_rst"][-1] and s_.rec["t"][-1] > k.t_rel + 8000)
-    if not k.check(ok, "no park scan"):
+
+    def released(s_):
+        if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= k.t_rel:
+            return False
+        return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > k.t_rel)
+    if not k.check(await s.run(400, until=released), "no park scan and release after it"):
         k.end_figs(s)
         return
     code = r["code"][-1]
-    await s.run(1)
-    for f, n in c["pulses"].items():
-        s.pulses[getattr(core, f)] = n
-    i0 = len(r["t"])
-    il = await k.run_to_lock(s, 600.0, i0=i0)
-    k.lock_checks(s, il, r["t"][i0 - 1], 600.0)
-    if il is not None:
-        k.check(all(x == code for x in r["code"][i0:il + 1]), "the band moved from %d (to %d) on %s" % (
-            code, max(r["code"][i0:il + 1]), c["pulses"]))
+    m0 = s.m
+    # two samples out of the window and one in, repeated: never LOCK_CNT (3) in a row in the
+    # window (win_ok low), never LOSS_CNT (8) out of it in a row, and the share bucket (+3 a
+    # bad sample, -1 a good one) full only some 19 samples into S_LOCKED
+    for j in range(40):
+        s.force_neg[m0 + j] = {core.LAG_W: 0 if j % 3 == 2 else 1, core.LEAD_W: 0}
+    ok = await s.run(30, until=lambda s_: s_.rec["state"][-1] == R.S_LOCKED)
+    if not k.check(ok and not r["locked"][-1], "no S_LOCKED with locked low after the release (state %s, locked %d)"
+                   % (R.STATE_NAMES[r["state"][-1]], r["locked"][-1])):
+        k.end_figs(s)
+        return
+    i_p = s.m
+    for j in (i_p, i_p + 1):
+        s.force_neg[j] = {**s.force_neg[j], core.VC_LO: 1, core.VC_HI: 0}
+    await s.run(3)
+    k.check(r["state"][i_p + 1] == R.S_LOCKED and not r["locked"][i_p + 1],
+            "the filter's edge not in S_LOCKED with locked low (state %s, locked %d)" % (
+                R.STATE_NAMES[r["state"][i_p + 1]], r["locked"][i_p + 1]))
+    k.fig.update(code_before=code, code_after=r["code"][i_p + 2])
+    k.check(r["code"][i_p + 2] == code + 8, "two samples of vc_lo in S_LOCKED before locked rose left code %d -> "
+            "%d on the filter's edge, not +8" % (code, r["code"][i_p + 2]))
+    for j in list(s.force_neg):
+        del s.force_neg[j]
+    il = await k.run_to_lock(s, 1000.0, i0=len(r["t"]))
+    k.lock_checks(s, il, r["t"][i_p], 1000.0, what="relock")
     k.end_figs(s)
 
 
@@ -1174,10 +1432,14 @@ async def k_share(k):
         if k.check(fell is not None, "locked still high %d samples after the loss due on sample %d (pattern %s, "
                    "SHARE_WT %d, B %d, LOSS_CNT %d)" % (n + 2 * LATENCY, j_loss + 1, pat, wt, depth, tlock >> 4)):
             k.fig["fell_sample"] = fell - m0 + 1
-            k.check(lo <= fell <= hi, "locked fell on sample %d, the loss is due on sample %d (%s; pattern %s, "
-                    "SHARE_WT %d, B %d, LOSS_CNT %d, HARM_CNT %d; latency up to %d)" % (
-                        fell - m0 + 1, j_loss + 1, "+".join(rules), pat, wt, depth, tlock >> 4,
-                        s.reg[R.TLIM] >> 4, LATENCY - 1))
+            if k.check(lo <= fell <= hi, "locked fell on sample %d, the loss is due on sample %d (%s; pattern %s, "
+                       "SHARE_WT %d, B %d, LOSS_CNT %d, HARM_CNT %d; latency up to %d)" % (
+                           fell - m0 + 1, j_loss + 1, "+".join(rules), pat, wt, depth, tlock >> 4,
+                           s.reg[R.TLIM] >> 4, LATENCY - 1)):
+                # the controller's stated timing (rtl/README.md, "Conventions": the lock detector
+                # acts on edge n on the first synchroniser flop's sample, taken at n - 1/2)
+                k.check(fell == lo, "locked fell %d edges after the edge that follows the sample of the loss (the "
+                        "lock detector acts on the first flop's sample, half a cycle old)" % (fell - lo))
             await s.run(2)
             ld = await k.read(s, R.LDET)
             k.fig["ldet"] = ld
@@ -1197,6 +1459,84 @@ async def k_share(k):
             i0 = len(r["t"])
             il = await k.run_to_lock(s, 600.0, i0=i0)
             k.lock_checks(s, il, r["t"][i0 - 1], 600.0, what="relock")
+    k.end_figs(s)
+
+
+async def k_share_clear(k):
+    """The share bucket starts from 0 in each S_LOCKED (rtl/README.md, "Loss by share": b = 0
+    on entering S_LOCKED): locked at 4.0 GHz, every sample out of the window until the loss
+    (the run rule; the bucket then holds LOSS_CNT * SHARE_WT), then, from the first sample
+    of the re-acquisition's S_LOCKED, n_bad samples out of the window and good ones after:
+    the specification's rules from b = 0 (loss_ref) give no loss, so none may come."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return
+    r = s.rec
+    m0 = s.m + 1
+    for j in range(40):
+        s.force_neg[m0 + j] = SAMPLE["o"]
+    fell = await s.run(60, until=lambda s_: s_.rec["state"][-1] == R.S_RESET)
+    s.force_neg.clear()
+    if not k.check(fell, "no loss with every sample out of the window"):
+        k.end_figs(s)
+        return
+    n_loss = await k.read(s, R.LOSSN)
+    if not k.check(await s.run(200, until=lambda s_: s_.rec["state"][-1] == R.S_LOCKED),
+                   "no S_LOCKED after the re-acquisition"):
+        k.end_figs(s)
+        return
+    q = s.m  # the first falling-edge sample in S_LOCKED
+    kinds = "o" * c["n_bad"] + "g" * 20
+    for j, x in enumerate(kinds):
+        s.force_neg[q + j] = SAMPLE[x]
+    wt, depth = R.share(s.reg[R.LSHARE])
+    j_loss, rules = loss_ref(kinds, wt, depth, s.reg[R.TLOCK] >> 4, s.reg[R.TLIM] >> 4)
+    k.fig.update(expect=None if j_loss is None else j_loss + 1)
+    i0 = len(r["t"])
+    await s.run(len(kinds) + LATENCY)
+    k.check(all(x != R.S_RESET for x in r["state"][i0:]), "a loss %d samples into the new S_LOCKED (%d bad from its "
+            "first sample, SHARE_WT %d, B %d: from b = 0 no rule fires)" % (
+                first_index(r, i0, lambda j: r["state"][j] == R.S_RESET) - i0 + 1
+                if any(x == R.S_RESET for x in r["state"][i0:]) else 0, c["n_bad"], wt, depth))
+    k.check((await k.read(s, R.LOSSN)) == n_loss, "LOSSN moved in the new S_LOCKED")
+    k.end_figs(s)
+
+
+async def k_force_tap_start(k):
+    """force_tap written on the logic's first edge: the start-up enters S_LOCKED on the forced
+    tap with the drift counts loaded (rtl/README.md, "Registers": every entry to S_LOCKED, the
+    forced tap's too, loads the dwell and limit counts and clears the blanking); with vc_hi
+    forced on every falling-edge sample from the write on (filtered on the entry's edge), the
+    first drift step comes no sooner than DWELL edges after the entry."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
+    # CTRL first: taken on the logic's first edge, in S_ACQ (FTAP after it: sel walks there)
+    s.write(R.CTRL, R.FORCE_TAP)
+    s.write(R.FTAP, (R.RESET[R.FTAP] & 0xF0) | c["tap"])
+    # vc_hi from now on (not acted on before S_LOCKED): filtered already on the entry's edge
+    for j in range(80):
+        s.force_neg[s.m + j] = {core.VC_HI: 1, core.VC_LO: 0}
+    r = s.rec
+    ok = await s.run(100, until=lambda s_: s_.rec["state"][-1] == R.S_LOCKED)
+    if not k.check(ok, "no S_LOCKED with force_tap"):
+        k.end_figs(s)
+        return
+    e = len(r["t"]) - 1
+    code = r["code"][e]
+    k.check(r["state"][e - 1] == R.S_ACQ, "S_LOCKED entered from %s, not from S_ACQ (the forced tap's entry)" % (
+        R.STATE_NAMES[r["state"][e - 1]]))
+    await s.run(40)
+    step = first_index(r, e + 1, lambda j: r["code"][j] != code)
+    dwell = s.reg[R.TTRK] >> 4
+    k.fig.update(entry=e, first_step=None if step is None else step - e, dwell=dwell)
+    k.check(step is not None, "no drift step with vc_hi on every sample")
+    if step is not None:
+        k.check(step - e >= dwell, "the first drift step %d edges after the force_tap entry to S_LOCKED, DWELL %d "
+                "asks for at least %d" % (step - e, dwell, dwell))
     k.end_figs(s)
 
 
@@ -1346,7 +1686,7 @@ async def k_glitch(k):
         if v is None:
             k.check(False, "the period is beyond code %d" % c["code"])
             return
-        kw["tree_ps"] = round(tree_for_tap(a0, word, v, temp, per, c["tap"], float(p["skew"]["theta_ps"]),
+        kw["tree_ps"] = round(tree_for_tap(a0, word, v, temp, per, c["tap"], a0.skew_thresholds(word, v, v, temp)[0],
                                            float(p["path"]["t_mux_obuf_ps"])), 1)
         k.fig["tree_ps"] = kw["tree_ps"]
 
@@ -1360,7 +1700,7 @@ async def k_glitch(k):
         scan = first_index(r, 0, lambda j: r["cp_rst"][j] and not r["pd_rst"][j] and r["t"][j] > s.t_release)
         rel = None if scan is None else first_index(r, scan, lambda j: r["pd_rst"][j])
         tap = first_index(r, 0, lambda j: r["state"][j] == R.S_TAP)
-        return s, il, scan, (r["code"][rel] if rel is not None else None), tap, r["sel"][-1]
+        return s, il, scan, (r["code"][rel] if rel is not None else None), tap, chosen_tap(r)
 
     s, il, scan, pick, tap, sel = await one({})
     ok = k.lock_checks(s, il, s.t_release, 600.0)
@@ -1396,20 +1736,247 @@ async def k_glitch(k):
 
 
 async def k_ctrl_keep(k):
-    """A CTRL write with clr_lol or restart leaves CTRL[3:0] as they were (whatever the
+    """A CTRL write with clr_lol or restart leaves CTRL[4:0] as they were (whatever the
     write's own low bits)."""
     c = k.c
     a, s, ok = await lock_first(k, c)
-    keep = R.TAP_RULE | R.TRACK_DIS
+    keep = R.TAP_RULE | R.TRACK_DIS | R.TTRK_DIS
     await k.write(s, R.CTRL, keep, 2)
-    for d in (R.RESTART, R.CLR_LOL, R.CLR_LOL | R.RESTART | R.FORCE_TAP, R.RESTART | 0x0F, R.CLR_LOL):
+    for d in (R.RESTART, R.CLR_LOL, R.CLR_LOL | R.RESTART | R.FORCE_TAP, R.RESTART | R.MODE_BITS, R.CLR_LOL):
         await k.write(s, R.CTRL, d, 2)
         v = await k.read(s, R.CTRL)
-        k.check(v == keep, "CTRL reads 0x%02X after a write of 0x%02X over 0x%02X (CTRL[3:0] kept)" % (v, d, keep))
+        k.check(v == keep, "CTRL reads 0x%02X after a write of 0x%02X over 0x%02X (CTRL[4:0] kept)" % (v, d, keep))
     await k.write(s, R.CTRL, 0, 2)
     i0 = len(s.rec["t"])
     il = await k.run_to_lock(s, 300.0, i0=i0)
     k.lock_checks(s, il, s.rec["t"][i0 - 1], 300.0, what="relock")
+    k.end_figs(s)
+
+
+async def k_early_sample(k):
+    """vc_lo (and not vc_hi) forced on one of the first three samples after the release of
+    rst_n at 4.0 GHz (where the loop's own vc_lo never comes): on the first sample (the
+    first falling-edge or rising-edge one, whichever comes first) the early rule starts a
+    park scan on the logic's first edge (edge 3 after the release; rtl/README.md "Park
+    scan"), and the scan check judges its pick (BAND_LONG: vc_lo in the first three samples
+    of the first acquisition); on the third sample alone no rule starts a scan (the early
+    rule reads the first two, the three-sample rule needs three falling-edge samples in a
+    row), and the loop locks at 4.0 GHz as with no vc_lo; nor on one falling-edge sample of
+    vc_lo with lead_w (c["neg_sample"], c["flags"]: the rule that attempt 3 removed). The loop
+    locks in each case (after the first, by a loss and a re-acquisition if need be)."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    s = await k.session(a)
+    t_r = k.t_rel
+    samples = []
+    for m in range(a.cycle_of(t_r) - 1, a.cycle_of(t_r) + 4):
+        if m >= 1 and a.clk_edges(m - 1)[1] > t_r:
+            samples.append((a.clk_edges(m - 1)[1], "neg", m))
+        if m >= 0 and a.clk_edges(m)[0] > t_r:
+            samples.append((a.clk_edges(m)[0], "pos", m))
+    samples.sort()
+    if c.get("neg_sample"):
+        # the n-th falling-edge sample, vc_lo with the flags of c["flags"]
+        _, edge, m = [x for x in samples if x[1] == "neg"][c["neg_sample"] - 1]
+    else:
+        _, edge, m = samples[c["sample"] - 1]
+    force = {core.VC_LO: 1, core.VC_HI: 0}
+    force.update({getattr(core, f): v for f, v in c.get("flags", {}).items()})
+    (s.force_neg if edge == "neg" else s.force_pos)[m] = force
+    k.fig["forced"] = "%s edge of cycle %d" % ("falling" if edge == "neg" else "rising", m)
+    il = await k.run_to_lock(s, 3000.0 if c.get("sample") == 1 else 100.0)
+    r = s.rec
+    scan = first_index(r, 0, lambda j: r["cp_rst"][j] and not r["pd_rst"][j] and r["t"][j] > t_r)
+    e_scan = None if scan is None else sum(1 for q in range(scan + 1) if r["t"][q] > t_r)
+    k.fig["scan_edge"] = e_scan
+    if c.get("sample") == 1:
+        k.check(e_scan == 3, "vc_lo in the first sample after the release: the scan entered on edge %s, not 3 (the "
+                "early rule)" % e_scan)
+    else:
+        k.check(scan is None, "vc_lo in one sample (%s) started a scan on edge %s" % (k.fig["forced"], e_scan))
+    k.lock_checks(s, il, t_r, 3000.0 if c.get("sample") == 1 else 100.0)
+    k.end_figs(s)
+
+
+# ------------------------------------------------------------------ tap tracking
+def track_window(a, word, per):
+    """The tracking window's ends as the bench judges them: [-T/16, +3T/32) widened to the
+    model's decisions (theta_lo, theta_hi of late and over at the band and the bias now, the
+    decisions' error against their nominal thresholds); and (theta_lo, theta_hi)."""
+    th_lo, th_hi, _ = a.skew_thresholds(word)
+    return min(-per / 16.0, th_lo), max(3.0 * per / 32.0, th_hi), th_lo, th_hi
+
+
+async def k_track(k):
+    """The tree's delay ramped in lock (the model's tree ramps: c["ramps"], each (span_ns,
+    size_ps), one after another from 2 ns after the lock has held 100 ns): tap tracking steps
+    sel, one tap a step, each in the direction that the return edge asks (a later tree, x
+    above theta_hi: -1; an earlier one, x below theta_lo: +1), and the return edge stays in
+    the tracking window (widened by the drift over the tracking's latency, TRK_CNT + BLANK + 4
+    cycles) on every cycle of the ramps and after each step; locked stays high, no band step,
+    no lol. (clk_out's pulses through a step are the mux's: cells/mux8.sp retimes the select
+    on the taps, given one step of +-1 at most a logic cycle, which the monitors check.) With c["mode"] "ttrk_dis" (CTRL.ttrk_dis) or "force_tap" (force_tap on the tap
+    sel stands on) written before the ramps: no step at all."""
+    c, p = k.c, k.p
+    a = analog(p, c)
+    per = a.period()
+    s = await k.session(a)
+    il = await k.run_to_lock(s, 600.0)
+    if not k.check(il is not None, "no lock before the tree's ramp"):
+        k.end_figs(s)
+        return
+    mode = c.get("mode")
+    r = s.rec
+    if mode == "ttrk_dis":
+        await k.write(s, R.CTRL, R.TTRK_DIS, 2)
+    elif mode == "force_tap":
+        await k.write(s, R.FTAP, (s.reg[R.FTAP] & 0xF0) | r["sel"][-1], 1)
+        await k.write(s, R.CTRL, R.FORCE_TAP, 2)
+    i0 = len(r["t"])
+    sel0 = r["sel"][-1]
+    segs = []
+    t = r["t"][-1] + 2000.0
+    for span_ns, size in c["ramps"]:
+        a.add_tree_ramp(t, span_ns * 1000.0, size)
+        segs.append((t, t + span_ns * 1000.0, size))
+        t += span_ns * 1000.0
+    await k.run_ns(s, (t - r["t"][-1]) / 1000.0 + c.get("after_ns", 300.0))
+    word = s.out[0]
+    w_lo, w_hi, th_lo, th_hi = track_window(a, word, per)
+    trk, blank = R.trk_cnt(s.reg[R.FTAP]), s.reg[R.TTRK] & 15
+    rate = max(abs(sz) / (t1 - t0) if t1 > t0 else 0.0 for t0, t1, sz in segs)
+    lat = (trk + blank + 4) * 8.0 * per   # ps: the samples, the blanking, the flops
+    slack = rate * lat + 1.0
+    steps = [(m, d) for m, d in s.trk_steps if m >= i0]
+    n = len(r["t"])
+    sk = r["skew"][i0:]
+    k.fig.update(steps_up=sum(1 for _, d in steps if d == 1), steps_down=sum(1 for _, d in steps if d == -1),
+                 skew_min_ps=round(min(sk), 2), skew_max_ps=round(max(sk), 2), theta_lo_ps=round(th_lo, 2),
+                 theta_hi_ps=round(th_hi, 2), theta_lo_err_ps=round(th_lo + per / 16.0, 2),
+                 theta_hi_err_ps=round(th_hi - 3.0 * per / 32.0, 2), window_slack_ps=round(slack, 2),
+                 sel_start=sel0, sel_end=r["sel"][-1])
+    unl = sum(1 for j in range(i0, n) if not r["locked"][j])
+    k.check(unl == 0, "%d cycles unlocked during the tree's ramps" % unl)
+    k.check(not any(r["lol"][i0:]), "lol during the tree's ramps")
+    k.check(all(x == r["code"][i0] for x in r["code"][i0:]), "the band moved during the tree's ramps")
+    if mode:
+        moved = [j for j in range(i0 + 1, n) if r["sel"][j] != r["sel"][j - 1]]
+        k.check(not moved, "sel moved %d times with %s (first on cycle %s)" % (
+            len(moved), mode, moved[0] - i0 if moved else None))
+        k.end_figs(s)
+        return
+    # each step in the direction that the ramp in force (or just ended) asks, none with the tree still
+    for m, d in steps:
+        tm = r["t"][m]
+        asks = {(-1 if sz > 0 else 1) for t0, t1, sz in segs if t0 <= tm <= t1 + lat and sz}
+        if not k.check(d in asks, "a step of %+d on cycle %d (%.1f ns): the tree's ramp asks for %s" % (
+                d, m - i0, (tm - segs[0][0]) / 1000.0, sorted(asks) or "none")):
+            continue
+        # the return edge the samples saw: beyond the threshold on the side the step answers
+        before = r["skew"][m - trk:m]
+        far = [x for x in before if (x > th_lo + slack if d == 1 else x < th_hi - slack)]
+        k.check(not far, "the step of %+d on cycle %d followed return edges at %s ps (theta_lo %.1f, theta_hi "
+                "%.1f)" % (d, m - i0, [round(x, 1) for x in before], th_lo, th_hi))
+        if m + 2 < n:
+            x = r["skew"][m + 2]
+            k.check(w_lo - slack <= x <= w_hi + slack, "after the step of %+d on cycle %d the return edge at %.1f "
+                    "ps, outside the tracking window [%.1f, %.1f] +- %.1f" % (d, m - i0, x, w_lo, w_hi, slack))
+    # the ramps need at least this many steps each to keep the window
+    cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
+    for t0, t1, sz in segs:
+        need = max(0, math.ceil((abs(sz) - (th_hi - th_lo)) / cmax))
+        got = sum(1 for m, d in steps if t0 <= r["t"][m] <= t1 + lat and d == (-1 if sz > 0 else 1))
+        k.check(got >= need, "%d steps of %+d during the ramp of %+.0f ps (at least %d)" % (
+            got, -1 if sz > 0 else 1, sz, need))
+    # TAP follows the steps (docs/registers.md: k, and k - 1, moved by each tracking step)
+    await tap_regs(k, s)
+    out = [(j, x) for j, x in enumerate(sk) if not w_lo - slack <= x <= w_hi + slack]
+    k.fig["cycles_out_of_window"] = len(out)
+    k.check(not out, "the return edge left the tracking window [%.1f, %.1f] +- %.1f ps on %d cycles (first %.1f ps "
+            "on cycle %s)" % (w_lo, w_hi, slack, len(out), out[0][1] if out else 0.0, out[0][0] if out else None))
+    k.end_figs(s)
+
+
+SKEW_SAMPLE = {"e": {core.LATE: 0, core.OVER: 0},   # early: x < theta_lo
+               "o": {core.LATE: 1, core.OVER: 1},   # over: x > theta_hi
+               "b": {core.LATE: 0, core.OVER: 1},   # both (not a physical reading)
+               "w": {core.LATE: 1, core.OVER: 0}}   # in the window
+
+
+def track_ref(kinds, trk, blank):
+    """Tap tracking's rule (issue 13's interface, item 4; docs/registers.md, "Tap tracking")
+    over successive samples of late and over ("e", "o", "b", "w"), from clear counts:
+    TRK_CNT successive late = 0 step +1, TRK_CNT successive over = 1 step -1, a sample with
+    both clears both counts; after a step the counts start again from 0 only after BLANK
+    samples (those seen on the BLANK edges after the step are ignored). Returns the steps,
+    each (index of the sample that completes it, +1 or -1)."""
+    early = over = 0
+    skip = 0
+    steps = []
+    for j, x in enumerate(kinds):
+        if skip:
+            skip -= 1
+            continue
+        f = SKEW_SAMPLE[x]
+        if not f[core.LATE] and f[core.OVER]:
+            early = over = 0
+        else:
+            early = early + 1 if not f[core.LATE] else 0
+            over = over + 1 if f[core.OVER] else 0
+        if early >= trk or over >= trk:
+            steps.append((j, 1 if early >= trk else -1))
+            early = over = 0
+            skip = blank
+    return steps
+
+
+async def k_trk_pattern(k):
+    """Locked (the registers of c["regs"] written, then the return edge in the window with sel
+    still for BLANK + 2 edges), then the samples of late and over on successive rising edges
+    forced to c["pattern"]: sel steps exactly on the edges that tap tracking's rule gives
+    (track_ref: the edge after the sample that completes TRK_CNT successive early (+1) or
+    over (-1) samples, BLANK samples ignored after each step), and on no other edge up to the
+    edge after the pattern's last sample (and TRK_CNT edges more when the pattern asks for no
+    step: the return edge is back in the window). So a glitch of one sample, fewer than
+    TRK_CNT, a run broken by a sample in the window or by both flags, move nothing."""
+    c = k.c
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return
+    for addr, val in c.get("regs", {}).items():
+        await k.write(s, int(addr), val, 2)
+    r = s.rec
+    trk, blank = R.trk_cnt(s.reg[R.FTAP]), s.reg[R.TTRK] & 15
+    # quiet: the return edge in the window on the last TRK_CNT + 1 samples, no move for BLANK + 2 edges
+    w = (1, 0)
+    bits = lambda f: ((f >> core.LATE) & 1, (f >> core.OVER) & 1)
+    for _ in range(200):
+        await s.run(1)
+        m = len(r["t"]) - 1
+        quiet = all(bits(f) == w for f in r["flags_pos"][-(trk + 1):])
+        if quiet and (s.last_move is None or m - s.last_move > blank + 2) and m > s.tap_free_until:
+            break
+    else:
+        k.check(False, "the return edge never held the window with sel still for %d edges in 200 cycles" % (trk + 1))
+        k.end_figs(s)
+        return
+    pat = c["pattern"]
+    want = track_ref(pat, trk, blank)
+    m0 = s.m + 1  # the rising edge that takes the pattern's first sample
+    for j, x in enumerate(pat):
+        s.force_pos[m0 + j] = SKEW_SAMPLE[x]
+    i0 = len(r["t"])
+    span = len(pat) + (0 if want else trk)
+    await s.run(m0 + span + 1 - s.m)
+    got = [(j - m0 - 1, 1 if (r["sel"][j] - r["sel"][j - 1]) % 8 == 1 else -1)
+           for j in range(i0, m0 + span + 1) if r["sel"][j] != r["sel"][j - 1]]
+    k.fig.update(trk_cnt=trk, blank=blank, steps_due=[(j + 1, d) for j, d in want],
+                 steps=[(j + 1, d) for j, d in got])
+    k.check(got == want, "sel stepped after samples %s of the pattern %s, the rule gives %s (TRK_CNT %d, BLANK %d; "
+            "(sample, step))" % ([(j + 1, d) for j, d in got], pat, [(j + 1, d) for j, d in want], trk, blank))
+    for j, _ in got:
+        k.check(r["locked"][m0 + j + 1] == 1, "locked fell on the tracking step after sample %d" % (j + 1))
     k.end_figs(s)
 
 
@@ -1422,7 +1989,9 @@ KINDS = {"start": k_start, "start_code": k_start_code, "harmonic": k_harmonic, "
          "vc_lo_pulse": k_vc_lo_pulse, "limit_lol": k_limit_lol, "force_mid": k_force_mid,
          "timing": k_timing, "pulse_after_scan": k_pulse_after_scan,
          "repeated_losses": k_repeated_losses, "lock_cnt": k_lock_cnt, "share": k_share,
-         "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep}
+         "retry_lol": k_retry_lol, "far": k_far, "glitch": k_glitch, "ctrl_keep": k_ctrl_keep,
+         "track": k_track, "trk_pattern": k_trk_pattern, "early_sample": k_early_sample, "acq_lo": k_acq_lo,
+         "share_clear": k_share_clear, "force_tap_start": k_force_tap_start}
 
 
 @cocotb.test()

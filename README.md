@@ -41,10 +41,11 @@ every corner.
           │                                                                                       │
           │                                                                                tile tree (fixture)
           │                                                                                       │
-          ├──────────────► skew decision (clk_in sampled by a TSPC flop at the delayed return) ◄─ fb_in
-          │                                   └─► late ─► logic (tap search)
+          ├──────────────► skew decisions on the line's bias: late (clk_in sampled at fb_in + a half cell: ◄─ fb_in
+          │                 x > -T/16), over (clk_in + 3/4 cell sampled at fb_in: x > +3T/32)
+          │                                   └─► late, over ─► logic (tap search, tap tracking in lock)
           └─► div8 (TSPC) ─► clk_lg (250 to 500 MHz) ─► logic: rtl/dotap_ctrl.sv
-                                                         (start-up, park scan, tap search, drift tracking,
+                                                         (start-up, park scan, tap search, drift and tap tracking,
                                                           lock detector, loss and re-acquisition, registers)
 ```
 

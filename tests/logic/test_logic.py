@@ -1204,6 +1204,14 @@ def settling(r, q):
     return r["state"][q] in (R.S_ACQ, R.S_TAP) or (r["state"][q] == R.S_LOCKED and not r["locked"][q])
 
 
+def released_after_scan(r, t_rel):
+    """True when cp_rst fell on the last edge recorded in r, after a park scan (cp_rst high with
+    pd_rst low) since the release at t_rel: the loop's release after the scan."""
+    if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= t_rel:
+        return False
+    return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > t_rel)
+
+
 async def k_pulse_after_scan(k):
     """Flags forced high for n falling-edge samples in the settle after a park scan's
     release, at 2.0 GHz: one sample of vc_lo, or vc_lo with vc_hi, is not a filtered vc_lo
@@ -1220,12 +1228,7 @@ async def k_pulse_after_scan(k):
         s = await k.session(a)
         r = s.rec
 
-        def released(s_):
-            # cp_rst falls on the last edge, after a scan (cp_rst with pd_rst low) since the release
-            if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= k.t_rel:
-                return False
-            return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > k.t_rel)
-        ok = await s.run(400, until=released)
+        ok = await s.run(400, until=lambda s_: released_after_scan(r, k.t_rel))
         if not k.check(ok, "no park scan and release after it"):
             return s, None, None
         code = r["code"][-1]
@@ -1276,11 +1279,8 @@ async def k_acq_lo(k):
     s = await k.session(a)
     r = s.rec
 
-    def released(s_):
-        if len(r["t"]) < 2 or not r["cp_rst"][-2] or r["cp_rst"][-1] or r["t"][-1] <= k.t_rel:
-            return False
-        return any(r["cp_rst"][q] and not r["pd_rst"][q] for q in range(len(r["t"])) if r["t"][q] > k.t_rel)
-    if not k.check(await s.run(400, until=released), "no park scan and release after it"):
+    if not k.check(await s.run(400, until=lambda s_: released_after_scan(r, k.t_rel)),
+                   "no park scan and release after it"):
         k.end_figs(s)
         return
     code = r["code"][-1]

@@ -204,10 +204,11 @@ failed is on the pending list, signoff/pending, and is not a sign-off.
 
 Both install the Python packages first (`make setup`) and build the controller for
 d_cosim (`make rtl`). Other targets: `make unit` (tests/unit/: the response measures of
-model/response.py against closed forms, no simulator), `make tb` (the controller's Icarus testbench, 192
-cases), `make mutants` (that testbench against the 60 deliberate test bugs of
-tests/mutants/), `make logic` (the cocotb logic bench, as signoff runs it: 193 cases, then
-the deliberate test bugs), `make plots` (the four plots; the model's two run the model and
+model/response.py and the model's tree ramps and skew thresholds against closed forms, 30
+tests, no simulator), `make tb` (the controller's Icarus testbench, 203 cases), `make
+mutants` (that testbench against the 70 deliberate test bugs of tests/mutants/), `make
+logic` (the cocotb logic bench, as signoff runs it: 224 cases, then the deliberate test
+bugs), `make plots` (the four plots; the model's two run the model and
 agreement benches at tt), `make behav` (the loop on behavioural stand-ins, a design aid),
 `make clean`.
 

@@ -54,6 +54,11 @@ Equations (symbols of "The delay-locked loop's equations"):
                 enters (a select change takes effect from the next input cycle); tree(t) =
                 tree_ps + the sum of the tree's ramps (Analog.add_tree_ramp: each from t0
                 over a span by a size, linear, held after its span), read at t_out.
+  clk_out       (its pulses, mux8_output) the select retimed as cells/mux8.sp retimes it:
+                a change of the logic's select to s with tap k in the tree is taken at the
+                first falling edge of tap k + 1 after it, t_ck, and the tree switches at
+                t_sw = t_ck + d_sw (mux8_d_sw: the corner's measured delay, in the taps'
+                time); out(t) = p_k(t) before t_sw, p_s(t) from t_sw on.
   skew flags    late = 1 when x = t(return) - t(clk_in) > theta_lo, over = 1 when x >
                 theta_hi, each clk_in's level at (return edge - theta), with
                 theta_lo = -(c_lo + H) and theta_hi = +(c_hi + 1.5 H) (dotap_skewhc and
@@ -1049,3 +1054,113 @@ def line_gain(p, code, v, temp=None, h=0.001):
     word = band_word(code)
     lo, hi = max(v - h, a._vs[0]), min(v + h, a._vs[-1])
     return a.line_delay(word, v), (a.line_delay(word, hi) - a.line_delay(word, lo)) / (hi - lo)
+
+
+# mux8's retiming (cells/mux8.sp): the delay from the clocking edge (the falling edge of tap
+# k + 1, k the tap in the tree) to the tree's switch, in the taps' own time: the largest over
+# the eight +1 steps of d_retime (the clocking edge's 50 % to the retimed Gray bit's 50 %,
+# through the input inverter, the clock tree, ckb, ck and the flop) less the input inverter's
+# delay (p<k>'s rise to a<k>'s fall: the tree passes a<k>, so a switch at the gate's crossing
+# meets p<k>'s edge that much later), by corner. Not a parameter of the file: model/measure.py
+# does not measure mux8's retiming; the figures are of benches/blocks/mux8.sp run with those
+# two measures added (MUX8_D_SW_SOURCE).
+MUX8_D_SW_PS = {"tt": 66.55, "ss_hot": 91.88, "ss_cold": 87.98, "ff_hot": 54.35, "ff_cold": 50.83}
+# d_retime less t_inv over the +1 steps 1..8 (d_sw_step<n>_ps), the largest at step 8 (7 -> 0)
+# at tt, ss_hot and ss_cold and at step 3 at ff_hot and ff_cold; d_retime_up_max_ps there 77.63,
+# 107.06, 102.09, 62.83, 59.01 ps (cells/mux8.sp's figures), t_inv 5.1 to 16.0 ps; the margin
+# to p<k>'s next rise through its inverter (window - d_sw, window = p<k>'s rise less the
+# clocking edge, 94.4 to 95.8 ps on the bench's ideal taps) at least 28.3 (tt), 3.88 (ss_hot),
+# 7.27 (ss_cold), 40.3 (ff_hot), 43.6 ps (ff_cold)
+MUX8_D_SW_SOURCE = ("benches/blocks/mux8.sp of main 51ecbf7 with the input inverter's delay added "
+                    "(run copy /work/runs/H/deck/mux8_tinv.sp), 4.0 GHz, runs /work/runs/H/mux8_<corner>")
+
+
+def mux8_d_sw(p):
+    """The retiming's delay d_sw (ps) at the parameter file's corner (MUX8_D_SW_PS); a corner
+    with no measured figure raises KeyError."""
+    corner = _req(p, "corner", "")
+    if corner not in MUX8_D_SW_PS:
+        raise KeyError(f"mux8 retiming: no measured d_sw at corner {corner!r} (MUX8_D_SW_PS)")
+    return MUX8_D_SW_PS[corner]
+
+
+def mux8_output(tap_edges, changes, d_sw):
+    """clk_out as mux8 makes it from its taps' edges and the logic's select (cells/mux8.sp),
+    in the taps' own time (the mux-and-obuf path adds the same t_mux_obuf_ps to every edge).
+
+    tap_edges  for each tap k = 0..7 its transitions [(t, level)], time-ordered, alternating
+    changes    the select that the logic drives: [(t, sel)], time-ordered, sel in force from t
+               on; the first entry is the select in the tree from its time
+    d_sw       the retiming's delay (ps): the clocking edge to the tree's switch (mux8_d_sw)
+
+    With tap k in the tree, the retiming flops take the select at every falling edge of tap
+    k + 1 (mod 8), t_ck (the clock tree passes that tap). At the first t_ck at which the
+    logic's select s differs from k, one level of the tree (the Gray code's) switches from
+    tap k to tap s at
+
+        t_sw = t_ck + d_sw,
+
+    and the output is the level of the tap in the tree:
+
+        out(t) = p_k(t) for t < t_sw,   p_s(t) for t >= t_sw,
+
+    so at t_sw it moves where p_k(t_sw) != p_s(t_sw), and it follows tap s's edges after.
+    The next clocking edges are tap s + 1's falling edges from t_sw on. A select that
+    changes twice before a clocking edge is taken at its later value; a change of more than
+    one tap (more than one Gray level at once; none in lock, where sel steps by one) is
+    taken as one switch too.
+
+    Returns (transitions, switches): the output's transitions [(t, level)], time-ordered,
+    each a change of level; and the switches [(t_change, t_ck, t_sw, old, new)], t_change
+    the logic's change that the switch took."""
+    import bisect
+    times = [[t for t, _ in e] for e in tap_edges]
+    falls = [[t for t, v in e if v == 0] for e in tap_edges]
+
+    def level(k, t):
+        i = bisect.bisect_right(times[k], t) - 1
+        if i < 0:
+            return 1 - tap_edges[k][0][1] if tap_edges[k] else 0
+        return tap_edges[k][i][1]
+
+    if not changes:
+        raise ValueError("mux8_output: no select")
+    t_start, cur = changes[0][0], changes[0][1] % 8
+    # the tree's segments: (from, tap)
+    segs = [(t_start, cur, None)]
+    switches = []
+    t_from = t_start
+    j = 1
+    while j < len(changes):
+        t_c, s = changes[j][0], changes[j][1] % 8
+        if s == cur:
+            j += 1
+            continue
+        # the first clocking edge (tap cur + 1's fall) after the change and after the last switch
+        f = falls[(cur + 1) % 8]
+        i = bisect.bisect_right(f, max(t_c, t_from))
+        if i >= len(f):
+            break                                   # no clocking edge left: the tree keeps cur
+        t_ck = f[i]
+        # a later change before that edge: the flops take the later select
+        if j + 1 < len(changes) and changes[j + 1][0] <= t_ck:
+            j += 1
+            continue
+        t_sw = t_ck + d_sw
+        switches.append((t_c, t_ck, t_sw, cur, s))
+        segs.append((t_sw, s, cur))
+        cur, t_from = s, t_sw
+        j += 1
+    out = []
+    for n, (ta, k, old) in enumerate(segs):
+        tb = segs[n + 1][0] if n + 1 < len(segs) else math.inf
+        if old is not None and level(old, ta) != level(k, ta):
+            out.append((ta, level(k, ta)))
+        i0 = bisect.bisect_left(times[k], ta)
+        i1 = bisect.bisect_left(times[k], tb)
+        out.extend(tap_edges[k][i0:i1])
+    tr = []
+    for t, v in out:
+        if not tr or v != tr[-1][1]:
+            tr.append((t, v))
+    return tr, switches

@@ -553,7 +553,7 @@ async def _track(s, a, opt, t_rel, limit):
                     (+1 / -1), and unlocked_cycles after it
     track_min_pulse_ps  the least high or low pulse of the model's clk_out after the first
                     `locked` (track_pulses: the mux output from the taps' edges and the
-                    select's changes, below)"""
+                    select, retimed as mux8 retimes it, below)"""
     t_max = t_rel + float(opt.get("t_lock_max_ns", 400.0)) * 1000.0
     size = float(opt.get("size_ps", 60.0))
     span = float(opt.get("span_ns", 1000.0)) * 1000.0
@@ -591,19 +591,21 @@ async def _track(s, a, opt, t_rel, limit):
 
 
 def track_pulses(a, r, t_from):
-    """The least high and low pulses of the model's clk_out from t_from on. clk_out is the mux
-    output: the level of the selected tap, the select changing when the controller's outputs
-    change (its record: sel after each rising edge of clk_lg, in force from that edge), so a
-    select change moves the output at once where the two taps' levels differ at that instant
-    (a shortened pulse, or a runt). Tap k rises at p_k of each input edge (the analog part's
-    tap log) and falls half a period later plus the falling edge's excess delay through the
-    input stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays,
-    read at the edge's bias). The output path (mux8, obuf) adds t_mux_obuf_ps to both edges
-    (its falling delay is not measured apart), so the widths are the mux's."""
-    import bisect
+    """The least high and low pulses of the model's clk_out from t_from on, clk_out as mux8
+    makes it (core.mux8_output): the logic's select (its record: sel after each rising edge
+    of clk_lg, in force from that edge) is retimed inside mux8, taken at the first falling
+    edge of tap k + 1 after it (k the tap in the tree) and switched in the tree d_sw later
+    (core.mux8_d_sw, the corner's measured figure), between the two taps of the step; the
+    output is the level of the tap in the tree. Tap k rises at p_k of each input edge (the
+    analog part's tap log) and falls half a period later plus the falling edge's excess
+    delay through the input stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less
+    the rising delays, read at the edge's bias). The output path (mux8, obuf) adds
+    t_mux_obuf_ps to both edges (its falling delay is not measured apart), so the widths are
+    the mux's."""
     log = a.tap_log
     if not log:
         raise RuntimeError("track: no tap log")
+    d_sw = core.mux8_d_sw(a.p)
     # each tap's transitions (time, level), time-ordered
     edges = [[] for _ in range(8)]
     for tn, per, tp, sel, fall in log:
@@ -612,33 +614,17 @@ def track_pulses(a, r, t_from):
             edges[k].append((tp[k] + 0.5 * per + fall[k], 0))
     for e in edges:
         e.sort()
-    times = [[t for t, _ in e] for e in edges]
-
-    def level(k, t):
-        i = bisect.bisect_right(times[k], t) - 1
-        return edges[k][i][1] if i >= 0 else 0
-
-    # the select's segments
-    segs = []
+    # the logic's select changes, from the first logged edge on
+    t_lo = log[0][2][0]
+    changes = []
     for j in range(len(r["t"])):
-        if not segs or r["sel"][j] != segs[-1][1]:
-            segs.append((r["t"][j], r["sel"][j]))
-    out = []   # the output's transitions (time, level)
-    t_lo, t_hi = log[0][2][0], log[-1][2][0]
-    for j, (ta, k) in enumerate(segs):
-        tb = segs[j + 1][0] if j + 1 < len(segs) else math.inf
-        if j > 0:
-            old = segs[j - 1][1]
-            if level(old, ta) != level(k, ta):
-                out.append((ta, level(k, ta)))
-        i0 = bisect.bisect_left(times[k], max(ta, t_lo))
-        i1 = bisect.bisect_left(times[k], min(tb, t_hi))
-        out.extend(edges[k][i0:i1])
-    # drop repeats of a level (an edge of the new tap at the switch instant)
-    tr = []
-    for t, v in out:
-        if not tr or v != tr[-1][1]:
-            tr.append((t, v))
+        t, k = max(r["t"][j], t_lo), r["sel"][j]
+        if not changes or k != changes[-1][1]:
+            changes.append((t, k))
+    tr, switches = core.mux8_output(edges, changes, d_sw)
+    # the record ends at the last logged edge: the output's last level runs beyond it
+    t_hi = log[-1][2][0]
+    tr = [(t, v) for t, v in tr if t <= t_hi]
     hi, lo, at = math.inf, math.inf, None
     for (t0, v0), (t1, _) in zip(tr, tr[1:]):
         if t0 < t_from:
@@ -650,21 +636,26 @@ def track_pulses(a, r, t_from):
             lo = min(lo, w)
         if at is None or w < at[1]:
             at = (t0, w, v0)
-    # the select change nearest the least pulse (its time against the pulse's start)
+    # the tree's switch nearest the least pulse (its time against the pulse's start)
     near = None
     if at is not None:
-        for j in range(1, len(segs)):
-            d = segs[j][0] - at[0]
-            if near is None or abs(d) < abs(near[0]):
-                near = (d, segs[j - 1][1], segs[j][1])
-    switched = sum(1 for j in range(1, len(segs)) if segs[j][0] >= t_from)
+        for t_c, t_ck, t_sw, old, new in switches:
+            d = t_sw - at[0]
+            if near is None or abs(d) < abs(near["dt_ps"]):
+                near = {"dt_ps": d, "dt_sel_ps": t_c - at[0], "dt_clock_ps": t_ck - at[0],
+                        "sel_from": old, "sel_to": new}
+    n_sw = [sw for sw in switches if sw[2] >= t_from]
     out = {"track_min_pulse_ps": min(hi, lo), "track_min_high_ps": hi, "track_min_low_ps": lo,
-           "track_sel_changes": switched, "track_out_edges": len(tr)}
+           "track_sel_changes": sum(1 for t, _ in changes[1:] if t >= t_from),
+           "track_switches": len(n_sw), "track_out_edges": len(tr), "track_d_sw_ps": d_sw,
+           # the logic's change to the tree's switch, over the switches after t_from
+           "track_sel_to_switch_ps": [min((sw[2] - sw[0] for sw in n_sw), default=None),
+                                      max((sw[2] - sw[0] for sw in n_sw), default=None)]}
     if at is not None:
         out["track_min_pulse_at_ps"] = at[0]
         out["track_min_pulse_level"] = at[2]
     if near is not None:
-        out["track_min_pulse_step"] = {"dt_ps": near[0], "sel_from": near[1], "sel_to": near[2]}
+        out["track_min_pulse_step"] = near
     return out
 
 

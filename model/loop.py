@@ -23,6 +23,11 @@ Scenarios and their options (times in ns unless named otherwise; defaults in bra
               span_ns [1000], then by -size_ps over the next span_ns, run_ns [100] after;
               track_skew_ps (the largest |skew|, folded to the nearest input edge, from
               skip_ns [100] after the first `locked`), track_steps, track_min_pulse_ps
+              (the least high or low pulse of clk_out after it, the select retimed as
+              mux8 retimes it: core.mux8_output, d_sw at the file's corner) with
+              track_min_high_ps, track_min_low_ps, track_cut_beyond_step_ps (the largest
+              shortening of a pulse less the tap step of its switch), track_up_margin_ps
+              (a +1 switch's time before the old tap's next rise, the least) and track_d_sw_ps
 Common: seed [1] (the input's phase, the divider's phase, the release's phase, the
 metastable resolutions), t_rel_ns [4] (+ up to 2 ns at random: rst_n's release),
 limit_ps [15] (|D - T| for "locked"), meta_ps [3].
@@ -127,7 +132,9 @@ def main(argv=None):
     for k in ("tlock_ns", "lock_after_step_ns", "peak_err_after_lock_ps", "ramp_err_ps",
               "ramp_band_steps", "settle_ns", "code_end", "sel_end", "n_violations", "cycles",
               "edges", "cpu_s", "edges_per_s", "tau_held", "track_skew_ps", "track_steps",
-              "track_min_pulse_ps", "first_locked_ns", "unlocked_cycles"):
+              "track_min_pulse_ps", "track_min_high_ps", "track_min_low_ps",
+              "track_cut_beyond_step_ps", "track_up_margin_ps", "track_d_sw_ps", "first_locked_ns",
+              "unlocked_cycles"):
         if k in res:
             print(f"{k} = {res[k]}")
     return 0

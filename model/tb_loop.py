@@ -601,7 +601,14 @@ def track_pulses(a, r, t_from):
     delay through the input stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less
     the rising delays, read at the edge's bias). The output path (mux8, obuf) adds
     t_mux_obuf_ps to both edges (its falling delay is not measured apart), so the widths are
-    the mux's."""
+    the mux's. Beside the least pulses: track_cut_beyond_step_ps, over the pulses from
+    t_from on, the largest of a pulse's shortening (the width of the tap in the tree's own
+    pulse of that level, at the pulse's start, less the pulse's width) less the tap step of
+    the switch nearest it (the later tap's rise less the earlier's at that input edge): the
+    issue's "no pulse shortened by more than one tap's step" holds where it is <= 0; and
+    track_up_margin_ps, over the +1 switches, the least time from the switch to the old
+    tap's next rise (the switch must come before it, cells/mux8.sp's header)."""
+    import bisect
     log = a.tap_log
     if not log:
         raise RuntimeError("track: no tap log")
@@ -625,7 +632,33 @@ def track_pulses(a, r, t_from):
     # the record ends at the last logged edge: the output's last level runs beyond it
     t_hi = log[-1][2][0]
     tr = [(t, v) for t, v in tr if t <= t_hi]
+    # the tap in the tree at time t, and that tap's own pulse (of the level it has at t)
+    sw_t = [sw[2] for sw in switches]
+    times = [[t for t, _ in e] for e in edges]
+
+    def in_tree(t):
+        i = bisect.bisect_right(sw_t, t) - 1
+        return switches[i][4] if i >= 0 else changes[0][1] % 8
+
+    def own_width(k, t):
+        i = bisect.bisect_right(times[k], t) - 1
+        if i < 0 or i + 1 >= len(times[k]):
+            return None
+        return times[k][i + 1] - times[k][i]
+
+    def tap_step(t, old, new):
+        """The tap step of a switch: the later tap's rise less the earlier's, at the input
+        edge whose p_0 last rose before t (tap 0 after tap 7 is that edge's p_8)."""
+        i = max(0, bisect.bisect_right(p0s, t) - 1)
+        tp = log[i][2]
+        lo_k = old if (new - old) % 8 == 1 else new
+        return tp[lo_k + 1] - tp[lo_k]
+
+    p0s = [e[2][0] for e in log]
     hi, lo, at = math.inf, math.inf, None
+    # shortening: a pulse's width less that of the tap in the tree at its start, its own
+    # pulse of that level (0 where the output follows one tap; a switch's pulses differ)
+    cut = None
     for (t0, v0), (t1, _) in zip(tr, tr[1:]):
         if t0 < t_from:
             continue
@@ -636,6 +669,15 @@ def track_pulses(a, r, t_from):
             lo = min(lo, w)
         if at is None or w < at[1]:
             at = (t0, w, v0)
+        own = own_width(in_tree(t0), t0)
+        if own is not None and switches:
+            j = min(range(len(switches)), key=lambda n: abs(switches[n][2] - t0))
+            sw = switches[j]
+            short = own - w
+            step = tap_step(sw[2], sw[3], sw[4])
+            if cut is None or short - step > cut["beyond_step_ps"]:
+                cut = {"shortened_ps": short, "tap_step_ps": step, "beyond_step_ps": short - step,
+                       "width_ps": w, "level": v0, "at_ps": t0, "sel_from": sw[3], "sel_to": sw[4]}
     # the tree's switch nearest the least pulse (its time against the pulse's start)
     near = None
     if at is not None:
@@ -655,7 +697,21 @@ def track_pulses(a, r, t_from):
         out["track_min_pulse_at_ps"] = at[0]
         out["track_min_pulse_level"] = at[2]
     if near is not None:
+        near["tap_step_ps"] = tap_step(at[0] + near["dt_ps"], near["sel_from"], near["sel_to"])
         out["track_min_pulse_step"] = near
+    # a +1 step's margin: the old tap's next rise after the clocking edge less the switch
+    # (a switch after that rise cuts a pulse; a -1 step has no bound)
+    ups = []
+    for t_c, t_ck, t_sw, old, new in n_sw:
+        if (new - old) % 8 == 1:
+            r_old = [t for t, v in edges[old] if v == 1 and t > t_ck]
+            if r_old:
+                ups.append(r_old[0] - t_sw)
+    out["track_up_margin_ps"] = min(ups) if ups else None
+    if cut is not None:
+        # the pulse most shortened against the tap step of the switch nearest it
+        out["track_cut_beyond_step_ps"] = cut["beyond_step_ps"]
+        out["track_cut"] = cut
     return out
 
 

@@ -165,6 +165,12 @@ class TrackPulses(unittest.TestCase):
         self.assertEqual(out["track_min_pulse_step"]["sel_from"], 0)
         self.assertEqual(out["track_min_pulse_step"]["sel_to"], 7)
         self.assertFalse(math.isinf(out["track_min_high_ps"]))
+        # the -1 step shortens its low pulse by exactly one tap step (T/8), no more
+        self.assertAlmostEqual(out["track_cut"]["shortened_ps"], T / 8, places=6)
+        self.assertAlmostEqual(out["track_cut"]["tap_step_ps"], T / 8, places=6)
+        self.assertAlmostEqual(out["track_cut_beyond_step_ps"], 0.0, places=6)
+        # the +1 switches come 3T/8 - d_sw before the old tap's next rise
+        self.assertAlmostEqual(out["track_up_margin_ps"], 3 * T / 8 - core.mux8_d_sw(a.p), places=6)
 
 
 if __name__ == "__main__":

@@ -584,7 +584,8 @@ async def _track(s, a, opt, t_rel, limit):
            "first_locked_ns": (t_lock - s.t_release) / 1000.0,
            "unlocked_cycles": sum(1 for j in range(i_lock, len(r["t"])) if not r["locked"][j]),
            "track_tree_ps": [a.tree, a.tree + size],
-           "sel_at_lock": r["sel"][i_lock], "sel_end": r["sel"][-1]}
+           "sel_at_lock": r["sel"][i_lock], "sel_end": r["sel"][-1],
+           "code_at_lock": r["code"][i_lock], "code_end": r["code"][-1]}
     pulses = track_pulses(a, r, t_lock)
     out.update(pulses)
     return out

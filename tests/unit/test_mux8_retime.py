@@ -98,6 +98,17 @@ class Mux8Retime(unittest.TestCase):
     def test_zero_to_seven(self):
         self.check_clean(0, 7)
 
+    def test_minus_one_safe_at_any_moment(self):
+        """A -1 step narrows no pulse under 3T/8 whenever the tree switches (d_sw from 0 to
+        T, beyond the figures: the slow resolutions of cells/mux8.sp's known weakness)."""
+        for d in [i * 7.3 for i in range(35)]:
+            for ph in self.PHASES:
+                tr, sw = run(4, 3, 1000.0 + 10 * T + ph, d)
+                hi, lo, _ = widths(tr)
+                with self.subTest(d_sw=d, phase=ph):
+                    self.assertEqual(len(sw), 1)
+                    self.assertGreaterEqual(min(hi + lo), 3 * T / 8 - 1e-9)
+
     def test_late_switch_cuts_a_plus_one_pulse(self):
         """A +1 step switched 10 ps after p<k>'s next rise (d_sw = 3T/8 + 10) leaves a 10 ps
         high runt: the equations carry the hazard that the retiming avoids."""

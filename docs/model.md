@@ -84,6 +84,49 @@ and what the two signoff benches that use it print.
   tree fixture (tps = 200 ps) measured at the corner, plus the tree's ramps (below), read at
   the instant the edge leaves clk_out. The logic clock rises `div.t_ps` after every eighth
   input edge.
+- **clk_out's pulses: the select retimed as mux8 retimes it** (model/core.py's mux8_output;
+  cells/mux8.sp, "Retiming" and "Why the switch cannot cut an edge"). The logic's select
+  changes at a rising edge of clk_lg; with tap k in the tree, mux8's flops take it at the
+  first falling edge of tap k + 1 after that change, t_ck (the clock tree passes tap k + 1),
+  and one level of the tree (the Gray code's) switches from tap k to the new tap s at
+  t_sw = t_ck + d_sw. The output is the level of the tap in the tree: p_k(t) before t_sw,
+  p_s(t) from t_sw on, so it moves at t_sw only where the two taps' levels differ then, and
+  follows tap s's edges after; the next clocking edges are tap s + 1's falls. On taps T/8
+  apart with a 50 % duty a -1 step narrows one low pulse to 3T/8 = T/2 - T/8 (to T/8 + d_sw,
+  and the high pulse after it to 3T/4 - d_sw, when the switch comes after the new tap's
+  rise, T/4 after t_ck), at any d_sw; a +1 step (7 -> 0 included) stretches one period by
+  T/8 and narrows nothing while d_sw < 3T/8, and cuts a pulse (a runt of d_sw - 3T/8) beyond
+  it (tests/unit/test_mux8_retime.py checks each). d_sw is a constant by corner, not a
+  parameter of the file (model/measure.py does not measure mux8's retiming): the largest
+  over the eight +1 steps of d_retime (the clocking edge's 50 % to the retimed Gray bit's
+  50 %, as benches/blocks/mux8.sp prints it: the figures of cells/mux8.sp's header) less the
+  old tap's input inverter's delay (p<k>'s rise to a<k>'s fall: the tree passes a<k>, so a
+  switch at the gate's crossing meets p<k>'s edge that much later), both from a run copy of
+  benches/blocks/mux8.sp (main 51ecbf7) with the inverter's delay added at each +1 step,
+  4.0 GHz, runs /work/runs/H/mux8_<corner> (about 90 CPU s each, the rusage of the signoff
+  sim command):
+
+  | corner | d_retime, +1 steps (largest) ps | t_inv ps | d_sw ps (largest, step) | margin ps (least) |
+  |---|---|---|---|---|
+  | tt | 77.63 | 7.1 .. 11.1 | 66.55 (7 -> 0) | 28.33 |
+  | ss_hot | 107.06 | 11.4 .. 16.0 | 91.88 (7 -> 0) | 3.88 |
+  | ss_cold | 102.09 | 10.3 .. 14.8 | 87.98 (7 -> 0) | 7.27 |
+  | ff_hot | 62.83 | 5.3 .. 9.1 | 54.35 (2 -> 3) | 40.29 |
+  | ff_cold | 59.01 | 5.1 .. 8.4 | 50.83 (2 -> 3) | 43.62 |
+
+  (margin: a<k>'s fall less the gate's crossing, window - d_sw, the window being p<k>'s next
+  rise less the clocking edge, 94.4 to 95.8 ps on the bench's taps.) Not modelled: the
+  select's own delay before mux8 (the logic's clock to output, the Gray xors, the flops'
+  set-up: it decides which clocking edge takes a change, not the widths); the flops' slow
+  resolution when the select changes at the clocking edge (the header's known weakness,
+  d_retime up to 158.8 ps on a -1 step at ff_hot, where a -1 step is safe; on a +1 step it
+  would cut a pulse); a d_sw that differs from step to step (the constant is the largest) or
+  with the line's own tap edges (the bench drives its taps through 1 + 1 fin inverters); a
+  change of more than one tap (more than one Gray level; none in lock). The loop's return
+  edge (above) takes the new tap from the first input edge after the select change, as the
+  retimed switch does but for a -1 step switched after the new tap's rise, where that edge
+  leaves clk_out at t_sw (d_sw - T/4 late on taps T/8 apart, 29.4 ps at ss_hot), which the return edge
+  does not follow.
 - **The tree's delay as a function of time.** `Analog.add_tree_ramp(t0_ps, span_ps,
   size_ps)` adds a ramp: from t0_ps (the analog part's time, ps) over span_ps by size_ps,
   linear, held at +size_ps after it (span 0: a step); ramps add up, so any number of
@@ -195,37 +238,63 @@ t(its input edge) less the nearest whole number of periods), track_steps (sel ch
 the first `locked`: the tracking's tap steps, as track_up for +1 and track_down for -1),
 track_min_pulse_ps (the least high or low pulse of the model's clk_out after the first
 `locked`), track_unlocked_cycles, track_first_locked_ns and track_cpu_s. The model's clk_out
-for the pulses is the mux output: the selected tap's level, the select changing when the
-controller's outputs change (after each rising edge of clk_lg), so a step moves the output at
-once where the two taps' levels differ then (a shortened pulse, or a runt); tap k rises at
-its p_k and falls half a period later plus the falling edge's excess delay through the input
-stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays, read at
-the edge's bias); the output path adds the same t_mux_obuf_ps to both edges (its falling
-delay is not measured apart), so the widths are the mux's.
-Measured at tt (bench model, run /work/runs/B/gen_tt/bench, the controller of w-C's
-48a3087 with the tap tracking and the tap search on two agreeing samples): skew.c_lo_ps 0.88
-and c_hi_ps 0.06 (theta_lo -16.5 ps and theta_hi +23.5 ps at band code 4's 4.0 GHz lock, H
-15.62 ps); at code 20's 2.0 GHz lock (H 31.25 ps) the model's thresholds lie -0.38 ps (late)
-and +0.56 ps (over) from the measured -32.5 and +47.5 ps; track_skew_ps 24.17, track_steps 4
-(two -1 as the tree's delay rises, two +1 as it falls back), track_min_pulse_ps 93.47 (a high
-pulse; the least pulse without a step, 121.3 ps, is the line's and mux's duty), the first
-`locked` 25.1 ns after the release, no unlocked cycle after it, 0.50 CPU s of the model run.
-The other rows there: ramp_err_ps 5.87, ramp_band_steps 1, bw_2g_mhz 169.1, bw_4g_mhz 160.9
-as in the README's tt figures; lock_4to2_ns 191.1 and lock_2to4_ns 53.3 (the README's 179.1
-and 49.3 with the controller before: the tap search on two agreeing samples takes its
-edges); cpu_s 839.9.
+for the pulses is mux8's output with the select retimed (above, "clk_out's pulses"): tap k
+rises at its p_k and falls half a period later plus the falling edge's excess delay through
+the input stage and cells 0..k-1 (line.t_in_fall_ps and cell_fall_ps less the rising delays,
+read at the edge's bias); the output path adds the same t_mux_obuf_ps to both edges (its
+falling delay is not measured apart), so the widths are the mux's. Beside the least pulse
+model.loop's result has track_min_high_ps and track_min_low_ps; track_cut_beyond_step_ps,
+the largest, over the pulses after the first `locked`, of a pulse's shortening (the width of
+the tap in the tree's own pulse of that level at the pulse's start, less the pulse's width)
+less the tap step of the switch nearest it (the later tap's rise less the earlier's at that
+input edge): the issue's "no pulse of clk_out shortened by more than one tap's step" holds
+where it is at most 0; track_up_margin_ps, the least time from a +1 switch to the old tap's
+next rise (a switch after that rise cuts a pulse); track_d_sw_ps, the corner's d_sw. Before
+the retiming the model switched the select at clk_lg's edge, at once, and its short pulses
+were the model's (docs/failures/model_clk_out_select_at_clk_lg.md).
+
+The track scenario with the retimed select (model.loop, the parameter files of the
+fresh-clone run of f0d3f7d, build/signoff/dotap/spec/model/<corner>/params.json of
+/work/main; runs /work/runs/H/track_<corner>, 0.45 to 0.49 CPU s of the model run each, the
+tracking itself unchanged from that run's: track_skew_ps 24.17, 24.09, 24.26, 22.09 and
+23.20 ps, 4, 2, 4, 2 and 4 steps):
+
+| corner | track_min_pulse_ps | high, low (least) ps | the least pulse | tap step there ps | track_cut_beyond_step_ps | track_up_margin_ps |
+|---|---|---|---|---|---|---|
+| tt | 101.97 | 120.21, 101.97 | low, -1 step 6 -> 5 (shortened by 26.74) | 26.74 | 0.00 | 35.41 |
+| ss_hot | 85.66 | 85.66, 128.11 | high from the switch, -1 step 2 -> 1 (shortened by 35.83) | 37.48 | -1.65 | 0.41 |
+| ss_cold | 90.83 | 90.83, 123.58 | high from the switch, -1 step 2 -> 1 (shortened by 30.71) | 36.17 | -5.46 | 4.89 |
+| ff_hot | 100.46 | 121.25, 100.46 | low, -1 step 0 -> 7 (shortened by 26.76) | 26.99 | -0.22 | 46.01 |
+| ff_cold | 91.96 | 122.21, 91.96 | low, -1 step 1 -> 0 (shortened by 35.82) | 35.82 | 0.00 | 41.13 |
+
+No runt at any corner; every pulse is shortened by at most the tap step of its switch. The
+least pulse is under T/2 - T/8 = 93.75 ps at ss_hot, ss_cold and ff_cold: there the -1 step
+is between taps whose step is 35.8 to 37.5 ps (cell 0 at ff_cold, cell 1 at ss_hot and
+ss_cold, in band 1 at band codes 4 and 3: every run locked at code 4, ss_hot ended at 3;
+the -1 steps at tt and ff_hot are over cells 5 and 7, in band 0, 26.7 and 27.0 ps: the
+taps' departure from T/8, issue 14's), and the taps' own high pulse is 120 to 122 ps at tt,
+ff_hot and ff_cold (the line's falling edge is faster than its rising one). At ss_hot the +1 step's switch comes
+0.41 ps before the old tap's next rise (3.88 ps on the mux8 bench's taps T/8 apart): the
+window 3T/8 narrows by the tap step's excess over T/8, and a +1 step between taps 37.5 ps
+apart sits at the edge of a cut.
+Measured at tt before the retiming (bench model, run /work/runs/B/gen_tt/bench, the
+controller of w-C's 48a3087 with the tap tracking and the tap search on two agreeing
+samples): skew.c_lo_ps 0.88 and c_hi_ps 0.06 (theta_lo -16.5 ps and theta_hi +23.5 ps at
+band code 4's 4.0 GHz lock, H 15.62 ps); at code 20's 2.0 GHz lock (H 31.25 ps) the model's
+thresholds lie -0.38 ps (late) and +0.56 ps (over) from the measured -32.5 and +47.5 ps;
+track_skew_ps 24.17, track_steps 4 (two -1 as the tree's delay rises, two +1 as it falls
+back), the first `locked` 25.1 ns after the release, no unlocked cycle after it. The other
+rows there: ramp_err_ps 5.87, ramp_band_steps 1, bw_2g_mhz 169.1, bw_4g_mhz 160.9 as in the
+README's tt figures; lock_4to2_ns 191.1 and lock_2to4_ns 53.3 (the README's 179.1 and 49.3
+with the controller before: the tap search on two agreeing samples takes its edges);
+cpu_s 839.9.
 At ff_cold (run /work/runs/B/gen_ff_cold/bench, the same controller): c_lo_ps -0.12, c_hi_ps
 -0.94 (theta_lo -15.5, theta_hi +22.5 ps at code 4's 4.0 GHz lock; at code 20's 2.0 GHz lock
 the model's thresholds lie -0.38 and +1.56 ps from the measured -31.5 and +47.5 ps);
 track_skew_ps 23.20, track_steps 4 (two -1, two +1), first `locked` 17.1 ns after the
-release; track_min_pulse_ps 2.78: a runt high pulse, at the step 7 -> 0 (+1) as the tree's
-delay falls back, the select changing 2.78 ps after tap 7 rose, while tap 0 was low (the
-select changes at clk_lg's rise, t_div after an input edge, asynchronously to the taps: the
-model takes no clock-to-output delay of the logic and no decode delay of mux8, so where
-within a tap's edge the change falls is the model's, the hazard is the circuit's). The other
-rows there: ramp_err_ps 3.88, ramp_band_steps 1, bw_2g_mhz 242.2, bw_4g_mhz 235.6 as in the
-README's ff_cold figures; lock_4to2_ns 122.6 and lock_2to4_ns 49.2 (README 98.6 and 47.2);
-cpu_s 638.5.
+release. The other rows there: ramp_err_ps 3.88, ramp_band_steps 1, bw_2g_mhz 242.2,
+bw_4g_mhz 235.6 as in the README's ff_cold figures; lock_4to2_ns 122.6 and lock_2to4_ns 49.2
+(README 98.6 and 47.2); cpu_s 638.5.
 
 ## How a phase step's response is measured (model/response.py)
 

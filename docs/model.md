@@ -123,10 +123,14 @@ and what the two signoff benches that use it print.
   would cut a pulse); a d_sw that differs from step to step (the constant is the largest) or
   with the line's own tap edges (the bench drives its taps through 1 + 1 fin inverters); a
   change of more than one tap (more than one Gray level; none in lock). The loop's return
-  edge (above) takes the new tap from the first input edge after the select change, as the
-  retimed switch does but for a -1 step switched after the new tap's rise, where that edge
-  leaves clk_out at t_sw (d_sw - T/4 late on taps T/8 apart, 29.4 ps at ss_hot), which the return edge
-  does not follow.
+  edge (above) is not retimed: it takes the new tap from the first input edge that enters
+  the line after clk_lg's edge. The retimed switch takes it from the first edge whose new
+  tap rises after t_sw: that same edge, or, where tap k + 1's clocking fall belongs to the
+  edge still in the line (a tap late in the line, whose fall comes after clk_lg's edge
+  within the same input cycle), the edge before it; and on a -1 step switched after the new
+  tap's rise that edge leaves clk_out at t_sw, d_sw - T/4 late on taps T/8 apart (29.4 ps
+  at ss_hot). So at a tap step one return edge can differ from clk_out's by about a tap
+  step, which the skew decisions read as one sample.
 - **The tree's delay as a function of time.** `Analog.add_tree_ramp(t0_ps, span_ps,
   size_ps)` adds a ramp: from t0_ps (the analog part's time, ps) over span_ps by size_ps,
   linear, held at +size_ps after it (span 0: a step); ramps add up, so any number of

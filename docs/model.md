@@ -259,7 +259,7 @@ were the model's (docs/failures/model_clk_out_select_at_clk_lg.md).
 
 The track scenario with the retimed select (model.loop, the parameter files of the
 fresh-clone run of f0d3f7d, build/signoff/dotap/spec/model/<corner>/params.json of
-/work/main; runs /work/runs/H/track_<corner>, 0.45 to 0.49 CPU s of the model run each, the
+/work/main; runs /work/runs/H/track_<corner>, 0.45 to 0.52 CPU s of the model run each, the
 tracking itself unchanged from that run's: track_skew_ps 24.17, 24.09, 24.26, 22.09 and
 23.20 ps, 4, 2, 4, 2 and 4 steps):
 

@@ -32,8 +32,13 @@ cocotb) for
                    largest |skew| of the return edge (folded to the nearest input edge) from
                    TRACK_SKIP_NS after the first `locked` to the end, the tap steps (sel
                    changes) after the first `locked`, and the least high or low pulse of the
-                   model's clk_out after it; beside them track_up, track_down,
+                   model's clk_out after it (the select retimed as cells/mux8.sp retimes
+                   it: docs/model.md); beside them track_up, track_down,
                    track_unlocked_cycles, track_first_locked_ns, track_cpu_s
+  track_cut_beyond_step_ps  the most any pulse of clk_out after the first `locked` is shortened
+                   less the tap step of the switch nearest it (<= 0: no pulse shortened by
+                   more than one tap's step); track_up_margin_ps, the least time from a +1
+                   switch to the old tap's next rise (model/tb_loop.py, track_pulses)
   cpu_s            CPU time of everything this command ran (ngspice and the model)
 bench agreement: the parameters at the corner's temperature only, then the corner's whole
 transistor deck (benches/model/agree.sp: cells/dotap.sp with the controller in d_cosim, the
@@ -260,10 +265,17 @@ def model_figures(folder, ppath, jobs=JOBS):
     st = tr.get("track_min_pulse_step")
     if st:
         print(f"# track: the least pulse ({'high' if tr['track_min_pulse_level'] else 'low'}) starts at "
-              f"{tr['track_min_pulse_at_ps'] / 1e3:.3f} ns; the nearest select change, {st['sel_from']} -> "
+              f"{tr['track_min_pulse_at_ps'] / 1e3:.3f} ns; the tree's switch nearest it, {st['sel_from']} -> "
               f"{st['sel_to']}, {st['dt_ps']:.2f} ps after its start")
     for k in ("track_skew_ps", "track_steps", "track_min_pulse_ps", "track_up", "track_down"):
         figs[k] = tr[k]
+    # the pulse most shortened against its switch's tap step (<= 0: no pulse shortened by more
+    # than one tap's step), and a +1 switch's least lead on the old tap's next rise; printed to
+    # 0.001 ps, a thousandth of the model's picosecond figures, so that an exact 0 stays 0
+    for k in ("track_cut_beyond_step_ps", "track_up_margin_ps"):
+        if tr.get(k) is None:
+            raise RuntimeError(f"model: the track run gave no {k}")
+        figs[k] = round(tr[k], 3)
     figs["track_unlocked_cycles"] = tr["unlocked_cycles"]
     figs["track_first_locked_ns"] = tr["first_locked_ns"]
     figs["track_cpu_s"] = tr["cpu_s"]

@@ -117,9 +117,26 @@ and response.py stay as they were. The difference is the model's lock point in c
 Even with that lock point right, the model's window comparator, an ideal hysteresis released
 at 0.4564 V, would hold vc_hi at 0.4577 V, where the transistors' comparator let it go about
 8 ns after vctrl came there, at 1 to 2.5 mV of overdrive: the model would still step and the
-transistors at tree 200 ps would not. What could give one code, each outside this attempt's files: (a) the step
-taken in a band whose lock point lies clear of the window's hysteresis on both sides, code 3
+transistors at tree 200 ps would not. What could give one code, both outside the rule of the
+step: (a) the step taken in a band whose lock point lies clear of the window's hysteresis on
+both sides, code 3
 at ss_hot (0.434 to 0.441 V, 15 mV or more under vc_hi's fall threshold), which needs both
 sides to start in it: the model can write LSTART, the deck's controller has its register block
 tied off in the co-simulation wrapper; (b) the model's lock point and window comparator at the
 window's fast end.
+
+**An experiment for (a), not a change** (run /work/runs/I/l3_ss_hot: the bench at ss_hot, R0,
+from a copy of 51ecbf7, /work/runs/I/src_l3, whose controller's reset code L_START is 3 in
+place of 4 on both sides, the deck started at code 3's lock point from the line table,
+0.4433 V, the model from its park; the diff is /work/runs/I/l3.diff): met, settle_err_pct
+12.10 % (settle_tran_ns 6.1406, settle_model_ns 6.8836; own-peak bands 6.70 %); both in code
+3, locked, sel 2 against 5, vctrl 0.43233 V against 0.44106 V (+8.73 mV); the transistors
+armed at 35.5435 ns (clk_lg falling edge 18), the model at cycle 24 (46.132 ns after its
+release); baselines +2.14 ps and +0.85 ps; cpu_s 494.8, the deck's own 360.4 s (run to
+49.32 ns). Attempt 5's bench at ss_hot, where both sides made the drift step 4 -> 3 with the
+controller before the tap search on two agreeing samples, gave 12.21 %. Of the five corners
+only ss_hot has its code-4 lock point inside a window flag's hysteresis (ff_hot's 0.3128 V
+and ff_cold's 0.3151 V lie 11 and 14 mV above vc_lo's release threshold, tt's and
+ss_cold's far inside the window), so a start code chosen by that test, like the ramp's
+start code of bench model (model/bench.py's ramp_start_code), would be 3 at ss_hot and 4
+elsewhere.

@@ -417,7 +417,12 @@ either side's band is under twice its floor. Measured in the runs of "model_agre
 attempt 5": the same band code on both sides at every corner (3 at ss_hot, where both
 sides make the drift step 4 -> 3 about 8 ns after lock, before the step; 4 elsewhere), both
 locked, vctrl -4.4 to +6.6 mV apart, sel equal at tt only; settle_err_pct 12.2 % at ss_hot,
-0.5 to 1.4 % at tt, ss_cold, ff_hot and ff_cold (own-peak bands: 1.2 to 9.2 %). The deck runs
+0.5 to 1.4 % at tt, ss_cold, ff_hot and ff_cold (own-peak bands: 1.2 to 9.2 %). That held
+with the controller of those runs (the tap search on one sample): with the tap search on two
+agreeing samples (issue 13) the transistors lock earlier at ss_hot and stay in code 4 (vctrl
+0.4577 V, inside vc_hi's hysteresis, vc_hi released before the drift step), while the
+model's code-4 lock point, 0.4707 V, lies above vc_hi's rise threshold and it steps to code 3:
+the bench stops there (docs/attempts: "model_agreement, attempt 6"; signoff/pending). The deck runs
 50 to 59 ns (armed 36.5 to 45.5 ns after its start; it stopped at 34 ns with the fixed step),
 1.48 to 1.74 times the simulated time; its CPU, the old and new decks started together at
 ss_hot, 475.6 and 827.9 s (1.74 times).

@@ -42,7 +42,12 @@ Dotap mux8 bench: tap multiplexer and output buffer, delay from every tap, selec
 *                  a +1 step must move its gates before p<k>'s next edge reaches the tree,
 *                  3T/8 after the clock edge plus the input inverter's delay (cells/mux8.sp)
 *   d_retime_down_max_ps   the largest over the -1 steps (9..16): no bound (safe at any time)
-*   tran_points, and CPU time (rusage time, twice: after the transient and at the end)
+*   retime_slack_up_min_ps   the least, over the +1 steps, of the time from that crossing to
+*                  the next falling 50 % crossing of a<k> (inside mux8, the old tap's input
+*                  inverter output) after the clocking edge: where a<k> and a<k+1> first differ
+*                  again, so the +1 step's own deadline, input inverter included
+*   tran_points; rusage time (ngspice's counts, after the transient and at the end); cpu_s,
+*                  the ngspice process's CPU time (rusage, benches/cpu.sh)
 * Command (from /work/main), with a dev config that lists cells mux8 and obuf and this deck
 * as bench mux8:  signoff sim DEV.toml mux8 --corner CORNER [--at fin_ghz=2.0]
 * Step: 1 ps at most (trap).
@@ -287,6 +292,7 @@ echo "rises_expected = $&nexp"
 * p<k>'s next edge; plus the input inverter's delay); a -1 step is safe at any time.
 let umax = 0
 let dmx = 0
+let smin = 1000
 let tq = tz + 8.37*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -295,6 +301,11 @@ let drp = (tgx - tcx)*1e12
 echo "d_retime_step1_ps = $&drp"
 if drp > umax
   let umax = drp
+end
+meas tran tdl when v(xmux.a0)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
 end
 let tq = tz + 16.74*tp
 meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
@@ -305,6 +316,11 @@ echo "d_retime_step2_ps = $&drp"
 if drp > umax
   let umax = drp
 end
+meas tran tdl when v(xmux.a1)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
+end
 let tq = tz + 24.11*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -313,6 +329,11 @@ let drp = (tgx - tcx)*1e12
 echo "d_retime_step3_ps = $&drp"
 if drp > umax
   let umax = drp
+end
+meas tran tdl when v(xmux.a2)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
 end
 let tq = tz + 32.48*tp
 meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
@@ -323,6 +344,11 @@ echo "d_retime_step4_ps = $&drp"
 if drp > umax
   let umax = drp
 end
+meas tran tdl when v(xmux.a3)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
+end
 let tq = tz + 40.85*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -331,6 +357,11 @@ let drp = (tgx - tcx)*1e12
 echo "d_retime_step5_ps = $&drp"
 if drp > umax
   let umax = drp
+end
+meas tran tdl when v(xmux.a4)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
 end
 let tq = tz + 48.22*tp
 meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
@@ -341,6 +372,11 @@ echo "d_retime_step6_ps = $&drp"
 if drp > umax
   let umax = drp
 end
+meas tran tdl when v(xmux.a5)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
+end
 let tq = tz + 56.59*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -350,6 +386,11 @@ echo "d_retime_step7_ps = $&drp"
 if drp > umax
   let umax = drp
 end
+meas tran tdl when v(xmux.a6)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
+end
 let tq = tz + 64.96*tp
 meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -358,6 +399,11 @@ let drp = (tgx - tcx)*1e12
 echo "d_retime_step8_ps = $&drp"
 if drp > umax
   let umax = drp
+end
+meas tran tdl when v(xmux.a7)=$&vh fall=1 td=$&tcx
+let sl = (tdl - tgx)*1e12
+if sl < smin
+  let smin = sl
 end
 let tq = tz + 72.33*tp
 meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
@@ -435,6 +481,7 @@ let rwin = 3*tp/8*1e12
 echo "d_retime_up_max_ps = $&umax"
 echo "d_retime_down_max_ps = $&dmx"
 echo "retime_window_up_ps = $&rwin"
+echo "retime_slack_up_min_ps = $&smin"
 * ---- edge at clk_out (20-80 %), steady tap 0 in dwell 0
 let tq = tz + 3*tp
 meas tran tr20 when v(clk_out)=$&vlo rise=1 td=$&tq
@@ -448,5 +495,6 @@ echo "clk_out_fall_2080_ps = $&ef"
 let npts = length(time)
 echo "tran_points = $&npts"
 rusage time
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

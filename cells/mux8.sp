@@ -15,7 +15,7 @@
 *     selected a<k> also drove 0 (taps 1 3 5 7), 1 (taps 2 6) or 2 (taps 0 4) clock-tree
 *     nodes through the clock tree's on gates, a tap-to-clk_out spread of 3.26 to 5.34 ps
 *     (rising) and 3.45 to 6.61 ps (falling) over the corners, taps 0 and 4 slowest; with
-*     the buffers it is 0.10 to 0.15 ps rising and 0.14 to 0.25 ps falling (figures).
+*     the buffers it is 0.13 to 0.16 ps rising and 0.14 to 0.25 ps falling (figures).
 *   Gray code: g2 = s2, g1 = s1 xor s2, g0 = s0 xor s1 (two transmission-gate xors and
 *     three inverters). A +-1 step of the binary select, 7 <-> 0 included, changes exactly
 *     one Gray bit, so after retiming exactly one tree level switches, and only between the
@@ -106,21 +106,31 @@
 *   every run; "retime +1" = the largest time from the clocking edge of p<k+1> to the gate's
 *   50 % over the +1 steps (d_retime_up_max_ps), "slack" = the least time from there to the
 *   old tap's a<k> falling (retime_slack_up_min_ps); cpu = the ngspice process's CPU s):
-*   corner   GHz  tap->clk_out rise ps (spread)  fall spread  edges  pulse ps  retime +1  slack  cpu
-*   tt       4.0   64.58 .. 64.73 (0.145)        0.200        63/65   92.07     64.98    41.50  109.2
-*   tt       2.0   64.57 .. 64.73 (0.160)        0.180        63/65  186.14     65.14   135.27  174.4
-*   ss_hot   4.0   88.51 .. 88.65 (0.137)        0.200        63/65   91.38     87.93    24.53   94.4
-*   ss_cold  4.0   83.56 .. 83.69 (0.133)        0.142        63/65   91.18     83.61    27.21   96.5
-*   ff_hot   4.0   53.54 .. 53.69 (0.151)        0.250        63/65   92.55     54.00    50.00   98.9
-*   ff_cold  4.0   49.84 .. 49.98 (0.139)        0.202        63/65   92.50     50.58    52.57  101.4
+*   corner   GHz  tap->clk_out rise ps (spread) fall spread edges  pulse ps  retime +1  slack  cpu
+*   tt       4.0   64.58 .. 64.73 (0.145)      0.200       63/65   92.07     64.98    41.50  109.2
+*   tt       2.0   64.57 .. 64.73 (0.160)      0.180       63/65  186.14     65.14   135.27  174.4
+*   ss_hot   4.0   88.51 .. 88.65 (0.137)      0.200       63/65   91.38     87.93    24.53   94.4
+*   ss_cold  4.0   83.56 .. 83.69 (0.133)      0.142       63/65   91.18     83.61    27.21   96.5
+*   ff_hot   4.0   53.54 .. 53.69 (0.151)      0.250       63/65   92.55     54.00    50.00   98.9
+*   ff_cold  4.0   49.84 .. 49.98 (0.139)      0.202       63/65   92.50     50.58    52.57  101.4
 *   The draft before (the clock tree on a<k>), by the same bench before it printed slack and
 *   cpu: spread 4.17 (tt), 5.34 (ss_hot), 5.29 (ss_cold), 3.47 (ff_hot), 3.26 ps (ff_cold)
 *   rising and 3.45 to 6.61 ps falling, retime +1 77.6, 107.1, 102.1, 62.8 and 59.0 ps (that
 *   header's figures; ss_hot rerun as /work/runs/F/base/ss_hot: spread 5.343 and 6.606 ps,
-*   retime +1 107.06 ps, 81.7 CPU s). So the buffers remove the spread to 0.15 ps or less
-*   (0.25 ps falling), and with the faster clock path the largest +1 retiming time is 8.4
-*   (ff_cold) to 19.1 ps (ss_hot) shorter than before.
-*   The remaining spread (0.13 to 0.15 ps rising, 0.14 to 0.25 ps falling) is systematic, taps
+*   retime +1 107.06 ps; 81.7 CPU s in the probe copy's rerun /work/runs/F/probe/base_ss_hot).
+*   So the buffers remove the spread to 0.16 ps or less (0.25 ps falling), and with the
+*   faster clock path the largest +1 retiming time is 8.4 (ff_cold) to 19.1 ps (ss_hot)
+*   shorter than before.
+*   At twice the wire load (ss_hot, 4.0 GHz, --at cnet=0.30e-15, run
+*   /work/runs/F/final_ss_hot_cnet2, 92.0 CPU s): spread 0.096 / 0.162 ps, edges 63/65, no
+*   runt, but the +1 steps' gates move 102.7 to 115.6 ps after the clocking edge and step 7's
+*   at 209.5 ps (the sampling window below), slack -92.9 ps, least pulse 54.93 ps: a pulse is
+*   cut. At step 8 g2 crosses 50 % at 115.6 ps and g2b at 127.0 ps against a7's fall at
+*   116.5 ps (probe run /work/runs/F/probe/a7_ss_hot_cnet2). The draft before there
+*   (/work/runs/F/base_ss_hot_cnet2, 88.1 CPU s): gates of the +1 steps 138.4 to 218.7 ps
+*   (step 3's figure, 5.6 ps, not traced), slack -103.6 ps, least pulse 69.01 ps. The
+*   retiming has no margin at twice the wire load (issue 14 part 3).
+*   The remaining spread (0.13 to 0.16 ps rising, 0.14 to 0.25 ps falling) is systematic, taps
 *   1 3 5 7 the slowest at every corner; not traced (the off gates beside the selected path
 *   couple other taps' edges into the tree nodes, and those taps differ with k).
 *   Known weakness (the flops have no keepers): a master that samples its Gray bit while it
@@ -130,9 +140,10 @@
 *     this design's first variants on +1 steps at ss_hot (about 150 ps, against a deadline of
 *     about 111 ps; docs/failures: "A faster mux8 clock met the keeper-less master's sampling
 *     window", runs /work/runs/F/probe/a1_ss_hot, a1w_ss_hot, a3_ss_hot, a4_ss_hot). In this
-*     design no step of the bench lands in that window at any corner (ff_hot's step 16, a -1
-*     step, 69.3 ps against 46.3 to 56.1 ps for the other steps, may be near it), but the window
-*     is still there: a +1 step whose select change meets the clocking edge can cut a pulse.
+*     design no step of the bench lands in that window at any corner at the nominal wire
+*     load (ff_hot's step 16, a -1 step, 69.3 ps against 46.3 to 56.1 ps for the other steps,
+*     may be near it; at twice the wire load step 7 does, above), but the window is still
+*     there: a +1 step whose select change meets the clocking edge can cut a pulse.
 *     Fix, not built: a weak keeper on each master (mb -> m, rvt l=40n 1 + 1 fins, 6
 *     transistors in all) so that a sampled mid-level resolves at once, or a Gray-coded select
 *     from the logic (issue 14).

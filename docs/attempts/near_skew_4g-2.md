@@ -62,20 +62,50 @@ ps.
 **Why it stays over.** The new mux is kept: its spread and retiming hold at every corner. The
 mux's part of the tap step is gone (0.16 ps of spread at most), and the skew at ff_hot, tree
 400 ps fell by 2.16 ps; what is left is the cells' inequality at code 4. The line's mean
-spacings in the lock window of these runs (loop.dat, 20 edges of p0 that end 5 before the run's
-last, each followed through the line; script /work/runs/F/gen/taps.py): ff_hot 34.72 36.12 36.02 34.57 | 27.03 27.71 27.87 26.33 ps (cells 0 to 3 | 4 to
-7), ss_cold 35.48 36.14 36.00 35.48 | 27.77 27.60 27.44 27.01 ps, ss_hot 35.42 35.95 35.84
-35.69 | 27.71 27.70 27.03 27.04 ps. The first tap past theta_lo can leave the return edge up
-to theta_lo plus the step below it late: ff_hot -14.5 + 34.57 (cell 3) = 20.1 ps, measured
-19.25; ss_cold -17.5 + 36.14 (cell 1) = 18.6 ps, measured 18.95 (theta_lo as
-benches/blocks/skewdet.sp reads it on a 1 ps grid, runs /work/runs/A/sk3_ff_hot and
-sk3_ss_cold). Where a point lands inside that bound follows the path's whole delay, which the
-buffers moved (each tap's by -3.2 to +2.2 ps at ss_hot): ss_cold, tree 200 ps went from 17.73
-to 18.95 ps, ff_hot, tree 400 ps from 21.41 to 19.25 ps. The bound itself fell at every point
-by the mux's share of the step (up to 5.3 ps before), but a point whose chosen tap sits above
-cell 1 or 2 can still reach theta_lo + 36.1 ps, 21.6 ps at ff_hot; with equal cells it would
-be -14.5 + 31.25 + 0.16 = 16.9 ps at ff_hot and 13.9 ps at ss_cold, inside 17.875. Equal taps
-at the lock code are issue 14's (part 2, the line and the controller), not the multiplexer's.
+spacings in the lock window of these runs (loop.dat, 20 edges of p0 that end 5 before the
+run's last, each followed through the line; script /work/runs/F/gen/taps.py): ff_hot 34.72
+36.12 36.02 34.57 | 27.03 27.71 27.87 26.33 ps (cells 0 to 3 | 4 to 7), ss_cold 35.48 36.14
+36.00 35.48 | 27.77 27.60 27.44 27.01 ps, ss_hot 35.42 35.95 35.84 35.69 | 27.71 27.70 27.03
+27.04 ps. The first tap past theta_lo can leave the return edge up to theta_lo plus the step
+below it late: ff_hot -14.5 + 34.57 (cell 3) = 20.1 ps, measured 19.25; ss_cold -17.5 + 36.14
+(cell 1) = 18.6 ps, measured 18.95 (theta_lo as benches/blocks/skewdet.sp reads it on a 1 ps
+grid, runs /work/runs/A/sk3_ff_hot and sk3_ss_cold). Where a point lands inside that bound
+follows the path's whole delay, which the buffers moved (each tap's by -3.2 to +2.2 ps at
+ss_hot): ss_cold, tree 200 ps went from 17.73 to 18.95 ps, ff_hot, tree 400 ps from 21.41 to
+19.25 ps. The bound itself fell at every point by the mux's share of the step (up to 5.3 ps
+before), but a point whose chosen tap sits above cell 1 or 2 can still reach theta_lo + 36.1
+ps, 21.6 ps at ff_hot; with equal cells it would be -14.5 + 31.25 + 0.16 = 16.9 ps at ff_hot
+and 13.9 ps at ss_cold, inside 17.875. Equal taps at the lock code are issue 14's (part 2, the
+line and the controller), not the multiplexer's.
+
+**Seven more points of the row** (not asked; run to see whether the row's other points moved;
+`loop` as above, signed skew, "before" from the sign-off values named above):
+
+| corner, tree | skew (ps), signed | before (ps) | sel | band code | tlock (ns) | least pulse over the run (ps) | CPU s | run |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot, 200 ps | +21.28 | 12.15 | 1 | 4 | 16.52 | 121.74 | 303.2 | /work/runs/F/loop_ff_hot_4g200 |
+| ss_hot, 300 ps | -19.10 | 16.22 | 4 | 3 | 28.53 | 87.13 | 369.3 | /work/runs/F/loop_ss_hot_4g300 |
+| ss_cold, 400 ps | +14.80 | 16.97 | 1 | 4 | 16.53 | 116.34 | 259.4 | /work/runs/F/loop_ss_cold_4g400 |
+| tt, 100 ps | -10.34 | 12.25 | 1 | 4 | 16.52 | 119.47 | 394.1 | /work/runs/F/loop_tt_4g100 |
+| ff_cold, 100 ps | -13.87 | 13.09 | 2 | 4 | 21.52 | 121.18 | 518.2 | /work/runs/F/loop_ff_cold_4g100 |
+| ss_cold, 100 ps | +2.48 | 6.37 | 0 | 4 | 16.53 | 96.62 | 307.0 | /work/runs/F/loop_ss_cold_4g100 |
+| ss_hot, 100 ps | -8.24 | 11.01 | 7 | 4 | 20.53 | 92.66 | 302.2 | /work/runs/F/loop_ss_hot_4g100 |
+
+So of the eleven points run, four miss the row now (ff_hot 400 and 200, ss_hot 300, ss_cold
+200: 18.95 to 21.28 ps) where one of the same eleven missed before (ff_hot 400, 21.41 ps); the
+worst is 0.13 ps lower, 0.72 ps inside the stretch row skew_4g_stretch (22 ps). Two of the new
+misses are not the tap step alone. At ff_hot, tree 200 ps the search stepped once, 0 -> 1 at
+12.53 ns (late 0 at tap 0, whose edge sits at 21.28 - 34.76 = -13.5 ps in the window, above
+the block bench's theta_lo of -14.5 ps), before the loop settled (tlock 16.52 ns), and the
+edge ends 1.0 ps above that point's bound (-14.5 + 34.76 = 20.3 ps), on over's block-bench
+threshold (+20.5 ps) with over read 0 throughout: the decisions in the loop sit about 1 ps
+from their block bench's figures, or the line moved after the search (not traced). At ss_hot,
+tree 300 ps a drift step after lock (code 4 -> 3: cells 0 to 2 at 37.0 to 37.5 ps, cell 3 at
+28.1 ps) moved the chosen tap's edge about 2 ps earlier, to -19.10 ps, with late still 1 on 72
+% of the reads: below -T/16 less the stated error. The points' figures changed by 0.8 to 9.1
+ps in size. The multiplexer's change does not bring the row closer; it takes the mux's share
+out of the bound, and the points' places inside the bound follow the cells, the decisions and
+the line's settling.
 
 **Parameter sets.** tests/cases/analog_tt.json and analog_ff_cold.json regenerated by
 scripts/gen_analog_params.sh with this mux and one ngspice process (runs /work/runs/F/gen_tt
@@ -95,6 +125,6 @@ margin left. The draft before at the same point (/work/runs/F/base_ss_hot_cnet2,
 spread 6.70 / 9.36 ps, gates of the +1 steps 138.4 to 218.7 ps (step 3's figure, 5.6 ps, not
 traced), slack -103.6 ps, least pulse 69.01 ps. Neither meets issue 14's retiming row.
 
-**Not run.** The other 16 points of near_skew_4g (of its four trees at five corners, four were
-run here) and the rest of the sign-off; mux8 at twice the wire load at the other corners; the
-logic bench on the new parameter sets.
+**Not run.** The other 9 points of near_skew_4g (of its four trees at five corners, eleven
+were run here) and the rest of the sign-off; mux8 at twice the wire load at the other corners;
+the logic bench on the new parameter sets.

@@ -1059,20 +1059,19 @@ def line_gain(p, code, v, temp=None, h=0.001):
 # mux8's retiming (cells/mux8.sp): the delay from the clocking edge (the falling edge of tap
 # k + 1, k the tap in the tree) to the tree's switch, in the taps' own time: the largest over
 # the eight +1 steps of d_retime (the clocking edge's 50 % to the retimed Gray bit's 50 %,
-# through the input inverter, the clock tree, ckb, ck and the flop) less the input inverter's
-# delay (p<k>'s rise to a<k>'s fall: the tree passes a<k>, so a switch at the gate's crossing
-# meets p<k>'s edge that much later), by corner. Not a parameter of the file: model/measure.py
-# does not measure mux8's retiming; the figures are of benches/blocks/mux8.sp run with those
-# two measures added (MUX8_D_SW_SOURCE).
-MUX8_D_SW_PS = {"tt": 66.55, "ss_hot": 91.88, "ss_cold": 87.98, "ff_hot": 54.35, "ff_cold": 50.83}
-# d_retime less t_inv over the +1 steps 1..8 (d_sw_step<n>_ps), the largest at step 8 (7 -> 0)
-# at tt, ss_hot and ss_cold and at step 3 at ff_hot and ff_cold; d_retime_up_max_ps there 77.63,
-# 107.06, 102.09, 62.83, 59.01 ps (cells/mux8.sp's figures), t_inv 5.1 to 16.0 ps; the margin
-# to p<k>'s next rise through its inverter (window - d_sw, window = p<k>'s rise less the
-# clocking edge, 94.4 to 95.8 ps on the bench's ideal taps) at least 28.3 (tt), 3.88 (ss_hot),
-# 7.27 (ss_cold), 40.3 (ff_hot), 43.6 ps (ff_cold)
-MUX8_D_SW_SOURCE = ("benches/blocks/mux8.sp of main 51ecbf7 with the input inverter's delay added "
-                    "(run copy /work/runs/H/deck/mux8_tinv.sp), 4.0 GHz, runs /work/runs/H/mux8_<corner>")
+# through the input inverter, the buffer b<k>, the clock tree, ck, ckb and the flop) less the
+# input inverter's delay (p<k>'s rise to a<k>'s fall: the tree passes a<k>, so a switch at the
+# gate's crossing meets p<k>'s edge that much later), by corner. Not a parameter of the file:
+# model/measure.py does not measure mux8's retiming; the figures are benches/blocks/mux8.sp's
+# d_sw_up_max_ps (MUX8_D_SW_SOURCE).
+MUX8_D_SW_PS = {"tt": 53.40, "ss_hot": 71.22, "ss_cold": 68.00, "ff_hot": 44.61, "ff_cold": 41.88}
+# d_retime_up_max_ps there 64.98, 87.93, 83.61, 54.00, 50.58 ps and retime_slack_up_min_ps (the
+# gate's crossing to the old tap's next a<k> fall) 41.50, 24.53, 27.21, 50.00, 52.57 ps (the
+# mux with a buffer b<k> on each a<k> for the clock tree, cells/mux8.sp). With the mux before it
+# (no b<k>, runs /work/runs/H/mux8_<corner> on a run copy of the bench of main 51ecbf7) the
+# figures were 66.55, 91.88, 87.98, 54.35, 50.83 ps.
+MUX8_D_SW_SOURCE = ("benches/blocks/mux8.sp, d_sw_up_max_ps, 4.0 GHz, runs /work/runs/coord/s6/mux8/<corner> "
+                    "(signoff sim with a dev config of cells mux8 and obuf and that deck)")
 
 
 def mux8_d_sw(p):

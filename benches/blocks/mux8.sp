@@ -46,6 +46,10 @@ Dotap mux8 bench: tap multiplexer and output buffer, delay from every tap, selec
 *                  the next falling 50 % crossing of a<k> (inside mux8, the old tap's input
 *                  inverter output) after the clocking edge: where a<k> and a<k+1> first differ
 *                  again, so the +1 step's own deadline, input inverter included
+*   d_sw_up_max_ps   the largest, over the +1 steps, of d_retime less the old tap's input
+*                  inverter delay (p<k>'s next rise after the clocking edge to a<k>'s fall, 50 %):
+*                  the switch's delay in the taps' own time, the model's mux8 retiming constant
+*                  (model/core.py MUX8_D_SW_PS)
 *   tran_points; rusage time (ngspice's counts, after the transient and at the end); cpu_s,
 *                  the ngspice process's CPU time (rusage, benches/cpu.sh)
 * Command (from /work/main), with a dev config that lists cells mux8 and obuf and this deck
@@ -293,6 +297,7 @@ echo "rises_expected = $&nexp"
 let umax = 0
 let dmx = 0
 let smin = 1000
+let dswmax = -1000
 let tq = tz + 8.37*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -306,6 +311,13 @@ meas tran tdl when v(xmux.a0)=$&vh fall=1 td=$&tcx
 let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
+end
+let tq = tcx + 1p
+meas tran tpr when v(p0)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a0)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
 end
 let tq = tz + 16.74*tp
 meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
@@ -321,6 +333,13 @@ let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
 end
+let tq = tcx + 1p
+meas tran tpr when v(p1)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a1)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
+end
 let tq = tz + 24.11*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -334,6 +353,13 @@ meas tran tdl when v(xmux.a2)=$&vh fall=1 td=$&tcx
 let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
+end
+let tq = tcx + 1p
+meas tran tpr when v(p2)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a2)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
 end
 let tq = tz + 32.48*tp
 meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
@@ -349,6 +375,13 @@ let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
 end
+let tq = tcx + 1p
+meas tran tpr when v(p3)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a3)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
+end
 let tq = tz + 40.85*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -362,6 +395,13 @@ meas tran tdl when v(xmux.a4)=$&vh fall=1 td=$&tcx
 let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
+end
+let tq = tcx + 1p
+meas tran tpr when v(p4)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a4)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
 end
 let tq = tz + 48.22*tp
 meas tran tgx when v(xmux.g1)=$&vh cross=1 td=$&tq
@@ -377,6 +417,13 @@ let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
 end
+let tq = tcx + 1p
+meas tran tpr when v(p5)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a5)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
+end
 let tq = tz + 56.59*tp
 meas tran tgx when v(xmux.g0)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -391,6 +438,13 @@ let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
 end
+let tq = tcx + 1p
+meas tran tpr when v(p6)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a6)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
+end
 let tq = tz + 64.96*tp
 meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
 let tq = tgx - tp
@@ -404,6 +458,13 @@ meas tran tdl when v(xmux.a7)=$&vh fall=1 td=$&tcx
 let sl = (tdl - tgx)*1e12
 if sl < smin
   let smin = sl
+end
+let tq = tcx + 1p
+meas tran tpr when v(p7)=$&vh rise=1 td=$&tq
+meas tran taf when v(xmux.a7)=$&vh fall=1 td=$&tpr
+let dsw = drp - (taf - tpr)*1e12
+if dsw > dswmax
+  let dswmax = dsw
 end
 let tq = tz + 72.33*tp
 meas tran tgx when v(xmux.g2)=$&vh cross=1 td=$&tq
@@ -482,6 +543,7 @@ echo "d_retime_up_max_ps = $&umax"
 echo "d_retime_down_max_ps = $&dmx"
 echo "retime_window_up_ps = $&rwin"
 echo "retime_slack_up_min_ps = $&smin"
+echo "d_sw_up_max_ps = $&dswmax"
 * ---- edge at clk_out (20-80 %), steady tap 0 in dwell 0
 let tq = tz + 3*tp
 meas tran tr20 when v(clk_out)=$&vlo rise=1 td=$&tq

@@ -99,27 +99,29 @@ and what the two signoff benches that use it print.
   it (tests/unit/test_mux8_retime.py checks each). d_sw is a constant by corner, not a
   parameter of the file (model/measure.py does not measure mux8's retiming): the largest
   over the eight +1 steps of d_retime (the clocking edge's 50 % to the retimed Gray bit's
-  50 %, as benches/blocks/mux8.sp prints it: the figures of cells/mux8.sp's header) less the
-  old tap's input inverter's delay (p<k>'s rise to a<k>'s fall: the tree passes a<k>, so a
-  switch at the gate's crossing meets p<k>'s edge that much later), both from a run copy of
-  benches/blocks/mux8.sp (main 51ecbf7) with the inverter's delay added at each +1 step,
-  4.0 GHz, runs /work/runs/H/mux8_<corner> (about 90 CPU s each, the rusage of the signoff
-  sim command):
+  50 %) less the old tap's input inverter's delay (p<k>'s rise to a<k>'s fall: the tree
+  passes a<k>, so a switch at the gate's crossing meets p<k>'s edge that much later), as
+  benches/blocks/mux8.sp prints it (d_sw_up_max_ps; d_retime_up_max_ps; and the margin
+  retime_slack_up_min_ps, the gate's crossing to the old tap's next a<k> fall), 4.0 GHz, for
+  the mux with a buffer b<k> on each a<k> feeding its clock tree (cells/mux8.sp), runs
+  /work/runs/coord/s6/mux8/<corner> (91 to 101 CPU s each, the deck's cpu_s):
 
-  | corner | d_retime, +1 steps (largest) ps | t_inv ps | d_sw ps (largest, step) | margin ps (least) |
-  |---|---|---|---|---|
-  | tt | 77.63 | 7.1 .. 11.1 | 66.55 (7 -> 0) | 28.33 |
-  | ss_hot | 107.06 | 11.4 .. 16.0 | 91.88 (7 -> 0) | 3.88 |
-  | ss_cold | 102.09 | 10.3 .. 14.8 | 87.98 (7 -> 0) | 7.27 |
-  | ff_hot | 62.83 | 5.3 .. 9.1 | 54.35 (2 -> 3) | 40.29 |
-  | ff_cold | 59.01 | 5.1 .. 8.4 | 50.83 (2 -> 3) | 43.62 |
+  | corner | d_retime, +1 steps (largest) ps | d_sw ps (largest) | margin ps (least) |
+  |---|---|---|---|
+  | tt | 64.98 | 53.40 | 41.50 |
+  | ss_hot | 87.93 | 71.22 | 24.53 |
+  | ss_cold | 83.61 | 68.00 | 27.21 |
+  | ff_hot | 54.00 | 44.61 | 50.00 |
+  | ff_cold | 50.58 | 41.88 | 52.57 |
 
-  (margin: a<k>'s fall less the gate's crossing, window - d_sw, the window being p<k>'s next
-  rise less the clocking edge, 94.4 to 95.8 ps on the bench's taps.) Not modelled: the
+  (With the mux before the buffers, on a run copy of the bench of main 51ecbf7 with the
+  inverter's delay added, runs /work/runs/H/mux8_<corner>: d_sw 66.55, 91.88, 87.98, 54.35,
+  50.83 ps, margin 28.33, 3.88, 7.27, 40.29, 43.62 ps.) Not modelled: the
   select's own delay before mux8 (the logic's clock to output, the Gray xors, the flops'
   set-up: it decides which clocking edge takes a change, not the widths); the flops' slow
   resolution when the select changes at the clocking edge (the header's known weakness,
-  d_retime up to 158.8 ps on a -1 step at ff_hot, where a -1 step is safe; on a +1 step it
+  d_retime up to 158.8 ps on a -1 step at ff_hot with the mux before the buffers, where a -1
+  step is safe; on a +1 step it
   would cut a pulse); a d_sw that differs from step to step (the constant is the largest) or
   with the line's own tap edges (the bench drives its taps through 1 + 1 fin inverters); a
   change of more than one tap (more than one Gray level; none in lock). The loop's return
@@ -128,7 +130,7 @@ and what the two signoff benches that use it print.
   tap rises after t_sw: that same edge, or, where tap k + 1's clocking fall belongs to the
   edge still in the line (a tap late in the line, whose fall comes after clk_lg's edge
   within the same input cycle), the edge before it; and on a -1 step switched after the new
-  tap's rise that edge leaves clk_out at t_sw, d_sw - T/4 late on taps T/8 apart (29.4 ps
+  tap's rise that edge leaves clk_out at t_sw, d_sw - T/4 late on taps T/8 apart (8.7 ps
   at ss_hot). So at a tap step one return edge can differ from clk_out's by about a tap
   step, which the skew decisions read as one sample.
 - **The tree's delay as a function of time.** `Analog.add_tree_ramp(t0_ps, span_ps,
@@ -259,28 +261,26 @@ were the model's (docs/failures/model_clk_out_select_at_clk_lg.md).
 
 The track scenario with the retimed select (model.loop, the parameter files of the
 fresh-clone run of f0d3f7d, build/signoff/dotap/spec/model/<corner>/params.json of
-/work/main; runs /work/runs/H/track_<corner>, 0.45 to 0.52 CPU s of the model run each, the
+/work/main, with d_sw of the buffered mux above; runs /work/runs/coord/s6/track/<corner>, the
 tracking itself unchanged from that run's: track_skew_ps 24.17, 24.09, 24.26, 22.09 and
 23.20 ps, 4, 2, 4, 2 and 4 steps):
 
-| corner | track_min_pulse_ps | high, low (least) ps | the least pulse | tap step there ps | track_cut_beyond_step_ps | track_up_margin_ps |
+| corner | track_min_pulse_ps | high, low (least) ps | the least pulse, at the switch nearest it | tap step there ps | track_cut_beyond_step_ps | track_up_margin_ps |
 |---|---|---|---|---|---|---|
-| tt | 101.97 | 120.21, 101.97 | low, -1 step 6 -> 5 (shortened by 26.74) | 26.74 | 0.00 | 35.41 |
-| ss_hot | 85.66 | 85.66, 128.11 | high from the switch, -1 step 2 -> 1 (shortened by 35.83) | 37.48 | -1.65 | 0.41 |
-| ss_cold | 90.83 | 90.83, 123.58 | high from the switch, -1 step 2 -> 1 (shortened by 30.71) | 36.17 | -5.46 | 4.89 |
-| ff_hot | 100.46 | 121.25, 100.46 | low, -1 step 0 -> 7 (shortened by 26.76) | 26.99 | -0.22 | 46.01 |
-| ff_cold | 91.96 | 122.21, 91.96 | low, -1 step 1 -> 0 (shortened by 35.82) | 35.82 | 0.00 | 41.13 |
+| tt | 101.97 | 120.21, 101.97 | low, step 6 -> 5 | 26.74 | 0.000 | 48.56 |
+| ss_hot | 106.32 | 106.32, 107.45 | high, step 2 -> 1 | 37.48 | -15.165 | 21.07 |
+| ss_cold | 103.60 | 110.81, 103.60 | low, step 3 -> 2 | 36.17 | -10.154 | 24.87 |
+| ff_hot | 100.46 | 121.25, 100.46 | low, step 0 -> 7 | 26.99 | -0.222 | 55.75 |
+| ff_cold | 91.96 | 122.21, 91.96 | low, step 1 -> 0 | 35.82 | 0.000 | 50.08 |
 
 No runt at any corner; every pulse is shortened by at most the tap step of its switch. The
-least pulse is under T/2 - T/8 = 93.75 ps at ss_hot, ss_cold and ff_cold: there the -1 step
-is between taps whose step is 35.8 to 37.5 ps (cell 0 at ff_cold, cell 1 at ss_hot and
-ss_cold, in band 1 at band codes 4 and 3: every run locked at code 4, ss_hot ended at 3;
-the -1 steps at tt and ff_hot are over cells 5 and 7, in band 0, 26.7 and 27.0 ps: the
-taps' departure from T/8, issue 14's), and the taps' own high pulse is 120 to 122 ps at tt,
-ff_hot and ff_cold (the line's falling edge is faster than its rising one). At ss_hot the +1 step's switch comes
-0.41 ps before the old tap's next rise (3.88 ps on the mux8 bench's taps T/8 apart): the
-window 3T/8 narrows by the tap step's excess over T/8, and a +1 step between taps 37.5 ps
-apart sits at the edge of a cut.
+least pulse is under T/2 - T/8 = 93.75 ps at ff_cold: there the -1 step 1 -> 0 is over cell
+0, in band 1 at band code 4, a 35.8 ps step (the taps' departure from T/8, issue 14's); the
+taps' own high pulse is 120 to 122 ps at tt, ff_hot and ff_cold (the line's falling edge is
+faster than its rising one). With the mux before the buffers (d_sw 66.55 to 91.88 ps; runs
+/work/runs/H/track_<corner>) the least pulses were 101.97 (tt), 85.66 (ss_hot), 90.83
+(ss_cold), 100.46 (ff_hot) and 91.96 ps (ff_cold), and a +1 switch came 0.41 ps before the
+old tap's next rise at ss_hot; with the buffered mux that margin is 21.07 ps there.
 Measured at tt before the retiming (bench model, run /work/runs/B/gen_tt/bench, the
 controller of w-C's 48a3087 with the tap tracking and the tap search on two agreeing
 samples): skew.c_lo_ps 0.88 and c_hi_ps 0.06 (theta_lo -16.5 ps and theta_hi +23.5 ps at

@@ -225,7 +225,9 @@ class BenchSession(Session):
         last = self._pop_before(te)
         glitch = []
         for i, p in (self.noise.items() if noise else ()):
-            if (i == core.LATE) == late_edge and i not in self.prev_glitch[late_edge] and self.nrng.random() < p:
+            # late and over are sampled on the rising edge (core.RISING_FLAGS), the others on the
+            # falling edge: each flag's glitches land where the controller samples it
+            if (i in core.RISING_FLAGS) == late_edge and i not in self.prev_glitch[late_edge] and self.nrng.random() < p:
                 glitch.append(i)
         force = {}
         if noise and not late_edge:
@@ -1386,6 +1388,19 @@ async def lock_first(k, c, max_ns=300.0, **kw):
     return a, s, il is not None
 
 
+async def lock_then_write(k, c):
+    """lock_first, then the registers of c["regs"] written (each two cycles apart): the
+    preamble of the cases that force samples in lock. (a, None) when no lock came (the
+    failure checked and the figures ended)."""
+    a, s, ok = await lock_first(k, c)
+    if not ok:
+        k.end_figs(s)
+        return a, None
+    for addr, val in c.get("regs", {}).items():
+        await k.write(s, int(addr), val, 2)
+    return a, s
+
+
 async def k_share(k):
     """Locked at 4.0 GHz, then the window flags of n successive falling-edge samples forced
     to a repeated pattern of bad and good samples (the registers of c["regs"] written
@@ -1393,12 +1408,9 @@ async def k_share(k):
     the synchronisers' latency) or holds through the pattern; loss_seen, LOSSN and
     share_seen follow."""
     c = k.c
-    a, s, ok = await lock_first(k, c)
-    if not ok:
-        k.end_figs(s)
+    a, s = await lock_then_write(k, c)
+    if s is None:
         return
-    for addr, val in c.get("regs", {}).items():
-        await k.write(s, int(addr), val, 2)
     tlock = s.reg[R.TLOCK]
     wt, depth = R.share(s.reg[R.LSHARE])
     n = c["n"]
@@ -1940,12 +1952,9 @@ async def k_trk_pattern(k):
     step: the return edge is back in the window). So a glitch of one sample, fewer than
     TRK_CNT, a run broken by a sample in the window or by both flags, move nothing."""
     c = k.c
-    a, s, ok = await lock_first(k, c)
-    if not ok:
-        k.end_figs(s)
+    a, s = await lock_then_write(k, c)
+    if s is None:
         return
-    for addr, val in c.get("regs", {}).items():
-        await k.write(s, int(addr), val, 2)
     r = s.rec
     trk, blank = R.trk_cnt(s.reg[R.FTAP]), s.reg[R.TTRK] & 15
     # quiet: the return edge in the window on the last TRK_CNT + 1 samples, no move for BLANK + 2 edges

@@ -213,6 +213,11 @@ def cases():
     add("force_tap_start_dwell", "force_tap_start", mutant=True, fin=4.0, tap=5)
     # vc_lo in S_LOCKED before locked has risen (locked held off by lag_w): +8 after a scan.
     add("vc_lo_locked_pending_2g", "acq_lo", mutant=True, fin=2.0)
+    # Single-sample glitches on late and over too, in lock (tap tracking's two flags, sampled on
+    # rising edges): at 0.05 no loss is due and no tap step may follow (TRK_CNT successive
+    # samples), and over's glitches must reach rising-edge samples.
+    add("noise_locked_skew_4g", "noise", mutant=True, fin=4.0, rate=0.05, phase="locked", skew=True)
+    add("noise_locked_skew_2g", "noise", fin=2.0, rate=0.05, phase="locked", skew=True)
     # The start-up and step cases on the second parameter set (ff_cold), with the same
     # seeds and trees.
     for c in [c for c in out if c["kind"] in ("start", "step")]:

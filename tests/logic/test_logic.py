@@ -761,6 +761,9 @@ async def k_noise(k):
         code, sel = s.rec["code"][-1], s.rec["sel"][-1]
         i0 = len(s.rec["t"])
         window.update({core.HDET: c["rate"], core.LAG: c["rate"]})
+        if c.get("skew"):
+            # tap tracking's flags too: their glitches land on rising edges (core.RISING_FLAGS)
+            window.update({core.LATE: c["rate"], core.OVER: c["rate"]})
         s.noise = window
         r = s.rec
         # the specification's loss rules over the samples that the glitches make: a loss
@@ -776,6 +779,15 @@ async def k_noise(k):
         await k.run_ns(s, 2000.0, until=stop)
         j, rules, peak = loss_ref_rec(s, i0, wt, depth, s.reg[R.TLOCK] >> 4, s.reg[R.TLIM] >> 4)
         bad = sum(1 for x in r["flags"][i0:] if sample_bad(x))
+        if c.get("skew"):
+            # the rising-edge samples (the ones the controller takes of late and over) that
+            # read over = 1 or late = 0: in lock inside the window each is a glitch
+            pos = r["flags_pos"][i0:]
+            n_over = sum(1 for f in pos if (f >> core.OVER) & 1)
+            n_late = sum(1 for f in pos if not (f >> core.LATE) & 1)
+            k.fig.update(over_glitches=n_over, late_glitches=n_late)
+            k.check(n_over > 0 and n_late > 0, "no glitch of over (%d) or late (%d) on a rising-edge sample" % (
+                n_over, n_late))
         k.fig.update(bad_share=round(bad / max(1, len(r["flags"]) - i0), 3), peak_b=peak,
                      loss_due=None if j is None else j - i0)
         if j is not None:

@@ -25,8 +25,13 @@
 //                earliest and for at most 1.4 cycles. After a scan a filtered vc_lo steps L
 //                up by one band (+8). vc_hi is not acted on before lock: the loop then sits
 //                at or above the fast end, locked, and drift tracking steps L down after
-//                lock. After ACQ_SETTLE edges from the release the tap search starts
-//                (S_TAP).
+//                lock. After ACQ_SETTLE edges from the release (SCAN_SETTLE after a scan or
+//                a +8 step) the tap search starts (S_TAP) on the first edge on which the
+//                lock detector's last SRCH_IN (2) samples were all in the window (neither
+//                lag_w nor lead_w): the loop has settled, so that the taps' return edges
+//                no longer move with the line's delay while the search decides them; SRCH_CAP
+//                (12) edges after the settle count it starts anyway, so that no start-up
+//                hangs on a window flag (rtl/README.md, "Tap search").
 //   S_SCAN       park scan, one probe: cp_rst parks vctrl and holds the pump off, the main
 //                detector stays armed. On the entry edge L is kept (the park first, so that
 //                the probe never meets the slow line of a low vctrl), on the next L = PROBE;
@@ -34,14 +39,14 @@
 //                line's delay at the park exceeds the period) from the falling-edge sample
 //                before it, and the pick on the first read that agrees with the one before
 //                (entry + 3 at the earliest): PROBE on two reads of 0, released on that
-//                edge; BAND_FAST on two reads of 1, BAND_LONG in its place when vc_lo came
+//                edge (then S_ACQ, which waits for the settled loop); BAND_FAST on two reads of 1, BAND_LONG in its place when vc_lo came
 //                within 1.5 cycles of the release of rst_n (the first acquisition only); with
 //                no two agreeing in PROBE_READS reads, BAND_FAST (rtl/README.md, "Park scan").
 //   S_REL        after a band pick: L = the band picked, the main detector reset and vctrl
-//                parked for one cycle; on the next edge both are released and the tap
-//                search starts when SCAN_SETTLE - 1 edges from the scan's
-//                entry have passed (its first sample, of s0, is taken on that edge, a cycle
-//                after the band changed), else S_ACQ counts the rest.
+//                parked for one cycle; on the next edge both are released and S_ACQ counts
+//                the rest of SCAN_SETTLE - 1 edges from the scan's entry and waits for the
+//                settled loop (the lock detector's counts restart after the park, so the
+//                release edge itself never has SRCH_IN in-window samples).
 //   S_TAP        tap search for the first tap k at which `late` (x > -T/16) turns from 0
 //                to 1 as sel rises: the nearer tap. Every tap's late is decided on two
 //                successive samples of that tap that agree (issue 13 part 4), so that a
@@ -144,7 +149,14 @@ module dotap_ctrl #(
     // Tap tracking in lock (rtl/README.md, "Tap tracking"): TRK_CNT successive samples with
     // late = 0 (the return edge earlier than -T/16) step sel by +1, TRK_CNT with over = 1
     // (later than +3T/32) by -1. Also a register (FTAP[7:4]), at least 2.
-    parameter int TRK_CNT    = 4
+    parameter int TRK_CNT    = 4,
+    // The tap search's start on a settled loop (rtl/README.md, "Tap search"): once the settle
+    // count is done, the search starts when SRCH_IN successive lock-detector samples have
+    // shown the error inside the lock window (neither lag_w nor lead_w), or SRCH_CAP edges
+    // after the settle count at the latest (so that no start-up hangs on a flag). Parameters
+    // only (no register field is free).
+    parameter int SRCH_IN    = 2,
+    parameter int SRCH_CAP   = 12
 ) (
     input  logic        clk_lg,
     input  logic        rst_n,
@@ -215,6 +227,12 @@ module dotap_ctrl #(
   if (TRK_CNT < 2 || TRK_CNT > 15) begin : g_chk_trk
     $error("TRK_CNT must lie in 2..15 (no tap step on one sample; its register field)");
   end
+  if (SRCH_IN < 1 || SRCH_IN > 15) begin : g_chk_srchin
+    $error("SRCH_IN must lie in 1..15 (the lock detector's 4-bit in-window count)");
+  end
+  if (SRCH_CAP < 0 || SRCH_CAP > 15) begin : g_chk_srchcap
+    $error("SRCH_CAP must lie in 0..15 (its 4-bit count)");
+  end
   if (PROBE_READS < 2 || PROBE_READS > 7) begin : g_chk_preads
     $error("PROBE_READS must lie in 2..7 (two agreeing reads; its 3-bit count)");
   end
@@ -253,6 +271,8 @@ module dotap_ctrl #(
   localparam logic [5:0] C_LSTART = 6'(L_START);
   localparam logic [7:0] C_ACQ_RST = 8'(ACQ_SETTLE - 2);  // after rst_n: 2 sync cycles
   localparam logic [7:0] C_RST = 8'(RST_CYCLES);
+  localparam logic [3:0] C_SRCH_IN = 4'(SRCH_IN);
+  localparam logic [3:0] C_SRCH_CAP = 4'(SRCH_CAP);
 
   typedef enum logic [2:0] {
     S_RESET  = 3'd0,
@@ -509,6 +529,7 @@ module dotap_ctrl #(
   logic   [ 7:0] cnt;  // settle / park / dwell counter (counts down to 1)
   logic   [ 7:0] blank;  // cycles left in which the window flags are ignored
   logic   [ 7:0] lim_cnt;  // cycles left with a flag at a band limit
+  logic   [ 3:0] wcnt;  // edges left, after the settle count, before the tap search starts anyway
   logic   [ 5:0] code;  // band code L
   logic   [ 2:0] sel_q;
   logic          cp_rst_q, pd_rst_q, locked_q, lol_q;
@@ -659,6 +680,15 @@ module dotap_ctrl #(
     else win_ok_n = win_ok;
   end
 
+  // The loop settled enough for the tap search (rtl/README.md, "Tap search"): SRCH_IN
+  // successive in-window samples, this edge's included. The return edge x of a tap moves
+  // with the line's delay while the loop settles (at ss_hot, 2.0 GHz, tap 0 from -38.4 ps
+  // with the line at 0.81 T to -28.9 ps at T: run /work/runs/A/trk_ss_hot_2g), so a search
+  // on a loop still out of the window can decide a tap's late on an edge that then moves
+  // across theta_lo.
+  logic settled;
+  assign settled = (icnt_n >= C_SRCH_IN);
+
   // Loss by share: a bucket b in 0 .. B = 4 * SHARE_DEPTH, in S_LOCKED only (0 on entering
   // it), on each sample that the lock detector uses and is not cleared or blanked (the
   // window flags ignored after a band step): a bad sample (out of the window, or in it with
@@ -807,6 +837,7 @@ module dotap_ctrl #(
       cnt      <= C_ACQ_RST;
       blank    <= 8'd0;
       lim_cnt  <= 8'(LIMIT);
+      wcnt     <= C_SRCH_CAP;
       nc       = C_LSTART;
       code     <= C_LSTART;
       band_q   <= BAND_START;
@@ -845,6 +876,8 @@ module dotap_ctrl #(
       nl = lol_q;
       // Pipelines that every state keeps.
       sel_d1 <= sel_q;
+      // The tap search's cap counts only in S_ACQ once the settle count is done.
+      if (!(state == S_ACQ && cnt_done)) wcnt <= C_SRCH_CAP;
       if (blank != 8'd0) blank <= blank - 8'd1;
 
       if (restart) begin
@@ -933,6 +966,10 @@ module dotap_ctrl #(
                 cnt     <= c_dwell;
                 lim_cnt <= c_limit;
                 blank   <= 8'd0;
+              end else if (!settled && wcnt != 4'd0) begin
+                // The settle count is done: the search waits for SRCH_IN successive in-window
+                // samples, SRCH_CAP edges at most.
+                wcnt <= wcnt - 4'd1;
               end else begin
                 ns       = S_TAP;
                 s0       <= sel_q;
@@ -1004,7 +1041,7 @@ module dotap_ctrl #(
                   cnt     <= c_dwell;
                   lim_cnt <= c_limit;
                   blank   <= 8'd0;
-                end else if (cnt_done) begin
+                end else if (cnt_done && settled) begin
                   ns       = S_TAP;
                   s0       <= sel_q;
                   cur      <= sel_q;
@@ -1015,8 +1052,10 @@ module dotap_ctrl #(
                   tap_none <= 1'b0;
                   late_vec <= 8'd0;
                 end else begin
-                  ns  = S_ACQ;
-                  cnt <= cnt - 8'd1;
+                  // S_ACQ counts the rest and waits for the settled loop (the lock detector's
+                  // counts restart after the park, so the release edge never has it).
+                  ns = S_ACQ;
+                  if (!cnt_done) cnt <= cnt - 8'd1;
                 end
               end else begin
                 ns       = S_REL;
@@ -1028,9 +1067,10 @@ module dotap_ctrl #(
 
           S_REL: begin
             // The detector was reset for one cycle with vctrl parked and the band picked
-            // (BAND_FAST or BAND_LONG): release both. The tap search starts on this edge when
-            // SCAN_SETTLE - 1 edges from the scan's entry have passed: its first sample, of
-            // s0, is taken on this edge, a cycle after the band changed.
+            // (BAND_FAST or BAND_LONG): release both. The tap search would start on this edge
+            // when SCAN_SETTLE - 1 edges from the scan's entry have passed and the loop had
+            // settled (SRCH_IN in-window samples), which the release edge never has (the
+            // lock detector's counts restart after the park): S_ACQ counts and waits.
             cp_rst_q <= 1'b0;
             pd_rst_q <= 1'b0;
             if (cnt_done && force_tap) begin
@@ -1038,7 +1078,7 @@ module dotap_ctrl #(
               cnt     <= c_dwell;
               lim_cnt <= c_limit;
               blank   <= 8'd0;
-            end else if (cnt_done) begin
+            end else if (cnt_done && settled) begin
               ns       = S_TAP;
               s0       <= sel_q;
               cur      <= sel_q;
@@ -1049,8 +1089,8 @@ module dotap_ctrl #(
               tap_none <= 1'b0;
               late_vec <= 8'd0;
             end else begin
-              ns  = S_ACQ;
-              cnt <= cnt - 8'd1;
+              ns = S_ACQ;
+              if (!cnt_done) cnt <= cnt - 8'd1;
             end
           end
 

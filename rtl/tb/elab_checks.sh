@@ -42,6 +42,10 @@ share_depth_sixteen SHARE_DEPTH=16
 retry_zero RETRY=0
 trk_cnt_one TRK_CNT=1
 trk_cnt_sixteen TRK_CNT=16
+srch_in_zero SRCH_IN=0
+srch_in_sixteen SRCH_IN=16
+srch_cap_negative SRCH_CAP=-1
+srch_cap_sixteen SRCH_CAP=16
 SETS
 echo "elaboration checks: failures = $fails"
 [ "$fails" -eq 0 ]

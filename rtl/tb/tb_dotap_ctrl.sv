@@ -276,6 +276,9 @@ module tb_dotap_ctrl;
   localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
   localparam int SHARE_WT = 3, SHARE_DEPTH = 8;  // loss by share: weight of a bad sample, depth / 4
   localparam int TRK_CNT = 4;  // tap tracking: successive samples of one kind that step sel (FTAP[7:4])
+  // The tap search's start on a settled loop: SRCH_IN successive in-window samples after the
+  // settle count, SRCH_CAP edges at most (parameters only).
+  localparam int SRCH_IN = 2, SRCH_CAP = 12;
   localparam logic [7:0] FTAP_HI = 8'(16 * TRK_CNT);  // FTAP's TRK_CNT field at its reset value
   localparam logic [3:0] A_LSHARE = 4'hF;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
@@ -822,6 +825,7 @@ module tb_dotap_ctrl;
   bit lo3_seen[NBUF];
   bit go_seen[NBUF];  // the scan's start condition
   bit long_seen[NBUF];
+  bit set_hist[NBUF];  // SRCH_IN successive in-window samples on edge n (the tap search may start)
   bit win_hist[NBUF];  // the reference lock detector's window condition (win_ok, no harmonic) on edge n  // vc_lo within 1.5 cycles of the release of rst_n, first acquisition
   bit rl_acq1 = 1'b1;  // no restart or loss since the release of rst_n
   bit lagraw_seen[NBUF];  // lag in the first synchroniser flop (the falling-edge sample) on edge n
@@ -1088,6 +1092,7 @@ module tb_dotap_ctrl;
   task automatic ld_reset();
     rl_b = 0;
     win_hist[cyc%NBUF] = 1'b0;
+    set_hist[cyc%NBUF] = 1'b0;
     rf_clear = 1'b1;
     rf_cnt = 0;
     rt_run = 0;
@@ -1134,6 +1139,7 @@ module tb_dotap_ctrl;
     end
     if (clr || out_n) rl_win = 1'b0;
     else if (rl_i >= sh_lock) rl_win = 1'b1;
+    set_hist[cyc%NBUF] = (rl_i >= SRCH_IN);
     far_eval();
     loss_n = (st_prev == ST_LOCKED) && !sh_fb && lol_prev !== 1'b1 && (out_n || harm_n || rf_far || share_n) && !rs;
     far_commit(st, loss_n, rs);
@@ -1612,6 +1618,17 @@ module tb_dotap_ctrl;
   // RTL's bound: the last band decision (S_REL of the slowest scan outcome, or the last
   // +8) plus the settle and the longest tap search. xl_early: the expected path locks in a
   // search before the vc_lo that should end it (the path then cannot be followed).
+  // The tap search's entry (rtl/README.md, "Tap search"): e is the edge on which the settle
+  // count is done in S_ACQ; the search starts on the first edge n from e on with SRCH_IN
+  // successive in-window samples (the reference lock detector's count, set_hist), on e +
+  // SRCH_CAP at the latest. A release edge (a PROBE pick, the end of S_REL) never has them
+  // (the lock detector's counts restart after the park), so from there the count in S_ACQ
+  // starts on the next edge: srch_from(e + 1).
+  function automatic int srch_from(input int e);
+    for (int n = e; n < e + SRCH_CAP && n <= cyc; n++) if (set_hist[n%NBUF]) return n;
+    return e + SRCH_CAP;
+  endfunction
+
   int xl_lock, xl_scan, xl_rel, xl_bound, xl_ulast, xl_s0, xl_tap, xl_sl;
   bit xl_early;
   task automatic lock_ref(input int b, input int m0, input bit rule);
@@ -1627,8 +1644,8 @@ module tb_dotap_ctrl;
     xl_early = 1'b0;
     ok = 1'b1;
     cur = 0;  // sel at the release (rst_n or a restart's S_RESET leaves it at 0)
-    e_tap = b + ACQ_SETTLE;
-    if (xp_scan < 0) xl_bound = b + ACQ_SETTLE + TAP_MAX;
+    e_tap = srch_from(b + ACQ_SETTLE);
+    if (xp_scan < 0) xl_bound = b + ACQ_SETTLE + SRCH_CAP + TAP_MAX;
     else begin
       m = first_lo3(b + m0, b + 400);
       if (m < 0) ok = 1'b0;
@@ -1647,8 +1664,8 @@ module tb_dotap_ctrl;
         if (s < 0) ok = 1'b0;
         pb = (s >= 0 && scan_pick_ref(m, s - m, 1'b0) != PROBE) ? 1 : 0;  // a band pick: S_REL first
         xl_rel = s;
-        e_tap = (m + sh_scan - 1 > s + pb) ? m + sh_scan - 1 : s + pb;
-        xl_bound = ((m + sh_scan - 1 > m + 2 + PROBE_READS) ? m + sh_scan - 1 : m + 2 + PROBE_READS) + TAP_MAX;
+        e_tap = (m + sh_scan - 1 > s + pb) ? srch_from(m + sh_scan - 1) : srch_from(s + pb + 1);
+        xl_bound = ((m + sh_scan - 1 > m + 3 + PROBE_READS) ? m + sh_scan - 1 : m + 3 + PROBE_READS) + SRCH_CAP + TAP_MAX;
         nxt = s + 1 + pb;
         for (int i = 0; i < xp_up && ok; i++) begin
           u = first_lo(nxt, nxt + 400);
@@ -1659,12 +1676,12 @@ module tb_dotap_ctrl;
               if (tw_locked) xl_early = 1'b1;
               cur = tw_sel;
             end
-            e_tap = u + SCAN_SETTLE;
+            e_tap = srch_from(u + SCAN_SETTLE);
             xl_ulast = u;
             nxt = u + BLANK + 1;
           end
         end
-        if (xp_up > 0 && ok) xl_bound = xl_ulast + SCAN_SETTLE + TAP_MAX;
+        if (xp_up > 0 && ok) xl_bound = xl_ulast + SCAN_SETTLE + SRCH_CAP + TAP_MAX;
       end
     end
     if (ok) begin
@@ -3072,7 +3089,8 @@ module tb_dotap_ctrl;
 
   // locked rises only with win_ok: lag_w held at 1 (out of the window) from the release to
   // the edge before the sequence's lock edge (LOSS_CNT written to 15 on edge 3, so that no
-  // loss comes first), so the tap search ends (S_LOCKED on the sequence's edge) before
+  // loss comes first), so the tap search, which the window flag holds off until SRCH_CAP
+  // edges after the settle count (the cap), ends (S_LOCKED on the sequence's edge) before
   // LOCK_CNT in-window samples are in; locked rises later, on the reference's edge, with
   // no loss.
   task automatic lock_rise_case();
@@ -3081,7 +3099,7 @@ module tb_dotap_ctrl;
     setup_model(250, 1.0, 1.0, 2, 4);
     exp_path(1'b0);
     tap_search_ref(0, 1'b0);
-    e_exp = ACQ_SETTLE + ts_cycles;
+    e_exp = ACQ_SETTLE + SRCH_CAP + ts_cycles;
     force_lw = 1'b1;
     release_rst();
     while (cyc < base_cyc + 2) @(posedge clk_lg);
@@ -3095,19 +3113,29 @@ module tb_dotap_ctrl;
     $display("  S_LOCKED on edge %0d (the sequence's edge %0d), locked on edge %0d", lkst_obs - base_cyc,
              xl_sl - base_cyc, n);
     if (lkst_obs != xl_sl) fail("S_LOCKED not entered on the sequence's edge");
+    if (tap_entry_obs - base_cyc != ACQ_SETTLE + SRCH_CAP)
+      fail($sformatf("S_TAP on edge %0d with the window flag held, expected ACQ_SETTLE + SRCH_CAP = %0d (the cap)",
+                     tap_entry_obs - base_cyc, ACQ_SETTLE + SRCH_CAP));
     if (!(lock_cyc > lkst_obs)) fail("locked did not rise after S_LOCKED: the case shows no wait for win_ok");
     if (lock_cyc - (base_cyc + e_exp - 1) < LOCK_CNT + 1)
       fail($sformatf("locked %0d edges after lag_w cleared (fewer than LOCK_CNT + 1)", lock_cyc - base_cyc - e_exp + 1));
     if (n_loss_ref != 0) fail("a loss in the case");
     // After a restart the counts start afresh: lag_w held at 1 from the restart to the
-    // edge after S_LOCKED (fewer than the LOSS_CNT = 15 written, so win_ok is not cleared
-    // by the count): locked rises only LOCK_CNT in-window samples after that.
+    // edge after S_LOCKED, released for one sample in ten (one in-window sample clears the
+    // out-of-window run, so that no loss comes on the LOSS_CNT = 15 written, and is fewer
+    // than SRCH_IN, so that the tap search starts by the cap): locked rises only LOCK_CNT
+    // in-window samples after that.
     wait_edges(10);
     clear_events();
     @(negedge clk_lg);
     force_lw = 1'b1;
     wr(A_CTRL, 8'h80);
-    for (int i = 0; i < 40 && lkst_obs < 0; i++) @(posedge clk_lg);
+    for (int i = 0; i < 60 && lkst_obs < 0; i++) begin
+      @(posedge clk_lg);
+      #3;
+      force_lw = (i % 10 != 9);
+    end
+    @(posedge clk_lg);
     #3;
     force_lw = 1'b0;
     wait_locked(40);
@@ -3876,6 +3904,9 @@ module tb_dotap_ctrl;
   // after the tap search, then a vc_lo of three samples in S_LOCKED with locked low: a +8
   // step (PROBE + 8) and S_ACQ, not a drift step. (With the search on two agreeing samples
   // the start-up cases' +8 vc_lo comes before the search ends, so none reaches this path.)
+  // The tap search starts on SRCH_IN in-window samples, so the in-window run is already
+  // that long plus the search when S_LOCKED is reached: lag_w is forced for one sample
+  // there, so that LOCK_CNT = 15 in-window samples are again needed before locked.
   task automatic acq_in_locked_case();
     int n, e_l;
     case_begin("acquisition in S_LOCKED before locked rose: a vc_lo after a PROBE pick steps +8 (T = 450, LOCK_CNT = 15)");
@@ -3897,6 +3928,11 @@ module tb_dotap_ctrl;
     if (int'(dut.state) != ST_LOCKED) fail("precondition: S_LOCKED not reached");
     if (locked !== 1'b0) fail("precondition: locked already high in S_LOCKED (LOCK_CNT = 15)");
     if (int'(dut.code) != PROBE || dut.scanned !== 1'b1) fail($sformatf("precondition: L = %0d after the scan, expected PROBE", dut.code));
+    force_lw = 1'b1;
+    @(posedge clk_lg);
+    #3;
+    force_lw = 1'b0;
+    if (locked === 1'b1) fail("precondition: locked rose in S_LOCKED before the window sample was forced");
     wait_edges(1);
     @(posedge clk_lg);
     glitch_lo = 1'b1;
@@ -3924,7 +3960,8 @@ module tb_dotap_ctrl;
         dut.RST_CYCLES != RST_CYCLES ||
         dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT || dut.LOCK_CNT != LOCK_CNT ||
         dut.LOSS_CNT != LOSS_CNT || dut.HARM_CNT != HARM_CNT || dut.RETRY != RETRY ||
-        dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT)
+        dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT || dut.SRCH_IN != SRCH_IN ||
+        dut.SRCH_CAP != SRCH_CAP)
       fail("timing parameters differ from the instance");
     if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST)
       fail("scan parameters differ from the instance");

@@ -68,9 +68,9 @@ transistor run of it yet). Figures by corner: the README's results.
 | State | Outputs | Leaves when |
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
-| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
-| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_TAP when SCAN_SETTLE - 1 edges from E have passed, else S_ACQ; two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
-| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_TAP when SCAN_SETTLE - 1 edges from E have passed (its first sample, taken on this edge, a cycle after the band change), else S_ACQ |
+| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE - 1 after a scan's entry, SCAN_SETTLE after a +8 step) and then the first edge whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest ("Tap search"): to S_TAP |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_ACQ (which counts the rest of SCAN_SETTLE - 1 edges from E and waits for the settled loop); two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
+| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_ACQ (the release edge never has the settled loop: the lock detector's counts restart after the park) |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
 | S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking and tap tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
@@ -174,6 +174,34 @@ the nearer tap (its return edge within -T/16 .. +T/16 of the input edge, for eve
 The search starts with sel on the tap s0 where it stood (0 after a start-up) for two
 cycles. Every tap's late is decided on two successive samples of that tap that agree
 (issue 13, part 4): a glitch of one sample never moves the chosen tap.
+
+**The start on a settled loop.** A tap's return edge x moves with the line's delay while
+the loop settles: at ss_hot, 2.0 GHz, tree 200 ps, code 20, tap 0's x went from -38.4 ps with
+the line at 0.81 T (the park's band pick, vctrl 0.478 V) to -28.9 ps at D = T (0.354 V),
+tap 1's from +16.3 to +39.2 ps (run /work/runs/A/trk_ss_hot_2g, loop.dat, the taps' edges
+p0..p8 read beside the return edge). The search that started on the band pick's release
+decided late(0) = 0 at -37.2 ps (below theta_lo, -32.5 ps there: benches/blocks/skewdet.sp,
+run /work/runs/A/sk3_ss_hot) and chose tap 1, 39.13 ps late once settled, where tap 0 at
+-28.9 ps was the nearer one and late(0) = 1 on the settled loop. So the search now starts
+only once the loop has settled: after the settle count (ACQ_SETTLE from a release,
+SCAN_SETTLE - 1 from a scan's entry, SCAN_SETTLE from a +8 step), on the first edge whose
+last SRCH_IN (2) lock-detector samples (the first synchroniser flop's, one a cycle) were
+all inside the lock window (neither lag_w nor lead_w: |D - T| within tau_w, 9 to 14 ps
+over the corners), SRCH_CAP (12) edges after the settle count at the latest (a loop that
+never shows two in-window samples in a row, a window flag stuck or a glitch every other
+sample, still gets a search and its lock detector's verdict). Why the window: a tap's x
+moves by about a tenth of the line's error there (9.5 ps for 98 ps of D at ss_hot), so
+inside the window each x lies within about 1.4 ps of its settled place, below the skew
+decision's stated error of 2.25 ps. Why two samples: the loop rings after the park's
+release (lead_w, then lag_w at ss_hot: a single in-window sample can be the swing through
+the window), and the lock detector's own win_ok needs LOCK_CNT (3). The lock detector's
+counts restart after the park (cleared while cp_rst or pd_rst is on and one edge after),
+so after a park scan the search starts three edges after the release at the earliest
+(two in-window samples after the cleared one); a PROBE pick or the end of S_REL goes to
+S_ACQ, which waits. SRCH_IN and SRCH_CAP are parameters only (no register field is free;
+1..15 and 0..15, checked at elaboration). The cost: the search's 4 to 10 edges now follow
+the settling in place of overlapping it (figures: the record "near_skew_2g, attempt 2",
+docs/attempts).
 
 - s0 is decided first (its two samples come while sel still stands on it and just after
   it moved on): late(s0) = 0, sel walks up looking for the first 1 (k); late(s0) = 1, it
@@ -360,18 +388,21 @@ together and never rise together.
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
 the release):
 
-- no scan (4.0 GHz): N = ACQ_SETTLE + (4 to 10) <= 15 (16 with tap_rule): at most 32 ns
-  after the release (edge 1 comes up to one cycle after it); the search on single samples
-  gave N <= 11;
+- no scan (4.0 GHz): the tap search's entry on the first edge from ACQ_SETTLE on with
+  SRCH_IN in-window samples (ACQ_SETTLE + SRCH_CAP at the latest), then 4 to 10 edges (one
+  more with tap_rule): N = ACQ_SETTLE + (4 to 10) when the loop is in the window by then
+  (its counts run from the release), N <= ACQ_SETTLE + SRCH_CAP + 11 = 28 at most;
 - with a scan started on edge M: the pick on M + 3 (two agreeing reads; up to M + 1 +
-  PROBE_READS = M + 5 after disagreeing ones), the tap search's entry on max(M +
-  SCAN_SETTLE - 1, pick) after a PROBE pick and max(M + SCAN_SETTLE - 1, pick + 1) after a
-  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 11 = M + 17 (M + 14 without a
-  disagreeing read and tap_rule; M + 12 with the single-sample search); win_ok can come later than the tap search (the lock detector's
-  counts start again after the park: LOCK_CNT = 3 samples in the window, the first seen
-  on the second edge after the release). M is 3 at 2.0 GHz at tt and the fast corners
-  (the early rule), 4 or 5 at the slow corners (three samples). Figures by corner:
-  docs/attempts/acquisition_2g-3.md.
+  PROBE_READS = M + 5 after disagreeing ones), the release on the pick (PROBE) or on the
+  pick + 1 (a band pick, after S_REL); the lock detector's counts restart there, so the
+  tap search's entry is on max(M + SCAN_SETTLE - 1, release + 3) at the earliest (the
+  first edge with SRCH_IN = 2 in-window samples after the cleared one), on the loop's own
+  settling in practice, and max(M + SCAN_SETTLE - 1, release + 1) + SRCH_CAP at the latest;
+  then 4 to 10 edges (11 with tap_rule) to S_LOCKED; win_ok (LOCK_CNT = 3 in-window samples)
+  is there by then unless the window broke during the search. M is 3 at 2.0 GHz at tt and
+  the fast corners (the early rule), 4 or 5 at the slow corners (three samples). Figures by
+  corner: docs/attempts/acquisition_2g-3.md (before the settled start) and
+  docs/attempts/near_skew_2g-2.md (with it).
 
 ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +8 step; from a scan's entry the tap search
 waits SCAN_SETTLE - 1 edges) are set from the loop's measured settling: from the

@@ -48,6 +48,22 @@ LIMIT = 15.0  # ps, |D - T| for "locked" (the model rows' limit)
 LATENCY = 3   # cycles: a flag's sample (falling edge), the synchroniser's second flop, locked's flop
 WIN_SLACK = 0.5  # ps beyond the window's thresholds before an edge counts as out of it
 TRK_SLACK = 2.0  # ps: a return edge this close to theta_lo or theta_hi may read either way
+
+
+def _rtl_param(name):
+    """A parameter's default as rtl/dotap_ctrl.sv (the product's) declares it."""
+    import re
+    from pathlib import Path
+    text = (Path(core.__file__).resolve().parents[1] / "rtl" / "dotap_ctrl.sv").read_text()
+    m = re.search(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, text)
+    if not m:
+        raise RuntimeError("rtl/dotap_ctrl.sv declares no parameter %s" % name)
+    return int(m.group(1))
+
+
+# The tap search's start on a settled loop (rtl/README.md, "Tap search"): SRCH_IN successive
+# in-window lock-detector samples after the settle count, SRCH_CAP edges at most.
+SRCH_IN, SRCH_CAP = _rtl_param("SRCH_IN"), _rtl_param("SRCH_CAP")
 # ------------------------------------------------------------------ helpers
 def analog(params, c, **kw):
     rng = random.Random(c["seed"])
@@ -498,17 +514,43 @@ class Case:
         lo = lambda f: (f >> core.VC_LO) & 1 and not (f >> core.VC_HI) & 1
         return any(lo(f) for _, f in samples[:3])
 
-    def settle_checks(self, s):
-        """The tap search's entry edge after a park scan and after a +8 step (rtl/README.md,
-        "Timing"; docs/registers.md, TSET): after a scan entered on edge E and picked on edge
-        P, S_TAP from edge max(E + SCAN_SETTLE - 1, P) after a PROBE pick (released on P),
-        max(E + SCAN_SETTLE - 1, P + 1) after a band pick (S_REL on P); after a +8 step on
-        edge q, from edge q + SCAN_SETTLE. Judged where nothing else moves the band, resets
-        or forces the tap before that edge."""
+    @staticmethod
+    def in_count(r, q):
+        """The lock detector's count of successive in-window samples on edge q: the
+        falling-edge samples of lag_w and lead_w (rec["flags"][q], the one edge q acts on),
+        counted back to the last out-of-window sample or to the count's clearing (the park or
+        the detector reset on before edge q or before edge q - 1)."""
+        n = 0
+        while q >= 2 and n < 15:
+            if any(r["cp_rst"][j] or r["pd_rst"][j] for j in (q - 1, q - 2)):
+                break
+            f = r["flags"][q]
+            if (f >> core.LAG_W) & 1 or (f >> core.LEAD_W) & 1:
+                break
+            n += 1
+            q -= 1
+        return n
+
+    def srch_due(self, r, x0):
+        """The tap search's entry from the edge x0 on which its settle count is done in
+        S_ACQ: the first edge from x0 on with SRCH_IN successive in-window samples, x0 +
+        SRCH_CAP at the latest."""
+        for q in range(x0, min(x0 + SRCH_CAP, len(r["t"]))):
+            if self.in_count(r, q) >= SRCH_IN:
+                return q
+        return x0 + SRCH_CAP
+
+    def tap_dues(self, s):
+        """(edge of the event, the edge S_TAP is due, what) after each park scan and +8 step:
+        after a scan entered on edge E and picked on edge P, the settle count is done on
+        max(E + SCAN_SETTLE - 1, P) after a PROBE pick (released on P), max(E + SCAN_SETTLE
+        - 1, P + 1) after a band pick (S_REL on P); after a +8 step on edge q, on q +
+        SCAN_SETTLE; from there the search waits for the settled loop (srch_due; a release
+        edge never has it, so from a release the wait starts on the edge after)."""
         r = s.rec
         n = len(r["t"])
         st, code = r["state"], r["code"]
-        due = []  # (edge of the event, the edge S_TAP is due, what)
+        due = []
         for i in range(1, n):
             if r["t"][i] <= s.t_release or st[i - 1] is None or st[i] is None:
                 continue
@@ -519,12 +561,26 @@ class Case:
                 if pk is None:
                     continue
                 if st[pk] == R.S_REL:
-                    due.append((pk, max(e + ss - 1, pk + 1), "the scan entered on edge %d, a band pick on %d" % (e, pk)))
+                    x0 = max(e + ss - 1, pk + 1)
+                    due.append((pk, self.srch_due(r, x0 + 1 if x0 == pk + 1 else x0),
+                                "the scan entered on edge %d, a band pick on %d" % (e, pk)))
                 elif not r["cp_rst"][pk] and st[pk] in (R.S_TAP, R.S_ACQ):
-                    due.append((pk, max(e + ss - 1, pk), "the scan entered on edge %d, PROBE picked on %d" % (e, pk)))
+                    x0 = max(e + ss - 1, pk)
+                    due.append((pk, self.srch_due(r, x0 + 1 if x0 == pk else x0),
+                                "the scan entered on edge %d, PROBE picked on %d" % (e, pk)))
             elif (code[i] == code[i - 1] + 8 and st[i] == R.S_ACQ and not r["cp_rst"][i]
                   and st[i - 1] in (R.S_ACQ, R.S_TAP, R.S_LOCKED)):
-                due.append((i, i + ss, "a +8 step on edge %d" % i))
+                due.append((i, self.srch_due(r, i + ss), "a +8 step on edge %d" % i))
+        return due
+
+    def settle_checks(self, s):
+        """The tap search's entry edge after a park scan and after a +8 step (rtl/README.md,
+        "Timing" and "Tap search"; docs/registers.md, TSET): tap_dues. Judged where nothing
+        else moves the band, resets or forces the tap before that edge."""
+        r = s.rec
+        n = len(r["t"])
+        st, code = r["state"], r["code"]
+        due = self.tap_dues(s)
         for ev, x, what in due:
             if x >= n:
                 continue
@@ -534,8 +590,8 @@ class Case:
                 continue
             got = first_index(r, ev, lambda q: st[q] == R.S_TAP)
             self.fig.setdefault("tap_entries", []).append(None if got is None else got - ev)
-            self.check(got == x, "%s: the tap search entered on edge %s, due on edge %d (SCAN_SETTLE %d)" % (
-                what, got, x, r["tset"][ev] >> 4))
+            self.check(got == x, "%s: the tap search entered on edge %s, due on edge %d (SCAN_SETTLE %d, then "
+                       "SRCH_IN %d in-window samples, SRCH_CAP %d)" % (what, got, x, r["tset"][ev] >> 4, SRCH_IN, SRCH_CAP))
 
     def end_figs(self, s):
         self.scan_checks(s)
@@ -1174,9 +1230,13 @@ async def k_force_mid(k):
 
 
 async def k_timing(k):
-    """A timing count written before a restart moves the relock by its change in cycles."""
+    """A timing count written before a restart moves the relock by its change in cycles; where
+    the relock has a park scan, by the change of the tap search's due entry (the settle count,
+    then the wait for the settled loop: tap_dues), which the count's change moves less when
+    the loop is still settling at the shorter count."""
     c, p = k.c, k.p
     got = []
+    dues = []
     for write in (False, True):
         a = analog(p, c)
         s = await k.session(a)
@@ -1191,11 +1251,15 @@ async def k_timing(k):
         il = await k.run_to_lock(s, 600.0, i0=i0)
         if k.lock_checks(s, il, s.rec["t"][i0 - 1], 600.0, what="relock"):
             got.append(il - i0)
+        d = [x - i0 for ev, x, _ in k.tap_dues(s) if ev >= i0]
+        dues.append(d[-1] if d else None)
         k.end_figs(s)
     if len(got) == 2:
         k.fig["relock_cycles"] = got
-        k.check(abs(got[1] - got[0] - c["shift"]) <= 1, "relock %d cycles later with 0x%X = 0x%02X, expected %d" % (
-            got[1] - got[0], c["reg"], c["value"], c["shift"]))
+        shift = c["shift"] if None in dues else dues[1] - dues[0]
+        k.fig["expected_shift"] = shift
+        k.check(abs(got[1] - got[0] - shift) <= 1, "relock %d cycles later with 0x%X = 0x%02X, expected %d" % (
+            got[1] - got[0], c["reg"], c["value"], shift))
 
 
 async def tap_regs(k, s):

@@ -25,13 +25,14 @@
 //                earliest and for at most 1.4 cycles. After a scan a filtered vc_lo steps L
 //                up by one band (+8). vc_hi is not acted on before lock: the loop then sits
 //                at or above the fast end, locked, and drift tracking steps L down after
-//                lock. After ACQ_SETTLE edges from the release (SCAN_SETTLE after a scan or
-//                a +8 step) the tap search starts (S_TAP) on the first edge on which the
-//                lock detector's last SRCH_IN (2) samples were all in the window (neither
-//                lag_w nor lead_w): the loop has settled, so that the taps' return edges
-//                no longer move with the line's delay while the search decides them; SRCH_CAP
-//                (12) edges after the settle count it starts anyway, so that no start-up
-//                hangs on a window flag (rtl/README.md, "Tap search").
+//                lock. After ACQ_SETTLE edges from the release the tap search starts (S_TAP).
+//                After a park scan (SCAN_SETTLE - 1 edges from its entry, or SCAN_SETTLE
+//                after a +8 step) it starts on the first edge on which the lock detector's
+//                last SRCH_IN (2) samples were all in the window (neither lag_w nor lead_w):
+//                the loop released from the park in a new band has settled, so that the
+//                taps' return edges no longer move with the line's delay while the search
+//                decides them; SRCH_CAP (12) edges after the settle count it starts anyway,
+//                so that no start-up hangs on a window flag (rtl/README.md, "Tap search").
 //   S_SCAN       park scan, one probe: cp_rst parks vctrl and holds the pump off, the main
 //                detector stays armed. On the entry edge L is kept (the park first, so that
 //                the probe never meets the slow line of a low vctrl), on the next L = PROBE;
@@ -39,7 +40,8 @@
 //                line's delay at the park exceeds the period) from the falling-edge sample
 //                before it, and the pick on the first read that agrees with the one before
 //                (entry + 3 at the earliest): PROBE on two reads of 0, released on that
-//                edge (then S_ACQ, which waits for the settled loop); BAND_FAST on two reads of 1, BAND_LONG in its place when vc_lo came
+//                edge (then S_ACQ, which waits for the settled loop); BAND_FAST on two
+//                reads of 1, BAND_LONG in its place when vc_lo came
 //                within 1.5 cycles of the release of rst_n (the first acquisition only); with
 //                no two agreeing in PROBE_READS reads, BAND_FAST (rtl/README.md, "Park scan").
 //   S_REL        after a band pick: L = the band picked, the main detector reset and vctrl
@@ -966,9 +968,12 @@ module dotap_ctrl #(
                 cnt     <= c_dwell;
                 lim_cnt <= c_limit;
                 blank   <= 8'd0;
-              end else if (!settled && wcnt != 4'd0) begin
-                // The settle count is done: the search waits for SRCH_IN successive in-window
-                // samples, SRCH_CAP edges at most.
+              end else if (scanned && !settled && wcnt != 4'd0) begin
+                // The settle count after a park scan (or a +8 step after it) is done: the
+                // search waits for SRCH_IN successive in-window samples, SRCH_CAP edges at
+                // most. From a release without a scan (the start band, 4.0 GHz) it does not
+                // wait: the loop then starts near its lock point and is within a few ps of it
+                // by ACQ_SETTLE.
                 wcnt <= wcnt - 4'd1;
               end else begin
                 ns       = S_TAP;

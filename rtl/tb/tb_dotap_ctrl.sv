@@ -106,12 +106,16 @@
 //   - A park scan starts on edge M, the first edge with go (M >= 3; M >= r0 + 1 after a
 //     restart). On M the park starts with L unchanged; PROBE is set on M + 1; the pick on
 //     s, the first read from M + 3 on that agrees with the one before (or M + 1 +
-//     PROBE_READS: BAND_FAST). After PROBE the release is on s and the tap search starts on
-//     max(M + SCAN_SETTLE - 1, s); after a band pick S_REL is on s (the release on s + 1)
-//     and the tap search starts on max(M + SCAN_SETTLE - 1, s + 1).
+//     PROBE_READS: BAND_FAST). After PROBE the release is on s and the settle count is done
+//     on max(M + SCAN_SETTLE - 1, s); after a band pick S_REL is on s (the release on s + 1)
+//     and the settle count is done on max(M + SCAN_SETTLE - 1, s + 1). The tap search then
+//     waits for the settled loop: it starts on the first edge from there with SRCH_IN (2)
+//     successive in-window samples of the reference lock detector, SRCH_CAP (12) edges later
+//     at the latest (srch_from; from a release edge, which never has them, counted from the
+//     edge after it). Without a scan it does not wait.
 //   - A band step up after the scan (lo_f on edge u, no sooner than s + 1 (PROBE) or s + 2
 //     (a band) and BLANK + 1 edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP
-//     on u + SCAN_SETTLE. The step can come in S_LOCKED before locked has risen (the
+//     from u + SCAN_SETTLE on, with the same wait (srch_from). The step can come in S_LOCKED before locked has risen (the
 //     search can end before the vc_lo).
 //   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
 //     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
@@ -126,8 +130,8 @@
 //     late: with no glitch, entry + 4 to entry + 10, one more with tap_rule (TAP_MIN,
 //     TAP_MAX = 11).
 //   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 11 = 16; scan:
-//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 17; with +8 steps,
-//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 15 (after a restart the same, counted
+//   N <= max(M + SCAN_SETTLE - 1, M + 3 + PROBE_READS) + SRCH_CAP + TAP_MAX = M + 30; with +8
+//   steps, N <= u_last + SCAN_SETTLE + SRCH_CAP + TAP_MAX = u_last + 27 (after a restart the same, counted
 //   from r0); locked also waits for win_ok (LOCK_CNT in-window samples), which the
 //   reference lock detector gives on every edge. The testbench computes the exact
 //   expected edge from the expected path, the reference flags, the tap model and the
@@ -1618,7 +1622,8 @@ module tb_dotap_ctrl;
   // RTL's bound: the last band decision (S_REL of the slowest scan outcome, or the last
   // +8) plus the settle and the longest tap search. xl_early: the expected path locks in a
   // search before the vc_lo that should end it (the path then cannot be followed).
-  // The tap search's entry (rtl/README.md, "Tap search"): e is the edge on which the settle
+  // The tap search's entry after a park scan or a +8 step (rtl/README.md, "Tap search"; from a
+  // release without a scan it starts on the settle count): e is the edge on which the settle
   // count is done in S_ACQ; the search starts on the first edge n from e on with SRCH_IN
   // successive in-window samples (the reference lock detector's count, set_hist), on e +
   // SRCH_CAP at the latest. A release edge (a PROBE pick, the end of S_REL) never has them
@@ -1644,8 +1649,8 @@ module tb_dotap_ctrl;
     xl_early = 1'b0;
     ok = 1'b1;
     cur = 0;  // sel at the release (rst_n or a restart's S_RESET leaves it at 0)
-    e_tap = srch_from(b + ACQ_SETTLE);
-    if (xp_scan < 0) xl_bound = b + ACQ_SETTLE + SRCH_CAP + TAP_MAX;
+    e_tap = b + ACQ_SETTLE;  // no wait before a scan
+    if (xp_scan < 0) xl_bound = b + ACQ_SETTLE + TAP_MAX;
     else begin
       m = first_lo3(b + m0, b + 400);
       if (m < 0) ok = 1'b0;
@@ -3089,17 +3094,16 @@ module tb_dotap_ctrl;
 
   // locked rises only with win_ok: lag_w held at 1 (out of the window) from the release to
   // the edge before the sequence's lock edge (LOSS_CNT written to 15 on edge 3, so that no
-  // loss comes first), so the tap search, which the window flag holds off until SRCH_CAP
-  // edges after the settle count (the cap), ends (S_LOCKED on the sequence's edge) before
-  // LOCK_CNT in-window samples are in; locked rises later, on the reference's edge, with
-  // no loss.
+  // loss comes first), so the tap search (no scan: no wait for the settled loop) ends
+  // (S_LOCKED on the sequence's edge) before LOCK_CNT in-window samples are in; locked rises
+  // later, on the reference's edge, with no loss.
   task automatic lock_rise_case();
     int n, e_exp;
     case_begin("lock detector: locked waits for LOCK_CNT in-window samples after the tap search (T = 250)");
     setup_model(250, 1.0, 1.0, 2, 4);
     exp_path(1'b0);
     tap_search_ref(0, 1'b0);
-    e_exp = ACQ_SETTLE + SRCH_CAP + ts_cycles;
+    e_exp = ACQ_SETTLE + ts_cycles;
     force_lw = 1'b1;
     release_rst();
     while (cyc < base_cyc + 2) @(posedge clk_lg);
@@ -3113,29 +3117,22 @@ module tb_dotap_ctrl;
     $display("  S_LOCKED on edge %0d (the sequence's edge %0d), locked on edge %0d", lkst_obs - base_cyc,
              xl_sl - base_cyc, n);
     if (lkst_obs != xl_sl) fail("S_LOCKED not entered on the sequence's edge");
-    if (tap_entry_obs - base_cyc != ACQ_SETTLE + SRCH_CAP)
-      fail($sformatf("S_TAP on edge %0d with the window flag held, expected ACQ_SETTLE + SRCH_CAP = %0d (the cap)",
-                     tap_entry_obs - base_cyc, ACQ_SETTLE + SRCH_CAP));
+    if (tap_entry_obs - base_cyc != ACQ_SETTLE)
+      fail($sformatf("S_TAP on edge %0d with the window flag held and no scan, expected ACQ_SETTLE = %0d (no wait)",
+                     tap_entry_obs - base_cyc, ACQ_SETTLE));
     if (!(lock_cyc > lkst_obs)) fail("locked did not rise after S_LOCKED: the case shows no wait for win_ok");
     if (lock_cyc - (base_cyc + e_exp - 1) < LOCK_CNT + 1)
       fail($sformatf("locked %0d edges after lag_w cleared (fewer than LOCK_CNT + 1)", lock_cyc - base_cyc - e_exp + 1));
     if (n_loss_ref != 0) fail("a loss in the case");
     // After a restart the counts start afresh: lag_w held at 1 from the restart to the
-    // edge after S_LOCKED, released for one sample in ten (one in-window sample clears the
-    // out-of-window run, so that no loss comes on the LOSS_CNT = 15 written, and is fewer
-    // than SRCH_IN, so that the tap search starts by the cap): locked rises only LOCK_CNT
-    // in-window samples after that.
+    // edge after S_LOCKED (fewer than the LOSS_CNT = 15 written, so win_ok is not cleared
+    // by the count): locked rises only LOCK_CNT in-window samples after that.
     wait_edges(10);
     clear_events();
     @(negedge clk_lg);
     force_lw = 1'b1;
     wr(A_CTRL, 8'h80);
-    for (int i = 0; i < 60 && lkst_obs < 0; i++) begin
-      @(posedge clk_lg);
-      #3;
-      force_lw = (i % 10 != 9);
-    end
-    @(posedge clk_lg);
+    for (int i = 0; i < 40 && lkst_obs < 0; i++) @(posedge clk_lg);
     #3;
     force_lw = 1'b0;
     wait_locked(40);
@@ -3954,6 +3951,58 @@ module tb_dotap_ctrl;
     case_end();
   endtask
 
+  // The tap search's wait for the settled loop after a park scan, and its cap: a PROBE pick
+  // (T = 450, as above) with lag_w held at 1 from the release of rst_n to the tap search's
+  // entry (LOSS_CNT written to 15 on edge 3): no two in-window samples, so the search starts
+  // SRCH_CAP edges after the settle count, which is done in S_ACQ on the edge after the
+  // pick's release (rtl/README.md, "Tap search"); with lag_w released there, the search ends
+  // and locked rises with win_ok. Then the same start-up with no flag held: the search
+  // starts on the first edge after the release with SRCH_IN in-window samples (the
+  // reference's count), not on the release.
+  task automatic srch_cap_case();
+    int n, e_rel, e_exp;
+    case_begin("tap search after a scan: waits for SRCH_IN in-window samples, SRCH_CAP at most (T = 450)");
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    force_lw = 1'b1;
+    release_rst();
+    while (cyc < base_cyc + 2) begin
+      @(posedge clk_lg);
+      #2;
+    end
+    wr(A_TLOCK, 8'hF0 + 8'(LOCK_CNT));  // taken on edge 3
+    n = 0;
+    while (int'(dut.state) != ST_TAP && n < 80) begin
+      @(posedge clk_lg);
+      #2;
+      n++;
+    end
+    #1;
+    force_lw = 1'b0;
+    e_rel = rel_edge_obs;
+    $display("  lag_w held: the pick's release on edge %0d, S_TAP on edge %0d (expected %0d)", e_rel - base_cyc,
+             tap_entry_obs - base_cyc, e_rel + 1 + SRCH_CAP - base_cyc);
+    if (pick_obs != PROBE) fail($sformatf("precondition: the scan picked %0d, expected PROBE", pick_obs));
+    if (tap_entry_obs != e_rel + 1 + SRCH_CAP)
+      fail($sformatf("S_TAP on edge %0d with lag_w held, expected the release + 1 + SRCH_CAP = %0d", tap_entry_obs - base_cyc,
+                     e_rel + 1 + SRCH_CAP - base_cyc));
+    wait_locked(60);
+    if (locked !== 1'b1) fail("no lock after the capped wait");
+    wr(A_TLOCK, 8'(16 * LOSS_CNT + LOCK_CNT));
+    // the same start-up, no flag held
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    release_rst();
+    wait_locked(80);
+    e_rel = rel_edge_obs;
+    e_exp = srch_from(e_rel + 1);
+    $display("  no flag held: the release on edge %0d, S_TAP on edge %0d (expected %0d)", e_rel - base_cyc,
+             tap_entry_obs - base_cyc, e_exp - base_cyc);
+    if (tap_entry_obs != e_exp) fail("S_TAP not on the first edge with SRCH_IN in-window samples after the release");
+    if (tap_entry_obs < e_rel + 3) fail("S_TAP sooner than three edges after the release (the counts restart there)");
+    case_end();
+  endtask
+
   task automatic parameters_case();
     case_begin("parameters: testbench localparams = instance defaults");
     if (dut.L_START != L_START || dut.ACQ_SETTLE != ACQ_SETTLE || dut.SCAN_SETTLE != SCAN_SETTLE ||
@@ -4100,6 +4149,7 @@ module tb_dotap_ctrl;
     tap_glitch_case(5, 3);
     tap_glitch_case(8, 5);
     acq_in_locked_case();
+    srch_cap_case();
 
     // Lock-time table.
     $display("");

@@ -34,8 +34,8 @@ sticky, write 1 to clear.
 | 0x1 | FBAND | [5:0] | 0 | rw | > 56 -> 56 | forced band code |
 | 0x2 | FTAP | [2:0] FTAP | 0 | rw | | forced tap |
 | | | [7:4] TRK_CNT | 4 | rw | < 2 -> 2 | tap tracking: successive samples with late = 0 that step sel by +1, or with over = 1 that step it by -1 |
-| 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search at the earliest; the search then starts on the first edge whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest (parameters only: rtl/README.md, "Tap search") |
-| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a +8 step after a park scan to the tap search at the earliest; from a scan's entry the tap search waits SCAN_SETTLE - 1 edges; in both cases it then waits for the settled loop as after ACQ_SETTLE (after a pick, whose release restarts the lock detector's counts, three edges after the release at the earliest) |
+| 0x3 | TSET | [3:0] ACQ_SETTLE | 5 | rw | < 4 -> 4 | edges from a release (rst_n, a restart, a loss) to the tap search when no park scan comes (the start band) |
+| | | [7:4] SCAN_SETTLE | 4 | rw | < 3 -> 3 | edges from a +8 step after a park scan to the tap search at the earliest; from a scan's entry the tap search waits SCAN_SETTLE - 1 edges; in both cases the search then starts on the first edge whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest (parameters only: rtl/README.md, "Tap search"); after a pick, whose release restarts the lock detector's counts, three edges after the release at the earliest |
 | 0x4 | TTRK | [3:0] BLANK | 4 | rw | < 4 -> 4 | cycles the window flags are ignored after a band step; cycles late and over are ignored by tap tracking after a move of sel or of the band code (and after the entry to S_LOCKED) |
 | | | [7:4] DWELL | 4 | rw | 0 -> 1 | cycles a filtered vc_hi / vc_lo is held before a drift step |
 | 0x5 | TLIM | [3:0] LIMIT | 8 | rw | 0 -> 1 | cycles a flag persists at a band limit (L = 0 or 56) after lock before lol |

@@ -68,7 +68,7 @@ transistor run of it yet). Figures by corner: the README's results.
 | State | Outputs | Leaves when |
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
-| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE - 1 after a scan's entry, SCAN_SETTLE after a +8 step) and then the first edge whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest ("Tap search"): to S_TAP |
+| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release: to S_TAP; after a park scan (SCAN_SETTLE - 1 edges after its entry, SCAN_SETTLE after a +8 step), the first edge then whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest ("Tap search"): to S_TAP |
 | S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_ACQ (which counts the rest of SCAN_SETTLE - 1 edges from E and waits for the settled loop); two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
 | S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_ACQ (the release edge never has the settled loop: the lock detector's counts restart after the park) |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
@@ -182,14 +182,22 @@ tap 1's from +16.3 to +39.2 ps (run /work/runs/A/trk_ss_hot_2g, loop.dat, the ta
 p0..p8 read beside the return edge). The search that started on the band pick's release
 decided late(0) = 0 at -37.2 ps (below theta_lo, -32.5 ps there: benches/blocks/skewdet.sp,
 run /work/runs/A/sk3_ss_hot) and chose tap 1, 39.13 ps late once settled, where tap 0 at
--28.9 ps was the nearer one and late(0) = 1 on the settled loop. So the search now starts
-only once the loop has settled: after the settle count (ACQ_SETTLE from a release,
-SCAN_SETTLE - 1 from a scan's entry, SCAN_SETTLE from a +8 step), on the first edge whose
-last SRCH_IN (2) lock-detector samples (the first synchroniser flop's, one a cycle) were
-all inside the lock window (neither lag_w nor lead_w: |D - T| within tau_w, 9 to 14 ps
+-28.9 ps was the nearer one and late(0) = 1 on the settled loop. So after a park scan the
+search now starts only once the loop has settled: after the settle count (SCAN_SETTLE - 1
+from the scan's entry, SCAN_SETTLE from a +8 step after it), on the first edge whose last
+SRCH_IN (2) lock-detector samples (the first synchroniser flop's, one a cycle) were all
+inside the lock window (neither lag_w nor lead_w: |D - T| within tau_w, 9 to 14 ps
 over the corners), SRCH_CAP (12) edges after the settle count at the latest (a loop that
 never shows two in-window samples in a row, a window flag stuck or a glitch every other
-sample, still gets a search and its lock detector's verdict). Why the window: a tap's x
+sample, still gets a search and its lock detector's verdict). Why only after a scan: the
+scan's release starts the loop from the park in a band whose parked delay lies far from
+the period (403 ps against 500 at ss_hot), and vctrl slews for 10 to 20 ns; from a release
+in the start band at 4.0 GHz the loop starts near its lock point, the search on ACQ_SETTLE
+chose the same taps as on the settled loop in the runs made, and the wait there cost 6 ns
+at ff_hot, 4.0 GHz, tree 400 ps (34.52 ns with it, run /work/runs/E/w1_ff_hot_4g400; 28.52
+without, run w2_ff_hot_4g400; skew 21.43 and 21.41 ps, tap 4 both) and 4 ns at tt, 4.0 GHz,
+tree 200 ps (28.53 and 24.53 ns, runs w1_tt_4g200 and w2_tt_4g200; skew 1.92 ps both) with
+no gain in skew. Why the window: a tap's x
 moves by about a tenth of the line's error there (9.5 ps for 98 ps of D at ss_hot), so
 inside the window each x lies within about 1.4 ps of its settled place, below the skew
 decision's stated error of 2.25 ps. Why two samples: the loop rings after the park's
@@ -388,10 +396,9 @@ together and never rise together.
 Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg edge after
 the release):
 
-- no scan (4.0 GHz): the tap search's entry on the first edge from ACQ_SETTLE on with
-  SRCH_IN in-window samples (ACQ_SETTLE + SRCH_CAP at the latest), then 4 to 10 edges (one
-  more with tap_rule): N = ACQ_SETTLE + (4 to 10) when the loop is in the window by then
-  (its counts run from the release), N <= ACQ_SETTLE + SRCH_CAP + 11 = 28 at most;
+- no scan (4.0 GHz): N = ACQ_SETTLE + (4 to 10) <= 15 (16 with tap_rule): at most 32 ns
+  after the release (edge 1 comes up to one cycle after it); the search does not wait for
+  the settled loop here ("Tap search"); the search on single samples gave N <= 11;
 - with a scan started on edge M: the pick on M + 3 (two agreeing reads; up to M + 1 +
   PROBE_READS = M + 5 after disagreeing ones), the release on the pick (PROBE) or on the
   pick + 1 (a band pick, after S_REL); the lock detector's counts restart there, so the

@@ -684,8 +684,9 @@ module dotap_ctrl #(
 
   // The loop settled enough for the tap search (rtl/README.md, "Tap search"): SRCH_IN
   // successive in-window samples, this edge's included. The return edge x of a tap moves
-  // with the line's delay while the loop settles (at ss_hot, 2.0 GHz, tap 0 from -38.4 ps
-  // with the line at 0.81 T to -28.9 ps at T: run /work/runs/A/trk_ss_hot_2g), so a search
+  // with the line's delay while the loop settles (at ss_hot, 2.0 GHz, tap 0 at -38.4 ps
+  // with the line at 0.81 T, run /work/runs/A/trk_ss_hot_2g, and at -22.7 ps at T, run
+  // /work/runs/E/w1_ss_hot_2g), so a search
   // on a loop still out of the window can decide a tap's late on an edge that then moves
   // across theta_lo.
   logic settled;

@@ -20,7 +20,12 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
 20.5 ns at tt and 16.5 ns at ss_hot (22.5 and 20.5): the record "acquisition_2g, attempt 3"
 (docs/attempts) has every run and figure; those runs are of the controller before the tap
 search on two agreeing samples, which adds 0 to 4 edges to the search ("Tap search"; no
-transistor run of it yet). Figures by corner: the README's results.
+transistor run of it yet). Figures by corner: the README's results. With the tap search on
+a settled loop after a park scan ("Tap search"), 2.0 GHz, tree 200 ps: 63.0 ns at tt, 67.0
+at ss_hot, 69.0 at ss_cold, 85.0 at ff_hot and 84.0 at ff_cold (47.0, 55.0, 57.0, 61.0 and
+72.0 in the fresh-clone run of f0d3f7d), with the skew at ss_hot 22.81 ps in place of 39.13
+and the others unchanged; 4.0 GHz unchanged (no scan): the record "near_skew_2g, attempt 2"
+(docs/attempts), runs /work/runs/E/w1_C and w2_C.
 
 ## Conventions
 
@@ -176,13 +181,13 @@ cycles. Every tap's late is decided on two successive samples of that tap that a
 (issue 13, part 4): a glitch of one sample never moves the chosen tap.
 
 **The start on a settled loop.** A tap's return edge x moves with the line's delay while
-the loop settles: at ss_hot, 2.0 GHz, tree 200 ps, code 20, tap 0's x went from -38.4 ps with
-the line at 0.81 T (the park's band pick, vctrl 0.478 V) to -28.9 ps at D = T (0.354 V),
-tap 1's from +16.3 to +39.2 ps (run /work/runs/A/trk_ss_hot_2g, loop.dat, the taps' edges
-p0..p8 read beside the return edge). The search that started on the band pick's release
-decided late(0) = 0 at -37.2 ps (below theta_lo, -32.5 ps there: benches/blocks/skewdet.sp,
-run /work/runs/A/sk3_ss_hot) and chose tap 1, 39.13 ps late once settled, where tap 0 at
--28.9 ps was the nearer one and late(0) = 1 on the settled loop. So after a park scan the
+the loop settles: at ss_hot, 2.0 GHz, tree 200 ps, code 20, tap 0's x was -38.4 ps with the
+line at 0.81 T (the park's band pick, vctrl 0.478 V; run /work/runs/A/trk_ss_hot_2g,
+loop.dat) and is -22.7 ps at D = T (0.354 V; run /work/runs/E/w1_ss_hot_2g). The search
+that started on the band pick's release decided late(0) = 0 at -37.2 ps (below theta_lo,
+-32.5 ps there: benches/blocks/skewdet.sp, run /work/runs/A/sk3_ss_hot) and chose tap 1,
+39.13 ps late once settled, where tap 0 at -22.7 ps was the nearer one and late(0) = 1 on
+the settled loop. So after a park scan the
 search now starts only once the loop has settled: after the settle count (SCAN_SETTLE - 1
 from the scan's entry, SCAN_SETTLE from a +8 step after it), on the first edge whose last
 SRCH_IN (2) lock-detector samples (the first synchroniser flop's, one a cycle) were all
@@ -197,10 +202,11 @@ chose the same taps as on the settled loop in the runs made, and the wait there 
 at ff_hot, 4.0 GHz, tree 400 ps (34.52 ns with it, run /work/runs/E/w1_ff_hot_4g400; 28.52
 without, run w2_ff_hot_4g400; skew 21.43 and 21.41 ps, tap 4 both) and 4 ns at tt, 4.0 GHz,
 tree 200 ps (28.53 and 24.53 ns, runs w1_tt_4g200 and w2_tt_4g200; skew 1.92 ps both) with
-no gain in skew. Why the window: a tap's x
-moves by about a tenth of the line's error there (9.5 ps for 98 ps of D at ss_hot), so
-inside the window each x lies within about 1.4 ps of its settled place, below the skew
-decision's stated error of 2.25 ps. Why two samples: the loop rings after the park's
+no gain in skew. Why the window: tap 0's x
+moved by about a sixth of the line's error there (15.7 ps for 97 ps of D at ss_hot), so
+inside the window (|D - T| below 9 to 14 ps) each x lies within about 2 ps of its settled
+place, the size of the skew decision's stated error (2.25 ps), where the search from the
+release read it 15 ps off. Why two samples: the loop rings after the park's
 release (lead_w, then lag_w at ss_hot: a single in-window sample can be the swing through
 the window), and the lock detector's own win_ok needs LOCK_CNT (3). The lock detector's
 counts restart after the park (cleared while cp_rst or pd_rst is on and one edge after),

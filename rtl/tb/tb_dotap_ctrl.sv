@@ -4000,6 +4000,25 @@ module tb_dotap_ctrl;
              tap_entry_obs - base_cyc, e_exp - base_cyc);
     if (tap_entry_obs != e_exp) fail("S_TAP not on the first edge with SRCH_IN in-window samples after the release");
     if (tap_entry_obs < e_rel + 3) fail("S_TAP sooner than three edges after the release (the counts restart there)");
+    // SCAN_SETTLE = 12 written on edge 3, before the scan: the loop has settled long before the
+    // settle count is done, so the count sets the entry, SCAN_SETTLE - 1 edges after the
+    // scan's entry E.
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    release_rst();
+    while (cyc < base_cyc + 2) begin
+      @(posedge clk_lg);
+      #2;
+    end
+    wr(A_TSET, 8'hC0 + 8'(ACQ_SETTLE));
+    wait_locked(80);
+    e_exp = srch_from(scan_edge_obs + 12 - 1);
+    $display("  SCAN_SETTLE = 12: the scan on edge %0d, S_TAP on edge %0d (expected %0d, E + 11)", scan_edge_obs - base_cyc,
+             tap_entry_obs - base_cyc, e_exp - base_cyc);
+    if (scan_edge_obs < base_cyc + 4) fail("precondition: the scan started before the TSET write acted");
+    if (tap_entry_obs != e_exp || e_exp != scan_edge_obs + 11)
+      fail("S_TAP not SCAN_SETTLE - 1 = 11 edges after the scan's entry on a settled loop");
+    wr(A_TSET, 8'(16 * SCAN_SETTLE + ACQ_SETTLE));
     case_end();
   endtask
 

@@ -502,7 +502,7 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 202 cases, each against the exact edge that the sequence above gives and
+expected edge): 204 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
 line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
 after a scan, in S_LOCKED before locked rose; the slow limit), 96 tap phases with runs of
@@ -551,17 +551,22 @@ model's tree drifting later by 1.36 taps, earlier by 2.88 and back (one directio
 a leg, the return edge in the window after each, back on the first tap), the hysteresis
 (x just inside either edge of the window: no step; just outside: one step and none back);
 one late glitch on each sample that the tap search reads, one start-up each, for seven
-tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s of one core
+tree phases and runs of 3, 4 and 5: the nearer tap in every run. The tap search's entry
+after a park scan or a +8 step comes from the reference lock detector's count of successive
+in-window samples (srch_from: the first edge with SRCH_IN of them, SRCH_CAP at the latest),
+in every start-up case; srch_cap_case holds lag_w after a PROBE pick (the search on the
+release + 1 + SRCH_CAP) and then lets the loop settle by itself. It takes 57 s of one core
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 70 deliberate
+PROBE_READS, RETRY, TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail. tests/mutants/ holds 74 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
 script, not a catch). On the committed controller all 70 were caught (run
 /work/runs/C/mutants2, 1751 CPU s of the script and its children, 15 min on two cores).
-m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
+m73 to m76 weaken the tap search's start on a settled loop: no wait, no cap, one in-window
+sample, the wait also without a scan (MUTANTS_RESULT). m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
 step, ttrk_dis, force_tap, the late = 0 with over = 1 sample, a window sample breaking a
 run, the search deciding on one sample or on the second sample whatever it says, and
 over's synchroniser (two flops); m01, m10, m14, m34, m47 and m58 were rewritten on the new

@@ -559,17 +559,22 @@ release + 1 + SRCH_CAP) and then lets the loop settle by itself. It takes 57 s o
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY, TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail. tests/mutants/ holds 74 deliberate
+PROBE_READS, RETRY, TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail. tests/mutants/ holds 73 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
-script, not a catch). On the committed controller all 70 were caught (run
-/work/runs/C/mutants2, 1751 CPU s of the script and its children, 15 min on two cores).
-m73 to m76 weaken the tap search's start on a settled loop: no wait, no cap, one in-window
-sample, the wait also without a scan (MUTANTS_RESULT). m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
+script, not a catch). On the committed controller all 73 were caught (`bash
+tests/run_mutants.sh 2`, log /work/runs/E/mutants2.log, 1240 CPU s of the script and its
+children, 10.6 min on two cores). m73 to m76 weaken the tap search's start on a settled
+loop: no wait, no cap, one in-window sample, the wait also without a scan;
+m47_release_search_removed (the search one edge after a PROBE pick's release) was retired
+with that rule, since the release edge never has the settled loop; m57 was rewritten on the
+new S_ACQ branch with the same bug; m48 (SCAN_SETTLE not moved by one) is caught by
+srch_cap_case's SCAN_SETTLE = 12 part, since at the default counts the settled wait ends
+after the count. m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
 step, ttrk_dis, force_tap, the late = 0 with over = 1 sample, a window sample breaking a
 run, the search deciding on one sample or on the second sample whatever it says, and
-over's synchroniser (two flops); m01, m10, m14, m34, m47 and m58 were rewritten on the new
+over's synchroniser (two flops); m01, m10, m14, m34, m47 (since retired) and m58 were rewritten on the new
 code with the same bugs. m71 (the second sample decides) is caught only by the glitch
 cases (run without +first_fail: the eight glitch cases fail and nothing else, run
 /work/runs/C/mq/m71_tap_second_sample_decides). m62 (the acquisition in S_LOCKED before

@@ -89,9 +89,24 @@ moves further off.
 entry srch_from from its reference lock detector's in-window count); rtl/tb/elab_checks.sh
 rejects SRCH_IN 0 and 16, SRCH_CAP -1 and 16; the deliberate test bugs m73_srch_no_wait,
 m74_srch_no_cap, m75_srch_one_sample and m76_srch_wait_without_scan are each caught by the
-testbench (logs /work/runs/E/m7*.log; MUTANTS_LINE); Verilator --lint-only -Wall clean (the
+testbench (logs /work/runs/E/m7*.log), and `bash tests/run_mutants.sh 2` catches all 73
+(log /work/runs/E/mutants2.log, 10.6 min on two cores; m47, whose bug is now the rule,
+retired; m57 rewritten on the new branch; m48 caught by srch_cap_case's SCAN_SETTLE = 12
+part); Verilator --lint-only -Wall clean (the
 controller and the cosim wrapper); Yosys read_slang, synth, check -assert: 0 problems, 2260
-cells (log /work/runs/E/yosys2.log). The logic bench: LOGIC_LINE.
+cells (log /work/runs/E/yosys2.log). The logic bench (its expectations of the search's
+entry follow the rule: tests/logic/test_logic.py, tap_dues; timing_scan_settle expects the
+due entries' shift), `python3 tests/logic/run.py --jobs 2` (run /work/runs/E/lb7, 850.2 CPU
+s): 226 cases, 5 failures, the four of before (start_4g_s1.45, noise_acq_4g,
+start_2g_s0.55_ff_cold, start_2g_s0.70_ff_cold) and noise_acq_2g (the harness's lock-count
+monitor: locked rose on cycle 17 without 3 in-window samples before it; win_ok holds
+through one glitched sample, the rule that noise_acq_4g shows, and the later search moved
+the S_LOCKED entry onto such a sample; not traced sample by sample); 70 of 73 deliberate
+test bugs caught, 0 errors; not caught there m01_tap_last_change (its catching case,
+noise_acq_2g, now fails on the product and leaves the bench's mutant list),
+m22_scan_settle_ignored (the +8 step's count, which the settled wait covers at the default
+SCAN_SETTLE) and m76_srch_wait_without_scan (the model's 4.0 GHz loop is in the window by
+ACQ_SETTLE, so the wait moves no edge there); the testbench catches all three.
 
 **Where it stands.** Met at ss_hot (22.81 ps, from 39.13), and still at tt (27.66), ss_cold
 (13.31) and ff_cold (24.30), each with the skew it had before (the same tap); ff_hot stays over (36.93 ps),

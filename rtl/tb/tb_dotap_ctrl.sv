@@ -106,12 +106,16 @@
 //   - A park scan starts on edge M, the first edge with go (M >= 3; M >= r0 + 1 after a
 //     restart). On M the park starts with L unchanged; PROBE is set on M + 1; the pick on
 //     s, the first read from M + 3 on that agrees with the one before (or M + 1 +
-//     PROBE_READS: BAND_FAST). After PROBE the release is on s and the tap search starts on
-//     max(M + SCAN_SETTLE - 1, s); after a band pick S_REL is on s (the release on s + 1)
-//     and the tap search starts on max(M + SCAN_SETTLE - 1, s + 1).
+//     PROBE_READS: BAND_FAST). After PROBE the release is on s and the settle count is done
+//     on max(M + SCAN_SETTLE - 1, s); after a band pick S_REL is on s (the release on s + 1)
+//     and the settle count is done on max(M + SCAN_SETTLE - 1, s + 1). The tap search then
+//     waits for the settled loop: it starts on the first edge from there with SRCH_IN (2)
+//     successive in-window samples of the reference lock detector, SRCH_CAP (12) edges later
+//     at the latest (srch_from; from a release edge, which never has them, counted from the
+//     edge after it). Without a scan it does not wait.
 //   - A band step up after the scan (lo_f on edge u, no sooner than s + 1 (PROBE) or s + 2
 //     (a band) and BLANK + 1 edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP
-//     on u + SCAN_SETTLE. The step can come in S_LOCKED before locked has risen (the
+//     from u + SCAN_SETTLE on, with the same wait (srch_from). The step can come in S_LOCKED before locked has risen (the
 //     search can end before the vc_lo).
 //   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
 //     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
@@ -126,8 +130,8 @@
 //     late: with no glitch, entry + 4 to entry + 10, one more with tap_rule (TAP_MIN,
 //     TAP_MAX = 11).
 //   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 11 = 16; scan:
-//   N <= max(M + SCAN_SETTLE - 1, M + 2 + PROBE_READS) + TAP_MAX = M + 17; with +8 steps,
-//   N <= u_last + SCAN_SETTLE + TAP_MAX = u_last + 15 (after a restart the same, counted
+//   N <= max(M + SCAN_SETTLE - 1, M + 3 + PROBE_READS) + SRCH_CAP + TAP_MAX = M + 30; with +8
+//   steps, N <= u_last + SCAN_SETTLE + SRCH_CAP + TAP_MAX = u_last + 27 (after a restart the same, counted
 //   from r0); locked also waits for win_ok (LOCK_CNT in-window samples), which the
 //   reference lock detector gives on every edge. The testbench computes the exact
 //   expected edge from the expected path, the reference flags, the tap model and the
@@ -276,6 +280,9 @@ module tb_dotap_ctrl;
   localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
   localparam int SHARE_WT = 3, SHARE_DEPTH = 8;  // loss by share: weight of a bad sample, depth / 4
   localparam int TRK_CNT = 4;  // tap tracking: successive samples of one kind that step sel (FTAP[7:4])
+  // The tap search's start on a settled loop: SRCH_IN successive in-window samples after the
+  // settle count, SRCH_CAP edges at most (parameters only).
+  localparam int SRCH_IN = 2, SRCH_CAP = 12;
   localparam logic [7:0] FTAP_HI = 8'(16 * TRK_CNT);  // FTAP's TRK_CNT field at its reset value
   localparam logic [3:0] A_LSHARE = 4'hF;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
@@ -822,6 +829,7 @@ module tb_dotap_ctrl;
   bit lo3_seen[NBUF];
   bit go_seen[NBUF];  // the scan's start condition
   bit long_seen[NBUF];
+  bit set_hist[NBUF];  // SRCH_IN successive in-window samples on edge n (the tap search may start)
   bit win_hist[NBUF];  // the reference lock detector's window condition (win_ok, no harmonic) on edge n  // vc_lo within 1.5 cycles of the release of rst_n, first acquisition
   bit rl_acq1 = 1'b1;  // no restart or loss since the release of rst_n
   bit lagraw_seen[NBUF];  // lag in the first synchroniser flop (the falling-edge sample) on edge n
@@ -1088,6 +1096,7 @@ module tb_dotap_ctrl;
   task automatic ld_reset();
     rl_b = 0;
     win_hist[cyc%NBUF] = 1'b0;
+    set_hist[cyc%NBUF] = 1'b0;
     rf_clear = 1'b1;
     rf_cnt = 0;
     rt_run = 0;
@@ -1134,6 +1143,7 @@ module tb_dotap_ctrl;
     end
     if (clr || out_n) rl_win = 1'b0;
     else if (rl_i >= sh_lock) rl_win = 1'b1;
+    set_hist[cyc%NBUF] = (rl_i >= SRCH_IN);
     far_eval();
     loss_n = (st_prev == ST_LOCKED) && !sh_fb && lol_prev !== 1'b1 && (out_n || harm_n || rf_far || share_n) && !rs;
     far_commit(st, loss_n, rs);
@@ -1612,6 +1622,18 @@ module tb_dotap_ctrl;
   // RTL's bound: the last band decision (S_REL of the slowest scan outcome, or the last
   // +8) plus the settle and the longest tap search. xl_early: the expected path locks in a
   // search before the vc_lo that should end it (the path then cannot be followed).
+  // The tap search's entry after a park scan or a +8 step (rtl/README.md, "Tap search"; from a
+  // release without a scan it starts on the settle count): e is the edge on which the settle
+  // count is done in S_ACQ; the search starts on the first edge n from e on with SRCH_IN
+  // successive in-window samples (the reference lock detector's count, set_hist), on e +
+  // SRCH_CAP at the latest. A release edge (a PROBE pick, the end of S_REL) never has them
+  // (the lock detector's counts restart after the park), so from there the count in S_ACQ
+  // starts on the next edge: srch_from(e + 1).
+  function automatic int srch_from(input int e);
+    for (int n = e; n < e + SRCH_CAP && n <= cyc; n++) if (set_hist[n%NBUF]) return n;
+    return e + SRCH_CAP;
+  endfunction
+
   int xl_lock, xl_scan, xl_rel, xl_bound, xl_ulast, xl_s0, xl_tap, xl_sl;
   bit xl_early;
   task automatic lock_ref(input int b, input int m0, input bit rule);
@@ -1627,7 +1649,7 @@ module tb_dotap_ctrl;
     xl_early = 1'b0;
     ok = 1'b1;
     cur = 0;  // sel at the release (rst_n or a restart's S_RESET leaves it at 0)
-    e_tap = b + ACQ_SETTLE;
+    e_tap = b + ACQ_SETTLE;  // no wait before a scan
     if (xp_scan < 0) xl_bound = b + ACQ_SETTLE + TAP_MAX;
     else begin
       m = first_lo3(b + m0, b + 400);
@@ -1647,8 +1669,8 @@ module tb_dotap_ctrl;
         if (s < 0) ok = 1'b0;
         pb = (s >= 0 && scan_pick_ref(m, s - m, 1'b0) != PROBE) ? 1 : 0;  // a band pick: S_REL first
         xl_rel = s;
-        e_tap = (m + sh_scan - 1 > s + pb) ? m + sh_scan - 1 : s + pb;
-        xl_bound = ((m + sh_scan - 1 > m + 2 + PROBE_READS) ? m + sh_scan - 1 : m + 2 + PROBE_READS) + TAP_MAX;
+        e_tap = (m + sh_scan - 1 > s + pb) ? srch_from(m + sh_scan - 1) : srch_from(s + pb + 1);
+        xl_bound = ((m + sh_scan - 1 > m + 3 + PROBE_READS) ? m + sh_scan - 1 : m + 3 + PROBE_READS) + SRCH_CAP + TAP_MAX;
         nxt = s + 1 + pb;
         for (int i = 0; i < xp_up && ok; i++) begin
           u = first_lo(nxt, nxt + 400);
@@ -1659,12 +1681,12 @@ module tb_dotap_ctrl;
               if (tw_locked) xl_early = 1'b1;
               cur = tw_sel;
             end
-            e_tap = u + SCAN_SETTLE;
+            e_tap = srch_from(u + SCAN_SETTLE);
             xl_ulast = u;
             nxt = u + BLANK + 1;
           end
         end
-        if (xp_up > 0 && ok) xl_bound = xl_ulast + SCAN_SETTLE + TAP_MAX;
+        if (xp_up > 0 && ok) xl_bound = xl_ulast + SCAN_SETTLE + SRCH_CAP + TAP_MAX;
       end
     end
     if (ok) begin
@@ -3072,9 +3094,9 @@ module tb_dotap_ctrl;
 
   // locked rises only with win_ok: lag_w held at 1 (out of the window) from the release to
   // the edge before the sequence's lock edge (LOSS_CNT written to 15 on edge 3, so that no
-  // loss comes first), so the tap search ends (S_LOCKED on the sequence's edge) before
-  // LOCK_CNT in-window samples are in; locked rises later, on the reference's edge, with
-  // no loss.
+  // loss comes first), so the tap search (no scan: no wait for the settled loop) ends
+  // (S_LOCKED on the sequence's edge) before LOCK_CNT in-window samples are in; locked rises
+  // later, on the reference's edge, with no loss.
   task automatic lock_rise_case();
     int n, e_exp;
     case_begin("lock detector: locked waits for LOCK_CNT in-window samples after the tap search (T = 250)");
@@ -3095,6 +3117,9 @@ module tb_dotap_ctrl;
     $display("  S_LOCKED on edge %0d (the sequence's edge %0d), locked on edge %0d", lkst_obs - base_cyc,
              xl_sl - base_cyc, n);
     if (lkst_obs != xl_sl) fail("S_LOCKED not entered on the sequence's edge");
+    if (tap_entry_obs - base_cyc != ACQ_SETTLE)
+      fail($sformatf("S_TAP on edge %0d with the window flag held and no scan, expected ACQ_SETTLE = %0d (no wait)",
+                     tap_entry_obs - base_cyc, ACQ_SETTLE));
     if (!(lock_cyc > lkst_obs)) fail("locked did not rise after S_LOCKED: the case shows no wait for win_ok");
     if (lock_cyc - (base_cyc + e_exp - 1) < LOCK_CNT + 1)
       fail($sformatf("locked %0d edges after lag_w cleared (fewer than LOCK_CNT + 1)", lock_cyc - base_cyc - e_exp + 1));
@@ -3876,6 +3901,9 @@ module tb_dotap_ctrl;
   // after the tap search, then a vc_lo of three samples in S_LOCKED with locked low: a +8
   // step (PROBE + 8) and S_ACQ, not a drift step. (With the search on two agreeing samples
   // the start-up cases' +8 vc_lo comes before the search ends, so none reaches this path.)
+  // The tap search starts on SRCH_IN in-window samples, so the in-window run is already
+  // that long plus the search when S_LOCKED is reached: lag_w is forced for one sample
+  // there, so that LOCK_CNT = 15 in-window samples are again needed before locked.
   task automatic acq_in_locked_case();
     int n, e_l;
     case_begin("acquisition in S_LOCKED before locked rose: a vc_lo after a PROBE pick steps +8 (T = 450, LOCK_CNT = 15)");
@@ -3897,6 +3925,11 @@ module tb_dotap_ctrl;
     if (int'(dut.state) != ST_LOCKED) fail("precondition: S_LOCKED not reached");
     if (locked !== 1'b0) fail("precondition: locked already high in S_LOCKED (LOCK_CNT = 15)");
     if (int'(dut.code) != PROBE || dut.scanned !== 1'b1) fail($sformatf("precondition: L = %0d after the scan, expected PROBE", dut.code));
+    force_lw = 1'b1;
+    @(posedge clk_lg);
+    #3;
+    force_lw = 1'b0;
+    if (locked === 1'b1) fail("precondition: locked rose in S_LOCKED before the window sample was forced");
     wait_edges(1);
     @(posedge clk_lg);
     glitch_lo = 1'b1;
@@ -3918,13 +3951,85 @@ module tb_dotap_ctrl;
     case_end();
   endtask
 
+  // The tap search's wait for the settled loop after a park scan, and its cap: a PROBE pick
+  // (T = 450, as above) with lag_w held at 1 from the release of rst_n to the tap search's
+  // entry (LOSS_CNT written to 15 on edge 3): no two in-window samples, so the search starts
+  // SRCH_CAP edges after the settle count, which is done in S_ACQ on the edge after the
+  // pick's release (rtl/README.md, "Tap search"); with lag_w released there, the search ends
+  // and locked rises with win_ok. Then the same start-up with no flag held: the search
+  // starts on the first edge after the release with SRCH_IN in-window samples (the
+  // reference's count), not on the release.
+  task automatic srch_cap_case();
+    int n, e_rel, e_exp;
+    case_begin("tap search after a scan: waits for SRCH_IN in-window samples, SRCH_CAP at most (T = 450)");
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    force_lw = 1'b1;
+    release_rst();
+    while (cyc < base_cyc + 2) begin
+      @(posedge clk_lg);
+      #2;
+    end
+    wr(A_TLOCK, 8'hF0 + 8'(LOCK_CNT));  // taken on edge 3
+    n = 0;
+    while (int'(dut.state) != ST_TAP && n < 80) begin
+      @(posedge clk_lg);
+      #2;
+      n++;
+    end
+    #1;
+    force_lw = 1'b0;
+    e_rel = rel_edge_obs;
+    $display("  lag_w held: the pick's release on edge %0d, S_TAP on edge %0d (expected %0d)", e_rel - base_cyc,
+             tap_entry_obs - base_cyc, e_rel + 1 + SRCH_CAP - base_cyc);
+    if (pick_obs != PROBE) fail($sformatf("precondition: the scan picked %0d, expected PROBE", pick_obs));
+    if (tap_entry_obs != e_rel + 1 + SRCH_CAP)
+      fail($sformatf("S_TAP on edge %0d with lag_w held, expected the release + 1 + SRCH_CAP = %0d", tap_entry_obs - base_cyc,
+                     e_rel + 1 + SRCH_CAP - base_cyc));
+    wait_locked(60);
+    if (locked !== 1'b1) fail("no lock after the capped wait");
+    wr(A_TLOCK, 8'(16 * LOSS_CNT + LOCK_CNT));
+    // the same start-up, no flag held
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    release_rst();
+    wait_locked(80);
+    e_rel = rel_edge_obs;
+    e_exp = srch_from(e_rel + 1);
+    $display("  no flag held: the release on edge %0d, S_TAP on edge %0d (expected %0d)", e_rel - base_cyc,
+             tap_entry_obs - base_cyc, e_exp - base_cyc);
+    if (tap_entry_obs != e_exp) fail("S_TAP not on the first edge with SRCH_IN in-window samples after the release");
+    if (tap_entry_obs < e_rel + 3) fail("S_TAP sooner than three edges after the release (the counts restart there)");
+    // SCAN_SETTLE = 12 written on edge 3, before the scan: the loop has settled long before the
+    // settle count is done, so the count sets the entry, SCAN_SETTLE - 1 edges after the
+    // scan's entry E.
+    setup_model(450, 1.0, 1.0, 5, 4);
+    exp_path(1'b0);
+    release_rst();
+    while (cyc < base_cyc + 2) begin
+      @(posedge clk_lg);
+      #2;
+    end
+    wr(A_TSET, 8'hC0 + 8'(ACQ_SETTLE));
+    wait_locked(80);
+    e_exp = srch_from(scan_edge_obs + 12 - 1);
+    $display("  SCAN_SETTLE = 12: the scan on edge %0d, S_TAP on edge %0d (expected %0d, E + 11)", scan_edge_obs - base_cyc,
+             tap_entry_obs - base_cyc, e_exp - base_cyc);
+    if (scan_edge_obs < base_cyc + 4) fail("precondition: the scan started before the TSET write acted");
+    if (tap_entry_obs != e_exp || e_exp != scan_edge_obs + 11)
+      fail("S_TAP not SCAN_SETTLE - 1 = 11 edges after the scan's entry on a settled loop");
+    wr(A_TSET, 8'(16 * SCAN_SETTLE + ACQ_SETTLE));
+    case_end();
+  endtask
+
   task automatic parameters_case();
     case_begin("parameters: testbench localparams = instance defaults");
     if (dut.L_START != L_START || dut.ACQ_SETTLE != ACQ_SETTLE || dut.SCAN_SETTLE != SCAN_SETTLE ||
         dut.RST_CYCLES != RST_CYCLES ||
         dut.BLANK != BLANK || dut.DWELL != DWELL || dut.LIMIT != LIMIT || dut.LOCK_CNT != LOCK_CNT ||
         dut.LOSS_CNT != LOSS_CNT || dut.HARM_CNT != HARM_CNT || dut.RETRY != RETRY ||
-        dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT)
+        dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT || dut.SRCH_IN != SRCH_IN ||
+        dut.SRCH_CAP != SRCH_CAP)
       fail("timing parameters differ from the instance");
     if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST)
       fail("scan parameters differ from the instance");
@@ -4063,6 +4168,7 @@ module tb_dotap_ctrl;
     tap_glitch_case(5, 3);
     tap_glitch_case(8, 5);
     acq_in_locked_case();
+    srch_cap_case();
 
     // Lock-time table.
     $display("");

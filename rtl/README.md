@@ -20,7 +20,12 @@ ff_hot with this acquisition (47.0, 65.0, 51.0 and 53.0 with main's), and at 4.0
 20.5 ns at tt and 16.5 ns at ss_hot (22.5 and 20.5): the record "acquisition_2g, attempt 3"
 (docs/attempts) has every run and figure; those runs are of the controller before the tap
 search on two agreeing samples, which adds 0 to 4 edges to the search ("Tap search"; no
-transistor run of it yet). Figures by corner: the README's results.
+transistor run of it yet). Figures by corner: the README's results. With the tap search on
+a settled loop after a park scan ("Tap search"), 2.0 GHz, tree 200 ps: 63.0 ns at tt, 67.0
+at ss_hot, 69.0 at ss_cold, 85.0 at ff_hot and 84.0 at ff_cold (47.0, 55.0, 57.0, 61.0 and
+72.0 in the fresh-clone run of f0d3f7d), with the skew at ss_hot 22.81 ps in place of 39.13
+and the others unchanged; 4.0 GHz unchanged (no scan): the record "near_skew_2g, attempt 2"
+(docs/attempts), runs /work/runs/E/w1_C and w2_C.
 
 ## Conventions
 
@@ -68,9 +73,9 @@ transistor run of it yet). Figures by corner: the README's results.
 | State | Outputs | Leaves when |
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
-| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release (SCAN_SETTLE after a scan's release): to S_TAP |
-| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_TAP when SCAN_SETTLE - 1 edges from E have passed, else S_ACQ; two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
-| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_TAP when SCAN_SETTLE - 1 edges from E have passed (its first sample, taken on this edge, a cycle after the band change), else S_ACQ |
+| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release: to S_TAP; after a park scan (SCAN_SETTLE - 1 edges after its entry, SCAN_SETTLE after a +8 step), the first edge then whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest ("Tap search"): to S_TAP |
+| S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_ACQ (which counts the rest of SCAN_SETTLE - 1 edges from E and waits for the settled loop); two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
+| S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_ACQ (the release edge never has the settled loop: the lock detector's counts restart after the park) |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
 | S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking and tap tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
@@ -174,6 +179,43 @@ the nearer tap (its return edge within -T/16 .. +T/16 of the input edge, for eve
 The search starts with sel on the tap s0 where it stood (0 after a start-up) for two
 cycles. Every tap's late is decided on two successive samples of that tap that agree
 (issue 13, part 4): a glitch of one sample never moves the chosen tap.
+
+**The start on a settled loop.** A tap's return edge x moves with the line's delay while
+the loop settles: at ss_hot, 2.0 GHz, tree 200 ps, code 20, tap 0's x was -38.4 ps with the
+line at 0.81 T (the park's band pick, vctrl 0.478 V; run /work/runs/A/trk_ss_hot_2g,
+loop.dat) and is -22.7 ps at D = T (0.354 V; run /work/runs/E/w1_ss_hot_2g). The search
+that started on the band pick's release decided late(0) = 0 at -37.2 ps (below theta_lo,
+-32.5 ps there: benches/blocks/skewdet.sp, run /work/runs/A/sk3_ss_hot) and chose tap 1,
+39.13 ps late once settled, where tap 0 at -22.7 ps was the nearer one and late(0) = 1 on
+the settled loop. So after a park scan the
+search now starts only once the loop has settled: after the settle count (SCAN_SETTLE - 1
+from the scan's entry, SCAN_SETTLE from a +8 step after it), on the first edge whose last
+SRCH_IN (2) lock-detector samples (the first synchroniser flop's, one a cycle) were all
+inside the lock window (neither lag_w nor lead_w: |D - T| within tau_w, 9 to 14 ps
+over the corners), SRCH_CAP (12) edges after the settle count at the latest (a loop that
+never shows two in-window samples in a row, a window flag stuck or a glitch every other
+sample, still gets a search and its lock detector's verdict). Why only after a scan: the
+scan's release starts the loop from the park in a band whose parked delay lies far from
+the period (403 ps against 500 at ss_hot), and vctrl slews for 10 to 20 ns; from a release
+in the start band at 4.0 GHz the loop starts near its lock point, the search on ACQ_SETTLE
+chose the same taps as on the settled loop in the runs made, and the wait there cost 6 ns
+at ff_hot, 4.0 GHz, tree 400 ps (34.52 ns with it, run /work/runs/E/w1_ff_hot_4g400; 28.52
+without, run w2_ff_hot_4g400; skew 21.43 and 21.41 ps, tap 4 both) and 4 ns at tt, 4.0 GHz,
+tree 200 ps (28.53 and 24.53 ns, runs w1_tt_4g200 and w2_tt_4g200; skew 1.92 ps both) with
+no gain in skew. Why the window: tap 0's x
+moved by about a sixth of the line's error there (15.7 ps for 97 ps of D at ss_hot), so
+inside the window (|D - T| below 9 to 14 ps) each x lies within about 2 ps of its settled
+place, the size of the skew decision's stated error (2.25 ps), where the search from the
+release read it 15 ps off. Why two samples: the loop rings after the park's
+release (lead_w, then lag_w at ss_hot: a single in-window sample can be the swing through
+the window), and the lock detector's own win_ok needs LOCK_CNT (3). The lock detector's
+counts restart after the park (cleared while cp_rst or pd_rst is on and one edge after),
+so after a park scan the search starts three edges after the release at the earliest
+(two in-window samples after the cleared one); a PROBE pick or the end of S_REL goes to
+S_ACQ, which waits. SRCH_IN and SRCH_CAP are parameters only (no register field is free;
+1..15 and 0..15, checked at elaboration). The cost: the search's 4 to 10 edges now follow
+the settling in place of overlapping it (figures: the record "near_skew_2g, attempt 2",
+docs/attempts).
 
 - s0 is decided first (its two samples come while sel still stands on it and just after
   it moved on): late(s0) = 0, sel walks up looking for the first 1 (k); late(s0) = 1, it
@@ -361,17 +403,19 @@ Edges counted from the release of rst_n to locked (edge 1 is the first clk_lg ed
 the release):
 
 - no scan (4.0 GHz): N = ACQ_SETTLE + (4 to 10) <= 15 (16 with tap_rule): at most 32 ns
-  after the release (edge 1 comes up to one cycle after it); the search on single samples
-  gave N <= 11;
+  after the release (edge 1 comes up to one cycle after it); the search does not wait for
+  the settled loop here ("Tap search"); the search on single samples gave N <= 11;
 - with a scan started on edge M: the pick on M + 3 (two agreeing reads; up to M + 1 +
-  PROBE_READS = M + 5 after disagreeing ones), the tap search's entry on max(M +
-  SCAN_SETTLE - 1, pick) after a PROBE pick and max(M + SCAN_SETTLE - 1, pick + 1) after a
-  band pick: M + 3 (PROBE) or M + 4, then N <= M + 6 + 11 = M + 17 (M + 14 without a
-  disagreeing read and tap_rule; M + 12 with the single-sample search); win_ok can come later than the tap search (the lock detector's
-  counts start again after the park: LOCK_CNT = 3 samples in the window, the first seen
-  on the second edge after the release). M is 3 at 2.0 GHz at tt and the fast corners
-  (the early rule), 4 or 5 at the slow corners (three samples). Figures by corner:
-  docs/attempts/acquisition_2g-3.md.
+  PROBE_READS = M + 5 after disagreeing ones), the release on the pick (PROBE) or on the
+  pick + 1 (a band pick, after S_REL); the lock detector's counts restart there, so the
+  tap search's entry is on max(M + SCAN_SETTLE - 1, release + 3) at the earliest (the
+  first edge with SRCH_IN = 2 in-window samples after the cleared one), on the loop's own
+  settling in practice, and max(M + SCAN_SETTLE - 1, release + 1) + SRCH_CAP at the latest;
+  then 4 to 10 edges (11 with tap_rule) to S_LOCKED; win_ok (LOCK_CNT = 3 in-window samples)
+  is there by then unless the window broke during the search. M is 3 at 2.0 GHz at tt and
+  the fast corners (the early rule), 4 or 5 at the slow corners (three samples). Figures by
+  corner: docs/attempts/acquisition_2g-3.md (before the settled start) and
+  docs/attempts/near_skew_2g-2.md (with it).
 
 ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +8 step; from a scan's entry the tap search
 waits SCAN_SETTLE - 1 edges) are set from the loop's measured settling: from the
@@ -458,7 +502,7 @@ From the project root:
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
-expected edge): 202 cases, each against the exact edge that the sequence above gives and
+expected edge): 204 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
 line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
 after a scan, in S_LOCKED before locked rose; the slow limit), 96 tap phases with runs of
@@ -507,20 +551,30 @@ model's tree drifting later by 1.36 taps, earlier by 2.88 and back (one directio
 a leg, the return edge in the window after each, back on the first tap), the hysteresis
 (x just inside either edge of the window: no step; just outside: one step and none back);
 one late glitch on each sample that the tap search reads, one start-up each, for seven
-tree phases and runs of 3, 4 and 5: the nearer tap in every run. It takes 57 s of one core
+tree phases and runs of 3, 4 and 5: the nearer tap in every run. The tap search's entry
+after a park scan or a +8 step comes from the reference lock detector's count of successive
+in-window samples (srch_from: the first edge with SRCH_IN of them, SRCH_CAP at the latest),
+in every start-up case; srch_cap_case holds lag_w after a PROBE pick (the search on the
+release + 1 + SRCH_CAP) and then lets the loop settle by itself. It takes 57 s of one core
 (run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY, TRK_CNT) and expects each to fail. tests/mutants/ holds 70 deliberate
+PROBE_READS, RETRY, TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail. tests/mutants/ holds 73 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
-script, not a catch). On the committed controller all 70 were caught (run
-/work/runs/C/mutants2, 1751 CPU s of the script and its children, 15 min on two cores).
-m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
+script, not a catch). On the committed controller all 73 were caught (`bash
+tests/run_mutants.sh 2`, log /work/runs/E/mutants2.log, 1240 CPU s of the script and its
+children, 10.6 min on two cores). m73 to m76 weaken the tap search's start on a settled
+loop: no wait, no cap, one in-window sample, the wait also without a scan;
+m47_release_search_removed (the search one edge after a PROBE pick's release) was retired
+with that rule, since the release edge never has the settled loop; m57 was rewritten on the
+new S_ACQ branch with the same bug; m48 (SCAN_SETTLE not moved by one) is caught by
+srch_cap_case's SCAN_SETTLE = 12 part, since at the default counts the settled wait ends
+after the count. m63 to m72 weaken issue 13's new rules: tap tracking's direction, TRK_CNT, the BLANK after a
 step, ttrk_dis, force_tap, the late = 0 with over = 1 sample, a window sample breaking a
 run, the search deciding on one sample or on the second sample whatever it says, and
-over's synchroniser (two flops); m01, m10, m14, m34, m47 and m58 were rewritten on the new
+over's synchroniser (two flops); m01, m10, m14, m34, m47 (since retired) and m58 were rewritten on the new
 code with the same bugs. m71 (the second sample decides) is caught only by the glitch
 cases (run without +first_fail: the eight glitch cases fail and nothing else, run
 /work/runs/C/mq/m71_tap_second_sample_decides). m62 (the acquisition in S_LOCKED before

@@ -14,7 +14,10 @@ the band first (rtl/README.md). `locked` means lock: the main detector's error w
 window of +-9 to +-14 ps (the corner's) for three logic cycles, with the tap chosen. The
 tap search takes the nearer tap: the skew decision `late` reads the tree's return edge
 against -T/16 (a half cell of the line on the line's own bias), each tap decided on two
-agreeing samples; in lock a second decision, `over`, reads it against +3T/32, and tap
+agreeing samples, and after a park scan the search waits until the lock detector has seen
+the error inside its window twice in a row (12 edges at most), so that it decides the taps
+on a settled line; the tap multiplexer gives every tap the same path (its retiming clock
+tree hangs on a buffer of its own, so the tap-to-output delays agree within 0.25 ps); in lock a second decision, `over`, reads it against +3T/32, and tap
 tracking steps the tap by one when the return edge leaves that window on four samples in a
 row, so that the tap follows the tree's delay as the tile's supply and temperature move it.
 A loss of lock (the error out of the window, a harmonic lock seen by the harmonic

@@ -118,3 +118,23 @@ variants not built: the search as before (overlapping the settling) followed, on
 by a short check from the tap it chose (the taps next to it, about 5 to 7 edges in place
 of the walk from tap 0: at ff_hot about 65 ns, at ss_hot about 79 ns by the same edge
 counts), or a search that starts from a tap predicted from the band and the tree.
+
+**With the equal-path mux.** Merged with the tap multiplexer whose every tap has the same
+path (cells/mux8.sp, the clock tree on a buffer of its own: "near_skew_4g, attempt 2"), which
+moves every return edge by the change of the mux's path delay (61.34 against 63.51 ps at tt),
+the row is met at every corner (design runs /work/runs/coord/s6/m1/l2_C, tree 200 ps, `-j 1`,
+the machine at a load of about 4 to 9 on 8 cores):
+
+| corner | skew ps | sel | band code | tlock ns | CPU s |
+|---|---|---|---|---|---|
+| tt | 28.78 | 2 | 36 | 63.02 | 627.1 |
+| ss_hot | 27.15 | 0 | 20 | 67.03 | 491.6 |
+| ss_cold | 15.72 | 1 | 20 | 69.03 | 575.0 |
+| ff_hot | 29.92 | 3 | 36 | 77.02 | 812.8 |
+| ff_cold | 21.84 | 4 | 36 | 84.02 | 925.1 |
+
+At ff_hot the search now takes tap 3 (tap 4 before): the mux's change moved tap 3's return
+edge inside theta_lo. The taps are still unequal at code 36 (cells 0 to 3 one band slower),
+so a point whose return edge lands just past theta_lo before the longer step can still leave
+up to theta_lo plus that step; the margins here are 3.6 ps (ff_hot) and 4.7 ps (tt). The row's
+judgement at every corner is the fresh-clone run's.

@@ -58,7 +58,7 @@ Equations (symbols of "The delay-locked loop's equations"):
                 a change of the logic's select to s with tap k in the tree is taken at the
                 first falling edge of tap k + 1 after it, t_ck, and the tree switches at
                 t_sw = t_ck + d_sw (mux8_d_sw: the corner's measured delay, in the taps'
-                time); out(t) = p_k(t) before t_sw, p_s(t) from t_sw on.
+                time, mux8.d_sw_ps of the parameter file); out(t) = p_k(t) before t_sw, p_s(t) from t_sw on.
   skew flags    late = 1 when x = t(return) - t(clk_in) > theta_lo, over = 1 when x >
                 theta_hi, each clk_in's level at (return edge - theta), with
                 theta_lo = -(c_lo + H) and theta_hi = +(c_hi + 1.5 H) (dotap_skewhc and
@@ -1056,31 +1056,18 @@ def line_gain(p, code, v, temp=None, h=0.001):
     return a.line_delay(word, v), (a.line_delay(word, hi) - a.line_delay(word, lo)) / (hi - lo)
 
 
-# mux8's retiming (cells/mux8.sp): the delay from the clocking edge (the falling edge of tap
-# k + 1, k the tap in the tree) to the tree's switch, in the taps' own time: the largest over
-# the eight +1 steps of d_retime (the clocking edge's 50 % to the retimed Gray bit's 50 %,
-# through the input inverter, the buffer b<k>, the clock tree, ck, ckb and the flop) less the
-# input inverter's delay (p<k>'s rise to a<k>'s fall: the tree passes a<k>, so a switch at the
-# gate's crossing meets p<k>'s edge that much later), by corner. Not a parameter of the file:
-# model/measure.py does not measure mux8's retiming; the figures are benches/blocks/mux8.sp's
-# d_sw_up_max_ps (MUX8_D_SW_SOURCE).
-MUX8_D_SW_PS = {"tt": 53.40, "ss_hot": 71.22, "ss_cold": 68.00, "ff_hot": 44.61, "ff_cold": 41.88}
-# d_retime_up_max_ps there 64.98, 87.93, 83.61, 54.00, 50.58 ps and retime_slack_up_min_ps (the
-# gate's crossing to the old tap's next a<k> fall) 41.50, 24.53, 27.21, 50.00, 52.57 ps (the
-# mux with a buffer b<k> on each a<k> for the clock tree, cells/mux8.sp). With the mux before it
-# (no b<k>, runs /work/runs/H/mux8_<corner> on a run copy of the bench of main 51ecbf7) the
-# figures were 66.55, 91.88, 87.98, 54.35, 50.83 ps.
-MUX8_D_SW_SOURCE = ("benches/blocks/mux8.sp, d_sw_up_max_ps, 4.0 GHz, runs /work/runs/coord/s6/mux8/<corner> "
-                    "(signoff sim with a dev config of cells mux8 and obuf and that deck)")
-
-
 def mux8_d_sw(p):
-    """The retiming's delay d_sw (ps) at the parameter file's corner (MUX8_D_SW_PS); a corner
-    with no measured figure raises KeyError."""
-    corner = _req(p, "corner", "")
-    if corner not in MUX8_D_SW_PS:
-        raise KeyError(f"mux8 retiming: no measured d_sw at corner {corner!r} (MUX8_D_SW_PS)")
-    return MUX8_D_SW_PS[corner]
+    """mux8's retiming delay d_sw (ps): the clocking edge (the falling edge of tap k + 1, k the
+    tap in the tree) to the tree's switch, in the taps' own time, measured at the parameter
+    file's corner by model/measure.py (scope model) from benches/blocks/mux8.sp: mux8.d_sw_ps
+    (the largest over the +1 steps of d_retime less the old tap's input inverter delay). A file
+    with no such figure (another scope) raises KeyError: the track row is never judged on a
+    figure that its corner did not measure."""
+    m = p.get("mux8") or {}
+    if m.get("d_sw_ps") is None:
+        raise KeyError(f"mux8 retiming: the parameter file (corner {p.get('corner')!r}) has no "
+                       "mux8.d_sw_ps: measure it with model/measure.py --scope model")
+    return float(m["d_sw_ps"])
 
 
 def mux8_output(tap_edges, changes, d_sw):

@@ -30,6 +30,8 @@ and docs/model.md, which says how each number is measured):
          level from 0.1 to 0.9 vdd, the line's gates and the pump's reference on them)
   path   path.sp: the tap -> clk_out path (mux8, obuf, 20 fF), the tree fixture on it and
          the divider's delay
+  mux8   (scope model) benches/blocks/mux8.sp itself, the block bench: mux8's retiming, the
+         switch's delay d_sw of the model's clk_out (core.mux8_d_sw, the track row)
   vwin   vwin.sp: the window comparator's crossings (vctrl ramped up and down), then
          vwin_delay.sp: its delays (a step across each crossing); the thresholds as the
          model counts the delay once
@@ -650,6 +652,15 @@ def read_vwin(env, vw, vd):
 TREE_TPS = 200.0   # the loop bench's tree (tps) that the model's rows take (bench.py's TREE_PS)
 
 
+def mux8_deck(env):
+    """benches/blocks/mux8.sp itself (the block bench of cells/mux8.sp, not a copy) with the
+    corner's header and cells netlist where signoff would supply them: its title line, then
+    the header and the netlist, then the rest; $ROOT (its cpu_s line) is the project's."""
+    title, body = (ROOT / "benches" / "blocks" / "mux8.sp").read_text().split("\n", 1)
+    return "\n".join([title, env["header"], env["netlist"] + "\n" + kit_cells(KIT_USED),
+                      body.replace("$ROOT", str(ROOT))])
+
+
 def path_deck(env):
     return fill("path.sp", common(env) | {"TPS": f"{TREE_TPS:g}"})
 
@@ -847,6 +858,17 @@ def read_blocks(folder, env, values):
     return out
 
 
+def read_mux8(values):
+    """mux8's retiming at the corner (benches/blocks/mux8.sp, 4.0 GHz): d_sw_ps, the largest
+    over its +1 steps of the clocking edge to the retimed Gray bit less the old tap's input
+    inverter delay (the switch's delay in the taps' own time, core.mux8_d_sw), with the
+    bench's d_retime_up_max_ps and retime_slack_up_min_ps beside it."""
+    return {"d_sw_ps": need(values, "d_sw_up_max_ps", "mux8"),
+            "d_retime_up_max_ps": need(values, "d_retime_up_max_ps", "mux8"),
+            "retime_slack_up_min_ps": need(values, "retime_slack_up_min_ps", "mux8"),
+            "fin_ghz": need(values, "fin_ghz", "mux8")}
+
+
 def read_pump(folder, values):
     vf = PUMP_VFRACS
     up = [need(values, f"pump_up_i{k}_ua", "pump") for k in range(len(vf))]
@@ -1018,6 +1040,9 @@ def measure(scope="model", out=None, jobs=2, note=""):
     decks["pfd"] = pfd_deck(env, 0.55)
     decks["blocks"] = blocks_deck(env)
     decks["path"] = path_deck(env)
+    if scope == "model":
+        # mux8's retiming for the track row (core.mux8_output): the switch's delay d_sw
+        decks["mux8"] = mux8_deck(env)
     results = run_all(folder, decks, jobs, follow)
     for name, res in results.items():
         want = float(name.split("_")[1]) if name.startswith("line_") else env["temp"]
@@ -1112,6 +1137,7 @@ def measure(scope="model", out=None, jobs=2, note=""):
                  "t_rise_ps": fl["flop_t_rise_ps"], "t_fall_ps": fl["flop_t_fall_ps"]},
         "skew": sk,
         "path": {"t_mux_obuf_ps": bl["t_mux_obuf_ps"]},
+        **({"mux8": read_mux8(results["mux8"]["values"])} if "mux8" in results else {}),
         "div": {"t_ps": bl["t_div_ps"]},
         "tree": {"tps": TREE_TPS, "t_ps": bl["t_tree_ps"]},
     }
@@ -1178,6 +1204,10 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "measured thresholds less the model's there",
         "path": "benches/model/path.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
                 "clk_out rising at vdd/2",
+        "mux8": "benches/blocks/mux8.sp (scope model), 4.0 GHz, ideal taps: d_sw_ps = "
+                "d_sw_up_max_ps, the largest over the +1 steps of the clocking edge (p<k+1> "
+                "falling) to the retimed Gray bit at vdd/2, less the old tap's input inverter "
+                "delay (p<k> rising to a<k> falling)",
         "div": "benches/model/path.sp: div8, ideal 4.0 GHz clock, clk rising -> clk_lg rising",
         "tree": "benches/model/path.sp: the loop bench's tree fixture (benches/tree.sp, tps) on "
                 "clk_out driven as in the loop: clk_out -> tree out rising at vdd/2 (t_ps, the "

@@ -143,13 +143,16 @@ class Mux8Retime(unittest.TestCase):
         self.assertEqual(tr, taps[2])
 
 
-class Mux8Constant(unittest.TestCase):
-    def test_every_corner(self):
-        for c in ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"):
-            d = core.mux8_d_sw({"corner": c})
-            self.assertTrue(0.0 < d < 3 * T / 8, (c, d))
-        with self.assertRaises(KeyError):
-            core.mux8_d_sw({"corner": "nocorner"})
+class Mux8Measured(unittest.TestCase):
+    """d_sw comes from the parameter file's measured figure (model/measure.py, scope model),
+    and a file without it fails rather than taking a default."""
+    def test_from_file(self):
+        self.assertEqual(core.mux8_d_sw({"corner": "tt", "mux8": {"d_sw_ps": 53.4}}), 53.4)
+
+    def test_missing(self):
+        for p in ({"corner": "tt"}, {"corner": "tt", "mux8": {}}, {"corner": "tt", "mux8": {"d_sw_ps": None}}):
+            with self.assertRaises(KeyError):
+                core.mux8_d_sw(p)
 
 
 class TrackPulses(unittest.TestCase):
@@ -163,7 +166,7 @@ class TrackPulses(unittest.TestCase):
             self.fail("model.tb_loop does not import: %s" % e)
         log = [(1000.0 + i * T, T, [1000.0 + i * T + k * T / 8 for k in range(9)], 0, [0.0] * 8)
                for i in range(N_PER)]
-        a = SimpleNamespace(tap_log=log, p={"corner": "ff_cold"})
+        a = SimpleNamespace(tap_log=log, p={"corner": "ff_cold", "mux8": {"d_sw_ps": 41.88}})
         # the logic: sel 6 -> 7 -> 0 -> 7 on clk_lg's edges (every 8 periods, 2.78 ps after
         # an edge of the taps' pattern)
         t_lg = [1000.0 + 8 * m * T + 7 * T / 8 + 2.78 for m in range(5)]

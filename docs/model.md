@@ -96,15 +96,18 @@ and what the two signoff benches that use it print.
   and the high pulse after it to 3T/4 - d_sw, when the switch comes after the new tap's
   rise, T/4 after t_ck), at any d_sw; a +1 step (7 -> 0 included) stretches one period by
   T/8 and narrows nothing while d_sw < 3T/8, and cuts a pulse (a runt of d_sw - 3T/8) beyond
-  it (tests/unit/test_mux8_retime.py checks each). d_sw is a constant by corner, not a
-  parameter of the file (model/measure.py does not measure mux8's retiming): the largest
+  it (tests/unit/test_mux8_retime.py checks each). d_sw is a parameter of the file,
+  mux8.d_sw_ps, measured at each corner by the model bench itself (model/measure.py, scope
+  model, runs benches/blocks/mux8.sp on the corner's header and cells netlist; a file
+  without it, another scope's, fails the track run rather than take a default): the largest
   over the eight +1 steps of d_retime (the clocking edge's 50 % to the retimed Gray bit's
   50 %) less the old tap's input inverter's delay (p<k>'s rise to a<k>'s fall: the tree
   passes a<k>, so a switch at the gate's crossing meets p<k>'s edge that much later), as
   benches/blocks/mux8.sp prints it (d_sw_up_max_ps; d_retime_up_max_ps; and the margin
   retime_slack_up_min_ps, the gate's crossing to the old tap's next a<k> fall), 4.0 GHz, for
   the mux with a buffer b<k> on each a<k> feeding its clock tree (cells/mux8.sp), runs
-  /work/runs/coord/s6/mux8/<corner> (91 to 101 CPU s each, the deck's cpu_s):
+  /work/runs/coord/s6/mux8/<corner> (91 to 101 CPU s each, the deck's cpu_s; the same deck
+  that the model bench runs at its corner):
 
   | corner | d_retime, +1 steps (largest) ps | d_sw ps (largest) | margin ps (least) |
   |---|---|---|---|
@@ -122,7 +125,7 @@ and what the two signoff benches that use it print.
   resolution when the select changes at the clocking edge (the header's known weakness,
   d_retime up to 158.8 ps on a -1 step at ff_hot with the mux before the buffers, where a -1
   step is safe; on a +1 step it
-  would cut a pulse); a d_sw that differs from step to step (the constant is the largest) or
+  would cut a pulse); a d_sw that differs from step to step (the figure is the largest) or
   with the line's own tap edges (the bench drives its taps through 1 + 1 fin inverters); a
   change of more than one tap (more than one Gray level; none in lock). The loop's return
   edge (above) is not retimed: it takes the new tap from the first input edge that enters

@@ -12,8 +12,9 @@
 //                detector arms on the line's next p1 edge, between that input edge's p0
 //                and p8 edges, so that it pairs the line's edge n with the input's edge
 //                n+1 whether the line is then faster or slower than one period.
-//                L_START = 4 holds one period of 4.0 GHz inside the control window at
-//                every corner, so that at 4.0 GHz no band search is needed.
+//                L_START = 16 (every cell in sub-band 2) holds one period of 4.0 GHz inside
+//                the control window at every corner, so that at 4.0 GHz no band search is
+//                needed, and starts the line with every cell in one sub-band (equal taps).
 //   S_ACQ        the loop acquires in band L. vc_lo (the line is too fast at the slow end
 //                of the window: the period is beyond band L) starts the park scan (S_SCAN)
 //                the first time: on the logic's first edge after rst_n when one of the
@@ -23,11 +24,11 @@
 //                newest half a cycle old); neither can start a scan at 4.0 GHz, where the
 //                fast corners' undershoot gives vc_lo 1.47 cycles after the release at the
 //                earliest and for at most 1.4 cycles. After a scan a filtered vc_lo steps L
-//                up by one band (+8). vc_hi is not acted on before lock: the loop then sits
+//                up by ACQ_STEP (+32: one band). vc_hi is not acted on before lock: the loop then sits
 //                at or above the fast end, locked, and drift tracking steps L down after
 //                lock. After ACQ_SETTLE edges from the release the tap search starts (S_TAP).
 //                After a park scan (SCAN_SETTLE - 1 edges from its entry, or SCAN_SETTLE
-//                after a +8 step) it starts on the first edge on which the lock detector's
+//                after a +ACQ_STEP step) it starts on the first edge on which the lock detector's
 //                last SRCH_IN (2) samples were all in the window (neither lag_w nor lead_w):
 //                the loop released from the park in a new band has settled, so that the
 //                taps' return edges no longer move with the line's delay while the search
@@ -65,11 +66,11 @@
 //   S_LOCKED     the tap is chosen (sel on k, or k-1 with CTRL.tap_rule). locked = 1
 //                while win_ok (below) and no lol, from the edge that puts sel on the
 //                chosen tap when win_ok is already there. Until locked has risen, a vc_lo
-//                that asks for the scan or a +8 (as in S_ACQ) continues the acquisition.
+//                that asks for the scan or a +ACQ_STEP (as in S_ACQ) continues the acquisition.
 //                Drift tracking: a filtered vc_lo (vc_hi) held for DWELL cycles steps L by
 //                +1 (-1), one cell a step, then the flags are ignored for BLANK cycles while
 //                the loop and the flag path settle. A flag that persists at a limit (vc_hi
-//                at L = 0, vc_lo at L = 56) for LIMIT cycles sets the sticky lol. Tap
+//                at L = 0, vc_lo at L = 248) for LIMIT cycles sets the sticky lol. Tap
 //                tracking (locked high): TRK_CNT successive late = 0 step sel by +1, TRK_CNT
 //                successive over = 1 (x > +3T/32) by -1, mod 8; BLANK cycles after any move
 //                (below, "Tap tracking in lock").
@@ -98,15 +99,18 @@
 // of clk_lg, second on the rising edge. The park scan's lag reads, the three-sample rule
 // and the lock detector use the first flop (half a cycle to resolve: the levels are static
 // by then; lag_w, lead_w and hdet are flops of the input clock's domain); the filtered
-// flags of tracking and the +8 step use two successive second-flop samples. vc_hi and
+// flags of tracking and the +ACQ_STEP step use two successive second-flop samples. vc_hi and
 // vc_lo are also taken once each on the first falling and the first two rising edges
 // (and the second falling one) after the release of rst_n, for the early rule and
 // BAND_LONG. late and over: one rising-edge flop each (a full cycle to resolve; after a
 // select step the mux retimes within an input period and the tree takes up to about half a
 // nanosecond, which can exceed half a logic cycle at 4 GHz, not a whole one).
 //
-// Band code L (0..56) to band[]: q = L / 8, r = L % 8; cells 0..r-1 take band q+1,
-// the others band q. Cell k takes band[3k+2:3k]. L = 0 is the fastest line.
+// Band code L (0..248) to band[]: s = L / 8, r = L % 8; cells 0..r-1 take sub-band s+1,
+// the others sub-band s (0..31, 0 fastest). Cell k takes band[5k+4:5k] (band[5k] = its b0,
+// the varactor unit; b2..b4 the capacitor bits): the sum of the eight cells' sub-bands is
+// L, and drift tracking's one code a step moves one cell by one sub-band. L = 0 is the
+// fastest line, L = 248 (every cell at 31) the slowest, the band limit.
 //
 // The outputs band, sel, locked and lol come straight from flops; cp_rst and pd_rst are
 // a flop ORed with !rst_n. The timescale only serves simulators (Icarus in d_cosim); the
@@ -116,9 +120,9 @@
 module dotap_ctrl #(
     // Timing, in cycles of clk_lg.
     // Each but RST_CYCLES is also a register (its reset value; docs/registers.md).
-    parameter int L_START    = 4,  // band code at reset and restart (README: why 4)
+    parameter int L_START    = 16,  // band code at reset and restart (README: why 16)
     parameter int ACQ_SETTLE = 5,  // edges from the release of rst_n to the tap search (>= 4)
-    parameter int SCAN_SETTLE = 4,  // edges from a scan's entry (or a +8 step) to the tap search
+    parameter int SCAN_SETTLE = 4,  // edges from a scan's entry (or a +ACQ_STEP) to the tap search
     parameter int RST_CYCLES = 2,  // park on a restart, before the release (>= 1)
     parameter int BLANK      = 4,  // flags ignored after a drift step (>= 4)
     parameter int DWELL      = 4,  // a flag held this long steps L by one in tracking
@@ -140,11 +144,17 @@ module dotap_ctrl #(
     parameter int FAR_STEPS  = 4,
     // Park scan: the probe (code), which is also the band chosen when its parked delay is
     // below the period (lag = 0), and the band (code) chosen when it is above (lag = 1).
-    parameter int PROBE      = 36,
-    parameter int BAND_FAST  = 12,
+    // The codes are those of the band-code ladder of 0..248 (one sub-band a cell a code;
+    // code 4c has about the mean delay of code c of the 0..56 ladder before it, so the
+    // first values are 4 x 36, 4 x 12, 4 x 20: rtl/README.md, "Start band", "Park scan").
+    parameter int PROBE      = 144,
+    parameter int BAND_FAST  = 48,
     // The band (code) chosen in place of BAND_FAST after a scan entered on the logic's first
     // edge after rst_n (a long period: the slow corners at 2.0 GHz).
-    parameter int BAND_LONG  = 20,
+    parameter int BAND_LONG  = 80,
+    // The acquisition's step up after a park scan on a filtered vc_lo: one band of every
+    // cell (four sub-bands a cell, 32 codes; the +8 of the 0..56 ladder).
+    parameter int ACQ_STEP   = 32,
     // Reads of the probe's lag at most (one a cycle from the scan's entry + 2): the pick
     // needs two successive reads that agree; with none by the last, BAND_FAST.
     parameter int PROBE_READS = 4,
@@ -156,7 +166,7 @@ module dotap_ctrl #(
     // count is done, the search starts when SRCH_IN successive lock-detector samples have
     // shown the error inside the lock window (neither lag_w nor lead_w), or SRCH_CAP edges
     // after the settle count at the latest (so that no start-up hangs on a flag). Parameters
-    // only (no register field is free).
+    // only (no register holds them).
     parameter int SRCH_IN    = 2,
     parameter int SRCH_CAP   = 12
 ) (
@@ -170,22 +180,22 @@ module dotap_ctrl #(
     input  logic        hdet,
     input  logic        lag_w,
     input  logic        lead_w,
-    output logic [23:0] band,
+    output logic [39:0] band,
     output logic [ 2:0] sel,
     output logic        cp_rst,
     output logic        pd_rst,
     output logic        locked,
     output logic        lol,
     input  logic        reg_we,
-    input  logic [ 3:0] reg_addr,
+    input  logic [ 4:0] reg_addr,
     input  logic [ 7:0] reg_wdata,
     output logic [ 7:0] reg_rdata
 );
 
   // ---------------------------------------------------------------------------
   // Elaboration checks: counts that the sequence relies on.
-  if (L_START < 0 || L_START > 56) begin : g_chk_lstart
-    $error("L_START must lie in 0..56");
+  if (L_START < 0 || L_START > 248) begin : g_chk_lstart
+    $error("L_START must lie in 0..248");
   end
   if (ACQ_SETTLE < 4 || ACQ_SETTLE > 15) begin : g_chk_acq
     $error("ACQ_SETTLE must lie in 4..15 (its register field)");
@@ -238,39 +248,45 @@ module dotap_ctrl #(
   if (PROBE_READS < 2 || PROBE_READS > 7) begin : g_chk_preads
     $error("PROBE_READS must lie in 2..7 (two agreeing reads; its 3-bit count)");
   end
-  if (!(0 <= BAND_FAST && BAND_FAST <= BAND_LONG && BAND_LONG < PROBE && PROBE <= 56 && L_START < PROBE))
+  if (!(0 <= BAND_FAST && BAND_FAST <= BAND_LONG && BAND_LONG < PROBE && PROBE <= 248 && L_START < PROBE))
   begin : g_chk_probe
-    $error("the park scan's codes must be ordered 0 <= BAND_FAST <= BAND_LONG < PROBE <= 56, PROBE above L_START (a rise in delay)");
+    $error("the park scan's codes must be ordered 0 <= BAND_FAST <= BAND_LONG < PROBE <= 248, PROBE above L_START (a rise in delay)");
+  end
+  if (ACQ_STEP < 1 || ACQ_STEP > 248) begin : g_chk_acqstep
+    $error("ACQ_STEP must lie in 1..248 (a rise in delay within the band limit)");
   end
 
   // ---------------------------------------------------------------------------
   // Register map (8-bit registers; reads are combinational from reg_addr). Map, reset
   // values and clamps: docs/registers.md.
-  localparam logic [3:0] A_CTRL = 4'h0;  // rw [0] force_band [1] force_tap [2] tap_rule
-                                         //    [3] track_dis [4] ttrk_dis;
-                                         //    w1 pulses: [6] clr_lol [7] restart
-  localparam logic [3:0] A_FBAND = 4'h1;  // rw [5:0] forced band code (clamped to 56)
-  localparam logic [3:0] A_FTAP = 4'h2;  // rw [2:0] forced tap [7:4] TRK_CNT (>= 2)
-  localparam logic [3:0] A_TSET = 4'h3;  // rw [3:0] ACQ_SETTLE (>= 4) [7:4] SCAN_SETTLE (>= 3)
-  localparam logic [3:0] A_TTRK = 4'h4;  // rw [3:0] BLANK (>= 4) [7:4] DWELL (>= 1)
-  localparam logic [3:0] A_TLIM = 4'h5;  // rw [3:0] LIMIT (>= 1) [7:4] HARM_CNT (>= 1)
-  localparam logic [3:0] A_TLOCK = 4'h6;  // rw [3:0] LOCK_CNT (>= 1) [7:4] LOSS_CNT (>= 1)
-  localparam logic [3:0] A_LSTART = 4'h7;  // rw [5:0] L_START (<= 56) [7:6] RETRY (>= 1)
-  localparam logic [3:0] A_STATUS = 4'h8;  // ro [0] locked [1] lol [2] tap_none [3] scanned
-                                           //    [4] band_lim [5] lag [6] vc_hi [7] vc_lo
-  localparam logic [3:0] A_STATE = 4'h9;  // ro [2:0] state [6:4] sel
-  localparam logic [3:0] A_BAND = 4'hA;  // ro [5:0] band code L
-  localparam logic [3:0] A_TAP = 4'hB;  // ro [2:0] tap k [6:4] k-1
-  localparam logic [3:0] A_LATEV = 4'hC;  // ro late seen at each tap in the last search
-  localparam logic [3:0] A_LDET = 4'hD;  // [0] loss_seen [1] harm_seen (w1c); ro [2] lol_retry
-                                         //    [3] win_ok [4] hdet [5] lag_w [6] lead_w;
-                                         //    [7] share_seen (w1c)
-  localparam logic [3:0] A_LOSSN = 4'hE;  // ro losses counted (saturating at 255)
-  localparam logic [3:0] A_LSHARE = 4'hF;  // rw [3:0] SHARE_WT (>= 1) [7:4] SHARE_DEPTH (>= 1)
+  localparam logic [4:0] A_CTRL = 5'h00;  // rw [0] force_band [1] force_tap [2] tap_rule
+                                          //    [3] track_dis [4] ttrk_dis;
+                                          //    w1 pulses: [6] clr_lol [7] restart
+  localparam logic [4:0] A_FBAND = 5'h01;  // rw [7:0] forced band code (clamped to 248)
+  localparam logic [4:0] A_FTAP = 5'h02;  // rw [2:0] forced tap [7:4] TRK_CNT (>= 2)
+  localparam logic [4:0] A_TSET = 5'h03;  // rw [3:0] ACQ_SETTLE (>= 4) [7:4] SCAN_SETTLE (>= 3)
+  localparam logic [4:0] A_TTRK = 5'h04;  // rw [3:0] BLANK (>= 4) [7:4] DWELL (>= 1)
+  localparam logic [4:0] A_TLIM = 5'h05;  // rw [3:0] LIMIT (>= 1) [7:4] HARM_CNT (>= 1)
+  localparam logic [4:0] A_TLOCK = 5'h06;  // rw [3:0] LOCK_CNT (>= 1) [7:4] LOSS_CNT (>= 1)
+  localparam logic [4:0] A_LSTART = 5'h07;  // rw [7:0] L_START (<= 248)
+  localparam logic [4:0] A_STATUS = 5'h08;  // ro [0] locked [1] lol [2] tap_none [3] scanned
+                                            //    [4] band_lim [5] lag [6] vc_hi [7] vc_lo
+  localparam logic [4:0] A_STATE = 5'h09;  // ro [2:0] state [6:4] sel
+  localparam logic [4:0] A_BAND = 5'h0A;  // ro [7:0] band code L
+  localparam logic [4:0] A_TAP = 5'h0B;  // ro [2:0] tap k [6:4] k-1
+  localparam logic [4:0] A_LATEV = 5'h0C;  // ro late seen at each tap in the last search
+  localparam logic [4:0] A_LDET = 5'h0D;  // [0] loss_seen [1] harm_seen (w1c); ro [2] lol_retry
+                                          //    [3] win_ok [4] hdet [5] lag_w [6] lead_w;
+                                          //    [7] share_seen (w1c)
+  localparam logic [4:0] A_LOSSN = 5'h0E;  // ro losses counted (saturating at 255)
+  localparam logic [4:0] A_LSHARE = 5'h0F;  // rw [3:0] SHARE_WT (>= 1) [7:4] SHARE_DEPTH (>= 1)
+  localparam logic [4:0] A_RETRY = 5'h10;  // rw [1:0] RETRY (>= 1); 0x11 .. 0x1F reserved
 
-  localparam logic [5:0] L_MAX = 6'd56;
+  // The band-code ladder: L = 0 .. 248, eight cells of 32 sub-bands (0..31) each.
+  localparam logic [7:0] L_MAX = 8'd248;
 
-  localparam logic [5:0] C_LSTART = 6'(L_START);
+  localparam logic [7:0] C_LSTART = 8'(L_START);
+  localparam logic [8:0] C_ACQ_STEP = 9'(ACQ_STEP);
   localparam logic [7:0] C_ACQ_RST = 8'(ACQ_SETTLE - 2);  // after rst_n: 2 sync cycles
   localparam logic [7:0] C_RST = 8'(RST_CYCLES);
   localparam logic [3:0] C_SRCH_IN = 4'(SRCH_IN);
@@ -405,10 +421,10 @@ module dotap_ctrl #(
   // Register block. Writes are taken from the logic's first active edge on (edge 3 after
   // the release of rst_n): the registers are reset by the logic's own reset.
   logic       force_band, force_tap, tap_rule, track_dis, ttrk_dis;
-  logic [5:0] fband;
+  logic [7:0] fband;
   logic [2:0] ftap;
   logic [3:0] t_acq, t_scan, t_blank, t_dwell, t_limit, t_harm, t_lock, t_loss;
-  logic [5:0] t_lstart;
+  logic [7:0] t_lstart;
   logic [1:0] t_retry;
   logic [3:0] t_swt, t_sdep, t_trk;
   logic       wr_ctrl, restart, clr_lol, wr_ldet;
@@ -425,7 +441,7 @@ module dotap_ctrl #(
   always_ff @(posedge clk_lg or negedge rst_i_n) begin
     if (!rst_i_n) begin
       {ttrk_dis, track_dis, tap_rule, force_tap, force_band} <= 5'b00000;
-      fband    <= 6'd0;
+      fband    <= 8'd0;
       ftap     <= 3'd0;
       t_acq    <= 4'(ACQ_SETTLE);
       t_scan   <= 4'(SCAN_SETTLE);
@@ -444,7 +460,7 @@ module dotap_ctrl #(
       case (reg_addr)
         // A write with a pulse bit (clr_lol, restart) leaves the mode bits as they were.
         A_CTRL: if (reg_wdata[7:6] == 2'b00) {ttrk_dis, track_dis, tap_rule, force_tap, force_band} <= reg_wdata[4:0];
-        A_FBAND: fband <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
+        A_FBAND: fband <= (reg_wdata > L_MAX) ? L_MAX : reg_wdata;
         A_FTAP: begin
           ftap  <= reg_wdata[2:0];
           t_trk <= clamp_lo(reg_wdata[7:4], 4'd2);
@@ -465,10 +481,8 @@ module dotap_ctrl #(
           t_lock <= clamp_lo(reg_wdata[3:0], 4'd1);
           t_loss <= clamp_lo(reg_wdata[7:4], 4'd1);
         end
-        A_LSTART: begin
-          t_lstart <= (reg_wdata[5:0] > L_MAX) ? L_MAX : reg_wdata[5:0];
-          t_retry  <= (reg_wdata[7:6] == 2'd0) ? 2'd1 : reg_wdata[7:6];
-        end
+        A_LSTART: t_lstart <= (reg_wdata > L_MAX) ? L_MAX : reg_wdata;
+        A_RETRY: t_retry <= (reg_wdata[1:0] == 2'd0) ? 2'd1 : reg_wdata[1:0];
         A_LSHARE: begin
           t_swt  <= clamp_lo(reg_wdata[3:0], 4'd1);
           t_sdep <= clamp_lo(reg_wdata[7:4], 4'd1);
@@ -498,32 +512,35 @@ module dotap_ctrl #(
   endfunction
 
   // One step of the band code toward a target (one cell a step).
-  function automatic logic [5:0] code_to(input logic [5:0] from, input logic [5:0] to);
-    if (from < to) return from + 6'd1;
-    else if (from > to) return from - 6'd1;
+  function automatic logic [7:0] code_to(input logic [7:0] from, input logic [7:0] to);
+    if (from < to) return from + 8'd1;
+    else if (from > to) return from - 8'd1;
     else return from;
   endfunction
 
-  function automatic logic [5:0] band_up(input logic [5:0] l);
-    return (l > L_MAX - 6'd8) ? L_MAX : l + 6'd8;
+  // The acquisition's step up (ACQ_STEP codes), clamped to the band limit.
+  function automatic logic [7:0] band_up(input logic [7:0] l);
+    return ({1'b0, l} + C_ACQ_STEP > {1'b0, L_MAX}) ? L_MAX : 8'({1'b0, l} + C_ACQ_STEP);
   endfunction
 
   // ---------------------------------------------------------------------------
   // Band decode. band_q is registered from the next code in the main process, so that the
   // band lines change on the same edge as the code, once per code step; at reset it holds
   // L_START's decode, so that the line starts in that band.
-  function automatic logic [23:0] decode(input logic [5:0] l);
-    logic [2:0] q;
+  // L = 8 s + r: cells 0 .. r - 1 take sub-band s + 1, the others s (s + 1 <= 31, since
+  // r > 0 only below L = 248); cell k takes band[5k+4:5k].
+  function automatic logic [39:0] decode(input logic [7:0] l);
+    logic [4:0] q;
     logic [2:0] r;
-    logic [23:0] b;
-    q = l[5:3];
+    logic [39:0] b;
+    q = l[7:3];
     r = l[2:0];
-    for (int k = 0; k < 8; k++) b[3*k+:3] = (3'(k) < r) ? q + 3'd1 : q;
+    for (int k = 0; k < 8; k++) b[5*k+:5] = (3'(k) < r) ? q + 5'd1 : q;
     return b;
   endfunction
 
-  localparam logic [23:0] BAND_START = decode(C_LSTART);
-  logic [23:0] band_q;
+  localparam logic [39:0] BAND_START = decode(C_LSTART);
+  logic [39:0] band_q;
 
   // ---------------------------------------------------------------------------
   // Main state machine.
@@ -532,7 +549,7 @@ module dotap_ctrl #(
   logic   [ 7:0] blank;  // cycles left in which the window flags are ignored
   logic   [ 7:0] lim_cnt;  // cycles left with a flag at a band limit
   logic   [ 3:0] wcnt;  // edges left, after the settle count, before the tap search starts anyway
-  logic   [ 5:0] code;  // band code L
+  logic   [ 7:0] code;  // band code L (0 .. 248)
   logic   [ 2:0] sel_q;
   logic          cp_rst_q, pd_rst_q, locked_q, lol_q;
   logic          scanned;  // a park scan chose the band since the last (re)start
@@ -574,8 +591,8 @@ module dotap_ctrl #(
   // Drift tracking requests that the band can follow, and those at a limit.
   logic can_more, can_less, at_limit;
   assign can_more = lo_f && (code != L_MAX);
-  assign can_less = hi_f && (code != 6'd0);
-  assign at_limit = (lo_f && code == L_MAX) || (hi_f && code == 6'd0);
+  assign can_less = hi_f && (code != 8'd0);
+  assign at_limit = (lo_f && code == L_MAX) || (hi_f && code == 8'd0);
 
   // The tap search's step, from what is known after this cycle's sample (issue 13 part 4:
   // each tap's late decided on two successive samples of that tap that agree). cur is the
@@ -747,8 +764,8 @@ module dotap_ctrl #(
   logic       far_up;  // direction of the last drift step
   logic [3:0] far_cnt;  // successive drift steps in one direction with no clear sample
   logic       step_due, far_n;
-  // In S_LOCKED before locked has risen, a vc_lo that asks for a scan or a +8 (as in S_ACQ;
-  // not at L = 56, where the limit rule acts) continues the acquisition instead of a step.
+  // In S_LOCKED before locked has risen, a vc_lo that asks for a scan or a +ACQ_STEP (as in
+  // S_ACQ; not at L = 248, where the limit rule acts) continues the acquisition instead of a step.
   logic acq_lo;
   logic got_lock;  // locked has risen since the acquisition began
   assign acq_lo = (state == S_LOCKED) && !got_lock && !force_band && blank_done &&
@@ -796,7 +813,7 @@ module dotap_ctrl #(
   // is the user's) or CTRL.tap_rule (sel on k - 1, whose window the two decisions do not
   // see) is set, while locked is low (the loop not locked, or lol) and while sel walks to
   // its target. A step moves the chosen tap (TAP reads it) and sel with it; locked stays.
-  logic [5:0] code_d1;  // the band code one edge before
+  logic [7:0] code_d1;  // the band code one edge before
   logic [3:0] tblank;  // edges left in which late and over are ignored after a move
   logic [3:0] ecnt, ocnt_t;  // successive samples early (late = 0) and beyond (over = 1)
   logic [3:0] ecnt_n, ocnt_t_n;
@@ -831,7 +848,7 @@ module dotap_ctrl #(
   end
 
   always_ff @(posedge clk_lg or negedge rst_i_n) begin : main
-    logic [5:0] nc;  // the band code after this edge: code and band_q take it together
+    logic [7:0] nc;  // the band code after this edge: code and band_q take it together
     state_t     ns;  // the state after this edge
     logic       nl;  // lol after this edge
     if (!rst_i_n) begin
@@ -970,7 +987,7 @@ module dotap_ctrl #(
                 lim_cnt <= c_limit;
                 blank   <= 8'd0;
               end else if (scanned && !settled && wcnt != 4'd0) begin
-                // The settle count after a park scan (or a +8 step after it) is done: the
+                // The settle count after a park scan (or a +ACQ_STEP after it) is done: the
                 // search waits for SRCH_IN successive in-window samples, SRCH_CAP edges at
                 // most. From a release without a scan (the start band, 4.0 GHz) it does not
                 // wait: the loop then starts near its lock point and is within a few ps of it
@@ -1032,7 +1049,7 @@ module dotap_ctrl #(
             // BAND_FAST (the band that holds any period a scan can meet).
             if (!cnt_done) cnt <= cnt - 8'd1;
             if (!probe_on) begin
-              nc       = 6'(PROBE);
+              nc       = 8'(PROBE);
               probe_on <= 1'b1;
             end else if (probe_n == 3'd0 || (sn1[2] != probe_last && probe_n != 3'(PROBE_READS - 1))) begin
               probe_last <= sn1[2];
@@ -1065,7 +1082,7 @@ module dotap_ctrl #(
                 end
               end else begin
                 ns       = S_REL;
-                nc       = (sn1[2] == probe_last && probe_long) ? 6'(BAND_LONG) : 6'(BAND_FAST);
+                nc       = (sn1[2] == probe_last && probe_long) ? 8'(BAND_LONG) : 8'(BAND_FAST);
                 pd_rst_q <= 1'b1;
               end
             end
@@ -1116,7 +1133,7 @@ module dotap_ctrl #(
             if (acq_lo) begin
               // The tap search ended before locked rose and vc_lo says that the period is
               // beyond this band: the acquisition goes on as in S_ACQ (the park scan the
-              // first time, then +8), since the search can end before the vc_lo of a band
+              // first time, then +ACQ_STEP), since the search can end before the vc_lo of a band
               // too fast comes (a PROBE pick's release).
               pd_rst_q <= 1'b0;
               if (!scanned) begin
@@ -1155,7 +1172,7 @@ module dotap_ctrl #(
               else begin
                 cnt   <= c_dwell;
                 blank <= c_blank;
-                nc    = can_more ? code + 6'd1 : code - 6'd1;
+                nc    = can_more ? code + 8'd1 : code - 8'd1;
               end
             end
           end
@@ -1220,23 +1237,24 @@ module dotap_ctrl #(
   always_comb begin
     case (reg_addr)
       A_CTRL:   reg_rdata = {3'b000, ttrk_dis, track_dis, tap_rule, force_tap, force_band};
-      A_FBAND:  reg_rdata = {2'b00, fband};
+      A_FBAND:  reg_rdata = fband;
       A_FTAP:   reg_rdata = {t_trk, 1'b0, ftap};
       A_TSET:   reg_rdata = {t_scan, t_acq};
       A_TTRK:   reg_rdata = {t_dwell, t_blank};
       A_TLIM:   reg_rdata = {t_harm, t_limit};
       A_TLOCK:  reg_rdata = {t_loss, t_lock};
-      A_LSTART: reg_rdata = {t_retry, t_lstart};
+      A_LSTART: reg_rdata = t_lstart;
       A_STATUS:
       reg_rdata = {vc_lo_s, vc_hi_s, lag_s, band_lim, scanned, tap_none, lol_q, locked_q};
       A_STATE:  reg_rdata = {1'b0, sel_q, 1'b0, state};
-      A_BAND:   reg_rdata = {2'b00, code};
+      A_BAND:   reg_rdata = code;
       A_TAP:    reg_rdata = {1'b0, tap_k - 3'd1, 1'b0, tap_k};
       A_LATEV:  reg_rdata = late_vec;
       A_LDET:
       reg_rdata = {share_seen, lead_w_s, lag_w_s, hdet_s, win_ok, lol_retry, harm_seen, loss_seen};
       A_LOSSN:  reg_rdata = lossn;
       A_LSHARE: reg_rdata = {t_sdep, t_swt};
+      A_RETRY:  reg_rdata = {6'b000000, t_retry};
       default:  reg_rdata = 8'h00;
     endcase
   end

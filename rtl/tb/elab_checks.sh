@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # The controller's elaboration checks: dotap_ctrl elaborated with its defaults must build,
-# and with each parameter set below (out of range or unordered) must fail to build.
+# and with each parameter set below (out of range or unordered) must fail to build. The band
+# codes are those of the ladder of 0..248 (issue 14: the park scan's sets are the ones of the
+# 0..56 ladder times 4, the bound 56 -> 248; L_START's range and ACQ_STEP's are new sets).
 # Prints one line a set and "elaboration checks: failures = N"; exits 1 on a failure.
 #   bash rtl/tb/elab_checks.sh        (from the project root)
 set -uo pipefail
@@ -28,11 +30,15 @@ while read -r name params; do
 done <<'SETS'
 band_fast_negative BAND_FAST=-1
 band_long_negative BAND_FAST=-2 BAND_LONG=-1
-bands_unordered BAND_FAST=24
-band_long_above_probe BAND_LONG=40
-probe_above_56 PROBE=60
+bands_unordered BAND_FAST=96
+band_long_above_probe BAND_LONG=160
+probe_above_248 PROBE=250
 probe_negative PROBE=-3
-probe_not_above_lstart PROBE=4 BAND_FAST=0 BAND_LONG=2
+probe_not_above_lstart PROBE=16 BAND_FAST=0 BAND_LONG=8
+l_start_negative L_START=-1
+l_start_above_248 L_START=249 PROBE=248
+acq_step_zero ACQ_STEP=0
+acq_step_above_248 ACQ_STEP=249
 probe_reads_one PROBE_READS=1
 probe_reads_eight PROBE_READS=8
 share_wt_zero SHARE_WT=0

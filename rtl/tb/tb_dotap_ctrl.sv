@@ -5,11 +5,26 @@
 //   iverilog -g2012 -o build/rtl/tb.vvp rtl/tb/tb_dotap_ctrl.sv rtl/dotap_ctrl.sv
 //   vvp -n build/rtl/tb.vvp        (prints cases = C and failures = N; exits 1 if N > 0)
 //
-// The controller is instantiated with its parameter defaults (L_START = 4, ACQ_SETTLE = 5,
+// The controller is instantiated with its parameter defaults (L_START = 16, ACQ_SETTLE = 5,
 // SCAN_SETTLE = 4, LOCK_CNT = 3, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 4,
-// PROBE = 36, BAND_FAST = 12, BAND_LONG = 20). The localparams below repeat them; the case "parameters" checks
-// them against the instance, and the case "registers" against the read-back at 0x3..0x7
-// (docs/registers.md). The testbench drives the controller by its ports only.
+// PROBE = 144, BAND_FAST = 48, BAND_LONG = 80, ACQ_STEP = 32). The localparams below repeat them; the case
+// "parameters" checks them against the instance, and the case "registers" against the read-back at 0x03..0x07
+// and 0x10 (docs/registers.md). The testbench drives the controller by its ports only.
+//
+// Issue 14 (the band code of 0..248, five band bits a cell): band is 40 bits (cell k takes
+// band[5k+4:5k], its sub-band 0..31), reg_addr 5 bits, the band-code fields 8 bits and
+// RETRY at 0x10. The line model's sub-band 4c is band c of the tables and the sub-bands
+// between are linear in the next band's step, so code 4c' has the delay of code c' of the
+// 0..56 ladder at every vctrl: every start-up path, band pick and lock edge is the one
+// before with its codes times 4 (the expected values come from the tables and the
+// reference chain, as before). The cases whose expected values changed with the ladder say
+// so where they changed: the register case (FBAND and LSTART 8 bits clamped to 248, RETRY
+// at 0x10, the reserved 0x11..0x1F), the forced walks (codes times 4, walks of 4 times the
+// edges), force_tap into tracking (the steps down from the tables, not one), the far
+// drift down (lf = L_START + FAR_STEPS and L_START + FAR_STEPS - 1, the walk's end from
+// the tables), and the fast ramps of the far-drift cases (the ramp ends at c_far, where
+// FAR_STEPS - 1 one-cell steps leave vc_lo set with D = T still within the pump's reach:
+// with steps a quarter of the old ones the fixed corners lost the window first).
 //
 // ---------------------------------------------------------------------------------------
 // Behavioural stand-in for the analog loop (updated every GRID = 23 ps, a step that
@@ -17,8 +32,9 @@
 // phases that vary from event to event; every random figure comes from a seeded xorshift,
 // reseeded per case from the case number).
 //   - Input period T (250 to 500 ps); clk_lg = 8 T.
-//   - Line: cell k in band b_k = band[3k+2:3k] contributes 1/8 of the whole-line delay of
-//     band b_k (so D is linear in the band code L). Three measured tt tables (vctrl = vdd,
+//   - Line: cell k in sub-band b_k = band[5k+4:5k] contributes 1/8 of the whole-line delay
+//     of sub-band b_k (sub_tt: sub-band 4c the tables' band c, linear between; so D is
+//     linear in the band code L within each band). Three measured tt tables (vctrl = vdd,
 //     window fast end 0.70 vdd, slow end 0.40 vdd), all scaled by the case's corner factor;
 //     a window factor w (1 except in one case) narrows the window: slow = fast + w (slow -
 //     fast). The park (vctrl = 0.72 vdd, just above the fast end) gives 0.99 times the
@@ -264,7 +280,7 @@ module tb_dotap_ctrl;
 
   // ---------------------------------------------------------------------------
   // The defaults of dotap_ctrl (not overridden).
-  localparam int L_START = 4;
+  localparam int L_START = 16;
   localparam int ACQ_SETTLE = 5;  // release of rst_n or of a restart to the tap search
   localparam int SCAN_SETTLE = 4;  // release after a scan, or a +8 step, to the tap search
   localparam int RST_CYCLES = 2;
@@ -276,7 +292,8 @@ module tb_dotap_ctrl;
   localparam int HARM_CNT = 4;
   localparam int RETRY = 3;
   localparam int FAR_STEPS = 4;  // a parameter only (no register)
-  localparam int PROBE = 36, BAND_FAST = 12, BAND_LONG = 20;
+  localparam int PROBE = 144, BAND_FAST = 48, BAND_LONG = 80;
+  localparam int ACQ_STEP = 32;  // the acquisition's step up after a park scan (one band of every cell)
   localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
   localparam int SHARE_WT = 3, SHARE_DEPTH = 8;  // loss by share: weight of a bad sample, depth / 4
   localparam int TRK_CNT = 4;  // tap tracking: successive samples of one kind that step sel (FTAP[7:4])
@@ -284,21 +301,21 @@ module tb_dotap_ctrl;
   // settle count, SRCH_CAP edges at most (parameters only).
   localparam int SRCH_IN = 2, SRCH_CAP = 12;
   localparam logic [7:0] FTAP_HI = 8'(16 * TRK_CNT);  // FTAP's TRK_CNT field at its reset value
-  localparam logic [3:0] A_LSHARE = 4'hF;
+  localparam logic [4:0] A_LSHARE = 5'h0F, A_RETRY = 5'h10;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
   // case checks that T lies within 3 % of it).
   // D_park(36) = 0.99 (4 x 455.9 + 4 x 396.4) / 8 = 421.9 ps.
   localparam int PB_LO = 415, PB_HI = 434;
-  localparam int L_MAX = 56;
+  localparam int L_MAX = 248;
 
   // State codes (STATE register [2:0]).
   localparam int ST_RESET = 0, ST_ACQ = 1, ST_SCAN = 2, ST_REL = 3, ST_TAP = 4, ST_LOCKED = 5;
 
   // Registers.
-  localparam logic [3:0] A_CTRL = 4'h0, A_FBAND = 4'h1, A_FTAP = 4'h2, A_TSET = 4'h3;
-  localparam logic [3:0] A_TTRK = 4'h4, A_TLIM = 4'h5, A_TLOCK = 4'h6, A_LSTART = 4'h7;
-  localparam logic [3:0] A_STATUS = 4'h8, A_STATE = 4'h9, A_BAND = 4'hA, A_TAP = 4'hB;
-  localparam logic [3:0] A_LATEV = 4'hC, A_LDET = 4'hD, A_LOSSN = 4'hE;
+  localparam logic [4:0] A_CTRL = 5'h00, A_FBAND = 5'h01, A_FTAP = 5'h02, A_TSET = 5'h03;
+  localparam logic [4:0] A_TTRK = 5'h04, A_TLIM = 5'h05, A_TLOCK = 5'h06, A_LSTART = 5'h07;
+  localparam logic [4:0] A_STATUS = 5'h08, A_STATE = 5'h09, A_BAND = 5'h0A, A_TAP = 5'h0B;
+  localparam logic [4:0] A_LATEV = 5'h0C, A_LDET = 5'h0D, A_LOSSN = 5'h0E;
 
   // Tap search duration (edges from S_TAP entry to locked), from the RTL (header).
   localparam int TAP_MIN = 4, TAP_MAX = 11;
@@ -343,11 +360,11 @@ module tb_dotap_ctrl;
   wire lag_w = lag_w_m | force_lw;
   wire lead_w = lead_w_m & ~force_lw & ~force_ld0;
   wire hdet = hdet_m & ~force_hd0;
-  logic [23:0] band;
+  logic [39:0] band;
   logic [2:0] sel;
   logic cp_rst, pd_rst, locked, lol;
   logic reg_we = 1'b0;
-  logic [3:0] reg_addr = 4'h0;
+  logic [4:0] reg_addr = 5'h00;
   logic [7:0] reg_wdata = 8'h00;
   logic [7:0] reg_rdata;
 
@@ -461,18 +478,31 @@ module tb_dotap_ctrl;
     return r;
   endfunction
 
+  // Whole-line delay (ps) at tt with every cell in sub-band s (0..31): the interface's
+  // ladder, sub-band 4c = band c of the tables, the sub-bands between linear in the next
+  // band's step (one varactor unit a quarter of a capacitor step), 29..31 with band 7's step
+  // from band 6. So a code 4c' has the delay of code c' of the 0..56 ladder at every vctrl.
+  function automatic real sub_tt(input int which, input int s);
+    int c;
+    real f;
+    c = s / 4;
+    f = real'(s % 4) / 4.0;
+    if (c < 7) return tab_tt(which, c) + f * (tab_tt(which, c + 1) - tab_tt(which, c));
+    return tab_tt(which, 7) + f * (tab_tt(which, 7) - tab_tt(which, 6));
+  endfunction
+
   // Line delays (ps) of a band word: which = 0 at vdd, 1 at the fast end, 2 at the slow
   // end, 3 at the park (PARK_F times the fast end).
-  function automatic real line_d(input logic [23:0] bw, input int which);
+  function automatic real line_d(input logic [39:0] bw, input int which);
     int  b;
     real fb, sb, acc;
     acc = 0.0;
     for (int k = 0; k < 8; k++) begin
       b = 0;
-      if ((^bw[3*k+:3]) !== 1'bx) b = int'(bw[3*k+:3]);
-      fb = tab_tt(1, b) * corner;
-      sb = tab_tt(2, b) * corner;
-      if (which == 0) acc += tab_tt(0, b) * corner / 8.0;
+      if ((^bw[5*k+:5]) !== 1'bx) b = int'(bw[5*k+:5]);
+      fb = sub_tt(1, b) * corner;
+      sb = sub_tt(2, b) * corner;
+      if (which == 0) acc += sub_tt(0, b) * corner / 8.0;
       else if (which == 1) acc += fb / 8.0;
       else if (which == 3) acc += PARK_F * fb / 8.0;
       else acc += (fb + winf * (sb - fb)) / 8.0;
@@ -502,33 +532,33 @@ module tb_dotap_ctrl;
 
   // D of a band code at the control voltage vv (for the expected paths).
   function automatic real d_at(input int l, input real vv);
-    logic [23:0] bw;
+    logic [39:0] bw;
     bw = decode_ref(l);
     return d_of_v(vv, line_d(bw, 0), line_d(bw, 3), line_d(bw, 1), line_d(bw, 2));
   endfunction
 
-  function automatic logic [23:0] decode_ref(input int l);
-    logic [23:0] b;
-    for (int k = 0; k < 8; k++) b[3*k+:3] = 3'((l / 8) + ((k < (l % 8)) ? 1 : 0));
+  function automatic logic [39:0] decode_ref(input int l);
+    logic [39:0] b;
+    for (int k = 0; k < 8; k++) b[5*k+:5] = 5'((l / 8) + ((k < (l % 8)) ? 1 : 0));
     return b;
   endfunction
 
-  function automatic int code_of(input logic [23:0] bw);
+  function automatic int code_of(input logic [39:0] bw);
     int n;
     n = 0;
-    for (int k = 0; k < 8; k++) if ((^bw[3*k+:3]) !== 1'bx) n += int'(bw[3*k+:3]);
+    for (int k = 0; k < 8; k++) if ((^bw[5*k+:5]) !== 1'bx) n += int'(bw[5*k+:5]);
     return n;
   endfunction
 
-  function automatic int cells_changed(input logic [23:0] a, input logic [23:0] b);
+  function automatic int cells_changed(input logic [39:0] a, input logic [39:0] b);
     int n;
     n = 0;
-    for (int k = 0; k < 8; k++) if (a[3*k+:3] !== b[3*k+:3]) n++;
+    for (int k = 0; k < 8; k++) if (a[5*k+:5] !== b[5*k+:5]) n++;
     return n;
   endfunction
 
   // The window of a band word holds T: D at the fast end < T < D at the slow end.
-  function automatic bit window_holds(input logic [23:0] bw);
+  function automatic bit window_holds(input logic [39:0] bw);
     return (line_d(bw, 1) < real'(t_ps)) && (real'(t_ps) < line_d(bw, 2));
   endfunction
 
@@ -593,12 +623,12 @@ module tb_dotap_ctrl;
 
   // Line delays of the band word now, recomputed when the band, the corner or the window
   // factor change.
-  logic [23:0] c_bw = 24'hxxxxxx;
+  logic [39:0] c_bw = 40'hxxxxxxxxxx;
   real c_corner = -1.0, c_winf = -1.0, c_p = 0.0, c_k = 0.0, c_f = 0.0, c_s = 0.0;
   int c_l = 0;
 
   task automatic analog_step();
-    logic [23:0] bw;
+    logic [39:0] bw;
     real tr, p, k, f, s, d, vt, fall, thr_fall, err;
     int l;
     bit lag_new, lw_new, ld_new, hd_new;
@@ -866,7 +896,7 @@ module tb_dotap_ctrl;
   int cyc = 0;  // rising edges so far
   int base_cyc = 0;  // cyc at the release of rst_n (edge 1 = base_cyc + 1)
   bit released = 1'b0;
-  logic [23:0] band_prev = 24'd0;
+  logic [39:0] band_prev = 40'd0;
   logic [2:0] sel_prev = 3'd0;
   logic locked_prev = 1'b0;
   int code_prev = L_START;
@@ -915,7 +945,7 @@ module tb_dotap_ctrl;
   // The write that each rising edge takes (captured at the edge), and shadows of the timing
   // registers (their clamps applied), for the reference lock detector and the register case.
   logic cap_we = 1'b0;
-  logic [3:0] cap_addr = 4'h0;
+  logic [4:0] cap_addr = 5'h00;
   logic [7:0] cap_data = 8'h00;
   always @(posedge clk_lg) begin
     cap_we = reg_we;
@@ -985,10 +1015,8 @@ module tb_dotap_ctrl;
         sh_lock = clamp_lo(d % 16, 1);
         sh_loss = clamp_lo(d / 16, 1);
       end
-      A_LSTART: begin
-        sh_lstart = ((d % 64) > L_MAX) ? L_MAX : d % 64;
-        sh_retry  = clamp_lo(d / 64, 1);
-      end
+      A_LSTART: sh_lstart = (d > L_MAX) ? L_MAX : d;
+      A_RETRY: sh_retry = clamp_lo(d % 4, 1);
       default: ;
     endcase
   endtask
@@ -1372,7 +1400,7 @@ module tb_dotap_ctrl;
   // Register access: set on a falling edge, taken on the next rising edge (returned).
   // The register bits (CTRL[3:0], FBAND, FTAP) change on the edge that takes the write and act
   // from the next edge on; the CTRL pulses (clr_lol, restart) act on that edge.
-  task automatic reg_write(input logic [3:0] a, input logic [7:0] d, output int edge_taken);
+  task automatic reg_write(input logic [4:0] a, input logic [7:0] d, output int edge_taken);
     @(negedge clk_lg);
     reg_we = 1'b1;
     reg_addr = a;
@@ -1383,11 +1411,11 @@ module tb_dotap_ctrl;
     reg_we = 1'b0;
     reg_wdata = 8'h00;
   endtask
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
+  task automatic wr(input logic [4:0] a, input logic [7:0] d);
     int e;
     reg_write(a, d, e);
   endtask
-  task automatic reg_read(input logic [3:0] a, output logic [7:0] d);
+  task automatic reg_read(input logic [4:0] a, output logic [7:0] d);
     reg_addr = a;
     #1;
     d = reg_rdata;
@@ -1449,7 +1477,7 @@ module tb_dotap_ctrl;
           l  = band_pick(xp_scan);
           sc = 1'b1;
         end else begin
-          l = (l + 8 > L_MAX) ? L_MAX : l + 8;
+          l = (l + ACQ_STEP > L_MAX) ? L_MAX : l + ACQ_STEP;
           xp_up++;
         end
       end else break;
@@ -1471,7 +1499,7 @@ module tb_dotap_ctrl;
     else begin
       if (scan_i == 1) s = exp_first ? "scan BAND_LONG" : "scan BAND_FAST";
       else s = "scan PROBE";
-      if (n_up > 0) s = {s, $sformatf(", %0d x +8", n_up)};
+      if (n_up > 0) s = {s, $sformatf(", %0d x +%0d", n_up, ACQ_STEP)};
     end
     if (lim) s = {s, ", limit"};
     if (n_trk > 0) s = {s, $sformatf("; tracking %0d x -1", n_trk)};
@@ -1841,7 +1869,7 @@ module tb_dotap_ctrl;
     int k, tgt, e_ok, run, n_ref, n_obs, code_b, w;
     int ref_e[16];
     int obs_e[16];
-    logic [23:0] b0;
+    logic [39:0] b0;
     logic [2:0] s_0;
     tap_search_ref(s0, rule);
     k = near_tap();
@@ -1869,7 +1897,7 @@ module tb_dotap_ctrl;
     reg_read(A_STATE, r);
     if (r !== {1'b0, sel, 1'b0, 3'(ST_LOCKED)}) fail($sformatf("STATE = %h", r));
     reg_read(A_BAND, r);
-    if (r !== {2'b00, 6'(l_exp)}) fail($sformatf("BAND = %0d", r));
+    if (r !== 8'(l_exp)) fail($sformatf("BAND = %0d", r));
     reg_read(A_TAP, r);
     if (r !== {1'b0, 3'((k + 7) % 8), 1'b0, 3'(k)}) fail($sformatf("TAP = %h (k = %0d)", r, k));
     reg_read(A_LATEV, r);
@@ -2252,13 +2280,16 @@ module tb_dotap_ctrl;
   endtask
 
   // force_tap at start-up into a lock that tracking must follow (T = 250, c = 1.31: the lock
-  // between the window's fast end and the park, one step down): S_LOCKED is entered from
-  // S_ACQ with the dwell count loaded, so the first step comes DWELL edges of vc_hi after the
-  // entry at the earliest (the drift reference checks its edge).
+  // between the window's fast end and the park, steps down until the window holds T: one
+  // step of the 0..56 ladder, xp_trk of the 0..248 one, from the tables; changed with the
+  // ladder, it expected L_START - 1): S_LOCKED is entered from S_ACQ with the dwell count
+  // loaded, so the first step comes DWELL edges of vc_hi after the entry at the earliest
+  // (the drift reference checks its edge).
   task automatic force_tap_track_case();
     int e_step;
     case_begin("force_tap at start-up: S_LOCKED loads the dwell count, the first step after DWELL (T = 250, c = 1.31)");
     setup_model(250, 1.31, 1.0, 9, 4);
+    exp_path(1'b0);
     clear_steps();
     release_rst();
     @(posedge clk_lg);
@@ -2266,7 +2297,7 @@ module tb_dotap_ctrl;
     wr(A_FTAP, FTAP_HI | 8'(near_tap()));  // taken on edge 3
     wr(A_CTRL, 8'h02);  // taken on edge 4
     wait_locked(60);
-    wait_edges(3 * (DWELL + BLANK));
+    wait_edges((xp_trk + 2) * (DWELL + BLANK));
     e_step = first_step_cyc;
     $display("  force_tap at start: S_LOCKED on edge %0d, first tracking step on edge %0d (%0d steps)",
              lkst_obs - base_cyc, (e_step >= 0) ? e_step - base_cyc : -1, n_step_dn + n_step_up);
@@ -2275,7 +2306,8 @@ module tb_dotap_ctrl;
       // the step may come before locked rises (tracking runs in S_LOCKED): count band changes
       if (int'(dut.code) == L_START) fail("no tracking step: the case cannot show the dwell");
     end
-    if (int'(dut.code) != L_START - 1) fail($sformatf("L = %0d after tracking, expected %0d", dut.code, L_START - 1));
+    if (xp_trk < 1) fail("the tables give no tracking step: the case cannot show the dwell");
+    if (int'(dut.code) != xp_lend) fail($sformatf("L = %0d after tracking, expected %0d (%0d steps down)", dut.code, xp_lend, xp_trk));
     if (n_step_ref == 0) fail("the drift reference saw no step: the case cannot show the dwell");
     wr(A_CTRL, 8'h00);
     case_end();
@@ -2318,6 +2350,25 @@ module tb_dotap_ctrl;
     end
     #2;
   endtask
+
+  // The corner of a fast ramp up that drift tracking cannot follow from code l0 (the far-drift
+  // cases): the slow end (0.40 vdd) of code l0 + FAR_STEPS - 1 at 0.98 T, so that vc_lo stays
+  // set through FAR_STEPS - 1 steps of one cell (vctrl below the slow end after each), while
+  // the loop still holds D = T above V_BELOW at l0 (far_ok checks that). With the ladder of
+  // 0..248 a step of one cell is a quarter of the 0..56 ladder's, so the ramps of those cases
+  // end here in place of the fixed corners before (0.62 at T = 250, 0.80 at T = 333), where
+  // the line left the lock window before the FAR_STEPS-th step and the loss was the window's.
+  function automatic real c_far(input int l0);
+    return 0.98 * real'(t_ps) * corner / line_d(decode_ref(l0 + FAR_STEPS - 1), 2);
+  endfunction
+  function automatic bit far_ok(input int l0, input real c);
+    real c_s, d;
+    c_s = corner;
+    corner = c;
+    d = d_at(l0, V_BELOW);
+    corner = c_s;
+    return d > real'(t_ps);  // D = T within the pump's reach at l0 (v_lock above V_BELOW)
+  endfunction
 
   // Start and lock without the start-up checks' table row (the case's own checks follow).
   task automatic bring_up(input int t, input real c, input int phi_i, input int run, input int maxc);
@@ -2416,14 +2467,18 @@ module tb_dotap_ctrl;
   // before it (the case expected more steps before).
   task automatic drift_fast();
     int ns0;
-    case_begin("drift: fast ramp, FAR_STEPS - 1 steps at the tracking rate, then a far loss (T = 333, c from 1.25)");
+    real c_to;
+    case_begin("drift: fast ramp, FAR_STEPS - 1 steps at the tracking rate, then a far loss (T = 333, c from 1.25 to c_far)");
     bring_up(333, 1.25, 9, 4, 200);
     clear_steps();
     n_pair_fail = 0;
     ns0 = n_step_ref;
     ramp_corner(1.06, 60);
     exp_dir = 1;
-    ramp_corner(0.80, 25);
+    c_to = c_far(int'(dut.code));
+    $display("  fast ramp from L = %0d to c = %0.3f", dut.code, c_to);
+    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
+    ramp_corner(c_to, 25);
     // (the loss comes after the ramp: FAR_STEPS - 1 steps take more than 25 edges)
     if (n_loss_ref != 0) fail("a loss during the ramp");
     for (int i = 0; i < 220 && n_loss_ref == 0; i++) wait_edges(1);
@@ -2533,32 +2588,39 @@ module tb_dotap_ctrl;
     case_end();
   endtask
 
-  // Far drift up at 4.0 GHz: lock at L = 4 (c = 1.0), a ramp that brings vctrl toward the
-  // window's slow end (c -> c_pre over 60 edges), then a fast one (c -> c_to over 25 edges)
+  // Far drift up at 4.0 GHz: lock at L = L_START (c = 1.0), a ramp that brings vctrl toward the
+  // window's slow end (c -> c_pre over 60 edges), then a fast one (c -> c_far over 25 edges)
   // that L cannot follow: vc_lo never clears between the steps: FAR_STEPS - 1 steps up, the
   // FAR_STEPS-th a far loss, re-acquisition.
-  task automatic far_up_case(input real c_pre, input real c_to);
+  task automatic far_up_case(input real c_pre);
     int ns0;
-    case_begin($sformatf("far drift: fast ramp up from L = 4 (T = 250, c 1.0 -> %0.2f -> %0.2f): far loss on the FAR_STEPS-th step",
-                         c_pre, c_to));
+    real c_to;
+    case_begin($sformatf("far drift: fast ramp up from L = L_START (T = 250, c 1.0 -> %0.2f -> c_far): far loss on the FAR_STEPS-th step",
+                         c_pre));
     bring_up(250, 1.0, 4, 4, 100);
     clear_steps();
     ns0 = n_step_ref;
     ramp_corner(c_pre, 60);
     exp_dir = 1;
+    c_to = c_far(int'(dut.code));
+    $display("  fast ramp from L = %0d to c = %0.3f", dut.code, c_to);
+    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
     ramp_corner(c_to, 25);
-    far_loss_check("fast ramp up from L = 4", 200, ns0, FAR_STEPS - 1, 0, 0);
+    far_loss_check("fast ramp up from L = L_START", 200, ns0, FAR_STEPS - 1, 0, 0);
     case_end();
   endtask
 
   // Far drift down (vc_hi never clears) from a band that force_band set above L_START: lock
-  // at L = 4 (T = 250, c = 1.0), force L to lf, slow the line to c = 1.33 (D = T at vdd
-  // within the lock window at L = 8: no window loss when the force clears; the window holds
-  // T from L = 3 down), clear force_band. From lf = 8 the FAR_STEPS-th step would leave
-  // L = 5 > L_START: a far loss after FAR_STEPS - 1 steps. From lf = 7 it leaves L = 4 =
-  // L_START: no loss, the walk goes on to L = 3 (FAR_STEPS steps in all).
+  // at L = L_START (T = 250, c = 1.0), force L to lf, slow the line to c = 1.33 (D = T at
+  // vdd within the lock window at L = L_START + FAR_STEPS: no window loss when the force
+  // clears), clear force_band. From lf = L_START + FAR_STEPS the FAR_STEPS-th step would
+  // leave L = L_START + 1: a far loss after FAR_STEPS - 1 steps. From lf = L_START +
+  // FAR_STEPS - 1 it leaves L = L_START: no loss, the walk goes on to l_stop, the first code
+  // whose D at 0.695 vdd is below T (vc_hi clears; from the tables). (Changed with the
+  // ladder of 0..248: lf = 8 and 7 and the walk to L = 3 before; the codes follow L_START,
+  // and the walk's end is computed: 12 at c = 1.33.)
   task automatic far_down_case(input int lf);
-    int ns0, nl0;
+    int ns0, nl0, l_stop;
     if (lf - FAR_STEPS + 1 > L_START)
       case_begin($sformatf("far drift down from L = %0d: a far loss above L_START (T = 250, c -> 1.33)", lf));
     else case_begin($sformatf("far drift down from L = %0d: no loss at or below L_START (T = 250, c -> 1.33)", lf));
@@ -2576,12 +2638,15 @@ module tb_dotap_ctrl;
     wr(A_CTRL, 8'h00);
     if (lf - FAR_STEPS + 1 > L_START) far_loss_check($sformatf("walk down from L = %0d", lf), 200, ns0, FAR_STEPS - 1, nl0, n_far_ref);
     else begin
-      wait_edges((lf - 3 + 2) * (DWELL + BLANK) + 20);
-      $display("  walk down from L = %0d: %0d steps (reference), L = %0d, %0d losses, longest run %0d", lf,
-               n_step_ref - ns0, dut.code, n_loss_ref - nl0, rf_max);
+      l_stop = lf;
+      while (l_stop > 0 && d_at(l_stop, V_FAST - V_HYST) > real'(t_ps)) l_stop--;
+      wait_edges((lf - l_stop + 2) * (DWELL + BLANK) + 20);
+      $display("  walk down from L = %0d: %0d steps (reference), L = %0d, %0d losses, longest run %0d (expected the walk to %0d)", lf,
+               n_step_ref - ns0, dut.code, n_loss_ref - nl0, rf_max, l_stop);
       if (n_loss_ref != nl0) fail("a loss in a walk down whose FAR_STEPS-th step starts at L_START");
-      if (n_step_ref - ns0 != lf - 3 || int'(dut.code) != 3)
-        fail($sformatf("%0d steps to L = %0d, expected %0d to L = 3", n_step_ref - ns0, dut.code, lf - 3));
+      if (lf - l_stop < FAR_STEPS) fail($sformatf("the walk to %0d is shorter than FAR_STEPS: the case cannot show the guard", l_stop));
+      if (n_step_ref - ns0 != lf - l_stop || int'(dut.code) != l_stop)
+        fail($sformatf("%0d steps to L = %0d, expected %0d to L = %0d", n_step_ref - ns0, dut.code, lf - l_stop, l_stop));
       if (rf_max < FAR_STEPS) fail("the walk had fewer than FAR_STEPS steps without a clear: the case shows no guard");
       check_settled("after the walk down");
     end
@@ -2613,14 +2678,17 @@ module tb_dotap_ctrl;
   // - 1 steps up are taken, then a restart (before the next step is due); after the
   // re-acquisition and its lock (in another band) the same two ramps, scaled to that band,
   // take FAR_STEPS - 1 steps again before their far loss.
-  task automatic far_restart_case(input real c_pre, input real c_to);
+  task automatic far_restart_case(input real c_pre);
     int ns0, nl0;
-    real c0;
+    real c0, c_to;
     case_begin("far drift: a restart clears the far count (T = 250)");
     bring_up(250, 1.0, 10, 4, 100);
     clear_steps();
     ns0 = n_step_ref;
     ramp_corner(c_pre, 60);
+    c_to = c_far(int'(dut.code));
+    $display("  fast ramp from L = %0d to c = %0.3f", dut.code, c_to);
+    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
     for (int i = 1; i <= 200 && n_step_ref - ns0 < FAR_STEPS - 1; i++) begin
       @(posedge clk_lg);
       if (i <= 25) corner = c_pre + (c_to - c_pre) * real'(i) / 25.0;
@@ -2636,10 +2704,13 @@ module tb_dotap_ctrl;
     ns0 = n_step_ref;
     nl0 = n_loss_ref;
     // (the same ramp relative to the corner c_e at which the slow end of this band's window
-    // reaches T: c_pre and c_to are 1.07 and 0.83 times it at L = 4)
+    // reaches T: c_pre is 1.07 times it at L = L_START; then to this code's c_far)
     c0 = real'(t_ps) * corner / line_d(band, 2);
     ramp_corner(c0 * 1.07, 60);
-    ramp_corner(c0 * 0.83, 25);
+    c_to = c_far(int'(dut.code));
+    $display("  fast ramp after the restart from L = %0d to c = %0.3f", dut.code, c_to);
+    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
+    ramp_corner(c_to, 25);
     far_loss_check("fast ramp up after a restart", 200, ns0, FAR_STEPS - 1, nl0, n_far_ref);
     case_end();
   endtask
@@ -2652,67 +2723,72 @@ module tb_dotap_ctrl;
     bring_up(333, 1.25, 2, 4, 200);
     n_pair_fail = 0;
     l0 = int'(dut.code);
-    wr(A_FBAND, 8'd8);
+    // The codes 32 and 20 of the 0..248 ladder (8 and 5 of the 0..56 one, the same delays:
+    // changed with the ladder; the walks now take 4 times as many one-cell steps).
+    wr(A_FBAND, 8'd32);
     reg_write(A_CTRL, 8'h01, e_w);
     // force_band acts from e_w + 1: the code and the band step on e_w + i. A walk up keeps
     // pd_rst low; a walk down holds it high on each step and releases it on the edge after
     // the last.
-    if (l0 >= 8) fail($sformatf("L = %0d at lock: the walk up to 8 cannot run", l0));
-    for (int i = 1; i <= 10; i++) begin
+    if (l0 >= 32) fail($sformatf("L = %0d at lock: the walk up to 32 cannot run", l0));
+    for (int i = 1; i <= 32 - l0 + 2; i++) begin
       @(posedge clk_lg);
       #2;
-      if (code_of(band) != ((l0 + i < 8) ? l0 + i : 8))
+      if (code_of(band) != ((l0 + i < 32) ? l0 + i : 32))
         fail($sformatf("forced walk up: L = %0d on edge %0d after the write", code_of(band), i));
       if (pd_rst !== 1'b0) fail($sformatf("pd_rst = %b in the forced walk up (edge %0d)", pd_rst, i));
     end
-    if (code_of(band) != 8 || locked !== 1'b1) fail($sformatf("forced L = %0d, expected 8", code_of(band)));
-    reg_write(A_FBAND, 8'd5, e_w);
-    for (int i = 1; i <= 6; i++) begin
+    if (code_of(band) != 32 || locked !== 1'b1) fail($sformatf("forced L = %0d, expected 32", code_of(band)));
+    reg_write(A_FBAND, 8'd20, e_w);
+    for (int i = 1; i <= 15; i++) begin
       @(posedge clk_lg);
       #2;
-      if (code_of(band) != ((8 - i > 5) ? 8 - i : 5))
+      if (code_of(band) != ((32 - i > 20) ? 32 - i : 20))
         fail($sformatf("forced walk down: L = %0d on edge %0d after the write", code_of(band), i));
-      if (pd_rst !== ((i <= 3) ? 1'b1 : 1'b0))
-        fail($sformatf("pd_rst = %b on edge %0d of the forced walk 8 -> 5 (expected %b)", pd_rst, i,
-                       (i <= 3) ? 1'b1 : 1'b0));
+      if (pd_rst !== ((i <= 12) ? 1'b1 : 1'b0))
+        fail($sformatf("pd_rst = %b on edge %0d of the forced walk 32 -> 20 (expected %b)", pd_rst, i,
+                       (i <= 12) ? 1'b1 : 1'b0));
     end
     reg_read(A_BAND, r);
-    if (r !== 8'd5) fail("BAND register");
+    if (r !== 8'd20) fail("BAND register");
     wr(A_CTRL, 8'h00);
     wait_edges(100);
     check_settled("after force_band released");
-    if (int'(dut.code) != 5) fail($sformatf("L moved to %0d after the release", dut.code));
+    if (int'(dut.code) != 20) fail($sformatf("L moved to %0d after the release", dut.code));
     case_end();
   endtask
 
-  // force_band far: FBAND = 63 clamps to 56 (the line then lags T even parked); walking
-  // back down from there must not leave the main detector mispaired.
+  // force_band far: FBAND = 255 clamps to 248 (the line then lags T even parked); walking
+  // back down from there must not leave the main detector mispaired. (Changed with the
+  // ladder of 0..248: 63 -> 56 and back to 3 before; 12 is 3's delay, and the walks take 4
+  // times the edges.)
   task automatic force_band_far_case();
     logic [7:0] r;
-    case_begin("force_band to 63 (clamped 56) and back to 3: the loop recovers (T = 333, c = 1.25)");
+    case_begin("force_band to 255 (clamped 248) and back to 12: the loop recovers (T = 333, c = 1.25)");
     bring_up(333, 1.25, 2, 4, 200);
     n_pair_fail = 0;
-    wr(A_FBAND, 8'd63);
+    wr(A_FBAND, 8'd255);
     reg_read(A_FBAND, r);
-    if (r !== 8'd56) fail($sformatf("FBAND = %0d after writing 63", r));
+    if (r !== 8'd248) fail($sformatf("FBAND = %0d after writing 255", r));
     wr(A_CTRL, 8'h01);
-    wait_edges(70);
-    if (code_of(band) != L_MAX) fail($sformatf("forced L = %0d, expected 56", code_of(band)));
+    wait_edges(250);
+    if (code_of(band) != L_MAX) fail($sformatf("forced L = %0d, expected 248", code_of(band)));
     reg_read(A_STATUS, r);
-    if (r[7:5] !== 3'b011) fail($sformatf("STATUS[7:5] = %b at L = 56 (expected vc_lo 0, vc_hi 1, lag 1)", r[7:5]));
-    wr(A_FBAND, 8'd3);
-    wait_edges(60);
-    if (code_of(band) != 3) fail($sformatf("forced L = %0d, expected 3", code_of(band)));
+    if (r[7:5] !== 3'b011) fail($sformatf("STATUS[7:5] = %b at L = 248 (expected vc_lo 0, vc_hi 1, lag 1)", r[7:5]));
+    wr(A_FBAND, 8'd12);
+    wait_edges(250);
+    if (code_of(band) != 12) fail($sformatf("forced L = %0d, expected 12", code_of(band)));
     wr(A_CTRL, 8'h00);
     wait_edges(150);
     $display("  after the far walk: L = %0d, lol = %b, v = %0.3f, detector paired = %b", dut.code, lol, v,
              pair_ok);
     check_settled("150 cycles after force_band released");
-    if (int'(dut.code) != 3) fail($sformatf("L = %0d after the release, expected 3", dut.code));
+    if (int'(dut.code) != 12) fail($sformatf("L = %0d after the release, expected 12", dut.code));
     case_end();
   endtask
 
-  // STATUS bits in forced states: L = 0 at T = 500 (vc_lo, no lag), L = 56 (vc_hi, lag).
+  // STATUS bits in forced states: L = 0 at T = 500 (vc_lo, no lag), L = 248 (vc_hi, lag;
+  // 56 before the ladder of 0..248, and the walks take 4 times the edges).
   task automatic status_case();
     logic [7:0] r;
     case_begin("STATUS flags in forced bands (T = 300)");
@@ -2720,19 +2796,19 @@ module tb_dotap_ctrl;
     n_pair_fail = 0;
     wr(A_FBAND, 8'd0);
     wr(A_CTRL, 8'h01);
-    wait_edges(60);
+    wait_edges(180);
     reg_read(A_STATUS, r);
     if (code_of(band) != 0) fail("forced L = 0 not reached");
     if (r[7:5] !== 3'b100 || r[1:0] !== 2'b01)
       fail($sformatf("STATUS = %b at L = 0, expected vc_lo 1 vc_hi 0 lag 0, lol 0 locked 1", r));
-    wr(A_FBAND, 8'd56);
-    wait_edges(80);
+    wr(A_FBAND, 8'd248);
+    wait_edges(270);
     reg_read(A_STATUS, r);
-    if (code_of(band) != 56) fail("forced L = 56 not reached");
-    // Changed on purpose with the lock detector: at L = 56 the line lags T even parked, the
+    if (code_of(band) != 248) fail("forced L = 248 not reached");
+    // Changed on purpose with the lock detector: at L = 248 the line lags T even parked, the
     // error is out of the window, so locked is 0 (it read 1 before: the sequence's end).
     if (r[7:5] !== 3'b011 || r[1:0] !== 2'b00)
-      fail($sformatf("STATUS = %b at L = 56, expected vc_lo 0 vc_hi 1 lag 1, lol 0 locked 0", r));
+      fail($sformatf("STATUS = %b at L = 248, expected vc_lo 0 vc_hi 1 lag 1, lol 0 locked 0", r));
     case_end();
   endtask
 
@@ -2796,12 +2872,14 @@ module tb_dotap_ctrl;
     release_rst();
     @(posedge clk_lg);
     @(posedge clk_lg);
-    wr(A_FBAND, 8'd20);
+    // FBAND = 80 (20 before the ladder of 0..248: the same delay; the walk from L_START
+    // takes 64 edges in place of 16).
+    wr(A_FBAND, 8'd80);
     wr(A_CTRL, 8'h01);
-    wait_locked(100);
+    wait_locked(200);
     $display("  force_band at start: L = %0d, sel = %0d, scans %0d", dut.code, sel, n_scan_obs);
     if (n_scan_obs != 0) fail("a park scan ran under force_band");
-    if (int'(dut.code) != 20) fail($sformatf("L = %0d, expected 20", dut.code));
+    if (int'(dut.code) != 80) fail($sformatf("L = %0d, expected 80", dut.code));
     if (int'(sel) != near_tap()) fail("tap");
     check_settled("forced band at start-up");
     wr(A_CTRL, 8'h00);
@@ -2817,37 +2895,37 @@ module tb_dotap_ctrl;
     release_rst();
     @(posedge clk_lg);
     @(posedge clk_lg);
-    wr(A_FBAND, 8'd1);  // taken on edge 3
+    wr(A_FBAND, 8'd4);  // taken on edge 3 (1 before the ladder of 0..248: 12 steps down, 3 before)
     reg_write(A_CTRL, 8'h01, e_f);  // taken on edge 4, acts from edge 5
     e_last = -1;
     e_rel = -1;
-    for (int i = 0; i < 12; i++) begin
+    for (int i = 0; i < 21; i++) begin
       @(posedge clk_lg);
       #2;
-      if (cyc - e_f <= L_START - 1) begin
+      if (cyc - e_f <= L_START - 4) begin
         if (int'(dut.code) != L_START - (cyc - e_f) || pd_rst !== 1'b1)
           fail($sformatf("forced walk down, edge %0d: L = %0d pd_rst = %b (expected L = %0d, pd_rst = 1)",
                          cyc - base_cyc, dut.code, pd_rst, L_START - (cyc - e_f)));
         e_last = cyc;
       end else if (e_rel < 0) begin
         e_rel = cyc;
-        if (pd_rst !== 1'b0 || int'(dut.code) != 1)
-          fail($sformatf("edge after the walk: pd_rst = %b, L = %0d (expected 0, 1)", pd_rst, dut.code));
+        if (pd_rst !== 1'b0 || int'(dut.code) != 4)
+          fail($sformatf("edge after the walk: pd_rst = %b, L = %0d (expected 0, 4)", pd_rst, dut.code));
       end
     end
     wait_locked(40);
     n = (lock_cyc >= 0) ? lock_cyc - base_cyc : -1;
     tap_search_ref(0, 1'b0);
-    $display("  forced walk 4 -> 1 at start-up: last step on edge %0d, pd_rst released on %0d, S_TAP on %0d, lock on %0d (expected %0d)",
+    $display("  forced walk 16 -> 4 at start-up: last step on edge %0d, pd_rst released on %0d, S_TAP on %0d, lock on %0d (expected %0d)",
              e_last - base_cyc, e_rel - base_cyc, tap_entry_obs - base_cyc, n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc);
     if (e_last < 0 || tap_entry_obs != e_last + 1 + ACQ_SETTLE)
       fail($sformatf("S_TAP on edge %0d, expected the last step + 1 + ACQ_SETTLE = %0d", tap_entry_obs - base_cyc,
                      e_last + 1 + ACQ_SETTLE - base_cyc));
     if (lock_cyc != e_last + 1 + ACQ_SETTLE + ts_cycles)
       fail($sformatf("lock on edge %0d, expected %0d", n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc));
-    lt_add(case_name, "forced walk 4 -> 1", n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc,
+    lt_add(case_name, "forced walk 16 -> 4", n, e_last + 1 + ACQ_SETTLE + ts_cycles - base_cyc,
            e_last + 1 + ACQ_SETTLE + TAP_MAX - base_cyc, -1);
-    check_lock(1, 1'b0, 1'b0, 0, 0, 1);
+    check_lock(4, 1'b0, 1'b0, 0, 0, 4);
     if (!armed || !pair_ok) fail("the main detector is not armed and paired after the forced walk");
     wr(A_CTRL, 8'h00);
     case_end();
@@ -2860,8 +2938,8 @@ module tb_dotap_ctrl;
     logic [7:0] r;
     case_begin("force_band cleared in the middle of a walk down after lock: pd_rst falls (T = 450)");
     bring_up(450, 1.0, 4, 4, 200);
-    wr(A_FBAND, 8'd8);
-    wr(A_CTRL, 8'h01);  // the walk 24 -> 8 starts on the next edge
+    wr(A_FBAND, 8'd32);
+    wr(A_CTRL, 8'h01);  // the walk from about 96 to 32 starts on the next edge (24 -> 8 before the ladder of 0..248)
     wait_edges(4);
     if (pd_rst !== 1'b1 || int'(dut.state) != ST_LOCKED)
       fail("pd_rst low in the forced walk down, or not in S_LOCKED: the case cannot run");
@@ -3379,7 +3457,7 @@ module tb_dotap_ctrl;
     if (locked !== 1'b1) fail("no lock after clr_lol with the window held");
     // RETRY = 1: a loss after the lock re-acquires (the lock got counts), the next without
     // lock sets lol.
-    wr(A_LSTART, 8'(64 * 1 + L_START));
+    wr(A_RETRY, 8'd1);
     n_rs = n_reset_obs;
     force_lw = 1'b1;
     e_lol = -1;
@@ -3390,7 +3468,7 @@ module tb_dotap_ctrl;
     end
     if (e_lol < 0 || n_reset_obs != n_rs + 1) fail($sformatf("RETRY = 1: %0d re-acquisitions before lol, expected 1", n_reset_obs - n_rs));
     force_lw = 1'b0;
-    wr(A_LSTART, 8'(64 * RETRY + L_START));
+    wr(A_RETRY, 8'(RETRY));
     wait_edges(10);
     // clr_lol and restart in one write: lol cleared on that edge, the restart runs.
     n_rs = n_reset_obs;
@@ -3412,7 +3490,7 @@ module tb_dotap_ctrl;
   task automatic registers_case();
     logic [7:0] r, r2;
     int v_in, v_exp, lo, hi;
-    logic [3:0] ta;
+    logic [4:0] ta;
     int lo_min, hi_min, dflt;
     logic [63:0] ro_before;
     case_begin("registers: reset values 0x0..0xF, clamps of every count, read-only and reserved");
@@ -3432,7 +3510,9 @@ module tb_dotap_ctrl;
     reg_read(A_TLOCK, r);
     if (r !== 8'(16 * LOSS_CNT + LOCK_CNT)) fail($sformatf("TLOCK = %h, expected LOSS_CNT, LOCK_CNT", r));
     reg_read(A_LSTART, r);
-    if (r !== 8'(64 * RETRY + L_START)) fail($sformatf("LSTART = %h, expected RETRY, L_START", r));
+    if (r !== 8'(L_START)) fail($sformatf("LSTART = %h, expected L_START", r));
+    reg_read(A_RETRY, r);
+    if (r !== 8'(RETRY)) fail($sformatf("RETRY = %h, expected %0d", r, RETRY));
     reg_read(A_STATUS, r);
     if (r[4:0] !== 5'b00001) fail($sformatf("STATUS = %b after a plain lock", r));
     reg_read(A_STATE, r);
@@ -3454,11 +3534,12 @@ module tb_dotap_ctrl;
     wr(A_CTRL, 8'h00);
     reg_read(A_CTRL, r);
     if (r !== 8'h00) fail("CTRL not cleared");
-    // FBAND: [5:0], clamped to 56.
-    for (int i = 0; i < 10; i++) begin
-      v_in = (i == 0) ? 0 : (i == 1) ? 1 : (i == 2) ? 37 : (i == 3) ? 55 : (i == 4) ? 56 : (i == 5) ? 57 :
-          (i == 6) ? 63 : (i == 7) ? 255 : (i == 8) ? 8'hC5 : 8'h78;
-      v_exp = ((v_in % 64) > 56) ? 56 : (v_in % 64);
+    // FBAND: [7:0], clamped to 248 (changed with the band code of 0..248: [5:0] and 56 before;
+    // 247, 248, 249 take the places of 55, 56, 57, and 0x40, 0x3F the bits above the old field).
+    for (int i = 0; i < 12; i++) begin
+      v_in = (i == 0) ? 0 : (i == 1) ? 1 : (i == 2) ? 37 : (i == 3) ? 247 : (i == 4) ? 248 : (i == 5) ? 249 :
+          (i == 6) ? 63 : (i == 7) ? 255 : (i == 8) ? 8'hC5 : (i == 9) ? 8'h78 : (i == 10) ? 8'h40 : 8'h3F;
+      v_exp = (v_in > 248) ? 248 : v_in;
       wr(A_FBAND, 8'(v_in));
       reg_read(A_FBAND, r);
       if (r !== 8'(v_exp)) fail($sformatf("FBAND = %0d after writing %0d, expected %0d", r, v_in, v_exp));
@@ -3494,25 +3575,43 @@ module tb_dotap_ctrl;
       end
       wr(ta, 8'(dflt));
     end
-    // LSTART: L_START [5:0] clamped to 56, RETRY [7:6] clamped to >= 1.
-    for (int i = 0; i < 7; i++) begin
+    // LSTART: L_START [7:0] clamped to 248 (changed with the band code of 0..248: it shared
+    // the register with RETRY as [5:0], clamped to 56). RETRY (0x10): [1:0] clamped to >= 1,
+    // [7:2] read 0 (RETRY was LSTART[7:6]).
+    for (int i = 0; i < 8; i++) begin
       v_in = (i == 0) ? 8'h00 : (i == 1) ? 8'h3F : (i == 2) ? 8'hFF : (i == 3) ? 8'hB9 : (i == 4) ? 8'h78 :
-          (i == 5) ? 8'h38 : 8'h45;
-      v_exp = 64 * (((v_in / 64) == 0) ? 1 : v_in / 64) + (((v_in % 64) > 56) ? 56 : v_in % 64);
+          (i == 5) ? 8'hF8 : (i == 6) ? 8'hF9 : 8'h45;
+      v_exp = (v_in > 248) ? 248 : v_in;
       wr(A_LSTART, 8'(v_in));
       reg_read(A_LSTART, r);
       if (r !== 8'(v_exp)) fail($sformatf("LSTART = %h after writing %h, expected %h", r, v_in, v_exp));
     end
-    wr(A_LSTART, 8'(64 * RETRY + L_START));
+    wr(A_LSTART, 8'(L_START));
+    for (int i = 0; i < 6; i++) begin
+      v_in = (i == 0) ? 8'h00 : (i == 1) ? 8'h01 : (i == 2) ? 8'h02 : (i == 3) ? 8'h03 : (i == 4) ? 8'hFC : 8'hFE;
+      v_exp = ((v_in % 4) == 0) ? 1 : v_in % 4;
+      wr(A_RETRY, 8'(v_in));
+      reg_read(A_RETRY, r);
+      if (r !== 8'(v_exp)) fail($sformatf("RETRY = %h after writing %h, expected %h", r, v_in, v_exp));
+    end
+    wr(A_RETRY, 8'(RETRY));
+    reg_read(A_LSTART, r);
+    if (r !== 8'(L_START)) fail($sformatf("LSTART = %h after the RETRY writes, expected L_START", r));
+    // The reserved addresses 0x11 .. 0x1F (the map of 32 addresses): read 0, writes ignored.
+    for (int a = 17; a < 32; a++) begin
+      wr(5'(a), 8'hFF);
+      reg_read(5'(a), r);
+      if (r !== 8'h00) fail($sformatf("reserved 0x%h reads %h after a write of FF", a, r));
+    end
     // Read-only addresses and the reserved one ignore writes; LDET's w1c bits with no event
     // set change nothing.
     for (int a = 8; a < 15; a++) begin
-      reg_read(4'(a), r);
+      reg_read(5'(a), r);
       ro_before[8*(a-8)+:8] = r;
     end
-    for (int a = 8; a < 15; a++) wr(4'(a), 8'hFF);
+    for (int a = 8; a < 15; a++) wr(5'(a), 8'hFF);
     for (int a = 8; a < 15; a++) begin
-      reg_read(4'(a), r);
+      reg_read(5'(a), r);
       if (r !== ro_before[8*(a-8)+:8])
         fail($sformatf("read-only 0x%h changed by a write: %h -> %h", a, ro_before[8*(a-8)+:8], r));
     end
@@ -3542,6 +3641,7 @@ module tb_dotap_ctrl;
     wr(A_TSET, 8'hFF);
     wr(A_TLOCK, 8'h11);
     wr(A_LSTART, 8'h3F);
+    wr(A_RETRY, 8'h01);
     release_rst();
     // Writes on every edge after the release up to edge 2 (alternately a restart with every
     // CTRL bit and TLOCK = 0x11), then FTAP = 3 on edge 3.
@@ -3574,7 +3674,9 @@ module tb_dotap_ctrl;
     reg_read(A_TLOCK, r);
     if (r !== 8'(16 * LOSS_CNT + LOCK_CNT)) fail($sformatf("TLOCK = %h: a write on edge 2 was taken", r));
     reg_read(A_LSTART, r);
-    if (r !== 8'(64 * RETRY + L_START)) fail($sformatf("LSTART = %h: a write during reset was taken", r));
+    if (r !== 8'(L_START)) fail($sformatf("LSTART = %h: a write during reset was taken", r));
+    reg_read(A_RETRY, r);
+    if (r !== 8'(RETRY)) fail($sformatf("RETRY = %h: a write during reset was taken", r));
     reg_read(A_FTAP, r);
     if (r !== (FTAP_HI | 8'd3)) fail($sformatf("FTAP = %h: the write on edge 3 was not taken", r));
     if (n_reset_obs != 0) fail("a restart written during the logic's reset was taken");
@@ -3944,8 +4046,9 @@ module tb_dotap_ctrl;
     end
     $display("  S_LOCKED on edge %0d with locked low; L = %0d, state %0d, %0d edges after the vc_lo", e_l - base_cyc,
              dut.code, dut.state, n);
-    if (int'(dut.code) != PROBE + 8) fail($sformatf("L = %0d after the vc_lo in S_LOCKED before lock, expected PROBE + 8 = %0d",
-                                                  dut.code, PROBE + 8));
+    if (int'(dut.code) != PROBE + ACQ_STEP)
+      fail($sformatf("L = %0d after the vc_lo in S_LOCKED before lock, expected PROBE + ACQ_STEP = %0d", dut.code,
+                     PROBE + ACQ_STEP));
     else if (int'(dut.state) != ST_ACQ) fail($sformatf("state %0d after the +8, expected S_ACQ", dut.state));
     wr(A_TLOCK, 8'(16 * LOSS_CNT + LOCK_CNT));
     case_end();
@@ -4031,7 +4134,8 @@ module tb_dotap_ctrl;
         dut.FAR_STEPS != FAR_STEPS || dut.TRK_CNT != TRK_CNT || dut.SRCH_IN != SRCH_IN ||
         dut.SRCH_CAP != SRCH_CAP)
       fail("timing parameters differ from the instance");
-    if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST)
+    if (dut.PROBE != PROBE || dut.BAND_FAST != BAND_FAST || dut.BAND_LONG != BAND_LONG ||
+        dut.PROBE_READS != PROBE_READS || dut.ACQ_STEP != ACQ_STEP)
       fail("scan parameters differ from the instance");
     case_end();
   endtask
@@ -4051,10 +4155,10 @@ module tb_dotap_ctrl;
       // (development: the drift and far-drift cases alone)
       drift_fast();
       track_dis_case();
-      far_up_case(0.80, 0.62);
-      far_down_case(8);
-      far_down_case(7);
-      far_restart_case(0.80, 0.62);
+      far_up_case(0.80);
+      far_down_case(L_START + FAR_STEPS);
+      far_down_case(L_START + FAR_STEPS - 1);
+      far_restart_case(0.80);
       $display("cases = %0d (failed %0d)", n_cases, cases_failed);
       $display("failures = %0d", failures);
       $finish;
@@ -4069,13 +4173,13 @@ module tb_dotap_ctrl;
     end
     // Paths that the matrix does not show.
     startup("start-up BAND_FAST (narrow window w = 0.7)", 310, 1.0, 0.7, 3, 4, 0);
-    startup("start-up lock between fast end and park, 1 x -1 (c = 1.31)", 250, 1.31, 1.0, 9, 4, 0);
-    startup("start-up lock above the park, 2 x -1 (c = 1.36)", 250, 1.36, 1.0, 9, 4, 0);
-    startup("start-up lock above the park, 3 x -1 (c = 1.42)", 252, 1.42, 1.0, 10, 4, 0);
-    startup("start-up lock at vdd, 4 x -1 to L = 0 (c = 1.46)", 250, 1.46, 1.0, 13, 4, 0);
+    startup("start-up lock between fast end and park, 2 x -1 (c = 1.31)", 250, 1.31, 1.0, 9, 4, 0);
+    startup("start-up lock above the park, 7 x -1 (c = 1.36)", 250, 1.36, 1.0, 9, 4, 0);
+    startup("start-up lock above the park, 10 x -1 (c = 1.42)", 252, 1.42, 1.0, 10, 4, 0);
+    startup("start-up lock at vdd, 14 x -1 to L = 2 (c = 1.46)", 250, 1.46, 1.0, 13, 4, 0);
     startup("start-up at the probe boundary, T below D_park(PROBE): BAND_FAST", PB_LO, 1.0, 1.0, 7, 4, 5);
     startup("start-up at the probe boundary, T above D_park(PROBE): PROBE", PB_HI, 1.0, 1.0, 7, 4, 5);
-    startup("start-up PROBE then +8 (c = 0.51)", 500, 0.51, 1.0, 14, 4, 0);
+    startup("start-up PROBE then +32 (c = 0.51)", 500, 0.51, 1.0, 14, 4, 0);
     startup("start-up slow limit: lol (c = 0.45)", 500, 0.45, 1.0, 1, 4, 0);
     startup("start-up comparator glitches ignored", 250, 1.0, 1.0, 6, 4, 2);
     three_sample_case();
@@ -4107,11 +4211,11 @@ module tb_dotap_ctrl;
     drift_fast();
     drift_limit();
     track_dis_case();
-    far_up_case(0.80, 0.62);
-    far_down_case(8);
-    far_down_case(7);
+    far_up_case(0.80);
+    far_down_case(L_START + FAR_STEPS);
+    far_down_case(L_START + FAR_STEPS - 1);
     far_clear_case();
-    far_restart_case(0.80, 0.62);
+    far_restart_case(0.80);
     registers_case();
     reg_reset_case();
     force_band_case();

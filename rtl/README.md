@@ -29,10 +29,17 @@ and the others unchanged; 4.0 GHz unchanged (no scan): the record "near_skew_2g,
 
 ## Conventions
 
-- Band code L = 0..56 (0 = fastest line). With q = L / 8 and r = L % 8, cells
-  0..r-1 take band q+1 and the others band q; cell k takes `band[3k+2:3k]`.
-  The sum of the eight cells' band codes is L. `band` is registered together with the
-  internal code, so it changes on the edge that changes the code.
+- Band code L = 0..248 (0 = fastest line, 248 = every cell at sub-band 31, the slowest
+  and the band limit). Each delay cell has 32 sub-bands s = b0 + 2 b1 + 4 b2 + 8 b3 +
+  16 b4 (0 fastest; b0 and b1 the varactor bits, one and two units, b2..b4 the capacitor
+  bits of the 8-band cell before: sub-band 4c is that cell's band c). With s = L / 8 and
+  r = L % 8, cells 0..r-1 take sub-band s+1 and the others s; cell k takes
+  `band[5k+4:5k]` (band[5k] its b0). The sum of the eight cells' sub-bands is L, so drift
+  tracking's step of one code moves one cell by one sub-band, and a code L = 8s has
+  every cell in one sub-band (equal taps). A code 4c' has about the mean delay of code c'
+  of the 0..56 ladder before it (one sub-band about a quarter of a band: the interface
+  note of issue 14). `band` is registered together with the internal code, so it changes
+  on the edge that changes the code.
 - `vc_hi`: vctrl above the fast end of the control window (0.70 * vdd; the line wants
   less delay); `vc_lo`: below the slow end (0.40 * vdd; it wants more delay).
 - `lag` = 1: the main detector's reference edge (p0) came first, the line is slower
@@ -54,7 +61,7 @@ and the others unchanged; 4.0 GHz unchanged (no scan): the record "near_skew_2g,
 - Synchronisers: `vc_hi`, `vc_lo`, `lag`, `lag_w`, `lead_w` and `hdet` are sampled first
   on the falling edge of clk_lg and again on the rising edge. The park scan's lag reads,
   the scan's three-sample rule and the lock detector act on edge n on the first flop's
-  sample, taken at n - 1/2; drift tracking and the +8 step on the second flop's, taken
+  sample, taken at n - 1/2; drift tracking and the +ACQ_STEP step on the second flop's, taken
   at n - 3/2. `late` passes one rising-edge flop: the logic acts on edge n on the sample
   taken at n - 1, which reflects the select set at n - 2; `over` passes the same kind of
   flop, with the same timing. `vc_hi` and `vc_lo` are also
@@ -73,33 +80,49 @@ and the others unchanged; 4.0 GHz unchanged (no scan): the record "near_skew_2g,
 | State | Outputs | Leaves when |
 |---|---|---|
 | (rst_n low) | cp_rst = 1, pd_rst = 1, L = L_START, sel = 0 | rst_n rises: the loop is released, the logic starts in S_ACQ on edge 3 |
-| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += 8, settle again; ACQ_SETTLE edges after the release: to S_TAP; after a park scan (SCAN_SETTLE - 1 edges after its entry, SCAN_SETTLE after a +8 step), the first edge then whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest ("Tap search"): to S_TAP |
+| S_ACQ | pump and detector running in band L | the scan's start condition (before a scan; "Park scan"): to S_SCAN; filtered vc_lo (after a scan): L += ACQ_STEP (32, one band of every cell), settle again; ACQ_SETTLE edges after the release: to S_TAP; after a park scan (SCAN_SETTLE - 1 edges after its entry, SCAN_SETTLE after a +ACQ_STEP step), the first edge then whose last SRCH_IN (2) lock-detector samples were in the window, SRCH_CAP (12) edges later at the latest ("Tap search"): to S_TAP |
 | S_SCAN | cp_rst = 1 (vctrl parked, pump off), detector armed; L unchanged on the entry edge E, L = PROBE on E + 1 | one read of the probe's lag a cycle from E + 2 (the falling-edge sample before each edge); the first read from E + 3 on that agrees with the one before picks: two reads of 0 PROBE, released on that edge (cp_rst falls; pd_rst stays 0), to S_ACQ (which counts the rest of SCAN_SETTLE - 1 edges from E and waits for the settled loop); two of 1 BAND_FAST (BAND_LONG when vc_lo came within 1.5 cycles of the release of rst_n, first acquisition), to S_REL; PROBE_READS (4) reads without two agreeing: BAND_FAST, to S_REL |
 | S_REL | L = the picked band, pd_rst = 1, cp_rst = 1 | one cycle: cp_rst and pd_rst fall; to S_ACQ (the release edge never has the settled loop: the lock detector's counts restart after the park) |
 | S_TAP | sel moves by at most one tap a cycle | sel reaches the first tap k at which late turns 0 -> 1 (k - 1 with tap_rule): to S_LOCKED; a vc_lo as in S_ACQ ends it |
-| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking and tap tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +8) |
+| S_LOCKED | locked = win_ok and not lol (and no harmonic seen) | drift tracking and tap tracking, below; a loss (below): to S_RESET; restart (register) or reset; before locked has risen, a vc_lo as in S_ACQ (the scan or +ACQ_STEP) |
 | S_RESET | cp_rst = 1, pd_rst = 1, L = L_START (register), sel stepped back to 0 | after a restart or a loss: RST_CYCLES cycles and sel = 0, then the same release as after rst_n |
 
-`vc_hi` is not acted on before lock: with L_START = 4 the loop at 4.0 GHz locks at
-every corner, at the slow corners a little above the window's fast end (ss_hot: about
-0.73 * vdd), and drift tracking steps L down by one cell after lock. A loop that locks
-there is locked (D = T); only the window margin is short until tracking steps.
+`vc_hi` is not acted on before lock: with L_START = 4 of the 0..56 ladder the loop at 4.0
+GHz locked at every corner, at the slow corners a little above the window's fast end
+(ss_hot: about 0.73 * vdd), and drift tracking stepped L down by one cell after lock. A
+loop that locks there is locked (D = T); only the window margin is short until tracking
+steps. On the 0..248 ladder each of those steps is one cell's sub-band (a quarter of the
+old step), so such a lock takes about four steps down in place of one (the testbench's
+lock between the window's fast end and the park at c = 1.31: 2 steps; above the park at
+c = 1.36: 7), BLANK + DWELL edges apart, and the line then runs at L = 8s - n, with n cells
+one sub-band faster than the others (the interface's odd cell at 8s - 1 is about 6 % of a
+cell's delay off T/8).
 
 ### Start band and harmonic lock
 
-The line starts in band code L_START = 4 (cells 0..3 in band 1, cells 4..7 in band 0),
-vctrl parked at the window's fast end. The main detector's enable is retimed on p1's
+The line starts in band code L_START = 16 (every cell in sub-band 2: the varactor bit b1
+on, the capacitor bits off), vctrl parked at the window's fast end. 16 is the interface's
+first value, 4 times L_START = 4 of the 0..56 ladder (cells 0..3 in band 1, cells 4..7 in
+band 0) by mean delay: helper L's line tables on the new cells have not been reported
+yet, so the figures below are those of code 4 on the cells before, to be confirmed on the
+new ladder. Why 16 and not 4 x 4 by another split: 16 = 8 x 2 puts every cell in one
+sub-band, so the start and the lock at 4.0 GHz have eight equal taps (at code 4 cells 0..3
+sat one band, a delay ratio of about 1.32, above cells 4..7: taps +13 / -12 % off T/8
+before any mismatch, issue 14); its neighbours with every cell in one sub-band, 8 and 24,
+are about codes 2 and 6 of the old ladder, one band step of four cells beyond code 3 (which
+already started needless scans at the fast corners, below) and beyond code 4's ss_hot
+lock above the window's fast end (below); they were not simulated. The main detector's enable is retimed on p1's
 rising edge (cells/dotap.sp), so it arms between p0 and p8 of one input edge and
 pairs the line's edge n with the input's edge n+1 whether the line is then faster or
 slower than one period; the start band's delay at the park is below one period of
-4.0 GHz at every corner (line bench figures at 0.70 * vdd, ps: tt 191.8, ss_hot 254.3,
-ss_cold 230.4, ff_hot 170.3, ff_cold 153.2 at L = 4; ss_hot is 2 % above 250 ps, so
-its loop locks just above the window) and far below two periods, so the loop cannot
-settle at 2T. Why 4: one period of 4.0 GHz (250 ps) then lies inside or at the window
-at every corner (at L = 4 the window spans about 192 to 334 ps at tt, 153 to 273 ps at
-ff_cold and 254 to 397 ps at ss_hot), so at 4.0 GHz no band search is needed; L = 3
-puts the fast corners' lock points at 0.41 to 0.43 * vdd, where the approach's
-undershoot crossed vc_lo and started a needless scan.
+4.0 GHz at every corner (line bench figures at 0.70 * vdd, ps, for code 4 of the 0..56
+ladder: tt 191.8, ss_hot 254.3, ss_cold 230.4, ff_hot 170.3, ff_cold 153.2; ss_hot is 2 %
+above 250 ps, so its loop locks just above the window) and far below two periods, so the
+loop cannot settle at 2T. Why this delay: one period of 4.0 GHz (250 ps) then lies inside
+or at the window at every corner (at code 4 the window spans about 192 to 334 ps at tt,
+153 to 273 ps at ff_cold and 254 to 397 ps at ss_hot), so at 4.0 GHz no band search is
+needed; code 3 (12 on the new ladder) put the fast corners' lock points at 0.41 to 0.43 *
+vdd, where the approach's undershoot crossed vc_lo and started a needless scan.
 
 ### Park scan
 
@@ -132,32 +155,36 @@ from 3.08 to 3.34 ns). No rule on the logic's own clock tells ss_cold at 2.0 GHz
 and ss_cold therefore start their scan by the three-sample rule, on edge 4 or 5.
 
 BAND_LONG: vc_lo in one of the first three real samples (within 1.5 cycles of the release)
-marks a long period; a scan of the first acquisition then picks BAND_LONG (code 20) in
-place of BAND_FAST (code 12) on two reads of 1. At 2.0 GHz the line bench's tables put
-D_park(36) at 422 ps at tt (PROBE), 558 ps at ss_cold and 603 ps at ss_hot (a band pick):
-code 12 holds 500 ps at 0.45 vdd (ss_cold) and 0.42 vdd (ss_hot), next to the window's
-slow end (0.40 vdd), code 20 at 0.54 and 0.55 vdd, the middle of the window (runs
-/work/runs/ctrl2/line_ss_cold, line_ss_hot). Code 20 cannot be BAND_FAST itself: at 4.0
-GHz it is slower than the period even at vdd (tt tables, 272.8 ps), so a scan that a
-spurious vc_lo starts there (the testbench's three-sample case at T = 252 ps) picks 12.
+marks a long period; a scan of the first acquisition then picks BAND_LONG (code 80) in
+place of BAND_FAST (code 48) on two reads of 1. The scan's codes are the interface's first
+values, 4 times those of the 0..56 ladder (PROBE 36 -> 144, BAND_FAST 12 -> 48, BAND_LONG
+20 -> 80), each every cell in one sub-band (18, 6 and 10); the figures below are those of
+the old codes on the cells before, to be confirmed on the new ladder's tables. At 2.0 GHz
+the line bench's tables put D_park(36) at 422 ps at tt (PROBE), 558 ps at ss_cold and 603
+ps at ss_hot (a band pick): code 12 held 500 ps at 0.45 vdd (ss_cold) and 0.42 vdd
+(ss_hot), next to the window's slow end (0.40 vdd), code 20 at 0.54 and 0.55 vdd, the
+middle of the window (runs /work/runs/ctrl2/line_ss_cold, line_ss_hot). Code 20 (80)
+cannot be BAND_FAST itself: at 4.0 GHz it is slower than the period even at vdd (tt
+tables, 272.8 ps), so a scan that a spurious vc_lo starts there (the testbench's
+three-sample case at T = 252 ps) picks 48.
 
 The scan has one probe. On its entry edge E the park starts with L unchanged: the loop
 has left vctrl low, where a slower band could put the line beyond two periods and the
 detector on the wrong pair of edges (the logic bench's model at 4.0 GHz, 0.7 times the tt
 line, with the probe set on E). On E + 1, with vctrl parked (about a nanosecond,
-cells/cp.sp) and the bias following, L = PROBE (code 36, a rise in delay: the detector
+cells/cp.sp) and the bias following, L = PROBE (code 144, a rise in delay: the detector
 keeps its pairing). From E + 2 on, one read a cycle of the probe's `lag`, each the first
 synchroniser flop's sample taken half a cycle before (the first at E + 3/2, half a cycle
 after L changed); the pick comes on the first read that agrees with the one before (E + 3
 at the earliest, from the samples at E + 3/2 and E + 5/2): a glitch on one read costs a
-cycle, never a wrong band. Two reads of 0 pick PROBE (D_park(36) < T; a park not yet
+cycle, never a wrong band. Two reads of 0 pick PROBE (D_park(144) < T; a park not yet
 settled only makes the line slower), and the loop is released on that edge with no
 detector reset (the detector has run paired through the park, the band a rise in delay
 from L_START). Two reads of 1 pick BAND_FAST or BAND_LONG: the band changes on that edge,
 the detector is reset with vctrl still parked for one cycle (S_REL), and both are released
 on the next edge (a half-cycle S_REL was tried and dropped: the record "acquisition_2g,
 attempt 3"). With no two agreeing reads in PROBE_READS (4), BAND_FAST (a lag =
-1 from a genuine vc_lo implies D_park(12) < T; D_park(12) lies below one period of 4.0 GHz
+1 from a genuine vc_lo implies D_park(48) < T; D_park(48) lies below one period of 4.0 GHz
 at tt, so the loop can lock there at any period a scan meets).
 
 The tap search starts on the pick's edge after a PROBE pick (the band has been PROBE since
@@ -165,10 +192,11 @@ E + 1, and sel has stood on s0, so its first samples are of the band the loop ru
 and on the edge after the pick (the end of S_REL) after a band pick, whose first sample is
 then taken a cycle after the band changed; in either case SCAN_SETTLE - 1 edges after E at
 the earliest. If the pick's window still misses the period, a filtered vc_lo steps L up
-by one band (+8) and the tap search follows SCAN_SETTLE edges after that step; the search
+by one band of every cell (+ACQ_STEP, 32 codes: +8 on the 0..56 ladder) and the tap search
+follows SCAN_SETTLE edges after that step; the search
 can end (S_LOCKED) before that vc_lo comes (a PROBE pick releases the loop from the park
 with the search), so until locked has risen a vc_lo in S_LOCKED continues the acquisition
-as in S_ACQ (the scan, or +8).
+as in S_ACQ (the scan, or +ACQ_STEP).
 
 ### Tap search
 
@@ -181,7 +209,7 @@ cycles. Every tap's late is decided on two successive samples of that tap that a
 (issue 13, part 4): a glitch of one sample never moves the chosen tap.
 
 **The start on a settled loop.** A tap's return edge x moves with the line's delay while
-the loop settles: at ss_hot, 2.0 GHz, tree 200 ps, code 20, tap 0's x was -38.4 ps with the
+the loop settles: at ss_hot, 2.0 GHz, tree 200 ps, code 20 of the 0..56 ladder, tap 0's x was -38.4 ps with the
 line at 0.81 T (the park's band pick, vctrl 0.478 V; run /work/runs/A/trk_ss_hot_2g,
 loop.dat) and is -22.7 ps at D = T (0.354 V; run /work/runs/E/w1_ss_hot_2g). The search
 that started on the band pick's release decided late(0) = 0 at -37.2 ps (below theta_lo,
@@ -189,7 +217,7 @@ that started on the band pick's release decided late(0) = 0 at -37.2 ps (below t
 39.13 ps late once settled, where tap 0 at -22.7 ps was the nearer one and late(0) = 1 on
 the settled loop. So after a park scan the
 search now starts only once the loop has settled: after the settle count (SCAN_SETTLE - 1
-from the scan's entry, SCAN_SETTLE from a +8 step after it), on the first edge whose last
+from the scan's entry, SCAN_SETTLE from a +ACQ_STEP step after it), on the first edge whose last
 SRCH_IN (2) lock-detector samples (the first synchroniser flop's, one a cycle) were all
 inside the lock window (neither lag_w nor lead_w: |D - T| within tau_w, 9 to 14 ps
 over the corners), SRCH_CAP (12) edges after the settle count at the latest (a loop that
@@ -280,8 +308,9 @@ a cycle, through their synchroniser flops):
   at 4.0 GHz, about 2 ps of tree drift a nanosecond at 31 ps a tap; the tree row's ramp is
   0.06 ps/ns).
 
-The window is 1.25 taps wide, wider than the largest adjacent tap spacing at today's lock
-codes (about +15 % of T/8): a step from just outside one edge of the window lands inside
+The window is 1.25 taps wide, wider than the largest adjacent tap spacing at the lock codes
+of the 0..56 ladder (about +15 % of T/8; on the 0..248 ladder the interface aims at equal
+taps at L = 8s and about 6 % for the odd cell at 8s +- 1, not yet measured here): a step from just outside one edge of the window lands inside
 it (x + T/8 < +3T/32 after a +1 from x just below -T/16; x - T/8 > -T/16 after a -1 from x
 just above +3T/32), so no step undoes the last one: the hysteresis is the window's T/32 on
 each side of the nearer tap's half tap.
@@ -379,7 +408,16 @@ bench). A drift that tracking follows clears its flag between steps (each step b
 vctrl back into the window) and restarts the count; so do leaving S_LOCKED, a loss and a
 restart. track_dis and force_band hold the count (no step is due) but a clear sample
 still clears it. FAR_STEPS is a parameter only (no register field; 2..15, checked at
-elaboration).
+elaboration). FAR_STEPS stays 4 on the 0..248 ladder, whose steps are a quarter of the old
+ones: the rule counts steps whose flag never cleared, not delay, and a step that tracking
+follows still brings vctrl back through the comparator's hysteresis within one or two
+steps in the testbench's model (0.005 vdd of hysteresis against a step's move of vctrl of
+0.0036 vdd at the window's fast end and 0.0068 at its slow end, from the tt tables at L =
+16: the slow ramp up's longest far count was 2 in 38 steps, run /work/runs/s7/C1/tb3.log),
+so FAR_STEPS = 4 keeps two steps of margin; the move of vctrl a sub-band step on the
+transistor line, against the window comparators' hysteresis, is to be measured at every
+corner (not run here). A far drift is then found after the same FAR_STEPS steps (the same
+edges at the tracking rate) as before, with a quarter of the line's delay moved.
 
 Losses are not acted on while lol is set (the controller has given up until clr_lol) or
 while CTRL.force_band is set (the band is the user's; locked still follows win_ok).
@@ -390,8 +428,8 @@ that the 4.0 GHz lock edge does not move).
 
 ### lol
 
-lol is sticky: set when a window flag (vc_hi at L = 0, vc_lo at L = 56) persists after
-lock for LIMIT cycles, when the acquisition meets vc_lo at L = 56 (band_lim), or after
+lol is sticky: set when a window flag (vc_hi at L = 0, vc_lo at L = 248) persists after
+lock for LIMIT cycles, when the acquisition meets vc_lo at L = 248 (band_lim), or after
 RETRY failed acquisitions. Only CTRL.clr_lol clears it (with band_lim, lol_retry and the
 failure count); clr_lol wins over every event of the same edge, a restart written in the
 same write included (both act). While lol is set locked is 0: the two are never high
@@ -417,7 +455,7 @@ the release):
   corner: docs/attempts/acquisition_2g-3.md (before the settled start) and
   docs/attempts/near_skew_2g-2.md (with it).
 
-ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +8 step; from a scan's entry the tap search
+ACQ_SETTLE = 5 and SCAN_SETTLE = 4 (from a +ACQ_STEP step; from a scan's entry the tap search
 waits SCAN_SETTLE - 1 edges) are set from the loop's measured settling: from the
 park at 4.0 GHz the loop is within a few ps of lock 8 to 10 ns after the release at the
 corners that ring the most (the loop bench's vctrl), and the first tap sample is taken
@@ -444,8 +482,8 @@ The map, with each field's address, bits, reset value, access, clamp and meaning
 docs/registers.md: control (restart, clr_lol, drift tracking off, tap tracking off, tap
 rule, manual band and tap), the timing counts as registers whose reset values are the
 parameters (ACQ_SETTLE, SCAN_SETTLE, BLANK, DWELL, LIMIT, LOCK_CNT, LOSS_CNT, HARM_CNT,
-RETRY, L_START, SHARE_WT, SHARE_DEPTH, TRK_CNT in FTAP[7:4]; clamped writes; RST_CYCLES, FAR_STEPS, PROBE_READS and the probe and band codes
-are parameters only), status (locked, lol, flags, state, band code, tap, the last search's
+RETRY, L_START, SHARE_WT, SHARE_DEPTH, TRK_CNT in FTAP[7:4]; clamped writes; RST_CYCLES,
+FAR_STEPS, PROBE_READS, ACQ_STEP and the probe and band codes are parameters only), status (locked, lol, flags, state, band code, tap, the last search's
 late samples), the lock detector's flags and sticky events (write 1 to clear: loss_seen,
 harm_seen, share_seen) and the saturating loss count. Writes during the logic's reset
 (rst_n low and the two edges after its release) are ignored. The host's reg_* are taken
@@ -453,7 +491,10 @@ on clk_lg, the input divided by 8, whose period moves with the input. A CTRL wri
 pulse bit (clr_lol, restart) leaves force_band, force_tap, tap_rule, track_dis and ttrk_dis
 as they were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and limit counts and
 clears the blanking. The count of failed acquisitions saturates at 3 and is compared in
-three bits (RETRY = 3 cannot wrap).
+three bits (RETRY = 3 cannot wrap). With the band code of 0..248 every band-code field is
+8 bits (FBAND, LSTART, BAND; clamps to 248), RETRY moved from LSTART[7:6] to its own
+register 0x10, and `reg_addr` grew to 5 bits (0x11 .. 0x1F reserved): docs/registers.md,
+"What moved with the band code of 8 bits".
 
 ## Not there yet
 
@@ -595,27 +636,38 @@ it has no parameters of its own, so the two cannot disagree.
 
 `benches/ctrl_cosim.inc` defines
 
-    .subckt ctrl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 ... band23 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
+    .subckt ctrl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 ... band39 s0 s1 s2 cp_rst pd_rst locked lol vdd vss
 
 with the bridges and the d_cosim instance:
 
     .model ctrl_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
     .model ctrl_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=10e-12 t_fall=10e-12
     .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dotap_ctrl.vvp"] delay=1e-12
-    acosim [d_clk_lg d_rst_n ... d_w0] [q_b23 ... q_b0 q_s2 q_s1 q_s0 q_cp q_pd q_lk q_lol] null ctrl_vvp
+    acosim [d_clk_lg d_rst_n ... d_a4 ... d_w0] [q_b39 ... q_b0 q_s2 q_s1 q_s0 q_cp q_pd q_lk q_lol] null ctrl_vvp
+
+(band0 .. band39 since issue 14: cell k takes band[5k+4:5k]; the wrapper's din is 24 bits
+with reg_addr[4:0], and its outputs are two ports, dhi = band[39:16] and dlo =
+{band[15:0], sel, cp_rst, pd_rst, locked, lol}, one after the other in the one output list
+of 47 nodes.)
 
 Inputs are normalised to the supply by B sources and sliced at one half; outputs are
 scaled back to vss..vdd by B sources. The register inputs are tied to 0 inside.
 
 Facts met here (ngspice 45, Icarus 13):
 
-- Each vector is listed in the instance line from its most significant bit.
+- Each vector is listed in the instance line from its most significant bit. The instance
+  has one input list and one output list (a second output list is refused: "Too many
+  connections -- expecting model name"); several output ports of the module follow one
+  another in that list, in their order of declaration.
 - The default d_cosim and bridge delays are 1 ns: they are set to 1 ps here.
 - An adc_bridge with in_low < in_high makes UNKNOWN during an edge; Icarus counts
   0 -> x -> 1 as two rising edges, so in_low = in_high.
 - An output vector wider than 32 bits hangs ngspice (the main thread spins in the
   shim's step()) as soon as one of its bits N-32 .. 31 is 1; with 38 bits, bits 6 to
-  31 hang and the others work. So reg_rdata is not in the wrapper's output (31 bits).
+  31 hang and the others work. So reg_rdata is not in the wrapper's output, and the 47
+  outputs are two ports of 24 and 23 bits (a test module of that shape read back every
+  bit equal to Icarus's own run, run /work/runs/s7/C1/vec; the wrapper's 40 band bits read
+  back as the decode of L = 16, 21, 144, 80 and 112 in ngspice, run /work/runs/s7/C1/cosim).
 - An output that the logic has not driven yet is UNKNOWN to the dac bridges: band,
   sel, locked and lol then read 0, cp_rst and pd_rst read 1 (their own dac model,
   out_undef = 1).

@@ -146,7 +146,8 @@ module dotap_ctrl #(
     // below the period (lag = 0), and the band (code) chosen when it is above (lag = 1).
     // The codes are those of the band-code ladder of 0..248 (one sub-band a cell a code;
     // code 4c has about the mean delay of code c of the 0..56 ladder before it, so the
-    // first values are 4 x 36, 4 x 12, 4 x 20: rtl/README.md, "Start band", "Park scan").
+    // first values are 4 x 36, 4 x 12, 4 x 20: "rtl: the Dotap controller", sections Start
+    // band and harmonic lock, and Park scan).
     parameter int PROBE      = 144,
     parameter int BAND_FAST  = 48,
     // The band (code) chosen in place of BAND_FAST after a scan entered on the logic's first

@@ -22,7 +22,7 @@ count that is running (a settle, a dwell) finishes with the value it was loaded 
 ## What moved with the band code of 8 bits (issue 14, part 2)
 
 The line's cells have 32 sub-bands (five band bits a cell) in place of 8 bands, and the band
-code L runs 0 .. 248 in place of 0 .. 56 (rtl/README.md, "Conventions"), so every field that
+code L runs 0 .. 248 in place of 0 .. 56 ("rtl: the Dotap controller", section Conventions), so every field that
 holds a band code is 8 bits wide:
 
 - FBAND (0x01): [5:0] -> [7:0], clamp > 56 -> 56 becomes > 248 -> 248;

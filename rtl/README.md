@@ -493,8 +493,8 @@ as they were. Every entry to S_LOCKED (the forced tap's too) loads the dwell and
 clears the blanking. The count of failed acquisitions saturates at 3 and is compared in
 three bits (RETRY = 3 cannot wrap). With the band code of 0..248 every band-code field is
 8 bits (FBAND, LSTART, BAND; clamps to 248), RETRY moved from LSTART[7:6] to its own
-register 0x10, and `reg_addr` grew to 5 bits (0x11 .. 0x1F reserved): docs/registers.md,
-"What moved with the band code of 8 bits".
+register 0x10, and `reg_addr` grew to 5 bits (0x11 .. 0x1F reserved): "Dotap controller
+registers", section "What moved with the band code of 8 bits".
 
 ## Not there yet
 
@@ -541,11 +541,17 @@ From the project root:
     verilator --lint-only -Wall --top-module dotap_ctrl_cosim rtl/dotap_ctrl_cosim.sv rtl/dotap_ctrl.sv
     yosys -p "read_slang rtl/dotap_ctrl.sv; synth -top dotap_ctrl; check -assert; stat"
 
+Verilator -Wall is clean on both commands and Yosys's check passes: 2378 generic cells,
+282 flops, no latch (run /work/runs/s7/C1/yosys, stat.txt; main's controller of the 0..56
+ladder: 2260 cells, 260 flops, stat_main.txt there). The 22 flops more are the wider band
+word (40 bits in place of 24) and codes (8 bits: the code, its copy one edge old, FBAND
+and L_START).
+
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
 expected edge): 204 cases, each against the exact edge that the sequence above gives and
 against its bound: start-up at 250 to 500 ps for three corner scalings of the measured tt
-line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +8 step
+line tables (no scan at 4.0 GHz; both scan outcomes and the probe's boundary; a +ACQ_STEP step
 after a scan, in S_LOCKED before locked rose; the slow limit), 96 tap phases with runs of
 3, 4 and 5 taps (the tap model's decisions at -T/16 and +3T/32; the expected tap is the
 specification's nearer tap, the one whose return edge lies nearest the input edge, not the
@@ -593,20 +599,32 @@ a leg, the return edge in the window after each, back on the first tap), the hys
 (x just inside either edge of the window: no step; just outside: one step and none back);
 one late glitch on each sample that the tap search reads, one start-up each, for seven
 tree phases and runs of 3, 4 and 5: the nearer tap in every run. The tap search's entry
-after a park scan or a +8 step comes from the reference lock detector's count of successive
+after a park scan or a +ACQ_STEP step comes from the reference lock detector's count of successive
 in-window samples (srch_from: the first edge with SRCH_IN of them, SRCH_CAP at the latest),
 in every start-up case; srch_cap_case holds lag_w after a PROBE pick (the search on the
-release + 1 + SRCH_CAP) and then lets the loop settle by itself. It takes 57 s of one core
-(run /work/runs/C/t5, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
+release + 1 + SRCH_CAP) and then lets the loop settle by itself. With issue 14 the
+testbench runs the controller of the band code of 0..248: its line model gives sub-band 4c
+the tables' band c and the sub-bands between linear in the next band's step, so every
+start-up path is the one of the 0..56 ladder with its codes times 4 (the 33 start-up rows
+lock on the same edge and the same tap as main's testbench on main's controller, with L
+times 4: run /work/runs/s7/C1/oldtb, compare.txt); the cases whose expected values changed
+with the ladder say so in its header (the register case, the forced walks, force_tap into
+tracking, the far drift down, the fast ramps' end at c_far). It takes 42.2 s of one core
+(run /work/runs/s7/C1/tb3, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
-unordered parameter sets (negative or unordered PROBE / BAND codes, SHARE_WT, SHARE_DEPTH,
-PROBE_READS, RETRY, TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail. tests/mutants/ holds 73 deliberate
+unordered parameter sets (negative, unordered or above 248 PROBE / BAND codes, L_START
+below 0 or above 248, ACQ_STEP 0 or above 248, SHARE_WT, SHARE_DEPTH, PROBE_READS, RETRY,
+TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail (24 sets). tests/mutants/ holds 73 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
-script, not a catch). On the committed controller all 73 were caught (`bash
-tests/run_mutants.sh 2`, log /work/runs/E/mutants2.log, 1240 CPU s of the script and its
-children, 10.6 min on two cores). m73 to m76 weaken the tap search's start on a settled
+script, not a catch). With issue 14 each was re-made on the controller of the 8-bit band
+code (the same bug on the new lines: 61 by the old patch with line offsets only, 12 ported
+line by line, m13 on the 5-bit cells, m14 on FBAND's clamp to 248, m33 on RETRY at 0x10,
+m20's added cast 8'(PROBE)); none was retired (every rule they weaken is still there). On
+the controller of the band code of 0..248 all 73 were caught (`bash tests/run_mutants.sh
+2`, log /work/runs/s7/C1/mutants2.log, 1339.5 CPU s of the script and its children, 12.7
+min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
 loop: no wait, no cap, one in-window sample, the wait also without a scan;
 m47_release_search_removed (the search one edge after a PROBE pick's release) was retired
 with that rule, since the release edge never has the settled loop; m57 was rewritten on the

@@ -543,9 +543,10 @@ From the project root:
 
 Verilator -Wall is clean on both commands and Yosys's check passes: 2378 generic cells,
 282 flops, no latch (run /work/runs/s7/C1/yosys, stat.txt; main's controller of the 0..56
-ladder: 2260 cells, 260 flops, stat_main.txt there). The 22 flops more are the wider band
-word (40 bits in place of 24) and codes (8 bits: the code, its copy one edge old, FBAND
-and L_START).
+ladder: 2260 cells, 260 flops, stat_main.txt there). Before synthesis's optimisation
+(`proc; opt`) the flops are 286 against 262: the band word 16 bits wider, and the code, its
+copy one edge old, FBAND and L_START 2 bits wider each (the json files there); synth then
+leaves 282 and 260.
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every

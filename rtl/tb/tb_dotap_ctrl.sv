@@ -93,7 +93,7 @@
 // gives, for every rising edge, the samples and filtered flags that the logic sees there.
 //
 // Expected start-up path (from the tables, with settled flags): with T > D_slow(L) (vc_lo)
-// the park scan the first time, then +8 per vc_lo; vc_hi is not acted on before lock. The
+// the park scan the first time, then +ACQ_STEP per vc_lo; vc_hi is not acted on before lock. The
 // scan has one probe: it picks a band (BAND_FAST, or BAND_LONG when the reference chain
 // shows vc_lo within 1.5 cycles of the release) when D_park(PROBE) > T, PROBE otherwise.
 // The park starts on the scan's entry edge E with L unchanged, PROBE is set on E + 1, its
@@ -133,7 +133,7 @@
 //     (a band) and BLANK + 1 edges after the previous step) sets cnt = SCAN_SETTLE: S_TAP
 //     from u + SCAN_SETTLE on, with the same wait (srch_from). The step can come in S_LOCKED before locked has risen (the
 //     search can end before the vc_lo).
-//   - A tap search that the scan's lo_3 or a +8's lo_f ends on edge x (S_TAP entered on
+//   - A tap search that the scan's lo_3 or a +ACQ_STEP's lo_f ends on edge x (S_TAP entered on
 //     e < x) leaves sel where the search had put it on x - 1: the search moves sel on
 //     e + 1 .. x - 1, the edge x does not. The next search starts from that tap (the
 //     testbench steps its search reference edge for edge to find it).
@@ -146,7 +146,7 @@
 //     late: with no glitch, entry + 4 to entry + 10, one more with tap_rule (TAP_MIN,
 //     TAP_MAX = 11).
 //   Hence (the bound, with TAP_MAX): no scan: N = ACQ_SETTLE + ts <= 5 + 11 = 16; scan:
-//   N <= max(M + SCAN_SETTLE - 1, M + 3 + PROBE_READS) + SRCH_CAP + TAP_MAX = M + 30; with +8
+//   N <= max(M + SCAN_SETTLE - 1, M + 3 + PROBE_READS) + SRCH_CAP + TAP_MAX = M + 30; with +ACQ_STEP
 //   steps, N <= u_last + SCAN_SETTLE + SRCH_CAP + TAP_MAX = u_last + 27 (after a restart the same, counted
 //   from r0); locked also waits for win_ok (LOCK_CNT in-window samples), which the
 //   reference lock detector gives on every edge. The testbench computes the exact
@@ -189,7 +189,7 @@
 // with PROBE until the first read (E + 3 on) that agrees with the one before; then the
 // release with PROBE (cp_rst and pd_rst 0: S_TAP, S_ACQ or S_LOCKED) on two reads of 0,
 // S_REL with BAND_FAST or BAND_LONG on two of 1, S_REL with BAND_FAST on the last read
-// without two agreeing (a restart ends the check). A +8 step comes only after a park scan,
+// without two agreeing (a restart ends the check). A +ACQ_STEP step comes only after a park scan,
 // on an edge with a filtered vc_lo. From the definition of Locked (the flag means an error
 // within the limit): in S_LOCKED, with every sample bad (a window flag set or hdet = 0,
 // read from the flags themselves, not through the controller's rule) for
@@ -198,7 +198,7 @@
 // Cases (named; the count is printed with the failures):
 //   - parameters: the localparams against the instance.
 //   - start-up at T = 250, 300, 333, 400, 450, 500 ps, corners 0.75, 1.0, 1.25, and the
-//     paths that matrix does not show: BAND_FAST then +8 (a narrow window), a lock between
+//     paths that matrix does not show: BAND_FAST then +ACQ_STEP (a narrow window), a lock between
 //     the fast end and the park and three locks above it (beyond the slow corner) with one
 //     to four tracking steps down after lock, the probe boundary (T just below and above
 //     D_park(PROBE)), PROBE then band steps up, the slow limit (lol, band_lim), comparator
@@ -218,22 +218,22 @@
 //     clr_lol); track_dis (steps resume, then a far loss).
 //   - far drift: a fast ramp up at 4.0 GHz (far loss on the FAR_STEPS-th step and its
 //     outcome: S_RESET, loss_seen, LOSSN, no harm_seen, no lol, the re-acquisition); a walk
-//     down from L = 8 (set by force_band) whose FAR_STEPS-th step leaves L = 5 > L_START
-//     (far loss) and one from L = 7 whose FAR_STEPS-th leaves L = 4 = L_START (no loss, the
-//     walk goes on; so do the start-up's 4 x -1 to L = 0 and the fast limit); a slow ramp
+//     down from L = 20 (set by force_band) whose FAR_STEPS-th step leaves L = 17 > L_START
+//     (far loss) and one from L = 19 whose FAR_STEPS-th leaves L = 16 = L_START (no loss,
+//     the walk goes on; so do the start-up's 14 x -1 to L = 2 and the fast limit); a slow ramp
 //     up (the flag clears between steps: many steps, no loss); a restart after FAR_STEPS - 1
 //     steps clears the count (the next ramp again takes FAR_STEPS - 1 steps). Run with
 //     +far_only, the testbench runs the drift and far-drift cases alone (a quicker check).
-//   - registers: read-back of 0x0..0xF, FBAND clamp, FTAP, read-only and reserved
+//   - registers: read-back of 0x00..0x10, FBAND clamp, FTAP, read-only and reserved
 //     addresses; force_band walks (after lock, with pd_rst through a walk down; at
-//     start-up up and down; to 63 = 56 and back; cleared in the middle of a walk down after
+//     start-up up and down; to 255 = 248 and back; cleared in the middle of a walk down after
 //     lock, edge for edge: the walk's last step on the clearing edge, pd_rst low from the
 //     next);
 //     STATUS flags in forced bands; force_tap (after lock, at start-up); tap_rule after
 //     lock; restart in every state (S_LOCKED, the middle of a park scan and of a tap
 //     search, S_ACQ, S_REL, S_RESET); writes during the logic's reset ignored; every count
 //     field written with 0..15 and read back clamped, L_START and RETRY clamps, read-only
-//     addresses and the reserved 0xF ignoring writes.
+//     addresses and the reserved 0x11..0x1F ignoring writes (0xF was reserved before LSHARE).
 //   - lock detector: locked waits for LOCK_CNT in-window samples after the tap search;
 //     LOSS_CNT - 1 out-of-window samples keep it, LOSS_CNT give a loss, locked falls on its
 //     edge, re-acquisition with no write, LDET and LOSSN, write 1 to clear; harmonic (hdet =
@@ -256,7 +256,7 @@
 // or clr_lol keeps the mode bits. The tap model's threshold is -16 ps at every period (it
 // was -T/16); the register case reads and clamps LSHARE at 0xF (no reserved address).
 // Changed on purpose with the lock detector (each case says so where it changed): lol
-// at the fast limit now drops locked; locked reads 0 in STATUS at a forced L = 56 (out of
+// at the fast limit now drops locked; locked reads 0 in STATUS at a forced L = 248 (56 then; out of
 // the window); force_tap at start-up locks on the first edge with win_ok. With the far
 // drift loss: the fast ramp and track_dis cases end in a far loss on the FAR_STEPS-th step
 // (they expected more steps).
@@ -282,7 +282,7 @@ module tb_dotap_ctrl;
   // The defaults of dotap_ctrl (not overridden).
   localparam int L_START = 16;
   localparam int ACQ_SETTLE = 5;  // release of rst_n or of a restart to the tap search
-  localparam int SCAN_SETTLE = 4;  // release after a scan, or a +8 step, to the tap search
+  localparam int SCAN_SETTLE = 4;  // release after a scan, or a +ACQ_STEP step, to the tap search
   localparam int RST_CYCLES = 2;
   localparam int BLANK = 4;
   localparam int DWELL = 4;
@@ -304,7 +304,8 @@ module tb_dotap_ctrl;
   localparam logic [4:0] A_LSHARE = 5'h0F, A_RETRY = 5'h10;
   // T of the probe-boundary cases (c = 1): just above and just below D_park(PROBE) (the
   // case checks that T lies within 3 % of it).
-  // D_park(36) = 0.99 (4 x 455.9 + 4 x 396.4) / 8 = 421.9 ps.
+  // D_park(144) = 0.99 (455.9 + 396.4) / 2 = 421.9 ps (every cell at sub-band 18, half way from
+  // band 4 to band 5; D_park(36) of the 0..56 ladder, 0.99 (4 x 455.9 + 4 x 396.4) / 8, the same).
   localparam int PB_LO = 415, PB_HI = 434;
   localparam int L_MAX = 248;
 
@@ -1435,7 +1436,7 @@ module tb_dotap_ctrl;
   endfunction
 
   // Expected path from the tables (the header's sequence with settled flags): vc_lo when
-  // T > D_slow(L) (before lock: the park scan the first time, +8 after it; at L = 56 the
+  // T > D_slow(L) (before lock: the park scan the first time, +ACQ_STEP after it; at L = 248 the
   // limit); vc_hi is not acted on before lock. Probe i reads lag = 1 when D_park > T. After
   // lock, vc_hi (v above V_FAST - V_HYST where D = T, i.e. T < D(0.695)) steps L down one
   // cell at a time until it clears: xp_trk steps, to xp_lend.
@@ -1643,14 +1644,14 @@ module tb_dotap_ctrl;
   // Expected lock edge (absolute), from the RTL's sequence (header): base b (the analog
   // release: base_cyc after rst_n, the S_RESET -> S_ACQ edge after a restart), first edge
   // m0 after b at which a vc_lo is acted upon (3 after rst_n, 1 after a restart). The scan
-  // starts on the first edge with lo_3, a +8 step on the first edge with lo_f that the
+  // starts on the first edge with lo_3, a +ACQ_STEP step on the first edge with lo_f that the
   // controller takes (S_REL + 2 on, BLANK + 1 after the previous step). A search that one
   // of them ends leaves sel where it had put it (tap_walk_ref); the last search starts from
   // there: xl_s0, xl_tap (its entry edge), xl_lock = xl_tap + its duration. xl_bound: the
   // RTL's bound: the last band decision (S_REL of the slowest scan outcome, or the last
-  // +8) plus the settle and the longest tap search. xl_early: the expected path locks in a
+  // +ACQ_STEP) plus the settle and the longest tap search. xl_early: the expected path locks in a
   // search before the vc_lo that should end it (the path then cannot be followed).
-  // The tap search's entry after a park scan or a +8 step (rtl/README.md, "Tap search"; from a
+  // The tap search's entry after a park scan or a +ACQ_STEP step (rtl/README.md, "Tap search"; from a
   // release without a scan it starts on the settle count): e is the edge on which the settle
   // count is done in S_ACQ; the search starts on the first edge n from e on with SRCH_IN
   // successive in-window samples (the reference lock detector's count, set_hist), on e +
@@ -2105,7 +2106,7 @@ module tb_dotap_ctrl;
         $display("  %s: L = %0d, lol = %b, band_lim = %b, locked = %b, state %0d", name, dut.code,
                  lol, st[4], locked, dut.state);
         if (int'(dut.code) != L_MAX || lol !== 1'b1 || st[4] !== 1'b1)
-          fail("slow limit: expected L = 56 with lol and band_lim");
+          fail("slow limit: expected L = 248 with lol and band_lim");
         if (locked === 1'b1) fail("slow limit: locked");
         if (pick_obs != band_pick(xp_scan))
           fail($sformatf("scan picked %0d, expected %0d", pick_obs, band_pick(xp_scan)));
@@ -2214,7 +2215,7 @@ module tb_dotap_ctrl;
   // The three-sample rule (header): at T = 252, c = 1 (no vc_lo of its own), a vc_lo pulse
   // sampled twice before lock (lo_f on edge 5) starts no scan and the lock follows as
   // without it; after a new reset, a pulse sampled three times (lo_3 on edge 6) starts the
-  // scan on edge 6, whose probe (D_park(36) > T) picks BAND_FAST, and the lock follows from
+  // scan on edge 6, whose probe (D_park(144) > T) picks BAND_FAST, and the lock follows from
   // there (exact edges, tap, registers); after a third reset the same pulse three edges
   // later (lo_3 on edge 8) starts the scan in the middle of the first tap search, and the
   // second search starts where the first had left sel.
@@ -3483,7 +3484,7 @@ module tb_dotap_ctrl;
     case_end();
   endtask
 
-  // Register read-back and write rules (docs/registers.md): reset values of 0x0..0xF,
+  // Register read-back and write rules (docs/registers.md): reset values of 0x00..0x10,
   // CTRL bits, the FBAND and L_START clamps, every 4-bit count field written with 0..15 and
   // read back clamped, RETRY's clamp, read-only and reserved addresses ignoring writes, and
   // the defaults restored (the reference lock detector follows every count written).
@@ -3493,7 +3494,7 @@ module tb_dotap_ctrl;
     logic [4:0] ta;
     int lo_min, hi_min, dflt;
     logic [63:0] ro_before;
-    case_begin("registers: reset values 0x0..0xF, clamps of every count, read-only and reserved");
+    case_begin("registers: reset values 0x00..0x10, clamps of every count, read-only and reserved");
     bring_up(250, 1.0, 0, 4, 100);
     reg_read(A_CTRL, r);
     if (r !== 8'h00) fail($sformatf("CTRL = %h after reset", r));
@@ -4000,15 +4001,15 @@ module tb_dotap_ctrl;
 
   // The acquisition goes on in S_LOCKED before locked has risen (rtl/README.md, "Park
   // scan"): a PROBE pick (T = 450), LOCK_CNT = 15 written on edge 3 so that locked waits
-  // after the tap search, then a vc_lo of three samples in S_LOCKED with locked low: a +8
-  // step (PROBE + 8) and S_ACQ, not a drift step. (With the search on two agreeing samples
-  // the start-up cases' +8 vc_lo comes before the search ends, so none reaches this path.)
+  // after the tap search, then a vc_lo of three samples in S_LOCKED with locked low: a +ACQ_STEP
+  // step (PROBE + ACQ_STEP) and S_ACQ, not a drift step. (With the search on two agreeing samples
+  // the start-up cases' +ACQ_STEP vc_lo comes before the search ends, so none reaches this path.)
   // The tap search starts on SRCH_IN in-window samples, so the in-window run is already
   // that long plus the search when S_LOCKED is reached: lag_w is forced for one sample
   // there, so that LOCK_CNT = 15 in-window samples are again needed before locked.
   task automatic acq_in_locked_case();
     int n, e_l;
-    case_begin("acquisition in S_LOCKED before locked rose: a vc_lo after a PROBE pick steps +8 (T = 450, LOCK_CNT = 15)");
+    case_begin("acquisition in S_LOCKED before locked rose: a vc_lo after a PROBE pick steps +ACQ_STEP (T = 450, LOCK_CNT = 15)");
     setup_model(450, 1.0, 1.0, 5, 4);
     exp_path(1'b0);
     release_rst();
@@ -4041,7 +4042,7 @@ module tb_dotap_ctrl;
     while (int'(dut.code) == PROBE && n < 8) begin
       @(posedge clk_lg);
       #2;
-      if (locked === 1'b1) fail("locked rose before the +8");
+      if (locked === 1'b1) fail("locked rose before the +ACQ_STEP");
       n++;
     end
     $display("  S_LOCKED on edge %0d with locked low; L = %0d, state %0d, %0d edges after the vc_lo", e_l - base_cyc,
@@ -4049,7 +4050,7 @@ module tb_dotap_ctrl;
     if (int'(dut.code) != PROBE + ACQ_STEP)
       fail($sformatf("L = %0d after the vc_lo in S_LOCKED before lock, expected PROBE + ACQ_STEP = %0d", dut.code,
                      PROBE + ACQ_STEP));
-    else if (int'(dut.state) != ST_ACQ) fail($sformatf("state %0d after the +8, expected S_ACQ", dut.state));
+    else if (int'(dut.state) != ST_ACQ) fail($sformatf("state %0d after the +ACQ_STEP, expected S_ACQ", dut.state));
     wr(A_TLOCK, 8'(16 * LOSS_CNT + LOCK_CNT));
     case_end();
   endtask
@@ -4279,7 +4280,7 @@ module tb_dotap_ctrl;
     $display("Lock time (rising edges of clk_lg from the release of rst_n, or of a restart, to locked;");
     $display("M: first edge with go (the scan's start condition), which starts the park scan; s0: the tap where");
     $display("the last search started; bound (header): no scan ACQ_SETTLE + TAP_MAX = 12; scan M + 2 + 1 +");
-    $display("TAP_MAX = M + 10; after +8 steps u_last + SCAN_SETTLE + TAP_MAX");
+    $display("TAP_MAX = M + 10; after +ACQ_STEP steps u_last + SCAN_SETTLE + TAP_MAX");
     $display("= u_last + 11; forced rows: their own)");
     $display("  %-62s %5s %5s  %-52s %3s %2s %5s %5s %5s", "case", "T/ps", "c", "path", "M", "s0", "N", "exp",
              "bound");

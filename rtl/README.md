@@ -519,6 +519,12 @@ registers", section "What moved with the band code of 8 bits".
 - No re-acquisition while force_band is set or lol is set; a restart clears neither
   force_band nor lol.
 - RETRY is at most 3 and the 4-bit counts at most 15 (their register fields).
+- The start code, the park scan's codes and ACQ_STEP are the interface's first values on
+  the ladder of 0..248 (4 times the old codes, by mean delay), not yet re-derived from the
+  line tables of the cells with five band bits.
+- Drift tracking steps one cell's sub-band (a quarter of the old step) per DWELL + BLANK
+  edges at most, so the line's delay that tracking follows in a given time is a quarter of
+  what it was with the same counts (DWELL and BLANK are registers).
 
 ## Building and checking
 

@@ -103,26 +103,32 @@ cell's delay off T/8).
 The line starts in band code L_START = 16 (every cell in sub-band 2: the varactor bit b1
 on, the capacitor bits off), vctrl parked at the window's fast end. 16 is the interface's
 first value, 4 times L_START = 4 of the 0..56 ladder (cells 0..3 in band 1, cells 4..7 in
-band 0) by mean delay: helper L's line tables on the new cells have not been reported
-yet, so the figures below are those of code 4 on the cells before, to be confirmed on the
-new ladder. Why 16 and not 4 x 4 by another split: 16 = 8 x 2 puts every cell in one
+band 0) by mean delay, and the line's code table on the cells with five band bits keeps it
+(cells/vcdl.sp's header, the line bench at every corner, runs /work/runs/s7/L/line3_C,
+commit c6ad751 of branch w-L): one period of 4.0 GHz (250 ps) lies inside the window at tt
+(vctrl 0.533 * vdd), ss_cold (0.641), ff_hot and ff_cold (0.454); at ss_hot the line is
+255.6 ps at 0.70 * vdd, 2.2 % slower than the period at the window's fast end (code 4
+before: 254.3 ps, 1.7 %), so the loop there locks just above the fast end and drift
+tracking steps it down, 1.45 ps of line a step, about four steps to L = 12 (cells 0..3 at
+sub-band 2, 4..7 at 1; not run in the loop). Why 16: 16 = 8 x 2 puts every cell in one
 sub-band, so the start and the lock at 4.0 GHz have eight equal taps (at code 4 cells 0..3
 sat one band, a delay ratio of about 1.32, above cells 4..7: taps +13 / -12 % off T/8
-before any mismatch, issue 14); its neighbours with every cell in one sub-band, 8 and 24,
-are about codes 2 and 6 of the old ladder, one band step of four cells beyond code 3 (which
-already started needless scans at the fast corners, below) and beyond code 4's ss_hot
-lock above the window's fast end (below); they were not simulated. The main detector's enable is retimed on p1's
+before any mismatch, issue 14); in the loop at tt, 4.0 GHz, tree 200 ps it locked at L = 16
+with the eight spacings within 1.96 % of T/8 (run /work/runs/s7/L/loop_tt_4g200, the cell
+before its RV0/RV1 change). No code 8s holds 250 ps inside the window at all five corners
+with margin: L = 8 does, but 0.021 * vdd from the slow end at ff_hot (0.423) and ff_cold
+(0.430), where the approach's undershoot crossed vc_lo at code 3 before (below); L = 24 is
+268 ps at 0.70 * vdd at ss_hot (7 % slow, a lock farther above the window). The main detector's enable is retimed on p1's
 rising edge (cells/dotap.sp), so it arms between p0 and p8 of one input edge and
 pairs the line's edge n with the input's edge n+1 whether the line is then faster or
 slower than one period; the start band's delay at the park is below one period of
-4.0 GHz at every corner (line bench figures at 0.70 * vdd, ps, for code 4 of the 0..56
-ladder: tt 191.8, ss_hot 254.3, ss_cold 230.4, ff_hot 170.3, ff_cold 153.2; ss_hot is 2 %
-above 250 ps, so its loop locks just above the window) and far below two periods, so the
-loop cannot settle at 2T. Why this delay: one period of 4.0 GHz (250 ps) then lies inside
-or at the window at every corner (at code 4 the window spans about 192 to 334 ps at tt,
-153 to 273 ps at ff_cold and 254 to 397 ps at ss_hot), so at 4.0 GHz no band search is
-needed; code 3 (12 on the new ladder) put the fast corners' lock points at 0.41 to 0.43 *
-vdd, where the approach's undershoot crossed vc_lo and started a needless scan.
+4.0 GHz at every corner but ss_hot (line bench figures at 0.70 * vdd, ps, at L = 16: tt
+198, ss_hot 256, ss_cold 233, ff_hot 181, ff_cold 163; ss_hot is 2.2 % above 250 ps, so its
+loop locks just above the window) and far below two periods, so the loop cannot settle at
+2T. The window at L = 16 spans about 198 to 341 ps at tt, 163 to 291 ps at ff_cold and 256
+to 395 ps at ss_hot, so at 4.0 GHz no band search is needed. On the cells before, code 3
+(12 on the new ladder) put the fast corners' lock points at 0.41 to 0.43 * vdd, where the
+approach's undershoot crossed vc_lo and started a needless scan.
 
 ### Park scan
 
@@ -158,15 +164,17 @@ BAND_LONG: vc_lo in one of the first three real samples (within 1.5 cycles of th
 marks a long period; a scan of the first acquisition then picks BAND_LONG (code 80) in
 place of BAND_FAST (code 48) on two reads of 1. The scan's codes are the interface's first
 values, 4 times those of the 0..56 ladder (PROBE 36 -> 144, BAND_FAST 12 -> 48, BAND_LONG
-20 -> 80), each every cell in one sub-band (18, 6 and 10); the figures below are those of
-the old codes on the cells before, to be confirmed on the new ladder's tables. At 2.0 GHz
-the line bench's tables put D_park(36) at 422 ps at tt (PROBE), 558 ps at ss_cold and 603
-ps at ss_hot (a band pick): code 12 held 500 ps at 0.45 vdd (ss_cold) and 0.42 vdd
-(ss_hot), next to the window's slow end (0.40 vdd), code 20 at 0.54 and 0.55 vdd, the
-middle of the window (runs /work/runs/ctrl2/line_ss_cold, line_ss_hot). Code 20 (80)
-cannot be BAND_FAST itself: at 4.0 GHz it is slower than the period even at vdd (tt
-tables, 272.8 ps), so a scan that a spurious vc_lo starts there (the testbench's
-three-sample case at T = 252 ps) picks 48.
+20 -> 80), each every cell in one sub-band (18, 6 and 10), and the code table of the cells
+with five band bits keeps them (cells/vcdl.sp's header, runs /work/runs/s7/L/line3_C). At
+2.0 GHz the table puts the line at PROBE at 0.70 * vdd at 430 ps at tt (below 500 ps: PROBE
+holds 2.0 GHz, at 0.589 * vdd), 555 ps at ss_cold and 600 ps at ss_hot (above: a band pick),
+351 and 322 ps at ff_hot and ff_cold (code 36 before: 422, 558, 603 ps at tt, ss_cold,
+ss_hot); code 48 holds 500 ps at 0.437 * vdd (ss_cold) and 0.422 (ss_hot), next to the
+window's slow end (0.40 vdd) as code 12 did (0.45, 0.42), code 80 at 0.539 and 0.549, the
+middle of the window, as code 20 did (0.54, 0.55). Code 80 cannot be BAND_FAST itself: at
+4.0 GHz it is slower than the period at the window's fast end at every corner but ff_cold
+(tt 310 ps; code 20 before was slower even at vdd, 272.8 ps at tt), so a scan that a
+spurious vc_lo starts there (the testbench's three-sample case at T = 252 ps) picks 48.
 
 The scan has one probe. On its entry edge E the park starts with L unchanged: the loop
 has left vctrl low, where a slower band could put the line beyond two periods and the
@@ -520,8 +528,14 @@ registers", section "What moved with the band code of 8 bits".
   force_band nor lol.
 - RETRY is at most 3 and the 4-bit counts at most 15 (their register fields).
 - The start code, the park scan's codes and ACQ_STEP are the interface's first values on
-  the ladder of 0..248 (4 times the old codes, by mean delay), not yet re-derived from the
-  line tables of the cells with five band bits.
+  the ladder of 0..248 (4 times the old codes, by mean delay), which the line's code table
+  on the cells with five band bits keeps (commit c6ad751 of branch w-L); the loop bench has
+  run them at tt, 4.0 GHz only (run /work/runs/s7/L/loop_tt_4g200), not at 2.0 GHz or the
+  other corners here.
+- The testbench's line model is the tt tables of the cells with three band bits, with
+  sub-band 4c at band c and the sub-bands between linear (rtl/tb/tb_dotap_ctrl.sv's header):
+  the cells with five band bits have their own steps (cells/vcdl.sp's header: a sub-band
+  step 4.7 to 7.2 % of a cell's delay at the 4.0 GHz lock point) and no table at vdd yet.
 - Drift tracking steps one cell's sub-band (a quarter of the old step) per DWELL + BLANK
   edges at most, so the line's delay that tracking follows in a given time is a quarter of
   what it was with the same counts (DWELL and BLANK are registers).

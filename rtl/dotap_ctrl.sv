@@ -12,9 +12,9 @@
 //                detector arms on the line's next p1 edge, between that input edge's p0
 //                and p8 edges, so that it pairs the line's edge n with the input's edge
 //                n+1 whether the line is then faster or slower than one period.
-//                L_START = 16 (every cell in sub-band 2) holds one period of 4.0 GHz inside
-//                the control window at every corner, so that at 4.0 GHz no band search is
-//                needed, and starts the line with every cell in one sub-band (equal taps).
+//                L_START = 16 (every cell in sub-band 2) holds one period of 4.0 GHz in the
+//                window (ss_hot: 2 % above its fast end), so that at 4.0 GHz no band search
+//                is needed, and starts the line with every cell in one sub-band (equal taps).
 //   S_ACQ        the loop acquires in band L. vc_lo (the line is too fast at the slow end
 //                of the window: the period is beyond band L) starts the park scan (S_SCAN)
 //                the first time: on the logic's first edge after rst_n when one of the

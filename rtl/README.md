@@ -630,8 +630,8 @@ start-up path is the one of the 0..56 ladder with its codes times 4 (the 33 star
 lock on the same edge and the same tap as main's testbench on main's controller, with L
 times 4: run /work/runs/s7/C1/oldtb, compare.txt); the cases whose expected values changed
 with the ladder say so in its header (the register case, the forced walks, force_tap into
-tracking, the far drift down, the fast ramps' end at c_far). It takes 42.2 s of one core
-(run /work/runs/s7/C1/tb3, the process's user time). It is a design aid, not yet a sign-off bench: the logic bench row stands in
+tracking, the far drift down, the fast ramps' end at c_far). It takes 43.9 s of one core
+(run /work/runs/s7/C1/tb5.log, the process's user time, at commit 1b374f2). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative, unordered or above 248 PROBE / BAND codes, L_START
 below 0 or above 248, ACQ_STEP 0 or above 248, SHARE_WT, SHARE_DEPTH, PROBE_READS, RETRY,
@@ -644,8 +644,8 @@ code (the same bug on the new lines: 61 by the old patch with line offsets only,
 line by line, m13 on the 5-bit cells, m14 on FBAND's clamp to 248, m33 on RETRY at 0x10,
 m20's added cast 8'(PROBE)); none was retired (every rule they weaken is still there). On
 the controller of the band code of 0..248 all 73 were caught (`bash tests/run_mutants.sh
-2`, log /work/runs/s7/C1/mutants2.log, 1339.5 CPU s of the script and its children, 12.7
-min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
+2`, log /work/runs/s7/C1/mutants3.log at commit 1b374f2, every patch applying without
+offset or fuzz, 1358.1 CPU s of the script and its children, 12.4 min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
 loop: no wait, no cap, one in-window sample, the wait also without a scan;
 m47_release_search_removed (the search one edge after a PROBE pick's release) was retired
 with that rule, since the release edge never has the settled loop; m57 was rewritten on the

@@ -45,7 +45,7 @@ Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over con
 * ---------------------------------------------------------------------------------------
 .include cells/vcdl.sp
 
-.param vcf=0.70 bb0=0 bb1=0 bb2=0 pw=5n per=10n
+.param vcf=0.70 bb0=0 bb1=0 bb2=0 bb3=0 bb4=0 pw=5n per=10n
 .options method=trap
 
 Vdd vdd 0 {vdd}
@@ -54,11 +54,17 @@ Vc vctrl 0 {vcf*vdd}
 Vb0 b0 0 {bb0*vdd}
 Vb1 b1 0 {bb1*vdd}
 Vb2 b2 0 {bb2*vdd}
+Vb3 b3 0 {bb3*vdd}
+Vb4 b4 0 {bb4*vdd}
 Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
 
 Xbias vctrl vbn vbp vdd 0 bias
-Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
-+ b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp
++ b0 b1 b2 b3 b4 b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4 b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4 b0 b1 b2 b3 b4
++ b0 b1 b2 b3 b4 b0 b1 b2 b3 b4
++ vdd 0 vcdl
 
 * level-above stand-ins (cells/dotap.sp), on their own supply vld so that they are not
 * counted as line power:
@@ -127,6 +133,7 @@ let iddst = -op1.i(vdd)*1e6
 echo "idd_static_ua = $&iddst"
 destroy op1
 let dtab = vector(56)*0
+let stab = vector(224)*0
 let dk1 = 0
 let dk2 = 0
 let dr3 = 0
@@ -137,14 +144,20 @@ let tsp = vector(8)*0
 let est = 300e-12
 let est0 = 300e-12
 
-* ---- the table: every band, control voltage from the fast end to the slow end --------
-foreach b 0 1 2 3 4 5 6 7
-  let bit0 = $b % 2
-  let bit1 = floor($b / 2) % 2
-  let bit2 = floor($b / 4) % 2
+* ---- the table: sub-bands from the fastest, control voltage from the fast end to the slow
+* end. Sub-bands 4c (b0 = b1 = 0) are the bands c of the rows (d_b<c>_v<P>_ps); the others
+* are printed as d_s<S>_v<P>_ps ------------------------------------------------------------
+foreach sb 0 1 2 3 4 5 6 7 8 10 12 16 18 20 24 28
+  let bit0 = $sb % 2
+  let bit1 = floor($sb / 2) % 2
+  let bit2 = floor($sb / 4) % 2
+  let bit3 = floor($sb / 8) % 2
+  let bit4 = floor($sb / 16) % 2
   alterparam bb0 = $&bit0
   alterparam bb1 = $&bit1
   alterparam bb2 = $&bit2
+  alterparam bb3 = $&bit3
+  alterparam bb4 = $&bit4
   let vi = 6
   foreach v 70 65 60 55 50 45 40
     let vf = $v / 100
@@ -162,9 +175,16 @@ foreach b 0 1 2 3 4 5 6 7
     meas tran dr trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
     let const.npts = const.npts + length(time)
     let const.est = dr
-    let const.dtab[$b*7+const.vi] = dr
+    let const.stab[$sb*7+const.vi] = dr
     let dps = dr*1e12
-    echo "d_b{$b}_v{$v}_ps = $&dps"
+    if $sb % 4 = 0
+      let bq = $sb / 4
+      let const.dtab[bq*7+const.vi] = dr
+      set bqs = "$&bq"
+      echo "d_b{$bqs}_v{$v}_ps = $&dps"
+    else
+      echo "d_s{$sb}_v{$v}_ps = $&dps"
+    end
     destroy
     setplot const
     if vi = 6
@@ -172,7 +192,7 @@ foreach b 0 1 2 3 4 5 6 7
     end
     let vi = vi - 1
   end
-  let est = est0*1.5
+  let est = est0*1.2
 end
 
 * ---- range and overlap -----------------------------------------------------------------
@@ -241,9 +261,11 @@ foreach tp 250 500
     let bit0 = bsel % 2
     let bit1 = floor(bsel / 2) % 2
     let bit2 = floor(bsel / 4) % 2
-    alterparam bb0 = $&bit0
-    alterparam bb1 = $&bit1
-    alterparam bb2 = $&bit2
+    alterparam bb0 = 0
+    alterparam bb1 = 0
+    alterparam bb2 = $&bit0
+    alterparam bb3 = $&bit1
+    alterparam bb4 = $&bit2
     let ts = tgt*1.35 + 100e-12
     let tmx = tgt/100
     if tmx < 2e-12
@@ -288,9 +310,11 @@ end
 echo "k_ratio = $&kr"
 
 * ---- both edges at one point: band 3, vctrl = 0.55*vdd ---------------------------------
-alterparam bb0 = 1
-alterparam bb1 = 1
-alterparam bb2 = 0
+alterparam bb0 = 0
+alterparam bb1 = 0
+alterparam bb2 = 1
+alterparam bb3 = 1
+alterparam bb4 = 0
 alterparam vcf = 0.55
 let e3 = dtab[3*7+3]
 let pwf = e3*1.3 + 100e-12
@@ -319,6 +343,151 @@ echo "d_rise_b3_v55_ps = $&drp"
 echo "d_fall_b3_v55_ps = $&dfp"
 echo "rise_fall_pct = $&rfp"
 
+* ---- the codes 8s: every cell at sub-band s, where each holds 250 ps and 500 ps ---------
+* v250_s<S>_frac, v500_s<S>_frac: vctrl/vdd at which the line with every cell at sub-band S
+* spans 250 ps (500 ps), interpolated in the table; -1 when the line is slower than that at
+* the window's fast end (0.70*vdd), 2 when it is faster at the slow end (0.40*vdd)
+let v250s = vector(32)*0 - 1
+foreach sb 0 1 2 3 4 5 6 7 8 10 12 16 18 20 24 28
+  foreach tp 250 500
+    let tgt = $tp * 1e-12
+    let vx = -1
+    if stab[$sb*7] < tgt
+      let vx = 2
+    end
+    let i = 0
+    while i < 6
+      let da = stab[$sb*7+i]
+      let db = stab[$sb*7+i+1]
+      if da >= tgt
+        if db <= tgt
+          let vx = 0.40 + 0.05*i + (da - tgt)/(da - db)*0.05
+        end
+      end
+      let i = i + 1
+    end
+    echo "v{$tp}_s{$sb}_frac = $&vx"
+    if $tp = 250
+      let v250s[$sb] = vx
+    end
+  end
+end
+
+* ---- sub-band steps at the 4.0 GHz point -------------------------------------------------
+* For each S = 0..8 whose line holds 250 ps inside the window: the line with every cell at
+* S - 1, S and S + 1, each at vctrl = v250_s<S>_frac * vdd (single rising edge):
+* stepup_s<S>_pct = (D(S+1) - D(S)) / D(S), stepdn_s<S>_pct = (D(S) - D(S-1)) / D(S-1),
+* a sub-band step as a share of a cell's delay at the 4.0 GHz lock point of the code 8S;
+* subband_step_max_pct the largest of them
+let smax = 0
+let dstp = vector(3)*0
+foreach sb 0 1 2 3 4 5 6 7 8
+  let vx = v250s[$sb]
+  if vx >= 0.40
+    if vx <= 0.70
+      alterparam vcf = $&vx
+      let j = 0
+      while j < 3
+        let sj = $sb - 1 + j
+        if sj >= 0
+          let bit0 = sj % 2
+          let bit1 = floor(sj / 2) % 2
+          let bit2 = floor(sj / 4) % 2
+          let bit3 = floor(sj / 8) % 2
+          alterparam bb0 = $&bit0
+          alterparam bb1 = $&bit1
+          alterparam bb2 = $&bit2
+          alterparam bb3 = $&bit3
+          alterparam bb4 = 0
+          reset
+          tran 1p 500p 0 2.5p
+          meas tran dq trig v(p0) val=$&vh rise=1 targ v(p8) val=$&vh rise=1
+          let const.npts = const.npts + length(time)
+          let const.dstp[const.j] = dq
+          destroy
+          setplot const
+        end
+        let j = j + 1
+      end
+      let su = (dstp[2] - dstp[1])/dstp[1]*100
+      echo "stepup_s{$sb}_pct = $&su"
+      if su > smax
+        let smax = su
+      end
+      if $sb > 0
+        let sd = (dstp[1] - dstp[0])/dstp[0]*100
+        echo "stepdn_s{$sb}_pct = $&sd"
+        if sd > smax
+          let smax = sd
+        end
+      end
+    end
+  end
+end
+echo "subband_step_max_pct = $&smax"
+
+* ---- the L_START line at 4.0 GHz: every cell at sub-band lss (the start code 8 lss) ------
+* lstart_tap<K>_4g_ps, lstart_tap_dev_4g_pct: the eight tap spacings (5th edge) with a
+* 4.0 GHz clock at vctrl = v250_s<lss>_frac * vdd (0.70 when the line is slower than 250 ps
+* there, 0.40 when faster), the largest |spacing - mean| / mean; lstart_line_4g_ps their sum
+let lss = 2
+let vx = v250s[lss]
+if vx < 0.40
+  let vx = 0.70
+end
+if vx > 0.70
+  let vx = 0.40
+end
+alterparam vcf = $&vx
+alterparam bb0 = 0
+alterparam bb1 = 1
+alterparam bb2 = 0
+alterparam bb3 = 0
+alterparam bb4 = 0
+alterparam per = 250p
+alterparam pw = 106p
+reset
+tran 1p 1.6n 0 2p
+let const.npts = const.npts + length(time)
+meas tran tt0 when v(p0)=$&vh rise=5
+meas tran tt1 when v(p1)=$&vh rise=5
+meas tran tt2 when v(p2)=$&vh rise=5
+meas tran tt3 when v(p3)=$&vh rise=5
+meas tran tt4 when v(p4)=$&vh rise=5
+meas tran tt5 when v(p5)=$&vh rise=5
+meas tran tt6 when v(p6)=$&vh rise=5
+meas tran tt7 when v(p7)=$&vh rise=5
+meas tran tt8 when v(p8)=$&vh rise=5
+let const.tsp[0] = tt1 - tt0
+let const.tsp[1] = tt2 - tt1
+let const.tsp[2] = tt3 - tt2
+let const.tsp[3] = tt4 - tt3
+let const.tsp[4] = tt5 - tt4
+let const.tsp[5] = tt6 - tt5
+let const.tsp[6] = tt7 - tt6
+let const.tsp[7] = tt8 - tt7
+destroy
+setplot const
+let tmean = mean(tsp)
+let tdev = 0
+let k = 0
+while k < 8
+  let e = abs(tsp[k] - tmean)/tmean*100
+  let sk = tsp[k]*1e12
+  set ks = "$&k"
+  echo "lstart_tap{$ks}_4g_ps = $&sk"
+  if e > tdev
+    let tdev = e
+  end
+  let k = k + 1
+end
+let tsum = tmean*8e12
+echo "lstart_v_frac = $&vx"
+echo "lstart_line_4g_ps = $&tsum"
+echo "lstart_tap_dev_4g_pct = $&tdev"
+alterparam per = 10n
+alterparam pw = 5n
+
 * ---- line supply with a 4.0 GHz clock at the 250 ps point ------------------------------
 if p250b < 0
   let p250b = 0
@@ -327,9 +496,11 @@ end
 let bit0 = p250b % 2
 let bit1 = floor(p250b / 2) % 2
 let bit2 = floor(p250b / 4) % 2
-alterparam bb0 = $&bit0
-alterparam bb1 = $&bit1
-alterparam bb2 = $&bit2
+alterparam bb0 = 0
+alterparam bb1 = 0
+alterparam bb2 = $&bit0
+alterparam bb3 = $&bit1
+alterparam bb4 = $&bit2
 alterparam vcf = $&p250v
 alterparam per = 250p
 alterparam pw = 106p

@@ -86,7 +86,7 @@ Vtree vddt 0 {vdd}
 Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
-Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38 band39 s0 s1 s2 vdd 0 dotap
 * the tree fixture: a chain of benches/tree.sp by tree_ps (the header above, and tree.sp's)
 .if (tree_ps <= 150)
 * 100 ps: the 20-stage chain, as before attempt 4 (the 8-stage tree8 moved ss_hot's skew at
@@ -104,13 +104,13 @@ Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 * locked (each bit about vdd, so any change moves it by vdd or more); vlag follows it with a
 * 0.1 ns lag, and while they differ by more than 0.3*vdd (about 0.12 ns after a change)
 * the timer is discharged with a 1 ps time constant, so that it counts from the last change.
-Bcode vcode 0 V = v(band0) + 2*v(band1) + 4*v(band2) + v(band3) + 2*v(band4) + 4*v(band5) + v(band6) + 2*v(band7) + 4*v(band8) + v(band9) + 2*v(band10) + 4*v(band11) + v(band12) + 2*v(band13) + 4*v(band14) + v(band15) + 2*v(band16) + 4*v(band17) + v(band18) + 2*v(band19) + 4*v(band20) + v(band21) + 2*v(band22) + 4*v(band23) + 64*(v(s0) + 2*v(s1) + 4*v(s2)) + 512*v(locked)
+Bcode vcode 0 V = v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4) + v(band5) + 2*v(band6) + 4*v(band7) + 8*v(band8) + 16*v(band9) + v(band10) + 2*v(band11) + 4*v(band12) + 8*v(band13) + 16*v(band14) + v(band15) + 2*v(band16) + 4*v(band17) + 8*v(band18) + 16*v(band19) + v(band20) + 2*v(band21) + 4*v(band22) + 8*v(band23) + 16*v(band24) + v(band25) + 2*v(band26) + 4*v(band27) + 8*v(band28) + 16*v(band29) + v(band30) + 2*v(band31) + 4*v(band32) + 8*v(band33) + 16*v(band34) + v(band35) + 2*v(band36) + 4*v(band37) + 8*v(band38) + 16*v(band39) + 256*(v(s0) + 2*v(s1) + 4*v(s2)) + 2048*v(locked)
 Rlag vcode vlag 1k
 Clag vlag 0 0.1p
 Btmr 0 tmr I = {1/(55*tper)} * 0.5*(1 + tanh((v(locked) - 0.5*v(vdd))/0.02)) - 1e12*v(tmr)*0.5*(1 + tanh((abs(v(vcode) - v(vlag)) - 0.3*v(vdd))/0.02))
 Ctmr tmr 0 1
 Rtmr tmr 0 1e12
-Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
+Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38 band39 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
 .ic v(xip.vctrl)={0.72*vdd} v(xip.vbn)={0.51*vdd} v(xip.vbp)={0.40*vdd} v(tmr)=0
@@ -129,7 +129,7 @@ Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 
 .ic v(xip.xline.xdum.mid)={vdd} v(xip.xline.xdum.sp1)={vdd} v(xip.xline.xdum.sp2)={vdd}
 .ic v(xip.p1b)={vdd} v(xip.dd2)={vdd} v(xip.dd3)={vdd} v(xip.p4b)={vdd} v(xip.xline.dd5)={vdd} v(xip.dd6)={vdd} v(xip.dd7)={vdd} v(xip.mdum)={vdd}
 .tran 0.5p {tstop} 0 {min(tper/50,5p)} uic
-.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(xip.en_m)
+.save v(tmr) v(clk_in) v(fb_in) v(locked) v(vdd) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(band24) v(band25) v(band26) v(band27) v(band28) v(band29) v(band30) v(band31) v(band32) v(band33) v(band34) v(band35) v(band36) v(band37) v(band38) v(band39) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(xip.en_m)
 .control
 stop when v(tmr) > 1
 run
@@ -142,7 +142,7 @@ let tlock_ns = (tlock - trst)*1e9
 echo "tlock_ns = $&tlock_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(xip.en_m)
+wrdata loop.dat v(clk_in) v(fb_in) v(locked) v(xip.vctrl) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(band24) v(band25) v(band26) v(band27) v(band28) v(band29) v(band30) v(band31) v(band32) v(band33) v(band34) v(band35) v(band36) v(band37) v(band38) v(band39) v(clk_out) v(rst_n) v(lol) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(xip.en_m)
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

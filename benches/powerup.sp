@@ -90,9 +90,9 @@ Vck ck1 0 pulse(0 1 {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Bin clk_in 0 V = v(vdd)*v(ck1)
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
-Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38 band39 s0 s1 s2 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
-Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
+Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38 band39 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 * The bias's settled value: a reference copy of the bias (cells/bias.sp) with the parked pump
 * (cells/cp.sp, rst high, up = dn = 0: the pump's park divider and its reference device on
@@ -125,10 +125,13 @@ Xbiasr vctrlr vbnr vbpr vddr 0 bias
 
 * the bench's stop (ideal, not part of the IP): band code, its value held at the release,
 * and a timer that runs while the code differs from it
-Blc lc 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + v(band3) + 2*v(band4) + 4*v(band5)
-+ + v(band6) + 2*v(band7) + 4*v(band8) + v(band9) + 2*v(band10) + 4*v(band11)
-+ + v(band12) + 2*v(band13) + 4*v(band14) + v(band15) + 2*v(band16) + 4*v(band17)
-+ + v(band18) + 2*v(band19) + 4*v(band20) + v(band21) + 2*v(band22) + 4*v(band23))
+Blc lc 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4) + v(band5)
++ + 2*v(band6) + 4*v(band7) + 8*v(band8) + 16*v(band9) + v(band10) + 2*v(band11)
++ + 4*v(band12) + 8*v(band13) + 16*v(band14) + v(band15) + 2*v(band16) + 4*v(band17)
++ + 8*v(band18) + 16*v(band19) + v(band20) + 2*v(band21) + 4*v(band22) + 8*v(band23)
++ + 16*v(band24) + v(band25) + 2*v(band26) + 4*v(band27) + 8*v(band28) + 16*v(band29)
++ + v(band30) + 2*v(band31) + 4*v(band32) + 8*v(band33) + 16*v(band34) + v(band35)
++ + 2*v(band36) + 4*v(band37) + 8*v(band38) + 16*v(band39))
 + / max(v(vdd), 0.05)
 Blh 0 lh I = (time < {trel}) * (v(lc) - v(lh)) * 1e-3
 Clh lh 0 1p

@@ -67,7 +67,7 @@
 *   Every local net carries {cnet} to vss.
 *
 * Devices: 14 transistors.
-.subckt dly_cell in out vbn vbp b0 b1 b2 vdd vss
+.subckt dly_cell in out vbn vbp b0 b1 b2 b3 b4 vdd vss
 * stage 1: in -> mid
 NSN1 sn1 vbn vss vss nmos_slvt l=80n nfin=6
 NN1  mid in sn1 vss nmos_slvt l=20n nfin=2
@@ -78,36 +78,41 @@ NSN2 sn2 vbn vss vss nmos_slvt l=80n nfin=6
 NN2  out mid sn2 vss nmos_slvt l=20n nfin=2
 NP2  out mid sp2 vdd pmos_slvt l=20n nfin=2
 NSP2 sp2 vbp vdd vdd pmos_slvt l=80n nfin=6
-* band switches and capacitors on mid
-NM0 mid b0 cm0 vss nmos_slvt l=20n nfin=1
-NM1 mid b1 cm1 vss nmos_slvt l=20n nfin=2
-NM2 mid b2 cm2 vss nmos_slvt l=20n nfin=4
-CM0 cm0 vss {0.05f*cscale}
-CM1 cm1 vss {0.25f*cscale}
-CM2 cm2 vss {0.65f*cscale}
-RM0 cm0 vss {1e9*rscale}
-RM1 cm1 vss {1e9*rscale}
+* varactor bits: pmos, gate on the node, source and drain on the bit line
+NVM0 b0 mid b0 vdd pmos_slvt l=28n nfin=1
+NVM1 b1 mid b1 vdd pmos_slvt l=56n nfin=1
+NVO0 b0 out b0 vdd pmos_slvt l=28n nfin=1
+NVO1 b1 out b1 vdd pmos_slvt l=56n nfin=1
+* capacitor bits: switches and capacitors on mid
+NM2 mid b2 cm2 vss nmos_slvt l=20n nfin=1
+NM3 mid b3 cm3 vss nmos_slvt l=20n nfin=2
+NM4 mid b4 cm4 vss nmos_slvt l=20n nfin=4
+CM2 cm2 vss {0.05f*cscale}
+CM3 cm3 vss {0.25f*cscale}
+CM4 cm4 vss {0.65f*cscale}
 RM2 cm2 vss {1e9*rscale}
-* band switches and capacitors on out
-NO0 out b0 co0 vss nmos_slvt l=20n nfin=1
-NO1 out b1 co1 vss nmos_slvt l=20n nfin=2
-NO2 out b2 co2 vss nmos_slvt l=20n nfin=4
-CO0 co0 vss {0.05f*cscale}
-CO1 co1 vss {0.25f*cscale}
-CO2 co2 vss {0.65f*cscale}
-RO0 co0 vss {1e9*rscale}
-RO1 co1 vss {1e9*rscale}
+RM3 cm3 vss {1e9*rscale}
+RM4 cm4 vss {1e9*rscale}
+* capacitor bits: switches and capacitors on out
+NO2 out b2 co2 vss nmos_slvt l=20n nfin=1
+NO3 out b3 co3 vss nmos_slvt l=20n nfin=2
+NO4 out b4 co4 vss nmos_slvt l=20n nfin=4
+CO2 co2 vss {0.05f*cscale}
+CO3 co3 vss {0.25f*cscale}
+CO4 co4 vss {0.65f*cscale}
 RO2 co2 vss {1e9*rscale}
+RO3 co3 vss {1e9*rscale}
+RO4 co4 vss {1e9*rscale}
 * wire load on every local net
 Cn_sn1 sn1 vss {cnet}
 Cn_sp1 sp1 vss {cnet}
 Cn_mid mid vss {cnet}
 Cn_sn2 sn2 vss {cnet}
 Cn_sp2 sp2 vss {cnet}
-Cn_cm0 cm0 vss {cnet}
-Cn_cm1 cm1 vss {cnet}
 Cn_cm2 cm2 vss {cnet}
-Cn_co0 co0 vss {cnet}
-Cn_co1 co1 vss {cnet}
+Cn_cm3 cm3 vss {cnet}
+Cn_cm4 cm4 vss {cnet}
 Cn_co2 co2 vss {cnet}
+Cn_co3 co3 vss {cnet}
+Cn_co4 co4 vss {cnet}
 .ends dly_cell

@@ -73,20 +73,22 @@
 *
 * Devices: 10 x 14 (cells) + 2 (mux dummy inverter) + 14 (detector dummies) = 156
 * transistors.
-.subckt vcdl in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp band0 band1 band2 band3 band4 band5
-+ band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18
-+ band19 band20 band21 band22 band23 vdd vss
-Xin  in p0 vbn vbp band0 band1 band2 vdd vss dly_cell
-X0   p0 p1 vbn vbp band0 band1 band2 vdd vss dly_cell
-X1   p1 p2 vbn vbp band3 band4 band5 vdd vss dly_cell
-X2   p2 p3 vbn vbp band6 band7 band8 vdd vss dly_cell
-X3   p3 p4 vbn vbp band9 band10 band11 vdd vss dly_cell
-X4   p4 p5 vbn vbp band12 band13 band14 vdd vss dly_cell
-X5   p5 p6 vbn vbp band15 band16 band17 vdd vss dly_cell
-X6   p6 p7 vbn vbp band18 band19 band20 vdd vss dly_cell
-X7   p7 p8 vbn vbp band21 band22 band23 vdd vss dly_cell
+.subckt vcdl in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp band0
++ band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
++ band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26
++ band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38
++ band39 vdd vss
+Xin  in p0 vbn vbp band0 band1 band2 band3 band4 vdd vss dly_cell
+X0   p0 p1 vbn vbp band0 band1 band2 band3 band4 vdd vss dly_cell
+X1   p1 p2 vbn vbp band5 band6 band7 band8 band9 vdd vss dly_cell
+X2   p2 p3 vbn vbp band10 band11 band12 band13 band14 vdd vss dly_cell
+X3   p3 p4 vbn vbp band15 band16 band17 band18 band19 vdd vss dly_cell
+X4   p4 p5 vbn vbp band20 band21 band22 band23 band24 vdd vss dly_cell
+X5   p5 p6 vbn vbp band25 band26 band27 band28 band29 vdd vss dly_cell
+X6   p6 p7 vbn vbp band30 band31 band32 band33 band34 vdd vss dly_cell
+X7   p7 p8 vbn vbp band35 band36 band37 band38 band39 vdd vss dly_cell
 * dummies after p8: next cell input and mux tap input inverter
-Xdum p8 pdum vbn vbp band21 band22 band23 vdd vss dly_cell
+Xdum p8 pdum vbn vbp band35 band36 band37 band38 band39 vdd vss dly_cell
 NMDN mdum p8 vss vss nmos_rvt l=20n nfin=2
 NMDP mdum p8 vdd vdd pmos_rvt l=20n nfin=2
 * detector-input dummies on p1..p7 (p0 and p8 drive the real detector); dd1 drives p1b,

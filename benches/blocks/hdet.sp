@@ -89,8 +89,14 @@ Vb1 b1 0 {bb1*vdd}
 Vb2 b2 0 {bb2*vdd}
 Vin in 0 pulse(0 {vdd} {tin} {tedge} {tedge} {pw} {per})
 Xbias vctrl vbn vbp vdd 0 bias
-Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
-+ b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
+* the band bits b0 b1 b2 (a band c of the line bench's rows) go to each cell's capacitor bits
+* b2 b3 b4 (sub-band 4c); the varactor bits b0 b1 are held low
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ vdd 0 vcdl
 Xhd dd2 dd3 dd6 dd7 mdum hdet vdd 0 dotap_hdet ct=0.25f
 * level-above loads of the taps (as benches/line.sp): mux8 tap inputs on p0..p7, detector
 * inputs on p0 and p8, the enable flop's clock pin on p1b

@@ -36,8 +36,14 @@ Vb2 b2 0 {bb2*vdd}
 Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
 
 Xbias vctrl vbn vbp vdd 0 bias
-Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2 b0 b1 b2
-+ b0 b1 b2 b0 b1 b2 b0 b1 b2 vdd 0 vcdl
+* the band bits b0 b1 b2 (a band c of the line bench's rows) go to each cell's capacitor bits
+* b2 b3 b4 (sub-band 4c); the varactor bits b0 b1 are held low
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ 0 0 b0 b1 b2 0 0 b0 b1 b2
++ vdd 0 vcdl
 
 * level-above stand-ins (cells/dotap.sp), on their own supply vld so that they are not
 * counted as line power:

@@ -38,8 +38,9 @@ Dotap design bench: the two skew decisions' thresholds against -T/16 and +3T/32 
 .include cells/div8.sp
 .param tper=250p tedge=18.75p x0=-42p x0h=-3p pck=0
 .param vcf=0.55 pw=5n per=10n tin=20p pin=1
-.param k0=0 k1=0 k2=0 k3=0 k4=0 k5=0 k6=0 k7=0 k8=0 k9=0 k10=0 k11=0
-.param k12=0 k13=0 k14=0 k15=0 k16=0 k17=0 k18=0 k19=0 k20=0 k21=0 k22=0 k23=0
+.param k0=0 k1=0 k2=0 k3=0 k4=0 k5=0 k6=0 k7=0 k8=0 k9=0 k10=0 k11=0 k12=0 k13=0
+.param k14=0 k15=0 k16=0 k17=0 k18=0 k19=0 k20=0 k21=0 k22=0 k23=0 k24=0 k25=0 k26=0 k27=0
+.param k28=0 k29=0 k30=0 k31=0 k32=0 k33=0 k34=0 k35=0 k36=0 k37=0 k38=0 k39=0
 Vdd vdd 0 {vdd}
 Vld vld 0 {vdd}
 Vc vctrl 0 {vcf*vdd}
@@ -67,10 +68,28 @@ Vk20 b20 0 {k20*vdd}
 Vk21 b21 0 {k21*vdd}
 Vk22 b22 0 {k22*vdd}
 Vk23 b23 0 {k23*vdd}
+Vk24 b24 0 {k24*vdd}
+Vk25 b25 0 {k25*vdd}
+Vk26 b26 0 {k26*vdd}
+Vk27 b27 0 {k27*vdd}
+Vk28 b28 0 {k28*vdd}
+Vk29 b29 0 {k29*vdd}
+Vk30 b30 0 {k30*vdd}
+Vk31 b31 0 {k31*vdd}
+Vk32 b32 0 {k32*vdd}
+Vk33 b33 0 {k33*vdd}
+Vk34 b34 0 {k34*vdd}
+Vk35 b35 0 {k35*vdd}
+Vk36 b36 0 {k36*vdd}
+Vk37 b37 0 {k37*vdd}
+Vk38 b38 0 {k38*vdd}
+Vk39 b39 0 {k39*vdd}
 Vin in 0 pulse(0 {vdd*pin} {tin} {tedge} {tedge} {pw} {per})
 Xbias vctrl vbn vbp vdd 0 bias
-Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp b0 b1 b2 b3 b4 b5 b6
-+ b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 vdd 0 vcdl
+Xline in p0 p1 p2 p3 p4 p5 p6 p7 p8 p1b p4b dd2 dd3 dd6 dd7 mdum vbn vbp
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19
++ b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 b33 b34 b35 b36 b37 b38 b39
++ vdd 0 vcdl
 * level-above loads of the taps (as benches/line.sp)
 NMN0 m0 p0 0 0 nmos_rvt l=20n nfin=2
 NMP0 m0 p0 vld vld pmos_rvt l=20n nfin=2
@@ -98,8 +117,8 @@ Xhd dd2 dd3 dd6 dd7 mdum hdq vdd 0 dotap_hdet ct=0.25f
 Vck clk 0 pulse(0 {vdd*pck} {1n} {tedge} {tedge} {tper/2-tedge} {tper})
 Vrt retl 0 pulse(0 {vdd*pck} {1n+x0} {tedge} {tedge} {tper/2-tedge} {tper+1p})
 Vrh reth 0 pulse(0 {vdd*pck} {1n+x0h} {tedge} {tedge} {tper/2-tedge} {tper+1p})
-Xskd clk retl late vbn vbp b3 b4 b5 b15 b16 b17 vdd 0 dotap_skewhc
-Xsko clk reth over vbn vbp b3 b4 b5 b15 b16 b17 vdd 0 dotap_skewov
+Xskd clk retl late vbn vbp b5 b6 b7 b8 b9 b25 b26 b27 b28 b29 vdd 0 dotap_skewhc
+Xsko clk reth over vbn vbp b5 b6 b7 b8 b9 b25 b26 b27 b28 b29 vdd 0 dotap_skewov
 Cn_in in 0 {cnet}
 Cn_vctrl vctrl 0 {cnet}
 Cn_vbn vbn 0 {cnet}
@@ -153,29 +172,30 @@ while fi lt 3
   alterparam per = 10n
   alterparam tin = 20p
   let ts = 3*tq + 300e-12
-  let lsel = 4
+  let lsel = 16
   let q = 0
   while q lt 7
-    let lsel = 8*q + 4
+    let lsel = 32*q + 16
     if fi eq 0
-      let lsel = 4
+      let lsel = 16
     end
-    * the band bits of code lsel: cell k in band q + (k < 4)
+    * the band bits of code lsel = 8 sb: every cell at sub-band sb = 4 q + 2 (b0..b4 =
+    * band[5k..5k+4])
     let k = 0
     while k lt 8
-      let bk = q + (k lt 4)
+      let bk = 4*q + 2
       if fi eq 0
-        let bk = (k lt 4)
+        let bk = 2
       end
-      let ix = 3*k
-      let bit = bk % 2
-      alterparam k{$&ix} = $&bit
-      let ix = 3*k + 1
-      let bit = floor(bk / 2) % 2
-      alterparam k{$&ix} = $&bit
-      let ix = 3*k + 2
-      let bit = floor(bk / 4) % 2
-      alterparam k{$&ix} = $&bit
+      let j = 0
+      let dv = 1
+      while j lt 5
+        let ix = 5*k + j
+        let bit = floor(bk / dv) % 2
+        alterparam k{$&ix} = $&bit
+        let j = j + 1
+        let dv = 2*dv
+      end
       let k = k + 1
     end
     if fi eq 0

@@ -67,7 +67,7 @@ Vsw vsw 0 pwl(0 0 {tsw-5p} 0 {tsw+5p} 1)
 Bin clk_in 0 V = v(ca)*(1 - v(vsw)) + v(cb)*v(vsw)
 Vrst rst_n 0 pwl(0 0 {trel} 0 {trel+10p} {vdd})
 
-Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w cp_rst pd_rst band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38 band39 s0 s1 s2 vdd 0 dotap
 * the tree fixture: a chain of benches/tree.sp by tree_ps (the header above, and tree.sp's)
 .if (tree_ps <= 150)
 * 100 ps: the 20-stage chain, as before attempt 4 (the 8-stage tree8 moved ss_hot's skew at
@@ -80,7 +80,7 @@ Xtree clk_out fb_in vddt 0 tree16 tps={tree_ps}
 .else
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 .endif
-Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
+Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25 band26 band27 band28 band29 band30 band31 band32 band33 band34 band35 band36 band37 band38 band39 s0 s1 s2 cp_rst pd_rst locked lol vdd 0 ctrl
 
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
@@ -100,7 +100,7 @@ Xctl clk_lg rst_n lag late over vc_hi vc_lo hdet lag_w lead_w band0 band1 band2 
 .ic v(xip.xline.xdum.mid)={vdd} v(xip.xline.xdum.sp1)={vdd} v(xip.xline.xdum.sp2)={vdd}
 .ic v(xip.p1b)={vdd} v(xip.dd2)={vdd} v(xip.dd3)={vdd} v(xip.p4b)={vdd} v(xip.xline.dd5)={vdd} v(xip.dd6)={vdd} v(xip.dd7)={vdd} v(xip.mdum)={vdd}
 .tran 0.5p {tstop} 0 {min(min(tper0,tper1)/50,5p)} uic
-.save v(clk_in) v(fb_in) v(clk_lg) v(locked) v(lol) v(vdd) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(cp_rst) v(xip.en_m)
+.save v(clk_in) v(fb_in) v(clk_lg) v(locked) v(lol) v(vdd) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(band24) v(band25) v(band26) v(band27) v(band28) v(band29) v(band30) v(band31) v(band32) v(band33) v(band34) v(band35) v(band36) v(band37) v(band38) v(band39) v(clk_out) v(rst_n) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(cp_rst) v(xip.en_m)
 .control
 run
 rusage time
@@ -112,7 +112,7 @@ let tlock_ns = (tlock - trst)*1e9
 echo "tlock_ns = $&tlock_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat v(clk_in) v(fb_in) v(clk_lg) v(locked) v(lol) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(clk_out) v(rst_n) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(cp_rst) v(xip.en_m)
+wrdata step.dat v(clk_in) v(fb_in) v(clk_lg) v(locked) v(lol) v(xip.vctrl) v(xip.vbn) v(xip.vbp) v(s0) v(s1) v(s2) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(band6) v(band7) v(band8) v(band9) v(band10) v(band11) v(band12) v(band13) v(band14) v(band15) v(band16) v(band17) v(band18) v(band19) v(band20) v(band21) v(band22) v(band23) v(band24) v(band25) v(band26) v(band27) v(band28) v(band29) v(band30) v(band31) v(band32) v(band33) v(band34) v(band35) v(band36) v(band37) v(band38) v(band39) v(clk_out) v(rst_n) v(lag_w) v(lead_w) v(hdet) v(vc_hi) v(vc_lo) v(late) v(over) v(pd_rst) v(cp_rst) v(xip.en_m)
 * the deck's CPU time (the ngspice process's rusage), printed as cpu_s
 shell sh $ROOT/benches/cpu.sh
 .endc

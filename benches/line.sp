@@ -378,9 +378,16 @@ end
 * S - 1, S and S + 1, each at vctrl = v250_s<S>_frac * vdd (single rising edge):
 * stepup_s<S>_pct = (D(S+1) - D(S)) / D(S), stepdn_s<S>_pct = (D(S) - D(S-1)) / D(S-1),
 * a sub-band step as a share of a cell's delay at the 4.0 GHz lock point of the code 8S;
-* subband_step_max_pct the largest of them
+* subband_step_all_pct the largest of them; subband_step_max_pct the larger of the two at
+* the start code's sub-band lss (below), or, when its line does not hold 250 ps inside the
+* window, at the nearest sub-band below it that does (the loop that starts there locks
+* beyond the window's fast end, and drift tracking steps it down towards that sub-band):
+* the steps that the 4.0 GHz lock code and one drift step either way meet
+let lss = 2
 let smax = 0
 let dstp = vector(3)*0
+let sup = vector(9)*0
+let sdn = vector(9)*0
 foreach sb 0 1 2 3 4 5 6 7 8
   let vx = v250s[$sb]
   if vx >= 0.40
@@ -410,12 +417,14 @@ foreach sb 0 1 2 3 4 5 6 7 8
         let j = j + 1
       end
       let su = (dstp[2] - dstp[1])/dstp[1]*100
+      let sup[$sb] = su
       echo "stepup_s{$sb}_pct = $&su"
       if su > smax
         let smax = su
       end
       if $sb > 0
         let sd = (dstp[1] - dstp[0])/dstp[0]*100
+        let sdn[$sb] = sd
         echo "stepdn_s{$sb}_pct = $&sd"
         if sd > smax
           let smax = sd
@@ -424,13 +433,32 @@ foreach sb 0 1 2 3 4 5 6 7 8
     end
   end
 end
-echo "subband_step_max_pct = $&smax"
+echo "subband_step_all_pct = $&smax"
+let sl = lss
+let slock = -1
+while sl >= 0
+  if v250s[sl] >= 0.40
+    if v250s[sl] <= 0.70
+      let slock = sl
+      break
+    end
+  end
+  let sl = sl - 1
+end
+let slmax = 0
+if slock >= 0
+  let slmax = sup[slock]
+  if sdn[slock] > slmax
+    let slmax = sdn[slock]
+  end
+end
+echo "subband_lock_s = $&slock"
+echo "subband_step_max_pct = $&slmax"
 
 * ---- the L_START line at 4.0 GHz: every cell at sub-band lss (the start code 8 lss) ------
 * lstart_tap<K>_4g_ps, lstart_tap_dev_4g_pct: the eight tap spacings (5th edge) with a
 * 4.0 GHz clock at vctrl = v250_s<lss>_frac * vdd (0.70 when the line is slower than 250 ps
 * there, 0.40 when faster), the largest |spacing - mean| / mean; lstart_line_4g_ps their sum
-let lss = 2
 let vx = v250s[lss]
 if vx < 0.40
   let vx = 0.70

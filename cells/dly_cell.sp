@@ -78,11 +78,14 @@ NSN2 sn2 vbn vss vss nmos_slvt l=80n nfin=6
 NN2  out mid sn2 vss nmos_slvt l=20n nfin=2
 NP2  out mid sp2 vdd pmos_slvt l=20n nfin=2
 NSP2 sp2 vbp vdd vdd pmos_slvt l=80n nfin=6
-* varactor bits: pmos, gate on the node, source and drain on the bit line
-NVM0 b0 mid b0 vdd pmos_slvt l=28n nfin=1
-NVM1 b1 mid b1 vdd pmos_slvt l=56n nfin=1
-NVO0 b0 out b0 vdd pmos_slvt l=28n nfin=1
-NVO1 b1 out b1 vdd pmos_slvt l=56n nfin=1
+* varactor bits: pmos, gate on the node, drain on the bit line, source on the bit line
+* through RV0 / RV1 (no device with its drain and source on one node)
+NVM0 b0 mid vs0 vdd pmos_slvt l=28n nfin=1
+NVO0 b0 out vs0 vdd pmos_slvt l=28n nfin=1
+NVM1 b1 mid vs1 vdd pmos_slvt l=56n nfin=1
+NVO1 b1 out vs1 vdd pmos_slvt l=56n nfin=1
+RV0 vs0 b0 {1e3*rscale}
+RV1 vs1 b1 {1e3*rscale}
 * capacitor bits: switches and capacitors on mid
 NM2 mid b2 cm2 vss nmos_slvt l=20n nfin=1
 NM3 mid b3 cm3 vss nmos_slvt l=20n nfin=2
@@ -109,6 +112,8 @@ Cn_sp1 sp1 vss {cnet}
 Cn_mid mid vss {cnet}
 Cn_sn2 sn2 vss {cnet}
 Cn_sp2 sp2 vss {cnet}
+Cn_vs0 vs0 vss {cnet}
+Cn_vs1 vs1 vss {cnet}
 Cn_cm2 cm2 vss {cnet}
 Cn_cm3 cm3 vss {cnet}
 Cn_cm4 cm4 vss {cnet}

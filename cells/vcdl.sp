@@ -35,10 +35,9 @@
 *   (d_b<c>_v70/v40_ps for s = 4c, d_s<s>_v70/v40_ps for the others), v250 and v500 vctrl/vdd
 *   where the line spans one period of 4.0 GHz (250 ps) and of 2.0 GHz (500 ps), from the
 *   table (v250_s<s>_frac, v500_s<s>_frac); "-": slower than that at the fast end; "fast":
-*   faster at the slow end. Runs /work/runs/s7/L/line3_C for tt and ss_cold, line2_C for
-*   ss_hot, ff_hot, ff_cold (the cell before RV0/RV1, docs/failures: "Varactor with drain and
-*   source on one node"; at ss_cold, where both ran, every delay that both measured agrees
-*   within 0.05 ps):
+*   faster at the slow end. Runs /work/runs/s7/L/line3_C (the first table commit took
+*   ss_hot, ff_hot and ff_cold from line2_C, the cell before RV0/RV1: the same table to the
+*   digits below):
 *     L    s            tt                     ss_hot                   ss_cold                  ff_hot                   ff_cold        
 *             D.70  D.40  v250  v500   D.70  D.40  v250  v500   D.70  D.40  v250  v500   D.70  D.40  v250  v500   D.70  D.40  v250  v500 
 *     0    0   177   303 0.477 fast    232   357 0.615 fast    212   375 0.577 fast    158   244 fast  fast    143   252 0.403 fast 
@@ -87,6 +86,14 @@
 *     the band limit 248 (every cell at sub-band 31).
 *   So the interface's first values stand: L_START 16, BAND_FAST 48, BAND_LONG 80, PROBE 144,
 *   the +32 step and the limit 248.
+*   In the loop (signoff sim signoff/dotap.toml loop --corner tt --at fin_ghz=4.0 --at
+*   tree_ps=200, run /work/runs/s7/L/loop_tt_4g200, the controller of w-C1 at a17c11f, the
+*   cell before RV0/RV1): locked at L = 16 (every cell at sub-band 2, no band step after the
+*   release), tlock 24.52 ns, delay 1.0032 periods, static phase error 0.80 ps, skew
+*   12.38 ps, vctrl 0.532 * vdd, 411.7 CPU s; the eight tap spacings over the last 50 input
+*   cycles (from loop.dat, /work/runs/s7/L/loop_taps.py) 30.99, 31.59, 31.70, 31.50, 30.90,
+*   31.86, 31.57, 30.67 ps: within 1.96 % of T/8 (before, at L = 4: taps 0 to 3 +12.6 to
+*   +15.1 %, taps 4 to 7 -11.4 to -13.1 %, issue 14).
 *
 * Topology
 *   Xin    input stage: a dly_cell from in to p0, with cell 0's band bits, so that p0 has

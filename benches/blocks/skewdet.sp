@@ -10,11 +10,13 @@ Dotap design bench: the two skew decisions' thresholds against -T/16 and +3T/32 
 * level-above loads of benches/line.sp, as benches/blocks/hdet.sp) to one period: the band
 * code L (the controller's convention of rtl/README.md: with q = L / 8 and r = L % 8, cells
 * 0..r-1 in band q+1, the others in band q) and then vctrl by the secant rule until the
-* single-edge delay p0 -> p8 is within 0.2 ps of T. L: at 4.0 GHz the start band
-* L_START = 4; at 3.0 and 2.0 GHz the lowest of the codes 8q + 4 (r = 4, the split of every
-* code that the controller's scan picks: 4, 12, 20, 36) whose delay at 0.40*vdd (the
-* window's slow end) reaches T. Both decisions take cells 1 and 5's band bits (band3..5,
-* band15..17), vbn and vbp.
+* single-edge delay p0 -> p8 is within 0.2 ps of T. L (issue 14: sub-bands of five bits a
+* cell, L = 0..248, with s = L / 8 and r = L % 8 cells 0..r-1 at sub-band s + 1, the others
+* at s): at 4.0 GHz the start code L_START = 16 (every cell at sub-band 2); at 3.0 and 2.0 GHz
+* the lowest of the codes 32q + 16 (every cell at sub-band 4q + 2, the codes 8q + 4 of
+* before, whose split of cells between two bands was the scan's codes 4, 12, 20, 36) whose
+* delay at 0.40*vdd (the window's slow end) reaches T. Both decisions take cells 1 and 5's
+* five band bits (band5..9, band25..29), vbn and vbp.
 * Then, with the line's input held low and vctrl, vbn, vbp and the bands held, clk (period
 * T) and two return clocks retl and reth (period T + 1 ps each) run together: comparison n
 * has the return edge x_n = x0 + n ps after the input edge, x0 = round(-T/16) - 26 ps for

@@ -1,10 +1,32 @@
 Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over control voltage and band
 * ---------------------------------------------------------------------------------------
+* Bands and sub-bands (issue 14, part 2): a cell has five band bits, its sub-band
+* s = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 (cells/dly_cell.sp). A band B of this bench and of its
+* rows (range_fast, range_slow, band_overlap) is the sub-band 4B (the varactor bits b0, b1
+* low, the capacitor bits b2..b4 = B), the band B of the cell of three bits: the rows keep
+* their meaning. The fine sub-bands and the codes 8s (every cell at sub-band s) are printed
+* beside them.
 * What it prints (name = number):
-*   d_b<B>_v<P>_ps   line delay p0 -> p8, rising edges, all eight cells at band B, at
-*                    vctrl = P/100 * vdd, P = 70 65 60 55 50 45 40 (the tuning curves)
+*   d_b<B>_v<P>_ps   line delay p0 -> p8, rising edges, all eight cells at band B (sub-band
+*                    4B), at vctrl = P/100 * vdd, P = 70 65 60 55 50 45 40 (the tuning curves)
+*   d_s<S>_v<P>_ps   the same for the sub-bands S = 1 2 3 5 6 7 10 18 (the codes 8S that the
+*                    controller starts and scans at: cells/vcdl.sp's code table)
+*   v250_s<S>_frac, v500_s<S>_frac   vctrl/vdd at which the line with every cell at
+*                    sub-band S spans 250 ps (500 ps), from the table, for every S above and
+*                    4B; -1: slower than that at 0.70*vdd, 2: faster at 0.40*vdd
+*   stepup_s<S>_pct, stepdn_s<S>_pct   for S = 0..8 whose line holds 250 ps inside the
+*                    window: (D(S+1) - D(S)) / D(S) and (D(S) - D(S-1)) / D(S-1), each line
+*                    at vctrl = v250_s<S>_frac * vdd (single edges): a sub-band step as a
+*                    share of a cell's delay at the 4.0 GHz lock point of the code 8S
+*   subband_lock_s, subband_step_max_pct   the lock sub-band (the start code's, 2, or the
+*                    nearest below it whose line holds 250 ps in the window) and the larger
+*                    of its two steps; subband_step_all_pct the largest step of them all
+*   lstart_tap<K>_4g_ps, lstart_line_4g_ps, lstart_tap_dev_4g_pct, lstart_v_frac   the
+*                    eight tap spacings (5th edge) of the start code's line (every cell at
+*                    sub-band 2) with a 4.0 GHz clock at v250_s2 (0.70 when beyond the fast
+*                    end), their sum, the largest |spacing - mean| / mean, and that vctrl/vdd
 *   min_delay_ps     band 0 at vctrl = 0.70*vdd (fast end of the window)
-*   max_delay_ps     band 7 at vctrl = 0.40*vdd (slow end)
+*   max_delay_ps     band 7 (sub-band 28) at vctrl = 0.40*vdd (slow end)
 *   ov_b<B>_pct      overlap of bands B and B+1 inside the window, as a share of the
 *                    narrower band's span; band_overlap_pct is the least of them
 *   band250, band500 the lowest band whose window range holds 250 ps (500 ps): where a
@@ -23,11 +45,11 @@ Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over con
 *   tap<K>_4g_ps, line_4g_ps, tap_dev_4g_pct   the eight tap spacings in that run (5th
 *                    edge), their sum, and the largest |spacing - mean| / mean (no
 *                    mismatch: the systematic part of the tap spacing error)
-*   tran_points      time points of all transients (the bench's cost; rusage all, at
-*                    the end of the log, prints "Total elapsed time", its time on one
-*                    core: 78 to 121 s at tt over four runs of `signoff sim
-*                    signoff/dotap.toml line --corner tt` on this shared machine,
-*                    83 to 97 s at the other corners)
+*   tran_points      time points of all transients (the bench's cost)
+*   cpu_s            the deck's CPU time (the ngspice process's rusage, benches/cpu.sh):
+*                    tt 131.7, ss_hot 108.2, ss_cold 111.6, ff_hot 138.4, ff_cold 135.7 s
+*                    (runs /work/runs/s7/L/line3_C, the five-bit cell; 131 s at tt with
+*                    the cell of three bits and the table of bands only)
 * Loads (the level above, stand-ins here, on their own supply vld so that they are not
 * counted as line power): each of p0..p7 drives one mux8 tap input inverter (rvt, l=20n,
 * 2 + 2 fins; output m0..m7 with {cnet}); p0 and p8 drive one main-detector input
@@ -35,8 +57,8 @@ Dotap line bench: the delay line (cells/vcdl.sp) and the bias generator over con
 * the clock pin of the kit flop that the level above clocks from it, 0.5 fF here; p4b (the
 * dummy on p4) the clock pin of the harmonic detector's TSPC flop, 0.32 fF here; every net
 * carries {cnet}. Input clock: ideal, 10 to 90 % edge of 15 ps (a 19 ps ramp).
-* Runs: one transient per point, each sized from the previous delay (56 table points, two
-* K runs per point, one rise/fall run, one 4 GHz run). Time step: at most 1 % of the
+* Runs: one transient per point, each sized from the previous delay (112 table points, two
+* K runs per point, one rise/fall run, up to 27 single-edge step runs, two 4 GHz runs). Time step: at most 1 % of the
 * expected delay, clamped to 2..8 ps in the table and 2..5 ps elsewhere. The table's first
 * point (band 0 at 0.70*vdd) runs at 3 ps, 1 % of its first estimate of 300 ps. Block deck
 * benches/blocks/line_step.sp at tt (its command is in its header): band 0 at 0.70*vdd,

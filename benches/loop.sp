@@ -100,8 +100,9 @@ Xtree clk_out fb_in vddt 0 tree16 tps={tree_ps}
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 .endif
 * the bench's timer (ideal, not part of the IP): 1 V after 55 input cycles in which `locked`
-* stays high and the band code and sel hold still. vcode weighs the band bits, sel and
-* locked (each bit about vdd, so any change moves it by vdd or more); vlag follows it with a
+* stays high and the band code and sel hold still. vcode weighs the band bits (cell k's
+* band[5k+j] by 2^j: the band code L, 0..248), sel (by 256) and locked (by 2048), each bit
+* about vdd, so any change moves it by vdd or more; vlag follows it with a
 * 0.1 ns lag, and while they differ by more than 0.3*vdd (about 0.12 ns after a change)
 * the timer is discharged with a 1 ps time constant, so that it counts from the last change.
 Bcode vcode 0 V = v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4) + v(band5) + 2*v(band6) + 4*v(band7) + 8*v(band8) + 16*v(band9) + v(band10) + 2*v(band11) + 4*v(band12) + 8*v(band13) + 16*v(band14) + v(band15) + 2*v(band16) + 4*v(band17) + 8*v(band18) + 16*v(band19) + v(band20) + 2*v(band21) + 4*v(band22) + 8*v(band23) + 16*v(band24) + v(band25) + 2*v(band26) + 4*v(band27) + 8*v(band28) + 16*v(band29) + v(band30) + 2*v(band31) + 4*v(band32) + 8*v(band33) + 16*v(band34) + v(band35) + 2*v(band36) + 4*v(band37) + 8*v(band38) + 16*v(band39) + 256*(v(s0) + 2*v(s1) + 4*v(s2)) + 2048*v(locked)

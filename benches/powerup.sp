@@ -19,7 +19,7 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 * logic, and after the release the controller acquiring and making its first band step
 * (at 2.0 GHz: the park scan's first probe, rtl/README.md "Sequence").
 * The bench's stop (ideal, not part of the IP): lc is the band code L (the sum of the
-* cells' band values) read from the band outputs; lh follows lc until trel and holds it
+* cells' sub-bands, cell k's band[5k+j] weighed 2^j) read from the band outputs; lh follows lc until trel and holds it
 * after; the timer tmr integrates while |lc - lh| > 0.5 after trel and reaches 1 V ttail =
 * 3 ns after the first band step, where the run stops. tstop = trel + 25 logic cycles (the
 * first step comes within about 10 at 2.0 GHz), so that a run with no step costs no more.

@@ -1,0 +1,663 @@
+#!/usr/bin/env python3
+"""Bench mismatch: the line's tap spacing and the main detector's static phase error under
+threshold mismatch, seeds 1 to $SIGNOFF_SEEDS (rows tap_spacing and spe_mismatch).
+
+A signoff command bench (cells dly_cell, bias, pfd, cp): it reads the corner's header
+($SIGNOFF_HEADER) and leaf cells ($SIGNOFF_NETLIST), the level above the cells from
+cells/vcdl.sp and cells/dotap.sp, writes its own ngspice decks in $SIGNOFF_DIR and runs them
+through model/measure.py's run_deck (the project's one runner: it fails on a non-zero exit,
+an error in the log or a failed measure, and gives the ngspice process's rusage). ngspice
+finds signoff's start-up file (one thread, the kit's BSIM-CMG) through SPICE_USERINIT_DIR,
+which signoff sets for a command.
+
+The mismatch law (the limits file's statement)
+  Each transistor of the line (cells/vcdl.sp with its ten dly_cell instances and its dummy
+  inverters) and of the bias (cells/bias.sp), and in the detector decks each transistor of
+  pfd, cp and bias, gets its own instance parameter delvtrand (the kit's BSIM-CMG: a
+  threshold shift, positive adds to the gate drive), drawn from a normal law of mean 0 and
+  sigma = avt / sqrt(nfin * 70.5 nm * L), avt = $SIGNOFF_AVT (1.0 mV um at every corner).
+  Each device's draw is the standard normal of numpy's default generator seeded with
+  (seed, crc32 of the device's instance path, e.g. "Xline.X3.NSN1"), times its sigma: the
+  same seed gives a device the same draw in every deck (the bias of the line deck is the
+  bias that sets the pump's current in the detector deck), and a device's draw does not
+  depend on which other devices a deck holds. Seed 0 is the line with no mismatch (the
+  systematic part), seeds 1 to $SIGNOFF_SEEDS are the judged ones.
+  sigma per device kind (avt = 1.0 mV um; the bench prints the kinds it met at its start):
+    nfin 1, L 20 nm  26.6 mV   (pfd, cp logic, vcdl's detector dummies' pmos, cell switch b0)
+    nfin 2, L 20 nm  18.8 mV   (the cells' inverters NN/NP, the dummies' nmos, switch b1)
+    nfin 4, L 20 nm  13.3 mV   (cell switch b2)
+    nfin 1, L 80 nm  13.3 mV   (the bias's NB1..NB4)
+    nfin 6, L 80 nm   5.4 mV   (the cells' starving devices NSN/NSP)
+    nfin 8, L 80 nm   4.7 mV   (cp's NREF, nfin = m = 8 as cells/dotap.sp sets it)
+    nfin 16..64       6.6 to 1.7 mV (cp's mirrors and switches; L 20 to 80 nm)
+
+The line (rows tap_spacing; printed tap_err_*)
+  The deck: the line (cells/vcdl.sp) and the bias on an ideal vctrl source; the level
+  above's loads as benches/line.sp stands them in (each of p0..p7 one mux8 tap input
+  inverter, rvt 2 + 2 fins; p0 and p8 one main-detector input inverter, rvt 1 + 2 fins;
+  0.5 fF on p1b, 0.32 fF on p4b; {cnet} on every net; these loads draw no mismatch); the
+  input an ideal rising edge (19 ps 0 to 100 %) from rest; a read is one transient of that
+  edge (1 ps step cap, trap), the nine taps' crossings of vdd/2 measured.
+  The codes: the band code at which the loop locks at 4.0 GHz, L_START (the controller
+  releases the loop there and does not search the bands at 4.0 GHz: rtl/README.md), read
+  from rtl/dotap_ctrl.sv's parameter default, and L_START - 1 and L_START + 1 (one drift
+  step either way). A code decodes to the band bits by rtl/README.md's rule (Conventions):
+  s = L / 8, r = L % 8, cells 0..r-1 at sub-band s + 1, the others at s; cell k takes
+  band[n k + n - 1 : n k], n the line's band ports / 8 (3 with 24 ports, codes 0..56; 5 with
+  40 ports, codes 0..248). Any other port count fails.
+  The servo (outside the IP): vctrl is set so that p8 - p0 = T = 1 / fin ($SIGNOFF_FIN_GHZ).
+  Seed 0 is servoed to |p8 - p0 - T| < 0.05 ps by a secant on vctrl (one read a deck).
+  Each seed 1..N is read twice a code (the two-read interpolation), the three codes in one
+  deck: read A of L_START at the previous seed's vctrl there; read A of L_START - 1 and
+  L_START + 1 at the previous seed's vctrl of that code moved by this seed's shift of
+  L_START's point (from its reads A and B); each read B at a Newton step from its read A on
+  the previous seed's line gain at that code, 1.3 times long so that the two reads bracket
+  T (at least 2 mV, at most 0.1 V from A). Each tap's time is interpolated linearly in
+  vctrl between the two reads to the vctrl at which p8 - p0 = T. A pair is kept when that
+  point lies within 0.3 of the reads' spacing of them and their delays lie at most 60 ps
+  apart (or one read within 1 ps of T); else a third read lands 5 ps past T on the far
+  side of the read nearer to T and the pair is taken again from the nearest read each
+  side of T (at most three more reads a code; then the bench fails). A read at a given
+  vctrl runs 60 ps + 3.2 T (the previous seed's point may be far from this seed's), a
+  Newton read 60 ps + 1.9 T; a tap that does not cross in it fails the bench.
+  The interpolation against a full servo (mode --compare: from the same two reads, a
+  secant on to |p8 - p0 - T| < 0.05 ps), the three codes, seeds 1 to 8 at tt and 1 to 5 at
+  ff_cold (that run stopped at seed 6, whose first read's p8 fell after the transient's
+  end, since lengthened): the largest difference of one spacing's error 0.063 points at
+  tt and 0.096 points at ff_cold, of a seed's worst 0.036 (tt) and 0.061 (ff_cold)
+  points, against the row's 20 % (runs /work/runs/s7/M/cmp_tt, cmp_ff_cold, with the
+  bench before the first reads of L_START +- 1 followed L_START's shift, which moves the
+  reads, not the interpolation).
+  Figures: for each seed and code the eight adjacent spacings' |spacing - T/8| / (T/8);
+  a seed's worst; tap_err_pct the worst over the seeds and the three codes;
+  tap_err_mean_pct and tap_err_sigma_pct the mean and the sample standard deviation of
+  the seeds' worsts at L_START; the same three per code (_c0 at L_START, _cm1, _cp1);
+  tap_err_nom_pct_c0, _cm1, _cp1 the same with no mismatch (seed 0); vlock_mean_frac and
+  vlock_sigma_frac, the seeds' vctrl / vdd at L_START.
+
+The detector and pump (row spe_mismatch; printed spe_mm_*)
+  The deck: the main detector (cells/pfd.sp) into the pump (cells/cp.sp, m as cells/dotap.sp
+  sets it) with its bias (cells/bias.sp) as cells/dotap.sp wires them, each transistor drawn
+  as above with the same seed; two copies of the same drawn circuit, vctrl held by an ideal
+  source at the seed's 4.0 GHz lock point (its interpolated vctrl at L_START), ref an ideal
+  clock at fin (18.75 ps edges), fb = ref (copy 0) and ref + 2 ps (copy 2); each of up and
+  dn loaded by 1 fF (the flops that cells/dotap.sp hangs on them) and {cnet}; the pfd's
+  supply ramped over 50 ps and en raised at 160 ps, as benches/model/pfd.sp does. The net
+  charge into vctrl over 4 cycles from 300 ps + 7.5 T, a cycle's: q0, q2. The static phase
+  error is the offset fb - ref at which the net charge a cycle is zero:
+  e = -q0 * 2 ps / (q2 - q0). spe_mm_ps the worst |e| over the seeds, spe_mm_mean_ps and
+  spe_mm_sigma_ps their mean and sample standard deviation (signed e), spe_nom_ps seed 0's.
+
+CPU: each seed's decks' CPU (the ngspice processes' rusage) on a line of its own, not a
+`name = number` figure; cpu_s the bench's own CPU (this process's and its children's user +
+system time). Two decks at a time ($DOTAP_JOBS, default 2): the line's seeds run one after
+the other (each starts from the previous seed's vctrl), each seed's detector deck beside
+the next seed's line deck.
+
+    python3 benches/mismatch/run.py                 (the bench, inside signoff)
+    python3 benches/mismatch/run.py --compare N     (seeds 1..N: interpolation against a
+                                                     full servo, every code; prints
+                                                     interp_err_max_pts and the pairs)
+"""
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import resource
+import sys
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402  (run_deck: the project's one ngspice runner)
+
+LEN_UNIT = 70.5e-9          # m, the limits file's nfin * 70.5 nm width of a fin
+SERVO_TOL_PS = 0.05         # seed 0's servo and --compare's: |p8 - p0 - T| below this
+SERVO_MAX_READS = 10
+OVERSHOOT = 1.3             # read B's Newton step, times the step to T
+DV_MIN, DV_MAX = 0.002, 0.1  # V, read B's distance from read A
+EXTRAP = 0.3                # the interpolation point may lie this share of the reads' spacing outside them
+REPAIRS = 3
+SPAN_PS = 60.0              # the two reads' delays at most this far apart, or
+NEAR_PS = 1.0               # one of them this near T
+REPAIR_PS = 5.0             # a third read lands this far past T
+TRAN = "tran 1p {tstop} 0 1p"
+SPE_DT_PS = 2.0             # the second copy's offset
+# the control window (cells/bias.sp; rtl/README.md, Conventions: vc_lo below 0.40 vdd, vc_hi
+# above 0.70 vdd): a seed's lock point outside it would make the controller step the band
+WINDOW = (0.40, 0.70)
+JOBS = int(os.environ.get("DOTAP_JOBS", "2"))
+
+
+class BenchError(Exception):
+    """A simulation that failed, a file that cannot be read, a figure that is missing."""
+
+
+# ------------------------------------------------------------------ environment and files
+def env():
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_AVT",
+            "SIGNOFF_SEEDS", "SIGNOFF_FIN_GHZ", "SIGNOFF_CORNER"]
+    missing = [n for n in need if not os.environ.get(n)]
+    if missing:
+        raise BenchError("not set: " + " ".join(missing))
+    e = {k: os.environ[k] for k in need}
+    return {"header": Path(e["SIGNOFF_HEADER"]).read_text(),
+            "netlist": Path(e["SIGNOFF_NETLIST"]).read_text(),
+            "dir": Path(e["SIGNOFF_DIR"]), "vdd": float(e["SIGNOFF_VDD"]),
+            "avt": float(e["SIGNOFF_AVT"]), "seeds": int(float(e["SIGNOFF_SEEDS"])),
+            "fin_ghz": float(e["SIGNOFF_FIN_GHZ"]), "corner": e["SIGNOFF_CORNER"]}
+
+
+def rtl_param(name):
+    """A parameter's default as rtl/dotap_ctrl.sv declares it (as tests/logic reads them)."""
+    path = ROOT / "rtl" / "dotap_ctrl.sv"
+    m = re.search(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, path.read_text())
+    if not m:
+        raise BenchError(f"{path} declares no parameter {name}")
+    return int(m.group(1))
+
+
+def subckts(text, where):
+    """{name: (ports, defaults, body lines)} of every .subckt in text (continuations joined,
+    comments dropped)."""
+    text = re.sub(r"\n\+", " ", text)
+    out = {}
+    for m in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text):
+        head = m.group(2).split("params:")
+        ports = head[0].split()
+        defaults = dict(re.findall(r"(\w+)\s*=\s*(\S+)", head[1])) if len(head) > 1 else {}
+        body = [l.strip() for l in m.group(3).splitlines()
+                if l.strip() and not l.strip().startswith("*")]
+        out[m.group(1).lower()] = (ports, defaults, body)
+    if not out:
+        raise BenchError(f"no .subckt in {where}")
+    return out
+
+
+def instance_params(path, model):
+    """The parameters (name = value) of the first instance of `model` in a cell file."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    m = re.search(rf"(?im)^X\S+\s[^\n]*\s{model}((?:\s+\w+\s*=\s*\S+)*)\s*$", text)
+    if not m:
+        raise BenchError(f"no instance of {model} in {path}")
+    return dict(re.findall(r"(\w+)\s*=\s*(\S+)", m.group(1)))
+
+
+# ------------------------------------------------------------------ the drawn copies
+class Drawn:
+    """Writes uniquely named copies of subcircuits for one seed, each transistor (a BSIM-CMG
+    N line) with its own delvtrand; the copies are named by their instance path."""
+
+    def __init__(self, cells, seed, avt):
+        self.cells, self.seed, self.avt = cells, seed, avt
+        self.text, self.done, self.kinds = [], set(), {}
+
+    def sigma(self, nfin, length):
+        return self.avt / math.sqrt(nfin * LEN_UNIT * length)
+
+    def draw(self, path, nfin, length):
+        if self.seed == 0:
+            return 0.0
+        rng = np.random.default_rng([self.seed, zlib.crc32(path.encode())])
+        return float(rng.standard_normal()) * self.sigma(nfin, length)
+
+    def copy(self, model, path, params=None):
+        """The name of model's copy for the instance at `path` (written once)."""
+        model = model.lower()
+        if model not in self.cells:
+            raise BenchError(f"subcircuit {model} is not in the netlist or the level above")
+        name = f"{model}__{re.sub(r'[^A-Za-z0-9]', '_', path)}_s{self.seed}"
+        if name in self.done:
+            return name
+        self.done.add(name)
+        ports, defaults, body = self.cells[model]
+        values = dict(defaults)
+        values.update(params or {})
+        lines = [f".subckt {name} {' '.join(ports)}" + (
+            " params: " + " ".join(f"{k}={v}" for k, v in defaults.items()) if defaults else "")]
+        for line in body:
+            first = line[0].upper()
+            if first == "N":
+                lines.append(self.device(line, f"{path}.{line.split()[0]}", values))
+            elif first == "X":
+                words = line.split()
+                pos = [w for w in words[1:] if "=" not in w]
+                sub_params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                sub = self.copy(pos[-1], f"{path}.{words[0]}", sub_params)
+                lines.append(" ".join([words[0]] + pos[:-1] + [sub] +
+                                      [f"{k}={v}" for k, v in sub_params.items()]))
+            else:
+                lines.append(line)
+        lines.append(f".ends {name}")
+        self.text.append("\n".join(lines))
+        return name
+
+    def device(self, line, path, values):
+        if "delvtrand" in line.lower():
+            raise BenchError(f"{path} already carries delvtrand: {line}")
+        ml = re.search(r"\bl\s*=\s*(\d+(?:\.\d+)?)n\b", line)
+        mf = re.search(r"\bnfin\s*=\s*(\S+)", line)
+        if not ml or not mf:
+            raise BenchError(f"{path}: no l=..n or nfin= in {line!r}")
+        nfin = mf.group(1)
+        pm = re.fullmatch(r"\{(\w+)\}", nfin)
+        if pm:
+            if pm.group(1) not in values:
+                raise BenchError(f"{path}: nfin {nfin} has no value")
+            nfin = values[pm.group(1)]
+        nfin, length = int(float(nfin)), float(ml.group(1)) * 1e-9
+        kind = (nfin, round(length * 1e9))
+        self.kinds[kind] = self.kinds.get(kind, 0) + 1
+        return f"{line} delvtrand={self.draw(path, nfin, length):.6e}"
+
+
+# ------------------------------------------------------------------ band codes
+def line_ports():
+    ports = subckts((ROOT / "cells" / "vcdl.sp").read_text(), "cells/vcdl.sp")["vcdl"][0]
+    n_band = sum(1 for p in ports if re.fullmatch(r"band\d+", p))
+    if n_band not in (24, 40):
+        raise BenchError(f"cells/vcdl.sp has {n_band} band ports: neither 24 (3 bits a cell) "
+                         "nor 40 (5 bits a cell)")
+    return ports, n_band // 8
+
+
+def band_bits(code, bits):
+    """rtl/README.md, Conventions: s = L / 8, r = L % 8, cells 0..r-1 at s + 1, the others at
+    s; cell k's sub-band in band[bits k + bits - 1 : bits k]. Returns the 8 * bits bits."""
+    top = 8 * ((1 << bits) - 1)
+    if not 0 <= code <= top:
+        raise BenchError(f"band code {code} outside 0..{top}")
+    s, r = divmod(code, 8)
+    out = []
+    for k in range(8):
+        sub = s + 1 if k < r else s
+        out += [(sub >> j) & 1 for j in range(bits)]
+    return out
+
+
+# ------------------------------------------------------------------ decks
+LOADS = """* level-above stand-ins (as benches/line.sp; no mismatch on them), own supply vld
+Vld vld 0 {vdd}
+""" + "\n".join(f"NMN{k} m{k} p{k} 0 0 nmos_rvt l=20n nfin=2\nNMP{k} m{k} p{k} vld vld pmos_rvt l=20n nfin=2\n"
+                f"Cn_m{k} m{k} 0 {{cnet}}\nCn_p{k} p{k} 0 {{cnet}}" for k in range(8)) + """
+NRP r0 p0 vld vld pmos_rvt l=20n nfin=1
+NRN r0 p0 0 0 nmos_rvt l=20n nfin=2
+NFP r8 p8 vld vld pmos_rvt l=20n nfin=1
+NFN r8 p8 0 0 nmos_rvt l=20n nfin=2
+Cp1b p1b 0 {0.5f*cscale}
+Cp4b p4b 0 {0.32f*cscale}
+Cn_p8 p8 0 {cnet}
+Cn_r0 r0 0 {cnet}
+Cn_r8 r8 0 {cnet}
+Cn_in in 0 {cnet}
+Cn_vctrl vctrl 0 {cnet}
+Cn_vbn vbn 0 {cnet}
+Cn_vbp vbp 0 {cnet}
+"""
+KNOWN_PORTS = {"in", "p1b", "p4b", "dd2", "dd3", "dd6", "dd7", "mdum", "vbn", "vbp", "vdd"} | {
+    f"p{k}" for k in range(9)}
+
+
+class Bench:
+    def __init__(self, e, compare=0):
+        self.e = e
+        self.vdd, self.t_ps = e["vdd"], 1000.0 / e["fin_ghz"]
+        self.folder = e["dir"] / "mm"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cells = subckts(e["netlist"], "$SIGNOFF_NETLIST")
+        for name in ("dly_cell", "bias", "pfd", "cp"):
+            if name not in self.cells:
+                raise BenchError(f"$SIGNOFF_NETLIST holds no .subckt {name}")
+        self.cells.update(subckts((ROOT / "cells" / "vcdl.sp").read_text(), "cells/vcdl.sp"))
+        self.ports, self.bits = line_ports()
+        self.cp_params = instance_params(ROOT / "cells" / "dotap.sp", "cp")
+        self.l_start = rtl_param("L_START")
+        self.codes = {"c0": self.l_start, "cm1": self.l_start - 1, "cp1": self.l_start + 1}
+        for c in self.codes.values():
+            band_bits(c, self.bits)
+        # a Newton read lands near T; a read at a given vctrl (the previous seed's) may be
+        # far slower: its transient is longer
+        self.tstop = f"{(60.0 + 1.9 * self.t_ps) * 1e-12:.4e}"
+        self.tstop_long = f"{(60.0 + 3.2 * self.t_ps) * 1e-12:.4e}"
+        self.cpu_line, self.cpu_spe = {}, {}
+        self.kinds = {}
+
+    # -- the line deck: reads given as a list of ("fixed", code, v) or ("newton", code, K)
+    def line_deck(self, seed, reads):
+        d = Drawn(self.cells, seed, self.e["avt"])
+        bias = d.copy("bias", "Xbias")
+        line = d.copy("vcdl", "Xline")
+        nodes = []
+        for p in self.ports:
+            m = re.fullmatch(r"band(\d+)", p)
+            if m:
+                nodes.append(f"bd{m.group(1)}")
+            elif p == "vss":
+                nodes.append("0")
+            elif p in KNOWN_PORTS:
+                nodes.append(p)
+            else:
+                raise BenchError(f"cells/vcdl.sp port {p} is not one the bench knows")
+        self.kinds.update(d.kinds)
+        n = 8 * self.bits
+        src = "\n".join(f"Vbd{i} bd{i} 0 dc 0" for i in range(n))
+        vh = 0.5 * self.vdd
+        ctl = ["setplot const", f"let tper = {self.t_ps}"]
+        for i, (kind, code, x) in enumerate(reads):
+            bb = band_bits(code, self.bits)
+            ctl += [f"alter vbd{j} dc = {bb[j] * self.vdd}" for j in range(n)]
+            if kind == "fixed":
+                ctl += [f"let vr = {x:.6f}"]
+            elif kind == "shift":   # x = (base, ref): base moved by this seed's shift of
+                # L_START's point (reads 0 and 1) from ref, that point at the seed before
+                ctl += ["let vs = v0 + (tper - d0)*(v1 - v0)/(d1 - d0)",
+                        f"let vr = {x[0]:.6f} + vs - {x[1]:.6f}"]
+            else:   # a Newton step from the read before, on line gain x (ps/V)
+                ctl += [f"let dv = {OVERSHOOT}*(tper - d{i - 1})/({x:.6e})",
+                        f"if abs(dv) < {DV_MIN}", f"let dv = {DV_MIN}*dv/abs(dv)", "end",
+                        f"if abs(dv) > {DV_MAX}", f"let dv = {DV_MAX}*dv/abs(dv)", "end",
+                        f"let vr = v{i - 1} + dv"]
+            stop = self.tstop_long if kind != "newton" else self.tstop
+            ctl += [f'echo "r{i}_v = $&vr"', "alter vc dc = $&vr", TRAN.format(tstop=stop)]
+            ctl += [f"meas tran mt{k} when v(p{k})={vh:.6f} rise=1" for k in range(9)]
+            ctl += [f'echo "r{i}_t{k} = $&mt{k}"' for k in range(9)]
+            ctl += ["let dd = (mt8 - mt0)*1e12", 'set dprevs = "$&dd"', "setplot const",
+                    f"let d{i} = $dprevs", f"let v{i} = vr", "destroy all"]
+        return (self.e["header"] + "\n".join(d.text) + f"""
+* the line and the bias at seed {seed}
+Vdd vdd 0 {{vdd}}
+Vc vctrl 0 dc {0.55 * self.vdd:.4f}
+Vin in 0 pulse(0 {{vdd}} 20p 19p 19p 10n 20n)
+{src}
+Xbias vctrl vbn vbp vdd 0 {bias}
+Xline {" ".join(nodes)} {line}
+{LOADS}
+.options method=trap
+.control
+set width=250
+""" + "\n".join(ctl) + "\n.endc\n.end\n")
+
+    def run_line(self, seed, reads, tag):
+        name = f"line_s{seed}_{tag}"
+        try:
+            res = measure.run_deck(self.folder, name, self.line_deck(seed, reads))
+        except measure.Failed as error:
+            raise BenchError(str(error))
+        self.cpu_line[seed] = self.cpu_line.get(seed, 0.0) + res["cpu_s"]
+        out = []
+        for i in range(len(reads)):
+            keys = [f"r{i}_v"] + [f"r{i}_t{k}" for k in range(9)]
+            miss = [k for k in keys if k not in res["values"]]
+            if miss:
+                raise BenchError(f"{name}: not in {res['log']}: {' '.join(miss)}")
+            t = np.array([res["values"][f"r{i}_t{k}"] for k in range(9)]) * 1e12
+            out.append({"v": res["values"][f"r{i}_v"], "t": t, "d": t[8] - t[0]})
+        return out
+
+    # -- seed 0: a servo to T at each code (one read a deck)
+    def servo(self, seed, code, va, vb, reads=None):
+        reads = list(reads or [])
+        for v in (va, vb):
+            if v is not None:
+                reads += self.run_line(seed, [("fixed", code, v)], f"L{code}_{len(reads)}")
+        while abs(reads[-1]["d"] - self.t_ps) >= SERVO_TOL_PS:
+            if len(reads) >= SERVO_MAX_READS:
+                raise BenchError(f"seed {seed} code {code}: the servo did not reach "
+                                 f"{SERVO_TOL_PS} ps in {SERVO_MAX_READS} reads "
+                                 f"(last {reads[-1]['d']:.3f} ps)")
+            a, b = reads[-2], reads[-1]
+            if b["d"] == a["d"]:
+                raise BenchError(f"seed {seed} code {code}: two reads of equal delay")
+            v = b["v"] + (self.t_ps - b["d"]) * (b["v"] - a["v"]) / (b["d"] - a["d"])
+            v = min(max(v, 0.05 * self.vdd), self.vdd)
+            reads += self.run_line(seed, [("fixed", code, v)], f"L{code}_{len(reads)}")
+        a, b = reads[-2], reads[-1]
+        gain = (b["d"] - a["d"]) / (b["v"] - a["v"])
+        return reads[-1], gain, reads
+
+    def interp(self, a, b):
+        """Each tap's time at the vctrl where p8 - p0 = T, linear in vctrl between reads a, b;
+        w the point's place (0 at a, 1 at b)."""
+        if b["d"] == a["d"]:
+            return None, math.inf
+        w = (self.t_ps - a["d"]) / (b["d"] - a["d"])
+        return {"v": a["v"] + w * (b["v"] - a["v"]), "t": a["t"] + w * (b["t"] - a["t"]),
+                "d": self.t_ps}, w
+
+    def two_reads(self, seed, state):
+        """Every code's two reads in one deck, then repairs where the point lies outside."""
+        keys = list(self.codes)
+        reads = []
+        for key in keys:   # c0 first: the other codes' first reads follow its shift
+            first = ("fixed", self.codes[key], state[key]["v"]) if key == "c0" else (
+                "shift", self.codes[key], (state[key]["v"], state["c0"]["v"]))
+            reads += [first, ("newton", self.codes[key], state[key]["gain"])]
+        got = self.run_line(seed, reads, "ab")
+        result, nreads = {}, len(reads)
+        for i, key in enumerate(keys):
+            have = [got[2 * i], got[2 * i + 1]]
+            for rep in range(REPAIRS + 1):
+                a, b = self.pair(have)
+                at, w = self.interp(a, b)
+                near = min(abs(a["d"] - self.t_ps), abs(b["d"] - self.t_ps))
+                if -EXTRAP <= w <= 1 + EXTRAP and (abs(b["d"] - a["d"]) <= SPAN_PS or near <= NEAR_PS):
+                    break
+                if rep == REPAIRS:
+                    raise BenchError(f"seed {seed} code {self.codes[key]}: no pair of reads "
+                                     f"within {SPAN_PS} ps about T in {len(have)} reads "
+                                     f"(w {w:.2f}, {a['d']:.2f} and {b['d']:.2f} ps)")
+                v = self.repair_v(a, b)
+                have += self.run_line(seed, [("fixed", self.codes[key], v)], f"{key}_rep{rep}")
+                nreads += 1
+            result[key] = {"at": at, "w": w, "gain": (b["d"] - a["d"]) / (b["v"] - a["v"]),
+                           "a": a, "b": b}
+        return result, nreads
+
+    def repair_v(self, a, b):
+        """A third read's vctrl: REPAIR_PS past T on the far side of the read nearer to T,
+        on the pair's own gain (a bracket about T of about REPAIR_PS)."""
+        n = a if abs(a["d"] - self.t_ps) <= abs(b["d"] - self.t_ps) else b
+        gain = (b["d"] - a["d"]) / (b["v"] - a["v"]) if b["v"] != a["v"] else self.gain0
+        if not gain < 0:
+            gain = self.gain0
+        side = 1.0 if n["d"] < self.t_ps else -1.0
+        return n["v"] + (self.t_ps + side * REPAIR_PS - n["d"]) / gain
+
+    def pair(self, have):
+        """The two reads to interpolate between: the nearest to T on each side of it, or the
+        two nearest where all lie on one side."""
+        lo = [r for r in have if r["d"] <= self.t_ps]
+        hi = [r for r in have if r["d"] > self.t_ps]
+        near = lambda r: abs(r["d"] - self.t_ps)
+        if lo and hi:
+            return min(lo, key=near), min(hi, key=near)
+        two = sorted(have, key=near)[:2]
+        return two[0], two[1]
+
+    def spacing_err(self, t):
+        sp = np.diff(t)
+        return np.abs(sp - self.t_ps / 8) / (self.t_ps / 8) * 100.0
+
+    # -- the detector and pump at one seed
+    def spe_deck(self, seed, v):
+        d = Drawn(self.cells, seed, self.e["avt"])
+        pfd = d.copy("pfd", "Xpdm")
+        cp = d.copy("cp", "Xcp", self.cp_params)
+        bias = d.copy("bias", "Xbias")
+        self.kinds.update(d.kinds)
+        t = self.t_ps
+        cpm = " ".join(f"{k}={v_}" for k, v_ in self.cp_params.items())
+        t0 = 300.0 + 7.5 * t
+        body = ""
+        for c, off in (("0", 0.0), ("2", SPE_DT_PS)):
+            body += f"""Vfb{c} fb{c} 0 pulse(0 {{vdd}} {300 + off}p 18.75p 18.75p {t / 2 - 18.75}p {t}p)
+Xpd{c} ref fb{c} en up{c} dn{c} vddp 0 {pfd}
+Cu{c} up{c} 0 {{1f*cscale}}
+Cd{c} dn{c} 0 {{1f*cscale}}
+Cn_up{c} up{c} 0 {{cnet}}
+Cn_dn{c} dn{c} 0 {{cnet}}
+Xcp{c} up{c} dn{c} 0 vc{c} vbp{c} vdd 0 {cp} {cpm}
+Xb{c} vc{c} vbn{c} vbp{c} vdd 0 {bias}
+Vc{c} vc{c} 0 dc {v:.6f}
+Cn_vbn{c} vbn{c} 0 {{cnet}}
+Cn_vbp{c} vbp{c} 0 {{cnet}}
+"""
+        return (self.e["header"] + "\n".join(d.text) + f"""
+* the main detector into the pump, vctrl held, seed {seed}
+Vdd vdd 0 {{vdd}}
+Vddp vddp 0 pwl(0 0 50p {{vdd}})
+Vref ref 0 pulse(0 {{vdd}} 300p 18.75p 18.75p {t / 2 - 18.75}p {t}p)
+Ven en 0 pwl(0 0 150p 0 170p {{vdd}})
+{body}
+.options method=trap itl1=1000
+.tran 0.25p {(t0 + 4 * t + 75) * 1e-12:.4e} 0 0.5p
+.control
+run
+meas tran qa integ i(vc0) from={t0 * 1e-12:.4e} to={(t0 + 4 * t) * 1e-12:.4e}
+meas tran qb integ i(vc2) from={t0 * 1e-12:.4e} to={(t0 + 4 * t) * 1e-12:.4e}
+let a = qa*1e15/4
+echo "q0_fc = $&a"
+let a = qb*1e15/4
+echo "q2_fc = $&a"
+.endc
+.end
+""")
+
+    def run_spe(self, seed, v):
+        name = f"spe_s{seed}"
+        try:
+            res = measure.run_deck(self.folder, name, self.spe_deck(seed, v))
+        except measure.Failed as error:
+            raise BenchError(str(error))
+        vals = res["values"]
+        if "q0_fc" not in vals or "q2_fc" not in vals:
+            raise BenchError(f"{name}: no q0_fc or q2_fc in {res['log']}")
+        q0, q2 = vals["q0_fc"], vals["q2_fc"]
+        # the source's current i(vcN) flows into vctrl's node as -i; the zero crossing of
+        # the net charge in the offset does not depend on the sign
+        if q2 == q0:
+            raise BenchError(f"{name}: the charge does not move with the offset")
+        self.cpu_spe[seed] = res["cpu_s"]
+        return -q0 * SPE_DT_PS / (q2 - q0), q0, q2
+
+
+def stats(x):
+    x = np.asarray(x, float)
+    return float(np.max(x)), float(np.mean(x)), float(np.std(x, ddof=1)) if len(x) > 1 else 0.0
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--compare", type=int, default=0,
+                    help="seeds 1..N: the two-read interpolation against a full servo")
+    args = ap.parse_args()
+    try:
+        e = env()
+        b = Bench(e)
+        t = b.t_ps
+        seeds = args.compare or e["seeds"]
+        print(f"# bench mismatch at {e['corner']}: fin {e['fin_ghz']} GHz (T {t:g} ps), "
+              f"avt {e['avt']:g} V m, seeds 1..{seeds}, line band ports {8 * b.bits} "
+              f"({b.bits} bits a cell), L_START {b.l_start} (rtl/dotap_ctrl.sv)")
+        print(f"l_start = {b.l_start}")
+        # seed 0: the servo at each code, L_START first
+        state, nom = {}, {}
+        r0, g0, _ = b.servo(0, b.codes["c0"], 0.50 * e["vdd"], 0.60 * e["vdd"])
+        b.gain0 = g0
+        for key in ("c0", "cm1", "cp1"):
+            if key == "c0":
+                at, gain = r0, g0
+            else:
+                at, gain, _ = b.servo(0, b.codes[key], r0["v"], r0["v"] + 0.01 * e["vdd"])
+            state[key] = {"v": at["v"], "gain": gain}
+            nom[key] = b.spacing_err(at["t"])
+            print(f"# seed 0 (no mismatch) code {b.codes[key]}: vctrl {at['v']:.5f} V "
+                  f"({at['v'] / e['vdd']:.4f} vdd), gain {gain:.1f} ps/V, spacings % off T/8 "
+                  + " ".join(f"{x:+.2f}" for x in (np.diff(at['t']) - t / 8) / (t / 8) * 100))
+            print(f"tap_err_nom_pct_{key} = {nom[key].max():.4f}")
+        kinds = dict(b.kinds)
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS - 1))
+        spe_jobs = {}
+        if not args.compare:
+            spe_jobs[0] = pool.submit(b.run_spe, 0, state["c0"]["v"])
+        worst = {k: [] for k in b.codes}
+        vlock, cmp_rows = [], []
+        for seed in range(1, seeds + 1):
+            got, nreads = b.two_reads(seed, state)
+            if not args.compare:
+                spe_jobs[seed] = pool.submit(b.run_spe, seed, got["c0"]["at"]["v"])
+            for key in b.codes:
+                err = b.spacing_err(got[key]["at"]["t"])
+                worst[key].append(float(err.max()))
+                state[key] = {"v": got[key]["at"]["v"], "gain": got[key]["gain"]}
+                if args.compare:
+                    ref, _, sr = b.servo(seed, b.codes[key], None, None,
+                                         reads=[got[key]["a"], got[key]["b"]])
+                    es = b.spacing_err(ref["t"])
+                    cmp_rows.append((seed, key, float(np.max(np.abs(err - es))),
+                                     float(err.max() - es.max()), len(sr) - 2,
+                                     float(got[key]["w"])))
+                    print(f"# compare seed {seed} code {b.codes[key]}: interpolated worst "
+                          f"{err.max():.3f} %, servo {es.max():.3f} % ({len(sr) - 2} more reads, "
+                          f"{ref['d']:.3f} ps), largest spacing difference "
+                          f"{np.max(np.abs(err - es)):.3f} points, w {got[key]['w']:.3f}, reads' span "
+                          f"{abs(got[key]['b']['d'] - got[key]['a']['d']):.2f} ps")
+            vlock.append(got["c0"]["at"]["v"] / e["vdd"])
+            print(f"# seed {seed}: worst spacing error " + ", ".join(
+                f"code {b.codes[k]} {worst[k][-1]:.2f} %" for k in b.codes)
+                + f"; vctrl at L_START {got['c0']['at']['v']:.5f} V; {nreads} reads, "
+                f"line CPU {b.cpu_line[seed]:.2f} s", flush=True)
+        results = {s: f.result() for s, f in sorted(spe_jobs.items())}
+        pool.shutdown()
+        kinds.update(b.kinds)
+        print("# device kinds drawn (nfin, L nm: count, sigma mV): " + "; ".join(
+            f"{k[0]}, {k[1]}: {n}, {e['avt'] / math.sqrt(k[0] * LEN_UNIT * k[1] * 1e-9) * 1e3:.2f}"
+            for k, n in sorted(kinds.items())))
+        if args.compare:
+            print(f"interp_err_max_pts = {max(r[2] for r in cmp_rows):.4f}")
+            print(f"interp_worst_diff_max_pts = {max(abs(r[3]) for r in cmp_rows):.4f}")
+        else:
+            for s in range(1, seeds + 1):
+                e_ps, q0, q2 = results[s]
+                print(f"# seed {s}: static phase error {e_ps:+.3f} ps (q0 {q0:+.5f} fC, "
+                      f"q2 {q2:+.5f} fC); detector deck CPU {b.cpu_spe[s]:.2f} s; seed CPU "
+                      f"{b.cpu_line[s] + b.cpu_spe[s]:.2f} s")
+            allw = worst["c0"] + worst["cm1"] + worst["cp1"]
+            mx, mean, sd = stats(worst["c0"])
+            print(f"tap_err_pct = {max(allw):.4f}")
+            print(f"tap_err_mean_pct = {mean:.4f}")
+            print(f"tap_err_sigma_pct = {sd:.4f}")
+            for key in b.codes:
+                mx, mean, sd = stats(worst[key])
+                print(f"tap_err_pct_{key} = {mx:.4f}")
+                print(f"tap_err_mean_pct_{key} = {mean:.4f}")
+                print(f"tap_err_sigma_pct_{key} = {sd:.4f}")
+            _, vm, vs = stats(vlock)
+            print(f"vlock_mean_frac = {vm:.5f}")
+            print(f"vlock_sigma_frac = {vs:.5f}")
+            out = [s for s, v in enumerate(vlock, 1) if not WINDOW[0] <= v <= WINDOW[1]]
+            print(f"# seeds whose vctrl at L_START lies outside the control window "
+                  f"{WINDOW[0]:.2f} .. {WINDOW[1]:.2f} vdd: {' '.join(map(str, out)) or 'none'}")
+            print(f"vlock_outside = {len(out)}")
+            spe = [results[s][0] for s in range(1, seeds + 1)]
+            print(f"spe_mm_ps = {max(abs(x) for x in spe):.4f}")
+            print(f"spe_mm_mean_ps = {float(np.mean(spe)):.4f}")
+            print(f"spe_mm_sigma_ps = {float(np.std(spe, ddof=1)) if len(spe) > 1 else 0.0:.4f}")
+            print(f"spe_nom_ps = {results[0][0]:.4f}")
+        line_cpu = sum(v for s, v in b.cpu_line.items())
+        spe_cpu = sum(b.cpu_spe.values())
+        print(f"# decks' CPU: line {line_cpu:.1f} s (seed 0 {b.cpu_line.get(0, 0.0):.1f} s), "
+              f"detector {spe_cpu:.1f} s")
+    except (BenchError, OSError) as error:
+        sys.exit(f"bench mismatch: {error}")
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime:.2f}")
+
+
+if __name__ == "__main__":
+    main()

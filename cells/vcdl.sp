@@ -94,6 +94,16 @@
 *   cycles (from loop.dat, /work/runs/s7/L/loop_taps.py) 30.99, 31.59, 31.70, 31.50, 30.90,
 *   31.86, 31.57, 30.67 ps: within 1.96 % of T/8 (before, at L = 4: taps 0 to 3 +12.6 to
 *   +15.1 %, taps 4 to 7 -11.4 to -13.1 %, issue 14).
+*   ss_hot, the same point (run /work/runs/s7/L/loop_ss_hot_4g200, the cell with RV0/RV1):
+*   locked at L = 16 at 20.53 ns with vctrl above the window's fast end, then drift tracking
+*   stepped to L = 15 (cell 7 at sub-band 1) at 30.53 ns; delay 1.0050 periods, static phase
+*   error 1.25 ps, skew 6.21 ps, vctrl 0.708 * vdd at the window's end (so more steps down
+*   would follow in a longer run), 325.9 CPU s; taps 31.17, 31.68, 31.60, 31.73, 31.32,
+*   32.11, 31.65, 30.05 ps, within 3.85 % of T/8 (the odd cell 7: -3.85 %).
+*   tt, 2.0 GHz, tree 200 ps (run /work/runs/s7/L/loop_tt_2g200, the cell with RV0/RV1): the
+*   park scan picked PROBE, L = 16 -> 144 at 19.03 ns (every cell at sub-band 18), locked at
+*   71.02 ns (the README's 63.0 ns with the line of three bits), delay 1.0028 periods, static
+*   phase error 1.38 ps, skew 21.08 ps, 743.5 CPU s; taps within 2.39 % of T/8.
 *
 * Topology
 *   Xin    input stage: a dly_cell from in to p0, with cell 0's band bits, so that p0 has

@@ -87,12 +87,13 @@
 *   So the interface's first values stand: L_START 16, BAND_FAST 48, BAND_LONG 80, PROBE 144,
 *   the +32 step and the limit 248.
 *   In the loop (signoff sim signoff/dotap.toml loop --corner tt --at fin_ghz=4.0 --at
-*   tree_ps=200, run /work/runs/s7/L/loop_tt_4g200, the controller of w-C1 at a17c11f, the
-*   cell before RV0/RV1): locked at L = 16 (every cell at sub-band 2, no band step after the
-*   release), tlock 24.52 ns, delay 1.0032 periods, static phase error 0.80 ps, skew
-*   12.38 ps, vctrl 0.532 * vdd, 411.7 CPU s; the eight tap spacings over the last 50 input
-*   cycles (from loop.dat, /work/runs/s7/L/loop_taps.py) 30.99, 31.59, 31.70, 31.50, 30.90,
-*   31.86, 31.57, 30.67 ps: within 1.96 % of T/8 (before, at L = 4: taps 0 to 3 +12.6 to
+*   tree_ps=200, run /work/runs/s7/L/loop2_tt_4g200, the controller of w-C1 at a17c11f):
+*   locked at L = 16 (every cell at sub-band 2, no band step after the release), tlock
+*   24.52 ns, delay 1.0032 periods, static phase error 0.79 ps, skew 12.37 ps, vctrl
+*   0.532 * vdd, 417.0 CPU s (the cell before RV0/RV1, run loop_tt_4g200: the same figures
+*   to 0.01 ps, 411.7 CPU s); the eight tap spacings over the last 50 input cycles (from
+*   loop.dat, /work/runs/s7/L/loop_taps.py) 30.99, 31.59, 31.70, 31.50, 30.90, 31.86, 31.57,
+*   30.67 ps: within 1.95 % of T/8 (before, at L = 4: taps 0 to 3 +12.6 to
 *   +15.1 %, taps 4 to 7 -11.4 to -13.1 %, issue 14).
 *   ss_hot, the same point (run /work/runs/s7/L/loop_ss_hot_4g200, the cell with RV0/RV1):
 *   locked at L = 16 at 20.53 ns with vctrl above the window's fast end, then drift tracking

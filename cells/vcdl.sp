@@ -101,6 +101,10 @@
 *   error 1.25 ps, skew 6.21 ps, vctrl 0.708 * vdd at the window's end (so more steps down
 *   would follow in a longer run), 325.9 CPU s; taps 31.17, 31.68, 31.60, 31.73, 31.32,
 *   32.11, 31.65, 30.05 ps, within 3.85 % of T/8 (the odd cell 7: -3.85 %).
+*   ff_cold, the same point (run /work/runs/s7/L/loop_ff_cold_4g200): locked at L = 16 at
+*   17.52 ns with no park scan (no vc_lo from the approach's undershoot), delay 1.0049
+*   periods, static phase error 1.23 ps, skew 1.49 ps, vctrl 0.455 * vdd, 418.1 CPU s; taps
+*   within 2.56 % of T/8.
 *   tt, 2.0 GHz, tree 200 ps (run /work/runs/s7/L/loop_tt_2g200, the cell with RV0/RV1): the
 *   park scan picked PROBE, L = 16 -> 144 at 19.03 ns (every cell at sub-band 18), locked at
 *   71.02 ns (the README's 63.0 ns with the line of three bits), delay 1.0028 periods, static

@@ -49,8 +49,15 @@
 *   at sub-band s, one rising edge, 0.6 fF stand-in loads on the taps, vctrl = 0.55*vdd).
 *   Reasons marked "not measured" are design intent that no run here backs.
 *   NSN1/2, NSP1/2  slvt, l=80n, nfin=6. Four times the minimum length, for threshold
-*     matching and flicker noise (the starving devices set both; their effect on the tap
-*     spacing error over the 30 seeds is the mismatch bench's, not run here). slvt to keep
+*     matching and flicker noise (the starving devices set both). The tap spacing error
+*     over the 30 seeds (the mismatch bench of w-M, benches/mismatch/run.py at 25f016a, on
+*     this cell through a development configuration, runs /work/runs/s7/L/mm_tt and
+*     mm_ff_cold: `signoff sim mm.toml mismatch --corner C --at fin_ghz=4.0`, the codes 16,
+*     15 and 17): tt tap_err_pct 17.79 % (met: at most 20), mean of the seeds' worst at
+*     L = 16 8.43 %, sigma 2.71 %, with no mismatch 0.91 / 4.26 / 4.93 % at 16 / 15 / 17;
+*     ff_cold 20.51 % (missed, at L = 15; 19.34 % at 16), mean 9.21 %, sigma 3.33 %, with no
+*     mismatch 0.90 / 5.32 / 5.55 %; 753 CPU s each. One seed (27) sets the worst at both
+*     corners; the next is 14.18 % (tt) and 16.23 % (ff_cold). slvt to keep
 *     them out of deep subthreshold over the control window (light starving; other
 *     flavours not measured). Six fins against the bias generator's one-fin diodes: a
 *     mirror ratio of 6, which sets the fast end. Iref (block deck line_bias at tt): 2.23 uA

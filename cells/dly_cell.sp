@@ -57,7 +57,13 @@
 *     L = 16 8.43 %, sigma 2.71 %, with no mismatch 0.91 / 4.26 / 4.93 % at 16 / 15 / 17;
 *     ff_cold 20.51 % (missed, at L = 15; 19.34 % at 16), mean 9.21 %, sigma 3.33 %, with no
 *     mismatch 0.90 / 5.32 / 5.55 %; 753 CPU s each. One seed (27) sets the worst at both
-*     corners; the next is 14.18 % (tt) and 16.23 % (ff_cold). slvt to keep
+*     corners; the next is 14.18 % (tt) and 16.23 % (ff_cold). Larger starving devices
+*     do not help: with NSN/NSP of 12 fins and the bias's NB2..NB4 of 2 (the mirror ratio
+*     kept, the pump's reference not rescaled; scratch cells in /work/runs/s7/L/scr, run
+*     scr/mm_ff_cold) ff_cold read 22.94 % (mean 9.86 %, sigma 3.78 %), the lock point
+*     lower (0.384 against 0.438 * vdd, seeds' mean); the inverters' threshold (NN/NP, 2
+*     fins at 20 nm, sigma 18.8 mV) under the starved edges is the next suspect (not
+*     measured apart). slvt to keep
 *     them out of deep subthreshold over the control window (light starving; other
 *     flavours not measured). Six fins against the bias generator's one-fin diodes: a
 *     mirror ratio of 6, which sets the fast end. Iref (block deck line_bias at tt): 2.23 uA

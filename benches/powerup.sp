@@ -42,6 +42,11 @@ Dotap power-up bench: the whole IP from all nodes at 0 V, the supply ramped, to 
 *   ss_cold  6.581    5.807    22.023         0.5171       -0.047      0.3319     35.0    467.2
 *   ff_hot   4.783    4.220    15.518         0.4715       -0.001      0.0602     28.5    490.7
 *   ff_cold  4.515    4.193    18.017         0.4771        0.000      0.0425     31.0    603.8
+* With the cell of five band bits (issue 14, part 2: the start code 16, the scan's probe 144;
+*   run /work/runs/s7/L/pu_tt, `signoff sim signoff/dotap.toml powerup --corner tt --at
+*   fin_ghz=2.0 -j 1`): tt bias_ns 5.979, line_ns 5.255, first_step_ns 18.020 (band code
+*   16 -> 144), bias_err -0.026 %, vctrl/vdd 0.7227 at the step, end 31.0 ns, cpu_s 249.5;
+*   the other corners are not rerun with it.
 * The deck before the reference copy, at tt: bias_ns 5.307 (against vbn's own value at the
 * release; printed here as bias_rel_ns), vctrl/vdd at the step 0.2095, every other figure
 * equal, 555.9 and 586.0 CPU s (runs pu_old_tt, pu_old_tt_b) against 498.1 and 619.9 for

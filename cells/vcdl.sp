@@ -105,6 +105,10 @@
 *   17.52 ns with no park scan (no vc_lo from the approach's undershoot), delay 1.0049
 *   periods, static phase error 1.23 ps, skew 1.49 ps, vctrl 0.455 * vdd, 418.1 CPU s; taps
 *   within 2.56 % of T/8.
+*   ff_hot, the same point (run /work/runs/s7/L/loop_ff_hot_4g200): locked at L = 16 at
+*   16.52 ns with no park scan, delay 1.0010 periods, static phase error 0.24 ps, skew
+*   12.65 ps, vctrl 0.456 * vdd, 327.1 CPU s; taps within 2.05 % of T/8.
+*   ss_cold at 4.0 GHz and every corner but tt at 2.0 and 3.0 GHz: not run with this cell.
 *   tt, 2.0 GHz, tree 200 ps (run /work/runs/s7/L/loop_tt_2g200, the cell with RV0/RV1): the
 *   park scan picked PROBE, L = 16 -> 144 at 19.03 ns (every cell at sub-band 18), locked at
 *   71.02 ns (the README's 63.0 ns with the line of three bits), delay 1.0028 periods, static

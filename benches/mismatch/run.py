@@ -22,14 +22,17 @@ The mismatch law (the limits file's statement)
   bias that sets the pump's current in the detector deck), and a device's draw does not
   depend on which other devices a deck holds. Seed 0 is the line with no mismatch (the
   systematic part), seeds 1 to $SIGNOFF_SEEDS are the judged ones.
-  sigma per device kind (avt = 1.0 mV um; the bench prints the kinds it met at its start):
-    nfin 1, L 20 nm  26.6 mV   (pfd, cp logic, vcdl's detector dummies' pmos, cell switch b0)
-    nfin 2, L 20 nm  18.8 mV   (the cells' inverters NN/NP, the dummies' nmos, switch b1)
-    nfin 4, L 20 nm  13.3 mV   (cell switch b2)
-    nfin 1, L 80 nm  13.3 mV   (the bias's NB1..NB4)
-    nfin 6, L 80 nm   5.4 mV   (the cells' starving devices NSN/NSP)
-    nfin 8, L 80 nm   4.7 mV   (cp's NREF, nfin = m = 8 as cells/dotap.sp sets it)
-    nfin 16..64       6.6 to 1.7 mV (cp's mirrors and switches; L 20 to 80 nm)
+  sigma per device kind (nfin, L: sigma at avt = 1.0 mV um; the bench prints the kinds it
+  drew, with their counts, in its log):
+    1, 20 nm: 26.6 mV  the pfd's and the pump's small gates, vcdl's detector dummies' pmos,
+                       the cells' capacitor switch of the smallest bit
+    2, 20 nm: 18.8 mV  the cells' inverters NN/NP, the dummies' nmos, the pfd's flops
+    3, 20 nm: 15.4 mV  4, 20 nm: 13.3 mV  8, 20 nm: 9.4 mV  16, 20 nm: 6.7 mV  23, 20 nm: 5.5 mV
+    1, 28 nm: 22.5 mV  1, 56 nm: 15.9 mV   (the varactors of the five-bit cell, if present)
+    1, 80 nm: 13.3 mV  the bias's NB1..NB4
+    6, 80 nm:  5.4 mV  the cells' starving devices NSN/NSP
+    8, 80 nm:  4.7 mV  the pump's NREF (nfin = m = 8, the value cells/dotap.sp gives m)
+    63 or 64, 40 or 80 nm: 1.7 to 2.4 mV  the pump's mirrors and cascodes
 
 The line (rows tap_spacing; printed tap_err_*)
   The deck: the line (cells/vcdl.sp) and the bias on an ideal vctrl source; the level
@@ -47,19 +50,26 @@ The line (rows tap_spacing; printed tap_err_*)
   40 ports, codes 0..248). Any other port count fails.
   The servo (outside the IP): vctrl is set so that p8 - p0 = T = 1 / fin ($SIGNOFF_FIN_GHZ).
   Seed 0 is servoed to |p8 - p0 - T| < 0.05 ps by a secant on vctrl (one read a deck).
-  Each seed 1..N is read twice a code (the two-read interpolation), the three codes in one
-  deck: read A of L_START at the previous seed's vctrl there; read A of L_START - 1 and
+  Each seed 1..N is read twice a code (the two-read interpolation), a read a deck, L_START
+  first: read A of L_START at the previous seed's vctrl there; read A of L_START - 1 and
   L_START + 1 at the previous seed's vctrl of that code moved by this seed's shift of
-  L_START's point (from its reads A and B); each read B at a Newton step from its read A on
-  the previous seed's line gain at that code, 1.3 times long so that the two reads bracket
-  T (at least 2 mV, at most 0.1 V from A). Each tap's time is interpolated linearly in
-  vctrl between the two reads to the vctrl at which p8 - p0 = T. A pair is kept when that
-  point lies within 0.3 of the reads' spacing of them and their delays lie at most 60 ps
-  apart (or one read within 1 ps of T); else a third read lands 5 ps past T on the far
-  side of the read nearer to T and the pair is taken again from the nearest read each
-  side of T (at most three more reads a code; then the bench fails). A read at a given
-  vctrl runs 60 ps + 3.2 T (the previous seed's point may be far from this seed's), a
-  Newton read 60 ps + 1.9 T; a tap that does not cross in it fails the bench.
+  L_START's point; each read B at a Newton step from its read A on the previous seed's line
+  gain at that code, 1.3 times long so that the two reads bracket T (at least 2 mV, at most
+  0.1 V from A). Each tap's time is interpolated linearly in vctrl between two reads to the
+  vctrl at which p8 - p0 = T. A pair (the nearest read to T on each side of it) is kept when
+  that point lies within 0.3 of the reads' spacing of them and their delays lie at most
+  60 ps apart (or one read within 1 ps of T); else a further read: inside the bracket, 5 ps
+  past T on the far side of the read nearer to T; without a bracket, a step on towards T
+  (at least 10 mV). At most six further reads a code; then the bench fails. Every read's
+  vctrl lies in 0.05 vdd .. vdd: a code at which a seed's line is slower than T at vdd (or
+  faster at 0.05 vdd) has no lock point there; the bench names the seed and code, prints
+  that code's figures and tap_err_pct over the other seeds as comments only (so the rows
+  that read them have no value and fail), and prints unreached, the count. A read at a given
+  vctrl runs 60 ps + 3.2 T, a Newton read 60 ps + 1.9 T; a tap that does not cross fails the
+  bench. A read whose operating point fails (ngspice "Transient op failed", "Timestep too
+  small") is read again at vctrl + 1 mV, then - 1 mV (the interpolation takes any vctrl);
+  any other failure, or a third, fails the bench (docs/failures: "The mismatch bench's read
+  with no operating point").
   The interpolation against a full servo (mode --compare: from the same two reads, a
   secant on to |p8 - p0 - T| < 0.05 ps), the three codes, seeds 1 to 8 at tt and 1 to 5 at
   ff_cold (that run stopped at seed 6, whose first read's p8 fell after the transient's
@@ -73,7 +83,9 @@ The line (rows tap_spacing; printed tap_err_*)
   tap_err_mean_pct and tap_err_sigma_pct the mean and the sample standard deviation of
   the seeds' worsts at L_START; the same three per code (_c0 at L_START, _cm1, _cp1);
   tap_err_nom_pct_c0, _cm1, _cp1 the same with no mismatch (seed 0); vlock_mean_frac and
-  vlock_sigma_frac, the seeds' vctrl / vdd at L_START.
+  vlock_sigma_frac, the seeds' vctrl / vdd at L_START; vlock_outside, the seeds whose vctrl
+  there lies outside the control window 0.40 .. 0.70 vdd (where the loop would step the
+  band: the bench holds the code); unreached (above); l_start.
 
 The detector and pump (row spe_mismatch; printed spe_mm_*)
   The deck: the main detector (cells/pfd.sp) into the pump (cells/cp.sp, m as cells/dotap.sp
@@ -87,12 +99,22 @@ The detector and pump (row spe_mismatch; printed spe_mm_*)
   error is the offset fb - ref at which the net charge a cycle is zero:
   e = -q0 * 2 ps / (q2 - q0). spe_mm_ps the worst |e| over the seeds, spe_mm_mean_ps and
   spe_mm_sigma_ps their mean and sample standard deviation (signed e), spe_nom_ps seed 0's.
+  A seed with no lock point at L_START is held at the end of vctrl's range nearer its line's
+  T (vdd or 0.05 vdd), and the log says so.
 
 CPU: each seed's decks' CPU (the ngspice processes' rusage) on a line of its own, not a
 `name = number` figure; cpu_s the bench's own CPU (this process's and its children's user +
 system time). Two decks at a time ($DOTAP_JOBS, default 2): the line's seeds run one after
 the other (each starts from the previous seed's vctrl), each seed's detector deck beside
 the next seed's line deck.
+
+Measured on the line of main at 0570d0c (three band bits a cell, L_START 4), runs
+/work/runs/s7/M/main_C, `signoff sim mm_dev.toml mismatch --corner C --at fin_ghz=4.0` (a
+development configuration that includes signoff/dotap.toml): cpu_s 669.7 (tt), 692.7
+(ss_hot), 667.3 (ss_cold), 629.1 (ff_hot), 669.5 (ff_cold), about 6 minutes of wall time a
+corner; 6 to 14 reads a seed, 8.6 to 24.1 CPU s of line reads and 9.5 to 12.5 CPU s of detector deck
+a seed. The figures a corner and code: docs/attempts, "tap_spacing, attempt 1" and
+"spe_mismatch, attempt 1".
 
     python3 benches/mismatch/run.py                 (the bench, inside signoff)
     python3 benches/mismatch/run.py --compare N     (seeds 1..N: interpolation against a
@@ -121,7 +143,10 @@ SERVO_MAX_READS = 10
 OVERSHOOT = 1.3             # read B's Newton step, times the step to T
 DV_MIN, DV_MAX = 0.002, 0.1  # V, read B's distance from read A
 EXTRAP = 0.3                # the interpolation point may lie this share of the reads' spacing outside them
-REPAIRS = 3
+REPAIRS = 6
+VMIN_FRAC = 0.05           # the reads' vctrl from 0.05 vdd to vdd
+OP_NUDGE = (1e-3, -1e-3)    # V: a read whose operating point fails is taken again here
+OP_TROUBLE = re.compile(r"Transient op failed|Timestep too small|operating point could not")
 SPAN_PS = 60.0              # the two reads' delays at most this far apart, or
 NEAR_PS = 1.0               # one of them this near T
 REPAIR_PS = 5.0             # a third read lands this far past T
@@ -323,10 +348,10 @@ class Bench:
         # far slower: its transient is longer
         self.tstop = f"{(60.0 + 1.9 * self.t_ps) * 1e-12:.4e}"
         self.tstop_long = f"{(60.0 + 3.2 * self.t_ps) * 1e-12:.4e}"
-        self.cpu_line, self.cpu_spe = {}, {}
+        self.cpu_line, self.cpu_spe, self.cpu_of, self.nreads = {}, {}, {}, {}
         self.kinds = {}
 
-    # -- the line deck: reads given as a list of ("fixed", code, v) or ("newton", code, K)
+    # -- the line deck: reads given as a list of (code, vctrl, long transient)
     def line_deck(self, seed, reads):
         d = Drawn(self.cells, seed, self.e["avt"])
         bias = d.copy("bias", "Xbias")
@@ -347,21 +372,11 @@ class Bench:
         src = "\n".join(f"Vbd{i} bd{i} 0 dc 0" for i in range(n))
         vh = 0.5 * self.vdd
         ctl = ["setplot const", f"let tper = {self.t_ps}"]
-        for i, (kind, code, x) in enumerate(reads):
+        for i, (code, x, long) in enumerate(reads):
             bb = band_bits(code, self.bits)
             ctl += [f"alter vbd{j} dc = {bb[j] * self.vdd}" for j in range(n)]
-            if kind == "fixed":
-                ctl += [f"let vr = {x:.6f}"]
-            elif kind == "shift":   # x = (base, ref): base moved by this seed's shift of
-                # L_START's point (reads 0 and 1) from ref, that point at the seed before
-                ctl += ["let vs = v0 + (tper - d0)*(v1 - v0)/(d1 - d0)",
-                        f"let vr = {x[0]:.6f} + vs - {x[1]:.6f}"]
-            else:   # a Newton step from the read before, on line gain x (ps/V)
-                ctl += [f"let dv = {OVERSHOOT}*(tper - d{i - 1})/({x:.6e})",
-                        f"if abs(dv) < {DV_MIN}", f"let dv = {DV_MIN}*dv/abs(dv)", "end",
-                        f"if abs(dv) > {DV_MAX}", f"let dv = {DV_MAX}*dv/abs(dv)", "end",
-                        f"let vr = v{i - 1} + dv"]
-            stop = self.tstop_long if kind != "newton" else self.tstop
+            ctl += [f"let vr = {x:.6f}"]
+            stop = self.tstop_long if long else self.tstop
             ctl += [f'echo "r{i}_v = $&vr"', "alter vc dc = $&vr", TRAN.format(tstop=stop)]
             ctl += [f"meas tran mt{k} when v(p{k})={vh:.6f} rise=1" for k in range(9)]
             ctl += [f'echo "r{i}_t{k} = $&mt{k}"' for k in range(9)]
@@ -385,9 +400,12 @@ set width=250
         name = f"line_s{seed}_{tag}"
         try:
             res = measure.run_deck(self.folder, name, self.line_deck(seed, reads))
+            self.cpu_of[name] = res["cpu_s"]
         except measure.Failed as error:
             raise BenchError(str(error))
-        self.cpu_line[seed] = self.cpu_line.get(seed, 0.0) + res["cpu_s"]
+        finally:
+            self.nreads[seed] = self.nreads.get(seed, 0) + len(reads)
+        self.cpu_line[seed] = self.cpu_line.get(seed, 0.0) + self.last_cpu(name)
         out = []
         for i in range(len(reads)):
             keys = [f"r{i}_v"] + [f"r{i}_t{k}" for k in range(9)]
@@ -398,12 +416,30 @@ set width=250
             out.append({"v": res["values"][f"r{i}_v"], "t": t, "d": t[8] - t[0]})
         return out
 
+    def last_cpu(self, name):
+        return self.cpu_of.pop(name, 0.0)
+
+    def read(self, seed, code, v, tag, long=True):
+        """One read at vctrl v (clamped to VMIN .. vdd). An operating point that does not
+        converge (ngspice: "Transient op failed", "Timestep too small") is read again at
+        v + 1 mV, then v - 1 mV (OP_NUDGE); any other failure, or a third, fails."""
+        v = min(max(v, VMIN_FRAC * self.vdd), self.vdd)
+        for k, dv in enumerate([0.0] + list(OP_NUDGE)):
+            vv = min(max(v + dv, VMIN_FRAC * self.vdd), self.vdd)
+            try:
+                return self.run_line(seed, [(code, vv, long)], f"{tag}" + (f"_n{k}" if k else ""))[0]
+            except BenchError as error:
+                if not OP_TROUBLE.search(str(error)) or k == len(OP_NUDGE):
+                    raise
+                print(f"# seed {seed} code {code}: no operating point at vctrl {vv:.6f} V, "
+                      f"read again {OP_NUDGE[k] * 1e3:+.1f} mV from {v:.6f} V ({error})")
+
     # -- seed 0: a servo to T at each code (one read a deck)
     def servo(self, seed, code, va, vb, reads=None):
         reads = list(reads or [])
         for v in (va, vb):
             if v is not None:
-                reads += self.run_line(seed, [("fixed", code, v)], f"L{code}_{len(reads)}")
+                reads.append(self.read(seed, code, v, f"L{code}_{len(reads)}"))
         while abs(reads[-1]["d"] - self.t_ps) >= SERVO_TOL_PS:
             if len(reads) >= SERVO_MAX_READS:
                 raise BenchError(f"seed {seed} code {code}: the servo did not reach "
@@ -413,8 +449,7 @@ set width=250
             if b["d"] == a["d"]:
                 raise BenchError(f"seed {seed} code {code}: two reads of equal delay")
             v = b["v"] + (self.t_ps - b["d"]) * (b["v"] - a["v"]) / (b["d"] - a["d"])
-            v = min(max(v, 0.05 * self.vdd), self.vdd)
-            reads += self.run_line(seed, [("fixed", code, v)], f"L{code}_{len(reads)}")
+            reads.append(self.read(seed, code, v, f"L{code}_{len(reads)}"))
         a, b = reads[-2], reads[-1]
         gain = (b["d"] - a["d"]) / (b["v"] - a["v"])
         return reads[-1], gain, reads
@@ -429,43 +464,79 @@ set width=250
                 "d": self.t_ps}, w
 
     def two_reads(self, seed, state):
-        """Every code's two reads in one deck, then repairs where the point lies outside."""
-        keys = list(self.codes)
-        reads = []
-        for key in keys:   # c0 first: the other codes' first reads follow its shift
-            first = ("fixed", self.codes[key], state[key]["v"]) if key == "c0" else (
-                "shift", self.codes[key], (state[key]["v"], state["c0"]["v"]))
-            reads += [first, ("newton", self.codes[key], state[key]["gain"])]
-        got = self.run_line(seed, reads, "ab")
-        result, nreads = {}, len(reads)
-        for i, key in enumerate(keys):
-            have = [got[2 * i], got[2 * i + 1]]
+        """Every code's reads (L_START first), the pair about T and its interpolation; a code
+        whose T lies outside VMIN .. vdd gives None."""
+        result, shift = {}, 0.0
+        for key in self.codes:   # c0 first: the other codes' first reads follow its shift
+            code = self.codes[key]
+            a = self.read(seed, code, state[key]["v"] + shift, f"{key}_a")
+            dv = OVERSHOOT * (self.t_ps - a["d"]) / state[key]["gain"]
+            dv = math.copysign(min(max(abs(dv), DV_MIN), DV_MAX), dv)
+            have = [a, self.read(seed, code, a["v"] + dv, f"{key}_b", long=False)]
             for rep in range(REPAIRS + 1):
                 a, b = self.pair(have)
                 at, w = self.interp(a, b)
                 near = min(abs(a["d"] - self.t_ps), abs(b["d"] - self.t_ps))
                 if -EXTRAP <= w <= 1 + EXTRAP and (abs(b["d"] - a["d"]) <= SPAN_PS or near <= NEAR_PS):
                     break
+                v = self.next_v(have)
+                if v is None:   # T outside VMIN .. vdd at this code
+                    at = None
+                    break
                 if rep == REPAIRS:
-                    raise BenchError(f"seed {seed} code {self.codes[key]}: no pair of reads "
-                                     f"within {SPAN_PS} ps about T in {len(have)} reads "
-                                     f"(w {w:.2f}, {a['d']:.2f} and {b['d']:.2f} ps)")
-                v = self.repair_v(a, b)
-                have += self.run_line(seed, [("fixed", self.codes[key], v)], f"{key}_rep{rep}")
-                nreads += 1
-            result[key] = {"at": at, "w": w, "gain": (b["d"] - a["d"]) / (b["v"] - a["v"]),
+                    raise BenchError(f"seed {seed} code {code}: no pair of reads within "
+                                     f"{SPAN_PS} ps about T in {len(have)} reads (nearest "
+                                     f"{a['d']:.2f} and {b['d']:.2f} ps)")
+                have.append(self.read(seed, code, v, f"{key}_rep{rep}"))
+            if at is None:
+                fast = min(have, key=lambda r: r["d"])
+                slow = max(have, key=lambda r: r["d"])
+                print(f"# seed {seed} code {code}: T not reached with vctrl in "
+                      f"{VMIN_FRAC:.2f} .. 1.00 vdd (p8 - p0 {fast['d']:.2f} ps at "
+                      f"{fast['v']:.4f} V, {slow['d']:.2f} ps at {slow['v']:.4f} V)")
+                result[key] = None
+                continue
+            if key == "c0":
+                shift = at["v"] - state["c0"]["v"]
+            gain = (b["d"] - a["d"]) / (b["v"] - a["v"])
+            result[key] = {"at": at, "w": w, "gain": gain if gain < 0 else state[key]["gain"],
                            "a": a, "b": b}
-        return result, nreads
+        return result, self.nreads.get(seed, 0)
 
-    def repair_v(self, a, b):
-        """A third read's vctrl: REPAIR_PS past T on the far side of the read nearer to T,
-        on the pair's own gain (a bracket about T of about REPAIR_PS)."""
-        n = a if abs(a["d"] - self.t_ps) <= abs(b["d"] - self.t_ps) else b
-        gain = (b["d"] - a["d"]) / (b["v"] - a["v"]) if b["v"] != a["v"] else self.gain0
+    def next_v(self, have):
+        """The next read's vctrl: inside the bracket of T where the reads hold one (REPAIR_PS
+        past T on the far side of the read nearer to T, on the bracket's own gain, kept
+        inside it), else a step on towards T (overshooting it by REPAIR_PS, at least 10 mV);
+        None when T lies beyond VMIN .. vdd (a read at the end already on the wrong side)."""
+        t, vmin, vmax = self.t_ps, VMIN_FRAC * self.vdd, self.vdd
+        slow = [r for r in have if r["d"] > t]    # needs a higher vctrl
+        fast = [r for r in have if r["d"] <= t]   # needs a lower one
+        near = lambda r: abs(r["d"] - t)
+        if slow and fast:
+            a, b = min(slow, key=near), min(fast, key=near)
+            n = a if near(a) <= near(b) else b
+            gain = (b["d"] - a["d"]) / (b["v"] - a["v"])
+            side = 1.0 if n is b else -1.0       # from the fast read, aim slower
+            v = n["v"] + (t + side * REPAIR_PS - n["d"]) / gain
+            lo, hi = sorted((a["v"], b["v"]))
+            if not lo < v < hi:
+                v = 0.5 * (lo + hi)
+            return v
+        best = min(have, key=near)
+        two = sorted(have, key=near)[:2]
+        gain = ((two[1]["d"] - two[0]["d"]) / (two[1]["v"] - two[0]["v"])
+                if len(two) == 2 and two[1]["v"] != two[0]["v"] else self.gain0)
         if not gain < 0:
             gain = self.gain0
-        side = 1.0 if n["d"] < self.t_ps else -1.0
-        return n["v"] + (self.t_ps + side * REPAIR_PS - n["d"]) / gain
+        if slow:   # every read slower than T: raise vctrl
+            if max(r["v"] for r in have) >= vmax - 1e-6:
+                return None
+            step = max((t - REPAIR_PS - best["d"]) / gain, 0.01)
+            return min(best["v"] + step, vmax)
+        if min(r["v"] for r in have) <= vmin + 1e-6:
+            return None
+        step = min((t + REPAIR_PS - best["d"]) / gain, -0.01)
+        return max(best["v"] + step, vmin)
 
     def pair(self, have):
         """The two reads to interpolate between: the nearest to T on each side of it, or the
@@ -545,8 +616,14 @@ echo "q2_fc = $&a"
         return -q0 * SPE_DT_PS / (q2 - q0), q0, q2
 
 
+def err_of(got, b):
+    return float(b.spacing_err(got["at"]["t"]).max())
+
+
 def stats(x):
     x = np.asarray(x, float)
+    if len(x) == 0:
+        return math.nan, math.nan, math.nan
     return float(np.max(x)), float(np.mean(x)), float(np.std(x, ddof=1)) if len(x) > 1 else 0.0
 
 
@@ -586,11 +663,21 @@ def main():
             spe_jobs[0] = pool.submit(b.run_spe, 0, state["c0"]["v"])
         worst = {k: [] for k in b.codes}
         vlock, cmp_rows = [], []
+        unreached = []
         for seed in range(1, seeds + 1):
             got, nreads = b.two_reads(seed, state)
+            if got["c0"] is not None:
+                v_spe = got["c0"]["at"]["v"]
+            else:   # no lock point at L_START: the end of the range nearest T
+                v_spe = e["vdd"] if state["c0"]["v"] > 0.5 * e["vdd"] else VMIN_FRAC * e["vdd"]
+                print(f"# seed {seed}: the detector deck at vctrl {v_spe:.4f} V (no lock point "
+                      f"at L_START)")
             if not args.compare:
-                spe_jobs[seed] = pool.submit(b.run_spe, seed, got["c0"]["at"]["v"])
+                spe_jobs[seed] = pool.submit(b.run_spe, seed, v_spe)
             for key in b.codes:
+                if got[key] is None:
+                    unreached.append((seed, b.codes[key]))
+                    continue
                 err = b.spacing_err(got[key]["at"]["t"])
                 worst[key].append(float(err.max()))
                 state[key] = {"v": got[key]["at"]["v"], "gain": got[key]["gain"]}
@@ -606,11 +693,13 @@ def main():
                           f"{ref['d']:.3f} ps), largest spacing difference "
                           f"{np.max(np.abs(err - es)):.3f} points, w {got[key]['w']:.3f}, reads' span "
                           f"{abs(got[key]['b']['d'] - got[key]['a']['d']):.2f} ps")
-            vlock.append(got["c0"]["at"]["v"] / e["vdd"])
+            if got["c0"] is not None:
+                vlock.append((seed, got["c0"]["at"]["v"] / e["vdd"]))
             print(f"# seed {seed}: worst spacing error " + ", ".join(
-                f"code {b.codes[k]} {worst[k][-1]:.2f} %" for k in b.codes)
-                + f"; vctrl at L_START {got['c0']['at']['v']:.5f} V; {nreads} reads, "
-                f"line CPU {b.cpu_line[seed]:.2f} s", flush=True)
+                f"code {b.codes[k]} " + (f"{err_of(got[k], b):.2f} %" if got[k] else "T not reached")
+                for k in b.codes)
+                + (f"; vctrl at L_START {got['c0']['at']['v']:.5f} V" if got["c0"] else "")
+                + f"; {nreads} reads, line CPU {b.cpu_line[seed]:.2f} s", flush=True)
         results = {s: f.result() for s, f in sorted(spe_jobs.items())}
         pool.shutdown()
         kinds.update(b.kinds)
@@ -626,20 +715,27 @@ def main():
                 print(f"# seed {s}: static phase error {e_ps:+.3f} ps (q0 {q0:+.5f} fC, "
                       f"q2 {q2:+.5f} fC); detector deck CPU {b.cpu_spe[s]:.2f} s; seed CPU "
                       f"{b.cpu_line[s] + b.cpu_spe[s]:.2f} s")
+            # a figure stands only over every seed: a code with a seed whose line no vctrl
+            # holds at T prints its figures as comments (its rows then have no value and fail)
+            short = {k for k in b.codes if any(c == b.codes[k] for _, c in unreached)}
+            def put(name, value, whole):
+                print(f"{name} = {value:.4f}" if whole else
+                      f"# {name} over the seeds that reached T: {value:.4f} (not a figure: "
+                      "a seed is left out)")
             allw = worst["c0"] + worst["cm1"] + worst["cp1"]
             mx, mean, sd = stats(worst["c0"])
-            print(f"tap_err_pct = {max(allw):.4f}")
-            print(f"tap_err_mean_pct = {mean:.4f}")
-            print(f"tap_err_sigma_pct = {sd:.4f}")
+            put("tap_err_pct", max(allw), not short)
+            put("tap_err_mean_pct", mean, "c0" not in short)
+            put("tap_err_sigma_pct", sd, "c0" not in short)
             for key in b.codes:
                 mx, mean, sd = stats(worst[key])
-                print(f"tap_err_pct_{key} = {mx:.4f}")
-                print(f"tap_err_mean_pct_{key} = {mean:.4f}")
-                print(f"tap_err_sigma_pct_{key} = {sd:.4f}")
-            _, vm, vs = stats(vlock)
-            print(f"vlock_mean_frac = {vm:.5f}")
-            print(f"vlock_sigma_frac = {vs:.5f}")
-            out = [s for s, v in enumerate(vlock, 1) if not WINDOW[0] <= v <= WINDOW[1]]
+                put(f"tap_err_pct_{key}", mx, key not in short)
+                put(f"tap_err_mean_pct_{key}", mean, key not in short)
+                put(f"tap_err_sigma_pct_{key}", sd, key not in short)
+            _, vm, vs = stats([v for _, v in vlock])
+            put("vlock_mean_frac", vm, "c0" not in short)
+            put("vlock_sigma_frac", vs, "c0" not in short)
+            out = [s_ for s_, v in vlock if not WINDOW[0] <= v <= WINDOW[1]]
             print(f"# seeds whose vctrl at L_START lies outside the control window "
                   f"{WINDOW[0]:.2f} .. {WINDOW[1]:.2f} vdd: {' '.join(map(str, out)) or 'none'}")
             print(f"vlock_outside = {len(out)}")
@@ -648,15 +744,30 @@ def main():
             print(f"spe_mm_mean_ps = {float(np.mean(spe)):.4f}")
             print(f"spe_mm_sigma_ps = {float(np.std(spe, ddof=1)) if len(spe) > 1 else 0.0:.4f}")
             print(f"spe_nom_ps = {results[0][0]:.4f}")
+            print(f"unreached = {len(unreached)}")
         line_cpu = sum(v for s, v in b.cpu_line.items())
         spe_cpu = sum(b.cpu_spe.values())
         print(f"# decks' CPU: line {line_cpu:.1f} s (seed 0 {b.cpu_line.get(0, 0.0):.1f} s), "
               f"detector {spe_cpu:.1f} s")
+        if unreached:
+            print(f"# {len(unreached)} seed and code pairs where no vctrl in {VMIN_FRAC:.2f} .. "
+                  "1.00 vdd holds p8 - p0 at T (seed, code): "
+                  + " ".join(f"({s_}, {c})" for s_, c in unreached)
+                  + "; the figures of their codes stand as comments above, so the rows that "
+                  "read them have no value and fail")
+        cpu()
     except (BenchError, OSError) as error:
+        cpu()
         sys.exit(f"bench mismatch: {error}")
+
+
+def cpu(done=[]):
+    if done:
+        return
+    done.append(1)
     me = resource.getrusage(resource.RUSAGE_SELF)
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime:.2f}")
+    print(f"cpu_s = {me.ru_utime + me.ru_stime + ch.ru_utime + ch.ru_stime:.2f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ the next seed's line deck.
 
 Measured on the line of main at 0570d0c (three band bits a cell, L_START 4), runs
 /work/runs/s7/M/main_C, `signoff sim mm_dev.toml mismatch --corner C --at fin_ghz=4.0` (a
-development configuration that includes signoff/dotap.toml): cpu_s 669.7 (tt), 692.7
+development configuration that includes signoff/dotap.toml): cpu_s 669.7 (tt), 723.3
 (ss_hot), 667.3 (ss_cold), 629.1 (ff_hot), 669.5 (ff_cold), about 6 minutes of wall time a
 corner; 6 to 14 reads a seed, 8.6 to 24.1 CPU s of line reads and 9.5 to 12.5 CPU s of detector deck
 a seed. The figures a corner and code: docs/attempts, "tap_spacing, attempt 1" and

@@ -44,6 +44,6 @@ in the report of issue 14 part 1 on that branch.
 
 **Seen beside it.** The lock point at L_START moves with the seed by a sigma of 0.062 to
 0.099 vdd (the bias's one-fin devices NB1 to NB4, 13.3 mV each, set the line's current:
-NB1's draw is a shift of vctrl itself): 4 to 18 of the 30 seeds lock outside the control
+NB1's draw is a shift of vctrl itself): 3 to 18 of the 30 seeds lock outside the control
 window at L_START, where the loop would step the band (not judged here: the bench holds the
 code).

@@ -106,7 +106,7 @@ CPU: each seed's decks' CPU (the ngspice processes' rusage) on a line of its own
 `name = number` figure; cpu_s the bench's own CPU (this process's and its children's user +
 system time). Two decks at a time ($DOTAP_JOBS, default 2): the line's seeds run one after
 the other (each starts from the previous seed's vctrl), each seed's detector deck beside
-the next seed's line deck.
+the next seed's line deck; $DOTAP_JOBS = 1: one deck at a time.
 
 Measured on the line of main at 0570d0c (three band bits a cell, L_START 4), runs
 /work/runs/s7/M/main_C, `signoff sim mm_dev.toml mismatch --corner C --at fin_ghz=4.0` (a
@@ -155,7 +155,7 @@ SPE_DT_PS = 2.0             # the second copy's offset
 # the control window (cells/bias.sp; rtl/README.md, Conventions: vc_lo below 0.40 vdd, vc_hi
 # above 0.70 vdd): a seed's lock point outside it would make the controller step the band
 WINDOW = (0.40, 0.70)
-JOBS = int(os.environ.get("DOTAP_JOBS", "2"))
+JOBS = max(1, int(os.environ.get("DOTAP_JOBS", "2")))
 
 
 class BenchError(Exception):
@@ -616,6 +616,19 @@ echo "q2_fc = $&a"
         return -q0 * SPE_DT_PS / (q2 - q0), q0, q2
 
 
+class Done:
+    """A finished call with the interface of a future (JOBS = 1)."""
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def inline(fn, *args):
+    return Done(fn(*args))
+
+
 def err_of(got, b):
     return float(b.spacing_err(got["at"]["t"]).max())
 
@@ -657,10 +670,13 @@ def main():
                   + " ".join(f"{x:+.2f}" for x in (np.diff(at['t']) - t / 8) / (t / 8) * 100))
             print(f"tap_err_nom_pct_{key} = {nom[key].max():.4f}")
         kinds = dict(b.kinds)
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS - 1))
+        # JOBS decks at a time: the detector decks beside the line's (JOBS >= 2), or each in
+        # its turn after its seed's line decks (JOBS = 1)
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=JOBS - 1) if JOBS > 1 else None
+        submit = pool.submit if pool else inline
         spe_jobs = {}
         if not args.compare:
-            spe_jobs[0] = pool.submit(b.run_spe, 0, state["c0"]["v"])
+            spe_jobs[0] = submit(b.run_spe, 0, state["c0"]["v"])
         worst = {k: [] for k in b.codes}
         vlock, cmp_rows = [], []
         unreached = []
@@ -673,7 +689,7 @@ def main():
                 print(f"# seed {seed}: the detector deck at vctrl {v_spe:.4f} V (no lock point "
                       f"at L_START)")
             if not args.compare:
-                spe_jobs[seed] = pool.submit(b.run_spe, seed, v_spe)
+                spe_jobs[seed] = submit(b.run_spe, seed, v_spe)
             for key in b.codes:
                 if got[key] is None:
                     unreached.append((seed, b.codes[key]))
@@ -701,7 +717,8 @@ def main():
                 + (f"; vctrl at L_START {got['c0']['at']['v']:.5f} V" if got["c0"] else "")
                 + f"; {nreads} reads, line CPU {b.cpu_line[seed]:.2f} s", flush=True)
         results = {s: f.result() for s, f in sorted(spe_jobs.items())}
-        pool.shutdown()
+        if pool:
+            pool.shutdown()
         kinds.update(b.kinds)
         print("# device kinds drawn (nfin, L nm: count, sigma mV): " + "; ".join(
             f"{k[0]}, {k[1]}: {n}, {e['avt'] / math.sqrt(k[0] * LEN_UNIT * k[1] * 1e-9) * 1e3:.2f}"

@@ -58,7 +58,8 @@ The line (rows tap_spacing; printed tap_err_*)
   0.1 V from A). Each tap's time is interpolated linearly in vctrl between two reads to the
   vctrl at which p8 - p0 = T. A pair (the nearest read to T on each side of it) is kept when
   that point lies within 0.3 of the reads' spacing of them and their delays lie at most
-  60 ps apart (or one read within 1 ps of T); else a further read: inside the bracket, 5 ps
+  60 ps apart (or one read within 1 ps of T), and that point lies in 0.05 vdd .. vdd;
+  else a further read: inside the bracket, 5 ps
   past T on the far side of the read nearer to T; without a bracket, a step on towards T
   (at least 10 mV). At most six further reads a code; then the bench fails. Every read's
   vctrl lies in 0.05 vdd .. vdd: a code at which a seed's line is slower than T at vdd (or
@@ -477,7 +478,9 @@ set width=250
                 a, b = self.pair(have)
                 at, w = self.interp(a, b)
                 near = min(abs(a["d"] - self.t_ps), abs(b["d"] - self.t_ps))
-                if -EXTRAP <= w <= 1 + EXTRAP and (abs(b["d"] - a["d"]) <= SPAN_PS or near <= NEAR_PS):
+                inside = at is not None and VMIN_FRAC * self.vdd <= at["v"] <= self.vdd
+                if inside and -EXTRAP <= w <= 1 + EXTRAP and (
+                        abs(b["d"] - a["d"]) <= SPAN_PS or near <= NEAR_PS):
                     break
                 v = self.next_v(have)
                 if v is None:   # T outside VMIN .. vdd at this code

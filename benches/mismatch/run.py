@@ -115,7 +115,9 @@ development configuration that includes signoff/dotap.toml): cpu_s 669.7 (tt), 7
 (ss_hot), 667.3 (ss_cold), 629.1 (ff_hot), 669.5 (ff_cold), about 6 minutes of wall time a
 corner; 6 to 14 reads a seed, 8.6 to 24.1 CPU s of line reads and 9.5 to 12.5 CPU s of detector deck
 a seed. The figures a corner and code: docs/attempts, "tap_spacing, attempt 1" and
-"spe_mismatch, attempt 1".
+"spe_mismatch, attempt 1". On the line of branch w-L at 555b162 (five band bits a cell,
+L_START 16), runs /work/runs/s7/M/wl_tt, wl_ff_cold, wl_ss_hot: cpu_s 730.0 (tt), 728.1
+(ff_cold), 772.8 (ss_hot); the figures in docs/attempts, "tap_spacing, attempt 2".
 
     python3 benches/mismatch/run.py                 (the bench, inside signoff)
     python3 benches/mismatch/run.py --compare N     (seeds 1..N: interpolation against a

@@ -3,7 +3,8 @@ Budget probe "ripple" and "power": the closed loop at 4.0 GHz started near lock,
 * power, tt) still to come (benches/budget/README.md). As benches/loop.sp (the whole IP,
 * cells/dotap.sp, the tree fixture benches/tree.sp on its own supply, the same input clock,
 * solver settings and time step) but started near lock with the loop closed: the band code
-* and the tap held (band code 4, cells 0 to 3 in band 1; sel = 0), the pump and the detector
+* and the tap held (band code 16 of the line of five band bits a cell, every cell at sub-band 2,
+* its bit b1 high; band code 4 of the line of three bits when the figures below were measured; sel = 0), the pump and the detector
 * out of reset from the start (cp_rst = pd_rst = 0), vctrl, vbn and vbp started at
 * 0.55, 0.49, 0.45 of vdd. In the benches to come the band and tap are set through the
 * register block (force_band, force_tap, docs/registers.md) with the controller in d_cosim;
@@ -30,7 +31,7 @@ Vtree vddt 0 sin({vdd} {ripple_mvpp*0.5e-3} {ripple_mhz*1e6})
 Vin clk_in 0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
 Vhi bhi 0 {vdd}
 
-Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w 0 0 bhi 0 0 bhi 0 0 bhi 0 0 bhi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 dotap
+Xip clk_in fb_in clk_out clk_lg lag late over vc_hi vc_lo hdet lag_w lead_w 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 bhi 0 0 0 0 0 0 vdd 0 dotap
 Xtree clk_out fb_in vddt 0 tree tps={tree_ps}
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15

@@ -2,7 +2,8 @@
 """Budget probe "noise" (benches/budget/README.md): the cost of the noise bench to come
 (row random_jitter, an estimate from .noise sensitivities, every corner).
 
-Deck: the line (cells/vcdl.sp, band code 4) and its bias (cells/bias.sp), vctrl an ideal
+Deck: the line (cells/vcdl.sp, band code 16 of the line of five band bits a cell; band code 4 of
+the line of three bits when the figures of benches/budget/README.md were measured) and its bias (cells/bias.sp), vctrl an ideal
 source at 0.55 vdd, the line's input held at a DC level. Part 1, the sources: .noise of
 v(p8) against the input source from 1 MHz to 2 GHz (20 points a decade), at POINTS bias
 points (the input at 0.3 to 0.6 of vdd, where the first cell is inside its transition),
@@ -26,7 +27,7 @@ def main():
     out, corner = sys.argv[1], sys.argv[2]
     os.makedirs(out, exist_ok=True)
     cpu_sh = os.path.join(ROOT, "benches", "cpu.sh")
-    bands = "bhi 0 0 bhi 0 0 bhi 0 0 bhi 0 0 " + " ".join(["0"] * 12)
+    bands = " ".join(["0 bhi 0 0 0"] * 8)  # code 16: every cell at sub-band 2 (b1 high)
     # the CPU (benches/cpu.sh) under one name a place: cpu_start_s, cpu_point<k>_s after
     # the k-th bias point, cpu_end_s
     def cpu_line(name):

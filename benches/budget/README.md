@@ -13,6 +13,15 @@ deck's CPU still moved by up to 1.5 times between runs here (the loop-span probe
 CPU s a nanosecond with ripple, 13.42 without, run while the flow's detailed route shared
 the machine). Where two figures of one kind exist, the budget takes the larger.
 
+**Since issue 14.** The mismatch bench is built (benches/mismatch/run.py, the [[bench]]
+"mismatch" of signoff/dotap.toml): its probe, mismatch_probe.py, is removed (it is in the
+history at 0570d0c), and the "mismatch" figures below are the probe's record, not the bench's
+(the bench's measured CPU: 629.1 to 772.8 s a corner, 3359 s over the five corners on the
+line of three band bits a cell, runs /work/runs/s7/M/main_C). The line now has five band bits
+a cell (band0 .. band39, cells/vcdl.sp): noise_probe.py and loop_span.sp hold the new line's
+start code 16 (every cell at sub-band 2); their figures below were measured on the line of
+three bits at band code 4 and are not re-measured.
+
 ## Probes and what each measured
 
 | probe | script / deck | run folders | what it measured |

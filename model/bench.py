@@ -202,27 +202,30 @@ def ramp_start_code(params, fin_ghz=4.0, margin_v=0.015):
     whose lock point (one period, from the measured line tables) lies inside the control
     window at 0 C with margin_v to spare from either threshold and beyond it by margin_v at
     100 C (or beyond the table), the
-    nearest such code to L_START (4); L_START itself where no code does (the row then shows
-    what the ramp does from the controller's own start)."""
+    nearest such code to L_START (rtl/dotap_ctrl.sv's default: 16 on the line of five bits a
+    cell, 4 on the line of three) among the ramp's codes, whose sub-bands are measured at
+    both temperatures (model/measure.py's ramp_codes); L_START itself where no code does (the
+    row then shows what the ramp does from the controller's own start)."""
+    ls = measure.l_start()
     line, vw = params["line"], params["vwin"]
     temps = list(line["temps"])
     i0, i1 = temps.index(min(temps)), temps.index(max(temps))
     target = 1e3 / fin_ghz + params["pfd"].get("zero_charge_ps", 0.0)
     lo, hi = vw["v_lo"], vw["v_hi"]
     best = None
-    for code in range(57):
+    for code in measure.ramp_codes():
         v0 = measure.lock_vctrl(line["vctrl"], line["cell_ps"][i0], code, target)
         v1 = measure.lock_vctrl(line["vctrl"], line["cell_ps"][i1], code, target)
         if v0 is None or not (lo + margin_v <= v0 <= hi - margin_v):
             continue
         if v1 is not None and lo - margin_v <= v1 <= hi + margin_v:
             continue
-        if best is None or abs(code - 4) < abs(best[0] - 4):
+        if best is None or abs(code - ls) < abs(best[0] - ls):
             v1s = "beyond the table" if v1 is None else f"{v1:.4f} V"
             best = (code, f"lock at {v0:.4f} V at {temps[i0]:g} C and {v1s} at {temps[i1]:g} C "
                           f"(window {lo:.4f} to {hi:.4f} V)")
     if best is None:
-        return 4, "no code's lock point leaves the window over the ramp: the controller's L_START"
+        return ls, "no code's lock point leaves the window over the ramp: the controller's L_START"
     return best
 
 
@@ -335,8 +338,9 @@ def agree_deck(env, params, folder):
     vdd, per = env["vdd"], 1e-9 / FIN_AGREE
     line = params["line"]
     cell = line["cell_ps"][0]
-    # the controller's start code, L_START = 4 (rtl/README.md)
-    code = 4
+    # the controller's start code, L_START (rtl/dotap_ctrl.sv's default; rtl/README.md)
+    code = measure.l_start()
+    nb = 8 * measure.band_bits()     # the band word's bits (band0 .. band<nb-1>)
     v_lock = measure.lock_vctrl(line["vctrl"], cell, code, per * 1e12 + params["pfd"]["zero_charge_ps"])
     if v_lock is None:
         raise measure.Failed("agreement: one period lies outside the start code's table")
@@ -378,7 +382,7 @@ def agree_deck(env, params, folder):
     meas += [f"meas tran st_{n} find v({v}) at=$&st_tfirst" for n, v in
              (("vctrl", "xip.vctrl"), ("vbn", "xip.vbn"), ("vbp", "xip.vbp"), ("locked", "locked"),
               ("cp_rst", "cp_rst"), ("pd_rst", "pd_rst"))]
-    meas += [f"meas tran st_band{k} find v(band{k}) at=$&st_tfirst" for k in range(24)]
+    meas += [f"meas tran st_band{k} find v(band{k}) at=$&st_tfirst" for k in range(nb)]
     meas += [f"meas tran st_s{k} find v(s{k}) at=$&st_tfirst" for k in range(3)]
     mids = ["xin"] + [f"x{k}" for k in range(8)] + ["xdum"]
     # the supplies first: with uic a capacitor to vdd (CD1 on vbp) starts from the .ic values
@@ -389,18 +393,28 @@ def agree_deck(env, params, folder):
     # its band capacitors) high, out low
     for m in mids:
         ics += [f"v(xip.xline.{m}.mid)={vdd}", f"v(xip.xline.{m}.sp1)={vdd}", f"v(xip.xline.{m}.sp2)={vdd}"]
-        ics += [f"v(xip.xline.{m}.cm{j})={vdd}" for j in range(3)]
+        ics += [f"v(xip.xline.{m}.{c})={vdd}" for c in cell_cap_nodes()]
     subs = measure.common(env) | {
         "ROOT": ROOT, "INC": folder / "ctrl_cosim.inc", "IP": ipinst, "CTL": ctlinst,
         "TPER": f"{per:.6e}", "T0": f"{t0:.6e}", "TB": f"{t0 + AGREE_STEP_PS * 1e-12:.6e}",
         "TREL": f"{AGREE_T_REL:.6e}", "TSTOP": f"{t_cap:.6e}",
         "STATE_MEAS": "\n".join(meas), "HOLD": HOLD_CYCLES, "TDONE": f"{t_done:.6e}",
-        "TRIGGER": trigger_netlist(HOLD_CYCLES), "BWORD": " + ".join(f"{1 << k}*u(v(band{k})-{vh:.4f})" for k in range(24)),
+        "TRIGGER": trigger_netlist(HOLD_CYCLES), "BWORD": " + ".join(f"{1 << k}*u(v(band{k})-{vh:.4f})" for k in range(nb)),
         "TREE": TREE_PS, "IC": " ".join(ics), "THOLD": f"{AGREE_T_HOLD:.6e}",
         "VLOCK": f"{v_lock:.6f}", "VSW": f"{0.5 * vdd:.4f}", "TMAX": f"{min(per / 50, 5e-12):.4e}"}
     text = measure.fill("agree.sp", subs)
     return text, {"v_lock": v_lock, "vbn": vbn, "vbp": vbp, "code": code, "t_cap": t_cap,
                   "t_done": t_done}
+
+
+def cell_cap_nodes():
+    """The band capacitors' nodes of cells/dly_cell.sp on mid (cm0, cm1, ...: each behind its
+    switch from mid), high with the input low: the agreement deck's .ic sets them to vdd."""
+    text = (ROOT / "cells" / "dly_cell.sp").read_text()
+    nodes = sorted(set(re.findall(r"(?im)^N\w+\s+mid\s+\w+\s+(cm\d+)\s", text)))
+    if not nodes:
+        raise measure.Failed("cells/dly_cell.sp: no band capacitor node cm<k> behind a switch on mid")
+    return nodes
 
 
 def trigger_netlist(hold):
@@ -409,7 +423,7 @@ def trigger_netlist(hold):
     equal the previous sample's (a flop a bit keeps the previous sample); `armed` is the AND
     of the last `hold` held samples (a shift register clocked at the same edges); sw latches
     at the first falling edge of source b from then on; done is sw delayed by TDONE."""
-    bits = [f"band{k}" for k in range(24)] + [f"s{k}" for k in range(3)]
+    bits = [f"band{k}" for k in range(8 * measure.band_bits())] + [f"s{k}" for k in range(3)]
     lines = ["atr_adc [clk_lg inb locked " + " ".join(bits) + "] [tr_clk tr_inb tr_lk "
              + " ".join(f"tr_{b}" for b in bits) + "] tr_adc",
              "atr_clkn tr_clk tr_clkn tr_inv", "atr_inbn tr_inb tr_inbn tr_inv"]
@@ -472,11 +486,11 @@ def tran_edges(cols, vdd, per):
 def tran_state(values, vdd, params):
     """The transistors' state at the step from the deck's st_* measures."""
     need = lambda k: measure.need(values, k, "agree")
-    bits = [1 if need(f"st_band{k}") > 0.5 * vdd else 0 for k in range(24)]
+    bits = [1 if need(f"st_band{k}") > 0.5 * vdd else 0 for k in range(8 * measure.band_bits())]
     word = sum(b << k for k, b in enumerate(bits))
     sel = sum((1 if need(f"st_s{k}") > 0.5 * vdd else 0) << k for k in range(3))
     from model import core
-    return {"code": core.band_code(word), "band_word": word, "sel": sel,
+    return {"code": core.band_code(word, measure.band_bits()), "band_word": word, "sel": sel,
             "locked": int(need("st_locked") > 0.5 * vdd), "cp_rst": int(need("st_cp_rst") > 0.5 * vdd),
             "pd_rst": int(need("st_pd_rst") > 0.5 * vdd),
             "vctrl": need("st_vctrl"), "vbn": need("st_vbn"), "vbp": need("st_vbp")}

@@ -13,7 +13,8 @@ Equations (symbols of "The delay-locked loop's equations"):
                 starts a segment, a phase step shifts the rest. clk_in is high for T/2
                 after each edge.
   line          cell k's delay c_k(n) = (cell_n(b_k, u_n, temp) + cell_p(b_k, u_p, temp)) *
-                scale, b_k = band[3k+2:3k]: the cell's two stages, the first (pulled down
+                scale, b_k = band[5k+4:5k] the cell's sub-band (band[3k+2:3k] on a line of
+                three bits a cell; core.cell_bands): the cell's two stages, the first (pulled down
                 through the vbn device) read at u_n, the second (pulled up through the vbp
                 device) at u_p, cell_n = n_share * cell and cell_p = (1 - n_share) * cell from
                 the measured tables; the input stage t_in (cell 0's band bits) likewise, at
@@ -333,8 +334,12 @@ class Analog:
                       "tn": split(tin, fni, "n"), "tp": split(tin, fni, "p"),
                       "tf": diff(tinf, tin), "cf": diff(cellf, cell)}
         # the temperatures at which each band is measured
+        # the line's geometry from the table itself: one entry a sub-band (2 ** bits of them,
+        # a cell's band bits), so that a file says which line it was measured on
+        self.bits = table_bits(cell)
+        self.n_sub = 1 << self.bits
         self._band_temps = [[i for i in range(len(self.temps)) if cell[i][b] is not None]
-                            for b in range(8)]
+                            for b in range(self.n_sub)]
         self._vs = vs
         pump = _req(p, "pump", "")
         pv = [float(x) for x in _req(pump, "vctrl", "pump")]
@@ -458,13 +463,15 @@ class Analog:
         """[(temperature index, weight)] that read band b at temp: the temperature itself when
         it is measured there (within 0.01 C), else the two measured temperatures around it
         (linear); TableRange beyond them (nothing is extrapolated)."""
-        idx = self._band_temps[b & 7]
+        if not 0 <= b < self.n_sub:
+            raise TableRange(f"line band {b}: not a band of the table (0 to {self.n_sub - 1})")
+        idx = self._band_temps[b]
         ts = [self.temps[i] for i in idx]
         for i, t in zip(idx, ts):
             if abs(t - temp) <= 0.01:
                 return [(i, 1.0)]
         if not ts or temp < ts[0] or temp > ts[-1]:
-            raise TableRange(f"line band {b & 7}: {temp:g} C outside the temperatures it is "
+            raise TableRange(f"line band {b}: {temp:g} C outside the temperatures it is "
                              f"measured at ({', '.join(f'{t:g}' for t in ts)} C)")
         k = bisect.bisect_right(ts, temp) - 1
         a = (temp - ts[k]) / (ts[k + 1] - ts[k])
@@ -473,7 +480,7 @@ class Analog:
     def _table_at(self, tab, temp, b):
         out = None
         for i, w in self._temp_weights(b, temp):
-            row = np.array(tab[i][b & 7], float) * w
+            row = np.array(tab[i][b], float) * w
             out = row if out is None else out + row
         return out.tolist()
 
@@ -483,9 +490,10 @@ class Analog:
         if g is None:
             bases = base.get(b)
             if bases is None:
-                bases = {i: Grid(self._vs, [self.scale * float(x) for x in tab[i][b & 7]], False,
-                                 f"line.{name} band {b & 7}")
-                         for i in self._band_temps[b & 7]}
+                self._temp_weights(b, temp)     # a band outside the table raises here
+                bases = {i: Grid(self._vs, [self.scale * float(x) for x in tab[i][b]], False,
+                                 f"line.{name} band {b}")
+                         for i in self._band_temps[b]}
                 base[b] = bases
             wts = self._temp_weights(b, temp)
             if len(wts) == 1:
@@ -638,8 +646,9 @@ class Analog:
         temp = self.temp if temp is None else temp
         un = self.u_n if un is None else un
         up = self.u_p if up is None else up
-        cell = lambda k: (self._grid("cn", (band >> 3 * k) & 7, temp)(un)
-                          + self._grid("cp", (band >> 3 * k) & 7, temp)(up))
+        bands = cell_bands(band, self.bits)
+        cell = lambda k: (self._grid("cn", bands[k], temp)(un)
+                          + self._grid("cp", bands[k], temp)(up))
         h = 0.25 * (cell(1) + cell(5))
         return -(self.c_lo + h), self.c_hi + 1.5 * h, h
 
@@ -746,7 +755,7 @@ class Analog:
         """For a band word: the distinct cell bands, cell 0's slot, and per slot the count of
         cells among cells 0..1, 0..2, 0..5, 0..6 (the harmonic detector's taps 2, 3, 6, 7),
         0..7 and 0..sel-1 (the line's sums as a few products)."""
-        bands = [(band >> (3 * k)) & 7 for k in range(8)]
+        bands = cell_bands(band, self.bits)
         dist = sorted(set(bands))
         slot = {b: j for j, b in enumerate(dist)}
         cnt = lambda ks: [sum(1 for k in ks if bands[k] == b) for b in dist]
@@ -799,7 +808,7 @@ class Analog:
         ramps = self.tree_ramps
         c_lo, c_hi = self.c_lo, self.c_hi
         taps = self.tap_log
-        bits = [(band >> 3 * k) & 7 for k in range(8)]
+        bits = cell_bands(band, self.bits)
         slot_of = [dist.index(b) for b in bits]
         emit, push, level = self._emit, self._push, sched.level
         exp = math.exp
@@ -1027,31 +1036,102 @@ class Analog:
         """D at vctrl v for a band word, the scale included (a helper for case design)."""
         temp = self.temp if temp is None else temp
         tot = 0.0
-        for k in range(8):
-            tab = [self.scale * x for x in self._table_at(self._cell_tab, temp, (band >> 3 * k) & 7)]
+        for b in cell_bands(band, self.bits):
+            tab = [self.scale * x for x in self._table_at(self._cell_tab, temp, b)]
             tot += Grid(self._vs, tab)(v)
         return tot
 
 
-def band_word(code):
-    """The controller's band decode of code L: cells 0..r-1 at band q+1, the others q."""
-    q, r = divmod(int(code), 8)
+# ---------------------------------------------------------------- the band decode
+# The line has CELLS cells; cell k takes band[bits*k + bits-1 : bits*k], its sub-band
+# s_k = b0 + 2 b1 + 4 b2 + ... (0 fastest). Band code L = 0 .. CELLS * (2 ** bits - 1):
+# s = L / 8, r = L % 8, cells 0..r-1 at sub-band s + 1 and the others at s, so that the sum
+# of the eight cells' sub-bands is L. The number of bits a cell is read from the line itself
+# (cells/vcdl.sp: its band ports over its eight cells; 24 ports, 3 bits, on the line of
+# 0570d0c, 40 ports, 5 bits, on the line of the sub-bands of issue 14), or from a parameter
+# file's table (table_bits: one entry a sub-band).
+CELLS = 8
+
+
+def line_bits(path=None):
+    """A cell's band bits on the line of cells/vcdl.sp: its band ports (band0 .. bandN-1,
+    consecutive) over its eight cells. Raises ValueError when the ports are not a whole
+    number of bits a cell."""
+    import re
+    from pathlib import Path
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "cells" / "vcdl.sp"
+    text = re.sub(r"\n\+", " ", path.read_text())
+    m = re.search(r"(?im)^\.subckt\s+vcdl\s+(.*)$", text)
+    if not m:
+        raise ValueError(f"{path}: no .subckt vcdl")
+    idx = sorted(int(x) for x in re.findall(r"\bband(\d+)\b", m.group(1)))
+    if not idx or idx != list(range(len(idx))) or len(idx) % CELLS:
+        raise ValueError(f"{path}: vcdl's band ports are not band0, band1, ... consecutive, "
+                         f"a multiple of {CELLS} ({len(idx)} of them)")
+    return len(idx) // CELLS
+
+
+def table_bits(cell):
+    """A cell's band bits of a parameter file's line table cell_ps[temp][band][v]: its
+    number of bands, a power of two (8 on the line of three bits, 32 on five)."""
+    n = len(cell[0])
+    bits = n.bit_length() - 1
+    if n < 2 or (1 << bits) != n or any(len(row) != n for row in cell):
+        raise ValueError(f"line.cell_ps: {n} bands a temperature, not a power of two at every temperature")
+    return bits
+
+
+def _bits(bits):
+    return line_bits() if bits is None else int(bits)
+
+
+def code_max(bits=None):
+    """The band limit: every cell at its slowest sub-band (56 at three bits, 248 at five)."""
+    return CELLS * ((1 << _bits(bits)) - 1)
+
+
+def cell_bands(word, bits=None):
+    """The eight cells' sub-bands of a band word (cell k's bits band[bits*k+bits-1:bits*k])."""
+    bits = _bits(bits)
+    mask = (1 << bits) - 1
+    return [(int(word) >> (bits * k)) & mask for k in range(CELLS)]
+
+
+def code_bands(code, bits=None):
+    """The eight cells' sub-bands at band code L (cells 0..r-1 at s + 1, the others at s);
+    ValueError outside 0 .. code_max."""
+    top = code_max(bits)
+    code = int(code)
+    if not 0 <= code <= top:
+        raise ValueError(f"band code {code} outside 0 .. {top}")
+    s, r = divmod(code, CELLS)
+    return [s + 1 if k < r else s for k in range(CELLS)]
+
+
+def band_word(code, bits=None):
+    """The controller's band decode of code L: cells 0..r-1 at sub-band s + 1, the others s."""
+    bits = _bits(bits)
     w = 0
-    for k in range(8):
-        w |= (q + 1 if k < r else q) << (3 * k)
+    for k, b in enumerate(code_bands(code, bits)):
+        w |= b << (bits * k)
     return w
 
 
-def band_code(word):
-    """The sum of the eight cells' band codes (L for a proper decode)."""
-    return sum((word >> (3 * k)) & 7 for k in range(8))
+def band_code(word, bits=None):
+    """The sum of the eight cells' sub-bands (L for a proper decode)."""
+    return sum(cell_bands(word, bits))
+
+
+def used_bands(code, bits=None):
+    """The sub-bands that band code L puts on the line: {s} at r = 0, else {s, s + 1}."""
+    return sorted(set(code_bands(code, bits)))
 
 
 def line_gain(p, code, v, temp=None, h=0.001):
     """The line's delay D (ps) and gain K = dD/dvctrl (ps/V) at band code `code` and vctrl v,
     at temp (the file's by default), on the model's own interpolant (the bench's loop gain)."""
     a = Analog(p, temp=temp, tree_ps=0.0)
-    word = band_word(code)
+    word = band_word(code, a.bits)
     lo, hi = max(v - h, a._vs[0]), min(v + h, a._vs[-1])
     return a.line_delay(word, v), (a.line_delay(word, hi) - a.line_delay(word, lo)) / (hi - lo)
 

@@ -86,7 +86,6 @@ RAMP_TEMPS = [0.0, 100.0]
 FULL_TEMPS = [0.0, 50.0, 100.0]
 RAMP_FIN_GHZ = 4.0
 RAMP_WINDOW = (0.30, 0.80)   # fractions of vdd
-L_START = 4                  # the controller's start code (rtl/README.md)
 # The park scan's codes, read from the controller's parameters (rtl/dotap_ctrl.sv): the
 # ramp run's start-up at 4.0 GHz can enter a scan (a vc_lo in the sample of the logic's first
 # edge after rst_n: rtl/README.md, "Park scan"), and then visits these codes and one +8 step
@@ -94,8 +93,17 @@ L_START = 4                  # the controller's start code (rtl/README.md)
 # The model at ff_hot, 0 C, did so at 12.4 ns in the fresh-clone run of e7b8275 and stopped
 # on band 4, not measured at 0 C (docs/failures/model_ramp_startup_scan.md).
 SCAN_PARAMS = ("PROBE", "BAND_FAST", "BAND_LONG")
-SCAN_STEP = 8
-AGREE_CODES = 2              # bench agreement: the codes within 2 of L_START (agree_bands)
+# The controller's codes (L_START, the park scan's) are read from rtl/dotap_ctrl.sv's
+# parameter defaults (ctrl_code), never restated here. The acquisition's step after a
+# filtered vc_lo is one band of the line of three bits, every cell one such band slower:
+# 8 codes on that line, 32 on the line of five bits (scan_step).
+# Bench agreement: the codes within AGREE_CODES of L_START (agree_bands), where both of its
+# sides start, settle and step. On the line of five bits the start code is 8s (every cell in
+# sub-band s, L_START = 16): the codes within 8 of it put only sub-bands s - 1, s and s + 1
+# on the line, the same three sub-bands for any drift of up to 8 steps either way (the
+# model's start-up ended one drift step down at ss_hot on the line of three bits, where
+# AGREE_CODES was 2 and its codes 2 to 6 took bands 0 and 1).
+AGREE_CODES = 8
 PUMP_VFRACS = [round(0.05 * k, 2) for k in range(21)]   # 0.00 .. 1.00 (the dc sweep's step)
 # The bias's poles: small steps of BIAS_DV (times vdd) about each level, each run BIAS_TRUN
 # (the step at 200 ps); vbn and vbp must have settled to within BIAS_SETTLED of the step
@@ -184,14 +192,29 @@ def has_subckt(path, name):
     return re.search(rf"(?im)^\.subckt\s+{name}\s", Path(path).read_text()) is not None
 
 
-def line_instance(name="Xline", band=("b0", "b1", "b2"), vss="0"):
+def band_bits():
+    """A cell's band bits on the line of cells/vcdl.sp (model/core.py's line_bits: 3 on a
+    line of 24 band ports, 5 on one of 40); fails on any other port list."""
+    from model.core import line_bits
+    try:
+        return line_bits(ROOT / "cells" / "vcdl.sp")
+    except ValueError as error:
+        raise Failed(str(error))
+
+
+def line_instance(name="Xline", band=None, vss="0"):
     """vcdl instance from its port list: taps p0..p8 and the dummies' outputs by their port
-    names, cell k's band bits all wired to the band nodes b0 b1 b2."""
+    names, cell k's band bits all wired to the band nodes b0 .. b<bits-1> (bit i of every
+    cell to node band[i]; default the nodes b0, b1, ...)."""
+    bits = band_bits()
+    band = [f"b{i}" for i in range(bits)] if band is None else list(band)
+    if len(band) != bits:
+        raise Failed(f"line_instance: {len(band)} band nodes for a line of {bits} bits a cell")
     nodes = []
     for port in ports(ROOT / "cells" / "vcdl.sp", "vcdl"):
         m = re.fullmatch(r"band(\d+)", port)
         if m:
-            nodes.append(band[int(m.group(1)) % 3])
+            nodes.append(band[int(m.group(1)) % bits])
         elif port == "vss":
             nodes.append(vss)
         else:
@@ -311,14 +334,27 @@ def common(env):
 
 
 LINE_EST0 = 90e-12   # s, the expected delay of a band's first point (vdd): EST0 + ESTB * band,
-LINE_ESTB = 35e-12   # below the line's delay at vdd at every corner (145 + 50 * band ps at tt)
+LINE_ESTB = 35e-12   # below the line's delay at vdd at every corner (145 + 50 * band ps at tt,
+                     # bands of three bits; a sub-band of five bits takes a quarter of ESTB:
+                     # line_deck)
 
 
 def line_deck(env, temp, bands):
+    """Deck line_<T>: the given sub-bands (every cell at one), each at every vctrl point.
+    The band's bits as .param bb0 .. bb<bits-1> (each band bit a source at bb<i> * vdd)."""
+    bits = band_bits()
     vset = "\n".join(f"    if $i = {i}\n      alterparam vcf = {v}\n    end" for i, v in enumerate(VFRACS))
+    bandset = "\n".join(f"  let bit{i} = floor($b / {1 << i}) % 2\n  alterparam bb{i} = $&bit{i}"
+                         for i in range(bits))
     subs = common(env) | {"TEMP": temp, "LINE": line_instance(), "BANDS": " ".join(map(str, bands)),
                           "IDX": " ".join(str(i) for i in range(len(VFRACS))), "VSET": vset,
-                          "STEPDIV": 80, "EST0": f"{LINE_EST0:.4e}", "ESTB": f"{LINE_ESTB:.4e}"}
+                          "STEPDIV": 80, "EST0": f"{LINE_EST0:.4e}",
+                          # the estimate's rise a sub-band: ESTB a band of three bits, spread
+                          # over the 2 ** (bits - 3) sub-bands that a band of three bits spans
+                          "ESTB": f"{LINE_ESTB / (1 << (bits - 3)):.4e}",
+                          "BANDPAR": " ".join(f"bb{i}=0" for i in range(bits)),
+                          "BANDSRC": "\n".join(f"Vb{i} b{i} 0 {{bb{i}*vdd}}" for i in range(bits)),
+                          "BANDSET": bandset}
     return fill("line.sp", subs)
 
 
@@ -424,31 +460,34 @@ def flags_deck(env):
 
 # The skew decisions (deck "skew" of benches/model/flags.sp): dotap_skewhc (late, 1 for
 # x > theta_lo = -(c_lo + H)) and dotap_skewov (over, 1 for x > theta_hi = c_hi + 1.5 H),
-# x = t(ret) - t(clk), on a set bias: cells/bias.sp on vctrl at SKEW_CODE's SKEW_FIN_GHZ lock
-# point (the corner's line table), the band bits of SKEW_CODE's cells 1 and 5. Each
+# x = t(ret) - t(clk), on a set bias: cells/bias.sp on vctrl at L_START's SKEW_FIN_GHZ lock
+# point (the corner's line table), the band bits of L_START's cells 1 and 5. Each
 # decision's offset steps SKEW_STEP a cycle over SKEW_N cycles from SKEW_SPARE before its
 # nominal threshold (SKEW_DECISIONS: the threshold as a share of the period, -T/16 and
 # +3T/32, where H = T/16 at the lock point on the model's tables), so 15 ps to spare each
-# side: theta is read to +-0.5 ps. The constants come from (SKEW_CODE, SKEW_FIN_GHZ); the
-# same deck at SKEW_CHECKS (band code, GHz: the 2.0 GHz lock of code 20, a code that the
-# park scan picks) checks them where its bands are measured at the corner's temperature:
+# side: theta is read to +-0.5 ps. The constants come from (L_START, SKEW_FIN_GHZ); the
+# same deck at SKEW_CHECKS (the controller's code parameter, GHz: the 2.0 GHz lock of
+# BAND_LONG, a code that the park scan picks: 20 on the line of three bits, 80 on five)
+# checks them where its bands are measured at the corner's temperature:
 # err_lo_ps, err_hi_ps = the measured threshold less the model's -(c_lo + H), c_hi + 1.5 H.
 SKEW_DECISIONS = (("late", "dotap_skewhc", -1.0 / 16), ("over", "dotap_skewov", 3.0 / 32))
 SKEW_STEP = 1e-12
 SKEW_N = 31
 SKEW_SPARE = 15e-12
-SKEW_CODE = L_START
 SKEW_FIN_GHZ = 4.0
-SKEW_CHECKS = ((20, 2.0),)
+SKEW_CHECKS = (("BAND_LONG", 2.0),)
 
 
 def skew_instance(name, subckt, clk, ret, out, bits_a, bits_c):
     """An instance of a skew decision from its port list in cells/dotap.sp: clk, ret, its
-    output (late or over), vbn, vbp, a0..a2 (cell 1's band bits), c0..c2 (cell 5's), vdd,
-    vss; a port of another name fails."""
+    output (late or over), vbn, vbp, a0..a<n-1> (cell 1's band bits), c0..c<n-1> (cell 5's;
+    n the line's bits a cell), vdd, vss; a port of another name, or a bit beyond n, fails."""
     nodes = []
     for port in ports(ROOT / "cells" / "dotap.sp", subckt):
-        m = re.fullmatch(r"([ac])([012])", port)
+        m = re.fullmatch(r"([ac])(\d)", port)
+        if m and int(m.group(2)) >= len(bits_a):
+            raise Failed(f"cells/dotap.sp: {subckt} has a port {port} beyond the line's "
+                         f"{len(bits_a)} bits a cell")
         if port == "clk":
             nodes.append(clk)
         elif port == "ret":
@@ -466,23 +505,24 @@ def skew_instance(name, subckt, clk, ret, out, bits_a, bits_c):
     return f"{name} " + " ".join(nodes) + f" {subckt}"
 
 
-def skew_deck(env, vset, code=SKEW_CODE, fin_ghz=SKEW_FIN_GHZ, name="skew"):
+def skew_deck(env, vset, code, fin_ghz=SKEW_FIN_GHZ, name="skew"):
     """Deck "skew": the two skew decisions on the bias at vset (V), band code `code`'s cells 1
     and 5, the offsets about the thresholds at fin_ghz."""
-    from model.core import band_word
+    from model.core import code_bands
     vdd = env["vdd"]
     per = 1e-9 / fin_ghz
-    word = band_word(code)
-    b1, b5 = (word >> 3) & 7, (word >> 15) & 7
+    bits = band_bits()
+    cb = code_bands(code, bits)
+    b1, b5 = cb[1], cb[5]
     lvl = lambda b, k: "vhi" if (b >> k) & 1 else "0"
-    bits_a = [lvl(b1, k) for k in range(3)]
-    bits_c = [lvl(b5, k) for k in range(3)]
+    bits_a = [lvl(b1, k) for k in range(bits)]
+    bits_c = [lvl(b5, k) for k in range(bits)]
     ref = [FLAG_T0 + k * FLAG_PER for k in range(SKEW_N)]
     parts = [f"Vset vset 0 {vset:.6f}", "Xbias vset vbn vbp vdd 0 bias",
              "Cn_vbn vbn 0 {cnet}", "Cn_vbp vbp 0 {cnet}", "Vhi vhi 0 {vdd}",
              # the bias's load as in the IP: the whole line's starving gates (input low) and
              # the pump's reference mirror, as benches/model/blocks.sp
-             "Vin in 0 0", "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", line_instance(),
+             "Vin in 0 0", line_instance(band=["0"] * bits),
              "Xcp 0 0 0 vset vbp vdd 0 cp m=8",
              f"Vsc sclk 0 {pwl_clock(ref, vdd)}", "Cn_sclk sclk 0 {cnet}"]
     found = {}
@@ -513,6 +553,9 @@ def read_skew(folder, env, info, cell_tab, vctrl):
     t, vh = cols["time"], 0.5 * env["vdd"]
     samples = np.array(info["ref"]) + 200e-12
     b1, b5 = info["bands_1_5"]
+    for b in (b1, b5):
+        if cell_tab[b] is None:
+            raise Failed(f"skew: band {b} of code {info['code']}'s cells 1 and 5 is not measured")
     cell = lambda b: Grid(vctrl, cell_tab[b], False, f"line.cell_ps band {b}")(info["vset"])
     h = 0.25 * (cell(b1) + cell(b5))
     out = {"h_ps": h, "vctrl": info["vset"], "code": info["code"], "fin_ghz": info["fin_ghz"],
@@ -576,7 +619,7 @@ def blocks_deck(env):
         runs += [f"alterparam vlev = {lev}", "reset", f"tran 1p {bias_trun(lev):.4e} 0 5p",
                  f"wrdata blocks_step_{k}.dat v(vbn) v(vbp)", "destroy"]
     return fill("blocks.sp", common(env) | {
-        "LINE": line_instance(), "LEVELS": " ".join(f"{x:g}" for x in BIAS_LEVELS),
+        "LINE": line_instance(band=["0"] * band_bits()), "LEVELS": " ".join(f"{x:g}" for x in BIAS_LEVELS),
         "DV": BIAS_DV, "TRUN": f"{BIAS_TRUN:.4e} ({BIAS_TRUN_LOW:.4e} below 0.4)", "RUNS": "\n".join(runs),
         "NLEV": len(BIAS_LEVELS)})
 
@@ -897,16 +940,66 @@ def read_cap(values, vdd):
 # ---------------------------------------------------------------------------------------
 
 
+def ctrl_code(name, path=None):
+    """A code parameter of the controller as rtl/dotap_ctrl.sv declares its default
+    (`parameter int NAME = N`); fails when it is not found."""
+    text = Path(path or ROOT / "rtl" / "dotap_ctrl.sv").read_text()
+    m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not m:
+        raise Failed(f"rtl/dotap_ctrl.sv declares no parameter {name}")
+    return int(m.group(1))
+
+
+def l_start(path=None):
+    """The controller's start code L_START (rtl/dotap_ctrl.sv's default)."""
+    return ctrl_code("L_START", path)
+
+
+def scan_codes(path=None):
+    """The park scan's codes (SCAN_PARAMS) as rtl/dotap_ctrl.sv's parameters declare them;
+    fails when one is not found."""
+    return [ctrl_code(name, path) for name in SCAN_PARAMS]
+
+
+def code_max():
+    """The band limit on the line of cells/vcdl.sp (56 at three bits a cell, 248 at five)."""
+    from model.core import code_max as cmax
+    return cmax(band_bits())
+
+
+def scan_step():
+    """The acquisition's step after a filtered vc_lo: one band of the line of three bits,
+    every cell one such band slower (8 codes there, 32 on the line of five bits)."""
+    return 8 << (band_bits() - 3)
+
+
+def code_subbands(codes):
+    """The sub-bands that a set of band codes puts on the line (codes clipped to 0 ..
+    code_max)."""
+    from model.core import used_bands
+    bits, top = band_bits(), code_max()
+    out = set()
+    for code in codes:
+        out |= set(used_bands(min(max(int(code), 0), top), bits))
+    return sorted(out)
+
+
 def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
-    """vctrl at which the line at band code `code` (cells 0..r-1 at band q+1, the others at
-    q) spans period_ps from p0 to p8, on the model's interpolant (PCHIP, model/core.py);
-    None outside the table or where a band is not measured."""
+    """vctrl at which the line at band code `code` (cells 0..r-1 at sub-band s + 1, the others
+    at s: model/core.py's code_bands) spans period_ps from p0 to p8, on the model's
+    interpolant (PCHIP, model/core.py); None outside the table, at a code beyond the table's
+    bands, or where a band is not measured. cell: the table's per-band rows (null where not
+    measured), as many as the line has sub-bands."""
     from scipy.interpolate import PchipInterpolator
-    q, r = divmod(code, 8)
-    hi = min(q + 1, 7)
-    if cell[q] is None or (r and cell[hi] is None):
+    from model.core import code_bands
+    bits = len(cell).bit_length() - 1
+    try:
+        bands = code_bands(code, bits)
+    except ValueError:
+        return None
+    if any(cell[b] is None for b in bands):
         return None     # a band not measured at this temperature
-    d = np.array([r * a + (8 - r) * b for a, b in zip(cell[hi] if r else cell[q], cell[q])])
+    d = np.sum([np.array(cell[b], float) for b in bands], axis=0)
     v = np.array(vctrl, float)
     if not (d.min() <= period_ps <= d.max()):
         return None
@@ -917,66 +1010,102 @@ def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
     return float(np.interp(period_ps, dg[order], vg[order]))
 
 
-def ramp_bands(vctrl, cell, vdd, fin_ghz=RAMP_FIN_GHZ):
-    """The bands of the codes whose lock point at fin_ghz (one period) lies in RAMP_WINDOW,
-    one code to spare each side, of L_START, and of the park scan's codes with one +8 step
-    after each (the start-up before the ramp's register write may scan): those that the ramp
-    run visits."""
-    codes = set()
-    for code in range(57):
-        v = lock_vctrl(vctrl, cell, code, 1e3 / fin_ghz)
-        if v is not None and RAMP_WINDOW[0] * vdd <= v <= RAMP_WINDOW[1] * vdd:
-            codes |= {max(code - 1, 0), code, min(code + 1, 56)}
-    if not codes:
-        raise Failed(f"line: no code's {fin_ghz:g} GHz lock point lies in {RAMP_WINDOW} vdd")
-    codes.add(L_START)
+# Which sub-bands the rows' runs visit (line_plan), on the line of five bits a cell, where
+# every sub-band at every temperature (32 of them, four times the bands of the line of three
+# bits) would be four times the line decks' CPU. The runs visit the codes that the
+# controller names and the codes that drift tracking reaches from them:
+#   - at the corner's temperature (the frequency steps 4.0 <-> 2.0 GHz, the bandwidths at
+#     both, the tracking row, the agreement's phase step): first (plan_corner) the sub-bands
+#     of L_START and the codes within AGREE_CODES of it (the 4.0 GHz start and lock), and of
+#     the park scan's codes (PROBE, BAND_FAST, BAND_LONG) and each one acquisition step
+#     (scan_step) above (the 2.0 GHz acquisition's picks); then (near_lock_bands, on that
+#     table) the sub-bands within one sub-band of each scan code whose lock point at a
+#     frequency of the rows (PLAN_FIN_GHZ) lies in RAMP_WINDOW, where the loop locks and
+#     drift tracking may step (up to 8 codes either way stay in those sub-bands);
+#   - at the ramp's temperatures RAMP_TEMPS (the 0 -> 100 C ramp at 4.0 GHz, from a start
+#     code near L_START: model/bench.py's ramp_start_code): the sub-bands of the codes
+#     within RAMP_CODES of L_START, and at the ramp's start temperature (its start-up, which
+#     may enter a park scan: docs/failures/model_ramp_startup_scan.md) the scan codes' and
+#     each one step above.
+# A run that reads a sub-band not measured stops there (model/core.py's TableRange) and the
+# bench fails: no sub-band is read from another.
+PLAN_FIN_GHZ = (4.0, 2.0)
+RAMP_CODES = 16     # the ramp's codes: L_START - 16 .. L_START + 16 (sub-bands s - 2 .. s + 2
+                    # about L_START = 8s on the line of five bits)
+
+
+def ramp_codes():
+    top, ls = code_max(), l_start()
+    return range(max(ls - RAMP_CODES, 0), min(ls + RAMP_CODES, top) + 1)
+
+
+def scan_family():
+    """The park scan's codes and each one acquisition step above (clipped to code_max)."""
+    top, step = code_max(), scan_step()
+    out = set()
     for code in scan_codes():
-        codes |= {code, min(code + SCAN_STEP, 56)}
-    bands = set()
-    for code in codes:
-        q, r = divmod(code, 8)
-        bands |= {q, min(q + 1, 7)} if r else {q}
-    return sorted(bands)
+        out |= {code, min(code + step, top)}
+    return sorted(out)
 
 
-def scan_codes(path=None):
-    """The park scan's codes (SCAN_PARAMS) as rtl/dotap_ctrl.sv's parameters declare them;
-    fails when one is not found."""
-    text = Path(path or Path(__file__).resolve().parent.parent / "rtl" / "dotap_ctrl.sv").read_text()
-    codes = []
-    for name in SCAN_PARAMS:
-        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not m:
-            raise Failed(f"rtl/dotap_ctrl.sv declares no parameter {name}")
-        codes.append(int(m.group(1)))
-    return codes
+def ramp_bands(start=False):
+    """The sub-bands of the ramp's codes (ramp_codes) at one of RAMP_TEMPS, and at the
+    ramp's start temperature (start) those of the scan family (its start-up may scan)."""
+    codes = set(ramp_codes())
+    if start:
+        codes |= set(scan_family())
+    return code_subbands(codes)
+
+
+def agree_codes():
+    top, ls = code_max(), l_start()
+    return range(max(ls - AGREE_CODES, 0), min(ls + AGREE_CODES, top) + 1)
 
 
 def agree_bands():
-    """The bands of bench agreement's 4.0 GHz phase step: those of the codes within
+    """The sub-bands of bench agreement's 4.0 GHz phase step: those of the codes within
     AGREE_CODES of L_START, where both sides start, settle and step (no park scan at
-    4.0 GHz: rtl/README.md; the model's start-up ended in code 3 at ss_hot, one drift step
-    down, and the drift steps one code at a time). A code beyond them would read a band that
-    is not measured, and the model run stops there (model/core.py's TableRange): it fails,
-    it is never read from another band."""
-    bands = set()
-    for code in range(max(L_START - AGREE_CODES, 0), min(L_START + AGREE_CODES, 56) + 1):
-        q, r = divmod(code, 8)
-        bands |= {q, min(q + 1, 7)} if r else {q}
-    return sorted(bands)
+    4.0 GHz: rtl/README.md; the drift steps one code at a time). A code beyond them would
+    read a band that is not measured, and the model run stops there (model/core.py's
+    TableRange): it fails, it is never read from another band."""
+    return code_subbands(agree_codes())
+
+
+def plan_corner():
+    """The corner's temperature, first deck (bench model): agree_bands and the scan family's."""
+    return sorted(set(agree_bands()) | set(code_subbands(scan_family())))
+
+
+def near_lock_bands(vctrl, cell, vdd):
+    """The sub-bands within one sub-band of each scan-family code whose lock point at one of
+    PLAN_FIN_GHZ (on the corner's table `cell`, per band, null where not measured) lies in
+    RAMP_WINDOW: the codes 8 either side of it (drift tracking there)."""
+    out = set()
+    for code in scan_family():
+        for fin in PLAN_FIN_GHZ:
+            v = lock_vctrl(vctrl, cell, code, 1e3 / fin)
+            if v is not None and RAMP_WINDOW[0] * vdd <= v <= RAMP_WINDOW[1] * vdd:
+                out |= set(code_subbands(range(code - 8, code + 9)))
+    return sorted(out)
 
 
 def line_plan(scope, env):
-    """{temperature: bands or None}: None = bands chosen from the corner's table (ramp_bands)."""
+    """{temperature: sub-bands}: the first deck of each temperature (bench model adds
+    near_lock_bands at the corner's temperature after its first deck)."""
     here = float(env["temp"])
+    n_sub = 1 << band_bits()
     if scope == "full":
-        return {t: list(range(8)) for t in sorted(set(FULL_TEMPS) | {here})}
+        return {t: list(range(n_sub)) for t in sorted(set(FULL_TEMPS) | {here})}
     if scope == "agreement":
         return {here: agree_bands()}   # the rows' table at the corner's temperature, its bands
-    plan = {here: list(range(8))}
+    t_start = RAMP_TEMPS[0]
+    plan = {here: plan_corner()}
     for t in RAMP_TEMPS:
-        if abs(t - here) > 0.01:
-            plan[t] = None
+        bands = ramp_bands(start=abs(t - t_start) <= 0.01)
+        if abs(t - here) <= 0.01:
+            plan[here] = sorted(set(plan[here]) | set(bands))
+        else:
+            plan[t] = bands
     return plan
 
 
@@ -992,35 +1121,40 @@ def measure(scope="model", out=None, jobs=2, note=""):
     plan = line_plan(scope, env)
     vctrl = [round(v * vdd, 6) for v in VFRACS[::-1]]
     name_of = lambda t: f"line_{t:g}"
+    n_sub = 1 << band_bits()
     decks, follow = {}, {}
-    chosen = {}
-    # the corner's own table first (every band): its 4.0 GHz lock points set the bands of the
-    # other temperatures (ramp_bands)
+    chosen = {"extra": []}
+    # the corner's own table first: its lock points set the sub-bands that its second deck
+    # adds (bench model: near_lock_bands), and the skew decks' bias
     first = plan[here]
     decks[name_of(here)] = line_deck(env, f"{here:g}", first)
-    others = [t for t in plan if t != here]
+    for t in plan:
+        if t != here:
+            decks[name_of(t)] = line_deck(env, f"{t:g}", plan[t])
+    skew_code = l_start()
+    skew_checks = tuple((ctrl_code(name), fin) for name, fin in SKEW_CHECKS)
 
     def after_corner(results):
         tab = read_line(results[name_of(here)]["values"], name_of(here), first)
-        cell = [tab["cell_ps"].get(b) for b in range(8)]
+        cell = [tab["cell_ps"].get(b) for b in range(n_sub)]
         more = {}
-        if others:
-            bands = ramp_bands(vctrl, cell, vdd)
-            chosen["bands"] = bands
-            more = {name_of(t): line_deck(env, f"{t:g}", plan[t] if plan[t] is not None else bands)
-                    for t in others}
-        # the skew decisions on the bias at SKEW_CODE's lock point (one period of
+        if scope == "model":
+            extra = sorted(set(near_lock_bands(vctrl, cell, vdd)) - set(first))
+            chosen["extra"] = extra
+            if extra:
+                more[name_of(here) + "_2"] = line_deck(env, f"{here:g}", extra)
+        # the skew decisions on the bias at L_START's lock point (one period of
         # SKEW_FIN_GHZ) on the corner's own table
-        vset = lock_vctrl(vctrl, cell, SKEW_CODE, 1e3 / SKEW_FIN_GHZ)
+        vset = lock_vctrl(vctrl, cell, skew_code, 1e3 / SKEW_FIN_GHZ)
         if vset is None:
-            raise Failed(f"line: code {SKEW_CODE} spans no {SKEW_FIN_GHZ:g} GHz period in the table")
+            raise Failed(f"line: code {skew_code} spans no {SKEW_FIN_GHZ:g} GHz period in the table")
         chosen["cell"] = cell
-        text, chosen["skew"] = skew_deck(env, vset)
+        text, chosen["skew"] = skew_deck(env, vset, skew_code)
         more["skew"] = text
         chosen["checks"] = []
-        for code, fin in SKEW_CHECKS:
-            q, r = divmod(code, 8)
-            v = lock_vctrl(vctrl, cell, code, 1e3 / fin) if q in first and (not r or min(q + 1, 7) in first) else None
+        for code, fin in skew_checks:
+            # where its sub-bands are measured in the first deck (lock_vctrl: None otherwise)
+            v = lock_vctrl(vctrl, cell, code, 1e3 / fin)
             if v is not None:
                 name = f"skew_c{code}"
                 text, info = skew_deck(env, v, code, fin, name)
@@ -1051,17 +1185,22 @@ def measure(scope="model", out=None, jobs=2, note=""):
 
     # the line: every temperature, the bands measured there (None where not measured)
     temps = sorted(plan)
-    line = {"temps": temps, "vctrl": vctrl, "bands": [], "interp": "pchip"}
+    line = {"temps": temps, "vctrl": vctrl, "bands": [], "interp": "pchip", "band_bits": band_bits()}
     keys = ("cell_ps", "t_in_ps", "n_share", "t_in_n_share", "t_in_fall_ps", "cell_fall_ps",
             "hdet_inv_ps")
     for k in keys:
         line[k] = []
     for t in temps:
-        bands = plan[t] if plan[t] is not None else (first if t == here else chosen["bands"])
-        tab = read_line(results[name_of(t)]["values"], name_of(t), first if t == here else bands)
+        bands = sorted(plan[t])
+        tab = read_line(results[name_of(t)]["values"], name_of(t), bands)
+        if t == here and chosen["extra"]:
+            more = read_line(results[name_of(t) + "_2"]["values"], name_of(t) + "_2", chosen["extra"])
+            for k in tab:
+                tab[k].update(more[k])
+            bands = sorted(set(bands) | set(chosen["extra"]))
         line["bands"].append(bands)
         for k in keys:
-            line[k].append([tab[k][b] if b in bands else None for b in range(8)])
+            line[k].append([tab[k][b] if b in bands else None for b in range(n_sub)])
     pump = read_pump(folder, results["pump"]["values"])
     pump |= read_cap(results["cap"]["values"], vdd)
     pv = results["pfd"]["values"]

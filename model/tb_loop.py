@@ -88,6 +88,14 @@ class Session:
     async def begin(self):
         """Time 0: inputs low, rst_n low (the flops leave X on the reset edge)."""
         d = self.dut
+        # the controller's band word and the parameter file's line must be of one geometry
+        # (core.CELLS cells of a.bits bits: the table's sub-bands); a file measured on
+        # another line fails here rather than be read with the wrong decode
+        width = len(d.band)
+        if width != core.CELLS * self.a.bits:
+            raise RuntimeError(f"the controller's band is {width} bits, the parameter file's line "
+                               f"{core.CELLS} cells of {self.a.bits} bits: measure the file on "
+                               "the line that the controller drives")
         d.clk_lg.value = 0
         d.rst_n.value = 0
         d.reg_we.value = 0
@@ -226,10 +234,13 @@ class Session:
             if d not in (0, 1, 7):
                 self.viol.append((m, "sel_jump %d->%d" % (prev[1], sel)))
             if prev[4] and locked and band != prev[0]:
-                diff = sum(1 for k in range(8) if ((band ^ prev[0]) >> 3 * k) & 7)
-                dc = abs(core.band_code(band) - core.band_code(prev[0]))
+                bits = self.a.bits
+                diff = sum(1 for x, y in zip(core.cell_bands(band, bits), core.cell_bands(prev[0], bits))
+                           if x != y)
+                dc = abs(core.band_code(band, bits) - core.band_code(prev[0], bits))
                 if diff != 1 or dc != 1:
-                    self.viol.append((m, "band_step %d->%d" % (core.band_code(prev[0]), core.band_code(band))))
+                    self.viol.append((m, "band_step %d->%d" % (core.band_code(prev[0], bits),
+                                                               core.band_code(band, bits))))
                 if self.track_gap and self.last_step is not None and m - self.last_step < self.track_gap:
                     self.viol.append((m, "drift steps %d cycles apart" % (m - self.last_step)))
                 self.last_step = m
@@ -252,15 +263,16 @@ class Session:
             # rtl/README.md "Park scan") keeps the pairing and may release without it
             if pd_rst:
                 self.park_lowered = False
-            elif cp_rst and core.band_code(band) < core.band_code(prev[0]):
+            elif cp_rst and core.band_code(band, self.a.bits) < core.band_code(prev[0], self.a.bits):
                 self.park_lowered = True
             if prev[2] and not prev[3] and not cp_rst and self.rst and self.park_lowered:
                 self.viol.append((m, "release after a band lowered in the park without a detector reset"))
             if not cp_rst:
                 self.park_lowered = False
-        code = core.band_code(band)
-        if code > 56 or core.band_word(code) != band:
-            self.viol.append((m, "band_decode %06x" % band))
+        bits = self.a.bits
+        code = core.band_code(band, bits)
+        if band >> (core.CELLS * bits) or code > core.code_max(bits) or core.band_word(code, bits) != band:
+            self.viol.append((m, "band_decode %x" % band))
         if cp_rst and locked:
             self.viol.append((m, "cp_rst_and_locked"))
         if locked and lol:
@@ -320,7 +332,7 @@ class Session:
         r["err_max"].append(err_max)
         r["d"].append(dl)
         r["v"].append(a.v)
-        r["code"].append(core.band_code(self.out[0]))
+        r["code"].append(core.band_code(self.out[0], a.bits))
         r["sel"].append(self.out[1])
         r["cp_rst"].append(self.out[2])
         r["pd_rst"].append(self.out[3])
@@ -741,7 +753,7 @@ def _state(s, a, t):
     as of the bias's last update (t_bias_ps, the last pump charge or input edge before t:
     the state is read, not stepped, so the run goes on as it would without the reading)."""
     band, sel = s.out[0], s.out[1]
-    return {"t_ps": t, "code": core.band_code(band), "band_word": band, "sel": sel,
+    return {"t_ps": t, "code": core.band_code(band, a.bits), "band_word": band, "sel": sel,
             "locked": s.out[4], "lol": s.out[5], "cp_rst": s.out[2], "pd_rst": s.out[3],
             "vctrl": a.v, "u_p": a.u_p, "u_n": a.u_n, "t_bias_ps": a.t_ve}
 

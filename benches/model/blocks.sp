@@ -1,6 +1,6 @@
 Dotap model bench: the bias's two poles
 * Filled by model/measure.py.
-*   bias (cells/bias.sp) driving the whole line (cells/vcdl.sp, band 0, input low: the
+*   bias (cells/bias.sp) driving the whole line (cells/vcdl.sp, band 0: its band ports on ground; input low: the
 *     starving gates' load) and a pump's reference (cells/cp.sp, its switches off), as in
 *     cells/dotap.sp. At each vctrl level of @LEVELS@ (fractions of vdd) one transient from
 *     the operating point at level - @DV@/2 with a step of @DV@ (times vdd) at 200 ps (5 ps
@@ -17,9 +17,6 @@ Vc vctrl 0 pwl(0 {(vlev-dvs/2)*vdd} 200p {(vlev-dvs/2)*vdd} 205p {(vlev+dvs/2)*v
 Xbias vctrl vbn vbp vdd 0 bias
 Xcp 0 0 0 vctrl vbp vdd 0 cp m=8
 Vin in 0 0
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
 @LINE@
 Cn_vbn vbn 0 {cnet}
 Cn_vbp vbp 0 {cnet}

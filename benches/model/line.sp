@@ -1,7 +1,9 @@
 Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl, at one temperature
 * Filled by model/measure.py (the placeholders between @ signs): the corner's header, the
 * leaf cells' netlist, the temperature of this run (set after the header, so that it
-* overrides the corner's own), the vctrl points and the bands.
+* overrides the corner's own), the vctrl points and the bands (a band here is one cell's
+* sub-band, s = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 on a line of five bits a cell, b0 + 2 b1 +
+* 4 b2 on one of three; every cell of the line at that band).
 * Circuit: benches/line.sp's (vcdl with the bias, the level-above stand-ins on their own
 * supply vld), and p4b loaded by the harmonic detector's flop's clock pin (0.32 fF, below).
 * Each point: one input pulse (ideal, 19 ps 0-100 % edges), its falling edge half the line's
@@ -38,15 +40,14 @@ Dotap model bench: line curves (cells/vcdl.sp with the bias) per band over vctrl
 .include @ROOT@/cells/vcdl.sp
 .include @ROOT@/cells/dotap.sp
 
-.param vcf=0.70 bb0=0 bb1=0 bb2=0 pw=100p per=10n
+.param vcf=0.70 @BANDPAR@ pw=100p per=10n
 .options method=trap
 
 Vdd vdd 0 {vdd}
 Vld vld 0 {vdd}
 Vc vctrl 0 {vcf*vdd}
-Vb0 b0 0 {bb0*vdd}
-Vb1 b1 0 {bb1*vdd}
-Vb2 b2 0 {bb2*vdd}
+* the band bits, every cell's bit i on node b<i> (model/measure.py: three or five of them)
+@BANDSRC@
 Vin in 0 pulse(0 {vdd} 20p 19p 19p {pw} {per})
 
 Xbias vctrl vbn vbp vdd 0 bias
@@ -110,12 +111,7 @@ destroy op1
 let npts = 0
 let est = 300e-12
 foreach b @BANDS@
-  let bit0 = $b % 2
-  let bit1 = floor($b / 2) % 2
-  let bit2 = floor($b / 4) % 2
-  alterparam bb0 = $&bit0
-  alterparam bb1 = $&bit1
-  alterparam bb2 = $&bit2
+@BANDSET@
   let est = @EST0@ + @ESTB@ * $b
   let pwk = 1.0
   foreach i @IDX@

@@ -967,9 +967,14 @@ def code_max():
     return cmax(band_bits())
 
 
-def scan_step():
-    """The acquisition's step after a filtered vc_lo: one band of the line of three bits,
-    every cell one such band slower (8 codes there, 32 on the line of five bits)."""
+def scan_step(path=None):
+    """The acquisition's step after a filtered vc_lo: rtl/dotap_ctrl.sv's ACQ_STEP where it
+    declares one (32 on the line of five bits: one band of the line of three bits, every
+    cell four sub-bands slower), else 8 << (bits - 3) (the +8 of the controller of three
+    bits, a literal there)."""
+    text = Path(path or ROOT / "rtl" / "dotap_ctrl.sv").read_text()
+    if re.search(r"parameter\s+int\s+ACQ_STEP\s*=", text):
+        return ctrl_code("ACQ_STEP", path)
     return 8 << (band_bits() - 3)
 
 

@@ -30,6 +30,10 @@ from model import core
 from model import response
 
 OUTS = ("band", "sel", "cp_rst", "pd_rst", "locked", "lol")
+# The register block (docs/registers.md): 32 addresses on reg_addr[4:0]; LSTART (0x07) holds
+# the whole start code (8 bits), RETRY its own register (0x10).
+REG_ADDR_MASK = 0x1F
+A_CTRL, A_LSTART = 0x00, 0x07
 
 
 def _int(h):
@@ -127,11 +131,11 @@ class Session:
 
     def write(self, addr, data):
         """A register write on a coming rising edge of clk_lg (queued, one an edge)."""
-        self.write_q.append((addr & 15, data & 255))
+        self.write_q.append((addr & REG_ADDR_MASK, data & 255))
 
     async def read(self, addr):
         """reg_rdata for addr, now (between cycles; it is combinational)."""
-        self.dut.reg_addr.value = addr & 15
+        self.dut.reg_addr.value = addr & REG_ADDR_MASK
         await Timer(1, unit="ps")
         self.now += 1
         return _int(self.dut.reg_rdata)
@@ -497,12 +501,13 @@ async def scenario(dut, params, name, opt):
             a.temp = a.temp_ramp[2]
             a._grid_temp = None
             if "l_start" in opt:
-                # The ramp's start band: L_START written (register LSTART, RETRY kept at its
-                # default 3) and a restart (CTRL.restart) once the logic is out of reset, so
-                # that the loop acquires and locks in that band before the ramp begins.
+                # The ramp's start band: L_START written (register LSTART, the whole code;
+                # RETRY, its own register, kept at its default) and a restart (CTRL.restart)
+                # once the logic is out of reset, so that the loop acquires and locks in that
+                # band before the ramp begins.
                 await s.run(a.cycle_of(t_rel + 20000.0))
-                s.write(0x7, (3 << 6) | (int(opt["l_start"]) & 63))
-                s.write(0x0, 0x80)
+                s.write(A_LSTART, int(opt["l_start"]) & 255)
+                s.write(A_CTRL, 0x80)
         after = float(opt.get("run_ns", 1500.0 if name == "step" else 500.0)) * 1000.0
         if name == "ramp":
             after = dur + float(opt.get("run_ns", 200.0)) * 1000.0

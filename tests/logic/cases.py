@@ -12,17 +12,32 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.measure import scan_codes  # noqa: E402  (the one reader of the RTL's scan codes)
+from model.measure import ctrl_code, scan_codes  # noqa: E402  (the one reader of the RTL's codes)
 
 R_PROBE = scan_codes(ROOT / "rtl" / "dotap_ctrl.sv")[0]
+L_START = ctrl_code("L_START", ROOT / "rtl" / "dotap_ctrl.sv")
+L_MAX = 248   # the band limit: every cell at sub-band 31 (tests/logic/regmap.py)
+# The start codes of the case start_code<L>: every fourth code from 0 to the limit (the codes
+# 4c, each every cell at one of today's bands' quarter points: 0, 4, ..., 248, 63 codes, in
+# place of every code 0 .. 56 of the band code of six bits), and the codes 8s + r with r
+# odd next to the start code and the limit (17: cell 0 one sub-band above the others; 247:
+# cells 0..6 at the limit's sub-band 31, cell 7 at 30).
+START_CODES = sorted(set(range(0, L_MAX + 1, 4)) | {L_START + 1, L_MAX - 1})
+# Their deliberate-test-bug subset: the limits, and the codes of today's 13 and 30 times four
+START_MUTANT = (0, 52, 120, L_MAX)
 
 
 def cases():
     out = []
     rng = random.Random(5)
+    # the seeds of cases added with the band code of 8 bits (start codes beyond the 57 of
+    # the band code of six bits, force_band_limit): their own draws, so that every case of
+    # before keeps its seed and tree
+    rng_new = random.Random(14)
 
     def add(name, kind, mutant=False, **kw):
-        kw.setdefault("seed", rng.randint(1, 10 ** 6))
+        if "seed" not in kw:     # (a seed given draws nothing from rng)
+            kw["seed"] = rng.randint(1, 10 ** 6)
         out.append(dict(name=name, kind=kind, mutant=mutant, **kw))
 
     # Start-up from rst_n at the nominal line and at other line speeds (scale), trees at
@@ -32,13 +47,14 @@ def cases():
             add("start_%gg_s%.2f" % (fin, scale), "start", mutant=(scale == 1.0),
                 fin=fin, scale=scale, tree_ps=round(rng.uniform(100, 400), 1),
                 temp=rng.choice([0, 25, 100]), max_lock_ns=(33 if fin == 4.0 else 100) if scale == 1.0 else 3000)
-    # Start-up in every band code 0..56 (L_START written, then a restart; the line's speed
-    # puts the period in the middle of that code's window), each tap as the target of the
-    # tree, the three frequencies in turn.
-    for code in range(57):
-        fin = (4.0, 3.0, 2.0)[code % 3]
-        add("start_code%02d" % code, "start_code", mutant=code in (0, 13, 30, 56),
-            fin=fin, code=code, tap=code % 8, temp=(0, 25, 100)[(code // 3) % 3])
+    # Start-up in the band codes START_CODES (L_START written, then a restart; the line's
+    # speed puts the period in the middle of that code's window), each tap as the target of
+    # the tree, the three frequencies and temperatures in turn (by the code's index).
+    for i, code in enumerate(START_CODES):
+        fin = (4.0, 3.0, 2.0)[i % 3]
+        add("start_code%03d" % code, "start_code", mutant=code in START_MUTANT,
+            fin=fin, code=code, tap=i % 8, temp=(0, 25, 100)[(i // 3) % 3],
+            **({} if i < 57 else {"seed": rng_new.randint(1, 10 ** 6)}))
     # The period just above the parked delay of the scan's first probe (the park must have
     # settled when that probe is read).
     add("start_4g_scan_edge", "start", mutant=True, fin=4.0, t_over_park0=1.03, tree_ps=230.0,
@@ -53,7 +69,7 @@ def cases():
     add("vc_lo_3_samples", "vc_lo_pulse", mutant=True, fin=4.0, n=3)
     # Flags forced in the settle after a park scan (its release from the park after a PROBE
     # pick, or from S_REL): one sample of vc_lo; two of vc_lo with vc_hi (neither is a
-    # filtered vc_lo; each case's control run, two of vc_lo alone, steps +8).
+    # filtered vc_lo; each case's control run, two of vc_lo alone, steps +ACQ_STEP, +32).
     add("vc_lo_1_sample_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 1})
     add("both_flags_after_scan", "pulse_after_scan", mutant=True, fin=2.0, pulses={"VC_LO": 2, "VC_HI": 2})
     # Harmonic start: released at once from a control voltage that puts the line at two
@@ -89,16 +105,22 @@ def cases():
                            ("S_SCAN", 2.0, 1.0), ("S_REL", 2.0, 1.3)):
         add("restart_in_%s" % st, "restart", mutant=True, fin=fin, state=st, **({"scale": scale} if scale != 1.0 else {}))
     add("clr_lol", "clr_lol", mutant=True, fin=2.0)
-    add("force_band", "force_band", mutant=True, fin=4.0, code=12)
-    add("force_band_down", "force_band", mutant=True, fin=2.0, code=3)
-    add("force_band_slow", "force_band", mutant=True, fin=4.0, code=40)
+    # (the codes of the band code of six bits times four: 12, 3 and 40 -> 48, 12 and 160; and
+    # the limit, 248, from the 2.0 GHz lock)
+    add("force_band", "force_band", mutant=True, fin=4.0, code=48)
+    add("force_band_down", "force_band", mutant=True, fin=2.0, code=12)
+    add("force_band_slow", "force_band", mutant=True, fin=4.0, code=160)
+    add("force_band_limit", "force_band", mutant=True, fin=2.0, code=L_MAX,
+        seed=rng_new.randint(1, 10 ** 6))
     add("force_tap", "force_tap", mutant=True, fin=4.0)
     add("tap_rule", "tap_rule", mutant=True, fin=4.0, tree_ps=250.0)
     add("tap_rule_2g", "tap_rule", fin=2.0, tree_ps=170.0)
     add("loss_registers", "ldet", mutant=True)
     add("repeated_losses", "repeated_losses", mutant=True, tree_ps=260.0)
     add("limit_lol", "limit_lol", mutant=True, fin=4.0, over_ps=5.0)
-    add("force_band_cleared_mid_walk", "force_mid", mutant=True, fin=2.0, code=3, walk=10)
+    # (cleared after 40 cycles of the walk: 40 cells of one sub-band, the share of the walk
+    # that 10 cells of one band were on the band code of six bits)
+    add("force_band_cleared_mid_walk", "force_mid", mutant=True, fin=2.0, code=12, walk=40)
     add("timing_lock_cnt", "lock_cnt", mutant=True, fin=4.0, lock_cnt=15)
     add("timing_acq_settle", "timing", mutant=True, fin=4.0, reg=3, value=0x4F, shift=10)
     add("timing_scan_settle", "timing", mutant=True, fin=2.0, reg=3, value=0xF5, shift=11)
@@ -142,15 +164,15 @@ def cases():
     # Far drift (the comparator's flags forced): up, down from above L_START, down at
     # L_START (no loss: the walk ends at code 0 with lol), and tracking steps with clear
     # samples between them (no loss).
-    add("far_up", "far", mutant=True, fin=4.0, code=4, dir="up")
-    add("far_down_above_lstart", "far", mutant=True, fin=4.0, code=12, dir="down")
-    add("far_down_at_lstart", "far", mutant=True, fin=4.0, code=4, dir="down")
-    add("far_clear_tracking", "far", mutant=True, fin=4.0, code=4, dir="up", clear=6)
+    add("far_up", "far", mutant=True, fin=4.0, code=L_START, dir="up")
+    add("far_down_above_lstart", "far", mutant=True, fin=4.0, code=3 * L_START, dir="down")
+    add("far_down_at_lstart", "far", mutant=True, fin=4.0, code=L_START, dir="down")
+    add("far_clear_tracking", "far", mutant=True, fin=4.0, code=L_START, dir="up", clear=6)
     # Single-sample glitches on lag during a park scan and on late during a tap search: the
     # pick must not change.
     add("glitch_lag_scan_2g", "glitch", fin=2.0, flag="lag")
     add("glitch_lag_scan_2g_slow", "glitch", mutant=True, fin=2.0, flag="lag", scale=1.3)
-    add("glitch_late_tap_4g", "glitch", mutant=True, fin=4.0, flag="late", code=4, tap=3)
+    add("glitch_late_tap_4g", "glitch", mutant=True, fin=4.0, flag="late", code=L_START, tap=3)
     add("glitch_late_tap_2g", "glitch", fin=2.0, flag="late", code=R_PROBE, tap=6)
     # Noisy flags in lock at a rate whose share of bad samples stays well below
     # 1/(SHARE_WT+1) (at 0.15 the glitches make a third of the samples bad, a loss by share)
@@ -211,7 +233,7 @@ def cases():
     # drift counts loaded on its entry to S_LOCKED.
     add("share_cleared_after_loss", "share_clear", mutant=True, fin=4.0, n_bad=3)
     add("force_tap_start_dwell", "force_tap_start", mutant=True, fin=4.0, tap=5)
-    # vc_lo in S_LOCKED before locked has risen (locked held off by lag_w): +8 after a scan.
+    # vc_lo in S_LOCKED before locked has risen (locked held off by lag_w): +ACQ_STEP after a scan.
     add("vc_lo_locked_pending_2g", "acq_lo", mutant=True, fin=2.0)
     # Single-sample glitches on late and over too, in lock (tap tracking's two flags, sampled on
     # rising edges): at 0.05 no loss is due and no tap step may follow (TRK_CNT successive

@@ -5,10 +5,13 @@ and LDET. The park scan's codes are read from rtl/dotap_ctrl.sv's parameters by 
 (model/measure.py's scan_codes), never restated here."""
 from pathlib import Path
 
-from model.measure import scan_codes
+from model.measure import ctrl_code, scan_codes
 
 CTRL, FBAND, FTAP, TSET, TTRK, TLIM, TLOCK, LSTART = range(8)
 STATUS, STATE, BAND, TAP, LATEV, LDET, LOSSN, LSHARE = range(8, 16)
+RETRY = 0x10                 # RETRY [1:0] (LSTART[7:6] on the map of 16 addresses)
+N_ADDR = 32                  # reg_addr[4:0]; 0x11 .. 0x1F reserved (read 0, writes ignored)
+RESERVED = tuple(range(0x11, N_ADDR))
 
 # CTRL bits (TRACK_DIS: the band's drift tracking off; TTRK_DIS: tap tracking in lock off)
 FORCE_BAND, FORCE_TAP, TAP_RULE, TRACK_DIS, TTRK_DIS = 1, 2, 4, 8, 0x10
@@ -30,7 +33,14 @@ LOSS_SEEN, HARM_SEEN, LOL_RETRY, SHARE_SEEN = 1, 2, 4, 0x80
 # (PROBE), the code picked when the probe is slower than the period (BAND_FAST, or BAND_LONG
 # after vc_lo in one of the first three samples after the release of rst_n, first
 # acquisition), and when it is not (the probe itself).
-PROBE, BAND_FAST, BAND_LONG = scan_codes(Path(__file__).resolve().parents[2] / "rtl" / "dotap_ctrl.sv")
+RTL = Path(__file__).resolve().parents[2] / "rtl" / "dotap_ctrl.sv"
+PROBE, BAND_FAST, BAND_LONG = scan_codes(RTL)
+# The start code and the acquisition's step up after a park scan (parameter defaults), and
+# the band limit: every cell at its slowest sub-band (the band code of 8 bits, 0 .. 248).
+L_START = ctrl_code("L_START", RTL)
+ACQ_STEP = ctrl_code("ACQ_STEP", RTL)
+L_MAX = 248
+BAND_BITS = 5                # band[39:0]: eight cells of five bits (cell k band[5k+4:5k])
 
 # Reset values of the rw registers (the RTL's parameter defaults).
 RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 4 << 4,  # TRK_CNT, forced tap
@@ -38,11 +48,12 @@ RESET = {CTRL: 0x00, FBAND: 0x00, FTAP: 4 << 4,  # TRK_CNT, forced tap
          TTRK: (4 << 4) | 4,      # DWELL, BLANK
          TLIM: (4 << 4) | 8,      # HARM_CNT, LIMIT
          TLOCK: (8 << 4) | 3,     # LOSS_CNT, LOCK_CNT
-         LSTART: (3 << 6) | 4,    # RETRY, L_START
-         LSHARE: (8 << 4) | 3}    # SHARE_DEPTH, SHARE_WT
+         LSTART: L_START,         # L_START (the whole register)
+         LSHARE: (8 << 4) | 3,    # SHARE_DEPTH, SHARE_WT
+         RETRY: 3}                # RETRY
 # Bits that read back as written (the rest read 0).
-RW_MASK = {CTRL: MODE_BITS, FBAND: 0x3F, FTAP: 0xF7, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,
-           TLOCK: 0xFF, LSTART: 0xFF, LSHARE: 0xFF}
+RW_MASK = {CTRL: MODE_BITS, FBAND: 0xFF, FTAP: 0xF7, TSET: 0xFF, TTRK: 0xFF, TLIM: 0xFF,
+           TLOCK: 0xFF, LSTART: 0xFF, LSHARE: 0xFF, RETRY: 0x03}
 
 
 def share(data):
@@ -57,7 +68,7 @@ def written(addr, data, old=0):
     if addr == CTRL:
         return (old & MODE_BITS) if data & (CLR_LOL | RESTART) else data & MODE_BITS
     if addr == FBAND:
-        return min(data & 0x3F, 56)
+        return min(data, L_MAX)
     if addr == FTAP:
         return (max(data >> 4, TRK_CNT_LEAST) << 4) | (data & 0x07)
     lo_hi = {TSET: (4, 3), TTRK: (4, 1), TLIM: (1, 1), TLOCK: (1, 1), LSHARE: (1, 1)}
@@ -65,7 +76,9 @@ def written(addr, data, old=0):
         lo, hi = lo_hi[addr]
         return (max(data >> 4, hi) << 4) | max(data & 15, lo)
     if addr == LSTART:
-        return (max(data >> 6, 1) << 6) | min(data & 0x3F, 56)
+        return min(data, L_MAX)
+    if addr == RETRY:
+        return max(data & 3, 1)
     raise ValueError(addr)
 
 

@@ -178,7 +178,8 @@ def main():
             print("FAIL %s: %s [%s]" % (c["name"], "; ".join(r["failures"]), figs))
         else:
             print("ok   %s [%s]" % (c["name"], figs))
-    # coverage of the start-up cases: every band code and every tap chosen somewhere
+    # coverage of the start-up cases: every start code of the case list (tests/logic/cases.py's
+    # START_CODES: every fourth code 0 .. 248 and two more) and every tap chosen somewhere
     starts = [by[c["name"]] for c in cases if c["kind"] in ("start", "start_code") and not by[c["name"]]["failures"]]
     codes = sorted({r["fig"].get("code") for r in starts})
     taps = sorted({r["fig"].get("sel") for r in starts})
@@ -187,7 +188,8 @@ def main():
     n_cases = len(cases)
     if not args.only:
         n_cases += 1
-        miss_c = [x for x in range(57) if x not in codes]
+        from cases import START_CODES
+        miss_c = [x for x in START_CODES if x not in codes]
         miss_t = [x for x in range(8) if x not in taps]
         if miss_c or miss_t:
             failing.append("coverage")

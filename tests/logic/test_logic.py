@@ -76,13 +76,18 @@ def analog(params, c, **kw):
     return a
 
 
+def band_word(code):
+    """The controller's band word of code L (its band[39:0]: eight cells of R.BAND_BITS)."""
+    return core.band_word(code, R.BAND_BITS)
+
+
 def cell_at(a, b, v, temp):
     return a._cell(b, temp)(v)
 
 
 def line_at(a, word, v, temp):
     """(t_in, cells[8]) for a band word at vctrl v (the analog part's own tables)."""
-    bands = [(word >> 3 * k) & 7 for k in range(8)]
+    bands = core.cell_bands(word, a.bits)
     cells = [cell_at(a, b, v, temp) for b in bands]
     g = a._tin(bands[0], temp)
     t_in = g(v) if g is not None else a._tin_const * a.scale
@@ -428,7 +433,7 @@ class Case:
         a = s.a
         word = s.out[0]
         th_lo, th_hi, _ = a.skew_thresholds(word)
-        cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
+        cmax = max(a._cell(b, a._grid_temp)(a.ve) for b in core.cell_bands(word, a.bits))
         lo, hi = th_lo - 3.0, max(th_lo + cmax, th_hi) + 3.0
         if rule:
             lo, hi = th_lo - cmax - 3.0, th_lo + 3.0
@@ -468,7 +473,7 @@ class Case:
                     per = r["per"][i]
                     long_p = self.first_acquisition(s, i) and self.long_first3(s, i)
                     band = R.BAND_LONG if long_p else R.BAND_FAST
-                    d = a.line_delay(core.band_word(R.PROBE), vp)
+                    d = a.line_delay(band_word(R.PROBE), vp)
                     if d > per * 1.01:
                         ok = {band}
                     elif d > per * 0.99:
@@ -541,10 +546,11 @@ class Case:
         return x0 + SRCH_CAP
 
     def tap_dues(self, s):
-        """(edge of the event, the edge S_TAP is due, what) after each park scan and +8 step:
+        """(edge of the event, the edge S_TAP is due, what) after each park scan and +ACQ_STEP
+        step (+32, a step of 8 on the band code of six bits):
         after a scan entered on edge E and picked on edge P, the settle count is done on
         max(E + SCAN_SETTLE - 1, P) after a PROBE pick (released on P), max(E + SCAN_SETTLE
-        - 1, P + 1) after a band pick (S_REL on P); after a +8 step on edge q, on q +
+        - 1, P + 1) after a band pick (S_REL on P); after a +ACQ_STEP step on edge q, on q +
         SCAN_SETTLE; from there the search waits for the settled loop (srch_due; a release
         edge never has it, so from a release the wait starts on the edge after)."""
         r = s.rec
@@ -568,13 +574,14 @@ class Case:
                     x0 = max(e + ss - 1, pk)
                     due.append((pk, self.srch_due(r, x0 + 1 if x0 == pk else x0),
                                 "the scan entered on edge %d, PROBE picked on %d" % (e, pk)))
-            elif (code[i] == code[i - 1] + 8 and st[i] == R.S_ACQ and not r["cp_rst"][i]
+            elif (code[i] == min(code[i - 1] + R.ACQ_STEP, R.L_MAX) and code[i] != code[i - 1]
+                  and st[i] == R.S_ACQ and not r["cp_rst"][i]
                   and st[i - 1] in (R.S_ACQ, R.S_TAP, R.S_LOCKED)):
-                due.append((i, self.srch_due(r, i + ss), "a +8 step on edge %d" % i))
+                due.append((i, self.srch_due(r, i + ss), "a +%d step on edge %d" % (R.ACQ_STEP, i)))
         return due
 
     def settle_checks(self, s):
-        """The tap search's entry edge after a park scan and after a +8 step (rtl/README.md,
+        """The tap search's entry edge after a park scan and after a +ACQ_STEP step (rtl/README.md,
         "Timing" and "Tap search"; docs/registers.md, TSET): tap_dues. Judged where nothing
         else moves the band, resets or forces the tap before that edge."""
         r = s.rec
@@ -632,7 +639,7 @@ async def k_start(k):
         # the period just above the parked delay of the scan's probe
         temp = temp_of(p, c)
         a0 = unscaled(p, c, temp)
-        d = a0.line_delay(core.band_word(R.PROBE), float(p["park"]["v_park"]), temp)
+        d = a0.line_delay(band_word(R.PROBE), float(p["park"]["v_park"]), temp)
         c = dict(c, scale=(1000.0 / c["fin"]) / (c["t_over_park0"] * d))
         k.c = c
         k.fig["scale"] = round(c["scale"], 4)
@@ -649,7 +656,7 @@ async def k_start_code(k):
     c, p = k.c, k.p
     temp = temp_of(p, c)
     per = 1000.0 / c["fin"]
-    word = core.band_word(c["code"])
+    word = band_word(c["code"])
     a0 = unscaled(p, c, temp)
     vm = v_mid(p)
     scale = per / a0.line_delay(word, vm, temp)
@@ -661,7 +668,7 @@ async def k_start_code(k):
     k.fig.update(scale=round(scale, 4), tree_ps=round(tree, 1))
     s = await k.session(a)
     await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
-    s.write(R.LSTART, (3 << 6) | c["code"])
+    s.write(R.LSTART, c["code"])
     s.write(R.CTRL, R.RESTART | R.CLR_LOL)
     await s.run(2)
     i0 = len(s.rec["t"])
@@ -695,7 +702,7 @@ async def k_harmonic(k):
     temp = float(p.get("temp", 25.0))
     per = 1000.0 / c["fin"]
     a0 = unscaled(p, c, temp)
-    word = core.band_word(int(R.RESET[R.LSTART] & 0x3F))
+    word = band_word(R.RESET[R.LSTART])
     v0 = solve_v(a0, word, 2.0 * per, temp, float(p["park"]["v_park"]))
     scale = 1.0
     if v0 is None:
@@ -742,8 +749,10 @@ async def k_drift(k):
     # the lock point reaches the window's edge at the ramp's middle temperature (or at the
     # share of the ramp given by "cross")
     tm = t0 + c.get("cross", 0.5) * (t1 - t0)
-    code = 4 if c["fin"] == 4.0 else 24
-    word = core.band_word(code)
+    # L_START at 4.0 GHz; at 2.0 GHz code 96 (every cell in sub-band 12: band 3 of the line of
+    # three bits, the code 24 of the band code of six bits)
+    code = R.L_START if c["fin"] == 4.0 else 96
+    word = band_word(code)
     a0 = unscaled(p, c, t0)
     vh, vl = float(p["vwin"]["v_hi"]), float(p["vwin"]["v_lo"])
     # at the fast end a line slower at the end of the ramp moves vctrl up, out of the window;
@@ -761,7 +770,7 @@ async def k_drift(k):
     k.fig.update(scale=round(scale, 4), edge="hi" if out_hi else "lo" if out_lo else "none")
     s = await k.session(a)
     await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
-    s.write(R.LSTART, (3 << 6) | code)
+    s.write(R.LSTART, code)
     s.write(R.CTRL, R.RESTART | R.CLR_LOL)
     await s.run(2)
     il = await k.run_to_lock(s, 1000.0, i0=len(s.rec["t"]))
@@ -949,14 +958,26 @@ async def k_reg_reserved(k):
     k.check(il is not None, "no lock")
     before = {addr: await k.read(s, addr) for addr in R.RW_MASK}
     rng = random.Random(k.c["seed"])
-    # writes to the read-only addresses (LDET's w1c bits are the loss cases'; 0xF is LSHARE,
-    # no address is reserved): nothing changes
+    # writes to the read-only addresses (LDET's w1c bits are the loss cases'): nothing changes
     for addr in (R.STATUS, R.STATE, R.BAND, R.TAP, R.LATEV, R.LOSSN):
         for d in (0xFF, 0x00, rng.randrange(256), rng.randrange(256)):
             await k.write(s, addr, d)
     after = {addr: await k.read(s, addr) for addr in R.RW_MASK}
     for addr in R.RW_MASK:
         k.check(before[addr] == after[addr], "0x%X changed 0x%02X -> 0x%02X" % (addr, before[addr], after[addr]))
+    # the reserved addresses 0x11 .. 0x1F (reg_addr of five bits): they read 0 before and
+    # after writes, and the writes change no register
+    for addr in R.RESERVED:
+        v = await k.read(s, addr)
+        k.check(v == 0, "reserved 0x%02X reads 0x%02X, not 0" % (addr, v))
+        for d in (0xFF, rng.randrange(256)):
+            await k.write(s, addr, d)
+        v = await k.read(s, addr)
+        k.check(v == 0, "reserved 0x%02X reads 0x%02X after a write, not 0" % (addr, v))
+    after = {addr: await k.read(s, addr) for addr in R.RW_MASK}
+    for addr in R.RW_MASK:
+        k.check(before[addr] == after[addr], "0x%X changed 0x%02X -> 0x%02X after writes to the reserved "
+                "addresses" % (addr, before[addr], after[addr]))
     i0 = len(s.rec["t"])
     await k.run_ns(s, 100.0)
     k.check(all(s.rec["locked"][i0 - 20:]), "locked fell")
@@ -1060,7 +1081,7 @@ async def k_clr_lol(k):
     per = 1000.0 / c["fin"]
     temp = float(p.get("temp", 25.0))
     a0 = unscaled(p, c, temp)
-    scale = 0.8 * per / a0.line_delay(core.band_word(56), float(p["vwin"]["v_lo"]), temp)
+    scale = 0.8 * per / a0.line_delay(band_word(R.L_MAX), float(p["vwin"]["v_lo"]), temp)
     a = analog(p, c, scale=scale)
     s = await k.session(a)
     await k.run_ns(s, 3000.0, until=lambda s_: s_.rec["lol"][-1] == 1)
@@ -1093,7 +1114,9 @@ async def k_force_band(k):
     n_loss = await k.read(s, R.LOSSN)
     s.write(R.CTRL, R.FORCE_BAND)
     i0 = len(s.rec["t"])
-    await s.run(70)
+    # the walk, one cell a cycle from the lock code, and 34 cycles after it (70 cycles on the
+    # band code of six bits, whose longest walk in these cases was 36 cells)
+    await s.run(abs(c["code"] - s.rec["code"][-1]) + 34)
     r = s.rec
     # the band is the user's: no loss is acted on while it is forced
     k.check((await k.read(s, R.LOSSN)) == n_loss, "a loss counted while the band was forced")
@@ -1189,12 +1212,12 @@ async def k_limit_lol(k):
     per = 1000.0 / c["fin"]
     temp = float(p.get("temp", 25.0))
     a0 = unscaled(p, c, temp)
-    scale = per * (1.0 + c["over_ps"] / per) / a0.line_delay(core.band_word(0), float(p["vdd"]), temp)
+    scale = per * (1.0 + c["over_ps"] / per) / a0.line_delay(band_word(0), float(p["vdd"]), temp)
     a = analog(p, c, scale=scale)
     k.fig["scale"] = round(scale, 4)
     s = await k.session(a)
     await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
-    s.write(R.LSTART, (3 << 6) | 0)
+    s.write(R.LSTART, 0)
     s.write(R.CTRL, R.RESTART)
     await s.run(2)
     r = s.rec
@@ -1277,7 +1300,7 @@ async def tap_regs(k, s):
 
 
 def settling(r, q):
-    """After edge q the controller still acts on a filtered vc_lo as in the acquisition (the +8
+    """After edge q the controller still acts on a filtered vc_lo as in the acquisition (the +ACQ_STEP
     step after a scan): S_ACQ or S_TAP, or S_LOCKED before locked has risen."""
     return r["state"][q] in (R.S_ACQ, R.S_TAP) or (r["state"][q] == R.S_LOCKED and not r["locked"][q])
 
@@ -1293,12 +1316,12 @@ def released_after_scan(r, t_rel):
 async def k_pulse_after_scan(k):
     """Flags forced high for n falling-edge samples in the settle after a park scan's
     release, at 2.0 GHz: one sample of vc_lo, or vc_lo with vc_hi, is not a filtered vc_lo
-    and must not step the band by +8. The release after the scan is either path of attempt
+    and must not step the band by +ACQ_STEP. The release after the scan is either path of attempt
     3's scan (straight from the park after a PROBE pick, or after a cycle of S_REL after a
     band pick); the forced samples are acted on (the filter's edge, two edges after the
     second sample) while the controller still acquires (`settling`). A second run with the
     same seeds and two samples of vc_lo alone at the same edges, a filtered vc_lo, must step
-    the band by +8 there: the scenario is reached."""
+    the band by +ACQ_STEP there: the scenario is reached."""
     c, p = k.c, k.p
 
     async def one(pulses):
@@ -1323,14 +1346,14 @@ async def k_pulse_after_scan(k):
                     R.STATE_NAMES[r["state"][i_p + 1]], r["locked"][i_p + 1]))
         return s, code, i_p
 
-    # the control: two samples of vc_lo alone step the band by +8 on the filter's edge
+    # the control: two samples of vc_lo alone step the band by +ACQ_STEP on the filter's edge
     s, code, i_p = await one({"VC_LO": 2})
     if code is not None:
         r = s.rec
         k.fig["control_code"] = r["code"][i_p + 2]
-        k.check(r["code"][i_p + 2] == code + 8, "the control (two samples of vc_lo alone) left code %d -> %d on "
-                "the filter's edge, not +8: the forced samples are not where a filtered vc_lo acts" % (
-                    code, r["code"][i_p + 2]))
+        k.check(r["code"][i_p + 2] == code + R.ACQ_STEP, "the control (two samples of vc_lo alone) left code %d -> "
+                "%d on the filter's edge, not +%d: the forced samples are not where a filtered vc_lo acts" % (
+                    code, r["code"][i_p + 2], R.ACQ_STEP))
     k.end_figs(s)
     s, code, i_p = await one(c["pulses"])
     if code is None:
@@ -1351,7 +1374,7 @@ async def k_acq_lo(k):
     window) and no loss comes yet, and, once the tap
     search has ended (S_LOCKED, locked low), two samples of vc_lo alone: the acquisition goes
     on (rtl/README.md, "Park scan": until locked has risen a filtered vc_lo in S_LOCKED steps
-    the band by +8 after a scan), on the filter's edge; then the loop locks."""
+    the band by +ACQ_STEP after a scan), on the filter's edge; then the loop locks."""
     c, p = k.c, k.p
     a = analog(p, c)
     s = await k.session(a)
@@ -1381,8 +1404,8 @@ async def k_acq_lo(k):
             "the filter's edge not in S_LOCKED with locked low (state %s, locked %d)" % (
                 R.STATE_NAMES[r["state"][i_p + 1]], r["locked"][i_p + 1]))
     k.fig.update(code_before=code, code_after=r["code"][i_p + 2])
-    k.check(r["code"][i_p + 2] == code + 8, "two samples of vc_lo in S_LOCKED before locked rose left code %d -> "
-            "%d on the filter's edge, not +8" % (code, r["code"][i_p + 2]))
+    k.check(r["code"][i_p + 2] == code + R.ACQ_STEP, "two samples of vc_lo in S_LOCKED before locked rose left "
+            "code %d -> %d on the filter's edge, not +%d" % (code, r["code"][i_p + 2], R.ACQ_STEP))
     for j in list(s.force_neg):
         del s.force_neg[j]
     il = await k.run_to_lock(s, 1000.0, i0=len(r["t"]))
@@ -1639,7 +1662,7 @@ async def k_retry_lol(k):
         k.end_figs(s)
         return
     retry = c["retry"]
-    await k.write(s, R.LSTART, (retry << 6) | (R.RESET[R.LSTART] & 0x3F), 2)
+    await k.write(s, R.RETRY, retry, 2)
     r = s.rec
     m0 = s.m + 1
     for j in range(4000):
@@ -1681,14 +1704,14 @@ async def k_far(k):
     per = 1000.0 / c["fin"]
     temp = temp_of(p, c)
     code = c["code"]
-    word = core.band_word(code)
+    word = band_word(code)
     a0 = unscaled(p, c, temp)
     scale = per / a0.line_delay(word, v_mid(p), temp)
     a = analog(p, c, scale=scale, temp=temp)
     k.fig["scale"] = round(scale, 4)
     s = await k.session(a)
     await s.run(a.cycle_of(k.t_rel) + 3 - s.m)
-    s.write(R.LSTART, (3 << 6) | code)
+    s.write(R.LSTART, code)
     s.write(R.CTRL, R.RESTART | R.CLR_LOL)
     await s.run(2)
     il = await k.run_to_lock(s, 600.0, i0=len(s.rec["t"]))
@@ -1734,7 +1757,7 @@ async def k_far(k):
         k.check(not lost and nl == n_loss, "a loss after %d tracking steps with clear samples between them" % steps)
         k.check(steps == c["clear"], "%d steps, %d asked" % (steps, c["clear"]))
         k.check(all(r["locked"][i0:]), "locked fell during the tracking steps")
-    elif up or code > (R.RESET[R.LSTART] & 0x3F):
+    elif up or code > R.RESET[R.LSTART]:
         if k.check(lost, "no loss in %d steps %s with the flag never clear (FAR_STEPS %d)" % (
                 steps, c["dir"], far_steps)):
             k.check(steps == far_steps - 1, "the far-drift loss after %d steps, FAR_STEPS is %d (the %d-th step is "
@@ -1769,7 +1792,7 @@ async def k_glitch(k):
         temp = temp_of(p, c)
         per = 1000.0 / c["fin"]
         a0 = unscaled(p, c, temp)
-        word = core.band_word(c["code"])
+        word = band_word(c["code"])
         v = solve_v(a0, word, per, temp, float(p["vdd"]))
         if v is None:
             k.check(False, "the period is beyond code %d" % c["code"])
@@ -1970,7 +1993,7 @@ async def k_track(k):
             k.check(w_lo - slack <= x <= w_hi + slack, "after the step of %+d on cycle %d the return edge at %.1f "
                     "ps, outside the tracking window [%.1f, %.1f] +- %.1f" % (d, m - i0, x, w_lo, w_hi, slack))
     # the ramps need at least this many steps each to keep the window
-    cmax = max(a._cell((word >> 3 * q) & 7, a._grid_temp)(a.ve) for q in range(8))
+    cmax = max(a._cell(b, a._grid_temp)(a.ve) for b in core.cell_bands(word, a.bits))
     for t0, t1, sz in segs:
         need = max(0, math.ceil((abs(sz) - (th_hi - th_lo)) / cmax))
         got = sum(1 for m, d in steps if t0 <= r["t"][m] <= t1 + lat and d == (-1 if sz > 0 else 1))

@@ -37,12 +37,16 @@ class TreeRamp(unittest.TestCase):
 class SkewThresholds(unittest.TestCase):
     def test_definition(self):
         a = core.Analog(params(0.5, -1.0), fin=4.0)
-        for code in (4, 12, 20, 35):
-            word = core.band_word(code)
+        # codes of the file's line (three bits a cell: 4, 12, 20, 35; five: four times those,
+        # 141 in place of 140 so that cells 1 and 5 differ)
+        codes = (4, 12, 20, 35) if a.bits == 3 else (16, 48, 80, 141)
+        for code in codes:
+            word = core.band_word(code, a.bits)
+            bands = core.cell_bands(word, a.bits)
             for v in (0.3, 0.4, 0.5):
                 lo, hi, h = a.skew_thresholds(word, v, v)
-                c1 = a._cell((word >> 3) & 7, a.temp)(v)
-                c5 = a._cell((word >> 15) & 7, a.temp)(v)
+                c1 = a._cell(bands[1], a.temp)(v)
+                c5 = a._cell(bands[5], a.temp)(v)
                 self.assertAlmostEqual(h, 0.25 * (c1 + c5), places=9)
                 self.assertAlmostEqual(lo, -(0.5 + h), places=9)
                 self.assertAlmostEqual(hi, -1.0 + 1.5 * h, places=9)

@@ -194,7 +194,19 @@ def bench_model(env):
     folder.mkdir(parents=True, exist_ok=True)
     params, ppath = measure.measure("model", jobs=JOBS)
     print(f"# parameters: {ppath}")
+    print_measure_cpu(params)
     return model_figures(folder, ppath)
+
+
+def print_measure_cpu(params):
+    """Each measurement deck's CPU (its ngspice process's rusage) and the sub-bands measured
+    at each temperature, in the bench's log; measure_cpu_s their sum, as a figure."""
+    line = params["line"]
+    for t, bands in zip(line["temps"], line["bands"]):
+        print(f"# line at {t:g} C: {len(bands)} sub-bands {bands}")
+    for name, cpu in params["cpu"]["deck_cpu_s"].items():
+        print(f"# deck {name}: cpu_s {cpu:.2f}")
+    print(f"measure_cpu_s = {params['cpu']['decks_cpu_s']:.1f}")
 
 
 def ramp_start_code(params, fin_ghz=4.0, margin_v=0.015):
@@ -533,6 +545,7 @@ def bench_agreement(env):
     folder = env["dir"] / "agreement"
     folder.mkdir(parents=True, exist_ok=True)
     params, ppath = measure.measure("agreement", jobs=JOBS)
+    print_measure_cpu(params)
     print(f"# parameters: {ppath}")
     text, info = agree_deck(env, params, folder)
     print(f"# start near lock: code {info['code']}, vctrl {info['v_lock']:.4f} V, vbn {info['vbn']:.4f}, "

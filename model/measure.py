@@ -9,9 +9,10 @@ uses, the temperature of the run), runs them with ngspice, two at a time, and wr
 parameter file (JSON; its fields: "The model's parameter file" of the workers' interface,
 and docs/model.md, which says how each number is measured):
 
-  line   line_<T>.sp, one deck per temperature (line_plan: every band at the corner's
-         temperature; at 0 and 100 C the bands near the 4.0 GHz lock for bench model; every
-         band at 0, 25, 50, 100 C for scope full): p0 -> p8 over eight cells at one band,
+  line   line_<T>.sp, one deck per temperature (line_plan: the sub-bands of the codes that
+         the rows' runs visit, and at the corner's temperature a second deck line_<T>_2 with
+         the sub-bands next to the codes that lock there, for bench model; every sub-band at
+         0, 25, 50, 100 C for scope full): p0 -> p8 over eight cells at one sub-band,
          divided by eight, and in -> p0 (the input stage), at the vctrl points (0 to vdd),
          the share of a cell's delay in its vbn-starved first stage, the falling edge's
          delays and p4 -> p4b (the harmonic detector's clock)
@@ -1286,8 +1287,10 @@ def measure(scope="model", out=None, jobs=2, note=""):
         "tree": {"tps": TREE_TPS, "t_ps": bl["t_tree_ps"]},
     }
     params["source"] = {
-        "line": "benches/model/line.sp, one deck per temperature (line.temps), the bands of "
-                "line.bands at each: p0 -> p8 rising at vdd/2 over eight cells at one band / 8 "
+        "line": "benches/model/line.sp, one deck per temperature (line.temps; two at the "
+                "corner's in scope model), the sub-bands of line.bands at each (line.band_bits "
+                "bits a cell, table entry s = sub-band s): p0 -> p8 rising at vdd/2 over eight "
+                "cells at one sub-band / 8 "
                 "(cell_ps), in -> p0 (t_in_ps), vctrl 0 to vdd (line.vctrl), one pulse a point, "
                 "its falling edge half the line's delay behind; n_share: p3 rising -> x3.mid "
                 "falling over p3 -> p4 (the share of a cell's delay in its vbn-starved first "
@@ -1343,9 +1346,9 @@ def measure(scope="model", out=None, jobs=2, note=""):
                 "and 5's delays at vctrl on the line's table (the model's reading); c_lo_ps = "
                 "-theta_lo_ps - h_ps, c_hi_ps = theta_hi_ps - 1.5 h_ps: the model forms "
                 "theta_lo = -(c_lo + H), theta_hi = c_hi + 1.5 H with H at each edge's bias; checks: "
-                "the same deck at another code's lock point (code 20 at 2.0 GHz, where its "
-                "bands are measured at the corner's temperature), err_lo_ps and err_hi_ps the "
-                "measured thresholds less the model's there",
+                "the same deck at another code's lock point (BAND_LONG at 2.0 GHz, where its "
+                "sub-bands are measured at the corner's temperature), err_lo_ps and err_hi_ps "
+                "the measured thresholds less the model's there",
         "path": "benches/model/path.sp: mux8 (select 0) + obuf + 20 fF, ideal tap edges, tap -> "
                 "clk_out rising at vdd/2",
         "mux8": "benches/blocks/mux8.sp (scope model), 4.0 GHz, ideal taps: d_sw_ps = "

@@ -10,7 +10,15 @@ and what the two signoff benches that use it print.
 ## The model in words
 
 - **Line.** The delay from p0 to p8 is the sum of the eight cells' delays; cell k runs at
-  band q + 1 when k < r and at band q otherwise (band code L = 8q + r). A cell's delay comes
+  sub-band s + 1 when k < r and at sub-band s otherwise (band code L = 8s + r, 0 .. 248).
+  A cell's sub-band is its five band bits, s = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 (0 .. 31, 0
+  fastest; cell k takes band[5k+4:5k] of the band word, model/core.py's cell_bands); on
+  the line of three bits a cell before issue 14 the same decode held with bands 0 .. 7 and
+  codes 0 .. 56, and the model reads either: the decks take a cell's bits from cells/vcdl.sp's
+  band ports (24 or 40, core.line_bits), the model from its parameter file's table (8 or 32
+  entries a temperature, core.table_bits), and the logic bench's driver fails when the
+  controller's band word is of another width. Below, "band" in a table's name is a
+  sub-band. A cell's delay comes
   from the corner's table at the temperature, `cell_ps[temp][band][vctrl]`, one eighth of
   the measured p0 -> p8 delay with all eight cells at that band, split into the cell's two
   stages: a rising edge on p_k pulls mid down through the vbn-starved first stage and then
@@ -73,7 +81,8 @@ and what the two signoff benches that use it print.
   less its threshold, with theta_lo = -(c_lo + H) and theta_hi = +(c_hi + 1.5 H). H is one
   stage of the half cell on the line's own bias and bands: a quarter of the sum of cells 1
   and 5's delays as the edge reads them (each cell's two stages at u_n and u_p, the band bits
-  of the word in force), half of their mean; at lock at r = 4 that is T/16, so theta_lo
+  of the word in force), half of their mean; at lock with the cells equal (L_START = 16,
+  every cell at sub-band 2) that is T/16, so theta_lo
   follows -T/16 and theta_hi +3T/32 at every input frequency. c_lo and c_hi are the
   decisions' constants (`skew.c_lo_ps`, `c_hi_ps`), measured at the corner (below). Both
   change `flop.t_ps` after their sample instant and reach the controller through one
@@ -159,20 +168,35 @@ come with the other leaf cells in the netlist that signoff gives. The decks set
 their temperature after the header (`.temp`, which overrides the header's), and the script
 checks ngspice's "Doing analysis at TEMP" line of every run against it. Nothing is cached.
 
-Which bands at which temperature (`line.bands`; the scopes of model/measure.py): bench
-model measures every band at the corner's temperature (the frequency steps and the
-bandwidths run there) and, at 0 and 100 C (the temperature ramp at 4.0 GHz; with the
-corner's own, three temperatures at tt), only the bands of the codes whose 4.0 GHz lock
-point lies between 0.30 and 0.80 vdd at the corner's temperature, one code to spare each
-side, and those of the start code L_START = 4. Bench agreement measures, at the corner's
-temperature alone, the bands of the codes within two of L_START (codes 2 to 6: bands 0 and
-1), where both of its sides start, settle and take the 4.0 GHz phase step (no park scan at
-4.0 GHz; the drift steps one code at a time; the model's start-up ended in code 3 at
-ss_hot), with the same deck and points as bench model, so that the model it validates is,
-band for band, the rows' model at that temperature (each band's points depend on that band
-alone). A model run that reads a band not measured stops there (TableRange) and the bench
-fails: no band is read from another. tests/cases/analog_tt.json (scope full) has every band at 0, 25, 50 and 100 C
-for the logic bench's cases.
+Which sub-bands at which temperature (`line.bands`; model/measure.py's line_plan). Every
+sub-band at every temperature would be 32 sweeps a temperature, four times the 8 bands of
+the line of three bits, and the line decks were already the larger part of the
+measurement's CPU; so each bench measures the sub-bands of the codes that its runs visit,
+with the controller's codes read from rtl/dotap_ctrl.sv's parameter defaults (L_START 16,
+BAND_FAST 48, BAND_LONG 80, PROBE 144, the acquisition's step ACQ_STEP 32):
+
+- bench model, at the corner's temperature (the frequency steps, the bandwidths at 2.0 and
+  4.0 GHz, the tracking row): first the sub-bands of the codes within AGREE_CODES (8) of
+  L_START (sub-bands 1, 2 and 3: the 4.0 GHz start and lock, and any drift of up to 8 steps
+  from it) and of the scan family, each scan code and each one ACQ_STEP above it (48, 80,
+  112, 144, 176: sub-bands 6, 10, 14, 18 and 22, the 2.0 GHz acquisition's picks), eight
+  sub-bands; then, from that table, a second deck with the sub-bands next to each scan-family
+  code whose lock point at 4.0 or 2.0 GHz lies between 0.30 and 0.80 vdd (where the loop
+  locks and drift tracking steps: the codes 8 either side of 8s use sub-bands s - 1 .. s + 1);
+- bench model, at 0 and 100 C (the ramp at 4.0 GHz from a code near L_START, model/bench.py's
+  ramp_start_code, which looks only at these codes): the sub-bands of the codes within
+  RAMP_CODES (16) of L_START (sub-bands 0 to 4), and at 0 C, where the ramp run starts up
+  and may scan (docs/failures/model_ramp_startup_scan.md), the scan family's as well;
+- bench agreement, at the corner's temperature alone: the sub-bands of the codes within
+  AGREE_CODES of L_START (1, 2 and 3), where both of its sides start, settle and take the
+  4.0 GHz phase step (no park scan at 4.0 GHz; the drift steps one code at a time), with the
+  same deck and points as bench model, so that the model it validates is, band for band,
+  the rows' model at that temperature (each band's points depend on that band alone);
+- scope full (tests/cases/analog_tt.json and analog_ff_cold.json, the logic bench's cases
+  at any code and temperature): every sub-band at 0, 25, 50 and 100 C.
+
+A model run that reads a sub-band not measured stops there (TableRange) and the bench fails:
+no sub-band is read from another.
 
 | Field | Deck | How |
 |---|---|---|
@@ -192,7 +216,7 @@ for the logic bench's cases.
 | win.tau_w_lag_ps, tau_w_lead_ps | flags.sp | the detector with ideal clocks whose offset steps 2 ps a cycle from -40 to +40 ps, driving dotap_lockwin; the thresholds of lag_w and lead_w (half-way between the last 0 and the first 1), as offsets of the detector's inputs |
 | line.hdet_inv_ps | line.sp | in the same runs: p4 falling -> p4b rising (measured and kept in the file; the pattern detector does not use p4b, so the model no longer reads it) |
 | hdet.tap2_ps, tap3_ps, tap6_ps, tap7_ps, t_ck_ps | flags.sp | dotap_hdet with stand-ins of vcdl's detector dummies on ideal edges: each tap's edge swept -20 to +60 ps against p8's, the least offset from which the tap reads as the pattern's level (a single step each); t_ck_ps: p8's rise to the detector's output change |
-| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp, on a set bias: cells/bias.sp on vctrl fixed at band code 4's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), loaded as in the IP (the whole line's starving gates with its input low, the pump's reference mirror, {cnet} on vbn and vbp: without the line the decisions' switching kicked vbn by 7 to 13 mV and moved the 2.0 GHz threshold by 2 ps at tt, scratch runs /work/runs/B/skew_t2 against skew_t4), the band bits of code 4's cells 1 and 5; ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 31 cycles from 15 ps before the nominal -T/16 (late) and +3T/32 (over); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h. `skew.checks`: the same deck at band code 20's 2.0 GHz lock point (where its bands are measured at the corner's temperature: benches model and the full scope), err_lo_ps and err_hi_ps the measured thresholds less the model's -(c_lo + H) and c_hi + 1.5 H there |
+| skew.c_lo_ps, c_hi_ps (theta_lo_ps, theta_hi_ps, h_ps, vctrl, code) | flags.sp (deck skew, after the corner's line deck) | dotap_skewhc (late) and dotap_skewov (over), each instanced from its port list in cells/dotap.sp (a0 .. a4 and c0 .. c4: cells 1 and 5's five band bits; a0 .. a2, c0 .. c2 on the line of three bits), on a set bias: cells/bias.sp on vctrl fixed at L_START's 4.0 GHz lock point on the corner's own line table (`skew.vctrl`), loaded as in the IP (the whole line's starving gates with its input low, the pump's reference mirror, {cnet} on vbn and vbp: without the line the decisions' switching kicked vbn by 7 to 13 mV and moved the 2.0 GHz threshold by 2 ps at tt, scratch runs /work/runs/B/skew_t2 against skew_t4), the band bits of L_START's cells 1 and 5 (sub-band 2 at L_START = 16); ideal clk and ret (15 ps edges), x = t(ret) - t(clk) stepped 1 ps a cycle over 31 cycles from 15 ps before the nominal -T/16 (late) and +3T/32 (over); theta_lo_ps and theta_hi_ps the least x from which late (over) reads 1, half-way between the last 0 and the first 1 (a single step required, so known to +-0.5 ps); h_ps a quarter of cells 1 and 5's delays at that vctrl on the line's table as the model reads it; c_lo = -theta_lo - h, c_hi = theta_hi - 1.5 h. `skew.checks`: the same deck at BAND_LONG's 2.0 GHz lock point (code 80, code 20 on the line of three bits; where its sub-bands are measured at the corner's temperature: benches model and the full scope), err_lo_ps and err_hi_ps the measured thresholds less the model's -(c_lo + H) and c_hi + 1.5 H there |
 | path.t_mux_obuf_ps | path.sp | mux8 (select 0) -> obuf -> 20 fF with ideal taps; tap -> clk_out rising |
 | div.t_ps | path.sp | div8 on an ideal 4.0 GHz clock; clk rising -> clk_lg rising |
 | tree.t_ps | path.sp | the loop bench's tree fixture (benches/tree.sp, tps = 200) on that clk_out, driven as in the loop bench; clk_out -> the tree's out rising at vdd/2, the median of the last six edges: the model's tree where a run names none |
@@ -210,9 +234,11 @@ Each file's `cpu` field gives each deck's CPU time (its ngspice process's rusage
 The parameters at the corner, then model.loop for: the ramp (0 -> 100 C over 1 ms at
 4.0 GHz; ramp_err_ps, ramp_band_steps), started in the band that the ramp forces to step: the
 limit asks for a ramp "that forces a band step", and from the controller's own start code
-(L_START = 4) the 4.0 GHz lock point stays inside the control window over the whole ramp at
-tt and the fast corners (0 band steps: the line's delay at the lock point follows the
-temperature little). model/bench.py's ramp_start_code() takes the code nearest L_START whose
+(L_START = 4 on the line of three bits) the 4.0 GHz lock point stayed inside the control
+window over the whole ramp at tt and the fast corners (0 band steps: the line's delay at
+the lock point follows the temperature little). model/bench.py's ramp_start_code() takes
+the code nearest L_START, among the codes within RAMP_CODES of it (those measured at 0 and
+100 C), whose
 lock point, from the measured tables, lies inside the window at 0 C with 15 mV to spare and
 beyond it by 15 mV at 100 C; the run writes it as L_START (register LSTART) and restarts the
 controller after the release, so that the loop acquires and locks in that band before the

@@ -194,8 +194,14 @@ def bench_model(env):
     folder.mkdir(parents=True, exist_ok=True)
     params, ppath = measure.measure("model", jobs=JOBS)
     print(f"# parameters: {ppath}")
+    # the ramp's start code on the first decks' tables, then the sub-bands about it at the
+    # ramp's temperatures (model/measure.py's ramp_near_bands: its drift of up to 8 steps)
+    l_ramp, why = ramp_start_code(params)
+    near = measure.ramp_near_bands(l_ramp)
+    print(f"# ramp start band code {l_ramp}: {why}; sub-bands {near} at {measure.RAMP_TEMPS} C")
+    params = measure.extend(ppath, {t: near for t in measure.RAMP_TEMPS}, jobs=JOBS)
     print_measure_cpu(params)
-    return model_figures(folder, ppath)
+    return model_figures(folder, ppath, (l_ramp, why))
 
 
 def print_measure_cpu(params):
@@ -215,17 +221,23 @@ def ramp_start_code(params, fin_ghz=4.0, margin_v=0.015):
     window at 0 C with margin_v to spare from either threshold and beyond it by margin_v at
     100 C (or beyond the table), the
     nearest such code to L_START (rtl/dotap_ctrl.sv's default: 16 on the line of five bits a
-    cell, 4 on the line of three) among the ramp's codes, whose sub-bands are measured at
-    both temperatures (model/measure.py's ramp_codes); L_START itself where no code does (the
-    row then shows what the ramp does from the controller's own start)."""
+    cell, 4 on the line of three) among the codes whose sub-bands are measured at both
+    temperatures (model/measure.py's ramp_bands: every code of L_START's three sub-bands and
+    the codes 8s of every second sub-band above); L_START itself where no code does (the row
+    then shows what the ramp does from the controller's own start)."""
+    from model import core
     ls = measure.l_start()
+    bits = core.table_bits(params["line"]["cell_ps"])
     line, vw = params["line"], params["vwin"]
     temps = list(line["temps"])
     i0, i1 = temps.index(min(temps)), temps.index(max(temps))
     target = 1e3 / fin_ghz + params["pfd"].get("zero_charge_ps", 0.0)
     lo, hi = vw["v_lo"], vw["v_hi"]
     best = None
-    for code in measure.ramp_codes():
+    both = set(line["bands"][i0]) & set(line["bands"][i1])
+    for code in range(core.code_max(bits) + 1):
+        if not set(core.used_bands(code, bits)) <= both:
+            continue     # a lock point beyond the table only where the code's bands are measured
         v0 = measure.lock_vctrl(line["vctrl"], line["cell_ps"][i0], code, target)
         v1 = measure.lock_vctrl(line["vctrl"], line["cell_ps"][i1], code, target)
         if v0 is None or not (lo + margin_v <= v0 <= hi - margin_v):
@@ -241,11 +253,12 @@ def ramp_start_code(params, fin_ghz=4.0, margin_v=0.015):
     return best
 
 
-def model_figures(folder, ppath, jobs=JOBS):
-    """The model's runs on the parameter file ppath, and their figures."""
+def model_figures(folder, ppath, ramp=None, jobs=JOBS):
+    """The model's runs on the parameter file ppath, and their figures; ramp: (the ramp's
+    start code, why), ramp_start_code's on the file where not given."""
     build_model(folder)
     params = json.loads(Path(ppath).read_text())
-    l_ramp, why = ramp_start_code(params)
+    l_ramp, why = ramp or ramp_start_code(params)
     print(f"# ramp start band code {l_ramp}: {why}")
     runs = {"ramp": ("ramp", {"fin": 4.0, "l_start": l_ramp}, False),
             "track": ("track", {"fin": 4.0, "size_ps": TRACK_SIZE_PS, "span_ns": TRACK_SPAN_NS,

@@ -1028,21 +1028,33 @@ def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
 #     table) the sub-bands within one sub-band of each scan code whose lock point at a
 #     frequency of the rows (PLAN_FIN_GHZ) lies in RAMP_WINDOW, where the loop locks and
 #     drift tracking may step (up to 8 codes either way stay in those sub-bands);
-#   - at the ramp's temperatures RAMP_TEMPS (the 0 -> 100 C ramp at 4.0 GHz, from a start
-#     code near L_START: model/bench.py's ramp_start_code): the sub-bands of the codes
-#     within RAMP_CODES of L_START, and at the ramp's start temperature (its start-up, which
-#     may enter a park scan: docs/failures/model_ramp_startup_scan.md) the scan codes' and
-#     each one step above.
+#   - at the ramp's temperatures RAMP_TEMPS (the 0 -> 100 C ramp at 4.0 GHz, from the start
+#     code that model/bench.py's ramp_start_code picks: the code nearest L_START whose lock
+#     point leaves the window over the ramp, 20, 11 and 5 on the band code of six bits at
+#     ff, tt and ss in the fresh-clone run of 654b73f, up to 8 sub-bands above L_START's on
+#     the finer ladder): first (ramp_bands) the sub-bands of the codes within AGREE_CODES of
+#     L_START (the ramp run's start-up at L_START) and every second sub-band from L_START's
+#     up RAMP_SPAN above it (the candidate start codes 8s, s = 2, 4, ..., 14), and at the
+#     ramp's start temperature (its start-up, which may enter a park scan:
+#     docs/failures/model_ramp_startup_scan.md) the scan family's; then, once the bench has
+#     picked the start code on those tables (model/bench.py), a deck at each of RAMP_TEMPS
+#     with the sub-bands of the codes within 8 of it (extend: s - 1 .. s + 1 about 8s, the
+#     drift of up to 8 steps either way that the ramp makes from it).
 # A run that reads a sub-band not measured stops there (model/core.py's TableRange) and the
 # bench fails: no sub-band is read from another.
 PLAN_FIN_GHZ = (4.0, 2.0)
-RAMP_CODES = 16     # the ramp's codes: L_START - 16 .. L_START + 16 (sub-bands s - 2 .. s + 2
-                    # about L_START = 8s on the line of five bits)
+RAMP_SPAN = 12      # sub-bands above L_START's whose every second one the ramp's first deck
+                    # measures (s = 2 .. 14 about L_START = 16)
+RAMP_NEAR = 8       # the codes about the ramp's start code that its second deck measures
 
 
-def ramp_codes():
-    top, ls = code_max(), l_start()
-    return range(max(ls - RAMP_CODES, 0), min(ls + RAMP_CODES, top) + 1)
+def ramp_candidates():
+    """The sub-bands of the ramp's first deck besides L_START's neighbours: every second
+    sub-band from L_START's up RAMP_SPAN above it."""
+    from model.core import code_bands
+    s0 = min(code_bands(l_start(), band_bits()))
+    top = (1 << band_bits()) - 1
+    return [s for s in range(s0, min(s0 + RAMP_SPAN, top) + 1, 2)]
 
 
 def scan_family():
@@ -1055,12 +1067,18 @@ def scan_family():
 
 
 def ramp_bands(start=False):
-    """The sub-bands of the ramp's codes (ramp_codes) at one of RAMP_TEMPS, and at the
-    ramp's start temperature (start) those of the scan family (its start-up may scan)."""
-    codes = set(ramp_codes())
+    """The first deck's sub-bands at one of RAMP_TEMPS: those of the codes within AGREE_CODES
+    of L_START and ramp_candidates, and at the ramp's start temperature (start) those of the
+    scan family (its start-up may scan)."""
+    out = set(agree_bands()) | set(ramp_candidates())
     if start:
-        codes |= set(scan_family())
-    return code_subbands(codes)
+        out |= set(code_subbands(scan_family()))
+    return sorted(out)
+
+
+def ramp_near_bands(code):
+    """The sub-bands of the codes within RAMP_NEAR of the ramp's start code."""
+    return code_subbands(range(code - RAMP_NEAR, code + RAMP_NEAR + 1))
 
 
 def agree_codes():
@@ -1365,6 +1383,53 @@ def measure(scope="model", out=None, jobs=2, note=""):
     path = Path(out) if out else env["dir"] / "params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
     return params, path
+
+
+def extend(path, extra, jobs=2, tag="3"):
+    """More sub-bands in a parameter file: extra = {temperature: sub-bands}, each a line deck
+    line_<T>_<tag> at the corner of the environment (a temperature of the file's line.temps,
+    the sub-bands not yet measured there), read as measure() reads its line decks and merged
+    into the file's line tables (line.bands, cpu). Returns the parameters."""
+    from model.core import table_bits
+    env = corner_env()
+    folder = env["dir"] / "measure"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = json.loads(Path(path).read_text())
+    line = params["line"]
+    n_sub = 1 << table_bits(line["cell_ps"])
+    name_of = lambda t: f"line_{t:g}_{tag}"
+    todo = {}
+    for t, bands in extra.items():
+        i = [k for k, x in enumerate(line["temps"]) if abs(x - t) <= 0.01]
+        if not i:
+            raise Failed(f"extend: {t:g} C is not a temperature of the file")
+        new = sorted(set(bands) - set(line["bands"][i[0]]))
+        if any(not 0 <= b < n_sub for b in new):
+            raise Failed(f"extend: sub-bands {new} outside 0 .. {n_sub - 1}")
+        if new:
+            todo[t] = (i[0], new)
+    if not todo:
+        return params
+    decks = {name_of(t): line_deck(env, f"{t:g}", new) for t, (_, new) in todo.items()}
+    results = run_all(folder, decks, jobs)
+    for name, res in results.items():
+        want = float(name.split("_")[1])
+        if not res["temps"] or any(abs(x - want) > 0.01 for x in res["temps"]):
+            raise Failed(f"{name}: ran at TEMP = {res['temps']}, not {want:g} C")
+    keys = ("cell_ps", "t_in_ps", "n_share", "t_in_n_share", "t_in_fall_ps", "cell_fall_ps",
+            "hdet_inv_ps")
+    for t, (i, new) in todo.items():
+        tab = read_line(results[name_of(t)]["values"], name_of(t), new)
+        for k in keys:
+            for b in new:
+                line[k][i][b] = tab[k][b]
+        line["bands"][i] = sorted(set(line["bands"][i]) | set(new))
+    cpu = params["cpu"]
+    for name, res in results.items():
+        cpu["deck_cpu_s"][name] = round(res["cpu_s"], 2)
+    cpu["decks_cpu_s"] = cpu["decks_cpu_s"] + sum(r["cpu_s"] for r in results.values())
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
+    return params
 
 
 def main():

@@ -8,7 +8,6 @@ import tempfile
 import unittest
 from pathlib import Path
 
-import numpy as np
 
 from model import core
 from model import measure
@@ -125,8 +124,13 @@ class Plan(unittest.TestCase):
         self.assertEqual(measure.agree_bands(), [1, 2, 3])
         plan = measure.line_plan("model", {"temp": 25.0})
         self.assertEqual(plan[25.0], [1, 2, 3, 6, 10, 14, 18, 22])
-        self.assertEqual(plan[0.0], [0, 1, 2, 3, 4, 6, 10, 14, 18, 22])
-        self.assertEqual(plan[100.0], [0, 1, 2, 3, 4])
+        self.assertEqual(measure.ramp_candidates(), [2, 4, 6, 8, 10, 12, 14])
+        self.assertEqual(plan[0.0], [1, 2, 3, 4, 6, 8, 10, 12, 14, 18, 22])
+        self.assertEqual(plan[100.0], [1, 2, 3, 4, 6, 8, 10, 12, 14])
+        self.assertEqual(measure.ramp_near_bands(48), [5, 6, 7])
+        self.assertEqual(measure.ramp_near_bands(44), [4, 5, 6, 7])   # 36 .. 52: {4, 5} .. {6, 7}
+        self.assertEqual(measure.line_plan("model", {"temp": 0.0})[0.0],
+                         [1, 2, 3, 4, 6, 8, 10, 12, 14, 18, 22])
         self.assertEqual(measure.line_plan("agreement", {"temp": 100.0}), {100.0: [1, 2, 3]})
         full = measure.line_plan("full", {"temp": 25.0})
         self.assertEqual(sorted(full), [0.0, 25.0, 50.0, 100.0])

@@ -424,7 +424,8 @@ def agree_deck(env, params, folder):
         "TPER": f"{per:.6e}", "T0": f"{t0:.6e}", "TB": f"{t0 + AGREE_STEP_PS * 1e-12:.6e}",
         "TREL": f"{AGREE_T_REL:.6e}", "TSTOP": f"{t_cap:.6e}",
         "STATE_MEAS": "\n".join(meas), "HOLD": HOLD_CYCLES, "TDONE": f"{t_done:.6e}",
-        "TRIGGER": trigger_netlist(HOLD_CYCLES), "BWORD": " + ".join(f"{1 << k}*u(v(band{k})-{vh:.4f})" for k in range(nb)),
+        "TRIGGER": trigger_netlist(HOLD_CYCLES), "BWORD": " + ".join(f"{1 << k}*u(v(band{k})-{vh:.4f})" for k in range(min(nb, 20))),
+        "BWORDH": " + ".join(f"{1 << (k - 20)}*u(v(band{k})-{vh:.4f})" for k in range(20, nb)) or "0",
         "TREE": TREE_PS, "IC": " ".join(ics), "THOLD": f"{AGREE_T_HOLD:.6e}",
         "VLOCK": f"{v_lock:.6f}", "VSW": f"{0.5 * vdd:.4f}", "TMAX": f"{min(per / 50, 5e-12):.4e}"}
     text = measure.fill("agree.sp", subs)
@@ -542,7 +543,8 @@ def check_rule(cols, vdd, t_arm, hold):
     fall = waves.crossings(t, cols["clk_lg"], vh, rising=False)
     samp = lambda k: np.interp(fall, t, cols[k])
     lk = samp("locked") > vh
-    word = np.round(samp("bword") * 1e6).astype(int)
+    word = (np.round(samp("bword") * 1e6).astype(np.int64)
+            + (np.round(samp("bwordh") * 1e6).astype(np.int64) << 20))
     sel = np.round(samp("bsel")).astype(int)
     first = rsp.first_held(lk, word, sel, hold)
     if first is None:

@@ -16,7 +16,7 @@ Dotap model bench: agreement, the whole transistor IP near lock at 4.0 GHz and a
 * Phase step, by the rule of the step (model/bench.py's docstring; the model applies the same
 *   rule, model/tb_loop.py): at each falling edge of clk_lg (the controller's outputs stand
 *   still there, half a logic cycle after they change) the trigger below samples locked, the
-*   band word band0..band23 and sel s0..s2; a sample is "held" when locked is 1 and the band
+*   band word band0..band39 (band0..band23 on the line of three bits a cell) and sel s0..s2; a sample is "held" when locked is 1 and the band
 *   word and sel equal the previous sample's; `armed` rises at the @HOLD@-th held sample in a
 *   row. clk_in is source a until the first falling edge of source b after `armed` (b is a
 *   later by the step; a fell a step earlier, so both are low), then source b (sw rises over
@@ -29,10 +29,11 @@ Dotap model bench: agreement, the whole transistor IP near lock at 4.0 GHz and a
 * Solver settings and time step as benches/loop.sp (gear, abstol 0.1 nA, vntol 10 uV, itl4 100,
 *   chgtol 1e-15 C, at most T/50 and 5 ps).
 * model/bench.py reads agree.dat: each p0 edge followed through p1..p8, e = D - T, labelled
-* by its clk_in edge; and clk_lg, locked, bword (the band word / 1e6), bsel (sel), armed and sw,
+* by its clk_in edge; and clk_lg, locked, bword and bwordh (the band word's bits 0..19 and
+* 20..39, each / 1e6), bsel (sel), armed and sw,
 * from which it checks the rule at every clk_lg falling edge. The state at the step (at the
 * first shifted edge's clk_in crossing, st_tfirst): vctrl, vbn, vbp, locked, the band word
-* (band0..band23) and sel (s0..s2), by the st_* measures below.
+* (band0..band39, or band0..band23) and sel (s0..s2), by the st_* measures below.
 @HEADER@
 @NETLIST@
 .include @ROOT@/cells/vcdl.sp
@@ -71,7 +72,10 @@ Cn_inb inb 0 {cnet}
 Rtr_sw sw 0 1meg
 Rtr_done done 0 1meg
 Rtr_armed armed 0 1meg
+* the band word in two halves of 20 bits (bword: bits 0..19, bwordh: bits 20..39), each / 1e6:
+* wrdata's 11 digits hold a half exactly, not a word of 40 bits
 Bbword bword 0 V = 1e-6*(@BWORD@)
+Bbwordh bwordh 0 V = 1e-6*(@BWORDH@)
 Bbsel bsel 0 V = u(v(s0)-@VSW@) + 2*u(v(s1)-@VSW@) + 4*u(v(s2)-@VSW@)
 
 .options method=gear abstol=1e-10 vntol=1e-5 itl4=100 chgtol=1e-15
@@ -84,7 +88,7 @@ run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata agree.dat v(clk_in) v(clk_lg) v(sw) v(armed) v(bword) v(bsel) v(locked) v(cp_rst) v(pd_rst) v(pd_ip) v(xip.vctrl) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8)
+wrdata agree.dat v(clk_in) v(clk_lg) v(sw) v(armed) v(bword) v(bwordh) v(bsel) v(locked) v(cp_rst) v(pd_rst) v(pd_ip) v(xip.vctrl) v(xip.p0) v(xip.p1) v(xip.p2) v(xip.p3) v(xip.p4) v(xip.p5) v(xip.p6) v(xip.p7) v(xip.p8)
 shell sh @ROOT@/benches/cpu.sh
 .endc
 .end

@@ -183,10 +183,17 @@ BAND_FAST 48, BAND_LONG 80, PROBE 144, the acquisition's step ACQ_STEP 32):
   sub-bands; then, from that table, a second deck with the sub-bands next to each scan-family
   code whose lock point at 4.0 or 2.0 GHz lies between 0.30 and 0.80 vdd (where the loop
   locks and drift tracking steps: the codes 8 either side of 8s use sub-bands s - 1 .. s + 1);
-- bench model, at 0 and 100 C (the ramp at 4.0 GHz from a code near L_START, model/bench.py's
-  ramp_start_code, which looks only at these codes): the sub-bands of the codes within
-  RAMP_CODES (16) of L_START (sub-bands 0 to 4), and at 0 C, where the ramp run starts up
-  and may scan (docs/failures/model_ramp_startup_scan.md), the scan family's as well;
+- bench model, at 0 and 100 C (the ramp at 4.0 GHz from the start code that model/bench.py's
+  ramp_start_code picks: the code nearest L_START whose lock point leaves the window over
+  the ramp, 20, 11 and 5 on the band code of six bits at ff, tt and ss in the fresh-clone run
+  of 654b73f, so up to some 10 sub-bands above L_START's on the finer ladder): a first deck
+  with L_START's three sub-bands and every second sub-band from L_START's up 12 above it
+  (2, 4, ..., 14: the candidate start codes 8s, which ramp_start_code alone looks at with
+  the codes of sub-bands 1 to 3, those measured at both temperatures), and at 0 C, where
+  the ramp run starts up and may scan (docs/failures/model_ramp_startup_scan.md), the scan
+  family's as well; then, once ramp_start_code has picked the start code on those tables,
+  a second deck at each (measure.extend) with the sub-bands of the codes within 8 of it
+  (s - 1 .. s + 1 about 8s), where the ramp's drift steps go;
 - bench agreement, at the corner's temperature alone: the sub-bands of the codes within
   AGREE_CODES of L_START (1, 2 and 3), where both of its sides start, settle and take the
   4.0 GHz phase step (no park scan at 4.0 GHz; the drift steps one code at a time), with the

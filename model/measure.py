@@ -1026,8 +1026,14 @@ def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
 #     the park scan's codes (PROBE, BAND_FAST, BAND_LONG) and each one acquisition step
 #     (scan_step) above (the 2.0 GHz acquisition's picks); then (near_lock_bands, on that
 #     table) the sub-bands within one sub-band of each scan code whose lock point at a
-#     frequency of the rows (PLAN_FIN_GHZ) lies in RAMP_WINDOW, where the loop locks and
-#     drift tracking may step (up to 8 codes either way stay in those sub-bands);
+#     frequency of the rows (PLAN_FIN_GHZ) lies in RAMP_WINDOW but not in PLAN_INTERIOR,
+#     where the loop locks and drift tracking may step (up to 8 codes either way stay in
+#     those sub-bands): a lock point inside PLAN_INTERIOR lies 0.07 vdd (49 mV at tt) or
+#     more inside the control window's thresholds (0.40 and 0.70 vdd), against the 7.5 mV
+#     that the bandwidth's 40 ps phase step moves vctrl by at 2.0 GHz at tt (its kick 9.2 ps
+#     over the line's gain of 1231 ps/V: run /work/runs/s7/C2/model_tt), so no drift step
+#     comes there at the corner's temperature (10 such sub-bands at tt in that run, 159.4
+#     CPU s, where 6 lie next to codes that lock near a threshold);
 #   - at the ramp's temperatures RAMP_TEMPS (the 0 -> 100 C ramp at 4.0 GHz, from the start
 #     code that model/bench.py's ramp_start_code picks: the code nearest L_START whose lock
 #     point leaves the window over the ramp, 20, 11 and 5 on the band code of six bits at
@@ -1043,6 +1049,7 @@ def lock_vctrl(vctrl, cell, code, period_ps, tin=None):
 # A run that reads a sub-band not measured stops there (model/core.py's TableRange) and the
 # bench fails: no sub-band is read from another.
 PLAN_FIN_GHZ = (4.0, 2.0)
+PLAN_INTERIOR = (0.47, 0.63)   # fractions of vdd
 RAMP_SPAN = 12      # sub-bands above L_START's whose every second one the ramp's first deck
                     # measures (s = 2 .. 14 about L_START = 16)
 RAMP_NEAR = 8       # the codes about the ramp's start code that its second deck measures
@@ -1103,13 +1110,17 @@ def plan_corner():
 def near_lock_bands(vctrl, cell, vdd):
     """The sub-bands within one sub-band of each scan-family code whose lock point at one of
     PLAN_FIN_GHZ (on the corner's table `cell`, per band, null where not measured) lies in
-    RAMP_WINDOW: the codes 8 either side of it (drift tracking there)."""
+    RAMP_WINDOW and not in PLAN_INTERIOR: the codes 8 either side of it (drift tracking
+    there)."""
     out = set()
     for code in scan_family():
         for fin in PLAN_FIN_GHZ:
             v = lock_vctrl(vctrl, cell, code, 1e3 / fin)
-            if v is not None and RAMP_WINDOW[0] * vdd <= v <= RAMP_WINDOW[1] * vdd:
-                out |= set(code_subbands(range(code - 8, code + 9)))
+            if v is None or not RAMP_WINDOW[0] * vdd <= v <= RAMP_WINDOW[1] * vdd:
+                continue
+            if PLAN_INTERIOR[0] * vdd <= v <= PLAN_INTERIOR[1] * vdd:
+                continue     # well inside the control window: no drift step there
+            out |= set(code_subbands(range(code - 8, code + 9)))
     return sorted(out)
 
 

@@ -140,9 +140,10 @@ class Plan(unittest.TestCase):
             self.assertTrue(set(core.used_bands(code, 5)) <= set(plan[25.0]))
 
     def test_near_lock(self):
-        # a line of cells (5 + 2.5 s)(2 - v / 0.7) ps: inside 0.30 .. 0.80 vdd, code 48 (s = 6)
-        # locks 4.0 GHz (0.44 vdd), 112 (14) and 144 (18) lock 2.0 GHz (0.44 and 0.73 vdd);
-        # 80 (10) and 176 (22) lock neither there: the neighbours of 48, 112 and 144
+        # a line of cells (5 + 2.5 s)(2 - v / 0.7) ps: inside 0.30 .. 0.80 vdd and outside
+        # the interior 0.47 .. 0.63 vdd, code 48 (s = 6) locks 4.0 GHz (0.44 vdd), 112 (14)
+        # and 144 (18) lock 2.0 GHz (0.44 and 0.75 vdd); 80 (10) and 176 (22) lock neither
+        # there: the neighbours of 48, 112 and 144
         vdd = 0.7
         vs = [0.0, 0.14, 0.28, 0.35, 0.42, 0.49, 0.56, 0.7]
         cell = [None] * 32
@@ -152,6 +153,12 @@ class Plan(unittest.TestCase):
         v144 = measure.lock_vctrl(vs, cell, 144, 500.0)
         self.assertTrue(0.30 * vdd <= v144 <= 0.80 * vdd)
         self.assertEqual(got, [5, 6, 7, 13, 14, 15, 17, 18, 19])
+        # a lock point in the interior adds nothing: the same line 1.08 times slower puts
+        # 112's 2.0 GHz lock at 0.55 vdd
+        slow = [None if c is None else [1.08 * x for x in c] for c in cell]
+        v112 = measure.lock_vctrl(vs, slow, 112, 500.0)
+        self.assertTrue(0.47 * vdd <= v112 <= 0.63 * vdd)
+        self.assertNotIn(13, measure.near_lock_bands(vs, slow, vdd))
 
 
 class AnalogTable(unittest.TestCase):

@@ -336,6 +336,21 @@ release. The other rows there: ramp_err_ps 3.88, ramp_band_steps 1, bw_2g_mhz 24
 bw_4g_mhz 235.6 as in the README's ff_cold figures; lock_4to2_ns 122.6 and lock_2to4_ns 49.2
 (README 98.6 and 47.2); cpu_s 638.5.
 
+**On the line of five bits a cell** (issue 14, part 2: the cells of c6ad751, the controller of
+w-C1 with L_START 16, BAND_FAST 48, BAND_LONG 80, PROBE 144, ACQ_STEP 32; bench model at tt,
+run /work/runs/s7/C2/model_tt2, commit c248e7d): every row as before but the bandwidths
+(pending before): ramp_err_ps 1.61 from start code 48 (lock at 0.4719 V at 0 C, 0.6193 V at
+100 C; window 0.2765 to 0.4908 V) with 13 drift steps (ramp_band_steps; it ends at code 35),
+lock_4to2_ns 207.1 (code 144 at the end of every phase), lock_2to4_ns 49.3 (code 16),
+bw_2g_mhz 168.0 and bw_4g_mhz 158.1 (before 169.1 and 160.9), track_skew_ps 24.22 with 4
+steps, track_min_pulse_ps 91.88 (before 101.97), track_cut_beyond_step_ps 0.000,
+track_up_margin_ps 38.48; skew.c_lo_ps 0.88 and c_hi_ps 0.06 at L_START's 4.0 GHz lock
+(0.3691 V, H 15.63 ps), the check at BAND_LONG's 2.0 GHz lock -0.38 (late) and +1.56 ps
+(over). The bench's CPU: 959.2 s (615.5 s on the line of three bits, fresh-clone run of
+654b73f), of which the decks 825.9 s and the line decks 593.0 s (254.1 s before): 38
+sweeps of a sub-band in place of 22 of a band (0 C 11 + 2, 25 C 8 + 6, 100 C 9 + 2), each
+some 15.6 CPU s in place of 11.6 (the cells' four varactors and two resistors more a cell).
+
 ## How a phase step's response is measured (model/response.py)
 
 One set of functions, with no fit, for every response that the benches compare or judge:

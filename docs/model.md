@@ -350,6 +350,11 @@ track_up_margin_ps 38.48; skew.c_lo_ps 0.88 and c_hi_ps 0.06 at L_START's 4.0 GH
 654b73f), of which the decks 825.9 s and the line decks 593.0 s (254.1 s before): 38
 sweeps of a sub-band in place of 22 of a band (0 C 11 + 2, 25 C 8 + 6, 100 C 9 + 2), each
 some 15.6 CPU s in place of 11.6 (the cells' four varactors and two resistors more a cell).
+Bench agreement at tt on the same line (run /work/runs/s7/C2/agree_tt): settle_err_pct 4.43
+(settle_tran_ns 4.093, settle_model_ns 3.912; 6.78 on the line of three bits), both sides in
+code 16 and locked at the step, sel 6 (transistors) and 7 (model), vctrl 4.75 mV apart;
+the bench 756.8 CPU s (692.8 before), its decks 167.5 (three sub-bands at 25 C) and the
+transistor deck 588.1.
 
 ## How a phase step's response is measured (model/response.py)
 

@@ -355,6 +355,13 @@ Bench agreement at tt on the same line (run /work/runs/s7/C2/agree_tt): settle_e
 code 16 and locked at the step, sel 6 (transistors) and 7 (model), vctrl 4.75 mV apart;
 the bench 756.8 CPU s (692.8 before), its decks 167.5 (three sub-bands at 25 C) and the
 transistor deck 588.1.
+Bench model at ff_cold (run /work/runs/s7/C2/model_ff_cold, DOTAP_JOBS=1): every row as
+before but the bandwidths: ramp_err_ps 1.85 from start code 80 (lock at 0.4862 V at 0 C,
+0.5969 V at 100 C) with 10 drift steps, lock_4to2_ns 134.6, lock_2to4_ns 49.2, bw_2g_mhz
+242.9 and bw_4g_mhz 238.4, track_skew_ps 24.25, track_min_pulse_ps 94.45 (91.96 before),
+track_up_margin_ps 52.57; skew.c_lo_ps -0.12, c_hi_ps 0.06 (checks at code 80, 2.0 GHz:
+-1.38 and +1.56 ps); 789.1 CPU s (526.1 before), the decks 658.4, the line decks 417.2 (17
+sub-bands at 0 C, 11 at 100 C).
 
 ## How a phase step's response is measured (model/response.py)
 

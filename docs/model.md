@@ -362,6 +362,11 @@ before but the bandwidths: ramp_err_ps 1.85 from start code 80 (lock at 0.4862 V
 track_up_margin_ps 52.57; skew.c_lo_ps -0.12, c_hi_ps 0.06 (checks at code 80, 2.0 GHz:
 -1.38 and +1.56 ps); 789.1 CPU s (526.1 before), the decks 658.4, the line decks 417.2 (17
 sub-bands at 0 C, 11 at 100 C).
+Bench model at ss_hot (run /work/runs/s7/C2/model_ss_hot): every row as before but the
+bandwidths: ramp_err_ps 1.53 from start code 16 (L_START: lock at 0.4231 V at 0 C, 0.4843 V
+at 100 C) with 3 drift steps, lock_4to2_ns 243.1, lock_2to4_ns 49.3, bw_2g_mhz 100.5 and
+bw_4g_mhz 59.0 (101.0 and 66.8 before), track_skew_ps 23.36, track_min_pulse_ps 101.79,
+track_cut_beyond_step_ps -7.751, track_up_margin_ps 22.54; 780.0 CPU s (541.5 before).
 
 ## How a phase step's response is measured (model/response.py)
 

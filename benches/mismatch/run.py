@@ -41,20 +41,37 @@ The line (rows tap_spacing; printed tap_err_*)
   0.5 fF on p1b, 0.32 fF on p4b; {cnet} on every net; these loads draw no mismatch); the
   input an ideal rising edge (19 ps 0 to 100 %) from rest; a read is one transient of that
   edge (1 ps step cap, trap), the nine taps' crossings of vdd/2 measured.
-  The codes: the band code at which the loop locks at 4.0 GHz, L_START (the controller
-  releases the loop there and does not search the bands at 4.0 GHz: rtl/README.md), read
-  from rtl/dotap_ctrl.sv's parameter default, and L_START - 1 and L_START + 1 (one drift
-  step either way). A code decodes to the band bits by rtl/README.md's rule (Conventions):
+  The codes: each seed's own lock code and one drift step either way. The controller
+  releases the loop at 4.0 GHz in L_START (it does not search the bands there: rtl/README.md),
+  read from rtl/dotap_ctrl.sv's parameter default; after lock, drift tracking steps the band
+  code by one (one cell's sub-band) while vctrl stays outside the control window: down while
+  above 0.70 vdd (vc_hi), up while below 0.40 vdd (vc_lo). The bench walks each seed (and
+  seed 0) the same way: from its lock point at L_START, down while the code's one-period
+  vctrl lies above 0.70 vdd, up while below 0.40 vdd, to the first code inside the window or
+  a band limit (0 or the top code; a seed that stops there is named AT A BAND LIMIT in its
+  line and counted in lock_at_limit). The window's ends are the rule's thresholds; the
+  comparators' hysteresis is not modelled, nor the loop's own settling between steps. A
+  code's vctrl lies above 0.70 vdd exactly when its line at vctrl = 0.70 vdd is slower than
+  T (the delay falls with vctrl), below 0.40 vdd exactly when its line at 0.40 vdd is faster
+  than T: so the walk reads the line at that window end only, and it goes to its stop by a
+  secant in the code on those reads' delays, then one read a code until the stop code is
+  inside and the one before it (towards L_START) outside. That relies on the line's delay at
+  a fixed vctrl rising with the code (cells/vcdl.sp's code table); the codes the walk skips
+  are not read. A seed whose line no vctrl holds at T at L_START (slower than T at vdd, or
+  faster at 0.05 vdd) walks the same way. The three judged codes a seed: its lock code (c0)
+  and lock code - 1 (cm1) and + 1 (cp1); their reads at the window end serve as their first
+  reads. A code decodes to the band bits by rtl/README.md's rule (Conventions):
   s = L / 8, r = L % 8, cells 0..r-1 at sub-band s + 1, the others at s; cell k takes
   band[n k + n - 1 : n k], n the line's band ports / 8 (3 with 24 ports, codes 0..56; 5 with
   40 ports, codes 0..248). Any other port count fails.
   The servo (outside the IP): vctrl is set so that p8 - p0 = T = 1 / fin ($SIGNOFF_FIN_GHZ).
   Seed 0 is servoed to |p8 - p0 - T| < 0.05 ps by a secant on vctrl (one read a deck).
   Each seed 1..N is read twice a code (the two-read interpolation), a read a deck, L_START
-  first: read A of L_START at the previous seed's vctrl there; read A of L_START - 1 and
-  L_START + 1 at the previous seed's vctrl of that code moved by this seed's shift of
-  L_START's point; each read B at a Newton step from its read A on the previous seed's line
-  gain at that code, 1.3 times long so that the two reads bracket T (at least 2 mV, at most
+  first: read A of L_START at the previous seeds' last vctrl there; read A of any other code
+  at this seed's point at the nearest code already interpolated, moved by seed 0's lock
+  vctrl a code (or its read at the window end, where the walk took one); each read B at a
+  Newton step from the read nearest T on the previous seeds' line gain at that code (or at
+  the nearest code), 1.3 times long so that the two reads bracket T (at least 2 mV, at most
   0.1 V from A). Each tap's time is interpolated linearly in vctrl between two reads to the
   vctrl at which p8 - p0 = T. A pair (the nearest read to T on each side of it) is kept when
   that point lies within 0.3 of the reads' spacing of them and their delays lie at most
@@ -79,20 +96,27 @@ The line (rows tap_spacing; printed tap_err_*)
   points, against the row's 20 % (runs /work/runs/s7/M/cmp_tt, cmp_ff_cold, with the
   bench before the first reads of L_START +- 1 followed L_START's shift, which moves the
   reads, not the interpolation).
-  Figures: for each seed and code the eight adjacent spacings' |spacing - T/8| / (T/8);
-  a seed's worst; tap_err_pct the worst over the seeds and the three codes;
+  Figures: for each seed and judged code the eight adjacent spacings' |spacing - T/8| /
+  (T/8); a seed's worst; tap_err_pct the worst over the seeds and their three codes;
   tap_err_mean_pct and tap_err_sigma_pct the mean and the sample standard deviation of
-  the seeds' worsts at L_START; the same three per code (_c0 at L_START, _cm1, _cp1);
-  tap_err_nom_pct_c0, _cm1, _cp1 the same with no mismatch (seed 0); vlock_mean_frac and
-  vlock_sigma_frac, the seeds' vctrl / vdd at L_START; vlock_outside, the seeds whose vctrl
-  there lies outside the control window 0.40 .. 0.70 vdd (where the loop would step the
-  band: the bench holds the code); unreached (above); l_start.
+  the seeds' worsts at their lock codes; the same three per code offset (_c0 at the lock
+  code, _cm1 one code below it, _cp1 one above); tap_err_nom_pct_c0, _cm1, _cp1 the same
+  with no mismatch (seed 0, about its own lock code, lock_code_nom); lock_code_min and
+  lock_code_max over the seeds, lock_stepped the seeds whose lock code is not L_START,
+  lock_steps_max the farthest walk (codes), lock_at_limit the seeds stopped at a band limit;
+  vlock_mean_frac and vlock_sigma_frac, the seeds' vctrl / vdd at their lock codes;
+  vlock_outside, the seeds whose vctrl there lies outside the window 0.40 .. 0.70 vdd (a
+  seed at a band limit, or an interpolated point a little outside where the read at the
+  window end lies inside); vlock_start_mean_frac, vlock_start_sigma_frac and
+  vlock_start_outside the same at L_START (a seed with no lock point at L_START counts as
+  outside); unreached (above); l_start.
 
 The detector and pump (row spe_mismatch; printed spe_mm_*)
   The deck: the main detector (cells/pfd.sp) into the pump (cells/cp.sp, m as cells/dotap.sp
   sets it) with its bias (cells/bias.sp) as cells/dotap.sp wires them, each transistor drawn
   as above with the same seed; two copies of the same drawn circuit, vctrl held by an ideal
-  source at the seed's 4.0 GHz lock point (its interpolated vctrl at L_START), ref an ideal
+  source at the seed's 4.0 GHz lock point (its interpolated vctrl at its lock code, inside
+  the window but at a band limit; seed 0's at its own lock code), ref an ideal
   clock at fin (18.75 ps edges), fb = ref (copy 0) and ref + 2 ps (copy 2); each of up and
   dn loaded by 1 fF (the flops that cells/dotap.sp hangs on them) and {cnet}; the pfd's
   supply ramped over 50 ps and en raised at 160 ps, as benches/model/pfd.sp does. The net
@@ -100,8 +124,8 @@ The detector and pump (row spe_mismatch; printed spe_mm_*)
   error is the offset fb - ref at which the net charge a cycle is zero:
   e = -q0 * 2 ps / (q2 - q0). spe_mm_ps the worst |e| over the seeds, spe_mm_mean_ps and
   spe_mm_sigma_ps their mean and sample standard deviation (signed e), spe_nom_ps seed 0's.
-  A seed with no lock point at L_START is held at the end of vctrl's range nearer its line's
-  T (vdd or 0.05 vdd), and the log says so.
+  A seed with no lock point at its lock code (only at a band limit) is held at the end of
+  vctrl's range nearer its line's T (vdd or 0.05 vdd), and the log says so.
 
 CPU: each seed's decks' CPU (the ngspice processes' rusage) on a line of its own, not a
 `name = number` figure; cpu_s the bench's own CPU (this process's and its children's user +
@@ -159,6 +183,8 @@ SPE_DT_PS = 2.0             # the second copy's offset
 # above 0.70 vdd): a seed's lock point outside it would make the controller step the band
 WINDOW = (0.40, 0.70)
 JOBS = max(1, int(os.environ.get("DOTAP_JOBS", "2")))
+KEYS = {"c0": 0, "cm1": -1, "cp1": 1}   # the judged codes: the seed's lock code and one step either way
+SEARCH_READS = 12           # the band walk's reads at a window end, at most
 
 
 class BenchError(Exception):
@@ -344,9 +370,11 @@ class Bench:
         self.ports, self.bits = line_ports()
         self.cp_params = instance_params(ROOT / "cells" / "dotap.sp", "cp")
         self.l_start = rtl_param("L_START")
-        self.codes = {"c0": self.l_start, "cm1": self.l_start - 1, "cp1": self.l_start + 1}
-        for c in self.codes.values():
+        self.top = 8 * ((1 << self.bits) - 1)     # the highest band code
+        for c in (self.l_start - 1, self.l_start, self.l_start + 1):
             band_bits(c, self.bits)
+        self.dvdc = 0.015 * self.vdd   # lock vctrl a code; seed 0 measures it (main)
+        self.ddc = 1.5                 # ps of line a code at a fixed vctrl; the same
         # a Newton read lands near T; a read at a given vctrl (the previous seed's) may be
         # far slower: its transient is longer
         self.tstop = f"{(60.0 + 1.9 * self.t_ps) * 1e-12:.4e}"
@@ -466,47 +494,140 @@ set width=250
         return {"v": a["v"] + w * (b["v"] - a["v"]), "t": a["t"] + w * (b["t"] - a["t"]),
                 "d": self.t_ps}, w
 
-    def two_reads(self, seed, state):
-        """Every code's reads (L_START first), the pair about T and its interpolation; a code
-        whose T lies outside VMIN .. vdd gives None."""
-        result, shift = {}, 0.0
-        for key in self.codes:   # c0 first: the other codes' first reads follow its shift
-            code = self.codes[key]
-            a = self.read(seed, code, state[key]["v"] + shift, f"{key}_a")
-            dv = OVERSHOOT * (self.t_ps - a["d"]) / state[key]["gain"]
-            dv = math.copysign(min(max(abs(dv), DV_MIN), DV_MAX), dv)
-            have = [a, self.read(seed, code, a["v"] + dv, f"{key}_b", long=False)]
-            for rep in range(REPAIRS + 1):
-                a, b = self.pair(have)
-                at, w = self.interp(a, b)
-                near = min(abs(a["d"] - self.t_ps), abs(b["d"] - self.t_ps))
-                inside = at is not None and VMIN_FRAC * self.vdd <= at["v"] <= self.vdd
-                if inside and -EXTRAP <= w <= 1 + EXTRAP and (
-                        abs(b["d"] - a["d"]) <= SPAN_PS or near <= NEAR_PS):
-                    break
-                v = self.next_v(have)
-                if v is None:   # T outside VMIN .. vdd at this code
-                    at = None
-                    break
-                if rep == REPAIRS:
-                    raise BenchError(f"seed {seed} code {code}: no pair of reads within "
-                                     f"{SPAN_PS} ps about T in {len(have)} reads (nearest "
-                                     f"{a['d']:.2f} and {b['d']:.2f} ps)")
-                have.append(self.read(seed, code, v, f"{key}_rep{rep}"))
-            if at is None:
+    def at_code(self, seed, code, v_guess, gain, prior=()):
+        """One code's lock point: the seed's reads at that code already taken (`prior`, the
+        search's reads at a window end) or a read A at v_guess, a read B at a Newton step
+        from the read nearest T, the repairs, and the interpolation to p8 - p0 = T. Returns
+        (result, side): result None when T lies outside VMIN .. vdd at this code, side then
+        +1 (the line slower than T even at vdd: its lock vctrl lies above the range) or -1."""
+        have = list(prior)
+        if not have:
+            have.append(self.read(seed, code, v_guess, f"L{code}_a"))
+        near = lambda r: abs(r["d"] - self.t_ps)
+        a = min(have, key=near)
+        dv = OVERSHOOT * (self.t_ps - a["d"]) / gain
+        dv = math.copysign(min(max(abs(dv), DV_MIN), DV_MAX), dv)
+        have.append(self.read(seed, code, a["v"] + dv, f"L{code}_b", long=False))
+        for rep in range(REPAIRS + 1):
+            a, b = self.pair(have)
+            at, w = self.interp(a, b)
+            close = min(near(a), near(b))
+            inside = at is not None and VMIN_FRAC * self.vdd <= at["v"] <= self.vdd
+            if inside and -EXTRAP <= w <= 1 + EXTRAP and (
+                    abs(b["d"] - a["d"]) <= SPAN_PS or close <= NEAR_PS):
+                break
+            v = self.next_v(have)
+            if v is None:   # T outside VMIN .. vdd at this code
                 fast = min(have, key=lambda r: r["d"])
                 slow = max(have, key=lambda r: r["d"])
                 print(f"# seed {seed} code {code}: T not reached with vctrl in "
                       f"{VMIN_FRAC:.2f} .. 1.00 vdd (p8 - p0 {fast['d']:.2f} ps at "
                       f"{fast['v']:.4f} V, {slow['d']:.2f} ps at {slow['v']:.4f} V)")
-                result[key] = None
+                return None, (1 if fast["d"] > self.t_ps else -1)
+            if rep == REPAIRS:
+                raise BenchError(f"seed {seed} code {code}: no pair of reads within "
+                                 f"{SPAN_PS} ps about T in {len(have)} reads (nearest "
+                                 f"{a['d']:.2f} and {b['d']:.2f} ps)")
+            have.append(self.read(seed, code, v, f"L{code}_rep{rep}"))
+        g = (b["d"] - a["d"]) / (b["v"] - a["v"])
+        return {"at": at, "w": w, "gain": g if g < 0 else gain, "a": a, "b": b}, 0
+
+    def lock_search(self, seed, side, edge_reads):
+        """Drift tracking from L_START (rtl/README.md): while the seed's one-period vctrl lies
+        above WINDOW[1] vdd the code steps down by one, while below WINDOW[0] vdd up by one,
+        to the first code inside the window or a band limit (0, self.top). A code's lock
+        vctrl lies above the window's fast end exactly when its line at vctrl = 0.70 vdd is
+        slower than T (the delay falls with vctrl), and below the slow end exactly when its
+        line at 0.40 vdd is faster than T; so each code of the walk is judged by one read at
+        that window end, and the walk goes straight to the code where it stops: a secant in
+        the code on those reads' delays (the line's delay at a fixed vctrl rises with the
+        code, cells/vcdl.sp's code table), then one read a code until the stop code is inside
+        and the code before it (towards L_START) outside. `side` +1: L_START's lock vctrl is
+        above the window (step down), -1: below (step up). Returns (lock code, at a band
+        limit, that limit's end read outside). edge_reads[code] collects the reads."""
+        step = -side                      # the code's direction
+        edge = (WINDOW[1] if side > 0 else WINDOW[0]) * self.vdd
+        t, l0 = self.t_ps, self.l_start
+        kmax = l0 if step < 0 else self.top - l0
+        g = {}                            # steps from L_START: how far outside (ps, > 0 outside)
+
+        def probe(k):
+            c = l0 + step * k
+            if c not in edge_reads:
+                edge_reads[c] = self.read(seed, c, edge, f"L{c}_edge", long=(k == 0))
+            g[k] = side * (edge_reads[c]["d"] - t)
+            return g[k]
+
+        if probe(0) <= 0:   # the interpolation put the point just outside, the end read inside
+            return l0, False
+        k_out, k_in = 0, None
+        for _ in range(SEARCH_READS):
+            if k_in is not None and k_in == k_out + 1:
+                return l0 + step * k_in, False
+            if k_out == kmax:
+                return l0 + step * kmax, True
+            known = sorted(g)
+            if len(known) >= 2:            # the secant on the two nearest the boundary
+                ka, kb = k_out, (k_in if k_in is not None else known[-2])
+                per = (g[ka] - g[kb]) / (kb - ka) if kb != ka else self.ddc
+            else:
+                per = self.ddc
+            per = per if per > 0 else self.ddc
+            k = k_out + math.ceil(g[k_out] / per - 1e-9)
+            hi = k_in - 1 if k_in is not None else kmax
+            k = min(max(k, k_out + 1), hi) if hi >= k_out + 1 else k_out + 1
+            if probe(k) <= 0:
+                k_in = k
+            else:
+                k_out = k
+        raise BenchError(f"seed {seed}: the band walk from L_START found no stop in "
+                         f"{SEARCH_READS} reads at {edge / self.vdd:.2f} vdd")
+
+    def seed_lock(self, seed, state):
+        """A seed's lock code (drift tracking from L_START, lock_search) and its three judged
+        codes (the lock code and one drift step either way), each its interpolated lock point
+        or None. Returns (lock code, at a limit, {key: result}, vctrl at L_START or None,
+        reads)."""
+        l0 = self.l_start
+        res, sides = {}, {}
+
+        def guess(c):
+            """The first read's vctrl at code c: this seed's point at a neighbouring code moved
+            by the per-code shift (seed 0's), else the previous seeds' last point at the
+            nearest code moved the same way."""
+            near = [k for k in res if res[k] is not None]
+            if near:
+                k = min(near, key=lambda k: abs(k - c))
+                return res[k]["at"]["v"] + (c - k) * self.dvdc, res[k]["gain"]
+            k = min(state, key=lambda k: abs(k - c))
+            return state[k]["v"] + (c - k) * self.dvdc, state[k]["gain"]
+
+        v, gn = guess(l0)
+        res[l0], sides[l0] = self.at_code(seed, l0, v, gn)
+        v0 = res[l0]["at"]["v"] if res[l0] else None
+        side = (sides[l0] if v0 is None else
+                1 if v0 > WINDOW[1] * self.vdd else -1 if v0 < WINDOW[0] * self.vdd else 0)
+        edge_reads, limit = {}, False
+        lock = l0
+        if side:
+            lock, limit = self.lock_search(seed, side, edge_reads)
+        for key, off in KEYS.items():
+            c = lock + off
+            if not 0 <= c <= self.top:
+                res[c] = None
+                print(f"# seed {seed}: code {c} lies outside the band codes 0..{self.top} "
+                      "(the lock code is at a band limit)")
                 continue
-            if key == "c0":
-                shift = at["v"] - state["c0"]["v"]
-            gain = (b["d"] - a["d"]) / (b["v"] - a["v"])
-            result[key] = {"at": at, "w": w, "gain": gain if gain < 0 else state[key]["gain"],
-                           "a": a, "b": b}
-        return result, self.nreads.get(seed, 0)
+            if c in res:
+                continue
+            if c in edge_reads:
+                gn = guess(c)[1]
+                res[c], sides[c] = self.at_code(seed, c, None, gn, prior=[edge_reads[c]])
+            else:
+                v, gn = guess(c)
+                res[c], sides[c] = self.at_code(seed, c, v, gn)
+        got = {key: res.get(lock + off) for key, off in KEYS.items()}
+        return lock, limit, got, v0, res, self.nreads.get(seed, 0)
 
     def next_v(self, have):
         """The next read's vctrl: inside the bracket of T where the reads hold one (REPAIR_PS
@@ -659,21 +780,51 @@ def main():
               f"avt {e['avt']:g} V m, seeds 1..{seeds}, line band ports {8 * b.bits} "
               f"({b.bits} bits a cell), L_START {b.l_start} (rtl/dotap_ctrl.sv)")
         print(f"l_start = {b.l_start}")
-        # seed 0: the servo at each code, L_START first
-        state, nom = {}, {}
-        r0, g0, _ = b.servo(0, b.codes["c0"], 0.50 * e["vdd"], 0.60 * e["vdd"])
+        # seed 0: the servo at L_START and one code either way (they give the per-code
+        # shift of the lock vctrl and of the line's delay), then the same band walk as the
+        # seeds' and the servo at its lock code and one code either way
+        l0, vdd = b.l_start, e["vdd"]
+        srv = {}
+        r0, g0, _ = b.servo(0, l0, 0.50 * vdd, 0.60 * vdd)
         b.gain0 = g0
-        for key in ("c0", "cm1", "cp1"):
-            if key == "c0":
-                at, gain = r0, g0
+        srv[l0] = (r0, g0)
+        for c in (l0 - 1, l0 + 1):
+            at, gain, _ = b.servo(0, c, r0["v"], r0["v"] + 0.01 * vdd)
+            srv[c] = (at, gain)
+        b.dvdc = (srv[l0 + 1][0]["v"] - srv[l0 - 1][0]["v"]) / 2
+        b.ddc = -g0 * b.dvdc
+        print(f"# seed 0: lock vctrl {b.dvdc * 1e3:.2f} mV a code about L_START "
+              f"({b.dvdc / vdd:.4f} vdd), line {b.ddc:.2f} ps a code at a fixed vctrl")
+        v00 = r0["v"] / vdd
+        side0 = 1 if v00 > WINDOW[1] else -1 if v00 < WINDOW[0] else 0
+        lock0, limit0, edge0 = l0, False, {}
+        if side0:
+            lock0, limit0 = b.lock_search(0, side0, edge0)
+        for off in (0, -1, 1):
+            c = lock0 + off
+            if c in srv or not 0 <= c <= b.top:
+                continue
+            near = min(srv, key=lambda k: abs(k - c))
+            va = srv[near][0]["v"] + (c - near) * b.dvdc
+            if c in edge0:
+                at, gain, _ = b.servo(0, c, None, va, reads=[edge0[c]])
             else:
-                at, gain, _ = b.servo(0, b.codes[key], r0["v"], r0["v"] + 0.01 * e["vdd"])
-            state[key] = {"v": at["v"], "gain": gain}
-            nom[key] = b.spacing_err(at["t"])
-            print(f"# seed 0 (no mismatch) code {b.codes[key]}: vctrl {at['v']:.5f} V "
-                  f"({at['v'] / e['vdd']:.4f} vdd), gain {gain:.1f} ps/V, spacings % off T/8 "
+                at, gain, _ = b.servo(0, c, va, va + 0.01 * vdd)
+            srv[c] = (at, gain)
+        state = {c: {"v": at["v"], "gain": gain} for c, (at, gain) in srv.items()}
+        nom = {}
+        for c in sorted(srv):
+            at, gain = srv[c]
+            print(f"# seed 0 (no mismatch) code {c}: vctrl {at['v']:.5f} V "
+                  f"({at['v'] / vdd:.4f} vdd), gain {gain:.1f} ps/V, spacings % off T/8 "
                   + " ".join(f"{x:+.2f}" for x in (np.diff(at['t']) - t / 8) / (t / 8) * 100))
-            print(f"tap_err_nom_pct_{key} = {nom[key].max():.4f}")
+        print(f"# seed 0: vctrl at L_START {v00:.4f} vdd; lock code {lock0} "
+              f"({lock0 - l0:+d} from L_START" + (", at a band limit" if limit0 else "") + ")")
+        print(f"lock_code_nom = {lock0}")
+        for key, off in KEYS.items():
+            if lock0 + off in srv:
+                nom[key] = b.spacing_err(srv[lock0 + off][0]["t"])
+                print(f"tap_err_nom_pct_{key} = {nom[key].max():.4f}")
         kinds = dict(b.kinds)
         # JOBS decks at a time: the detector decks beside the line's (JOBS >= 2), or each in
         # its turn after its seed's line decks (JOBS = 1)
@@ -681,45 +832,54 @@ def main():
         submit = pool.submit if pool else inline
         spe_jobs = {}
         if not args.compare:
-            spe_jobs[0] = submit(b.run_spe, 0, state["c0"]["v"])
-        worst = {k: [] for k in b.codes}
-        vlock, cmp_rows = [], []
+            spe_jobs[0] = submit(b.run_spe, 0, srv[lock0][0]["v"])
+        worst = {k: [] for k in KEYS}
+        vlock, vstart, locks, cmp_rows = [], [], [], []
         unreached = []
         for seed in range(1, seeds + 1):
-            got, nreads = b.two_reads(seed, state)
+            lock, limit, got, v0, res, nreads = b.seed_lock(seed, state)
+            locks.append((seed, lock, limit))
+            vstart.append((seed, v0))
             if got["c0"] is not None:
                 v_spe = got["c0"]["at"]["v"]
-            else:   # no lock point at L_START: the end of the range nearest T
-                v_spe = e["vdd"] if state["c0"]["v"] > 0.5 * e["vdd"] else VMIN_FRAC * e["vdd"]
+            else:   # no lock point at the lock code (a band limit): the end nearest T
+                v_spe = vdd if lock <= l0 else VMIN_FRAC * vdd
                 print(f"# seed {seed}: the detector deck at vctrl {v_spe:.4f} V (no lock point "
-                      f"at L_START)")
+                      f"at its lock code {lock}, a band limit)")
             if not args.compare:
                 spe_jobs[seed] = submit(b.run_spe, seed, v_spe)
-            for key in b.codes:
+            for c, r in res.items():
+                if r is not None:
+                    state[c] = {"v": r["at"]["v"], "gain": r["gain"]}
+            for key, off in KEYS.items():
+                code = lock + off
                 if got[key] is None:
-                    unreached.append((seed, b.codes[key]))
+                    unreached.append((seed, code))
                     continue
                 err = b.spacing_err(got[key]["at"]["t"])
                 worst[key].append(float(err.max()))
-                state[key] = {"v": got[key]["at"]["v"], "gain": got[key]["gain"]}
                 if args.compare:
-                    ref, _, sr = b.servo(seed, b.codes[key], None, None,
+                    ref, _, sr = b.servo(seed, code, None, None,
                                          reads=[got[key]["a"], got[key]["b"]])
                     es = b.spacing_err(ref["t"])
                     cmp_rows.append((seed, key, float(np.max(np.abs(err - es))),
                                      float(err.max() - es.max()), len(sr) - 2,
                                      float(got[key]["w"])))
-                    print(f"# compare seed {seed} code {b.codes[key]}: interpolated worst "
+                    print(f"# compare seed {seed} code {code}: interpolated worst "
                           f"{err.max():.3f} %, servo {es.max():.3f} % ({len(sr) - 2} more reads, "
                           f"{ref['d']:.3f} ps), largest spacing difference "
                           f"{np.max(np.abs(err - es)):.3f} points, w {got[key]['w']:.3f}, reads' span "
                           f"{abs(got[key]['b']['d'] - got[key]['a']['d']):.2f} ps")
             if got["c0"] is not None:
-                vlock.append((seed, got["c0"]["at"]["v"] / e["vdd"]))
-            print(f"# seed {seed}: worst spacing error " + ", ".join(
-                f"code {b.codes[k]} " + (f"{err_of(got[k], b):.2f} %" if got[k] else "T not reached")
-                for k in b.codes)
-                + (f"; vctrl at L_START {got['c0']['at']['v']:.5f} V" if got["c0"] else "")
+                vlock.append((seed, got["c0"]["at"]["v"] / vdd))
+            print(f"# seed {seed}: lock code {lock} ({lock - l0:+d} from L_START"
+                  + (", AT A BAND LIMIT" if limit else "") + "); worst spacing error " + ", ".join(
+                f"code {lock + KEYS[k]} " + (f"{err_of(got[k], b):.2f} %" if got[k] else "T not reached")
+                for k in KEYS)
+                + (f"; vctrl at the lock code {got['c0']['at']['v']:.5f} V "
+                   f"({got['c0']['at']['v'] / vdd:.4f} vdd)" if got["c0"] else "")
+                + (f"; vctrl at L_START {v0 / vdd:.4f} vdd" if v0 is not None
+                   else "; no lock point at L_START")
                 + f"; {nreads} reads, line CPU {b.cpu_line[seed]:.2f} s", flush=True)
         results = {s: f.result() for s, f in sorted(spe_jobs.items())}
         if pool:
@@ -739,7 +899,9 @@ def main():
                       f"{b.cpu_line[s] + b.cpu_spe[s]:.2f} s")
             # a figure stands only over every seed: a code with a seed whose line no vctrl
             # holds at T prints its figures as comments (its rows then have no value and fail)
-            short = {k for k in b.codes if any(c == b.codes[k] for _, c in unreached)}
+            short = {k for k in KEYS
+                     if any(c == lk + KEYS[k] for (s_, c) in unreached
+                            for (s2, lk, _) in locks if s2 == s_)}
             def put(name, value, whole):
                 print(f"{name} = {value:.4f}" if whole else
                       f"# {name} over the seeds that reached T: {value:.4f} (not a figure: "
@@ -749,7 +911,7 @@ def main():
             put("tap_err_pct", max(allw), not short)
             put("tap_err_mean_pct", mean, "c0" not in short)
             put("tap_err_sigma_pct", sd, "c0" not in short)
-            for key in b.codes:
+            for key in KEYS:
                 mx, mean, sd = stats(worst[key])
                 put(f"tap_err_pct_{key}", mx, key not in short)
                 put(f"tap_err_mean_pct_{key}", mean, key not in short)
@@ -758,9 +920,28 @@ def main():
             put("vlock_mean_frac", vm, "c0" not in short)
             put("vlock_sigma_frac", vs, "c0" not in short)
             out = [s_ for s_, v in vlock if not WINDOW[0] <= v <= WINDOW[1]]
-            print(f"# seeds whose vctrl at L_START lies outside the control window "
+            print(f"# seeds whose vctrl at their lock code lies outside the control window "
                   f"{WINDOW[0]:.2f} .. {WINDOW[1]:.2f} vdd: {' '.join(map(str, out)) or 'none'}")
             print(f"vlock_outside = {len(out)}")
+            codes = [lk for _, lk, _ in locks]
+            print(f"lock_code_min = {min(codes)}")
+            print(f"lock_code_max = {max(codes)}")
+            print(f"lock_stepped = {sum(1 for c in codes if c != l0)}")
+            print(f"lock_steps_max = {max(abs(c - l0) for c in codes)}")
+            print(f"lock_at_limit = {sum(1 for *_, lim in locks if lim)}")
+            print("# seeds a lock code: " + ", ".join(
+                f"{c}: {codes.count(c)}" for c in sorted(set(codes))))
+            print("# seeds at a band limit: " + (" ".join(
+                str(s_) for s_, _, lim in locks if lim) or "none"))
+            have0 = [v for _, v in vstart if v is not None]
+            _, vm0, vs0 = stats([v / vdd for v in have0])
+            put("vlock_start_mean_frac", vm0, len(have0) == len(vstart))
+            put("vlock_start_sigma_frac", vs0, len(have0) == len(vstart))
+            out0 = [s_ for s_, v in vstart
+                    if v is None or not WINDOW[0] <= v / vdd <= WINDOW[1]]
+            print(f"# seeds whose vctrl at L_START lies outside the window (or has no lock "
+                  f"point there): {' '.join(map(str, out0)) or 'none'}")
+            print(f"vlock_start_outside = {len(out0)}")
             spe = [results[s][0] for s in range(1, seeds + 1)]
             print(f"spe_mm_ps = {max(abs(x) for x in spe):.4f}")
             print(f"spe_mm_mean_ps = {float(np.mean(spe)):.4f}")

@@ -60,7 +60,8 @@ The line (rows tap_spacing; printed tap_err_*)
   are not read. A seed whose line no vctrl holds at T at L_START (slower than T at vdd, or
   faster at 0.05 vdd) walks the same way. The three judged codes a seed: its lock code (c0)
   and lock code - 1 (cm1) and + 1 (cp1); their reads at the window end serve as their first
-  reads. A code decodes to the band bits by rtl/README.md's rule (Conventions):
+  reads. At a lock code of 0 or the top code the code beyond it does not exist (the loop
+  cannot step there): it is not judged, the log names it, and beyond_limit counts it. A code decodes to the band bits by rtl/README.md's rule (Conventions):
   s = L / 8, r = L % 8, cells 0..r-1 at sub-band s + 1, the others at s; cell k takes
   band[n k + n - 1 : n k], n the line's band ports / 8 (3 with 24 ports, codes 0..56; 5 with
   40 ports, codes 0..248). Any other port count fails.
@@ -109,7 +110,7 @@ The line (rows tap_spacing; printed tap_err_*)
   seed at a band limit, or an interpolated point a little outside where the read at the
   window end lies inside); vlock_start_mean_frac, vlock_start_sigma_frac and
   vlock_start_outside the same at L_START (a seed with no lock point at L_START counts as
-  outside); unreached (above); l_start.
+  outside); unreached (above); beyond_limit (above); l_start.
 
 The detector and pump (row spe_mismatch; printed spe_mm_*)
   The deck: the main detector (cells/pfd.sp) into the pump (cells/cp.sp, m as cells/dotap.sp
@@ -613,10 +614,9 @@ set width=250
             lock, limit = self.lock_search(seed, side, edge_reads)
         for key, off in KEYS.items():
             c = lock + off
-            if not 0 <= c <= self.top:
-                res[c] = None
-                print(f"# seed {seed}: code {c} lies outside the band codes 0..{self.top} "
-                      "(the lock code is at a band limit)")
+            if not 0 <= c <= self.top:   # no such code: the loop cannot step there
+                print(f"# seed {seed}: code {c} lies beyond the band codes 0..{self.top} "
+                      "(the lock code is a band limit): not judged, counted in beyond_limit")
                 continue
             if c in res:
                 continue
@@ -626,7 +626,8 @@ set width=250
             else:
                 v, gn = guess(c)
                 res[c], sides[c] = self.at_code(seed, c, v, gn)
-        got = {key: res.get(lock + off) for key, off in KEYS.items()}
+        got = {key: res.get(lock + off) for key, off in KEYS.items()
+               if 0 <= lock + off <= self.top}
         return lock, limit, got, v0, res, self.nreads.get(seed, 0)
 
     def next_v(self, have):
@@ -835,7 +836,7 @@ def main():
             spe_jobs[0] = submit(b.run_spe, 0, srv[lock0][0]["v"])
         worst = {k: [] for k in KEYS}
         vlock, vstart, locks, cmp_rows = [], [], [], []
-        unreached = []
+        unreached, beyond = [], []
         for seed in range(1, seeds + 1):
             lock, limit, got, v0, res, nreads = b.seed_lock(seed, state)
             locks.append((seed, lock, limit))
@@ -853,6 +854,9 @@ def main():
                     state[c] = {"v": r["at"]["v"], "gain": r["gain"]}
             for key, off in KEYS.items():
                 code = lock + off
+                if key not in got:
+                    beyond.append((seed, code))
+                    continue
                 if got[key] is None:
                     unreached.append((seed, code))
                     continue
@@ -874,7 +878,9 @@ def main():
                 vlock.append((seed, got["c0"]["at"]["v"] / vdd))
             print(f"# seed {seed}: lock code {lock} ({lock - l0:+d} from L_START"
                   + (", AT A BAND LIMIT" if limit else "") + "); worst spacing error " + ", ".join(
-                f"code {lock + KEYS[k]} " + (f"{err_of(got[k], b):.2f} %" if got[k] else "T not reached")
+                f"code {lock + KEYS[k]} " + ("beyond the band codes" if k not in got else
+                                             f"{err_of(got[k], b):.2f} %" if got[k] else
+                                             "T not reached")
                 for k in KEYS)
                 + (f"; vctrl at the lock code {got['c0']['at']['v']:.5f} V "
                    f"({got['c0']['at']['v'] / vdd:.4f} vdd)" if got["c0"] else "")
@@ -948,6 +954,10 @@ def main():
             print(f"spe_mm_sigma_ps = {float(np.std(spe, ddof=1)) if len(spe) > 1 else 0.0:.4f}")
             print(f"spe_nom_ps = {results[0][0]:.4f}")
             print(f"unreached = {len(unreached)}")
+            print(f"beyond_limit = {len(beyond)}")
+            if beyond:
+                print("# judged codes beyond the band codes, not judged (seed, code): "
+                      + " ".join(f"({s_}, {c})" for s_, c in beyond))
         line_cpu = sum(v for s, v in b.cpu_line.items())
         spe_cpu = sum(b.cpu_spe.values())
         print(f"# decks' CPU: line {line_cpu:.1f} s (seed 0 {b.cpu_line.get(0, 0.0):.1f} s), "

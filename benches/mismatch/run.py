@@ -142,7 +142,13 @@ corner; 6 to 14 reads a seed, 8.6 to 24.1 CPU s of line reads and 9.5 to 12.5 CP
 a seed. The figures a corner and code: docs/attempts, "tap_spacing, attempt 1" and
 "spe_mismatch, attempt 1". On the line of branch w-L at 555b162 (five band bits a cell,
 L_START 16), runs /work/runs/s7/M/wl_tt, wl_ff_cold, wl_ss_hot: cpu_s 730.0 (tt), 728.1
-(ff_cold), 772.8 (ss_hot); the figures in docs/attempts, "tap_spacing, attempt 2".
+(ff_cold), 772.8 (ss_hot); the figures in docs/attempts, "tap_spacing, attempt 2". With
+each seed walked to its lock code (the line of main at b71a351), runs /work/runs/s7/M2/r_C,
+`DOTAP_JOBS=1 signoff sim mm_dev.toml mismatch --corner C --at fin_ghz=4.0`: cpu_s 741.0
+(tt), 843.2 (ss_hot), 736.5 (ss_cold), 761.6 (ff_hot), 790.2 (ff_cold); 12 to 14 minutes of
+wall time a corner with one deck at a time; the walk's reads at the window end 2 to 5 a
+walking seed (the secant in the code), 6 to 12 reads a seed in all; the figures in
+docs/attempts, "tap_spacing, attempt 3" and "spe_mismatch, attempt 2".
 
     python3 benches/mismatch/run.py                 (the bench, inside signoff)
     python3 benches/mismatch/run.py --compare N     (seeds 1..N: interpolation against a

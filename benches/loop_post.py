@@ -29,6 +29,19 @@ prints, as `name = number`:
                  the window
   clk_run_duty_pct, clk_run_min_pulse_ps   the same over the whole run after the release
                  of rst_n (tap steps and band steps included: a separate figure)
+  clk_out_min_pulse_ps, clk_out_min_pulse_frac, clk_out_min_pulse_at_ns, clk_out_pulses
+                 the narrowest high or low pulse of clk_out at half the supply over the whole
+                 run, from its first crossing after the release of rst_n to its last crossing
+                 before the run's end (every pulse whose two edges both lie in that span: the
+                 band search, the tap search, every tap step and any band step after lock
+                 included); the same over the input period T; where that pulse begins (ns
+                 from the run's start); and how many pulses were measured. It starts at the
+                 release because that is where the controller starts to move the select and
+                 the bands (before it, the IP is held in reset with sel = 0 and the start band
+                 while the supply and the line settle from the run's uic start, and no tap
+                 step can happen); the first crossing after the release bounds the first whole
+                 pulse, so a pulse cut by the release itself is never counted. A run with
+                 fewer than two crossings after the release fails (not measured)
   late_share, over_share   the skew decisions as read in the window: the share of 1s of
                  late (dotap_skewhc, 1 when the return edge comes later than theta_lo = -T/16
                  after the input edge) and of over (dotap_skewov, 1 when it comes later than
@@ -75,9 +88,10 @@ def ngspice_cpu(folder):
 
 
 def band_codes(col, vh):
-    """The line's band code L at every sample (sum of the eight cells' 3-bit band values)."""
-    bits = [col[f"band{i}"] > vh for i in range(24)]
-    return sum(bits[3 * k] * 1 + bits[3 * k + 1] * 2 + bits[3 * k + 2] * 4 for k in range(8))
+    """The line's band code L at every sample (sum of the eight cells' 5-bit band values,
+    band<5k+j> the bit of weight 2^j of cell k; codes 0..248)."""
+    bits = [col[f"band{i}"] > vh for i in range(40)]
+    return sum(bits[5*k+j] * (1 << j) for k in range(8) for j in range(5))
 
 
 def still_window(t, state, lock_rise, period):
@@ -117,6 +131,21 @@ def pulses(t, v, vh, t0, t1):
         if kind[k] and edges[k] >= span0 and edges[k + 1] <= span1:
             high += edges[k + 1] - edges[k]
     return 100.0 * high / (span1 - span0), least
+
+
+def least_pulse(t, v, vh, t0, t1):
+    """The narrowest high or low pulse of v at vh between its first crossing after t0 and
+    its last crossing before t1: (width, start of that pulse, number of pulses); (None,
+    None, 0) with fewer than two crossings. A pulse is the time between two consecutive
+    crossings (one rising, one falling), so a runt that crosses vh counts as a pulse."""
+    edges = np.sort(np.concatenate([crossings(t, v, vh, rising=True),
+                                    crossings(t, v, vh, rising=False)]))
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if len(edges) < 2:
+        return None, None, 0
+    widths = np.diff(edges)
+    k = int(np.argmin(widths))
+    return float(widths[k]), float(edges[k]), len(widths)
 
 
 def shares(t, col, names, clk, vh, t0, t1, period):
@@ -177,7 +206,7 @@ def main():
     locked = len(lock_times) > 0
     codes = band_codes(col, vh)
     sels = sum((col[f"s{i}"] > vh).astype(int) << i for i in range(3))
-    state = (col["locked"] > vh).astype(int) * 1000 + codes * 8 + sels
+    state = (col["locked"] > vh).astype(int) * 4096 + codes * 8 + sels
     still = True
     if locked:
         start = still_window(t, state, lock_times[0], period)
@@ -208,6 +237,7 @@ def main():
     t_rel = t_rel[0] if len(t_rel) else t[0]
     duty, least = pulses(t, col["clk_out"], vh, start, start + WINDOW * period)
     run_duty, run_least = pulses(t, col["clk_out"], vh, t_rel, t[-1])
+    out_least, out_least_at, out_pulses = least_pulse(t, col["clk_out"], vh, t_rel, t[-1])
     en_p0, en_p8, en_n = enable_margins(t, col, vh, t_rel)
     flags, n_read = shares(t, col, ("late", "over"), clk, vh, start, start + WINDOW * period,
                            period)
@@ -238,12 +268,18 @@ def main():
                                     ("clk_min_pulse_ps", least, 1e12, ".3f"),
                                     ("clk_run_duty_pct", run_duty, 1.0, ".3f"),
                                     ("clk_run_min_pulse_ps", run_least, 1e12, ".3f"),
+                                    ("clk_out_min_pulse_ps", out_least, 1e12, ".3f"),
+                                    ("clk_out_min_pulse_frac",
+                                     None if out_least is None else out_least / period,
+                                     1.0, ".4f"),
+                                    ("clk_out_min_pulse_at_ns", out_least_at, 1e9, ".4f"),
                                     ("en_p0_ps", en_p0, 1e12, ".3f"),
                                     ("en_p8_ps", en_p8, 1e12, ".3f")):
         if value is None:
             sys.exit(f"loop_post: {name} could not be measured (too few edges)")
         print(f"{name} = {value * scale:{fmt}}")
     print(f"en_rises = {en_n}")
+    print(f"clk_out_pulses = {out_pulses}")
     # The deck's CPU time: the deck itself prints cpu_s (benches/cpu.sh); a run without it fails.
     if ngspice_cpu(folder) is None:
         sys.exit(f"loop_post: no CPU time (cpu_s) in {os.path.join(folder, 'run.log')}")

@@ -24,4 +24,4 @@ issue adds, the sign-off would take about 38600 CPU s, about 90 minutes of 8 cor
 packing of the fresh-clone run of 654b73f (7.1 cores on average): the budget's limit. Not in
 the product; the rows stand in signoff/pending with these figures. The levers not tried (a
 Gray-coded select from the logic, 14 transistors; fewer flop devices) and the estimate of
-about 200 transistors for 480 CPU s are in the branch's note docs/attempts/mux_cpu-1.md.
+about 200 transistors for 480 CPU s are in docs/attempts/mux_cpu-1.md.

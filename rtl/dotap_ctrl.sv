@@ -140,8 +140,11 @@ module dotap_ctrl #(
     // Drift tracking that cannot follow: the FAR_STEPS-th successive drift step in one
     // direction, with the flag that asks for it never clear since the step before, is a loss
     // (the period moved beyond what tracking follows: re-acquire and choose the tap again),
-    // going up, or going down from above L_START.
-    parameter int FAR_STEPS  = 4,
+    // going up, or going down from above L_START. 16 on the ladder of 0..248: more than the
+    // steps whose flag stays set through the window comparators' hysteresis at every
+    // measured corner's tables (at most 10), and four bands of one cell as the 4 of the 0..56
+    // ladder were (rtl/README.md, "Loss and re-acquisition"); a 5-bit count.
+    parameter int FAR_STEPS  = 16,
     // Park scan: the probe (code), which is also the band chosen when its parked delay is
     // below the period (lag = 0), and the band (code) chosen when it is above (lag = 1).
     // The codes are those of the band-code ladder of 0..248 (one sub-band a cell a code;
@@ -234,8 +237,8 @@ module dotap_ctrl #(
   if (SHARE_DEPTH < 1 || SHARE_DEPTH > 15) begin : g_chk_sdep
     $error("SHARE_DEPTH must lie in 1..15 (its register field)");
   end
-  if (FAR_STEPS < 2 || FAR_STEPS > 15) begin : g_chk_far
-    $error("FAR_STEPS must lie in 2..15 (one step must stay free for the flag's hysteresis)");
+  if (FAR_STEPS < 2 || FAR_STEPS > 31) begin : g_chk_far
+    $error("FAR_STEPS must lie in 2..31 (one step must stay free for the flag's hysteresis; a 5-bit count)");
   end
   if (TRK_CNT < 2 || TRK_CNT > 15) begin : g_chk_trk
     $error("TRK_CNT must lie in 2..15 (no tap step on one sample; its register field)");
@@ -760,10 +763,10 @@ module dotap_ctrl #(
   // clear since the last one. After a 4.0 to 2.0 GHz step, for example, the loop can hold
   // D = T in the old band below the window's slow end: the lock window is then met, vc_lo
   // stays set and tracking would walk a band or more with the old tap.
-  localparam logic [3:0] C_FAR = 4'(FAR_STEPS);
+  localparam logic [4:0] C_FAR = 5'(FAR_STEPS);
   logic       far_clear;  // a filtered sample with neither flag since the last drift step
   logic       far_up;  // direction of the last drift step
-  logic [3:0] far_cnt;  // successive drift steps in one direction with no clear sample
+  logic [4:0] far_cnt;  // successive drift steps in one direction with no clear sample
   logic       step_due, far_n;
   // In S_LOCKED before locked has risen, a vc_lo that asks for a scan or a +ACQ_STEP (as in
   // S_ACQ; not at L = 248, where the limit rule acts) continues the acquisition instead of a step.
@@ -777,7 +780,7 @@ module dotap_ctrl #(
   // holds), or down from above the start band (shorter). A walk down at or below L_START
   // is the start-up's own tracking of a slow line (the lock above the window's fast end at
   // 4.0 GHz), which a restart would only repeat.
-  assign far_n = step_due && !far_clear && (far_up == can_more) && ({1'b0, far_cnt} + 5'd1 >= {1'b0, C_FAR}) &&
+  assign far_n = step_due && !far_clear && (far_up == can_more) && ({1'b0, far_cnt} + 6'd1 >= {1'b0, C_FAR}) &&
                  (can_more || code > t_lstart);
   assign loss   = (state == S_LOCKED) && det_on && (out_n || harm_n || far_n || share_n) && !restart;
   logic [1:0] fails;  // acquisitions in a row that ended in a loss without lock
@@ -787,12 +790,12 @@ module dotap_ctrl #(
     if (!rst_i_n) begin
       far_clear <= 1'b1;
       far_up    <= 1'b0;
-      far_cnt   <= 4'd0;
+      far_cnt   <= 5'd0;
     end else if (state != S_LOCKED || loss || restart) begin
       far_clear <= 1'b1;
-      far_cnt   <= 4'd0;
+      far_cnt   <= 5'd0;
     end else if (step_due) begin
-      far_cnt   <= (!far_clear && far_up == can_more) ? sat_inc(far_cnt) : 4'd1;  // saturates
+      far_cnt   <= (!far_clear && far_up == can_more) ? ((far_cnt == 5'h1F) ? far_cnt : far_cnt + 5'd1) : 5'd1;  // saturates
       far_up    <= can_more;
       far_clear <= 1'b0;
     end else if (blank_done && !hi_f && !lo_f) far_clear <= 1'b1;

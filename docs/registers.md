@@ -107,7 +107,7 @@ hdet = 0). The run rules stay as the fast path.
 The parameters are checked at elaboration ($error) against these ranges (each within its
 register field): ACQ_SETTLE 4..15, SCAN_SETTLE 3..15, BLANK 4..15, DWELL 1..15, LIMIT
 1..15, LOCK_CNT 1..15, LOSS_CNT 1..15, HARM_CNT 1..15, RETRY 1..3, L_START 0..248,
-RST_CYCLES 1..255 (a parameter only), TRK_CNT 2..15, FAR_STEPS 2..15 (a parameter only: no register
+RST_CYCLES 1..255 (a parameter only), TRK_CNT 2..15, FAR_STEPS 2..31 (a parameter only: no register
 holds it; the successive drift steps with the flag never clear that make a far-drift
 loss, rtl/README.md "Loss and re-acquisition"), SHARE_WT 1..15, SHARE_DEPTH 1..15, the park
 scan's codes ordered 0 <= BAND_FAST <= BAND_LONG < PROBE <= 248 with PROBE above L_START (a

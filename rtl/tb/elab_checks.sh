@@ -3,6 +3,7 @@
 # and with each parameter set below (out of range or unordered) must fail to build. The band
 # codes are those of the ladder of 0..248 (issue 14: the park scan's sets are the ones of the
 # 0..56 ladder times 4, the bound 56 -> 248; L_START's range and ACQ_STEP's are new sets).
+# FAR_STEPS (a 5-bit count, 2..31): 1 and 32 must fail, the ends 2 and 31 must build.
 # Prints one line a set and "elaboration checks: failures = N"; exits 1 on a failure.
 #   bash rtl/tb/elab_checks.sh        (from the project root)
 set -uo pipefail
@@ -17,6 +18,9 @@ build() {  # build NAME PARAMS...: 0 when it elaborates
   iverilog -g2012 -s dotap_ctrl "${args[@]}" -o "$out/$name.vvp" rtl/dotap_ctrl.sv > "$out/$name.log" 2>&1
 }
 if build defaults; then echo "defaults: builds"; else echo "defaults: FAIL (does not build)"; cat "$out/defaults.log"; fails=$((fails + 1)); fi
+for p in FAR_STEPS=2 FAR_STEPS=31; do
+  if build "ok_$p" "$p"; then echo "$p: builds"; else echo "$p: FAIL (does not build)"; cat "$out/ok_$p.log"; fails=$((fails + 1)); fi
+done
 while read -r name params; do
   [ -z "$name" ] && continue
   # shellcheck disable=SC2086
@@ -52,6 +56,8 @@ srch_in_zero SRCH_IN=0
 srch_in_sixteen SRCH_IN=16
 srch_cap_negative SRCH_CAP=-1
 srch_cap_sixteen SRCH_CAP=16
+far_steps_one FAR_STEPS=1
+far_steps_thirty_two FAR_STEPS=32
 SETS
 echo "elaboration checks: failures = $fails"
 [ "$fails" -eq 0 ]

@@ -6,7 +6,7 @@
 //   vvp -n build/rtl/tb.vvp        (prints cases = C and failures = N; exits 1 if N > 0)
 //
 // The controller is instantiated with its parameter defaults (L_START = 16, ACQ_SETTLE = 5,
-// SCAN_SETTLE = 4, LOCK_CNT = 3, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 4,
+// SCAN_SETTLE = 4, LOCK_CNT = 3, LOSS_CNT = 8, HARM_CNT = 4, RETRY = 3, FAR_STEPS = 16,
 // PROBE = 144, BAND_FAST = 48, BAND_LONG = 80, ACQ_STEP = 32). The localparams below repeat them; the case
 // "parameters" checks them against the instance, and the case "registers" against the read-back at 0x03..0x07
 // and 0x10 (docs/registers.md). The testbench drives the controller by its ports only.
@@ -25,6 +25,11 @@
 // the tables), and the fast ramps of the far-drift cases (the ramp ends at c_far, where
 // FAR_STEPS - 1 one-cell steps leave vc_lo set with D = T still within the pump's reach:
 // with steps a quarter of the old ones the fixed corners lost the window first).
+// Changed with FAR_STEPS = 16 (rtl/README.md, "Loss and re-acquisition"): the fast ramps
+// take FAR_RAMP = 120 edges (25 before) and the pump's reach is checked on every edge of the
+// ramp at the code of that edge (before: once, at the start code with the ramp's end
+// corner, which 15 steps put out of reach); track_dis: the steps that resume walk to the
+// tables' code with no loss (13 steps, fewer than FAR_STEPS; a far loss before).
 //
 // ---------------------------------------------------------------------------------------
 // Behavioural stand-in for the analog loop (updated every GRID = 23 ps, a step that
@@ -215,11 +220,13 @@
 //   - drift after lock: slow ramps up and down (single-cell steps, DWELL + BLANK apart, in
 //     the drift's direction), a fast ramp (FAR_STEPS - 1 steps at the tracking rate, then
 //     a far loss), the fast limit (lol after LIMIT edges of a flag at L = 0, sticky,
-//     clr_lol); track_dis (steps resume, then a far loss).
+//     clr_lol); track_dis (steps resume DWELL edges after it clears and walk to the
+//     tables' code, no loss).
 //   - far drift: a fast ramp up at 4.0 GHz (far loss on the FAR_STEPS-th step and its
 //     outcome: S_RESET, loss_seen, LOSSN, no harm_seen, no lol, the re-acquisition); a walk
-//     down from L = 20 (set by force_band) whose FAR_STEPS-th step leaves L = 17 > L_START
-//     (far loss) and one from L = 19 whose FAR_STEPS-th leaves L = 16 = L_START (no loss,
+//     down from L = L_START + FAR_STEPS (set by force_band) whose FAR_STEPS-th step leaves
+//     L_START + 1 (far loss) and one from L_START + FAR_STEPS - 1 whose FAR_STEPS-th leaves
+//     L = L_START (no loss,
 //     the walk goes on; so do the start-up's 14 x -1 to L = 2 and the fast limit); a slow ramp
 //     up (the flag clears between steps: many steps, no loss); a restart after FAR_STEPS - 1
 //     steps clears the count (the next ramp again takes FAR_STEPS - 1 steps). Run with
@@ -258,8 +265,8 @@
 // Changed on purpose with the lock detector (each case says so where it changed): lol
 // at the fast limit now drops locked; locked reads 0 in STATUS at a forced L = 248 (56 then; out of
 // the window); force_tap at start-up locks on the first edge with win_ok. With the far
-// drift loss: the fast ramp and track_dis cases end in a far loss on the FAR_STEPS-th step
-// (they expected more steps).
+// drift loss: the fast ramp cases end in a far loss on the FAR_STEPS-th step (they expected
+// more steps); so did track_dis with FAR_STEPS = 4.
 // Appended with issue 13 parts 3 and 4: tap tracking with forced decisions (TRK_CNT - 1
 // samples of either kind: no step; TRK_CNT early: +1 on the edge that sees the last, TAP
 // following; over held: -1 steps BLANK + TRK_CNT edges apart through the wrap 0 -> 7; late
@@ -291,7 +298,7 @@ module tb_dotap_ctrl;
   localparam int LOSS_CNT = 8;
   localparam int HARM_CNT = 4;
   localparam int RETRY = 3;
-  localparam int FAR_STEPS = 4;  // a parameter only (no register)
+  localparam int FAR_STEPS = 16;  // a parameter only (no register)
   localparam int PROBE = 144, BAND_FAST = 48, BAND_LONG = 80;
   localparam int ACQ_STEP = 32;  // the acquisition's step up after a park scan (one band of every cell)
   localparam int PROBE_READS = 4;  // reads of the probe's lag at most (two agreeing pick)
@@ -2355,21 +2362,37 @@ module tb_dotap_ctrl;
   // The corner of a fast ramp up that drift tracking cannot follow from code l0 (the far-drift
   // cases): the slow end (0.40 vdd) of code l0 + FAR_STEPS - 1 at 0.98 T, so that vc_lo stays
   // set through FAR_STEPS - 1 steps of one cell (vctrl below the slow end after each), while
-  // the loop still holds D = T above V_BELOW at l0 (far_ok checks that). With the ladder of
-  // 0..248 a step of one cell is a quarter of the 0..56 ladder's, so the ramps of those cases
-  // end here in place of the fixed corners before (0.62 at T = 250, 0.80 at T = 333), where
-  // the line left the lock window before the FAR_STEPS-th step and the loss was the window's.
+  // the loop still holds D = T above V_BELOW at the code of every edge of the ramp (ramp_far
+  // checks that). With the ladder of 0..248 a step of one cell is a quarter of the 0..56
+  // ladder's, so the ramps of those cases end here in place of the fixed corners before
+  // (0.62 at T = 250, 0.80 at T = 333), where the line left the lock window before the
+  // FAR_STEPS-th step and the loss was the window's. Changed with FAR_STEPS = 16: the ramp
+  // takes FAR_RAMP = 120 edges ((FAR_STEPS - 1) (DWELL + BLANK); 25 before), so that the
+  // code that tracking reaches on each edge keeps D = T above V_BELOW (at 25 edges the corner
+  // of 15 steps ran ahead of the code at T = 333 and the loss was the window's, at 60 edges
+  // the reach was lost at L = 19, run /work/runs/s7/C1b/tb2.log); its end at code l0 alone
+  // is beyond the pump's reach, which the check before (at l0) refused.
+  localparam int FAR_RAMP = 120;
   function automatic real c_far(input int l0);
     return 0.98 * real'(t_ps) * corner / line_d(decode_ref(l0 + FAR_STEPS - 1), 2);
   endfunction
-  function automatic bit far_ok(input int l0, input real c);
-    real c_s, d;
-    c_s = corner;
-    corner = c;
-    d = d_at(l0, V_BELOW);
-    corner = c_s;
-    return d > real'(t_ps);  // D = T within the pump's reach at l0 (v_lock above V_BELOW)
-  endfunction
+  // ramp_corner with the reach checked on every edge: D = T above V_BELOW at the code then.
+  task automatic ramp_far(input real c_to, input int cycles);
+    real c0;
+    bit bad;
+    c0 = corner;
+    bad = 1'b0;
+    for (int i = 1; i <= cycles; i++) begin
+      @(posedge clk_lg);
+      corner = c0 + (c_to - c0) * real'(i) / real'(cycles);
+      if (!bad && d_at(int'(dut.code), V_BELOW) <= real'(t_ps)) begin
+        bad = 1'b1;
+        fail($sformatf("the fast ramp's corner %0.3f leaves the pump's reach at L = %0d (edge %0d of %0d): the case cannot run",
+                       corner, dut.code, i, cycles));
+      end
+    end
+    #2;
+  endtask
 
   // Start and lock without the start-up checks' table row (the case's own checks follow).
   task automatic bring_up(input int t, input real c, input int phi_i, input int run, input int maxc);
@@ -2478,9 +2501,8 @@ module tb_dotap_ctrl;
     exp_dir = 1;
     c_to = c_far(int'(dut.code));
     $display("  fast ramp from L = %0d to c = %0.3f", dut.code, c_to);
-    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
-    ramp_corner(c_to, 25);
-    // (the loss comes after the ramp: FAR_STEPS - 1 steps take more than 25 edges)
+    ramp_far(c_to, FAR_RAMP);
+    // (the loss comes after the ramp: FAR_STEPS - 1 steps take more than FAR_RAMP edges)
     if (n_loss_ref != 0) fail("a loss during the ramp");
     for (int i = 0; i < 220 && n_loss_ref == 0; i++) wait_edges(1);
     $display("  fast drift: %0d steps up, L = %0d, min interval %0d (%0d at it)", n_step_up, dut.code,
@@ -2558,7 +2580,7 @@ module tb_dotap_ctrl;
 
   // track_dis: no step while set (a vc_lo present), steps resume DWELL edges after it clears.
   task automatic track_dis_case();
-    int e_w, e_first, ns0;
+    int e_w, e_first, ns0, l0, l_stop;
     logic [7:0] st;
     case_begin("track_dis stops tracking; steps resume after it clears (T = 333, c from 1.25)");
     bring_up(333, 1.25, 12, 4, 200);
@@ -2573,19 +2595,29 @@ module tb_dotap_ctrl;
     clear_steps();
     exp_dir = 1;
     ns0 = n_step_ref;
+    l0 = int'(dut.code);
+    l_stop = l0;
+    while (l_stop < L_MAX && d_at(l_stop, V_SLOW + V_HYST) <= real'(t_ps)) l_stop++;
     reg_write(A_CTRL, 8'h00, e_w);
-    // Changed on purpose with the far-drift loss: vc_lo stays set through the steps that
-    // resume (the corner is beyond what FAR_STEPS - 1 cells follow), so the FAR_STEPS-th is
-    // a far loss and the controller re-acquires (the case expected more steps before).
-    for (int i = 0; i < 200 && n_loss_ref == 0; i++) wait_edges(1);
+    // Changed with FAR_STEPS = 16: the steps that resume walk to l_stop, the first code whose
+    // D at V_SLOW + V_HYST is above T (vc_lo clears; from the tables), in fewer than
+    // FAR_STEPS steps (13 at c = 0.90), so no far loss (with FAR_STEPS = 4 the fourth step
+    // was one and the controller re-acquired). A far loss of steps that resume after
+    // track_dis would need the corner of 15 steps, beyond the pump's reach at the held code.
+    wait_edges((l_stop - l0 + 2) * (DWELL + BLANK) + 20);
     e_first = first_step_cyc;
-    $display("  track_dis cleared on edge %0d, first step on edge %0d (+%0d), %0d steps, L = %0d", e_w,
-             e_first, e_first - e_w, n_step_up, dut.code);
+    $display("  track_dis cleared on edge %0d, first step on edge %0d (+%0d), %0d steps, L = %0d (expected %0d), %0d losses, longest far count %0d",
+             e_w, e_first, e_first - e_w, n_step_up, dut.code, l_stop, n_loss_ref, rf_max);
     if (e_first < 0) fail("no step after track_dis cleared");
     else if (e_first - e_w != DWELL)
       fail($sformatf("first step %0d edges after track_dis cleared, expected DWELL = %0d (band on the code's edge)",
                      e_first - e_w, DWELL));
-    far_loss_check("steps after track_dis", 10, ns0, FAR_STEPS - 1, 0, 0);
+    if (l_stop - l0 >= FAR_STEPS) fail("the walk after track_dis reaches FAR_STEPS steps: the case needs another corner");
+    if (n_loss_ref != 0) fail("a loss in the walk after track_dis");
+    if (n_step_ref - ns0 != l_stop - l0 || int'(dut.code) != l_stop)
+      fail($sformatf("%0d steps to L = %0d after track_dis, expected %0d to L = %0d", n_step_ref - ns0, dut.code,
+                     l_stop - l0, l_stop));
+    check_settled("after the walk that follows track_dis");
     case_end();
   endtask
 
@@ -2605,8 +2637,7 @@ module tb_dotap_ctrl;
     exp_dir = 1;
     c_to = c_far(int'(dut.code));
     $display("  fast ramp from L = %0d to c = %0.3f", dut.code, c_to);
-    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
-    ramp_corner(c_to, 25);
+    ramp_far(c_to, FAR_RAMP);
     far_loss_check("fast ramp up from L = L_START", 200, ns0, FAR_STEPS - 1, 0, 0);
     case_end();
   endtask
@@ -2689,11 +2720,18 @@ module tb_dotap_ctrl;
     ramp_corner(c_pre, 60);
     c_to = c_far(int'(dut.code));
     $display("  fast ramp from L = %0d to c = %0.3f", dut.code, c_to);
-    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
-    for (int i = 1; i <= 200 && n_step_ref - ns0 < FAR_STEPS - 1; i++) begin
-      @(posedge clk_lg);
-      if (i <= 25) corner = c_pre + (c_to - c_pre) * real'(i) / 25.0;
-      #2;
+    begin
+      bit bad;
+      bad = 1'b0;
+      for (int i = 1; i <= 300 && n_step_ref - ns0 < FAR_STEPS - 1; i++) begin
+        @(posedge clk_lg);
+        if (i <= FAR_RAMP) corner = c_pre + (c_to - c_pre) * real'(i) / real'(FAR_RAMP);
+        if (!bad && d_at(int'(dut.code), V_BELOW) <= real'(t_ps)) begin
+          bad = 1'b1;
+          fail($sformatf("the fast ramp's corner %0.3f leaves the pump's reach at L = %0d: the case cannot run", corner, dut.code));
+        end
+        #2;
+      end
     end
     if (n_step_ref - ns0 != FAR_STEPS - 1 || n_loss_ref != 0) fail("FAR_STEPS - 1 steps with no loss not reached: the case cannot run");
     wr(A_CTRL, 8'h80);
@@ -2710,8 +2748,7 @@ module tb_dotap_ctrl;
     ramp_corner(c0 * 1.07, 60);
     c_to = c_far(int'(dut.code));
     $display("  fast ramp after the restart from L = %0d to c = %0.3f", dut.code, c_to);
-    if (!far_ok(int'(dut.code), c_to)) fail("the fast ramp's corner loses the window at V_BELOW: the case cannot run");
-    ramp_corner(c_to, 25);
+    ramp_far(c_to, FAR_RAMP);
     far_loss_check("fast ramp up after a restart", 200, ns0, FAR_STEPS - 1, nl0, n_far_ref);
     case_end();
   endtask

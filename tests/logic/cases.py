@@ -16,6 +16,7 @@ from model.measure import ctrl_code, scan_codes  # noqa: E402  (the one reader o
 
 R_PROBE = scan_codes(ROOT / "rtl" / "dotap_ctrl.sv")[0]
 L_START = ctrl_code("L_START", ROOT / "rtl" / "dotap_ctrl.sv")
+FAR_STEPS = ctrl_code("FAR_STEPS", ROOT / "rtl" / "dotap_ctrl.sv")
 L_MAX = 248   # the band limit: every cell at sub-band 31 (tests/logic/regmap.py)
 # The start codes of the case start_code<L>: every fourth code from 0 to the limit (the codes
 # 4c, each every cell at one of today's bands' quarter points: 0, 4, ..., 248, 63 codes, in
@@ -163,11 +164,13 @@ def cases():
     add("drift_lo_up_2g", "drift", fin=2.0, temp0=0.0, temp1=100.0, dur_us=10.0, edge="lo", cross=0.8)
     # Far drift (the comparator's flags forced): up, down from above L_START, down at
     # L_START (no loss: the walk ends at code 0 with lol), and tracking steps with clear
-    # samples between them (no loss).
+    # samples between them (no loss): FAR_STEPS + 2 of them, so that a controller that
+    # ignored the clear samples would make a far loss within the walk (6 with FAR_STEPS = 4;
+    # with FAR_STEPS = 16 a walk of 6 no longer shows it: run /work/runs/s7/C1b/logic, m41).
     add("far_up", "far", mutant=True, fin=4.0, code=L_START, dir="up")
     add("far_down_above_lstart", "far", mutant=True, fin=4.0, code=3 * L_START, dir="down")
     add("far_down_at_lstart", "far", mutant=True, fin=4.0, code=L_START, dir="down")
-    add("far_clear_tracking", "far", mutant=True, fin=4.0, code=L_START, dir="up", clear=6)
+    add("far_clear_tracking", "far", mutant=True, fin=4.0, code=L_START, dir="up", clear=FAR_STEPS + 2)
     # Single-sample glitches on lag during a park scan and on late during a tap search: the
     # pick must not change.
     add("glitch_lag_scan_2g", "glitch", fin=2.0, flag="lag")

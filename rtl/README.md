@@ -402,7 +402,7 @@ more re-acquisition, and the controller stays in S_LOCKED with locked = 0. A loc
 rose ends the run of failures.
 
 A far-drift loss: in S_LOCKED, the drift step due on an edge that would be the
-FAR_STEPS-th (4) successive drift step in one direction, with the flag that asks for it
+FAR_STEPS-th (16) successive drift step in one direction, with the flag that asks for it
 never clear since the step before (no filtered sample with neither vc_hi nor vc_lo after
 the blanking), is a loss instead of the step, with the same outcome as the others
 (S_RESET, loss_seen and LOSSN, RETRY and lol; not harm_seen): going up (vc_lo), or going
@@ -415,17 +415,47 @@ is met and vc_lo stays set; tracking then walked 14 cells with the old tap (the 
 bench). A drift that tracking follows clears its flag between steps (each step brings
 vctrl back into the window) and restarts the count; so do leaving S_LOCKED, a loss and a
 restart. track_dis and force_band hold the count (no step is due) but a clear sample
-still clears it. FAR_STEPS is a parameter only (no register field; 2..15, checked at
-elaboration). FAR_STEPS stays 4 on the 0..248 ladder, whose steps are a quarter of the old
-ones: the rule counts steps whose flag never cleared, not delay, and a step that tracking
-follows still brings vctrl back through the comparator's hysteresis within one or two
-steps in the testbench's model (0.005 vdd of hysteresis against a step's move of vctrl of
-0.0036 vdd at the window's fast end and 0.0068 at its slow end, from the tt tables at L =
-16: the slow ramp up's longest far count was 2 in 38 steps, run /work/runs/s7/C1/tb3.log),
-so FAR_STEPS = 4 keeps two steps of margin; the move of vctrl a sub-band step on the
-transistor line, against the window comparators' hysteresis, is to be measured at every
-corner (not run here). A far drift is then found after the same FAR_STEPS steps (the same
-edges at the tracking rate) as before, with a quarter of the line's delay moved.
+still clears it. FAR_STEPS is a parameter only (no register field; 2..31, checked at
+elaboration; a 5-bit count).
+
+FAR_STEPS is 16 on the ladder of 0..248. The rule counts steps whose flag never cleared,
+and a step that tracking does follow still leaves the flag set while vctrl lies within the
+window comparator's hysteresis: a flag clears only once vctrl has passed its other
+threshold. A slow drift that crosses an edge of the window leaves vctrl at that threshold,
+each drift step moves the lock point by dv, so n = ceil(h / dv) steps (h the hysteresis)
+pass with the flag never clear, and the rule lets them through when FAR_STEPS >= n + 1 (the
+n-th step in a run is a loss when n >= FAR_STEPS). On the parameter files, h is the span of
+the vwin entries (vc_lo: v_lo_fall - v_lo; vc_hi: v_hi - v_hi_fall) and dv the move of the
+lock point (D = T, T from 250 to 500 ps) one code up from v_lo or one code down from v_hi,
+on the line tables at each of their temperatures (run /work/runs/s7/C1b/far_arith,
+far_arith.py and far_arith.txt):
+
+| corner (file) | h vc_lo / vc_hi (vdd) | dv up from v_lo (vdd) | dv down from v_hi (vdd) | n max |
+|---|---|---|---|---|
+| tt (analog_tt.json) | 0.0167 / 0.0131 | 0.0018 .. 0.0066 | 0.0026 .. 0.0151 | 10 (vc_lo, 0 C, L = 55, D = 466.6 ps, dv 0.0018) |
+| ff_cold (analog_ff_cold.json) | 0.0153 / 0.0118 | 0.0016 .. 0.0040 | 0.0017 .. 0.0082 | 10 (vc_lo, 50 C, L = 63, dv 0.0016) |
+| ss_hot (the model bench's file of run /work/runs/s7/C2/model_ss_hot, its measured sub-bands) | 0.0154 / 0.0133 | 0.0022 .. 0.0098 | 0.0038 .. 0.0239 | 8 (vc_lo, 0 C, L = 15, dv 0.0022) |
+
+So every measured table needs FAR_STEPS >= 11; 16 leaves 5 steps. ss_cold and ff_hot have
+no table of the line of five bits: their vwin entries (the model bench's files of runs
+/work/runs/coord/model_ss_cold and model_ff_hot, on the line of three bits; whether the
+comparator has changed since is not checked here) give h = 0.0216 / 0.0175 vdd (ss_cold) and 0.0132 / 0.0106 (ff_hot); at
+the smallest dv of the measured tables (0.0016 vdd) ss_cold needs 14 steps, so 16 holds
+there down to dv = 0.0216 / 15 = 0.00144 vdd, a figure to be checked when its table is
+measured. The tables show why the 4 of the 0..56 ladder fails on the new one: with dv a
+quarter of the old step the same hysteresis takes about four times the steps (the logic
+bench's drift_lo_up_4g and drift_lo_up_2g, run /work/runs/s7/C2/logic2: far losses in slow
+ramps that tracking followed). The other bound is the rule's reason: after a 4.0 to 2.0
+GHz step the walk with the old tap, from the 4.0 GHz lock code nearest the window's middle
+to the first code whose 2.0 GHz lock point is above v_lo_fall, is 43 to 60 codes at tt, 65
+to 86 at ff_cold and 39 to 40 at ss_hot (same run), longer than 16, so the rule still ends
+it; 16 steps are the 4 steps of the 0..56 ladder (four sub-bands a band), so the far loss
+comes after the same line delay walked as before, in four times the edges (16 steps of
+DWELL + BLANK = 8 edges: 512 ns at 2.0 GHz, 128 ns before). The logic bench's
+step_4_to_2_ph0.71 shows the cost of that time (run /work/runs/s7/C1b/logic): locked stays
+high through the walk (D = T, the lock window met) with the tap of 4.0 GHz, half a period
+off, for longer than the bench's 150 ns hold, and the case fails on its skew at that lock;
+no count of 11 or more ends the walk within 150 ns at 2.0 GHz (5 steps).
 
 Losses are not acted on while lol is set (the controller has given up until clr_lol) or
 while CTRL.force_band is set (the band is the user's; locked still follows win_ok).
@@ -635,7 +665,7 @@ tracking, the far drift down, the fast ramps' end at c_far). It takes 43.9 s of 
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative, unordered or above 248 PROBE / BAND codes, L_START
 below 0 or above 248, ACQ_STEP 0 or above 248, SHARE_WT, SHARE_DEPTH, PROBE_READS, RETRY,
-TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail (24 sets). tests/mutants/ holds 73 deliberate
+TRK_CNT, SRCH_IN, SRCH_CAP, FAR_STEPS) and expects each to fail (26 sets; FAR_STEPS 2 and 31 must build). tests/mutants/ holds 73 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the

@@ -26,8 +26,9 @@
 // FAR_STEPS - 1 one-cell steps leave vc_lo set with D = T still within the pump's reach:
 // with steps a quarter of the old ones the fixed corners lost the window first).
 // Changed with FAR_STEPS = 16 (rtl/README.md, "Loss and re-acquisition"): the fast ramps
-// take FAR_RAMP = 120 edges (25 before) and the pump's reach is checked on every edge of the
-// ramp at the code of that edge (before: once, at the start code with the ramp's end
+// are linear over FAR_RAMP = 60 edges (25 before) but held at most FAR_LEAD = 3 codes ahead
+// of the code that tracking has reached, and the pump's reach is checked on every edge of
+// the ramp at the code of that edge (before: once, at the start code with the ramp's end
 // corner, which 15 steps put out of reach); track_dis: the steps that resume walk to the
 // tables' code with no loss (13 steps, fewer than FAR_STEPS; a far loss before).
 //
@@ -2367,24 +2368,39 @@ module tb_dotap_ctrl;
   // ladder's, so the ramps of those cases end here in place of the fixed corners before
   // (0.62 at T = 250, 0.80 at T = 333), where the line left the lock window before the
   // FAR_STEPS-th step and the loss was the window's. Changed with FAR_STEPS = 16: the ramp
-  // takes FAR_RAMP = 120 edges ((FAR_STEPS - 1) (DWELL + BLANK); 25 before), so that the
-  // code that tracking reaches on each edge keeps D = T above V_BELOW (at 25 edges the corner
-  // of 15 steps ran ahead of the code at T = 333 and the loss was the window's, at 60 edges
-  // the reach was lost at L = 19, run /work/runs/s7/C1b/tb2.log); its end at code l0 alone
-  // is beyond the pump's reach, which the check before (at l0) refused.
-  localparam int FAR_RAMP = 120;
-  function automatic real c_far(input int l0);
-    return 0.98 * real'(t_ps) * corner / line_d(decode_ref(l0 + FAR_STEPS - 1), 2);
+  // is linear over FAR_RAMP = 60 edges (25 before) but never ahead of c_code(L + FAR_LEAD),
+  // L the code of that edge (the corner at which the slow end of code L + 3 lies at 0.98 T:
+  // vc_lo stays set and D = T within the pump's reach), and goes on until it reaches c_far.
+  // At 25 edges the corner of 15 steps ran ahead of the code at T = 333 and the loss was the
+  // window's; a plain linear ramp of 60 edges lost the reach at L = 19 (run
+  // /work/runs/s7/C1b/tb2.log) and one of 120 edges at L = 25 (run tb4.log). Its end at code
+  // l0 alone is beyond the pump's reach, which the check before (at l0) refused.
+  localparam int FAR_RAMP = 60, FAR_LEAD = 3;
+  function automatic real c_code(input int l);
+    return 0.98 * real'(t_ps) * corner / line_d(decode_ref((l > L_MAX) ? L_MAX : l), 2);
   endfunction
-  // ramp_corner with the reach checked on every edge: D = T above V_BELOW at the code then.
+  function automatic real c_far(input int l0);
+    return c_code(l0 + FAR_STEPS - 1);
+  endfunction
+  // The corner on edge i of a far ramp from c0 to c_to: linear over `cycles` edges, held at
+  // or above c_code(L + FAR_LEAD) (the corner falls as the ramp goes on).
+  function automatic real far_corner(input real c0, input real c_to, input int i, input int cycles);
+    real c, c_lead;
+    c = (i >= cycles) ? c_to : c0 + (c_to - c0) * real'(i) / real'(cycles);
+    c_lead = c_code(int'(dut.code) + FAR_LEAD);
+    if (c < c_lead) c = c_lead;
+    if (c < c_to) c = c_to;
+    return c;
+  endfunction
+  // A far ramp with the reach checked on every edge: D = T above V_BELOW at the code then.
   task automatic ramp_far(input real c_to, input int cycles);
     real c0;
     bit bad;
     c0 = corner;
     bad = 1'b0;
-    for (int i = 1; i <= cycles; i++) begin
+    for (int i = 1; i <= 400 && corner > c_to; i++) begin
       @(posedge clk_lg);
-      corner = c0 + (c_to - c0) * real'(i) / real'(cycles);
+      corner = far_corner(c0, c_to, i, cycles);
       if (!bad && d_at(int'(dut.code), V_BELOW) <= real'(t_ps)) begin
         bad = 1'b1;
         fail($sformatf("the fast ramp's corner %0.3f leaves the pump's reach at L = %0d (edge %0d of %0d): the case cannot run",
@@ -2725,7 +2741,7 @@ module tb_dotap_ctrl;
       bad = 1'b0;
       for (int i = 1; i <= 300 && n_step_ref - ns0 < FAR_STEPS - 1; i++) begin
         @(posedge clk_lg);
-        if (i <= FAR_RAMP) corner = c_pre + (c_to - c_pre) * real'(i) / real'(FAR_RAMP);
+        if (corner > c_to) corner = far_corner(c_pre, c_to, i, FAR_RAMP);
         if (!bad && d_at(int'(dut.code), V_BELOW) <= real'(t_ps)) begin
           bad = 1'b1;
           fail($sformatf("the fast ramp's corner %0.3f leaves the pump's reach at L = %0d: the case cannot run", corner, dut.code));

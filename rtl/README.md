@@ -455,7 +455,11 @@ DWELL + BLANK = 8 edges: 512 ns at 2.0 GHz, 128 ns before). The logic bench's
 step_4_to_2_ph0.71 shows the cost of that time (run /work/runs/s7/C1b/logic): locked stays
 high through the walk (D = T, the lock window met) with the tap of 4.0 GHz, half a period
 off, for longer than the bench's 150 ns hold, and the case fails on its skew at that lock;
-no count of 11 or more ends the walk within 150 ns at 2.0 GHz (5 steps).
+no count of 11 or more ends the walk within 150 ns at 2.0 GHz (5 steps). The walk itself
+ends as the rule says (a scratch copy of that case run 1000 ns on, run
+/work/runs/s7/C1b/scratch_step: 15 steps, 16 -> 31, 32 ns apart, the far loss 506 ns after
+the step, the park scan's pick 144 and locked again with the tap within the window 590 ns
+after it, 1000 ns being the step row's bound).
 
 Losses are not acted on while lol is set (the controller has given up until clr_lol) or
 while CTRL.force_band is set (the band is the user's; locked still follows win_ok).

@@ -1731,7 +1731,7 @@ async def k_far(k):
     await s.run(1)
     i0 = len(r["t"]) - 1
     steps = 0
-    far_steps = _rtl_param("FAR_STEPS")   # rtl/dotap_ctrl.sv's default (4)
+    far_steps = _rtl_param("FAR_STEPS")   # rtl/dotap_ctrl.sv's default (16 since the far-drift count was re-derived)
     blank = R.RESET[R.TTRK] & 15
     for _ in range(1500):
         await s.run(1)

@@ -412,8 +412,8 @@ not one: it is the start-up's own tracking of a line too slow at the window's fa
 which a restart would only repeat. The reason: after a 4.0 to 2.0 GHz step the
 loop can hold D = T in the old band below the window's slow end, where the lock window
 is met and vc_lo stays set; tracking then walked 14 cells with the old tap (the logic
-bench). A drift that tracking follows clears its flag between steps (each step brings
-vctrl back into the window) and restarts the count; so do leaving S_LOCKED, a loss and a
+bench). A drift that tracking follows clears its flag once vctrl has passed the
+comparator's other threshold, within a few steps (below), and restarts the count; so do leaving S_LOCKED, a loss and a
 restart. track_dis and force_band hold the count (no step is due) but a clear sample
 still clears it. FAR_STEPS is a parameter only (no register field; 2..31, checked at
 elaboration; a 5-bit count).
@@ -450,8 +450,9 @@ GHz step the walk with the old tap, from the 4.0 GHz lock code nearest the windo
 to the first code whose 2.0 GHz lock point is above v_lo_fall, is 43 to 60 codes at tt, 65
 to 86 at ff_cold and 39 to 40 at ss_hot (same run), longer than 16, so the rule still ends
 it; 16 steps are the 4 steps of the 0..56 ladder (four sub-bands a band), so the far loss
-comes after the same line delay walked as before, in four times the edges (16 steps of
-DWELL + BLANK = 8 edges: 512 ns at 2.0 GHz, 128 ns before). The logic bench's
+comes after the same line delay walked as before, in four times the edges (steps DWELL +
+BLANK = 8 edges apart, 32 ns at 2.0 GHz: the first 26 ns after the step and the loss on the
+16th, 26 + 15 x 32 = 506 ns, in the scratch run below; 26 + 3 x 32 = 122 ns with 4). The logic bench's
 step_4_to_2_ph0.71 shows the cost of that time (run /work/runs/s7/C1b/logic): locked stays
 high through the walk (D = T, the lock window met) with the tap of 4.0 GHz, half a period
 off, for longer than the bench's 150 ns hold, and the case fails on its skew at that lock;
@@ -459,7 +460,10 @@ no count of 11 or more ends the walk within 150 ns at 2.0 GHz (5 steps). The wal
 ends as the rule says (a scratch copy of that case run 1000 ns on, run
 /work/runs/s7/C1b/scratch_step: 15 steps, 16 -> 31, 32 ns apart, the far loss 506 ns after
 the step, the park scan's pick 144 and locked again with the tap within the window 590 ns
-after it, 1000 ns being the step row's bound).
+after it, 1000 ns being the step row's bound). The model bench at tt gives step_down 591.1
+ns (207.1 with FAR_STEPS = 4, run /work/runs/s7/C2/model_tt), step_up 49.3 ns, and the
+temperature ramp 1.61 ps with 13 band steps, as with 4 (run /work/runs/s7/C1b/model_tt,
+997 CPU s of the bench and its children).
 
 Losses are not acted on while lol is set (the controller has given up until clr_lol) or
 while CTRL.force_band is set (the band is the user's; locked still follows win_ok).
@@ -600,7 +604,9 @@ Verilator -Wall is clean on both commands and Yosys's check passes: 2378 generic
 ladder: 2260 cells, 260 flops, stat_main.txt there). Before synthesis's optimisation
 (`proc; opt`) the flops are 286 against 262: the band word 16 bits wider, and the code, its
 copy one edge old, FBAND and L_START 2 bits wider each (the json files there); synth then
-leaves 282 and 260.
+leaves 282 and 260. With the far count of 5 bits (FAR_STEPS = 16): both Verilator commands
+clean, Yosys's check 0 problems, 2453 generic cells, 283 flops, no latch (run
+/work/runs/s7/C1b, verilator.log, verilator_cosim.log, yosys_full.log).
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
@@ -664,8 +670,13 @@ start-up path is the one of the 0..56 ladder with its codes times 4 (the 33 star
 lock on the same edge and the same tap as main's testbench on main's controller, with L
 times 4: run /work/runs/s7/C1/oldtb, compare.txt); the cases whose expected values changed
 with the ladder say so in its header (the register case, the forced walks, force_tap into
-tracking, the far drift down, the fast ramps' end at c_far). It takes 43.9 s of one core
-(run /work/runs/s7/C1/tb5.log, the process's user time, at commit 1b374f2). It is a design aid, not yet a sign-off bench: the logic bench row stands in
+tracking, the far drift down, the fast ramps' end at c_far). With FAR_STEPS = 16 the far
+ramps are linear over 60 edges but held at most 3 codes ahead of the code that tracking has
+reached (the corner at which the slow end of L + 3 lies at 0.98 T), with the pump's reach
+checked on every edge, and the steps that resume after track_dis walk to the tables' code
+with no loss (13 steps). It takes 43.1 s of one core (run /work/runs/s7/C1b/tb6.log, the
+process's user time: 204 cases, 0 failures; before, 43.9 s, run /work/runs/s7/C1/tb5.log at
+commit 1b374f2). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative, unordered or above 248 PROBE / BAND codes, L_START
 below 0 or above 248, ACQ_STEP 0 or above 248, SHARE_WT, SHARE_DEPTH, PROBE_READS, RETRY,
@@ -679,7 +690,10 @@ line by line, m13 on the 5-bit cells, m14 on FBAND's clamp to 248, m33 on RETRY 
 m20's added cast 8'(PROBE)); none was retired (every rule they weaken is still there). On
 the controller of the band code of 0..248 all 73 were caught (`bash tests/run_mutants.sh
 2`, log /work/runs/s7/C1/mutants3.log at commit 1b374f2, every patch applying without
-offset or fuzz, 1358.1 CPU s of the script and its children, 12.4 min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
+offset or fuzz, 1358.1 CPU s of the script and its children, 12.4 min on two cores). With
+FAR_STEPS = 16 every patch was re-made without offset (m39, m40, m41 and m53 quote the far
+count's changed lines) and all 73 were caught (log /work/runs/s7/C1b/mutants.log, 1404.1
+CPU s of the script and its children, 12.1 min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
 loop: no wait, no cap, one in-window sample, the wait also without a scan;
 m47_release_search_removed (the search one edge after a PROBE pick's release) was retired
 with that rule, since the release edge never has the settled loop; m57 was rewritten on the

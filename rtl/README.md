@@ -402,7 +402,7 @@ more re-acquisition, and the controller stays in S_LOCKED with locked = 0. A loc
 rose ends the run of failures.
 
 A far-drift loss: in S_LOCKED, the drift step due on an edge that would be the
-FAR_STEPS-th (4) successive drift step in one direction, with the flag that asks for it
+FAR_STEPS-th (16) successive drift step in one direction, with the flag that asks for it
 never clear since the step before (no filtered sample with neither vc_hi nor vc_lo after
 the blanking), is a loss instead of the step, with the same outcome as the others
 (S_RESET, loss_seen and LOSSN, RETRY and lol; not harm_seen): going up (vc_lo), or going
@@ -412,20 +412,58 @@ not one: it is the start-up's own tracking of a line too slow at the window's fa
 which a restart would only repeat. The reason: after a 4.0 to 2.0 GHz step the
 loop can hold D = T in the old band below the window's slow end, where the lock window
 is met and vc_lo stays set; tracking then walked 14 cells with the old tap (the logic
-bench). A drift that tracking follows clears its flag between steps (each step brings
-vctrl back into the window) and restarts the count; so do leaving S_LOCKED, a loss and a
+bench). A drift that tracking follows clears its flag once vctrl has passed the
+comparator's other threshold, within a few steps (below), and restarts the count; so do leaving S_LOCKED, a loss and a
 restart. track_dis and force_band hold the count (no step is due) but a clear sample
-still clears it. FAR_STEPS is a parameter only (no register field; 2..15, checked at
-elaboration). FAR_STEPS stays 4 on the 0..248 ladder, whose steps are a quarter of the old
-ones: the rule counts steps whose flag never cleared, not delay, and a step that tracking
-follows still brings vctrl back through the comparator's hysteresis within one or two
-steps in the testbench's model (0.005 vdd of hysteresis against a step's move of vctrl of
-0.0036 vdd at the window's fast end and 0.0068 at its slow end, from the tt tables at L =
-16: the slow ramp up's longest far count was 2 in 38 steps, run /work/runs/s7/C1/tb3.log),
-so FAR_STEPS = 4 keeps two steps of margin; the move of vctrl a sub-band step on the
-transistor line, against the window comparators' hysteresis, is to be measured at every
-corner (not run here). A far drift is then found after the same FAR_STEPS steps (the same
-edges at the tracking rate) as before, with a quarter of the line's delay moved.
+still clears it. FAR_STEPS is a parameter only (no register field; 2..31, checked at
+elaboration; a 5-bit count).
+
+FAR_STEPS is 16 on the ladder of 0..248. The rule counts steps whose flag never cleared,
+and a step that tracking does follow still leaves the flag set while vctrl lies within the
+window comparator's hysteresis: a flag clears only once vctrl has passed its other
+threshold. A slow drift that crosses an edge of the window leaves vctrl at that threshold,
+each drift step moves the lock point by dv, so n = ceil(h / dv) steps (h the hysteresis)
+pass with the flag never clear, and the rule lets them through when FAR_STEPS >= n + 1 (the
+n-th step in a run is a loss when n >= FAR_STEPS). On the parameter files, h is the span of
+the vwin entries (vc_lo: v_lo_fall - v_lo; vc_hi: v_hi - v_hi_fall) and dv the move of the
+lock point (D = T, T from 250 to 500 ps) one code up from v_lo or one code down from v_hi,
+on the line tables at each of their temperatures (run /work/runs/s7/C1b/far_arith,
+far_arith.py and far_arith.txt):
+
+| corner (file) | h vc_lo / vc_hi (vdd) | dv up from v_lo (vdd) | dv down from v_hi (vdd) | n max |
+|---|---|---|---|---|
+| tt (analog_tt.json) | 0.0167 / 0.0131 | 0.0018 .. 0.0066 | 0.0026 .. 0.0151 | 10 (vc_lo, 0 C, L = 55, D = 466.6 ps, dv 0.0018) |
+| ff_cold (analog_ff_cold.json) | 0.0153 / 0.0118 | 0.0016 .. 0.0040 | 0.0017 .. 0.0082 | 10 (vc_lo, 50 C, L = 63, dv 0.0016) |
+| ss_hot (the model bench's file of run /work/runs/s7/C2/model_ss_hot, its measured sub-bands) | 0.0154 / 0.0133 | 0.0022 .. 0.0098 | 0.0038 .. 0.0239 | 8 (vc_lo, 0 C, L = 15, dv 0.0022) |
+
+So every measured table needs FAR_STEPS >= 11; 16 leaves 5 steps. ss_cold and ff_hot have
+no table of the line of five bits: their vwin entries (the model bench's files of runs
+/work/runs/coord/model_ss_cold and model_ff_hot, on the line of three bits; whether the
+comparator has changed since is not checked here) give h = 0.0216 / 0.0175 vdd (ss_cold) and 0.0132 / 0.0106 (ff_hot); at
+the smallest dv of the measured tables (0.0016 vdd) ss_cold needs 14 steps, so 16 holds
+there down to dv = 0.0216 / 15 = 0.00144 vdd, a figure to be checked when its table is
+measured. The tables show why the 4 of the 0..56 ladder fails on the new one: with dv a
+quarter of the old step the same hysteresis takes about four times the steps (the logic
+bench's drift_lo_up_4g and drift_lo_up_2g, run /work/runs/s7/C2/logic2: far losses in slow
+ramps that tracking followed). The other bound is the rule's reason: after a 4.0 to 2.0
+GHz step the walk with the old tap, from the 4.0 GHz lock code nearest the window's middle
+to the first code whose 2.0 GHz lock point is above v_lo_fall, is 43 to 60 codes at tt, 65
+to 86 at ff_cold and 39 to 40 at ss_hot (same run), longer than 16, so the rule still ends
+it; 16 steps are the 4 steps of the 0..56 ladder (four sub-bands a band), so the far loss
+comes after the same line delay walked as before, in four times the edges (steps DWELL +
+BLANK = 8 edges apart, 32 ns at 2.0 GHz: the first 26 ns after the step and the loss on the
+16th, 26 + 15 x 32 = 506 ns, in the scratch run below; 26 + 3 x 32 = 122 ns with 4). The logic bench's
+step_4_to_2_ph0.71 shows the cost of that time (run /work/runs/s7/C1b/logic): locked stays
+high through the walk (D = T, the lock window met) with the tap of 4.0 GHz, half a period
+off, for longer than the bench's 150 ns hold, and the case fails on its skew at that lock;
+no count of 11 or more ends the walk within 150 ns at 2.0 GHz (5 steps). The walk itself
+ends as the rule says (a scratch copy of that case run 1000 ns on, run
+/work/runs/s7/C1b/scratch_step: 15 steps, 16 -> 31, 32 ns apart, the far loss 506 ns after
+the step, the park scan's pick 144 and locked again with the tap within the window 590 ns
+after it, 1000 ns being the step row's bound). The model bench at tt gives step_down 591.1
+ns (207.1 with FAR_STEPS = 4, run /work/runs/s7/C2/model_tt), step_up 49.3 ns, and the
+temperature ramp 1.61 ps with 13 band steps, as with 4 (run /work/runs/s7/C1b/model_tt,
+997 CPU s of the bench and its children).
 
 Losses are not acted on while lol is set (the controller has given up until clr_lol) or
 while CTRL.force_band is set (the band is the user's; locked still follows win_ok).
@@ -566,7 +604,9 @@ Verilator -Wall is clean on both commands and Yosys's check passes: 2378 generic
 ladder: 2260 cells, 260 flops, stat_main.txt there). Before synthesis's optimisation
 (`proc; opt`) the flops are 286 against 262: the band word 16 bits wider, and the code, its
 copy one edge old, FBAND and L_START 2 bits wider each (the json files there); synth then
-leaves 282 and 260.
+leaves 282 and 260. With the far count of 5 bits (FAR_STEPS = 16): both Verilator commands
+clean, Yosys's check 0 problems, 2453 generic cells, 283 flops, no latch (run
+/work/runs/s7/C1b, verilator.log, verilator_cosim.log, yosys_full.log).
 
 What the testbench checks (rtl/tb/tb_dotap_ctrl.sv; its header gives the line, pump,
 window-flag, lock-detector flag, detector and tree models and the derivation of every
@@ -630,12 +670,17 @@ start-up path is the one of the 0..56 ladder with its codes times 4 (the 33 star
 lock on the same edge and the same tap as main's testbench on main's controller, with L
 times 4: run /work/runs/s7/C1/oldtb, compare.txt); the cases whose expected values changed
 with the ladder say so in its header (the register case, the forced walks, force_tap into
-tracking, the far drift down, the fast ramps' end at c_far). It takes 43.9 s of one core
-(run /work/runs/s7/C1/tb5.log, the process's user time, at commit 1b374f2). It is a design aid, not yet a sign-off bench: the logic bench row stands in
+tracking, the far drift down, the fast ramps' end at c_far). With FAR_STEPS = 16 the far
+ramps are linear over 60 edges but held at most 3 codes ahead of the code that tracking has
+reached (the corner at which the slow end of L + 3 lies at 0.98 T), with the pump's reach
+checked on every edge, and the steps that resume after track_dis walk to the tables' code
+with no loss (13 steps). It takes 43.1 s of one core (run /work/runs/s7/C1b/tb6.log, the
+process's user time: 204 cases, 0 failures; before, 43.9 s, run /work/runs/s7/C1/tb5.log at
+commit 1b374f2). It is a design aid, not yet a sign-off bench: the logic bench row stands in
 signoff/pending. rtl/tb/elab_checks.sh builds the controller with out-of-range and
 unordered parameter sets (negative, unordered or above 248 PROBE / BAND codes, L_START
 below 0 or above 248, ACQ_STEP 0 or above 248, SHARE_WT, SHARE_DEPTH, PROBE_READS, RETRY,
-TRK_CNT, SRCH_IN, SRCH_CAP) and expects each to fail (24 sets). tests/mutants/ holds 73 deliberate
+TRK_CNT, SRCH_IN, SRCH_CAP, FAR_STEPS) and expects each to fail (26 sets; FAR_STEPS 2 and 31 must build). tests/mutants/ holds 73 deliberate
 test bugs (patches, each saying so in its first lines; tests/run_mutants.sh applies each
 to a copy and runs the testbench with +first_fail, which stops at the first failure; a
 patch that does not apply or does not build, or a run with no result, is an error of the
@@ -645,7 +690,10 @@ line by line, m13 on the 5-bit cells, m14 on FBAND's clamp to 248, m33 on RETRY 
 m20's added cast 8'(PROBE)); none was retired (every rule they weaken is still there). On
 the controller of the band code of 0..248 all 73 were caught (`bash tests/run_mutants.sh
 2`, log /work/runs/s7/C1/mutants3.log at commit 1b374f2, every patch applying without
-offset or fuzz, 1358.1 CPU s of the script and its children, 12.4 min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
+offset or fuzz, 1358.1 CPU s of the script and its children, 12.4 min on two cores). With
+FAR_STEPS = 16 every patch was re-made without offset (m39, m40, m41 and m53 quote the far
+count's changed lines) and all 73 were caught (log /work/runs/s7/C1b/mutants.log, 1404.1
+CPU s of the script and its children, 12.1 min on two cores). Before: log /work/runs/E/mutants2.log, 1240 CPU s, 10.6 min. m73 to m76 weaken the tap search's start on a settled
 loop: no wait, no cap, one in-window sample, the wait also without a scan;
 m47_release_search_removed (the search one edge after a PROBE pick's release) was retired
 with that rule, since the release edge never has the settled loop; m57 was rewritten on the

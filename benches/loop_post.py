@@ -70,6 +70,9 @@ import numpy as np
 
 from waves import crossings, rises, wrdata  # the shared waveform measures (benches/waves.py)
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import core  # noqa: E402  (line_bits: a cell's band bits from cells/vcdl.sp)
+
 WINDOW = 50
 SKIP = 4
 
@@ -88,10 +91,17 @@ def ngspice_cpu(folder):
 
 
 def band_codes(col, vh):
-    """The line's band code L at every sample (sum of the eight cells' 5-bit band values,
-    band<5k+j> the bit of weight 2^j of cell k; codes 0..248)."""
-    bits = [col[f"band{i}"] > vh for i in range(40)]
-    return sum(bits[5*k+j] * (1 << j) for k in range(8) for j in range(5))
+    """The line's band code L at every sample: the sum of the eight cells' sub-bands, cell k's
+    in band<bits k + j> with weight 2^j; the bits a cell from cells/vcdl.sp's band ports
+    (model/core.py's line_bits: 5 on the line of issue 14, codes 0..248). A band line missing
+    from the run's columns fails."""
+    bits = core.line_bits()
+    names = [f"band{i}" for i in range(core.CELLS * bits)]
+    missing = [n for n in names if n not in col]
+    if missing:
+        sys.exit(f"loop_post: the run saved no {', '.join(missing)}")
+    high = [col[n] > vh for n in names]
+    return sum(high[bits * k + j] * (1 << j) for k in range(core.CELLS) for j in range(bits))
 
 
 def still_window(t, state, lock_rise, period):

@@ -169,7 +169,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
-import measure  # noqa: E402  (run_deck: the project's one ngspice runner)
+import measure  # noqa: E402  (run_deck: the project's one ngspice runner; ctrl_code)
+import core  # noqa: E402  (line_bits, band_word: the band decode of rtl/README.md)
 
 LEN_UNIT = 70.5e-9          # m, the limits file's nfin * 70.5 nm width of a fin
 SERVO_TOL_PS = 0.05         # seed 0's servo and --compare's: |p8 - p0 - T| below this
@@ -214,12 +215,12 @@ def env():
 
 
 def rtl_param(name):
-    """A parameter's default as rtl/dotap_ctrl.sv declares it (as tests/logic reads them)."""
-    path = ROOT / "rtl" / "dotap_ctrl.sv"
-    m = re.search(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, path.read_text())
-    if not m:
-        raise BenchError(f"{path} declares no parameter {name}")
-    return int(m.group(1))
+    """A parameter's default as rtl/dotap_ctrl.sv declares it: model/measure.py's ctrl_code,
+    the project's one reader of the controller's parameters."""
+    try:
+        return measure.ctrl_code(name)
+    except measure.Failed as error:
+        raise BenchError(str(error))
 
 
 def subckts(text, where):
@@ -318,26 +319,28 @@ class Drawn:
 
 # ------------------------------------------------------------------ band codes
 def line_ports():
+    """vcdl's ports and a cell's band bits (model/core.py's line_bits, the project's one reader
+    of the line's band ports); 3 (24 ports) or 5 (40 ports), any other count fails."""
     ports = subckts((ROOT / "cells" / "vcdl.sp").read_text(), "cells/vcdl.sp")["vcdl"][0]
-    n_band = sum(1 for p in ports if re.fullmatch(r"band\d+", p))
-    if n_band not in (24, 40):
-        raise BenchError(f"cells/vcdl.sp has {n_band} band ports: neither 24 (3 bits a cell) "
+    try:
+        bits = core.line_bits()
+    except ValueError as error:
+        raise BenchError(str(error))
+    if bits not in (3, 5):
+        raise BenchError(f"cells/vcdl.sp has {8 * bits} band ports: neither 24 (3 bits a cell) "
                          "nor 40 (5 bits a cell)")
-    return ports, n_band // 8
+    return ports, bits
 
 
 def band_bits(code, bits):
-    """rtl/README.md, Conventions: s = L / 8, r = L % 8, cells 0..r-1 at s + 1, the others at
-    s; cell k's sub-band in band[bits k + bits - 1 : bits k]. Returns the 8 * bits bits."""
-    top = 8 * ((1 << bits) - 1)
-    if not 0 <= code <= top:
-        raise BenchError(f"band code {code} outside 0..{top}")
-    s, r = divmod(code, 8)
-    out = []
-    for k in range(8):
-        sub = s + 1 if k < r else s
-        out += [(sub >> j) & 1 for j in range(bits)]
-    return out
+    """The band lines at code L, band0 first: model/core.py's band_word (rtl/README.md,
+    Conventions: s = L / 8, r = L % 8, cells 0..r-1 at s + 1, the others at s; cell k's
+    sub-band in band[bits k + bits - 1 : bits k]), as a list of the 8 * bits bits."""
+    try:
+        word = core.band_word(code, bits)
+    except ValueError as error:
+        raise BenchError(str(error))
+    return [(word >> i) & 1 for i in range(8 * bits)]
 
 
 # ------------------------------------------------------------------ decks

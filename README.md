@@ -13,8 +13,9 @@ a short lock: the loop is released with the reset, at 4.0 GHz it needs no band s
 and `locked` rises 16.5 to 29.5 ns after the release; below about 3.7 GHz a park scan picks
 the band first (rtl/README.md). `locked` means lock: the main detector's error within a
 window of +-9 to +-14 ps (the corner's) for three logic cycles, with the tap chosen. The
-tap search takes the nearer tap: the skew decision `late` reads the tree's return edge
-against -T/16 (a half cell of the line on the line's own bias), each tap decided on two
+tap search takes the nearer tap, for a return edge at fb_in as fast as the tree fixture's
+(what fb_in needs: below the block diagram): the skew decision `late` reads the tree's
+return edge against -T/16 (a half cell of the line on the line's own bias), each tap decided on two
 agreeing samples, and after a park scan the search waits until the lock detector has seen
 the error inside its window twice in a row (12 edges at most), so that it decides the taps
 on a settled line; the tap multiplexer gives every tap the same path (its retiming clock
@@ -62,6 +63,14 @@ Blocks, one file each: cells/dly_cell.sp, bias.sp, cp.sp, pfd.sp, mux8.sp, div8.
 obuf.sp, vwin.sp; the levels above: cells/vcdl.sp (the line) and cells/dotap.sp (the
 whole IP, with the filter capacitor, the decision flops and the loop-gain derivation).
 Ports and conventions: docs/blocks.md. The controller: rtl/ (rtl/README.md).
+
+What fb_in needs: a rising return edge as fast as the tree fixture's (benches/tree.sp's last
+stage, 28 n + 32 p slvt fins into the 20 fF: 9.7 to 9.9 ps 20-80 % at tt, 15.7 to 16.0 ps at
+ss_hot). Every skew bound and figure on this page is for that edge. The skew decisions read
+fb_in through an inverter, so a slower return edge moves their thresholds earlier and the
+chosen tap's return edge with them: with a standard-cell leaf driver into the 20 fF the bound
+fails, and at the slow corner the residual skew can exceed the specification's 30 ps (issue
+29; docs/blocks.md, Conventions, fb_in).
 
 ## Results
 
@@ -189,7 +198,9 @@ At ss_cold one read (seed 26, vctrl 0.397 V) found no operating point; the bench
 1 mV aside and prints the failed read, and signoff gives the run no value (signoff/pending).
 
 The model bench at the four corners where it ran (the same run's command.log): ramp peak
-error 1.29 to 1.85 ps with 3 to 13 band steps (the finer bands step more often), 4.0 to
+error 1.29 to 1.85 ps with 3 to 13 band steps (the finer bands step more often), from a
+start band that the ramp must leave (docs/model.md); from L_START the 4.0 GHz lock point
+stays inside the window over the ramp at tt and the fast corners; 4.0 to
 2.0 GHz relock 126.6 to 627.1 ns (591.1 at tt; FAR_STEPS 16 lengthens the walk before a far
 loss), 2.0 to 4.0 GHz 49.2 to 49.3 ns, track skew 23.08 to 24.25 ps with 4 tap steps, no
 pulse shortened beyond its step (track_pulse_4g 0 to -7.75 ps). The agreement: tt 4.43,
@@ -203,7 +214,8 @@ the loop starts and locks at 4.0 GHz at code 16, every cell at sub-band 2: the t
 within 1.95 to 3.85 % of T/8 after lock (helper runs /work/runs/s7/L/loop*_4g200), against
 +13 / -12 % at code 4 before. So near_skew_4g (17.875 ps) is now met at all twenty points,
 1.13 to 15.24 ps, and skew_4g's stretch limit of 22 ps with 6.8 ps of margin; near_skew_2g is
-met with 0.43 ps of margin at ss_hot (33.07 ps), near_skew_3g at most 20.44 ps. tap_spacing
+met with 0.43 ps of margin at ss_hot (33.07 ps), near_skew_3g at most 20.44 ps; each bound
+and figure with the tree fixture's return edge at fb_in (what fb_in needs, above). tap_spacing
 is met at three corners and missed at ff_cold (20.52 %, seed 27); spe_mismatch is missed at
 ss_hot (10.91 ps, the detector's and pump's own mismatch). clk_out's least pulse over a whole
 loop run (new rows clk_out_pulse) is 0.3375 to 0.4874 of the period: the product's mux8

@@ -211,7 +211,9 @@ as in S_ACQ (the scan, or +ACQ_STEP).
 `late` is 1 on a run of about four adjacent taps (the return edge in the half period
 from theta_lo = -T/16 on: dotap_skewhc of cells/dotap.sp, a threshold that follows the
 period) and 0 on the others, so the first tap k at which late turns 0 -> 1 as sel rises is
-the nearer tap (its return edge within -T/16 .. +T/16 of the input edge, for even taps).
+the nearer tap (its return edge within -T/16 .. +T/16 of the input edge, for even taps and
+for a return edge at fb_in as fast as the tree fixture's of benches/tree.sp: "Not there
+yet", below).
 The search starts with sel on the tap s0 where it stood (0 after a start-up) for two
 cycles. Every tap's late is decided on two successive samples of that tap that agree
 (issue 13, part 4): a glitch of one sample never moves the chosen tap.
@@ -552,7 +554,10 @@ registers", section "What moved with the band code of 8 bits".
 - The nearer tap rests on the skew decision's threshold following -T/16 (dotap_skewhc,
   cells/dotap.sp) and on even taps: with an adjacent spacing off T/8 the first tap with
   late = 1 can lie up to the spacing's excess beyond +T/16 (inside the tracking window,
-  which is 1.25 taps wide).
+  which is 1.25 taps wide). The threshold holds for a return edge at fb_in as fast as the
+  tree fixture's (cells/dotap.sp's header, the skew decision): a slower one moves it
+  earlier, so the search keeps a tap whose return edge comes earlier than -T/16, and tap
+  tracking leaves it there (late = 1, over = 0).
 - Tap tracking follows a drift, not a jump: a return edge that lands between +7T/16 and
   +19T/32 (folded), about half a period off, reads late = 0 with over = 1, which clears
   the counts, so no step is made there (the rule of the interface: not a physical reading

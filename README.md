@@ -66,7 +66,9 @@ Ports and conventions: docs/blocks.md. The controller: rtl/ (rtl/README.md).
 
 What fb_in needs: a rising return edge as fast as the tree fixture's (benches/tree.sp's last
 stage, 28 n + 32 p slvt fins into the 20 fF: 9.7 to 9.9 ps 20-80 % at tt, 15.7 to 16.0 ps at
-ss_hot). Every skew bound and figure on this page is for that edge. The skew decisions read
+ss_hot). Every loop skew bound and figure on this page is for that edge; the model's tracking
+figures (track_skew) use thresholds measured with ideal 15 ps edges (docs/model.md, skew).
+The skew decisions read
 fb_in through an inverter, so a slower return edge moves their thresholds earlier and the
 chosen tap's return edge with them: with a standard-cell leaf driver into the 20 fF the bound
 fails, and at the slow corner the residual skew can exceed the specification's 30 ps (issue

@@ -24,13 +24,10 @@ conventions that the blocks share.
   (the return edge within +-(T/16 + 2.25 ps) of the input edge) for a return edge at
   fb_in as fast as the tree fixture's: benches/tree.sp's last stage, 28 n + 32 p slvt
   fins into the 20 fF, gives 9.7 to 9.9 ps rising 20-80 % at tt and 15.7 to 16.0 ps at
-  ss_hot. The decisions read fb_in through an rvt inverter, so a slower return edge moves
-  their thresholds earlier and the chosen tap's return edge with them (cells/dotap.sp's
-  header, the skew decision): with a standard-cell leaf driver into the 20 fF the bound
-  fails, and at the slow corner the residual skew can exceed the specification's 30 ps
-  (issue 29; no run of the project's benches varies the return edge's slope). The tile
-  tree's last stage must drive fb_in's rising edge at least as fast as the
-  fixture's.
+  ss_hot. The tile tree's last stage must drive fb_in's rising edge at least as fast as
+  the fixture's: a slower return edge moves the thresholds earlier and the chosen tap's
+  return edge with them, so that with a standard-cell leaf driver the bound fails (why:
+  cells/dotap.sp's header, the skew decision).
 
 ## Port changes
 
